@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pll.measure import crossings, read_wrdata  # noqa: E402
+from pll.ngspice import SimulationError, corner_files, header_value, measures, run  # noqa: E402
+
+DECK = ROOT / "benches" / "ring_deck.sp"
+CODES = 128
+BITS = 7
+LOW, MIDDLE, HIGH = 0.25, 0.5, 0.75
+LOCK_POINTS = (0.25, 0.375, 0.5, 0.625, 0.75)
+TARGET = 4e9
+WORKERS = int(os.environ.get("RING_WORKERS", 4))
+CHUNKS = 4
+
+# schedule of a run
+START = 0.6e-9
+SETTLE = 0.2e-9
+EDGE = 20e-12
+BAND_OHMS = 100
+VCTRL_OHMS = 1000
+WINDOW_PERIODS = 2.2
+
+
+def period_allowance(code):
+    """A period at least as long as the slow corner's, so every window holds two periods."""
+    return 1.45 * (155e-12 + 1.75e-12 * code)
+
+
+# measurements
+
+def window_frequencies(t, diff, windows):
+    """Frequency in Hz of a differential signal in each (start, stop) window, from full periods between zero crossings."""
+    rising = crossings(t, diff, 0.0, "rise")
+    falling = crossings(t, diff, 0.0, "fall")
+    found = []
+    for start, stop in windows:
+        edges = np.sort(np.concatenate([rising[(rising >= start) & (rising <= stop)],
+                                        falling[(falling >= start) & (falling <= stop)]]))
+        if len(edges) < 4:
+            raise ValueError(f"{len(edges)} zero crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
+                             "at least 4 are needed")
+
+        # rise to rise and fall to fall, so a duty-cycle error cancels
+        found.append(1 / np.mean(edges[2:] - edges[:-2]))
+    return np.array(found)
+
+
+def tuning_figures(low, high):
+    """Range and band overlap from frequencies at the low and high fine-control limits, one entry a band code."""
+    low = np.asarray(low, float)
+    high = np.asarray(high, float)
+    if low.ndim != 1 or low.shape != high.shape or len(low) < 2:
+        raise ValueError("the two tuning curves must be equal vectors of at least two codes")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))) or np.any(low <= 0) or np.any(high <= 0):
+        raise ValueError("a tuning curve holds a frequency that is missing, not finite or not positive")
+
+    # fine range of each band, and what adjacent bands share
+    bottom = np.minimum(low, high)
+    top = np.maximum(low, high)
+    centre = (bottom + top) / 2
+    shared = np.minimum(top[1:], top[:-1]) - np.maximum(bottom[1:], bottom[:-1])
+    step = np.abs(np.diff(centre))
+    if np.any(step == 0):
+        raise ValueError("two adjacent codes give the same frequency, so their overlap has no scale")
+    overlap = shared / step
+    worst = int(np.argmin(overlap))
+
+    return {
+        "low_ghz": bottom.min() / 1e9,
+        "high_ghz": top.max() / 1e9,
+        "overlap_steps": overlap[worst],
+        "overlap_code": worst,
+        "fine_span_pct": 100 * np.min((top - bottom) / centre),
+        "largest_step_pct": 100 * np.max(step / np.maximum(centre[1:], centre[:-1])),
+    }
+
+
+def period_bow(low, high):
+    """Largest departure in % of the band-centre period from the straight line through the end codes."""
+    low = np.asarray(low, float)
+    high = np.asarray(high, float)
+    if low.ndim != 1 or low.shape != high.shape or len(low) < 3:
+        raise ValueError("the two tuning curves must be equal vectors of at least three codes")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))) or np.any(low <= 0) or np.any(high <= 0):
+        raise ValueError("a tuning curve holds a frequency that is missing, not finite or not positive")
+    period = 2 / (low + high)
+    line = np.linspace(period[0], period[-1], len(period))
+    return float(100 * np.max(np.abs(period - line) / period))
+
+
+def lock_setting(vctrl, frequency, target=TARGET):
+    """Fine control that gives the target frequency, by linear interpolation between the nearest points."""
+    vctrl = np.asarray(vctrl, float)
+    frequency = np.asarray(frequency, float)
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or len(vctrl) < 2 or not np.all(np.isfinite(frequency)):
+        raise ValueError("fine control and frequency must be equal finite vectors of at least two points")
+    order = np.argsort(frequency)
+    frequency, vctrl = frequency[order], vctrl[order]
+    if np.any(np.diff(frequency) <= 0) or np.any(np.diff(vctrl) <= 0):
+        raise ValueError("frequency does not rise steadily with the fine control")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ValueError(f"{target / 1e9:.3f} GHz lies outside {frequency[0] / 1e9:.4f} to {frequency[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, frequency, vctrl))
+
+
+# decks
+
+def schedule(codes, vctrl):
+    """(code, vctrl fraction, change time, measure from, measure to) for each step of a run."""
+    steps = []
+    now = 0.0
+    for code, fraction in zip(codes, vctrl):
+        length = WINDOW_PERIODS * period_allowance(code)
+        settle = START if not steps else SETTLE
+        steps.append((code, fraction, now, now + settle, now + settle + length))
+        now += settle + length
+    return steps
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
+
+
+def stepped(values, steps):
+    """A pwl of levels that change at the start of each step, over an EDGE ramp."""
+    points = [(0.0, values[0])]
+    for value, previous, (_, _, change, _, _) in zip(values[1:], values, steps[1:]):
+        if value != previous:
+            points += [(change, previous), (change + EDGE, value)]
+    return pwl(points)
+
+
+def sources(steps, vdd):
+    lines = []
+    for bit in range(BITS - 1, -1, -1):
+        levels = [vdd * ((code >> bit) & 1) for code, *_ in steps]
+        lines.append(f"Vband{bit} band{bit}_source 0 {stepped(levels, steps)}")
+        lines.append(f"Rband{bit} band{bit}_source band{bit} {BAND_OHMS}")
+    lines.append(f"Vvctrl vctrl_source 0 {stepped([vdd * fraction for _, fraction, *_ in steps], steps)}")
+    lines.append(f"Rvctrl vctrl_source vctrl {VCTRL_OHMS}")
+    return "\n".join(lines)
+
+
+def sampler_load(netlist):
+    """The real sampler held off when the served netlist has it, else 1 fF on each tap."""
+    if ".subckt sampler " in netlist.read_text().lower():
+        return ("Rtrack track 0 1k\nRtrack_b track_b vdd 1k\n"
+                "Xsampler vdd 0 tap_p tap_n track track_b hold_p hold_n sampler")
+    return "Ctap_p tap_p 0 1f\nCtap_n tap_n 0 1f"
+
+
+def simulate(name, steps, vdd, header, netlist, folder, measure_power=None):
+    """Run one deck and return the frequency of each step in Hz, with any measures."""
+    stop = steps[-1][4]
+    wave = f"{name}.txt"
+    lines = []
+    if measure_power is not None:
+        start, end = measure_power
+        for source in ("ring", "taps", "out"):
+            lines.append(f".meas tran {source}_current avg i(v{source}) from={start:.4e} to={end:.4e}")
+        for net in ("clk_out", "tap_p", "tap_n"):
+            lines.append(f".meas tran {net}_top max v({net}) from={start:.4e} to={end:.4e}")
+            lines.append(f".meas tran {net}_bottom min v({net}) from={start:.4e} to={end:.4e}")
+    text = Template(DECK.read_text()).substitute(
+        header=header, netlist=netlist, sources=sources(steps, vdd), sampler=sampler_load(netlist),
+        stop=f"{stop:.4e}", wave=wave, measures="\n".join(lines))
+    log = run(text, folder / name, name, timeout=1800)
+    data = read_wrdata(folder / name / wave, ["diff"])
+    windows = [(begin, end) for _, _, _, begin, end in steps]
+    return window_frequencies(data["time"], data["diff"], windows), measures(log)
+
+
+def balanced_chunks(codes, count):
+    """Consecutive runs of codes with about equal simulated time."""
+    length = np.array([WINDOW_PERIODS * period_allowance(c) + SETTLE for c in codes])
+    edges = np.searchsorted(np.cumsum(length), np.arange(1, count) * length.sum() / count)
+    return [list(part) for part in np.split(np.array(codes), edges)]
+
+
+# results
+
+def plot(path, low, high, vdd, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    codes = np.arange(len(low))
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    axes.plot(codes, np.asarray(low) / 1e9, label=f"vctrl {LOW * vdd:.3f} V (25%)")
+    axes.plot(codes, np.asarray(high) / 1e9, label=f"vctrl {HIGH * vdd:.3f} V (75%)")
+    for level in (3.5, 4.5):
+        axes.axhline(level, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("band code")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Ring tuning, schematic, corner {corner}")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def child_cpu_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def main():
+    header, netlist, folder = corner_files()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vdd = header_value(header, "vdd")
+    began = time.time()
+
+    # full sweeps at both fine-control limits, and the ends at mid-rail
+    jobs = {}
+    for fraction, tag in ((LOW, "low"), (HIGH, "high")):
+        for number, part in enumerate(balanced_chunks(list(range(CODES)), CHUNKS)):
+            jobs[f"sweep_{tag}_{number}"] = schedule(part, [fraction] * len(part))
+    jobs["ends"] = schedule([0, CODES - 1], [MIDDLE, MIDDLE])
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(simulate, name, steps, vdd, header, netlist, folder) for name, steps in jobs.items()}
+        results = {name: future.result()[0] for name, future in futures.items()}
+
+    low = np.concatenate([results[f"sweep_low_{n}"] for n in range(CHUNKS)])
+    high = np.concatenate([results[f"sweep_high_{n}"] for n in range(CHUNKS)])
+    figures = tuning_figures(low, high)
+
+    # the two codes either side of 4 GHz, stepped through the fine range
+    centre = (low + high) / 2
+    nearest = int(np.argmin(np.abs(centre - TARGET)))
+    other = nearest + 1 if centre[nearest] > TARGET else nearest - 1
+    candidates = sorted({nearest, int(np.clip(other, 0, CODES - 1))})
+    lock_jobs = {f"lock_{code}": schedule([code] * len(LOCK_POINTS), LOCK_POINTS) for code in candidates}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {}
+        for name, steps in lock_jobs.items():
+            middle = steps[LOCK_POINTS.index(MIDDLE)]
+            futures[name] = pool.submit(simulate, name, steps, vdd, header, netlist, folder, (middle[3], middle[4]))
+        locks = {name: future.result() for name, future in futures.items()}
+
+    middle_of = {code: locks[f"lock_{code}"][0][LOCK_POINTS.index(MIDDLE)] for code in candidates}
+    band = min(candidates, key=lambda code: abs(middle_of[code] - TARGET))
+    sweep, found = locks[f"lock_{band}"]
+    vctrl = [fraction * vdd for fraction in LOCK_POINTS]
+    kvco = (sweep[-1] - sweep[0]) / (vctrl[-1] - vctrl[0])
+    setting = lock_setting(vctrl, sweep)
+
+    plot(folder / "ring_tuning.png", low, high, vdd, corner)
+    np.savetxt(folder / "ring_tuning.csv", np.column_stack([np.arange(CODES), low, high]),
+               header="code f_low_hz f_high_hz", fmt=["%d", "%.6e", "%.6e"])
+
+    ends = results["ends"]
+    print(f"low_ghz = {figures['low_ghz']:.4f}")
+    print(f"high_ghz = {figures['high_ghz']:.4f}")
+    print(f"overlap_steps = {figures['overlap_steps']:.4f}")
+    print(f"overlap_code = {figures['overlap_code']}")
+    print(f"fine_span_pct = {figures['fine_span_pct']:.3f}")
+    print(f"largest_step_pct = {figures['largest_step_pct']:.3f}")
+    print(f"period_bow_pct = {period_bow(low, high):.3f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl = {setting:.4f}")
+    print(f"f_code0_ghz = {ends[0] / 1e9:.4f}")
+    print(f"f_code127_ghz = {ends[1] / 1e9:.4f}")
+    for source in ("ring", "taps", "out"):
+        print(f"{source}_power_mw = {-found[f'{source}_current'] * vdd * 1e3:.3f}")
+    for net in ("clk_out", "tap_p", "tap_n"):
+        print(f"{net}_swing_pct = {100 * (found[f'{net}_top'] - found[f'{net}_bottom']) / vdd:.1f}")
+    print(f"cpu_seconds = {child_cpu_seconds():.0f}")
+    print(f"wall_seconds = {time.time() - began:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, OSError) as failure:
+        print(f"ring bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,70 @@
+support_bias: beta-multiplier start-up, bias point and resistor tracking
+.include header.spice
+.include cells.spice
+.options method=trap reltol=1e-5
+
+.param ramp=100p
+Vdd vdd 0 dc {vdd} pwl(0 0 1n 0 {1n+ramp} {vdd})
+X1 vdd 0 vbias bias
+
+* pump mirror load
+Vload drain 0 {vdd/2}
+Nprobe drain vbias 0 0 nmos_rvt l=20n nfin=2
+Nload drain vbias 0 0 nmos_rvt l=20n nfin=18
+
+* gm probe
+Vstep gate vbias 0
+Vgm drain_gm 0 {vdd/2}
+Ngm drain_gm gate 0 0 nmos_rvt l=20n nfin=2
+
+* resistor scale as a node voltage
+Vrscale rscale_node 0 {rscale}
+
+.control
+set failed = 0
+
+* start-up from all nodes at 0 V
+foreach edge 100p 1n
+  alterparam ramp = $edge
+  reset
+  tran 5p 120n uic
+  meas tran vbias_end avg v(vbias) from=100n to=120n
+  let target = 0.95*vbias_end
+  meas tran t_up when v(vbias)=target rise=1
+  if vbias_end < 0.2
+    echo start-up failed with a $edge ramp
+    set failed = 1
+  end
+  let startup_ns = (t_up - 1n)*1e9
+  echo startup_ns_ramp_$edge = $&startup_ns
+  echo vbias_ramp_$edge = $&vbias_end
+end
+
+* bias point
+op
+let vbias_v = v(vbias)
+let imirror_ua = -1e6*i(vload)/10
+let power_uw = -1e6*i(vdd)*v(vdd)
+echo vbias = $&vbias_v
+echo imirror_2fin_ua = $&imirror_ua
+echo power_uw = $&power_uw
+
+* gm times loop resistance over resistor spread
+let base = v(rscale_node)
+set base = $&base
+foreach spread 0.8 1.0 1.25
+  let rs = $base*$spread
+  set rs = $&rs
+  alterparam rscale = $rs
+  reset
+  dc Vstep -4m 4m 1m
+  let gm = (i(vgm)[0] - i(vgm)[8])/8m
+  let gm_r = gm*20e3*$rs
+  echo gm_r_spread_$spread = $&gm_r
+end
+
+if $failed > 0
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,138 @@
+support_comp: window comparator thresholds, kickback onto vctrl and power
+.include header.spice
+.include cells.spice
+.options method=trap
+
+.param ratio_lo=0.25 ratio_hi=0.75 rearm_level=0
+.param period=2n span=0.03 settle=20n slope=0.5e6
+.param ramp_time={2*span*vdd/slope}
+.param start_lo={(ratio_lo-span)*vdd} stop_lo={(ratio_lo+span)*vdd}
+.param start_hi={(ratio_hi-span)*vdd} stop_hi={(ratio_hi+span)*vdd}
+.param t1={settle} t2={settle+ramp_time} t3={2*settle+ramp_time} t4={2*settle+2*ramp_time}
+
+Vdd vdd 0 {vdd}
+X1 vdd 0 vctrl clk_cmp rearm above below window_comp
+
+* clock and rearm from kit inverters, 100 ps source edges
+Vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+Nclk_drive1_n clk_mid clk_source 0 0 nmos_rvt l=20n nfin=2
+Nclk_drive1_p clk_mid clk_source vdd vdd pmos_rvt l=20n nfin=2
+Nclk_drive2_n clk_cmp clk_mid 0 0 nmos_rvt l=20n nfin=2
+Nclk_drive2_p clk_cmp clk_mid vdd vdd pmos_rvt l=20n nfin=2
+Vrearm rearm_source 0 {rearm_level}
+Nrearm_drive1_n rearm_mid rearm_source 0 0 nmos_rvt l=20n nfin=1
+Nrearm_drive1_p rearm_mid rearm_source vdd vdd pmos_rvt l=20n nfin=1
+Nrearm_drive2_n rearm rearm_mid 0 0 nmos_rvt l=20n nfin=1
+Nrearm_drive2_p rearm rearm_mid vdd vdd pmos_rvt l=20n nfin=1
+Cw_clk_mid clk_mid 0 {cwire}
+Cw_rearm_mid rearm_mid 0 {cwire}
+
+* vctrl ramp through 1 kohm into the loop filter, or held at mid-rail through 100 Mohm
+.param ramp_resistance=1k
+Vramp ramp 0 pwl(0 {start_lo} {t1} {start_lo} {t2} {stop_lo} {t2+100p} {start_hi} {t3} {start_hi} {t4} {stop_hi})
+Rramp ramp vctrl {ramp_resistance}
+X2 vdd 0 filter zero loop_filter
+Vmeas filter vctrl 0
+
+* the operating point balances the hold latches at mid-rail, and the solver stalls when the first clock edge tips them, so they start in a defined state
+.ic v(x1.q_hi)=0 v(x1.q_b_hi)={vdd} v(x1.q_lo)=0 v(x1.q_b_lo)={vdd}
+
+* port wire loads
+Cw_vctrl vctrl 0 {cwire}
+Cw_clk_cmp clk_cmp 0 {cwire}
+Cw_rearm rearm 0 {cwire}
+Cw_above above 0 {cwire}
+Cw_below below 0 {cwire}
+
+* logic input loads
+Nload_above_n above_b above 0 0 nmos_rvt l=20n nfin=1
+Nload_above_p above_b above vdd vdd pmos_rvt l=20n nfin=1
+Nload_below_n below_b below 0 0 nmos_rvt l=20n nfin=1
+Nload_below_p below_b below vdd vdd pmos_rvt l=20n nfin=1
+
+.control
+set failed = 0
+let vdd_value = 0
+op
+let vdd_value = v(vdd)
+set vdd_value = $&vdd_value
+
+* thresholds
+foreach state 0 1
+  if $state = 0
+    alterparam ratio_lo = 0.25
+    alterparam ratio_hi = 0.75
+    alterparam rearm_level = 0
+  else
+    alterparam ratio_lo = 0.30
+    alterparam ratio_hi = 0.70
+    alterparam rearm_level = $vdd_value
+  end
+  reset
+
+  * keep the step at 2 ps: at 10 ps the kit's models stop at the clock edges with a time step too small
+  tran 2p 220n 0 2p
+  let half = $vdd_value/2
+  let vth_lo = -1
+  let vth_hi = -1
+  meas tran t_lo when v(below)=half fall=1 td=10n
+  meas tran vth_lo find v(vctrl) at=t_lo
+  meas tran t_hi when v(above)=half rise=1 td=10n
+  meas tran vth_hi find v(vctrl) at=t_hi
+  meas tran above_early max v(above) from=10n to=100n
+  meas tran below_late max v(below) from=130n to=220n
+  if vth_lo < 0 | vth_hi < 0 | above_early > half | below_late > half
+    echo window comparator did not switch once in rearm state $state
+    set failed = 1
+  end
+
+  * the decision was made up to one clock earlier, on a 1 mV lower vctrl
+  let vth_lo = vth_lo - 0.5m
+  let vth_hi = vth_hi - 0.5m
+  if $state = 0
+    let error_lo = 1000*(vth_lo - 0.25*$vdd_value)
+    let error_hi = 1000*(vth_hi - 0.75*$vdd_value)
+    echo threshold_25_v = $&vth_lo
+    echo threshold_75_v = $&vth_hi
+    echo threshold_25_error_mv = $&error_lo
+    echo threshold_75_error_mv = $&error_hi
+  else
+    let error_lo = 1000*(vth_lo - 0.30*$vdd_value)
+    let error_hi = 1000*(vth_hi - 0.70*$vdd_value)
+    echo threshold_30_v = $&vth_lo
+    echo threshold_70_v = $&vth_hi
+    echo threshold_30_error_mv = $&error_lo
+    echo threshold_70_error_mv = $&error_hi
+  end
+end
+
+* kickback with vctrl held by the loop filter at mid-rail
+alterparam ramp_resistance = 100meg
+alterparam span = 1e-6
+alterparam ratio_lo = 0.5
+alterparam ratio_hi = 0.5
+alterparam rearm_level = 0
+alterparam period = 64n
+reset
+tran 2p 160n 0 2p
+meas tran leak avg i(vmeas) from=80n to=96n
+meas tran q_rise integ i(vmeas) from=96n to=126n
+meas tran q_fall integ i(vmeas) from=128n to=158n
+meas tran ripple pp v(vctrl) from=96n to=160n
+meas tran supply avg i(vdd) from=96n to=160n
+let kick_rise_fc = 1e15*(q_rise - leak*30n)
+let kick_fall_fc = 1e15*(q_fall - leak*30n)
+let leak_pa = 1e12*leak
+let ripple_uv = 1e6*ripple
+let power_uw = -1e6*supply*$vdd_value
+echo kickback_rise_fc = $&kick_rise_fc
+echo kickback_fall_fc = $&kick_fall_fc
+echo input_leakage_pa = $&leak_pa
+echo vctrl_ripple_uv = $&ripple_uv
+echo power_uw = $&power_uw
+
+if $failed > 0
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pll.measure import crossings, read_wrdata  # noqa: E402
+from pll.ngspice import SimulationError, corner_files, header_value, measures, run  # noqa: E402
+
+RING_PERIOD = 250e-12
+PHASE_EDGE = 25e-12
+REF_EDGE = 20e-12
+REF_PERIOD = 4e-9
+FINE_STEP = 3e-12
+FINE_SPAN = 18e-12
+FINE_CENTRE = -20e-12
+STATES = 127
+PHASES = [f"phase{k}" for k in range(7, -1, -1)]
+COUNTS = [f"count{k}" for k in range(7, -1, -1)]
+
+
+class CodeError(ValueError):
+    pass
+
+
+class SnapshotMismatch(CodeError):
+    pass
+
+
+# decode
+
+def counter_sequence():
+    """The counter's states, count7..count1 as a tuple, mapped to the number of tdc0 rising edges since cnt_en rose."""
+    state = [0] * 7
+    table = {}
+    for index in range(STATES):
+        table[tuple(reversed(state))] = index
+        state = [state[5] ^ state[6]] + [1 - bit for bit in state[:6]]
+    return table
+
+
+SEQUENCE = counter_sequence()
+
+
+def bits(word, width):
+    values = [str(b) for b in word]
+    if len(values) != width or any(v not in ("0", "1") for v in values):
+        raise CodeError(f"expected {width} bits, got {word!r}")
+    return [int(v) for v in values]
+
+
+def phase_eighth(phase):
+    """Eighths of a ring cycle since the last tdc0 rising edge, from phase7..phase0."""
+    p = list(reversed(bits(phase, 8)))
+    for k in range(4):
+        if p[k + 4] == p[k]:
+            raise CodeError(f"phase{k} and phase{k + 4} agree in {phase!r}")
+    ones = p[1] + p[2] + p[3]
+    return ones if p[0] else 7 - ones
+
+
+def half_cycles(count):
+    """tdc0 edges, rising and falling, counted by the counter, modulo 254."""
+    c = bits(count, 8)
+    state = tuple(c[:7])
+    if state not in SEQUENCE:
+        raise CodeError(f"count {count!r} is outside the counter's sequence")
+    return (2 * SEQUENCE[state] + c[7]) % (2 * STATES)
+
+
+def eighths(phase, count):
+    """Ring position in eighths of a cycle, modulo 8 x 127, from one snapshot of phase7..0 and count7..0."""
+    n = phase_eighth(phase)
+    h = half_cycles(count)
+
+    # count0 and phase0 may disagree only beside a tdc0 edge, by one edge
+    if h % 2 != (n < 4):
+        if n % 4 == 0:
+            h += 1
+        elif n % 4 == 3:
+            h -= 1
+        else:
+            raise SnapshotMismatch(f"count {count!r} disagrees with phase {phase!r}")
+    return (4 * h + n % 4) % (8 * STATES)
+
+
+def wrap(value, modulus):
+    return (value + modulus / 2) % modulus - modulus / 2
+
+
+def position_errors(positions, expected):
+    """Each decoded position less the expected one, in eighths, after removing the common offset."""
+    modulus = 8 * STATES
+    positions = np.asarray(positions, float)
+    expected = np.asarray(expected, float)
+    if len(positions) == 0 or len(positions) != len(expected):
+        raise ValueError("positions and expected values must be non-empty and of equal length")
+    difference = positions - expected
+    angle = np.angle(np.mean(np.exp(2j * np.pi * difference / modulus)))
+    offset = angle * modulus / (2 * np.pi)
+
+    # refine on the median, so that a few slips do not pull the offset
+    offset += np.median(wrap(difference - offset, modulus))
+    return wrap(difference - offset, modulus)
+
+
+def classify(errors):
+    """Counts of cycle slips (at least half a cycle) and phase errors (over one eighth)."""
+    errors = np.abs(np.asarray(errors, float))
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be finite")
+    slips = int(np.sum(errors >= 4))
+    return slips, int(np.sum((errors > 1) & (errors < 4)))
+
+
+def digital(value, vdd):
+    """1 or 0 for a level within 10% of a rail, None between."""
+    if value > 0.9 * vdd:
+        return 1
+    if value < 0.1 * vdd:
+        return 0
+    return None
+
+
+# decks
+
+def phase_sources():
+    lines = []
+    for k in range(8):
+        start = k * RING_PERIOD / 8 + RING_PERIOD / 2 - PHASE_EDGE / 2
+        lines += [f"Vphase{k} source{k} 0 pulse(0 {{vdd}} {start:.6g} {PHASE_EDGE:.3g} {PHASE_EDGE:.3g} "
+                  f"{RING_PERIOD / 2 - PHASE_EDGE:.6g} {RING_PERIOD:.6g})",
+                  f"Rphase{k} source{k} drive{k} {{100*rscale}}",
+                  f"Xphase{k} vdd 0 drive{k} tdc{k} buffer nf=4",
+                  f"Cload{k} tdc{k} 0 {{1f*cscale}}",
+                  f"Cw_tdc{k} tdc{k} 0 {{cwire}}"]
+    return "\n".join(lines)
+
+
+def deck(header, netlist, rises, highs, enable, stop, windows):
+    ref_points = ["0 0"]
+    for rise, high in zip(rises, highs):
+        ref_points += [f"{rise - REF_EDGE / 2:.6e} 0", f"{rise + REF_EDGE / 2:.6e} {{vdd}}",
+                       f"{rise + high - REF_EDGE / 2:.6e} {{vdd}}", f"{rise + high + REF_EDGE / 2:.6e} 0"]
+    loads = "\n".join(f"Clogic_{name} {name} 0 {{0.3f*cscale}}\nCw_{name} {name} 0 {{cwire}}" for name in PHASES + COUNTS)
+    meters = "\n".join(f"meas tran {name} avg i(Vcell) from={start:.6e} to={end:.6e}" for name, (start, end) in windows.items())
+    vectors = " ".join(f"v({name})" for name in ["ref_clk"] + PHASES + COUNTS)
+    return f"""* tdc flops and counter against an eight-phase source
+.include {header}
+.include {netlist}
+.options method=trap
+
+.subckt buffer vdd vss a y nf=1
+Np y a vdd vdd pmos_rvt l=20n nfin=nf
+Nn y a vss vss nmos_rvt l=20n nfin=nf
+.ends buffer
+
+Vdd vdd 0 {{vdd}}
+Vcell vcell 0 {{vdd}}
+
+* eight ring phases through kit inverters, each net loaded as in the taps
+{phase_sources()}
+
+* reference and enables
+Vref ref_source 0 pwl({' '.join(ref_points)})
+Rref ref_source ref_clk {{50*rscale}}
+Cw_ref_clk ref_clk 0 {{cwire}}
+Venable enable_source 0 pwl(0 0 {enable - REF_EDGE / 2:.6e} 0 {enable + REF_EDGE / 2:.6e} {{vdd}})
+Renable enable_source enable {{200*rscale}}
+Cw_enable enable 0 {{cwire}}
+
+Xflops vcell 0 tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0 ref_clk enable {' '.join(PHASES)} tdc_flops
+Xcounter vcell 0 tdc0 ref_clk enable {' '.join(COUNTS)} tspc_counter
+
+* logic inputs
+{loads}
+
+.tran 2p {stop:.6e} 0 2p
+.control
+run
+{meters}
+wrdata outputs.txt {vectors}
+.endc
+.end
+"""
+
+
+def schedule():
+    """Name, reference rises, high times, enable time, stop time, power windows and gated arrivals of each deck."""
+    t = RING_PERIOD
+    fine = int(round(2 * FINE_SPAN / FINE_STEP)) + 1
+
+    # gated, one 250 MHz period enabled, even sixteenths of a cycle, then a sweep across a tdc0 falling edge
+    rises = [0.5e-9, 3e-9]
+    rises += [7e-9 + i * (3 * t + t / 16) for i in range(16)]
+    first = 7e-9 + 16 * (3 * t + t / 16) + 3 * t + t / 2 + FINE_CENTRE - FINE_SPAN
+    rises += [first + i * (3 * t + FINE_STEP) for i in range(fine)]
+    highs = [1e-9, 2e-9] + [1.5 * t] * (len(rises) - 2)
+    windows = {"gated_current": (0.25e-9, 2.25e-9), "active_current": (2.75e-9, 6.75e-9)}
+    even = ("even", rises, highs, 2.4e-9, rises[-1] + 3 * t, windows, 1)
+
+    # odd sixteenths, then a sweep across the rising edge on which the count wraps, 127 rises after the enable
+    rises = [1e-9 + t / 32 + i * (6 * t + t / 16) for i in range(16)]
+    wrap_rise = (STATES + 1) * t + FINE_CENTRE
+    rises += [wrap_rise + (i - fine // 2) * (3 * t + FINE_STEP) for i in range(fine)]
+    highs = [1.5 * t] * len(rises)
+    odd = ("odd", rises, highs, 0.41e-9, rises[-1] + 3 * t, {}, 0)
+    return [even, odd]
+
+
+# results
+
+def snapshots(data, rises, vdd):
+    """Decoded eighths or the error met, settling time and expected eighths for each reference rise."""
+    t = data["time"]
+    edges = crossings(t, data["ref_clk"], vdd / 2, "rise")
+    if len(edges) != len(rises):
+        raise SimulationError(f"ref_clk shows {len(edges)} rising edges, the deck has {len(rises)}")
+    ends = list(edges[1:]) + [t[-1]]
+    results = []
+    for edge, end in zip(edges, ends):
+        sample = np.searchsorted(t, end - 0.05e-9)
+        words = {}
+        for group in (PHASES, COUNTS):
+            levels = [digital(data[name][sample], vdd) for name in group]
+            words[group[0]] = None if None in levels else "".join(str(b) for b in levels)
+
+        # last output crossing before the sample
+        window = (t > edge) & (t < t[sample])
+        settle = 0.0
+        for name in PHASES + COUNTS:
+            moved = crossings(t[window], data[name][window], vdd / 2, "rise")
+            moved = np.concatenate([moved, crossings(t[window], data[name][window], vdd / 2, "fall")])
+            if len(moved):
+                settle = max(settle, moved.max() - edge)
+        results.append((edge, words[PHASES[0]], words[COUNTS[0]], settle))
+    return results
+
+
+def check(results):
+    """Arrivals, count errors, phase errors and the worst settling time."""
+    positions, expected, slips, phase_faults = [], [], 0, 0
+    for edge, phase, count, settle in results:
+        if phase is None:
+            phase_faults += 1
+            continue
+        if count is None:
+            slips += 1
+            continue
+        try:
+            positions.append(eighths(phase, count))
+        except SnapshotMismatch:
+            slips += 1
+            continue
+        except CodeError:
+            try:
+                phase_eighth(phase)
+            except CodeError:
+                phase_faults += 1
+            else:
+                slips += 1
+            continue
+        expected.append(8 * edge / RING_PERIOD)
+    if len(positions) < len(results) / 2:
+        raise SimulationError(f"only {len(positions)} of {len(results)} arrivals decoded")
+    more_slips, more_phase = classify(position_errors(positions, expected))
+    settle = max(r[3] for r in results)
+    return len(results), slips + more_slips, phase_faults + more_phase, settle
+
+
+def flip(values):
+    """Index of the first value unlike the first one."""
+    for index, value in enumerate(values):
+        if value != values[0]:
+            return index
+    raise SimulationError("a fine sweep does not cross the tdc0 decision")
+
+
+def skew(results):
+    """Where count0 turns against where phase0 turns in a fine sweep, in ps, positive when the counter decides later."""
+    if any(r[1] is None or r[2] is None for r in results):
+        raise SimulationError("a fine sweep has outputs between the rails")
+    phase0 = [r[1][-1] for r in results]
+    count0 = [r[2][-1] for r in results]
+    return (flip(count0) - flip(phase0)) * FINE_STEP
+
+
+def main():
+    header, netlist, folder = corner_files()
+    vdd = header_value(header, "vdd")
+
+    def simulate(plan):
+        name, rises, highs, enable, stop, windows, gated = plan
+        text = deck(header.resolve(), netlist.resolve(), rises, highs, enable, stop, windows)
+        log = run(text, folder / name, name)
+        data = read_wrdata(folder / name / "outputs.txt", ["ref_clk"] + PHASES + COUNTS)
+        found = measures(log)
+        missing = [w for w in windows if w not in found]
+        if missing:
+            raise SimulationError(f"{name}: no value for {', '.join(missing)}")
+        results = snapshots(data, rises, vdd)[gated:]
+        fine = int(round(2 * FINE_SPAN / FINE_STEP)) + 1
+        return check(results) + (skew(results[-fine:]),), found
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outcomes = list(pool.map(simulate, schedule()))
+
+    totals = [o[0] for o in outcomes]
+    found = outcomes[0][1]
+    print("figures from the schematic, eight-phase source at 4 GHz through kit inverters")
+    print(f"arrivals = {sum(t[0] for t in totals)}")
+    print(f"count_errors = {sum(t[1] for t in totals)}")
+    print(f"phase_errors = {sum(t[2] for t in totals)}")
+    print(f"settle_ps = {max(t[3] for t in totals) * 1e12:.1f}")
+    print(f"skew_ps = {max((t[4] for t in totals), key=abs) * 1e12:.1f}")
+    print(f"gated_uw = {-found['gated_current'] * vdd * 1e6:.3f}")
+    print(f"active_uw = {-found['active_current'] * vdd * 1e6:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"tdc bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,59 @@
+.subckt pulsegen vdd vss ref_clk track track_b pump_en
+
+* replica ring stages
+Np1 s1 ref_clk vdd vdd pmos_rvt l=20n nfin=1
+Nn1 s1 ref_clk vss vss nmos_rvt l=20n nfin=1
+Nc1 vss s1 vss vss nmos_rvt l=20n nfin=32
+
+Np2 s2 s1 vdd vdd pmos_rvt l=20n nfin=1
+Nn2 s2 s1 vss vss nmos_rvt l=20n nfin=1
+Nc2 vss s2 vss vss nmos_rvt l=20n nfin=32
+
+Np3 s3 s2 vdd vdd pmos_rvt l=20n nfin=1
+Nn3 s3 s2 vss vss nmos_rvt l=20n nfin=1
+
+* track window
+Np4 track_b ref_clk vdd vdd pmos_rvt l=20n nfin=8
+Np5 track_b s3 vdd vdd pmos_rvt l=20n nfin=8
+Nn4 track_b ref_clk mid vss nmos_rvt l=20n nfin=8
+Nn5 mid s3 vss vss nmos_rvt l=20n nfin=8
+
+Np6 track track_b vdd vdd pmos_rvt l=20n nfin=8
+Nn6 track track_b vss vss nmos_rvt l=20n nfin=8
+
+* pump pulse length from three replica stages
+* 44 fins of load: about 33 ps a stage, the ring's stage delay at 4 GHz
+Np7 s4 s3 vdd vdd pmos_rvt l=20n nfin=1
+Nn7 s4 s3 vss vss nmos_rvt l=20n nfin=1
+Nc4 vss s4 vss vss nmos_rvt l=20n nfin=44
+
+Np8 s5 s4 vdd vdd pmos_rvt l=20n nfin=1
+Nn8 s5 s4 vss vss nmos_rvt l=20n nfin=1
+Nc5 vss s5 vss vss nmos_rvt l=20n nfin=44
+
+Np9 s6 s5 vdd vdd pmos_rvt l=20n nfin=1
+Nn9 s6 s5 vss vss nmos_rvt l=20n nfin=1
+Nc6 vss s6 vss vss nmos_rvt l=20n nfin=44
+
+* start the pump a few ps after the sampling instant
+Np10 d1 s3 vdd vdd pmos_rvt l=20n nfin=1
+Nn10 d1 s3 vss vss nmos_rvt l=20n nfin=1
+Np11 d2 d1 vdd vdd pmos_rvt l=20n nfin=1
+Nn11 d2 d1 vss vss nmos_rvt l=20n nfin=1
+
+Np12 nor d2 vdd vdd pmos_rvt l=20n nfin=4
+Np13 pump_en s6 nor vdd pmos_rvt l=20n nfin=4
+Nn12 pump_en d2 vss vss nmos_rvt l=20n nfin=2
+Nn13 pump_en s6 vss vss nmos_rvt l=20n nfin=2
+
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_s3 s3 vss {cwire}
+Cw_s4 s4 vss {cwire}
+Cw_s5 s5 vss {cwire}
+Cw_s6 s6 vss {cwire}
+Cw_mid mid vss {cwire}
+Cw_d1 d1 vss {cwire}
+Cw_d2 d2 vss {cwire}
+Cw_nor nor vss {cwire}
+.ends pulsegen

@@ -1,0 +1,152 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("ring_bench", Path(__file__).parents[1] / "benches" / "ring.py")
+ring = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(ring)
+
+CODES = np.arange(128)
+
+
+def linear_curves(top=6e9, step=20e6, span=30e6):
+    """Frequency falling by `step` a code, with a fine span of `span` at every code."""
+    low = top - step * CODES
+    return low, low + span
+
+
+# tuning figures
+
+def test_linear_curve_gives_known_overlap():
+    low, high = linear_curves()
+    figures = ring.tuning_figures(low, high)
+    assert figures["overlap_steps"] == pytest.approx(0.5)
+    assert figures["low_ghz"] == pytest.approx((6e9 - 20e6 * 127) / 1e9)
+    assert figures["high_ghz"] == pytest.approx(6.03)
+    assert figures["largest_step_pct"] == pytest.approx(100 * 20e6 / (6e9 - 20e6 * 126 + 15e6))
+    assert figures["fine_span_pct"] == pytest.approx(100 * 30e6 / 6.015e9)
+
+
+def test_big_carry_step_sets_the_overlap():
+    low, high = linear_curves()
+    low[64:] -= 40e6
+    high[64:] -= 40e6
+    figures = ring.tuning_figures(low, high)
+
+    # a step of 60 MHz against a span of 30 MHz leaves a gap of half a step
+    assert figures["overlap_steps"] == pytest.approx(-0.5)
+    assert figures["overlap_code"] == 63
+
+
+def test_worst_pair_found_at_either_end_and_in_either_order():
+    low, high = linear_curves()
+    for carry in (1, 126):
+        shifted_low, shifted_high = low.copy(), high.copy()
+        shifted_low[carry:] -= 10e6
+        shifted_high[carry:] -= 10e6
+        expected = (30e6 - 30e6) / 30e6
+        assert ring.tuning_figures(shifted_low, shifted_high)["overlap_steps"] == pytest.approx(expected, abs=1e-12)
+        assert ring.tuning_figures(shifted_high, shifted_low)["overlap_steps"] == pytest.approx(expected, abs=1e-12)
+        assert ring.tuning_figures(shifted_low[::-1], shifted_high[::-1])["overlap_steps"] == pytest.approx(expected, abs=1e-12)
+
+
+def test_range_takes_the_extremes_in_either_order():
+    low, high = linear_curves()
+    forward = ring.tuning_figures(low, high)
+    backward = ring.tuning_figures(high[::-1], low[::-1])
+    assert backward["low_ghz"] == pytest.approx(forward["low_ghz"])
+    assert backward["high_ghz"] == pytest.approx(forward["high_ghz"])
+
+
+@pytest.mark.parametrize("low, high", [
+    ([], []),
+    ([4e9], [4.1e9]),
+    ([4e9, np.nan], [4.1e9, 4.0e9]),
+    ([4e9, 3.9e9], [4.1e9]),
+    ([4e9, 0.0], [4.1e9, 4.0e9]),
+])
+def test_missing_or_garbled_curves_raise(low, high):
+    with pytest.raises(ValueError):
+        ring.tuning_figures(low, high)
+
+
+def test_period_bow_of_a_known_curve():
+    period = 150e-12 + 1.75e-12 * CODES + 2e-15 * CODES * (127 - CODES)
+    frequency = 1 / period
+    expected = np.max(100 * 2e-15 * CODES * (127 - CODES) / period)
+    assert ring.period_bow(frequency, frequency) == pytest.approx(expected, rel=1e-6)
+    assert ring.period_bow(frequency[::-1], frequency[::-1]) == pytest.approx(expected, rel=1e-6)
+    straight = 1 / (150e-12 + 1.75e-12 * CODES)
+    assert ring.period_bow(straight, straight) == pytest.approx(0, abs=1e-9)
+
+
+def test_period_bow_of_garbled_curves_raises():
+    with pytest.raises(ValueError):
+        ring.period_bow([4e9, 3.9e9], [4e9, 3.9e9])
+    with pytest.raises(ValueError):
+        ring.period_bow([4e9, np.nan, 3.8e9], [4e9, 3.9e9, 3.8e9])
+
+
+# frequency in a window
+
+def test_window_frequency_of_a_known_signal():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    four = np.sin(2 * np.pi * 4e9 * t) + 0.3
+    found = ring.window_frequencies(t, four, [(0.2e-9, 1.2e-9), (1.5e-9, 2.9e-9)])
+
+    # the offset skews the duty cycle, which full periods cancel
+    assert found == pytest.approx([4e9, 4e9], rel=1e-5)
+
+
+def test_window_frequency_follows_a_step():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    phase = 2 * np.pi * np.where(t < 2e-9, 5e9 * t, 5e9 * 2e-9 + 2.5e9 * (t - 2e-9))
+    found = ring.window_frequencies(t, np.sin(phase), [(0.1e-9, 1.9e-9), (2.1e-9, 3.9e-9)])
+    assert found == pytest.approx([5e9, 2.5e9], rel=1e-5)
+
+
+def test_window_with_too_few_crossings_raises():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(ValueError):
+        ring.window_frequencies(t, np.sin(2 * np.pi * 1e9 * t), [(0.1e-9, 1.0e-9)])
+    with pytest.raises(ValueError):
+        ring.window_frequencies(t, np.full_like(t, np.nan), [(0.1e-9, 1.9e-9)])
+
+
+# lock setting
+
+def test_lock_setting_interpolates_the_known_point():
+    vctrl = np.array([0.175, 0.2625, 0.35, 0.4375, 0.525])
+    frequency = 3.95e9 + 0.3e9 * (vctrl - 0.175)
+    assert ring.lock_setting(vctrl, frequency) == pytest.approx(0.175 + 0.05 / 0.3)
+    assert ring.lock_setting(vctrl[::-1], frequency[::-1]) == pytest.approx(0.175 + 0.05 / 0.3)
+
+
+def test_lock_setting_out_of_reach_or_reversed_raises():
+    vctrl = np.array([0.175, 0.35, 0.525])
+    with pytest.raises(ValueError):
+        ring.lock_setting(vctrl, [4.1e9, 4.2e9, 4.3e9])
+    with pytest.raises(ValueError):
+        ring.lock_setting(vctrl, [4.1e9, 4.0e9, 3.9e9])
+    with pytest.raises(ValueError):
+        ring.lock_setting(vctrl, [3.9e9, np.nan, 4.1e9])
+
+
+# schedule
+
+def test_chunks_cover_every_code_once_in_order():
+    parts = ring.balanced_chunks(list(range(128)), 4)
+    assert len(parts) == 4
+    assert [code for part in parts for code in part] == list(range(128))
+
+
+def test_band_sources_hold_each_code_in_its_window():
+    steps = ring.schedule([63, 64], [0.25, 0.25])
+    text = ring.sources(steps, 0.7)
+    change = steps[1][2]
+    bit6 = next(line for line in text.splitlines() if line.startswith("Vband6 "))
+    bit0 = next(line for line in text.splitlines() if line.startswith("Vband0 "))
+    assert f"{change:.4e} 0 {change + ring.EDGE:.4e} 0.7" in bit6
+    assert f"{change:.4e} 0.7 {change + ring.EDGE:.4e} 0" in bit0

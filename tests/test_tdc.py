@@ -1,0 +1,135 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("tdc", Path(__file__).parents[1] / "benches" / "tdc.py")
+tdc = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(tdc)
+
+STATE_OF = {index: state for state, index in tdc.SEQUENCE.items()}
+CODES = ["11100001", "11000011", "10000111", "00001111", "00011110", "00111100", "01111000", "11110000"]
+
+
+def snapshot(position):
+    """The phase and count words that a consistent snapshot at this many eighths shows."""
+    h, rest = divmod(position, 4)
+    n = rest if h % 2 else rest + 4
+    index, high = divmod(h % 254, 2)
+    count = "".join(str(b) for b in STATE_OF[index]) + str(high)
+    return CODES[n], count
+
+
+def test_sequence_follows_the_register():
+    assert len(tdc.SEQUENCE) == 127
+    assert tdc.SEQUENCE[(0, 0, 0, 0, 0, 0, 0)] == 0
+    assert tdc.SEQUENCE[(1, 1, 1, 1, 1, 1, 0)] == 1
+    assert tdc.SEQUENCE[(0, 0, 0, 0, 0, 1, 0)] == 2
+    assert tdc.SEQUENCE[(1, 1, 1, 1, 0, 1, 0)] == 3
+    assert (1, 0, 1, 0, 1, 0, 1) not in tdc.SEQUENCE
+
+
+def test_phase_codes_decode_in_order():
+    assert [tdc.phase_eighth(code) for code in CODES] == list(range(8))
+
+
+def test_single_bubble_lands_beside_its_neighbours():
+    assert tdc.phase_eighth("10100101") == 1
+
+
+@pytest.mark.parametrize("word", ["1110000", "1110000x", "11110001", "", "111000011"])
+def test_garbled_phase_raises(word):
+    with pytest.raises(tdc.CodeError):
+        tdc.phase_eighth(word)
+
+
+@pytest.mark.parametrize("word", ["1010101" + "0", "0000000", "00000002"])
+def test_garbled_count_raises(word):
+    with pytest.raises(tdc.CodeError):
+        tdc.half_cycles(word)
+
+
+def test_known_snapshots():
+    assert tdc.eighths("10000111", "0000000" + "1") == 6
+    assert tdc.eighths("00111100", "1111110" + "0") == 9
+    assert tdc.eighths("11110000", "0000010" + "0") == 4 * 4 + 3
+
+
+def test_every_position_round_trips():
+    for position in range(8 * 127):
+        assert tdc.eighths(*snapshot(position)) == position
+
+
+@pytest.mark.parametrize("position", [4 * 20, 4 * 21, 4 * 252, 4 * 253])
+def test_counter_a_side_edge_early_or_late(position):
+    # the counter saw the edge that the phase flops did not, and the other way round
+    phase_after, count_after = snapshot(position)
+    phase_before, count_before = snapshot(position - 1)
+    assert tdc.eighths(phase_after, count_before) == position
+    assert tdc.eighths(phase_before, count_after) == position - 1
+
+
+def test_disagreement_away_from_an_edge_raises():
+    phase, _ = snapshot(4 * 11 + 2)
+    _, count = snapshot(4 * 12 + 2)
+    with pytest.raises(tdc.SnapshotMismatch):
+        tdc.eighths(phase, count)
+
+
+def test_slips_both_ways_are_counted():
+    expected = np.arange(40) * 33.0 + 0.4
+    decoded = np.round(expected) % 1016
+    decoded[5] += 8
+    decoded[17] -= 8
+    decoded[30] += 2
+    errors = tdc.position_errors(decoded, expected)
+    assert errors[5] == pytest.approx(8, abs=0.6)
+    assert errors[17] == pytest.approx(-8, abs=0.6)
+    assert tdc.classify(errors) == (2, 1)
+
+
+def test_offset_and_wrap_cancel():
+    expected = 1000 + np.arange(12) * 9.5
+    decoded = (np.floor(expected) + 123) % 1016
+    errors = tdc.position_errors(decoded, expected)
+    assert np.all(np.abs(errors) < 1)
+    assert tdc.classify(errors) == (0, 0)
+
+
+def test_half_cycle_slip_is_a_count_error_and_two_eighths_a_phase_error():
+    assert tdc.classify([0.2, -4.1, 0.0]) == (1, 0)
+    assert tdc.classify([0.2, 2.0, -0.3]) == (0, 1)
+
+
+def test_missing_or_garbled_errors_raise():
+    with pytest.raises(ValueError):
+        tdc.position_errors([], [])
+    with pytest.raises(ValueError):
+        tdc.position_errors([1, 2], [1])
+    with pytest.raises(ValueError):
+        tdc.classify([0.0, float("nan")])
+
+
+def test_levels_between_rails_are_not_bits():
+    assert tdc.digital(0.69, 0.7) == 1
+    assert tdc.digital(0.01, 0.7) == 0
+    assert tdc.digital(0.35, 0.7) is None
+
+
+def test_skew_sign_and_missing_crossing():
+    rows = [(0.0, "1111000" + p, "0000000" + c, 0.0) for p, c in zip("0001111", "0000011")]
+    assert tdc.skew(rows) == pytest.approx(2 * tdc.FINE_STEP)
+    rows = [(0.0, "1111000" + p, "0000000" + c, 0.0) for p, c in zip("0000011", "0001111")]
+    assert tdc.skew(rows) == pytest.approx(-2 * tdc.FINE_STEP)
+    with pytest.raises(tdc.SimulationError):
+        tdc.skew([(0.0, "11110000", "00000000", 0.0)] * 4)
+
+
+def test_snapshots_need_every_reference_edge():
+    t = np.linspace(0, 2e-9, 2001)
+    data = {"time": t, "ref_clk": np.where((t > 0.5e-9) & (t < 0.8e-9), 0.7, 0.0)}
+    for name in tdc.PHASES + tdc.COUNTS:
+        data[name] = np.zeros_like(t)
+    with pytest.raises(tdc.SimulationError):
+        tdc.snapshots(data, [0.5e-9, 1.5e-9], 0.7)

@@ -1,0 +1,43 @@
+# Sub-sampling ring PLL for the network-on-chip clock
+
+This IP clocks the network-on-chip fabric of the switch die at 3.5 to 4.5 GHz, in 250 MHz steps, from a 250 MHz reference at ratios 14 to 18. The phase detector samples the ring oscillator directly with the reference, so the main loop has no divider, and its charge pump is a transconductor driven by the sampled voltage. A frequency finder built on a cyclic TDC (the ring's eight phases latched at a reference edge, and a ring-clocked counter) sets the band before the sampler is released. The design is a schematic on the ASAP7 predictive FinFET kit at 0.7 V ±5%, −40 to 125 °C, and every local net carries an estimated wire load.
+
+```
+ref_in ─► refbuf ─► pulsegen ──track──► sampler ◄── tap_p/n ◄──────────┐
+                       │ (ref_clk)         │ hold_p/n                    │
+                       │ pump_en ─────────►gm_pump ◄ steer, gain, preset │
+                       │                   │ vctrl, zero                 │
+                       │      window_comp ◄┴► loop_filter                │
+                       ▼                   ▼                             │
+          tdc_flops + tspc_counter ◄── taps ◄── ring (8 phases) ─────────┘
+                                         └──► outbuf ─► 100 fF clock spine
+          bias (beta multiplier) ─► gm_pump
+```
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make loop` | Builds the Python environment and runs the transistor loop at the typical corner, locking from a 30 ps phase error, and copies its lock-transient plot to `doc/plots/` |
+| `make test` | Builds the Python environment, runs the project's own tests, then `signoff run signoff/pll.toml` whole, and prints `signoff/pending` |
+
+The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Python 3 with `venv`, and the sign-off command `signoff`. The sign-off command is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+
+Other targets run one bench at one corner (`make ring`, `make loop CORNER=ss`) and the block benches (`make bench-sspd`, `make bench-support`, `make bench-tdc`).
+
+## Results
+
+RESULTS_TABLE
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One SPICE subcircuit a block, and `pll_core`, which wires them |
+| `benches/` | Bench scripts and decks; `behavioural/` holds the behavioural oscillator |
+| `pll/` | Measurement code shared by the benches |
+| `signoff/` | The sign-off configuration, its locked limits and the pending list |
+| `tests/` | Tests of the measurement code; `cases/` holds inputs written here |
+| `doc/` | Design review, failure notes and plots |
