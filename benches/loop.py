@@ -19,15 +19,16 @@ STEP_PS = 30.0
 SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", 40))
 HOLD_CYCLES = 20
 STEPS_PER_RING_CYCLE = 200
-FIRST_EDGE = 2e-9
-SWEEP_CYCLES = 18
-SWEEP_DRIFT_PS = 4.0
-SWEEP_START_PS = 36.0
+FIRST_EDGE = 1.2e-9
+SEARCH_POINTS = 8
+SEARCH_ROUNDS = 2
+SEARCH_WORKERS = 4
 RING_PATTERN = [0, 0, 1, 1, 1, 1, 0, 0]
 
-LOOP_SIGNALS = {"track": "v(xcore.track)", "tap_p": "v(xcore.tap_p)", "tap_n": "v(xcore.tap_n)",
+# phase is read on the ring nodes, since the sampler's kickback bends the tap edges it samples
+LOOP_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
                 "clk_out": "v(clk_out)", "supply": "i(vsupply)", "vctrl": "v(xcore.vctrl)", "zero": "v(xcore.zero)"}
-HELD_SIGNALS = {"track": "v(xcore.track)", "tap_p": "v(xcore.tap_p)", "tap_n": "v(xcore.tap_n)",
+HELD_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
                 "pump": "i(v.xcore.vheld_vctrl)"}
 
 
@@ -139,7 +140,7 @@ def ring_frequency(corner, band, vctrl, state, folder):
     """Free-running frequency inside the whole core, with vctrl held and no reference edge."""
     stop = 2.5e-9
     data = simulate(deck(corner, band, 0, "held", vctrl, 1.0, stop, state, HELD_SIGNALS), folder, HELD_SIGNALS)
-    rising = measure.crossings(data["time"], data["tap_p"] - data["tap_n"], 0.0, "rise")
+    rising = measure.crossings(data["time"], data["ring_p"] - data["ring_n"], 0.0, "rise")
     rising = rising[rising > 1.0e-9]
     if len(rising) < 3:
         raise SystemExit(f"the ring in {folder} gave {len(rising)} edges after 1 ns")
@@ -172,18 +173,41 @@ def lock_point(corner, state):
     return band, volts[-1], hertz[-1], kvco
 
 
-def pump_sweep(corner, band, gain, vlock, kvco, state, first_error_ps):
-    """Pump charge a cycle against timing error, swept by holding the ring a little fast, and its zero."""
-    detune = SWEEP_DRIFT_PS * 1e-12 / TREF * TARGET / kvco
-    shift = wrapped((first_error_ps - SWEEP_START_PS) * 1e-12)
-    stop = FIRST_EDGE + shift + SWEEP_CYCLES * TREF
-    data = simulate(deck(corner, band, gain, "held", vlock + detune, FIRST_EDGE + shift, stop, state, HELD_SIGNALS),
-                    corner.folder / "sweep", HELD_SIGNALS)
-    instants, errors = measure.phase_errors(data["time"], data["track"], data["tap_p"], data["tap_n"], corner.vdd, 0.0)
-    charges = np.array([window_charge(data, instant - 1e-9, instant + 3e-9) for instant in instants[:-1]])
-    errors = errors[:-1]
-    np.savetxt(corner.folder / "pump_sweep.txt", np.column_stack([errors, charges * 1e15]), header="error_ps charge_fC")
-    return pump_zero(errors, charges), errors, charges
+def pump_charge(corner, band, gain, vlock, state, shift, folder):
+    """Timing error at the first sampling instant and the pump's charge there, with vctrl and zero held."""
+    stop = FIRST_EDGE + shift + 1.2 * TREF
+    data = simulate(deck(corner, band, gain, "held", vlock, FIRST_EDGE + shift, stop, state, HELD_SIGNALS), folder, HELD_SIGNALS)
+    instants, errors = measure.phase_errors(data["time"], data["track"], data["ring_p"], data["ring_n"], corner.vdd, 0.0)
+    if len(instants) == 0:
+        raise SystemExit(f"no sampling instant in the held run {folder}")
+    return errors[0], window_charge(data, instants[0] - 1e-9, instants[0] + 0.7 * TREF)
+
+
+def locked_phase(corner, band, gain, vlock, state, first_error_ps):
+    """The pump's stable zero against timing error, bracketed in three rounds of held one-cycle runs."""
+    from concurrent.futures import ThreadPoolExecutor
+    period_ps = 1e12 / TARGET
+    targets = np.linspace(period_ps / 2, -period_ps / 2, SEARCH_POINTS, endpoint=False)
+    found = []
+    for round_ in range(SEARCH_ROUNDS):
+        folders = [corner.folder / "phase" / f"round{round_}_{k}" for k in range(len(targets))]
+        shifts = [wrapped((first_error_ps - target) * 1e-12) for target in targets]
+        with ThreadPoolExecutor(SEARCH_WORKERS) as pool:
+            found += pool.map(lambda job: pump_charge(corner, band, gain, vlock, state, *job), zip(shifts, folders))
+        errors, charges = (np.array(values) for values in zip(*sorted(found, reverse=True)))
+        high, low = bracket(errors, charges)
+        targets = np.linspace(high, low, SEARCH_POINTS + 2)[1:-1]
+    np.savetxt(corner.folder / "pump_charge.txt", np.column_stack([errors, charges * 1e15]), header="error_ps charge_fC")
+    return pump_zero(errors, charges)
+
+
+def bracket(errors, charges):
+    """The adjacent errors, falling, across which the charge goes from positive to not positive."""
+    for k in range(len(errors) - 1):
+        if charges[k] > 0 >= charges[k + 1] and errors[k] > errors[k + 1]:
+            return errors[k], errors[k + 1]
+    listing = ", ".join(f"{e:.1f} ps: {q * 1e15:.2f} fC" for e, q in zip(errors, charges))
+    raise SystemExit(f"the pump charge never falls through zero with a late ring turning early ({listing})")
 
 
 def window_charge(data, start, end):
@@ -193,12 +217,10 @@ def window_charge(data, start, end):
 
 def pump_zero(errors, charges):
     """Timing error where the charge falls through zero as the error falls, and the slope there, in C/ps."""
-    for k in range(len(errors) - 1):
-        if charges[k] > 0 >= charges[k + 1] and errors[k] > errors[k + 1]:
-            slope = (charges[k] - charges[k + 1]) / (errors[k] - errors[k + 1])
-            return errors[k] - charges[k] / slope, slope
-    listing = ", ".join(f"{e:.1f} ps: {q * 1e15:.2f} fC" for e, q in zip(errors, charges))
-    raise SystemExit(f"the pump charge never falls through zero with a late ring turning early ({listing})")
+    high, low = bracket(errors, charges)
+    q_high, q_low = charges[errors == high][0], charges[errors == low][0]
+    slope = (q_high - q_low) / (high - low)
+    return high - q_high / slope, slope
 
 
 def wrapped(seconds):
@@ -240,10 +262,10 @@ def main():
     probe = simulate(deck(corner, band, gain, "loop", vlock, FIRST_EDGE, FIRST_EDGE + 2 * TREF, state, LOOP_SIGNALS),
                      folder / "probe", LOOP_SIGNALS)
     cpu_per_cycle = (cpu_seconds() - before) / 2
-    _, raw = measure.phase_errors(probe["time"], probe["track"], probe["tap_p"], probe["tap_n"], vdd, 0.0)
+    _, raw = measure.phase_errors(probe["time"], probe["track"], probe["ring_p"], probe["ring_n"], vdd, 0.0)
 
     # locked phase from the pump's zero
-    (offset_ps, charge_slope), _, _ = pump_sweep(corner, band, gain, vlock, kvco, state, raw[0])
+    offset_ps, charge_slope = locked_phase(corner, band, gain, vlock, state, raw[0])
 
     # settling run from the phase step
     cycles = SETTLE_CYCLES + HOLD_CYCLES
@@ -252,7 +274,7 @@ def main():
     data = simulate(deck(corner, band, gain, "loop", vlock, FIRST_EDGE + shift, stop, state, LOOP_SIGNALS),
                     folder / "settle", LOOP_SIGNALS)
     t = data["time"]
-    instants, errors = measure.phase_errors(t, data["track"], data["tap_p"], data["tap_n"], vdd, offset_ps)
+    instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], vdd, offset_ps)
     if len(errors) < cycles:
         raise SystemExit(f"{len(errors)} sampling instants in a run of {cycles} cycles")
 

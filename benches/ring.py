@@ -160,14 +160,14 @@ def sampler_load(netlist):
     return "Ctap_p tap_p 0 1f\nCtap_n tap_n 0 1f"
 
 
-def simulate(name, steps, vdd, header, netlist, folder, measure_power=None):
+def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
     """Run one deck and return the frequency of each step in Hz, with any measures."""
     stop = steps[-1][4]
     wave = f"{name}.txt"
     lines = []
-    if measure_power is not None:
-        start, end = measure_power
-        for source in ("ring", "taps", "out"):
+    if measure_window is not None:
+        start, end = measure_window
+        for source in ("ring", "taps", "outbuf"):
             lines.append(f".meas tran {source}_current avg i(v{source}) from={start:.4e} to={end:.4e}")
         for net in ("clk_out", "tap_p", "tap_n"):
             lines.append(f".meas tran {net}_top max v({net}) from={start:.4e} to={end:.4e}")
@@ -222,12 +222,11 @@ def main():
     vdd = header_value(header, "vdd")
     began = time.time()
 
-    # full sweeps at both fine-control limits, and the ends at mid-rail
+    # full sweeps at both fine-control limits
     jobs = {}
     for fraction, tag in ((LOW, "low"), (HIGH, "high")):
         for number, part in enumerate(balanced_chunks(list(range(CODES)), CHUNKS)):
             jobs[f"sweep_{tag}_{number}"] = schedule(part, [fraction] * len(part))
-    jobs["ends"] = schedule([0, CODES - 1], [MIDDLE, MIDDLE])
 
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(simulate, name, steps, vdd, header, netlist, folder) for name, steps in jobs.items()}
@@ -237,7 +236,7 @@ def main():
     high = np.concatenate([results[f"sweep_high_{n}"] for n in range(CHUNKS)])
     figures = tuning_figures(low, high)
 
-    # the two codes either side of 4 GHz, stepped through the fine range
+    # the two codes either side of 4 GHz stepped through the fine range, and the ends at mid-rail
     centre = (low + high) / 2
     nearest = int(np.argmin(np.abs(centre - TARGET)))
     other = nearest + 1 if centre[nearest] > TARGET else nearest - 1
@@ -248,7 +247,9 @@ def main():
         for name, steps in lock_jobs.items():
             middle = steps[LOCK_POINTS.index(MIDDLE)]
             futures[name] = pool.submit(simulate, name, steps, vdd, header, netlist, folder, (middle[3], middle[4]))
+        ends = pool.submit(simulate, "ends", schedule([0, CODES - 1], [MIDDLE, MIDDLE]), vdd, header, netlist, folder)
         locks = {name: future.result() for name, future in futures.items()}
+        ends = ends.result()[0]
 
     middle_of = {code: locks[f"lock_{code}"][0][LOCK_POINTS.index(MIDDLE)] for code in candidates}
     band = min(candidates, key=lambda code: abs(middle_of[code] - TARGET))
@@ -261,7 +262,6 @@ def main():
     np.savetxt(folder / "ring_tuning.csv", np.column_stack([np.arange(CODES), low, high]),
                header="code f_low_hz f_high_hz", fmt=["%d", "%.6e", "%.6e"])
 
-    ends = results["ends"]
     print(f"low_ghz = {figures['low_ghz']:.4f}")
     print(f"high_ghz = {figures['high_ghz']:.4f}")
     print(f"overlap_steps = {figures['overlap_steps']:.4f}")
@@ -274,7 +274,7 @@ def main():
     print(f"lock_vctrl = {setting:.4f}")
     print(f"f_code0_ghz = {ends[0] / 1e9:.4f}")
     print(f"f_code127_ghz = {ends[1] / 1e9:.4f}")
-    for source in ("ring", "taps", "out"):
+    for source in ("ring", "taps", "outbuf"):
         print(f"{source}_power_mw = {-found[f'{source}_current'] * vdd * 1e3:.3f}")
     for net in ("clk_out", "tap_p", "tap_n"):
         print(f"{net}_swing_pct = {100 * (found[f'{net}_top'] - found[f'{net}_bottom']) / vdd:.1f}")

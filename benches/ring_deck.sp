@@ -6,7 +6,7 @@
 * supplies, one for each block so that each block's power can be read
 Vring vdd_ring 0 {vdd}
 Vtaps vdd_taps 0 {vdd}
-Vout vdd_out 0 {vdd}
+Voutbuf vdd_outbuf 0 {vdd}
 Vload vdd 0 {vdd}
 
 * band code and fine control, each through its source resistance
@@ -15,7 +15,7 @@ $sources
 * oscillator and its next stages
 Xring vdd_ring 0 vctrl band6 band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 Xtaps vdd_taps 0 p0 p1 p2 p3 p4 p5 p6 p7 tap_p tap_n tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0 out_clk taps
-Xoutbuf vdd_out 0 out_clk clk_out outbuf
+Xoutbuf vdd_outbuf 0 out_clk clk_out outbuf
 Cspine clk_out 0 100f
 
 * sampler or its stand-in, and the flop inputs

@@ -19,6 +19,8 @@ CORNERS = {
     "ff": ("FF", -40, 0.735, 0.8, 0.85),
     "ss_cold": ("SS", -40, 0.665, 1.2, 1.15),
     "ff_hot": ("FF", 125, 0.665, 0.8, 0.85),
+    "ff_slow_passives": ("FF", -40, 0.735, 1.2, 1.15),
+    "ss_fast_passives": ("SS", 125, 0.665, 0.8, 0.85),
 }
 TREF = 4e-9
 RATIO = 16
@@ -48,7 +50,7 @@ Np y a vdd vdd pmos_rvt l=20n nfin=nf
 Nn y a vss vss nmos_rvt l=20n nfin=nf
 .ends inv
 
-* taps: 35 ps source edges through 100 ohm into kit inverters, about 30 ps 20-80% while the sampler tracks
+* taps: 35 ps source edges through 100 ohm into kit inverters of 8 fins, sized for the hold load while tracking
 Vtp srcp 0 pulse({{vdd}} 0 {tdelay} 35p 35p {tring / 2 - 35e-12} {tring})
 Vtn srcn 0 pulse(0 {{vdd}} {tdelay} 35p 35p {tring / 2 - 35e-12} {tring})
 Rtp srcp inp 100
@@ -133,12 +135,16 @@ def local_slope(x, y, centre, half_width):
     return float(np.polyfit(x[inside], y[inside], 1)[0])
 
 
-def linear_range(x, y, centre, slope, tolerance=LINEAR_TOLERANCE):
-    """Span either side of centre over which y stays within tolerance of the tangent through the centre."""
+def linear_range(x, y, centre, slope, tolerance=LINEAR_TOLERANCE, floor=2.0):
+    """Span either side of centre over which y stays within tolerance of the tangent through the centre.
+
+    Within floor of the centre the tolerance is held at its value at floor, so that noise on points
+    next to the centre does not end the range.
+    """
     x, y = _pairs(x, y)
     y0 = np.interp(centre, x, y)
     line = y0 + slope * (x - centre)
-    good = np.abs(y - line) <= tolerance * np.maximum(np.abs(line - y0), 1e-30)
+    good = np.abs(y - line) <= tolerance * np.abs(slope) * np.maximum(np.abs(x - centre), floor)
     limits = []
     for side in (x > centre, x < centre):
         order = np.argsort(np.abs(x[side] - centre))
@@ -189,7 +195,8 @@ def _pairs(x, y):
 
 # benches
 
-def charge_run(corner, cwire, code, folder, step_ps, span_ps, centre_ps=0.0, margin_ps=15.0, placement=None, tag="coarse"):
+def charge_run(corner, cwire, code, folder, step_ps, span_ps, centre_ps=0.0, margin_ps=15.0, placement=None, tag="coarse",
+               reuse=False):
     """One vernier run: the taps run slow of 16 x fref, so the timing error falls by step_ps a reference cycle.
 
     placement is (first sampling instant, tap delay) from an earlier run, which centres the sweep closely.
@@ -204,7 +211,8 @@ def charge_run(corner, cwire, code, folder, step_ps, span_ps, centre_ps=0.0, mar
     text = deck(f"sspd charge {corner} code {code}", corner, cwire, front_end(gain1, gain0, tring, tdelay),
                 f".tran 1p {0.5e-9 + cycles * TREF:.4g} 0 1p", vectors)
     name = f"charge_{corner}_code{code}_{tag}"
-    run(text, Path(folder) / name, name)
+    if not (reuse and (Path(folder) / name / "out.txt").exists()):
+        run(text, Path(folder) / name, name)
     data = read_wrdata(Path(folder) / name / "out.txt", ["track", "pump_en", "tap_p", "tap_n", "hold_p", "hold_n", "ivctrl"])
     t = data["time"]
 
@@ -217,6 +225,8 @@ def charge_run(corner, cwire, code, folder, step_ps, span_ps, centre_ps=0.0, mar
     tp = float(np.median(pulse_widths(t, data["pump_en"], vdd)))
     held = np.interp(pump_rise + tp / 2, t, data["hold_p"] - data["hold_n"])
 
+    rises = crossings(t, data["tap_p"], 0.2 * vdd, "rise")
+    edges = edge_times(t, data["tap_p"], vdd, "rise")
     rows = []
     for k, instant in enumerate(instants):
         if instant < 0.5e-9 + TREF:
@@ -225,29 +235,29 @@ def charge_run(corner, cwire, code, folder, step_ps, span_ps, centre_ps=0.0, mar
         pulse = np.flatnonzero((pump_rise > instant) & (pump_rise < instant + 50e-12))
         if len(window) != 1 or len(pulse) != 1:
             raise ValueError(f"cycle at {instant:.4g} s has no single window or pump pulse")
-        rows.append((errors[k] * 1e12, charge[window[0]] * 1e15, held[pulse[0]] * 1e3))
+        edge = np.flatnonzero(rises[:len(edges)] <= instant + errors[k])
+        rows.append((errors[k] * 1e12, charge[window[0]] * 1e15, held[pulse[0]] * 1e3,
+                     edges[edge[-1]] * 1e12 if len(edge) else np.nan))
     rows = np.array(rows)
 
     # tap delay from cycles whose crossing falls well after the sampling instant, where the tap is unloaded
     late = np.flatnonzero((errors > 30e-12) & (instants > 0.5e-9 + TREF))
-    if len(late) == 0:
-        raise ValueError("no cycle with the taps crossing well after the sampling instant")
-    crossing = instants[late[0]] + errors[late[0]]
-    source = tdelay + np.round((crossing - tdelay) / tring) * tring
-    first = instants[instants > 0.5e-9 + TREF][0]
-
-    # tap edge while the sampler tracks
-    rises = crossings(t, data["tap_p"], 0.2 * vdd, "rise")
-    edges = edge_times(t, data["tap_p"], vdd, "rise")[:len(rises)]
-    tracked = [edge for rise, edge in zip(rises, edges) if np.any((instants - rise > 0) & (instants - rise < 60e-12))]
-    tap_edge = float(np.median(tracked)) if tracked else float("nan")
+    placement = None
+    if len(late):
+        crossing = instants[late[0]] + errors[late[0]]
+        source = tdelay + np.round((crossing - tdelay) / tring) * tring
+        placement = (instants[instants > 0.5e-9 + TREF][0], crossing - source)
 
     keep = np.abs(rows[:, 0] - centre_ps) <= span_ps
-    return rows[keep], tp, (first, crossing - source), tap_edge
+    return rows[keep], tp, placement
 
 
 def charge_figures(rows, tp):
-    dt, q, held = rows.T
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or rows.shape[1] < 3 or len(rows) < 3:
+        raise ValueError("charge rows must hold timing error, charge and held differential")
+    rows = rows[np.argsort(rows[:, 0])]
+    dt, q, held = rows.T[:3]
     held_zero = zero_crossing(dt, held)
     slope = -local_slope(dt, held, held_zero, 5.0)
     offset = zero_crossing(dt, q)
@@ -260,13 +270,15 @@ def charge_figures(rows, tp):
         "offset_ps": offset,
         "charge_slope_fc_ps": charge_slope,
         "gm_us": gm * 1e6,
-        "feedthrough_fc": float(np.interp(0.0, dt, q)),
+        "charge_at_zero_error_fc": float(np.interp(0.0, dt, q)) if dt.min() <= 0 <= dt.max() else float("nan"),
+        "charge_at_zero_held_fc": float(np.interp(held_zero, dt, q)),
         "linear_above_ps": above,
         "linear_below_ps": below,
         "linear_charge_fc": charge_slope * min(above, below),
         "saturation_up_ua": q.max() * 1e-15 / tp * 1e6,
         "saturation_down_ua": q.min() * 1e-15 / tp * 1e6,
         "tp_ps": tp * 1e12,
+        "tap_edge_ps": float(np.interp(offset, dt, rows[:, 3])) if rows.shape[1] > 3 else float("nan"),
     }
 
 
@@ -276,31 +288,34 @@ def bench_charge(arguments):
     codes = [int(c) for c in arguments.codes.split(",")]
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {code: pool.submit(charge_run, arguments.corner, arguments.cwire, code, folder,
-                                  arguments.step, arguments.span) for code in codes}
+                                  arguments.step, arguments.span, reuse=arguments.reuse) for code in codes}
         coarse = {code: job.result() for code, job in jobs.items()}
     nominal = 1 if 1 in coarse else codes[0]
-    rows, tp, placement, _ = coarse[nominal]
+    rows, tp, placement = coarse[nominal]
+    if placement is None:
+        raise ValueError("the coarse sweep never put the taps' crossing well after the sampling instant")
     centre = charge_figures(rows, tp)["offset_ps"]
     fine = charge_run(arguments.corner, arguments.cwire, nominal, folder, arguments.fine_step, arguments.fine_span,
-                      centre, 4.0, placement, "fine")
+                      centre, 4.0, placement, "fine", arguments.reuse)
 
     print(f"sspd charge bench, schematic, corner {arguments.corner}, cwire {arguments.cwire:g}")
     print(f"coarse sweeps of {arguments.step:g} ps over +-{arguments.span:g} ps, "
           f"fine sweep of {arguments.fine_step:g} ps over +-{arguments.fine_span:g} ps about the offset at code {nominal}")
-    print("code  sweep   S mV/ps  gm uS  fC/ps   offset ps  feedthrough fC  linear ps  linear fC  "
+    print("code  sweep   S mV/ps  gm uS  fC/ps   offset ps  q(dt=0) fC  q(held=0) fC  linear ps  linear fC  "
           "Isat up/down uA  Tp ps  tap edge ps")
     runs = [(code, "coarse", coarse[code]) for code in codes] + [(nominal, "fine", fine)]
-    for code, tag, (rows, tp, _, tap_edge) in runs:
+    for code, tag, (rows, tp, _) in runs:
         f = charge_figures(rows, tp)
         np.savetxt(folder / f"charge_{arguments.corner}_code{code}_{tag}.txt", rows, fmt="%.4f",
-                   header="timing error ps, charge into vctrl per reference cycle fC, held differential mV")
+                   header="timing error ps, charge into vctrl per reference cycle fC, held differential mV, tap edge ps")
+        if tag == "fine":
+            f["saturation_up_ua"] = f["saturation_down_ua"] = float("nan")
         print(f"{code:>4}  {tag:6}  {f['slope_mv_ps']:7.2f}  {f['gm_us']:5.1f}  {f['charge_slope_fc_ps']:.4f}  "
-              f"{f['offset_ps']:9.2f}  {f['feedthrough_fc']:14.3f}  {-f['linear_below_ps']:+.1f}/{f['linear_above_ps']:+.1f}  "
-              f"{f['linear_charge_fc']:9.3f}  {f['saturation_up_ua']:6.2f}/{f['saturation_down_ua']:6.2f}  "
-              f"{f['tp_ps']:5.1f}  {tap_edge:11.1f}")
+              f"{f['offset_ps']:9.2f}  {f['charge_at_zero_error_fc']:10.3f}  {f['charge_at_zero_held_fc']:12.3f}  "
+              f"{-f['linear_below_ps']:+.1f}/{f['linear_above_ps']:+.1f}  {f['linear_charge_fc']:9.3f}  "
+              f"{f['saturation_up_ua']:6.2f}/{f['saturation_down_ua']:6.2f}  {f['tp_ps']:5.1f}  {f['tap_edge_ps']:11.1f}")
         for key, value in f.items():
             print(f"{tag}_code{code}_{key} = {value:.5g}")
-        print(f"{tag}_code{code}_tap_edge_ps = {tap_edge:.4g}")
 
 
 def pulse_run(corner, cwire, folder):
@@ -345,55 +360,55 @@ def bench_pulses(arguments):
 
 
 def bench_preset(arguments):
+    """Preset from an empty C1, then a 17 uA load on zero, then release."""
     corner = arguments.corner
-    vdd = CORNERS[corner][2]
-    body = f"""
-Vdd vdd 0 {{vdd}}
-Vpump vddpump 0 {{vdd}}
-Vpreset preset 0 pwl(0 {{vdd}} 60n {{vdd}} 60.1n 0)
+    body = """
+Vdd vdd 0 {vdd}
+Vpump vddpump 0 {vdd}
+Vpreset preset 0 pwl(0 {vdd} 120n {vdd} 120.1n 0)
 Vpump_en pump_en 0 0
-Vhold_p hold_p 0 {{vdd/2}}
-Vhold_n hold_n 0 {{vdd/2}}
-Vgain gain1 0 0
+Vhold_p hold_p 0 {vdd/2}
+Vhold_n hold_n 0 {vdd/2}
+Vgain1 gain1 0 0
 Vgain0 gain0 0 0
 Vup steer_up 0 0
 Vdown steer_dn 0 0
-Rbias vdd vbias {{30k*rscale}}
+Rbias vdd vbias {30k*rscale}
 Nbias vbias vbias 0 0 nmos_rvt l=20n nfin=2
 Xpump vddpump 0 hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
 
-* filter with C1 empty at the start
-Rfilter vctrl zero {{20k*rscale}}
-C1 zero 0 {{9.4p*cscale}} ic=0
-C2 vctrl 0 {{0.24p*cscale}} ic=0
+* filter with both capacitors empty at the start
+Rfilter vctrl zero {20k*rscale}
+C1 zero 0 {9.4p*cscale} ic=0
+C2 vctrl 0 {0.24p*cscale} ic=0
 
-* 17 uA drawn from each node from 30 ns
-Ivctrl vctrl 0 pwl(0 0 30n 0 30.1n 17u)
-Izero zero 0 pwl(0 0 30n 0 30.1n 17u)
+Iload zero 0 pwl(0 0 80n 0 80.1n 17u 110n 17u 110.1n 0)
 """
     vectors = ["v(vctrl)", "v(zero)", "i(Vpump)"]
     name = f"preset_{corner}"
-    text = deck(f"sspd preset {corner}", corner, arguments.cwire, body, ".tran 10p 80n 0 10p uic", vectors)
+    text = deck(f"sspd preset {corner}", corner, arguments.cwire, body, ".tran 10p 140n 0 10p uic", vectors)
     run(text, Path(arguments.out) / name, name)
     data = read_wrdata(Path(arguments.out) / name / "out.txt", ["vctrl", "zero", "ipump"])
     t = data["time"]
 
-    # unloaded value just before the load, then the worst error under load
-    source = float(np.interp(29.9e-9, t, data["vctrl"]))
-    loaded = (t > 31e-9) & (t < 59.9e-9)
+    # settling to the unloaded value, then the drop under load
+    source = float(np.interp(79.9e-9, t, data["zero"]))
+    loaded = (t > 100e-9) & (t < 110e-9)
     figures = {"source_v": source}
     for node in ("vctrl", "zero"):
         error = np.abs(data[node] - source)
-        outside = np.flatnonzero((error > 7e-3) & (t < 29.9e-9))
+        outside = np.flatnonzero((error > 7e-3) & (t < 79.9e-9))
+        if len(outside) and outside[-1] + 1 >= np.flatnonzero(t < 79.9e-9)[-1]:
+            raise ValueError(f"{node} never came within 7 mV of the source before the load")
         figures[f"{node}_settle_ns"] = (t[outside[-1] + 1] if len(outside) else 0.0) * 1e9
         figures[f"{node}_loaded_error_mv"] = float(error[loaded].max()) * 1e3
-    figures["supply_preset_ua"] = -float(np.interp(29.9e-9, t, data["ipump"])) * 1e6
-    figures["supply_released_ua"] = -float(np.mean(data["ipump"][t > 70e-9])) * 1e6
+    figures["thevenin_ohm"] = figures["zero_loaded_error_mv"] * 1e-3 / 17e-6
+    figures["supply_preset_ua"] = -float(np.interp(79.9e-9, t, data["ipump"])) * 1e6
+    figures["supply_released_ua"] = -float(np.mean(data["ipump"][t > 130e-9])) * 1e6
     print(f"sspd preset bench, schematic, corner {corner}, cwire {arguments.cwire:g}")
-    print("source V  vctrl settle ns  zero settle ns  vctrl error mV at 17 uA  zero error mV at 17 uA  "
-          "supply uA preset/released")
+    print("source V  vctrl settle ns  zero settle ns  zero drop mV at 17 uA  Thevenin ohm  supply uA preset/released")
     print(f"{source:8.4f}  {figures['vctrl_settle_ns']:15.1f}  {figures['zero_settle_ns']:14.1f}  "
-          f"{figures['vctrl_loaded_error_mv']:23.2f}  {figures['zero_loaded_error_mv']:22.2f}  "
+          f"{figures['zero_loaded_error_mv']:21.2f}  {figures['thevenin_ohm']:12.0f}  "
           f"{figures['supply_preset_ua']:.0f}/{figures['supply_released_ua']:.1f}")
     for key, value in figures.items():
         print(f"{key} = {value:.5g}")
@@ -500,6 +515,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--cwire", type=float, default=0.15e-15)
     parser.add_argument("--codes", default="0,1,2,3")
+    parser.add_argument("--reuse", action="store_true", help="analyse waveforms already in the run folder")
     parser.add_argument("--step", type=float, default=2.5, help="timing error step in ps")
     parser.add_argument("--span", type=float, default=60.0, help="timing error span in ps either side")
     parser.add_argument("--fine-step", type=float, default=0.5, help="fine sweep step in ps")

@@ -28,10 +28,13 @@ foreach edge 100p 1n
   alterparam ramp = $edge
   reset
   tran 5p 120n uic
+  let vbias_end = 0
+  let t_up = 0
   meas tran vbias_end avg v(vbias) from=100n to=120n
   let target = 0.95*vbias_end
   meas tran t_up when v(vbias)=target rise=1
-  if vbias_end < 0.2
+  let t_end = time[length(time)-1]
+  if t_end < 119n | vbias_end < 0.2 | t_up < 1n
     echo start-up failed with a $edge ramp
     set failed = 1
   end
@@ -40,14 +43,18 @@ foreach edge 100p 1n
   echo vbias_ramp_$edge = $&vbias_end
 end
 
-* bias point
-op
-let vbias_v = v(vbias)
-let imirror_ua = -1e6*i(vload)/10
-let power_uw = -1e6*i(vdd)*v(vdd)
-echo vbias = $&vbias_v
+* bias point after start-up
+meas tran supply avg i(vdd) from=100n to=120n
+meas tran load avg i(vload) from=100n to=120n
+meas tran supply_voltage avg v(vdd) from=100n to=120n
+let imirror_ua = -1e6*load/10
+let power_uw = -1e6*supply*supply_voltage
+echo vbias = $&vbias_end
 echo imirror_2fin_ua = $&imirror_ua
 echo power_uw = $&power_uw
+
+* resistor scale as a number
+op
 
 * gm times loop resistance over resistor spread
 let base = v(rscale_node)

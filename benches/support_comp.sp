@@ -1,7 +1,7 @@
 support_comp: window comparator thresholds, kickback onto vctrl and power
 .include header.spice
 .include cells.spice
-.options method=trap
+.options method=gear
 
 .param ratio_lo=0.25 ratio_hi=0.75 rearm_level=0
 .param period=2n span=0.03 settle=20n slope=0.5e6
@@ -70,7 +70,7 @@ foreach state 0 1
   end
   reset
 
-  * keep the step at 2 ps: at 10 ps the kit's models stop at the clock edges with a time step too small
+  * keep gear and a 2 ps step: trap, or a 10 ps step, stalls the solver at random latch edges
   tran 2p 220n 0 2p
   let half = $vdd_value/2
   let vth_lo = -1
@@ -81,7 +81,8 @@ foreach state 0 1
   meas tran vth_hi find v(vctrl) at=t_hi
   meas tran above_early max v(above) from=10n to=100n
   meas tran below_late max v(below) from=130n to=220n
-  if vth_lo < 0 | vth_hi < 0 | above_early > half | below_late > half
+  let t_end = time[length(time)-1]
+  if t_end < 219n | vth_lo < 0 | vth_hi < 0 | above_early > half | below_late > half
     echo window comparator did not switch once in rearm state $state
     set failed = 1
   end
@@ -125,6 +126,11 @@ let kick_fall_fc = 1e15*(q_fall - leak*30n)
 let leak_pa = 1e12*leak
 let ripple_uv = 1e6*ripple
 let power_uw = -1e6*supply*$vdd_value
+let t_end = time[length(time)-1]
+if t_end < 159n
+  echo kickback run stopped early
+  set failed = 1
+end
 echo kickback_rise_fc = $&kick_rise_fc
 echo kickback_fall_fc = $&kick_fall_fc
 echo input_leakage_pa = $&leak_pa

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,11 +16,12 @@ from pll.ngspice import SimulationError, corner_files, header_value, measures, r
 RING_PERIOD = 250e-12
 PHASE_EDGE = 25e-12
 REF_EDGE = 20e-12
-REF_PERIOD = 4e-9
 FINE_STEP = 3e-12
 FINE_SPAN = 18e-12
 FINE_CENTRE = -20e-12
 STATES = 127
+GATED_PHASE = "00001111"
+GATED_COUNT = "00000000"
 PHASES = [f"phase{k}" for k in range(7, -1, -1)]
 COUNTS = [f"count{k}" for k in range(7, -1, -1)]
 
@@ -136,7 +138,7 @@ def phase_sources():
         lines += [f"Vphase{k} source{k} 0 pulse(0 {{vdd}} {start:.6g} {PHASE_EDGE:.3g} {PHASE_EDGE:.3g} "
                   f"{RING_PERIOD / 2 - PHASE_EDGE:.6g} {RING_PERIOD:.6g})",
                   f"Rphase{k} source{k} drive{k} {{100*rscale}}",
-                  f"Xphase{k} vdd 0 drive{k} tdc{k} buffer nf=4",
+                  f"Xphase{k} vdd 0 drive{k} tdc{k} tdc_bench_buffer nf=4",
                   f"Cload{k} tdc{k} 0 {{1f*cscale}}",
                   f"Cw_tdc{k} tdc{k} 0 {{cwire}}"]
     return "\n".join(lines)
@@ -155,10 +157,10 @@ def deck(header, netlist, rises, highs, enable, stop, windows):
 .include {netlist}
 .options method=trap
 
-.subckt buffer vdd vss a y nf=1
+.subckt tdc_bench_buffer vdd vss a y nf=1
 Np y a vdd vdd pmos_rvt l=20n nfin=nf
 Nn y a vss vss nmos_rvt l=20n nfin=nf
-.ends buffer
+.ends tdc_bench_buffer
 
 Vdd vdd 0 {{vdd}}
 Vcell vcell 0 {{vdd}}
@@ -180,7 +182,7 @@ Xcounter vcell 0 tdc0 ref_clk enable {' '.join(COUNTS)} tspc_counter
 * logic inputs
 {loads}
 
-.tran 2p {stop:.6e} 0 2p
+.tran 2p {stop:.6e} 0 2p uic
 .control
 run
 {meters}
@@ -193,30 +195,34 @@ wrdata outputs.txt {vectors}
 def schedule():
     """Name, reference rises, high times, enable time, stop time, power windows and gated arrivals of each deck."""
     t = RING_PERIOD
+    gap = max(3, math.ceil(0.95e-9 / t - 1e-9))
     fine = int(round(2 * FINE_SPAN / FINE_STEP)) + 1
 
     # gated, one 250 MHz period enabled, even sixteenths of a cycle, then a sweep across a tdc0 falling edge
+    start = math.ceil(7e-9 / t - 1e-9) * t
     rises = [0.5e-9, 3e-9]
-    rises += [7e-9 + i * (3 * t + t / 16) for i in range(16)]
-    first = 7e-9 + 16 * (3 * t + t / 16) + 3 * t + t / 2 + FINE_CENTRE - FINE_SPAN
-    rises += [first + i * (3 * t + FINE_STEP) for i in range(fine)]
-    highs = [1e-9, 2e-9] + [1.5 * t] * (len(rises) - 2)
+    rises += [start + i * (gap * t + t / 16) for i in range(16)]
+    first = start + 16 * (gap * t + t / 16) + gap * t + t / 2 + FINE_CENTRE - FINE_SPAN
+    rises += [first + i * (gap * t + FINE_STEP) for i in range(fine)]
+    highs = [1e-9, 2e-9] + [gap * t / 2] * (len(rises) - 2)
     windows = {"gated_current": (0.25e-9, 2.25e-9), "active_current": (2.75e-9, 6.75e-9)}
-    even = ("even", rises, highs, 2.4e-9, rises[-1] + 3 * t, windows, 1)
+    even = ("even", rises, highs, 2.4e-9, rises[-1] + gap * t, windows, 1)
 
     # odd sixteenths, then a sweep across the rising edge on which the count wraps, 127 rises after the enable
-    rises = [1e-9 + t / 32 + i * (6 * t + t / 16) for i in range(16)]
+    rises = [4 * t + t / 32 + i * (math.ceil(1.5 * gap) * t + t / 16) for i in range(16)]
     wrap_rise = (STATES + 1) * t + FINE_CENTRE
-    rises += [wrap_rise + (i - fine // 2) * (3 * t + FINE_STEP) for i in range(fine)]
-    highs = [1.5 * t] * len(rises)
-    odd = ("odd", rises, highs, 0.41e-9, rises[-1] + 3 * t, {}, 0)
+    while wrap_rise - (fine // 2 + 1) * (gap * t + FINE_STEP) < rises[-1]:
+        wrap_rise += STATES * t
+    rises += [wrap_rise + (i - fine // 2) * (gap * t + FINE_STEP) for i in range(fine)]
+    highs = [gap * t / 2] * len(rises)
+    odd = ("odd", rises, highs, 1.64 * t, rises[-1] + gap * t, {}, 0)
     return [even, odd]
 
 
 # results
 
 def snapshots(data, rises, vdd):
-    """Decoded eighths or the error met, settling time and expected eighths for each reference rise."""
+    """Edge time, phase and count words (None if any bit is between the rails), and the settling times of all outputs and of the phase outputs, for each reference rise."""
     t = data["time"]
     edges = crossings(t, data["ref_clk"], vdd / 2, "rise")
     if len(edges) != len(rises):
@@ -232,20 +238,22 @@ def snapshots(data, rises, vdd):
 
         # last output crossing before the sample
         window = (t > edge) & (t < t[sample])
-        settle = 0.0
-        for name in PHASES + COUNTS:
-            moved = crossings(t[window], data[name][window], vdd / 2, "rise")
-            moved = np.concatenate([moved, crossings(t[window], data[name][window], vdd / 2, "fall")])
-            if len(moved):
-                settle = max(settle, moved.max() - edge)
-        results.append((edge, words[PHASES[0]], words[COUNTS[0]], settle))
+        settle = {}
+        for group in (PHASES, COUNTS):
+            settle[group[0]] = 0.0
+            for name in group:
+                moved = [crossings(t[window], data[name][window], vdd / 2, edge_kind) for edge_kind in ("rise", "fall")]
+                moved = np.concatenate(moved)
+                if len(moved):
+                    settle[group[0]] = max(settle[group[0]], moved.max() - edge)
+        results.append((edge, words[PHASES[0]], words[COUNTS[0]], max(settle.values()), settle[PHASES[0]]))
     return results
 
 
 def check(results):
     """Arrivals, count errors, phase errors and the worst settling time."""
     positions, expected, slips, phase_faults = [], [], 0, 0
-    for edge, phase, count, settle in results:
+    for edge, phase, count, *_ in results:
         if phase is None:
             phase_faults += 1
             continue
@@ -283,14 +291,17 @@ def flip(values):
 
 def skew(results):
     """Where count0 turns against where phase0 turns in a fine sweep, in ps, positive when the counter decides later."""
-    if any(r[1] is None or r[2] is None for r in results):
-        raise SimulationError("a fine sweep has outputs between the rails")
-    phase0 = [r[1][-1] for r in results]
-    count0 = [r[2][-1] for r in results]
+    decided = [r for r in results if r[1] is not None and r[2] is not None]
+    phase0 = [r[1][-1] for r in decided]
+    count0 = [r[2][-1] for r in decided]
     return (flip(count0) - flip(phase0)) * FINE_STEP
 
 
 def main():
+    global RING_PERIOD
+    parser = argparse.ArgumentParser(description="TDC flops and counter against an eight-phase source")
+    parser.add_argument("--ring-ghz", type=float, default=4.0)
+    RING_PERIOD = 1e-9 / parser.parse_args().ring_ghz
     header, netlist, folder = corner_files()
     vdd = header_value(header, "vdd")
 
@@ -303,21 +314,26 @@ def main():
         missing = [w for w in windows if w not in found]
         if missing:
             raise SimulationError(f"{name}: no value for {', '.join(missing)}")
-        results = snapshots(data, rises, vdd)[gated:]
+        results = snapshots(data, rises, vdd)
+        held = sum(r[1] != GATED_PHASE or r[2] != GATED_COUNT for r in results[:gated])
+        results = results[gated:]
         fine = int(round(2 * FINE_SPAN / FINE_STEP)) + 1
-        return check(results) + (skew(results[-fine:]),), found
+        phase_settle = max(r[4] for r in results)
+        return check(results) + (skew(results[-fine:]), phase_settle, held), found
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         outcomes = list(pool.map(simulate, schedule()))
 
     totals = [o[0] for o in outcomes]
     found = outcomes[0][1]
-    print("figures from the schematic, eight-phase source at 4 GHz through kit inverters")
+    print(f"figures from the schematic, eight-phase source at {1e-9 / RING_PERIOD:.2f} GHz through kit inverters")
     print(f"arrivals = {sum(t[0] for t in totals)}")
     print(f"count_errors = {sum(t[1] for t in totals)}")
     print(f"phase_errors = {sum(t[2] for t in totals)}")
     print(f"settle_ps = {max(t[3] for t in totals) * 1e12:.1f}")
+    print(f"phase_settle_ps = {max(t[5] for t in totals) * 1e12:.1f}")
     print(f"skew_ps = {max((t[4] for t in totals), key=abs) * 1e12:.1f}")
+    print(f"gated_level_errors = {sum(t[6] for t in totals)}")
     print(f"gated_uw = {-found['gated_current'] * vdd * 1e6:.3f}")
     print(f"active_uw = {-found['active_current'] * vdd * 1e6:.1f}")
 

@@ -1,5 +1,5 @@
 .subckt bias vdd vss vbias
-* 2 fins rvt, like the pump mirrors: 10 uA at 0.40 V
+* 2 fins rvt, like the pump mirrors: 10 uA at 0.41 V
 Nref vbias vbias vss vss nmos_rvt l=20n nfin=2
 * 8 fins: four times the reference width
 Nwide pgate vbias source vss nmos_rvt l=20n nfin=8

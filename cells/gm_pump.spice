@@ -14,6 +14,7 @@ Npe3 en en_b vdd vdd pmos_rvt l=20n nfin=2
 Nne3 en en_b vss vss nmos_rvt l=20n nfin=2
 
 * degenerated pseudo-differential inputs
+* 3, 2 and 4 fins a side: 20, 33, 47 and 60 uS over the gain codes, set by the resistors
 Nin0 dn hold_n sn0 vss nmos_slvt l=20n nfin=3
 Rin0 sn0 vss {40k*rscale}
 Nin1 dn hold_n sn1 vss nmos_slvt l=20n nfin=2
@@ -42,14 +43,14 @@ Nnm2 x z vss vss nmos_lvt l=20n nfin=4
 
 * output switches
 * x is lifted and y lowered while off, so both switches see a reverse gate bias from vctrl and leak little at 125 C
-Npo vctrl en_b y vdd pmos_lvt l=20n nfin=3
+Npo vctrl en_b y vdd pmos_rvt l=20n nfin=4
 Nny y en_b vss vss nmos_rvt l=20n nfin=2
-Nno vctrl en x vss nmos_lvt l=20n nfin=3
+Nno vctrl en x vss nmos_rvt l=20n nfin=4
 Npx x en vdd vdd pmos_rvt l=20n nfin=2
 
 * steering down
 Nsd1 zero steer_dn a vss nmos_rvt l=20n nfin=4
-Nsd2 a vbias c vss nmos_rvt l=20n nfin=3
+Nsd2 a vbias c vss nmos_rvt l=20n nfin=5
 Nsd3 c steer_dn f vss nmos_rvt l=20n nfin=8
 Nsd4 f preset_b vss vss nmos_rvt l=20n nfin=8
 Nsd5 a steer_dn vdd vdd pmos_rvt l=20n nfin=1
@@ -62,17 +63,18 @@ Nsu4 nu preset_b vss vss nmos_rvt l=20n nfin=1
 Nsu5 gu vbias vss vss nmos_rvt l=20n nfin=1
 Nsu6 gu gu vdd vdd pmos_rvt l=20n nfin=2
 Nsu7 h up_b vdd vdd pmos_rvt l=20n nfin=8
-Nsu8 b gu h vdd pmos_rvt l=20n nfin=6
-Nsu9 zero up_b b vdd pmos_rvt l=20n nfin=4
+Nsu8 b gu h vdd pmos_rvt l=20n nfin=10
+Nsu9 zero up_b b vdd pmos_rvt l=20n nfin=3
 Nsu10 b up_b vss vss nmos_rvt l=20n nfin=1
 
 * preset source
-* m rises to vdd when the footer is off, so the pass devices are reverse biased and draw no current
+* m rises to vdd when the footer is off, so the pass device is reverse biased and the divider draws no current.
+* only zero is driven and vctrl follows through the filter resistor, since a second pass device would double the leakage in lock.
 Rmu vdd m {250*rscale}
-Rmd m md {220*rscale}
-Nmd md preset_on vss vss nmos_rvt l=20n nfin=200
-Nmv vctrl preset_on m vss nmos_rvt l=20n nfin=200
-Nmz zero preset_on m vss nmos_rvt l=20n nfin=200
+Rmd m md {190*rscale}
+Nmd md preset_on vss vss nmos_rvt l=20n nfin=100
+* 32 fins: gate leakage at 75% of vdd stays under 100 pA at tt
+Nmz zero preset_on m vss nmos_rvt l=20n nfin=32
 
 Cw_preset_b preset_b vss {cwire}
 Cw_preset_on preset_on vss {cwire}

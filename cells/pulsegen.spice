@@ -1,6 +1,7 @@
 .subckt pulsegen vdd vss ref_clk track track_b pump_en
 
-* replica ring stages
+* track delay
+* 32 fins of load: an 80 ps track window
 Np1 s1 ref_clk vdd vdd pmos_rvt l=20n nfin=1
 Nn1 s1 ref_clk vss vss nmos_rvt l=20n nfin=1
 Nc1 vss s1 vss vss nmos_rvt l=20n nfin=32
@@ -13,6 +14,7 @@ Np3 s3 s2 vdd vdd pmos_rvt l=20n nfin=1
 Nn3 s3 s2 vss vss nmos_rvt l=20n nfin=1
 
 * track window
+* 8 fins: the sampler's 32 fins of gate on each phase
 Np4 track_b ref_clk vdd vdd pmos_rvt l=20n nfin=8
 Np5 track_b s3 vdd vdd pmos_rvt l=20n nfin=8
 Nn4 track_b ref_clk mid vss nmos_rvt l=20n nfin=8

@@ -9,7 +9,7 @@ Nn2 n2 n1 vss vss nmos_rvt l=20n nfin=4
 Np3 n3 n2 vdd vdd pmos_rvt l=20n nfin=8
 Nn3 n3 n2 vss vss nmos_rvt l=20n nfin=8
 
-* 16 fins: under 20 ps edge into 10 flop clocks and pulsegen
+* 16 fins: 7 ps edges into 10 flop clocks and pulsegen
 Np4 ref_clk n3 vdd vdd pmos_rvt l=20n nfin=16
 Nn4 ref_clk n3 vss vss nmos_rvt l=20n nfin=16
 

@@ -1,7 +1,7 @@
 .subckt ring vdd vss vctrl band6 band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7
 
 * stage inverters
-* 64 fins: 6.5 GHz at code 0 and about 1.5 mW
+* 64 fins: 6.6 GHz at code 0, 1.3 mW at 4 GHz
 Nstage0n p0 p3 tail vss nmos_rvt l=20n nfin=64
 Nstage0p p0 p3 vdd vdd pmos_rvt l=20n nfin=64
 Nstage1n p1 p4 tail vss nmos_rvt l=20n nfin=64
@@ -39,9 +39,9 @@ Nkeep7n p7 p3 tail vss nmos_rvt l=20n nfin=16
 Nkeep7p p7 p3 vdd vdd pmos_rvt l=20n nfin=16
 
 * footer
-* 200 fins: starves lightly, tail near 40 mV
+* 200 fins: starves lightly, tail near 50 mV
 Nfixed tail vdd vss vss nmos_rvt l=20n nfin=200
-* 160 fins, two stacked: 2% fine span over 25 to 75% of vdd, double length for flicker noise
+* 160 fins, two stacked: 2.4% fine span at 4 GHz over 25 to 75% of vdd, double length for flicker noise
 Ntune1 tail vctrl stack vss nmos_rvt l=20n nfin=160
 Ntune2 stack vctrl vss vss nmos_rvt l=20n nfin=160
 
@@ -58,7 +58,7 @@ Cfixed_p7 p7 vss {6f*cscale}
 
 * band capacitors
 * the channel of a switch that is on is the band capacitor, so each source is left floating and only
-* the drain overlap loads the node when off. 23.2 fins a code give 2.4:1 in period over the codes.
+* the drain overlap loads the node when off. 23.2 fins a code give 2.5:1 in period over the codes.
 * every switch is 4.2 fins short of its binary weight, since the wire load on its source counts as 4.2 fins.
 Nband6_p0 p0 band6 cap6_p0 vss nmos_rvt l=20n nfin=1485
 Nband6_p1 p1 band6 cap6_p1 vss nmos_rvt l=20n nfin=1485

@@ -1,6 +1,7 @@
 .subckt sampler vdd vss tap_p tap_n track track_b hold_p hold_n
 
 * positive side
+* 8 fins: about 700 ohm at mid-rail, half-size dummies on both sides
 Nsp tap_p track hold_p vss nmos_slvt l=20n nfin=8
 Npsp tap_p track_b hold_p vdd pmos_slvt l=20n nfin=8
 Ndhp hold_p track_b hold_p vss nmos_slvt l=20n nfin=4

@@ -21,20 +21,21 @@ Nsel_tap30_p tap30 rearm_b ref_lo vdd pmos_rvt l=20n nfin=1
 
 * input isolation
 * 82 kohm and equal caps match the ladder side, so both inputs recover alike from the kick
+* the upper comparator's nmos pair and the lower one's pmos pair share sense, and their kicks largely cancel there
 Riso vctrl sense {82k*rscale}
 Csense sense vss {20f*cscale}
 Cref_hi ref_hi vss {20f*cscale}
 Cref_lo ref_lo vss {20f*cscale}
 
 * clock buffer
-Nclk1_n clk_b clk_cmp vss vss nmos_rvt l=20n nfin=1
-Nclk1_p clk_b clk_cmp vdd vdd pmos_rvt l=20n nfin=1
+Nclk1_n clk_b clk_cmp vss vss nmos_rvt l=20n nfin=2
+Nclk1_p clk_b clk_cmp vdd vdd pmos_rvt l=20n nfin=2
 Nclk2_n clk clk_b vss vss nmos_rvt l=20n nfin=2
 Nclk2_p clk clk_b vdd vdd pmos_rvt l=20n nfin=2
 
 * comparator hi
 Ntail_hi tail_hi clk vss vss nmos_lvt l=20n nfin=2
-* 1 fin slvt: keeps kickback small and works near 0.17 V
+* 1 fin slvt: keeps kickback small
 Ninp_hi drain_p_hi sense tail_hi vss nmos_slvt l=20n nfin=1
 Ninn_hi drain_n_hi ref_hi tail_hi vss nmos_slvt l=20n nfin=1
 Nlatch_n1_hi out_n_hi out_p_hi drain_p_hi vss nmos_lvt l=20n nfin=1
@@ -64,33 +65,32 @@ Nout_n_hi above q_b_hi vss vss nmos_rvt l=20n nfin=1
 Nout_p_hi above q_b_hi vdd vdd pmos_rvt l=20n nfin=1
 
 * comparator lo
-Ntail_lo tail_lo clk vss vss nmos_lvt l=20n nfin=2
-* 1 fin slvt: keeps kickback small and works near 0.17 V
-Ninp_lo drain_p_lo ref_lo tail_lo vss nmos_slvt l=20n nfin=1
-Ninn_lo drain_n_lo sense tail_lo vss nmos_slvt l=20n nfin=1
-Nlatch_n1_lo out_n_lo out_p_lo drain_p_lo vss nmos_lvt l=20n nfin=1
-Nlatch_n2_lo out_p_lo out_n_lo drain_n_lo vss nmos_lvt l=20n nfin=1
-Nlatch_p1_lo out_n_lo out_p_lo vdd vdd pmos_lvt l=20n nfin=1
-Nlatch_p2_lo out_p_lo out_n_lo vdd vdd pmos_lvt l=20n nfin=1
-Npre1_lo out_n_lo clk vdd vdd pmos_lvt l=20n nfin=1
-Npre2_lo out_p_lo clk vdd vdd pmos_lvt l=20n nfin=1
-Npre3_lo drain_p_lo clk vdd vdd pmos_lvt l=20n nfin=1
-Npre4_lo drain_n_lo clk vdd vdd pmos_lvt l=20n nfin=1
+* pmos inputs, because an nmos pair near 0.17 V does not resolve at ss and -40 C
+Ntail_lo tail_lo clk_b vdd vdd pmos_lvt l=20n nfin=2
+Ninp_lo drain_p_lo sense tail_lo vdd pmos_slvt l=20n nfin=1
+Ninn_lo drain_n_lo ref_lo tail_lo vdd pmos_slvt l=20n nfin=1
+Nlatch_p1_lo out_n_lo out_p_lo drain_p_lo vdd pmos_lvt l=20n nfin=1
+Nlatch_p2_lo out_p_lo out_n_lo drain_n_lo vdd pmos_lvt l=20n nfin=1
+Nlatch_n1_lo out_n_lo out_p_lo vss vss nmos_lvt l=20n nfin=1
+Nlatch_n2_lo out_p_lo out_n_lo vss vss nmos_lvt l=20n nfin=1
+Npre1_lo out_n_lo clk_b vss vss nmos_lvt l=20n nfin=1
+Npre2_lo out_p_lo clk_b vss vss nmos_lvt l=20n nfin=1
+Npre3_lo drain_p_lo clk_b vss vss nmos_lvt l=20n nfin=1
+Npre4_lo drain_n_lo clk_b vss vss nmos_lvt l=20n nfin=1
 
 * hold latch lo
-* buffer the outputs so the latch state does not load one side and add hysteresis
 Nbuf_set_n_lo set_lo out_n_lo vss vss nmos_rvt l=20n nfin=1
 Nbuf_set_p_lo set_lo out_n_lo vdd vdd pmos_rvt l=20n nfin=1
 Nbuf_reset_n_lo reset_lo out_p_lo vss vss nmos_rvt l=20n nfin=1
 Nbuf_reset_p_lo reset_lo out_p_lo vdd vdd pmos_rvt l=20n nfin=1
-Nq_na_lo q_lo reset_lo vss vss nmos_rvt l=20n nfin=1
-Nq_nb_lo q_lo q_b_lo vss vss nmos_rvt l=20n nfin=1
-Nq_pa_lo q_stack_lo reset_lo vdd vdd pmos_rvt l=20n nfin=1
-Nq_pb_lo q_lo q_b_lo q_stack_lo vdd pmos_rvt l=20n nfin=1
-Nq_b_na_lo q_b_lo set_lo vss vss nmos_rvt l=20n nfin=1
-Nq_b_nb_lo q_b_lo q_lo vss vss nmos_rvt l=20n nfin=1
-Nq_b_pa_lo q_b_stack_lo set_lo vdd vdd pmos_rvt l=20n nfin=1
-Nq_b_pb_lo q_b_lo q_lo q_b_stack_lo vdd pmos_rvt l=20n nfin=1
+Nq_na_lo q_lo set_lo q_stack_lo vss nmos_rvt l=20n nfin=1
+Nq_nb_lo q_stack_lo q_b_lo vss vss nmos_rvt l=20n nfin=1
+Nq_pa_lo q_lo set_lo vdd vdd pmos_rvt l=20n nfin=1
+Nq_pb_lo q_lo q_b_lo vdd vdd pmos_rvt l=20n nfin=1
+Nq_b_na_lo q_b_lo reset_lo q_b_stack_lo vss nmos_rvt l=20n nfin=1
+Nq_b_nb_lo q_b_stack_lo q_lo vss vss nmos_rvt l=20n nfin=1
+Nq_b_pa_lo q_b_lo reset_lo vdd vdd pmos_rvt l=20n nfin=1
+Nq_b_pb_lo q_b_lo q_lo vdd vdd pmos_rvt l=20n nfin=1
 Nout_n_lo below q_b_lo vss vss nmos_rvt l=20n nfin=1
 Nout_p_lo below q_b_lo vdd vdd pmos_rvt l=20n nfin=1
 

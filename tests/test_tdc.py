@@ -133,3 +133,21 @@ def test_snapshots_need_every_reference_edge():
         data[name] = np.zeros_like(t)
     with pytest.raises(tdc.SimulationError):
         tdc.snapshots(data, [0.5e-9, 1.5e-9], 0.7)
+
+
+def test_snapshot_words_and_settling_times():
+    t = np.linspace(0, 2e-9, 20001)
+    step = lambda at: np.where(t > at, 0.7, 0.0)
+    data = {"time": t, "ref_clk": np.where((t > 0.5e-9) & (t < 0.8e-9), 0.7, 0.0)}
+    phase, count = "11000011", "1111110" + "1"
+    for name, bit in zip(tdc.PHASES, phase):
+        data[name] = step(0.55e-9) if bit == "1" else np.zeros_like(t)
+    for name, bit in zip(tdc.COUNTS, count):
+        data[name] = step(0.8e-9) if bit == "1" else np.zeros_like(t)
+    data["count0"] = np.where(t > 0.9e-9, 0.3, 0.0)
+    (edge, phase_word, count_word, settle, phase_settle), = tdc.snapshots(data, [0.5e-9], 0.7)
+    assert edge == pytest.approx(0.5e-9, abs=1e-12)
+    assert phase_word == phase
+    assert count_word is None
+    assert phase_settle == pytest.approx(50e-12, abs=1e-12)
+    assert settle == pytest.approx(300e-12, abs=1e-12)
