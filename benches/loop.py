@@ -20,6 +20,7 @@ SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", 40))
 HOLD_CYCLES = 20
 STEPS_PER_RING_CYCLE = 200
 FIRST_EDGE = 1.2e-9
+POWER_UP = 30e-9
 SEARCH_POINTS = 8
 SEARCH_ROUNDS = 2
 SEARCH_WORKERS = 4
@@ -68,7 +69,7 @@ def deck(corner, band, gain, mode, vctrl, ref_delay, stop, state=None, signals=N
     gain_sources = "\n".join(f"Vgain{1 - k} gainsrc{1 - k} 0 {level * vdd}\nRgain{1 - k} gainsrc{1 - k} gain{1 - k} 1k"
                              for k, level in enumerate(bits(gain, 2)))
     if mode == "still":
-        start, control = "", "op\nprint all"
+        start, control = "", f"tran 20p {POWER_UP:.3g} 0 50p uic\nset filetype=ascii\nwrite start.raw"
     else:
         ring = " ".join(f"v(xcore.p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
         given = {node: volts for node, volts in state.items() if mode == "loop" or node not in ("xcore.vctrl", "xcore.zero")}
@@ -127,13 +128,27 @@ def simulate(text, folder, signals):
 
 
 def operating_point(corner, band, gain, vctrl, folder):
-    """Every node at the start, found with the ring held still, since no operating point exists with it running."""
-    log = ngspice.run(deck(corner, band, gain, "still", vctrl, FIRST_EDGE, 0), folder, "start")
-    state = {node: float(volts) for node, volts in re.findall(r"(?m)^([a-z][\w.]*) = ([-+0-9.e]+)$", log)
-             if node.startswith("xcore.") and not re.match(r"xcore\.p\d$", node)}
+    """Every node after a power-up with the ring held still and no reference, since the latches have no unique operating point."""
+    ngspice.run(deck(corner, band, gain, "still", vctrl, 1.0, 0), folder, "start")
+    state = {node: volts for node, volts in last_point(Path(folder) / "start.raw").items()
+             if re.fullmatch(r"xcore\.[\w.]+", node) and not re.fullmatch(r"xcore\.p\d", node)}
     if "xcore.vctrl" not in state:
-        raise SystemExit(f"the start-up operating point in {folder} lacks vctrl")
+        raise SystemExit(f"the power-up run in {folder} gave no vctrl")
     return state
+
+
+def last_point(path):
+    """Node voltages at the last time point of an ASCII raw file."""
+    head, _, values = Path(path).read_text().partition("Values:")
+    width = int(re.search(r"No\. Variables:\s+(\d+)", head)[1])
+    points = int(re.search(r"No\. Points:\s+(\d+)", head)[1])
+    columns = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)\s*$", head.split("\nVariables:")[1])
+    numbers = values.split()
+    if len(columns) != width or len(numbers) != points * (width + 1) or int(numbers[-(width + 1)]) != points - 1:
+        raise SystemExit(f"{path} is not {points} points of {width} vectors")
+    last = numbers[-width:]
+    return {name[2:-1].lower(): float(last[int(index)]) for index, name, kind in columns
+            if kind == "voltage" and name.startswith("v(")}
 
 
 def ring_frequency(corner, band, vctrl, state, folder):

@@ -202,10 +202,13 @@ def charge_run(corner, cwire, code, folder, step_ps, span_ps, centre_ps=0.0, mar
     placement is (first sampling instant, tap delay) from an earlier run, which centres the sweep closely.
     """
     vdd = CORNERS[corner][2]
-    cycles = int(np.ceil(2 * (span_ps + margin_ps) / step_ps)) + 2
+
+    # the loaded taps move the measured error by as little as half the source step near the locked phase
+    sweep_ps = 2 * span_ps + margin_ps if placement else span_ps + margin_ps
+    cycles = int(np.ceil(2 * sweep_ps / step_ps)) + 2
     tring = (TREF - step_ps * 1e-12) / RATIO
     instant, delay = placement if placement else (4.68e-9, 25e-12)
-    tdelay = (instant + (centre_ps + span_ps + margin_ps) * 1e-12 - delay) % tring
+    tdelay = (instant + (centre_ps + sweep_ps) * 1e-12 - delay) % tring
     gain1, gain0 = CODES[code]
     vectors = ["v(track)", "v(pump_en)", "v(tap_p)", "v(tap_n)", "v(hold_p)", "v(hold_n)", "i(Vvctrl)"]
     text = deck(f"sspd charge {corner} code {code}", corner, cwire, front_end(gain1, gain0, tring, tdelay),

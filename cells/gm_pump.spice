@@ -71,8 +71,8 @@ Nsu10 b up_b vss vss nmos_rvt l=20n nfin=1
 * m rises to vdd when the footer is off, so the pass device is reverse biased and the divider draws no current.
 * only zero is driven and vctrl follows through the filter resistor, since a second pass device would double the leakage in lock.
 Rmu vdd m {250*rscale}
-Rmd m md {190*rscale}
-Nmd md preset_on vss vss nmos_rvt l=20n nfin=100
+Rmd m md {220*rscale}
+Nmd md preset_on vss vss nmos_rvt l=20n nfin=200
 * 32 fins: gate leakage at 75% of vdd stays under 100 pA at tt
 Nmz zero preset_on m vss nmos_rvt l=20n nfin=32
 

@@ -12,7 +12,7 @@ Nclock_driver_n sense_clock sense_clock_b vss vss nmos_rvt l=20n nfin=6
 
 * sense amplifiers
 * each compares tdc_k with its complement tdc_k+4 at their crossing, so phase_k+4 is always the inverse of phase_k
-* 3 fins input on 4 fins tail: phase outputs settle within 70 ps of the reference at ss
+* 3 fins input on 4 fins tail: phase outputs settle within 170 ps of the reference at ss
 Ntail0 tail0 sense_clock vss vss nmos_rvt l=20n nfin=4
 Ninput0_p drain0_p tdc0 tail0 vss nmos_rvt l=20n nfin=3
 Ninput0_n drain0_n tdc4 tail0 vss nmos_rvt l=20n nfin=3

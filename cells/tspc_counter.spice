@@ -15,12 +15,15 @@ Nrise_driver_p rise rise_gated vdd vdd pmos_rvt l=20n nfin=4
 Nrise_driver_n rise rise_gated vss vss nmos_rvt l=20n nfin=4
 Nrise_b_driver_p rise_b rise vdd vdd pmos_rvt l=20n nfin=4
 Nrise_b_driver_n rise_b rise vss vss nmos_rvt l=20n nfin=4
+* the falling clock is buffered twice, so that both synchronisers close three gates after their tdc0 edge
 Nfall_gate_tdc0_p fall_gate_stack tdc0 vdd vdd pmos_rvt l=20n nfin=2
-Nfall_gate_enable_b_p fall enable_b fall_gate_stack vdd pmos_rvt l=20n nfin=2
-Nfall_gate_tdc0_n fall tdc0 vss vss nmos_rvt l=20n nfin=1
-Nfall_gate_enable_b_n fall enable_b vss vss nmos_rvt l=20n nfin=1
-Nfall_b_driver_p fall_b fall vdd vdd pmos_rvt l=20n nfin=1
-Nfall_b_driver_n fall_b fall vss vss nmos_rvt l=20n nfin=1
+Nfall_gate_enable_b_p fall_gated enable_b fall_gate_stack vdd pmos_rvt l=20n nfin=2
+Nfall_gate_tdc0_n fall_gated tdc0 vss vss nmos_rvt l=20n nfin=1
+Nfall_gate_enable_b_n fall_gated enable_b vss vss nmos_rvt l=20n nfin=1
+Nfall_b_driver_p fall_b fall_gated vdd vdd pmos_rvt l=20n nfin=2
+Nfall_b_driver_n fall_b fall_gated vss vss nmos_rvt l=20n nfin=2
+Nfall_driver_p fall fall_b vdd vdd pmos_rvt l=20n nfin=2
+Nfall_driver_n fall fall_b vss vss nmos_rvt l=20n nfin=2
 
 * reference
 Nref_gate_ref_clk_p ref_b ref_clk vdd vdd pmos_rvt l=20n nfin=1
@@ -349,9 +352,10 @@ Cw_rise_gated rise_gated vss {cwire}
 Cw_rise_gate_stack rise_gate_stack vss {cwire}
 Cw_rise rise vss {cwire}
 Cw_rise_b rise_b vss {cwire}
-Cw_fall fall vss {cwire}
+Cw_fall_gated fall_gated vss {cwire}
 Cw_fall_gate_stack fall_gate_stack vss {cwire}
 Cw_fall_b fall_b vss {cwire}
+Cw_fall fall vss {cwire}
 Cw_ref_b ref_b vss {cwire}
 Cw_ref_gate_stack ref_gate_stack vss {cwire}
 Cw_ref_delayed ref_delayed vss {cwire}

@@ -107,3 +107,18 @@ def test_charge_figures_known_detector():
     assert f["offset_ps"] == pytest.approx(1.0 - 0.02 / 0.12, abs=0.01)
     assert f["saturation_up_ua"] == pytest.approx(12.0)
     assert f["saturation_down_ua"] == pytest.approx(-10.0)
+
+
+def test_edges_keep_their_order():
+    t = np.arange(0, 3e-9, 0.1e-12)
+    slow_first = np.maximum(trapezoid(t, [0.5e-9], 100e-12, 20e-12), trapezoid(t, [1.5e-9], 100e-12, 10e-12))
+    fast_first = np.maximum(trapezoid(t, [0.5e-9], 100e-12, 10e-12), trapezoid(t, [1.5e-9], 100e-12, 20e-12))
+    assert sspd.edge_times(t, slow_first, VDD, "rise") * 1e12 == pytest.approx([12.0, 6.0], abs=0.2)
+    assert sspd.edge_times(t, fast_first, VDD, "rise") * 1e12 == pytest.approx([6.0, 12.0], abs=0.2)
+
+
+def test_charge_figures_reject_garbled_rows():
+    with pytest.raises(ValueError):
+        sspd.charge_figures(np.zeros((5, 2)), 100e-12)
+    with pytest.raises(ValueError):
+        sspd.charge_figures(np.full((5, 3), np.nan), 100e-12)

@@ -151,3 +151,15 @@ def test_snapshot_words_and_settling_times():
     assert count_word is None
     assert phase_settle == pytest.approx(50e-12, abs=1e-12)
     assert settle == pytest.approx(300e-12, abs=1e-12)
+
+
+def test_sweeps_cover_the_cycle_and_the_wrap():
+    (_, even, _, _, _, _, gated), (_, odd, _, enable, _, _, _) = tdc.schedule()
+    t = tdc.RING_PERIOD
+    coarse = np.concatenate([even[gated + 1:gated + 17], odd[:16]])
+    phases = np.sort(np.round((coarse % t) / (t / 32)).astype(int) % 32)
+    assert list(phases) == list(range(32))
+    fine = int(round(2 * tdc.FINE_SPAN / tdc.FINE_STEP)) + 1
+    centre = odd[16 + fine // 2]
+    assert centre - tdc.FINE_CENTRE == pytest.approx((tdc.STATES + 1) * t, abs=1e-15)
+    assert enable < 2 * t
