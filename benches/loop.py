@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,14 +17,14 @@ FREF = 250e6
 TREF = 1 / FREF
 TARGET = RATIO * FREF
 STEP_PS = 30.0
-SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", 40))
+SETTLE_CYCLES = 20
 HOLD_CYCLES = 20
 STEPS_PER_RING_CYCLE = 200
 FIRST_EDGE = 1.2e-9
+GAIN = 1
 POWER_UP = 30e-9
-SEARCH_POINTS = 8
-SEARCH_ROUNDS = 2
-SEARCH_WORKERS = 4
+SEARCH_POINTS = (8, 4)
+WORKERS = 4
 RING_PATTERN = [0, 0, 1, 1, 1, 1, 0, 0]
 
 # phase is read on the ring nodes, since the sampler's kickback bends the tap edges it samples
@@ -166,23 +167,26 @@ def lock_point(corner, state):
     """Band whose mid-rail frequency is nearest the target, the fine control that gives the target there, and Kvco."""
     vdd, folder, known = corner.vdd, corner.folder / "ring", {}
 
-    def frequency(band, vctrl):
-        if (band, vctrl) not in known:
-            known[band, vctrl] = ring_frequency(corner, band, vctrl, state, folder / f"b{band}_v{vctrl * 1e3:.3f}")
-        return known[band, vctrl]
+    def frequencies(points):
+        todo = [point for point in dict.fromkeys(points) if point not in known]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            found = pool.map(lambda point: ring_frequency(corner, *point, state, folder / f"b{point[0]}_v{point[1] * 1e3:.3f}"), todo)
+            known.update(zip(todo, found))
+        return [known[point] for point in points]
 
     low, high = 0, 127
     while high - low > 1:
-        middle = (low + high) // 2
-        low, high = (middle, high) if frequency(middle, vdd / 2) > TARGET else (low, middle)
-    band = min((low, high), key=lambda code: abs(frequency(code, vdd / 2) - TARGET))
+        codes = sorted({int(round(code)) for code in np.linspace(low, high, WORKERS + 2)[1:-1]} - {low, high})
+        faster = [code for code, hertz in zip(codes, frequencies([(code, vdd / 2) for code in codes])) if hertz > TARGET]
+        low, high = max(faster, default=low), min((code for code in codes if code not in faster), default=high)
+    band = min((low, high), key=lambda code: abs(frequencies([(code, vdd / 2)])[0] - TARGET))
 
     volts = [0.45 * vdd, 0.55 * vdd]
-    hertz = [frequency(band, v) for v in volts]
+    hertz = frequencies([(band, v) for v in volts])
     kvco = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
     for _ in range(4):
-        volts.append(volts[-1] + (TARGET - hertz[-1]) / kvco)
-        hertz.append(frequency(band, volts[-1]))
+        volts.append(volts[-1] + (TARGET - hertz[-1]) * (volts[-1] - volts[-2]) / (hertz[-1] - hertz[-2]))
+        hertz += frequencies([(band, volts[-1])])
         if abs(hertz[-1] - TARGET) < 2e-5 * TARGET:
             break
     return band, volts[-1], hertz[-1], kvco
@@ -199,19 +203,18 @@ def pump_charge(corner, band, gain, vlock, state, shift, folder):
 
 
 def locked_phase(corner, band, gain, vlock, state, first_error_ps):
-    """The pump's stable zero against timing error, bracketed in three rounds of held one-cycle runs."""
-    from concurrent.futures import ThreadPoolExecutor
+    """The pump's stable zero against timing error, bracketed in two rounds of held one-cycle runs."""
     period_ps = 1e12 / TARGET
-    targets = np.linspace(period_ps / 2, -period_ps / 2, SEARCH_POINTS, endpoint=False)
+    targets = np.linspace(period_ps / 2, -period_ps / 2, SEARCH_POINTS[0], endpoint=False)
     found = []
-    for round_ in range(SEARCH_ROUNDS):
+    for round_ in range(len(SEARCH_POINTS)):
         folders = [corner.folder / "phase" / f"round{round_}_{k}" for k in range(len(targets))]
         shifts = [wrapped((first_error_ps - target) * 1e-12) for target in targets]
-        with ThreadPoolExecutor(SEARCH_WORKERS) as pool:
+        with ThreadPoolExecutor(WORKERS) as pool:
             found += pool.map(lambda job: pump_charge(corner, band, gain, vlock, state, *job), zip(shifts, folders))
         errors, charges = (np.array(values) for values in zip(*sorted(found, reverse=True)))
         high, low = bracket(errors, charges)
-        targets = np.linspace(high, low, SEARCH_POINTS + 2)[1:-1]
+        targets = np.linspace(high, low, SEARCH_POINTS[-1] + 2)[1:-1]
     np.savetxt(corner.folder / "pump_charge.txt", np.column_stack([errors, charges * 1e15]), header="error_ps charge_fC")
     return pump_zero(errors, charges)
 
@@ -265,7 +268,7 @@ def plot(path, instants, errors, data, corner):
 def main():
     corner = Corner()
     vdd, folder = corner.vdd, corner.folder
-    gain = int(os.environ.get("LOOP_GAIN", 1))
+    gain = GAIN
 
     # lock point at this corner
     state = operating_point(corner, 64, gain, vdd / 2, folder / "start")

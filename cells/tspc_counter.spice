@@ -232,27 +232,20 @@ Nlevel_keep_data_n level_keep_down tdc0_high vss vss nmos_rvt l=20n nfin=1
 Nlevel_clear level_slave cnt_en vdd vdd pmos_rvt l=20n nfin=1
 
 * snapshot pulse
-Npulse_edge_p pulse_edge seen_twice vdd vdd pmos_rvt l=20n nfin=1
-Npulse_edge_n pulse_edge seen_twice vss vss nmos_rvt l=20n nfin=1
-* five gate delays: long enough to write a latch at ss, over before the next tdc0 rise at 6.3 GHz
-Npulse_delay1_p pulse_delay1 pulse_edge vdd vdd pmos_rvt l=20n nfin=1
-Npulse_delay1_n pulse_delay1 pulse_edge vss vss nmos_rvt l=20n nfin=1
+* three gate delays: the pulse must end before the next tdc0 rise at 6.3 GHz and ss
+Npulse_delay1_p pulse_delay1 sync_again_slave vdd vdd pmos_rvt l=20n nfin=1
+Npulse_delay1_n pulse_delay1 sync_again_slave vss vss nmos_rvt l=20n nfin=1
 Npulse_delay2_p pulse_delay2 pulse_delay1 vdd vdd pmos_rvt l=20n nfin=1
 Npulse_delay2_n pulse_delay2 pulse_delay1 vss vss nmos_rvt l=20n nfin=1
 Npulse_delay3_p pulse_delay3 pulse_delay2 vdd vdd pmos_rvt l=20n nfin=1
 Npulse_delay3_n pulse_delay3 pulse_delay2 vss vss nmos_rvt l=20n nfin=1
-Npulse_delay4_p pulse_delay4 pulse_delay3 vdd vdd pmos_rvt l=20n nfin=1
-Npulse_delay4_n pulse_delay4 pulse_delay3 vss vss nmos_rvt l=20n nfin=1
-Npulse_delay5_p pulse_delay5 pulse_delay4 vdd vdd pmos_rvt l=20n nfin=1
-Npulse_delay5_n pulse_delay5 pulse_delay4 vss vss nmos_rvt l=20n nfin=1
-Npulse_gate_pulse_edge_p pulse_gate_stack pulse_edge vdd vdd pmos_rvt l=20n nfin=2
-Npulse_gate_pulse_delay5_p pulse_raw pulse_delay5 pulse_gate_stack vdd pmos_rvt l=20n nfin=2
-Npulse_gate_pulse_edge_n pulse_raw pulse_edge vss vss nmos_rvt l=20n nfin=1
-Npulse_gate_pulse_delay5_n pulse_raw pulse_delay5 vss vss nmos_rvt l=20n nfin=1
-Npulse_b_driver_p pulse_b pulse_raw vdd vdd pmos_rvt l=20n nfin=2
-Npulse_b_driver_n pulse_b pulse_raw vss vss nmos_rvt l=20n nfin=2
-Npulse_driver_p pulse pulse_b vdd vdd pmos_rvt l=20n nfin=2
-Npulse_driver_n pulse pulse_b vss vss nmos_rvt l=20n nfin=2
+* 8 fins: the gate drives eight latches directly and must reach the rail within three gate delays
+Npulse_gate_sync_again_slave_p pulse_gate_stack sync_again_slave vdd vdd pmos_rvt l=20n nfin=8
+Npulse_gate_pulse_delay3_p pulse pulse_delay3 pulse_gate_stack vdd pmos_rvt l=20n nfin=8
+Npulse_gate_sync_again_slave_n pulse sync_again_slave vss vss nmos_rvt l=20n nfin=2
+Npulse_gate_pulse_delay3_n pulse pulse_delay3 vss vss nmos_rvt l=20n nfin=2
+Npulse_b_driver_p pulse_b pulse vdd vdd pmos_rvt l=20n nfin=2
+Npulse_b_driver_n pulse_b pulse vss vss nmos_rvt l=20n nfin=2
 
 * snapshot latches
 * the logic takes h = 2 x table(count7..1) + count0 half cycles and moves h by one toward phase0 where the two disagree beside a tdc0 edge
@@ -470,13 +463,9 @@ Cw_tdc0_high tdc0_high vss {cwire}
 Cw_pulse_delay1 pulse_delay1 vss {cwire}
 Cw_pulse_delay2 pulse_delay2 vss {cwire}
 Cw_pulse_delay3 pulse_delay3 vss {cwire}
-Cw_pulse_delay4 pulse_delay4 vss {cwire}
-Cw_pulse_delay5 pulse_delay5 vss {cwire}
-Cw_pulse_edge pulse_edge vss {cwire}
-Cw_pulse_raw pulse_raw vss {cwire}
+Cw_pulse pulse vss {cwire}
 Cw_pulse_gate_stack pulse_gate_stack vss {cwire}
 Cw_pulse_b pulse_b vss {cwire}
-Cw_pulse pulse vss {cwire}
 Cw_hold0_store hold0_store vss {cwire}
 Cw_hold0_in_up hold0_in_up vss {cwire}
 Cw_hold0_in_down hold0_in_down vss {cwire}

@@ -52,3 +52,33 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - breaks the CI time aim
      - The CPU time of two reference cycles is measured first. The loop starts from a preset band and fine control within 8 mV of lock.
      - ``loop`` bench prints ``cpu_per_cycle_s``.
+   * - 9
+     - A drift-tracking band step in lock moves the fine control 93 mV on 9.6 pF, which takes 14 reference cycles at 16 uA, and the current's drop across R pulls the ring 2.4% low meanwhile. Several output cycles slip while lock is reported.
+     - lock lost in service
+     - The steering current now drives ``zero``, so no drop across R pulls the ring. The charge for a step is to come from switched capacitors in proportion to C1 and C2, within the cycle of the band change.
+     - Not built yet: the drift-step transistor bench and the logic (``signoff/pending``).
+   * - 10
+     - A finder result within its limit, a band 1.4% slow with a 2% fine span, leaves 0.4% after the FLL reaches the window edge, and ``cal_fail`` is raised although the next band would lock.
+     - false calibration failure
+     - At a window limit the sequencer is to step the band one code toward the target, preset the fine control and repeat, and flag only at an end code.
+     - Not built yet: the sequencer and its logic case (``signoff/pending``).
+   * - 11
+     - A ring running free 1.008 MHz above 4 GHz slips one cycle in 248 reference cycles, and both phase comparisons at 240 and 256 cycles pass, so lock is declared on a slipping clock.
+     - wrong lock status
+     - The lock check is to compare phase codes over gaps of 8 to 256 cycles and require all to agree.
+     - Not built yet: the lock detector and a logic case with ``vctrl`` frozen 1.008 MHz off (``signoff/pending``).
+   * - 12
+     - Kvco taken from the FLL's steering is missing when the finder lands within 0.05%, and at the slow corner the steering current falls from 12 to 5 uA as ``zero`` rises, so the gain code comes out twice too high.
+     - bandwidth row
+     - Steering drives ``zero`` (done in ``gm_pump``). The sequencer is to measure Kvco with a fixed test charge of about 1% between two 32-period counts before choosing the gain.
+     - Steering current in the pump's static bench (``make bench-sspd``). The test charge is not built yet (``signoff/pending``).
+   * - 13
+     - The finder bench measures R0 and R127 before the ratio is used, so all five ratios at a corner repeat the same reference arrivals, and a counter that disagrees with the phase code over a 20 ps part of the period is never seen.
+     - finder row
+     - The TDC bench sweeps the reference arrival over a whole ring period, counter carries included, at every corner. The finder bench is to give each ratio its own reference delay.
+     - ``make bench-tdc``. The finder bench is not built yet (``signoff/pending``).
+   * - 14
+     - A fallback transistor run started in lock passes with a dead pump, because a 0.3 mV error drifts only 1.8 ps in 20 cycles and the run's own mean is subtracted.
+     - false pass of the loop rows
+     - The whole settling run is on transistors at every corner, from a 30 ps step. The locked phase is the pump's zero, found beforehand in runs with ``vctrl`` held, and never the run's own mean, so a dead pump leaves the 30 ps error in place.
+     - ``loop`` bench (``initial_error_ps``, ``settled_error_ps``, ``locked_offset_ps``).
