@@ -70,7 +70,7 @@ def deck(corner, band, gain, mode, vctrl, ref_delay, stop, state=None, signals=N
     gain_sources = "\n".join(f"Vgain{1 - k} gainsrc{1 - k} 0 {level * vdd}\nRgain{1 - k} gainsrc{1 - k} gain{1 - k} 1k"
                              for k, level in enumerate(bits(gain, 2)))
     if mode == "still":
-        start, control = "", f"tran 20p {POWER_UP:.3g} 0 50p uic\nset filetype=ascii\nwrite start.raw"
+        start, control = "", f"tran 1p {POWER_UP:.3g} 0 5p uic\nset filetype=ascii\nwrite start.raw"
     else:
         ring = " ".join(f"v(xcore.p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
         given = {node: volts for node, volts in state.items() if mode == "loop" or node not in ("xcore.vctrl", "xcore.zero")}
@@ -130,6 +130,7 @@ def simulate(text, folder, signals):
 
 def operating_point(corner, band, gain, vctrl, folder):
     """Every node after a power-up with the ring held still and no reference, since the latches have no unique operating point."""
+    # steps of 5 ps at most, because longer ones stall on the pump's control inputs at ss
     ngspice.run(deck(corner, band, gain, "still", vctrl, 1.0, 0), folder, "start")
     state = {node: volts for node, volts in last_point(Path(folder) / "start.raw").items()
              if re.fullmatch(r"xcore\.[\w.]+", node) and not re.fullmatch(r"xcore\.p\d", node)}

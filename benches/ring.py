@@ -56,14 +56,19 @@ def window_frequencies(t, diff, windows):
     return np.array(found)
 
 
-def tuning_figures(low, high):
-    """Range and band overlap from frequencies at the low and high fine-control limits, one entry a band code."""
+def tuning_curves(low, high, least):
     low = np.asarray(low, float)
     high = np.asarray(high, float)
-    if low.ndim != 1 or low.shape != high.shape or len(low) < 2:
-        raise ValueError("the two tuning curves must be equal vectors of at least two codes")
+    if low.ndim != 1 or low.shape != high.shape or len(low) < least:
+        raise ValueError(f"the two tuning curves must be equal vectors of at least {least} codes")
     if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))) or np.any(low <= 0) or np.any(high <= 0):
         raise ValueError("a tuning curve holds a frequency that is missing, not finite or not positive")
+    return low, high
+
+
+def tuning_figures(low, high):
+    """Range and band overlap from frequencies at the low and high fine-control limits, one entry a band code."""
+    low, high = tuning_curves(low, high, 2)
 
     # fine range of each band, and what adjacent bands share
     bottom = np.minimum(low, high)
@@ -88,12 +93,7 @@ def tuning_figures(low, high):
 
 def period_bow(low, high):
     """Largest departure in % of the band-centre period from the straight line through the end codes."""
-    low = np.asarray(low, float)
-    high = np.asarray(high, float)
-    if low.ndim != 1 or low.shape != high.shape or len(low) < 3:
-        raise ValueError("the two tuning curves must be equal vectors of at least three codes")
-    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))) or np.any(low <= 0) or np.any(high <= 0):
-        raise ValueError("a tuning curve holds a frequency that is missing, not finite or not positive")
+    low, high = tuning_curves(low, high, 3)
     period = 2 / (low + high)
     line = np.linspace(period[0], period[-1], len(period))
     return float(100 * np.max(np.abs(period - line) / period))

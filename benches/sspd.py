@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pll.measure import crossings, read_wrdata  # noqa: E402
+from pll.measure import crossings, phase_errors, read_wrdata  # noqa: E402
 from pll.ngspice import SimulationError, run  # noqa: E402
 
 # model, temperature, supply, rscale, cscale
@@ -101,18 +101,9 @@ def window_charge(t, current, starts):
 
 
 def timing_errors(t, track, tap_p, tap_n, vdd):
-    """Track falling instants, and the time to the nearest rising zero crossing of tap_p - tap_n after or before each."""
-    instants = crossings(t, track, vdd / 2, "fall")
-    ring = crossings(t, np.asarray(tap_p, float) - np.asarray(tap_n, float), 0.0, "rise")
-    if len(instants) == 0 or len(ring) < 2:
-        raise ValueError("no sampling instant, or fewer than two rising crossings of the taps")
-    instants = instants[(instants >= ring[0]) & (instants <= ring[-1])]
-    if len(instants) == 0:
-        raise ValueError("no sampling instant lies between two crossings of the taps")
-    after = np.searchsorted(ring, instants).clip(1, len(ring) - 1)
-    before = after - 1
-    nearest = np.where(instants - ring[before] <= ring[after] - instants, ring[before], ring[after])
-    return instants, nearest - instants
+    """Track falling instants, and the time in seconds to the nearest rising zero crossing of tap_p - tap_n."""
+    instants, errors_ps = phase_errors(t, track, tap_p, tap_n, vdd, 0.0)
+    return instants, errors_ps * 1e-12
 
 
 def zero_crossing(x, y):
