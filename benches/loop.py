@@ -20,7 +20,8 @@ STEP_PS = 30.0
 SETTLE_CYCLES = 20
 HOLD_CYCLES = 20
 STEPS_PER_RING_CYCLE = 200
-FIRST_EDGE = 1.2e-9
+# the ring's band switches hold floating nodes that take 3.5 ns to settle from power-up at ff
+FIRST_EDGE = 4.5e-9
 GAIN = 1
 POWER_UP = 30e-9
 SEARCH_POINTS = (8, 4)
@@ -155,12 +156,12 @@ def last_point(path):
 
 def ring_frequency(corner, band, vctrl, state, folder):
     """Free-running frequency inside the whole core, with vctrl held and no reference edge."""
-    stop = 2.5e-9
+    stop = FIRST_EDGE + 1.5e-9
     data = simulate(deck(corner, band, 0, "held", vctrl, 1.0, stop, state, HELD_SIGNALS), folder, HELD_SIGNALS)
     rising = measure.crossings(data["time"], data["ring_p"] - data["ring_n"], 0.0, "rise")
-    rising = rising[rising > 1.0e-9]
+    rising = rising[rising > FIRST_EDGE]
     if len(rising) < 3:
-        raise SystemExit(f"the ring in {folder} gave {len(rising)} edges after 1 ns")
+        raise SystemExit(f"the ring in {folder} gave {len(rising)} edges after {FIRST_EDGE * 1e9:g} ns")
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 

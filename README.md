@@ -29,7 +29,31 @@ Other targets run one bench at one corner (`make ring`, `make loop CORNER=ss`) a
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn), from the sign-off run `signoff run signoff/pll.toml` of the CI job, and names its bench. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`.
+
+### Oscillator (`ring` bench)
+
+All 128 band codes at 25% and 75% of supply, with the ring loaded by the taps, the sampler and the output buffer into 100 fF.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency in the fine range (GHz) | 2.671 | 1.997 | 3.383 | at most 3.5 |
+| Highest frequency in the fine range (GHz) | 6.775 | 4.784 | 9.554 | at least 4.5 |
+| Least overlap of adjacent bands (band steps) | 1.64 | 1.70 | 1.26 | at least 0.333 |
+| Least fine span, 25 to 75% of supply (%) | 2.10 | 2.08 | 2.08 | |
+| Largest band step (%) | 1.13 | 1.05 | 1.39 | |
+| Fine gain at 4 GHz (MHz/V) | 275 | 317 | 238 | |
+| Ring, taps and output buffer power at 4 GHz (mW) | 1.63 | 1.07 | 2.55 | |
+
+The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`.
+
+### Closed loop (`loop` bench)
+
+The whole core on transistors at ratio 16 (4 GHz), from the band and `vctrl` found at that corner, and a 30 ps phase error against the locked phase. The locked phase is the timing error at which the pump's charge in a cycle is zero, found beforehand in one-cycle runs with `vctrl` and `zero` held by sources. The settling run lasts 40 reference cycles, and the held figures are taken over its last 20. Spur and deterministic jitter come from a noiseless run before any trim.
+
+LOOP_TABLE
+
+The lock transient at tt is in `doc/plots/lock_transient_tt.png`. Random jitter is not estimated yet.
 
 ## Layout of the project
 

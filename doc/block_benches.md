@@ -33,4 +33,23 @@ The preset source settles `zero` and `vctrl` within 7 mV of its value in 15 to 5
 
 The TDC bench (`benches/tdc.py`) drives the eight phases from kit inverters at 4 GHz and sweeps the reference arrival over a whole ring period, counter carries included, and checks that the count and the phase code agree at every arrival.
 
-TDC_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Arrivals checked | 59 | 59 | 59 |
+| Count errors | 0 | 0 | 0 |
+| Phase errors | 0 | 0 | 0 |
+| Count settled after the reference edge (ps) | 620 | 666 | 586 |
+| Phase settled after the reference edge (ps) | 115 | 167 | 93 |
+| Power, gated off (uW) | 0.20 | 0.29 | 0.18 |
+| Power at 4 GHz, enabled (uW) | 17.3 | 15.1 | 20.8 |
+
+The 59 arrivals are 32 steps of a thirty-second of a cycle, 13 steps of 3 ps across a falling edge of `tdc0`, 13 across the rising edge on which the count wraps, and one right after the enables rise.
+
+The flops are four StrongARM sense amplifiers, each comparing `tdc_k` with `tdc_k+4` and holding the result in a NAND latch, so the code resolves eighths of a ring cycle. The counter is a 7-bit maximal-length shift register clocked by `tdc0`, with period 127, so no carry ripples, and `count0` is the level of `tdc0` at the reference edge. Its flops are static, because the held nodes of TSPC flops leaked away within about 1 ns at ss and 125 °C. The logic decodes the pair as follows.
+
+1. The phase n, in eighths since the last rise of `tdc0`, is phase1 + phase2 + phase3 when phase0 is 1, and 7 − (phase1 + phase2 + phase3) otherwise.
+2. The count h is 2·idx + count0, modulo 254, where idx is the step number of count7..count1 in the register's sequence from 0000000.
+3. Where h and phase0 differ in parity, h gains 1 when n mod 4 is 0 and loses 1 when n mod 4 is 3. Any other disagreement is a bad snapshot.
+4. The position is E = (4h + n mod 4) mod 1016, and the ring cycles between two snapshots are ((E2 − E1) mod 1016) / 8, valid below 127 cycles.
+
+The enables must rise at least two ring cycles before the reference edge whose snapshot is used, and `cnt_en` must stay high through the edge on which the last snapshot is read, because dropping it clears the count.
