@@ -51,9 +51,24 @@ The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`.
 
 The whole core on transistors at ratio 16 (4 GHz), from the band and `vctrl` found at that corner, and a 30 ps phase error against the locked phase. The locked phase is the timing error at which the pump's charge in a cycle is zero, found beforehand in one-cycle runs with `vctrl` and `zero` held by sources. The settling run lasts 40 reference cycles, and the held figures are taken over its last 20. Spur and deterministic jitter come from a noiseless run before any trim.
 
-LOOP_TABLE
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band and `vctrl` (V) at 4 GHz | 57, 0.3335 | 17, 0.3573 | 97, 0.3680 |  |
+| Locked phase, ring crossing after the sampling instant (ps) | -37.8 | -53.8 | -28.5 |  |
+| Pump charge a cycle per ps of error (fC/ps) | 0.107 | 0.066 | 0.185 |  |
+| Phase error at the first reference edge (ps) | 29.8 | 29.9 | 29.2 |  |
+| Phase error at the end of the run (ps) | 2.37 | 1.71 | 0.13 | at most 5 |
+| Largest phase error over the last 20 cycles (ps) | 2.95 | 1.71 | 0.13 | at most 5 |
+| Cycles of the last 20 without 16 output edges | 0 | 0 | 0 | 0 |
+| Reference spur from TIE (dBc) | -72.2 | -80.5 | -81.9 | at most −33 |
+| Reference spur from the output spectrum (dBc) | -74.9 | -79.8 | -82.9 |  |
+| Deterministic jitter, TIE peak to peak (ps) | 0.67 | 0.52 | 0.05 | at most 6 |
+| Supply power (mW) | 1.68 | 1.14 | 2.58 | at most 20 at tt |
+| CPU time a reference cycle, one core (s) | 107 | 113 | 125 |  |
 
 The lock transient at tt is in `doc/plots/lock_transient_tt.png`. Random jitter is not estimated yet.
+
+The CI job (`.ci/run` on a clean clone, 8 cores) took 79 minutes, most of it the three settling runs, which each take about 45 minutes of one core. That is over the 30-minute aim, and the plan's two-run arrangement stands in `signoff/pending`.
 
 ## Layout of the project
 
