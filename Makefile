@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RUN := build/benches
 
-.PHONY: setup test unit signoff loop ring bench-sspd bench-support bench-tdc plots clean
+.PHONY: setup test unit signoff loop ring bench-sspd bench-support bench-tdc clean
 
 setup: .venv/done
 

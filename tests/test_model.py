@@ -1,0 +1,231 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import analysis  # noqa: E402
+from model.loop import Controls, Loop  # noqa: E402
+from model.plant import provisional_plant  # noqa: E402
+from model.step_response import phase_step, tail  # noqa: E402
+from model.tdc import GATED_COUNT, GATED_PHASE, words  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("tdc_bench", ROOT / "benches" / "tdc.py")
+tdc_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(tdc_bench)
+
+LOCK_BAND = {"tt": 57, "ss": 17, "ff": 97}
+TARGET = 4e9
+
+
+def locked_loop(corner="tt", error=0.0, gain=1):
+    plant = provisional_plant(corner)
+    band = LOCK_BAND[corner]
+    loop = Loop(plant, ratio=16)
+    loop.place(band, plant.vctrl_for(band, TARGET), error_s=error)
+    return loop, Controls(band=band, gain=gain, preset=False, pump_en=True, tdc_en=False, cnt_en=False)
+
+
+def run(loop, controls, cycles):
+    return [loop.step(controls) for _ in range(cycles)]
+
+
+# encoder
+
+def test_encoder_inverts_the_bench_decode_at_every_position():
+    for position in range(1016):
+        phase, count = words(position)
+        assert 0 <= phase < 256 and 0 <= count < 256
+        assert tdc_bench.eighths(format(phase, "08b"), format(count, "08b")) == position
+
+
+def test_encoder_wraps_and_gives_the_gated_phase_code():
+    assert words(1016 + 37) == words(37)
+    assert words(-1) == words(1015)
+    assert tdc_bench.phase_eighth(format(GATED_PHASE, "08b")) == 3
+    assert GATED_COUNT == 0
+
+
+def test_snapshots_count_the_ring_cycles_between_edges():
+    loop, _ = locked_loop()
+    controls = Controls(band=LOCK_BAND["tt"], preset=False, tdc_en=True, cnt_en=True)
+    loop.frequency_scale = 1.0123
+    start = loop.theta
+    first = loop.step(controls)
+    origin = loop.theta
+    readouts = run(loop, controls, 3)
+    counted = ((tdc_bench.eighths(format(readouts[-1].phase, "08b"), format(readouts[-1].count, "08b"))
+                - tdc_bench.eighths(format(first.phase, "08b"), format(first.count, "08b"))) % 1016) / 8
+    assert start < origin
+    assert counted == pytest.approx(loop.theta - origin, abs=0.125)
+    assert counted == pytest.approx(3 * 16 * 1.0123, abs=0.2)
+
+
+def test_dropping_cnt_en_clears_the_count_and_tdc_en_gates_the_phase():
+    loop, _ = locked_loop()
+    on = Controls(band=LOCK_BAND["tt"], preset=False, tdc_en=True, cnt_en=True)
+    loop.step(on)
+    gated = loop.step(Controls(band=LOCK_BAND["tt"], preset=False, tdc_en=False, cnt_en=False))
+    assert (gated.phase, gated.count) == (GATED_PHASE, GATED_COUNT)
+    awake = run(loop, on, 2)
+    assert all(r.phase != GATED_PHASE or r.count != GATED_COUNT for r in awake)
+
+
+# loop
+
+def test_a_late_ring_speeds_up_and_an_early_one_slows_down():
+    for error, sign in ((20e-12, 1), (-20e-12, -1)):
+        loop, controls = locked_loop(error=error)
+        readout = loop.step(controls)
+        assert sign * (readout.frequency_hz - TARGET) > 0
+        assert sign * (readout.vctrl - loop.plant.vctrl_for(LOCK_BAND["tt"], TARGET)) > 0
+        assert abs(readout.error_s) < abs(error)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_small_step_follows_the_linear_loop(corner):
+    plant = provisional_plant(corner)
+    step, cycles, period = 1e-12, 150, 1 / plant.fref
+    errors = phase_step(plant, LOCK_BAND[corner], step=step, cycles=cycles)
+    vctrl = plant.vctrl_for(LOCK_BAND[corner], TARGET)
+    linear = analysis.operating_point(plant, 16, 1, vctrl / plant.vdd, delay=False)
+
+    # the pump's charge lands at its pulse, while the linear loop spreads it over the period, half a period later
+    lead = period / 2 - plant.pump_delay - plant.pump_pulse / 2
+    expected = linear.error_response(step, np.arange(1, cycles + 1) * period + lead)
+    assert np.max(np.abs(errors[1:] - expected)) < 0.05 * step
+    assert errors[20] < 0.5 * step
+
+
+def test_a_dead_pump_never_settles():
+    loop, controls = locked_loop(error=30e-12)
+    loop.pump_scale = 0.0
+    errors = [r.error_s for r in run(loop, controls, 400)]
+    assert min(abs(e) for e in errors) > 25e-12
+
+    loop, controls = locked_loop(error=0.0)
+    loop.pump_scale = 0.0
+    loop.hold_frequency(TARGET + 2e6)
+    errors = np.array([r.error_s for r in run(loop, controls, 400)])
+    assert np.max(np.abs(errors[-100:])) > 100e-12
+
+
+def test_a_live_pump_settles_from_thirty_ps():
+    errors = phase_step(provisional_plant("tt"), LOCK_BAND["tt"], cycles=200)
+    assert errors[0] == pytest.approx(30e-12)
+    assert np.max(np.abs(errors[-20:])) < 0.5e-12
+
+
+def test_filter_matches_a_current_step_into_c1_through_r_and_c2():
+    plant = provisional_plant("tt")
+    loop = Loop(plant)
+    loop.place(0, 0.3, zero=0.3)
+    controls = Controls(band=0, preset=False, steer_up=True, tdc_en=False, cnt_en=False)
+    cycles = 3
+    readout = run(loop, controls, cycles)[-1]
+    current, t = plant.steer_up[0], cycles / plant.fref
+    r, c1, c2 = plant.resistance, plant.c1, plant.c2
+    series = c1 * c2 / (c1 + c2)
+    difference = current * r * series / c1 * (1 - math.exp(-t / (r * series)))
+    vctrl = 0.3 + (current * t - c1 * difference) / (c1 + c2)
+    assert readout.vctrl == pytest.approx(vctrl, abs=1e-7)
+    assert readout.zero - readout.vctrl == pytest.approx(difference, rel=1e-6)
+
+
+def test_preset_pulls_both_nodes_to_its_source():
+    plant = provisional_plant("ss")
+    loop = Loop(plant)
+    loop.place(0, 0.1, zero=0.1)
+    readout = run(loop, Controls(), 200)[-1]
+    assert readout.zero == pytest.approx(plant.preset_voltage, abs=1e-4)
+    assert readout.vctrl == pytest.approx(plant.preset_voltage, abs=1e-4)
+
+
+def test_preset_holds_the_pump_and_steering_off():
+    loop, _ = locked_loop(error=30e-12)
+    before = loop.vctrl
+    readout = loop.step(Controls(band=LOCK_BAND["tt"], preset=True, pump_en=True, steer_up=True))
+    assert abs(readout.vctrl - before) < abs(loop.plant.preset_voltage - before)
+    assert (readout.vctrl - before) * (loop.plant.preset_voltage - before) >= 0
+
+
+def test_drift_step_moves_both_nodes_by_its_charge():
+    plant = provisional_plant("tt")
+    for size, sign in ((2, 1), (0, -1)):
+        loop = Loop(plant)
+        loop.place(57, 0.35)
+        controls = Controls(band=57, preset=False, step_up=sign > 0, step_dn=sign < 0, step_size=size,
+                            tdc_en=False, cnt_en=False)
+        readout = loop.step(controls)
+        shift = 0.55 * 1.15 ** size * 16e-6 * 20 * 4e-9 / (plant.c1 + plant.c2)
+        assert readout.vctrl - 0.35 == pytest.approx(sign * shift, rel=1e-6)
+        assert readout.zero - 0.35 == pytest.approx(sign * shift, rel=1e-6)
+
+
+def test_comparator_holds_its_result_between_pulses_and_rearm_narrows_it():
+    plant = provisional_plant("tt")
+    loop = Loop(plant)
+    loop.place(57, 0.15)
+    quiet = Controls(band=57, preset=False, tdc_en=False, cnt_en=False)
+    assert (loop.step(quiet).above, loop.step(quiet).below) == (False, False)
+    readout = loop.step(Controls(band=57, preset=False, compare=True))
+    assert (readout.above, readout.below) == (False, True)
+    loop.place(57, 0.505)
+    assert loop.step(quiet).below
+    wide = loop.step(Controls(band=57, preset=False, compare=True))
+    assert (wide.above, wide.below) == (False, False)
+    narrow = loop.step(Controls(band=57, preset=False, compare=True, rearm=True))
+    assert (narrow.above, narrow.below) == (True, False)
+
+
+def test_disturbances():
+    loop, controls = locked_loop()
+    base = loop.frequency()
+    loop.frequency_scale = 1.01
+    assert loop.frequency() == pytest.approx(1.01 * base)
+    loop.frequency_scale = 1.0
+
+    loop.kvco_scale = 2.0
+    assert loop.frequency() == pytest.approx(base)
+    plant = loop.plant
+    slope = plant.kvco(LOCK_BAND["tt"], loop.vctrl)
+    assert loop.frequency(loop.vctrl + 1e-4) - base == pytest.approx(2 * slope * 1e-4, rel=0.02)
+    loop.kvco_scale = 1.0
+
+    error = loop.error()
+    loop.slip(0.25)
+    assert loop.error() == pytest.approx(error - 0.25 / base)
+
+    loop.hold_frequency(3.9e9)
+    assert loop.step(controls).frequency_hz == 3.9e9
+    loop.hold_frequency(None)
+    assert loop.step(controls).frequency_hz != 3.9e9
+
+
+def test_time_and_band_limits():
+    loop, controls = locked_loop()
+    assert run(loop, controls, 3)[-1].time_s == pytest.approx(12e-9)
+    with pytest.raises(ValueError):
+        loop.step(Controls(band=128))
+
+
+# tail fit
+
+def test_tail_recovers_a_known_exponential():
+    period = 4e-9
+    t = np.arange(60) * period
+    errors = 0.4e-12 - 3e-12 * np.exp(-t / 150e-9)
+    asymptote, tau = tail(errors, period, first=10)
+    assert asymptote == pytest.approx(0.4e-12, rel=1e-3)
+    assert tau == pytest.approx(150e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("errors", [[1e-12, 2e-12, 3e-12], [1e-12] * 8 + [float("nan")] * 4, [[1e-12] * 10]])
+def test_tail_fails_on_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        tail(errors, 4e-9, first=0)
