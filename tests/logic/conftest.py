@@ -1,0 +1,2 @@
+# the cocotb modules here run only inside the simulator
+collect_ignore = ["cases.py", "reset_test.py"]

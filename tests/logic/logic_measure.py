@@ -1,0 +1,235 @@
+import dataclasses
+import importlib.util
+import json
+import math
+import re
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNERS = ("tt", "ss", "ff")
+RATIOS = (14, 15, 16, 17, 18)
+DRIFT_CORNERS = ("ss", "ff")
+BEATS = (("beat_1008khz", 1.008e6), ("beat_120khz", 120e3), ("beat_50khz", 50e3))
+POSITIONS = 8 * 127
+CLAMP_CODES = 3
+BAND_LIMIT_PCT = 1.5
+SETTLE_LIMIT_S = 5e-12
+LOCK_TIME_LIMIT_S = 4e-6
+RESIDUAL_LIMIT_PCT = 0.05
+
+_spec = importlib.util.spec_from_file_location("tdc_decode", ROOT / "benches" / "tdc.py")
+tdc = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(tdc)
+
+
+class UnknownOutput(RuntimeError):
+    pass
+
+
+# controls word of the wrapper, low bit first
+FIELDS = (("cal_fail", 1), ("locked", 1), ("rearm", 1), ("compare", 1), ("cnt_en", 1), ("tdc_en", 1),
+          ("pump_en", 1), ("step_size", 2), ("step_dn", 1), ("step_up", 1), ("steer_dn", 1),
+          ("steer_up", 1), ("preset", 1), ("gain", 2), ("band", 7))
+WIDTH = sum(width for _, width in FIELDS)
+
+
+def unpack(word):
+    values = {}
+    for name, width in FIELDS:
+        values[name] = word & ((1 << width) - 1)
+        word >>= width
+    return values
+
+
+def pack_readings(phase, count, above, below):
+    return (phase << 10) | (count << 2) | (int(bool(above)) << 1) | int(bool(below))
+
+
+# tdc
+
+def position(phase, count):
+    """Ring position in eighths from the words driven for one edge, or None for a gated or bad snapshot."""
+    try:
+        return tdc.eighths(f"{phase:08b}", f"{count:08b}")
+    except tdc.CodeError:
+        return None
+
+
+def eighths_between(first, second):
+    return (second - first) % POSITIONS
+
+
+# finder
+
+def divide(d0, d127, ratio):
+    """Codes the contract's divide accepts for these counts (two on an exact half), or None for cal_fail."""
+    if d0 <= d127:
+        return None
+    exact = Fraction(127 * d127 * (d0 - 24 * ratio), 24 * ratio * (d0 - d127))
+    low = math.floor(exact)
+    raw = {low + 1} if exact - low > Fraction(1, 2) else {low} if exact - low < Fraction(1, 2) else {low, low + 1}
+    codes = set()
+    for code in raw:
+        if -CLAMP_CODES <= code < 0:
+            codes.add(0)
+        elif 127 < code <= 127 + CLAMP_CODES:
+            codes.add(127)
+        elif 0 <= code <= 127:
+            codes.add(code)
+        else:
+            return None
+    return codes
+
+
+def raw_code(d0, d127, ratio):
+    return 127 * d127 * (d0 - 24 * ratio) / (24 * ratio * (d0 - d127))
+
+
+def preset_frequency(plant, band, scale=1.0):
+    return plant.frequency(band, plant.preset_voltage) * scale
+
+
+def expected_code(plant, ratio, scale=1.0):
+    """Unrounded code that the finder computes from the ring's frequencies at the preset."""
+    w0 = plant.fref / preset_frequency(plant, 0, scale)
+    w127 = plant.fref / preset_frequency(plant, 127, scale)
+    return 127 * (1 / ratio - w0) / (w127 - w0)
+
+
+def scale_for_code(plant, ratio, code):
+    """Frequency scale that makes the finder compute the given unrounded code."""
+    w0 = plant.fref / preset_frequency(plant, 0)
+    w127 = plant.fref / preset_frequency(plant, 127)
+    return (code * (w127 - w0) / 127 + w0) * ratio
+
+
+def band_error_pct(plant, band, ratio, scale=1.0):
+    """Frequency of a band at mid fine control against M times fref, in percent."""
+    target = ratio * plant.fref
+    return 100 * (plant.band_frequency(band) * scale - target) / target
+
+
+def unreachable_ratio(plant, side, margin=2):
+    """Nearest ratio whose computed code lies more than three codes and a margin outside 0 to 127."""
+    ratios = range(2, 32)
+    if side == "fast":
+        beyond = [m for m in ratios if expected_code(plant, m) < -CLAMP_CODES - margin]
+        return min(beyond)
+    beyond = [m for m in ratios if expected_code(plant, m) > 127 + CLAMP_CODES + margin]
+    return max(beyond)
+
+
+def edited_plant(plant, ratio, miss=0.0, span=None, taper=16, flat=8):
+    """Plant whose band table puts the finder's band `miss` (a fraction) off target at the preset, codes 0 and
+    127 kept, and optionally a fine span of `span` over the 25 to 75% window; returns it and that band."""
+    codes = np.arange(128)
+    ends = np.array([1 / plant.band_frequency(0), 1 / plant.band_frequency(127)])
+    linear = 1 / (ends[0] + (ends[1] - ends[0]) * codes / 127)
+    chosen = round(expected_code(plant, ratio))
+    preset = float(plant.tuning_ratio(plant.preset_voltage))
+    factor = (1 + miss) * ratio * plant.fref / (linear[chosen] * preset)
+    weight = np.clip((taper + flat - np.abs(codes - chosen)) / taper, 0, 1)
+    weight[[0, 127]] = 0
+    hertz = linear * (1 + weight * (factor - 1))
+    changes = {"band_codes": codes, "band_frequencies": hertz}
+    if span is not None:
+        volts = np.asarray(plant.tuning_vctrl)
+        ratios = plant.tuning_ratio(volts)
+        window = plant.tuning_ratio(np.array([0.25, 0.75]) * plant.vdd)
+        changes["tuning_frequencies"] = 1 + span / (window[1] / window[0] - 1) * (ratios - 1)
+    return dataclasses.replace(plant, **changes), chosen
+
+
+def drift_plant(plant, ratio, band=63, start=0.32, kvco_scale=1.0):
+    """Plant whose finder picks `band` and whose loop then locks with vctrl near `start` of the supply,
+    so a ring speeding up steps the band up soon; returns it and that band."""
+    scale = scale_for_code(plant, ratio, band)
+    scaled = dataclasses.replace(plant, band_frequencies=tuple(f * scale for f in plant.band_frequencies))
+    offset = kvco_scale * (float(plant.tuning_ratio(start * plant.vdd)) - float(plant.tuning_ratio(plant.preset_voltage)))
+    return edited_plant(scaled, ratio, miss=1 / (1 + offset) - 1)
+
+
+# loop figures
+
+def settle_cycle(errors, pumping, limit=SETTLE_LIMIT_S):
+    """First index from which the pump is on and every error stays within the limit, or None."""
+    start = None
+    for index in range(len(errors) - 1, -1, -1):
+        if not pumping[index] or abs(errors[index]) > limit:
+            break
+        start = index
+    return start
+
+
+def gain_code(chord_low, chord_high, ratio, limits):
+    product = 4096 * chord_low * chord_high
+    for code, threshold in zip((3, 2, 1), limits):
+        if product < (threshold * ratio) ** 2:
+            return code
+    return 0
+
+
+def gain_limits(register):
+    return register & 0x3FF, (register >> 10) & 0x3FF, (register >> 20) & 0x3FF
+
+
+def residual_pct(before_hz, after_hz):
+    return 100 * (after_hz - before_hz) / before_hz
+
+
+# cases
+
+def case_names():
+    names = [f"ratio_{m}_{corner}" for corner in CORNERS for m in RATIOS]
+    names += [f"unreachable_{corner}" for corner in CORNERS]
+    names += ["clamped_high", "clamped_low", "band_step", "finder_exact"]
+    names += [name for name, _ in BEATS]
+    names += ["forced_slip"]
+    names += [f"drift_ramp_{corner}" for corner in DRIFT_CORNERS]
+    names += ["reset_midway", "registers"]
+    return names
+
+
+# result lines
+
+RESULT = re.compile(r"^case (\S+) = (pass|fail)(?: \((.*)\))?$")
+
+
+def write_result(path, name, passed, reason, figures=None):
+    record = {"case": name, "passed": bool(passed), "reason": reason, "figures": figures or {}}
+    with open(path, "a") as handle:
+        handle.write(json.dumps(record) + "\n")
+
+
+def read_results(path):
+    """Results by case name; a garbled line raises."""
+    results = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        try:
+            record = json.loads(line)
+            name, passed, reason = record["case"], record["passed"], record["reason"]
+        except (ValueError, KeyError, TypeError):
+            raise ValueError(f"{path}:{number}: garbled result line") from None
+        if not isinstance(passed, bool) or not isinstance(name, str):
+            raise ValueError(f"{path}:{number}: garbled result line")
+        results[name] = record
+    return results
+
+
+def result_line(name, passed, reason):
+    text = f"case {name} = {'pass' if passed else 'fail'}"
+    return f"{text} ({reason})" if reason else text
+
+
+def summary(results, names):
+    """Printed lines, failures and flagged unreachable cases; a missing case raises."""
+    missing = [name for name in names if name not in results]
+    if missing:
+        raise KeyError(f"no result for {', '.join(missing)}")
+    lines = [result_line(name, results[name]["passed"], results[name]["reason"]) for name in names]
+    failures = sum(not results[name]["passed"] for name in names)
+    flagged = sum(bool(results[name]["figures"].get("flagged")) for name in names if name.startswith("unreachable_"))
+    return lines, failures, flagged

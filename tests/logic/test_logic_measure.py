@@ -1,0 +1,175 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path[:0] = [str(Path(__file__).parent), str(Path(__file__).parents[2])]
+
+import logic_measure as measure  # noqa: E402
+from model.plant import Plant, provisional_plant  # noqa: E402
+from model.tdc import GATED_COUNT, GATED_PHASE, words  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def plant():
+    return provisional_plant("tt")
+
+
+def word(**fields):
+    value, shift = 0, 0
+    for name, width in measure.FIELDS:
+        value |= fields.get(name, 0) << shift
+        shift += width
+    return value
+
+
+def test_unpack_places_every_field():
+    fields = {"band": 93, "gain": 2, "step_size": 1, "preset": 1, "locked": 1, "compare": 1}
+    state = measure.unpack(word(**fields))
+    assert {name: state[name] for name in fields} == fields
+    assert state["cal_fail"] == 0 and state["step_up"] == 0 and state["step_dn"] == 0
+    assert measure.WIDTH == 23
+    assert measure.unpack(1)["cal_fail"] == 1 and measure.unpack(1 << 22)["band"] == 64
+
+
+def test_readings_bit_order():
+    assert measure.pack_readings(0x80, 0x01, False, True) == (0x80 << 10) | (1 << 2) | 1
+    assert measure.pack_readings(0, 0, True, False) == 2
+
+
+def test_positions_round_trip_and_gated_words_fail():
+    for position in (0, 5, 511, 1015):
+        assert measure.position(*words(position)) == position
+    assert measure.position(GATED_PHASE, GATED_COUNT) == measure.position(*words(1015))
+    assert measure.position(0xFF, 0) is None
+    assert measure.position(0x0F, 0xAA) is None
+    assert measure.eighths_between(1010, 6) == 12
+    assert measure.eighths_between(6, 1010) == 1004
+
+
+def test_divide_matches_the_interpolation_in_w():
+    d0, d127, ratio = 640, 260, 16
+    w0, w127, wt = 24 / d0, 24 / d127, 1 / ratio
+    assert measure.raw_code(d0, d127, ratio) == pytest.approx(127 * (wt - w0) / (w127 - w0))
+    assert measure.divide(d0, d127, ratio) == {round(measure.raw_code(d0, d127, ratio))}
+
+
+def codes_near(value, ratio=16):
+    return [(d0, d127) for d0 in range(370, 700) for d127 in range(200, 420)
+            if d0 > d127 and abs(measure.raw_code(d0, d127, ratio) - value) < 0.4]
+
+
+def test_divide_clamps_three_codes_and_flags_beyond():
+    assert measure.divide(384, 200, 16) == {0}
+    for value, codes in ((-1, {0}), (-3, {0}), (-4, None), (128, {127}), (130, {127}), (131, None), (5, {5})):
+        found = codes_near(value)
+        assert found, value
+        assert measure.divide(*found[0], 16) == codes, value
+    assert measure.divide(300, 300, 16) is None
+    assert measure.divide(290, 300, 16) is None
+
+
+def test_divide_accepts_both_codes_on_an_exact_half():
+    # 127 * 256 * 256 / (384 * 384) = 56.44; search a pair that lands on a half
+    for d0 in range(500, 700):
+        for d127 in range(200, 380):
+            raw = measure.raw_code(d0, d127, 16)
+            if 0 < raw < 127 and abs(raw - round(raw) - 0.5) < 1e-12:
+                assert len(measure.divide(d0, d127, 16)) == 2
+                return
+    pytest.skip("no exact half in the searched counts")
+
+
+def test_settle_cycle_finds_the_last_excursion():
+    errors = [30e-12, 10e-12, -6e-12, 4e-12, -2e-12, 1e-12]
+    pumping = [1] * 6
+    assert measure.settle_cycle(errors, pumping) == 3
+    assert measure.settle_cycle(errors + [-5.5e-12], pumping + [1]) is None
+    assert measure.settle_cycle([1e-12] * 4, [0, 1, 1, 1]) == 1
+    assert measure.settle_cycle([], []) is None
+
+
+def test_gain_code_thresholds_in_both_directions():
+    limits = (128, 181, 256)
+    ratio = 16
+    # x = sqrt(low * high) / M in units of 1/64
+    assert measure.gain_code(16, 16, ratio, limits) == 3          # x = 1.0 < 2
+    assert measure.gain_code(40, 40, ratio, limits) == 2          # x = 2.5
+    assert measure.gain_code(50, 50, ratio, limits) == 1          # x = 3.125
+    assert measure.gain_code(70, 70, ratio, limits) == 0          # x = 4.375
+    assert measure.gain_code(32, 32, ratio, limits) == 2          # x = 2.0 is not below t1
+    assert measure.gain_code(20, 80, ratio, limits) == measure.gain_code(80, 20, ratio, limits) == 2
+    assert measure.gain_limits(128 | 181 << 10 | 256 << 20) == limits
+
+
+def test_residual_sign():
+    assert measure.residual_pct(4e9, 4.002e9) == pytest.approx(0.05)
+    assert measure.residual_pct(4e9, 3.998e9) == pytest.approx(-0.05)
+
+
+def test_scale_for_code_round_trips(plant):
+    for code in (-2.0, 63.3, 129.0):
+        scale = measure.scale_for_code(plant, 16, code)
+        assert measure.expected_code(plant, 16, scale) == pytest.approx(code, abs=1e-9)
+    # a faster ring puts the target at a slower code
+    assert measure.scale_for_code(plant, 16, 129.0) > measure.scale_for_code(plant, 16, 63.3) > 1
+
+
+def test_unreachable_ratios_lie_beyond_the_clamp(plant):
+    fast = measure.unreachable_ratio(plant, "fast")
+    slow = measure.unreachable_ratio(plant, "slow")
+    assert measure.expected_code(plant, fast) < -5 <= measure.expected_code(plant, fast - 1)
+    assert measure.expected_code(plant, slow) > 132 >= measure.expected_code(plant, slow + 1)
+
+
+def test_edited_plant_lands_exact(plant):
+    exact, chosen = measure.edited_plant(plant, 16)
+    assert round(measure.expected_code(exact, 16)) == chosen
+    assert measure.preset_frequency(exact, chosen) == pytest.approx(16 * plant.fref, rel=1e-9)
+    assert exact.band_frequency(0) == pytest.approx(plant.band_frequency(0))
+    assert exact.band_frequency(127) == pytest.approx(plant.band_frequency(127))
+
+
+def test_edited_plant_lands_slow_with_a_two_percent_span(plant):
+    bent, chosen = measure.edited_plant(plant, 16, miss=-0.014, span=0.02)
+    assert round(measure.expected_code(bent, 16)) == chosen
+    assert measure.band_error_pct(bent, chosen, 16) == pytest.approx(-1.4, abs=1e-6)
+    assert -1.0 < measure.band_error_pct(bent, chosen - 1, 16) < -0.2
+    window = bent.tuning_ratio([0.25 * bent.vdd, 0.75 * bent.vdd])
+    assert window[1] / window[0] - 1 == pytest.approx(0.02, rel=1e-2)
+
+
+def test_results_round_trip_and_garbled_lines_fail(tmp_path):
+    path = tmp_path / "results.jsonl"
+    measure.write_result(path, "unreachable_tt", True, "M=27", {"flagged": True})
+    measure.write_result(path, "unreachable_ss", True, "M=20", {"flagged": False})
+    measure.write_result(path, "band_step", False, "locked never asserted")
+    results = measure.read_results(path)
+    names = ["band_step", "unreachable_tt", "unreachable_ss"]
+    lines, failures, flagged = measure.summary(results, names)
+    assert lines[0] == "case band_step = fail (locked never asserted)"
+    assert measure.RESULT.match(lines[1]).groups() == ("unreachable_tt", "pass", "M=27")
+    assert (failures, flagged) == (1, 1)
+    with pytest.raises(KeyError):
+        measure.summary(results, names + ["registers"])
+    path.write_text(path.read_text() + '{"case": "x", "passed": "yes"}\n')
+    with pytest.raises(ValueError):
+        measure.read_results(path)
+    path.write_text("case band_step = pass\n")
+    with pytest.raises(ValueError):
+        measure.read_results(path)
+
+
+def test_plant_cases_read_and_name_their_target():
+    folder = Path(__file__).parents[1] / "cases"
+    for corner in measure.CORNERS:
+        path = folder / f"plant_{corner}.toml"
+        assert "make plant-cases" in path.read_text().splitlines()[0]
+        assert Plant.from_toml(path).corner == corner
+
+
+def test_case_names_are_unique_and_complete():
+    names = measure.case_names()
+    assert len(names) == len(set(names)) == 15 + 3 + 4 + 3 + 1 + 2 + 2
+    assert json.dumps(names)

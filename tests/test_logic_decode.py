@@ -1,0 +1,241 @@
+import importlib.util
+import random
+import shutil
+import subprocess
+import sys
+from fractions import Fraction
+from math import floor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parents[1]
+LOGIC = ROOT / "logic"
+SPEC = importlib.util.spec_from_file_location("tdc", ROOT / "benches" / "tdc.py")
+tdc = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(tdc)
+
+STATE_OF = {index: state for state, index in tdc.SEQUENCE.items()}
+CODES = ["11100001", "11000011", "10000111", "00001111", "00011110", "00111100", "01111000", "11110000"]
+
+DECODE_BENCH = """`timescale 1ns/1ps
+module decode_bench;
+    logic [7:0] phase, count;
+    logic [2:0] eighth;
+    logic phase_bad, bad;
+    logic [9:0] position;
+
+    tdc_decode dut (.phase(phase), .count(count), .eighth(eighth), .phase_bad(phase_bad), .position(position), .bad(bad));
+
+    initial begin
+        for (int p = 0; p < 256; p++)
+            for (int c = 0; c < 256; c++) begin
+                phase = p;
+                count = c;
+                #1 $display("%0d %0d %0d %0d %0d %0d", p, c, position, bad, eighth, phase_bad);
+            end
+        $display("done");
+        $finish;
+    end
+endmodule
+"""
+
+FINDER_BENCH = """`timescale 1ns/1ps
+module finder_bench;
+    logic ref_clk = 0, rst_n = 0;
+    logic [4:0] ratio_strap;
+    logic [7:0] phase, count;
+    logic [31:0] prdata;
+    logic pready, pslverr, preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
+    logic compare, rearm, locked, cal_fail;
+    logic [6:0] band;
+    logic [1:0] gain, step_size;
+    int file, cases, m, code;
+    int phases [16], counts [16], bands [16], fails [16];
+
+    pll_ctrl dut (
+        .ref_clk(ref_clk), .rst_n(rst_n), .ratio_strap(ratio_strap),
+        .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'd0), .pwdata(32'd0),
+        .prdata(prdata), .pready(pready), .pslverr(pslverr),
+        .phase(phase), .count(count), .above(1'b0), .below(1'b0),
+        .band(band), .gain(gain), .preset(preset), .steer_up(steer_up), .steer_dn(steer_dn),
+        .step_up(step_up), .step_dn(step_dn), .step_size(step_size), .pump_en(pump_en),
+        .tdc_en(tdc_en), .cnt_en(cnt_en), .compare(compare), .rearm(rearm),
+        .locked(locked), .cal_fail(cal_fail));
+
+    always #2 ref_clk = !ref_clk;
+
+    initial begin
+        file = $fopen("cases.txt", "r");
+        if ($fscanf(file, "%d", cases) != 1) $fatal(1, "no case count");
+        for (int n = 0; n < cases; n++) begin
+            if ($fscanf(file, "%d", m) != 1) $fatal(1, "short case file");
+            for (int c = 0; c < 16; c++)
+                if ($fscanf(file, "%d %d", phases[c], counts[c]) != 2) $fatal(1, "short case file");
+            @(negedge ref_clk);
+            rst_n = 0;
+            ratio_strap = m;
+            phase = phases[0];
+            count = counts[0];
+            repeat (2) @(negedge ref_clk);
+            rst_n = 1;
+
+            // cycle 0 is the third edge after the release
+            repeat (2) @(negedge ref_clk);
+            for (int c = 0; c < 16; c++) begin
+                phase = phases[c];
+                count = counts[c];
+                @(negedge ref_clk);
+                bands[c] = band;
+                fails[c] = cal_fail;
+            end
+            $display("case %0d %0d %0d %0d %0d %0d %0d", n, bands[2], bands[3], bands[11], bands[12], fails[12], fails[15]);
+        end
+        $display("done");
+        $finish;
+    end
+endmodule
+"""
+
+
+def words(position):
+    """Phase and count words, bit k = phase k and count k, of a clean snapshot at this many eighths."""
+    h, rest = divmod(position % 1016, 4)
+    n = rest if h % 2 else rest + 4
+    index, high = divmod(h % 254, 2)
+    count = "".join(str(b) for b in STATE_OF[index]) + str(high)
+    return int(CODES[n], 2), int(count, 2)
+
+
+def simulate(folder, bench, name):
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog (iverilog, vvp) is required"
+    (folder / f"{name}.sv").write_text(bench)
+    sources = sorted(str(p) for p in LOGIC.glob("*.sv"))
+    build = subprocess.run([iverilog, "-g2012", "-o", str(folder / f"{name}.vvp"), "-s", name, str(folder / f"{name}.sv"),
+                            *sources], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr[-2000:]
+    run = subprocess.run([vvp, "-n", str(folder / f"{name}.vvp")], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    lines = run.stdout.splitlines()
+    assert "done" in lines, run.stdout[-2000:]
+    return lines[:lines.index("done")]
+
+
+def expected_band(d0, d127, ratio):
+    """The band from W = 24/D interpolated to WT = 1/M, rounded half up, or None for cal_fail."""
+    if d0 <= d127 or ratio == 0:
+        return None
+    w0, w127 = Fraction(24, d0), Fraction(24, d127)
+    code = floor(127 * (Fraction(1, ratio) - w0) / (w127 - w0) + Fraction(1, 2))
+    if code < -3 or code > 130:
+        return None
+    return min(max(code, 0), 127)
+
+
+@pytest.fixture(scope="module")
+def decoded(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("decode"), DECODE_BENCH, "decode_bench")
+
+
+def test_decode_matches_the_python_decode_for_every_word(decoded):
+    lines = decoded
+    assert len(lines) == 65536
+    decoded = 0
+    for line in lines:
+        p, c, position, bad, eighth, phase_bad = (int(v) for v in line.split())
+        phase, count = f"{p:08b}", f"{c:08b}"
+        try:
+            expected = tdc.eighths(phase, count)
+        except tdc.CodeError:
+            assert bad == 1, line
+        else:
+            assert bad == 0 and position == expected, line
+            decoded += 1
+        try:
+            n = tdc.phase_eighth(phase)
+        except tdc.CodeError:
+            assert phase_bad == 1, line
+        else:
+            assert phase_bad == 0 and eighth == n, line
+    assert decoded >= 1016
+
+
+def test_every_position_decodes(decoded):
+    found = {}
+    for line in decoded:
+        p, c, position, bad, *_ = (int(v) for v in line.split())
+        found[(p, c)] = (position, bad)
+    for position in range(1016):
+        assert found[words(position)] == (position, 0)
+
+
+def finder_cases():
+    """Random ratios and counts, plus counts that land on each clamp and fail boundary."""
+    rng = random.Random(7)
+    cases = [(16, 400, 400), (16, 380, 400), (16, 700, 250), (0, 700, 250)]
+    wanted = {-5: 2, -4: 2, -3: 2, -1: 2, 0: 2, 64: 2, 127: 2, 128: 2, 130: 2, 131: 2, 135: 2}
+    for _ in range(100000):
+        ratio = rng.choice([14, 15, 16, 17, 18, rng.randint(1, 31)])
+        d0 = rng.randint(24 * ratio * 3 // 4, min(1015, 24 * ratio * 2))
+        d127 = rng.randint(max(1, 24 * ratio // 3), 24 * ratio + 20)
+        code = None
+        if d0 > d127:
+            code = floor(Fraction(127 * d127 * (d0 - 24 * ratio), 24 * ratio * (d0 - d127)) + Fraction(1, 2))
+        if wanted.get(code, 0) > 0:
+            wanted[code] -= 1
+            cases.append((ratio, d0, d127))
+        elif len(cases) < 100:
+            cases.append((ratio, d0, d127))
+        if len(cases) >= 100 and not any(wanted.values()):
+            break
+    assert not any(wanted.values())
+    return cases
+
+
+def test_finder_band_matches_the_interpolation(tmp_path):
+    rng = random.Random(11)
+    cases = finder_cases()
+    text = [str(len(cases))]
+    for ratio, d0, d127 in cases:
+        start = rng.randrange(1016)
+        positions = [start + d0 * c // 3 for c in range(4)]
+        later = positions[3] + rng.randint(1, 40)
+        positions += [later + d127 * c // 3 for c in range(4)]
+        positions += [positions[-1] + 5 * c for c in range(1, 9)]
+        row = [str(ratio)]
+        for position in positions:
+            row += [str(v) for v in words(position)]
+        text.append(" ".join(row))
+    (tmp_path / "cases.txt").write_text("\n".join(text) + "\n")
+    lines = simulate(tmp_path, FINDER_BENCH, "finder_bench")
+    assert len(lines) == len(cases)
+    seen = set()
+    for line, (ratio, d0, d127) in zip(lines, cases):
+        label, *fields = line.split()
+        assert label == "case", line
+        n, before, written, held, band, failed, failed_late = (int(v) for v in fields)
+        expected = expected_band(d0, d127, ratio)
+        context = f"M={ratio} D0={d0} D127={d127}: {line}"
+        assert before == 0 and written == 127, context
+        if expected is None:
+            assert failed == 1 and failed_late == 1, context
+            seen.add("fail")
+        else:
+            assert failed == 0 and failed_late == 0, context
+            assert held == 127 and band == expected, context
+            seen.add(expected)
+    assert {"fail", 0, 127} <= seen and len(seen) > 20
+
+
+def test_reset_test_counts_a_forced_unknown(tmp_path):
+    script = ROOT / "tests" / "logic" / "reset_test.py"
+    clean = subprocess.run([sys.executable, str(script), str(tmp_path / "clean")], capture_output=True, text=True, timeout=600)
+    assert clean.returncode == 0, clean.stdout + clean.stderr
+    assert "unknown_outputs = 0" in clean.stdout.splitlines()
+    forced = subprocess.run([sys.executable, str(script), str(tmp_path / "forced"), "--force-unknown"],
+                            capture_output=True, text=True, timeout=600)
+    assert forced.returncode == 1
+    count = [line for line in forced.stdout.splitlines() if line.startswith("unknown_outputs = ")]
+    assert count and int(count[0].split("=")[1]) > 0
