@@ -9,14 +9,13 @@ module drift_track (
     input  logic        above,
     input  logic        below,
     input  logic [6:0]  band,
-    input  logic [15:0] chord_low,
-    input  logic [15:0] chord_high,
-    input  logic [8:0]  band_step,
+    input  logic [4:0]  size_low,
+    input  logic [4:0]  size_high,
     output logic        compare_next,
     output logic        rearm_next,
     output logic        step_up_next,
     output logic        step_dn_next,
-    output logic [1:0]  size_next,
+    output logic [4:0]  size_next,
     output logic        suspend
 );
 
@@ -26,25 +25,11 @@ module drift_track (
     logic [3:0]  timer;
     logic [1:0]  above_run, below_run;
     logic [10:0] hold;
-    logic [15:0] chord;
-
-    // nearest of 0.55 * 1.15^k test charges, with the midpoints in units of 1/4096
-    function automatic logic [1:0] size_code(input logic [8:0] step, input logic [15:0] test);
-        logic [27:0] scaled;
-        scaled = 28'({step, 10'd0});
-        if (scaled < 28'(test) * 28'd2422)
-            return 2'd0;
-        else if (scaled < 28'(test) * 28'd2785)
-            return 2'd1;
-        else if (scaled < 28'(test) * 28'd3203)
-            return 2'd2;
-        return 2'd3;
-    endfunction
 
     always_comb begin
         compare_next = active && timer == 4'd15;
-        chord = above ? chord_high : chord_low;
-        size_next = size_code(band_step, chord);
+        // a step down is taken with vctrl at the top of the window, where chord_high was measured
+        size_next = above ? size_high : size_low;
 
         rearm_next = active && rearm;
         step_up_next = 1'b0;

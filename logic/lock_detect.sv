@@ -1,6 +1,10 @@
 `timescale 1ns/1ps
 
-module lock_detect (
+module lock_detect #(
+    // eight passes span seven check intervals, in which a beat down to about 35 kHz drifts two
+    // eighths from the first passing check
+    parameter int PASSES = 8
+) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        active,
@@ -21,7 +25,7 @@ module lock_detect (
 
     localparam int SPAN = 1016;
     localparam int GAPS = 5;
-
+    localparam int WIDTH = $clog2(PASSES + 1);
 
     logic [7:0]      frame;
     logic [2:0]      gap_code [GAPS];
@@ -30,7 +34,7 @@ module lock_detect (
     logic [2:0]      base_code, last_code, first_code;
     logic [9:0]      base_position;
     logic            base_taken, base_bad, last_taken, last_bad, first_taken;
-    logic [2:0]      passes;
+    logic [WIDTH-1:0] passes;
     logic            failed;
 
     logic            check, complete, close, pass;
@@ -138,9 +142,9 @@ module lock_detect (
                         first_code <= base_code;
                         first_taken <= 1'b1;
                     end
-                    if (passes != 3'd4)
-                        passes <= passes + 3'd1;
-                    if (passes == 3'd3)
+                    if (passes != WIDTH'(PASSES))
+                        passes <= passes + 1'b1;
+                    if (passes == WIDTH'(PASSES - 1))
                         locked <= 1'b1;
                 end else if (complete) begin
                     passes <= '0;

@@ -24,7 +24,7 @@ module sequencer (
     input  logic        track_rearm,
     input  logic        track_step_up,
     input  logic        track_step_dn,
-    input  logic [1:0]  track_size,
+    input  logic [4:0]  track_size,
     output logic [6:0]  band,
     output logic [1:0]  gain,
     output logic        preset,
@@ -32,7 +32,7 @@ module sequencer (
     output logic        steer_dn,
     output logic        step_up,
     output logic        step_dn,
-    output logic [1:0]  step_size,
+    output logic [4:0]  step_size,
     output logic        pump_en,
     output logic        tdc_en,
     output logic        cnt_en,
@@ -44,7 +44,8 @@ module sequencer (
     output logic [4:0]  ratio_used,
     output logic [15:0] chord_low,
     output logic [15:0] chord_high,
-    output logic [8:0]  band_step
+    output logic [4:0]  size_low,
+    output logic [4:0]  size_high
 );
 
     localparam int SPAN = 1016;
@@ -56,7 +57,10 @@ module sequencer (
     localparam logic [3:0] SEARCH_LOW = 4'd0, COUNT_N1 = 4'd1, CHARGE_UP = 4'd2, COUNT_N2 = 4'd3,
                            SEARCH_HIGH = 4'd4, COUNT_N3 = 4'd5, CHARGE_DN = 4'd6, COUNT_N4 = 4'd7;
 
-    localparam logic JOB_BAND = 1'b0, JOB_STEP = 1'b1;
+    // arithmetic that runs beside the loop steps, one multiplier and the divider shared
+    localparam logic [3:0] WORK_IDLE = 4'd0, WORK_SPAN = 4'd1, WORK_SPREAD = 4'd2, WORK_STEP = 4'd3,
+                           WORK_WAIT = 4'd4, WORK_CHORDS = 4'd5, WORK_LIMIT = 4'd6, WORK_SQUARE = 4'd7,
+                           WORK_SIZE_LOW = 4'd8, WORK_SIZE_HIGH = 4'd9, WORK_DONE = 4'd10;
 
     // registers and their next values
     logic [3:0]  state_n;
@@ -74,15 +78,18 @@ module sequencer (
     logic [15:0] chord_low_n, chord_high_n;
     logic [31:0] product, product_n;
     logic [14:0] limit_product, limit_product_n;
-    logic [8:0]  band_step_n;
-    logic        job, job_n;
+    logic [8:0]  band_step, band_step_n;
+    logic [4:0]  size_low_n, size_high_n;
+    logic [3:0]  work, work_n;
+    logic        launch, launch_n;
+    logic [1:0]  limit_index, limit_index_n;
     logic        window_above, window_above_n, window_below, window_below_n;
     logic [1:0]  pulse;
     logic        preset_n, steer_up_n, steer_dn_n, step_up_n, step_dn_n, pump_en_n;
     logic        tdc_en_n, cnt_en_n, compare_n, rearm_n, cal_fail_n;
-    logic [1:0]  step_size_n;
+    logic [4:0]  step_size_n;
 
-    // counter and divider
+    // counter, multiplier and divider
     logic        count_start, count_done;
     logic [3:0]  segments;
     logic [13:0] count_total;
@@ -90,16 +97,21 @@ module sequencer (
     logic [34:0] dividend;
     logic [26:0] divisor;
     logic [8:0]  quotient;
+    logic        multiply_start, multiply_done;
+    logic [19:0] factor_a;
+    logic [15:0] factor_b;
+    logic [35:0] factor_product;
+    logic [4:0]  size_code;
 
     // band arithmetic
     logic [9:0]  target_eighths;
     logic signed [11:0] excess;
     logic [10:0] spread;
     logic [19:0] span_product;
-    logic signed [30:0] band_dividend;
+    logic signed [30:0] band_dividend, lever;
     logic [20:0] band_divisor;
-    logic [34:0] step_dividend;
     logic [26:0] step_divisor;
+    logic [15:0] chord;
     logic signed [9:0] code;
 
     // frequency error
@@ -108,8 +120,6 @@ module sequencer (
     logic        settled, fast_limit, slow_limit;
 
     // gain choice
-    logic [15:0] factor_a, factor_b;
-    logic [31:0] factor_product;
     logic [9:0]  limit;
 
     frequency_count counter (
@@ -122,6 +132,17 @@ module sequencer (
         .busy(),
         .done(count_done),
         .total(count_total)
+    );
+
+    multiplier #(.A(20), .B(16), .STEP(2)) product_unit (
+        .ref_clk(ref_clk),
+        .rst_n(rst_n),
+        .start(multiply_start),
+        .a(factor_a),
+        .b(factor_b),
+        .busy(),
+        .done(multiply_done),
+        .product(factor_product)
     );
 
     divider #(.DIVIDEND(35), .DIVISOR(27), .QUOTIENT(9), .STEP(3)) division (
@@ -142,16 +163,31 @@ module sequencer (
         excess = 12'(d0) - 12'(target_eighths);
         spread = 11'(d0) - 11'(d127);
         span_product = 20'(target_eighths) * 20'(spread);
-        band_dividend = 31'(signed'({1'b0, d127}) * excess) * 31'sd254 + 31'(span_product) * 31'sd9;
+        lever = 31'(signed'({1'b0, d127}) * excess);
+        band_dividend = (lever <<< 8) - (lever <<< 1) + 31'({span_product, 3'd0}) + 31'(span_product);
         band_divisor = {span_product, 1'b0};
 
-        // relative band step at the target, in quarters of an eighth of a 32-period count
-        step_dividend = (35'(span_product) * 35'(m)) << 10;
-        step_divisor = 27'(d0) * 27'(d127) * 27'd127;
-
-        dividend = job_n == JOB_BAND ? 35'(band_dividend) : step_dividend;
-        divisor = job_n == JOB_BAND ? 27'(band_divisor) : step_divisor;
         code = 10'(quotient) - 10'sd4;
+
+        // relative band step at the target in quarters of an eighth of a 32-period count, from the
+        // products span * M (held in product) and D0 * D127 (still on the multiplier)
+        step_divisor = 27'({factor_product[19:0], 7'd0}) - 27'(factor_product[19:0]);
+
+        // step size round(16 * band_step / chord) in sixteenths of a test charge, band_step in quarter eighths;
+        // the step divide truncates, so the band step is taken at the middle of its quarter to avoid a bias
+        chord = work == WORK_SIZE_HIGH ? chord_high : chord_low;
+        size_code = quotient == 9'd0 ? 5'd1 : divide_overflow || quotient > 9'd31 ? 5'd31 : 5'(quotient);
+
+        if (state == DIVIDE) begin
+            dividend = 35'(band_dividend);
+            divisor = 27'(band_divisor);
+        end else if (work == WORK_STEP) begin
+            dividend = {product[24:0], 10'd0};
+            divisor = step_divisor;
+        end else begin
+            dividend = 35'({band_step, 3'd4}) + 35'(chord);
+            divisor = 27'({chord, 1'b0});
+        end
     end
 
     // frequency error of the last count, four periods in the coarse loop and 32 in the fine loop
@@ -172,24 +208,35 @@ module sequencer (
         fast_limit = error > 0 && window_below;
     end
 
-    // one multiplier for the gain choice: 4096 * chord_low * chord_high against (t * M)^2
+    // multiplier operands; the gain choice compares 4096 * chord_low * chord_high against (t * M)^2
     always_comb begin
-        case (timer)
-            8'd1, 8'd2: limit = limit1;
-            8'd3, 8'd4: limit = limit2;
-            default:    limit = limit3;
+        case (limit_index)
+            2'd1:    limit = limit1;
+            2'd2:    limit = limit2;
+            default: limit = limit3;
         endcase
-        if (timer == 8'd0) begin
-            factor_a = chord_low;
-            factor_b = chord_high;
-        end else if (timer[0]) begin
-            factor_a = 16'(limit);
-            factor_b = 16'(m);
-        end else begin
-            factor_a = 16'(limit_product);
-            factor_b = 16'(limit_product);
-        end
-        factor_product = factor_a * factor_b;
+        case (work)
+            WORK_SPAN: begin
+                factor_a = span_product;
+                factor_b = 16'(m);
+            end
+            WORK_SPREAD: begin
+                factor_a = 20'(d0);
+                factor_b = 16'(d127);
+            end
+            WORK_CHORDS: begin
+                factor_a = 20'(chord_low);
+                factor_b = chord_high;
+            end
+            WORK_LIMIT: begin
+                factor_a = 20'(limit);
+                factor_b = 16'(m);
+            end
+            default: begin
+                factor_a = 20'(limit_product);
+                factor_b = 16'(limit_product);
+            end
+        endcase
     end
 
     always_comb begin
@@ -212,7 +259,11 @@ module sequencer (
         product_n = product;
         limit_product_n = limit_product;
         band_step_n = band_step;
-        job_n = job;
+        size_low_n = size_low;
+        size_high_n = size_high;
+        work_n = work;
+        launch_n = 1'b0;
+        limit_index_n = limit_index;
         window_above_n = compare ? above : window_above;
         window_below_n = compare ? below : window_below;
 
@@ -232,9 +283,78 @@ module sequencer (
         count_start = 1'b0;
         segments = state == COARSE ? 4'd1 : 4'd8;
         divide_start = 1'b0;
+        multiply_start = 1'b0;
 
-        if (divide_done && job == JOB_STEP)
-            band_step_n = divide_overflow ? 9'h1ff : quotient;
+        // band step, gain code and step sizes
+        case (work)
+            WORK_SPAN, WORK_SPREAD, WORK_CHORDS, WORK_LIMIT, WORK_SQUARE:
+                multiply_start = launch;
+            WORK_STEP, WORK_SIZE_LOW, WORK_SIZE_HIGH:
+                divide_start = launch;
+            default: ;
+        endcase
+        case (work)
+            WORK_SPAN, WORK_CHORDS: begin
+                if (multiply_done) begin
+                    product_n = factor_product[31:0];
+                    work_n = work + 4'd1;
+                    launch_n = 1'b1;
+                    limit_index_n = 2'd1;
+                end
+            end
+            WORK_SPREAD: begin
+                if (multiply_done) begin
+                    work_n = WORK_STEP;
+                    launch_n = 1'b1;
+                end
+            end
+            WORK_STEP: begin
+                if (divide_done) begin
+                    band_step_n = divide_overflow ? 9'h1ff : quotient;
+                    work_n = WORK_WAIT;
+                end
+            end
+            WORK_WAIT: begin
+                if (chords_done) begin
+                    work_n = WORK_CHORDS;
+                    launch_n = 1'b1;
+                end
+            end
+            WORK_LIMIT: begin
+                if (multiply_done) begin
+                    limit_product_n = factor_product[14:0];
+                    work_n = WORK_SQUARE;
+                    launch_n = 1'b1;
+                end
+            end
+            WORK_SQUARE: begin
+                if (multiply_done) begin
+                    launch_n = 1'b1;
+                    if ({product, 12'd0} < 44'(factor_product)) begin
+                        gain_code_n = 2'(3'd4 - 3'(limit_index));
+                        work_n = WORK_SIZE_LOW;
+                    end else if (limit_index == 2'd3) begin
+                        gain_code_n = 2'd0;
+                        work_n = WORK_SIZE_LOW;
+                    end else begin
+                        limit_index_n = limit_index + 2'd1;
+                        work_n = WORK_LIMIT;
+                    end
+                end
+            end
+            WORK_SIZE_LOW, WORK_SIZE_HIGH: begin
+                if (divide_done) begin
+                    if (work == WORK_SIZE_LOW) begin
+                        size_low_n = size_code;
+                        launch_n = 1'b1;
+                    end else begin
+                        size_high_n = size_code;
+                    end
+                    work_n = work + 4'd1;
+                end
+            end
+            default: ;
+        endcase
 
         case (state)
             // D0 and D127 over three periods each
@@ -262,7 +382,6 @@ module sequencer (
 
             DIVIDE: begin
                 if (timer == 8'd0) begin
-                    job_n = JOB_BAND;
                     if (d0 <= d127 || band_dividend < 0) begin
                         cal_fail_n = 1'b1;
                         state_n = FAIL;
@@ -282,8 +401,8 @@ module sequencer (
                         first_n = 1'b1;
                         window_above_n = 1'b0;
                         window_below_n = 1'b0;
-                        job_n = JOB_STEP;
-                        divide_start = 1'b1;
+                        work_n = WORK_SPAN;
+                        launch_n = 1'b1;
                     end
                 end
             end
@@ -294,7 +413,10 @@ module sequencer (
                 if (count_done) begin
                     timer_n = 8'd0;
                     if (settled) begin
-                        if (state == FINE) begin
+                        if (state == FINE && work != WORK_DONE) begin
+                            // gain code or step sizes not ready yet: count again
+                            state_n = FINE;
+                        end else if (state == FINE) begin
                             state_n = LOCK;
                             pump_en_n = 1'b1;
                             tdc_en_n = 1'b0;
@@ -380,26 +502,20 @@ module sequencer (
                             endcase
                             gain_step_n = gain_step + 4'd1;
                             timer_n = 8'd0;
+
+                            // the gain code follows from the chords while the fine loop runs
+                            if (gain_step == COUNT_N4) begin
+                                rearm_n = 1'b0;
+                                chords_done_n = 1'b1;
+                                state_n = FINE;
+                                length_n = 5'd4;
+                                first_n = 1'b1;
+                                window_above_n = 1'b0;
+                                window_below_n = 1'b0;
+                            end
                         end
                     end
-                    // gain code from the chords, after the last count
-                    default: begin
-                        rearm_n = 1'b0;
-                        if (timer == 8'd0)
-                            product_n = factor_product;
-                        else if (timer[0])
-                            limit_product_n = factor_product[14:0];
-                        if (timer != 8'd0 && !timer[0] && ({product, 12'd0} < 44'(factor_product) || timer == 8'd6)) begin
-                            gain_code_n = {product, 12'd0} < 44'(factor_product) ? 2'(4'd4 - timer[3:1]) : 2'd0;
-                            chords_done_n = 1'b1;
-                            state_n = FINE;
-                            timer_n = 8'd0;
-                            length_n = 5'd4;
-                            first_n = 1'b1;
-                            window_above_n = 1'b0;
-                            window_below_n = 1'b0;
-                        end
-                    end
+                    default: ;
                 endcase
             end
 
@@ -467,7 +583,7 @@ module sequencer (
             steer_dn_n = 1'b0;
             step_up_n = 1'b0;
             step_dn_n = 1'b0;
-            step_size_n = 2'd0;
+            step_size_n = 5'd0;
             pump_en_n = 1'b0;
             tdc_en_n = 1'b1;
             cnt_en_n = 1'b1;
@@ -476,6 +592,9 @@ module sequencer (
             cal_fail_n = 1'b0;
             count_start = 1'b0;
             divide_start = 1'b0;
+            multiply_start = 1'b0;
+            work_n = WORK_IDLE;
+            launch_n = 1'b0;
         end
     end
 
@@ -500,7 +619,11 @@ module sequencer (
             product <= '0;
             limit_product <= '0;
             band_step <= '0;
-            job <= JOB_BAND;
+            size_low <= '0;
+            size_high <= '0;
+            work <= WORK_IDLE;
+            launch <= 1'b0;
+            limit_index <= 2'd1;
             window_above <= 1'b0;
             window_below <= 1'b0;
             pulse <= '0;
@@ -538,7 +661,11 @@ module sequencer (
             product <= product_n;
             limit_product <= limit_product_n;
             band_step <= band_step_n;
-            job <= job_n;
+            size_low <= size_low_n;
+            size_high <= size_high_n;
+            work <= work_n;
+            launch <= launch_n;
+            limit_index <= limit_index_n;
             window_above <= window_above_n;
             window_below <= window_below_n;
             pulse <= pulse + 2'd1;

@@ -12,8 +12,7 @@ CENTRE_RATIO = 16
 NOMINAL_RESISTANCE = 20e3
 NOMINAL_C1 = 9.4e-12
 NOMINAL_C2 = 0.24e-12
-STEP_UNIT = 0.55
-STEP_RATIO = 1.15
+STEP_UNIT = 1 / 16
 LIMIT_UNITS = 64
 LIMIT_BITS = 10
 
@@ -152,7 +151,7 @@ def plant_from_runs(*, corner, origin, vdd, fref, rscale, cscale,
             window_low=window_low, window_high=window_high, rearm_low=rearm_low, rearm_high=rearm_high,
             resistance=NOMINAL_RESISTANCE * _scalar("rscale", rscale),
             c1=NOMINAL_C1 * _scalar("cscale", cscale), c2=NOMINAL_C2 * cscale,
-            step_unit=STEP_UNIT, step_ratio=STEP_RATIO)
+            step_unit=STEP_UNIT)
     except FitError:
         raise
     except PlantError as failure:

@@ -63,9 +63,8 @@ class Plant:
     c1: float
     c2: float
 
-    # drift-step charge of size code k is step_unit * step_ratio**k test charges
+    # drift-step charge of size code k is k * step_unit test charges
     step_unit: float
-    step_ratio: float
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
@@ -91,7 +90,7 @@ class Plant:
 
     def _check(self):
         positive = ["vdd", "fref", "charge_period", "pump_pulse", "preset_resistance", "resistance", "c1", "c2",
-                    "step_unit", "step_ratio"]
+                    "step_unit"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise PlantError(f"{name} must be positive")
@@ -249,7 +248,7 @@ class Plant:
         return (up + down) / 2 * cycles / self.fref
 
     def step_charge(self, size, cycles):
-        return self.step_unit * self.step_ratio ** size * self.test_charge(cycles)
+        return size * self.step_unit * self.test_charge(cycles)
 
     # file
 
@@ -335,6 +334,7 @@ TARGET = 4e9
 STEER = 16e-6
 PUMP_DELAY = 20e-12
 LINEAR_PS = 25.0
+STEP_UNIT = 1 / 16
 
 
 def provisional_plant(corner):
@@ -380,4 +380,4 @@ def provisional_plant(corner):
         window_low=0.25 * vdd + error_low_mv * 1e-3, window_high=0.75 * vdd + error_high_mv * 1e-3,
         rearm_low=0.30 * vdd, rearm_high=0.70 * vdd,
         resistance=20e3 * rscale, c1=9.4e-12 * cscale, c2=0.24e-12 * cscale,
-        step_unit=0.55, step_ratio=1.15)
+        step_unit=STEP_UNIT)

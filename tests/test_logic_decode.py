@@ -49,7 +49,8 @@ module finder_bench;
     logic pready, pslverr, preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
     logic compare, rearm, locked, cal_fail;
     logic [6:0] band;
-    logic [1:0] gain, step_size;
+    logic [1:0] gain;
+    logic [4:0] step_size;
     int file, cases, m, code;
     int phases [16], counts [16], bands [16], fails [16];
 

@@ -88,7 +88,8 @@ def test_plant_file_round_trip(tmp_path):
     assert Plant.from_toml(path) == plant
 
 
-@pytest.mark.parametrize("edit", ["missing", "extra", "nan", "inf", "falling", "scalar list"])
+@pytest.mark.parametrize("edit", ["missing", "extra", "nan", "inf", "falling", "scalar list", "geometric step",
+                                  "zero step"])
 def test_plant_file_that_is_garbled_fails(tmp_path, edit):
     path = tmp_path / "plant.toml"
     provisional_plant("tt").to_toml(path)
@@ -99,6 +100,10 @@ def test_plant_file_that_is_garbled_fails(tmp_path, edit):
         lines.append("c3 = 1e-12")
     elif edit in ("nan", "inf"):
         lines = [f"c1 = {edit}" if line.startswith("c1 =") else line for line in lines]
+    elif edit == "geometric step":
+        lines.append("step_ratio = 1.15")
+    elif edit == "zero step":
+        lines = ["step_unit = 0.0" if line.startswith("step_unit =") else line for line in lines]
     elif edit == "falling":
         lines = ["tuning_frequencies = [" + ", ".join(str(4e9 - 1e6 * k) for k in range(9)) + "]"
                  if line.startswith("tuning_frequencies =") else line for line in lines]

@@ -242,7 +242,7 @@ def finder_checks(bench, check, corner_scale=1.0):
     return found
 
 
-async def lock_from_reset(bench, limit=3000, after=300):
+async def lock_from_reset(bench, limit=4500, after=300):
     """Runs until locked has held for `after` cycles, cal_fail rises, or the limit."""
     def done(b):
         if b.now("cal_fail"):
@@ -406,7 +406,7 @@ async def beat_case(dut, beat):
     check.require(entered, "pump never enabled")
     if not entered:
         return check
-    await bench.run(9 * 256 + 64)
+    await bench.run(12 * 256)
     wakes = sum(1 for a, b in zip(bench.states[bench.held:], bench.states[bench.held + 1:])
                 if b["cnt_en"] and not a["cnt_en"])
     check.require(wakes >= 8, f"only {wakes} counter wake-ups after the pump died")
@@ -437,14 +437,14 @@ async def forced_slip_case(dut):
             injected.append((b.edge, cycles))
     bench.hooks.append(slip)
     await bench.start()
-    await bench.run(3000, lambda b: len(injected) == 2)
+    await bench.run(4500, lambda b: len(injected) == 2)
     check.require(len(injected) == 2, f"{len(injected)} slips injected")
     if len(injected) < 2:
         return check
     start = injected[0][0]
     fell = await bench.run(600, lambda b: not b.now("locked"))
     check.require(fell, "locked never fell")
-    relocked = await bench.run(3000, lambda b: b.now("locked")) if fell else False
+    relocked = await bench.run(4500, lambda b: b.now("locked")) if fell else False
     check.require(relocked, "no relock")
     losses = await bench.read(LOSS_COUNT)
     check.require(losses == 1, f"LOSS_COUNT reads {losses}")
@@ -458,17 +458,24 @@ async def forced_slip_case(dut):
 async def drift_case(dut, corner):
     check = Check()
     ratio = 16
-    kvco_scale = 1.4 if corner == "ss" else 1 / 1.4
+    kvco_scale = measure.DRIFT_KVCO_SCALES[corner]
     corner_plant, chosen = measure.drift_plant(plant(corner), ratio, kvco_scale=kvco_scale)
     bench = Bench(dut, corner_plant, ratio)
     bench.loop.kvco_scale = kvco_scale
+    bench.attach_master()
     await bench.start()
     await lock_from_reset(bench, after=64)
     locked = bench.first("locked")
     check.require(locked is not None and bench.now("band") == chosen,
                   f"locked {locked is not None} at band {bench.now('band')}, {chosen} wanted")
-    if locked is None:
+    found = bench.finder()
+    if locked is None or found is None or "band" not in found:
         return check
+
+    # step sizes the logic must pick from its own counts and chords
+    kvco = await bench.read(KVCO)
+    band_step = measure.band_step_quarters(found["d0"], found["d127"], ratio)
+    sizes = {"up": measure.step_code(band_step, kvco & 0xFFFF), "down": measure.step_code(band_step, kvco >> 16)}
 
     # the ring speeds up 1% every 5000 cycles until two steps, the carry among them, are done
     start = bench.edge
@@ -498,6 +505,10 @@ async def drift_case(dut, corner):
         charge = states[edge]["step_up"] if upward else states[edge]["step_dn"]
         check.require(charge, f"no drift-step charge with the band write {states[edge - 1]['band']} to "
                               f"{states[edge]['band']}")
+        wanted = sizes["up" if upward else "down"]
+        check.require(states[edge]["step_size"] == wanted, f"step size {states[edge]['step_size']} with the band "
+                                                           f"write {states[edge - 1]['band']} to {states[edge]['band']}, "
+                                                           f"{wanted} expected")
         residual = measure.residual_pct(readouts[edge].frequency_hz, readouts[edge + 1].frequency_hz)
         residuals.append(residual)
         check.require(abs(residual) <= measure.RESIDUAL_LIMIT_PCT,
@@ -507,8 +518,8 @@ async def drift_case(dut, corner):
     check.require(all(s["locked"] for s in states[start:]), "locked fell")
     check.figures["residual_pct"] = [round(r, 4) for r in residuals]
     text = ", ".join(f"{states[e - 1]['band']} to {states[e]['band']} {r:+.3f}%" for e, r in zip(steps, residuals))
-    check.note(f"steps {text} (step size {[states[e]['step_size'] for e in steps]}), "
-               f"largest phase error {worst:.3f} of a ring period")
+    check.note(f"steps {text} (step size {[states[e]['step_size'] for e in steps]}, band step {band_step / 4:.2f} "
+               f"eighths, chords {kvco & 0xFFFF} and {kvco >> 16}), largest phase error {worst:.3f} of a ring period")
     return check
 
 

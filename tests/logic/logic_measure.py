@@ -11,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "ss", "ff")
 RATIOS = (14, 15, 16, 17, 18)
-DRIFT_CORNERS = ("ss", "ff")
+DRIFT_CORNERS = ("tt", "ss", "ff")
+DRIFT_KVCO_SCALES = {"tt": 1.0, "ss": 1.4, "ff": 1 / 1.4}
 BEATS = (("beat_1008khz", 1.008e6), ("beat_120khz", 120e3), ("beat_50khz", 50e3))
 POSITIONS = 8 * 127
 CLAMP_CODES = 3
@@ -31,7 +32,7 @@ class UnknownOutput(RuntimeError):
 
 # controls word of the wrapper, low bit first
 FIELDS = (("cal_fail", 1), ("locked", 1), ("rearm", 1), ("compare", 1), ("cnt_en", 1), ("tdc_en", 1),
-          ("pump_en", 1), ("step_size", 2), ("step_dn", 1), ("step_up", 1), ("steer_dn", 1),
+          ("pump_en", 1), ("step_size", 5), ("step_dn", 1), ("step_up", 1), ("steer_dn", 1),
           ("steer_up", 1), ("preset", 1), ("gain", 2), ("band", 7))
 WIDTH = sum(width for _, width in FIELDS)
 
@@ -174,6 +175,22 @@ def gain_code(chord_low, chord_high, ratio, limits):
 
 def gain_limits(register):
     return register & 0x3FF, (register >> 10) & 0x3FF, (register >> 20) & 0x3FF
+
+
+def band_step_quarters(d0, d127, ratio):
+    """Relative band step at the target, 24M(D0 - D127)/(127 D0 D127), in quarter eighths of a 32-period
+    count, truncated and saturated as the logic's divide leaves it."""
+    if d0 <= d127:
+        raise ValueError(f"D0 {d0} must exceed D127 {d127}")
+    return min(1024 * 24 * ratio * ratio * (d0 - d127) // (127 * d0 * d127), 511)
+
+
+def step_code(step_quarters, chord):
+    """Drift-step size in sixteenths of a test charge for a truncated band step, taken at the middle of its
+    quarter, and the chord at that end of the window, rounded half up and held to 1..31."""
+    if chord <= 0:
+        return 31
+    return min(max((8 * step_quarters + 4 + chord) // (2 * chord), 1), 31)
 
 
 def residual_pct(before_hz, after_hz):

@@ -25,12 +25,13 @@ def word(**fields):
 
 
 def test_unpack_places_every_field():
-    fields = {"band": 93, "gain": 2, "step_size": 1, "preset": 1, "locked": 1, "compare": 1}
+    fields = {"band": 93, "gain": 2, "step_size": 19, "preset": 1, "locked": 1, "compare": 1}
     state = measure.unpack(word(**fields))
     assert {name: state[name] for name in fields} == fields
     assert state["cal_fail"] == 0 and state["step_up"] == 0 and state["step_dn"] == 0
-    assert measure.WIDTH == 23
-    assert measure.unpack(1)["cal_fail"] == 1 and measure.unpack(1 << 22)["band"] == 64
+    assert measure.WIDTH == 26
+    assert measure.unpack(1)["cal_fail"] == 1 and measure.unpack(1 << 25)["band"] == 64
+    assert measure.unpack(31 << 7)["step_size"] == 31 and measure.unpack(1 << 12)["step_dn"] == 1
 
 
 def test_readings_bit_order():
@@ -103,6 +104,27 @@ def test_gain_code_thresholds_in_both_directions():
     assert measure.gain_limits(128 | 181 << 10 | 256 << 20) == limits
 
 
+def test_band_step_matches_the_interpolation_step():
+    # 24 * 16 * (640 - 260) / (127 * 640 * 260) = 6.905e-3 of 4096 eighths, 28.28 eighths, 113.1 quarters
+    assert measure.band_step_quarters(640, 260, 16) == 113
+    assert measure.band_step_quarters(400, 390, 16) == 3
+    assert measure.band_step_quarters(1000, 100, 31) == 511
+    with pytest.raises(ValueError):
+        measure.band_step_quarters(300, 300, 16)
+
+
+def test_step_code_rounds_half_up_and_holds_its_range():
+    assert measure.step_code(121, 34) == 14
+    assert measure.step_code(109, 35) == 13
+    assert measure.step_code(34, 34) == 4
+    assert measure.step_code(17, 8) == 9
+    assert measure.step_code(15, 8) == 8
+    assert measure.step_code(60, 30) != measure.step_code(30, 60)
+    assert measure.step_code(0, 40) == 1
+    assert measure.step_code(511, 10) == 31
+    assert measure.step_code(50, 0) == 31
+
+
 def test_residual_sign():
     assert measure.residual_pct(4e9, 4.002e9) == pytest.approx(0.05)
     assert measure.residual_pct(4e9, 3.998e9) == pytest.approx(-0.05)
@@ -171,5 +193,5 @@ def test_plant_cases_read_and_name_their_target():
 
 def test_case_names_are_unique_and_complete():
     names = measure.case_names()
-    assert len(names) == len(set(names)) == 15 + 3 + 4 + 3 + 1 + 2 + 2
+    assert len(names) == len(set(names)) == 15 + 3 + 4 + 3 + 1 + 3 + 2
     assert json.dumps(names)
