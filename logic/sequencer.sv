@@ -24,7 +24,7 @@ module sequencer (
     input  logic        track_rearm,
     input  logic        track_step_up,
     input  logic        track_step_dn,
-    input  logic [4:0]  track_size,
+    input  logic [5:0]  track_size,
     output logic [6:0]  band,
     output logic [1:0]  gain,
     output logic        preset,
@@ -32,7 +32,7 @@ module sequencer (
     output logic        steer_dn,
     output logic        step_up,
     output logic        step_dn,
-    output logic [4:0]  step_size,
+    output logic [5:0]  step_size,
     output logic        pump_en,
     output logic        tdc_en,
     output logic        cnt_en,
@@ -44,8 +44,8 @@ module sequencer (
     output logic [4:0]  ratio_used,
     output logic [15:0] chord_low,
     output logic [15:0] chord_high,
-    output logic [4:0]  size_low,
-    output logic [4:0]  size_high
+    output logic [5:0]  size_low,
+    output logic [5:0]  size_high
 );
 
     localparam int SPAN = 1016;
@@ -79,7 +79,7 @@ module sequencer (
     logic [31:0] product, product_n;
     logic [14:0] limit_product, limit_product_n;
     logic [8:0]  band_step, band_step_n;
-    logic [4:0]  size_low_n, size_high_n;
+    logic [5:0]  size_low_n, size_high_n;
     logic [3:0]  work, work_n;
     logic        launch, launch_n;
     logic [1:0]  limit_index, limit_index_n;
@@ -87,7 +87,7 @@ module sequencer (
     logic [1:0]  pulse;
     logic        preset_n, steer_up_n, steer_dn_n, step_up_n, step_dn_n, pump_en_n;
     logic        tdc_en_n, cnt_en_n, compare_n, rearm_n, cal_fail_n;
-    logic [4:0]  step_size_n;
+    logic [5:0]  step_size_n;
 
     // counter, multiplier and divider
     logic        count_start, count_done;
@@ -101,7 +101,7 @@ module sequencer (
     logic [19:0] factor_a;
     logic [15:0] factor_b;
     logic [35:0] factor_product;
-    logic [4:0]  size_code;
+    logic [5:0]  size_code;
 
     // band arithmetic
     logic [9:0]  target_eighths;
@@ -173,10 +173,10 @@ module sequencer (
         // products span * M (held in product) and D0 * D127 (still on the multiplier)
         step_divisor = 27'({factor_product[19:0], 7'd0}) - 27'(factor_product[19:0]);
 
-        // step size round(16 * band_step / chord) in sixteenths of a test charge, band_step in quarter eighths;
+        // step size round(32 * band_step / chord) in 1/32 of a test charge, band_step in quarter eighths;
         // the step divide truncates, so the band step is taken at the middle of its quarter to avoid a bias
         chord = work == WORK_SIZE_HIGH ? chord_high : chord_low;
-        size_code = quotient == 9'd0 ? 5'd1 : divide_overflow || quotient > 9'd31 ? 5'd31 : 5'(quotient);
+        size_code = quotient == 9'd0 ? 6'd1 : divide_overflow || quotient > 9'd63 ? 6'd63 : 6'(quotient);
 
         if (state == DIVIDE) begin
             dividend = 35'(band_dividend);
@@ -185,7 +185,7 @@ module sequencer (
             dividend = {product[24:0], 10'd0};
             divisor = step_divisor;
         end else begin
-            dividend = 35'({band_step, 3'd4}) + 35'(chord);
+            dividend = 35'({band_step, 4'd8}) + 35'(chord);
             divisor = 27'({chord, 1'b0});
         end
     end
@@ -583,7 +583,7 @@ module sequencer (
             steer_dn_n = 1'b0;
             step_up_n = 1'b0;
             step_dn_n = 1'b0;
-            step_size_n = 5'd0;
+            step_size_n = 6'd0;
             pump_en_n = 1'b0;
             tdc_en_n = 1'b1;
             cnt_en_n = 1'b1;

@@ -4,7 +4,7 @@ import numpy as np
 
 from model import analysis
 from model.loop import TEST_CHARGE_CYCLES
-from model.plant import CODES, GAIN_CODES, Plant, PlantError, stable_zero
+from model.plant import CODES, GAIN_CODES, STEP_UNIT, Plant, PlantError, stable_zero
 
 # design centre of the loop
 CENTRE_BANDWIDTH = 9e6
@@ -12,7 +12,6 @@ CENTRE_RATIO = 16
 NOMINAL_RESISTANCE = 20e3
 NOMINAL_C1 = 9.4e-12
 NOMINAL_C2 = 0.24e-12
-STEP_UNIT = 1 / 16
 LIMIT_UNITS = 64
 LIMIT_BITS = 10
 

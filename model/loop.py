@@ -10,6 +10,7 @@ from model.tdc import GATED_COUNT, GATED_PHASE, POSITIONS, words
 
 SUBSTEPS = 16
 TEST_CHARGE_CYCLES = 20
+STEP_CODES = 64
 
 
 @dataclass(slots=True)
@@ -195,6 +196,8 @@ class Loop:
         vctrl, zero, theta = self.vctrl, self.zero, self.theta
         if not 0 <= controls.band < 128:
             raise ValueError(f"band {controls.band} is outside 0 to 127")
+        if not 0 <= controls.step_size < STEP_CODES:
+            raise ValueError(f"step size {controls.step_size} is outside 0 to {STEP_CODES - 1}")
         self.band = controls.band
 
         # window comparator, clocked just after the edge

@@ -50,7 +50,7 @@ module finder_bench;
     logic compare, rearm, locked, cal_fail;
     logic [6:0] band;
     logic [1:0] gain;
-    logic [4:0] step_size;
+    logic [5:0] step_size;
     int file, cases, m, code;
     int phases [16], counts [16], bands [16], fails [16];
 
@@ -91,6 +91,64 @@ module finder_bench;
                 fails[c] = cal_fail;
             end
             $display("case %0d %0d %0d %0d %0d %0d %0d", n, bands[2], bands[3], bands[11], bands[12], fails[12], fails[15]);
+        end
+        $display("done");
+        $finish;
+    end
+endmodule
+"""
+
+
+SIZE_BENCH = """`timescale 1ns/1ps
+module size_bench;
+    logic ref_clk = 0, rst_n = 0;
+    logic [31:0] prdata;
+    logic pready, pslverr, preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
+    logic compare, rearm, locked, cal_fail;
+    logic [6:0] band;
+    logic [1:0] gain;
+    logic [5:0] step_size;
+    int file, cases, quarters, low, high, waited;
+
+    // a bad snapshot holds the sequencer in R0, so the shared divider is free for the step sizes
+    pll_ctrl dut (
+        .ref_clk(ref_clk), .rst_n(rst_n), .ratio_strap(5'd16),
+        .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'd0), .pwdata(32'd0),
+        .prdata(prdata), .pready(pready), .pslverr(pslverr),
+        .phase(8'hff), .count(8'd0), .above(1'b0), .below(1'b0),
+        .band(band), .gain(gain), .preset(preset), .steer_up(steer_up), .steer_dn(steer_dn),
+        .step_up(step_up), .step_dn(step_dn), .step_size(step_size), .pump_en(pump_en),
+        .tdc_en(tdc_en), .cnt_en(cnt_en), .compare(compare), .rearm(rearm),
+        .locked(locked), .cal_fail(cal_fail));
+
+    always #2 ref_clk = !ref_clk;
+
+    initial begin
+        file = $fopen("sizes.txt", "r");
+        if ($fscanf(file, "%d", cases) != 1) $fatal(1, "no case count");
+        repeat (3) @(negedge ref_clk);
+        rst_n = 1;
+        repeat (4) @(negedge ref_clk);
+        for (int n = 0; n < cases; n++) begin
+            if ($fscanf(file, "%d %d %d", quarters, low, high) != 3) $fatal(1, "short case file");
+            force dut.control.band_step = quarters;
+            force dut.control.chord_low = low;
+            force dut.control.chord_high = high;
+            force dut.control.work = 4'd8;
+            force dut.control.launch = 1'b1;
+            @(posedge ref_clk);
+            #0.1 release dut.control.work;
+            release dut.control.launch;
+            waited = 0;
+            while (dut.control.work != 4'd10 && waited < 100) begin
+                @(negedge ref_clk);
+                waited++;
+            end
+            $display("size %0d %0d %0d %0d %0d %0d", quarters, low, high, dut.size_low, dut.size_high, waited);
+            release dut.control.band_step;
+            release dut.control.chord_low;
+            release dut.control.chord_high;
+            @(negedge ref_clk);
         end
         $display("done");
         $finish;
@@ -228,6 +286,33 @@ def test_finder_band_matches_the_interpolation(tmp_path):
             assert held == 127 and band == expected, context
             seen.add(expected)
     assert {"fail", 0, 127} <= seen and len(seen) > 20
+
+
+def test_step_sizes_match_the_rounded_ratio(tmp_path):
+    measure = importlib.util.spec_from_file_location("logic_measure", ROOT / "tests" / "logic" / "logic_measure.py")
+    step_code = importlib.util.module_from_spec(measure)
+    measure.loader.exec_module(step_code)
+    step_code = step_code.step_code
+
+    # exact halves (chord 8), both clamps, a divider overflow, a zero chord and the corners' own counts
+    cases = [(109, 35, 40), (104, 49, 57), (121, 25, 29), (108, 34, 39), (17, 8, 8), (15, 8, 16), (0, 40, 400),
+             (127, 16, 16), (125, 16, 1), (511, 1, 0), (50, 0, 65535), (3, 65535, 2)]
+    rng = random.Random(5)
+    cases += [(rng.randrange(512), rng.randint(1, 120), rng.randint(1, 120)) for _ in range(40)]
+    text = [str(len(cases))] + [f"{q} {low} {high}" for q, low, high in cases]
+    (tmp_path / "sizes.txt").write_text("\n".join(text) + "\n")
+    lines = simulate(tmp_path, SIZE_BENCH, "size_bench")
+    assert len(lines) == len(cases)
+    seen = set()
+    for line, (q, low, high) in zip(lines, cases):
+        label, *fields = line.split()
+        assert label == "size", line
+        quarters, chord_low, chord_high, size_low, size_high, waited = (int(v) for v in fields)
+        assert (quarters, chord_low, chord_high) == (q, low, high), line
+        assert waited < 100, line
+        assert (size_low, size_high) == (step_code(q, low), step_code(q, high)), line
+        seen.update((size_low, size_high))
+    assert {1, 63} <= seen and len(seen) > 20
 
 
 def test_reset_test_counts_a_forced_unknown(tmp_path):

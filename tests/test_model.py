@@ -156,13 +156,13 @@ def test_preset_holds_the_pump_and_steering_off():
 
 def test_drift_step_moves_both_nodes_by_its_charge():
     plant = provisional_plant("tt")
-    for size, sign in ((20, 1), (3, -1), (31, -1)):
+    for size, sign in ((40, 1), (3, -1), (63, -1), (1, 1)):
         loop = Loop(plant)
         loop.place(57, 0.35)
         controls = Controls(band=57, preset=False, step_up=sign > 0, step_dn=sign < 0, step_size=size,
                             tdc_en=False, cnt_en=False)
         readout = loop.step(controls)
-        shift = size / 16 * 16e-6 * 20 * 4e-9 / (plant.c1 + plant.c2)
+        shift = size / 32 * 16e-6 * 20 * 4e-9 / (plant.c1 + plant.c2)
         assert readout.vctrl - 0.35 == pytest.approx(sign * shift, rel=1e-6)
         assert readout.zero - 0.35 == pytest.approx(sign * shift, rel=1e-6)
 
@@ -170,10 +170,18 @@ def test_drift_step_moves_both_nodes_by_its_charge():
 def test_drift_step_charge_is_linear_in_the_size_code():
     plant = provisional_plant("ss")
     test = plant.test_charge(20)
-    assert plant.step_charge(16, 20) == pytest.approx(test, rel=1e-12)
-    assert plant.step_charge(1, 20) == pytest.approx(test / 16, rel=1e-12)
-    assert plant.step_charge(31, 20) == pytest.approx(31 / 16 * test, rel=1e-12)
+    assert plant.step_charge(32, 20) == pytest.approx(test, rel=1e-12)
+    assert plant.step_charge(1, 20) == pytest.approx(test / 32, rel=1e-12)
+    assert plant.step_charge(63, 20) == pytest.approx(63 / 32 * test, rel=1e-12)
     assert plant.step_charge(0, 20) == 0
+
+
+def test_step_size_beyond_six_bits_fails():
+    loop = Loop(provisional_plant("tt"))
+    loop.place(57, 0.35)
+    for size in (64, -1):
+        with pytest.raises(ValueError):
+            loop.step(Controls(band=57, preset=False, step_up=True, step_size=size))
 
 
 def test_comparator_holds_its_result_between_pulses_and_rearm_narrows_it():

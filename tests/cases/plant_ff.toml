@@ -27,4 +27,4 @@ rearm_high = 0.5145
 resistance = 16000.0
 c1 = 7.99e-12
 c2 = 2.04e-13
-step_unit = 0.0625
+step_unit = 0.03125

@@ -27,4 +27,4 @@ rearm_high = 0.46549999999999997
 resistance = 24000.0
 c1 = 1.081e-11
 c2 = 2.76e-13
-step_unit = 0.0625
+step_unit = 0.03125

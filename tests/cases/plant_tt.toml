@@ -27,4 +27,4 @@ rearm_high = 0.48999999999999994
 resistance = 20000.0
 c1 = 9.4e-12
 c2 = 2.4e-13
-step_unit = 0.0625
+step_unit = 0.03125

@@ -455,11 +455,15 @@ async def forced_slip_case(dut):
     return check
 
 
-async def drift_case(dut, corner):
+async def drift_case(dut, corner, direction):
     check = Check()
     ratio = 16
     kvco_scale = measure.DRIFT_KVCO_SCALES[corner]
-    corner_plant, chosen = measure.drift_plant(plant(corner), ratio, kvco_scale=kvco_scale)
+    rising = direction == "up"
+    band, start_level = (63, 0.32) if rising else (65, 0.68)
+    carry = (63, 64) if rising else (64, 63)
+    corner_plant, chosen = measure.drift_plant(plant(corner), ratio, band=band, start=start_level,
+                                               kvco_scale=kvco_scale)
     bench = Bench(dut, corner_plant, ratio)
     bench.loop.kvco_scale = kvco_scale
     bench.attach_master()
@@ -477,17 +481,17 @@ async def drift_case(dut, corner):
     band_step = measure.band_step_quarters(found["d0"], found["d127"], ratio)
     sizes = {"up": measure.step_code(band_step, kvco & 0xFFFF), "down": measure.step_code(band_step, kvco >> 16)}
 
-    # the ring speeds up 1% every 5000 cycles until two steps, the carry among them, are done
+    # the ring speeds up (or slows down) 1% every 5000 cycles until two steps, the carry among them, are done
     start = bench.edge
-    rate = 0.01 / 5000
+    rate = (0.01 if rising else -0.01) / 5000
 
     def drift(b):
         if not b.ramp_done:
             b.loop.frequency_scale = 1 + rate * (b.edge - start)
 
     def carried(b):
-        bands = [band for _, band in b.changes["band"] if _ >= start]
-        b.ramp_done = len(bands) >= 2 and 64 in bands
+        bands = [code for edge, code in b.changes["band"] if edge >= start]
+        b.ramp_done = len(bands) >= 2 and carry[1] in bands
         return b.ramp_done
     bench.ramp_done = False
     bench.hooks.append(drift)
@@ -498,28 +502,33 @@ async def drift_case(dut, corner):
     states, readouts = bench.states, bench.readouts
     steps = [edge for edge, _ in bench.changes["band"] if edge > start]
     check.require(len(steps) >= 2, f"{len(steps)} band steps in {ramp} cycles")
-    check.require(any(states[e - 1]["band"] == 63 and states[e]["band"] == 64 for e in steps), "no 63 to 64 step")
-    residuals = []
+    check.require(any((states[e - 1]["band"], states[e]["band"]) == carry for e in steps),
+                  f"no {carry[0]} to {carry[1]} step")
+    residuals, exact = [], []
     for edge in steps:
-        upward = states[edge]["band"] > states[edge - 1]["band"]
+        before, after = states[edge - 1]["band"], states[edge]["band"]
+        upward = after > before
+        check.require(upward == rising, f"band stepped {before} to {after} with the ring "
+                                        f"{'speeding up' if rising else 'slowing down'}")
         charge = states[edge]["step_up"] if upward else states[edge]["step_dn"]
-        check.require(charge, f"no drift-step charge with the band write {states[edge - 1]['band']} to "
-                              f"{states[edge]['band']}")
+        check.require(charge, f"no drift-step charge with the band write {before} to {after}")
         wanted = sizes["up" if upward else "down"]
         check.require(states[edge]["step_size"] == wanted, f"step size {states[edge]['step_size']} with the band "
-                                                           f"write {states[edge - 1]['band']} to {states[edge]['band']}, "
-                                                           f"{wanted} expected")
+                                                           f"write {before} to {after}, {wanted} expected")
+        exact.append(measure.exact_step_code(bench.loop, before, after, readouts[edge].vctrl))
         residual = measure.residual_pct(readouts[edge].frequency_hz, readouts[edge + 1].frequency_hz)
         residuals.append(residual)
-        check.require(abs(residual) <= measure.RESIDUAL_LIMIT_PCT,
-                      f"{states[edge - 1]['band']} to {states[edge]['band']} leaves {residual:+.3f}%")
+        check.require(abs(residual) <= measure.RESIDUAL_LIMIT_PCT, f"{before} to {after} leaves {residual:+.3f}%")
     worst = max(abs(r.error_s * r.frequency_hz) for r in readouts[start:])
     check.require(worst < 0.5, f"phase error reached {worst:.2f} of a ring period")
     check.require(all(s["locked"] for s in states[start:]), "locked fell")
     check.figures["residual_pct"] = [round(r, 4) for r in residuals]
+    check.figures["exact_size"] = [round(abs(k), 2) for k in exact]
     text = ", ".join(f"{states[e - 1]['band']} to {states[e]['band']} {r:+.3f}%" for e, r in zip(steps, residuals))
-    check.note(f"steps {text} (step size {[states[e]['step_size'] for e in steps]}, band step {band_step / 4:.2f} "
-               f"eighths, chords {kvco & 0xFFFF} and {kvco >> 16}), largest phase error {worst:.3f} of a ring period")
+    needed = ", ".join(f"{abs(k):.1f}" for k in exact)
+    check.note(f"steps {text} (step size {[states[e]['step_size'] for e in steps]} against {needed} exact, "
+               f"band step {band_step / 4:.2f} eighths, chords {kvco & 0xFFFF} and {kvco >> 16}), "
+               f"largest phase error {worst:.3f} of a ring period")
     return check
 
 
@@ -630,7 +639,9 @@ for name, hertz in measure.BEATS:
     CASES[name] = (beat_case, (hertz,))
 CASES["forced_slip"] = (forced_slip_case, ())
 for corner in measure.DRIFT_CORNERS:
-    CASES[f"drift_ramp_{corner}"] = (drift_case, (corner,))
+    CASES[f"drift_ramp_{corner}"] = (drift_case, (corner, "up"))
+for corner in measure.DRIFT_CORNERS:
+    CASES[f"drift_ramp_down_{corner}"] = (drift_case, (corner, "down"))
 CASES["reset_midway"] = (reset_midway_case, ())
 CASES["registers"] = (registers_case, ())
 assert sorted(CASES) == sorted(measure.case_names())

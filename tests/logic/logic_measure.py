@@ -7,6 +7,7 @@ from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "ss", "ff")
@@ -20,6 +21,7 @@ BAND_LIMIT_PCT = 1.5
 SETTLE_LIMIT_S = 5e-12
 LOCK_TIME_LIMIT_S = 4e-6
 RESIDUAL_LIMIT_PCT = 0.05
+STEP_CODES = 64
 
 _spec = importlib.util.spec_from_file_location("tdc_decode", ROOT / "benches" / "tdc.py")
 tdc = importlib.util.module_from_spec(_spec)
@@ -32,7 +34,7 @@ class UnknownOutput(RuntimeError):
 
 # controls word of the wrapper, low bit first
 FIELDS = (("cal_fail", 1), ("locked", 1), ("rearm", 1), ("compare", 1), ("cnt_en", 1), ("tdc_en", 1),
-          ("pump_en", 1), ("step_size", 5), ("step_dn", 1), ("step_up", 1), ("steer_dn", 1),
+          ("pump_en", 1), ("step_size", 6), ("step_dn", 1), ("step_up", 1), ("steer_dn", 1),
           ("steer_up", 1), ("preset", 1), ("gain", 2), ("band", 7))
 WIDTH = sum(width for _, width in FIELDS)
 
@@ -186,11 +188,25 @@ def band_step_quarters(d0, d127, ratio):
 
 
 def step_code(step_quarters, chord):
-    """Drift-step size in sixteenths of a test charge for a truncated band step, taken at the middle of its
-    quarter, and the chord at that end of the window, rounded half up and held to 1..31."""
+    """Drift-step size in 1/32 of a test charge for a truncated band step, taken at the middle of its
+    quarter, and the chord at that end of the window, rounded half up and held to 1..63."""
     if chord <= 0:
-        return 31
-    return min(max((8 * step_quarters + 4 + chord) // (2 * chord), 1), 31)
+        return STEP_CODES - 1
+    return min(max((16 * step_quarters + 8 + chord) // (2 * chord), 1), STEP_CODES - 1)
+
+
+def exact_step_code(loop, band_before, band_after, vctrl):
+    """Drift-step size, in codes of the plant's step unit, that keeps the ring's frequency across a band write
+    at this fine control, from the loop's own tuning (its Kvco scale included); positive for a step_up."""
+    plant = loop.plant
+    wanted = float(loop.ratio_at(vctrl)) * plant.band_frequency(band_before) / plant.band_frequency(band_after)
+    volts = plant.tuning_table[0]
+    low, high = float(volts[0]), float(volts[-1])
+    if not min(loop.ratio_at(low), loop.ratio_at(high)) <= wanted <= max(loop.ratio_at(low), loop.ratio_at(high)):
+        raise ValueError(f"band {band_after} cannot hold the frequency of band {band_before} inside the fine range")
+    landing = brentq(lambda v: float(loop.ratio_at(v)) - wanted, low, high, xtol=1e-9)
+    unit = plant.step_charge(1, loop.test_charge_cycles) / (plant.c1 + plant.c2)
+    return (landing - vctrl) / unit
 
 
 def residual_pct(before_hz, after_hz):
@@ -206,6 +222,7 @@ def case_names():
     names += [name for name, _ in BEATS]
     names += ["forced_slip"]
     names += [f"drift_ramp_{corner}" for corner in DRIFT_CORNERS]
+    names += [f"drift_ramp_down_{corner}" for corner in DRIFT_CORNERS]
     names += ["reset_midway", "registers"]
     return names
 

@@ -1,12 +1,15 @@
+import dataclasses
 import json
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path[:0] = [str(Path(__file__).parent), str(Path(__file__).parents[2])]
 
 import logic_measure as measure  # noqa: E402
+from model.loop import Loop  # noqa: E402
 from model.plant import Plant, provisional_plant  # noqa: E402
 from model.tdc import GATED_COUNT, GATED_PHASE, words  # noqa: E402
 
@@ -25,13 +28,14 @@ def word(**fields):
 
 
 def test_unpack_places_every_field():
-    fields = {"band": 93, "gain": 2, "step_size": 19, "preset": 1, "locked": 1, "compare": 1}
+    fields = {"band": 93, "gain": 2, "step_size": 39, "preset": 1, "locked": 1, "compare": 1}
     state = measure.unpack(word(**fields))
     assert {name: state[name] for name in fields} == fields
     assert state["cal_fail"] == 0 and state["step_up"] == 0 and state["step_dn"] == 0
-    assert measure.WIDTH == 26
-    assert measure.unpack(1)["cal_fail"] == 1 and measure.unpack(1 << 25)["band"] == 64
-    assert measure.unpack(31 << 7)["step_size"] == 31 and measure.unpack(1 << 12)["step_dn"] == 1
+    assert measure.WIDTH == 27
+    assert measure.unpack(1)["cal_fail"] == 1 and measure.unpack(1 << 26)["band"] == 64
+    assert measure.unpack(63 << 7)["step_size"] == 63 and measure.unpack(1 << 13)["step_dn"] == 1
+    assert measure.unpack(1 << 12)["step_size"] == 32 and measure.unpack(1 << 12)["step_dn"] == 0
 
 
 def test_readings_bit_order():
@@ -114,15 +118,36 @@ def test_band_step_matches_the_interpolation_step():
 
 
 def test_step_code_rounds_half_up_and_holds_its_range():
-    assert measure.step_code(121, 34) == 14
-    assert measure.step_code(109, 35) == 13
-    assert measure.step_code(34, 34) == 4
-    assert measure.step_code(17, 8) == 9
-    assert measure.step_code(15, 8) == 8
-    assert measure.step_code(60, 30) != measure.step_code(30, 60)
+    # 32 * (109.5 / 4) / 35 = 25.03 and 32 * (121.5 / 4) / 34 = 28.59
+    assert measure.step_code(109, 35) == 25
+    assert measure.step_code(121, 34) == 29
+    assert measure.step_code(34, 34) == 8
+    assert measure.step_code(17, 8) == 18
+    assert measure.step_code(15, 8) == 16
+    assert measure.step_code(60, 30) == 16 and measure.step_code(30, 60) == 4
+    assert measure.step_code(123, 16) == 62
+    assert measure.step_code(125, 16) == 63
+    assert measure.step_code(127, 16) == 63
     assert measure.step_code(0, 40) == 1
-    assert measure.step_code(511, 10) == 31
-    assert measure.step_code(50, 0) == 31
+    assert measure.step_code(511, 10) == 63
+    assert measure.step_code(50, 0) == 63
+
+
+def test_exact_step_code_against_a_straight_tuning_line(plant):
+    volts = np.asarray(plant.tuning_vctrl)
+    straight = dataclasses.replace(plant, tuning_frequencies=1 + 0.02 * (volts - plant.vdd / 2) / plant.vdd)
+    loop = Loop(straight, 16)
+    unit = 16e-6 * 20 * 4e-9 / 32 / (plant.c1 + plant.c2)
+    ratio = 1 + 0.02 * (0.2 - plant.vdd / 2) / plant.vdd
+    step = plant.band_frequency(63) / plant.band_frequency(64) - 1
+    upward = measure.exact_step_code(loop, 63, 64, 0.2)
+    assert upward == pytest.approx(ratio * step * plant.vdd / 0.02 / unit, rel=1e-5)
+    assert 10 < upward < 63
+    assert measure.exact_step_code(loop, 64, 63, 0.5) < 0
+    loop.kvco_scale = 2.0
+    assert measure.exact_step_code(loop, 63, 64, 0.2) == pytest.approx(upward / 2, rel=0.02)
+    with pytest.raises(ValueError):
+        measure.exact_step_code(loop, 0, 127, 0.35)
 
 
 def test_residual_sign():
@@ -193,5 +218,5 @@ def test_plant_cases_read_and_name_their_target():
 
 def test_case_names_are_unique_and_complete():
     names = measure.case_names()
-    assert len(names) == len(set(names)) == 15 + 3 + 4 + 3 + 1 + 3 + 2
+    assert len(names) == len(set(names)) == 15 + 3 + 4 + 3 + 1 + 3 + 3 + 2
     assert json.dumps(names)
