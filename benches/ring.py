@@ -18,9 +18,9 @@ DECK = ROOT / "benches" / "ring_deck.sp"
 CODES = 128
 BITS = 7
 LOW, MIDDLE, HIGH = 0.25, 0.5, 0.75
-LOCK_POINTS = (0.25, 0.375, 0.5, 0.625, 0.75)
+KVCO_POINTS = tuple(0.25 + 0.0625 * n for n in range(9))
 TARGET = 4e9
-WORKERS = int(os.environ.get("RING_WORKERS", 4))
+WORKERS = int(os.environ.get("RING_WORKERS", 2))
 CHUNKS = 4
 
 # schedule of a run
@@ -30,6 +30,7 @@ EDGE = 20e-12
 BAND_OHMS = 100
 VCTRL_OHMS = 1000
 WINDOW_PERIODS = 2.2
+POINT_PERIODS = 4
 
 
 def period_allowance(code):
@@ -99,6 +100,24 @@ def period_bow(low, high):
     return float(100 * np.max(np.abs(period - line) / period))
 
 
+def local_kvco(vctrl, frequency):
+    """Least and greatest slope in Hz/V between adjacent fine-control points, and their ratio."""
+    vctrl = np.asarray(vctrl, float)
+    frequency = np.asarray(frequency, float)
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or len(vctrl) < 3:
+        raise ValueError("fine control and frequency must be equal vectors of at least three points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))) or np.any(frequency <= 0):
+        raise ValueError("a point of the fine sweep is missing, not finite or not positive")
+    order = np.argsort(vctrl)
+    vctrl, frequency = vctrl[order], frequency[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("two points share one fine-control voltage")
+    slope = np.diff(frequency) / np.diff(vctrl)
+    if np.any(slope <= 0):
+        raise ValueError("frequency does not rise at every step of the fine control")
+    return float(slope.min()), float(slope.max()), float(slope.max() / slope.min())
+
+
 def lock_setting(vctrl, frequency, target=TARGET):
     """Fine control that gives the target frequency, by linear interpolation between the nearest points."""
     vctrl = np.asarray(vctrl, float)
@@ -116,12 +135,12 @@ def lock_setting(vctrl, frequency, target=TARGET):
 
 # decks
 
-def schedule(codes, vctrl):
+def schedule(codes, vctrl, periods=WINDOW_PERIODS):
     """(code, vctrl fraction, change time, measure from, measure to) for each step of a run."""
     steps = []
     now = 0.0
     for code, fraction in zip(codes, vctrl):
-        length = WINDOW_PERIODS * period_allowance(code)
+        length = periods * period_allowance(code)
         settle = START if not steps else SETTLE
         steps.append((code, fraction, now, now + settle, now + settle + length))
         now += settle + length
@@ -181,11 +200,33 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
     return window_frequencies(data["time"], data["diff"], windows), measures(log)
 
 
-def balanced_chunks(codes, count):
-    """Consecutive runs of codes with about equal simulated time."""
-    length = np.array([WINDOW_PERIODS * period_allowance(c) + SETTLE for c in codes])
+def balanced_parts(codes, count, periods=WINDOW_PERIODS):
+    """Indices of consecutive runs of codes with about equal simulated time."""
+    length = np.array([periods * period_allowance(code) + SETTLE for code in codes])
     edges = np.searchsorted(np.cumsum(length), np.arange(1, count) * length.sum() / count)
-    return [list(part) for part in np.split(np.array(codes), edges)]
+    return [list(part) for part in np.split(np.arange(len(codes)), edges)]
+
+
+def balanced_chunks(codes, count, periods=WINDOW_PERIODS):
+    return [[codes[i] for i in part] for part in balanced_parts(codes, count, periods)]
+
+
+def measure_points(header, netlist, folder, points, workers=WORKERS, periods=POINT_PERIODS, name="points"):
+    """Frequency in Hz of the loaded ring at each (band code, vctrl fraction of vdd) point, in the order given."""
+    points = [(int(code), float(fraction)) for code, fraction in points]
+    if not points or any(not 0 <= code < CODES or not 0 <= fraction <= 1 for code, fraction in points):
+        raise ValueError("points must be (code, fraction) pairs with a code of 0 to 127 and a fraction of 0 to 1")
+    vdd = header_value(header, "vdd")
+    folder = Path(folder)
+
+    # consecutive points share a run, and the runs take about equal time
+    parts = balanced_parts([code for code, _ in points], min(workers, len(points)), periods)
+    with ThreadPoolExecutor(workers) as pool:
+        futures = []
+        for number, part in enumerate(part for part in parts if part):
+            steps = schedule([points[i][0] for i in part], [points[i][1] for i in part], periods)
+            futures.append(pool.submit(simulate, f"{name}_{number}", steps, vdd, header, netlist, folder))
+        return np.concatenate([future.result()[0] for future in futures])
 
 
 # results
@@ -236,26 +277,23 @@ def main():
     high = np.concatenate([results[f"sweep_high_{n}"] for n in range(CHUNKS)])
     figures = tuning_figures(low, high)
 
-    # the two codes either side of 4 GHz stepped through the fine range, and the ends at mid-rail
+    # the two codes either side of 4 GHz and the end codes at mid-rail
     centre = (low + high) / 2
     nearest = int(np.argmin(np.abs(centre - TARGET)))
     other = nearest + 1 if centre[nearest] > TARGET else nearest - 1
     candidates = sorted({nearest, int(np.clip(other, 0, CODES - 1))})
-    lock_jobs = {f"lock_{code}": schedule([code] * len(LOCK_POINTS), LOCK_POINTS) for code in candidates}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {}
-        for name, steps in lock_jobs.items():
-            middle = steps[LOCK_POINTS.index(MIDDLE)]
-            futures[name] = pool.submit(simulate, name, steps, vdd, header, netlist, folder, (middle[3], middle[4]))
-        ends = pool.submit(simulate, "ends", schedule([0, CODES - 1], [MIDDLE, MIDDLE]), vdd, header, netlist, folder)
-        locks = {name: future.result() for name, future in futures.items()}
-        ends = ends.result()[0]
+    checks = [0, CODES - 1] + candidates
+    middles = simulate("middle", schedule(checks, [MIDDLE] * len(checks)), vdd, header, netlist, folder)[0]
+    ends = middles[:2]
+    band = min(candidates, key=lambda code: abs(middles[checks.index(code)] - TARGET))
 
-    middle_of = {code: locks[f"lock_{code}"][0][LOCK_POINTS.index(MIDDLE)] for code in candidates}
-    band = min(candidates, key=lambda code: abs(middle_of[code] - TARGET))
-    sweep, found = locks[f"lock_{band}"]
-    vctrl = [fraction * vdd for fraction in LOCK_POINTS]
+    # nine points of the fine range at that band
+    steps = schedule([band] * len(KVCO_POINTS), KVCO_POINTS, POINT_PERIODS)
+    window = steps[KVCO_POINTS.index(MIDDLE)][3:5]
+    sweep, found = simulate(f"fine_{band}", steps, vdd, header, netlist, folder, window)
+    vctrl = np.array(KVCO_POINTS) * vdd
     kvco = (sweep[-1] - sweep[0]) / (vctrl[-1] - vctrl[0])
+    kvco_min, kvco_max, kvco_ratio = local_kvco(vctrl, sweep)
     setting = lock_setting(vctrl, sweep)
 
     plot(folder / "ring_tuning.png", low, high, vdd, corner)
@@ -270,6 +308,11 @@ def main():
     print(f"largest_step_pct = {figures['largest_step_pct']:.3f}")
     print(f"period_bow_pct = {period_bow(low, high):.3f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    for number, slope in enumerate(np.diff(sweep) / np.diff(vctrl), 1):
+        print(f"kvco_step{number}_mhz_per_v = {slope / 1e6:.1f}")
+    print(f"kvco_min_mhz_per_v = {kvco_min / 1e6:.1f}")
+    print(f"kvco_max_mhz_per_v = {kvco_max / 1e6:.1f}")
+    print(f"kvco_ratio = {kvco_ratio:.3f}")
     print(f"lock_band = {band}")
     print(f"lock_vctrl = {setting:.4f}")
     print(f"f_code0_ghz = {ends[0] / 1e9:.4f}")

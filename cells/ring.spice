@@ -39,11 +39,22 @@ Nkeep7n p7 p3 tail vss nmos_rvt l=20n nfin=16
 Nkeep7p p7 p3 vdd vdd pmos_rvt l=20n nfin=16
 
 * footer
-* 200 fins: starves lightly, tail near 50 mV
+* 200 fins: carries most of the current and starves lightly, tail near 50 mV
 Nfixed tail vdd vss vss nmos_rvt l=20n nfin=200
-* 160 fins, two stacked: 2.4% fine span at 4 GHz over 25 to 75% of vdd, double length for flicker noise
-Ntune1 tail vctrl stack vss nmos_rvt l=20n nfin=160
-Ntune2 stack vctrl vss vss nmos_rvt l=20n nfin=160
+
+* fine tuning
+* three stacked pairs (twice the length, for flicker noise) in slvt, lvt and sram flavours. each pair's gain
+* peaks at a different vctrl and falls beyond it, so their sum stays within 1.3:1 from 25 to 75% of vdd.
+* slvt pair: already on at 25% of vdd at ff and -40 C. the 30-fin device at vdd below it flattens its peak
+Ntune_low1 tail vctrl stack_low vss nmos_slvt l=20n nfin=300
+Ntune_low2 stack_low vctrl degen vss nmos_slvt l=20n nfin=300
+Ndegen degen vdd vss vss nmos_rvt l=20n nfin=30
+* lvt pair: fills the middle of the window
+Ntune_mid1 tail vctrl stack_mid vss nmos_lvt l=20n nfin=63
+Ntune_mid2 stack_mid vctrl vss vss nmos_lvt l=20n nfin=63
+* sram pair: turns on last and holds the gain in the top quarter
+Ntune_high1 tail vctrl stack_high vss nmos_sram l=20n nfin=105
+Ntune_high2 stack_high vctrl vss vss nmos_sram l=20n nfin=105
 
 * fixed load
 * 6 fF: sets the period at code 0 without the bow that a keeper adds
@@ -119,7 +130,10 @@ Nband0_p7 p7 band0 cap0_p7 vss nmos_rvt l=20n nfin=19
 
 * wire loads
 Cw_tail tail vss {cwire}
-Cw_stack stack vss {cwire}
+Cw_stack_low stack_low vss {cwire}
+Cw_degen degen vss {cwire}
+Cw_stack_mid stack_mid vss {cwire}
+Cw_stack_high stack_high vss {cwire}
 Cw_cap6_p0 cap6_p0 vss {cwire}
 Cw_cap6_p1 cap6_p1 vss {cwire}
 Cw_cap6_p2 cap6_p2 vss {cwire}

@@ -150,3 +150,71 @@ def test_band_sources_hold_each_code_in_its_window():
     bit0 = next(line for line in text.splitlines() if line.startswith("Vband0 "))
     assert f"{change:.4e} 0 {change + ring.EDGE:.4e} 0.7" in bit6
     assert f"{change:.4e} 0.7 {change + ring.EDGE:.4e} 0" in bit0
+
+
+# local fine gain
+
+WINDOW = np.array([0.25 + 0.0625 * n for n in range(9)]) * 0.7
+
+
+def test_local_kvco_of_a_straight_line():
+    frequency = 3.95e9 + 300e6 * (WINDOW - WINDOW[0])
+    least, greatest, ratio = ring.local_kvco(WINDOW, frequency)
+    assert least == pytest.approx(300e6)
+    assert greatest == pytest.approx(300e6)
+    assert ratio == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_local_kvco_of_a_bent_curve_in_either_order(rising):
+    # slopes of 200 and 500 MHz/V, the steep half first or last
+    slopes = np.where(np.arange(8) < 4, 200e6, 500e6)
+    if not rising:
+        slopes = slopes[::-1]
+    frequency = 3.9e9 + np.concatenate([[0], np.cumsum(slopes * np.diff(WINDOW))])
+    for vctrl, curve in ((WINDOW, frequency), (WINDOW[::-1], frequency[::-1])):
+        least, greatest, ratio = ring.local_kvco(vctrl, curve)
+        assert least == pytest.approx(200e6)
+        assert greatest == pytest.approx(500e6)
+        assert ratio == pytest.approx(2.5)
+
+
+def test_local_kvco_finds_one_dead_step():
+    frequency = 3.95e9 + 300e6 * (WINDOW - WINDOW[0])
+    frequency[1:] -= 0.9 * 300e6 * (WINDOW[1] - WINDOW[0])
+    least, greatest, ratio = ring.local_kvco(WINDOW, frequency)
+    assert least == pytest.approx(30e6)
+    assert greatest == pytest.approx(300e6)
+    assert ratio == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("vctrl, frequency", [
+    (WINDOW, 4e9 + 1e8 * np.sin(12 * WINDOW)),
+    (WINDOW, np.full(9, 4e9)),
+    (WINDOW, 4.1e9 - 300e6 * WINDOW),
+    (WINDOW, np.where(np.arange(9) == 4, np.nan, 4e9 + 3e8 * WINDOW)),
+    (WINDOW, 4e9 + 3e8 * WINDOW[:8]),
+    (WINDOW[:2], [4.0e9, 4.01e9]),
+    (np.repeat(WINDOW[:3], 3), 4e9 + 3e8 * np.arange(9)),
+    (WINDOW, np.zeros(9)),
+])
+def test_local_kvco_of_a_garbled_curve_raises(vctrl, frequency):
+    with pytest.raises(ValueError):
+        ring.local_kvco(vctrl, frequency)
+
+
+# points measured for other benches
+
+def test_points_outside_the_codes_or_the_supply_raise(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    for points in ([], [(128, 0.5)], [(-1, 0.5)], [(57, 1.2)], [(57, -0.1)]):
+        with pytest.raises(ValueError):
+            ring.measure_points(header, tmp_path / "cells.spice", tmp_path, points)
+
+
+def test_point_runs_keep_every_point_once_in_order():
+    codes = [0, 127, 32, 64, 96] + [57] * 9
+    parts = ring.balanced_parts(codes, 2, ring.POINT_PERIODS)
+    assert len(parts) == 2
+    assert [index for part in parts for index in part] == list(range(len(codes)))
