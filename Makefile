@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RUN := build/benches
 
-.PHONY: setup test unit signoff loop ring bench-sspd bench-support bench-tdc clean
+.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc clean
 
 setup: .venv/done
 
@@ -31,14 +31,31 @@ ring: setup
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
 	cp build/signoff/pll.sim.ring/spec/ring/$(CORNER)/ring_tuning.png doc/plots/ring_tuning_$(CORNER).png
 
+model: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic
+
+synth:
+	$(MAKE) -C logic synth
+
 BLOCK := $(PYTHON) benches/block.py
+ALL_CELLS := refbuf,pulsegen,sampler,gm_pump,loop_filter,window_comp,ring,taps,tdc_flops,tspc_counter,bias,outbuf
+
+# the logic bench's plants, fitted from block runs at each corner
+plant-cases: setup
+	for corner in tt ss ff; do \
+	  $(BLOCK) plant_cases $$corner --cells $(ALL_CELLS) \
+	    --command "$(PYTHON) benches/model.py --fit-only tests/cases/plant_$$corner.toml" || exit 1; \
+	done
 
 bench-sspd: setup
+	$(PYTHON) benches/sspd.py charge --corner tt,ss,ff --out $(RUN)/sspd_charge
 	for corner in tt ss ff; do \
-	  $(PYTHON) benches/sspd.py charge --corner $$corner --out $(RUN)/sspd_charge/$$corner || exit 1; \
-	  $(PYTHON) benches/sspd.py preset --corner $$corner --out $(RUN)/sspd_preset/$$corner || exit 1; \
+	  $(BLOCK) sspd_pulses $$corner --cells refbuf,pulsegen,sampler,gm_pump,bias --deck benches/sspd_pulses.sp || exit 1; \
+	  $(BLOCK) sspd_preset $$corner --cells gm_pump,bias,loop_filter --deck benches/sspd_preset.sp || exit 1; \
 	done
-	$(PYTHON) benches/sspd.py pulses --corner tt,ss,ff --out $(RUN)/sspd_pulses
 
 bench-support: setup
 	for corner in tt ss ff; do \

@@ -1,0 +1,571 @@
+#!/usr/bin/env python3
+import argparse
+import itertools
+import json
+import math
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import numpy as np
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+LOGIC_BENCH = ROOT / "tests" / "logic"
+# the project root goes first, because this file's own name hides the model package
+sys.path[:] = [str(ROOT), str(BENCHES), str(LOGIC_BENCH)] + [entry for entry in sys.path
+                                                          if Path(entry or ".").resolve() not in (ROOT, BENCHES, LOGIC_BENCH)]
+
+import ring as ring_bench  # noqa: E402
+import sspd as sspd_bench  # noqa: E402
+from model import analysis, fit  # noqa: E402
+from model.plant import Plant, PlantError  # noqa: E402
+from pll.measure import crossings, read_wrdata  # noqa: E402
+from pll.ngspice import SimulationError, corner_files, header_value, measures, run  # noqa: E402
+
+FREF = 250e6
+TARGET = 4e9
+RATIOS = (14, 15, 16, 17, 18)
+BAND_CODES = (0, 32, 64, 96, 127)
+WINDOW_POINTS = tuple(float(x) for x in np.linspace(0.25, 0.75, 9))
+MIDDLE = 0.5
+CHARGE_CODE = 1
+GAIN_CODES = (0, 1, 2, 3)
+STEER_POINTS = (0.3, 0.5, 0.7)
+WORKERS = 2
+
+# the slope points reach 6 ps either side of the zero, so a flat step in the charge there does not set the gain ratios
+SLOPE_OFFSETS_PS = (-6.0, -3.0, 3.0, 6.0)
+
+# window comparator ramps
+COMPARATOR_CASES = {"window_low": (0.25, False, "below"), "window_high": (0.75, False, "above"),
+                    "rearm_low": (0.30, True, "below"), "rearm_high": (0.70, True, "above")}
+COMPARATOR_SPAN = 12e-3
+COMPARATOR_SLOPE = 1.5e6
+
+# analysis cases
+R_FACTORS = (0.8, 1.0, 1.2)
+C_FACTORS = (0.85, 1.0, 1.15)
+VCTRL_FRACTIONS = (0.25, 0.50, 0.75)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# measurements
+
+def clocked_decisions(t, clock, level, output, vdd):
+    """Input level at each rising clock edge, and whether the output was high just before the next one."""
+    edges = crossings(t, clock, vdd / 2, "rise")
+    if len(edges) < 3:
+        raise ValueError(f"{len(edges)} clock edges, at least 3 needed")
+    period = float(np.median(np.diff(edges)))
+    levels = np.interp(edges[:-1], t, level)
+    asserted = np.interp(edges[1:] - 0.05 * period, t, output) > vdd / 2
+    return levels, asserted
+
+
+def threshold(levels, asserted, above):
+    """Comparator threshold from a monotonic sweep: midway between the two levels where the decision turns.
+
+    above says the output is asserted for levels above the threshold (the 75% and 70% comparators)."""
+    levels = np.asarray(levels, float)
+    asserted = np.asarray(asserted)
+    if levels.ndim != 1 or levels.shape != asserted.shape or len(levels) < 2:
+        raise ValueError("levels and decisions must be equal vectors of two or more points")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("a level is not finite")
+    steps = np.diff(levels)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("the levels do not move steadily one way")
+    turns = np.flatnonzero(asserted[1:] != asserted[:-1])
+    if len(turns) != 1:
+        raise ValueError(f"the decision turns {len(turns)} times over the sweep, once is needed")
+    k = turns[0]
+    rising = steps[0] > 0
+    if bool(asserted[k + 1]) != (rising == above):
+        raise ValueError("the output turns the wrong way for this comparator")
+    return float((levels[k] + levels[k + 1]) / 2)
+
+
+def preset_source(loads, volts):
+    """Open-circuit voltage and source resistance of the preset from zero's voltage under two loads (A drawn)."""
+    loads = np.asarray(loads, float)
+    volts = np.asarray(volts, float)
+    if loads.shape != (2,) or volts.shape != (2,) or not (np.all(np.isfinite(loads)) and np.all(np.isfinite(volts))):
+        raise ValueError("the preset needs two finite loads and two finite voltages")
+    if loads[0] == loads[1]:
+        raise ValueError("the two preset loads are equal")
+    resistance = -(volts[1] - volts[0]) / (loads[1] - loads[0])
+    if resistance <= 0:
+        raise ValueError(f"the preset source measures {resistance:.4g} ohm; its voltage must fall as the load grows")
+    return float(volts[0] + resistance * loads[0]), float(resistance)
+
+
+def steering_currents(off, up, down):
+    """Magnitudes of the up and down steering currents from the probe currents into zero, off state removed."""
+    off, up, down = (np.asarray(x, float) for x in (off, up, down))
+    if not off.shape == up.shape == down.shape or off.ndim != 1 or len(off) == 0:
+        raise ValueError("steering needs equal vectors of probe currents")
+    if not all(np.all(np.isfinite(x)) for x in (off, up, down)):
+        raise ValueError("a steering current is not finite")
+    sourced, sunk = up - off, off - down
+    if np.any(sourced <= 0) or np.any(sunk <= 0):
+        raise ValueError("steering up must source current into zero and steering down must sink it")
+    return sourced, sunk
+
+
+def nearest_band(codes, hertz, target):
+    """Band code whose frequency is nearest the target, period interpolated linearly between measured codes."""
+    codes = np.asarray(codes, float)
+    hertz = np.asarray(hertz, float)
+    if codes.ndim != 1 or codes.shape != hertz.shape or len(codes) < 2 or not np.all(np.isfinite(hertz)):
+        raise ValueError("band codes and frequencies must be equal finite vectors of two or more points")
+    order = np.argsort(codes)
+    codes, periods = codes[order], 1 / hertz[order]
+    if np.any(np.diff(codes) <= 0) or np.any(hertz <= 0) or np.any(np.diff(periods) <= 0):
+        raise ValueError("the period does not rise steadily with the band code")
+    every = np.arange(int(codes[0]), int(codes[-1]) + 1)
+    return int(every[np.argmin(np.abs(1 / np.interp(every, codes, periods) - target))])
+
+
+def line_slope(errors, charges):
+    """Least-squares slope of charge against timing error, which must be positive."""
+    errors = np.asarray(errors, float)
+    charges = np.asarray(charges, float)
+    if errors.ndim != 1 or errors.shape != charges.shape or len(errors) < 2:
+        raise ValueError("errors and charges must be equal vectors of two or more points")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("a charge or error is not finite")
+    if np.ptp(errors) == 0:
+        raise ValueError("the timing errors are all equal")
+    slope = float(np.polyfit(errors, charges, 1)[0])
+    if slope <= 0:
+        raise ValueError("the charge does not rise with the timing error")
+    return slope
+
+
+def stable_zero(errors, charges):
+    """The one error at which the charge rises through zero, errors ascending."""
+    errors = np.asarray(errors, float)
+    charges = np.asarray(charges, float)
+    if errors.ndim != 1 or errors.shape != charges.shape or np.any(np.diff(errors) <= 0):
+        raise ValueError("the errors must be one rising vector, as long as the charges")
+    found = [errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k])
+             for k in range(len(errors) - 1) if charges[k] <= 0 < charges[k + 1]]
+    if len(found) != 1:
+        raise ValueError(f"the charge rises through zero {len(found)} times, once is needed")
+    return float(found[0])
+
+
+def extremes(rows, key):
+    """The rows with the least and the greatest value of key."""
+    if not rows:
+        raise ValueError("no cases to pick from")
+    for row in rows:
+        if key not in row or not math.isfinite(row[key]):
+            raise ValueError(f"a case has no finite {key}: {row}")
+    return min(rows, key=lambda row: row[key]), max(rows, key=lambda row: row[key])
+
+
+def slowest_lock(records, ratios):
+    """The lock record with the longest lock time, each ratio present once with a lock time."""
+    found = {}
+    for record in records:
+        ratio = record.get("ratio")
+        if ratio in found:
+            raise ValueError(f"ratio {ratio} reported twice")
+        found[ratio] = record
+    missing = [ratio for ratio in ratios if ratio not in found]
+    if missing:
+        raise ValueError(f"no lock result for ratio {', '.join(map(str, missing))}")
+    for ratio in ratios:
+        record = found[ratio]
+        seconds = record.get("lock_time_s")
+        if seconds is None or not math.isfinite(seconds) or seconds < 0:
+            raise ValueError(f"ratio {ratio} did not settle within 5 ps ({record.get('reason') or 'no reason given'})")
+        if record.get("gain") not in GAIN_CODES:
+            raise ValueError(f"ratio {ratio} reports no gain code at lock")
+    return max((found[ratio] for ratio in ratios), key=lambda record: record["lock_time_s"])
+
+
+# decks
+
+def subckt_ports(netlist, cell):
+    """Port names of a subcircuit in the served netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    return [port for port in match[1].split() if "=" not in port]
+
+
+def instance(netlist, cell, name, known):
+    """An instance whose nets are named after its ports, and 1 kohm ties to ground for inputs the deck does not drive."""
+    ports = subckt_ports(netlist, cell)
+    nets = ["0" if port == "vss" else port for port in ports]
+    ties = [f"R{port}_tie {port} 0 1k" for port in ports if port not in known]
+    return "\n".join([f"X{name} {' '.join(nets)} {cell}"] + ties)
+
+
+def deck(template, header, netlist, **fields):
+    return Template((BENCHES / template).read_text()).substitute(header=header, netlist=netlist, **fields)
+
+
+PUMP_NETS = {"vdd", "vss", "hold_p", "hold_n", "vbias", "vctrl", "zero"}
+PUMP_INPUTS = ("pump_en", "gain1", "gain0", "steer_up", "steer_dn", "preset")
+
+# each state is held long enough for vctrl to follow zero through R onto C2, since that current reaches the probe
+PRESET_MARGIN = 10e-3
+SETTLE = 30e-9
+STATE = 5e-9
+AVERAGE = 2e-9
+EDGE = 20e-12
+
+
+def pump_segments(vdd):
+    """(name, length, control levels, zero) of each state of the pump run, preset first and then steering."""
+    segments = [(f"preset_{index}", SETTLE, {"preset": 1}, vdd / 2 + offset)
+                for index, offset in enumerate((-PRESET_MARGIN, PRESET_MARGIN))]
+    for fraction in STEER_POINTS:
+        tag = int(round(100 * fraction))
+        for state, (up, down) in {"off": (0, 0), "up": (1, 0), "down": (0, 1)}.items():
+            length = SETTLE if state == "off" else STATE
+            segments.append((f"{state}_{tag}", length, {"steer_up": up, "steer_dn": down}, fraction * vdd))
+    return segments
+
+
+def stepped(levels, lengths):
+    """A pwl of levels held over consecutive lengths, with EDGE ramps between them."""
+    points, now = [(0.0, levels[0])], 0.0
+    for level, previous, length in zip(levels[1:], levels, lengths):
+        now += length
+        if level != previous:
+            points += [(now, previous), (now + EDGE, level)]
+    return "pwl(" + " ".join(f"{time:.5g} {value:.6g}" for time, value in points) + ")"
+
+
+def pump_run(header, netlist, folder, vdd):
+    """Preset source from zero forced either side of mid-rail, and steering at three levels of zero, in one transient."""
+    segments = pump_segments(vdd)
+    lengths = [length for _, length, _, _ in segments]
+    ports = subckt_ports(netlist, "gm_pump")
+    controls = []
+    for port in PUMP_INPUTS:
+        if port in ports:
+            levels = [vdd * states.get(port, 0) for _, _, states, _ in segments]
+            controls.append(f"V{port}_source {port}_source 0 {stepped(levels, lengths)}\n"
+                            f"R{port}_drive {port}_source {port} 1k")
+    probe = f"Vprobe probe 0 {stepped([zero for _, _, _, zero in segments], lengths)}"
+    measures_text, end = [], 0.0
+    for name, length, _, _ in segments:
+        end += length
+        measures_text.append(f".meas tran {name}_a avg i(vprobe) from={end - AVERAGE:.5g} to={end:.5g}")
+    text = deck("model_pump.sp", header, netlist, pump=instance(netlist, "gm_pump", "pump", PUMP_NETS | set(PUMP_INPUTS)),
+                controls="\n".join(controls), probe=probe, stop=f"{end:.5g}", measures="\n".join(measures_text))
+    found = measures(run(text, folder / "pump", "pump", timeout=600))
+    try:
+        # the probe's current flows out of zero, so it is the load drawn from the preset
+        voltage, resistance = preset_source([found["preset_0_a"], found["preset_1_a"]],
+                                            [vdd / 2 - PRESET_MARGIN, vdd / 2 + PRESET_MARGIN])
+        tags = [int(round(100 * fraction)) for fraction in STEER_POINTS]
+        up, down = steering_currents([found[f"off_{tag}_a"] for tag in tags], [found[f"up_{tag}_a"] for tag in tags],
+                                     [found[f"down_{tag}_a"] for tag in tags])
+    except KeyError as missing:
+        raise SimulationError(f"the pump run printed no {missing.args[0]}") from None
+    return {"preset_voltage": voltage, "preset_resistance": resistance,
+            "steer_vctrl": [fraction * vdd for fraction in STEER_POINTS], "steer_up": up, "steer_down": down}
+
+
+def comparator_run(header, netlist, folder, vdd):
+    """The four thresholds from upward ramps of vctrl through each, with and without rearm."""
+    lines = []
+    for name, (level, rearm, _) in COMPARATOR_CASES.items():
+        stop = 2 * COMPARATOR_SPAN / COMPARATOR_SLOPE
+        lines += [f"alterparam level = {level}", f"alterparam rearm_level = {vdd if rearm else 0}",
+                  f"alterparam span = {COMPARATOR_SPAN}", f"alterparam slope = {COMPARATOR_SLOPE}", "reset",
+                  f"tran 2p {stop:.4g} 0 2p",
+                  f"wrdata {name}.txt v(clk_cmp) v(xcomparator.sense) v(above) v(below)"]
+    known = {"vdd", "vss", "vctrl", "clk_cmp", "rearm", "above", "below"}
+    text = deck("model_comp.sp", header, netlist, comparator=instance(netlist, "window_comp", "comparator", known),
+                control="set wr_singlescale\n" + "\n".join(lines))
+    run(text, folder / "comparator", "comparator", timeout=1800)
+    found = {}
+    for name, (level, _, output) in COMPARATOR_CASES.items():
+        data = read_wrdata(folder / "comparator" / f"{name}.txt", ["clk_cmp", "sense", "above", "below"])
+        levels, asserted = clocked_decisions(data["time"], data["clk_cmp"], data["sense"], data[output], vdd)
+        found[name] = threshold(levels, asserted, above=output == "above")
+    return found
+
+
+# ring
+
+def ring_frequencies(header, netlist, folder, points, tag):
+    """Frequency at each (code, vctrl fraction) point, the ring with its real loads."""
+    return np.asarray(ring_bench.measure_points(header, netlist, folder / "ring" / tag, points, WORKERS), float)
+
+
+def ring_fit(header, netlist, folder, vdd):
+    """Band curve at mid fine control, and the fine tuning over the window at the band nearest 4 GHz."""
+    ends = [(code, MIDDLE) for code in BAND_CODES]
+    band_hertz = ring_frequencies(header, netlist, folder, ends, "bands")
+    band = nearest_band(BAND_CODES, band_hertz, TARGET)
+
+    # the window at that band, and its neighbours at mid-rail to confirm it
+    neighbours = [(code, MIDDLE) for code in (band - 1, band + 1) if 0 <= code <= 127]
+    window = [(band, fraction) for fraction in WINDOW_POINTS]
+    found = ring_frequencies(header, netlist, folder, window + neighbours, "window")
+    middle = {band: found[WINDOW_POINTS.index(MIDDLE)]}
+    middle.update({code: hertz for (code, _), hertz in zip(neighbours, found[len(window):])})
+    best = min(middle, key=lambda code: abs(middle[code] - TARGET))
+    if best != band:
+        band = best
+        found = ring_frequencies(header, netlist, folder, [(band, fraction) for fraction in WINDOW_POINTS], "moved")
+    tuning = found[:len(WINDOW_POINTS)]
+    return {"band_codes": list(BAND_CODES), "band_hertz": band_hertz, "tuning_band": band,
+            "tuning_vctrl": [fraction * vdd for fraction in WINDOW_POINTS], "tuning_hertz": tuning}
+
+
+# sampler and pump charge
+
+def charge_fit(header, netlist, folder):
+    """Charge curve over a whole ring period at the fit's gain code, and points about its stable zero at all four codes."""
+    errors, charges, pulse = sspd_bench.charge_curve(header, netlist, folder / "charge", CHARGE_CODE, WORKERS)
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    zero = stable_zero(errors, charges)
+
+    # tap delay against timing error from one more edge, then the same errors at every code
+    reference = sspd_bench.charge_point(header, netlist, folder / "charge_reference", CHARGE_CODE, 0.0)
+    delays = sspd_bench.delays_for([zero * 1e12 + offset for offset in SLOPE_OFFSETS_PS], (0.0, reference["error_s"]))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {code: pool.submit(sspd_bench.charge_points, header, netlist, folder / f"slope_code{code}", code, delays, 1)
+                for code in GAIN_CODES}
+        points = {code: job.result() for code, job in jobs.items()}
+    slopes = [line_slope([p["error_s"] for p in points[code]], [p["charge_c"] for p in points[code]]) for code in GAIN_CODES]
+
+    # the fine points join the curve, so the plant's slope at the zero is not a chord of the coarse steps
+    own = points[CHARGE_CODE]
+    merged = dict(zip(errors, charges))
+    merged.update((p["error_s"], p["charge_c"]) for p in own)
+    order = sorted(merged)
+    return {"errors": np.array(order), "charges": np.array([merged[e] for e in order]), "period": sspd_bench.TRING,
+            "slopes": slopes, "pulse": pulse, "delay": float(np.median([p["gap_s"] for p in own]))}
+
+
+# lock from reset
+
+def lock_runs(plant_path, folder, ratios):
+    work = folder / "lock"
+    work.mkdir(parents=True, exist_ok=True)
+    results = work / "lock.jsonl"
+    results.unlink(missing_ok=True)
+    sources = sorted((ROOT / "logic").glob("*.sv")) + [LOGIC_BENCH / "logic_tb.sv"]
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources, hdl_toplevel="logic_tb", build_dir=work / "sim", timescale=("1ns", "1ps"),
+                     always=True, log_file=work / "build.log")
+        runner.test(test_module="model_lock", hdl_toplevel="logic_tb", build_dir=work / "sim", test_dir=work, seed=0,
+                    log_file=work / "sim.log",
+                    extra_env={"MODEL_PLANT": str(plant_path), "MODEL_LOCK_RESULTS": str(results),
+                               "MODEL_LOCK_RATIOS": ",".join(map(str, ratios))})
+    except (RuntimeError, SystemExit) as failure:
+        raise BenchError(f"the lock runs failed ({failure}), see {work}") from None
+    if not results.exists():
+        raise BenchError(f"the lock runs left no results, see {work / 'sim.log'}")
+    records = []
+    for number, line in enumerate(results.read_text().splitlines(), 1):
+        try:
+            records.append(json.loads(line))
+        except ValueError:
+            raise BenchError(f"{results}:{number}: garbled result line") from None
+    return records
+
+
+# loop figures
+
+def loop_cases(plant, gains):
+    """Bandwidth and peaking of every case, and the cases whose figures could not be formed, with the reason."""
+    rows, failed = [], []
+    for ratio, gain in gains.items():
+        for r_factor, c_factor, fraction in itertools.product(R_FACTORS, C_FACTORS, VCTRL_FRACTIONS):
+            case = {"ratio": ratio, "gain": gain, "r_factor": r_factor, "c_factor": c_factor, "vctrl_fraction": fraction}
+            try:
+                found = analysis.cases(plant, gain, ratios=(ratio,), r_factors=(r_factor,), c_factors=(c_factor,),
+                                       window=(fraction,))
+            except ValueError as failure:
+                failed.append(dict(case, reason=str(failure)))
+                continue
+            rows.append(dict(found[0], gain=gain))
+    return rows, failed
+
+
+def gain_products(plant, gains):
+    centre = analysis.centre_gain_product(fit.CENTRE_BANDWIDTH, plant.fref, fit.NOMINAL_RESISTANCE, fit.NOMINAL_C1,
+                                          fit.NOMINAL_C2)
+    rows = []
+    for ratio, gain in gains.items():
+        for fraction in VCTRL_FRACTIONS:
+            rows.append({"ratio": ratio, "gain": gain, "vctrl_fraction": fraction,
+                         "against_centre": analysis.gain_product(plant, ratio, gain, fraction) / centre})
+    return rows
+
+
+def case_text(row):
+    parts = [f"ratio {row['ratio']}", f"gain code {row['gain']}"]
+    if "r_factor" in row:
+        parts += [f"R x{row['r_factor']:g}", f"C x{row['c_factor']:g}"]
+    parts.append(f"vctrl {100 * row['vctrl_fraction']:.0f}% of VDD")
+    return ", ".join(parts)
+
+
+# bench
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def fit_plant(header, netlist, folder, corner, origin):
+    vdd = header_value(header, "vdd")
+    rscale, cscale = header_value(header, "rscale"), header_value(header, "cscale")
+
+    # short decks side by side, then the ring and the charge curves
+    with ThreadPoolExecutor(WORKERS) as pool:
+        pump = pool.submit(pump_run, header, netlist, folder, vdd)
+        thresholds = pool.submit(comparator_run, header, netlist, folder, vdd)
+        pump, thresholds = pump.result(), thresholds.result()
+    ring = ring_fit(header, netlist, folder, vdd)
+    charge = charge_fit(header, netlist, folder)
+
+    plant = fit.plant_from_runs(
+        corner=corner, origin=origin, vdd=vdd, fref=FREF, rscale=rscale, cscale=cscale,
+        band_codes=ring["band_codes"], band_low=ring["band_hertz"], band_high=ring["band_hertz"],
+        band_low_vctrl=MIDDLE * vdd, band_high_vctrl=MIDDLE * vdd,
+        tuning_band=ring["tuning_band"], tuning_vctrl=ring["tuning_vctrl"], tuning_frequencies=ring["tuning_hertz"],
+        charge_code=CHARGE_CODE, charge_period=charge["period"], charge_errors=charge["errors"],
+        charges=charge["charges"], gain_slopes=charge["slopes"], pump_pulse=charge["pulse"], pump_delay=charge["delay"],
+        steer_vctrl=pump["steer_vctrl"], steer_up=pump["steer_up"], steer_down=pump["steer_down"],
+        preset_voltage=pump["preset_voltage"], preset_resistance=pump["preset_resistance"], **thresholds)
+
+    figures = {
+        "f_code0_ghz": ring["band_hertz"][0] / 1e9,
+        "f_code127_ghz": ring["band_hertz"][-1] / 1e9,
+        "tuning_band": ring["tuning_band"],
+        "kvco_mid_mhz_per_v": plant.kvco(plant.tuning_band, vdd / 2) / 1e6,
+        **dict(zip(("kvco_min_mhz_per_v", "kvco_max_mhz_per_v"),
+                   np.array(ring_bench.local_kvco(ring["tuning_vctrl"], ring["tuning_hertz"])[:2]) / 1e6)),
+        "charge_slope_fc_per_ps": charge["slopes"][CHARGE_CODE] * 1e3,
+        "charge_slope_plant_fc_per_ps": plant.charge_slope(CHARGE_CODE, TARGET) / TARGET / plant.charge_period * 1e3,
+        "charge_peak_fc": max(charge["charges"]) * 1e15,
+        "charge_trough_fc": min(charge["charges"]) * 1e15,
+        **{f"gain_ratio_code{code}": ratio for code, ratio in enumerate(plant.gain_ratios)},
+        "pump_delay_ps": charge["delay"] * 1e12,
+        "pump_pulse_ps": charge["pulse"] * 1e12,
+        "steer_up_ua": pump["steer_up"][STEER_POINTS.index(0.5)] * 1e6,
+        "steer_down_ua": pump["steer_down"][STEER_POINTS.index(0.5)] * 1e6,
+        "test_charge_fc": plant.test_charge(fit.TEST_CHARGE_CYCLES) * 1e15,
+        "preset_v": pump["preset_voltage"],
+        "preset_ohm": pump["preset_resistance"],
+        **{f"{name}_v": value for name, value in thresholds.items()},
+    }
+    return plant, figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop model fitted from block runs at one corner, lock from reset "
+                                                 "with the logic, and the loop's bandwidth and peaking.")
+    parser.add_argument("--fit-only", metavar="PLANT", help="write the fitted plant here and stop")
+    arguments = parser.parse_args(argv)
+
+    began = time.time()
+    header, netlist, folder = corner_files()
+    folder = folder.resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    origin = f"block runs at {corner} (benches/model.py)"
+
+    plant, figures = fit_plant(header, netlist, folder, corner, origin)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    plant_path = folder / "plant.toml"
+    plant.to_toml(plant_path)
+    if arguments.fit_only:
+        case = Path(arguments.fit_only)
+        text = plant_path.read_text()
+        case.write_text(f"# written by make plant-cases (benches/model.py --fit-only); {text.removeprefix('# ')}")
+        Plant.from_toml(case)
+        print(f"cpu_seconds = {cpu_seconds():.0f}")
+        return 0
+
+    # lock from reset with the logic
+    status = 0
+    try:
+        records = lock_runs(plant_path, folder, RATIOS)
+    except BenchError as failure:
+        print(f"model bench: {failure}", file=sys.stderr)
+        records, status = [], 1
+    for record in sorted(records, key=lambda record: record.get("ratio", 0)):
+        ratio = record.get("ratio")
+        if record.get("lock_time_s") is not None:
+            print(f"lock_time_us_m{ratio} = {record['lock_time_s'] * 1e6:.4f}")
+        if record.get("gain") is not None:
+            print(f"gain_code_m{ratio} = {record['gain']}")
+        if record.get("band") is not None:
+            print(f"band_m{ratio} = {record['band']}")
+        print(f"lock m{ratio}: {'pass' if record.get('passed') else 'fail'} ({record.get('reason') or 'no notes'})")
+    if records:
+        try:
+            slowest = slowest_lock(records, RATIOS)
+            print(f"lock_time_us = {slowest['lock_time_s'] * 1e6:.4f}")
+            print(f"worst lock_time: ratio {slowest['ratio']}")
+        except ValueError as failure:
+            print(f"model bench: lock from reset gave no lock time: {failure}", file=sys.stderr)
+            status = 1
+    gains = {record["ratio"]: record["gain"] for record in records if record.get("gain") in GAIN_CODES}
+
+    # bandwidth and peaking over ratios, filter spread and the window
+    if gains:
+        products = gain_products(plant, gains)
+        lowest, highest = extremes(products, "against_centre")
+        print(f"gain_product_vs_centre_min = {lowest['against_centre']:.4f}")
+        print(f"gain_product_vs_centre_max = {highest['against_centre']:.4f}")
+        print(f"worst gain_product_vs_centre_min: {case_text(lowest)}")
+        print(f"worst gain_product_vs_centre_max: {case_text(highest)}")
+        rows, failed = loop_cases(plant, gains)
+        for case in failed:
+            print(f"no bandwidth or peaking at {case_text(case)}: {case['reason']}")
+        if failed:
+            print(f"model bench: {len(failed)} loop cases gave no bandwidth or peaking", file=sys.stderr)
+            status = 1
+        else:
+            narrowest, widest = extremes(rows, "bandwidth_hz")
+            _, peaked = extremes(rows, "peaking_db")
+            print(f"bandwidth_min_mhz = {narrowest['bandwidth_hz'] / 1e6:.4f}")
+            print(f"bandwidth_max_mhz = {widest['bandwidth_hz'] / 1e6:.4f}")
+            print(f"peaking_db = {peaked['peaking_db']:.4f}")
+            print(f"worst bandwidth_min: {case_text(narrowest)}")
+            print(f"worst bandwidth_max: {case_text(widest)}")
+            print(f"worst peaking: {case_text(peaked)}")
+    missing = [ratio for ratio in RATIOS if ratio not in gains]
+    if missing:
+        print(f"model bench: no gain code at lock for ratio {', '.join(map(str, missing))}", file=sys.stderr)
+        status = 1
+
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
+    print(f"wall_seconds = {time.time() - began:.0f}")
+    return status
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, BenchError, PlantError, ValueError, KeyError, OSError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
