@@ -49,9 +49,9 @@ COMPARATOR_CASES = {"window_low": (0.25, False, "below"), "window_high": (0.75, 
 COMPARATOR_SPAN = 12e-3
 COMPARATOR_SLOPE = 1.5e6
 
-# analysis cases
-R_FACTORS = (0.8, 1.0, 1.2)
-C_FACTORS = (0.85, 1.0, 1.15)
+# analysis cases: the filter spread is taken about the nominal values, of which the corner's are one
+R_SPREAD = (0.8, 1.0, 1.2)
+C_SPREAD = (0.85, 1.0, 1.15)
 VCTRL_FRACTIONS = (0.25, 0.50, 0.75)
 
 
@@ -284,6 +284,38 @@ def pump_run(header, netlist, folder, vdd):
             "steer_vctrl": [fraction * vdd for fraction in STEER_POINTS], "steer_up": up, "steer_down": down}
 
 
+def filter_values(frequencies, impedance):
+    """R, C1 and C2 of the loop filter from its impedance seen from vctrl, through H = 1/(sZ) = (C1 + C2 + sRC1C2)/(1 + sRC1)."""
+    frequencies = np.asarray(frequencies, float)
+    impedance = np.asarray(impedance, complex)
+    if frequencies.ndim != 1 or frequencies.shape != impedance.shape or len(frequencies) < 20:
+        raise BenchError("the filter sweep needs at least 20 points of impedance")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(impedance))) or np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the filter sweep holds a missing point or frequencies that do not rise")
+    admittance = 1 / (2j * np.pi * frequencies * impedance)
+    total, c2 = admittance[0].real, admittance[-1].real
+    if not total > c2 > 0 or np.any(np.abs(admittance.imag) > 0.5 * total):
+        raise BenchError("the filter does not look like C1 behind R with C2 across it")
+    c1 = total - c2
+
+    # the pole at 1/(R C1) from every point between the ends, by least squares on R C1
+    s = 2j * np.pi * frequencies
+    tau = np.linalg.lstsq((s * (admittance - c2))[:, None], total - admittance, rcond=None)[0][0]
+    resistance = tau.real / c1
+    model = (total + s * tau.real * c2) / (1 + s * tau.real)
+    if resistance <= 0 or np.max(np.abs(model - admittance)) > 0.01 * total:
+        raise BenchError("the filter sweep does not fit one resistor and two capacitors within 1%")
+    return float(resistance), float(c1), float(c2)
+
+
+def filter_run(header, netlist, folder):
+    run(deck("model_filter.sp", header, netlist), folder / "filter", "filter", timeout=300)
+    data = np.loadtxt(folder / "filter" / "filter.dat", ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise BenchError("the filter sweep wrote no complex impedance")
+    return filter_values(data[:, 0], data[:, 1] + 1j * data[:, 2])
+
+
 def comparator_run(header, netlist, folder, vdd):
     """The four thresholds from upward ramps of vctrl through each, with and without rearm."""
     lines = []
@@ -390,11 +422,17 @@ def lock_runs(plant_path, folder, ratios):
 
 # loop figures
 
-def loop_cases(plant, gains):
+def spread(rscale, cscale):
+    """Factors on the measured filter that give R and C at each point of the spread about nominal."""
+    return [factor / rscale for factor in R_SPREAD], [factor / cscale for factor in C_SPREAD]
+
+
+def loop_cases(plant, gains, rscale, cscale):
     """Bandwidth and peaking of every case, and the cases whose figures could not be formed, with the reason."""
     rows, failed = [], []
+    r_factors, c_factors = spread(rscale, cscale)
     for ratio, gain in gains.items():
-        for r_factor, c_factor, fraction in itertools.product(R_FACTORS, C_FACTORS, VCTRL_FRACTIONS):
+        for r_factor, c_factor, fraction in itertools.product(r_factors, c_factors, VCTRL_FRACTIONS):
             case = {"ratio": ratio, "gain": gain, "r_factor": r_factor, "c_factor": c_factor, "vctrl_fraction": fraction}
             try:
                 found = analysis.cases(plant, gain, ratios=(ratio,), r_factors=(r_factor,), c_factors=(c_factor,),
@@ -420,7 +458,7 @@ def gain_products(plant, gains):
 def case_text(row):
     parts = [f"ratio {row['ratio']}", f"gain code {row['gain']}"]
     if "r_factor" in row:
-        parts += [f"R x{row['r_factor']:g}", f"C x{row['c_factor']:g}"]
+        parts += [f"R x{row['r_factor']:.3g} of the corner's", f"C x{row['c_factor']:.3g} of the corner's"]
     parts.append(f"vctrl {100 * row['vctrl_fraction']:.0f}% of VDD")
     return ", ".join(parts)
 
@@ -435,18 +473,18 @@ def cpu_seconds():
 
 def fit_plant(header, netlist, folder, corner, origin):
     vdd = header_value(header, "vdd")
-    rscale, cscale = header_value(header, "rscale"), header_value(header, "cscale")
 
     # short decks side by side, then the ring and the charge curves
     with ThreadPoolExecutor(WORKERS) as pool:
         pump = pool.submit(pump_run, header, netlist, folder, vdd)
         thresholds = pool.submit(comparator_run, header, netlist, folder, vdd)
         pump, thresholds = pump.result(), thresholds.result()
+    resistance, c1, c2 = filter_run(header, netlist, folder)
     ring = ring_fit(header, netlist, folder, vdd)
     charge = charge_fit(header, netlist, folder)
 
     plant = fit.plant_from_runs(
-        corner=corner, origin=origin, vdd=vdd, fref=FREF, rscale=rscale, cscale=cscale,
+        corner=corner, origin=origin, vdd=vdd, fref=FREF, resistance=resistance, c1=c1, c2=c2,
         band_codes=ring["band_codes"], band_low=ring["band_hertz"], band_high=ring["band_hertz"],
         band_low_vctrl=MIDDLE * vdd, band_high_vctrl=MIDDLE * vdd,
         tuning_band=ring["tuning_band"], tuning_vctrl=ring["tuning_vctrl"], tuning_frequencies=ring["tuning_hertz"],
@@ -456,6 +494,9 @@ def fit_plant(header, netlist, folder, corner, origin):
         preset_voltage=pump["preset_voltage"], preset_resistance=pump["preset_resistance"], **thresholds)
 
     figures = {
+        "filter_r_kohm": resistance / 1e3,
+        "filter_c1_pf": c1 * 1e12,
+        "filter_c2_pf": c2 * 1e12,
         "f_code0_ghz": ring["band_hertz"][0] / 1e9,
         "f_code127_ghz": ring["band_hertz"][-1] / 1e9,
         "tuning_band": ring["tuning_band"],
@@ -538,7 +579,7 @@ def main(argv=None):
         print(f"gain_product_vs_centre_max = {highest['against_centre']:.4f}")
         print(f"worst gain_product_vs_centre_min: {case_text(lowest)}")
         print(f"worst gain_product_vs_centre_max: {case_text(highest)}")
-        rows, failed = loop_cases(plant, gains)
+        rows, failed = loop_cases(plant, gains, header_value(header, "rscale"), header_value(header, "cscale"))
         for case in failed:
             print(f"no bandwidth or peaking at {case_text(case)}: {case['reason']}")
         if failed:

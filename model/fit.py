@@ -123,7 +123,7 @@ def steering(vctrl, up, down):
     return vctrl, up, down
 
 
-def plant_from_runs(*, corner, origin, vdd, fref, rscale, cscale,
+def plant_from_runs(*, corner, origin, vdd, fref, resistance, c1, c2,
                     band_codes, band_low, band_high, band_low_vctrl, band_high_vctrl,
                     tuning_band, tuning_vctrl, tuning_frequencies,
                     charge_code, charge_period, charge_errors, charges, gain_slopes,
@@ -148,8 +148,7 @@ def plant_from_runs(*, corner, origin, vdd, fref, rscale, cscale,
             preset_voltage=_scalar("preset voltage", preset_voltage),
             preset_resistance=_scalar("preset resistance", preset_resistance),
             window_low=window_low, window_high=window_high, rearm_low=rearm_low, rearm_high=rearm_high,
-            resistance=NOMINAL_RESISTANCE * _scalar("rscale", rscale),
-            c1=NOMINAL_C1 * _scalar("cscale", cscale), c2=NOMINAL_C2 * cscale,
+            resistance=_scalar("resistance", resistance), c1=_scalar("C1", c1), c2=_scalar("C2", c2),
             step_unit=STEP_UNIT)
     except FitError:
         raise

@@ -247,3 +247,40 @@ def test_pump_segments_preset_first_then_each_steering_state():
     assert segments[3][2] == {"steer_up": 1, "steer_dn": 0}
     assert segments[4][2] == {"steer_up": 0, "steer_dn": 1}
     assert segments[-1][3] == pytest.approx(0.7 * VDD)
+
+
+# loop filter from its impedance
+
+def filter_impedance(resistance=20e3, c1=9.4e-12, c2=0.24e-12):
+    frequencies = np.logspace(3, 12, 91)
+    s = 2j * np.pi * frequencies
+    return frequencies, (1 + s * resistance * c1) / (s * (c1 + c2) + s * s * resistance * c1 * c2)
+
+
+def test_filter_values_of_a_known_filter():
+    resistance, c1, c2 = bench.filter_values(*filter_impedance())
+    assert resistance == pytest.approx(20e3, rel=1e-3)
+    assert c1 == pytest.approx(9.4e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.24e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [(10e3, 9.4e-12, 0.24e-12), (20e3, 4.7e-12, 0.24e-12), (20e3, 9.4e-12, 2.4e-12)])
+def test_filter_values_follow_each_element(values):
+    assert bench.filter_values(*filter_impedance(*values)) == pytest.approx(values, rel=1e-3)
+
+
+def test_filter_values_of_garbled_sweeps_raise():
+    frequencies, impedance = filter_impedance()
+    broken = impedance.copy()
+    broken[40] = np.nan
+    cases = [(frequencies[:10], impedance[:10]), (frequencies, broken), (frequencies[::-1], impedance),
+             (frequencies, np.full(len(frequencies), 5e3 + 0j)), (frequencies, -impedance)]
+    for sweep in cases:
+        with pytest.raises(bench.BenchError):
+            bench.filter_values(*sweep)
+
+
+def test_spread_is_about_nominal():
+    r_factors, c_factors = bench.spread(1.2, 0.85)
+    assert [1.2 * f for f in r_factors] == pytest.approx([0.8, 1.0, 1.2])
+    assert [0.85 * f for f in c_factors] == pytest.approx([0.85, 1.0, 1.15])

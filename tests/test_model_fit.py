@@ -21,7 +21,7 @@ def block_runs(**changes):
     period = 250e-12
     errors = np.linspace(-period / 2, period / 2, 48, endpoint=False)
     runs = dict(
-        corner="tt", origin="test runs", vdd=vdd, fref=250e6, rscale=1.0, cscale=1.0,
+        corner="tt", origin="test runs", vdd=vdd, fref=250e6, resistance=20e3, c1=9.4e-12, c2=0.24e-12,
         band_codes=codes, band_low=0.99 / periods, band_high=1.01 / periods,
         band_low_vctrl=0.25 * vdd, band_high_vctrl=0.75 * vdd,
         tuning_band=57, tuning_vctrl=volts, tuning_frequencies=4e9 * (1 + 0.07 * (volts - vdd / 2)),
@@ -43,11 +43,11 @@ def test_fit_from_block_runs():
     assert plant.resistance == 20e3 and plant.c1 == 9.4e-12 and plant.c2 == 0.24e-12
 
 
-def test_fit_scales_the_filter_with_the_corner():
-    plant = fit.plant_from_runs(**block_runs(rscale=1.2, cscale=0.85))
+def test_fit_takes_the_measured_filter():
+    plant = fit.plant_from_runs(**block_runs(resistance=24e3, c1=7.99e-12, c2=2.04e-12))
     assert plant.resistance == pytest.approx(24e3)
     assert plant.c1 == pytest.approx(7.99e-12)
-    assert plant.c2 == pytest.approx(0.204e-12)
+    assert plant.c2 == pytest.approx(2.04e-12)
 
 
 def _nan_charges():
@@ -69,6 +69,8 @@ GARBLED = {
     "negative steering": dict(steer_up=[16e-6, -1e-6, 16e-6]),
     "pump pulse NaN": dict(pump_pulse=float("nan")),
     "thresholds crossed": dict(rearm_low=0.5),
+    "negative resistance": dict(resistance=-20e3),
+    "C1 NaN": dict(c1=float("nan")),
 }
 
 
