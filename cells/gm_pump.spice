@@ -1,109 +1,175 @@
 .subckt gm_pump vdd vss hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero
 
-* control
-Npp1 preset_b preset vdd vdd pmos_rvt l=20n nfin=1
-Nnp1 preset_b preset vss vss nmos_rvt l=20n nfin=1
-Npp2 preset_on preset_b vdd vdd pmos_rvt l=20n nfin=8
-Nnp2 preset_on preset_b vss vss nmos_rvt l=20n nfin=8
+* preset and pump enables
+Npreset_inv_p preset_b preset vdd vdd pmos_rvt l=20n nfin=1
+Npreset_inv_n preset_b preset vss vss nmos_rvt l=20n nfin=1
+Npreset_drive_p preset_on preset_b vdd vdd pmos_rvt l=20n nfin=8
+Npreset_drive_n preset_on preset_b vss vss nmos_rvt l=20n nfin=8
 
-Npe1 en_b pump_en vdd vdd pmos_rvt l=20n nfin=2
-Npe2 en_b preset_b vdd vdd pmos_rvt l=20n nfin=2
-Nne1 en_b pump_en ne vss nmos_rvt l=20n nfin=2
-Nne2 ne preset_b vss vss nmos_rvt l=20n nfin=2
-Npe3 en en_b vdd vdd pmos_rvt l=20n nfin=2
-Nne3 en en_b vss vss nmos_rvt l=20n nfin=2
+Nenable_nand_p1 enable_b pump_en vdd vdd pmos_rvt l=20n nfin=2
+Nenable_nand_p2 enable_b preset_b vdd vdd pmos_rvt l=20n nfin=2
+Nenable_nand_n1 enable_b pump_en enable_stack vss nmos_rvt l=20n nfin=2
+Nenable_nand_n2 enable_stack preset_b vss vss nmos_rvt l=20n nfin=2
+Nenable_inv_p enable enable_b vdd vdd pmos_rvt l=20n nfin=2
+Nenable_inv_n enable enable_b vss vss nmos_rvt l=20n nfin=2
 
-* degenerated pseudo-differential inputs
-* 3, 2 and 4 fins a side: 20, 33, 47 and 60 uS over the gain codes, set by the resistors
-Nin0 dn hold_n sn0 vss nmos_slvt l=20n nfin=3
-Rin0 sn0 vss {40k*rscale}
-Nin1 dn hold_n sn1 vss nmos_slvt l=20n nfin=2
-Rin1 sn1 gn1 {47k*rscale}
-Ngn1 gn1 gain0 vss vss nmos_rvt l=20n nfin=4
-Nin2 dn hold_n sn2 vss nmos_slvt l=20n nfin=4
-Rin2 sn2 gn2 {21.6k*rscale}
-Ngn2 gn2 gain1 vss vss nmos_rvt l=20n nfin=4
+* gain decode
+* thermometer enables, so the four codes can step geometrically. Pass gates select gain0 or a rail
+* by gain1, since a static gate's stack node floats for one input and the operating point at ff
+* and -40 C then fails.
+Ncode2_inv_p code2_b gain1 vdd vdd pmos_rvt l=20n nfin=1
+Ncode2_inv_n code2_b gain1 vss vss nmos_rvt l=20n nfin=1
+Ncode2_buf_p code2 code2_b vdd vdd pmos_rvt l=20n nfin=2
+Ncode2_buf_n code2 code2_b vss vss nmos_rvt l=20n nfin=2
 
-Nip0 dp hold_p sp0 vss nmos_slvt l=20n nfin=3
-Rip0 sp0 vss {40k*rscale}
-Nip1 dp hold_p sp1 vss nmos_slvt l=20n nfin=2
-Rip1 sp1 gp1 {47k*rscale}
-Ngp1 gp1 gain0 vss vss nmos_rvt l=20n nfin=4
-Nip2 dp hold_p sp2 vss nmos_slvt l=20n nfin=4
-Rip2 sp2 gp2 {21.6k*rscale}
-Ngp2 gp2 gain1 vss vss nmos_rvt l=20n nfin=4
+Ncode1_pass_n gain0 code2_b code1_select vss nmos_rvt l=20n nfin=1
+Ncode1_pass_p gain0 gain1 code1_select vdd pmos_rvt l=20n nfin=1
+Ncode1_high code1_select code2_b vdd vdd pmos_rvt l=20n nfin=1
+Ncode1_inv_p code1_b code1_select vdd vdd pmos_rvt l=20n nfin=1
+Ncode1_inv_n code1_b code1_select vss vss nmos_rvt l=20n nfin=1
+Ncode1_buf_p code1 code1_b vdd vdd pmos_rvt l=20n nfin=2
+Ncode1_buf_n code1 code1_b vss vss nmos_rvt l=20n nfin=2
+
+Ncode3_pass_n gain0 gain1 code3_select vss nmos_rvt l=20n nfin=1
+Ncode3_pass_p gain0 code2_b code3_select vdd pmos_rvt l=20n nfin=1
+Ncode3_low code3_select code2_b vss vss nmos_rvt l=20n nfin=1
+Ncode3_inv_p code3_b code3_select vdd vdd pmos_rvt l=20n nfin=1
+Ncode3_inv_n code3_b code3_select vss vss nmos_rvt l=20n nfin=1
+Ncode3_buf_p code3 code3_b vdd vdd pmos_rvt l=20n nfin=2
+Ncode3_buf_n code3 code3_b vss vss nmos_rvt l=20n nfin=2
+
+* input segments
+* slvt pairs degenerated about four times their own 1/gm, so gm follows the resistors.
+* gm goes with 1/R: 16, 7, 9 and 13 fins at 464 kohm-fins give 1, 1.44, 2.0 and 2.8 over the codes.
+Nin_n_base sum_n_base hold_n src_n_base vss nmos_slvt l=20n nfin=16
+Rin_n_base src_n_base vss {29k*rscale}
+Nin_n_code1 sum_n_code1 hold_n src_n_code1 vss nmos_slvt l=20n nfin=7
+Rin_n_code1 src_n_code1 vss {66.3k*rscale}
+Nin_n_code2 sum_n_code2 hold_n src_n_code2 vss nmos_slvt l=20n nfin=9
+Rin_n_code2 src_n_code2 vss {51.6k*rscale}
+Nin_n_code3 sum_n_code3 hold_n src_n_code3 vss nmos_slvt l=20n nfin=13
+Rin_n_code3 src_n_code3 vss {35.7k*rscale}
+
+Nin_p_base sum_p_base hold_p src_p_base vss nmos_slvt l=20n nfin=16
+Rin_p_base src_p_base vss {29k*rscale}
+Nin_p_code1 sum_p_code1 hold_p src_p_code1 vss nmos_slvt l=20n nfin=7
+Rin_p_code1 src_p_code1 vss {66.3k*rscale}
+Nin_p_code2 sum_p_code2 hold_p src_p_code2 vss nmos_slvt l=20n nfin=9
+Rin_p_code2 src_p_code2 vss {51.6k*rscale}
+Nin_p_code3 sum_p_code3 hold_p src_p_code3 vss nmos_slvt l=20n nfin=13
+Rin_p_code3 src_p_code3 vss {35.7k*rscale}
+
+* segment switches
+* 8 fins. The base switch is always on, so every segment sees the same drain drop.
+Nseg_n_base sum_n vdd sum_n_base vss nmos_slvt l=20n nfin=8
+Nseg_n_code1 sum_n code1 sum_n_code1 vss nmos_slvt l=20n nfin=8
+Nseg_n_code2 sum_n code2 sum_n_code2 vss nmos_slvt l=20n nfin=8
+Nseg_n_code3 sum_n code3 sum_n_code3 vss nmos_slvt l=20n nfin=8
+Nseg_p_base sum_p vdd sum_p_base vss nmos_slvt l=20n nfin=8
+Nseg_p_code1 sum_p code1 sum_p_code1 vss nmos_slvt l=20n nfin=8
+Nseg_p_code2 sum_p code2 sum_p_code2 vss nmos_slvt l=20n nfin=8
+Nseg_p_code3 sum_p code3 sum_p_code3 vss nmos_slvt l=20n nfin=8
+
+* segment parks
+* a segment that is off draws its current from vdd instead, so its drain is defined and the holds
+* see the same input load at every code
+Npark_n_code1 sum_n_code1 code1 vdd vdd pmos_rvt l=20n nfin=2
+Npark_n_code2 sum_n_code2 code2 vdd vdd pmos_rvt l=20n nfin=2
+Npark_n_code3 sum_n_code3 code3 vdd vdd pmos_rvt l=20n nfin=2
+Npark_p_code1 sum_p_code1 code1 vdd vdd pmos_rvt l=20n nfin=2
+Npark_p_code2 sum_p_code2 code2 vdd vdd pmos_rvt l=20n nfin=2
+Npark_p_code3 sum_p_code3 code3 vdd vdd pmos_rvt l=20n nfin=2
 
 * mirrors
-Npm1 dn dn vdd vdd pmos_lvt l=20n nfin=4
-Npm2 y dn vdd vdd pmos_lvt l=20n nfin=4
-Npm3 dp dp vdd vdd pmos_lvt l=20n nfin=4
-Npm4 z dp vdd vdd pmos_lvt l=20n nfin=4
-Nnm1 z z vss vss nmos_lvt l=20n nfin=4
-Nnm2 x z vss vss nmos_lvt l=20n nfin=4
+* 8 fins: headroom for about 30 uA a side at code 3
+Nmirror_n_diode sum_n sum_n vdd vdd pmos_lvt l=20n nfin=8
+Nmirror_n_out up_source sum_n vdd vdd pmos_lvt l=20n nfin=8
+Nmirror_p_diode sum_p sum_p vdd vdd pmos_lvt l=20n nfin=8
+Nmirror_p_out sink_diode sum_p vdd vdd pmos_lvt l=20n nfin=8
+Nsink_diode sink_diode sink_diode vss vss nmos_lvt l=20n nfin=8
+Nsink_out down_source sink_diode vss vss nmos_lvt l=20n nfin=8
 
 * output switches
-* x is lifted and y lowered while off, so both switches see a reverse gate bias from vctrl and leak little at 125 C
-Npo vctrl en_b y vdd pmos_rvt l=20n nfin=4
-Nny y en_b vss vss nmos_rvt l=20n nfin=2
-Nno vctrl en x vss nmos_rvt l=20n nfin=4
-Npx x en vdd vdd pmos_rvt l=20n nfin=2
+* 4 fins. up_source is lowered and down_source lifted while off, so both switches see a reverse gate bias
+* from vctrl and leak little at 125 C
+Nup_switch vctrl enable_b up_source vdd pmos_rvt l=20n nfin=4
+Nup_park up_source enable_b vss vss nmos_rvt l=20n nfin=2
+Ndown_switch vctrl enable down_source vss nmos_rvt l=20n nfin=4
+Ndown_park down_source enable vdd vdd pmos_rvt l=20n nfin=2
 
 * steering down
-Nsd1 zero steer_dn a vss nmos_rvt l=20n nfin=4
-Nsd2 a vbias c vss nmos_rvt l=20n nfin=5
-Nsd3 c steer_dn f vss nmos_rvt l=20n nfin=8
-Nsd4 f preset_b vss vss nmos_rvt l=20n nfin=8
-Nsd5 a steer_dn vdd vdd pmos_rvt l=20n nfin=1
+* 5 fins at vbias: about 16 uA
+Nsteer_dn_switch zero steer_dn steer_dn_drain vss nmos_rvt l=20n nfin=4
+Nsteer_dn_source steer_dn_drain vbias steer_dn_tail vss nmos_rvt l=20n nfin=5
+Nsteer_dn_enable steer_dn_tail steer_dn steer_dn_foot vss nmos_rvt l=20n nfin=8
+Nsteer_dn_preset steer_dn_foot preset_b vss vss nmos_rvt l=20n nfin=8
+Nsteer_dn_park steer_dn_drain steer_dn vdd vdd pmos_rvt l=20n nfin=1
 
 * steering up
-Nsu1 up_b steer_up vdd vdd pmos_rvt l=20n nfin=1
-Nsu2 up_b preset_b vdd vdd pmos_rvt l=20n nfin=1
-Nsu3 up_b steer_up nu vss nmos_rvt l=20n nfin=1
-Nsu4 nu preset_b vss vss nmos_rvt l=20n nfin=1
-Nsu5 gu vbias vss vss nmos_rvt l=20n nfin=1
-Nsu6 gu gu vdd vdd pmos_rvt l=20n nfin=2
-Nsu7 h up_b vdd vdd pmos_rvt l=20n nfin=8
-Nsu8 b gu h vdd pmos_rvt l=20n nfin=10
-Nsu9 zero up_b b vdd pmos_rvt l=20n nfin=3
-Nsu10 b up_b vss vss nmos_rvt l=20n nfin=1
+* a 1-fin reference into a 2-fin diode, copied by 10 fins: about 16 uA
+Nsteer_up_nand_p1 steer_up_b steer_up vdd vdd pmos_rvt l=20n nfin=1
+Nsteer_up_nand_p2 steer_up_b preset_b vdd vdd pmos_rvt l=20n nfin=1
+Nsteer_up_nand_n1 steer_up_b steer_up steer_up_stack vss nmos_rvt l=20n nfin=1
+Nsteer_up_nand_n2 steer_up_stack preset_b vss vss nmos_rvt l=20n nfin=1
+Nsteer_up_ref steer_up_gate vbias vss vss nmos_rvt l=20n nfin=1
+Nsteer_up_diode steer_up_gate steer_up_gate vdd vdd pmos_rvt l=20n nfin=2
+Nsteer_up_head steer_up_head steer_up_b vdd vdd pmos_rvt l=20n nfin=8
+Nsteer_up_source steer_up_drain steer_up_gate steer_up_head vdd pmos_rvt l=20n nfin=10
+Nsteer_up_switch zero steer_up_b steer_up_drain vdd pmos_rvt l=20n nfin=3
+Nsteer_up_park steer_up_drain steer_up_b vss vss nmos_rvt l=20n nfin=1
 
 * preset source
-* m rises to vdd when the footer is off, so the pass device is reverse biased and the divider draws no current.
-* only zero is driven and vctrl follows through the filter resistor, since a second pass device would double the leakage in lock.
-Rmu vdd m {250*rscale}
-Rmd m md {220*rscale}
-Nmd md preset_on vss vss nmos_rvt l=20n nfin=200
+* preset_mid rises to vdd when the foot is off, so the pass device is reverse biased and the divider
+* draws no current. Only zero is driven and vctrl follows through the filter resistor, since a second
+* pass device would double the leakage in lock.
+Rpreset_top vdd preset_mid {250*rscale}
+Rpreset_bottom preset_mid preset_foot {220*rscale}
+Npreset_foot preset_foot preset_on vss vss nmos_rvt l=20n nfin=200
 * 32 fins: gate leakage at 75% of vdd stays under 100 pA at tt
-Nmz zero preset_on m vss nmos_rvt l=20n nfin=32
+Npreset_pass zero preset_on preset_mid vss nmos_rvt l=20n nfin=32
 
 Cw_preset_b preset_b vss {cwire}
 Cw_preset_on preset_on vss {cwire}
-Cw_en_b en_b vss {cwire}
-Cw_en en vss {cwire}
-Cw_ne ne vss {cwire}
-Cw_dn dn vss {cwire}
-Cw_dp dp vss {cwire}
-Cw_sn0 sn0 vss {cwire}
-Cw_sn1 sn1 vss {cwire}
-Cw_sn2 sn2 vss {cwire}
-Cw_gn1 gn1 vss {cwire}
-Cw_gn2 gn2 vss {cwire}
-Cw_sp0 sp0 vss {cwire}
-Cw_sp1 sp1 vss {cwire}
-Cw_sp2 sp2 vss {cwire}
-Cw_gp1 gp1 vss {cwire}
-Cw_gp2 gp2 vss {cwire}
-Cw_x x vss {cwire}
-Cw_y y vss {cwire}
-Cw_z z vss {cwire}
-Cw_a a vss {cwire}
-Cw_b b vss {cwire}
-Cw_c c vss {cwire}
-Cw_f f vss {cwire}
-Cw_h h vss {cwire}
-Cw_gu gu vss {cwire}
-Cw_nu nu vss {cwire}
-Cw_up_b up_b vss {cwire}
-Cw_m m vss {cwire}
-Cw_md md vss {cwire}
+Cw_enable_b enable_b vss {cwire}
+Cw_enable enable vss {cwire}
+Cw_enable_stack enable_stack vss {cwire}
+Cw_code1_select code1_select vss {cwire}
+Cw_code1_b code1_b vss {cwire}
+Cw_code1 code1 vss {cwire}
+Cw_code2_b code2_b vss {cwire}
+Cw_code2 code2 vss {cwire}
+Cw_code3_select code3_select vss {cwire}
+Cw_code3_b code3_b vss {cwire}
+Cw_code3 code3 vss {cwire}
+Cw_src_n_base src_n_base vss {cwire}
+Cw_src_n_code1 src_n_code1 vss {cwire}
+Cw_src_n_code2 src_n_code2 vss {cwire}
+Cw_src_n_code3 src_n_code3 vss {cwire}
+Cw_src_p_base src_p_base vss {cwire}
+Cw_src_p_code1 src_p_code1 vss {cwire}
+Cw_src_p_code2 src_p_code2 vss {cwire}
+Cw_src_p_code3 src_p_code3 vss {cwire}
+Cw_sum_n_base sum_n_base vss {cwire}
+Cw_sum_n_code1 sum_n_code1 vss {cwire}
+Cw_sum_n_code2 sum_n_code2 vss {cwire}
+Cw_sum_n_code3 sum_n_code3 vss {cwire}
+Cw_sum_p_base sum_p_base vss {cwire}
+Cw_sum_p_code1 sum_p_code1 vss {cwire}
+Cw_sum_p_code2 sum_p_code2 vss {cwire}
+Cw_sum_p_code3 sum_p_code3 vss {cwire}
+Cw_sum_n sum_n vss {cwire}
+Cw_sum_p sum_p vss {cwire}
+Cw_up_source up_source vss {cwire}
+Cw_down_source down_source vss {cwire}
+Cw_sink_diode sink_diode vss {cwire}
+Cw_steer_dn_drain steer_dn_drain vss {cwire}
+Cw_steer_dn_tail steer_dn_tail vss {cwire}
+Cw_steer_dn_foot steer_dn_foot vss {cwire}
+Cw_steer_up_b steer_up_b vss {cwire}
+Cw_steer_up_stack steer_up_stack vss {cwire}
+Cw_steer_up_gate steer_up_gate vss {cwire}
+Cw_steer_up_head steer_up_head vss {cwire}
+Cw_steer_up_drain steer_up_drain vss {cwire}
+Cw_preset_mid preset_mid vss {cwire}
+Cw_preset_foot preset_foot vss {cwire}
 .ends gm_pump

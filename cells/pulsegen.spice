@@ -23,19 +23,21 @@ Nn5 mid s3 vss vss nmos_rvt l=20n nfin=8
 Np6 track track_b vdd vdd pmos_rvt l=20n nfin=8
 Nn6 track track_b vss vss nmos_rvt l=20n nfin=8
 
-* pump pulse length from three replica stages
-* 44 fins of load: about 33 ps a stage, the ring's stage delay at 4 GHz
-Np7 s4 s3 vdd vdd pmos_rvt l=20n nfin=1
-Nn7 s4 s3 vss vss nmos_rvt l=20n nfin=1
-Nc4 vss s4 vss vss nmos_rvt l=20n nfin=44
+* pump pulse replica
+* each stage slews a scaled capacitor from one rvt fin, as a tap driver slews the hold capacitors,
+* so the pulse stretches with the taps' edge time over process, supply, temperature and cscale.
+* 1.25 fF a stage: an 80 ps pulse at tt
+Np7 r1 s3 vdd vdd pmos_rvt l=20n nfin=1
+Nn7 r1 s3 vss vss nmos_rvt l=20n nfin=1
+Cr1 r1 vss {1.25f*cscale}
 
-Np8 s5 s4 vdd vdd pmos_rvt l=20n nfin=1
-Nn8 s5 s4 vss vss nmos_rvt l=20n nfin=1
-Nc5 vss s5 vss vss nmos_rvt l=20n nfin=44
+Np8 r2 r1 vdd vdd pmos_rvt l=20n nfin=1
+Nn8 r2 r1 vss vss nmos_rvt l=20n nfin=1
+Cr2 r2 vss {1.25f*cscale}
 
-Np9 s6 s5 vdd vdd pmos_rvt l=20n nfin=1
-Nn9 s6 s5 vss vss nmos_rvt l=20n nfin=1
-Nc6 vss s6 vss vss nmos_rvt l=20n nfin=44
+Np9 r3 r2 vdd vdd pmos_rvt l=20n nfin=1
+Nn9 r3 r2 vss vss nmos_rvt l=20n nfin=1
+Cr3 r3 vss {1.25f*cscale}
 
 * start the pump a few ps after the sampling instant
 Np10 d1 s3 vdd vdd pmos_rvt l=20n nfin=1
@@ -44,16 +46,16 @@ Np11 d2 d1 vdd vdd pmos_rvt l=20n nfin=1
 Nn11 d2 d1 vss vss nmos_rvt l=20n nfin=1
 
 Np12 nor d2 vdd vdd pmos_rvt l=20n nfin=4
-Np13 pump_en s6 nor vdd pmos_rvt l=20n nfin=4
+Np13 pump_en r3 nor vdd pmos_rvt l=20n nfin=4
 Nn12 pump_en d2 vss vss nmos_rvt l=20n nfin=2
-Nn13 pump_en s6 vss vss nmos_rvt l=20n nfin=2
+Nn13 pump_en r3 vss vss nmos_rvt l=20n nfin=2
 
 Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
 Cw_s3 s3 vss {cwire}
-Cw_s4 s4 vss {cwire}
-Cw_s5 s5 vss {cwire}
-Cw_s6 s6 vss {cwire}
+Cw_r1 r1 vss {cwire}
+Cw_r2 r2 vss {cwire}
+Cw_r3 r3 vss {cwire}
 Cw_mid mid vss {cwire}
 Cw_d1 d1 vss {cwire}
 Cw_d2 d2 vss {cwire}

@@ -1,10 +1,13 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-SPEC = importlib.util.spec_from_file_location("sspd", Path(__file__).parents[1] / "benches" / "sspd.py")
+BENCHES = Path(__file__).parents[1] / "benches"
+sys.path.insert(0, str(BENCHES))
+SPEC = importlib.util.spec_from_file_location("sspd", BENCHES / "sspd.py")
 sspd = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(sspd)
 
@@ -19,6 +22,16 @@ def trapezoid(t, starts, width, edge):
         fall = np.clip((t - start - width + edge / 2) / edge, 0, 1)
         v = np.maximum(v, VDD * (rise - fall))
     return v
+
+
+def detector_points(slope_mv_ps, tp, gm, zero_ps, offset_fc=0.0):
+    """Charge points of an ideal sampler and pump whose held differential clips at the rails."""
+    points = []
+    for error in np.arange(-125.0, 125.0, 2.5):
+        held = np.clip(-slope_mv_ps * (error - zero_ps), -700, 700) * 1e-3
+        charge = np.clip(-gm * held * tp + offset_fc * 1e-15, -1.6e-15, 1.6e-15)
+        points.append({"error_s": error * 1e-12, "charge_c": charge, "held_v": held, "pulse_s": tp, "gap_s": 8e-12})
+    return points
 
 
 def test_window_charge_known_pulses():
@@ -40,85 +53,141 @@ def test_window_charge_rejects_bad_input():
         sspd.window_charge(t, np.zeros(11), [0.5e-9])
 
 
-def test_timing_error_sign_and_size():
-    t = np.arange(0, 9e-9, 0.2e-12)
-    track = trapezoid(t, [1e-9, 5e-9], 80e-12, 5e-12)
-    falls = np.array([1.08e-9, 5.08e-9])
-
-    # the ring crosses 10 ps after the first instant and 7 ps before the second
-    late = falls[0] + 10e-12
-    ring_phase = (t - late) / 250e-12
-    tap_p = VDD / 2 * (1 + np.sin(2 * np.pi * ring_phase))
-    tap_n = VDD - tap_p
-    shifted = np.where(t > 4e-9, np.interp(t + 17e-12, t, tap_p), tap_p)
-    instants, errors = sspd.timing_errors(t, track, shifted, VDD - shifted, VDD)
-    assert instants == pytest.approx(falls, abs=0.2e-12)
-    assert errors * 1e12 == pytest.approx([10.0, -7.0], abs=0.3)
-
-
-def test_timing_error_needs_taps():
-    t = np.linspace(0, 2e-9, 2001)
+@pytest.mark.parametrize("late_ps", [10.0, -37.0])
+def test_timing_error_from_an_early_ring_cycle(late_ps):
+    t = np.arange(0, 1.2e-9, 0.2e-12)
     track = trapezoid(t, [0.5e-9], 80e-12, 5e-12)
+    instant = 0.58e-9
+
+    # the crossing is read a whole number of periods before the reference edge
+    crossing = instant + late_ps * 1e-12 - 2 * sspd.TRING
+    tap_p = VDD / 2 * (1 + np.sin(2 * np.pi * (t - crossing) / sspd.TRING))
+    found, error = sspd.timing_error(t, track, tap_p, VDD - tap_p, VDD, sspd.TRING, 0.45e-9)
+    assert found == pytest.approx(instant, abs=0.3e-12)
+    assert error * 1e12 == pytest.approx(late_ps, abs=0.3)
+
+
+def test_timing_error_needs_one_instant_and_taps():
+    t = np.linspace(0, 2e-9, 2001)
+    track = trapezoid(t, [0.5e-9, 1.5e-9], 80e-12, 5e-12)
+    tap_p = VDD / 2 * (1 + np.sin(2 * np.pi * t / sspd.TRING))
     with pytest.raises(ValueError):
-        sspd.timing_errors(t, track, np.zeros_like(t), np.zeros_like(t), VDD)
+        sspd.timing_error(t, track, tap_p, VDD - tap_p, VDD, sspd.TRING, 0.45e-9)
+    one = trapezoid(t, [0.5e-9], 80e-12, 5e-12)
+    with pytest.raises(ValueError):
+        sspd.timing_error(t, one, np.zeros_like(t), np.zeros_like(t), VDD, sspd.TRING, 0.45e-9)
 
 
-def test_zero_crossing_and_slope():
+def test_zero_crossings_and_slope():
     x = np.arange(-20.0, 21.0, 2.5)
     y = -40.0 * (x - 3.0)
-    assert sspd.zero_crossing(x, y) == pytest.approx(3.0)
+    assert sspd.falling_zero(x, y) == pytest.approx(3.0)
+    assert sspd.falling_zero(x[::-1], y[::-1]) == pytest.approx(3.0)
+    assert sspd.rising_zero(x, -y) == pytest.approx(3.0)
     assert sspd.local_slope(x, y, 3.0, 5.0) == pytest.approx(-40.0)
-    assert sspd.zero_crossing(x[::-1], y[::-1]) == pytest.approx(3.0)
     with pytest.raises(ValueError):
-        sspd.zero_crossing(x, np.abs(y) + 1)
+        sspd.rising_zero(x, y)
+    with pytest.raises(ValueError):
+        sspd.falling_zero(x, np.abs(y) + 1)
     with pytest.raises(ValueError):
         sspd.local_slope(x, y, 100.0, 1.0)
 
 
-def test_linear_range_of_a_clipped_line():
+def test_pump_zero_takes_the_rising_crossing():
+    # a whole period holds a rising and a falling crossing of the charge
+    errors = np.arange(-125.0, 130.0, 10.0)
+    charges = np.sin(2 * np.pi * (errors + 4.0) / 250.0)
+    assert sspd.pump_zero(errors, charges) == pytest.approx(-4.0, abs=0.2)
+    assert sspd.pump_zero(errors, -charges) == pytest.approx(121.0, abs=0.5)
+
+
+def test_linear_range_of_a_clipped_line_in_both_orders():
     x = np.arange(-30.0, 31.0, 1.0)
-    y = np.clip(0.1 * (x - 2.0), -0.5, 1.0)
-    above, below = sspd.linear_range(x, y, 2.0, 0.1)
-    # the clip departs by over 10% from 12 ps above the centre and 6 ps below it
-    assert above == pytest.approx(11.0)
-    assert below == pytest.approx(5.0)
+    y = np.clip(0.1 * (x - 2.0), -1.0, 0.5)
+    reach, slope = sspd.linear_range(x, y, 2.0)
+    # the upper clip at 5 ps above the centre ends the span, not the lower one at 10 ps
+    assert 5.0 <= reach <= 6.0
+    assert slope == pytest.approx(0.1, rel=0.03)
+    assert sspd.linear_range(x[::-1], y[::-1], 2.0) == (reach, slope)
+    low = np.clip(0.1 * (x - 2.0), -0.5, 1.0)
+    assert sspd.linear_range(x, low, 2.0)[0] == reach
 
 
-def test_pulse_widths_and_edges():
+def test_pulse_widths():
     t = np.arange(0, 3e-9, 0.1e-12)
     v = trapezoid(t, [0.5e-9, 1.5e-9], 100e-12, 10e-12)
     assert sspd.pulse_widths(t, v, VDD) * 1e12 == pytest.approx([100.0, 100.0], abs=0.2)
-    assert sspd.edge_times(t, v, VDD, "rise") * 1e12 == pytest.approx([6.0, 6.0], abs=0.2)
-    assert sspd.edge_times(t, v, VDD, "fall") * 1e12 == pytest.approx([6.0, 6.0], abs=0.2)
+    shorter = np.maximum(trapezoid(t, [0.5e-9], 100e-12, 10e-12), trapezoid(t, [1.5e-9], 60e-12, 10e-12))
+    assert sspd.pulse_widths(t, shorter, VDD) * 1e12 == pytest.approx([100.0, 60.0], abs=0.2)
     with pytest.raises(ValueError):
         sspd.pulse_widths(t, np.zeros_like(t), VDD)
 
 
-def test_charge_figures_known_detector():
-    dt = np.arange(-60.0, 60.1, 2.5)
-    held = np.clip(-40.0 * (dt - 1.0), -700, 700)
-    tp = 100e-12
-    gm = 30e-6
-    charge = np.clip(gm * (-held * 1e-3) * tp * 1e15 + 0.02, -1.0, 1.2)
-    f = sspd.charge_figures(np.column_stack([dt, charge, held]), tp)
-    assert f["slope_mv_ps"] == pytest.approx(40.0, rel=1e-3)
-    assert f["gm_us"] == pytest.approx(30.0, rel=1e-3)
-    assert f["charge_slope_fc_ps"] == pytest.approx(0.12, rel=1e-3)
-    assert f["offset_ps"] == pytest.approx(1.0 - 0.02 / 0.12, abs=0.01)
-    assert f["saturation_up_ua"] == pytest.approx(12.0)
-    assert f["saturation_down_ua"] == pytest.approx(-10.0)
+def test_figures_of_a_known_detector():
+    f = sspd.figures(detector_points(30.0, 90e-12, 40e-6, -20.0, offset_fc=0.024))
+    assert f["slope_mv_per_ps"] == pytest.approx(30.0, rel=1e-3)
+    assert f["pump_pulse_ps"] == pytest.approx(90.0)
+    assert f["gm_us"] == pytest.approx(40.0, rel=1e-3)
+    assert f["charge_slope_fc_per_ps"] == pytest.approx(0.108, rel=1e-3)
+    assert f["held_zero_ps"] == pytest.approx(-20.0, abs=0.01)
+    # the offset moves the pump's zero early by offset over slope
+    assert f["zero_ps"] == pytest.approx(-20.0 - 0.024 / 0.108, abs=0.01)
+    # the charge clips at 1.6 fC, about 15 ps from the zero
+    assert 12.5 <= f["linear_range_ps"] <= 16.5
+    assert f["linear_range_ua"] == pytest.approx(f["linear_range_fc"] / 90e-3, rel=1e-6)
+    # the pump alone clips at 1.6 fC, 444 mV of held differential, or 17.8 uA over the pulse
+    assert 440.0 <= f["pump_linear_mv"] <= 490.0
+    assert 17.5 <= f["pump_linear_ua"] <= 19.6
 
 
-def test_edges_keep_their_order():
-    t = np.arange(0, 3e-9, 0.1e-12)
-    slow_first = np.maximum(trapezoid(t, [0.5e-9], 100e-12, 20e-12), trapezoid(t, [1.5e-9], 100e-12, 10e-12))
-    fast_first = np.maximum(trapezoid(t, [0.5e-9], 100e-12, 10e-12), trapezoid(t, [1.5e-9], 100e-12, 20e-12))
-    assert sspd.edge_times(t, slow_first, VDD, "rise") * 1e12 == pytest.approx([12.0, 6.0], abs=0.2)
-    assert sspd.edge_times(t, fast_first, VDD, "rise") * 1e12 == pytest.approx([6.0, 12.0], abs=0.2)
-
-
-def test_charge_figures_reject_garbled_rows():
+def test_figures_reject_a_reversed_pump_and_garbled_points():
+    points = detector_points(30.0, 90e-12, 40e-6, -20.0)
+    reversed_pump = [dict(p, charge_c=-p["charge_c"]) for p in points]
     with pytest.raises(ValueError):
-        sspd.charge_figures(np.zeros((5, 2)), 100e-12)
+        sspd.figures(reversed_pump)
     with pytest.raises(ValueError):
-        sspd.charge_figures(np.full((5, 3), np.nan), 100e-12)
+        sspd.figures(points[:5])
+    with pytest.raises(ValueError):
+        sspd.figures([dict(p, held_v=float("nan")) for p in points])
+
+
+def test_code_ratios_and_spread_in_both_orders():
+    assert sspd.adjacent_ratios([0.066, 0.094, 0.133, 0.19]) == pytest.approx([1.4242, 1.4149, 1.4286], rel=1e-3)
+    assert sspd.spread_pct([0.09, 0.11, 0.1]) == pytest.approx(10.0)
+    assert sspd.spread_pct([0.11, 0.09, 0.1]) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        sspd.adjacent_ratios([0.1])
+    with pytest.raises(ValueError):
+        sspd.spread_pct([0.1, float("nan")])
+    with pytest.raises(ValueError):
+        sspd.spread_pct([0.1, -0.1])
+
+
+def test_gain_bits_are_not_swapped():
+    assert [sspd.bits(code) for code in sspd.CODES] == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    deck = sspd.charge_deck("header.spice", "cells.spice", 2, 10e-12)
+    assert "Vgain1 gain1_src 0 {1*vdd}" in deck and "Vgain0 gain0_src 0 {0*vdd}" in deck
+    with pytest.raises(ValueError):
+        sspd.bits(4)
+
+
+def test_delays_wrap_within_a_ring_period():
+    delays = sspd.delays_for([-30.0, 0.0, 130.0], (10e-12, -20e-12))
+    assert np.array(delays) * 1e12 == pytest.approx([0.0, 30.0, 160.0], abs=1e-6)
+    assert all(0 <= d < sspd.TRING for d in sspd.delays_for([-200.0, 400.0], (0.0, 0.0)))
+
+
+def test_steering_signs_and_levels():
+    good = {"levels": [0.3, 0.5, 0.7], "up_a": [16e-6, 16.5e-6, 15e-6], "dn_a": [-15e-6, -16e-6, -17e-6]}
+    assert sspd.check_steering(good) is good
+    with pytest.raises(ValueError):
+        sspd.check_steering(dict(good, up_a=good["dn_a"], dn_a=good["up_a"]))
+    with pytest.raises(ValueError):
+        sspd.check_steering(dict(good, up_a=good["up_a"][:2]))
+    with pytest.raises(ValueError):
+        sspd.check_steering(dict(good, dn_a=[-15e-6, float("nan"), -17e-6]))
+
+
+def test_served_files_name_an_unknown_corner():
+    with pytest.raises(ValueError):
+        sspd.served("nokit", Path("/nonexistent"))

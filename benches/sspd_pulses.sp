@@ -1,0 +1,82 @@
+sspd_pulses: reference edge, track window and pump pulse
+.include header.spice
+.include cells.spice
+* 1 Gohm on every node, for the operating point at ff and -40 C
+.options method=trap rshunt=1e9
+
+Vdd vdd 0 {vdd}
+Xbias vdd 0 vbias bias
+
+* reference through 50 ohm, one flop load on ref_clk
+Vref ref_source 0 pulse(0 {vdd} 0.5n 100p 100p 1.9n 4n)
+Rref ref_source ref_in 50
+Xrefbuf vdd 0 ref_in ref_clk refbuf
+Nflop_n flop_b ref_clk 0 0 nmos_rvt l=20n nfin=10
+Nflop_p flop_b ref_clk vdd vdd pmos_rvt l=20n nfin=10
+Xpulse vdd 0 ref_clk track track_b pump_en pulsegen
+
+* loads: the sampler on static taps and the pump with vctrl and zero held
+Vlow low_source 0 0
+Ntap_p_n tap_p low_source 0 0 nmos_rvt l=20n nfin=8
+Ntap_p_p tap_p low_source vdd vdd pmos_rvt l=20n nfin=8
+Ntap_n_n tap_n vdd 0 0 nmos_rvt l=20n nfin=8
+Ntap_n_p tap_n vdd vdd vdd pmos_rvt l=20n nfin=8
+Xsampler vdd 0 tap_p tap_n track track_b hold_p hold_n sampler
+Rgain1 low_source gain1 1k
+Rgain0 vdd gain0 1k
+Rsteer_up low_source steer_up 1k
+Rsteer_dn low_source steer_dn 1k
+Rpreset low_source preset 1k
+Vvctrl vctrl 0 {vdd/2}
+Vzero zero 0 {vdd/2}
+Xpump vdd 0 hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
+
+Cw_ref_clk ref_clk 0 {cwire}
+Cw_track track 0 {cwire}
+Cw_track_b track_b 0 {cwire}
+Cw_pump_en pump_en 0 {cwire}
+Cw_tap_p tap_p 0 {cwire}
+Cw_tap_n tap_n 0 {cwire}
+Cw_hold_p hold_p 0 {cwire}
+Cw_hold_n hold_n 0 {cwire}
+Cw_vbias vbias 0 {cwire}
+
+* the holds float until the first track window
+.ic v(hold_p)={vdd/2} v(hold_n)={vdd/2}
+
+.control
+set failed = 0
+tran 1p 8.8n 0 1p
+let low = 0.2*v(vdd)[0]
+let half = 0.5*v(vdd)[0]
+let high = 0.8*v(vdd)[0]
+
+* second reference edge, after the bias has settled
+meas tran ref_rise trig v(ref_clk) val=$&low rise=2 targ v(ref_clk) val=$&high rise=2
+meas tran ref_fall trig v(ref_clk) val=$&high fall=2 targ v(ref_clk) val=$&low fall=2
+meas tran track_window trig v(track) val=$&half rise=2 targ v(track) val=$&half fall=2
+meas tran track_fall trig v(track) val=$&high fall=2 targ v(track) val=$&low fall=2
+meas tran pump_pulse trig v(pump_en) val=$&half rise=2 targ v(pump_en) val=$&half fall=2
+meas tran pump_delay trig v(track) val=$&half fall=2 targ v(pump_en) val=$&half rise=2
+
+let ref_edge_ps = 1e12*max(ref_rise, ref_fall)
+let track_window_ps = 1e12*track_window
+let track_fall_ps = 1e12*track_fall
+let pump_pulse_ps = 1e12*pump_pulse
+let pump_delay_ps = 1e12*pump_delay
+echo ref_edge_ps = $&ref_edge_ps
+echo track_window_ps = $&track_window_ps
+echo track_fall_ps = $&track_fall_ps
+echo pump_pulse_ps = $&pump_pulse_ps
+echo pump_delay_ps = $&pump_delay_ps
+
+* the pump must start after the sampling instant and end within 150 ps
+if pump_delay_ps < 0 | pump_delay_ps > 30 | pump_pulse_ps > 150 | track_window_ps < 50
+  echo pulses out of range
+  set failed = 1
+end
+if $failed > 0
+  quit 1
+end
+.endc
+.end

@@ -4,18 +4,60 @@ Each block has a bench of its own, run by a make target at tt, ss and ff. These 
 
 ## Sampler and pump
 
-The charge bench drives the sampler with a 4 GHz differential waveform from kit inverters and sweeps its timing against the sampling instant, with `vctrl` held at mid-rail (`benches/sspd.py charge`, gain code 01, fine sweep).
+The sampler tracks the taps onto 10 fF holds through complementary slvt switches for the track window that `pulsegen` opens on each reference edge. The pump then turns the held differential into charge on `vctrl` during a pulse that starts just after the sampling instant, so the charge per ps of timing error is Q' = gm·S·Tp. The sampled slope S is set by the tap drivers slewing the hold capacitors, so it follows device strength, supply and `cscale`. The pulse Tp comes from three rvt inverters of one fin, each slewing a scaled 1.25 fF, and spreads over corners as the taps' edges do. The transconductor is four segments of slvt pairs, each degenerated about four times its own 1/gm, so gm follows the resistors. The gain code enables the segments as a thermometer (16, 7, 9 and 13 fins at equal current density), which steps Q' geometrically. Steering (about 16 uA) and the preset drive `zero` alone.
 
-| Figure | tt | ss | ff |
+The charge bench (`benches/sspd.py charge`) drives the taps at 4 GHz from 35 ps source edges through 100 ohm into 8-fin kit inverters, and places one reference edge at 32 points over a whole ring period and 18 more about the pump's zero. `vctrl` and `zero` are held at mid-rail. The timing error is read on a ring cycle before the reference edge, because the tracking sampler bends the tap edge it samples. Q' is the slope at the pump's zero over ±3.5 ps. The linear range is the span about the zero within which every point lies within 10% of a straight line through the zero, and the pump's own linear range is read the same way on charge against held differential. Each reference edge is a run of 1.1 ns, so one code's curve of 32 points takes about two minutes of CPU. Other benches call `charge_curve` and `steering` with the served header and netlist.
+
+| Charge bench, schematic | tt | ss | ff |
 |---|---|---|---|
-| Sampled slope S (mV/ps) | 42.4 | 22.1 | 66.3 |
-| Charge a cycle per ps of error (fC/ps) | 0.143 | 0.080 | 0.231 |
-| Static offset (ps) | −11.7 | −17.8 | −7.3 |
-| Pump pulse Tp (ps) | 103.7 | 137.4 | 81.8 |
+| Q' at code 0 (fC/ps) | 0.0683 | 0.0593 | 0.0762 |
+| Q' at code 1 (fC/ps) | 0.0940 | 0.0816 | 0.1049 |
+| Q' at code 2 (fC/ps) | 0.1263 | 0.1084 | 0.1410 |
+| Q' at code 3 (fC/ps) | 0.1714 | 0.1425 | 0.1925 |
+| Sampled slope S at code 1 (mV/ps) | 30.3 | 19.0 | 47.4 |
+| Pump pulse Tp (ps) | 80.1 | 135.3 | 46.7 |
+| Pump delay after the sampling instant (ps) | 9.0 | 12.9 | 6.1 |
+| gm at code 0 (uS) | 28.2 | 23.0 | 34.5 |
+| gm at code 1 (uS) | 38.8 | 31.7 | 47.3 |
+| gm at code 2 (uS) | 52.2 | 42.0 | 63.6 |
+| gm at code 3 (uS) | 70.9 | 55.4 | 87.0 |
+| Linear charge at code 0 (fC) | 0.36 | 0.58 | 0.24 |
+| Linear charge at code 1 (fC) | 0.50 | 0.81 | 0.33 |
+| Linear charge at code 2 (fC) | 0.69 | 1.07 | 0.44 |
+| Linear charge at code 3 (fC) | 0.96 | 2.08 | 0.61 |
+| Pump alone linear to, code 0 (uA) | 11.0 | 9.3 | 12.4 |
+| Pump alone linear to, code 1 (uA) | 14.9 | 12.6 | 17.2 |
+| Pump alone linear to, code 2 (uA) | 20.0 | 16.4 | 23.2 |
+| Pump alone linear to, code 3 (uA) | 26.8 | 17.4 | 31.8 |
+| Step code 0 to 1 | 1.377 | 1.376 | 1.377 |
+| Step code 1 to 2 | 1.343 | 1.328 | 1.344 |
+| Step code 2 to 3 | 1.357 | 1.315 | 1.365 |
+| Code 3 over code 0 | 2.51 | 2.40 | 2.53 |
+| Steering up, down at 30% (uA) | +18.1, -16.7 | +17.2, -15.5 | +19.5, -18.0 |
+| Steering up, down at 50% (uA) | +17.8, -17.6 | +16.5, -17.1 | +19.2, -18.9 |
+| Steering up, down at 70% (uA) | +16.4, -17.8 | +13.9, -17.4 | +18.0, -19.1 |
+| Leakage into vctrl, zero at 30% (pA) | -0, -3 | +4, +33 | -0, -4 |
+| Leakage into vctrl, zero at 50% (pA) | -2, -21 | -2, -16 | -4, -34 |
+| Leakage into vctrl, zero at 70% (pA) | -8, -73 | -18, -61 | -13, -117 |
 
-The transconductance over the four gain codes is 19.3, 32.0, 45.5 and 57.2 uS at tt (coarse sweeps). The pulse bench (`benches/sspd.py pulses`) gives a track window of 80.4 ps and a reference edge of 7.4 ps at tt.
+Q' at one code lies within ±12.5, ±12.5, ±13.1 and ±14.9% of its middle value over the three corners (codes 0 to 3). The codes step by 1.32 to 1.38, so code 3 gives only 2.4 to 2.5 times code 0, short of the 3 to 1 aimed for, and code 2 (0.126 fC/ps at tt) sits at the design centre. The pump alone stays linear beyond 14 uA from code 2 up at every corner, but the charge curve is linear over less, because the held differential bends within about ±5 ps (tt) of the zero and the sampled voltage saturates within about ±12 ps. At ff the steep tap edge (47 mV/ps) and the short pulse limit the linear charge further, and 1.4 fC a cycle is reached only at ss at code 3.
 
-The preset source settles `zero` and `vctrl` within 7 mV of its value in 15 to 51 ns and 21 to 59 ns, but under a 17 uA load it drops 10 to 22 mV, a Thevenin resistance of 0.6 to 1.3 kohm against the plan's 400 ohm (`benches/sspd.py preset`). The preset drives `zero` alone, and `vctrl` follows through R, because pass devices large enough for 400 ohm on both nodes leak more than the pump corrects in lock. This stands in `signoff/pending`.
+The pulse bench (`sspd_pulses`, `benches/block.py --deck`) loads `pulsegen` with the sampler and the pump, and the preset bench (`sspd_preset`) presets from empty filter capacitors of `loop_filter`, loads `zero` with 17 uA from 80 to 110 ns and releases at 120 ns.
+
+| Pulse and preset benches, schematic | tt | ss | ff |
+|---|---|---|---|
+| Reference edge, 20 to 80% (ps) | 3.7 | 5.4 | 2.7 |
+| Track window (ps) | 79.9 | 104.6 | 63.1 |
+| Track fall, 80 to 20% (ps) | 4.4 | 6.1 | 3.4 |
+| Pump pulse (ps) | 80.5 | 135.4 | 47.2 |
+| Pump start after the sampling instant (ps) | 8.2 | 12.3 | 5.4 |
+| Preset source (V) | 0.350 | 0.336 | 0.365 |
+| `zero`, `vctrl` within 7 mV after preset (ns) | 27.2, 34.4 | 43.4, 52.5 | 15.4, 20.9 |
+| Drop of `zero` under 17 uA (mV) | 14.8 | 18.4 | 10.1 |
+| Preset Thevenin resistance (ohm) | 871 | 1084 | 592 |
+| Pump supply, preset and released at code 0 (uA) | 1467, 66.5 | 1154, 60.1 | 1931, 82.9 |
+
+The preset drives `zero` alone and `vctrl` follows through R, because pass devices large enough for 400 ohm on both nodes leak more than the pump corrects in lock. Its Thevenin resistance stands in `signoff/pending`.
 
 ## Bias and window comparator
 
