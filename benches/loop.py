@@ -1,12 +1,17 @@
+import dataclasses
 import hashlib
 import os
 import re
 import resource
 import sys
+import tempfile
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -20,19 +25,44 @@ STEP_PS = 30.0
 SETTLE_CYCLES = 20
 HOLD_CYCLES = 20
 STEPS_PER_RING_CYCLE = 200
-# the ring's band switches hold floating nodes that take 3.5 ns to settle from power-up at ff
-FIRST_EDGE = 4.5e-9
 GAIN = 1
 POWER_UP = 30e-9
-SEARCH_POINTS = (8, 4)
-WORKERS = 4
+WORKERS = 2
 RING_PATTERN = [0, 0, 1, 1, 1, 1, 0, 0]
+
+# whole-core runs start with the ring running from the last point of its own run; it takes about a nanosecond
+# to settle into the core's loads, so the first reference edge waits 1.5 ns
+LEAD = 1.5e-9
+
+RING_SETTLE = 3e-9
+RING_WINDOW = 2e-9
+BAND_PROBES = (32, 96)
+LOCK_TOLERANCE = 5e-5
+
+PHASE_POINTS = 6
+HELD_LENGTH = 0.65 * TREF
+
+# the charge of a cycle runs from just before the track pulse; the first nanosecond of a run is kept out of it,
+# since inner nodes settling there carry charge through the held source
+CHARGE_FROM = 0.25e-9
+CHARGE_WINDOW = 0.5 * TREF
+QUIET_START = 1e-9
+NARROW_PS = 6.0
+NARROW_ROUNDS = 4
+CORE_TOLERANCE = 1e-3
+
+# the slow tail of the step response, after the fast part has died away
+TAIL_FROM = 10
 
 # phase is read on the ring nodes, since the sampler's kickback bends the tap edges it samples
 LOOP_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
                 "clk_out": "v(clk_out)", "supply": "i(vsupply)", "vctrl": "v(xcore.vctrl)", "zero": "v(xcore.zero)"}
 HELD_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
-                "pump": "i(v.xcore.vheld_vctrl)"}
+                "pump": "i(v.xcore.vheld_vctrl)", "pump_en": "v(xcore.pump_en)"}
+
+# nets and blocks that the ring runs share with the core
+SHARED_NETS = {f"p{k}" for k in range(8)} | {f"tdc{k}" for k in range(8)} | {"tap_p", "tap_n", "out_clk"}
+SHARED_BLOCKS = ("xring.", "xtaps.", "xoutbuf.")
 
 
 class Corner:
@@ -42,12 +72,57 @@ class Corner:
         self.name = os.environ.get("SIGNOFF_CORNER", "?")
 
 
+class Phases:
+    """CPU of the ngspice runs and of this process, and wall time, for each phase of the bench."""
+
+    def __init__(self):
+        self.began = time.monotonic(), cpu_seconds()
+        self.cpu, self.wall = {}, {}
+
+    @contextmanager
+    def __call__(self, name):
+        wall, cpu = time.monotonic(), cpu_seconds()
+        try:
+            yield
+        finally:
+            self.wall[name] = time.monotonic() - wall
+            self.cpu[name] = cpu_seconds() - cpu
+
+    def lines(self):
+        found = [f"cpu_{name}_s = {self.cpu[name]:.0f}\nwall_{name}_s = {self.wall[name]:.0f}" for name in self.cpu]
+        wall, cpu = time.monotonic() - self.began[0], cpu_seconds() - self.began[1]
+        return "\n".join(found + [f"cpu_seconds = {cpu:.0f}", f"wall_seconds = {wall:.0f}"])
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def core_file(corner, mode, vctrl):
-    """pll_core as it stands for one kind of run: whole, with vctrl and zero held, or with the ring held still too."""
+def wrapped(seconds):
+    period = 1 / TARGET
+    return seconds - period * np.floor(seconds / period)
+
+
+def reference_shift(known_shift, known_error_ps, wanted_error_ps):
+    """Reference delay that turns a run's timing error into the wanted one, within one ring period.
+
+    A later reference moves the sampling instant towards the ring crossing, so the error falls by the delay."""
+    return wrapped(known_shift + (known_error_ps - wanted_error_ps) * 1e-12)
+
+
+# decks
+
+def core_file(corner, mode, vctrl, folder):
+    """pll_core as it stands for one kind of run (whole, with vctrl and zero held, or with the ring held still too),
+    written into the run's own folder."""
     core = (ROOT / "cells/pll_core.spice").read_text()
     held = f"Vheld_vctrl vctrl vss {vctrl}\nVheld_zero zero vss {vctrl}\n"
     if mode == "still":
@@ -55,34 +130,89 @@ def core_file(corner, mode, vctrl):
         core = "\n".join(held + still if line.startswith("Xring ") else line for line in core.split("\n"))
     elif mode == "held":
         core = core.replace(".ends pll_core", held + ".ends pll_core")
-    path = Path(corner.netlist).parent / f"pll_core_{hashlib.sha1(core.encode()).hexdigest()[:12]}.spice"
-    if not path.exists():
-        spare = path.with_suffix(f".{os.getpid()}.tmp")
-        spare.write_text(core)
-        spare.replace(path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"pll_core_{hashlib.sha1(core.encode()).hexdigest()[:12]}.spice"
+
+    # a name of its own for every writer, then an atomic rename
+    handle, spare = tempfile.mkstemp(dir=folder, prefix=path.stem, suffix=".tmp")
+    with os.fdopen(handle, "w") as file:
+        file.write(core)
+    os.chmod(spare, 0o644)
+    os.replace(spare, path)
     return path
 
 
-def deck(corner, band, gain, mode, vctrl, ref_delay, stop, state=None, signals=None):
+def control_sources(corner, band, gain):
+    """Band and gain bits through 1 kohm, each net starting at its level, since the band switches' gates would
+    otherwise charge through the source resistance for about a nanosecond."""
+    lines = []
+    for name, value, width in (("band", band, 7), ("gain", gain, 2)):
+        for k, level in enumerate(bits(value, width)):
+            net = f"{name}{width - 1 - k}"
+            lines += [f"V{net} {net}src 0 {level * corner.vdd}", f"R{net} {net}src {net} 1k",
+                      f".ic v({net})={level * corner.vdd}"]
+    return "\n".join(lines)
+
+
+def ring_deck(corner, band, vctrl, stop):
+    """The ring with the loads it drives in the core: taps, output buffer into the spine, the sampler held off,
+    the flop inputs, and the loop filter on vctrl."""
     vdd = corner.vdd
     step = 1 / TARGET / STEPS_PER_RING_CYCLE
-    band_sources = "\n".join(f"Vband{6 - k} bandsrc{6 - k} 0 {level * vdd}\nRband{6 - k} bandsrc{6 - k} band{6 - k} 1k"
-                             for k, level in enumerate(bits(band, 7)))
-    gain_sources = "\n".join(f"Vgain{1 - k} gainsrc{1 - k} 0 {level * vdd}\nRgain{1 - k} gainsrc{1 - k} gain{1 - k} 1k"
-                             for k, level in enumerate(bits(gain, 2)))
+    pattern = " ".join(f"v(p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
+    wires = " ".join(sorted(SHARED_NETS | {"vctrl", "zero", "track", "track_b", "hold_p", "hold_n"}))
+    return f"""pll ring with its loads
+.include {corner.header}
+.include {corner.netlist}
+.options method=trap
+
+Vsupply vdd 0 {vdd}
+
+* band and fine control through their source resistances
+{control_sources(corner, band, 0)}
+Vvctrl vctrlsrc 0 {vctrl}
+Rvctrl vctrlsrc vctrl 1k
+Xfilter vdd 0 vctrl zero loop_filter
+
+Xring vdd 0 vctrl band6 band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xtaps vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 tap_p tap_n tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0 out_clk taps
+Xoutbuf vdd 0 out_clk clk_out outbuf
+Cspine clk_out 0 100f
+
+* sampler held off, and the flop inputs
+Rtrack track 0 1k
+Rtrack_b track_b vdd 1k
+Xsampler vdd 0 tap_p tap_n track track_b hold_p hold_n sampler
+{chr(10).join(f"Cflop{k} tdc{k} 0 0.5f" for k in range(8))}
+
+{chr(10).join(f"Cw_{net} {net} 0 {{cwire}}" for net in wires.split())}
+
+.ic {pattern} v(vctrl)={vctrl:.6g} v(zero)={vctrl:.6g}
+.control
+tran {step:.4g} {stop:.6g} {stop - RING_WINDOW:.6g} {step:.4g} uic
+set filetype=ascii
+write ring.raw
+.endc
+.end
+"""
+
+
+def deck(corner, band, gain, mode, vctrl, ref_delay, stop, folder, state=None, signals=None):
+    vdd = corner.vdd
+    step = 1 / TARGET / STEPS_PER_RING_CYCLE
     if mode == "still":
-        start, control = "", f"tran 1p {POWER_UP:.3g} 0 5p uic\nset filetype=ascii\nwrite start.raw"
+        start = ""
+        control = f"tran 1p {POWER_UP:.6g} {POWER_UP - 10e-12:.6g} 5p uic\nset filetype=ascii\nwrite start.raw"
     else:
-        ring = " ".join(f"v(xcore.p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
-        given = {node: volts for node, volts in state.items() if mode == "loop" or node not in ("xcore.vctrl", "xcore.zero")}
-        if mode == "loop":
-            given["xcore.vctrl"] = given["xcore.zero"] = vctrl
-        start = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in given.items()) + f"\n.ic {ring}"
+        given = dict(state)
+        given["xcore.vctrl"] = given["xcore.zero"] = vctrl
+        start = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in given.items())
         control = f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\nwrdata run.dat {' '.join(signals.values())}"
     return f"""pll loop at ratio {RATIO}
 .include {corner.header}
 .include {corner.netlist}
-.include {core_file(corner, mode, vctrl)}
+.include {core_file(corner, mode, vctrl, folder)}
 .options method=trap
 
 Vsupply vdd 0 {vdd}
@@ -92,8 +222,7 @@ Vref refsrc 0 PULSE(0 {vdd} {ref_delay} 100p 100p {TREF / 2 - 100e-12} {TREF})
 Rref refsrc ref_in 50
 
 * preset band and gain, finder off
-{band_sources}
-{gain_sources}
+{control_sources(corner, band, gain)}
 Vlow lowsrc 0 0
 Rsteer_up lowsrc steer_up 1k
 Rsteer_dn lowsrc steer_dn 1k
@@ -119,106 +248,155 @@ Cspine clk_out 0 100f
 """
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(text, folder, signals):
     ngspice.run(text, folder, "run", timeout=4 * 3600)
     return measure.read_wrdata(Path(folder) / "run.dat", list(signals))
 
 
+# lock point on the ring with its loads
+
+def ring_run(corner, band, vctrl, folder):
+    """Frequency over the last RING_WINDOW, its drift between the window's halves, and the nodes at the end."""
+    ngspice.run(ring_deck(corner, band, vctrl, RING_SETTLE + RING_WINDOW), folder, "ring")
+    vectors = measure.read_raw(Path(folder) / "ring.raw")
+    t = vectors["time"]
+    rising = measure.crossings(t, vectors["v(p0)"] - vectors["v(p4)"], 0.0, "rise")
+    if len(rising) < 5:
+        raise SystemExit(f"the ring in {folder} gave {len(rising)} rising edges in {RING_WINDOW * 1e9:g} ns")
+    half = len(rising) // 2
+    first = half / (rising[half] - rising[0])
+    second = (len(rising) - 1 - half) / (rising[-1] - rising[half])
+    hertz = (len(rising) - 1) / (rising[-1] - rising[0])
+    return hertz, (second - first) / hertz, measure.last_point(Path(folder) / "ring.raw")
+
+
+def core_nodes(nodes):
+    """Nodes of a ring run, the devices' inner nodes among them, renamed as they stand inside the core."""
+    found = {}
+    for node, volts in nodes.items():
+        if node in SHARED_NETS or node.startswith(SHARED_BLOCKS):
+            found[f"xcore.{node}"] = volts
+        elif node.startswith(tuple(f"n.{block}" for block in SHARED_BLOCKS)):
+            found[f"n.xcore.{node[2:]}"] = volts
+        elif node == "clk_out":
+            found[node] = volts
+    return {node: volts for node, volts in found.items() if re.fullmatch(r"[\w.#]+", node)}
+
+
+def lock_point(corner, folder, started=None):
+    """Band whose mid-rail frequency is nearest the target, and the fine control that gives the target there.
+    started(band, volts) is called with the first estimate, before the search goes on with one worker."""
+    vdd, runs = corner.vdd, []
+
+    def frequencies(points):
+        names = [folder / f"run{len(runs) + k}_b{band}_v{volts * 1e3:.2f}" for k, (band, volts) in enumerate(points)]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            found = list(pool.map(lambda job: ring_run(corner, *job[0], job[1]), zip(points, names)))
+        runs.extend(zip(points, found))
+        return found
+
+    # period taken as linear in code, from two probes
+    probes = frequencies([(code, vdd / 2) for code in BAND_PROBES])
+    period_step = (1 / probes[1][0] - 1 / probes[0][0]) / (BAND_PROBES[1] - BAND_PROBES[0])
+    if period_step <= 0:
+        raise SystemExit(f"the ring is not slower at band {BAND_PROBES[1]} than at band {BAND_PROBES[0]}")
+    band = int(np.clip(round(BAND_PROBES[0] + (1 / TARGET - 1 / probes[0][0]) / period_step), 0, 127))
+
+    # each band at 45 and 55% of supply until no neighbour is nearer the target at mid-rail
+    volts = [0.45 * vdd, 0.55 * vdd]
+    tried = {}
+    for _ in range(4):
+        low, high = frequencies([(band, v) for v in volts])
+        tried[band] = (low, high)
+        middle = (low[0] + high[0]) / 2
+        move = int(round((1 / TARGET - 1 / middle) / period_step))
+        move = int(np.clip(move, -band, 127 - band))
+        if move == 0 or band + move in tried:
+            break
+        band += move
+    band = min(tried, key=lambda code: abs(sum(run[0] for run in tried[code]) / 2 - TARGET))
+    low, high = tried[band]
+
+    # secant on the fine control, then inverse quadratic steps through the three points nearest the target
+    hertz = [low[0], high[0]]
+    kvco = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    for number in range(5):
+        if number == 0:
+            volts.append(volts[-1] + (TARGET - hertz[-1]) / kvco)
+        else:
+            nearest = sorted(range(len(hertz)), key=lambda k: abs(hertz[k] - TARGET))[:3]
+            volts.append(float(np.polyval(np.polyfit([hertz[k] - TARGET for k in nearest],
+                                                     [volts[k] for k in nearest], 2), 0.0)))
+        if not 0 < volts[-1] < vdd:
+            raise SystemExit(f"band {band} reaches {TARGET / 1e9:g} GHz only at {volts[-1]:.3f} V of fine control")
+        if number == 0 and started is not None:
+            started(band, volts[-1])
+        last, = frequencies([(band, volts[-1])])
+        hertz.append(last[0])
+        if abs(hertz[-1] - TARGET) < LOCK_TOLERANCE * TARGET:
+            break
+    else:
+        raise SystemExit(f"the fine control at band {band} ended {hertz[-1] / 1e9:.5f} GHz after five steps")
+    order = np.argsort(volts)
+    k = int(np.searchsorted(np.asarray(volts)[order], volts[-1]))
+    around = order[max(k - 1, 0)], order[min(k + 1, len(order) - 1)]
+    local = (hertz[around[1]] - hertz[around[0]]) / (volts[around[1]] - volts[around[0]])
+    drift = max(abs(run[1]) for _, run in runs)
+    return {"band": band, "vctrl": volts[-1], "kvco": kvco, "local_kvco": local, "drift": drift,
+            "nodes": core_nodes(last[2]), "probes": [(point, run[0]) for point, run in runs],
+            "period_step": period_step}
+
+
+# whole core
+
 def operating_point(corner, band, gain, vctrl, folder):
-    """Every node after a power-up with the ring held still and no reference, since the latches have no unique operating point."""
+    """Every node of the core after a power-up with the ring held still and no reference, since the latches have
+    no unique operating point."""
     # steps of 5 ps at most, because longer ones stall on the pump's control inputs at ss
-    ngspice.run(deck(corner, band, gain, "still", vctrl, 1.0, 0), folder, "start")
-    state = {node: volts for node, volts in last_point(Path(folder) / "start.raw").items()
-             if re.fullmatch(r"xcore\.[\w.]+", node) and not re.fullmatch(r"xcore\.p\d", node)}
+    ngspice.run(deck(corner, band, gain, "still", vctrl, 1.0, 0, folder), folder, "start")
+    state = {node: volts for node, volts in measure.last_point(Path(folder) / "start.raw").items()
+             if re.fullmatch(r"(n\.)?xcore\.[\w.#]+", node) and not re.fullmatch(r"xcore\.p\d", node)}
     if "xcore.vctrl" not in state:
         raise SystemExit(f"the power-up run in {folder} gave no vctrl")
     return state
 
 
-def last_point(path):
-    """Node voltages at the last time point of an ASCII raw file."""
-    head, _, values = Path(path).read_text().partition("Values:")
-    width = int(re.search(r"No\. Variables:\s+(\d+)", head)[1])
-    points = int(re.search(r"No\. Points:\s+(\d+)", head)[1])
-    columns = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)\s*$", head.split("\nVariables:")[1])
-    numbers = values.split()
-    if len(columns) != width or len(numbers) != points * (width + 1) or int(numbers[-(width + 1)]) != points - 1:
-        raise SystemExit(f"{path} is not {points} points of {width} vectors")
-    last = numbers[-width:]
-    return {name[2:-1].lower(): float(last[int(index)]) for index, name, kind in columns
-            if kind == "voltage" and name.startswith("v(")}
+def held_run(corner, band, gain, vctrl, state, shift, folder):
+    """Timing error at the first sampling instant, the pump's charge over that cycle, the ring frequency, and the
+    pump pulse's delay and length, with vctrl and zero held."""
+    stop = LEAD + shift + HELD_LENGTH
+    data = simulate(deck(corner, band, gain, "held", vctrl, LEAD + shift, stop, folder, state, HELD_SIGNALS),
+                    folder, HELD_SIGNALS)
+    t = data["time"]
+    instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], corner.vdd, 0.0)
+    if len(instants) == 0 or instants[0] + CHARGE_WINDOW > t[-1] or instants[0] - CHARGE_FROM < QUIET_START:
+        raise SystemExit(f"no sampling instant in the held run {folder} with a whole pump cycle about it")
+    rising = measure.crossings(t, data["ring_p"] - data["ring_n"], 0.0, "rise")
+    rising = rising[rising > instants[0]]
+    starts = measure.crossings(t, data["pump_en"], corner.vdd / 2, "rise")
+    ends = measure.crossings(t, data["pump_en"], corner.vdd / 2, "fall")
+    starts = starts[starts > instants[0] - 0.5 * TREF]
+    if len(starts) == 0 or not np.any(ends > starts[0]):
+        raise SystemExit(f"no pump pulse after the sampling instant in {folder}")
+    return {"shift": shift, "error_ps": float(errors[0]), "vctrl": vctrl,
+            "charge": window_charge(data, instants[0] - CHARGE_FROM, instants[0] + CHARGE_WINDOW),
+            "hertz": (len(rising) - 1) / (rising[-1] - rising[0]),
+            "pump_delay": starts[0] - instants[0], "pump_pulse": ends[ends > starts[0]][0] - starts[0]}
 
 
-def ring_frequency(corner, band, vctrl, state, folder):
-    """Free-running frequency inside the whole core, with vctrl held and no reference edge."""
-    stop = FIRST_EDGE + 1.5e-9
-    data = simulate(deck(corner, band, 0, "held", vctrl, 1.0, stop, state, HELD_SIGNALS), folder, HELD_SIGNALS)
-    rising = measure.crossings(data["time"], data["ring_p"] - data["ring_n"], 0.0, "rise")
-    rising = rising[rising > FIRST_EDGE]
-    if len(rising) < 3:
-        raise SystemExit(f"the ring in {folder} gave {len(rising)} edges after {FIRST_EDGE * 1e9:g} ns")
-    return (len(rising) - 1) / (rising[-1] - rising[0])
+def window_charge(data, start, end):
+    inside = (data["time"] >= start) & (data["time"] <= end)
+    return np.trapezoid(data["pump"][inside], data["time"][inside])
 
 
-def lock_point(corner, state):
-    """Band whose mid-rail frequency is nearest the target, the fine control that gives the target there, and Kvco."""
-    vdd, folder, known = corner.vdd, corner.folder / "ring", {}
+# locked phase
 
-    def frequencies(points):
-        todo = [point for point in dict.fromkeys(points) if point not in known]
-        with ThreadPoolExecutor(WORKERS) as pool:
-            found = pool.map(lambda point: ring_frequency(corner, *point, state, folder / f"b{point[0]}_v{point[1] * 1e3:.3f}"), todo)
-            known.update(zip(todo, found))
-        return [known[point] for point in points]
-
-    low, high = 0, 127
-    while high - low > 1:
-        codes = sorted({int(round(code)) for code in np.linspace(low, high, WORKERS + 2)[1:-1]} - {low, high})
-        faster = [code for code, hertz in zip(codes, frequencies([(code, vdd / 2) for code in codes])) if hertz > TARGET]
-        low, high = max(faster, default=low), min((code for code in codes if code not in faster), default=high)
-    band = min((low, high), key=lambda code: abs(frequencies([(code, vdd / 2)])[0] - TARGET))
-
-    volts = [0.45 * vdd, 0.55 * vdd]
-    hertz = frequencies([(band, v) for v in volts])
-    kvco = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
-    for _ in range(4):
-        volts.append(volts[-1] + (TARGET - hertz[-1]) * (volts[-1] - volts[-2]) / (hertz[-1] - hertz[-2]))
-        hertz += frequencies([(band, volts[-1])])
-        if abs(hertz[-1] - TARGET) < 2e-5 * TARGET:
-            break
-    return band, volts[-1], hertz[-1], kvco
-
-
-def pump_charge(corner, band, gain, vlock, state, shift, folder):
-    """Timing error at the first sampling instant and the pump's charge there, with vctrl and zero held."""
-    stop = FIRST_EDGE + shift + 1.2 * TREF
-    data = simulate(deck(corner, band, gain, "held", vlock, FIRST_EDGE + shift, stop, state, HELD_SIGNALS), folder, HELD_SIGNALS)
-    instants, errors = measure.phase_errors(data["time"], data["track"], data["ring_p"], data["ring_n"], corner.vdd, 0.0)
-    if len(instants) == 0:
-        raise SystemExit(f"no sampling instant in the held run {folder}")
-    return errors[0], window_charge(data, instants[0] - 1e-9, instants[0] + 0.7 * TREF)
-
-
-def locked_phase(corner, band, gain, vlock, state, first_error_ps):
-    """The pump's stable zero against timing error, bracketed in two rounds of held one-cycle runs."""
-    period_ps = 1e12 / TARGET
-    targets = np.linspace(period_ps / 2, -period_ps / 2, SEARCH_POINTS[0], endpoint=False)
-    found = []
-    for round_ in range(len(SEARCH_POINTS)):
-        folders = [corner.folder / "phase" / f"round{round_}_{k}" for k in range(len(targets))]
-        shifts = [wrapped((first_error_ps - target) * 1e-12) for target in targets]
-        with ThreadPoolExecutor(WORKERS) as pool:
-            found += pool.map(lambda job: pump_charge(corner, band, gain, vlock, state, *job), zip(shifts, folders))
-        errors, charges = (np.array(values) for values in zip(*sorted(found, reverse=True)))
-        high, low = bracket(errors, charges)
-        targets = np.linspace(high, low, SEARCH_POINTS[-1] + 2)[1:-1]
-    np.savetxt(corner.folder / "pump_charge.txt", np.column_stack([errors, charges * 1e15]), header="error_ps charge_fC")
-    return pump_zero(errors, charges)
+def falling(points, period_ps):
+    """(error, charge) points by falling error, one point carried round from each end of the period."""
+    points = sorted(points, reverse=True)
+    errors = np.array([points[-1][0] + period_ps] + [e for e, _ in points] + [points[0][0] - period_ps])
+    charges = np.array([points[-1][1]] + [q for _, q in points] + [points[0][1]])
+    return errors, charges
 
 
 def bracket(errors, charges):
@@ -230,30 +408,139 @@ def bracket(errors, charges):
     raise SystemExit(f"the pump charge never falls through zero with a late ring turning early ({listing})")
 
 
-def window_charge(data, start, end):
-    inside = (data["time"] >= start) & (data["time"] <= end)
-    return np.trapezoid(data["pump"][inside], data["time"][inside])
+def near(error_ps, centre_ps, period_ps):
+    return centre_ps + (error_ps - centre_ps + period_ps / 2) % period_ps - period_ps / 2
 
 
-def pump_zero(errors, charges):
-    """Timing error where the charge falls through zero as the error falls, and the slope there, in C/ps."""
-    high, low = bracket(errors, charges)
-    q_high, q_low = charges[errors == high][0], charges[errors == low][0]
-    slope = (q_high - q_low) / (high - low)
-    return high - q_high / slope, slope
+def search_locked_phase(charge_at, period_ps):
+    """The pump's stable zero against timing error. One round spreads PHASE_POINTS runs across the period, and
+    each further round puts two runs about the chord's zero, a quarter of the bracket apart, until the bracket
+    is under NARROW_PS. charge_at(errors) runs one held run for each wanted error and returns
+    (error, charge) as measured."""
+    points = list(charge_at(np.linspace(period_ps / 2, -period_ps / 2, PHASE_POINTS, endpoint=False)))
+    high, low = bracket(*falling(points, period_ps))
+    before = np.inf
+    for rounds in range(NARROW_ROUNDS + 1):
+        q_high, q_low = charge_near(points, high, period_ps), charge_near(points, low, period_ps)
+        width = high - low
+        if width <= NARROW_PS:
+            break
+        if rounds == NARROW_ROUNDS:
+            raise SystemExit(f"the pump's zero is still bracketed by {low:.2f} to {high:.2f} ps after {rounds} rounds")
+
+        # a quarter of the bracket about the chord's zero while that narrows it well, else its thirds
+        if width < before / 2:
+            half = width / 8
+            guess = np.clip(high - q_high * width / (q_high - q_low), low + 1.5 * half, high - 1.5 * half)
+        else:
+            half, guess = width / 6, (high + low) / 2
+        before = width
+        points += charge_at([guess + half, guess - half])
+        high, low = bracket(*falling([(near(e, guess, period_ps), q) for e, q in points], period_ps))
+    slope = (q_high - q_low) / width
+    return near(high - q_high / slope, 0.0, period_ps), slope, points
 
 
-def wrapped(seconds):
-    period = 1 / TARGET
-    return seconds - period * np.floor(seconds / period)
+def charge_near(points, error_ps, period_ps):
+    return min(points, key=lambda point: abs(near(point[0], error_ps, period_ps) - error_ps))[1]
 
 
-def plot(path, instants, errors, data, corner):
+# loop model
+
+def filter_values(netlist):
+    """Value expressions of the loop filter's resistors and capacitors as served, by element name."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+loop_filter\b(.*?)^\.ends", text)
+    if not body:
+        raise SystemExit(f"{netlist} has no loop_filter")
+    return {name.upper(): value for name, value in
+            re.findall(r"(?im)^([RC]\d)\s+\S+\s+\S+\s+\{([^}]*)\}", body[1])}
+
+
+def spice_number(text, scales):
+    """A product of SPICE numbers and named scales, such as 9.4p*cscale."""
+    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    value = 1.0
+    for factor in text.replace(" ", "").lower().split("*"):
+        match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", factor)
+        if factor in scales:
+            value *= scales[factor]
+        elif match:
+            value *= float(match[1]) * suffixes.get(match[2], 1.0)
+        else:
+            raise SystemExit(f"cannot read {factor!r} in the loop filter value {text!r}")
+    return value
+
+
+def filter_of(corner):
+    scales = {name: ngspice.header_value(corner.header, name) for name in ("rscale", "cscale")}
+    values = filter_values(corner.netlist)
+    try:
+        return tuple(spice_number(values[name], scales) for name in ("R1", "C1", "C2"))
+    except KeyError as missing:
+        raise SystemExit(f"the loop filter has no {missing.args[0]}") from None
+
+
+def charge_curve(points, period_ps):
+    """The held runs' charge against error, through a periodic spline, on 64 errors across one ring period."""
+    errors = np.array([near(e, 0.0, period_ps) for e, _ in points])
+    order = np.argsort(errors)
+    errors, charges = errors[order], np.array([q for _, q in points])[order]
+    keep = np.r_[True, np.diff(errors) > 0.05]
+    errors, charges = errors[keep], charges[keep]
+    spline = CubicSpline(np.r_[errors, errors[0] + period_ps], np.r_[charges, charges[0]], bc_type="periodic")
+    grid = np.linspace(-period_ps / 2, period_ps / 2, 64, endpoint=False)
+    return grid, spline(grid - period_ps * np.floor((grid - errors[0]) / period_ps))
+
+
+def fitted_plant(corner, lock, vlock, held, points, period_ps):
+    """The model's plant at this corner, with the quantities a phase step exercises taken from this bench."""
+    from model.plant import provisional_plant
+    resistance, c1, c2 = filter_of(corner)
+    vdd = corner.vdd
+
+    # one band law about the found band, the core's own frequency at vlock
+    kvco = lock["local_kvco"]
+    middle = TARGET + kvco * (vdd / 2 - vlock)
+    codes = sorted({0, 32, 64, 96, 127, lock["band"]})
+    band_hertz = [1 / (1 / middle + lock["period_step"] * (code - lock["band"])) for code in codes]
+    volts = np.linspace(0.1, 0.9, 9) * vdd
+    tuning = TARGET + kvco * (volts - vlock)
+
+    grid, charges = charge_curve(points, period_ps)
+    return dataclasses.replace(
+        provisional_plant(corner.name), origin=f"loop bench held runs at {corner.name}",
+        band_codes=codes, band_frequencies=band_hertz,
+        tuning_band=lock["band"], tuning_vctrl=volts, tuning_frequencies=tuning,
+        charge_code=GAIN, charge_period=period_ps * 1e-12, charge_errors=grid * 1e-12, charges=charges,
+        pump_pulse=np.mean([run["pump_pulse"] for run in held]), pump_delay=np.mean([run["pump_delay"] for run in held]),
+        resistance=resistance, c1=c1, c2=c2)
+
+
+def model_step(plant, band, vlock, initial_ps, cycles):
+    """Phase error in ps at each reference edge of the model from the same preset and step."""
+    from model.step_response import phase_step
+    errors = phase_step(plant, band, vctrl=vlock, gain=GAIN, ratio=RATIO, step=initial_ps * 1e-12, cycles=cycles)
+    return errors * 1e12
+
+
+def step_agreement_pct(model_ps, bench_ps):
+    """Largest difference of two phase-step responses, cycle by cycle, as a share of the step."""
+    model_ps, bench_ps = np.asarray(model_ps, float), np.asarray(bench_ps, float)
+    if len(model_ps) != len(bench_ps) or len(bench_ps) < 2 or not np.all(np.isfinite(model_ps)):
+        raise SystemExit(f"{len(model_ps)} model cycles against {len(bench_ps)} transistor cycles")
+    return float(100 * np.max(np.abs(model_ps - bench_ps)) / STEP_PS)
+
+
+def plot(path, instants, errors, data, corner, model_ps=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
-    top.plot(instants * 1e9, errors, ".-")
+    top.plot(instants * 1e9, errors, ".-", label="transistors")
+    if model_ps is not None:
+        top.plot(instants * 1e9, model_ps, "x--", label="model")
+        top.legend()
     for level in (-5, 5):
         top.axhline(level, color="grey", lw=0.5)
     top.set_ylabel("phase error (ps)")
@@ -269,55 +556,127 @@ def plot(path, instants, errors, data, corner):
 
 def main():
     corner = Corner()
-    vdd, folder = corner.vdd, corner.folder
-    gain = GAIN
+    vdd, folder, gain = corner.vdd, corner.folder, GAIN
+    period_ps = 1e12 / TARGET
+    phases = Phases()
 
-    # lock point at this corner
-    state = operating_point(corner, 64, gain, vdd / 2, folder / "start")
-    band, vlock, found, kvco = lock_point(corner, state)
-    state = operating_point(corner, band, gain, vlock, folder / "start_lock")
+    # lock point on the ring with its loads, and the core at rest beside the search's last steps
+    with phases("lock"), ThreadPoolExecutor(1) as side:
+        power_up = []
+        lock = lock_point(corner, folder / "ring", lambda band, volts: power_up.append(
+            side.submit(operating_point, corner, band, gain, volts, folder / "start")))
+        state = power_up[0].result() | lock["nodes"]
+    band, vlock = lock["band"], lock["vctrl"]
 
-    # two cycles first, timed
-    before = cpu_seconds()
-    probe = simulate(deck(corner, band, gain, "loop", vlock, FIRST_EDGE, FIRST_EDGE + 2 * TREF, state, LOOP_SIGNALS),
-                     folder / "probe", LOOP_SIGNALS)
-    cpu_per_cycle = (cpu_seconds() - before) / 2
-    _, raw = measure.phase_errors(probe["time"], probe["track"], probe["ring_p"], probe["ring_n"], vdd, 0.0)
+    # locked phase from the pump's zero, and the core's own frequency
+    held, fine = [], {"vctrl": vlock}
 
-    # locked phase from the pump's zero
-    offset_ps, charge_slope = locked_phase(corner, band, gain, vlock, state, raw[0])
+    def charge_at(targets):
+        if held:
+            base = min(held, key=lambda run: abs(near(run["error_ps"], targets[0], period_ps) - targets[0]))
+            shifts = [reference_shift(base["shift"], near(base["error_ps"], target, period_ps), target)
+                      for target in targets]
+        else:
+            shifts = [wrapped(-target * 1e-12) for target in targets]
+        names = [folder / "phase" / f"run{len(held) + k}" for k in range(len(targets))]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            found = list(pool.map(lambda job: held_run(corner, band, gain, fine["vctrl"], state, *job),
+                                  zip(shifts, names)))
+        held.extend(found)
 
-    # settling run from the phase step
+        # the ring in the core runs a little apart from the ring alone, so vctrl is moved once by the local gain
+        if len(held) == PHASE_POINTS:
+            core_hertz = np.mean([run["hertz"] for run in found])
+            fine["offset"] = core_hertz / TARGET - 1
+            fine["vctrl"] = vlock + (TARGET - core_hertz) / lock["local_kvco"]
+        return [(run["error_ps"], run["charge"]) for run in found]
+
+    with phases("phase"):
+        offset_ps, charge_slope, points = search_locked_phase(charge_at, period_ps)
+    vcore = fine["vctrl"]
+    final = held[-2:]
+    core_error = np.mean([run["hertz"] for run in final]) / TARGET - 1
+    if abs(core_error) > CORE_TOLERANCE:
+        raise SystemExit(f"the core runs {core_error * 1e6:.0f} ppm from the target at {vcore:.4f} V")
+    np.savetxt(folder / "pump_charge.txt", np.array(sorted((e, q * 1e15) for e, q in points)), header="error_ps charge_fC")
+
+    # the model from this bench's own held runs, fitted ahead of the long run; a failure is reported after it
+    with phases("model"):
+        try:
+            plant = fitted_plant(corner, lock, vcore, held, points, period_ps)
+            plant.to_toml(folder / "plant.toml")
+            model_failure = None
+        except (ImportError, ValueError) as failure:
+            plant, model_failure = None, failure
+
+    # settling run from the phase step, on transistors throughout
     cycles = SETTLE_CYCLES + HOLD_CYCLES
-    shift = wrapped((raw[0] - offset_ps - STEP_PS) * 1e-12)
-    stop = FIRST_EDGE + shift + (cycles + 0.5) * TREF
-    data = simulate(deck(corner, band, gain, "loop", vlock, FIRST_EDGE + shift, stop, state, LOOP_SIGNALS),
-                    folder / "settle", LOOP_SIGNALS)
+    base = min(final, key=lambda run: abs(run["error_ps"] - offset_ps))
+    shift = reference_shift(base["shift"], base["error_ps"], offset_ps + STEP_PS)
+    stop = LEAD + shift + (cycles + 0.5) * TREF
+    with phases("settle"):
+        data = simulate(deck(corner, band, gain, "loop", vcore, LEAD + shift, stop, folder / "settle", state,
+                             LOOP_SIGNALS), folder / "settle", LOOP_SIGNALS)
+    instants, errors, found = settle_figures(data, vdd, offset_ps, cycles)
+
+    # the model after the same step
+    model_ps = None
+    if plant is not None:
+        model_ps = model_step(plant, band, vcore, errors[0], len(errors) - 1)
+        found["step_agreement_pct"] = f"{step_agreement_pct(model_ps, errors):.2f}"
+
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl = {vcore:.5f}")
+    print(f"ring_vctrl = {vlock:.5f}")
+    print(f"core_offset_ppm = {fine['offset'] * 1e6:.0f}")
+    print(f"core_error_ppm = {core_error * 1e6:.0f}")
+    print(f"ring_drift_ppm = {lock['drift'] * 1e6:.0f}")
+    print(f"kvco_mhz_per_v = {lock['kvco'] / 1e6:.1f}")
+    print(f"local_kvco_mhz_per_v = {lock['local_kvco'] / 1e6:.1f}")
+    print(f"locked_offset_ps = {offset_ps:.3f}")
+    print(f"pump_charge_fc_per_ps = {charge_slope * 1e15:.4f}")
+    print(f"pump_pulse_ps = {np.mean([run['pump_pulse'] for run in held]) * 1e12:.1f}")
+    print(f"held_runs = {len(held)}")
+    print(f"cpu_per_cycle_s = {phases.cpu['settle'] / (stop / TREF):.2f}")
+    resistance, c1, _ = filter_of(corner)
+    print(f"rc1_ns = {resistance * c1 * 1e9:.1f}")
+    print("\n".join(f"{name} = {value}" for name, value in found.items()))
+    print(phases.lines())
+    columns = [instants, errors] + ([model_ps] if model_ps is not None else [])
+    np.savetxt(folder / "phase_error.txt", np.column_stack(columns),
+               header="instant_s error_ps" + (" model_ps" if model_ps is not None else ""))
+    plot(folder / "lock_transient.png", instants, errors, data, corner.name, model_ps)
+    if model_failure is not None:
+        raise SystemExit(f"the loop model could not be fitted from the held runs: {model_failure}")
+
+
+def settle_figures(data, vdd, offset_ps, cycles):
+    """Phase errors of the settling run and the figures taken from it, formatted, by name."""
     t = data["time"]
     instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], vdd, offset_ps)
     if len(errors) < cycles:
         raise SystemExit(f"{len(errors)} sampling instants in a run of {cycles} cycles")
-
     hold_from, hold_to = instants[-HOLD_CYCLES], instants[-1]
     edges = measure.crossings(t, data["clk_out"], vdd / 2, "rise")
     tie_ps = measure.tie(edges[(edges >= hold_from) & (edges < hold_to)], 1 / TARGET)
+    found = {
+        "initial_error_ps": f"{errors[0]:.2f}",
+        "settled_error_ps": f"{measure.settled_error_ps(errors):.3f}",
+        "lock_error_ps": f"{measure.lock_error_ps(errors):.3f}",
+        "count_errors": f"{measure.count_errors(t, data['track'], data['clk_out'], vdd, RATIO, HOLD_CYCLES)}",
+        "dj_pp_ps": f"{measure.dj_pp(tie_ps):.3f}",
+        "spur_dbc": f"{measure.spur_dbc(tie_ps, 1 / TARGET, FREF):.2f}",
+        "spur_spectrum_dbc": f"{measure.spur_from_spectrum(t, data['clk_out'], TARGET, FREF):.2f}",
+        "power_mw": f"{measure.average_power(t, data['supply'], vdd, hold_from, hold_to):.3f}",
+    }
 
-    print(f"lock_band = {band}")
-    print(f"lock_vctrl = {vlock:.5f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"locked_offset_ps = {offset_ps:.3f}")
-    print(f"pump_charge_fc_per_ps = {charge_slope * 1e15:.4f}")
-    print(f"cpu_per_cycle_s = {cpu_per_cycle:.2f}")
-    print(f"initial_error_ps = {errors[0]:.2f}")
-    print(f"settled_error_ps = {measure.settled_error_ps(errors):.3f}")
-    print(f"lock_error_ps = {measure.lock_error_ps(errors):.3f}")
-    print(f"count_errors = {measure.count_errors(t, data['track'], data['clk_out'], vdd, RATIO, HOLD_CYCLES)}")
-    print(f"dj_pp_ps = {measure.dj_pp(tie_ps):.3f}")
-    print(f"spur_dbc = {measure.spur_dbc(tie_ps, 1 / TARGET, FREF):.2f}")
-    print(f"spur_spectrum_dbc = {measure.spur_from_spectrum(t, data['clk_out'], TARGET, FREF):.2f}")
-    print(f"power_mw = {measure.average_power(t, data['supply'], vdd, hold_from, hold_to):.3f}")
-    np.savetxt(folder / "phase_error.txt", np.column_stack([instants, errors]), header="instant_s error_ps")
-    plot(folder / "lock_transient.png", instants, errors, data, corner.name)
+    # a tail too flat to fit gives no time constant, which is reported rather than failing the run's figures
+    try:
+        tail_ps, tail_tau = measure.exponential_tail(instants[TAIL_FROM:], errors[TAIL_FROM:])
+        found["tail_ps"], found["tail_tau_ns"] = f"{tail_ps:.3f}", f"{tail_tau * 1e9:.1f}"
+    except ValueError as failure:
+        print(f"no tail fitted to the settling run: {failure}", file=sys.stderr)
+    return instants, errors, found
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -219,3 +220,64 @@ def _bare_name(label):
     if len(label) > 3 and label[1] == "(" and label.endswith(")"):
         return label[2:-1]
     return label
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file of real data, as {name: values}, names in lower case."""
+    text = Path(path).read_text()
+    head, marker, values = text.partition("\nValues:")
+    if not marker:
+        raise ValueError(f"{path}: no Values section")
+    try:
+        width = int(re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)[1])
+        points = int(re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)[1])
+        flags = re.search(r"(?m)^Flags:\s*(.*)$", head)[1]
+    except TypeError:
+        raise ValueError(f"{path}: header without variable count, point count or flags") from None
+    if "complex" in flags or "real" not in flags:
+        raise ValueError(f"{path}: flags {flags.strip()!r}, real data are needed")
+
+    # variable list
+    columns = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)\s*$", head.partition("\nVariables:")[2])
+    if [int(index) for index, _, _ in columns] != list(range(width)) or width < 2:
+        raise ValueError(f"{path}: {len(columns)} variables listed, the header counts {width}")
+
+    # one row a point, led by its index
+    numbers = values.split()
+    if points < 1 or len(numbers) != points * (width + 1):
+        raise ValueError(f"{path}: {len(numbers)} numbers are not {points} points of {width} vectors")
+    try:
+        table = np.array(numbers, dtype=float).reshape(points, width + 1)
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric data") from None
+    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: point indices out of order or data that are not finite")
+    time = table[:, 1]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return {name.lower(): table[:, 1 + int(index)] for index, name, _ in columns}
+
+
+def last_point(path):
+    """Node voltages at the last time point of an ngspice ASCII raw file, as {node: volts}."""
+    vectors = read_raw(path)
+    return {name[2:-1]: float(values[-1]) for name, values in vectors.items()
+            if name.startswith("v(") and name.endswith(")")}
+
+
+def exponential_tail(instants, errors):
+    """Asymptote and time constant of a + b*exp(-t/tau) fitted to phase errors in ps at instants in s."""
+    from scipy.optimize import curve_fit
+    t = _vector(instants, "instants", 4)
+    e = _vector(errors, "errors", 4)
+    if len(t) != len(e) or np.any(np.diff(t) <= 0):
+        raise ValueError("instants must rise and match the errors one for one")
+    t = t - t[0]
+    try:
+        (a, b, tau), _ = curve_fit(lambda x, a, b, tau: a + b * np.exp(-x / tau), t, e,
+                                   p0=(e[-1], e[0] - e[-1], t[-1] / 2), maxfev=20000)
+    except RuntimeError:
+        raise ValueError("the exponential fit did not converge") from None
+    if not np.isfinite(tau) or not np.isfinite(a) or not 0 < tau < 10 * t[-1]:
+        raise ValueError(f"the errors do not settle within the run, fitted time constant {tau:.3g} s")
+    return float(a), float(tau)

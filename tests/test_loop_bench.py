@@ -1,11 +1,15 @@
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loop  # noqa: E402
+from pll import measure  # noqa: E402
 
 
 def sweep(offset_ps, slope_fc_per_ps, saturation_fc=1.5):
@@ -14,33 +18,27 @@ def sweep(offset_ps, slope_fc_per_ps, saturation_fc=1.5):
     return errors, charges
 
 
-def test_zero_of_a_known_pump():
-    offset, slope = loop.pump_zero(*sweep(-7.0, 0.5))
-    assert offset == pytest.approx(-7.0, abs=1e-9)
-    assert slope == pytest.approx(0.5e-15, rel=1e-9)
-
-
-def test_zero_between_sweep_points():
-    offset, _ = loop.pump_zero(*sweep(5.5, 0.1))
-    assert offset == pytest.approx(5.5, abs=1e-9)
+def test_bracket_of_a_known_pump():
+    errors, charges = sweep(-7.0, 0.5)
+    assert loop.bracket(errors, charges) == (-4.0, -8.0)
 
 
 def test_pump_of_the_wrong_sign_is_refused():
     errors, charges = sweep(0.0, 0.5)
     with pytest.raises(SystemExit, match="never falls through zero"):
-        loop.pump_zero(errors, -charges)
+        loop.bracket(errors, -charges)
 
 
 def test_saturated_pump_is_refused():
     errors, _ = sweep(0.0, 0.5)
     with pytest.raises(SystemExit):
-        loop.pump_zero(errors, np.full_like(errors, 1.5e-15))
+        loop.bracket(errors, np.full_like(errors, 1.5e-15))
 
 
 def test_sweep_in_the_other_direction_is_refused():
     errors, charges = sweep(0.0, 0.5)
     with pytest.raises(SystemExit):
-        loop.pump_zero(errors[::-1], charges[::-1])
+        loop.bracket(errors[::-1], charges[::-1])
 
 
 def test_wrapped_delay_stays_within_one_ring_period():
@@ -53,3 +51,180 @@ def test_wrapped_delay_stays_within_one_ring_period():
 def test_band_bits_are_most_significant_first():
     assert loop.bits(64, 7) == [1, 0, 0, 0, 0, 0, 0]
     assert loop.bits(5, 7) == [0, 0, 0, 0, 1, 0, 1]
+
+
+# core file written by many workers at once
+
+class FakeCorner:
+    vdd = 0.7
+
+
+@pytest.mark.parametrize("mode", ["held", "still", "loop"])
+def test_core_file_from_many_threads_at_once(tmp_path, mode):
+    threads = 16
+    start = threading.Barrier(threads)
+
+    def write(index):
+        start.wait()
+        return loop.core_file(FakeCorner(), mode, 0.35, tmp_path / "shared")
+
+    for _ in range(5):
+        with ThreadPoolExecutor(threads) as pool:
+            paths = list(pool.map(write, range(threads)))
+        assert len(set(paths)) == 1
+        assert paths[0].parent == tmp_path / "shared"
+        assert ".subckt pll_core" in paths[0].read_text()
+        assert list((tmp_path / "shared").glob("*.tmp")) == []
+
+
+def test_core_file_lands_in_each_workers_folder(tmp_path):
+    paths = [loop.core_file(FakeCorner(), "held", 0.35, tmp_path / f"run{k}") for k in range(3)]
+    assert [path.parent.name for path in paths] == ["run0", "run1", "run2"]
+    assert all("Vheld_vctrl vctrl vss 0.35" in path.read_text() for path in paths)
+
+
+def test_core_file_holds_the_ring_still(tmp_path):
+    text = loop.core_file(FakeCorner(), "still", 0.3, tmp_path).read_text()
+    assert "Xring " not in text
+    assert "Vheld2 p2 vss 0.7" in text and "Vheld0 p0 vss 0.0" in text
+
+
+# sign of the phase step
+
+VDD = 0.7
+
+
+def waveforms(reference_shift, ring_late, cycles=3):
+    t = np.arange(0, cycles * loop.TREF, 0.25e-12)
+    phase = (t - reference_shift) * loop.FREF - 0.3
+    centred = (phase + 0.5) % 1 - 0.5
+    track = VDD * np.clip(0.5 + np.minimum(centred, 0.075 - centred) / (20e-12 * loop.FREF), 0, 1)
+    swing = 0.15 * np.sin(2 * np.pi * loop.TARGET * (t - ring_late))
+    return t, track, VDD / 2 + swing, VDD / 2 - swing
+
+
+@pytest.mark.parametrize("late_ps", [0.0, 17.0, -41.0])
+def test_reference_shift_gives_a_late_ring_a_positive_step(late_ps):
+    _, base = measure.phase_errors(*waveforms(0.0, late_ps * 1e-12), VDD, 0.0)
+    offset = -20.0
+    shift = loop.reference_shift(0.0, base[0], offset + loop.STEP_PS)
+    _, errors = measure.phase_errors(*waveforms(shift, late_ps * 1e-12), VDD, offset)
+    assert errors == pytest.approx(np.full(len(errors), loop.STEP_PS), abs=0.05)
+
+
+def test_ring_late_by_the_step_reads_plus_the_step():
+    _, errors = measure.phase_errors(*waveforms(0.0, 30e-12), VDD, 0.0)
+    _, locked = measure.phase_errors(*waveforms(0.0, 0.0), VDD, 0.0)
+    assert errors - locked == pytest.approx(np.full(len(errors), 30.0), abs=0.05)
+
+
+# locked phase from a known charge curve
+
+PERIOD_PS = 1e12 / loop.TARGET
+
+
+def pump(offset_ps, slope_fc_per_ps=0.107, limit_fc=1.5, harmonic=0.0):
+    def charge(error_ps):
+        angle = 2 * np.pi * (error_ps - offset_ps) / PERIOD_PS
+        shape = np.sin(angle) + harmonic * (1 - np.cos(angle))
+        peak = slope_fc_per_ps * PERIOD_PS / (2 * np.pi)
+        return limit_fc * np.tanh(peak / limit_fc * shape) * 1e-15
+    return charge
+
+
+def runner(charge, skew_ps=0.0):
+    calls = []
+
+    def charge_at(targets):
+        calls.append(len(targets))
+        measured = [loop.near(target + skew_ps, 0.0, PERIOD_PS) for target in targets]
+        return [(error, charge(error)) for error in measured]
+    return charge_at, calls
+
+
+@pytest.mark.parametrize("offset_ps", [-37.8, 5.5, 118.0, -121.0])
+@pytest.mark.parametrize("harmonic", [0.0, 0.3])
+def test_locked_phase_of_a_known_pump(offset_ps, harmonic):
+    charge_at, calls = runner(pump(offset_ps, harmonic=harmonic), skew_ps=3.3)
+    found, slope, points = loop.search_locked_phase(charge_at, PERIOD_PS)
+    assert loop.near(found, offset_ps, PERIOD_PS) == pytest.approx(offset_ps, abs=0.1)
+    assert slope == pytest.approx(0.107e-15, rel=0.05)
+    assert calls[0] == loop.PHASE_POINTS and sum(calls) <= loop.PHASE_POINTS + 2 * loop.NARROW_ROUNDS
+    assert len(points) == sum(calls)
+
+
+def test_reversed_pump_locks_half_a_period_away():
+    charge = pump(-37.8)
+    charge_at, _ = runner(lambda error: -charge(error))
+    found, _, _ = loop.search_locked_phase(charge_at, PERIOD_PS)
+    assert loop.near(found, -37.8 + PERIOD_PS / 2, PERIOD_PS) == pytest.approx(-37.8 + PERIOD_PS / 2, abs=0.05)
+
+
+def test_locked_phase_of_a_dead_pump_is_refused():
+    charge_at, _ = runner(lambda error: 0.0)
+    with pytest.raises(SystemExit, match="never falls through zero"):
+        loop.search_locked_phase(charge_at, PERIOD_PS)
+
+
+def test_charge_curve_keeps_the_zero():
+    charge = pump(-37.8)
+    charge_at, _ = runner(charge)
+    _, _, points = loop.search_locked_phase(charge_at, PERIOD_PS)
+    grid, charges = loop.charge_curve(points, PERIOD_PS)
+    rising = [k for k in range(len(grid) - 1) if charges[k] <= 0 < charges[k + 1]]
+    assert len(grid) == 64 and len(rising) == 1
+    k = rising[0]
+    zero = grid[k] - charges[k] * (grid[k + 1] - grid[k]) / (charges[k + 1] - charges[k])
+    assert zero == pytest.approx(-37.8, abs=0.3)
+
+
+# loop filter as served
+
+FILTER = """.subckt loop_filter vdd vss vctrl zero
+R1 vctrl zero {20k*rscale}
+C1 zero vss {9.4p*cscale}
+C2 vctrl vss {0.24p*cscale}
+.ends loop_filter
+"""
+
+
+def test_filter_values_with_corner_scales(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=0.665\n.param rscale=1.2\n.param cscale=1.15\n")
+    netlist.write_text(FILTER)
+    corner = type("Served", (), {"header": header, "netlist": netlist})()
+    resistance, c1, c2 = loop.filter_of(corner)
+    assert resistance == pytest.approx(24e3)
+    assert c1 == pytest.approx(10.81e-12)
+    assert c2 == pytest.approx(0.276e-12)
+
+
+@pytest.mark.parametrize("text", ["", FILTER.replace("9.4p*cscale", "9.4q*cscale"), FILTER.replace("R1 ", "Rx ")])
+def test_filter_that_cannot_be_read_fails(tmp_path, text):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param rscale=1\n.param cscale=1\n")
+    netlist.write_text(text)
+    corner = type("Served", (), {"header": header, "netlist": netlist})()
+    with pytest.raises(SystemExit):
+        loop.filter_of(corner)
+
+
+# agreement
+
+@pytest.mark.parametrize("model, bench, expected", [([30, 10, 2], [30, 13, 2], 10.0), ([30, 13, 2], [30, 10, 2], 10.0),
+                                                    ([30, 10, -6], [30, 10, 0], 20.0)])
+def test_step_agreement_is_the_largest_difference(model, bench, expected):
+    assert loop.step_agreement_pct(model, bench) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model, bench", [([30, 10], [30, 10, 2]), ([30, np.nan, 2], [30, 10, 2])])
+def test_step_agreement_of_unequal_runs_fails(model, bench):
+    with pytest.raises(SystemExit):
+        loop.step_agreement_pct(model, bench)
+
+
+def test_ring_nodes_renamed_into_the_core():
+    nodes = {"p3": 0.1, "tdc0": 0.2, "xring.cap6_p0": 0.3, "n.xring.nstage0n#di": 0.4, "xoutbuf.middle": 0.5,
+             "clk_out": 0.6, "vctrl": 0.33, "band6": 0.7, "hold_p": 0.35, "xsampler.inner": 0.1}
+    assert loop.core_nodes(nodes) == {"xcore.p3": 0.1, "xcore.tdc0": 0.2, "xcore.xring.cap6_p0": 0.3,
+                                      "n.xcore.xring.nstage0n#di": 0.4, "xcore.xoutbuf.middle": 0.5, "clk_out": 0.6}

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pll.measure import (average_power, count_errors, crossings, dj_pp, lock_error_ps, phase_errors,
-                         read_wrdata, settled_error_ps, spur_dbc, spur_from_spectrum, tie)
+from pll.measure import (average_power, count_errors, crossings, dj_pp, exponential_tail, last_point, lock_error_ps,
+                         phase_errors, read_raw, read_wrdata, settled_error_ps, spur_dbc, spur_from_spectrum, tie)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
@@ -95,6 +95,63 @@ def test_read_wrong_vector_count_raises():
 def test_read_missing_file_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "absent.txt", ["in"])
+
+
+# reading raw files
+
+def test_read_raw_of_ngspice():
+    vectors = read_raw(CASES / "divider_raw.txt")
+    assert list(vectors) == ["time", "v(in)", "v(out)", "i(v1)"]
+    assert len(vectors["time"]) == 23
+    assert vectors["time"][13] == pytest.approx(10e-12)
+    assert vectors["v(out)"][12] == pytest.approx(0.2692150411988384)
+
+
+def test_last_point_holds_node_voltages_only():
+    assert last_point(CASES / "divider_raw.txt") == pytest.approx({"in": 0.7, "out": 0.35})
+
+
+def garble_raw(tmp_path, edit):
+    path = tmp_path / "garbled.raw"
+    path.write_text(edit((CASES / "divider_raw.txt").read_text()))
+    return path
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: "",
+    lambda text: text.partition("Values:")[0],
+    lambda text: text.replace("No. Points: 23", "No. Points: 24"),
+    lambda text: text.replace("No. Variables: 4", "No. Variables: 5"),
+    lambda text: text.replace("No. Points: 23\n", ""),
+    lambda text: text.replace("Flags: real", "Flags: complex"),
+    lambda text: text.replace("3.500000000000000e-01\n\t-3.500000000000001e-04\n\n 22", "3.5e-01\n\n 22"),
+    lambda text: text.rsplit("\t", 1)[0] + "\n",
+    lambda text: text.replace("\t2.800000000000000e-04", "\t2.8x-04"),
+    lambda text: text.replace("\t2.800000000000000e-04", "\tnan"),
+    lambda text: text.replace(" 7\t2.56", " 8\t2.56"),
+    lambda text: text.replace(" 14\t1.050000000000000e-11", " 14\t9.000000000000000e-12"),
+    lambda text: text.replace("\t2\tv(out)\tvoltage\n", ""),
+], ids=["empty", "no values", "points overcounted", "variables overcounted", "no point count", "complex",
+        "short point", "cut off", "non-numeric", "nan", "index out of order", "time goes back", "variable missing"])
+def test_read_garbled_raw_raises(tmp_path, edit):
+    path = garble_raw(tmp_path, edit)
+    with pytest.raises(ValueError):
+        read_raw(path)
+    with pytest.raises(ValueError):
+        last_point(path)
+
+
+def test_read_missing_raw_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        last_point(tmp_path / "absent.raw")
+
+
+def test_read_truncated_wrdata_raises(tmp_path):
+    text = (CASES / "rc_named.txt").read_text()
+    path = tmp_path / "cut.txt"
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(ValueError):
+        read_wrdata(path, ["in", "out", "v1"])
 
 
 # crossings
@@ -231,6 +288,18 @@ def test_spur_from_spectrum_agrees_with_tie():
     assert from_spectrum == pytest.approx(SPUR_1PS, abs=0.3)
 
 
+def sidebands(t, upper, lower):
+    carrier = 2 * np.pi * F0 * t
+    offset = 2 * np.pi * FREF * t
+    return VDD / 2 + 0.3 * (np.cos(carrier) + upper * np.cos(carrier + offset) + lower * np.cos(carrier - offset))
+
+
+@pytest.mark.parametrize("upper, lower", [(0.01, 0.003), (0.003, 0.01)])
+def test_spur_from_spectrum_takes_the_larger_sideband(upper, lower):
+    t = times(20)
+    assert spur_from_spectrum(t, sidebands(t, upper, lower), F0, FREF) == pytest.approx(-40.0, abs=0.1)
+
+
 @pytest.mark.parametrize("cycles, frequency", [(4, F0), (10, F0 - FREF), (10, 0.0)])
 def test_spur_from_short_or_wrong_spectrum_raises(cycles, frequency):
     t = times(cycles)
@@ -274,3 +343,20 @@ def test_lock_error_spans_last_twenty(early, later, expected):
 def test_error_of_short_run_raises():
     with pytest.raises(ValueError):
         lock_error_ps(np.zeros(19))
+
+
+# tail of the step response
+
+@pytest.mark.parametrize("asymptote, tau", [(1.5, 188e-9), (-0.4, 60e-9)])
+def test_exponential_tail_of_known_decay(asymptote, tau):
+    instants = 1e-9 + 4e-9 * np.arange(30)
+    errors = asymptote + 6.0 * np.exp(-(instants - instants[0]) / tau)
+    found, time_constant = exponential_tail(instants, errors)
+    assert found == pytest.approx(asymptote, abs=0.01)
+    assert time_constant == pytest.approx(tau, rel=0.01)
+
+
+@pytest.mark.parametrize("errors", [np.linspace(0.0, 5.0, 30), np.full(3, 1.0)])
+def test_exponential_tail_of_a_growing_or_short_run_raises(errors):
+    with pytest.raises(ValueError):
+        exponential_tail(4e-9 * np.arange(len(errors)), errors)
