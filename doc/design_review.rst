@@ -16,27 +16,27 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - The closed-loop bandwidth was taken as the crossing. Kvco, slope and pump pulse each spreading 30% give a gain spread of 6.4 to 1 against a 5 to 1 window, so the top corner exceeds 20 MHz and the bottom one peaks over 2 dB.
      - breaks bandwidth and peaking rows
      - The design centre is a 9 MHz closed-loop bandwidth (crossing 6.8 MHz). The pump pulse comes from a replica of the ring stage, so slope times pulse tracks, and a 2-bit pump gain code trims the rest.
-     - Pulse and pump block benches at every corner (``make bench-sspd``). The model bench over ratios and filter spread is not built yet.
+     - ``model`` bench at every corner over ratios 14 to 18, R and C spread about nominal and ``vctrl`` at 25, 50 and 75% of supply (``bandwidth_min_mhz``, ``bandwidth_max_mhz``, ``peaking_db``), with the gain code that ``pll_ctrl`` chose at lock.
    * - 2
      - A four-period count stopping at 0.3% leaves up to 0.45% true error, and the sampler captures without slipping only below about 0.2%. Lock then takes 5 to 7 us at low gain.
      - breaks lock time
      - A 32-period fine FLL to 0.05% follows the four-period one. Steering is 16 uA with halving steps, and the pump stays linear to 7 uA.
-     - Pump linearity in the sampler and pump bench. The lock-time model run is not built yet.
+     - ``model`` bench, lock from reset with ``pll_ctrl`` in Icarus at ratios 14 to 18 (``lock_time_us``), and the logic bench's ``ratio_*`` cases at every corner's plant.
    * - 3
      - With a 25% spread on a 2.8 to 6.0 GHz range, the end codes sit exactly on the ends of the output range at the extreme corners, so the finder computes codes outside 0 to 127 for reachable ratios.
      - breaks finder rows at the range ends
      - The typical range is 2.65 to 6.3 GHz. Codes within three of the ends are clamped, and a flag is raised only beyond that.
-     - Oscillator bench (``ring``) at every corner. The finder bench and logic cases are not built yet.
+     - Oscillator bench (``ring``) at every corner, and the logic bench's ``clamped_high``, ``clamped_low`` and ``unreachable_*`` cases. The finder bench on transistors is not built yet.
    * - 4
      - A drift-tracking band step in lock slips tens of cycles and may never settle at low gain.
      - lock lost in service
      - The band step is compensated on the same edge by a charge that moves the fine control one band step the other way.
-     - Not built yet: the logic and the model run with a temperature ramp.
+     - Logic bench ``drift_ramp_*`` and ``drift_ramp_down_*`` at tt, ss and ff: two steps each, the 63 to 64 carry among them, residual jump and phase excursion printed. The transistor drift-step run is not built yet.
    * - 5
      - A four-period frequency check passes a loop that slips at any beat under 7.8 MHz.
      - wrong lock status
      - Each check also compares the phase code with the previous check's, at intervals of 240 and 256 cycles.
-     - Not built yet: the logic bench with slipping cases.
+     - Logic bench ``beat_1008khz``, ``beat_120khz``, ``beat_50khz`` (never locked) and ``forced_slip`` (loss of lock reported, then relock).
    * - 6
      - The preset held only the fine control, so the filter's large capacitor charged behind the resistor and the fine control fell to 14% of supply on release.
      - lock time and finder margin
@@ -56,22 +56,22 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - A drift-tracking band step in lock moves the fine control 93 mV on 9.6 pF, which takes 14 reference cycles at 16 uA, and the current's drop across R pulls the ring 2.4% low meanwhile. Several output cycles slip while lock is reported.
      - lock lost in service
      - The steering current now drives ``zero``, so no drop across R pulls the ring. The charge for a step is to come from switched capacitors in proportion to C1 and C2, within the cycle of the band change.
-     - Not built yet: the drift-step transistor bench and the logic (``signoff/pending``).
+     - The compensating charge is now a drift-step charge of ``step_size``/32 test charges, written on the edge of the band write (logic bench ``drift_ramp_*``). The charge source and its transistor run are not built yet (``signoff/pending``).
    * - 10
      - A finder result within its limit, a band 1.4% slow with a 2% fine span, leaves 0.4% after the FLL reaches the window edge, and ``cal_fail`` is raised although the next band would lock.
      - false calibration failure
      - At a window limit the sequencer is to step the band one code toward the target, preset the fine control and repeat, and flag only at an end code.
-     - Not built yet: the sequencer and its logic case (``signoff/pending``).
+     - Logic bench ``band_step``: a finder 1.4% slow with a 2% fine span steps the band at the window limit and locks.
    * - 11
      - A ring running free 1.008 MHz above 4 GHz slips one cycle in 248 reference cycles, and both phase comparisons at 240 and 256 cycles pass, so lock is declared on a slipping clock.
      - wrong lock status
      - The lock check is to compare phase codes over gaps of 8 to 256 cycles and require all to agree.
-     - Not built yet: the lock detector and a logic case with ``vctrl`` frozen 1.008 MHz off (``signoff/pending``).
+     - Logic bench ``beat_1008khz``: the pump never acts and the ring runs 1.008 MHz above 4 GHz; lock is never reported.
    * - 12
      - Kvco taken from the FLL's steering is missing when the finder lands within 0.05%, and at the slow corner the steering current falls from 12 to 5 uA as ``zero`` rises, so the gain code comes out twice too high.
      - bandwidth row
      - Steering drives ``zero`` (done in ``gm_pump``). The sequencer is to measure Kvco with a fixed test charge of about 1% between two 32-period counts before choosing the gain.
-     - Steering current in the pump's static bench (``make bench-sspd``). The test charge is not built yet (``signoff/pending``).
+     - Logic bench ``finder_exact``: a finder landing within 0.05% still measures both chords and picks the gain code they imply. The ``model`` bench prints the steering current and test charge at every corner.
    * - 13
      - The finder bench measures R0 and R127 before the ratio is used, so all five ratios at a corner repeat the same reference arrivals, and a counter that disagrees with the phase code over a 20 ps part of the period is never seen.
      - finder row
@@ -82,3 +82,91 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - false pass of the loop rows
      - The whole settling run is on transistors at every corner, from a 30 ps step. The locked phase is the pump's zero, found beforehand in runs with ``vctrl`` held, and never the run's own mean, so a dead pump leaves the 30 ps error in place.
      - ``loop`` bench (``initial_error_ps``, ``settled_error_ps``, ``locked_offset_ps``).
+
+Review of the first loop
+------------------------
+
+The first closed loop was read as netlists and waveforms, with one held-out run of the ring at the slow corner and −40 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The fine tuning had a dead zone: the tune devices were below threshold in the lower third of the window, so the local Kvco ran from 21 to 483 MHz/V at tt and the loop lost most of its bandwidth with ``vctrl`` near 30% of supply.
+     - breaks bandwidth and peaking in tracking
+     - Three stacked tune pairs of slvt, lvt and sram threshold whose gains peak at staggered points of the window, beside the fixed footer that carries most of the current.
+     - ``ring`` bench at every corner (``kvco_min_mhz_per_v``, ``kvco_max_mhz_per_v``), held by the project's row ``kvco_window`` at 1.4, and the ``model`` bench over the window.
+   * - 16
+     - The band switches' floating sources carry the wire load, so the carry steps move with ``cwire`` and the ring drifts for 3.5 ns after power-up.
+     - finder row under doubled wire load; run time
+     - Every band switch is to get a defined source node.
+     - Not built yet (``signoff/pending``).
+   * - 17
+     - The counter is a static shift register, not the TSPC register of the specification, and holds 44% of the loop deck's devices.
+     - departs from the specification; run time
+     - A synchronous TSPC register clocked by the ring every cycle, with static snapshot latches.
+     - Not built yet (``signoff/pending``).
+   * - 18
+     - The blocks were never run at the crossings of the specification's ranges.
+     - open for every block but the ring
+     - Each block's shortest bench is to run once at the crossings.
+     - Not built yet (``signoff/pending``). The ring at ss and −40 °C was run by the review.
+   * - 19
+     - The loop bench keeps the flops and counter off, so the lock check's wake-up never disturbs the hold window.
+     - spur and jitter optimistic
+     - The hold window is to include one lock-check wake-up as the logic drives it.
+     - Not built yet (``signoff/pending``).
+   * - 20
+     - The settling run ends inside the pole-zero doublet, and the ff run's flat tail is not what a sampled loop model predicts.
+     - settle margin; a figure to explain
+     - The model, fitted from the loop bench's own held runs, takes the same preset and step and is compared cycle by cycle.
+     - ``loop`` bench (``step_agreement_pct``, ``tail_ps``, ``tail_tau_ns`` against ``rc1_ns``).
+   * - 21
+     - Tests that could not fail: equal spur sidebands, no test of the step's sign, of the locked-phase search or of the raw-file reader on garbled input.
+     - false pass of a measurement
+     - Unequal sidebands in both orders, the step's sign, a known charge curve and garbled raw files.
+     - ``tests/test_measure.py``, ``tests/test_loop_bench.py``.
+   * - 22
+     - Mismatch of the pump's mirrors and of the comparator's inputs was estimated only.
+     - lock-in range and drift tracking
+     - Mismatch runs over fixed ``delvtrand`` seeds, and a resize where a block fails.
+     - Not built yet (``signoff/pending``).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The bandwidth and peaking rows hold only for a gain product within 0.55 to 1.7 of the centre, but the first loop's charge slope spread 2.8 to 1 over corners against the ring's gain.
+     - breaks bandwidth and peaking
+     - Local Kvco within 1.4 to 1 over the window, charge slope within ±15% over corners at one code (pump pulse from replica stages loaded like the taps, a segmented transconductor), geometric gain codes, and the code chosen from chords near both ends of the window.
+     - Charge bench of the sampler and pump (``make bench-sspd``), ``ring`` bench, and the ``model`` bench's ``gain_product_vs_centre_min`` and ``_max`` at every corner.
+   * - 24
+     - A drift step's charge sized from the chord at lock is too large at the window edge, and a charge two cycles late lets the phase run tens of ps.
+     - lock lost in service
+     - The band write and the charge start on the same edge, sized from the chord at that end of the window in steps of 1/32 of the test charge.
+     - Logic bench ``drift_ramp_*`` and ``drift_ramp_down_*`` at tt, ss and ff with the ring at its local Kvco limit. The transistor run of the step is not built yet.
+   * - 25
+     - The CPU time of the finder runs and mismatch seeds brings the CI near its bound.
+     - CI time
+     - Every bench is timed, the loop bench finds its lock point on the ring with its real loads and takes the locked phase with fewer held runs, and worker pools are sized for the whole sign-off run.
+     - README, CPU table of the clean-clone run.
+   * - 26
+     - Beats below about 122 kHz pass every gap and the count, so a dead pump after a fine FLL within 30 ppm reports lock.
+     - wrong lock status
+     - Each check's phase code is compared with the first passing check's, and lock needs eight passes in a row, so a 50 kHz beat drifts two eighths before lock could be declared.
+     - Logic bench ``beat_120khz`` and ``beat_50khz``, and the planted fault ``lock_first_check``.

@@ -1,9 +1,11 @@
 `timescale 1ns/1ps
 
+// gain-code thresholds from model.fit.design_limits over the tt, ss and ff fits: the chord measures
+// of all three fall in code 2, which puts the gain product at 0.95 to 1.10 of the design centre
 module apb_regs #(
-    parameter logic [9:0] LIMIT1 = 10'd128,
-    parameter logic [9:0] LIMIT2 = 10'd181,
-    parameter logic [9:0] LIMIT3 = 10'd256
+    parameter logic [9:0] LIMIT1 = 10'd166,
+    parameter logic [9:0] LIMIT2 = 10'd225,
+    parameter logic [9:0] LIMIT3 = 10'd307
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

@@ -194,6 +194,21 @@ def gain_limits(plant, cycles=TEST_CHARGE_CYCLES, ratio=CENTRE_RATIO):
     return tuple(limits)
 
 
+def design_limits(plants, code=2, cycles=TEST_CHARGE_CYCLES):
+    """Thresholds t1, t2, t3 in 1/64 of x for fixed logic: the geometric mean of the plants' chord measures x
+    picks `code`, and each boundary lies where neighbouring codes' products x·Q' meet in ratio, about the
+    product at that mean. The charge-slope ratios are the first plant's."""
+    if not plants:
+        raise FitError("design limits need at least one plant")
+    middle = math.exp(sum(math.log(chord_measure(plant, cycles)) for plant in plants) / len(plants))
+    ratios = plants[0].gain_ratios
+    scale = middle * ratios[code]
+    limits = [int(round(LIMIT_UNITS * scale / math.sqrt(ratios[higher] * ratios[higher - 1]))) for higher in (3, 2, 1)]
+    if not 0 < limits[0] < limits[1] < limits[2] < 2 ** LIMIT_BITS:
+        raise FitError(f"gain limits {limits} do not rise inside {LIMIT_BITS} bits")
+    return tuple(limits)
+
+
 def gain_code(x, limits):
     """The code the logic picks for a chord measure x, given t1..t3."""
     t1, t2, t3 = limits

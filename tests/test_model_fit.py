@@ -156,3 +156,20 @@ def test_stable_zero_found_across_the_wrap():
     errors = np.linspace(-period / 2, period / 2, 48, endpoint=False)
     plant = fit.plant_from_runs(**block_runs(charges=2e-15 * np.sin(2 * np.pi * (errors - 124e-12) / period)))
     assert plant.locked_error == pytest.approx(124e-12, abs=0.2e-12)
+
+
+def test_design_limits_centre_the_plants_on_one_code():
+    base = provisional_plant("tt")
+    hertz = np.asarray(base.tuning_frequencies)
+    plants = [dataclasses.replace(base, tuning_frequencies=hertz[4] + tilt * (hertz - hertz[4])) for tilt in (0.9, 1.0, 1.12)]
+    for code in (1, 2):
+        limits = fit.design_limits(plants, code)
+        assert [fit.gain_code(fit.chord_measure(plant), limits) for plant in plants] == [code] * 3
+        middle = math.exp(np.mean([math.log(fit.chord_measure(plant)) for plant in plants]))
+        low, high = (limits[0], limits[1]) if code == 2 else (limits[1], limits[2])
+        assert low / 64 * 1.1 < middle < high / 64 / 1.1
+
+
+def test_design_limits_need_plants():
+    with pytest.raises(fit.FitError):
+        fit.design_limits([])

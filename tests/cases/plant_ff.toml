@@ -1,30 +1,30 @@
-# written by make plant-cases; loop model plant at ff, written by model.plant from the first loop's published figures (provisional)
+# written by make plant-cases (benches/model.py --fit-only); loop model plant at ff, written by model.plant from block runs at ff (benches/model.py)
 corner = "ff"
-origin = "the first loop's published figures (provisional)"
+origin = "block runs at ff (benches/model.py)"
 vdd = 0.735
 fref = 250000000.0
-band_codes = [0.0, 16.0, 32.0, 48.0, 64.0, 80.0, 96.0, 112.0, 127.0]
-band_frequencies = [9454725383.473526, 7676269888.824378, 6472716673.385836, 5604240605.500123, 4948128212.339457, 4435070078.927995, 4022960148.147624, 3684741970.5300746, 3418521499.999999]
-tuning_band = 97
-tuning_vctrl = [0.0735, 0.147, 0.22050000000000003, 0.294, 0.3675, 0.441, 0.5145000000000001, 0.588, 0.6615]
-tuning_frequencies = [3937187935.9417963, 3951496784.178269, 3966715241.3490906, 3982843307.45426, 3999880982.4937763, 4017828266.4676414, 4036685159.375854, 4056451661.218415, 4077127771.995324]
+band_codes = [0.0, 32.0, 64.0, 96.0, 127.0]
+band_frequencies = [9446592429.04617, 6574068452.791955, 5027137227.186406, 4062543521.7479863, 3430382196.910742]
+tuning_band = 99
+tuning_vctrl = [0.18375, 0.2296875, 0.275625, 0.3215625, 0.3675, 0.4134375, 0.459375, 0.5053124999999999, 0.55125]
+tuning_frequencies = [3942260250.372417, 3953854731.7445216, 3968351681.7896905, 3982054824.9367146, 3993928265.6680474, 4005664860.5768304, 4019901255.511271, 4033980741.340252, 4045318175.848964]
 charge_code = 1
 charge_period = 2.5e-10
-charge_errors = [-1.25e-10, -1.2109375e-10, -1.1718750000000002e-10, -1.1328125e-10, -1.0937500000000001e-10, -1.0546875000000001e-10, -1.015625e-10, -9.765625000000001e-11, -9.375000000000001e-11, -8.984375e-11, -8.593750000000001e-11, -8.203125000000001e-11, -7.8125e-11, -7.421875e-11, -7.031250000000001e-11, -6.640625e-11, -6.25e-11, -5.859375000000001e-11, -5.46875e-11, -5.078125e-11, -4.6875000000000006e-11, -4.296875e-11, -3.90625e-11, -3.5156250000000005e-11, -3.1249999999999995e-11, -2.734375e-11, -2.3437500000000003e-11, -1.9531250000000007e-11, -1.5624999999999998e-11, -1.1718750000000002e-11, -7.812499999999992e-12, -3.906250000000009e-12, 0.0, 3.906250000000009e-12, 7.812499999999992e-12, 1.1718750000000002e-11, 1.562500000000001e-11, 1.9531249999999994e-11, 2.3437500000000003e-11, 2.7343750000000012e-11, 3.1249999999999995e-11, 3.5156250000000005e-11, 3.9062500000000014e-11, 4.296875e-11, 4.6875000000000006e-11, 5.0781250000000015e-11, 5.46875e-11, 5.859375000000001e-11, 6.250000000000002e-11, 6.640625e-11, 7.031250000000001e-11, 7.421874999999999e-11, 7.8125e-11, 8.203125000000001e-11, 8.59375e-11, 8.984375e-11, 9.375000000000001e-11, 9.765625e-11, 1.015625e-10, 1.0546875000000001e-10, 1.0937500000000002e-10, 1.1328125e-10, 1.171875e-10, 1.2109375000000002e-10]
-charges = [-3.606808183618974e-15, -3.7937141543972715e-15, -3.935024953391658e-15, -4.0408106341027884e-15, -4.119033023987128e-15, -4.1757238435774e-15, -4.2152789693818205e-15, -4.240751581755175e-15, -4.25409154016838e-15, -4.256312399627026e-15, -4.2475822949237265e-15, -4.227239274737478e-15, -4.1937313514487606e-15, -4.144480498720762e-15, -4.075671716593009e-15, -3.981977955304576e-15, -3.85625663066735e-15, -3.689304234110261e-15, -3.4698426338489955e-15, -3.1850320616628395e-15, -2.8219177525063723e-15, -2.3701917318495523e-15, -1.8262678838841188e-15, -1.197761343451736e-15, -5.063078378574166e-16, 2.1372382017592252e-16, 9.215430207749058e-16, 1.5791521495283267e-15, 2.1592708006469562e-15, 2.64872026319256e-15, 3.0470209649853317e-15, 3.3622868674805434e-15, 3.606808183618974e-15, 3.793714154397271e-15, 3.9350249533916575e-15, 4.0408106341027884e-15, 4.119033023987128e-15, 4.175723843577399e-15, 4.2152789693818205e-15, 4.240751581755175e-15, 4.25409154016838e-15, 4.256312399627026e-15, 4.2475822949237265e-15, 4.227239274737478e-15, 4.1937313514487606e-15, 4.144480498720761e-15, 4.075671716593008e-15, 3.981977955304576e-15, 3.8562566306673486e-15, 3.689304234110261e-15, 3.469842633848996e-15, 3.1850320616628403e-15, 2.8219177525063708e-15, 2.370191731849553e-15, 1.8262678838841188e-15, 1.197761343451738e-15, 5.063078378574159e-16, -2.137238201759216e-16, -9.215430207749064e-16, -1.5791521495283316e-15, -2.1592708006469574e-15, -2.64872026319256e-15, -3.047020964985329e-15, -3.362286867480546e-15]
-gain_ratios = [0.603125, 1.0, 1.421875, 1.7875]
-pump_pulse = 8.179999999999999e-11
-pump_delay = 2e-11
+charge_errors = [-1.2459621774060644e-10, -1.1692423149008785e-10, -1.0913624427861536e-10, -1.0132089473878271e-10, -9.350685634867968e-11, -8.568460714172876e-11, -7.788759792600303e-11, -7.006859614401429e-11, -6.223761182424414e-11, -5.438520320160134e-11, -4.6524969675409757e-11, -3.851800154047147e-11, -3.036107028774238e-11, -2.239043251168871e-11, -2.1385343453340144e-11, -1.839707288731829e-11, -1.468200507303341e-11, -1.2598019325879563e-11, -9.725735212200326e-12, -7.2136301059795855e-12, 4.037702736066906e-13, 8.075763488953698e-12, 1.5862742433398665e-11, 2.367875371047837e-11, 3.149263662070792e-11, 3.931538375663094e-11, 4.7111576081471795e-11, 5.493139437066294e-11, 6.276187111624091e-11, 7.06147875411268e-11, 7.847451681469694e-11, 8.648198499913196e-11, 9.462892367950901e-11, 1.0260960902089167e-10, 1.1031755532815469e-10, 1.1778768925091417e-10]
+charges = [-1.024619918927042e-15, -1.018574146330305e-15, -1.0177488948625055e-15, -1.0182298003599081e-15, -1.0180080657429527e-15, -1.018415401213705e-15, -1.0181412444123915e-15, -1.0185273971387734e-15, -1.0155741858037016e-15, -1.0082108910253897e-15, -9.964561084075351e-16, -9.741671318352128e-16, -8.885784852506046e-16, -5.479625546030335e-16, -4.8421672970136e-16, -2.5038458227158123e-16, 1.3393180521007022e-16, 3.852321957950214e-16, 7.311570622505237e-16, 9.215189722084418e-16, 9.512591677174674e-16, 9.44502751916333e-16, 9.447945292159327e-16, 9.456716274030493e-16, 9.455709285035217e-16, 9.45987865881654e-16, 9.450962306949918e-16, 9.45596517829026e-16, 9.425991741480376e-16, 9.35171991534394e-16, 9.217761722482075e-16, 8.983774016939994e-16, 8.093512979080182e-16, 4.715491108726099e-16, -2.1818240402637558e-16, -9.851386163063534e-16]
+gain_ratios = [0.7196098325053997, 1.0, 1.354005736821513, 1.8530842397471332]
+pump_pulse = 4.674409557725996e-11
+pump_delay = 6.540332036584617e-12
 steer_vctrl = [0.2205, 0.3675, 0.5145]
-steer_up = [1.6e-05, 1.6e-05, 1.6e-05]
-steer_down = [1.6e-05, 1.6e-05, 1.6e-05]
-preset_voltage = 0.3675
-preset_resistance = 600.0
-window_low = 0.18444
-window_high = 0.5516800000000001
-rearm_low = 0.2205
-rearm_high = 0.5145
-resistance = 16000.0
-c1 = 7.99e-12
-c2 = 2.04e-13
+steer_up = [1.9534956842e-05, 1.924887694e-05, 1.8004969643e-05]
+steer_down = [1.7990223158e-05, 1.886956306e-05, 1.9035780357e-05]
+preset_voltage = 0.3662150564114915
+preset_resistance = 658.032620651104
+window_low = 0.18309080260326943
+window_high = 0.5514745421523188
+rearm_low = 0.21994073169360734
+rearm_high = 0.5146011680914182
+resistance = 15999.999879259225
+c1 = 7.989994844855975e-12
+c2 = 2.0400000001238372e-13
 step_unit = 0.03125
