@@ -33,7 +33,9 @@ FREF = 250e6
 TARGET = 4e9
 RATIOS = (14, 15, 16, 17, 18)
 BAND_CODES = (0, 32, 64, 96, 127)
-WINDOW_POINTS = tuple(float(x) for x in np.linspace(0.25, 0.75, 9))
+# one step of 6.25% of supply past each end of the window, since a drift step is written with vctrl already past it
+TUNING_POINTS = tuple(float(x) for x in np.linspace(0.1875, 0.8125, 11))
+WINDOW = (0.25, 0.75)
 MIDDLE = 0.5
 CHARGE_CODE = 1
 GAIN_CODES = (0, 1, 2, 3)
@@ -352,17 +354,24 @@ def ring_fit(header, netlist, folder, vdd):
 
     # the window at that band, and its neighbours at mid-rail to confirm it
     neighbours = [(code, MIDDLE) for code in (band - 1, band + 1) if 0 <= code <= 127]
-    window = [(band, fraction) for fraction in WINDOW_POINTS]
+    window = [(band, fraction) for fraction in TUNING_POINTS]
     found = ring_frequencies(header, netlist, folder, window + neighbours, "window")
-    middle = {band: found[WINDOW_POINTS.index(MIDDLE)]}
+    middle = {band: found[TUNING_POINTS.index(MIDDLE)]}
     middle.update({code: hertz for (code, _), hertz in zip(neighbours, found[len(window):])})
     best = min(middle, key=lambda code: abs(middle[code] - TARGET))
     if best != band:
         band = best
-        found = ring_frequencies(header, netlist, folder, [(band, fraction) for fraction in WINDOW_POINTS], "moved")
-    tuning = found[:len(WINDOW_POINTS)]
+        found = ring_frequencies(header, netlist, folder, [(band, fraction) for fraction in TUNING_POINTS], "moved")
+    tuning = found[:len(TUNING_POINTS)]
     return {"band_codes": list(BAND_CODES), "band_hertz": band_hertz, "tuning_band": band,
-            "tuning_vctrl": [fraction * vdd for fraction in WINDOW_POINTS], "tuning_hertz": tuning}
+            "tuning_vctrl": [fraction * vdd for fraction in TUNING_POINTS], "tuning_hertz": tuning}
+
+
+def window_curve(ring, vdd):
+    """The tuning points from 25 to 75% of supply."""
+    inside = [(volts, hertz) for volts, hertz in zip(ring["tuning_vctrl"], ring["tuning_hertz"])
+              if WINDOW[0] * vdd - 1e-9 <= volts <= WINDOW[1] * vdd + 1e-9]
+    return [volts for volts, _ in inside], [hertz for _, hertz in inside]
 
 
 # sampler and pump charge
@@ -502,7 +511,7 @@ def fit_plant(header, netlist, folder, corner, origin):
         "tuning_band": ring["tuning_band"],
         "kvco_mid_mhz_per_v": plant.kvco(plant.tuning_band, vdd / 2) / 1e6,
         **dict(zip(("kvco_min_mhz_per_v", "kvco_max_mhz_per_v"),
-                   np.array(ring_bench.local_kvco(ring["tuning_vctrl"], ring["tuning_hertz"])[:2]) / 1e6)),
+                   np.array(ring_bench.local_kvco(*window_curve(ring, vdd))[:2]) / 1e6)),
         "charge_slope_fc_per_ps": charge["slopes"][CHARGE_CODE] * 1e3,
         "charge_slope_plant_fc_per_ps": plant.charge_slope(CHARGE_CODE, TARGET) / TARGET / plant.charge_period * 1e3,
         "charge_peak_fc": max(charge["charges"]) * 1e15,

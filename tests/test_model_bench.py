@@ -284,3 +284,12 @@ def test_spread_is_about_nominal():
     r_factors, c_factors = bench.spread(1.2, 0.85)
     assert [1.2 * f for f in r_factors] == pytest.approx([0.8, 1.0, 1.2])
     assert [0.85 * f for f in c_factors] == pytest.approx([0.85, 1.0, 1.15])
+
+
+def test_window_curve_keeps_the_window_only():
+    vdd = 0.7
+    fractions = np.linspace(0.1875, 0.8125, 11)
+    ring = {"tuning_vctrl": list(fractions * vdd), "tuning_hertz": list(4e9 + 3e8 * fractions * vdd)}
+    volts, hertz = bench.window_curve(ring, vdd)
+    assert len(volts) == 9 and volts[0] == pytest.approx(0.25 * vdd) and volts[-1] == pytest.approx(0.75 * vdd)
+    assert hertz[0] == pytest.approx(4e9 + 3e8 * 0.25 * vdd)

@@ -340,7 +340,11 @@ async def clamped_case(dut, end):
 
 async def band_step_case(dut):
     check = Check()
-    bent, chosen = measure.edited_plant(plant("tt"), 16, miss=-0.014, span=0.02)
+    try:
+        bent, chosen = measure.slow_band_plant(plant("tt"), 16, miss=-0.014, span=0.02)
+    except measure.CaseError as failure:
+        check.require(False, f"case not built: {failure}")
+        return check
     bench = Bench(dut, bent, 16)
     await bench.start()
     await lock_from_reset(bench)
@@ -350,6 +354,7 @@ async def band_step_case(dut):
         return check
     landed = measure.band_error_pct(bent, found["band"], 16)
     check.note(f"finder band {found['band']} {landed:+.2f}%")
+    check.require(found["band"] == chosen, f"finder band {found['band']}, the edit was built for {chosen}")
     check.require(-1.6 < landed < -1.2, f"finder band {found['band']} lands {landed:+.2f}%, not 1.4% slow")
     bands = [s["band"] for s in bench.states[found["written"]:]]
     steps = [(a, b) for a, b in zip(bands, bands[1:]) if a != b]
@@ -504,7 +509,7 @@ async def drift_case(dut, corner, direction):
     check.require(len(steps) >= 2, f"{len(steps)} band steps in {ramp} cycles")
     check.require(any((states[e - 1]["band"], states[e]["band"]) == carry for e in steps),
                   f"no {carry[0]} to {carry[1]} step")
-    residuals, exact = [], []
+    residuals, exact, beyond = [], [], []
     for edge in steps:
         before, after = states[edge - 1]["band"], states[edge]["band"]
         upward = after > before
@@ -516,6 +521,8 @@ async def drift_case(dut, corner, direction):
         check.require(states[edge]["step_size"] == wanted, f"step size {states[edge]['step_size']} with the band "
                                                            f"write {before} to {after}, {wanted} expected")
         exact.append(measure.exact_step_code(bench.loop, before, after, readouts[edge].vctrl))
+        edge_volts = corner_plant.window_low if upward else corner_plant.window_high
+        beyond.append(1e3 * (edge_volts - readouts[edge].vctrl if upward else readouts[edge].vctrl - edge_volts))
         residual = measure.residual_pct(readouts[edge].frequency_hz, readouts[edge + 1].frequency_hz)
         residuals.append(residual)
         check.require(abs(residual) <= measure.RESIDUAL_LIMIT_PCT, f"{before} to {after} leaves {residual:+.3f}%")
@@ -524,10 +531,12 @@ async def drift_case(dut, corner, direction):
     check.require(all(s["locked"] for s in states[start:]), "locked fell")
     check.figures["residual_pct"] = [round(r, 4) for r in residuals]
     check.figures["exact_size"] = [round(abs(k), 2) for k in exact]
+    check.figures["beyond_window_mv"] = [round(v, 2) for v in beyond]
     text = ", ".join(f"{states[e - 1]['band']} to {states[e]['band']} {r:+.3f}%" for e, r in zip(steps, residuals))
     needed = ", ".join(f"{abs(k):.1f}" for k in exact)
     check.note(f"steps {text} (step size {[states[e]['step_size'] for e in steps]} against {needed} exact, "
-               f"band step {band_step / 4:.2f} eighths, chords {kvco & 0xFFFF} and {kvco >> 16}), "
+               f"band step {band_step / 4:.2f} eighths, chords {kvco & 0xFFFF} and {kvco >> 16}, vctrl "
+               f"{' and '.join(f'{v:.1f}' for v in beyond)} mV past the window edge at the write), "
                f"largest phase error {worst:.3f} of a ring period")
     return check
 

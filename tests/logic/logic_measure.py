@@ -32,6 +32,10 @@ class UnknownOutput(RuntimeError):
     pass
 
 
+class CaseError(ValueError):
+    """A case's plant edit that cannot give the situation the case claims."""
+
+
 # controls word of the wrapper, low bit first
 FIELDS = (("cal_fail", 1), ("locked", 1), ("rearm", 1), ("compare", 1), ("cnt_en", 1), ("tdc_en", 1),
           ("pump_en", 1), ("step_size", 6), ("step_dn", 1), ("step_up", 1), ("steer_dn", 1),
@@ -144,6 +148,48 @@ def edited_plant(plant, ratio, miss=0.0, span=None, taper=16, flat=8):
         window = plant.tuning_ratio(np.array([0.25, 0.75]) * plant.vdd)
         changes["tuning_frequencies"] = 1 + span / (window[1] / window[0] - 1) * (ratios - 1)
     return dataclasses.replace(plant, **changes), chosen
+
+
+def finder_codes(plant, ratio, scale=1.0):
+    """Every band the finder can write on this plant, each three-period count taken rounded down and up,
+    or None when a pair of counts calls for cal_fail."""
+    counts = [24 * preset_frequency(plant, band, scale) / plant.fref for band in (0, 127)]
+    codes = set()
+    for d0 in {math.floor(counts[0]), math.ceil(counts[0])}:
+        for d127 in {math.floor(counts[1]), math.ceil(counts[1])}:
+            found = divide(d0, d127, ratio)
+            if found is None:
+                return None
+            codes |= found
+    return codes
+
+
+def slow_band_plant(plant, ratio, miss=-0.014, span=0.02):
+    """Plant on which the finder can write only one band, `miss` (a fraction) off target, with a fine span of
+    `span` over the window, so that the fine loop must step exactly one band toward the target; returns it and
+    that band, or raises CaseError with the reason the edit fails."""
+    code = round(expected_code(plant, ratio))
+    if not 1 <= code <= 126:
+        raise CaseError(f"the finder's code {code} leaves no band on either side")
+
+    # whole band table scaled so the finder's code is a whole number, away from the rounding edge
+    scale = scale_for_code(plant, ratio, code)
+    centred = dataclasses.replace(plant, band_frequencies=tuple(f * scale for f in plant.band_frequencies))
+    bent, chosen = edited_plant(centred, ratio, miss=miss, span=span)
+
+    codes = finder_codes(bent, ratio)
+    if codes != {chosen}:
+        raise CaseError(f"the finder's counts can write bands {sorted(codes or [])}, not only {chosen}")
+    landed = band_error_pct(bent, chosen, ratio) / 100
+    if abs(landed - miss) > 5e-4:
+        raise CaseError(f"band {chosen} lands {100 * landed:+.2f}%, not {100 * miss:+.2f}%")
+    low, high = (float(r) for r in bent.tuning_ratio([bent.window_low, bent.window_high]))
+    if low <= 1 / (1 + landed) <= high:
+        raise CaseError(f"band {chosen} reaches the target inside the window")
+    nearer = band_error_pct(bent, chosen - 1 if miss < 0 else chosen + 1, ratio) / 100
+    if not low < 1 / (1 + nearer) < high:
+        raise CaseError(f"the next band toward the target, {100 * nearer:+.2f}% off, cannot reach it inside the window")
+    return bent, chosen
 
 
 def drift_plant(plant, ratio, band=63, start=0.32, kvco_scale=1.0):

@@ -187,6 +187,36 @@ def test_edited_plant_lands_slow_with_a_two_percent_span(plant):
     assert window[1] / window[0] - 1 == pytest.approx(0.02, rel=1e-2)
 
 
+def test_finder_codes_cover_both_roundings_of_the_counts(plant):
+    centred = measure.scale_for_code(plant, 16, 60.0)
+    assert measure.finder_codes(plant, 16, centred) == {60}
+    edge = measure.scale_for_code(plant, 16, 60.5)
+    assert measure.finder_codes(plant, 16, edge) == {60, 61}
+    assert measure.finder_codes(plant, 16, measure.scale_for_code(plant, 16, -20.0)) is None
+
+
+@pytest.mark.parametrize("corner", measure.CORNERS)
+def test_slow_band_plant_lands_one_band_slow_on_the_fitted_plants(corner):
+    fitted = Plant.from_toml(Path(__file__).parents[1] / "cases" / f"plant_{corner}.toml")
+    bent, chosen = measure.slow_band_plant(fitted, 16)
+    assert measure.finder_codes(bent, 16) == {chosen}
+    assert measure.band_error_pct(bent, chosen, 16) == pytest.approx(-1.4, abs=0.05)
+    low, high = bent.tuning_ratio([bent.window_low, bent.window_high])
+    assert (1 + measure.band_error_pct(bent, chosen, 16) / 100) * high < 1
+    assert low < 1 / (1 + measure.band_error_pct(bent, chosen - 1, 16) / 100) < high
+
+
+def test_slow_band_plant_refuses_a_case_it_cannot_build(plant):
+    with pytest.raises(measure.CaseError, match="inside the window"):
+        measure.slow_band_plant(plant, 16, miss=-0.004)
+    with pytest.raises(measure.CaseError, match="cannot reach"):
+        measure.slow_band_plant(plant, 16, miss=-0.03)
+    fastest = dataclasses.replace(plant, band_frequencies=tuple(f * measure.scale_for_code(plant, 16, 0.2)
+                                                                for f in plant.band_frequencies))
+    with pytest.raises(measure.CaseError, match="no band"):
+        measure.slow_band_plant(fastest, 16)
+
+
 def test_results_round_trip_and_garbled_lines_fail(tmp_path):
     path = tmp_path / "results.jsonl"
     measure.write_result(path, "unreachable_tt", True, "M=27", {"flagged": True})
