@@ -201,7 +201,10 @@ write ring.raw
 def deck(corner, band, gain, mode, vctrl, ref_delay, stop, folder, state=None, signals=None):
     vdd = corner.vdd
     step = 1 / TARGET / STEPS_PER_RING_CYCLE
+    supply = f"{vdd}"
     if mode == "still":
+        # the supply ramps over 1 ns, since a step from 0 V stalls the pump's control inputs at ff and -40 C
+        supply = f"pwl(0 0 1n {vdd})"
         start = ""
         control = f"tran 1p {POWER_UP:.6g} {POWER_UP - 10e-12:.6g} 5p uic\nset filetype=ascii\nwrite start.raw"
     else:
@@ -215,7 +218,7 @@ def deck(corner, band, gain, mode, vctrl, ref_delay, stop, folder, state=None, s
 .include {core_file(corner, mode, vctrl, folder)}
 .options method=trap
 
-Vsupply vdd 0 {vdd}
+Vsupply vdd 0 {supply}
 
 * reference through 50 ohm
 Vref refsrc 0 PULSE(0 {vdd} {ref_delay} 100p 100p {TREF / 2 - 100e-12} {TREF})
