@@ -33,8 +33,9 @@ FREF = 250e6
 TARGET = 4e9
 RATIOS = (14, 15, 16, 17, 18)
 BAND_CODES = (0, 32, 64, 96, 127)
-# one step of 6.25% of supply past each end of the window, since a drift step is written with vctrl already past it
-TUNING_POINTS = tuple(float(x) for x in np.linspace(0.1875, 0.8125, 11))
+# two points of 2.5% of supply past each end of the window: a drift step is written with vctrl already past it,
+# and the local gain at the window's ends is a derivative across them
+TUNING_POINTS = (0.2, 0.225) + tuple(float(x) for x in np.linspace(0.25, 0.75, 9)) + (0.775, 0.8)
 WINDOW = (0.25, 0.75)
 MIDDLE = 0.5
 CHARGE_CODE = 1

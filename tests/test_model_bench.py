@@ -288,7 +288,7 @@ def test_spread_is_about_nominal():
 
 def test_window_curve_keeps_the_window_only():
     vdd = 0.7
-    fractions = np.linspace(0.1875, 0.8125, 11)
+    fractions = np.array(bench.TUNING_POINTS)
     ring = {"tuning_vctrl": list(fractions * vdd), "tuning_hertz": list(4e9 + 3e8 * fractions * vdd)}
     volts, hertz = bench.window_curve(ring, vdd)
     assert len(volts) == 9 and volts[0] == pytest.approx(0.25 * vdd) and volts[-1] == pytest.approx(0.75 * vdd)

@@ -6,8 +6,8 @@ fref = 250000000.0
 band_codes = [0.0, 32.0, 64.0, 96.0, 127.0]
 band_frequencies = [9446592429.04617, 6574068452.791955, 5027137227.186406, 4062543521.7479863, 3430382196.910742]
 tuning_band = 99
-tuning_vctrl = [0.1378125, 0.18375, 0.2296875, 0.275625, 0.3215625, 0.3675, 0.4134375, 0.459375, 0.5053124999999999, 0.55125, 0.5971875]
-tuning_frequencies = [3937764466.4396777, 3942260344.660391, 3953840965.636292, 3968366117.965515, 3982066678.7317843, 3993913778.3706055, 4005664860.5768304, 4019901255.511271, 4033980741.340252, 4045318175.848964, 4053893345.9434814]
+tuning_vctrl = [0.147, 0.165375, 0.18375, 0.2296875, 0.275625, 0.3215625, 0.3675, 0.4134375, 0.459375, 0.5053124999999999, 0.55125, 0.569625, 0.588]
+tuning_frequencies = [3938206098.751702, 3939681147.7869954, 3942261229.155043, 3953858127.468455, 3968350226.394517, 3982051502.866573, 3993929628.6105905, 4005664860.5768304, 4019901255.511271, 4033980741.340252, 4045318175.848964, 4049020101.8094544, 4052351414.069193]
 charge_code = 1
 charge_period = 2.5e-10
 charge_errors = [-1.2459621774060644e-10, -1.1692423149008785e-10, -1.0913624427861536e-10, -1.0132089473878271e-10, -9.350685634867968e-11, -8.568460714172876e-11, -7.788759792600303e-11, -7.006859614401429e-11, -6.223761182424414e-11, -5.438520320160134e-11, -4.6524969675409757e-11, -3.851800154047147e-11, -3.036107028774238e-11, -2.239043251168871e-11, -2.1385343453340144e-11, -1.839707288731829e-11, -1.468200507303341e-11, -1.2598019325879563e-11, -9.725735212200326e-12, -7.2136301059795855e-12, 4.037702736066906e-13, 8.075763488953698e-12, 1.5862742433398665e-11, 2.367875371047837e-11, 3.149263662070792e-11, 3.931538375663094e-11, 4.7111576081471795e-11, 5.493139437066294e-11, 6.276187111624091e-11, 7.06147875411268e-11, 7.847451681469694e-11, 8.648198499913196e-11, 9.462892367950901e-11, 1.0260960902089167e-10, 1.1031755532815469e-10, 1.1778768925091417e-10]

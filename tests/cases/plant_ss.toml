@@ -6,8 +6,8 @@ fref = 250000000.0
 band_codes = [0.0, 32.0, 64.0, 96.0, 127.0]
 band_frequencies = [4747591922.20956, 3564465979.488118, 2845224873.573651, 2363905264.22288, 2027573453.8689606]
 tuning_band = 18
-tuning_vctrl = [0.1246875, 0.16625, 0.2078125, 0.249375, 0.2909375, 0.3325, 0.3740625, 0.415625, 0.4571875, 0.49875, 0.5403125]
-tuning_frequencies = [3934086183.798458, 3944989608.1304846, 3958779351.7860193, 3972896572.750115, 3986586012.936255, 4000188072.617658, 4014842317.7057557, 4030386255.627015, 4046215267.509973, 4060824996.977485, 4073528103.0868206]
+tuning_vctrl = [0.133, 0.149625, 0.16625, 0.2078125, 0.249375, 0.2909375, 0.3325, 0.3740625, 0.415625, 0.4571875, 0.49875, 0.515375, 0.532]
+tuning_frequencies = [3935947806.591985, 3940111301.8635964, 3945009045.9942026, 3958745800.744151, 3972819288.75238, 3986533301.2689586, 4000177684.5436106, 4014842317.7057557, 4030386255.627015, 4046215267.509973, 4060824996.977485, 4066138266.5906773, 4071131225.976161]
 charge_code = 1
 charge_period = 2.5e-10
 charge_errors = [-1.2277894203778896e-10, -1.1516962464243242e-10, -1.073726833559407e-10, -9.95386216108245e-11, -9.167907429849348e-11, -8.380094263706734e-11, -7.586884231066444e-11, -6.78913000045231e-11, -5.988702929492751e-11, -5.190645818636231e-11, -4.399450740246419e-11, -3.6319837933821545e-11, -3.618868616488014e-11, -3.3357116937946634e-11, -2.8526156279604532e-11, -2.749900101280428e-11, -2.4597605675462542e-11, -2.098191175261427e-11, -1.3424008501604135e-11, -5.624978558742944e-12, 2.2198091164870315e-12, 9.829503192790857e-12, 1.7625869740487937e-11, 2.5460223751484657e-11, 3.331657791585596e-11, 4.1197203015467035e-11, 4.9128324944767934e-11, 5.710613761783884e-11, 6.511069807515352e-11, 7.309208842582194e-11, 8.100552358415992e-11, 8.880899659875125e-11, 9.647403095312413e-11, 1.040188137398861e-10, 1.1157725184139328e-10, 1.193756338014233e-10]

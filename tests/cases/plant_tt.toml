@@ -6,8 +6,8 @@ fref = 250000000.0
 band_codes = [0.0, 32.0, 64.0, 96.0, 127.0]
 band_frequencies = [6709632283.905327, 4909468899.834729, 3861255277.435689, 3175915767.6354704, 2709757647.1308336]
 tuning_band = 59
-tuning_vctrl = [0.13124999999999998, 0.175, 0.21875, 0.26249999999999996, 0.30624999999999997, 0.35, 0.39375, 0.4375, 0.48124999999999996, 0.5249999999999999, 0.56875]
-tuning_frequencies = [3933398040.7326407, 3940904611.3431897, 3954108809.646313, 3968844404.918744, 3982766976.006545, 3995629371.1302896, 4008729067.4963136, 4023739881.9298306, 4039053018.68895, 4052559053.06111, 4063577902.9296722]
+tuning_vctrl = [0.13999999999999999, 0.1575, 0.175, 0.21875, 0.26249999999999996, 0.30624999999999997, 0.35, 0.39375, 0.4375, 0.48124999999999996, 0.5249999999999999, 0.5425, 0.5599999999999999]
+tuning_frequencies = [3934390077.8429327, 3937107828.4575276, 3940905499.6738214, 3954095111.5222344, 3968853295.313679, 3982779714.3882837, 3995623614.7360153, 4008729067.4963136, 4023739881.9298306, 4039053018.68895, 4052559053.06111, 4057257807.161614, 4061576870.029629]
 charge_code = 1
 charge_period = 2.5e-10
 charge_errors = [-1.1848616991680695e-10, -1.1074816133497551e-10, -1.0294273240941471e-10, -9.512639707437138e-11, -8.730211246297404e-11, -7.945920810318491e-11, -7.162308718272814e-11, -6.375543958847403e-11, -5.5824523164919155e-11, -4.7779977781852616e-11, -3.971132326012778e-11, -3.175488815954414e-11, -2.71605974300157e-11, -2.419442423955043e-11, -2.396987284391733e-11, -1.8370364194139455e-11, -1.6416303597963923e-11, -1.5501535384424615e-11, -8.906691462348237e-12, -1.1516002014744787e-12, 6.513316556532894e-12, 1.4251812397257174e-11, 2.205675586657316e-11, 2.98735723374336e-11, 3.7697360696177076e-11, 4.5540751029876425e-11, 5.337635798093296e-11, 6.124448574316358e-11, 6.917956131818992e-11, 7.721867984051622e-11, 8.528805237831955e-11, 9.324510786717888e-11, 1.0103020885165482e-10, 1.0858380132510543e-10, 1.1609440255163302e-10, 1.2384842413406011e-10]
