@@ -50,6 +50,7 @@ QUIET_START = 1e-9
 NARROW_PS = 6.0
 NARROW_ROUNDS = 4
 CORE_TOLERANCE = 1e-3
+FREQUENCY_PERIODS = 4
 
 # the slow tail of the step response, after the fast part has died away
 TAIL_FROM = 10
@@ -374,8 +375,11 @@ def held_run(corner, band, gain, vctrl, state, shift, folder):
     instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], corner.vdd, 0.0)
     if len(instants) == 0 or instants[0] + CHARGE_WINDOW > t[-1] or instants[0] - CHARGE_FROM < QUIET_START:
         raise SystemExit(f"no sampling instant in the held run {folder} with a whole pump cycle about it")
-    rising = measure.crossings(t, data["ring_p"] - data["ring_n"], 0.0, "rise")
-    rising = rising[rising > instants[0]]
+    # the ring in the core settles from its start for 1.5 ns at tt and 4 ns at ff, so its frequency is taken
+    # over the run's last periods only
+    rising = measure.crossings(t, data["ring_p"] - data["ring_n"], 0.0, "rise")[-(FREQUENCY_PERIODS + 1):]
+    if len(rising) < FREQUENCY_PERIODS + 1 or rising[0] < instants[0]:
+        raise SystemExit(f"the held run {folder} has fewer than {FREQUENCY_PERIODS} ring periods after its sampling instant")
     starts = measure.crossings(t, data["pump_en"], corner.vdd / 2, "rise")
     ends = measure.crossings(t, data["pump_en"], corner.vdd / 2, "fall")
     starts = starts[starts > instants[0] - 0.5 * TREF]
@@ -591,7 +595,8 @@ def main():
         if len(held) == PHASE_POINTS:
             core_hertz = np.mean([run["hertz"] for run in found])
             fine["offset"] = core_hertz / TARGET - 1
-            fine["vctrl"] = vlock + (TARGET - core_hertz) / lock["local_kvco"]
+            if abs(fine["offset"]) > CORE_TOLERANCE / 2:
+                fine["vctrl"] = vlock + (TARGET - core_hertz) / lock["local_kvco"]
         return [(run["error_ps"], run["charge"]) for run in found]
 
     with phases("phase"):
