@@ -30,11 +30,12 @@ POWER_UP = 30e-9
 WORKERS = 2
 RING_PATTERN = [0, 0, 1, 1, 1, 1, 0, 0]
 
-# whole-core runs start with the ring running from the last point of its own run; it takes about a nanosecond
-# to settle into the core's loads, so the first reference edge waits 1.5 ns
-LEAD = 1.5e-9
+# whole-core runs start with the ring running from the last point of its own run, and at ff it settles into the
+# core's loads with a time constant near 0.8 ns from a first period 40% long, so the first reference edge waits
+# 4.5 ns and the ring's own run settles for 6 ns
+LEAD = 4.5e-9
 
-RING_SETTLE = 3e-9
+RING_SETTLE = 6e-9
 RING_WINDOW = 2e-9
 BAND_PROBES = (32, 96)
 LOCK_TOLERANCE = 5e-5
