@@ -596,8 +596,7 @@ def main():
         if len(held) == PHASE_POINTS:
             core_hertz = np.mean([run["hertz"] for run in found])
             fine["offset"] = core_hertz / TARGET - 1
-            if abs(fine["offset"]) > CORE_TOLERANCE / 2:
-                fine["vctrl"] = vlock + (TARGET - core_hertz) / lock["local_kvco"]
+            fine["vctrl"] = vlock + (TARGET - core_hertz) / lock["local_kvco"]
         return [(run["error_ps"], run["charge"]) for run in found]
 
     with phases("phase"):
