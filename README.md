@@ -19,7 +19,7 @@ ref_in ─► refbuf ─► pulsegen ──track──► sampler ◄── tap_
 
 ## Results
 
-Each row of the specification with its limit and its figure at tt, ss and ff, from the clean-clone CI run (`signoff run signoff/pll.toml`). Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
+Each row of the specification with its limit and its figure at tt, ss and ff. The ring, model and logic figures come from a clean-clone CI run (`signoff run signoff/pll.toml`) of this build, whose benches for them have not changed since; the loop figures come from the runs named under Closed loop. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -181,7 +181,7 @@ The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real l
 | CPU time a reference cycle, one core (s) | 75 | 71 | |
 | CPU time: lock point, locked phase, settling run (min) | 2.2, 13.6, 51.2 | 2.4, 13.5, 48.2 | |
 
-The lock transient at tt is in `doc/plots/lock_transient_tt.png`. The fitted tail is one exponential from cycle 10, which follows the fast settling and the undershoot rather than the R·C1 doublet, because the run of 160 ns is shorter than R·C1. Random jitter is not estimated yet.
+The lock transient at tt, transistors against the model, is in `doc/plots/lock_transient_tt.png` (the tt run above). The fitted tail is one exponential from cycle 10, which follows the fast settling and the undershoot rather than the R·C1 doublet, because the run of 160 ns is shorter than R·C1. Random jitter is not estimated yet.
 
 ## Run time
 
