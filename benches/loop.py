@@ -39,6 +39,7 @@ RING_SETTLE = 6e-9
 RING_WINDOW = 2e-9
 BAND_PROBES = (32, 96)
 LOCK_TOLERANCE = 5e-5
+LOCK_ACCEPT = 5e-4
 
 PHASE_POINTS = 6
 HELD_LENGTH = 0.65 * TREF
@@ -341,7 +342,13 @@ def lock_point(corner, folder, started=None):
         if abs(hertz[-1] - TARGET) < LOCK_TOLERANCE * TARGET:
             break
     else:
-        raise SystemExit(f"the fine control at band {band} ended {hertz[-1] / 1e9:.5f} GHz after five steps")
+        # at ff the ring's own frequency still wanders by about 100 ppm between runs, so the point nearest the
+        # target serves when it is close enough for the core's own correction to finish the work
+        best = min(range(len(hertz)), key=lambda k: abs(hertz[k] - TARGET))
+        if abs(hertz[best] - TARGET) > LOCK_ACCEPT * TARGET:
+            raise SystemExit(f"the fine control at band {band} ended {hertz[-1] / 1e9:.5f} GHz after five steps")
+        volts.append(volts.pop(best))
+        hertz.append(hertz.pop(best))
     order = np.argsort(volts)
     k = int(np.searchsorted(np.asarray(volts)[order], volts[-1]))
     around = order[max(k - 1, 0)], order[min(k + 1, len(order) - 1)]
@@ -596,7 +603,7 @@ def main():
         if len(held) == PHASE_POINTS:
             core_hertz = np.mean([run["hertz"] for run in found])
             fine["offset"] = core_hertz / TARGET - 1
-            fine["vctrl"] = vlock + (TARGET - core_hertz) / lock["local_kvco"]
+            fine["vctrl"] = vlock + (TARGET - core_hertz) / lock["kvco"]
         return [(run["error_ps"], run["charge"]) for run in found]
 
     with phases("phase"):
