@@ -159,7 +159,7 @@ The least bandwidth and the greatest peaking sit at ratio 14 with `vctrl` at 25%
 
 ## Closed loop
 
-The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. The settling run then starts the whole core on transistors at ratio 16 from a 30 ps phase error against the locked phase, at pump gain code 1, and lasts 40 reference cycles at 200 steps a ring cycle. The held figures are taken over its last 20 cycles. Spur and deterministic jitter come from this noiseless run before any trim. The model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is the agreement. The tt and ss figures come from `signoff sim signoff/pll.toml loop --corner X` runs of the bench as it stood before its last change, with a 1.5 ns lead and a 3 ns settle of the ring's own run (schematic). At ff that bench started the core about 0.13% fast and the loop slipped a cycle (settled error 89.8 ps, one count error), so the lead is now 4.5 ns and the ring's run settles for 6 ns; runs of the final bench at tt, ss and ff were still going when this was written, and the CI run on the submitted build gives the figures that count.
+The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. The settling run then starts the whole core on transistors at ratio 16 from a 30 ps phase error against the locked phase, at pump gain code 1, and lasts 40 reference cycles at 200 steps a ring cycle. The held figures are taken over its last 20 cycles. Spur and deterministic jitter come from this noiseless run before any trim. The model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is the agreement. The tt and ss figures come from `signoff sim signoff/pll.toml loop --corner X` runs of the bench as it stood before its last change, with a 1.5 ns lead and a 3 ns settle of the ring's own run (schematic). At ff that bench started the core about 0.13% fast and the loop slipped a cycle (settled error 89.8 ps, one count error), because the ring in the core starts about 40% slow at ff and settles with a 0.8 ns time constant, which biased the core frequency that the bench measured. The lead is now 4.5 ns, the ring's own run settles for 6 ns, the core's frequency is read over the last four periods of each held run, and the core is corrected by the chord gain. Runs of this final bench at tt, ss and ff were still going when this was written, so the CI run on the submitted build gives the loop figures that count.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
