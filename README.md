@@ -28,13 +28,13 @@ Each row of the specification with its limit and its figure at tt, ss and ff. Th
 | Band overlap (band steps) | at least 0.333 | 2.07 | 1.98 | 1.67 | `ring`, schematic |
 | Local Kvco, greatest over least (project row) | at most 1.4 | 1.19 | 1.16 | 1.28 | `ring`, schematic |
 | Finder band error, finder cycles, mismatch | 1.5%, 12 cycles | not built on transistors | | | `signoff/pending` |
-| Phase error at the end of the settling run (ps) | at most 5 | 3.21 | 3.06 | see Closed loop | `loop`, schematic |
-| Largest phase error over the last 20 cycles (ps) | at most 5 | 3.47 | 3.06 | see Closed loop | `loop`, schematic |
+| Phase error at the end of the settling run (ps) | at most 5 | 2.72 | 3.06 | see Closed loop | `loop`, schematic |
+| Largest phase error over the last 20 cycles (ps) | at most 5 | 2.98 | 3.06 | see Closed loop | `loop`, schematic |
 | Count errors over the last 20 cycles | 0 | 0 | 0 | see Closed loop | `loop`, schematic |
-| Reference spur (dBc) | at most −33 | −73.5 | −81.8 | see Closed loop | `loop`, schematic |
-| Deterministic jitter (ps p-p) | at most 6 | 0.87 | 0.70 | see Closed loop | `loop`, schematic |
+| Reference spur (dBc) | at most −33 | −74.3 | −81.8 | see Closed loop | `loop`, schematic |
+| Deterministic jitter (ps p-p) | at most 6 | 0.86 | 0.70 | see Closed loop | `loop`, schematic |
 | Power at 4 GHz (mW) | at most 20 at tt | 1.74 | | | `loop`, schematic |
-| Model against transistors on a 30 ps step (%) | at most 20 | 7.8 | 17.2 | see Closed loop | `loop`, model and schematic |
+| Model against transistors on a 30 ps step (%) | at most 20 | 3.9 | 17.2 | see Closed loop | `loop`, model and schematic |
 | Least closed-loop bandwidth (MHz) | at least 4 | 5.97 | 6.19 | 4.62 | `model`, model |
 | Greatest closed-loop bandwidth (MHz) | at most 20 | 14.66 | 13.92 | 13.69 | `model`, model |
 | Greatest peaking (dB) | at most 2 | 1.48 | 1.45 | 1.81 | `model`, model |
@@ -159,27 +159,27 @@ The least bandwidth and the greatest peaking sit at ratio 14 with `vctrl` at 25%
 
 ## Closed loop
 
-The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. The settling run then starts the whole core on transistors at ratio 16 from a 30 ps phase error against the locked phase, at pump gain code 1, and lasts 40 reference cycles at 200 steps a ring cycle. The held figures are taken over its last 20 cycles. Spur and deterministic jitter come from this noiseless run before any trim. The model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is the agreement. The ss figures come from `signoff sim signoff/pll.toml loop --corner ss` with the final bench, and the tt figures from a run of the bench before its last change, with a 1.5 ns lead and a 3 ns settle of the ring's own run (schematic). At ff that bench started the core about 0.13% fast and the loop slipped a cycle (settled error 89.8 ps, one count error), because the ring in the core starts about 40% slow at ff and settles with a 0.8 ns time constant, which biased the core frequency that the bench measured. The lead is now 4.5 ns, the ring's own run settles for 6 ns, the core's frequency is read over the last four periods of each held run, and the core is corrected by the chord gain. With this final bench the ss run meets every loop row (61.7 minutes wall); its runs at tt and ff were still going when this was written, so the CI run on the submitted build gives the loop figures that count.
+The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. The settling run then starts the whole core on transistors at ratio 16 from a 30 ps phase error against the locked phase, at pump gain code 1, and lasts 40 reference cycles at 200 steps a ring cycle. The held figures are taken over its last 20 cycles. Spur and deterministic jitter come from this noiseless run before any trim. The model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is the agreement. The tt and ss figures come from `signoff sim signoff/pll.toml loop --corner X` with the final bench (schematic). At ff that bench started the core about 0.13% fast and the loop slipped a cycle (settled error 89.8 ps, one count error), because the ring in the core starts about 40% slow at ff and settles with a 0.8 ns time constant, which biased the core frequency that the bench measured. The lead is now 4.5 ns, the ring's own run settles for 6 ns, the core's frequency is read over the last four periods of each held run, and the core is corrected by the chord gain. With this final bench the tt and ss runs meet every loop row (63.4 and 61.7 minutes wall); its ff run was still going when this was written, so the CI run on the submitted build gives the ff figures.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| Band and `vctrl` in the core (V) | 59, 0.3671 | 18, 0.3311 | |
-| Core against the ring alone before and after the `vctrl` correction (ppm) | −134, 2 | −145, −5 | |
+| Band and `vctrl` in the core (V) | 59, 0.3669 | 18, 0.3311 | |
+| Core against the ring alone before and after the `vctrl` correction (ppm) | −119, 0 | −145, −5 | |
 | Kvco at lock (MHz/V) | 294 | 337 | |
-| Locked phase (ps) | −38.8 | −56.1 | |
+| Locked phase (ps) | −39.0 | −56.1 | |
 | Pump charge a cycle per ps of error, code 1 (fC/ps) | 0.112 | 0.076 | |
-| Phase error at the first reference edge (ps) | 28.7 | 28.3 | |
-| Phase error at the end of the run (ps) | 3.21 | 3.06 | at most 5 |
-| Largest phase error over the last 20 cycles (ps) | 3.47 | 3.06 | at most 5 |
+| Phase error at the first reference edge (ps) | 28.0 | 28.3 | |
+| Phase error at the end of the run (ps) | 2.72 | 3.06 | at most 5 |
+| Largest phase error over the last 20 cycles (ps) | 2.98 | 3.06 | at most 5 |
 | Cycles of the last 20 without 16 output edges | 0 | 0 | 0 |
-| Reference spur from TIE (dBc) | −73.5 | −81.8 | at most −33 |
-| Reference spur from the output spectrum (dBc) | −81.8 | −83.1 | |
-| Deterministic jitter, TIE peak to peak (ps) | 0.87 | 0.70 | at most 6 |
+| Reference spur from TIE (dBc) | −74.3 | −81.8 | at most −33 |
+| Reference spur from the output spectrum (dBc) | −86.3 | −83.1 | |
+| Deterministic jitter, TIE peak to peak (ps) | 0.86 | 0.70 | at most 6 |
 | Supply power (mW) | 1.74 | 1.17 | at most 20 at tt |
-| Largest difference of model and transistors, share of the step (%) | 7.8 | 17.2 | at most 20 |
-| Fitted tail: asymptote (ps), time constant (ns), against R·C1 (ns) | −3.5, 18.5, 188 | 3.1, 6.9, 259 | |
-| CPU time a reference cycle, one core (s) | 75 | 70 | |
-| CPU time: lock point, locked phase, settling run (min) | 2.2, 13.6, 51.2 | 3.6, 22.0, 48.4 | |
+| Largest difference of model and transistors, share of the step (%) | 3.9 | 17.2 | at most 20 |
+| Fitted tail: asymptote (ps), time constant (ns), against R·C1 (ns) | −3.0, 18.6, 188 | 3.1, 6.9, 259 | |
+| CPU time a reference cycle, one core (s) | 72 | 70 | |
+| CPU time: lock point, locked phase, settling run (min) | 3.3, 22.8, 49.7 | 3.6, 22.0, 48.4 | |
 
 The lock transient at tt, transistors against the model, is in `doc/plots/lock_transient_tt.png` (the tt run above). The fitted tail is one exponential from cycle 10, which follows the fast settling and the undershoot rather than the R·C1 doublet, because the run of 160 ns is shorter than R·C1. Random jitter is not estimated yet.
 
@@ -190,9 +190,9 @@ The lock transient at tt, transistors against the model, is in `doc/plots/lock_t
 | `ring` | 10.9 to 13.8 | 20.3 to 22.2 | 40 | clean-clone CI run, niced beside the loop bench |
 | `model` | 6.6 to 7.1 | 6.0 to 15.9 | 30 | clean-clone CI run |
 | `logic` | 1.3 (no corners) | 1.6 | 10 | clean-clone CI run |
-| `loop` | 64 to 67 (tt, ss) | 57 to 60 (tt, ss) | 130 | `signoff sim` runs with the 1.5 ns lead |
+| `loop` | 74 to 76 (tt, ss) | 62 to 63 (tt, ss) | 130 | `signoff sim` runs of the final bench |
 
-The whole settling run on transistors takes 48 to 51 minutes of one core at tt and ss, over the 30-minute aim, and is longer at ff, so the loop bench sets the length of the CI run. The clean-clone CI run of this build before the loop bench's last change was stopped after 63 minutes, once its ss loop run had missed the settled-error row (5.32 ps); no clean-clone run of the final build finished in this session, so its wall time is not measured. From the bench times above it is expected near 85 minutes on 8 cores, over the 75-minute aim, and the plan's two-run arrangement stands in `signoff/pending`.
+The whole settling run on transistors takes 48 to 50 minutes of one core at tt and ss, over the 30-minute aim, and is longer at ff, so the loop bench sets the length of the CI run. The clean-clone CI run of this build before the loop bench's last change was stopped after 63 minutes, once its ss loop run had missed the settled-error row (5.32 ps); no clean-clone run of the final build finished in this session, so its wall time is not measured. From the bench times above it is expected near 85 minutes on 8 cores, over the 75-minute aim, and the plan's two-run arrangement stands in `signoff/pending`.
 
 ## Layout of the project
 
