@@ -1,3 +1,33 @@
+.subckt tspc_counter_flop vdd vss clock enable d q q_b
+
+* sample, open while the clock is low
+Nsample_data_p sample_up d vdd vdd pmos_rvt l=20n nfin=1
+Nsample_clock_p sample clock sample_up vdd pmos_rvt l=20n nfin=1
+Nsample_data_n sample d vss vss nmos_rvt l=20n nfin=1
+
+* precharge and evaluate
+Nprecharge precharge clock vdd vdd pmos_rvt l=20n nfin=1
+* 2 fins: precharge must fall before q_b dips through its own stack on the rising clock
+Nevaluate_data precharge sample evaluate_down vss nmos_rvt l=20n nfin=2
+Nevaluate_clock evaluate_down clock vss vss nmos_rvt l=20n nfin=2
+
+* output stage
+* the clocked device sits next to q_b, so that a floating q_b never shares charge with hold_down while the clock is low
+Nhold_p q_b precharge vdd vdd pmos_rvt l=20n nfin=1
+Nhold_clock q_b clock hold_down vss nmos_rvt l=20n nfin=1
+Nhold_data hold_down precharge vss vss nmos_rvt l=20n nfin=1
+Nclear q_b enable vdd vdd pmos_rvt l=20n nfin=1
+Nout_p q q_b vdd vdd pmos_rvt l=20n nfin=1
+Nout_n q q_b vss vss nmos_rvt l=20n nfin=1
+
+* wire loads
+Cw_sample_up sample_up vss {cwire}
+Cw_sample sample vss {cwire}
+Cw_precharge precharge vss {cwire}
+Cw_evaluate_down evaluate_down vss {cwire}
+Cw_hold_down hold_down vss {cwire}
+.ends tspc_counter_flop
+
 .subckt tspc_counter vdd vss tdc0 ref_clk cnt_en
 + count7 count6 count5 count4 count3 count2 count1 count0
 
@@ -10,11 +40,12 @@ Nrise_gate_tdc0_p rise_gated tdc0 vdd vdd pmos_rvt l=20n nfin=2
 Nrise_gate_cnt_en_p rise_gated cnt_en vdd vdd pmos_rvt l=20n nfin=2
 Nrise_gate_tdc0_n rise_gated tdc0 rise_gate_stack vss nmos_rvt l=20n nfin=2
 Nrise_gate_cnt_en_n rise_gate_stack cnt_en vss vss nmos_rvt l=20n nfin=2
-* 4 fins: 25 clocked gates on each phase of the rising clock
+* 4 fins: 41 fins of gates on the rising clock
 Nrise_driver_p rise rise_gated vdd vdd pmos_rvt l=20n nfin=4
 Nrise_driver_n rise rise_gated vss vss nmos_rvt l=20n nfin=4
-Nrise_b_driver_p rise_b rise vdd vdd pmos_rvt l=20n nfin=4
-Nrise_b_driver_n rise_b rise vss vss nmos_rvt l=20n nfin=4
+* 1 fin: only the rising synchroniser takes the complement
+Nrise_b_driver_p rise_b rise vdd vdd pmos_rvt l=20n nfin=1
+Nrise_b_driver_n rise_b rise vss vss nmos_rvt l=20n nfin=1
 * the falling clock is buffered twice, so that both synchronisers close three gates after their tdc0 edge
 Nfall_gate_tdc0_p fall_gate_stack tdc0 vdd vdd pmos_rvt l=20n nfin=2
 Nfall_gate_enable_b_p fall_gated enable_b fall_gate_stack vdd pmos_rvt l=20n nfin=2
@@ -36,119 +67,28 @@ Nref_late_p ref_late_b ref_delayed vdd vdd pmos_rvt l=20n nfin=1
 Nref_late_n ref_late_b ref_delayed vss vss nmos_rvt l=20n nfin=1
 
 * state register
-* cnt_en low clears every flop and latch, so the count reads zero and the powered-down state is unique
+* TSPC flops on the gated rising clock, so every dynamic node is refreshed within one ring cycle while counting
+* cnt_en low stops the clock and clears every flop and latch, so the count reads zero and the powered-down state is unique
 * a maximal-length sequence of period 127 from the cleared state, so no carry ripples and the logic maps count7..1 to rising edges by table
-Nstate0_master_data_p state0_master_up feedback vdd vdd pmos_rvt l=20n nfin=1
-Nstate0_master_clock_p state0_master rise state0_master_up vdd pmos_rvt l=20n nfin=1
-Nstate0_master_clock_n state0_master rise_b state0_master_down vss nmos_rvt l=20n nfin=1
-Nstate0_master_data_n state0_master_down feedback vss vss nmos_rvt l=20n nfin=1
-Nstate0_slave_data_p state0_slave_up state0_master vdd vdd pmos_rvt l=20n nfin=1
-Nstate0_slave_clock_p state0_slave rise_b state0_slave_up vdd pmos_rvt l=20n nfin=1
-Nstate0_slave_clock_n state0_slave rise state0_slave_down vss nmos_rvt l=20n nfin=1
-Nstate0_slave_data_n state0_slave_down state0_master vss vss nmos_rvt l=20n nfin=1
-Nstate0_out_p state0 state0_slave vdd vdd pmos_rvt l=20n nfin=1
-Nstate0_out_n state0 state0_slave vss vss nmos_rvt l=20n nfin=1
-Nstate0_keep_data_p state0_keep_up state0 vdd vdd pmos_rvt l=20n nfin=1
-Nstate0_keep_clock_p state0_slave rise state0_keep_up vdd pmos_rvt l=20n nfin=1
-Nstate0_keep_clock_n state0_slave rise_b state0_keep_down vss nmos_rvt l=20n nfin=1
-Nstate0_keep_data_n state0_keep_down state0 vss vss nmos_rvt l=20n nfin=1
-Nstate0_clear state0_slave cnt_en vdd vdd pmos_rvt l=20n nfin=1
-Nstate1_master_data_p state1_master_up state0 vdd vdd pmos_rvt l=20n nfin=1
-Nstate1_master_clock_p state1_master rise state1_master_up vdd pmos_rvt l=20n nfin=1
-Nstate1_master_clock_n state1_master rise_b state1_master_down vss nmos_rvt l=20n nfin=1
-Nstate1_master_data_n state1_master_down state0 vss vss nmos_rvt l=20n nfin=1
-Nstate1_slave_data_p state1_slave_up state1_master vdd vdd pmos_rvt l=20n nfin=1
-Nstate1_slave_clock_p state1_slave rise_b state1_slave_up vdd pmos_rvt l=20n nfin=1
-Nstate1_slave_clock_n state1_slave rise state1_slave_down vss nmos_rvt l=20n nfin=1
-Nstate1_slave_data_n state1_slave_down state1_master vss vss nmos_rvt l=20n nfin=1
-Nstate1_out_p state1 state1_slave vdd vdd pmos_rvt l=20n nfin=1
-Nstate1_out_n state1 state1_slave vss vss nmos_rvt l=20n nfin=1
-Nstate1_keep_data_p state1_keep_up state1 vdd vdd pmos_rvt l=20n nfin=1
-Nstate1_keep_clock_p state1_slave rise state1_keep_up vdd pmos_rvt l=20n nfin=1
-Nstate1_keep_clock_n state1_slave rise_b state1_keep_down vss nmos_rvt l=20n nfin=1
-Nstate1_keep_data_n state1_keep_down state1 vss vss nmos_rvt l=20n nfin=1
-Nstate1_clear state1_slave cnt_en vdd vdd pmos_rvt l=20n nfin=1
-Nstate2_master_data_p state2_master_up state1 vdd vdd pmos_rvt l=20n nfin=1
-Nstate2_master_clock_p state2_master rise state2_master_up vdd pmos_rvt l=20n nfin=1
-Nstate2_master_clock_n state2_master rise_b state2_master_down vss nmos_rvt l=20n nfin=1
-Nstate2_master_data_n state2_master_down state1 vss vss nmos_rvt l=20n nfin=1
-Nstate2_slave_data_p state2_slave_up state2_master vdd vdd pmos_rvt l=20n nfin=1
-Nstate2_slave_clock_p state2_slave rise_b state2_slave_up vdd pmos_rvt l=20n nfin=1
-Nstate2_slave_clock_n state2_slave rise state2_slave_down vss nmos_rvt l=20n nfin=1
-Nstate2_slave_data_n state2_slave_down state2_master vss vss nmos_rvt l=20n nfin=1
-Nstate2_out_p state2 state2_slave vdd vdd pmos_rvt l=20n nfin=1
-Nstate2_out_n state2 state2_slave vss vss nmos_rvt l=20n nfin=1
-Nstate2_keep_data_p state2_keep_up state2 vdd vdd pmos_rvt l=20n nfin=1
-Nstate2_keep_clock_p state2_slave rise state2_keep_up vdd pmos_rvt l=20n nfin=1
-Nstate2_keep_clock_n state2_slave rise_b state2_keep_down vss nmos_rvt l=20n nfin=1
-Nstate2_keep_data_n state2_keep_down state2 vss vss nmos_rvt l=20n nfin=1
-Nstate2_clear state2_slave cnt_en vdd vdd pmos_rvt l=20n nfin=1
-Nstate3_master_data_p state3_master_up state2 vdd vdd pmos_rvt l=20n nfin=1
-Nstate3_master_clock_p state3_master rise state3_master_up vdd pmos_rvt l=20n nfin=1
-Nstate3_master_clock_n state3_master rise_b state3_master_down vss nmos_rvt l=20n nfin=1
-Nstate3_master_data_n state3_master_down state2 vss vss nmos_rvt l=20n nfin=1
-Nstate3_slave_data_p state3_slave_up state3_master vdd vdd pmos_rvt l=20n nfin=1
-Nstate3_slave_clock_p state3_slave rise_b state3_slave_up vdd pmos_rvt l=20n nfin=1
-Nstate3_slave_clock_n state3_slave rise state3_slave_down vss nmos_rvt l=20n nfin=1
-Nstate3_slave_data_n state3_slave_down state3_master vss vss nmos_rvt l=20n nfin=1
-Nstate3_out_p state3 state3_slave vdd vdd pmos_rvt l=20n nfin=1
-Nstate3_out_n state3 state3_slave vss vss nmos_rvt l=20n nfin=1
-Nstate3_keep_data_p state3_keep_up state3 vdd vdd pmos_rvt l=20n nfin=1
-Nstate3_keep_clock_p state3_slave rise state3_keep_up vdd pmos_rvt l=20n nfin=1
-Nstate3_keep_clock_n state3_slave rise_b state3_keep_down vss nmos_rvt l=20n nfin=1
-Nstate3_keep_data_n state3_keep_down state3 vss vss nmos_rvt l=20n nfin=1
-Nstate3_clear state3_slave cnt_en vdd vdd pmos_rvt l=20n nfin=1
-Nstate4_master_data_p state4_master_up state3 vdd vdd pmos_rvt l=20n nfin=1
-Nstate4_master_clock_p state4_master rise state4_master_up vdd pmos_rvt l=20n nfin=1
-Nstate4_master_clock_n state4_master rise_b state4_master_down vss nmos_rvt l=20n nfin=1
-Nstate4_master_data_n state4_master_down state3 vss vss nmos_rvt l=20n nfin=1
-Nstate4_slave_data_p state4_slave_up state4_master vdd vdd pmos_rvt l=20n nfin=1
-Nstate4_slave_clock_p state4_slave rise_b state4_slave_up vdd pmos_rvt l=20n nfin=1
-Nstate4_slave_clock_n state4_slave rise state4_slave_down vss nmos_rvt l=20n nfin=1
-Nstate4_slave_data_n state4_slave_down state4_master vss vss nmos_rvt l=20n nfin=1
-Nstate4_out_p state4 state4_slave vdd vdd pmos_rvt l=20n nfin=1
-Nstate4_out_n state4 state4_slave vss vss nmos_rvt l=20n nfin=1
-Nstate4_keep_data_p state4_keep_up state4 vdd vdd pmos_rvt l=20n nfin=1
-Nstate4_keep_clock_p state4_slave rise state4_keep_up vdd pmos_rvt l=20n nfin=1
-Nstate4_keep_clock_n state4_slave rise_b state4_keep_down vss nmos_rvt l=20n nfin=1
-Nstate4_keep_data_n state4_keep_down state4 vss vss nmos_rvt l=20n nfin=1
-Nstate4_clear state4_slave cnt_en vdd vdd pmos_rvt l=20n nfin=1
-Nstate5_master_data_p state5_master_up state4 vdd vdd pmos_rvt l=20n nfin=1
-Nstate5_master_clock_p state5_master rise state5_master_up vdd pmos_rvt l=20n nfin=1
-Nstate5_master_clock_n state5_master rise_b state5_master_down vss nmos_rvt l=20n nfin=1
-Nstate5_master_data_n state5_master_down state4 vss vss nmos_rvt l=20n nfin=1
-Nstate5_slave_data_p state5_slave_up state5_master vdd vdd pmos_rvt l=20n nfin=1
-Nstate5_slave_clock_p state5_slave rise_b state5_slave_up vdd pmos_rvt l=20n nfin=1
-Nstate5_slave_clock_n state5_slave rise state5_slave_down vss nmos_rvt l=20n nfin=1
-Nstate5_slave_data_n state5_slave_down state5_master vss vss nmos_rvt l=20n nfin=1
-Nstate5_out_p state5 state5_slave vdd vdd pmos_rvt l=20n nfin=1
-Nstate5_out_n state5 state5_slave vss vss nmos_rvt l=20n nfin=1
-Nstate5_keep_data_p state5_keep_up state5 vdd vdd pmos_rvt l=20n nfin=1
-Nstate5_keep_clock_p state5_slave rise state5_keep_up vdd pmos_rvt l=20n nfin=1
-Nstate5_keep_clock_n state5_slave rise_b state5_keep_down vss nmos_rvt l=20n nfin=1
-Nstate5_keep_data_n state5_keep_down state5 vss vss nmos_rvt l=20n nfin=1
-Nstate5_clear state5_slave cnt_en vdd vdd pmos_rvt l=20n nfin=1
-Nstate6_master_data_p state6_master_up state5 vdd vdd pmos_rvt l=20n nfin=1
-Nstate6_master_clock_p state6_master rise state6_master_up vdd pmos_rvt l=20n nfin=1
-Nstate6_master_clock_n state6_master rise_b state6_master_down vss nmos_rvt l=20n nfin=1
-Nstate6_master_data_n state6_master_down state5 vss vss nmos_rvt l=20n nfin=1
-Nstate6_slave_data_p state6_slave_up state6_master vdd vdd pmos_rvt l=20n nfin=1
-Nstate6_slave_clock_p state6_slave rise_b state6_slave_up vdd pmos_rvt l=20n nfin=1
-Nstate6_slave_clock_n state6_slave rise state6_slave_down vss nmos_rvt l=20n nfin=1
-Nstate6_slave_data_n state6_slave_down state6_master vss vss nmos_rvt l=20n nfin=1
-Nstate6_out_p state6 state6_slave vdd vdd pmos_rvt l=20n nfin=1
-Nstate6_out_n state6 state6_slave vss vss nmos_rvt l=20n nfin=1
-Nstate6_keep_data_p state6_keep_up state6 vdd vdd pmos_rvt l=20n nfin=1
-Nstate6_keep_clock_p state6_slave rise state6_keep_up vdd pmos_rvt l=20n nfin=1
-Nstate6_keep_clock_n state6_slave rise_b state6_keep_down vss nmos_rvt l=20n nfin=1
-Nstate6_keep_data_n state6_keep_down state6 vss vss nmos_rvt l=20n nfin=1
-Nstate6_clear state6_slave cnt_en vdd vdd pmos_rvt l=20n nfin=1
+* each flop takes the previous one's complement, so that state k+1 becomes the inverse of state k
+Xstate0 vdd vss rise cnt_en feedback state0 state0_b tspc_counter_flop
+Xstate1 vdd vss rise cnt_en state0_b state1 state1_b tspc_counter_flop
+Xstate2 vdd vss rise cnt_en state1_b state2 state2_b tspc_counter_flop
+Xstate3 vdd vss rise cnt_en state2_b state3 state3_b tspc_counter_flop
+Xstate4 vdd vss rise cnt_en state3_b state4 state4_b tspc_counter_flop
+Xstate5 vdd vss rise cnt_en state4_b state5 state5_b tspc_counter_flop
+Xstate6 vdd vss rise cnt_en state5_b state6 state6_b tspc_counter_flop
 
 * feedback
-Nfeedback_state6_n feedback state5 state6 vss nmos_rvt l=20n nfin=1
-Nfeedback_state6_p feedback state5_slave state6 vdd pmos_rvt l=20n nfin=1
-Nfeedback_slave6_n feedback state5_slave state6_slave vss nmos_rvt l=20n nfin=1
-Nfeedback_slave6_p feedback state5 state6_slave vdd pmos_rvt l=20n nfin=1
+* state5 xor state6
+Nfeedback_invert5_p state5_inverted state5 vdd vdd pmos_rvt l=20n nfin=1
+Nfeedback_invert5_n state5_inverted state5 vss vss nmos_rvt l=20n nfin=1
+Nfeedback_invert6_p state6_inverted state6 vdd vdd pmos_rvt l=20n nfin=1
+Nfeedback_invert6_n state6_inverted state6 vss vss nmos_rvt l=20n nfin=1
+Nfeedback_state6_n feedback state5_inverted state6 vss nmos_rvt l=20n nfin=1
+Nfeedback_state6_p feedback state5 state6 vdd pmos_rvt l=20n nfin=1
+Nfeedback_inverted6_n feedback state5 state6_inverted vss nmos_rvt l=20n nfin=1
+Nfeedback_inverted6_p feedback state5_inverted state6_inverted vdd pmos_rvt l=20n nfin=1
 
 * reference synchronisers
 * a reference on a tdc0 edge can leave the first flop undecided, so the snapshot waits for the second, one ring cycle later
@@ -353,69 +293,22 @@ Cw_ref_b ref_b vss {cwire}
 Cw_ref_gate_stack ref_gate_stack vss {cwire}
 Cw_ref_delayed ref_delayed vss {cwire}
 Cw_ref_late_b ref_late_b vss {cwire}
-Cw_state0_master state0_master vss {cwire}
-Cw_state0_slave state0_slave vss {cwire}
-Cw_state0_master_up state0_master_up vss {cwire}
-Cw_state0_master_down state0_master_down vss {cwire}
-Cw_state0_slave_up state0_slave_up vss {cwire}
-Cw_state0_slave_down state0_slave_down vss {cwire}
-Cw_state0_keep_up state0_keep_up vss {cwire}
-Cw_state0_keep_down state0_keep_down vss {cwire}
 Cw_state0 state0 vss {cwire}
-Cw_state1_master state1_master vss {cwire}
-Cw_state1_slave state1_slave vss {cwire}
-Cw_state1_master_up state1_master_up vss {cwire}
-Cw_state1_master_down state1_master_down vss {cwire}
-Cw_state1_slave_up state1_slave_up vss {cwire}
-Cw_state1_slave_down state1_slave_down vss {cwire}
-Cw_state1_keep_up state1_keep_up vss {cwire}
-Cw_state1_keep_down state1_keep_down vss {cwire}
+Cw_state0_b state0_b vss {cwire}
 Cw_state1 state1 vss {cwire}
-Cw_state2_master state2_master vss {cwire}
-Cw_state2_slave state2_slave vss {cwire}
-Cw_state2_master_up state2_master_up vss {cwire}
-Cw_state2_master_down state2_master_down vss {cwire}
-Cw_state2_slave_up state2_slave_up vss {cwire}
-Cw_state2_slave_down state2_slave_down vss {cwire}
-Cw_state2_keep_up state2_keep_up vss {cwire}
-Cw_state2_keep_down state2_keep_down vss {cwire}
+Cw_state1_b state1_b vss {cwire}
 Cw_state2 state2 vss {cwire}
-Cw_state3_master state3_master vss {cwire}
-Cw_state3_slave state3_slave vss {cwire}
-Cw_state3_master_up state3_master_up vss {cwire}
-Cw_state3_master_down state3_master_down vss {cwire}
-Cw_state3_slave_up state3_slave_up vss {cwire}
-Cw_state3_slave_down state3_slave_down vss {cwire}
-Cw_state3_keep_up state3_keep_up vss {cwire}
-Cw_state3_keep_down state3_keep_down vss {cwire}
+Cw_state2_b state2_b vss {cwire}
 Cw_state3 state3 vss {cwire}
-Cw_state4_master state4_master vss {cwire}
-Cw_state4_slave state4_slave vss {cwire}
-Cw_state4_master_up state4_master_up vss {cwire}
-Cw_state4_master_down state4_master_down vss {cwire}
-Cw_state4_slave_up state4_slave_up vss {cwire}
-Cw_state4_slave_down state4_slave_down vss {cwire}
-Cw_state4_keep_up state4_keep_up vss {cwire}
-Cw_state4_keep_down state4_keep_down vss {cwire}
+Cw_state3_b state3_b vss {cwire}
 Cw_state4 state4 vss {cwire}
-Cw_state5_master state5_master vss {cwire}
-Cw_state5_slave state5_slave vss {cwire}
-Cw_state5_master_up state5_master_up vss {cwire}
-Cw_state5_master_down state5_master_down vss {cwire}
-Cw_state5_slave_up state5_slave_up vss {cwire}
-Cw_state5_slave_down state5_slave_down vss {cwire}
-Cw_state5_keep_up state5_keep_up vss {cwire}
-Cw_state5_keep_down state5_keep_down vss {cwire}
+Cw_state4_b state4_b vss {cwire}
 Cw_state5 state5 vss {cwire}
-Cw_state6_master state6_master vss {cwire}
-Cw_state6_slave state6_slave vss {cwire}
-Cw_state6_master_up state6_master_up vss {cwire}
-Cw_state6_master_down state6_master_down vss {cwire}
-Cw_state6_slave_up state6_slave_up vss {cwire}
-Cw_state6_slave_down state6_slave_down vss {cwire}
-Cw_state6_keep_up state6_keep_up vss {cwire}
-Cw_state6_keep_down state6_keep_down vss {cwire}
+Cw_state5_b state5_b vss {cwire}
 Cw_state6 state6 vss {cwire}
+Cw_state6_b state6_b vss {cwire}
+Cw_state5_inverted state5_inverted vss {cwire}
+Cw_state6_inverted state6_inverted vss {cwire}
 Cw_feedback feedback vss {cwire}
 Cw_sync_fall_master sync_fall_master vss {cwire}
 Cw_sync_fall_slave sync_fall_slave vss {cwire}
