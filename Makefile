@@ -63,10 +63,15 @@ bench-support: setup
 	  $(BLOCK) support_comp $$corner --cells window_comp,loop_filter --deck benches/support_comp.sp || exit 1; \
 	done
 
+TDC := --cells tdc_flops,tspc_counter --command "$(PYTHON) benches/tdc.py"
+
+# every corner, then ss cold and ff hot at the low supply
 bench-tdc: setup
 	for corner in tt ss ff; do \
-	  $(BLOCK) tdc $$corner --cells tdc_flops,tspc_counter --command "$(PYTHON) benches/tdc.py" || exit 1; \
+	  $(BLOCK) tdc $$corner $(TDC) || exit 1; \
 	done
+	$(BLOCK) tdc ss --temp -40 $(TDC)
+	$(BLOCK) tdc ff --temp 125 --vdd 0.665 $(TDC)
 
 clean:
 	rm -rf build

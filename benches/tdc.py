@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,13 +14,21 @@ sys.path.insert(0, str(ROOT))
 from pll.measure import crossings, read_wrdata  # noqa: E402
 from pll.ngspice import SimulationError, corner_files, header_value, measures, run  # noqa: E402
 
-RING_PERIOD = 250e-12
 PHASE_EDGE = 25e-12
 REF_EDGE = 20e-12
-FINE_STEP = 3e-12
-FINE_SPAN = 18e-12
+GAP_CYCLES = 4
+MIN_GAP = 0.4e-9
+COARSE = 16
+FINE_POINTS = 9
+FINE_STEP = 4e-12
 FINE_CENTRE = -20e-12
+STEPS_PER_CYCLE = 100
 STATES = 127
+
+# the ring's ends in GHz that the finder can meet at each process, from the ring bench with about 3% added;
+# the slow end is the slowest ring of any corner, because a slow ring holds the dynamic nodes longest
+SLOW_GHZ = 2.0
+FAST_GHZ = {"tt": 7.0, "ss": 5.6, "ff": 9.9}
 GATED_PHASE = "00001111"
 GATED_COUNT = "00000000"
 PHASES = [f"phase{k}" for k in range(7, -1, -1)]
@@ -131,12 +140,12 @@ def digital(value, vdd):
 
 # decks
 
-def phase_sources():
+def phase_sources(period):
     lines = []
     for k in range(8):
-        start = k * RING_PERIOD / 8 + RING_PERIOD / 2 - PHASE_EDGE / 2
+        start = k * period / 8 + period / 2 - PHASE_EDGE / 2
         lines += [f"Vphase{k} source{k} 0 pulse(0 {{vdd}} {start:.6g} {PHASE_EDGE:.3g} {PHASE_EDGE:.3g} "
-                  f"{RING_PERIOD / 2 - PHASE_EDGE:.6g} {RING_PERIOD:.6g})",
+                  f"{period / 2 - PHASE_EDGE:.6g} {period:.6g})",
                   f"Rphase{k} source{k} drive{k} {{100*rscale}}",
                   f"Xphase{k} vdd 0 drive{k} tdc{k} tdc_bench_buffer nf=4",
                   f"Cload{k} tdc{k} 0 {{1f*cscale}}",
@@ -144,13 +153,15 @@ def phase_sources():
     return "\n".join(lines)
 
 
-def deck(header, netlist, rises, highs, enable, stop, windows):
+def deck(header, netlist, period, plan):
     ref_points = ["0 0"]
-    for rise, high in zip(rises, highs):
+    for rise, high in zip(plan["rises"], plan["highs"]):
         ref_points += [f"{rise - REF_EDGE / 2:.6e} 0", f"{rise + REF_EDGE / 2:.6e} {{vdd}}",
                        f"{rise + high - REF_EDGE / 2:.6e} {{vdd}}", f"{rise + high + REF_EDGE / 2:.6e} 0"]
+    enable = plan["enable"]
+    step = period / STEPS_PER_CYCLE
     loads = "\n".join(f"Clogic_{name} {name} 0 {{0.3f*cscale}}\nCw_{name} {name} 0 {{cwire}}" for name in PHASES + COUNTS)
-    meters = "\n".join(f"meas tran {name} avg i(Vcell) from={start:.6e} to={end:.6e}" for name, (start, end) in windows.items())
+    meters = "\n".join(f"meas tran {name} avg i(Vcell) from={start:.6e} to={end:.6e}" for name, (start, end) in plan["windows"].items())
     vectors = " ".join(f"v({name})" for name in ["ref_clk"] + PHASES + COUNTS)
     return f"""* tdc flops and counter against an eight-phase source
 .include {header}
@@ -166,7 +177,7 @@ Vdd vdd 0 {{vdd}}
 Vcell vcell 0 {{vdd}}
 
 * eight ring phases through kit inverters, each net loaded as in the taps
-{phase_sources()}
+{phase_sources(period)}
 
 * reference and enables
 Vref ref_source 0 pwl({' '.join(ref_points)})
@@ -182,7 +193,7 @@ Xcounter vcell 0 tdc0 ref_clk enable {' '.join(COUNTS)} tspc_counter
 * logic inputs
 {loads}
 
-.tran 2p {stop:.6e} 0 2p uic
+.tran {step:.4g} {plan["stop"]:.6e} 0 {step:.4g} uic
 .control
 run
 {meters}
@@ -192,31 +203,53 @@ wrdata outputs.txt {vectors}
 """
 
 
-def schedule():
-    """Name, reference rises, high times, enable time, stop time, power windows and gated arrivals of each deck."""
-    t = RING_PERIOD
-    gap = max(3, math.ceil(0.95e-9 / t - 1e-9))
-    fine = int(round(2 * FINE_SPAN / FINE_STEP)) + 1
+def gap_cycles(period):
+    return max(GAP_CYCLES, math.ceil(MIN_GAP / period - 1e-9))
 
-    # gated, one 250 MHz period enabled, even sixteenths of a cycle, then a sweep across a tdc0 falling edge
-    start = math.ceil(7e-9 / t - 1e-9) * t
-    rises = [0.5e-9, 3e-9]
-    rises += [start + i * (gap * t + t / 16) for i in range(16)]
-    first = start + 16 * (gap * t + t / 16) + gap * t + t / 2 + FINE_CENTRE - FINE_SPAN
-    rises += [first + i * (gap * t + FINE_STEP) for i in range(fine)]
-    highs = [1e-9, 2e-9] + [gap * t / 2] * (len(rises) - 2)
-    windows = {"gated_current": (0.25e-9, 2.25e-9), "active_current": (2.75e-9, 6.75e-9)}
-    even = ("even", rises, highs, 2.4e-9, rises[-1] + gap * t, windows, 1)
 
-    # odd sixteenths, then a sweep across the rising edge on which the count wraps, 127 rises after the enable
-    rises = [4 * t + t / 32 + i * (math.ceil(1.5 * gap) * t + t / 16) for i in range(16)]
-    wrap_rise = (STATES + 1) * t + FINE_CENTRE
-    while wrap_rise - (fine // 2 + 1) * (gap * t + FINE_STEP) < rises[-1]:
-        wrap_rise += STATES * t
-    rises += [wrap_rise + (i - fine // 2) * (gap * t + FINE_STEP) for i in range(fine)]
-    highs = [gap * t / 2] * len(rises)
-    odd = ("odd", rises, highs, 1.64 * t, rises[-1] + gap * t, {}, 0)
-    return [even, odd]
+def schedule(period):
+    """Reference rises and high times, enable time, stop time, power windows, and which arrivals are gated or fine sweeps."""
+    t = period
+    gap = gap_cycles(t)
+    half = FINE_POINTS // 2
+
+    # two arrivals with both enables low, then the enables while tdc0 is low
+    gated = [1.25 * t, 5.25 * t]
+    enable = 8.64 * t
+    first_rise = math.ceil(enable / t)
+    windows = {"gated_current": (0.5 * t, 8 * t), "active_current": (enable + t, enable + 6 * t)}
+
+    # sixteenths of a cycle, offset by a thirty-second so that none sits on an edge
+    cursor = (first_rise + 6) * t
+    coarse = [cursor + i * (gap * t + t / 16) + t / 32 for i in range(COARSE)]
+    cursor = (math.ceil(coarse[-1] / t) + gap) * t
+
+    # across the rising edge on which the count wraps, 127 rises after the enable
+    wrap_rise = (first_rise + STATES - 1) * t + FINE_CENTRE
+    wrap = [wrap_rise + (i - half) * (gap * t + FINE_STEP) for i in range(FINE_POINTS)]
+
+    # across a falling edge, before the wrap sweep if it fits there
+    falling = [cursor + half * gap * t + t / 2 + FINE_CENTRE + (i - half) * (gap * t + FINE_STEP) for i in range(FINE_POINTS)]
+    if falling[-1] + gap * t > wrap[0]:
+        cursor = (math.ceil(wrap[-1] / t) + gap) * t
+        falling = [cursor + half * gap * t + t / 2 + FINE_CENTRE + (i - half) * (gap * t + FINE_STEP) for i in range(FINE_POINTS)]
+    if coarse[-1] + gap * t > wrap[0]:
+        raise ValueError(f"the coarse sweep at {1e-9 / t:.2f} GHz runs past the wrap")
+
+    active = sorted(coarse + wrap + falling)
+    rises = gated + active
+    highs = [2 * t, 2 * t] + [gap * t / 2] * len(active)
+    fine = {"falling": [rises.index(r) for r in falling], "wrap": [rises.index(r) for r in wrap]}
+    return {"rises": rises, "highs": highs, "enable": enable, "stop": rises[-1] + gap * t, "windows": windows,
+            "gated": len(gated), "fine": fine}
+
+
+def ring_frequencies(header):
+    """The slowest and fastest ring in GHz for the process of this corner's model file."""
+    match = re.search(r"(?im)^\.include\s+\S*7nm_(tt|ss|ff)\.pm\s*$", Path(header).read_text())
+    if not match:
+        raise SimulationError(f"{header} includes no model file of a known process")
+    return [SLOW_GHZ, FAST_GHZ[match[1].lower()]]
 
 
 # results
@@ -250,7 +283,7 @@ def snapshots(data, rises, vdd):
     return results
 
 
-def check(results):
+def check(results, period):
     """Arrivals, count errors, phase errors and the worst settling time."""
     positions, expected, slips, phase_faults = [], [], 0, 0
     for edge, phase, count, *_ in results:
@@ -273,7 +306,7 @@ def check(results):
             else:
                 slips += 1
             continue
-        expected.append(8 * edge / RING_PERIOD)
+        expected.append(8 * edge / period)
     if len(positions) < len(results) / 2:
         raise SimulationError(f"only {len(positions)} of {len(results)} arrivals decoded")
     more_slips, more_phase = classify(position_errors(positions, expected))
@@ -297,45 +330,58 @@ def skew(results):
     return (flip(count0) - flip(phase0)) * FINE_STEP
 
 
+def simulate(header, netlist, folder, vdd, ghz):
+    period = 1e-9 / ghz
+    plan = schedule(period)
+    name = f"ring_{ghz:.2f}ghz".replace(".", "g")
+    log = run(deck(header.resolve(), netlist.resolve(), period, plan), folder / name, name)
+    data = read_wrdata(folder / name / "outputs.txt", ["ref_clk"] + PHASES + COUNTS)
+    found = measures(log)
+    missing = [w for w in plan["windows"] if w not in found]
+    if missing:
+        raise SimulationError(f"{name}: no value for {', '.join(missing)}")
+    results = snapshots(data, plan["rises"], vdd)
+    gated = plan["gated"]
+    held = sum(r[1] != GATED_PHASE or r[2] != GATED_COUNT for r in results[:gated])
+    active = results[gated:]
+    arrivals, slips, phase_faults, settle = check(active, period)
+    sweeps = [skew([results[k] for k in indices]) for indices in plan["fine"].values()]
+    return {"ghz": ghz, "arrivals": arrivals, "count_errors": slips, "phase_errors": phase_faults, "settle": settle,
+            "phase_settle": max(r[4] for r in active), "skew": max(sweeps, key=abs), "held": held,
+            "gated_uw": -found["gated_current"] * vdd * 1e6, "active_uw": -found["active_current"] * vdd * 1e6}
+
+
 def main():
-    global RING_PERIOD
     parser = argparse.ArgumentParser(description="TDC flops and counter against an eight-phase source")
-    parser.add_argument("--ring-ghz", type=float, default=4.0)
-    RING_PERIOD = 1e-9 / parser.parse_args().ring_ghz
+    parser.add_argument("--ring-ghz", help="comma-separated ring frequencies, in place of the process's slowest and fastest ring")
+    arguments = parser.parse_args()
     header, netlist, folder = corner_files()
     vdd = header_value(header, "vdd")
-
-    def simulate(plan):
-        name, rises, highs, enable, stop, windows, gated = plan
-        text = deck(header.resolve(), netlist.resolve(), rises, highs, enable, stop, windows)
-        log = run(text, folder / name, name)
-        data = read_wrdata(folder / name / "outputs.txt", ["ref_clk"] + PHASES + COUNTS)
-        found = measures(log)
-        missing = [w for w in windows if w not in found]
-        if missing:
-            raise SimulationError(f"{name}: no value for {', '.join(missing)}")
-        results = snapshots(data, rises, vdd)
-        held = sum(r[1] != GATED_PHASE or r[2] != GATED_COUNT for r in results[:gated])
-        results = results[gated:]
-        fine = int(round(2 * FINE_SPAN / FINE_STEP)) + 1
-        phase_settle = max(r[4] for r in results)
-        return check(results) + (skew(results[-fine:]), phase_settle, held), found
+    if arguments.ring_ghz:
+        frequencies = [float(value) for value in arguments.ring_ghz.split(",")]
+        if not frequencies or any(not math.isfinite(f) or f <= 0 for f in frequencies):
+            raise ValueError(f"--ring-ghz {arguments.ring_ghz!r} is not a list of frequencies")
+    else:
+        frequencies = ring_frequencies(header)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        outcomes = list(pool.map(simulate, schedule()))
+        outcomes = list(pool.map(lambda ghz: simulate(header, netlist, folder, vdd, ghz), frequencies))
 
-    totals = [o[0] for o in outcomes]
-    found = outcomes[0][1]
-    print(f"figures from the schematic, eight-phase source at {1e-9 / RING_PERIOD:.2f} GHz through kit inverters")
-    print(f"arrivals = {sum(t[0] for t in totals)}")
-    print(f"count_errors = {sum(t[1] for t in totals)}")
-    print(f"phase_errors = {sum(t[2] for t in totals)}")
-    print(f"settle_ps = {max(t[3] for t in totals) * 1e12:.1f}")
-    print(f"phase_settle_ps = {max(t[5] for t in totals) * 1e12:.1f}")
-    print(f"skew_ps = {max((t[4] for t in totals), key=abs) * 1e12:.1f}")
-    print(f"gated_level_errors = {sum(t[6] for t in totals)}")
-    print(f"gated_uw = {-found['gated_current'] * vdd * 1e6:.3f}")
-    print(f"active_uw = {-found['active_current'] * vdd * 1e6:.1f}")
+    print("figures from the schematic, eight-phase source through kit inverters")
+    for o in outcomes:
+        print(f"at {o['ghz']:.2f} GHz: {o['arrivals']} arrivals, {o['count_errors']} count and {o['phase_errors']} phase errors, "
+              f"settled in {o['settle'] * 1e12:.1f} ps (phase {o['phase_settle'] * 1e12:.1f} ps), skew {o['skew'] * 1e12:.1f} ps, "
+              f"{o['gated_uw']:.3f} uW gated and {o['active_uw']:.1f} uW enabled")
+    print(f"arrivals = {sum(o['arrivals'] for o in outcomes)}")
+    print(f"count_errors = {sum(o['count_errors'] for o in outcomes)}")
+    print(f"phase_errors = {sum(o['phase_errors'] for o in outcomes)}")
+    print(f"code_errors = {sum(o['count_errors'] + o['phase_errors'] for o in outcomes)}")
+    print(f"settle_ps = {max(o['settle'] for o in outcomes) * 1e12:.1f}")
+    print(f"phase_settle_ps = {max(o['phase_settle'] for o in outcomes) * 1e12:.1f}")
+    print(f"skew_ps = {max((o['skew'] for o in outcomes), key=abs) * 1e12:.1f}")
+    print(f"gated_level_errors = {sum(o['held'] for o in outcomes)}")
+    print(f"gated_uw = {max(o['gated_uw'] for o in outcomes):.3f}")
+    print(f"active_uw = {max(o['active_uw'] for o in outcomes):.1f}")
 
 
 if __name__ == "__main__":

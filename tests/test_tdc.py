@@ -153,13 +153,52 @@ def test_snapshot_words_and_settling_times():
     assert settle == pytest.approx(300e-12, abs=1e-12)
 
 
-def test_sweeps_cover_the_cycle_and_the_wrap():
-    (_, even, _, _, _, _, gated), (_, odd, _, enable, _, _, _) = tdc.schedule()
-    t = tdc.RING_PERIOD
-    coarse = np.concatenate([even[gated + 1:gated + 17], odd[:16]])
-    phases = np.sort(np.round((coarse % t) / (t / 32)).astype(int) % 32)
-    assert list(phases) == list(range(32))
-    fine = int(round(2 * tdc.FINE_SPAN / tdc.FINE_STEP)) + 1
-    centre = odd[16 + fine // 2]
-    assert centre - tdc.FINE_CENTRE == pytest.approx((tdc.STATES + 1) * t, abs=1e-15)
-    assert enable < 2 * t
+@pytest.mark.parametrize("ghz", [2.0, 4.0, 5.6, 9.9, 12.0])
+def test_sweeps_cover_the_cycle_and_the_wrap(ghz):
+    t = 1e-9 / ghz
+    plan = tdc.schedule(t)
+    rises = np.array(plan["rises"])
+    gap = tdc.gap_cycles(t)
+    active = rises[plan["gated"]:]
+    assert plan["gated"] == 2 and np.all(rises[:2] < plan["enable"])
+    assert active[0] - plan["enable"] > 2 * t
+    assert np.all(np.diff(rises[1:]) >= gap * t - 1e-15)
+    assert plan["stop"] > rises[-1] + plan["highs"][-1]
+
+    # the coarse arrivals fall in sixteen different sixteenths of a cycle
+    fine = set(plan["fine"]["falling"] + plan["fine"]["wrap"])
+    coarse = [r for k, r in enumerate(rises) if k >= plan["gated"] and k not in fine]
+    assert sorted(np.floor((np.array(coarse) % t) / (t / 16)).astype(int)) == list(range(16))
+
+    # the wrap sweep is centred on the 127th rise after the enable, the other on a falling edge
+    first_rise = np.ceil(plan["enable"] / t)
+    wrap = rises[plan["fine"]["wrap"]]
+    falling = rises[plan["fine"]["falling"]]
+    assert wrap[len(wrap) // 2] - tdc.FINE_CENTRE == pytest.approx((first_rise + 126) * t, abs=1e-15)
+    assert (falling[len(falling) // 2] - tdc.FINE_CENTRE) % t == pytest.approx(t / 2, abs=1e-15)
+    assert np.diff(wrap % t) == pytest.approx(tdc.FINE_STEP, abs=1e-15)
+
+
+def test_ring_frequencies_follow_the_model_file(tmp_path):
+    header = tmp_path / "header.spice"
+    for process, fast in [("SS", 5.6), ("FF", 9.9), ("TT", 7.0)]:
+        header.write_text(f"* corner\n.include /kit/models/ngspice/7nm_{process}.pm\n.temp 25\n.param vdd=0.7\n")
+        assert tdc.ring_frequencies(header) == [tdc.SLOW_GHZ, fast]
+    header.write_text("* corner\n.include /kit/models/ngspice/nokit.pm\n")
+    with pytest.raises(tdc.SimulationError):
+        tdc.ring_frequencies(header)
+    with pytest.raises(OSError):
+        tdc.ring_frequencies(tmp_path / "missing.spice")
+
+
+def test_check_counts_a_slipped_arrival():
+    t = 250e-12
+    edges = [10 * t + k * (4 * t + t / 16) + t / 32 for k in range(12)]
+    rows = []
+    for edge in edges:
+        phase, count = snapshot(int(np.floor(8 * edge / t)) % 1016)
+        rows.append((edge, phase, count, 300e-12, 90e-12))
+    assert tdc.check(rows, t) == (12, 0, 0, 300e-12)
+    phase, count = snapshot(int(np.floor(8 * edges[5] / t)) % 1016 + 8)
+    rows[5] = (edges[5], phase, count, 500e-12, 90e-12)
+    assert tdc.check(rows, t) == (12, 1, 0, 500e-12)
