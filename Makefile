@@ -63,7 +63,7 @@ bench-support: setup
 	  $(BLOCK) support_comp $$corner --cells window_comp,loop_filter --deck benches/support_comp.sp || exit 1; \
 	done
 
-TDC := --cells tdc_flops,tspc_counter --command "$(PYTHON) benches/tdc.py"
+TDC := --cells tdc_flops,tspc_counter --command "$(PYTHON) benches/tdc.py --full"
 
 # every corner, then ss cold and ff hot at the low supply
 bench-tdc: setup

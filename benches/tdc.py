@@ -20,9 +20,10 @@ GAP_CYCLES = 4
 MIN_GAP = 0.4e-9
 COARSE = 16
 FINE_POINTS = 9
+SHORT_POINTS = 5
 FINE_STEP = 4e-12
 FINE_CENTRE = -20e-12
-STEPS_PER_CYCLE = 100
+STEP = 2e-12
 STATES = 127
 
 # the ring's ends in GHz that the finder can meet at each process, from the ring bench with about 3% added;
@@ -159,7 +160,6 @@ def deck(header, netlist, period, plan):
         ref_points += [f"{rise - REF_EDGE / 2:.6e} 0", f"{rise + REF_EDGE / 2:.6e} {{vdd}}",
                        f"{rise + high - REF_EDGE / 2:.6e} {{vdd}}", f"{rise + high + REF_EDGE / 2:.6e} 0"]
     enable = plan["enable"]
-    step = period / STEPS_PER_CYCLE
     loads = "\n".join(f"Clogic_{name} {name} 0 {{0.3f*cscale}}\nCw_{name} {name} 0 {{cwire}}" for name in PHASES + COUNTS)
     meters = "\n".join(f"meas tran {name} avg i(Vcell) from={start:.6e} to={end:.6e}" for name, (start, end) in plan["windows"].items())
     vectors = " ".join(f"v({name})" for name in ["ref_clk"] + PHASES + COUNTS)
@@ -193,7 +193,7 @@ Xcounter vcell 0 tdc0 ref_clk enable {' '.join(COUNTS)} tspc_counter
 * logic inputs
 {loads}
 
-.tran {step:.4g} {plan["stop"]:.6e} 0 {step:.4g} uic
+.tran {STEP:.3g} {plan["stop"]:.6e} 0 {STEP:.3g} uic
 .control
 run
 {meters}
@@ -207,11 +207,21 @@ def gap_cycles(period):
     return max(GAP_CYCLES, math.ceil(MIN_GAP / period - 1e-9))
 
 
-def schedule(period):
-    """Reference rises and high times, enable time, stop time, power windows, and which arrivals are gated or fine sweeps."""
+def sweep(centre, gap, points, period):
+    half = points // 2
+    return [centre + (i - half) * (gap * period + FINE_STEP) for i in range(points)]
+
+
+def schedule(period, full=True):
+    """Reference rises and high times, enable time, stop time, power windows, and which arrivals are gated or fine sweeps.
+
+    The full schedule has sixteen coarse arrivals and nine-point sweeps, one of them across the rising edge on which
+    the count wraps; the short one has eight coarse arrivals and five-point sweeps, and ends long before the wrap.
+    """
     t = period
     gap = gap_cycles(t)
-    half = FINE_POINTS // 2
+    coarse_points, points = (COARSE, FINE_POINTS) if full else (COARSE // 2, SHORT_POINTS)
+    span = (points // 2) * gap * t
 
     # two arrivals with both enables low, then the enables while tdc0 is low
     gated = [1.25 * t, 5.25 * t]
@@ -219,27 +229,27 @@ def schedule(period):
     first_rise = math.ceil(enable / t)
     windows = {"gated_current": (0.5 * t, 8 * t), "active_current": (enable + t, enable + 6 * t)}
 
-    # sixteenths of a cycle, offset by a thirty-second so that none sits on an edge
+    # a whole cycle in equal steps, offset by half a step so that none sits on an edge
     cursor = (first_rise + 6) * t
-    coarse = [cursor + i * (gap * t + t / 16) + t / 32 for i in range(COARSE)]
+    coarse = [cursor + i * (gap * t + t / coarse_points) + t / (2 * coarse_points) for i in range(coarse_points)]
     cursor = (math.ceil(coarse[-1] / t) + gap) * t
 
-    # across the rising edge on which the count wraps, 127 rises after the enable
-    wrap_rise = (first_rise + STATES - 1) * t + FINE_CENTRE
-    wrap = [wrap_rise + (i - half) * (gap * t + FINE_STEP) for i in range(FINE_POINTS)]
+    # across a falling edge, then across a rising edge: the one on which the count wraps, 127 rises after the enable
+    falling = sweep(cursor + span + t / 2 + FINE_CENTRE, gap, points, t)
+    cursor = (math.ceil(falling[-1] / t) + gap) * t
+    rising = sweep(cursor + span + t + FINE_CENTRE, gap, points, t)
+    if full:
+        rising = sweep((first_rise + STATES - 1) * t + FINE_CENTRE, gap, points, t)
+        if falling[-1] + gap * t > rising[0]:
+            cursor = (math.ceil(rising[-1] / t) + gap) * t
+            falling = sweep(cursor + span + t / 2 + FINE_CENTRE, gap, points, t)
+        if coarse[-1] + gap * t > rising[0]:
+            raise ValueError(f"the coarse sweep at {1e-9 / t:.2f} GHz runs past the wrap")
 
-    # across a falling edge, before the wrap sweep if it fits there
-    falling = [cursor + half * gap * t + t / 2 + FINE_CENTRE + (i - half) * (gap * t + FINE_STEP) for i in range(FINE_POINTS)]
-    if falling[-1] + gap * t > wrap[0]:
-        cursor = (math.ceil(wrap[-1] / t) + gap) * t
-        falling = [cursor + half * gap * t + t / 2 + FINE_CENTRE + (i - half) * (gap * t + FINE_STEP) for i in range(FINE_POINTS)]
-    if coarse[-1] + gap * t > wrap[0]:
-        raise ValueError(f"the coarse sweep at {1e-9 / t:.2f} GHz runs past the wrap")
-
-    active = sorted(coarse + wrap + falling)
+    active = sorted(coarse + rising + falling)
     rises = gated + active
     highs = [2 * t, 2 * t] + [gap * t / 2] * len(active)
-    fine = {"falling": [rises.index(r) for r in falling], "wrap": [rises.index(r) for r in wrap]}
+    fine = {"falling": [rises.index(r) for r in falling], "rising": [rises.index(r) for r in rising]}
     return {"rises": rises, "highs": highs, "enable": enable, "stop": rises[-1] + gap * t, "windows": windows,
             "gated": len(gated), "fine": fine}
 
@@ -330,10 +340,10 @@ def skew(results):
     return (flip(count0) - flip(phase0)) * FINE_STEP
 
 
-def simulate(header, netlist, folder, vdd, ghz):
+def simulate(header, netlist, folder, vdd, ghz, full):
     period = 1e-9 / ghz
-    plan = schedule(period)
-    name = f"ring_{ghz:.2f}ghz".replace(".", "g")
+    plan = schedule(period, full)
+    name = f"{'full' if full else 'short'}_{ghz:.2f}".replace(".", "g")
     log = run(deck(header.resolve(), netlist.resolve(), period, plan), folder / name, name)
     data = read_wrdata(folder / name / "outputs.txt", ["ref_clk"] + PHASES + COUNTS)
     found = measures(log)
@@ -354,6 +364,7 @@ def simulate(header, netlist, folder, vdd, ghz):
 def main():
     parser = argparse.ArgumentParser(description="TDC flops and counter against an eight-phase source")
     parser.add_argument("--ring-ghz", help="comma-separated ring frequencies, in place of the process's slowest and fastest ring")
+    parser.add_argument("--full", action="store_true", help="sixteen coarse arrivals, nine-point sweeps and the counter's wrap")
     arguments = parser.parse_args()
     header, netlist, folder = corner_files()
     vdd = header_value(header, "vdd")
@@ -365,9 +376,9 @@ def main():
         frequencies = ring_frequencies(header)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        outcomes = list(pool.map(lambda ghz: simulate(header, netlist, folder, vdd, ghz), frequencies))
+        outcomes = list(pool.map(lambda ghz: simulate(header, netlist, folder, vdd, ghz, arguments.full), frequencies))
 
-    print("figures from the schematic, eight-phase source through kit inverters")
+    print(f"figures from the schematic, eight-phase source through kit inverters, {'full' if arguments.full else 'short'} schedule")
     for o in outcomes:
         print(f"at {o['ghz']:.2f} GHz: {o['arrivals']} arrivals, {o['count_errors']} count and {o['phase_errors']} phase errors, "
               f"settled in {o['settle'] * 1e12:.1f} ps (phase {o['phase_settle'] * 1e12:.1f} ps), skew {o['skew'] * 1e12:.1f} ps, "

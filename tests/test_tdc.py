@@ -153,10 +153,7 @@ def test_snapshot_words_and_settling_times():
     assert settle == pytest.approx(300e-12, abs=1e-12)
 
 
-@pytest.mark.parametrize("ghz", [2.0, 4.0, 5.6, 9.9, 12.0])
-def test_sweeps_cover_the_cycle_and_the_wrap(ghz):
-    t = 1e-9 / ghz
-    plan = tdc.schedule(t)
+def check_plan(plan, t, coarse_points, points):
     rises = np.array(plan["rises"])
     gap = tdc.gap_cycles(t)
     active = rises[plan["gated"]:]
@@ -165,18 +162,33 @@ def test_sweeps_cover_the_cycle_and_the_wrap(ghz):
     assert np.all(np.diff(rises[1:]) >= gap * t - 1e-15)
     assert plan["stop"] > rises[-1] + plan["highs"][-1]
 
-    # the coarse arrivals fall in sixteen different sixteenths of a cycle
-    fine = set(plan["fine"]["falling"] + plan["fine"]["wrap"])
+    # the coarse arrivals fall in different steps of a cycle, the sweeps are centred on their edges
+    fine = set(plan["fine"]["falling"] + plan["fine"]["rising"])
     coarse = [r for k, r in enumerate(rises) if k >= plan["gated"] and k not in fine]
-    assert sorted(np.floor((np.array(coarse) % t) / (t / 16)).astype(int)) == list(range(16))
-
-    # the wrap sweep is centred on the 127th rise after the enable, the other on a falling edge
-    first_rise = np.ceil(plan["enable"] / t)
-    wrap = rises[plan["fine"]["wrap"]]
+    assert sorted(np.floor((np.array(coarse) % t) / (t / coarse_points)).astype(int)) == list(range(coarse_points))
     falling = rises[plan["fine"]["falling"]]
-    assert wrap[len(wrap) // 2] - tdc.FINE_CENTRE == pytest.approx((first_rise + 126) * t, abs=1e-15)
-    assert (falling[len(falling) // 2] - tdc.FINE_CENTRE) % t == pytest.approx(t / 2, abs=1e-15)
-    assert np.diff(wrap % t) == pytest.approx(tdc.FINE_STEP, abs=1e-15)
+    rising = rises[plan["fine"]["rising"]]
+    assert len(falling) == len(rising) == points
+    assert (falling[points // 2] - tdc.FINE_CENTRE) % t == pytest.approx(t / 2, abs=1e-15)
+    assert np.diff(rising % t) == pytest.approx(tdc.FINE_STEP, abs=1e-15)
+    return rising[points // 2] - tdc.FINE_CENTRE
+
+
+@pytest.mark.parametrize("ghz", [2.0, 4.0, 5.6, 9.9, 12.0])
+def test_full_sweeps_cover_the_cycle_and_the_wrap(ghz):
+    t = 1e-9 / ghz
+    plan = tdc.schedule(t)
+    centre = check_plan(plan, t, 16, 9)
+    assert centre == pytest.approx((np.ceil(plan["enable"] / t) + 126) * t, abs=1e-15)
+
+
+@pytest.mark.parametrize("ghz", [2.0, 9.9])
+def test_short_sweeps_cover_the_cycle_before_the_wrap(ghz):
+    t = 1e-9 / ghz
+    plan = tdc.schedule(t, full=False)
+    centre = check_plan(plan, t, 8, 5)
+    assert centre % t == pytest.approx(0, abs=1e-15) or centre % t == pytest.approx(t, abs=1e-15)
+    assert plan["stop"] < (np.ceil(plan["enable"] / t) + 100) * t
 
 
 def test_ring_frequencies_follow_the_model_file(tmp_path):
