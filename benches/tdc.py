@@ -386,7 +386,7 @@ def main():
     print(f"arrivals = {sum(o['arrivals'] for o in outcomes)}")
     print(f"count_errors = {sum(o['count_errors'] for o in outcomes)}")
     print(f"phase_errors = {sum(o['phase_errors'] for o in outcomes)}")
-    print(f"code_errors = {sum(o['count_errors'] + o['phase_errors'] for o in outcomes)}")
+    print(f"code_errors = {sum(o['count_errors'] + o['phase_errors'] + o['held'] for o in outcomes)}")
     print(f"settle_ps = {max(o['settle'] for o in outcomes) * 1e12:.1f}")
     print(f"phase_settle_ps = {max(o['phase_settle'] for o in outcomes) * 1e12:.1f}")
     print(f"skew_ps = {max((o['skew'] for o in outcomes), key=abs) * 1e12:.1f}")
