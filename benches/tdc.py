@@ -20,9 +20,9 @@ GAP_CYCLES = 4
 MIN_GAP = 0.4e-9
 COARSE = 16
 FINE_POINTS = 9
-SHORT_POINTS = 5
-FINE_STEP = 4e-12
-FINE_CENTRE = -20e-12
+SHORT_POINTS = 7
+FINE_STEP = 5e-12
+FINE_CENTRE = -24e-12
 STEP = 2e-12
 STATES = 127
 
@@ -216,7 +216,7 @@ def schedule(period, full=True):
     """Reference rises and high times, enable time, stop time, power windows, and which arrivals are gated or fine sweeps.
 
     The full schedule has sixteen coarse arrivals and nine-point sweeps, one of them across the rising edge on which
-    the count wraps; the short one has eight coarse arrivals and five-point sweeps, and ends long before the wrap.
+    the count wraps; the short one has eight coarse arrivals and seven-point sweeps, and ends long before the wrap.
     """
     t = period
     gap = gap_cycles(t)

@@ -186,7 +186,7 @@ def test_full_sweeps_cover_the_cycle_and_the_wrap(ghz):
 def test_short_sweeps_cover_the_cycle_before_the_wrap(ghz):
     t = 1e-9 / ghz
     plan = tdc.schedule(t, full=False)
-    centre = check_plan(plan, t, 8, 5)
+    centre = check_plan(plan, t, 8, 7)
     assert centre % t == pytest.approx(0, abs=1e-15) or centre % t == pytest.approx(t, abs=1e-15)
     assert plan["stop"] < (np.ceil(plan["enable"] / t) + 100) * t
 
