@@ -73,21 +73,33 @@ The preset drives `zero` alone and `vctrl` follows through R, because pass devic
 
 ## TDC flops and counter
 
-The TDC bench (`benches/tdc.py`) drives the eight phases from kit inverters at 4 GHz and sweeps the reference arrival over a whole ring period, counter carries included, and checks that the count and the phase code agree at every arrival.
+The TDC bench (`benches/tdc.py`) drives the eight phases from kit inverters and checks that the count and the phase code agree at every reference arrival. Each run has one deck at the slowest and one at the fastest ring that the finder can meet at the corner's process. The slow end is 2.0 GHz at every process, because a slow ring holds the counter's dynamic nodes longest. The fast end is the ring bench's fastest code with about 3% added: 7.0 GHz at tt, 5.6 GHz at ss (which also covers 5.40 GHz at −40 °C) and 9.9 GHz at ff.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Arrivals checked | 59 | 59 | 59 |
-| Count errors | 0 | 0 | 0 |
-| Phase errors | 0 | 0 | 0 |
-| Count settled after the reference edge (ps) | 620 | 666 | 586 |
-| Phase settled after the reference edge (ps) | 115 | 167 | 93 |
-| Power, gated off (uW) | 0.20 | 0.29 | 0.18 |
-| Power at 4 GHz, enabled (uW) | 17.3 | 15.1 | 20.8 |
+A deck starts with two arrivals with the enables low, which must read the cleared code, and raises the enables while `tdc0` is low. Later arrivals are at least four ring cycles and 0.4 ns apart. They step evenly over a whole ring cycle and then sweep in 5 ps steps across a falling and a rising edge of `tdc0`, centred 24 ps before the edge, where the phase flops and the counter decide at tt and ss. The skew is where `count0` turns less where `phase0` turns in a sweep.
 
-The 59 arrivals are 32 steps of a thirty-second of a cycle, 13 steps of 3 ps across a falling edge of `tdc0`, 13 across the rising edge on which the count wraps, and one right after the enables rise.
+| Schedule | Steps over a cycle | Points a sweep | Rising sweep | Arrivals a deck | Run by |
+|---|---|---|---|---|---|
+| short (default) | 8 | 7 | an early rising edge | 22 | the `tdc` sign-off bench at every corner |
+| full (`--full`) | 16 | 9 | the edge on which the count wraps, 127 rises after the enable | 34 | `make bench-tdc`, at every corner and both crossings |
 
-The flops are four StrongARM sense amplifiers, each comparing `tdc_k` with `tdc_k+4` and holding the result in a NAND latch, so the code resolves eighths of a ring cycle. The counter is a 7-bit maximal-length shift register clocked by `tdc0`, with period 127, so no carry ripples, and `count0` is the level of `tdc0` at the reference edge. Its flops are static, because the held nodes of TSPC flops leaked away within about 1 ns at ss and 125 °C. The logic decodes the pair as follows.
+| Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V |
+|---|---|---|---|---|---|
+| Schedule | full | full | full | short | short |
+| Ring, slow and fast end (GHz) | 2.0, 7.0 | 2.0, 5.6 | 2.0, 9.9 | 2.0, 5.6 | 2.0, 9.9 |
+| Arrivals checked | 68 | 68 | 68 | 44 | HOT_A |
+| Count errors | 0 | 0 | 0 | 0 | HOT_C |
+| Phase errors | 0 | 0 | 0 | 0 | HOT_P |
+| Count settled after the reference edge, slow and fast ring (ps) | 1119, 404 | 1167, 523 | 1085, 288 | 1144, 501 | HOT_S |
+| Phase settled after the reference edge (ps) | 169 | 136 | 70 | 220 | HOT_PS |
+| Skew, `count0` less `phase0` (ps) | 4 | −8 | 5 | −5 | HOT_K |
+| Power, gated off, fast ring (uW) | 0.55 | 0.51 | 0.81 | 0.34 | HOT_G |
+| Power, enabled, fast ring (uW) | 31.6 | 21.8 | 53.8 | 20.7 | HOT_E |
+
+The tt column joins two runs: the 2.0 GHz deck of the full schedule with its own `--ring-ghz 2.0`, and the 7.0 GHz deck, which ran with a largest step of 1.43 ps; the gated and enabled power at tt come from the short run of the sign-off bench. The tt and ss sweeps were then still 4 ps steps centred 20 ps before the edge. Every figure is from the schematic.
+
+The planted fault `counter_state_wire` (the fifth flop takes the fourth flop's output instead of its complement) gives 34 code errors in 36 arrivals at tt, and 42 in 44 at ss and ff, with the short schedule.
+
+The flops are four StrongARM sense amplifiers, each comparing `tdc_k` with `tdc_k+4` and holding the result in a NAND latch, so the code resolves eighths of a ring cycle. The counter is a 7-bit maximal-length shift register with period 127, so no carry ripples, and `count0` is the level of `tdc0` at the reference edge. Its flops (`tspc_counter_flop`) are TSPC flops on the rising edge of `tdc0`, gated by `cnt_en`, so every dynamic node is refreshed within one ring cycle while the counter counts. The first counter's TSPC ripple stages held their state for several cycles and leaked away within about 1 ns at ss and 125 °C. With `cnt_en` low the clock stops low and a pull-up holds every flop cleared. The synchronisers that time the snapshot one ring cycle after the reference edge, and the eight snapshot latches that drive `count7..count0`, are static. The counter holds 294 transistors, against 311 for the static register it replaced. The logic decodes the pair as follows.
 
 1. The phase n, in eighths since the last rise of `tdc0`, is phase1 + phase2 + phase3 when phase0 is 1, and 7 − (phase1 + phase2 + phase3) otherwise.
 2. The count h is 2·idx + count0, modulo 254, where idx is the step number of count7..count1 in the register's sequence from 0000000.
