@@ -86,16 +86,18 @@ A deck starts with two arrivals with the enables low, which must read the cleare
 |---|---|---|---|---|---|
 | Schedule | full | full | full | short | short |
 | Ring, slow and fast end (GHz) | 2.0, 7.0 | 2.0, 5.6 | 2.0, 9.9 | 2.0, 5.6 | 2.0, 9.9 |
-| Arrivals checked | 68 | 68 | 68 | 44 | HOT_A |
-| Count errors | 0 | 0 | 0 | 0 | HOT_C |
-| Phase errors | 0 | 0 | 0 | 0 | HOT_P |
-| Count settled after the reference edge, slow and fast ring (ps) | 1119, 404 | 1167, 523 | 1085, 288 | 1144, 501 | HOT_S |
-| Phase settled after the reference edge (ps) | 169 | 136 | 70 | 220 | HOT_PS |
-| Skew, `count0` less `phase0` (ps) | 4 | −8 | 5 | −5 | HOT_K |
-| Power, gated off, fast ring (uW) | 0.55 | 0.51 | 0.81 | 0.34 | HOT_G |
-| Power, enabled, fast ring (uW) | 31.6 | 21.8 | 53.8 | 20.7 | HOT_E |
+| Arrivals checked | 68 | 68 | 68 | 44 | 44 |
+| Count errors | 0 | 0 | 0 | 0 | 6 (9.9 GHz) |
+| Phase errors | 0 | 0 | 0 | 0 | 0 |
+| Count settled after the reference edge, slow and fast ring (ps) | 1119, 404 | 1167, 523 | 1085, 288 | 1144, 501 | 1112, 313 |
+| Phase settled after the reference edge (ps) | 169 | 136 | 70 | 220 | 69 |
+| Skew, `count0` less `phase0` (ps) | 4 | −8 | 5 | −5 | none at 9.9 GHz |
+| Power, gated off, fast ring (uW) | 0.55 | 0.51 | 0.81 | 0.34 | not printed |
+| Power, enabled, fast ring (uW) | 31.6 | 21.8 | 53.8 | 20.7 | not printed |
 
 The tt column joins two runs: the 2.0 GHz deck of the full schedule with its own `--ring-ghz 2.0`, and the 7.0 GHz deck, which ran with a largest step of 1.43 ps; the gated and enabled power at tt come from the short run of the sign-off bench. The tt and ss sweeps were then still 4 ps steps centred 20 ps before the edge. Every figure is from the schematic.
+
+At the ff crossing the 9.9 GHz deck failed: `count0` stayed 1 across both sweeps, so the bench found no crossing and exited 1, and the 2.0 GHz deck had no error. The ring's fastest code at that crossing has not been measured.
 
 The planted fault `counter_state_wire` (the fifth flop takes the fourth flop's output instead of its complement) gives 34 code errors in 36 arrivals at tt, and 42 in 44 at ss and ff, with the short schedule.
 
