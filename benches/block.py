@@ -1,5 +1,7 @@
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -17,6 +19,61 @@ def corners():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
+NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+def override(text):
+    """NAME=VALUE as a name and a finite number, for temp, vdd or a corner parameter."""
+    if text.count("=") != 1:
+        raise ValueError(f"override {text!r} is not NAME=VALUE")
+    name, value = (part.strip() for part in text.split("="))
+    if not NAME.fullmatch(name):
+        raise ValueError(f"override {text!r} has no valid name")
+    try:
+        number = float(value)
+    except ValueError:
+        raise ValueError(f"override {text!r} has no number") from None
+    if not math.isfinite(number):
+        raise ValueError(f"override {text!r} is not finite")
+    return name.lower(), number
+
+
+def crossing(corner, overrides):
+    """The corner with temp, vdd and parameters replaced, and its run folder name.
+
+    The name follows the sign-off command's runs at a crossing (ss_temp_-40.0). A parameter the corner
+    does not carry is refused, because a misspelt name would otherwise leave the corner unchanged.
+    """
+    moved = dict(corner, params=dict(corner.get("params", {})))
+    name = corner["name"]
+    seen = set()
+    for text in overrides:
+        key, value = override(text)
+        if key in seen:
+            raise ValueError(f"{key} is overridden twice")
+        seen.add(key)
+        if key in ("temp", "vdd"):
+            moved[key] = value
+        elif key in moved["params"]:
+            moved["params"][key] = value
+        else:
+            raise ValueError(f"corner {name} has no parameter {key}")
+        name += f"_{key}_{value}"
+    return moved, name
+
+
+def add_overrides(parser):
+    parser.add_argument("--temp", help="temperature in degrees C, in place of the corner's")
+    parser.add_argument("--vdd", help="supply in V, in place of the corner's")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a corner parameter (rscale, cscale, cwire) in place of the corner's, repeatable")
+
+
+def overrides_of(arguments):
+    return ([f"temp={arguments.temp}"] * (arguments.temp is not None) + [f"vdd={arguments.vdd}"] * (arguments.vdd is not None)
+            + list(arguments.param))
+
+
 def header(corner):
     lines = [f"* {corner['name']}", f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/{MODELS[corner['process']]}",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
@@ -31,13 +88,21 @@ def main():
     parser.add_argument("--cells", required=True, help="comma-separated cell names")
     parser.add_argument("--deck", help="a plain deck that includes header.spice and cells.spice")
     parser.add_argument("--command", help="a command that reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
+    add_overrides(parser)
     arguments = parser.parse_args()
     if bool(arguments.deck) == bool(arguments.command):
         parser.error("give either --deck or --command")
+    limits = corners()
+    if arguments.corner not in limits:
+        parser.error(f"unknown corner {arguments.corner}, the limits name {', '.join(limits)}")
+    try:
+        corner, run_name = crossing(limits[arguments.corner], overrides_of(arguments))
+    except ValueError as failure:
+        parser.error(str(failure))
 
-    folder = ROOT / "build/benches" / arguments.name / arguments.corner
+    folder = ROOT / "build/benches" / arguments.name / run_name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corners()[arguments.corner]))
+    (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in arguments.cells.split(",")))
 
     if arguments.deck:

@@ -417,21 +417,31 @@ def check_steering(result):
 
 # bench
 
-def served(corner, folder):
-    """Header and cell netlist for a corner of the locked limits, written as the sign-off command serves them."""
+def served(corner, folder, overrides=()):
+    """Header and cell netlist for a corner of the locked limits, moved by any overrides, written as the
+    sign-off command serves them."""
     limits = block.corners()
     if corner not in limits:
         raise ValueError(f"unknown corner {corner}, the limits name {', '.join(limits)}")
+    moved, _ = block.crossing(limits[corner], overrides)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "cells.spice"
-    header.write_text(block.header(limits[corner]))
+    header.write_text(block.header(moved))
     netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
     return header, netlist
 
 
-def bench_corner(corner, folder, codes, workers):
-    header, netlist = served(corner, folder)
+def run_folder(out, corner, overrides):
+    """The run folder of a corner, named after its overrides as block runs are."""
+    limits = block.corners()
+    if corner not in limits:
+        raise ValueError(f"unknown corner {corner}, the limits name {', '.join(limits)}")
+    return Path(out) / block.crossing(limits[corner], overrides)[1]
+
+
+def bench_corner(corner, folder, codes, workers, overrides=()):
+    header, netlist = served(corner, folder, overrides)
     results = {}
     for code in codes:
         points = pump_points(header, netlist, folder / f"code{code}", code, workers)
@@ -442,7 +452,7 @@ def bench_corner(corner, folder, codes, workers):
         results[code] = figures(points)
     steer = steering(header, netlist, folder)
 
-    print(f"sspd charge bench, schematic, corner {corner}")
+    print(f"sspd charge bench, schematic, corner {corner}" + "".join(f", {text}" for text in overrides))
     print("code  fC/ps   S mV/ps  Tp ps  gm uS  zero ps  linear ps  linear fC  linear uA  pump linear uA  "
           "charge range fC")
     for code, f in results.items():
@@ -479,18 +489,20 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--codes", default="0,1,2,3")
     parser.add_argument("--workers", type=int, default=2)
+    block.add_overrides(parser)
     arguments = parser.parse_args(argv)
     codes = [int(code) for code in arguments.codes.split(",")]
     for code in codes:
         bits(code)
     corners = arguments.corner.split(",")
+    overrides = block.overrides_of(arguments)
+    folders = {corner: run_folder(arguments.out, corner, overrides) for corner in corners}
     if arguments.bench == "steering":
         for corner in corners:
-            folder = Path(arguments.out) / corner
-            header, netlist = served(corner, folder)
-            print_steering(corner, steering(header, netlist, folder))
+            header, netlist = served(corner, folders[corner], overrides)
+            print_steering(corner, steering(header, netlist, folders[corner]))
         return
-    results = {corner: bench_corner(corner, Path(arguments.out) / corner, codes, arguments.workers) for corner in corners}
+    results = {corner: bench_corner(corner, folders[corner], codes, arguments.workers, overrides) for corner in corners}
 
     # spread of the charge slope over corners, code by code
     if len(corners) > 1:

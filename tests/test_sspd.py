@@ -191,3 +191,12 @@ def test_steering_signs_and_levels():
 def test_served_files_name_an_unknown_corner():
     with pytest.raises(ValueError):
         sspd.served("nokit", Path("/nonexistent"))
+
+
+def test_served_header_at_a_crossing(tmp_path):
+    header, _ = sspd.served("ff", tmp_path, ["temp=125", "vdd=0.665"])
+    text = header.read_text()
+    assert ".temp 125.0" in text and ".param vdd=0.665" in text and "7nm_FF.pm" in text
+    assert sspd.run_folder(tmp_path, "ff", ["temp=125", "vdd=0.665"]) == tmp_path / "ff_temp_125.0_vdd_0.665"
+    with pytest.raises(ValueError):
+        sspd.served("ff", tmp_path, ["vdd=low"])
