@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RUN := build/benches
 
-.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc clean
+.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc bench-mismatch clean
 
 setup: .venv/done
 
@@ -62,6 +62,11 @@ bench-support: setup
 	  $(BLOCK) support_bias $$corner --cells bias --deck benches/support_bias.sp || exit 1; \
 	  $(BLOCK) support_comp $$corner --cells window_comp,loop_filter --deck benches/support_comp.sp || exit 1; \
 	done
+
+# pump charge at code 2 and comparator thresholds over eight fixed seeds of 15 mV
+bench-mismatch: setup
+	$(PYTHON) benches/sspd.py charge --corner tt --codes 2 --seeds 8 --workers 1 --out $(RUN)/sspd_mismatch
+	$(BLOCK) mismatch_comp tt --cells window_comp,loop_filter --command "$(PYTHON) benches/mismatch_comp.py --seeds 8"
 
 bench-tdc: setup
 	for corner in tt ss ff; do \

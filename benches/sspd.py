@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import block  # noqa: E402
+from pll import mismatch  # noqa: E402
 from pll.measure import crossings, read_wrdata  # noqa: E402
 from pll.ngspice import SimulationError, header_value, measures, run  # noqa: E402
 
@@ -473,6 +474,83 @@ def bench_corner(corner, folder, codes, workers, overrides=()):
     return results
 
 
+# mismatch
+
+def worst_departure(values, reference):
+    """The value furthest from reference, as (index, signed departure)."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < 1 or not np.all(np.isfinite(values)) or not np.isfinite(reference):
+        raise ValueError("a worst departure needs one or more finite values and a finite reference")
+    index = int(np.argmax(np.abs(values - reference)))
+    return index, float(values[index] - reference)
+
+
+def least(values):
+    """The smallest value, as (index, value)."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < 1 or not np.all(np.isfinite(values)):
+        raise ValueError("a least value needs one or more finite values")
+    index = int(np.argmin(values))
+    return index, float(values[index])
+
+
+def mismatch_summary(nominal, seeded):
+    """Worst figures of the seeded charge curves against the one without mismatch.
+
+    The zero's offset is judged against the nominal curve's linear range, because the loop locks where
+    the charge is zero and must still find the straight part of the detector there.
+    """
+    if not seeded:
+        raise ValueError("no seeded figures")
+    seeds = list(seeded)
+    zero_index, zero_offset = worst_departure([seeded[k]["zero_ps"] for k in seeds], nominal["zero_ps"])
+    slope_index, slope_change = worst_departure([seeded[k]["charge_slope_fc_per_ps"] for k in seeds],
+                                                nominal["charge_slope_fc_per_ps"])
+    range_index, range_fc = least([seeded[k]["linear_range_fc"] for k in seeds])
+    pump_index, pump_fc = least([seeded[k]["pump_linear_fc"] for k in seeds])
+    return {
+        "zero_offset_ps": zero_offset, "zero_offset_seed": seeds[zero_index],
+        "zero_offset_fc": zero_offset * nominal["charge_slope_fc_per_ps"],
+        "zero_offset_share_of_range": abs(zero_offset) / nominal["linear_range_ps"],
+        "slope_change_pct": slope_change / nominal["charge_slope_fc_per_ps"] * 100, "slope_seed": seeds[slope_index],
+        "linear_range_fc": range_fc, "linear_range_seed": seeds[range_index],
+        "pump_linear_fc": pump_fc, "pump_linear_ua": seeded[seeds[pump_index]]["pump_linear_ua"],
+        "pump_linear_seed": seeds[pump_index],
+    }
+
+
+def seeded_netlist(netlist, seed, sigma, folder):
+    """The served cells with seeded threshold offsets, written beside the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"cells_seed{seed}.spice"
+    path.write_text(mismatch.apply(Path(netlist).read_text(), seed, sigma))
+    return path
+
+
+def bench_mismatch(corner, folder, codes, workers, seeds, sigma, overrides=()):
+    header, netlist = served(corner, folder, overrides)
+    print(f"sspd charge bench over {len(seeds)} mismatch seeds of {sigma * 1e3:g} mV, schematic, corner {corner}"
+          + "".join(f", {text}" for text in overrides))
+    print("code  seed     fC/ps  zero ps  linear ps  linear fC  pump linear fC  pump linear uA")
+    summaries = {}
+    for code in codes:
+        nominal = figures(pump_points(header, netlist, folder / f"code{code}", code, workers))
+        seeded = {}
+        for seed in seeds:
+            cells = seeded_netlist(netlist, seed, sigma, folder)
+            seeded[seed] = figures(pump_points(header, cells, folder / f"code{code}_seed{seed}", code, workers))
+        for seed, f in [("none", nominal)] + list(seeded.items()):
+            print(f"{code:>4}  {seed:>4}  {f['charge_slope_fc_per_ps']:.4f}  {f['zero_ps']:7.2f}  "
+                  f"{f['linear_range_ps']:9.1f}  {f['linear_range_fc']:9.3f}  {f['pump_linear_fc']:14.3f}  "
+                  f"{f['pump_linear_ua']:14.2f}")
+        summary = mismatch_summary(nominal, seeded)
+        for key, value in summary.items():
+            print(f"{corner}_code{code}_mismatch_{key} = {value:.5g}")
+        summaries[code] = summary
+    return summaries
+
+
 def print_steering(corner, steer):
     for k, level in enumerate(steer["levels"]):
         tag = round(level * 100)
@@ -489,8 +567,12 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--codes", default="0,1,2,3")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds 1 to N, each against the run without")
+    parser.add_argument("--sigma", type=float, default=0.015, help="one-sigma threshold offset in V")
     block.add_overrides(parser)
     arguments = parser.parse_args(argv)
+    if arguments.seeds < 0 or arguments.sigma <= 0:
+        parser.error("--seeds must not be negative and --sigma must be positive")
     codes = [int(code) for code in arguments.codes.split(",")]
     for code in codes:
         bits(code)
@@ -501,6 +583,11 @@ def main(argv=None):
         for corner in corners:
             header, netlist = served(corner, folders[corner], overrides)
             print_steering(corner, steering(header, netlist, folders[corner]))
+        return
+    if arguments.seeds:
+        for corner in corners:
+            bench_mismatch(corner, folders[corner], codes, arguments.workers, list(range(1, arguments.seeds + 1)),
+                           arguments.sigma, overrides)
         return
     results = {corner: bench_corner(corner, folders[corner], codes, arguments.workers, overrides) for corner in corners}
 

@@ -108,3 +108,67 @@ echo p_shift = $&p_shift
     assert found["n_zero"] == found["n_plain"]
     assert 1.3 < found["n_shift"] / found["n_plain"] < 1.8
     assert 1.2 < abs(found["p_shift"] / found["p_plain"]) < 1.8
+
+
+def comparator():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("mismatch_comp", Path(__file__).parents[1] / "benches/mismatch_comp.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def printed(v25, v75, v30, v70):
+    return {"threshold_25_v": v25, "threshold_75_v": v75, "threshold_30_v": v30, "threshold_70_v": v70}
+
+
+def test_comparator_thresholds_known_answer():
+    bench = comparator()
+    result = bench.thresholds(printed(0.178, 0.520, 0.212, 0.491), 0.7)
+    assert result["error_25_mv"] == pytest.approx(3.0)
+    assert result["error_75_mv"] == pytest.approx(-5.0)
+    assert result["error_30_mv"] == pytest.approx(2.0)
+    assert result["error_70_mv"] == pytest.approx(1.0)
+    assert result["hysteresis_low_mv"] == pytest.approx(34.0)
+    assert result["hysteresis_high_mv"] == pytest.approx(29.0)
+
+
+def test_comparator_summary_picks_the_worst_in_both_orders():
+    bench = comparator()
+    good = bench.thresholds(printed(0.176, 0.524, 0.211, 0.490), 0.7)
+    off = bench.thresholds(printed(0.150, 0.540, 0.186, 0.505), 0.7)
+    result = bench.summary({1: good, 2: off}, 0.7)
+    assert result["error_25_mv"] == pytest.approx(-25.0) and result["error_25_seed"] == 2
+    assert result["error_75_mv"] == pytest.approx(15.0) and result["error_75_seed"] == 2
+    assert result["hysteresis_low_mv"] == pytest.approx(35.0) and result["hysteresis_high_mv"] == pytest.approx(34.0)
+    assert result["hysteresis_high_seed"] == 1
+    assert result["error_margin_mv"] == pytest.approx(10.0) and result["passed"] == 1
+    swapped = bench.summary({2: off, 1: good}, 0.7)
+    assert {key: swapped[key] for key in result} == result
+
+    # an offset beyond 35 mV, or thresholds out of order, fails
+    far = bench.thresholds(printed(0.135, 0.525, 0.170, 0.490), 0.7)
+    assert bench.summary({1: good, 2: far}, 0.7)["passed"] == 0
+    crossed = bench.thresholds(printed(0.176, 0.480, 0.170, 0.490), 0.7)
+    assert bench.summary({1: crossed}, 0.7)["passed"] == 0
+
+
+def test_comparator_garbled_output_fails():
+    bench = comparator()
+    found = printed(0.176, 0.524, 0.211, 0.490)
+    del found["threshold_70_v"]
+    with pytest.raises(ngspice.SimulationError):
+        bench.thresholds(found, 0.7)
+    with pytest.raises(ValueError):
+        bench.thresholds(printed(0.176, 0.524, float("nan"), 0.490), 0.7)
+    with pytest.raises(ValueError):
+        bench.thresholds(printed(-0.1, 0.524, 0.211, 0.490), 0.7)
+    with pytest.raises(ValueError):
+        bench.summary({}, 0.7)
+
+
+def test_comparator_deck_drops_only_the_kickback_run():
+    deck = comparator().threshold_deck()
+    assert "threshold_25_v" in deck and "threshold_70_error_mv" in deck
+    assert "kickback_rise_fc" not in deck and "q_rise" not in deck and "if $failed > 0\n  quit 1" in deck and deck.rstrip().endswith(".end")

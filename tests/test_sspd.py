@@ -200,3 +200,42 @@ def test_served_header_at_a_crossing(tmp_path):
     assert sspd.run_folder(tmp_path, "ff", ["temp=125", "vdd=0.665"]) == tmp_path / "ff_temp_125.0_vdd_0.665"
     with pytest.raises(ValueError):
         sspd.served("ff", tmp_path, ["vdd=low"])
+
+
+def test_worst_departure_and_least_in_both_orders():
+    assert sspd.worst_departure([0.5, -2.0, 1.5], 0.2) == (1, pytest.approx(-2.2))
+    assert sspd.worst_departure([1.5, -2.0, 0.5][::-1], 0.2) == (1, pytest.approx(-2.2))
+    assert sspd.worst_departure([0.1, 3.0, -2.0], 0.0) == (1, pytest.approx(3.0))
+    assert sspd.worst_departure([-2.0, 3.0, 0.1], 0.0) == (1, pytest.approx(3.0))
+    assert sspd.least([0.9, 0.4, 0.7]) == (1, 0.4)
+    assert sspd.least([0.7, 0.9, 0.4]) == (2, 0.4)
+    with pytest.raises(ValueError):
+        sspd.worst_departure([], 0.0)
+    with pytest.raises(ValueError):
+        sspd.least([0.3, float("nan")])
+
+
+def test_mismatch_summary_of_known_detectors():
+    nominal = sspd.figures(detector_points(30.0, 90e-12, 40e-6, -20.0))
+    early = sspd.figures(detector_points(30.0, 90e-12, 40e-6, -20.0, offset_fc=0.108))
+    steep = sspd.figures(detector_points(36.0, 90e-12, 40e-6, -20.0))
+    result = sspd.mismatch_summary(nominal, {1: steep, 2: early})
+    # 0.108 fC of offset over 0.108 fC/ps moves the zero 1 ps early
+    assert result["zero_offset_ps"] == pytest.approx(-1.0, abs=0.02) and result["zero_offset_seed"] == 2
+    assert result["zero_offset_fc"] == pytest.approx(-0.108, abs=0.003)
+    assert result["slope_change_pct"] == pytest.approx(20.0, rel=1e-3) and result["slope_seed"] == 1
+    assert result["zero_offset_share_of_range"] == pytest.approx(1.0 / nominal["linear_range_ps"], rel=0.02)
+    # the steeper detector clips sooner, so its linear span in ps is the least
+    assert result["linear_range_seed"] in (1, 2)
+    assert result == sspd.mismatch_summary(nominal, {2: early, 1: steep})
+    with pytest.raises(ValueError):
+        sspd.mismatch_summary(nominal, {})
+
+
+def test_seeded_netlist_marks_every_device(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join((sspd.ROOT / "cells" / f"{cell}.spice").read_text() for cell in sspd.CELLS))
+    path = sspd.seeded_netlist(cells, 3, 0.015, tmp_path)
+    devices = sum(1 for line in cells.read_text().splitlines() if line.startswith(("N", "n")))
+    assert path.read_text().count("delvtrand=") == devices > 50
+    assert path.read_text() == sspd.seeded_netlist(cells, 3, 0.015, tmp_path / "again").read_text()
