@@ -12,20 +12,9 @@ sys.path.insert(0, str(ROOT))
 from pll import mismatch  # noqa: E402
 from pll.ngspice import SimulationError, corner_files, header_value, measures, run  # noqa: E402
 
-DECK = ROOT / "benches/support_comp.sp"
+DECK = ROOT / "benches/mismatch_comp.sp"
 THRESHOLDS = {"25": 0.25, "75": 0.75, "30": 0.30, "70": 0.70}
 HYSTERESIS = 0.05
-KICKBACK = "* kickback with vctrl held"
-END = "\nif $failed > 0"
-
-
-def threshold_deck():
-    """The comparator deck without its kickback run, which mismatch does not need."""
-    text = DECK.read_text()
-    start, end = text.find(KICKBACK), text.rfind(END)
-    if start < 0 or end < start:
-        raise SimulationError(f"{DECK.name} no longer has its kickback run where expected")
-    return text[:start] + text[end + 1:]
 
 
 def thresholds(found, vdd):
@@ -82,24 +71,33 @@ def main(argv=None):
 
     header, netlist, folder = corner_files()
     vdd = header_value(header, "vdd")
-    deck = threshold_deck()
+    deck = DECK.read_text()
     cells = netlist.read_text()
-    runs = {}
+    runs, failed = {}, []
     for seed in ["none"] + list(range(1, arguments.seeds + 1)):
         place = folder / f"seed_{seed}"
         place.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(header, place / "header.spice")
         (place / "cells.spice").write_text(cells if seed == "none" else mismatch.apply(cells, seed, arguments.sigma))
-        runs[seed] = thresholds(measures(run(deck, place, "thresholds")), vdd)
+        try:
+            runs[seed] = thresholds(measures(run(deck, place, "thresholds")), vdd)
+        except SimulationError as failure:
+            # a seed whose offset leaves the ramp fails the bench, and the other seeds still run
+            if seed == "none":
+                raise
+            print(f"seed {seed}: failed, {failure}", flush=True)
+            failed.append(seed)
+            continue
         print(f"seed {seed}: " + ", ".join(f"{key} {value:+.2f}" for key, value in runs[seed].items()), flush=True)
 
     nominal = runs.pop("none")
-    worst = summary(runs, vdd)
     for key, value in nominal.items():
         print(f"nominal_{key} = {value:.4g}")
+    print(f"mismatch_seeds_failed = {len(failed)}")
+    worst = summary(runs, vdd)
     for key, value in worst.items():
         print(f"mismatch_{key} = {value:.4g}")
-    return 0 if worst["passed"] else 1
+    return 0 if worst["passed"] and not failed else 1
 
 
 if __name__ == "__main__":

@@ -528,6 +528,11 @@ def seeded_netlist(netlist, seed, sigma, folder):
     return path
 
 
+def print_seed(code, seed, f):
+    print(f"{code:>4}  {seed:>4}  {f['charge_slope_fc_per_ps']:.4f}  {f['zero_ps']:7.2f}  {f['linear_range_ps']:9.1f}  "
+          f"{f['linear_range_fc']:9.3f}  {f['pump_linear_fc']:14.3f}  {f['pump_linear_ua']:14.2f}", flush=True)
+
+
 def bench_mismatch(corner, folder, codes, workers, seeds, sigma, overrides=()):
     header, netlist = served(corner, folder, overrides)
     print(f"sspd charge bench over {len(seeds)} mismatch seeds of {sigma * 1e3:g} mV, schematic, corner {corner}"
@@ -536,14 +541,12 @@ def bench_mismatch(corner, folder, codes, workers, seeds, sigma, overrides=()):
     summaries = {}
     for code in codes:
         nominal = figures(pump_points(header, netlist, folder / f"code{code}", code, workers))
+        print_seed(code, "none", nominal)
         seeded = {}
         for seed in seeds:
             cells = seeded_netlist(netlist, seed, sigma, folder)
             seeded[seed] = figures(pump_points(header, cells, folder / f"code{code}_seed{seed}", code, workers))
-        for seed, f in [("none", nominal)] + list(seeded.items()):
-            print(f"{code:>4}  {seed:>4}  {f['charge_slope_fc_per_ps']:.4f}  {f['zero_ps']:7.2f}  "
-                  f"{f['linear_range_ps']:9.1f}  {f['linear_range_fc']:9.3f}  {f['pump_linear_fc']:14.3f}  "
-                  f"{f['pump_linear_ua']:14.2f}")
+            print_seed(code, seed, seeded[seed])
         summary = mismatch_summary(nominal, seeded)
         for key, value in summary.items():
             print(f"{corner}_code{code}_mismatch_{key} = {value:.5g}")

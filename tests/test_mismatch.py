@@ -166,9 +166,3 @@ def test_comparator_garbled_output_fails():
         bench.thresholds(printed(-0.1, 0.524, 0.211, 0.490), 0.7)
     with pytest.raises(ValueError):
         bench.summary({}, 0.7)
-
-
-def test_comparator_deck_drops_only_the_kickback_run():
-    deck = comparator().threshold_deck()
-    assert "threshold_25_v" in deck and "threshold_70_error_mv" in deck
-    assert "kickback_rise_fc" not in deck and "q_rise" not in deck and "if $failed > 0\n  quit 1" in deck and deck.rstrip().endswith(".end")
