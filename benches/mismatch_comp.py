@@ -15,6 +15,10 @@ from pll.ngspice import SimulationError, corner_files, header_value, measures, r
 DECK = ROOT / "benches/mismatch_comp.sp"
 THRESHOLDS = {"25": 0.25, "75": 0.75, "30": 0.30, "70": 0.70}
 HYSTERESIS = 0.05
+# the deck's ramps span 10% of supply either side of each tap, and a threshold within two decisions of
+# a ramp's start was already passed when the ramp began
+SPAN = 0.1
+EDGE_MV = 8.0
 
 
 def thresholds(found, vdd):
@@ -27,6 +31,10 @@ def thresholds(found, vdd):
     if not all(np.isfinite(list(volts.values()))) or not all(0 < value < vdd for value in volts.values()):
         raise ValueError(f"thresholds outside the supply: {volts}")
     result = {f"error_{tag}_mv": (volts[tag] - ratio * vdd) * 1e3 for tag, ratio in THRESHOLDS.items()}
+    beyond = [tag for tag in THRESHOLDS if abs(result[f"error_{tag}_mv"]) > SPAN * vdd * 1e3 - EDGE_MV]
+    if beyond:
+        raise SimulationError(f"threshold {', '.join(beyond)}% lies beyond the ramp, over "
+                              f"{SPAN * vdd * 1e3 - EDGE_MV:.0f} mV from its tap")
     result["hysteresis_low_mv"] = (volts["30"] - volts["25"]) * 1e3
     result["hysteresis_high_mv"] = (volts["75"] - volts["70"]) * 1e3
     return result

@@ -166,3 +166,13 @@ def test_comparator_garbled_output_fails():
         bench.thresholds(printed(-0.1, 0.524, 0.211, 0.490), 0.7)
     with pytest.raises(ValueError):
         bench.summary({}, 0.7)
+
+
+def test_comparator_threshold_beyond_the_ramp_fails():
+    bench = comparator()
+    # 73.8 mV below the 75% tap is where the upper ramp starts, so the threshold was never crossed
+    with pytest.raises(ngspice.SimulationError):
+        bench.thresholds(printed(0.176, 0.4512, 0.211, 0.490), 0.7)
+    with pytest.raises(ngspice.SimulationError):
+        bench.thresholds(printed(0.176, 0.524, 0.211, 0.555), 0.7)
+    assert bench.thresholds(printed(0.176, 0.470, 0.211, 0.490), 0.7)["error_75_mv"] == pytest.approx(-55.0)
