@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import block  # noqa: E402
 from pll import mismatch  # noqa: E402
 from pll.measure import crossings, read_wrdata  # noqa: E402
-from pll.ngspice import SimulationError, header_value, measures, run  # noqa: E402
+from pll.ngspice import SimulationError, corner_files, header_value, measures, run  # noqa: E402
 
 TRING = 250e-12
 CODES = (0, 1, 2, 3)
@@ -533,8 +534,8 @@ def print_seed(code, seed, f):
           f"{f['linear_range_fc']:9.3f}  {f['pump_linear_fc']:14.3f}  {f['pump_linear_ua']:14.2f}", flush=True)
 
 
-def bench_mismatch(corner, folder, codes, workers, seeds, sigma, overrides=()):
-    header, netlist = served(corner, folder, overrides)
+def bench_mismatch(corner, folder, codes, workers, seeds, sigma, overrides=(), files=None):
+    header, netlist = files or served(corner, folder, overrides)
     print(f"sspd charge bench over {len(seeds)} mismatch seeds of {sigma * 1e3:g} mV, schematic, corner {corner}"
           + "".join(f", {text}" for text in overrides))
     print("code  seed     fC/ps  zero ps  linear ps  linear fC  pump linear fC  pump linear uA")
@@ -572,6 +573,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds 1 to N, each against the run without")
     parser.add_argument("--sigma", type=float, default=0.015, help="one-sigma threshold offset in V")
+    parser.add_argument("--served", action="store_true",
+                        help="take the header, netlist and folder that the sign-off command serves, not the limits")
     block.add_overrides(parser)
     arguments = parser.parse_args(argv)
     if arguments.seeds < 0 or arguments.sigma <= 0:
@@ -586,6 +589,14 @@ def main(argv=None):
         for corner in corners:
             header, netlist = served(corner, folders[corner], overrides)
             print_steering(corner, steering(header, netlist, folders[corner]))
+        return
+    if arguments.served:
+        if not arguments.seeds or overrides:
+            parser.error("--served runs the mismatch seeds at the served corner alone")
+        header, netlist, folder = corner_files()
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        bench_mismatch(corner, folder.resolve(), codes, arguments.workers, list(range(1, arguments.seeds + 1)),
+                       arguments.sigma, files=(header, netlist))
         return
     if arguments.seeds:
         for corner in corners:
