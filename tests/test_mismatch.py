@@ -176,3 +176,18 @@ def test_comparator_threshold_beyond_the_ramp_fails():
     with pytest.raises(ngspice.SimulationError):
         bench.thresholds(printed(0.176, 0.524, 0.211, 0.555), 0.7)
     assert bench.thresholds(printed(0.176, 0.470, 0.211, 0.490), 0.7)["error_75_mv"] == pytest.approx(-55.0)
+
+
+def test_per_fin_sigma_falls_with_the_square_root_of_fins():
+    import numpy as np
+
+    plain = mismatch.offsets(mismatch.apply(CELL + "Nwide d g s b nmos_rvt l=20n nfin=16\n", 9))
+    scaled = mismatch.offsets(mismatch.apply(CELL + "Nwide d g s b nmos_rvt l=20n nfin=16\n", 9, per_fin=True))
+    draws = np.random.default_rng(9).normal(0.0, 0.015, 4)
+    assert list(plain.values()) == pytest.approx(list(draws), rel=1e-5)
+    # one fin each, except the 16-fin device at a quarter
+    assert list(scaled.values()) == pytest.approx(list(draws[:3]) + [draws[3] / 4], rel=1e-5)
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.apply("Nodd d g s b nmos_rvt l=20n nfin={n}\n", 1, per_fin=True)
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.apply("Nhalf d g s b nmos_rvt l=20n nfin=0.5\n", 1, per_fin=True)
