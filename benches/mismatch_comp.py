@@ -73,6 +73,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Window comparator thresholds over fixed mismatch seeds.")
     parser.add_argument("--seeds", type=int, default=8, help="seeds 1 to N")
     parser.add_argument("--sigma", type=float, default=0.015, help="one-sigma threshold offset in V")
+    parser.add_argument("--per-fin", action="store_true", help="sigma is that of one fin, scaled by area")
     arguments = parser.parse_args(argv)
     if arguments.seeds < 1 or arguments.sigma <= 0:
         parser.error("--seeds must be 1 or more and --sigma positive")
@@ -86,7 +87,8 @@ def main(argv=None):
         place = folder / f"seed_{seed}"
         place.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(header, place / "header.spice")
-        (place / "cells.spice").write_text(cells if seed == "none" else mismatch.apply(cells, seed, arguments.sigma))
+        drawn = cells if seed == "none" else mismatch.apply(cells, seed, arguments.sigma, arguments.per_fin)
+        (place / "cells.spice").write_text(drawn)
         try:
             runs[seed] = thresholds(measures(run(deck, place, "thresholds")), vdd)
         except SimulationError as failure:

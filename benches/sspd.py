@@ -520,12 +520,12 @@ def mismatch_summary(nominal, seeded):
     }
 
 
-def seeded_netlist(netlist, seed, sigma, folder):
+def seeded_netlist(netlist, seed, sigma, folder, per_fin=False):
     """The served cells with seeded threshold offsets, written beside the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"cells_seed{seed}.spice"
-    path.write_text(mismatch.apply(Path(netlist).read_text(), seed, sigma))
+    path.write_text(mismatch.apply(Path(netlist).read_text(), seed, sigma, per_fin))
     return path
 
 
@@ -534,9 +534,10 @@ def print_seed(code, seed, f):
           f"{f['linear_range_fc']:9.3f}  {f['pump_linear_fc']:14.3f}  {f['pump_linear_ua']:14.2f}", flush=True)
 
 
-def bench_mismatch(corner, folder, codes, workers, seeds, sigma, overrides=(), files=None):
+def bench_mismatch(corner, folder, codes, workers, seeds, sigma, overrides=(), files=None, per_fin=False):
     header, netlist = files or served(corner, folder, overrides)
-    print(f"sspd charge bench over {len(seeds)} mismatch seeds of {sigma * 1e3:g} mV, schematic, corner {corner}"
+    print(f"sspd charge bench over {len(seeds)} mismatch seeds of {sigma * 1e3:g} mV"
+          + " a fin" * per_fin + f", schematic, corner {corner}"
           + "".join(f", {text}" for text in overrides))
     print("code  seed     fC/ps  zero ps  linear ps  linear fC  pump linear fC  pump linear uA")
     summaries = {}
@@ -545,7 +546,7 @@ def bench_mismatch(corner, folder, codes, workers, seeds, sigma, overrides=(), f
         print_seed(code, "none", nominal)
         seeded = {}
         for seed in seeds:
-            cells = seeded_netlist(netlist, seed, sigma, folder)
+            cells = seeded_netlist(netlist, seed, sigma, folder, per_fin)
             seeded[seed] = figures(pump_points(header, cells, folder / f"code{code}_seed{seed}", code, workers))
             print_seed(code, seed, seeded[seed])
         summary = mismatch_summary(nominal, seeded)
@@ -573,6 +574,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds 1 to N, each against the run without")
     parser.add_argument("--sigma", type=float, default=0.015, help="one-sigma threshold offset in V")
+    parser.add_argument("--per-fin", action="store_true", help="sigma is that of one fin, scaled by area")
     parser.add_argument("--served", action="store_true",
                         help="take the header, netlist and folder that the sign-off command serves, not the limits")
     block.add_overrides(parser)
@@ -596,12 +598,12 @@ def main(argv=None):
         header, netlist, folder = corner_files()
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
         bench_mismatch(corner, folder.resolve(), codes, arguments.workers, list(range(1, arguments.seeds + 1)),
-                       arguments.sigma, files=(header, netlist))
+                       arguments.sigma, files=(header, netlist), per_fin=arguments.per_fin)
         return
     if arguments.seeds:
         for corner in corners:
             bench_mismatch(corner, folders[corner], codes, arguments.workers, list(range(1, arguments.seeds + 1)),
-                           arguments.sigma, overrides)
+                           arguments.sigma, overrides, per_fin=arguments.per_fin)
         return
     results = {corner: bench_corner(corner, folders[corner], codes, arguments.workers, overrides) for corner in corners}
 
