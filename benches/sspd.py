@@ -526,7 +526,7 @@ def seeded_netlist(netlist, seed, sigma, folder, per_fin=False):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"cells_seed{seed}.spice"
     path.write_text(mismatch.apply(Path(netlist).read_text(), seed, sigma, per_fin))
-    return path
+    return path.resolve()
 
 
 def print_seed(code, seed, f):

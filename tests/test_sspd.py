@@ -239,3 +239,11 @@ def test_seeded_netlist_marks_every_device(tmp_path):
     devices = sum(1 for line in cells.read_text().splitlines() if line.startswith(("N", "n")))
     assert path.read_text().count("delvtrand=") == devices > 50
     assert path.read_text() == sspd.seeded_netlist(cells, 3, 0.015, tmp_path / "again").read_text()
+
+
+def test_seeded_netlist_path_is_absolute_from_a_relative_folder(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("N1 d g s b nmos_rvt l=20n nfin=1\n")
+    monkeypatch.chdir(tmp_path)
+    path = sspd.seeded_netlist(cells, 1, 0.015, "relative")
+    assert path.is_absolute() and path.read_text().count("delvtrand=") == 1
