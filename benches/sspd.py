@@ -569,7 +569,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Charge bench of the sampler and pump.")
     parser.add_argument("bench", choices=["charge", "steering"])
     parser.add_argument("--corner", default="tt", help="a corner of the locked limits, or several separated by commas")
-    parser.add_argument("--out", required=True, help="run folder")
+    parser.add_argument("--out", help="run folder, not needed with --served")
     parser.add_argument("--codes", default="0,1,2,3")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds 1 to N, each against the run without")
@@ -584,21 +584,23 @@ def main(argv=None):
     codes = [int(code) for code in arguments.codes.split(",")]
     for code in codes:
         bits(code)
+    if not arguments.out and not arguments.served:
+        parser.error("--out is needed unless the folder is served")
     corners = arguments.corner.split(",")
     overrides = block.overrides_of(arguments)
+    if arguments.served:
+        if not arguments.seeds or overrides or arguments.bench != "charge":
+            parser.error("--served runs the charge bench's mismatch seeds at the served corner alone")
+        header, netlist, folder = corner_files()
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        bench_mismatch(corner, folder.resolve(), codes, arguments.workers, list(range(1, arguments.seeds + 1)),
+                       arguments.sigma, files=(header, netlist), per_fin=arguments.per_fin)
+        return
     folders = {corner: run_folder(arguments.out, corner, overrides) for corner in corners}
     if arguments.bench == "steering":
         for corner in corners:
             header, netlist = served(corner, folders[corner], overrides)
             print_steering(corner, steering(header, netlist, folders[corner]))
-        return
-    if arguments.served:
-        if not arguments.seeds or overrides:
-            parser.error("--served runs the mismatch seeds at the served corner alone")
-        header, netlist, folder = corner_files()
-        corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        bench_mismatch(corner, folder.resolve(), codes, arguments.workers, list(range(1, arguments.seeds + 1)),
-                       arguments.sigma, files=(header, netlist), per_fin=arguments.per_fin)
         return
     if arguments.seeds:
         for corner in corners:
