@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,8 +12,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import block  # noqa: E402
+from pll import mismatch  # noqa: E402
 from pll.measure import crossings, read_wrdata  # noqa: E402
-from pll.ngspice import SimulationError, header_value, measures, run  # noqa: E402
+from pll.ngspice import SimulationError, corner_files, header_value, measures, run  # noqa: E402
 
 TRING = 250e-12
 CODES = (0, 1, 2, 3)
@@ -417,21 +419,31 @@ def check_steering(result):
 
 # bench
 
-def served(corner, folder):
-    """Header and cell netlist for a corner of the locked limits, written as the sign-off command serves them."""
+def served(corner, folder, overrides=()):
+    """Header and cell netlist for a corner of the locked limits, moved by any overrides, written as the
+    sign-off command serves them."""
     limits = block.corners()
     if corner not in limits:
         raise ValueError(f"unknown corner {corner}, the limits name {', '.join(limits)}")
+    moved, _ = block.crossing(limits[corner], overrides)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "cells.spice"
-    header.write_text(block.header(limits[corner]))
+    header.write_text(block.header(moved))
     netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
     return header, netlist
 
 
-def bench_corner(corner, folder, codes, workers):
-    header, netlist = served(corner, folder)
+def run_folder(out, corner, overrides):
+    """The run folder of a corner, named after its overrides as block runs are."""
+    limits = block.corners()
+    if corner not in limits:
+        raise ValueError(f"unknown corner {corner}, the limits name {', '.join(limits)}")
+    return Path(out) / block.crossing(limits[corner], overrides)[1]
+
+
+def bench_corner(corner, folder, codes, workers, overrides=()):
+    header, netlist = served(corner, folder, overrides)
     results = {}
     for code in codes:
         points = pump_points(header, netlist, folder / f"code{code}", code, workers)
@@ -442,7 +454,7 @@ def bench_corner(corner, folder, codes, workers):
         results[code] = figures(points)
     steer = steering(header, netlist, folder)
 
-    print(f"sspd charge bench, schematic, corner {corner}")
+    print(f"sspd charge bench, schematic, corner {corner}" + "".join(f", {text}" for text in overrides))
     print("code  fC/ps   S mV/ps  Tp ps  gm uS  zero ps  linear ps  linear fC  linear uA  pump linear uA  "
           "charge range fC")
     for code, f in results.items():
@@ -463,6 +475,87 @@ def bench_corner(corner, folder, codes, workers):
     return results
 
 
+# mismatch
+
+def worst_departure(values, reference):
+    """The value furthest from reference, as (index, signed departure)."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < 1 or not np.all(np.isfinite(values)) or not np.isfinite(reference):
+        raise ValueError("a worst departure needs one or more finite values and a finite reference")
+    index = int(np.argmax(np.abs(values - reference)))
+    return index, float(values[index] - reference)
+
+
+def least(values):
+    """The smallest value, as (index, value)."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < 1 or not np.all(np.isfinite(values)):
+        raise ValueError("a least value needs one or more finite values")
+    index = int(np.argmin(values))
+    return index, float(values[index])
+
+
+def mismatch_summary(nominal, seeded):
+    """Worst figures of the seeded charge curves against the one without mismatch.
+
+    The zero's offset is judged against the nominal curve's linear range, because the loop locks where
+    the charge is zero and must still find the straight part of the detector there.
+    """
+    if not seeded:
+        raise ValueError("no seeded figures")
+    seeds = list(seeded)
+    zero_index, zero_offset = worst_departure([seeded[k]["zero_ps"] for k in seeds], nominal["zero_ps"])
+    slope_index, slope_change = worst_departure([seeded[k]["charge_slope_fc_per_ps"] for k in seeds],
+                                                nominal["charge_slope_fc_per_ps"])
+    range_index, range_fc = least([seeded[k]["linear_range_fc"] for k in seeds])
+    pump_index, pump_fc = least([seeded[k]["pump_linear_fc"] for k in seeds])
+    return {
+        "zero_offset_ps": zero_offset, "zero_offset_seed": seeds[zero_index],
+        "zero_offset_fc": zero_offset * nominal["charge_slope_fc_per_ps"],
+        "zero_offset_share_of_range": abs(zero_offset) / nominal["linear_range_ps"],
+        "slope_change_pct": slope_change / nominal["charge_slope_fc_per_ps"] * 100, "slope_seed": seeds[slope_index],
+        "linear_range_fc": range_fc, "linear_range_seed": seeds[range_index],
+        "pump_linear_fc": pump_fc, "pump_linear_ua": seeded[seeds[pump_index]]["pump_linear_ua"],
+        "pump_linear_seed": seeds[pump_index],
+    }
+
+
+def seeded_netlist(netlist, seed, sigma, folder, per_fin=False):
+    """The served cells with seeded threshold offsets, written beside the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"cells_seed{seed}.spice"
+    path.write_text(mismatch.apply(Path(netlist).read_text(), seed, sigma, per_fin))
+    return path.resolve()
+
+
+def print_seed(code, seed, f):
+    print(f"{code:>4}  {seed:>4}  {f['charge_slope_fc_per_ps']:.4f}  {f['zero_ps']:7.2f}  {f['linear_range_ps']:9.1f}  "
+          f"{f['linear_range_fc']:9.3f}  {f['pump_linear_fc']:14.3f}  {f['pump_linear_ua']:14.2f}", flush=True)
+
+
+def bench_mismatch(corner, folder, codes, workers, seeds, sigma, overrides=(), files=None, per_fin=False):
+    header, netlist = files or served(corner, folder, overrides)
+    print(f"sspd charge bench over {len(seeds)} mismatch seeds of {sigma * 1e3:g} mV"
+          + " a fin" * per_fin + f", schematic, corner {corner}"
+          + "".join(f", {text}" for text in overrides))
+    print("code  seed     fC/ps  zero ps  linear ps  linear fC  pump linear fC  pump linear uA")
+    summaries = {}
+    for code in codes:
+        nominal = figures(pump_points(header, netlist, folder / f"code{code}", code, workers))
+        print_seed(code, "none", nominal)
+        seeded = {}
+        for seed in seeds:
+            cells = seeded_netlist(netlist, seed, sigma, folder, per_fin)
+            seeded[seed] = figures(pump_points(header, cells, folder / f"code{code}_seed{seed}", code, workers))
+            print_seed(code, seed, seeded[seed])
+        summary = mismatch_summary(nominal, seeded)
+        for key, value in summary.items():
+            print(f"{corner}_code{code}_mismatch_{key} = {value:.5g}")
+        summaries[code] = summary
+    return summaries
+
+
 def print_steering(corner, steer):
     for k, level in enumerate(steer["levels"]):
         tag = round(level * 100)
@@ -476,21 +569,45 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Charge bench of the sampler and pump.")
     parser.add_argument("bench", choices=["charge", "steering"])
     parser.add_argument("--corner", default="tt", help="a corner of the locked limits, or several separated by commas")
-    parser.add_argument("--out", required=True, help="run folder")
+    parser.add_argument("--out", help="run folder, not needed with --served")
     parser.add_argument("--codes", default="0,1,2,3")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds 1 to N, each against the run without")
+    parser.add_argument("--sigma", type=float, default=0.015, help="one-sigma threshold offset in V")
+    parser.add_argument("--per-fin", action="store_true", help="sigma is that of one fin, scaled by area")
+    parser.add_argument("--served", action="store_true",
+                        help="take the header, netlist and folder that the sign-off command serves, not the limits")
+    block.add_overrides(parser)
     arguments = parser.parse_args(argv)
+    if arguments.seeds < 0 or arguments.sigma <= 0:
+        parser.error("--seeds must not be negative and --sigma must be positive")
     codes = [int(code) for code in arguments.codes.split(",")]
     for code in codes:
         bits(code)
+    if not arguments.out and not arguments.served:
+        parser.error("--out is needed unless the folder is served")
     corners = arguments.corner.split(",")
+    overrides = block.overrides_of(arguments)
+    if arguments.served:
+        if not arguments.seeds or overrides or arguments.bench != "charge":
+            parser.error("--served runs the charge bench's mismatch seeds at the served corner alone")
+        header, netlist, folder = corner_files()
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        bench_mismatch(corner, folder.resolve(), codes, arguments.workers, list(range(1, arguments.seeds + 1)),
+                       arguments.sigma, files=(header, netlist), per_fin=arguments.per_fin)
+        return
+    folders = {corner: run_folder(arguments.out, corner, overrides) for corner in corners}
     if arguments.bench == "steering":
         for corner in corners:
-            folder = Path(arguments.out) / corner
-            header, netlist = served(corner, folder)
-            print_steering(corner, steering(header, netlist, folder))
+            header, netlist = served(corner, folders[corner], overrides)
+            print_steering(corner, steering(header, netlist, folders[corner]))
         return
-    results = {corner: bench_corner(corner, Path(arguments.out) / corner, codes, arguments.workers) for corner in corners}
+    if arguments.seeds:
+        for corner in corners:
+            bench_mismatch(corner, folders[corner], codes, arguments.workers, list(range(1, arguments.seeds + 1)),
+                           arguments.sigma, overrides, per_fin=arguments.per_fin)
+        return
+    results = {corner: bench_corner(corner, folders[corner], codes, arguments.workers, overrides) for corner in corners}
 
     # spread of the charge slope over corners, code by code
     if len(corners) > 1:
