@@ -218,3 +218,101 @@ def test_point_runs_keep_every_point_once_in_order():
     parts = ring.balanced_parts(codes, 2, ring.POINT_PERIODS)
     assert len(parts) == 2
     assert [index for part in parts for index in part] == list(range(len(codes)))
+
+
+# carry steps
+
+def curves_of(period):
+    """Frequencies at the two fine limits whose periods straddle `period` evenly, by more at the slow codes."""
+    spread = 2e-12 + 0.02e-12 * np.arange(len(period))
+    return 1 / (period + spread), 1 / (period - spread)
+
+
+def carried_period(small, large):
+    """2 ps a code, with the step into code `small` cut to 0.5 ps and the step into code `large` raised to 3 ps."""
+    period = 150e-12 + 2e-12 * CODES
+    period[small:] -= 1.5e-12
+    period[large:] += 1e-12
+    return period
+
+
+@pytest.mark.parametrize("small, large", [(64, 8), (8, 64), (16, 32)])
+def test_carry_steps_of_a_known_curve_in_either_order(small, large):
+    period = carried_period(small, large)
+    figures = ring.carry_steps(*curves_of(period))
+    assert figures["least"] == pytest.approx(0.5e-12)
+    assert figures["greatest"] == pytest.approx(3e-12)
+    assert figures["steps"][small] == pytest.approx(0.5e-12)
+    assert figures["steps"][large] == pytest.approx(3e-12)
+    assert figures["mean"] == pytest.approx((2e-12 * 127 - 0.5e-12) / 127)
+    swapped = ring.carry_steps(*curves_of(period)[::-1])
+    assert swapped["steps"] == pytest.approx(figures["steps"])
+    assert [swapped[key] for key in ("least", "greatest", "mean")] == pytest.approx(
+        [figures[key] for key in ("least", "greatest", "mean")])
+
+
+def test_carry_steps_of_an_even_curve():
+    figures = ring.carry_steps(*curves_of(150e-12 + 1.75e-12 * CODES))
+    assert list(figures["steps"]) == [8, 16, 32, 64]
+    assert figures["steps"] == pytest.approx({code: 1.75e-12 for code in (8, 16, 32, 64)})
+    assert figures["mean"] == pytest.approx(1.75e-12)
+
+
+@pytest.mark.parametrize("low, high", [
+    curves_of(150e-12 + 2e-12 * CODES[:64]),
+    curves_of(150e-12 + 2e-12 * CODES[::-1]),
+    (np.where(CODES == 64, np.nan, 4e9), np.full(128, 4.1e9)),
+    (np.full(128, 4e9), np.zeros(128)),
+])
+def test_carry_steps_of_garbled_curves_raise(low, high):
+    with pytest.raises(ValueError):
+        ring.carry_steps(low, high)
+
+
+# start of the ring
+
+def edges_of(periods, first=0.3e-9):
+    return first + np.concatenate([[0], np.cumsum(periods)])
+
+
+def test_start_settles_at_the_end_of_the_last_period_out_of_tolerance():
+    periods = np.full(30, 250e-12)
+    periods[:4] = [300e-12, 260e-12, 251e-12, 250.1e-12]
+    periods[4] = 250.02e-12
+    settled, first = ring.start_settling(edges_of(periods))
+    assert settled == pytest.approx(0.3e-9 + (300 + 260 + 251 + 250.1) * 1e-12)
+    assert first == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("late", [5, 15])
+def test_start_takes_the_last_period_out_whether_long_or_short(late):
+    periods = np.full(30, 250e-12)
+    periods[0] = 200e-12
+    periods[late] = 249.9e-12
+    periods[20 - late] = 250.05e-12
+    settled, first = ring.start_settling(edges_of(periods, 0.0))
+    assert settled == pytest.approx(200e-12 + 250e-12 * (max(late, 20 - late) - 1) + periods[max(late, 20 - late)])
+    assert first == pytest.approx(-0.2)
+
+
+def test_start_of_an_exponential_settling():
+    # 40% long at first and a 0.8 ns time constant settle to 100 ppm after 0.8 ns times ln(4000)
+    periods = []
+    now = 0.0
+    while now < 12e-9:
+        periods.append(250e-12 * (1 + 0.4 * np.exp(-now / 0.8e-9)))
+        now += periods[-1]
+    settled, first = ring.start_settling(edges_of(periods, 0.0))
+    assert abs(settled - 0.8e-9 * np.log(4000)) < 260e-12
+    assert first == pytest.approx(0.4, rel=1e-4)
+
+
+@pytest.mark.parametrize("edges", [
+    edges_of(np.full(8, 250e-12)),
+    edges_of(250e-12 * (1 + 0.01 * np.exp(-np.arange(30) / 10))),
+    np.where(np.arange(31) == 12, np.nan, edges_of(np.full(30, 250e-12))),
+    edges_of(np.full(30, 250e-12))[::-1],
+])
+def test_start_of_a_garbled_or_unsettled_run_raises(edges):
+    with pytest.raises(ValueError):
+        ring.start_settling(edges)
