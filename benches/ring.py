@@ -27,6 +27,7 @@ CHUNKS = 4
 # schedule of a run
 START = 0.6e-9
 SETTLE = 0.2e-9
+CARRY_SETTLE_PERIODS = 2
 EDGE = 20e-12
 BAND_OHMS = 100
 VCTRL_OHMS = 1000
@@ -180,6 +181,10 @@ def schedule(codes, vctrl, periods=WINDOW_PERIODS):
     for code, fraction in zip(codes, vctrl):
         length = periods * period_allowance(code)
         settle = START if not steps else SETTLE
+
+        # the period after a change of bit 3 or above is up to 2 ps short at tt, so such a change settles longer
+        if steps and (code ^ steps[-1][0]) >> 3:
+            settle += CARRY_SETTLE_PERIODS * period_allowance(code)
         steps.append((code, fraction, now, now + settle, now + settle + length))
         now += settle + length
     return steps

@@ -316,3 +316,11 @@ def test_start_of_an_exponential_settling():
 def test_start_of_a_garbled_or_unsettled_run_raises(edges):
     with pytest.raises(ValueError):
         ring.start_settling(edges)
+
+
+@pytest.mark.parametrize("codes, carry", [([63, 64, 65], 0), ([65, 64, 63], 1), ([8, 7, 6], 0), ([6, 7, 8], 1)])
+def test_a_change_of_the_upper_bits_settles_longer(codes, carry):
+    steps = ring.schedule(codes, [0.5] * 3)
+    settles = [begin - change for _, _, change, begin, _ in steps[1:]]
+    assert settles[carry] == pytest.approx(ring.SETTLE + 2 * ring.period_allowance(codes[carry + 1]))
+    assert settles[1 - carry] == pytest.approx(ring.SETTLE)
