@@ -20,6 +20,7 @@ BITS = 7
 LOW, MIDDLE, HIGH = 0.25, 0.5, 0.75
 KVCO_POINTS = tuple(0.25 + 0.0625 * n for n in range(9))
 CARRIES = (8, 16, 32, 64)
+TIGHT_RUNS = []
 TARGET = 4e9
 WORKERS = int(os.environ.get("RING_WORKERS", 2))
 CHUNKS = 4
@@ -237,10 +238,29 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
     text = Template(DECK.read_text()).substitute(
         header=header, netlist=netlist, sources=sources(steps, vdd), sampler=sampler_load(netlist),
         stop=f"{stop:.4e}", wave=wave, measures="\n".join(lines))
-    log = run(text, folder / name, name, timeout=1800)
+
+    # trap stalls now and then on the band lines at ff, and a tighter truncation error (27 ppm in frequency at
+    # code 0) carries it through, so a stalled run is run once more with it and counted
+    try:
+        log = run(text, folder / name, name, timeout=1800)
+    except SimulationError as failure:
+        if "timestep too small" not in str(failure).lower():
+            raise
+        TIGHT_RUNS.append(name)
+        log = run(tightened(text), folder / name, name, timeout=1800)
     data = read_wrdata(folder / name / wave, ["diff"])
     windows = [(begin, end) for _, _, _, begin, end in steps]
     return window_frequencies(data["time"], data["diff"], windows), measures(log)
+
+
+def tightened(text):
+    """The deck with trap's truncation-error factor at 1 in place of its default of 7."""
+    lines = text.splitlines(keepends=True)
+    options = [number for number, line in enumerate(lines) if line.lower().startswith(".options method=trap")]
+    if len(options) != 1:
+        raise SimulationError("the ring deck must hold exactly one trap options line")
+    lines[options[0]] = lines[options[0]].rstrip("\n") + " trtol=1\n"
+    return "".join(lines)
 
 
 def balanced_parts(codes, count, periods=WINDOW_PERIODS):
@@ -381,6 +401,7 @@ def main():
         print(f"{source}_power_mw = {-found[f'{source}_current'] * vdd * 1e3:.3f}")
     for net in ("clk_out", "tap_p", "tap_n"):
         print(f"{net}_swing_pct = {100 * (found[f'{net}_top'] - found[f'{net}_bottom']) / vdd:.1f}")
+    print(f"tight_runs = {len(TIGHT_RUNS)}")
     print(f"cpu_seconds = {child_cpu_seconds():.0f}")
     print(f"wall_seconds = {time.time() - began:.0f}")
 

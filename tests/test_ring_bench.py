@@ -324,3 +324,20 @@ def test_a_change_of_the_upper_bits_settles_longer(codes, carry):
     settles = [begin - change for _, _, change, begin, _ in steps[1:]]
     assert settles[carry] == pytest.approx(ring.SETTLE + 2 * ring.period_allowance(codes[carry + 1]))
     assert settles[1 - carry] == pytest.approx(ring.SETTLE)
+
+
+# tightened rerun
+
+def test_tightened_deck_changes_only_the_trap_options():
+    text = ring.DECK.read_text()
+    tight = ring.tightened(text)
+    changed = [(old, new) for old, new in zip(text.splitlines(), tight.splitlines()) if old != new]
+    assert len(changed) == 1
+    assert changed[0][1] == changed[0][0] + " trtol=1"
+    assert len(tight.splitlines()) == len(text.splitlines())
+
+
+@pytest.mark.parametrize("text", ["* no options\n.end\n", ".options method=trap\n.options method=trap\n"])
+def test_tightened_deck_without_one_options_line_raises(text):
+    with pytest.raises(ring.SimulationError):
+        ring.tightened(text)
