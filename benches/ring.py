@@ -239,8 +239,8 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
         header=header, netlist=netlist, sources=sources(steps, vdd), sampler=sampler_load(netlist),
         stop=f"{stop:.4e}", wave=wave, measures="\n".join(lines))
 
-    # trap stalls now and then on the band lines at ff, and a tighter truncation error (27 ppm in frequency at
-    # code 0) carries it through, so a stalled run is run once more with it and counted
+    # trap stalls now and then on the band lines at ff, and tighter tolerances carry it through, so a stalled
+    # run is run once more with them and counted
     try:
         log = run(text, folder / name, name, timeout=1800)
     except SimulationError as failure:
@@ -254,12 +254,12 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
 
 
 def tightened(text):
-    """The deck with trap's truncation-error factor at 1 in place of its default of 7."""
+    """The deck with reltol at 1e-4 and trap's truncation-error factor at 1, in place of 1e-3 and 7."""
     lines = text.splitlines(keepends=True)
     options = [number for number, line in enumerate(lines) if line.lower().startswith(".options method=trap")]
     if len(options) != 1:
         raise SimulationError("the ring deck must hold exactly one trap options line")
-    lines[options[0]] = lines[options[0]].rstrip("\n") + " trtol=1\n"
+    lines[options[0]] = lines[options[0]].rstrip("\n") + " reltol=1e-4 trtol=1\n"
     return "".join(lines)
 
 

@@ -333,7 +333,7 @@ def test_tightened_deck_changes_only_the_trap_options():
     tight = ring.tightened(text)
     changed = [(old, new) for old, new in zip(text.splitlines(), tight.splitlines()) if old != new]
     assert len(changed) == 1
-    assert changed[0][1] == changed[0][0] + " trtol=1"
+    assert changed[0][1] == changed[0][0] + " reltol=1e-4 trtol=1"
     assert len(tight.splitlines()) == len(text.splitlines())
 
 
