@@ -1,0 +1,320 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+from pll import measure, ngspice  # noqa: E402
+from loop import FREF, RING_PATTERN, TREF, Corner, Phases, operating_point  # noqa: E402
+
+RATIOS = (14, 15, 16, 17, 18)
+
+# the ring starts from a fixed pattern at t = 0, so a reference delay of its own for each ratio makes the
+# reference arrive at a different phase of the ring in every run
+REFERENCE_DELAY = {14: 2.000e-9, 15: 2.061e-9, 16: 2.127e-9, 17: 2.193e-9, 18: 2.229e-9}
+
+# the ring must run settled at band 0, with the preset held, before reset is released
+LEAD = 4.5e-9
+
+
+STEPS_PER_RING_CYCLE = 50
+CYCLE_LIMIT = 16
+PRESET_SHARE = 0.47
+
+# frequency of the written band, read after the band switches have settled and before the coarse loop
+# steers; the sampler and pump act from the preset's release, so vctrl is printed over the same window
+BAND_SETTLE = 1.0e-9
+READ_PERIODS = 8
+AFTER_WRITE = BAND_SETTLE + 2.5e-9
+
+LOGIC_DELAY = 30e-12
+BRIDGE_IN_DELAY = 5e-12
+BRIDGE_OUT_EDGE = 20e-12
+
+SENSE = ["ref_clk", "rst_n"] + [f"phase{k}" for k in range(7, -1, -1)] + [f"count{k}" for k in range(7, -1, -1)] + \
+        ["above", "below"]
+DRIVEN = [f"band{k}" for k in range(6, -1, -1)] + ["gain1", "gain0", "preset", "steer_up", "steer_dn", "tdc_en",
+                                                   "cnt_en", "clk_cmp", "rearm"]
+FLAGS = ["locked", "cal_fail"]
+
+# the band inputs carry the gates of the ring's band switches, 11880 fins on band6, so each band output
+# stage has fins in proportion to its bit's weight
+DRIVER_FINS = {f"band{k}": 4 << k for k in range(7)}
+RESET_LEVELS = {"preset": 1, "tdc_en": 1, "cnt_en": 1}
+
+SIGNALS = {"ref_clk": "v(ref_clk)", "rst_n": "v(rst_n)", "preset": "v(preset)", "cal_fail": "v(cal_fail)",
+           "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)", "vctrl": "v(xcore.vctrl)", "zero": "v(xcore.zero)",
+           **{f"band{k}": f"v(band{k})" for k in range(7)}}
+
+
+class FinderError(RuntimeError):
+    pass
+
+
+# measurements
+
+def reset_release(t, rst_n, vdd):
+    rising = measure.crossings(t, rst_n, vdd / 2, "rise")
+    if len(rising) != 1:
+        raise FinderError(f"reset is released {len(rising)} times in the run, once is expected")
+    return float(rising[0])
+
+
+def band_write(t, preset, vdd, release):
+    """The instant the preset falls after reset release, which the logic drives on the edge that writes the band."""
+    falling = measure.crossings(t, preset, vdd / 2, "fall")
+    falling = falling[falling > release]
+    if len(falling) == 0:
+        raise FinderError("the preset is never released, so no band is written within the run")
+    return float(falling[0])
+
+
+def cycles_to_write(t, ref_clk, vdd, release, written):
+    """Reference rising edges after reset release up to the one that wrote the band."""
+    edges = measure.crossings(t, ref_clk, vdd / 2, "rise")
+    if written <= release:
+        raise FinderError("the band is written before reset is released")
+    count = int(np.count_nonzero((edges > release) & (edges < written)))
+    if count == 0:
+        raise FinderError("no reference edge between reset release and the band write")
+    return count
+
+
+def band_code(t, band_bits, vdd, at):
+    """Band code on the core's band inputs at one instant, band_bits from the least significant bit up."""
+    if not t[0] <= at <= t[-1]:
+        raise FinderError(f"the band is read at {at * 1e9:.3f} ns, outside the run")
+    code = 0
+    for k, values in enumerate(band_bits):
+        level = float(np.interp(at, t, values))
+        if abs(level - vdd / 2) < 0.3 * vdd:
+            raise FinderError(f"band bit {k} sits at {level:.3f} V at {at * 1e9:.3f} ns, neither low nor high")
+        code |= int(level > vdd / 2) << k
+    return code
+
+
+def ring_frequency(t, ring_p, ring_n, start, periods):
+    """Mean frequency over the first whole ring periods after start, from rising zero crossings of p - n."""
+    rising = measure.crossings(t, np.asarray(ring_p) - np.asarray(ring_n), 0.0, "rise")
+    rising = rising[rising >= start][:periods + 1]
+    if len(rising) < periods + 1:
+        raise FinderError(f"{len(rising) - 1 if len(rising) else 0} ring periods after {start * 1e9:.3f} ns, "
+                          f"{periods} are needed")
+    return periods / (rising[-1] - rising[0]), float(rising[0]), float(rising[-1])
+
+
+def band_error_pct(hertz, target):
+    if not hertz > 0 or not target > 0:
+        raise FinderError(f"frequency {hertz} Hz against a target of {target} Hz")
+    return 100 * (hertz / target - 1)
+
+
+def logged_words(log):
+    """The two period counts that the logic printed, as {'finder_d0': n, 'finder_d127': n}."""
+    found = {name: int(value) for name, value in re.findall(r"(?m)^(finder_d0|finder_d127) = (\d+)\s*$", log)}
+    if set(found) != {"finder_d0", "finder_d127"}:
+        raise FinderError(f"the logic printed {sorted(found) or 'no'} period counts, both D0 and D127 are needed")
+    return found
+
+
+def figures(data, vdd, ratio, log):
+    """The finder's figures from one run's vectors and log, by name."""
+    t = data["time"]
+    target = ratio * FREF
+    release = reset_release(t, data["rst_n"], vdd)
+    written = band_write(t, data["preset"], vdd, release)
+    cycles = cycles_to_write(t, data["ref_clk"], vdd, release, written)
+    flagged = measure.crossings(t, data["cal_fail"], vdd / 2, "rise")
+    if len(flagged):
+        raise FinderError(f"the logic raised cal_fail at {flagged[0] * 1e9:.3f} ns for ratio {ratio}")
+    code = band_code(t, [data[f"band{k}"] for k in range(7)], vdd, written + BAND_SETTLE)
+    hertz, start, stop = ring_frequency(t, data["ring_p"], data["ring_n"], written + BAND_SETTLE, READ_PERIODS)
+    inside = (t >= start) & (t <= stop)
+    before = t <= written
+    words = logged_words(log)
+    return {
+        "band_error_pct": abs(band_error_pct(hertz, target)),
+        "band_offset_pct": band_error_pct(hertz, target),
+        "cycles": cycles,
+        "band": code,
+        "d0": words["finder_d0"],
+        "d127": words["finder_d127"],
+        "band_ghz": hertz / 1e9,
+        "read_from_ns": (start - written) * 1e9,
+        "read_to_ns": (stop - written) * 1e9,
+        "vctrl_preset_mv": 1e3 * float(data["vctrl"][before][-1]),
+        "vctrl_read_mv": 1e3 * float(np.mean(data["vctrl"][inside])),
+        "vctrl_swing_mv": 1e3 * float(np.ptp(data["vctrl"][inside])),
+        "release_ns": release * 1e9,
+        "write_ns": written * 1e9,
+    }
+
+
+# deck
+
+def build_logic(ratio, folder):
+    """pll_ctrl with the bench's wrapper, compiled for Icarus with the ratio strapped."""
+    iverilog = shutil.which("iverilog")
+    if not iverilog:
+        raise FinderError("iverilog is not on the PATH")
+    image = Path(folder) / "finder_ctrl.vvp"
+    sources = [ROOT / "benches/finder_ctrl.sv"] + sorted((ROOT / "logic").glob("*.sv"))
+    done = subprocess.run([iverilog, "-g2012", "-o", str(image), "-s", "finder_ctrl", f"-Pfinder_ctrl.RATIO={ratio}",
+                           *map(str, sources)], capture_output=True, text=True)
+    (Path(folder) / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not image.exists():
+        raise FinderError(f"iverilog failed, see {folder}/iverilog.log")
+    return image
+
+
+def core_file(folder):
+    """pll_core with its buffered reference brought out, since the logic is clocked from it."""
+    core = (ROOT / "cells/pll_core.spice").read_text()
+    opened = ".subckt pll_core vdd vss ref_in "
+    if opened not in core:
+        raise FinderError("pll_core no longer opens with vdd, vss and ref_in")
+    path = Path(folder) / "finder_core.spice"
+    path.write_text(core.replace(opened, opened + "ref_clk ", 1))
+    return path
+
+
+def release_time(ref_delay):
+    """Reset is let go half a reference period after an edge, the first such instant after the lead."""
+    periods = np.ceil((LEAD - ref_delay) / TREF - 0.5)
+    return ref_delay + (max(periods, 0) + 0.5) * TREF
+
+
+def deck(corner, ratio, ref_delay, image, core, state, stop, steps, netlist=None):
+    vdd = corner.vdd
+    step = 1 / (ratio * FREF) / steps
+    release = release_time(ref_delay)
+    start = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in state.items())
+    levels = " ".join(f"v({net})={RESET_LEVELS.get(net, 0) * vdd} v({net}_logic)={RESET_LEVELS.get(net, 0) * vdd} "
+                      f"v(xdrive_{net}.b)={(1 - RESET_LEVELS.get(net, 0)) * vdd}" for net in DRIVEN)
+    pattern = " ".join(f"v(xcore.p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
+    driven = "\n".join(
+        f"Xdrive_{net} vdd 0 {net}_logic {net} finder_driver inner={max(1, DRIVER_FINS.get(net, 8) // 4)} "
+        f"outer={DRIVER_FINS.get(net, 8)}\nCw_{net}_logic {net}_logic 0 {{cwire}}\n"
+        f"Cw_{net} {net} 0 {{cwire}}" for net in DRIVEN)
+    received = "\n".join(f"Clogic_{net} {net} 0 {{0.3f*cscale}}\nCw_{net} {net} 0 {{cwire}}"
+                         for net in SENSE if net != "rst_n")
+    sense = " ".join(f"{net}_d" for net in SENSE)
+    outputs = " ".join(f"{net}_d" for net in DRIVEN + FLAGS)
+    return f"""pll frequency finder at ratio {ratio}
+.include {corner.header}
+.include {netlist or corner.netlist}
+.include {core}
+.options method=trap
+
+.subckt finder_driver vdd vss a y inner=1 outer=4
+Np1 b a vdd vdd pmos_rvt l=20n nfin={{inner}}
+Nn1 b a vss vss nmos_rvt l=20n nfin={{inner}}
+Np2 y b vdd vdd pmos_rvt l=20n nfin={{outer}}
+Nn2 y b vss vss nmos_rvt l=20n nfin={{outer}}
+Cw_b b vss {{cwire}}
+.ends finder_driver
+
+Vsupply vdd 0 {vdd}
+
+* reference through 50 ohm
+Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.6g} 100p 100p {TREF / 2 - 100e-12:.6g} {TREF:.6g})
+Rref refsrc ref_in 50
+Cw_ref_in ref_in 0 {{cwire}}
+
+* chip reset, let go between reference edges
+Vrst rst_n 0 PWL(0 0 {release - 50e-12:.6g} 0 {release + 50e-12:.6g} {vdd})
+
+* pll_ctrl on Icarus, its inputs sensed at mid-rail and its outputs through kit inverters
+Asense [{' '.join(SENSE)}] [{sense}] finder_sense
+.model finder_sense adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay={BRIDGE_IN_DELAY:.3g} fall_delay={BRIDGE_IN_DELAY:.3g}
+Acontrol [{sense}] [{outputs}] finder_logic
+.model finder_logic d_cosim simulation="ivlng" sim_args=["{image}"] delay={LOGIC_DELAY:.3g}
+Adrive [{outputs}] [{' '.join(f"{net}_logic" for net in DRIVEN)} {' '.join(FLAGS)}] finder_drive
+.model finder_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:.6g} t_rise={BRIDGE_OUT_EDGE:.3g} t_fall={BRIDGE_OUT_EDGE:.3g}
+{driven}
+{chr(10).join(f"Rflag_{net} {net} 0 1meg" for net in FLAGS)}
+{received}
+
+Xcore vdd 0 ref_in ref_clk band6 band5 band4 band3 band2 band1 band0 gain1 gain0 steer_up steer_dn preset
++ tdc_en cnt_en clk_cmp rearm clk_out above below phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
++ count7 count6 count5 count4 count3 count2 count1 count0 pll_core
+Cspine clk_out 0 100f
+
+{start}
+.ic {pattern}
+.ic {levels}
+.control
+tran {step:.4g} {stop:.6g} 0 {step:.4g} uic
+wrdata run.dat {' '.join(SIGNALS.values())}
+.endc
+.end
+"""
+
+
+def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE, netlist=None, state=None):
+    """One finder run: its figures and its log. The core starts from the loop bench's power-up with the ring
+    held still at band 0, since it has no operating point of its own and a start from 0 V stops the solver."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = build_logic(ratio, folder)
+    ref_delay = REFERENCE_DELAY[ratio]
+    stop = release_time(ref_delay) + CYCLE_LIMIT * TREF + AFTER_WRITE
+    if state is None:
+        state = operating_point(corner, 0, 0, PRESET_SHARE * corner.vdd, folder / "start")
+    text = deck(corner, ratio, ref_delay, image, core_file(folder), state, stop, steps, netlist)
+    log = ngspice.run(text, folder, "finder", timeout=4 * 3600)
+    data = measure.read_wrdata(folder / "run.dat", list(SIGNALS))
+    return figures(data, corner.vdd, ratio, log), log
+
+
+def ratio_of_run():
+    try:
+        ratio = int(os.environ["SIGNOFF_RATIO"])
+    except KeyError:
+        raise FinderError("SIGNOFF_RATIO is not set; run through the sign-off command") from None
+    except ValueError:
+        raise FinderError(f"SIGNOFF_RATIO is {os.environ['SIGNOFF_RATIO']!r}, not a whole number") from None
+    if ratio not in REFERENCE_DELAY:
+        raise FinderError(f"ratio {ratio} has no reference delay; the finder bench covers {RATIOS}")
+    return ratio
+
+
+def report(found):
+    return "\n".join([
+        f"band_error_pct = {found['band_error_pct']:.3f}",
+        f"band_offset_pct = {found['band_offset_pct']:.3f}",
+        f"cycles = {found['cycles']}",
+        f"band_code = {found['band']}",
+        f"d0_eighths = {found['d0']}",
+        f"d127_eighths = {found['d127']}",
+        f"band_ghz = {found['band_ghz']:.5f}",
+        f"read_from_ns = {found['read_from_ns']:.3f}",
+        f"read_to_ns = {found['read_to_ns']:.3f}",
+        f"vctrl_preset_mv = {found['vctrl_preset_mv']:.1f}",
+        f"vctrl_read_mv = {found['vctrl_read_mv']:.1f}",
+        f"vctrl_swing_mv = {found['vctrl_swing_mv']:.1f}"])
+
+
+def main():
+    corner = Corner()
+    ratio = ratio_of_run()
+    phases = Phases()
+    steps = int(os.environ.get("FINDER_STEPS", STEPS_PER_RING_CYCLE))
+    with phases("finder"):
+        try:
+            found, _ = run(corner, ratio, corner.folder / f"m{ratio}", steps)
+        except (FinderError, ValueError, ngspice.SimulationError) as failure:
+            raise SystemExit(f"finder at ratio {ratio}: {failure}") from None
+    print(f"ratio = {ratio}")
+    print(f"steps_per_ring_cycle = {steps}")
+    print(report(found))
+    print(phases.lines())
+
+
+if __name__ == "__main__":
+    main()

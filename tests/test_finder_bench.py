@@ -1,0 +1,192 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import finder  # noqa: E402
+import finder_mismatch  # noqa: E402
+from pll import measure  # noqa: E402
+
+VDD = 0.7
+STEP = 1e-12
+
+
+def square(t, period, delay, high, vdd=VDD):
+    """A square wave rising at delay + k * period and high for `high` of each period."""
+    phase = np.mod(t - delay, period)
+    return np.where((t >= delay) & (phase < high), vdd, 0.0)
+
+
+def step_at(t, instant, before, after):
+    return np.where(t < instant, before, after)
+
+
+def run_vectors(code=37, ring_hertz=4.1e9, release=6.5e-9, written=49.5e-9):
+    """A finder run with a known answer: reference rising every 4 ns from 1 ns with a 25% high time, reset let go
+    at `release`, preset falling and the band written at `written`, and the ring at `ring_hertz` throughout."""
+    t = np.arange(0.0, 56e-9, STEP)
+    data = {"time": t,
+            "ref_clk": square(t, 4e-9, 1e-9, 1e-9),
+            "rst_n": step_at(t, release, 0.0, VDD),
+            "preset": step_at(t, written, VDD, 0.0),
+            "cal_fail": np.zeros_like(t),
+            "ring_p": 0.35 + 0.35 * np.sin(2 * np.pi * ring_hertz * t),
+            "ring_n": 0.35 - 0.35 * np.sin(2 * np.pi * ring_hertz * t),
+            "vctrl": np.full_like(t, 0.33),
+            "zero": np.full_like(t, 0.33)}
+    for k in range(7):
+        data[f"band{k}"] = step_at(t, written + 50e-12, 0.0, VDD * ((code >> k) & 1))
+    return data
+
+
+LOG = "logic edge: state 2 band 127 position 3\nfinder_d0 = 580\nfinder_d127 = 310\n"
+
+
+def test_figures_of_a_known_run():
+    found = finder.figures(run_vectors(), VDD, 16, LOG)
+    assert found["cycles"] == 11
+    assert found["band"] == 37
+    assert found["band_offset_pct"] == pytest.approx(2.5, abs=1e-3)
+    assert found["band_error_pct"] == pytest.approx(2.5, abs=1e-3)
+    assert (found["d0"], found["d127"]) == (580, 310)
+
+
+def test_slow_band_gives_a_negative_offset_and_a_positive_error():
+    found = finder.figures(run_vectors(ring_hertz=3.9e9), VDD, 16, LOG)
+    assert found["band_offset_pct"] == pytest.approx(-2.5, abs=1e-3)
+    assert found["band_error_pct"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_target_follows_the_ratio():
+    found = finder.figures(run_vectors(ring_hertz=3.5e9), VDD, 14, LOG)
+    assert found["band_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_ring_frequency_is_not_halved_or_doubled():
+    t = np.arange(0.0, 5e-9, STEP)
+    p = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * t)
+    hertz, start, stop = finder.ring_frequency(t, p, VDD - p, 1e-9, 8)
+    assert hertz == pytest.approx(4e9, rel=1e-5)
+    assert stop - start == pytest.approx(2e-9, rel=1e-4)
+
+
+def test_ring_frequency_needs_its_periods():
+    t = np.arange(0.0, 2e-9, STEP)
+    p = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(finder.FinderError, match="ring periods"):
+        finder.ring_frequency(t, p, VDD - p, 1e-9, 8)
+
+
+def test_cycles_count_rising_reference_edges_only():
+    t = np.arange(0.0, 56e-9, STEP)
+    ref = square(t, 4e-9, 1e-9, 1e-9)
+    assert finder.cycles_to_write(t, ref, VDD, 6.5e-9, 49.5e-9) == 11
+    # the same instants on the inverted reference meet its falling edges, of which there are ten
+    assert finder.cycles_to_write(t, VDD - ref, VDD, 6.5e-9, 49.5e-9) == 10
+
+
+def test_band_write_before_release_is_refused():
+    t = np.arange(0.0, 20e-9, STEP)
+    with pytest.raises(finder.FinderError):
+        finder.cycles_to_write(t, square(t, 4e-9, 1e-9, 1e-9), VDD, 10e-9, 9e-9)
+
+
+def test_band_write_is_the_first_preset_fall_after_release():
+    t = np.arange(0.0, 30e-9, STEP)
+    preset = np.where((t > 2e-9) & (t < 3e-9), 0.0, VDD)
+    preset = np.where(t > 20e-9, 0.0, preset)
+    assert finder.band_write(t, preset, VDD, 5e-9) == pytest.approx(20e-9, abs=2 * STEP)
+
+
+def test_preset_never_released_fails():
+    t = np.arange(0.0, 30e-9, STEP)
+    with pytest.raises(finder.FinderError, match="never released"):
+        finder.band_write(t, np.full_like(t, VDD), VDD, 5e-9)
+
+
+def test_band_code_reads_the_least_significant_bit_first():
+    t = np.array([0.0, 1e-9])
+    bits = [np.full(2, VDD * ((37 >> k) & 1)) for k in range(7)]
+    assert finder.band_code(t, bits, VDD, 0.5e-9) == 37
+    assert finder.band_code(t, bits[::-1], VDD, 0.5e-9) == 0b1010010
+
+
+def test_band_bit_at_mid_rail_fails():
+    t = np.array([0.0, 1e-9])
+    bits = [np.zeros(2) for _ in range(7)]
+    bits[3] = np.full(2, VDD / 2)
+    with pytest.raises(finder.FinderError, match="neither low nor high"):
+        finder.band_code(t, bits, VDD, 0.5e-9)
+
+
+def test_reset_released_twice_or_never_fails():
+    t = np.arange(0.0, 10e-9, STEP)
+    with pytest.raises(finder.FinderError):
+        finder.reset_release(t, np.zeros_like(t), VDD)
+    with pytest.raises(finder.FinderError):
+        finder.reset_release(t, square(t, 4e-9, 1e-9, 1e-9), VDD)
+
+
+def test_cal_fail_fails_the_run():
+    data = run_vectors()
+    data["cal_fail"] = step_at(data["time"], 40e-9, 0.0, VDD)
+    with pytest.raises(finder.FinderError, match="cal_fail"):
+        finder.figures(data, VDD, 16, LOG)
+
+
+def test_missing_or_garbled_counts_in_the_log_fail():
+    with pytest.raises(finder.FinderError):
+        finder.logged_words("finder_d0 = 580\n")
+    with pytest.raises(finder.FinderError):
+        finder.logged_words("finder_d0 = 580\nfinder_d127 = 3x0\n")
+    with pytest.raises(finder.FinderError):
+        finder.logged_words("")
+
+
+def test_missing_or_garbled_run_file_fails(tmp_path):
+    names = list(finder.SIGNALS)
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "run.dat", names)
+    (tmp_path / "run.dat").write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 oops\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "run.dat", names)
+
+
+def test_worst_seed_in_both_orders():
+    assert finder_mismatch.worst({3: 0.4, 5: 1.1}) == (5, 1.1)
+    assert finder_mismatch.worst({5: 1.1, 3: 0.4}) == (5, 1.1)
+    assert finder_mismatch.worst({5: 0.4, 3: 1.1}) == (3, 1.1)
+    with pytest.raises(finder.FinderError):
+        finder_mismatch.worst({})
+
+
+def test_seeds_take_the_ratios_in_turn():
+    assert [finder_mismatch.ratio_of(seed) for seed in finder_mismatch.SEEDS] == [14, 15, 16, 17, 18, 14, 15, 16]
+
+
+def test_reset_is_let_go_between_reference_edges_after_the_lead():
+    for ratio, delay in finder.REFERENCE_DELAY.items():
+        release = finder.release_time(delay)
+        assert release >= finder.LEAD
+        assert np.mod(release - delay, finder.TREF) == pytest.approx(finder.TREF / 2)
+        assert release - finder.LEAD < finder.TREF
+
+
+def test_each_ratio_has_its_own_reference_delay():
+    delays = [finder.REFERENCE_DELAY[ratio] for ratio in finder.RATIOS]
+    assert len(set(delays)) == len(delays)
+
+
+def test_ratio_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RATIO", "17")
+    assert finder.ratio_of_run() == 17
+    for wrong in ("13", "seventeen"):
+        monkeypatch.setenv("SIGNOFF_RATIO", wrong)
+        with pytest.raises(finder.FinderError):
+            finder.ratio_of_run()
+    monkeypatch.delenv("SIGNOFF_RATIO")
+    with pytest.raises(finder.FinderError):
+        finder.ratio_of_run()
