@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RUN := build/benches
 
-.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc clean
+.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc finder clean
 
 setup: .venv/done
 
@@ -66,6 +66,12 @@ bench-support: setup
 bench-tdc: setup
 	for corner in tt ss ff; do \
 	  $(BLOCK) tdc $$corner --cells tdc_flops,tspc_counter --command "$(PYTHON) benches/tdc.py" || exit 1; \
+	done
+
+# the finder at every ratio at one corner, schematic
+finder: setup
+	for ratio in 14 15 16 17 18; do \
+	  SIGNOFF_RATIO=$$ratio $(BLOCK) finder $(CORNER) --cells $(ALL_CELLS) --command "$(PYTHON) benches/finder.py" || exit 1; \
 	done
 
 clean:

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -16,15 +17,18 @@ RATIOS = (14, 15, 16, 17, 18)
 
 # the ring starts from a fixed pattern at t = 0, so a reference delay of its own for each ratio makes the
 # reference arrive at a different phase of the ring in every run
-REFERENCE_DELAY = {14: 2.000e-9, 15: 2.061e-9, 16: 2.127e-9, 17: 2.193e-9, 18: 2.229e-9}
+REFERENCE_DELAY = {14: 2.500e-9, 15: 2.561e-9, 16: 2.627e-9, 17: 2.693e-9, 18: 2.729e-9}
 
 # the ring must run settled at band 0, with the preset held, before reset is released
 LEAD = 4.5e-9
 
-
-STEPS_PER_RING_CYCLE = 50
+# at 50 steps a ring cycle (5 ps) the solver stops on ref_in within the first 0.3 ns, so the density is
+# checked at 100 against 200
+STEPS_PER_RING_CYCLE = 100
 CYCLE_LIMIT = 16
-PRESET_SHARE = 0.47
+
+# fine control held by the power-up run at the level of the preset source
+PRESET_SHARE = 0.5
 
 # frequency of the written band, read after the band switches have settled and before the coarse loop
 # steers; the sampler and pump act from the preset's release, so vctrl is printed over the same window
@@ -304,7 +308,9 @@ def main():
     corner = Corner()
     ratio = ratio_of_run()
     phases = Phases()
-    steps = int(os.environ.get("FINDER_STEPS", STEPS_PER_RING_CYCLE))
+    parser = argparse.ArgumentParser(description="Frequency finder on the transistor core at the ratio in SIGNOFF_RATIO.")
+    parser.add_argument("--steps", type=int, default=STEPS_PER_RING_CYCLE, help="time steps a ring cycle at the target")
+    steps = parser.parse_args().steps
     with phases("finder"):
         try:
             found, _ = run(corner, ratio, corner.folder / f"m{ratio}", steps)
