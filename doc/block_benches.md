@@ -95,3 +95,21 @@ The flops are four StrongARM sense amplifiers, each comparing `tdc_k` with `tdc_
 4. The position is E = (4h + n mod 4) mod 1016, and the ring cycles between two snapshots are ((E2 − E1) mod 1016) / 8, valid below 127 cycles.
 
 The enables must rise at least two ring cycles before the reference edge whose snapshot is used, and `cnt_en` must stay high through the edge on which the last snapshot is read, because dropping it clears the count.
+
+## Frequency finder
+
+The finder bench (`benches/finder.py`) runs the whole transistor core, `pll_core`, with `pll_ctrl` simulated by Icarus inside ngspice through d_cosim, at one ratio a run. A small wrapper (`benches/finder_ctrl.sv`) gathers the logic's inputs into one vector and its outputs into another, and straps the ratio. The reference is a 100 ps edge through 50 ohm into `refbuf`, and the buffered `ref_clk` clocks the logic through an adc_bridge. Every output reaches the core through two kit inverters. The band outputs have output stages of 4 fins at bit 0 and twice as many for each bit above, because `band6` carries 11880 fins of switch gate.
+
+| Bridge | Setting |
+|---|---|
+| adc_bridge (`ref_clk`, phase, count, `above`, `below`) | threshold at mid-rail, 5 ps delay |
+| d_cosim output delay | 30 ps |
+| dac_bridge into the output drivers | 20 ps edges |
+
+Each run starts from the loop bench's power-up of the core, with the ring held still at band 0 and `vctrl` and `zero` held at half the supply, the level of the preset source. The ring is released at t = 0 from a fixed pattern, and reset is released half a reference period after an edge, at the first such instant after a lead of 4.5 ns. Each ratio has its own reference delay (2.500, 2.561, 2.627, 2.693 and 2.729 ns for ratios 14 to 18), so the reference meets the ring at a different phase in every run. The logic synchronises the reset, counts three periods at band 0 and three at band 127, divides, and writes the band on the same edge that releases the preset.
+
+The band error is the ring's frequency over eight periods from the first rising crossing 1 ns after the preset falls, against M·250 MHz. The ring settles in its new band within 0.5 ns of the write. The coarse loop steers only after its first four-period count, so nothing steers inside the window, but the sampler and pump act from the preset's release. The bench therefore prints `vctrl` before the write and over the window, and corrects nothing. The cycle count is the number of reference rising edges after reset release up to and including the edge that writes the band. The logic's counts D0 and D127 (eighths of a ring cycle over three periods) come from the wrapper's log.
+
+The deck takes 100 steps a ring cycle of the target. At 50 steps (5 ps) the solver stopped on `ref_in` within the first 0.3 ns.
+
+The mismatch run (`benches/finder_mismatch.py`) repeats the bench at tt over seeds 0 to 7 of a 15 mV one-sigma `delvtrand` on every FinFET of the cells, seed k at ratio 14 + (k mod 5), two runs at a time, and prints each seed's band error and the worst.
