@@ -11,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from pll import measure, ngspice  # noqa: E402
-from loop import FREF, RING_PATTERN, TREF, Corner, Phases, operating_point  # noqa: E402
+import loop  # noqa: E402
+from loop import FREF, RING_PATTERN, TREF, Corner, Phases  # noqa: E402
 
 RATIOS = (14, 15, 16, 17, 18)
 
@@ -161,6 +162,25 @@ def figures(data, vdd, ratio, log):
 
 # deck
 
+def power_up(corner, folder):
+    """Every node of the core after the loop bench's power-up with the ring held still at band 0, except that
+    the preset and both enables are high, as the logic holds them in reset. Starting the finder run with them
+    switching stops the solver within 0.1 ns at ff."""
+    text = loop.deck(corner, 0, 0, "still", PRESET_SHARE * corner.vdd, 1.0, 0, Path(folder).resolve())
+    for net in RESET_LEVELS:
+        tied = f"R{net} lowsrc {net} 1k"
+        if tied not in text:
+            raise FinderError(f"the loop bench's power-up no longer ties {net} low through 1k")
+        text = text.replace(tied, f"R{net} highsrc {net} 1k")
+    text = text.replace("Vlow lowsrc 0 0", f"Vlow lowsrc 0 0\nVhigh highsrc 0 pwl(0 0 1n {corner.vdd})", 1)
+    ngspice.run(text, folder, "start")
+    state = {node: volts for node, volts in measure.last_point(Path(folder) / "start.raw").items()
+             if re.fullmatch(r"(n\.)?xcore\.[\w.#]+", node) and not re.fullmatch(r"xcore\.p\d", node)}
+    if "xcore.vctrl" not in state:
+        raise FinderError(f"the power-up run in {folder} gave no vctrl")
+    return state
+
+
 def build_logic(ratio, folder):
     """pll_ctrl with the bench's wrapper, compiled for Icarus with the ratio strapped."""
     iverilog = shutil.which("iverilog")
@@ -269,7 +289,7 @@ def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE, netlist=None, state=N
     ref_delay = REFERENCE_DELAY[ratio]
     stop = release_time(ref_delay) + CYCLE_LIMIT * TREF + AFTER_WRITE
     if state is None:
-        state = operating_point(corner, 0, 0, PRESET_SHARE * corner.vdd, folder / "start")
+        state = power_up(corner, folder / "start")
     text = deck(corner, ratio, ref_delay, image, core_file(folder), state, stop, steps, netlist)
     log = ngspice.run(text, folder, "finder", timeout=4 * 3600)
     data = measure.read_wrdata(folder / "run.dat", list(SIGNALS))
