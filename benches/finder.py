@@ -217,7 +217,8 @@ def deck(corner, ratio, ref_delay, image, core, state, stop, steps, netlist=None
     vdd = corner.vdd
     step = 1 / (ratio * FREF) / steps
     release = release_time(ref_delay)
-    start = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in state.items())
+    # the buffered reference is a port of the finder's core
+    start = "\n".join(f".ic v({'ref_clk' if node == 'xcore.ref_clk' else node})={volts:.6g}" for node, volts in state.items())
     levels = " ".join(f"v({net})={RESET_LEVELS.get(net, 0) * vdd} v({net}_logic)={RESET_LEVELS.get(net, 0) * vdd} "
                       f"v(xdrive_{net}.b)={(1 - RESET_LEVELS.get(net, 0)) * vdd}" for net in DRIVEN)
     pattern = " ".join(f"v(xcore.p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
@@ -229,6 +230,8 @@ def deck(corner, ratio, ref_delay, image, core, state, stop, steps, netlist=None
                          for net in SENSE if net != "rst_n")
     sense = " ".join(f"{net}_d" for net in SENSE)
     outputs = " ".join(f"{net}_d" for net in DRIVEN + FLAGS)
+    low = " ".join(f"{net}_d" for net in DRIVEN + FLAGS if net not in RESET_LEVELS)
+    high = " ".join(f"{net}_d" for net in RESET_LEVELS)
     return f"""pll frequency finder at ratio {ratio}
 .include {corner.header}
 .include {netlist or corner.netlist}
@@ -258,8 +261,12 @@ Asense [{' '.join(SENSE)}] [{sense}] finder_sense
 .model finder_sense adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay={BRIDGE_IN_DELAY:.3g} fall_delay={BRIDGE_IN_DELAY:.3g}
 Acontrol [{sense}] [{outputs}] finder_logic
 .model finder_logic d_cosim simulation="ivlng" sim_args=["{image}"] delay={LOGIC_DELAY:.3g}
-Adrive [{outputs}] [{' '.join(f"{net}_logic" for net in DRIVEN)} {' '.join(FLAGS)}] finder_drive
-.model finder_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:.6g} t_rise={BRIDGE_OUT_EDGE:.3g} t_fall={BRIDGE_OUT_EDGE:.3g}
+* the logic is in reset from t = 0, but d_cosim shows its outputs unknown until its output delay has passed,
+* so an unknown output is driven at its reset level
+Adrive_low [{low}] [{' '.join(f"{net}_logic" for net in DRIVEN if net not in RESET_LEVELS)} {' '.join(FLAGS)}] finder_drive_low
+Adrive_high [{high}] [{' '.join(f"{net}_logic" for net in RESET_LEVELS)}] finder_drive_high
+.model finder_drive_low dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={BRIDGE_OUT_EDGE:.3g} t_fall={BRIDGE_OUT_EDGE:.3g}
+.model finder_drive_high dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise={BRIDGE_OUT_EDGE:.3g} t_fall={BRIDGE_OUT_EDGE:.3g}
 {driven}
 {chr(10).join(f"Rflag_{net} {net} 0 1meg" for net in FLAGS)}
 {received}
