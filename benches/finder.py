@@ -23,8 +23,8 @@ REFERENCE_DELAY = {14: 2.500e-9, 15: 2.561e-9, 16: 2.627e-9, 17: 2.693e-9, 18: 2
 # the ring must run settled at band 0, with the preset held, before reset is released
 LEAD = 4.5e-9
 
-# at 50 steps a ring cycle (5 ps) the solver stops on ref_in within the first 0.3 ns, so the density is
-# checked at 100 against 200
+# steps a ring cycle at the fastest target, the same step at every ratio; at 50 steps (5 ps) the solver
+# stopped on ref_in within the first 0.3 ns at tt, and at 100 steps of a 3.5 GHz cycle (2.9 ps) at ff
 STEPS_PER_RING_CYCLE = 100
 CYCLE_LIMIT = 16
 
@@ -215,23 +215,22 @@ def release_time(ref_delay):
 
 def deck(corner, ratio, ref_delay, image, core, state, stop, steps, netlist=None):
     vdd = corner.vdd
-    step = 1 / (ratio * FREF) / steps
+    step = 1 / (max(RATIOS) * FREF) / steps
     release = release_time(ref_delay)
     # the buffered reference is a port of the finder's core
     start = "\n".join(f".ic v({'ref_clk' if node == 'xcore.ref_clk' else node})={volts:.6g}" for node, volts in state.items())
-    levels = " ".join(f"v({net})={RESET_LEVELS.get(net, 0) * vdd} v({net}_logic)={RESET_LEVELS.get(net, 0) * vdd} "
-                      f"v(xdrive_{net}.b)={(1 - RESET_LEVELS.get(net, 0)) * vdd}" for net in DRIVEN)
+    levels = " ".join(f"v({net})={vdd} v({net}_logic)=0" if net in RESET_LEVELS else
+                      f"v({net})=0 v({net}_logic)=0 v(xdrive_{net}.b)={vdd}" for net in DRIVEN)
     pattern = " ".join(f"v(xcore.p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
     driven = "\n".join(
-        f"Xdrive_{net} vdd 0 {net}_logic {net} finder_driver inner={max(1, DRIVER_FINS.get(net, 8) // 4)} "
-        f"outer={DRIVER_FINS.get(net, 8)}\nCw_{net}_logic {net}_logic 0 {{cwire}}\n"
+        (f"Xdrive_{net} vdd 0 {net}_logic {net} finder_inverter fins=8" if net in RESET_LEVELS else
+         f"Xdrive_{net} vdd 0 {net}_logic {net} finder_driver inner={max(1, DRIVER_FINS.get(net, 8) // 4)} "
+         f"outer={DRIVER_FINS.get(net, 8)}") + f"\nCw_{net}_logic {net}_logic 0 {{cwire}}\n"
         f"Cw_{net} {net} 0 {{cwire}}" for net in DRIVEN)
     received = "\n".join(f"Clogic_{net} {net} 0 {{0.3f*cscale}}\nCw_{net} {net} 0 {{cwire}}"
                          for net in SENSE if net != "rst_n")
     sense = " ".join(f"{net}_d" for net in SENSE)
     outputs = " ".join(f"{net}_d" for net in DRIVEN + FLAGS)
-    low = " ".join(f"{net}_d" for net in DRIVEN + FLAGS if net not in RESET_LEVELS)
-    high = " ".join(f"{net}_d" for net in RESET_LEVELS)
     return f"""pll frequency finder at ratio {ratio}
 .include {corner.header}
 .include {netlist or corner.netlist}
@@ -245,6 +244,11 @@ Np2 y b vdd vdd pmos_rvt l=20n nfin={{outer}}
 Nn2 y b vss vss nmos_rvt l=20n nfin={{outer}}
 Cw_b b vss {{cwire}}
 .ends finder_driver
+
+.subckt finder_inverter vdd vss a y fins=8
+Np y a vdd vdd pmos_rvt l=20n nfin={{fins}}
+Nn y a vss vss nmos_rvt l=20n nfin={{fins}}
+.ends finder_inverter
 
 Vsupply vdd 0 {vdd}
 
@@ -261,12 +265,8 @@ Asense [{' '.join(SENSE)}] [{sense}] finder_sense
 .model finder_sense adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay={BRIDGE_IN_DELAY:.3g} fall_delay={BRIDGE_IN_DELAY:.3g}
 Acontrol [{sense}] [{outputs}] finder_logic
 .model finder_logic d_cosim simulation="ivlng" sim_args=["{image}"] delay={LOGIC_DELAY:.3g}
-* the logic is in reset from t = 0, but d_cosim shows its outputs unknown until its output delay has passed,
-* so an unknown output is driven at its reset level
-Adrive_low [{low}] [{' '.join(f"{net}_logic" for net in DRIVEN if net not in RESET_LEVELS)} {' '.join(FLAGS)}] finder_drive_low
-Adrive_high [{high}] [{' '.join(f"{net}_logic" for net in RESET_LEVELS)}] finder_drive_high
-.model finder_drive_low dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={BRIDGE_OUT_EDGE:.3g} t_fall={BRIDGE_OUT_EDGE:.3g}
-.model finder_drive_high dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise={BRIDGE_OUT_EDGE:.3g} t_fall={BRIDGE_OUT_EDGE:.3g}
+Adrive [{outputs}] [{' '.join(f"{net}_logic" for net in DRIVEN)} {' '.join(FLAGS)}] finder_drive
+.model finder_drive dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={BRIDGE_OUT_EDGE:.3g} t_fall={BRIDGE_OUT_EDGE:.3g}
 {driven}
 {chr(10).join(f"Rflag_{net} {net} 0 1meg" for net in FLAGS)}
 {received}
@@ -336,7 +336,7 @@ def main():
     ratio = ratio_of_run()
     phases = Phases()
     parser = argparse.ArgumentParser(description="Frequency finder on the transistor core at the ratio in SIGNOFF_RATIO.")
-    parser.add_argument("--steps", type=int, default=STEPS_PER_RING_CYCLE, help="time steps a ring cycle at the target")
+    parser.add_argument("--steps", type=int, default=STEPS_PER_RING_CYCLE, help="time steps a ring cycle at the fastest target")
     steps = parser.parse_args().steps
     with phases("finder"):
         try:

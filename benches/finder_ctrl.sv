@@ -49,7 +49,8 @@ module finder_ctrl #(
         .cal_fail(cal_fail)
     );
 
-    assign drive = {band, gain, preset, steer_up, steer_dn, tdc_en, cnt_en, compare, rearm, locked, cal_fail};
+    // outputs that reset high leave inverted, since the bridges start every output low
+    assign drive = {band, gain, ~preset, steer_up, steer_dn, ~tdc_en, ~cnt_en, compare, rearm, locked, cal_fail};
 
     // state trace and the two counts, for the bench log
     always @(posedge ref_clk)
