@@ -98,7 +98,7 @@ The enables must rise at least two ring cycles before the reference edge whose s
 
 ## Frequency finder
 
-The finder bench (`benches/finder.py`) runs the whole transistor core, `pll_core`, with `pll_ctrl` simulated by Icarus inside ngspice through d_cosim, at one ratio a run. A small wrapper (`benches/finder_ctrl.sv`) gathers the logic's inputs into one vector and its outputs into another, and straps the ratio. The reference is a 100 ps edge through 50 ohm into `refbuf`, and the buffered `ref_clk` clocks the logic through an adc_bridge. Every output reaches the core through two kit inverters. The band outputs have output stages of 4 fins at bit 0 and twice as many for each bit above, because `band6` carries 11880 fins of switch gate.
+The finder bench (`benches/finder.py`) runs the whole transistor core, `pll_core`, with `pll_ctrl` simulated by Icarus inside ngspice through d_cosim, at one ratio a run. A small wrapper (`benches/finder_ctrl.sv`) gathers the logic's inputs into one vector and its outputs into another, and straps the ratio. The reference is a 100 ps edge through 50 ohm into `refbuf`, and the buffered `ref_clk` clocks the logic through an adc_bridge. Every output reaches the core through two kit inverters, except `preset`, `tdc_en` and `cnt_en`, which reset high and leave the wrapper inverted through one 8-fin inverter, because the dac_bridge holds every output low until the d_cosim output delay has passed. The band outputs have output stages of 4 fins at bit 0 and twice as many for each bit above, because `band6` carries 11880 fins of switch gate.
 
 | Bridge | Setting |
 |---|---|
@@ -110,6 +110,6 @@ Each run starts from the loop bench's power-up of the core, with the ring held s
 
 The band error is the ring's frequency over eight periods from the first rising crossing 1 ns after the preset falls, against M·250 MHz. The ring settles in its new band within 0.5 ns of the write. The coarse loop steers only after its first four-period count, so nothing steers inside the window, but the sampler and pump act from the preset's release. The bench therefore prints `vctrl` before the write and over the window, and corrects nothing. The cycle count is the number of reference rising edges after reset release up to and including the edge that writes the band. The logic's counts D0 and D127 (eighths of a ring cycle over three periods) come from the wrapper's log.
 
-The deck takes 100 steps a ring cycle of the target. At 50 steps (5 ps) the solver stopped on `ref_in` within the first 0.3 ns.
+The step is 2.22 ps at every ratio, 100 steps of a 4.5 GHz cycle. At 5 ps the solver stopped on `ref_in` within the first 0.3 ns at tt, and at 2.9 ps within 0.2 ns at ff.
 
 The mismatch run (`benches/finder_mismatch.py`) repeats the bench at tt over seeds 0 to 7 of a 15 mV one-sigma `delvtrand` on every FinFET of the cells, seed k at ratio 14 + (k mod 5), two runs at a time, and prints each seed's band error and the worst.

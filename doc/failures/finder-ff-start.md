@@ -1,3 +1,3 @@
 # Finder run at ff stopped within 0.2 ns
 
-At ff and ratio 14 the finder run stopped with "timestep too small" 61 ps after t = 0, and again at 154 ps once the power-up held the preset and enables high and unknown logic outputs were driven at their reset levels (finder bench, schematic, 100 steps a ring cycle). The dac_bridge drives every logic output at 0 V until the d_cosim output delay has passed, whatever its `out_undef`, so the preset falls for about 50 ps at t = 0, and the first points also show the top-level nets away from their initial values. The cause of the stop is not yet found; tt and ss run through, and a start that holds the bridges' outputs at their reset levels for the first reference period is the next thing to try.
+At ff and ratio 14 the finder run stopped with "timestep too small" between 60 and 160 ps after t = 0 (finder bench, schematic, 100 steps of a 3.5 GHz cycle, 2.9 ps). The same deck with the logic replaced by fixed sources stopped on `ref_in` at 20 ps, and ran through at a step of 2.2 ps or 1.4 ps, so the step was too long for the core's start at the fast corner. The step is now 100 steps of the fastest target's cycle (2.2 ps) at every ratio. The dac_bridge also drives every output at 0 V until the d_cosim output delay has passed, whatever its `out_undef`, which let the preset fall for about 50 ps at t = 0, so the outputs that reset high (`preset`, `tdc_en`, `cnt_en`) now leave the wrapper inverted and pass one kit inverter.
