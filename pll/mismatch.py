@@ -51,12 +51,28 @@ def devices(netlist_text):
     return found
 
 
-def apply(netlist_text, seed, sigma=0.015):
+def fins(text):
+    """The nfin of an instance line, 1 where it gives none."""
+    found = re.findall(r"(?i)\bnfin\s*=\s*(\S+)", text)
+    if not found:
+        return 1
+    try:
+        count = float(found[-1])
+    except ValueError:
+        raise NetlistError(f"nfin is not a number: {text.strip()!r}") from None
+    if count < 1 or count != int(count):
+        raise NetlistError(f"nfin is not a whole number of fins: {text.strip()!r}")
+    return int(count)
+
+
+def apply(netlist_text, seed, sigma=0.015, per_fin=False):
     """The netlist with a seeded threshold offset delvtrand (V) on every kit FinFET instance.
 
     Offsets are drawn from a normal distribution of the given sigma, one a device in netlist order, and
-    written as plain numbers. Every instance of one subcircuit shares the offsets of its definition, so a
-    cell placed several times gets the same draw in each place.
+    written as plain numbers. With per_fin the sigma is that of one fin and falls as the square root of
+    the device's fins, as area scaling has it; without, every device gets the whole sigma whatever its
+    size. Every instance of one subcircuit shares the offsets of its definition, so a cell placed several
+    times gets the same draw in each place.
     """
     if not sigma >= 0:
         raise ValueError(f"sigma {sigma} must be zero or positive")
@@ -67,7 +83,8 @@ def apply(netlist_text, seed, sigma=0.015):
         if device_model(text):
             if "delvtrand" in text.lower():
                 raise NetlistError(f"instance already carries delvtrand: {text.strip()!r}")
-            offset = float(generator.normal(0.0, sigma)) if sigma > 0 else 0.0
+            scale = fins(text) ** -0.5 if per_fin else 1.0
+            offset = float(generator.normal(0.0, sigma)) * scale if sigma > 0 else 0.0
             lines[group[-1]] = f"{lines[group[-1]].rstrip()} delvtrand={offset:.6g}"
     return "\n".join(lines) + ("\n" if netlist_text.endswith("\n") else "")
 
