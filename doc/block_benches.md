@@ -110,6 +110,6 @@ Each run starts from the loop bench's power-up of the core, with the ring held s
 
 The band error is the ring's frequency over eight periods from the first rising crossing 1 ns after the preset falls, against M·250 MHz. The ring settles in its new band within 0.5 ns of the write. The coarse loop steers only after its first four-period count, so nothing steers inside the window, but the sampler and pump act from the preset's release. The bench therefore prints `vctrl` before the write and over the window, and corrects nothing. The cycle count is the number of reference rising edges after reset release up to and including the edge that writes the band. The logic's counts D0 and D127 (eighths of a ring cycle over three periods) come from the wrapper's log.
 
-The step is 2.22 ps at every ratio, 100 steps of a 4.5 GHz cycle. At 5 ps the solver stopped on `ref_in` within the first 0.3 ns at tt, and at 2.9 ps within 0.2 ns at ff.
+The step is 2.22 ps at every ratio, 100 steps of a 4.5 GHz cycle. At 5 ps the solver stopped on `ref_in` within the first 0.3 ns at tt, and at ff it stopped within 0.5 ns at 2.9 and at 2.22 ps, so ff has no figure yet.
 
 The mismatch run (`benches/finder_mismatch.py`) repeats the bench at tt over seeds 0 to 7 of a 15 mV one-sigma `delvtrand` on every FinFET of the cells, seed k at ratio 14 + (k mod 5), two runs at a time, and prints each seed's band error and the worst.
