@@ -112,4 +112,16 @@ The band error is the ring's frequency over eight periods from the first rising 
 
 The step is 2.22 ps at every ratio, 100 steps of a 4.5 GHz cycle. At 5 ps the solver stopped on `ref_in` within the first 0.3 ns at tt, and at ff it stopped within 0.5 ns at 2.9 and at 2.22 ps, so ff has no figure yet.
 
+| Finder bench, schematic | tt, M = 16 | tt, M = 18 | ss, M = 18 |
+|---|---|---|---|
+| Band code | 59 | 43 | 5 |
+| D0, D127 (eighths over three periods) | 643, 262 | 644, 262 | 455, 196 |
+| Band frequency (GHz) | 3.99442 | 4.49362 | 4.51263 |
+| Band error (%) | −0.139 | −0.142 | +0.281 |
+| Reference edges from reset release to the write | 15 | 15 | 15 |
+| `vctrl` before the write, over the window (mV) | 348.6, 347.5 | 348.3, 352.3 | 333.4, 336.0 |
+| CPU a run (s) | 1286 | 1399 | 1189 |
+
+The tt run at M = 16 started from a power-up at 47% of the supply with the preset low and a reference delay of 2.127 ns, at 100 steps of a 4 GHz cycle, and its CPU adds the 88 s power-up to the 1198 s run. The ss run started from a power-up with the preset low. The band is written on the 15th edge, while the specification allows 12 cycles (see the failure notes); counted from the finder's first snapshot it is 12, as in the logic bench.
+
 The mismatch run (`benches/finder_mismatch.py`) repeats the bench at tt over seeds 0 to 7 of a 15 mV one-sigma `delvtrand` on every FinFET of the cells, seed k at ratio 14 + (k mod 5), two runs at a time, and prints each seed's band error and the worst.
