@@ -164,8 +164,7 @@ def figures(data, vdd, ratio, log):
 
 def power_up(corner, folder):
     """Every node of the core after the loop bench's power-up with the ring held still at band 0, except that
-    the preset and both enables are high, as the logic holds them in reset. Starting the finder run with them
-    switching stops the solver within 0.1 ns at ff."""
+    the preset and both enables are high, as the logic holds them in reset."""
     text = loop.deck(corner, 0, 0, "still", PRESET_SHARE * corner.vdd, 1.0, 0, Path(folder).resolve())
     for net in RESET_LEVELS:
         tied = f"R{net} lowsrc {net} 1k"
@@ -213,7 +212,7 @@ def release_time(ref_delay):
     return ref_delay + (max(periods, 0) + 0.5) * TREF
 
 
-def deck(corner, ratio, ref_delay, image, core, state, stop, steps, netlist=None):
+def deck(corner, ratio, ref_delay, image, core, state, stop, steps):
     vdd = corner.vdd
     step = 1 / (max(RATIOS) * FREF) / steps
     release = release_time(ref_delay)
@@ -233,7 +232,7 @@ def deck(corner, ratio, ref_delay, image, core, state, stop, steps, netlist=None
     outputs = " ".join(f"{net}_d" for net in DRIVEN + FLAGS)
     return f"""pll frequency finder at ratio {ratio}
 .include {corner.header}
-.include {netlist or corner.netlist}
+.include {corner.netlist}
 .include {core}
 .options method=trap
 
@@ -287,7 +286,7 @@ wrdata run.dat {' '.join(SIGNALS.values())}
 """
 
 
-def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE, netlist=None, state=None):
+def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE, state=None):
     """One finder run: its figures and its log. The core starts from the loop bench's power-up with the ring
     held still at band 0, since it has no operating point of its own and a start from 0 V stops the solver."""
     folder = Path(folder).resolve()
@@ -297,7 +296,7 @@ def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE, netlist=None, state=N
     stop = release_time(ref_delay) + CYCLE_LIMIT * TREF + AFTER_WRITE
     if state is None:
         state = power_up(corner, folder / "start")
-    text = deck(corner, ratio, ref_delay, image, core_file(folder), state, stop, steps, netlist)
+    text = deck(corner, ratio, ref_delay, image, core_file(folder), state, stop, steps)
     log = ngspice.run(text, folder, "finder", timeout=4 * 3600)
     data = measure.read_wrdata(folder / "run.dat", list(SIGNALS))
     return figures(data, corner.vdd, ratio, log), log
@@ -344,7 +343,7 @@ def main():
         except (FinderError, ValueError, ngspice.SimulationError) as failure:
             raise SystemExit(f"finder at ratio {ratio}: {failure}") from None
     print(f"ratio = {ratio}")
-    print(f"steps_per_ring_cycle = {steps}")
+    print(f"step_ps = {1e12 / (max(RATIOS) * FREF) / steps:.3f}")
     print(report(found))
     print(phases.lines())
 
