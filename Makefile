@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RUN := build/benches
 
-.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc bench-mismatch clean
+.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc bench-mismatch finder clean
 
 setup: .venv/done
 
@@ -77,6 +77,12 @@ bench-tdc: setup
 	done
 	$(BLOCK) tdc ss --temp -40 $(TDC)
 	$(BLOCK) tdc ff --temp 125 --vdd 0.665 $(TDC)
+
+# the finder at every ratio at one corner, schematic
+finder: setup
+	for ratio in 14 15 16 17 18; do \
+	  SIGNOFF_RATIO=$$ratio $(BLOCK) finder $(CORNER) --cells $(ALL_CELLS) --command "$(PYTHON) benches/finder.py" || exit 1; \
+	done
 
 clean:
 	rm -rf build
