@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 START_UP = """set num_threads=1
@@ -59,3 +60,37 @@ def measures(log):
         except ValueError:
             continue
     return found
+
+
+def run_timed(deck_text, folder, name, timeout=3600):
+    """As run, and the CPU seconds of this ngspice process alone, which stay apart from other runs at once."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(START_UP.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=log_file,
+                                   stderr=subprocess.STDOUT, text=True)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text()
+    if expired.is_set():
+        raise SimulationError(f"ngspice on {deck} ran over {timeout} s")
+    if process.returncode != 0 or FAILURE.search(log):
+        found = FAILURE.search(log)
+        raise SimulationError(f"ngspice failed on {deck}: {found[0] if found else 'exit ' + str(process.returncode)}")
+    return log, usage.ru_utime + usage.ru_stime

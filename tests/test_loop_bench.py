@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loop  # noqa: E402
-from pll import measure  # noqa: E402
+from pll import measure, ngspice  # noqa: E402
 
 
 def sweep(offset_ps, slope_fc_per_ps, saturation_fc=1.5):
@@ -228,3 +228,132 @@ def test_ring_nodes_renamed_into_the_core():
              "clk_out": 0.6, "vctrl": 0.33, "band6": 0.7, "hold_p": 0.35, "xsampler.inner": 0.1}
     assert loop.core_nodes(nodes) == {"xcore.p3": 0.1, "xcore.tdc0": 0.2, "xcore.xring.cap6_p0": 0.3,
                                       "n.xcore.xring.nstage0n#di": 0.4, "xcore.xoutbuf.middle": 0.5, "clk_out": 0.6}
+
+
+# lock-check wake-up in the hold run
+
+def test_wake_schedule_spans_the_five_frames_of_a_check():
+    rise, fall = loop.wake_schedule(1e-9, 5)
+    assert rise == pytest.approx(1e-9 + 5 * loop.TREF + loop.WAKE_DELAY)
+    assert fall - rise == pytest.approx(5 * loop.TREF)
+    assert loop.wake_schedule(1e-9, 7)[0] - rise == pytest.approx(2 * loop.TREF)
+
+
+def test_enables_stay_low_without_a_wake_up():
+    text = loop.enable_sources(FakeCorner(), 1e-9, None)
+    assert "Vtdc_en tdc_ensrc 0 0\n" in text and "Vcnt_en cnt_ensrc 0 0\n" in text
+    assert "Rtdc_en tdc_ensrc tdc_en 1k" in text and "Rcnt_en cnt_ensrc cnt_en 1k" in text
+
+
+def test_enables_rise_and_fall_on_the_schedule():
+    text = loop.enable_sources(FakeCorner(), 1e-9, 5)
+    rise, fall = loop.wake_schedule(1e-9, 5)
+    points = [float(word) for word in text.split("PWL(")[1].split(")")[0].split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels == [0, 0, 0.7, 0.7, 0]
+    assert times[1:] == pytest.approx([rise, rise + loop.WAKE_SLEW, fall, fall + loop.WAKE_SLEW])
+    assert text.count("PWL(") == 2
+
+
+def test_core_instance_keeps_the_port_order():
+    text = loop.core_instance()
+    words = text.replace("\n+", " ").split()
+    assert words == ["Xcore", "vdd", "0"] + loop.CORE_PORTS + ["pll_core"]
+    assert all(line.startswith("+ ") for line in text.split("\n")[1:])
+
+
+def enable_trace(t, pulses):
+    level = np.zeros_like(t)
+    for rise, fall in pulses:
+        level += VDD * np.clip((t - rise) / 20e-12, 0, 1) * np.clip((fall - t) / 20e-12 + 1, 0, 1)
+    return level
+
+
+def hold_data(tdc_pulses, cnt_pulses=None, start=1e-9):
+    t = np.arange(0, start + 12 * loop.TREF, 1e-12)
+    cnt_pulses = tdc_pulses if cnt_pulses is None else cnt_pulses
+    return {"time": t, "tdc_en": enable_trace(t, tdc_pulses), "cnt_en": enable_trace(t, cnt_pulses)}
+
+
+@pytest.mark.parametrize("edge", [2, 5])
+def test_wake_edges_of_a_known_schedule(edge):
+    data = hold_data([loop.wake_schedule(1e-9, edge)])
+    assert loop.wake_edges(data, VDD, 1e-9) == (edge, edge + loop.WAKE_CYCLES)
+
+
+@pytest.mark.parametrize("tdc, cnt", [([], None), ([(3e-9, 8e-9), (12e-9, 15e-9)], None),
+                                      ([(3e-9, 23e-9)], [(7e-9, 27e-9)]), ([(3e-9, 23e-9)], [])])
+def test_wake_up_that_is_missing_or_doubled_or_skewed_fails(tdc, cnt):
+    with pytest.raises(SystemExit):
+        loop.wake_edges(hold_data(tdc, cnt), VDD, 1e-9)
+
+
+def test_enable_that_never_falls_fails():
+    data = hold_data([(3e-9, 1.0)])
+    with pytest.raises(SystemExit):
+        loop.wake_edges(data, VDD, 1e-9)
+
+
+# step density check
+
+def ring_run(ring_late, hertz=loop.TARGET, cycles=6):
+    t = np.arange(0, cycles * loop.TREF, 0.25e-12)
+    phase = t * loop.FREF - 0.3
+    centred = (phase + 0.5) % 1 - 0.5
+    track = VDD * np.clip(0.5 + np.minimum(centred, 0.075 - centred) / (20e-12 * loop.FREF), 0, 1)
+    swing = 0.15 * np.sin(2 * np.pi * hertz * (t - ring_late))
+    return {"time": t, "track": track, "ring_p": VDD / 2 + swing, "ring_n": VDD / 2 - swing}
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 0.5e-12), (0.5e-12, 0.0)])
+def test_check_reads_a_known_phase_difference_in_either_order(first, second):
+    phase_ps, frequency = loop.convergence(ring_run(first), ring_run(second), VDD, 0.0, 4)
+    assert phase_ps == pytest.approx(0.5, abs=0.02)
+    assert frequency == pytest.approx(0.0, abs=1e-5)
+    assert not loop.converged(phase_ps, frequency)
+
+
+def test_check_reads_a_known_frequency_difference_with_its_sign():
+    fine = ring_run(0.0)
+    _, faster = loop.convergence(fine, ring_run(0.0, loop.TARGET * 1.001), VDD, 0.0, 4)
+    _, slower = loop.convergence(ring_run(0.0, loop.TARGET * 1.001), fine, VDD, 0.0, 4)
+    assert faster == pytest.approx(1e-3, rel=0.05)
+    assert slower == pytest.approx(-1e-3, rel=0.05)
+
+
+@pytest.mark.parametrize("phase_ps, frequency, expected", [(0.29, 4.9e-4, True), (0.31, 0.0, False),
+                                                           (0.0, 5.1e-4, False), (0.0, -5.1e-4, False)])
+def test_check_limits(phase_ps, frequency, expected):
+    assert loop.converged(phase_ps, frequency) == expected
+
+
+def test_check_of_a_short_run_fails():
+    with pytest.raises(SystemExit):
+        loop.convergence(ring_run(0.0), ring_run(0.0, cycles=2), VDD, 0.0, 4)
+
+
+# one ngspice run timed on its own
+
+DIVIDER = """divider
+V1 in 0 0.7
+R1 in out 1k
+R2 out 0 1k
+.control
+tran 1p 20p
+wrdata run.dat v(out)
+.endc
+.end
+"""
+
+
+def test_timed_run_returns_its_data_and_cpu(tmp_path):
+    data, cpu, wall = loop.timed(DIVIDER, tmp_path, {"out": "v(out)"})
+    assert data["out"] == pytest.approx(np.full(len(data["out"]), 0.35))
+    assert 0 <= cpu <= wall + 1
+
+
+@pytest.mark.parametrize("text", [DIVIDER.replace("R2 out 0 1k", "R2 out 0 {nokit}"),
+                                  DIVIDER.replace("wrdata run.dat v(out)", "")])
+def test_timed_run_that_fails_or_writes_nothing_fails(tmp_path, text):
+    with pytest.raises((ngspice.SimulationError, FileNotFoundError, ValueError)):
+        loop.timed(text, tmp_path, {"out": "v(out)"})
