@@ -243,7 +243,8 @@ def enable_sources(corner, ref_delay, wake_edge):
         rise, fall = wake_schedule(ref_delay, wake_edge)
         source = (f"PWL(0 0 {rise:.6g} 0 {rise + WAKE_SLEW:.6g} {corner.vdd} {fall:.6g} {corner.vdd} "
                   f"{fall + WAKE_SLEW:.6g} 0)")
-    return "\n".join(f"V{name} {name}src 0 {source}\nR{name} {name}src {name} 1k" for name in ("tdc_en", "cnt_en"))
+    return "\n".join(f"V{name} {name}src 0 {source}\nR{name} {name}src {name} 1k\n.ic v({name})=0"
+                     for name in ("tdc_en", "cnt_en"))
 
 
 def core_instance():
@@ -814,11 +815,11 @@ def settle_figures(data, vdd, offset_ps, cycles):
 
 def wake_edges(data, vdd, ref_delay):
     """Reference edges, counted from the run's first, after which the enables rose and fell at the core's pins.
-    Either enable that does not rise and fall exactly once fails."""
+    Either enable that does not rise and fall exactly once after the first reference edge fails."""
     found = []
     for name in ("tdc_en", "cnt_en"):
-        rises = measure.crossings(data["time"], data[name], vdd / 2, "rise")
-        falls = measure.crossings(data["time"], data[name], vdd / 2, "fall")
+        rises, falls = (measure.crossings(data["time"], data[name], vdd / 2, edge) for edge in ("rise", "fall"))
+        rises, falls = rises[rises > ref_delay], falls[falls > ref_delay]
         if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
             raise SystemExit(f"{name} rose {len(rises)} and fell {len(falls)} times in the hold run")
         found.append(tuple(int(np.floor((edge - ref_delay) / TREF)) for edge in (rises[0], falls[0])))

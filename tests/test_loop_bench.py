@@ -357,3 +357,9 @@ def test_timed_run_returns_its_data_and_cpu(tmp_path):
 def test_timed_run_that_fails_or_writes_nothing_fails(tmp_path, text):
     with pytest.raises((ngspice.SimulationError, FileNotFoundError, ValueError)):
         loop.timed(text, tmp_path, {"out": "v(out)"})
+
+
+def test_enable_settling_before_the_first_reference_edge_is_not_a_wake_up():
+    data = hold_data([loop.wake_schedule(1e-9, 5)])
+    data["cnt_en"] = np.where(data["time"] < 0.2e-9, 0.57, data["cnt_en"])
+    assert loop.wake_edges(data, VDD, 1e-9) == (5, 10)
