@@ -363,3 +363,18 @@ def test_enable_settling_before_the_first_reference_edge_is_not_a_wake_up():
     data = hold_data([loop.wake_schedule(1e-9, 5)])
     data["cnt_en"] = np.where(data["time"] < 0.2e-9, 0.57, data["cnt_en"])
     assert loop.wake_edges(data, VDD, 1e-9) == (5, 10)
+
+
+# runs too short for their figures
+
+def test_settling_run_short_of_its_cycles_fails():
+    with pytest.raises(SystemExit, match="settling run"):
+        loop.settle_figures(ring_run(0.0, cycles=6), VDD, 0.0, loop.SETTLE_CYCLES)
+
+
+def test_hold_run_short_of_its_cycles_fails():
+    data = ring_run(0.0, cycles=6)
+    data |= {"clk_out": data["ring_p"], "supply": np.zeros_like(data["time"]),
+             "tdc_en": np.zeros_like(data["time"]), "cnt_en": np.zeros_like(data["time"])}
+    with pytest.raises(SystemExit, match="hold run"):
+        loop.hold_figures(data, VDD, 0.0, 0.0)
