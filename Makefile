@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RUN := build/benches
 
-.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc clean
+.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc bench-drift clean
 
 setup: .venv/done
 
@@ -67,6 +67,9 @@ bench-tdc: setup
 	for corner in tt ss ff; do \
 	  $(BLOCK) tdc $$corner --cells tdc_flops,tspc_counter --command "$(PYTHON) benches/tdc.py" || exit 1; \
 	done
+
+bench-drift: setup
+	$(PYTHON) benches/drift_step.py --corner tt,ss,ff --out $(RUN)/drift_step
 
 clean:
 	rm -rf build
