@@ -24,7 +24,7 @@ sys.path[:] = [str(ROOT), str(BENCHES), str(LOGIC_BENCH)] + [entry for entry in 
 
 import ring as ring_bench  # noqa: E402
 import sspd as sspd_bench  # noqa: E402
-from model import analysis, fit  # noqa: E402
+from model import analysis, drift, fit  # noqa: E402
 from model.plant import Plant, PlantError  # noqa: E402
 from pll.measure import crossings, read_wrdata  # noqa: E402
 from pll.ngspice import SimulationError, corner_files, header_value, measures, run  # noqa: E402
@@ -56,6 +56,10 @@ COMPARATOR_SLOPE = 1.5e6
 R_SPREAD = (0.8, 1.0, 1.2)
 C_SPREAD = (0.85, 1.0, 1.15)
 VCTRL_FRACTIONS = (0.25, 0.50, 0.75)
+
+# drift steps at the 63 to 64 carry, each way, with the local gain at the window's 1.4 to 1 limits
+DRIFT_RATIO = 16
+DRIFT_KVCO_SCALES = (1 / 1.4, 1.0, 1.4)
 
 
 class BenchError(RuntimeError):
@@ -465,6 +469,16 @@ def gain_products(plant, gains):
     return rows
 
 
+def drift_cases(plant, gain):
+    """Compensated band writes at the carry, both ways and at every Kvco scale."""
+    return [drift.drift_step(plant, gain, upward=upward, kvco_scale=scale, ratio=DRIFT_RATIO)
+            for upward in (True, False) for scale in DRIFT_KVCO_SCALES]
+
+
+def drift_text(case):
+    return f"band {case.band_before} to {case.band_after}, Kvco x{case.kvco_scale:.3g}"
+
+
 def case_text(row):
     parts = [f"ratio {row['ratio']}", f"gain code {row['gain']}"]
     if "r_factor" in row:
@@ -604,6 +618,22 @@ def main(argv=None):
             print(f"worst bandwidth_min: {case_text(narrowest)}")
             print(f"worst bandwidth_max: {case_text(widest)}")
             print(f"worst peaking: {case_text(peaked)}")
+
+    # drift step at the carry, with the gain code chosen at lock
+    gain = gains.get(DRIFT_RATIO, CHARGE_CODE)
+    cases = drift_cases(plant, gain)
+    for case in cases:
+        print(f"drift {drift_text(case)}: code {case.code} ({case.exact_code:.2f} exact), {case.slips} slips, "
+              f"excursion {case.excursion_ps:.2f} ps, residual {case.residual_pct:+.4f}%")
+    slipped = max(cases, key=lambda case: case.slips)
+    wandered = max(cases, key=lambda case: case.excursion_ps)
+    left = max(cases, key=lambda case: abs(case.residual_pct))
+    print(f"drift_slips = {slipped.slips}")
+    print(f"drift_excursion_ps = {wandered.excursion_ps:.4f}")
+    print(f"drift_residual_pct = {abs(left.residual_pct):.4f}")
+    print(f"worst drift_excursion: {drift_text(wandered)}")
+    print(f"worst drift_residual: {drift_text(left)}")
+
     missing = [ratio for ratio in RATIOS if ratio not in gains]
     if missing:
         print(f"model bench: no gain code at lock for ratio {', '.join(map(str, missing))}", file=sys.stderr)

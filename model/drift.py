@@ -1,0 +1,126 @@
+import math
+from dataclasses import dataclass
+
+from model.loop import STEP_CODES, Controls, Loop
+
+FINDER_PERIODS = 3
+CHORD_PERIODS = 32
+SETTLE_CYCLES = 200
+AFTER_CYCLES = 400
+# how far past the window edge vctrl sits when the tracker writes the band
+BEYOND = 2e-3
+
+
+@dataclass
+class DriftStep:
+    band_before: int
+    band_after: int
+    kvco_scale: float
+    code: int
+    exact_code: float
+    slips: int
+    excursion_ps: float
+    residual_pct: float
+
+
+def band_step_quarters(d0, d127, ratio):
+    """Relative band step at the target, 24M(D0 - D127)/(127 D0 D127), in quarter eighths of a 32-period
+    count, truncated and saturated as the logic's divide leaves it."""
+    if d0 <= d127:
+        raise ValueError(f"D0 {d0} must exceed D127 {d127}")
+    return min(1024 * 24 * ratio * ratio * (d0 - d127) // (127 * d0 * d127), 511)
+
+
+def step_code(step_quarters, chord):
+    """Drift-step size in 1/32 of a test charge, as the logic rounds it and holds it to 1..63."""
+    if chord <= 0:
+        return STEP_CODES - 1
+    return min(max((16 * step_quarters + 8 + chord) // (2 * chord), 1), STEP_CODES - 1)
+
+
+def finder_counts(loop):
+    """Three-period counts in eighths at bands 0 and 127 with vctrl at the preset, as the finder takes them."""
+    plant = loop.plant
+    ratio = float(loop.ratio_at(plant.preset_voltage))
+    return [math.floor(8 * FINDER_PERIODS * plant.band_frequency(code) * loop.frequency_scale * ratio / plant.fref)
+            for code in (0, 127)]
+
+
+def chord_count(loop, band, start, end):
+    """Count change in eighths over 32 periods as vctrl moves from start to end at this band."""
+    plant = loop.plant
+    hertz = plant.band_frequency(band) * loop.frequency_scale
+    change = hertz * (float(loop.ratio_at(end)) - float(loop.ratio_at(start)))
+    return math.floor(8 * CHORD_PERIODS * abs(change) / plant.fref)
+
+
+def drift_step(plant, gain, upward=True, band=None, kvco_scale=1.0, ratio=16, code=None,
+               settle=SETTLE_CYCLES, after=AFTER_CYCLES):
+    """A compensated band write in lock, with vctrl just past the window edge that triggers it.
+
+    The loop locks at the band before the write with the ring scaled so vctrl sits there, the logic's step
+    code comes from its own finder counts and the chord over one test charge at that edge, and the band
+    and charge are applied on one edge. Slips and the excursion come from the unwrapped ring phase."""
+    if band is None:
+        band = 63 if upward else 64
+    target = band + 1 if upward else band - 1
+    loop = Loop(plant, ratio=ratio)
+    start = plant.window_low - BEYOND if upward else plant.window_high + BEYOND
+    loop.place(band, start)
+    loop.kvco_scale = kvco_scale
+    loop.frequency_scale = ratio * plant.fref / (plant.band_frequency(band) * float(loop.ratio_at(start)))
+
+    # the code the logic would choose
+    test = plant.test_charge(loop.test_charge_cycles) / (plant.c1 + plant.c2)
+    if upward:
+        chord = chord_count(loop, band, plant.window_low, plant.window_low + test)
+    else:
+        chord = chord_count(loop, band, plant.window_high - test, plant.window_high)
+    if code is None:
+        code = step_code(band_step_quarters(*finder_counts(loop), ratio), chord)
+
+    held = Controls(band=band, gain=gain, preset=False, pump_en=True, tdc_en=False, cnt_en=False)
+    for _ in range(settle):
+        loop.step(held)
+
+    # frequency left over by the charge alone
+    unit = plant.step_charge(1, loop.test_charge_cycles) / (plant.c1 + plant.c2)
+    shift = (code if upward else -code) * unit
+    before = loop.frequency()
+    after_hz = plant.band_frequency(target) * loop.frequency_scale * float(loop.ratio_at(loop.vctrl + shift))
+    residual = 100 * (after_hz - before) / before
+    wanted = float(loop.ratio_at(loop.vctrl)) * plant.band_frequency(band) / plant.band_frequency(target)
+    exact = _landing(loop, wanted, loop.vctrl)
+    exact_code = (exact - loop.vctrl) / unit if exact is not None else math.nan
+
+    origin = loop.theta
+    moved = Controls(band=target, gain=gain, preset=False, pump_en=True, tdc_en=False, cnt_en=False,
+                     step_up=upward, step_dn=not upward, step_size=code)
+    worst = 0.0
+    for cycle in range(1, after + 1):
+        loop.step(moved if cycle == 1 else held_at(target, gain))
+        worst = max(worst, abs(loop.theta - origin - ratio * cycle))
+    deviation = loop.theta - origin - ratio * after
+    return DriftStep(band_before=band, band_after=target, kvco_scale=kvco_scale, code=code,
+                     exact_code=abs(exact_code), slips=abs(round(deviation)),
+                     excursion_ps=worst / (ratio * plant.fref) * 1e12, residual_pct=residual)
+
+
+def held_at(band, gain):
+    return Controls(band=band, gain=gain, preset=False, pump_en=True, tdc_en=False, cnt_en=False)
+
+
+def _landing(loop, wanted, near):
+    """Fine control nearest `near` at which the loop's tuning ratio equals `wanted`, or None."""
+    volts = loop.plant.tuning_table[0]
+    low, high = float(volts[0]), float(volts[-1])
+    values = [float(loop.ratio_at(low)), float(loop.ratio_at(high))]
+    if not min(values) <= wanted <= max(values):
+        return None
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (float(loop.ratio_at(middle)) - wanted) * (values[1] - values[0]) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
