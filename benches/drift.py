@@ -214,7 +214,8 @@ def main():
     print(f"drift_count_errors = {figures['count_errors']}")
     print(f"drift_slips = {figures['slips']}")
     print(f"drift_excursion_ps = {figures['excursion_ps']:.3f}")
-    print(f"drift_residual_pct = {figures['residual_pct']:.4f}")
+    print(f"drift_residual_signed_pct = {figures['residual_pct']:.4f}")
+    print(f"drift_residual_pct = {abs(figures['residual_pct']):.4f}")
     print(f"cpu_per_cycle_s = {phases.cpu['step'] / (stop / period):.1f}")
     print(phases.lines())
 

@@ -150,7 +150,6 @@ def leakage_deck(header, netlist, vdd):
     return f"""drift step leakage
 .include {header}
 .include {netlist}
-.options rshunt={RSHUNT:g}
 
 Vdd vdd 0 {{vdd}}
 Xbias vdd 0 vbias bias
@@ -172,7 +171,6 @@ Xstep vdd 0 step_up step_dn step_size5 step_size4 step_size3 step_size2 step_siz
 
 
 def leakage(header, netlist, folder, vdd):
-    """Currents from the cell into vctrl and zero, with the shunt's own current on each node added back."""
     found = measures(run(leakage_deck(header, netlist, vdd), Path(folder) / "leakage", "leakage"))
     result = {}
     for code in LEAK_CODES:
@@ -181,7 +179,7 @@ def leakage(header, netlist, folder, vdd):
                 name = f"leak_{node}_code{code}_{round(level * 100)}_a"
                 if name not in found or not np.isfinite(found[name]):
                     raise SimulationError(f"leakage: {name} not printed")
-                result[name] = found[name] + level * vdd / RSHUNT
+                result[name] = found[name]
     return result
 
 

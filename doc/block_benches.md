@@ -95,3 +95,30 @@ The flops are four StrongARM sense amplifiers, each comparing `tdc_k` with `tdc_
 4. The position is E = (4h + n mod 4) mod 1016, and the ring cycles between two snapshots are ((E2 − E1) mod 1016) / 8, valid below 127 cycles.
 
 The enables must rise at least two ring cycles before the reference edge whose snapshot is used, and `cnt_en` must stay high through the edge on which the last snapshot is read, because dropping it clears the count.
+
+## Drift-step source
+
+The drift-step source (`drift_step`) moves `vctrl` by one band step within the reference cycle of a band write, so that the ring's frequency holds across the write. Its current is binary weighted over six bits of 5 fins a unit. A copy of the steering-down source, with its stack, feeds an 8-fin pmos diode, so one code gives 10 uA and 32 codes over one reference cycle make the test charge of 20 cycles of steering. The current and capacitance therefore cancel in the ratio of the step to the test charge. The down sinks follow through an 11-fin copy into a 12-fin nmos diode, which takes back the few percent that the copy's and the sinks' higher drain voltage adds. Each bit has a switch on its drain side of the same width as its source, and pass gates hand the one-cycle `step_up` or `step_dn` pulse to the switches of the bits set in `step_size`. The summed current is split 78 to 2 fins between `zero` and `vctrl`, in proportion to C1 and C2, so both nodes move together and R carries no current afterwards. A step up is sourced through a pmos pair and a step down sunk through an nmos pair, so each pair has full gate drive where the tracker uses it. While the pulse is low, the up summing node is held at vss and the down one at vdd, and a code change moves no switch gate.
+
+| Port | Function |
+|---|---|
+| `step_up`, `step_dn` | One-cycle pulse from `pll_ctrl` on the edge of the band write, up for a band step up (vctrl below the window), down otherwise |
+| `step_size5` to `step_size0` | Step in thirty-seconds of the test charge, 1 to 63 |
+| `vbias` | Bias from `bias`, shared with the steering |
+| `vctrl`, `zero` | Loop filter nodes |
+
+The block bench (`benches/drift_step.py`, `make bench-drift`) drives the pulse and the code from kit inverters with 20 ps source edges, loads `vctrl` and `zero` with `loop_filter` and the idle `gm_pump`, and takes its bias from `bias`. `zero` starts through 1 Mohm at 25% of VDD for a step up and at 75% for a step down, where the tracker takes them, and the charge is summed through probes into each node. The test charge is the mean of the steering currents at mid-rail over 20 reference cycles, from the same operating point as the charge bench's steering. The split is the move of `vctrl` less the move of `zero` 0.3 ns after the pulse, as a share of the move of `zero`. The disturbance is a code change from 0 to 63 and back with the pulse low and `vctrl` at mid-rail. Every node of the step runs has 1 Gohm to ground (`rshunt`), as in the charge bench. The leakage is read from operating points without it, with `vctrl` and `zero` held, at codes 0 and 63 (which agree within 0.2 pA).
+
+| Drift-step bench, schematic | tt | ss | ff |
+|---|---|---|---|
+| Test charge (fC) | 1415.8 | 1345.2 | 1525.2 |
+| Step up over its share of the test charge, codes 1, 8, 22, 32, 63 | 0.994, 1.014, 0.994, 0.979, 0.919 | 1.074, 1.056, 1.014, 0.981, 0.854 | 0.987, 1.012, 0.996, 0.983, 0.929 |
+| Step down over its share, codes 1, 8, 22, 32, 63 | 0.980, 1.005, 0.996, 0.987, 0.951 | 1.020, 1.031, 1.014, 1.000, 0.940 | 1.010, 1.039, 1.031, 1.022, 0.978 |
+| Move of `zero` at code 22, up and down (mV) | 100.4, 100.5 | 84.6, 84.6 | 127.4, 131.9 |
+| `vctrl` against `zero` after the pulse, worst code (%) | +0.23 | +0.28 | +0.19 |
+| Charge of a code change with the pulse low (fC) | −0.014 | −0.013 | −0.015 |
+| Largest move of `vctrl` on that change (mV) | 0.004 | 0.003 | 0.005 |
+| Leakage into `zero` at 25, 50 and 75%, pulse low (pA) | −2, −46, −201 | +204, −37, −772 | −4, −74, −322 |
+| Leakage into `vctrl` at 25, 50 and 75%, pulse low (pA) | −0, −1, −5 | +5, −1, −20 | −0, −2, −8 |
+
+The ratio at one code lies within ±1.0% (up) and ±1.8% (down) of its middle value over the three corners at code 22, and within ±4.3% at any code (code 1 up, where the few femtocoulombs of the summing node's swing count most). The logic writes codes 13 to 29 at the band carry, and from code 8 to 32 the ratio stays within 0.98 to 1.06 at every corner. Code 63 falls to 0.85 to 0.98, because a step of 200 to 360 mV moves the summing node toward the sources and they lose drain voltage. The split agrees within 0.3% of the step, so `vctrl` and `zero` move together and the filter resistor carries no current after the pulse. A code change with the pulse low moves `vctrl` by a few microvolts, under 0.002% of a step at code 22. The leakage, at most 0.8 nA out of `zero` at 75% and ss, is 3 aC a reference cycle, about 0.03 ps of static phase offset at the pump's 0.1 fC/ps.
