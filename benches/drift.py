@@ -124,9 +124,15 @@ def step_figures(t, data, vdd, offset_ps, write, period, ratio=RATIO):
     rising = measure.crossings(t, np.asarray(data["ring_p"]) - np.asarray(data["ring_n"]), 0.0, "rise")
     before = window_frequency(rising, instants[s - 1], instants[s])
     after = window_frequency(rising, instants[s + 1] + period / 8, instants[s + 2] + period / 8)
-    return {"slips": int(abs(np.sum(counts) - ratio * len(counts))),
+
+    # cycles gained on the reference, from the ring crossing nearest each sampling instant, unwrap the error
+    nearest = np.argmin(np.abs(rising[None, :] - instants[s:, None]), axis=1)
+    gained = (nearest - nearest[0]) - ratio * np.arange(len(nearest))
+    ring_ps = 1e12 * period / ratio
+    unwrapped = errors[s:] - gained * ring_ps
+    return {"slips": int(abs(gained[-1])),
             "count_errors": int(np.count_nonzero(counts != ratio)),
-            "excursion_ps": float(np.max(np.abs(errors[s:] - errors[s]))),
+            "excursion_ps": float(np.max(np.abs(unwrapped - unwrapped[0]))),
             "error_at_write_ps": float(errors[s]),
             "residual_pct": float(100 * (after - before) / before),
             "cycles_after": len(counts),

@@ -63,6 +63,7 @@ def test_slipped_cycle_is_counted(cycles):
     found = drift_bench.step_figures(t, data, VDD, 0.0, WRITE, PERIOD)
     assert found["slips"] == 1
     assert found["count_errors"] == 1
+    assert found["excursion_ps"] == pytest.approx(1e12 * PERIOD / RATIO, rel=0.02)
 
 
 def test_run_that_ends_at_the_write_fails():
