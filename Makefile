@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RUN := build/benches
 
-.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc bench-mismatch finder clean
+.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc bench-mismatch bench-drift finder clean
 
 setup: .venv/done
 
@@ -83,6 +83,9 @@ finder: setup
 	for ratio in 14 15 16 17 18; do \
 	  SIGNOFF_RATIO=$$ratio $(BLOCK) finder $(CORNER) --cells $(ALL_CELLS) --command "$(PYTHON) benches/finder.py" || exit 1; \
 	done
+
+bench-drift: setup
+	$(PYTHON) benches/drift_step.py --corner tt,ss,ff --out $(RUN)/drift_step
 
 clean:
 	rm -rf build
