@@ -30,7 +30,7 @@ The `ring` bench (`benches/ring.py`) loads the ring with the taps, the sampler h
 
 The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`. The bow grows with the wire load on the units' sources, which an on unit sees only while its switch conducts, so it weighs more as the edges slow at the high codes (0.39% with no wire load, 0.60% at `cwire` and 0.84% at twice `cwire` at mid-rail at tt, nine codes in one run). This is above the 0.4% that the finder allows for the shape of W(code).
 
-At twice `cwire` the carries stay binary. In a carry run at tt (codes 7, 15, 31 and 63 each stepped to the next code in one run, `vctrl` at mid-rail, 2.2 ns a code), the steps into codes 8, 16, 32 and 64 were 1.98, 1.98, 1.99 and 2.00 ps at `cwire` and 2.25, 2.26, 2.27 and 2.20 ps at twice `cwire`, against 2.03 and 2.32 ps for the step from code 40 to 41.
+At twice `cwire` the carries stay binary. In a carry run at tt (codes 7, 15, 31 and 63 each stepped to the next code in one run, `vctrl` at mid-rail, six periods a code after 0.2 ns, which can read the step into code 64 a little low), the steps into codes 8, 16, 32 and 64 were 1.98, 1.98, 1.99 and 2.00 ps at `cwire` and 2.25, 2.26, 2.27 and 2.20 ps at twice `cwire`, against 2.03 and 2.32 ps for the step from code 40 to 41.
 
 ## Sampler and pump
 
