@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RUN := build/benches
 
-.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc bench-mismatch bench-drift finder clean
+.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc bench-mismatch bench-drift finder finder-mismatch drift wire-loads clean
 
 setup: .venv/done
 
@@ -41,7 +41,7 @@ synth:
 	$(MAKE) -C logic synth
 
 BLOCK := $(PYTHON) benches/block.py
-ALL_CELLS := refbuf,pulsegen,sampler,gm_pump,loop_filter,window_comp,ring,taps,tdc_flops,tspc_counter,bias,outbuf
+ALL_CELLS := refbuf,pulsegen,sampler,gm_pump,loop_filter,window_comp,ring,taps,tdc_flops,tspc_counter,bias,outbuf,drift_step
 
 # the logic bench's plants, fitted from block runs at each corner
 plant-cases: setup
@@ -86,6 +86,25 @@ finder: setup
 
 bench-drift: setup
 	$(PYTHON) benches/drift_step.py --corner tt,ss,ff --out $(RUN)/drift_step
+
+finder-mismatch: setup
+	$(BLOCK) finder_mismatch tt --cells $(ALL_CELLS) --command "$(PYTHON) benches/finder_mismatch.py"
+
+# the whole core through a drift step at the 63 to 64 carry, typical corner
+drift: setup
+	$(BLOCK) drift tt --cells $(ALL_CELLS) --command "$(PYTHON) benches/drift.py"
+
+# every margin again at twice the wire load
+WIRE := --at cwire=0.3e-15
+
+wire-loads: setup
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim $(CONFIG) ring model loop --corner $$corner $(WIRE) --out build/signoff/wire_$$corner || exit 1; \
+	  for ratio in 14 15 16 17 18; do \
+	    SIGNOFF_RATIO=$$ratio $(BLOCK) finder $$corner --param cwire=0.3e-15 --cells $(ALL_CELLS) \
+	      --command "$(PYTHON) benches/finder.py" || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build
