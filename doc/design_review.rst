@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - With a 25% spread on a 2.8 to 6.0 GHz range, the end codes sit exactly on the ends of the output range at the extreme corners, so the finder computes codes outside 0 to 127 for reachable ratios.
      - breaks finder rows at the range ends
      - The typical range is 2.65 to 6.3 GHz. Codes within three of the ends are clamped, and a flag is raised only beyond that.
-     - Oscillator bench (``ring``) at every corner, and the logic bench's ``clamped_high``, ``clamped_low`` and ``unreachable_*`` cases. The finder bench on transistors is not built yet.
+     - Oscillator bench (``ring``) at every corner, and the logic bench's ``clamped_high``, ``clamped_low`` and ``unreachable_*`` cases. The ``finder`` bench on transistors is built and met the band row at ss with M = 18 (0.28%); ff with M = 14 has not run to its end, and the finder stays outside CI (``signoff/pending``).
    * - 4
      - A drift-tracking band step in lock slips tens of cycles and may never settle at low gain.
      - lock lost in service
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - A drift-tracking band step in lock moves the fine control 93 mV on 9.6 pF, which takes 14 reference cycles at 16 uA, and the current's drop across R pulls the ring 2.4% low meanwhile. Several output cycles slip while lock is reported.
      - lock lost in service
      - The steering current now drives ``zero``, so no drop across R pulls the ring. The charge for a step is to come from switched capacitors in proportion to C1 and C2, within the cycle of the band change.
-     - The compensating charge is now a drift-step charge of ``step_size``/32 test charges, written on the edge of the band write (logic bench ``drift_ramp_*``). The charge source and its transistor run are not built yet (``signoff/pending``).
+     - The charge source is the ``drift_step`` cell, a six-bit current mirrored at device ratios from the steering source and split 78 to 2 between ``zero`` and ``vctrl``, gated by the one-cycle step pulse (``make bench-drift``: 0.98 to 1.06 of the ideal share of the test charge over codes 13 to 29 at tt, ss and ff). The ``model`` bench runs the step at every corner (project rows ``drift_slips`` and ``drift_residual``). The transistor run at tt (``make drift``) slipped one cycle through the former band switches' carry transient and has not been rerun (``signoff/pending``).
    * - 10
      - A finder result within its limit, a band 1.4% slow with a 2% fine span, leaves 0.4% after the FLL reaches the window edge, and ``cal_fail`` is raised although the next band would lock.
      - false calibration failure
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - The finder bench measures R0 and R127 before the ratio is used, so all five ratios at a corner repeat the same reference arrivals, and a counter that disagrees with the phase code over a 20 ps part of the period is never seen.
      - finder row
      - The TDC bench sweeps the reference arrival over a whole ring period, counter carries included, at every corner. The finder bench is to give each ratio its own reference delay.
-     - ``make bench-tdc``. The finder bench is not built yet (``signoff/pending``).
+     - ``tdc`` bench at every corner (project row ``tdc_code_errors``) and ``make bench-tdc`` with the counter's wrap. The ``finder`` bench gives each ratio its own reference delay (2.500 to 2.729 ns); it is built but runs outside CI (``signoff/pending``).
    * - 14
      - A fallback transistor run started in lock passes with a dead pump, because a 0.3 mV error drifts only 1.8 ps in 20 cycles and the run's own mean is subtracted.
      - false pass of the loop rows
@@ -105,23 +105,23 @@ The first closed loop was read as netlists and waveforms, with one held-out run 
    * - 16
      - The band switches' floating sources carry the wire load, so the carry steps move with ``cwire`` and the ring drifts for 3.5 ns after power-up.
      - finder row under doubled wire load; run time
-     - Every band switch is to get a defined source node.
-     - Not built yet (``signoff/pending``).
+     - Each band bit is built from unit cells of 23 fins whose sources a one-fin pmos lifts to vdd while the bit is off, so no node floats.
+     - ``ring`` bench: carry steps 0.97 to 1.00 of the mean step at tt at 0.15 fF and 0.96 to 1.00 at 0.3 fF, and the ring's own start settled within 0.24 ns at tt and 0.70 ns at ff. The loop bench keeps its 4.5 ns lead until a core run at ff shows the drift gone.
    * - 17
      - The counter is a static shift register, not the TSPC register of the specification, and holds 44% of the loop deck's devices.
      - departs from the specification; run time
-     - A synchronous TSPC register clocked by the ring every cycle, with static snapshot latches.
-     - Not built yet (``signoff/pending``).
+     - A synchronous TSPC register clocked by the ring every cycle, one flop subcircuit instanced seven times, with static synchronisers and snapshot latches. The counter fell only from 311 to 294 devices and the loop deck from 732 to 715, because the static parts stay.
+     - ``tdc`` bench at every corner (``tdc_code_errors`` = 0), ``make bench-tdc`` at both crossings, and the planted fault ``counter_state_wire``. At ff, 125 °C and 0.665 V the deck with a 9.9 GHz ring still miscounts (``signoff/pending``).
    * - 18
      - The blocks were never run at the crossings of the specification's ranges.
      - open for every block but the ring
      - Each block's shortest bench is to run once at the crossings.
-     - Not built yet (``signoff/pending``). The ring at ss and −40 °C was run by the review.
+     - Block benches at ss and −40 °C, ff at 125 °C and 0.665 V, and both passive crossings (README, Crossings). The model bench misses the bandwidth and peaking rows at ss and −40 °C, where the steering current falls with the bias, and the ring has not run at the crossings again since its band switches changed (``signoff/pending``).
    * - 19
      - The loop bench keeps the flops and counter off, so the lock check's wake-up never disturbs the hold window.
      - spur and jitter optimistic
-     - The hold window is to include one lock-check wake-up as the logic drives it.
-     - Not built yet (``signoff/pending``).
+     - The hold window is a transistor run of 20 cycles started in lock, beside the settling run, with ``tdc_en`` and ``cnt_en`` raised after edge 5 and dropped after edge 10 as the logic drives a lock check.
+     - ``loop`` bench (``wake_cycle``, ``wake_snapshots``, ``spur_dbc``, ``dj_pp_ps``).
    * - 20
      - The settling run ends inside the pole-zero doublet, and the ff run's flat tail is not what a sampled loop model predicts.
      - settle margin; a figure to explain
@@ -136,7 +136,7 @@ The first closed loop was read as netlists and waveforms, with one held-out run 
      - Mismatch of the pump's mirrors and of the comparator's inputs was estimated only.
      - lock-in range and drift tracking
      - Mismatch runs over fixed ``delvtrand`` seeds, and a resize where a block fails.
-     - Not built yet (``signoff/pending``).
+     - ``make bench-mismatch`` at tt over eight seeds: the comparator's thresholds move by up to 42 mV and beyond 62 mV against 35 mV of hysteresis, and the pump's slope spreads −31 to +50% with its linear range down to 0.63 fC. Both resizes are proposed, not made (``signoff/pending``). The finder's mismatch run is written and not run.
 
 Review of the revised plan
 --------------------------
@@ -159,12 +159,12 @@ Review of the revised plan
      - A drift step's charge sized from the chord at lock is too large at the window edge, and a charge two cycles late lets the phase run tens of ps.
      - lock lost in service
      - The band write and the charge start on the same edge, sized from the chord at that end of the window in steps of 1/32 of the test charge.
-     - Logic bench ``drift_ramp_*`` and ``drift_ramp_down_*`` at tt, ss and ff with the ring at its local Kvco limit. The transistor run of the step is not built yet.
+     - Logic bench ``drift_ramp_*`` and ``drift_ramp_down_*`` at tt, ss and ff with the ring at its local Kvco limit, and the ``model`` bench's drift-step case at every corner (``drift_slips``, ``drift_residual``). The transistor run at tt (``make drift``) slipped one cycle through the former ring's carry transient (``signoff/pending``).
    * - 25
      - The CPU time of the finder runs and mismatch seeds brings the CI near its bound.
      - CI time
      - Every bench is timed, the loop bench finds its lock point on the ring with its real loads and takes the locked phase with fewer held runs, and worker pools are sized for the whole sign-off run.
-     - README, CPU table of the clean-clone run.
+     - README, CPU table of the clean-clone run. A finder run takes 20 to 23 CPU minutes, so the finder's 15 runs and its mismatch seeds stay outside CI (``signoff/pending``).
    * - 26
      - Beats below about 122 kHz pass every gap and the count, so a dead pump after a fine FLL within 30 ppm reports lock.
      - wrong lock status

@@ -36,19 +36,7 @@ def header_value(header, name):
 
 def run(deck_text, folder, name, timeout=3600):
     """Run one deck in batch mode in its own folder and return the log text."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(START_UP.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FAILURE.search(log):
-        found = FAILURE.search(log)
-        raise SimulationError(f"ngspice failed on {deck}: {found[0] if found else 'exit ' + str(done.returncode)}")
-    return log
+    return run_timed(deck_text, folder, name, timeout)[0]
 
 
 def measures(log):

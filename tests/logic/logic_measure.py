@@ -3,6 +3,7 @@ import importlib.util
 import json
 import math
 import re
+import sys
 from fractions import Fraction
 from pathlib import Path
 
@@ -10,6 +11,9 @@ import numpy as np
 from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from model.drift import band_step_quarters, step_code  # noqa: E402,F401
+
 CORNERS = ("tt", "ss", "ff")
 RATIOS = (14, 15, 16, 17, 18)
 DRIFT_CORNERS = ("tt", "ss", "ff")
@@ -223,22 +227,6 @@ def gain_code(chord_low, chord_high, ratio, limits):
 
 def gain_limits(register):
     return register & 0x3FF, (register >> 10) & 0x3FF, (register >> 20) & 0x3FF
-
-
-def band_step_quarters(d0, d127, ratio):
-    """Relative band step at the target, 24M(D0 - D127)/(127 D0 D127), in quarter eighths of a 32-period
-    count, truncated and saturated as the logic's divide leaves it."""
-    if d0 <= d127:
-        raise ValueError(f"D0 {d0} must exceed D127 {d127}")
-    return min(1024 * 24 * ratio * ratio * (d0 - d127) // (127 * d0 * d127), 511)
-
-
-def step_code(step_quarters, chord):
-    """Drift-step size in 1/32 of a test charge for a truncated band step, taken at the middle of its
-    quarter, and the chord at that end of the window, rounded half up and held to 1..63."""
-    if chord <= 0:
-        return STEP_CODES - 1
-    return min(max((16 * step_quarters + 8 + chord) // (2 * chord), 1), STEP_CODES - 1)
 
 
 def exact_step_code(loop, band_before, band_after, vctrl):

@@ -85,23 +85,25 @@ The gain-code thresholds come from `model.fit.design_limits` over the plants fit
 
 ## Oscillator
 
-The `ring` bench loads the ring with the taps, the sampler and the output buffer into 100 fF, and sweeps all 128 band codes at 25% and 75% of supply, then nine points of the fine control at the band nearest 4 GHz. The fine tune is three stacked pairs of slvt, lvt and sram threshold beside the fixed footer, so their gains peak at staggered points of the window and the local gain stays flat. Figures from the clean-clone CI run (`signoff run signoff/pll.toml`), schematic.
+The `ring` bench loads the ring with the taps, the sampler and the output buffer into 100 fF, and sweeps all 128 band codes at 25% and 75% of supply, then nine points of the fine control at the band nearest 4 GHz, and the codes around each binary carry. The fine tune is three stacked pairs of slvt, lvt and sram threshold beside the fixed footer, so their gains peak at staggered points of the window and the local gain stays flat. Each band bit is built from unit cells of 23 fins (bit k holds 2^k of them), and a one-fin pmos on the same band line lifts an off unit's source to vdd, so no node floats and the carries stay binary at any wire load. Each unit's source carries its own wire load. Figures from `signoff sim signoff/pll.toml ring --corner X`, schematic.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Lowest frequency in the fine range (GHz) | 2.677 | 2.005 | 3.388 | at most 3.5 |
-| Highest frequency in the fine range (GHz) | 6.833 | 4.826 | 9.633 | at least 4.5 |
-| Least overlap of adjacent bands (band steps) | 2.07 | 1.98 | 1.67 | at least 0.333 |
-| Least fine span, 25 to 75% of supply (%) | 2.45 | 2.29 | 2.46 | |
-| Largest band step (%) | 1.14 | 1.05 | 1.40 | |
-| Least local Kvco at the 4 GHz band (MHz/V) | 294 | 327 | 247 | |
-| Greatest local Kvco at the 4 GHz band (MHz/V) | 351 | 381 | 316 | |
-| Ratio of greatest to least local Kvco | 1.19 | 1.16 | 1.28 | at most 1.4 (project row `kvco_window`) |
-| Band and fine control of 4 GHz (V) | 59, 0.365 | 18, 0.332 | 99, 0.391 | |
-| Ring, taps and output buffer power at 4 GHz (mW) | 1.67 | 1.10 | 2.59 | |
-| CPU time (min) | 12.5 | 10.9 | 13.8 | |
+| Figure | tt | ss | ff | tt at 0.3 fF | Limit |
+|---|---|---|---|---|---|
+| Lowest frequency in the fine range (GHz) | 2.420 | 1.773 | 3.122 | 2.211 | at most 3.5 |
+| Highest frequency in the fine range (GHz) | 6.838 | 4.828 | 9.653 | 6.818 | at least 4.5 |
+| Least overlap of adjacent bands (band steps) | 1.69 | 1.53 | 1.56 | 1.38 | at least 0.333 |
+| Ratio of greatest to least local Kvco | 1.19 | 1.17 | 1.27 | 1.19 | at most 1.4 (project row `kvco_window`) |
+| Steps into codes 8, 16, 32 and 64 (ps) | 1.98, 1.98, 1.99, 2.04 | 2.64, 2.65, 2.68, 2.75 | 1.61, 1.60, 1.61, 1.67 | 2.25, 2.26, 2.28, 2.34 | |
+| Mean step (ps) | 2.04 | 2.73 | 1.66 | 2.34 | |
+| Least and greatest carry step over the mean step | 0.97, 1.00 | 0.97, 1.01 | 0.96, 1.00 | 0.96, 1.00 | |
+| Period bow from the line through the end codes (%) | 0.61 | 0.80 | 0.55 | 0.85 | |
+| First period after the start, against the settled period (%) | −7.3 | −3.6 | −19.8 | −7.4 | |
+| Settled within 100 ppm after the start (ns) | 0.24 | 0.25 | 0.70 | 0.24 | |
+| Band and fine control of 4 GHz (V) | 50, 0.323 | 15, 0.341 | 87, 0.328 | 44, 0.364 | |
+| Ring, taps and output buffer power at 4 GHz (mW) | 1.68 | 1.10 | 2.57 | | |
+| CPU time (min) | 22.1 | 18.4 | 41.2 | 14.9 | |
 
-The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`. Below 25% of supply the fine gain falls steeply at ff (140 MHz/V from 22.5 to 25% and 80 MHz/V from 20 to 22.5%, in the `model` bench's fit), so the ends of the window are where the loop gain is least.
+The first ring's switches were each 4.2 fins short of binary to cancel exactly 0.15 fF on their floating sources, so its carry steps moved with the wire load. The unit-cell array keeps the carries within 4% of the mean step at both wire loads, but the wire load on each unit's source bows the period by 0.55 to 0.80% from the line through the end codes, against 0.39% with no wire load, which is more than the finder's 0.4% allowance for nonlinearity of W against code and stands in `signoff/pending`. At ff the trap integration stalls on `band6` in some sweeps, and such a deck is rerun once with `trtol=1`, which reads about 0.11% faster. The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`.
 
 ## Sampler and pump
 
@@ -157,6 +159,48 @@ The least bandwidth and the greatest peaking sit at ratio 14 with `vctrl` at 25%
 | All 34 cases | `failures = 0` |
 | Reset test: resets of 1, 2, 5 and 17 cycles and asynchronous resets mid-sequence, 1877 samples | `unknown_outputs = 0` |
 
+## TDC and counter
+
+The counter is a 7-bit maximal-length register of TSPC flops (`tspc_counter_flop`, written once and instanced seven times) on the gated rising edge of `tdc0`, so every dynamic node is refreshed within one ring cycle while it counts, and it runs 127 states, more than the 115 ring cycles of three reference periods of the fastest ring (code 0 at ff). The synchronisers that time the snapshot and the snapshot latches that drive `count7..count0` stay static. `cnt_en` low stops the clock and clears every flop. The counter holds 294 transistors against 311 for the static register it replaced, so the whole core fell only from 732 to 715 devices. The decode in `pll_ctrl` and in the model did not change.
+
+The `tdc` bench drives the eight phases from kit inverters at the slowest and the fastest ring that the finder meets at the corner's process (2.0 GHz, and 7.0, 5.6 and 9.9 GHz at tt, ss and ff) and checks the count and phase code at 22 reference arrivals a deck, over a whole ring cycle and across a falling and a rising edge of `tdc0`. `make bench-tdc` runs a fuller schedule of 34 arrivals a deck, with the edge on which the count wraps, at every corner and at both crossings. Figures from `make bench-tdc` (schematic) and the `tdc` sign-off bench at tt.
+
+| Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | Limit |
+|---|---|---|---|---|---|---|
+| Arrivals with a count or phase error | 0 of 68 | 0 of 68 | 0 of 68 | 0 of 44 | 6 of 22 at 9.9 GHz | 0 (project row `tdc_code_errors`) |
+| Count settled after the reference edge, slow and fast ring (ps) | 1119, 404 | 1167, 523 | 1085, 288 | 1144, 501 | 1112, 313 | 2000 (project row `tdc_settle`) |
+| CPU time of the sign-off bench (min) | 13.2 | | | | | |
+
+At ff, 125 °C and 0.665 V the deck with a 9.9 GHz ring miscounts, while the 2.0 GHz deck is clean. The ring's fastest code at that crossing has not been measured, so whether a finder meets this case is open and stands in `signoff/pending`. The planted fault `counter_state_wire` (one flop of the register fed with the wrong phase of its neighbour) gives 34 to 42 code errors at every corner.
+
+## Frequency finder on transistors
+
+The `finder` bench runs the whole transistor core with `pll_ctrl` in Icarus inside ngspice through d_cosim, one ratio a run. A wrapper gathers the logic's inputs into one vector and its outputs into another. The buffered `ref_clk` clocks the logic through an adc_bridge (5 ps), the d_cosim output delay is 30 ps, and every output reaches the core through kit inverters, the band outputs through stages of 4 fins at bit 0 up to 256 fins at bit 6, since `band6` carries 11880 fins of switch gate. The core starts from the loop bench's power-up with the preset held, each ratio has its own reference delay (2.500 to 2.729 ns), and the band error is the ring's frequency over eight periods from 1 ns after the write, against M·250 MHz. Figures from `benches/block.py` runs of the bench (schematic), all with the ring before its band switches got defined sources.
+
+| Figure | tt, M = 16 | tt, M = 18 | ss, M = 18 | Limit |
+|---|---|---|---|---|
+| Band written | 59 | 43 | 5 | |
+| D0, D127 (eighths over three periods) | 643, 262 | 644, 262 | 455, 196 | |
+| Band error (%) | −0.139 | −0.142 | +0.281 | within ±1.5 |
+| Reference edges from reset release to the band write | 15 | 15 | 15 | at most 12 |
+| CPU a run (min) | 21.4 | 23.3 | 19.8 | 10 (plan) |
+
+The band is written on the 15th reference edge after reset release, which is cycle 12 counted from the synchronised release as the Operation table counts, because `pll_ctrl` takes the first R0 snapshot only after its two-edge reset synchroniser. The row counts from reset and is unmet. At ff with M = 14 the run stops with "timestep too small" at its start at 2.9 and 2.22 ps, and 100 against 200 steps a ring cycle differ by 0.064% in the written band's frequency, against the 0.05% convergence rule, so the bench keeps 2.22 ps. At 20 to 23 CPU minutes a run, the 15 runs over ratios and corners and the eight mismatch seeds (`make finder-mismatch`) do not fit the CI's time bound, so the finder stays outside CI, and its three rows stand in `signoff/pending`.
+
+## Drift step
+
+The `drift_step` cell delivers the compensating charge of a drift step within the reference cycle of the band write. It is a six-bit current of 10 uA a code, mirrored at device ratios from the steering source, gated by the one-cycle `step_up` or `step_dn` pulse from `pll_ctrl` and split 78 to 2 between `zero` and `vctrl`, in proportion to C1 and C2, so both nodes move together and R carries no current afterwards. 32 codes over one reference cycle make the test charge of 20 cycles of steering, so the current and capacitance cancel in the step's ratio to the test charge. `doc/block_benches.md` has the block bench (`make bench-drift`).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Step over its share of the test charge, codes 8 to 32 | 0.98 to 1.01 | 0.98 to 1.06 | 0.98 to 1.04 | |
+| `vctrl` against `zero` after the pulse, worst code (%) | +0.23 | +0.28 | +0.19 | |
+| Model drift step at the 63 to 64 carry, slips | 0 | 0 | 0 | 0 (project row `drift_slips`) |
+| Model drift step, residual frequency jump (%) | 0.022 | 0.031 | 0.041 | at most 0.05 (project row `drift_residual`) |
+| Model drift step, phase excursion (ps) | 4.38 | 7.06 | 7.00 | |
+
+The model figures come from the `model` bench's drift case with the plants in `tests/cases/`, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model). The transistor run at tt (`make drift`, whole core locked at band 63, band 64 and the charge written on one edge) slipped one output cycle with the former ring: all seven band bits changed at once through the bench's drivers, the ring's period fell from 261 to 175 ps in the write cycle, and its floating band-switch sources settled for about 2 ns. The charge itself moved `zero` by 85.8 mV against 86 mV intended. The run has not been repeated with the new band switches, takes about 64 CPU minutes, and stands in `signoff/pending`.
+
 ## Closed loop
 
 The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. The settling run then starts the whole core on transistors at ratio 16 from a 30 ps phase error against the locked phase, at pump gain code 1, and lasts 40 reference cycles at 200 steps a ring cycle. The held figures are taken over its last 20 cycles. Spur and deterministic jitter come from this noiseless run before any trim. The model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is the agreement. The tt and ss figures come from `signoff sim signoff/pll.toml loop --corner X` with the final bench (schematic). At ff that bench started the core about 0.13% fast and the loop slipped a cycle (settled error 89.8 ps, one count error), because the ring in the core starts about 40% slow at ff and settles with a 0.8 ns time constant, which biased the core frequency that the bench measured. The lead is now 4.5 ns, the ring's own run settles for 6 ns, the core's frequency is read over the last four periods of each held run, and the core is corrected by the chord gain. With this final bench the tt and ss runs meet every loop row (63.4 and 61.7 minutes wall); its ff run was still going when this was written, so the CI run on the submitted build gives the ff figures.
@@ -182,6 +226,51 @@ The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real l
 | CPU time: lock point, locked phase, settling run (min) | 3.3, 22.8, 49.7 | 3.6, 22.0, 48.4 | |
 
 The lock transient at tt, transistors against the model, is in `doc/plots/lock_transient_tt.png` (the tt run above). The fitted tail is one exponential from cycle 10, which follows the fast settling and the undershoot rather than the R·C1 doublet, because the run of 160 ns is shorter than R·C1. Random jitter is not estimated yet.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at −40 °C, ff at 125 °C with 0.665 V, and the passives against the transistors (ss with R at 0.8 and C at 0.85 of nominal, ff with R at 1.2 and C at 1.15). The decks ran through `benches/block.py` with `--temp`, `--vdd` and `--param` overrides, the charge bench through `benches/sspd.py charge` with the same overrides, and the model bench through `benches/block.py` with every cell (schematic; loop figures model).
+
+| Block | Figure | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R 0.8, C 0.85 | ff, R 1.2, C 1.15 | Expected |
+|---|---|---|---|---|---|---|
+| Sampler and pump | Q' at code 2 (fC/ps) | 0.110 | 0.130 | 0.134 | 0.117 | 0.106 to 0.143 (±15% band of the corners) |
+| | Pump alone linear to (uA, fC) | 12.1, 1.44 | 23.4, 1.48 | 18.7, 1.94 | 18.3, 1.11 | 14 uA, 1.4 fC |
+| | Steering at mid-rail, up and down (uA) | 10.8, 10.9 | 25.9, 26.3 | 20.0, 22.6 | 12.8, 12.3 | about 16 |
+| Pulse generator | Track window, pump pulse (ps) | 92.7, 119.9 | 78.9, 63.4 | 104.6, 103.6 | 63.1, 61.5 | window at least 50, pulse at most 150 |
+| Preset | Source (V), resistance (ohm) | 0.328, 1296 | 0.337, 746 | 0.349, 1286 | 0.358, 587 | settles within 7 mV |
+| Bias | Mirror current (uA), start-up (ns) | 6.5, 19.8 | 17.3, 9.6 | 16.2, 14.3 | 6.8, 7.1 | starts |
+| Window comparator | Threshold errors at 25, 75, 30 and 70% (mV) | +1.2, +1.4, +1.2, +1.3 | +0.9, +0.4, +0.9, +0.4 | +0.9, +0.5, +0.9, +0.4 | not finished | inside 35 |
+| TDC and counter | Arrivals with an error | 0 of 44 | 6 of 22 at 9.9 GHz | | | 0 |
+| Loop model | Bandwidth least, greatest (MHz), peaking (dB), lock (us) | 3.94, 24.7, 2.05, 2.66 | not finished | not run | not run | at least 4, at most 20, at most 2, at most 4 |
+
+At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and the test charge fall by a third (867 fC against 1344 fC at ss), the logic reads Kvco a third low and picks gain code 3 at every ratio, and the gain product spreads 0.53 to 2.14 of the design centre. The model then misses both bandwidth rows and the peaking row. Deriving the steering from a replica of a pump segment, so that the test charge follows Q', is the proposed mend. This case, the TDC's miscount at the hot fast crossing and the crossings not yet run (the ring with its new band switches, the model at the other three) stand in `signoff/pending`.
+
+## Mismatch
+
+Mismatch is a seeded `delvtrand` of 15 mV one sigma on every FinFET (`pll/mismatch.py`), one draw a device, at tt over eight fixed seeds (`make bench-mismatch`, schematic).
+
+| Block | Figure | Worst over the seeds | Rule | Met |
+|---|---|---|---|---|
+| Window comparator | Threshold error at 25 and 30% (mV) | −42 | inside the 35 mV hysteresis | no |
+| | Threshold error at 75 and 70% (mV) | beyond −62 | inside the 35 mV hysteresis | no |
+| Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
+| | Pump alone linear to (fC) | 0.63 | 1.4 | no |
+| | Zero offset (ps) | +4.81 | inside the 5.4 ps linear range | yes, at 0.9 of it |
+
+The comparator's one-sigma offset is about 30 mV, and holding three sigma inside 35 mV needs about 12 mV, which input and latch devices of about 8 fins each would give with offsets that scale with area. The pump's three 8-fin lvt mirrors sit in moderate inversion, and degenerating them by about 150 mV is proposed. Neither resize is made yet, and both stand in `signoff/pending`. The finder's mismatch run (`make finder-mismatch`) is written and has not run.
+
+## Wire loads
+
+`make wire-loads` reruns the ring, model and loop benches and the finder at every ratio at `cwire` = 0.3 fF at every corner. Only the ring has run there so far, at tt (`signoff sim signoff/pll.toml ring --corner tt --at cwire=0.3e-15`, schematic).
+
+| Row | Limit | Margin at 0.15 fF, tt | Margin at 0.3 fF, tt |
+|---|---|---|---|
+| range_low | at most 3.5 GHz | 1.080 GHz | 1.289 GHz |
+| range_high | at least 4.5 GHz | 2.338 GHz | 2.318 GHz |
+| band_overlap | at least 0.333 steps | 1.36 steps | 1.05 steps |
+| kvco_window | at most 1.4 | 0.21 | 0.21 |
+
+The study of the finder, model and loop at twice the wire load stands in `signoff/pending`.
 
 ## Run time
 
