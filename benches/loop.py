@@ -334,7 +334,8 @@ def ring_run(corner, band, vctrl, folder):
     vectors = measure.read_raw(Path(folder) / "ring.raw")
     t = vectors["time"]
     rising = measure.crossings(t, vectors["v(p0)"] - vectors["v(p4)"], 0.0, "rise")
-    if len(rising) < 5:
+    # a probe at band 96 runs near 2 GHz at ss, so three edges must serve
+    if len(rising) < 3:
         raise SystemExit(f"the ring in {folder} gave {len(rising)} rising edges in {RING_WINDOW * 1e9:g} ns")
     half = len(rising) // 2
     first = half / (rising[half] - rising[0])

@@ -19,8 +19,6 @@ CODES = 128
 BITS = 7
 LOW, MIDDLE, HIGH = 0.25, 0.5, 0.75
 KVCO_POINTS = tuple(0.25 + 0.0625 * n for n in range(9))
-CARRIES = (8, 16, 32, 64)
-TIGHT_RUNS = []
 TARGET = 4e9
 WORKERS = int(os.environ.get("RING_WORKERS", 2))
 CHUNKS = 4
@@ -28,17 +26,11 @@ CHUNKS = 4
 # schedule of a run
 START = 0.6e-9
 SETTLE = 0.2e-9
-CARRY_SETTLE_PERIODS = 2
 EDGE = 20e-12
 BAND_OHMS = 100
 VCTRL_OHMS = 1000
 WINDOW_PERIODS = 2.2
 POINT_PERIODS = 4
-
-# start of the ring from its running state, judged against its last periods
-START_LENGTH = 8e-9
-START_TOLERANCE = 1e-4
-START_TAIL = 8
 
 
 def period_allowance(code):
@@ -108,38 +100,6 @@ def period_bow(low, high):
     return float(100 * np.max(np.abs(period - line) / period))
 
 
-def carry_steps(low, high):
-    """Period step in s into each carry code, their least and greatest, and the mean step over all codes.
-
-    The period of a code is the mean of its periods at the two fine-control limits.
-    """
-    low, high = tuning_curves(low, high, CARRIES[-1] + 1)
-    period = (1 / low + 1 / high) / 2
-    mean = (period[-1] - period[0]) / (len(period) - 1)
-    if mean <= 0:
-        raise ValueError("the period does not grow from the first band code to the last")
-    steps = {code: float(period[code] - period[code - 1]) for code in CARRIES}
-    return {"steps": steps, "least": min(steps.values()), "greatest": max(steps.values()), "mean": float(mean)}
-
-
-def start_settling(rising, tolerance=START_TOLERANCE, tail=START_TAIL):
-    """Time by which every period lies within tolerance of the mean of the last `tail`, and the first period's error."""
-    rising = np.asarray(rising, float)
-    if rising.ndim != 1 or len(rising) < tail + 3 or not np.all(np.isfinite(rising)):
-        raise ValueError(f"at least {tail + 3} finite rising edges are needed to judge the start")
-    period = np.diff(rising)
-    if np.any(period <= 0):
-        raise ValueError("rising edges out of order")
-    error = period / np.mean(period[-tail:]) - 1
-    off = np.flatnonzero(np.abs(error) > tolerance)
-    if off.size and off[-1] >= len(period) - tail:
-        raise ValueError(f"the period still moves by {100 * np.max(np.abs(error[-tail:])):.3f}% in the last {tail} periods")
-
-    # a period that is off ends at the edge after it
-    settled = rising[off[-1] + 1] if off.size else rising[1]
-    return float(settled), float(error[0])
-
-
 def local_kvco(vctrl, frequency):
     """Least and greatest slope in Hz/V between adjacent fine-control points, and their ratio."""
     vctrl = np.asarray(vctrl, float)
@@ -182,10 +142,6 @@ def schedule(codes, vctrl, periods=WINDOW_PERIODS):
     for code, fraction in zip(codes, vctrl):
         length = periods * period_allowance(code)
         settle = START if not steps else SETTLE
-
-        # the period after a change of bit 3 or above is up to 2 ps short at tt, so such a change settles longer
-        if steps and (code ^ steps[-1][0]) >> 3:
-            settle += CARRY_SETTLE_PERIODS * period_allowance(code)
         steps.append((code, fraction, now, now + settle, now + settle + length))
         now += settle + length
     return steps
@@ -238,29 +194,10 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
     text = Template(DECK.read_text()).substitute(
         header=header, netlist=netlist, sources=sources(steps, vdd), sampler=sampler_load(netlist),
         stop=f"{stop:.4e}", wave=wave, measures="\n".join(lines))
-
-    # trap stalls now and then on the band lines at ff, and tighter tolerances carry it through, so a stalled
-    # run is run once more with them and counted
-    try:
-        log = run(text, folder / name, name, timeout=1800)
-    except SimulationError as failure:
-        if "timestep too small" not in str(failure).lower():
-            raise
-        TIGHT_RUNS.append(name)
-        log = run(tightened(text), folder / name, name, timeout=1800)
+    log = run(text, folder / name, name, timeout=1800)
     data = read_wrdata(folder / name / wave, ["diff"])
     windows = [(begin, end) for _, _, _, begin, end in steps]
     return window_frequencies(data["time"], data["diff"], windows), measures(log)
-
-
-def tightened(text):
-    """The deck with reltol at 1e-4 and trap's truncation-error factor at 1, in place of 1e-3 and 7."""
-    lines = text.splitlines(keepends=True)
-    options = [number for number, line in enumerate(lines) if line.lower().startswith(".options method=trap")]
-    if len(options) != 1:
-        raise SimulationError("the ring deck must hold exactly one trap options line")
-    lines[options[0]] = lines[options[0]].rstrip("\n") + " reltol=1e-4 trtol=1\n"
-    return "".join(lines)
 
 
 def balanced_parts(codes, count, periods=WINDOW_PERIODS):
@@ -359,14 +296,6 @@ def main():
     kvco_min, kvco_max, kvco_ratio = local_kvco(vctrl, sweep)
     setting = lock_setting(vctrl, sweep)
 
-    # the lock band started from its running state
-    start_steps = [(band, MIDDLE, 0.0, START, START_LENGTH)]
-    simulate("start", start_steps, vdd, header, netlist, folder)
-    wave = read_wrdata(folder / "start" / "start.txt", ["diff"])
-    settled, first_error = start_settling(crossings(wave["time"], wave["diff"], 0.0, "rise"))
-
-    carries = carry_steps(low, high)
-
     plot(folder / "ring_tuning.png", low, high, vdd, corner)
     np.savetxt(folder / "ring_tuning.csv", np.column_stack([np.arange(CODES), low, high]),
                header="code f_low_hz f_high_hz", fmt=["%d", "%.6e", "%.6e"])
@@ -378,13 +307,6 @@ def main():
     print(f"fine_span_pct = {figures['fine_span_pct']:.3f}")
     print(f"largest_step_pct = {figures['largest_step_pct']:.3f}")
     print(f"period_bow_pct = {period_bow(low, high):.3f}")
-    for code, step in carries["steps"].items():
-        print(f"carry_step_{code}_ps = {step * 1e12:.3f}")
-    print(f"carry_step_min_ps = {carries['least'] * 1e12:.3f}")
-    print(f"carry_step_max_ps = {carries['greatest'] * 1e12:.3f}")
-    print(f"mean_step_ps = {carries['mean'] * 1e12:.3f}")
-    print(f"carry_share_min = {carries['least'] / carries['mean']:.3f}")
-    print(f"carry_share_max = {carries['greatest'] / carries['mean']:.3f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     for number, slope in enumerate(np.diff(sweep) / np.diff(vctrl), 1):
         print(f"kvco_step{number}_mhz_per_v = {slope / 1e6:.1f}")
@@ -395,13 +317,10 @@ def main():
     print(f"lock_vctrl = {setting:.4f}")
     print(f"f_code0_ghz = {ends[0] / 1e9:.4f}")
     print(f"f_code127_ghz = {ends[1] / 1e9:.4f}")
-    print(f"start_first_period_pct = {100 * first_error:.2f}")
-    print(f"start_settle_ns = {settled * 1e9:.3f}")
     for source in ("ring", "taps", "outbuf"):
         print(f"{source}_power_mw = {-found[f'{source}_current'] * vdd * 1e3:.3f}")
     for net in ("clk_out", "tap_p", "tap_n"):
         print(f"{net}_swing_pct = {100 * (found[f'{net}_top'] - found[f'{net}_bottom']) / vdd:.1f}")
-    print(f"tight_runs = {len(TIGHT_RUNS)}")
     print(f"cpu_seconds = {child_cpu_seconds():.0f}")
     print(f"wall_seconds = {time.time() - began:.0f}")
 

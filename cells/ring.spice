@@ -68,26 +68,25 @@ Cfixed_p6 p6 vss {6f*cscale}
 Cfixed_p7 p7 vss {6f*cscale}
 
 * band capacitors
-* bit k is 2^k unit cells of 23 fins, and the channel of an on switch is its unit's capacitor to the band line.
-* 23 fins a code give 2.5:1 in period over the codes. a pmos on the same band line lifts an off unit's source
-* to vdd, so no node floats after power-up and the off switch hides its source overlap. the units of a bit are
-* merged into one device, and their sources carry one wire load a unit, so the wire load keeps the bits binary.
-Nband6_p0 p0 band6 cap6_p0 vss nmos_rvt l=20n nfin=1472
-Nband6_p1 p1 band6 cap6_p1 vss nmos_rvt l=20n nfin=1472
-Nband6_p2 p2 band6 cap6_p2 vss nmos_rvt l=20n nfin=1472
-Nband6_p3 p3 band6 cap6_p3 vss nmos_rvt l=20n nfin=1472
-Nband6_p4 p4 band6 cap6_p4 vss nmos_rvt l=20n nfin=1472
-Nband6_p5 p5 band6 cap6_p5 vss nmos_rvt l=20n nfin=1472
-Nband6_p6 p6 band6 cap6_p6 vss nmos_rvt l=20n nfin=1472
-Nband6_p7 p7 band6 cap6_p7 vss nmos_rvt l=20n nfin=1472
-Nband5_p0 p0 band5 cap5_p0 vss nmos_rvt l=20n nfin=736
-Nband5_p1 p1 band5 cap5_p1 vss nmos_rvt l=20n nfin=736
-Nband5_p2 p2 band5 cap5_p2 vss nmos_rvt l=20n nfin=736
-Nband5_p3 p3 band5 cap5_p3 vss nmos_rvt l=20n nfin=736
-Nband5_p4 p4 band5 cap5_p4 vss nmos_rvt l=20n nfin=736
-Nband5_p5 p5 band5 cap5_p5 vss nmos_rvt l=20n nfin=736
-Nband5_p6 p6 band5 cap5_p6 vss nmos_rvt l=20n nfin=736
-Nband5_p7 p7 band5 cap5_p7 vss nmos_rvt l=20n nfin=736
+* the channel of a switch that is on is the band capacitor, so each source is left floating and only
+* the drain overlap loads the node when off. 23.2 fins a code give 2.5:1 in period over the codes.
+* every switch is 4.2 fins short of its binary weight, since the wire load on its source counts as 4.2 fins.
+Nband6_p0 p0 band6 cap6_p0 vss nmos_rvt l=20n nfin=1485
+Nband6_p1 p1 band6 cap6_p1 vss nmos_rvt l=20n nfin=1485
+Nband6_p2 p2 band6 cap6_p2 vss nmos_rvt l=20n nfin=1485
+Nband6_p3 p3 band6 cap6_p3 vss nmos_rvt l=20n nfin=1485
+Nband6_p4 p4 band6 cap6_p4 vss nmos_rvt l=20n nfin=1485
+Nband6_p5 p5 band6 cap6_p5 vss nmos_rvt l=20n nfin=1485
+Nband6_p6 p6 band6 cap6_p6 vss nmos_rvt l=20n nfin=1485
+Nband6_p7 p7 band6 cap6_p7 vss nmos_rvt l=20n nfin=1485
+Nband5_p0 p0 band5 cap5_p0 vss nmos_rvt l=20n nfin=739
+Nband5_p1 p1 band5 cap5_p1 vss nmos_rvt l=20n nfin=739
+Nband5_p2 p2 band5 cap5_p2 vss nmos_rvt l=20n nfin=739
+Nband5_p3 p3 band5 cap5_p3 vss nmos_rvt l=20n nfin=739
+Nband5_p4 p4 band5 cap5_p4 vss nmos_rvt l=20n nfin=739
+Nband5_p5 p5 band5 cap5_p5 vss nmos_rvt l=20n nfin=739
+Nband5_p6 p6 band5 cap5_p6 vss nmos_rvt l=20n nfin=739
+Nband5_p7 p7 band5 cap5_p7 vss nmos_rvt l=20n nfin=739
 Nband4_p0 p0 band4 cap4_p0 vss nmos_rvt l=20n nfin=368
 Nband4_p1 p1 band4 cap4_p1 vss nmos_rvt l=20n nfin=368
 Nband4_p2 p2 band4 cap4_p2 vss nmos_rvt l=20n nfin=368
@@ -96,95 +95,38 @@ Nband4_p4 p4 band4 cap4_p4 vss nmos_rvt l=20n nfin=368
 Nband4_p5 p5 band4 cap4_p5 vss nmos_rvt l=20n nfin=368
 Nband4_p6 p6 band4 cap4_p6 vss nmos_rvt l=20n nfin=368
 Nband4_p7 p7 band4 cap4_p7 vss nmos_rvt l=20n nfin=368
-Nband3_p0 p0 band3 cap3_p0 vss nmos_rvt l=20n nfin=184
-Nband3_p1 p1 band3 cap3_p1 vss nmos_rvt l=20n nfin=184
-Nband3_p2 p2 band3 cap3_p2 vss nmos_rvt l=20n nfin=184
-Nband3_p3 p3 band3 cap3_p3 vss nmos_rvt l=20n nfin=184
-Nband3_p4 p4 band3 cap3_p4 vss nmos_rvt l=20n nfin=184
-Nband3_p5 p5 band3 cap3_p5 vss nmos_rvt l=20n nfin=184
-Nband3_p6 p6 band3 cap3_p6 vss nmos_rvt l=20n nfin=184
-Nband3_p7 p7 band3 cap3_p7 vss nmos_rvt l=20n nfin=184
-Nband2_p0 p0 band2 cap2_p0 vss nmos_rvt l=20n nfin=92
-Nband2_p1 p1 band2 cap2_p1 vss nmos_rvt l=20n nfin=92
-Nband2_p2 p2 band2 cap2_p2 vss nmos_rvt l=20n nfin=92
-Nband2_p3 p3 band2 cap2_p3 vss nmos_rvt l=20n nfin=92
-Nband2_p4 p4 band2 cap2_p4 vss nmos_rvt l=20n nfin=92
-Nband2_p5 p5 band2 cap2_p5 vss nmos_rvt l=20n nfin=92
-Nband2_p6 p6 band2 cap2_p6 vss nmos_rvt l=20n nfin=92
-Nband2_p7 p7 band2 cap2_p7 vss nmos_rvt l=20n nfin=92
-Nband1_p0 p0 band1 cap1_p0 vss nmos_rvt l=20n nfin=46
-Nband1_p1 p1 band1 cap1_p1 vss nmos_rvt l=20n nfin=46
-Nband1_p2 p2 band1 cap1_p2 vss nmos_rvt l=20n nfin=46
-Nband1_p3 p3 band1 cap1_p3 vss nmos_rvt l=20n nfin=46
-Nband1_p4 p4 band1 cap1_p4 vss nmos_rvt l=20n nfin=46
-Nband1_p5 p5 band1 cap1_p5 vss nmos_rvt l=20n nfin=46
-Nband1_p6 p6 band1 cap1_p6 vss nmos_rvt l=20n nfin=46
-Nband1_p7 p7 band1 cap1_p7 vss nmos_rvt l=20n nfin=46
-Nband0_p0 p0 band0 cap0_p0 vss nmos_rvt l=20n nfin=23
-Nband0_p1 p1 band0 cap0_p1 vss nmos_rvt l=20n nfin=23
-Nband0_p2 p2 band0 cap0_p2 vss nmos_rvt l=20n nfin=23
-Nband0_p3 p3 band0 cap0_p3 vss nmos_rvt l=20n nfin=23
-Nband0_p4 p4 band0 cap0_p4 vss nmos_rvt l=20n nfin=23
-Nband0_p5 p5 band0 cap0_p5 vss nmos_rvt l=20n nfin=23
-Nband0_p6 p6 band0 cap0_p6 vss nmos_rvt l=20n nfin=23
-Nband0_p7 p7 band0 cap0_p7 vss nmos_rvt l=20n nfin=23
-* one fin a unit, since its drain loads the unit when on
-Nclamp6_p0 cap6_p0 band6 vdd vdd pmos_rvt l=20n nfin=64
-Nclamp6_p1 cap6_p1 band6 vdd vdd pmos_rvt l=20n nfin=64
-Nclamp6_p2 cap6_p2 band6 vdd vdd pmos_rvt l=20n nfin=64
-Nclamp6_p3 cap6_p3 band6 vdd vdd pmos_rvt l=20n nfin=64
-Nclamp6_p4 cap6_p4 band6 vdd vdd pmos_rvt l=20n nfin=64
-Nclamp6_p5 cap6_p5 band6 vdd vdd pmos_rvt l=20n nfin=64
-Nclamp6_p6 cap6_p6 band6 vdd vdd pmos_rvt l=20n nfin=64
-Nclamp6_p7 cap6_p7 band6 vdd vdd pmos_rvt l=20n nfin=64
-Nclamp5_p0 cap5_p0 band5 vdd vdd pmos_rvt l=20n nfin=32
-Nclamp5_p1 cap5_p1 band5 vdd vdd pmos_rvt l=20n nfin=32
-Nclamp5_p2 cap5_p2 band5 vdd vdd pmos_rvt l=20n nfin=32
-Nclamp5_p3 cap5_p3 band5 vdd vdd pmos_rvt l=20n nfin=32
-Nclamp5_p4 cap5_p4 band5 vdd vdd pmos_rvt l=20n nfin=32
-Nclamp5_p5 cap5_p5 band5 vdd vdd pmos_rvt l=20n nfin=32
-Nclamp5_p6 cap5_p6 band5 vdd vdd pmos_rvt l=20n nfin=32
-Nclamp5_p7 cap5_p7 band5 vdd vdd pmos_rvt l=20n nfin=32
-Nclamp4_p0 cap4_p0 band4 vdd vdd pmos_rvt l=20n nfin=16
-Nclamp4_p1 cap4_p1 band4 vdd vdd pmos_rvt l=20n nfin=16
-Nclamp4_p2 cap4_p2 band4 vdd vdd pmos_rvt l=20n nfin=16
-Nclamp4_p3 cap4_p3 band4 vdd vdd pmos_rvt l=20n nfin=16
-Nclamp4_p4 cap4_p4 band4 vdd vdd pmos_rvt l=20n nfin=16
-Nclamp4_p5 cap4_p5 band4 vdd vdd pmos_rvt l=20n nfin=16
-Nclamp4_p6 cap4_p6 band4 vdd vdd pmos_rvt l=20n nfin=16
-Nclamp4_p7 cap4_p7 band4 vdd vdd pmos_rvt l=20n nfin=16
-Nclamp3_p0 cap3_p0 band3 vdd vdd pmos_rvt l=20n nfin=8
-Nclamp3_p1 cap3_p1 band3 vdd vdd pmos_rvt l=20n nfin=8
-Nclamp3_p2 cap3_p2 band3 vdd vdd pmos_rvt l=20n nfin=8
-Nclamp3_p3 cap3_p3 band3 vdd vdd pmos_rvt l=20n nfin=8
-Nclamp3_p4 cap3_p4 band3 vdd vdd pmos_rvt l=20n nfin=8
-Nclamp3_p5 cap3_p5 band3 vdd vdd pmos_rvt l=20n nfin=8
-Nclamp3_p6 cap3_p6 band3 vdd vdd pmos_rvt l=20n nfin=8
-Nclamp3_p7 cap3_p7 band3 vdd vdd pmos_rvt l=20n nfin=8
-Nclamp2_p0 cap2_p0 band2 vdd vdd pmos_rvt l=20n nfin=4
-Nclamp2_p1 cap2_p1 band2 vdd vdd pmos_rvt l=20n nfin=4
-Nclamp2_p2 cap2_p2 band2 vdd vdd pmos_rvt l=20n nfin=4
-Nclamp2_p3 cap2_p3 band2 vdd vdd pmos_rvt l=20n nfin=4
-Nclamp2_p4 cap2_p4 band2 vdd vdd pmos_rvt l=20n nfin=4
-Nclamp2_p5 cap2_p5 band2 vdd vdd pmos_rvt l=20n nfin=4
-Nclamp2_p6 cap2_p6 band2 vdd vdd pmos_rvt l=20n nfin=4
-Nclamp2_p7 cap2_p7 band2 vdd vdd pmos_rvt l=20n nfin=4
-Nclamp1_p0 cap1_p0 band1 vdd vdd pmos_rvt l=20n nfin=2
-Nclamp1_p1 cap1_p1 band1 vdd vdd pmos_rvt l=20n nfin=2
-Nclamp1_p2 cap1_p2 band1 vdd vdd pmos_rvt l=20n nfin=2
-Nclamp1_p3 cap1_p3 band1 vdd vdd pmos_rvt l=20n nfin=2
-Nclamp1_p4 cap1_p4 band1 vdd vdd pmos_rvt l=20n nfin=2
-Nclamp1_p5 cap1_p5 band1 vdd vdd pmos_rvt l=20n nfin=2
-Nclamp1_p6 cap1_p6 band1 vdd vdd pmos_rvt l=20n nfin=2
-Nclamp1_p7 cap1_p7 band1 vdd vdd pmos_rvt l=20n nfin=2
-Nclamp0_p0 cap0_p0 band0 vdd vdd pmos_rvt l=20n nfin=1
-Nclamp0_p1 cap0_p1 band0 vdd vdd pmos_rvt l=20n nfin=1
-Nclamp0_p2 cap0_p2 band0 vdd vdd pmos_rvt l=20n nfin=1
-Nclamp0_p3 cap0_p3 band0 vdd vdd pmos_rvt l=20n nfin=1
-Nclamp0_p4 cap0_p4 band0 vdd vdd pmos_rvt l=20n nfin=1
-Nclamp0_p5 cap0_p5 band0 vdd vdd pmos_rvt l=20n nfin=1
-Nclamp0_p6 cap0_p6 band0 vdd vdd pmos_rvt l=20n nfin=1
-Nclamp0_p7 cap0_p7 band0 vdd vdd pmos_rvt l=20n nfin=1
+Nband3_p0 p0 band3 cap3_p0 vss nmos_rvt l=20n nfin=182
+Nband3_p1 p1 band3 cap3_p1 vss nmos_rvt l=20n nfin=182
+Nband3_p2 p2 band3 cap3_p2 vss nmos_rvt l=20n nfin=182
+Nband3_p3 p3 band3 cap3_p3 vss nmos_rvt l=20n nfin=182
+Nband3_p4 p4 band3 cap3_p4 vss nmos_rvt l=20n nfin=182
+Nband3_p5 p5 band3 cap3_p5 vss nmos_rvt l=20n nfin=182
+Nband3_p6 p6 band3 cap3_p6 vss nmos_rvt l=20n nfin=182
+Nband3_p7 p7 band3 cap3_p7 vss nmos_rvt l=20n nfin=182
+Nband2_p0 p0 band2 cap2_p0 vss nmos_rvt l=20n nfin=89
+Nband2_p1 p1 band2 cap2_p1 vss nmos_rvt l=20n nfin=89
+Nband2_p2 p2 band2 cap2_p2 vss nmos_rvt l=20n nfin=89
+Nband2_p3 p3 band2 cap2_p3 vss nmos_rvt l=20n nfin=89
+Nband2_p4 p4 band2 cap2_p4 vss nmos_rvt l=20n nfin=89
+Nband2_p5 p5 band2 cap2_p5 vss nmos_rvt l=20n nfin=89
+Nband2_p6 p6 band2 cap2_p6 vss nmos_rvt l=20n nfin=89
+Nband2_p7 p7 band2 cap2_p7 vss nmos_rvt l=20n nfin=89
+Nband1_p0 p0 band1 cap1_p0 vss nmos_rvt l=20n nfin=42
+Nband1_p1 p1 band1 cap1_p1 vss nmos_rvt l=20n nfin=42
+Nband1_p2 p2 band1 cap1_p2 vss nmos_rvt l=20n nfin=42
+Nband1_p3 p3 band1 cap1_p3 vss nmos_rvt l=20n nfin=42
+Nband1_p4 p4 band1 cap1_p4 vss nmos_rvt l=20n nfin=42
+Nband1_p5 p5 band1 cap1_p5 vss nmos_rvt l=20n nfin=42
+Nband1_p6 p6 band1 cap1_p6 vss nmos_rvt l=20n nfin=42
+Nband1_p7 p7 band1 cap1_p7 vss nmos_rvt l=20n nfin=42
+Nband0_p0 p0 band0 cap0_p0 vss nmos_rvt l=20n nfin=19
+Nband0_p1 p1 band0 cap0_p1 vss nmos_rvt l=20n nfin=19
+Nband0_p2 p2 band0 cap0_p2 vss nmos_rvt l=20n nfin=19
+Nband0_p3 p3 band0 cap0_p3 vss nmos_rvt l=20n nfin=19
+Nband0_p4 p4 band0 cap0_p4 vss nmos_rvt l=20n nfin=19
+Nband0_p5 p5 band0 cap0_p5 vss nmos_rvt l=20n nfin=19
+Nband0_p6 p6 band0 cap0_p6 vss nmos_rvt l=20n nfin=19
+Nband0_p7 p7 band0 cap0_p7 vss nmos_rvt l=20n nfin=19
 
 * wire loads
 Cw_tail tail vss {cwire}
@@ -192,55 +134,54 @@ Cw_stack_low stack_low vss {cwire}
 Cw_degen degen vss {cwire}
 Cw_stack_mid stack_mid vss {cwire}
 Cw_stack_high stack_high vss {cwire}
-* one wire load for each unit cell of a bit
-Cw_cap6_p0 cap6_p0 vss {64*cwire}
-Cw_cap6_p1 cap6_p1 vss {64*cwire}
-Cw_cap6_p2 cap6_p2 vss {64*cwire}
-Cw_cap6_p3 cap6_p3 vss {64*cwire}
-Cw_cap6_p4 cap6_p4 vss {64*cwire}
-Cw_cap6_p5 cap6_p5 vss {64*cwire}
-Cw_cap6_p6 cap6_p6 vss {64*cwire}
-Cw_cap6_p7 cap6_p7 vss {64*cwire}
-Cw_cap5_p0 cap5_p0 vss {32*cwire}
-Cw_cap5_p1 cap5_p1 vss {32*cwire}
-Cw_cap5_p2 cap5_p2 vss {32*cwire}
-Cw_cap5_p3 cap5_p3 vss {32*cwire}
-Cw_cap5_p4 cap5_p4 vss {32*cwire}
-Cw_cap5_p5 cap5_p5 vss {32*cwire}
-Cw_cap5_p6 cap5_p6 vss {32*cwire}
-Cw_cap5_p7 cap5_p7 vss {32*cwire}
-Cw_cap4_p0 cap4_p0 vss {16*cwire}
-Cw_cap4_p1 cap4_p1 vss {16*cwire}
-Cw_cap4_p2 cap4_p2 vss {16*cwire}
-Cw_cap4_p3 cap4_p3 vss {16*cwire}
-Cw_cap4_p4 cap4_p4 vss {16*cwire}
-Cw_cap4_p5 cap4_p5 vss {16*cwire}
-Cw_cap4_p6 cap4_p6 vss {16*cwire}
-Cw_cap4_p7 cap4_p7 vss {16*cwire}
-Cw_cap3_p0 cap3_p0 vss {8*cwire}
-Cw_cap3_p1 cap3_p1 vss {8*cwire}
-Cw_cap3_p2 cap3_p2 vss {8*cwire}
-Cw_cap3_p3 cap3_p3 vss {8*cwire}
-Cw_cap3_p4 cap3_p4 vss {8*cwire}
-Cw_cap3_p5 cap3_p5 vss {8*cwire}
-Cw_cap3_p6 cap3_p6 vss {8*cwire}
-Cw_cap3_p7 cap3_p7 vss {8*cwire}
-Cw_cap2_p0 cap2_p0 vss {4*cwire}
-Cw_cap2_p1 cap2_p1 vss {4*cwire}
-Cw_cap2_p2 cap2_p2 vss {4*cwire}
-Cw_cap2_p3 cap2_p3 vss {4*cwire}
-Cw_cap2_p4 cap2_p4 vss {4*cwire}
-Cw_cap2_p5 cap2_p5 vss {4*cwire}
-Cw_cap2_p6 cap2_p6 vss {4*cwire}
-Cw_cap2_p7 cap2_p7 vss {4*cwire}
-Cw_cap1_p0 cap1_p0 vss {2*cwire}
-Cw_cap1_p1 cap1_p1 vss {2*cwire}
-Cw_cap1_p2 cap1_p2 vss {2*cwire}
-Cw_cap1_p3 cap1_p3 vss {2*cwire}
-Cw_cap1_p4 cap1_p4 vss {2*cwire}
-Cw_cap1_p5 cap1_p5 vss {2*cwire}
-Cw_cap1_p6 cap1_p6 vss {2*cwire}
-Cw_cap1_p7 cap1_p7 vss {2*cwire}
+Cw_cap6_p0 cap6_p0 vss {cwire}
+Cw_cap6_p1 cap6_p1 vss {cwire}
+Cw_cap6_p2 cap6_p2 vss {cwire}
+Cw_cap6_p3 cap6_p3 vss {cwire}
+Cw_cap6_p4 cap6_p4 vss {cwire}
+Cw_cap6_p5 cap6_p5 vss {cwire}
+Cw_cap6_p6 cap6_p6 vss {cwire}
+Cw_cap6_p7 cap6_p7 vss {cwire}
+Cw_cap5_p0 cap5_p0 vss {cwire}
+Cw_cap5_p1 cap5_p1 vss {cwire}
+Cw_cap5_p2 cap5_p2 vss {cwire}
+Cw_cap5_p3 cap5_p3 vss {cwire}
+Cw_cap5_p4 cap5_p4 vss {cwire}
+Cw_cap5_p5 cap5_p5 vss {cwire}
+Cw_cap5_p6 cap5_p6 vss {cwire}
+Cw_cap5_p7 cap5_p7 vss {cwire}
+Cw_cap4_p0 cap4_p0 vss {cwire}
+Cw_cap4_p1 cap4_p1 vss {cwire}
+Cw_cap4_p2 cap4_p2 vss {cwire}
+Cw_cap4_p3 cap4_p3 vss {cwire}
+Cw_cap4_p4 cap4_p4 vss {cwire}
+Cw_cap4_p5 cap4_p5 vss {cwire}
+Cw_cap4_p6 cap4_p6 vss {cwire}
+Cw_cap4_p7 cap4_p7 vss {cwire}
+Cw_cap3_p0 cap3_p0 vss {cwire}
+Cw_cap3_p1 cap3_p1 vss {cwire}
+Cw_cap3_p2 cap3_p2 vss {cwire}
+Cw_cap3_p3 cap3_p3 vss {cwire}
+Cw_cap3_p4 cap3_p4 vss {cwire}
+Cw_cap3_p5 cap3_p5 vss {cwire}
+Cw_cap3_p6 cap3_p6 vss {cwire}
+Cw_cap3_p7 cap3_p7 vss {cwire}
+Cw_cap2_p0 cap2_p0 vss {cwire}
+Cw_cap2_p1 cap2_p1 vss {cwire}
+Cw_cap2_p2 cap2_p2 vss {cwire}
+Cw_cap2_p3 cap2_p3 vss {cwire}
+Cw_cap2_p4 cap2_p4 vss {cwire}
+Cw_cap2_p5 cap2_p5 vss {cwire}
+Cw_cap2_p6 cap2_p6 vss {cwire}
+Cw_cap2_p7 cap2_p7 vss {cwire}
+Cw_cap1_p0 cap1_p0 vss {cwire}
+Cw_cap1_p1 cap1_p1 vss {cwire}
+Cw_cap1_p2 cap1_p2 vss {cwire}
+Cw_cap1_p3 cap1_p3 vss {cwire}
+Cw_cap1_p4 cap1_p4 vss {cwire}
+Cw_cap1_p5 cap1_p5 vss {cwire}
+Cw_cap1_p6 cap1_p6 vss {cwire}
+Cw_cap1_p7 cap1_p7 vss {cwire}
 Cw_cap0_p0 cap0_p0 vss {cwire}
 Cw_cap0_p1 cap0_p1 vss {cwire}
 Cw_cap0_p2 cap0_p2 vss {cwire}

@@ -105,8 +105,8 @@ The first closed loop was read as netlists and waveforms, with one held-out run 
    * - 16
      - The band switches' floating sources carry the wire load, so the carry steps move with ``cwire`` and the ring drifts for 3.5 ns after power-up.
      - finder row under doubled wire load; run time
-     - Each band bit is built from unit cells of 23 fins whose sources a one-fin pmos lifts to vdd while the bit is off, so no node floats.
-     - ``ring`` bench: carry steps 0.97 to 1.00 of the mean step at tt at 0.15 fF and 0.96 to 1.00 at 0.3 fF, and the ring's own start settled within 0.24 ns at tt and 0.70 ns at ff. The loop bench keeps its 4.5 ns lead until a core run at ff shows the drift gone.
+     - Every band switch is to get a defined source node. An array of 23-fin unit cells whose sources a one-fin pmos lifts to vdd while the bit is off was built and held back: its carries stayed within 0.96 to 1.00 of the mean step at 0.15 and 0.3 fF, but its period bowed 0.55 to 0.80% and the plants fitted from it made a logic-bench drift case miss.
+     - ``ring`` bench runs of the held-back array (``signoff sim``); the product's ring is unchanged (``signoff/pending``).
    * - 17
      - The counter is a static shift register, not the TSPC register of the specification, and holds 44% of the loop deck's devices.
      - departs from the specification; run time

@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 
-// gain-code thresholds from model.fit.design_limits over the tt, ss and ff fits: the chord measures
-// of all three fall in code 2, which puts the gain product at 0.95 to 1.10 of the design centre
+// gain-code thresholds from model.fit.spanning_limits over the tt, ss and ff fits: code 2 holds the chord
+// measures of all three (174 to 216) with 7% to spare, since each chord is a count quantised to an eighth
 module apb_regs #(
-    parameter logic [9:0] LIMIT1 = 10'd166,
-    parameter logic [9:0] LIMIT2 = 10'd225,
+    parameter logic [9:0] LIMIT1 = 10'd162,
+    parameter logic [9:0] LIMIT2 = 10'd231,
     parameter logic [9:0] LIMIT3 = 10'd307
 ) (
     input  logic        ref_clk,

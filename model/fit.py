@@ -14,6 +14,7 @@ NOMINAL_C1 = 9.4e-12
 NOMINAL_C2 = 0.24e-12
 LIMIT_UNITS = 64
 LIMIT_BITS = 10
+CHORD_MARGIN = 0.07
 
 
 class FitError(PlantError):
@@ -207,6 +208,20 @@ def design_limits(plants, code=2, cycles=TEST_CHARGE_CYCLES):
     if not 0 < limits[0] < limits[1] < limits[2] < 2 ** LIMIT_BITS:
         raise FitError(f"gain limits {limits} do not rise inside {LIMIT_BITS} bits")
     return tuple(limits)
+
+
+def spanning_limits(plants, margin=CHORD_MARGIN, cycles=TEST_CHARGE_CYCLES):
+    """t1, t2, t3 for fixed logic that hold every plant's chord measure inside code 2 with `margin` on each side,
+    and t3 from design_limits, above t2. The logic's chords are counts quantised to an eighth, about 2.5% each."""
+    if not plants:
+        raise FitError("spanning limits need at least one plant")
+    measures = [chord_measure(plant, cycles) for plant in plants]
+    t1 = int(math.floor(LIMIT_UNITS * min(measures) / (1 + margin)))
+    t2 = int(math.ceil(LIMIT_UNITS * max(measures) * (1 + margin)))
+    t3 = max(design_limits(plants, 2, cycles)[2], t2 + 1)
+    if not 0 < t1 < t2 < t3 < 2 ** LIMIT_BITS:
+        raise FitError(f"gain limits {[t1, t2, t3]} do not rise inside {LIMIT_BITS} bits")
+    return t1, t2, t3
 
 
 def gain_code(x, limits):

@@ -173,3 +173,22 @@ def test_design_limits_centre_the_plants_on_one_code():
 def test_design_limits_need_plants():
     with pytest.raises(fit.FitError):
         fit.design_limits([])
+
+
+def test_spanning_limits_hold_every_plant_inside_code_2_with_margin():
+    base = provisional_plant("tt")
+    hertz = np.asarray(base.tuning_frequencies)
+    plants = [dataclasses.replace(base, tuning_frequencies=hertz[4] + tilt * (hertz - hertz[4])) for tilt in (1.12, 0.85, 1.0)]
+    t1, t2, t3 = fit.spanning_limits(plants, margin=0.07)
+    measures = sorted(fit.chord_measure(plant) for plant in plants)
+    assert t1 / 64 * 1.07 == pytest.approx(measures[0], rel=0.01)
+    assert t2 / 64 / 1.07 == pytest.approx(measures[-1], rel=0.01)
+    assert t2 < t3
+    assert [fit.gain_code(m, (t1, t2, t3)) for m in measures] == [2, 2, 2]
+    assert fit.gain_code(measures[-1] * 1.09, (t1, t2, t3)) == 1
+    assert fit.gain_code(measures[0] / 1.09, (t1, t2, t3)) == 3
+
+
+def test_spanning_limits_need_plants():
+    with pytest.raises(fit.FitError):
+        fit.spanning_limits([])

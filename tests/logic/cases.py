@@ -18,7 +18,7 @@ UNMAPPED = (0x28, 0x40, 0xFC)
 TRACK_ENABLE = 0x8
 RESTART = 0x1
 BAND_OVERRIDE = 0x2
-GAIN_LIMITS_RESET = 166 | 225 << 10 | 307 << 20
+GAIN_LIMITS_RESET = 162 | 231 << 10 | 307 << 20
 
 PLANTS = Path(os.environ.get("LOGIC_PLANTS", measure.ROOT / "tests" / "cases"))
 RESULTS = os.environ.get("LOGIC_RESULTS", "results.jsonl")

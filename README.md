@@ -19,7 +19,7 @@ ref_in ─► refbuf ─► pulsegen ──track──► sampler ◄── tap_
 
 ## Results
 
-Each row of the specification with its limit and its figure at tt, ss and ff. The ring, model and logic figures come from a clean-clone CI run (`signoff run signoff/pll.toml`) of this build, whose benches for them have not changed since; the loop figures come from the runs named under Closed loop. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
+Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows. The run that gave each figure is named in its row and in the section below. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -27,7 +27,11 @@ Each row of the specification with its limit and its figure at tt, ss and ff. Th
 | Highest frequency in the fine range (GHz) | at least 4.5 | 6.833 | 4.826 | 9.633 | `ring`, schematic |
 | Band overlap (band steps) | at least 0.333 | 2.07 | 1.98 | 1.67 | `ring`, schematic |
 | Local Kvco, greatest over least (project row) | at most 1.4 | 1.19 | 1.16 | 1.28 | `ring`, schematic |
-| Finder band error, finder cycles, mismatch | 1.5%, 12 cycles | not built on transistors | | | `signoff/pending` |
+| Finder band error (%) | within ±1.5 | −0.14 (M=16, 18) | +0.28 (M=18) | no figure | `finder` outside CI, schematic; `signoff/pending` |
+| Reference cycles from reset to the band write | at most 12 | 15 | 15 | no figure | `finder` outside CI, schematic; unmet, `signoff/pending` |
+| Finder band error over mismatch seeds (%) | within ±1.5 at tt | not run | | | `signoff/pending` |
+| TDC arrivals with a count or phase error (project row) | 0 | 0 | 0 | 0 | `tdc`, schematic |
+| Drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.022 | 0, 0.031 | 0, 0.041 | `model`, model |
 | Phase error at the end of the settling run (ps) | at most 5 | 2.72 | 3.06 | see Closed loop | `loop`, schematic |
 | Largest phase error over the last 20 cycles (ps) | at most 5 | 2.98 | 3.06 | see Closed loop | `loop`, schematic |
 | Count errors over the last 20 cycles | 0 | 0 | 0 | see Closed loop | `loop`, schematic |
@@ -77,33 +81,31 @@ The register block is an APB3 slave with no wait states. Addresses are byte addr
 | 0x18 | GAIN | RO | [1:0] pump gain code in use |
 | 0x1C | LOSS_COUNT | RO | [15:0] loss-of-lock events since reset, saturating |
 | 0x20 | TEST_CHARGE | RW | [7:0] test charge in reference cycles of steering (20) |
-| 0x24 | GAIN_LIMITS | RW | [9:0] t1 (166), [19:10] t2 (225), [29:20] t3 (307): gain-code thresholds in 1/64 of the chord measure |
+| 0x24 | GAIN_LIMITS | RW | [9:0] t1 (162), [19:10] t2 (231), [29:20] t3 (307): gain-code thresholds in 1/64 of the chord measure |
 
 An access to any other address, or one not aligned to 4 bytes, returns `pslverr`. The sequencer states in STATUS are 0 R0, 1 R127, 2 divide, 3 coarse FLL count, 4 coarse FLL steer, 5 fine gain, 6 fine FLL count, 7 fine FLL steer, 8 preset, 9 lock, 10 failed and 11 restart.
 
-The gain-code thresholds come from `model.fit.design_limits` over the plants fitted at tt, ss and ff. The chord measures of all three corners fall inside code 2, which puts the gain product Q'·Kvco/f0 within 0.74 to 1.27 of the design centre over ratios 14 to 18 and the tracking window at tt (`model` bench).
+The gain-code thresholds come from `model.fit.spanning_limits` over the plants fitted at tt, ss and ff (`make plant-cases`). Code 2 holds the chord measures of all three (174, 194 and 216 in 1/64 at ss, tt and ff) with 7% to spare on each side, because each chord is a count quantised to an eighth, about 2.5% of it. The former thresholds (166, 225 and 307) sat at the geometric middle, and a ring whose ff chord measure rose by 4% made the logic pick code 1 at three of five ratios at ff, where the bandwidth fell to 3.89 MHz and the peaking rose to 2.07 dB (`model` bench of a stopped clean-clone CI run, with the unit-cell band array that is held back).
 
 ## Oscillator
 
-The `ring` bench loads the ring with the taps, the sampler and the output buffer into 100 fF, and sweeps all 128 band codes at 25% and 75% of supply, then nine points of the fine control at the band nearest 4 GHz, and the codes around each binary carry. The fine tune is three stacked pairs of slvt, lvt and sram threshold beside the fixed footer, so their gains peak at staggered points of the window and the local gain stays flat. Each band bit is built from unit cells of 23 fins (bit k holds 2^k of them), and a one-fin pmos on the same band line lifts an off unit's source to vdd, so no node floats and the carries stay binary at any wire load. Each unit's source carries its own wire load. Figures from `signoff sim signoff/pll.toml ring --corner X`, schematic.
+The `ring` bench loads the ring with the taps, the sampler and the output buffer into 100 fF, and sweeps all 128 band codes at 25% and 75% of supply, then nine points of the fine control at the band nearest 4 GHz. The fine tune is three stacked pairs of slvt, lvt and sram threshold beside the fixed footer, so their gains peak at staggered points of the window and the local gain stays flat. Figures from the clean-clone CI run (`signoff run signoff/pll.toml`), schematic.
 
-| Figure | tt | ss | ff | tt at 0.3 fF | Limit |
-|---|---|---|---|---|---|
-| Lowest frequency in the fine range (GHz) | 2.420 | 1.773 | 3.122 | 2.211 | at most 3.5 |
-| Highest frequency in the fine range (GHz) | 6.838 | 4.828 | 9.653 | 6.818 | at least 4.5 |
-| Least overlap of adjacent bands (band steps) | 1.69 | 1.53 | 1.56 | 1.38 | at least 0.333 |
-| Ratio of greatest to least local Kvco | 1.19 | 1.17 | 1.27 | 1.19 | at most 1.4 (project row `kvco_window`) |
-| Steps into codes 8, 16, 32 and 64 (ps) | 1.98, 1.98, 1.99, 2.04 | 2.64, 2.65, 2.68, 2.75 | 1.61, 1.60, 1.61, 1.67 | 2.25, 2.26, 2.28, 2.34 | |
-| Mean step (ps) | 2.04 | 2.73 | 1.66 | 2.34 | |
-| Least and greatest carry step over the mean step | 0.97, 1.00 | 0.97, 1.01 | 0.96, 1.00 | 0.96, 1.00 | |
-| Period bow from the line through the end codes (%) | 0.61 | 0.80 | 0.55 | 0.85 | |
-| First period after the start, against the settled period (%) | −7.3 | −3.6 | −19.8 | −7.4 | |
-| Settled within 100 ppm after the start (ns) | 0.24 | 0.25 | 0.70 | 0.24 | |
-| Band and fine control of 4 GHz (V) | 50, 0.323 | 15, 0.341 | 87, 0.328 | 44, 0.364 | |
-| Ring, taps and output buffer power at 4 GHz (mW) | 1.68 | 1.10 | 2.57 | | |
-| CPU time (min) | 22.1 | 18.4 | 41.2 | 14.9 | |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency in the fine range (GHz) | 2.677 | 2.005 | 3.388 | at most 3.5 |
+| Highest frequency in the fine range (GHz) | 6.833 | 4.826 | 9.633 | at least 4.5 |
+| Least overlap of adjacent bands (band steps) | 2.07 | 1.98 | 1.67 | at least 0.333 |
+| Least fine span, 25 to 75% of supply (%) | 2.45 | 2.29 | 2.46 | |
+| Largest band step (%) | 1.14 | 1.05 | 1.40 | |
+| Least local Kvco at the 4 GHz band (MHz/V) | 294 | 327 | 247 | |
+| Greatest local Kvco at the 4 GHz band (MHz/V) | 351 | 381 | 316 | |
+| Ratio of greatest to least local Kvco | 1.19 | 1.16 | 1.28 | at most 1.4 (project row `kvco_window`) |
+| Band and fine control of 4 GHz (V) | 59, 0.365 | 18, 0.332 | 99, 0.391 | |
+| Ring, taps and output buffer power at 4 GHz (mW) | 1.67 | 1.10 | 2.59 | |
+| CPU time (min) | 12.5 | 10.9 | 13.8 | |
 
-The first ring's switches were each 4.2 fins short of binary to cancel exactly 0.15 fF on their floating sources, so its carry steps moved with the wire load. The unit-cell array keeps the carries within 4% of the mean step at both wire loads, but the wire load on each unit's source bows the period by 0.55 to 0.80% from the line through the end codes, against 0.39% with no wire load, which is more than the finder's 0.4% allowance for nonlinearity of W against code and stands in `signoff/pending`. At ff the trap integration stalls on `band6` in some sweeps, and such a deck is rerun once with `trtol=1`, which reads about 0.11% faster. The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`.
+The band switches' sources still float and carry the wire load, each switch 4.2 fins short of its binary weight to cancel 0.15 fF, so the carry steps depend on `cwire`. An array of unit cells with defined sources kept every carry within 4% of the mean step at 0.15 and 0.3 fF, but bowed the period 0.55 to 0.80% and moved the fitted plants so that a logic-bench drift case missed, so it is held back (`doc/failures/ring-unit-cells-held-back.md`). The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`. Below 25% of supply the fine gain falls steeply at ff (140 MHz/V from 22.5 to 25% and 80 MHz/V from 20 to 22.5%, in the `model` bench's fit), so the ends of the window are where the loop gain is least.
 
 ## Sampler and pump
 
@@ -175,7 +177,7 @@ At ff, 125 °C and 0.665 V the deck with a 9.9 GHz ring miscounts, while the 2.0
 
 ## Frequency finder on transistors
 
-The `finder` bench runs the whole transistor core with `pll_ctrl` in Icarus inside ngspice through d_cosim, one ratio a run. A wrapper gathers the logic's inputs into one vector and its outputs into another. The buffered `ref_clk` clocks the logic through an adc_bridge (5 ps), the d_cosim output delay is 30 ps, and every output reaches the core through kit inverters, the band outputs through stages of 4 fins at bit 0 up to 256 fins at bit 6, since `band6` carries 11880 fins of switch gate. The core starts from the loop bench's power-up with the preset held, each ratio has its own reference delay (2.500 to 2.729 ns), and the band error is the ring's frequency over eight periods from 1 ns after the write, against M·250 MHz. Figures from `benches/block.py` runs of the bench (schematic), all with the ring before its band switches got defined sources.
+The `finder` bench runs the whole transistor core with `pll_ctrl` in Icarus inside ngspice through d_cosim, one ratio a run. A wrapper gathers the logic's inputs into one vector and its outputs into another. The buffered `ref_clk` clocks the logic through an adc_bridge (5 ps), the d_cosim output delay is 30 ps, and every output reaches the core through kit inverters, the band outputs through stages of 4 fins at bit 0 up to 256 fins at bit 6, since `band6` carries 11880 fins of switch gate. The core starts from the loop bench's power-up with the preset held, each ratio has its own reference delay (2.500 to 2.729 ns), and the band error is the ring's frequency over eight periods from 1 ns after the write, against M·250 MHz. Figures from `benches/block.py` runs of the bench (schematic).
 
 | Figure | tt, M = 16 | tt, M = 18 | ss, M = 18 | Limit |
 |---|---|---|---|---|
@@ -199,7 +201,7 @@ The `drift_step` cell delivers the compensating charge of a drift step within th
 | Model drift step, residual frequency jump (%) | 0.022 | 0.031 | 0.041 | at most 0.05 (project row `drift_residual`) |
 | Model drift step, phase excursion (ps) | 4.38 | 7.06 | 7.00 | |
 
-The model figures come from the `model` bench's drift case with the plants in `tests/cases/`, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model). The transistor run at tt (`make drift`, whole core locked at band 63, band 64 and the charge written on one edge) slipped one output cycle with the former ring: all seven band bits changed at once through the bench's drivers, the ring's period fell from 261 to 175 ps in the write cycle, and its floating band-switch sources settled for about 2 ns. The charge itself moved `zero` by 85.8 mV against 86 mV intended. The run has not been repeated with the new band switches, takes about 64 CPU minutes, and stands in `signoff/pending`.
+The model figures come from the `model` bench's drift case with the plants in `tests/cases/`, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model). The transistor run at tt (`make drift`, whole core locked at band 63, band 64 and the charge written on one edge) slipped one output cycle: all seven band bits changed at once through the bench's drivers, the ring's period fell from 261 to 175 ps in the write cycle, and its floating band-switch sources settled for about 2 ns. The charge itself moved `zero` by 85.8 mV against 86 mV intended. A band array with defined sources should shorten the transient, and the run, about 64 CPU minutes, stands in `signoff/pending`.
 
 ## Closed loop
 
@@ -243,7 +245,7 @@ Each block's shortest bench was run once at the crossings that the specification
 | TDC and counter | Arrivals with an error | 0 of 44 | 6 of 22 at 9.9 GHz | | | 0 |
 | Loop model | Bandwidth least, greatest (MHz), peaking (dB), lock (us) | 3.94, 24.7, 2.05, 2.66 | not finished | not run | not run | at least 4, at most 20, at most 2, at most 4 |
 
-At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and the test charge fall by a third (867 fC against 1344 fC at ss), the logic reads Kvco a third low and picks gain code 3 at every ratio, and the gain product spreads 0.53 to 2.14 of the design centre. The model then misses both bandwidth rows and the peaking row. Deriving the steering from a replica of a pump segment, so that the test charge follows Q', is the proposed mend. This case, the TDC's miscount at the hot fast crossing and the crossings not yet run (the ring with its new band switches, the model at the other three) stand in `signoff/pending`.
+At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and the test charge fall by a third (867 fC against 1344 fC at ss), the logic reads Kvco a third low and picks gain code 3 at every ratio, and the gain product spreads 0.53 to 2.14 of the design centre. The model then misses both bandwidth rows and the peaking row. Deriving the steering from a replica of a pump segment, so that the test charge follows Q', is the proposed mend. This case, the TDC's miscount at the hot fast crossing and the crossings not yet run (the ring, and the model at the other three) stand in `signoff/pending`.
 
 ## Mismatch
 
@@ -261,16 +263,7 @@ The comparator's one-sigma offset is about 30 mV, and holding three sigma inside
 
 ## Wire loads
 
-`make wire-loads` reruns the ring, model and loop benches and the finder at every ratio at `cwire` = 0.3 fF at every corner. Only the ring has run there so far, at tt (`signoff sim signoff/pll.toml ring --corner tt --at cwire=0.3e-15`, schematic).
-
-| Row | Limit | Margin at 0.15 fF, tt | Margin at 0.3 fF, tt |
-|---|---|---|---|
-| range_low | at most 3.5 GHz | 1.080 GHz | 1.289 GHz |
-| range_high | at least 4.5 GHz | 2.338 GHz | 2.318 GHz |
-| band_overlap | at least 0.333 steps | 1.36 steps | 1.05 steps |
-| kvco_window | at most 1.4 | 0.21 | 0.21 |
-
-The study of the finder, model and loop at twice the wire load stands in `signoff/pending`.
+`make wire-loads` reruns the ring, model and loop benches and the finder at every ratio at `cwire` = 0.3 fF at every corner. It has not been run on the product's ring, so the table of margins at both wire loads is still missing and stands in `signoff/pending`. The held-back unit-cell array met every ring row at tt at 0.3 fF (least overlap 1.38 steps, carries 0.96 to 1.00 of the mean step).
 
 ## Run time
 

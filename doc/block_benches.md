@@ -2,36 +2,6 @@
 
 Each block has a bench of its own, run by a make target at tt, ss and ff. These benches are not rows of the sign-off configuration. Every figure below comes from the schematic, in the run named with its table.
 
-## Oscillator
-
-The ring is four pseudo-differential stages of 64-fin rvt inverters with cross-coupled keepers of 16 fins, lightly starved by a 200-fin footer, and a fixed 6 fF on each of its eight nodes. The fine control `vctrl` drives three stacked pairs of slvt, lvt and sram threshold beside the footer, whose gains peak at staggered points of the window. Each node carries a 7-bit binary array of switched MOS capacitors. Bit k is 2^k unit cells of 23 fins, and the channel of an on switch is its unit's capacitor to the band line. A one-fin pmos on the same band line lifts the source of an off unit to vdd, so no node of the array floats and an off switch loads its node with its drain overlap alone. Every unit has a source of its own with its own wire load, so the bits stay binary at any wire load and the carry steps match the mean step.
-
-The `ring` bench (`benches/ring.py`) loads the ring with the taps, the sampler held off and the output buffer into 100 fF, drives each band bit through 100 ohm and `vctrl` through 1 kohm, and starts every run from a running state of the eight nodes. It sweeps all 128 codes at 25% and 75% of supply, measuring each code over 2.2 periods after 0.2 ns. A change of bit 3 or above settles for two more periods, because the first period after such a change is up to 2 ps short. The two end codes and the two codes either side of 4 GHz are then run at mid-rail, and nine points of the fine window at the band nearest 4 GHz. A carry step is the change of period into code 8, 16, 32 or 64, where the period of a code is the mean of its periods at the two fine limits, and the mean step is the change from code 0 to 127 divided by 127. The start run holds the band nearest 4 GHz at mid-rail for 8 ns, and the start has settled once every later period lies within 100 ppm of the mean of the last eight. A run that stalls under trap integration is run once more with reltol at 1e-4 and trtol at 1, and the bench prints how many did. Each figure below comes from `signoff sim signoff/pll.toml ring --corner X` (schematic) with the bench and ring of this build.
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Lowest frequency in the fine range (GHz) | 2.420 | 1.773 | 3.122 | at most 3.5 |
-| Highest frequency in the fine range (GHz) | 6.838 | 4.828 | 9.653 | at least 4.5 |
-| Least overlap of adjacent bands (band steps) | 1.69 | 1.53 | 1.56 | at least 0.333 |
-| Least fine span, 25 to 75% of supply (%) | 2.51 | 2.36 | 2.50 | |
-| Largest band step (%) | 1.32 | 1.23 | 1.52 | |
-| Period bow against code (%) | 0.61 | 0.80 | 0.55 | |
-| Carry steps into codes 8, 16, 32 and 64 (ps) | 1.98, 1.98, 1.99, 2.04 | 2.64, 2.65, 2.68, 2.75 | 1.61, 1.60, 1.61, 1.67 | |
-| Mean step (ps) | 2.04 | 2.73 | 1.66 | |
-| Least and greatest carry step over the mean step | 0.97, 1.00 | 0.97, 1.01 | 0.96, 1.00 | |
-| Least and greatest local Kvco at the 4 GHz band (MHz/V) | 303, 361 | 331, 386 | 258, 329 | |
-| Ratio of greatest to least local Kvco | 1.19 | 1.17 | 1.27 | at most 1.4 (project row `kvco_window`) |
-| Band and fine control of 4 GHz (V) | 50, 0.323 | 15, 0.341 | 87, 0.328 | |
-| First period after the start (%) | −7.3 | −3.6 | −19.8 | |
-| Start settled within 100 ppm (ns) | 0.24 | 0.25 | 0.70 | |
-| Ring, taps and output buffer power at 4 GHz (mW) | 1.68 | 1.10 | 2.57 | |
-| Runs rerun with tighter tolerances | 0 | 0 | 5 | |
-| CPU time (min) | 22.1 | 18.4 | 41.2 | |
-
-The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`. The bow grows with the wire load on the units' sources, which an on unit sees only while its switch conducts, so it weighs more as the edges slow at the high codes (0.39% with no wire load, 0.60% at `cwire` and 0.84% at twice `cwire` at mid-rail at tt, nine codes in one run). This is above the 0.4% that the finder allows for the shape of W(code).
-
-At twice `cwire` the carries stay binary. In a carry run at tt (codes 7, 15, 31 and 63 each stepped to the next code in one run, `vctrl` at mid-rail, six periods a code after 0.2 ns, which can read the step into code 64 a little low), the steps into codes 8, 16, 32 and 64 were 1.98, 1.98, 1.99 and 2.00 ps at `cwire` and 2.25, 2.26, 2.27 and 2.20 ps at twice `cwire`, against 2.03 and 2.32 ps for the step from code 40 to 41.
-
 ## Sampler and pump
 
 The sampler tracks the taps onto 10 fF holds through complementary slvt switches for the track window that `pulsegen` opens on each reference edge. The pump then turns the held differential into charge on `vctrl` during a pulse that starts just after the sampling instant, so the charge per ps of timing error is Q' = gm·S·Tp. The sampled slope S is set by the tap drivers slewing the hold capacitors, so it follows device strength, supply and `cscale`. The pulse Tp comes from three rvt inverters of one fin, each slewing a scaled 1.25 fF, and spreads over corners as the taps' edges do. The transconductor is four segments of slvt pairs, each degenerated about four times its own 1/gm, so gm follows the resistors. The gain code enables the segments as a thermometer (16, 7, 9 and 13 fins at equal current density), which steps Q' geometrically. Steering (about 16 uA) and the preset drive `zero` alone.
