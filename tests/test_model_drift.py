@@ -13,14 +13,6 @@ def plant():
     return Plant.from_toml(CASES / "plant_tt.toml")
 
 
-def test_step_code_rounds_and_holds_to_six_bits():
-    assert drift.step_code(100, 50) == 16
-    assert drift.step_code(100, 100) == 8
-    assert drift.step_code(1, 500) == 1
-    assert drift.step_code(511, 10) == 63
-    assert drift.step_code(100, 0) == 63
-
-
 def test_band_step_quarters_known_counts():
     assert drift.band_step_quarters(2000, 1000, 16) == 1024 * 24 * 256 * 1000 // (127 * 2000 * 1000)
     with pytest.raises(ValueError):

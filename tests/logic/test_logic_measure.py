@@ -125,6 +125,9 @@ def test_step_code_rounds_half_up_and_holds_its_range():
     assert measure.step_code(17, 8) == 18
     assert measure.step_code(15, 8) == 16
     assert measure.step_code(60, 30) == 16 and measure.step_code(30, 60) == 4
+    assert measure.step_code(1, 500) == 1
+    assert measure.step_code(511, 10) == 63
+    assert measure.step_code(100, 0) == 63
     assert measure.step_code(123, 16) == 62
     assert measure.step_code(125, 16) == 63
     assert measure.step_code(127, 16) == 63

@@ -60,7 +60,7 @@ Two commands do all the set-up on a fresh machine.
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys, Python 3 with `venv`, and the sign-off command `signoff`. Python packages, cocotb and its APB driver among them, come from `requirements.txt`. The sign-off command is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
-Other targets run one bench at one corner (`make ring`, `make model`, `make loop CORNER=ss`), the logic bench (`make logic`), the synthesis check of `pll_ctrl` (`make synth`), the block benches (`make bench-sspd`, `make bench-support`, `make bench-tdc`), and `make plant-cases`, which fits the loop model at tt, ss and ff from block runs and writes the plants that the logic bench uses to `tests/cases/`.
+Other targets run one bench at one corner (`make ring`, `make model`, `make loop CORNER=ss`), the logic bench (`make logic`), the synthesis check of `pll_ctrl` (`make synth`), the block benches (`make bench-sspd`, `make bench-support`, `make bench-tdc`, `make bench-drift`, `make bench-mismatch`), the runs kept outside CI for their length (`make finder CORNER=X` over ratios 14 to 18, `make finder-mismatch`, `make drift` and `make wire-loads`), and `make plant-cases`, which fits the loop model at tt, ss and ff from block runs and writes the plants that the logic bench uses to `tests/cases/`.
 
 ## Start-up and registers
 
@@ -205,7 +205,7 @@ The model figures come from the `model` bench's drift case with the plants in `t
 
 ## Closed loop
 
-The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. The settling run then starts the whole core on transistors at ratio 16 from a 30 ps phase error against the locked phase, at pump gain code 1, and lasts 40 reference cycles at 200 steps a ring cycle. The held figures are taken over its last 20 cycles. Spur and deterministic jitter come from this noiseless run before any trim. The model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is the agreement. The tt and ss figures come from `signoff sim signoff/pll.toml loop --corner X` with the final bench (schematic). At ff that bench started the core about 0.13% fast and the loop slipped a cycle (settled error 89.8 ps, one count error), because the ring in the core starts about 40% slow at ff and settles with a 0.8 ns time constant, which biased the core frequency that the bench measured. The lead is now 4.5 ns, the ring's own run settles for 6 ns, the core's frequency is read over the last four periods of each held run, and the core is corrected by the chord gain. With this final bench the tt and ss runs meet every loop row (63.4 and 61.7 minutes wall); its ff run was still going when this was written, so the CI run on the submitted build gives the ff figures.
+The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. Two whole-core transistor runs at ratio 16 and pump gain code 1 then go side by side, each 20 reference cycles at 200 steps a ring cycle after a 4.5 ns lead. The settling run starts from the band and `vctrl` of lock with a 30 ps phase error against the locked phase, and gives the settled error, the tail fit and the agreement: the model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is compared. The hold run starts in lock (reference delay set for zero error) and gives the held error, the count, spur, deterministic jitter and power. Its flops and counter wake once for a lock check as `pll_ctrl` drives them in lock, with `tdc_en` and `cnt_en` raised after reference edge 5 and dropped after edge 10, so the spur and jitter include the wake-up. Spur and jitter come from this noiseless run before any trim. A convergence check at 100 steps a ring cycle against 200 over the first four cycles of the settling run gave 6.3 ps and 0.053%, so both runs keep 200.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
