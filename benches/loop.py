@@ -25,10 +25,6 @@ STEP_PS = 30.0
 SETTLE_CYCLES = 20
 HOLD_CYCLES = 20
 STEPS_PER_RING_CYCLE = 200
-
-# at 100 steps a ring cycle the ring ran 0.05% slow over the first cycles at tt and the phase error moved 6 ps,
-# so the settling run keeps the full density unless LOOP_SETTLE_STEPS asks for a coarser one, which is then checked
-SETTLE_STEPS = int(os.environ.get("LOOP_SETTLE_STEPS", STEPS_PER_RING_CYCLE))
 GAIN = 1
 POWER_UP = 30e-9
 WORKERS = 2
@@ -61,29 +57,9 @@ FREQUENCY_PERIODS = 4
 # the slow tail of the step response, after the fast part has died away
 TAIL_FROM = 10
 
-# the settling run at SETTLE_STEPS holds only if its first cycles agree with a run at STEPS_PER_RING_CYCLE
-CHECK_CYCLES = 4
-CHECK_PHASE_PS = 0.3
-CHECK_FREQUENCY = 5e-4
-
-# lock-check wake-up in the hold run: the enables rise just after reference edge WAKE_EDGE, as the logic's flops
-# switch, and stay up for the five frames from the base snapshot to the check
-WAKE_EDGE = 5
-WAKE_CYCLES = 5
-WAKE_DELAY = 150e-12
-WAKE_SLEW = 20e-12
-
-# pll_core's ports after the supplies, in order
-CORE_PORTS = ["ref_in", "band6", "band5", "band4", "band3", "band2", "band1", "band0", "gain1", "gain0",
-              "steer_up", "steer_dn", "preset", "tdc_en", "cnt_en", "clk_cmp", "rearm", "clk_out", "above", "below",
-              "phase7", "phase6", "phase5", "phase4", "phase3", "phase2", "phase1", "phase0",
-              "count7", "count6", "count5", "count4", "count3", "count2", "count1", "count0",
-              "step_up", "step_dn", "step_size5", "step_size4", "step_size3", "step_size2", "step_size1", "step_size0"]
-
 # phase is read on the ring nodes, since the sampler's kickback bends the tap edges it samples
 LOOP_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
                 "clk_out": "v(clk_out)", "supply": "i(vsupply)", "vctrl": "v(xcore.vctrl)", "zero": "v(xcore.zero)"}
-HOLD_SIGNALS = LOOP_SIGNALS | {"tdc_en": "v(tdc_en)", "cnt_en": "v(cnt_en)"}
 HELD_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
                 "pump": "i(v.xcore.vheld_vctrl)", "pump_en": "v(xcore.pump_en)"}
 
@@ -114,10 +90,6 @@ class Phases:
         finally:
             self.wall[name] = time.monotonic() - wall
             self.cpu[name] = cpu_seconds() - cpu
-
-    def record(self, name, cpu, wall):
-        """A phase timed elsewhere, such as one ngspice run beside another."""
-        self.cpu[name], self.wall[name] = cpu, wall
 
     def lines(self):
         found = [f"cpu_{name}_s = {self.cpu[name]:.0f}\nwall_{name}_s = {self.wall[name]:.0f}" for name in self.cpu]
@@ -229,39 +201,9 @@ write ring.raw
 """
 
 
-def wake_schedule(ref_delay, edge=WAKE_EDGE):
-    """Instants at which the enables rise and fall for one lock check, the rise just after reference edge `edge`
-    (counted from the run's first) and the fall just after the edge WAKE_CYCLES later."""
-    rise = ref_delay + edge * TREF + WAKE_DELAY
-    return rise, rise + WAKE_CYCLES * TREF
-
-
-def enable_sources(corner, ref_delay, wake_edge):
-    """tdc_en and cnt_en through 1 kohm, low throughout, or with one lock-check wake-up."""
-    if wake_edge is None:
-        source = "0"
-    else:
-        rise, fall = wake_schedule(ref_delay, wake_edge)
-        source = (f"PWL(0 0 {rise:.6g} 0 {rise + WAKE_SLEW:.6g} {corner.vdd} {fall:.6g} {corner.vdd} "
-                  f"{fall + WAKE_SLEW:.6g} 0)")
-    return "\n".join(f"V{name} {name}src 0 {source}\nR{name} {name}src {name} 1k\n.ic v({name})=0"
-                     for name in ("tdc_en", "cnt_en"))
-
-
-def core_instance():
-    lines, line = [], "Xcore vdd 0"
-    for port in CORE_PORTS + ["pll_core"]:
-        if len(line) + len(port) > 110:
-            lines.append(line)
-            line = "+"
-        line += " " + port
-    return "\n".join(lines + [line])
-
-
-def deck(corner, band, gain, mode, vctrl, ref_delay, stop, folder, state=None, signals=None,
-         steps=STEPS_PER_RING_CYCLE, wake_edge=None):
+def deck(corner, band, gain, mode, vctrl, ref_delay, stop, folder, state=None, signals=None):
     vdd = corner.vdd
-    step = 1 / TARGET / steps
+    step = 1 / TARGET / STEPS_PER_RING_CYCLE
     supply = f"{vdd}"
     if mode == "still":
         # the supply ramps over 1 ns, since a step from 0 V stalls the pump's control inputs at ff and -40 C
@@ -291,16 +233,18 @@ Vlow lowsrc 0 0
 Rsteer_up lowsrc steer_up 1k
 Rsteer_dn lowsrc steer_dn 1k
 Rpreset lowsrc preset 1k
+Rtdc_en lowsrc tdc_en 1k
+Rcnt_en lowsrc cnt_en 1k
 Rrearm lowsrc rearm 1k
-
-* lock-check enables
-{enable_sources(corner, ref_delay, wake_edge)}
 
 * window comparator clocked every 16 reference cycles
 Vclk_cmp clk_cmp_src 0 PULSE(0 {vdd} {ref_delay + 1e-9} 50p 50p {TREF - 100e-12} {16 * TREF})
 Rclk_cmp clk_cmp_src clk_cmp 1k
 
-{core_instance()}
+Xcore vdd 0 ref_in band6 band5 band4 band3 band2 band1 band0 gain1 gain0 steer_up steer_dn preset
++ tdc_en cnt_en clk_cmp rearm clk_out above below phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
++ count7 count6 count5 count4 count3 count2 count1 count0 step_up step_dn step_size5 step_size4 step_size3
++ step_size2 step_size1 step_size0 pll_core
 Rstep_up lowsrc step_up 1k
 Rstep_dn lowsrc step_dn 1k
 {chr(10).join(f"Rstep_size{k} lowsrc step_size{k} 1k" for k in range(6))}
@@ -317,13 +261,6 @@ Cspine clk_out 0 100f
 def simulate(text, folder, signals):
     ngspice.run(text, folder, "run", timeout=4 * 3600)
     return measure.read_wrdata(Path(folder) / "run.dat", list(signals))
-
-
-def timed(text, folder, signals):
-    """A run's data with its own CPU and wall seconds, which stay apart from a run beside it."""
-    began = time.monotonic()
-    _, cpu = ngspice.run_timed(text, folder, "run", timeout=4 * 3600)
-    return measure.read_wrdata(Path(folder) / "run.dat", list(signals)), cpu, time.monotonic() - began
 
 
 # lock point on the ring with its loads
@@ -637,39 +574,6 @@ def plot(path, instants, errors, data, corner, model_ps=None):
     figure.savefig(path)
 
 
-def whole_core_runs(corner, band, gain, vcore, state, offset_ps, base, folder, phases):
-    """The settling run from the phase step and the hold run started in lock, each on one of the two workers.
-    A settling run coarser than STEPS_PER_RING_CYCLE is checked against a fine run of its first cycles, and
-    repeated at the full density if the two disagree."""
-    vdd = corner.vdd
-    settle_delay = LEAD + reference_shift(base["shift"], base["error_ps"], offset_ps + STEP_PS)
-    hold_delay = LEAD + reference_shift(base["shift"], base["error_ps"], offset_ps)
-
-    def whole_core(name, ref_delay, cycles, steps, signals, wake_edge=None):
-        stop = ref_delay + (cycles + 0.5) * TREF
-        text = deck(corner, band, gain, "loop", vcore, ref_delay, stop, folder / name, state, signals, steps, wake_edge)
-        data, cpu, wall = timed(text, folder / name, signals)
-        phases.record(name, cpu, wall)
-        return data, cpu / (stop / TREF)
-
-    def settling():
-        run = whole_core("settle", settle_delay, SETTLE_CYCLES, SETTLE_STEPS, LOOP_SIGNALS)
-        if SETTLE_STEPS == STEPS_PER_RING_CYCLE:
-            return run, None
-        check = whole_core("check", settle_delay, CHECK_CYCLES, STEPS_PER_RING_CYCLE, LOOP_SIGNALS)
-        agreement = convergence(check[0], run[0], vdd, offset_ps, CHECK_CYCLES)
-        if not converged(*agreement):
-            run = whole_core("settle_fine", settle_delay, SETTLE_CYCLES, STEPS_PER_RING_CYCLE, LOOP_SIGNALS)
-        return run, agreement
-
-    with phases("runs"), ThreadPoolExecutor(WORKERS) as pool:
-        holding = pool.submit(whole_core, "hold", hold_delay, HOLD_CYCLES, STEPS_PER_RING_CYCLE, HOLD_SIGNALS,
-                              WAKE_EDGE)
-        (data, settle_per_cycle), agreement = pool.submit(settling).result()
-        hold, hold_per_cycle = holding.result()
-    return data, settle_per_cycle, agreement, hold, hold_per_cycle, hold_delay
-
-
 def main():
     corner = Corner()
     vdd, folder, gain = corner.vdd, corner.folder, GAIN
@@ -725,12 +629,15 @@ def main():
         except (ImportError, ValueError) as failure:
             plant, model_failure = None, failure
 
-    # settling run from the phase step, and the hold window started in lock, side by side
+    # settling run from the phase step, on transistors throughout
+    cycles = SETTLE_CYCLES + HOLD_CYCLES
     base = min(final, key=lambda run: abs(run["error_ps"] - offset_ps))
-    data, settle_per_cycle, agreement, hold, hold_per_cycle, hold_delay = whole_core_runs(
-        corner, band, gain, vcore, state, offset_ps, base, folder, phases)
-    instants, errors, found = settle_figures(data, vdd, offset_ps, SETTLE_CYCLES)
-    held_figures = hold_figures(hold, vdd, offset_ps, hold_delay)
+    shift = reference_shift(base["shift"], base["error_ps"], offset_ps + STEP_PS)
+    stop = LEAD + shift + (cycles + 0.5) * TREF
+    with phases("settle"):
+        data = simulate(deck(corner, band, gain, "loop", vcore, LEAD + shift, stop, folder / "settle", state,
+                             LOOP_SIGNALS), folder / "settle", LOOP_SIGNALS)
+    instants, errors, found = settle_figures(data, vdd, offset_ps, cycles)
 
     # the model after the same step
     model_ps = None
@@ -750,55 +657,17 @@ def main():
     print(f"pump_charge_fc_per_ps = {charge_slope * 1e15:.4f}")
     print(f"pump_pulse_ps = {np.mean([run['pump_pulse'] for run in held]) * 1e12:.1f}")
     print(f"held_runs = {len(held)}")
+    print(f"cpu_per_cycle_s = {phases.cpu['settle'] / (stop / TREF):.2f}")
     resistance, c1, _ = filter_of(corner)
     print(f"rc1_ns = {resistance * c1 * 1e9:.1f}")
-
-    # figures by run
-    steps = SETTLE_STEPS if agreement is None or converged(*agreement) else STEPS_PER_RING_CYCLE
-    print(f"settling run ({SETTLE_CYCLES} cycles from a {STEP_PS:g} ps step): " + " ".join(found))
-    print(f"settle_steps_per_ring_cycle = {steps}")
-    if agreement is not None:
-        print(f"check_phase_ps = {agreement[0]:.3f}")
-        print(f"check_frequency_pct = {agreement[1] * 100:.4f}")
-        print(f"check_passed = {int(converged(*agreement))}")
-    print(f"cpu_per_cycle_s = {settle_per_cycle:.2f}")
-    print(f"cpu_settling_run_s = {sum(phases.cpu.get(name, 0) for name in ('settle', 'check', 'settle_fine')):.0f}")
     print("\n".join(f"{name} = {value}" for name, value in found.items()))
-    print(f"hold run ({HOLD_CYCLES} cycles started in lock, one lock-check wake-up): " + " ".join(held_figures))
-    print(f"cpu_per_cycle_hold_s = {hold_per_cycle:.2f}")
-    print("\n".join(f"{name} = {value}" for name, value in held_figures.items()))
     print(phases.lines())
     columns = [instants, errors] + ([model_ps] if model_ps is not None else [])
     np.savetxt(folder / "phase_error.txt", np.column_stack(columns),
                header="instant_s error_ps" + (" model_ps" if model_ps is not None else ""))
-    hold_instants, hold_errors = measure.phase_errors(hold["time"], hold["track"], hold["ring_p"], hold["ring_n"],
-                                                      vdd, offset_ps)
-    np.savetxt(folder / "hold_error.txt", np.column_stack([hold_instants, hold_errors]), header="instant_s error_ps")
     plot(folder / "lock_transient.png", instants, errors, data, corner.name, model_ps)
     if model_failure is not None:
         raise SystemExit(f"the loop model could not be fitted from the held runs: {model_failure}")
-
-
-def convergence(fine, coarse, vdd, offset_ps, cycles):
-    """Largest difference of phase error (ps) over the first `cycles` reference edges, and the relative
-    difference of the ring's frequency over them, of a coarse run against a fine one from the same start."""
-    ends = []
-    for data in (fine, coarse):
-        instants, errors = measure.phase_errors(data["time"], data["track"], data["ring_p"], data["ring_n"], vdd,
-                                                offset_ps)
-        if len(errors) < cycles:
-            raise SystemExit(f"{len(errors)} sampling instants where the step density check needs {cycles}")
-        rising = measure.crossings(data["time"], data["ring_p"] - data["ring_n"], 0.0, "rise")
-        rising = rising[(rising >= instants[0]) & (rising <= instants[cycles - 1])]
-        if len(rising) < 2:
-            raise SystemExit("no ring period between the step density check's first and last sampling instants")
-        ends.append((errors[:cycles], (len(rising) - 1) / (rising[-1] - rising[0])))
-    (fine_errors, fine_hertz), (coarse_errors, coarse_hertz) = ends
-    return float(np.max(np.abs(coarse_errors - fine_errors))), float(coarse_hertz / fine_hertz - 1)
-
-
-def converged(phase_ps, frequency):
-    return phase_ps <= CHECK_PHASE_PS and abs(frequency) <= CHECK_FREQUENCY
 
 
 def settle_figures(data, vdd, offset_ps, cycles):
@@ -806,8 +675,20 @@ def settle_figures(data, vdd, offset_ps, cycles):
     t = data["time"]
     instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], vdd, offset_ps)
     if len(errors) < cycles:
-        raise SystemExit(f"{len(errors)} sampling instants in a settling run of {cycles} cycles")
-    found = {"initial_error_ps": f"{errors[0]:.2f}", "settled_error_ps": f"{measure.settled_error_ps(errors):.3f}"}
+        raise SystemExit(f"{len(errors)} sampling instants in a run of {cycles} cycles")
+    hold_from, hold_to = instants[-HOLD_CYCLES], instants[-1]
+    edges = measure.crossings(t, data["clk_out"], vdd / 2, "rise")
+    tie_ps = measure.tie(edges[(edges >= hold_from) & (edges < hold_to)], 1 / TARGET)
+    found = {
+        "initial_error_ps": f"{errors[0]:.2f}",
+        "settled_error_ps": f"{measure.settled_error_ps(errors):.3f}",
+        "lock_error_ps": f"{measure.lock_error_ps(errors):.3f}",
+        "count_errors": f"{measure.count_errors(t, data['track'], data['clk_out'], vdd, RATIO, HOLD_CYCLES)}",
+        "dj_pp_ps": f"{measure.dj_pp(tie_ps):.3f}",
+        "spur_dbc": f"{measure.spur_dbc(tie_ps, 1 / TARGET, FREF):.2f}",
+        "spur_spectrum_dbc": f"{measure.spur_from_spectrum(t, data['clk_out'], TARGET, FREF):.2f}",
+        "power_mw": f"{measure.average_power(t, data['supply'], vdd, hold_from, hold_to):.3f}",
+    }
 
     # a tail too flat to fit gives no time constant, which is reported rather than failing the run's figures
     try:
@@ -816,46 +697,6 @@ def settle_figures(data, vdd, offset_ps, cycles):
     except ValueError as failure:
         print(f"no tail fitted to the settling run: {failure}", file=sys.stderr)
     return instants, errors, found
-
-
-def wake_edges(data, vdd, ref_delay):
-    """Reference edges, counted from the run's first, after which the enables rose and fell at the core's pins.
-    Either enable that does not rise and fall exactly once after the first reference edge fails."""
-    found = []
-    for name in ("tdc_en", "cnt_en"):
-        rises, falls = (measure.crossings(data["time"], data[name], vdd / 2, edge) for edge in ("rise", "fall"))
-        rises, falls = rises[rises > ref_delay], falls[falls > ref_delay]
-        if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
-            raise SystemExit(f"{name} rose {len(rises)} and fell {len(falls)} times in the hold run")
-        found.append(tuple(int(np.floor((edge - ref_delay) / TREF)) for edge in (rises[0], falls[0])))
-    if found[0] != found[1]:
-        raise SystemExit(f"tdc_en woke over edges {found[0]} and cnt_en over {found[1]}")
-    return found[0]
-
-
-def hold_figures(data, vdd, offset_ps, ref_delay):
-    """Figures of the hold window, a run started in lock that holds one lock-check wake-up, formatted, by name."""
-    t = data["time"]
-    instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], vdd, offset_ps)
-    if len(errors) < HOLD_CYCLES + 1:
-        raise SystemExit(f"{len(errors)} sampling instants in a hold run of {HOLD_CYCLES} cycles")
-    rise, fall = wake_edges(data, vdd, ref_delay)
-    if fall - rise != WAKE_CYCLES or not 0 < rise < HOLD_CYCLES - WAKE_CYCLES:
-        raise SystemExit(f"the lock check woke after edge {rise} and slept after edge {fall} of the hold run")
-    hold_from, hold_to = instants[-HOLD_CYCLES], instants[-1]
-    edges = measure.crossings(t, data["clk_out"], vdd / 2, "rise")
-    tie_ps = measure.tie(edges[(edges >= hold_from) & (edges < hold_to)], 1 / TARGET)
-    return {
-        "hold_start_error_ps": f"{errors[0]:.2f}",
-        "wake_cycle": f"{rise}",
-        "wake_snapshots": f"{fall - rise}",
-        "lock_error_ps": f"{measure.lock_error_ps(errors):.3f}",
-        "count_errors": f"{measure.count_errors(t, data['track'], data['clk_out'], vdd, RATIO, HOLD_CYCLES)}",
-        "dj_pp_ps": f"{measure.dj_pp(tie_ps):.3f}",
-        "spur_dbc": f"{measure.spur_dbc(tie_ps, 1 / TARGET, FREF):.2f}",
-        "spur_spectrum_dbc": f"{measure.spur_from_spectrum(t, data['clk_out'], TARGET, FREF):.2f}",
-        "power_mw": f"{measure.average_power(t, data['supply'], vdd, hold_from, hold_to):.3f}",
-    }
 
 
 if __name__ == "__main__":

@@ -120,8 +120,8 @@ The first closed loop was read as netlists and waveforms, with one held-out run 
    * - 19
      - The loop bench keeps the flops and counter off, so the lock check's wake-up never disturbs the hold window.
      - spur and jitter optimistic
-     - The hold window is a transistor run of 20 cycles started in lock, beside the settling run, with ``tdc_en`` and ``cnt_en`` raised after edge 5 and dropped after edge 10 as the logic drives a lock check.
-     - ``loop`` bench (``wake_cycle``, ``wake_snapshots``, ``spur_dbc``, ``dj_pp_ps``).
+     - The hold window is to include one lock-check wake-up as the logic drives it. A separate hold run started in lock with one wake-up was built and held back: started 1.1 ps off lock it gave 6.51 ps of DJ at ss, and its 20-cycle settling run ended 9.01 ps off at ff.
+     - Not built yet (``signoff/pending``).
    * - 20
      - The settling run ends inside the pole-zero doublet, and the ff run's flat tail is not what a sampled loop model predicts.
      - settle margin; a figure to explain

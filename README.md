@@ -205,7 +205,7 @@ The model figures come from the `model` bench's drift case with the plants in `t
 
 ## Closed loop
 
-The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. Two whole-core transistor runs at ratio 16 and pump gain code 1 then go side by side, each 20 reference cycles at 200 steps a ring cycle after a 4.5 ns lead. The settling run starts from the band and `vctrl` of lock with a 30 ps phase error against the locked phase, and gives the settled error, the tail fit and the agreement: the model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is compared. The hold run starts in lock (reference delay set for zero error) and gives the held error, the count, spur, deterministic jitter and power. Its flops and counter wake once for a lock check as `pll_ctrl` drives them in lock, with `tdc_en` and `cnt_en` raised after reference edge 5 and dropped after edge 10, so the spur and jitter include the wake-up. Spur and jitter come from this noiseless run before any trim. A convergence check at 100 steps a ring cycle against 200 over the first four cycles of the settling run gave 6.3 ps and 0.053%, so both runs keep 200.
+The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. The settling run then starts the whole core on transistors at ratio 16 from a 30 ps phase error against the locked phase, at pump gain code 1, and lasts 40 reference cycles at 200 steps a ring cycle. The held figures are taken over its last 20 cycles. Spur and deterministic jitter come from this noiseless run before any trim. The model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is the agreement. The tt and ss figures come from `signoff sim signoff/pll.toml loop --corner X` with the final bench (schematic). At ff that bench started the core about 0.13% fast and the loop slipped a cycle (settled error 89.8 ps, one count error), because the ring in the core starts about 40% slow at ff and settles with a 0.8 ns time constant, which biased the core frequency that the bench measured. The lead is now 4.5 ns, the ring's own run settles for 6 ns, the core's frequency is read over the last four periods of each held run, and the core is corrected by the chord gain. With this bench the tt and ss runs meet every loop row (63.4 and 61.7 minutes wall), and the landing CI run of that build met every loop row at ff as well, whose figures were not kept. The counter is now TSPC and `pll_core` holds the drift-step source with its inputs held low, and the bench has not been run on transistors since then outside CI.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
@@ -228,6 +228,8 @@ The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real l
 | CPU time: lock point, locked phase, settling run (min) | 3.3, 22.8, 49.7 | 3.6, 22.0, 48.4 | |
 
 The lock transient at tt, transistors against the model, is in `doc/plots/lock_transient_tt.png` (the tt run above). The fitted tail is one exponential from cycle 10, which follows the fast settling and the undershoot rather than the R·C1 doublet, because the run of 160 ns is shorter than R·C1. Random jitter is not estimated yet.
+
+A bench that split the transistor work into a settling run and a hold run of 20 cycles each, side by side, with one lock-check wake-up of the flops and counter in the hold run (`tdc_en` and `cnt_en` raised after reference edge 5 and dropped after edge 10), was built and run in a clean-clone CI run of this build. It was held back, because the settling run of 20 cycles ended 9.01 ps from the locked phase at ff, where the tail had not settled, and the hold run, started 1.1 ps from lock, gave 6.51 ps of deterministic jitter and a held error of 4.90 ps at ss. Its other figures met their rows (tt: settled 1.71 ps, held 1.86 ps, DJ 2.01 ps, spur −60.4 dBc, agreement 3.4%, power 1.78 mW; ss: settled 2.35 ps, spur −59.0 dBc, agreement 14.1%; ff: held 1.30 ps, DJ 2.70 ps, spur −60.7 dBc, agreement 8.5%), at 106 to 112 s of CPU a reference cycle under the CI run's load, and the bench took 113 to 118 CPU minutes and 58 to 61 minutes wall a corner. A hold run started in lock needs the settled state of a settling run, not the pump's zero from held runs, and the lock-check wake-up stands in `signoff/pending`.
 
 ## Crossings
 
@@ -269,12 +271,15 @@ The comparator's one-sigma offset is about 30 mV, and holding three sigma inside
 
 | Bench | CPU time a corner (min) | Wall time a corner (min) | Time-out (min) | Run |
 |---|---|---|---|---|
-| `ring` | 10.9 to 13.8 | 20.3 to 22.2 | 40 | clean-clone CI run, niced beside the loop bench |
-| `model` | 6.6 to 7.1 | 6.0 to 15.9 | 30 | clean-clone CI run |
-| `logic` | 1.3 (no corners) | 1.6 | 10 | clean-clone CI run |
-| `loop` | 74 to 76 (tt, ss) | 62 to 63 (tt, ss) | 130 | `signoff sim` runs of the final bench |
+| `ring` | 13.8 to 16.9 | 32.8 to 41.3 | 80 | clean-clone CI run of this build, niced beside the loop bench |
+| `model` | 7.9 to 8.7 | 19.0 to 20.9 | 30 | clean-clone CI run of this build |
+| `tdc` | 13.2 (tt) | 9.2 (tt) | 30 | `signoff sim`, tt |
+| `logic` | 1.3 (no corners) | 1.6 | 10 | clean-clone CI run of the previous build |
+| `loop` | 74 to 76 (tt, ss) | 62 to 63 (tt, ss) | 130 | `signoff sim` runs of this bench before the TSPC counter |
+| `finder` (outside CI) | 19.8 to 23.3 a run | 27 to 28 a run | | `benches/block.py` runs on a loaded machine |
+| `drift` (outside CI) | 64 (tt) | | | `benches/block.py` run |
 
-The whole settling run on transistors takes 48 to 50 minutes of one core at tt and ss, over the 30-minute aim, and is longer at ff, so the loop bench sets the length of the CI run. The clean-clone CI run of this build before the loop bench's last change was stopped after 63 minutes, once its ss loop run had missed the settled-error row (5.32 ps); no clean-clone run of the final build finished in this session, so its wall time is not measured. From the bench times above it is expected near 85 minutes on 8 cores, over the 75-minute aim, and the plan's two-run arrangement stands in `signoff/pending`.
+The clean-clone CI run of this build with the split loop bench spent 61 minutes on its benches, with every corner of every bench started at once on 8 cores, before the planted faults ran. The loop bench sets that length, and the bench of this build, whose settling run of 40 cycles takes 48 to 51 CPU minutes a corner, was 62 to 63 minutes wall on its own in the last measured runs. The whole CI run is therefore expected near 85 to 90 minutes with the faults, over both the 60-minute bound and the 75-minute aim, and no clean-clone run of this exact build finished in this session. The finder's 15 runs and its mismatch seeds, at about 20 CPU minutes a run, would add about 450 CPU minutes, which is why they stay outside CI (`signoff/pending`).
 
 ## Layout of the project
 
