@@ -267,6 +267,16 @@ The comparator's one-sigma offset is about 30 mV, and holding three sigma inside
 
 `make wire-loads` reruns the ring, model and loop benches and the finder at every ratio at `cwire` = 0.3 fF at every corner. It has not been run on the product's ring, so the table of margins at both wire loads is still missing and stands in `signoff/pending`. The held-back unit-cell array met every ring row at tt at 0.3 fF (least overlap 1.38 steps, carries 0.96 to 1.00 of the mean step).
 
+## Planted faults
+
+Each fault is a patch that the sign-off command applies to a copy, and each must make its row fail at every corner it names. Figures from the clean-clone CI run of this build with the split loop bench, whose faults do not touch the loop.
+
+| Fault | Patch | Row that catches it | Figure under the fault |
+|---|---|---|---|
+| `lock_first_check` | the lock check forgets the first passing check's code | `logic_bench` | 2 failures (beat_120khz, beat_50khz lock) |
+| `filter_c2` | the loop filter's C2 at 2.4 pF | `peaking` | 8.19, 7.89 and 7.96 dB at tt, ss and ff |
+| `counter_state_wire` | one flop of the counter's register fed with its neighbour's true output | `tdc_code_errors` | 42 arrivals wrong at tt and ss; ff still running when this was written (42 in the fault's own check at ff) |
+
 ## Run time
 
 | Bench | CPU time a corner (min) | Wall time a corner (min) | Time-out (min) | Run |
