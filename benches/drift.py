@@ -86,10 +86,7 @@ Rstep_dn lowsrc step_dn 1k
 Vclk_cmp clk_cmp_src 0 PULSE(0 {vdd} {ref_delay + 1e-9} 50p 50p {period - 100e-12} {16 * period})
 Rclk_cmp clk_cmp_src clk_cmp 1k
 
-Xcore vdd 0 ref_in band6 band5 band4 band3 band2 band1 band0 gain1 gain0 steer_up steer_dn preset
-+ tdc_en cnt_en clk_cmp rearm clk_out above below phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
-+ count7 count6 count5 count4 count3 count2 count1 count0 step_up step_dn step_size5 step_size4 step_size3
-+ step_size2 step_size1 step_size0 pll_core
+{loop.CORE_INSTANCE}
 Cspine clk_out 0 100f
 
 {start}

@@ -270,10 +270,7 @@ Adrive [{outputs}] [{' '.join(f"{net}_logic" for net in DRIVEN)} {' '.join(FLAGS
 {chr(10).join(f"Rflag_{net} {net} 0 1meg" for net in FLAGS)}
 {received}
 
-Xcore vdd 0 ref_in ref_clk band6 band5 band4 band3 band2 band1 band0 gain1 gain0 steer_up steer_dn preset
-+ tdc_en cnt_en clk_cmp rearm clk_out above below phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
-+ count7 count6 count5 count4 count3 count2 count1 count0 step_up step_dn step_size5 step_size4 step_size3
-+ step_size2 step_size1 step_size0 pll_core
+{loop.CORE_INSTANCE.replace("ref_in ", "ref_in ref_clk ", 1)}
 Cspine clk_out 0 100f
 
 * the drift step stays off from reset until tracking, so its inputs are held low

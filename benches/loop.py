@@ -63,6 +63,12 @@ LOOP_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v
 HELD_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
                 "pump": "i(v.xcore.vheld_vctrl)", "pump_en": "v(xcore.pump_en)"}
 
+# pll_core after the supplies, in port order
+CORE_INSTANCE = """Xcore vdd 0 ref_in band6 band5 band4 band3 band2 band1 band0 gain1 gain0 steer_up steer_dn preset
++ tdc_en cnt_en clk_cmp rearm clk_out above below phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
++ count7 count6 count5 count4 count3 count2 count1 count0 step_up step_dn step_size5 step_size4 step_size3
++ step_size2 step_size1 step_size0 pll_core"""
+
 # nets and blocks that the ring runs share with the core
 SHARED_NETS = {f"p{k}" for k in range(8)} | {f"tdc{k}" for k in range(8)} | {"tap_p", "tap_n", "out_clk"}
 SHARED_BLOCKS = ("xring.", "xtaps.", "xoutbuf.")
@@ -241,10 +247,7 @@ Rrearm lowsrc rearm 1k
 Vclk_cmp clk_cmp_src 0 PULSE(0 {vdd} {ref_delay + 1e-9} 50p 50p {TREF - 100e-12} {16 * TREF})
 Rclk_cmp clk_cmp_src clk_cmp 1k
 
-Xcore vdd 0 ref_in band6 band5 band4 band3 band2 band1 band0 gain1 gain0 steer_up steer_dn preset
-+ tdc_en cnt_en clk_cmp rearm clk_out above below phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
-+ count7 count6 count5 count4 count3 count2 count1 count0 step_up step_dn step_size5 step_size4 step_size3
-+ step_size2 step_size1 step_size0 pll_core
+{CORE_INSTANCE}
 Rstep_up lowsrc step_up 1k
 Rstep_dn lowsrc step_dn 1k
 {chr(10).join(f"Rstep_size{k} lowsrc step_size{k} 1k" for k in range(6))}
