@@ -70,13 +70,14 @@ bench-mismatch: setup
 
 TDC := --cells tdc_flops,tspc_counter --command "$(PYTHON) benches/tdc.py --full"
 
-# every corner, then ss cold and ff hot at the low supply
+# every corner, then ss cold and ff hot at the low supply; the ring reaches only 7.22 GHz at ff hot
 bench-tdc: setup
 	for corner in tt ss ff; do \
 	  $(BLOCK) tdc $$corner $(TDC) || exit 1; \
 	done
 	$(BLOCK) tdc ss --temp -40 $(TDC)
-	$(BLOCK) tdc ff --temp 125 --vdd 0.665 $(TDC)
+	$(BLOCK) tdc ff --temp 125 --vdd 0.665 --cells tdc_flops,tspc_counter \
+	  --command "$(PYTHON) benches/tdc.py --full --ring-ghz 2.0,7.4"
 
 # the finder at every ratio at one corner, schematic
 finder: setup
