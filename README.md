@@ -169,11 +169,11 @@ The `tdc` bench drives the eight phases from kit inverters at the slowest and th
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | Limit |
 |---|---|---|---|---|---|---|
-| Arrivals with a count or phase error | 0 of 68 | 0 of 68 | 0 of 68 | 0 of 44 | 6 of 22 at 9.9 GHz | 0 (project row `tdc_code_errors`) |
-| Count settled after the reference edge, slow and fast ring (ps) | 1119, 404 | 1167, 523 | 1085, 288 | 1144, 501 | 1112, 313 | 2000 (project row `tdc_settle`) |
+| Arrivals with a count or phase error | 0 of 68 | 0 of 68 | 0 of 68 | 0 of 44 | 0 of 68 at 2.0 and 7.4 GHz | 0 (project row `tdc_code_errors`) |
+| Count settled after the reference edge, slow and fast ring (ps) | 1119, 404 | 1167, 523 | 1085, 288 | 1144, 501 | 1114, 382 | 2000 (project row `tdc_settle`) |
 | CPU time of the sign-off bench (min) | 13.2 | | | | | |
 
-At ff, 125 °C and 0.665 V the deck with a 9.9 GHz ring miscounts, while the 2.0 GHz deck is clean. The ring's fastest code at that crossing has not been measured, so whether a finder meets this case is open and stands in `signoff/pending`. The planted fault `counter_state_wire` (one flop of the register fed with the wrong phase of its neighbour) gives 34 to 42 code errors at every corner.
+At ff, 125 °C and 0.665 V the ring spans only 2.61 to 7.22 GHz (ring bench at that crossing, schematic), so `make bench-tdc` runs that crossing at 2.0 and 7.4 GHz, where every arrival decodes. A deck with the ff process's 9.9 GHz ring miscounts 6 of 22 arrivals at that crossing, a ring speed the oscillator does not reach there. The planted fault `counter_state_wire` (one flop of the register fed with the wrong phase of its neighbour) gives 34 to 42 code errors at every corner.
 
 ## Frequency finder on transistors
 
@@ -244,10 +244,11 @@ Each block's shortest bench was run once at the crossings that the specification
 | Preset | Source (V), resistance (ohm) | 0.328, 1296 | 0.337, 746 | 0.349, 1286 | 0.358, 587 | settles within 7 mV |
 | Bias | Mirror current (uA), start-up (ns) | 6.5, 19.8 | 17.3, 9.6 | 16.2, 14.3 | 6.8, 7.1 | starts |
 | Window comparator | Threshold errors at 25, 75, 30 and 70% (mV) | +1.2, +1.4, +1.2, +1.3 | +0.9, +0.4, +0.9, +0.4 | +0.9, +0.5, +0.9, +0.4 | not finished | inside 35 |
-| TDC and counter | Arrivals with an error | 0 of 44 | 6 of 22 at 9.9 GHz | | | 0 |
-| Loop model | Bandwidth least, greatest (MHz), peaking (dB), lock (us) | 3.94, 24.7, 2.05, 2.66 | not finished | not run | not run | at least 4, at most 20, at most 2, at most 4 |
+| TDC and counter | Arrivals with an error | 0 of 44 | 0 of 68 at 2.0 and 7.4 GHz | | | 0 |
+| Loop model | Bandwidth least, greatest (MHz), peaking (dB), lock (us) | 3.94, 24.7, 2.05, 2.66 | 3.86, 8.13, 2.08, 2.36 | covered by the filter spread at ss | covered by the filter spread at ff | at least 4, at most 20, at most 2, at most 4 |
+| | Drift step left over (%), slips | | 0.055, 0 | | | at most 0.05, none |
 
-At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and the test charge fall by a third (867 fC against 1344 fC at ss), the logic reads Kvco a third low and picks gain code 3 at every ratio, and the gain product spreads 0.53 to 2.14 of the design centre. The model then misses both bandwidth rows and the peaking row. Deriving the steering from a replica of a pump segment, so that the test charge follows Q', is the proposed mend. This case, the TDC's miscount at the hot fast crossing and the crossings not yet run (the ring, and the model at the other three) stand in `signoff/pending`.
+At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and the test charge fall by a third (867 fC against 1344 fC at ss), the logic reads Kvco a third low and picks gain code 3 at every ratio, and the gain product spreads 0.53 to 2.14 of the design centre. The model then misses both bandwidth rows and the peaking row. At ff, 125 °C and 0.665 V the same cause acts the other way: the steering current rises to 26 uA, the logic reads Kvco high and picks gain code 0 at every ratio, and the model gives 3.86 MHz least bandwidth, 2.08 dB of peaking and a drift step that leaves 0.055% (`signoff sim signoff/pll.toml model --corner ff --at temp=125 --at vdd=0.665`, model fitted from schematic block runs). Deriving the steering from a replica of a pump segment, so that the test charge follows Q', is the proposed mend for both. The TDC's miss at that crossing came from a bench ring faster than the ring reaches there (see the TDC section). Both model misses stand in `signoff/pending`. With the passives against the transistors, the model bench's own filter spread (R at 0.8 and 1.2, C at 0.85 and 1.15 at every corner) already holds the two passive crossings, so the model was not run again for them.
 
 ## Mismatch
 
