@@ -237,6 +237,8 @@ Each block's shortest bench was run once at the crossings that the specification
 
 | Block | Figure | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R 0.8, C 0.85 | ff, R 1.2, C 1.15 | Expected |
 |---|---|---|---|---|---|---|
+| Oscillator | Range over codes 0 to 127 at 25 and 75% (GHz) | 2.40 to 5.45 | 2.61 to 7.22 | | | 3.5 to 4.5 inside |
+| | Band overlap (steps), local Kvco greatest over least | 2.98, 1.83 | 1.47, 1.16 | | | at least 0.33, at most 1.4 |
 | Sampler and pump | Q' at code 2 (fC/ps) | 0.110 | 0.130 | 0.134 | 0.117 | 0.106 to 0.143 (±15% band of the corners) |
 | | Pump alone linear to (uA, fC) | 12.1, 1.44 | 23.4, 1.48 | 18.7, 1.94 | 18.3, 1.11 | 14 uA, 1.4 fC |
 | | Steering at mid-rail, up and down (uA) | 10.8, 10.9 | 25.9, 26.3 | 20.0, 22.6 | 12.8, 12.3 | about 16 |
@@ -248,7 +250,7 @@ Each block's shortest bench was run once at the crossings that the specification
 | Loop model | Bandwidth least, greatest (MHz), peaking (dB), lock (us) | 3.94, 24.7, 2.05, 2.66 | 3.86, 8.13, 2.08, 2.36 | covered by the filter spread at ss | covered by the filter spread at ff | at least 4, at most 20, at most 2, at most 4 |
 | | Drift step left over (%), slips | | 0.055, 0 | | | at most 0.05, none |
 
-At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and the test charge fall by a third (867 fC against 1344 fC at ss), the logic reads Kvco a third low and picks gain code 3 at every ratio, and the gain product spreads 0.53 to 2.14 of the design centre. The model then misses both bandwidth rows and the peaking row. At ff, 125 °C and 0.665 V the same cause acts the other way: the steering current rises to 26 uA, the logic reads Kvco high and picks gain code 0 at every ratio, and the model gives 3.86 MHz least bandwidth, 2.08 dB of peaking and a drift step that leaves 0.055% (`signoff sim signoff/pll.toml model --corner ff --at temp=125 --at vdd=0.665`, model fitted from schematic block runs). Deriving the steering from a replica of a pump segment, so that the test charge follows Q', is the proposed mend for both. The TDC's miss at that crossing came from a bench ring faster than the ring reaches there (see the TDC section). Both model misses stand in `signoff/pending`. With the passives against the transistors, the model bench's own filter spread (R at 0.8 and 1.2, C at 0.85 and 1.15 at every corner) already holds the two passive crossings, so the model was not run again for them.
+At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and the test charge fall by a third (867 fC against 1344 fC at ss), the logic reads Kvco a third low and picks gain code 3 at every ratio, and the gain product spreads 0.53 to 2.14 of the design centre. The model then misses both bandwidth rows and the peaking row. At ff, 125 °C and 0.665 V the same cause acts the other way: the steering current rises to 26 uA, the logic reads Kvco high and picks gain code 0 at every ratio, and the model gives 3.86 MHz least bandwidth, 2.08 dB of peaking and a drift step that leaves 0.055% (`signoff sim signoff/pll.toml model --corner ff --at temp=125 --at vdd=0.665`, model fitted from schematic block runs). Deriving the steering from a replica of a pump segment, so that the test charge follows Q', is the proposed mend for both. At ss and −40 °C the ring covers the range with overlap to spare, but its local Kvco falls to 247 MHz/V between 25 and 31% of supply against 452 MHz/V higher up, 1.83 to 1 against the project row's 1.4, because the tune devices come near threshold in the cold (`signoff sim signoff/pll.toml ring --corner ss --at temp=-40`, schematic). The row stands in `signoff/pending`. The TDC's miss at that crossing came from a bench ring faster than the ring reaches there (see the TDC section). Both model misses stand in `signoff/pending`. With the passives against the transistors, the model bench's own filter spread (R at 0.8 and 1.2, C at 0.85 and 1.15 at every corner) already holds the two passive crossings, so the model was not run again for them.
 
 ## Mismatch
 
