@@ -13,7 +13,9 @@ module divider #(
     input  logic [DIVISOR-1:0]  divisor,
     output logic                busy,
     output logic                done,
+    output logic                last,
     output logic [QUOTIENT-1:0] quotient,
+    output logic [QUOTIENT-1:0] quotient_next,
     output logic                overflow
 );
 
@@ -22,8 +24,10 @@ module divider #(
 
     logic [WIDTH-1:0]    remainder, remainder_next;
     logic [WIDTH-1:0]    shifted, shifted_next;
-    logic [QUOTIENT-1:0] quotient_next;
     logic [3:0]          rounds;
+
+    // quotient_next is the final quotient while last is high, one edge before done
+    assign last = busy && rounds == 4'd1;
 
     // restoring division, STEP quotient bits a cycle
     always_comb begin

@@ -93,10 +93,10 @@ module sequencer (
     logic        count_start, count_done;
     logic [3:0]  segments;
     logic [13:0] count_total;
-    logic        divide_start, divide_done, divide_overflow;
+    logic        divide_start, divide_last, divide_done, divide_overflow;
     logic [34:0] dividend;
     logic [26:0] divisor;
-    logic [8:0]  quotient;
+    logic [8:0]  quotient, quotient_next;
     logic        multiply_start, multiply_done;
     logic [19:0] factor_a;
     logic [15:0] factor_b;
@@ -104,7 +104,7 @@ module sequencer (
     logic [5:0]  size_code;
 
     // band arithmetic
-    logic [9:0]  target_eighths;
+    logic [9:0]  target_eighths, d127_now;
     logic signed [11:0] excess;
     logic [10:0] spread;
     logic [19:0] span_product;
@@ -145,29 +145,34 @@ module sequencer (
         .product(factor_product)
     );
 
-    divider #(.DIVIDEND(35), .DIVISOR(27), .QUOTIENT(9), .STEP(3)) division (
+    divider #(.DIVIDEND(35), .DIVISOR(27), .QUOTIENT(9), .STEP(5)) division (
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .start(divide_start),
         .dividend(dividend),
         .divisor(divisor),
         .busy(),
+        .last(divide_last),
         .done(divide_done),
         .quotient(quotient),
+        .quotient_next(quotient_next),
         .overflow(divide_overflow)
     );
 
     // band = round(127 * D127 * (D0 - 24M) / (24M * (D0 - D127))), offset by 4 codes so the dividend stays positive
     always_comb begin
+        // the divide starts on the edge that ends the band-127 count, from that count before it is stored
+        d127_now = state == R127 ? advance[9:0] : d127;
         target_eighths = 10'(m) * 10'd24;
         excess = 12'(d0) - 12'(target_eighths);
-        spread = 11'(d0) - 11'(d127);
+        spread = 11'(d0) - 11'(d127_now);
         span_product = 20'(target_eighths) * 20'(spread);
-        lever = 31'(signed'({1'b0, d127}) * excess);
+        lever = 31'(signed'({1'b0, d127_now}) * excess);
         band_dividend = (lever <<< 8) - (lever <<< 1) + 31'({span_product, 3'd0}) + 31'(span_product);
         band_divisor = {span_product, 1'b0};
 
-        code = 10'(quotient) - 10'sd4;
+        // the band is loaded on the divide's last edge, from the quotient it is about to store
+        code = 10'(quotient_next) - 10'sd4;
 
         // relative band step at the target in quarters of an eighth of a 32-period count, from the
         // products span * M (held in product) and D0 * D127 (still on the multiplier)
@@ -178,7 +183,7 @@ module sequencer (
         chord = work == WORK_SIZE_HIGH ? chord_high : chord_low;
         size_code = quotient == 9'd0 ? 6'd1 : divide_overflow || quotient > 9'd63 ? 6'd63 : 6'(quotient);
 
-        if (state == DIVIDE) begin
+        if (state == R127 || state == DIVIDE) begin
             dividend = 35'(band_dividend);
             divisor = 27'(band_divisor);
         end else if (work == WORK_STEP) begin
@@ -372,8 +377,13 @@ module sequencer (
                             d0_n = advance[9:0];
                             band_code_n = 7'd127;
                             state_n = R127;
+                        end else if (d0 <= d127_now || band_dividend < 0) begin
+                            d127_n = d127_now;
+                            cal_fail_n = 1'b1;
+                            state_n = FAIL;
                         end else begin
-                            d127_n = advance[9:0];
+                            d127_n = d127_now;
+                            divide_start = 1'b1;
                             state_n = DIVIDE;
                         end
                     end
@@ -381,14 +391,7 @@ module sequencer (
             end
 
             DIVIDE: begin
-                if (timer == 8'd0) begin
-                    if (d0 <= d127 || band_dividend < 0) begin
-                        cal_fail_n = 1'b1;
-                        state_n = FAIL;
-                    end else begin
-                        divide_start = 1'b1;
-                    end
-                end else if (divide_done) begin
+                if (divide_last) begin
                     if (divide_overflow || code < -10'sd3 || code > 10'sd130) begin
                         cal_fail_n = 1'b1;
                         state_n = FAIL;

@@ -90,7 +90,7 @@ module finder_bench;
                 bands[c] = band;
                 fails[c] = cal_fail;
             end
-            $display("case %0d %0d %0d %0d %0d %0d %0d", n, bands[2], bands[3], bands[11], bands[12], fails[12], fails[15]);
+            $display("case %0d %0d %0d %0d %0d %0d %0d", n, bands[2], bands[3], bands[8], bands[9], fails[9], fails[15]);
         end
         $display("done");
         $finish;

@@ -196,7 +196,7 @@ class Bench:
                   "cycle0": cycle3 - 3, "written": written, "released": released}
         if written is not None:
             result["band"] = self.states[written]["band"]
-            result["cycles"] = written - (cycle3 - 3)
+            result["cycles"] = written - self.release
         return result
 
     def settle(self):
