@@ -11,7 +11,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from pll import measure, ngspice  # noqa: E402
-import loop  # noqa: E402
 from loop import FREF, RING_PATTERN, TREF, Corner, Phases  # noqa: E402
 
 RATIOS = (14, 15, 16, 17, 18)
@@ -22,11 +21,12 @@ REFERENCE_DELAY = {14: 2.500e-9, 15: 2.561e-9, 16: 2.627e-9, 17: 2.693e-9, 18: 2
 
 # the ring must run settled at band 0, with the preset held, before reset is released
 LEAD = 4.5e-9
+POWER_UP = 30e-9
 
 # steps a ring cycle at the fastest target, the same step at every ratio; at 50 steps (5 ps) the solver
 # stopped on ref_in within the first 0.3 ns at tt, and at 100 steps of a 3.5 GHz cycle (2.9 ps) at ff
 STEPS_PER_RING_CYCLE = 100
-CYCLE_LIMIT = 16
+CYCLE_LIMIT = 12
 
 # fine control held by the power-up run at the level of the preset source
 PRESET_SHARE = 0.5
@@ -37,15 +37,21 @@ BAND_SETTLE = 1.0e-9
 READ_PERIODS = 8
 AFTER_WRITE = BAND_SETTLE + 2.5e-9
 
+# the preset falls this long after the reference edge that writes the band, through the bridges and drivers
+WRITE_LATENCY = 0.2e-9
+
 LOGIC_DELAY = 30e-12
 BRIDGE_IN_DELAY = 5e-12
 BRIDGE_OUT_EDGE = 20e-12
 
 SENSE = ["ref_clk", "rst_n"] + [f"phase{k}" for k in range(7, -1, -1)] + [f"count{k}" for k in range(7, -1, -1)] + \
         ["above", "below"]
-DRIVEN = [f"band{k}" for k in range(6, -1, -1)] + ["gain1", "gain0", "preset", "steer_up", "steer_dn", "tdc_en",
-                                                   "cnt_en", "clk_cmp", "rearm"]
-FLAGS = ["locked", "cal_fail"]
+DRIVEN = [f"band{k}" for k in range(6, -1, -1)] + ["gain1", "gain0", "preset", "steer_up", "steer_dn", "tdc_en", "cnt_en"]
+
+# the finder core has no window comparator, so its clock and rearm end unloaded beside the flags, and the
+# logic sees above and below low
+FLAGS = ["clk_cmp", "rearm", "locked", "cal_fail"]
+UNDRIVEN = ["above", "below"]
 
 # the band inputs carry the gates of the ring's band switches, 11880 fins on band6, so each band output
 # stage has fins in proportion to its bit's weight
@@ -162,21 +168,70 @@ def figures(data, vdd, ratio, log):
 
 # deck
 
+CORE_PORTS = ("ref_in ref_clk band6 band5 band4 band3 band2 band1 band0 gain1 gain0 steer_up steer_dn preset tdc_en "
+              "cnt_en clk_out phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0 "
+              "count7 count6 count5 count4 count3 count2 count1 count0")
+CORE_INSTANCE = f"Xcore vdd 0 {CORE_PORTS} finder_core"
+
+
+def core_file(folder, corner=None):
+    """The finder core, or with a corner its power-up form, where the fine control sits at the preset's level
+    and the ring's nodes are held at the starting pattern while the ring's own devices stay in place."""
+    core = (ROOT / "cells/finder_core.spice").read_text()
+    if ".ends finder_core" not in core:
+        raise FinderError("cells/finder_core.spice does not close finder_core")
+    name = "finder_core.spice"
+    if corner is not None:
+        level = PRESET_SHARE * corner.vdd
+        held = [f"Vheld_vctrl vctrl vss {level:.6g}", f"Vheld_zero zero vss {level:.6g}"]
+        held += [f"Vheld_p{k} p{k} vss {value * corner.vdd:.6g}" for k, value in enumerate(RING_PATTERN)]
+        core = core.replace(".ends finder_core", "\n".join(held) + "\n.ends finder_core")
+        name = "finder_core_held.spice"
+    path = Path(folder) / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(core)
+    return path
+
+
+def power_up_deck(corner, core):
+    """The held finder core as the logic holds it in reset: band 0, preset and both enables high, steering off."""
+    vdd = corner.vdd
+    tied = "\n".join(f"R{net} {'highsrc' if net in RESET_LEVELS else 'lowsrc'} {net} 1k" for net in DRIVEN)
+    return f"""pll frequency finder power-up
+.include {corner.header}
+.include {corner.netlist}
+.include {core}
+.options method=trap
+
+* the supply ramps over 1 ns, as in the loop bench's power-up
+Vsupply vdd 0 pwl(0 0 1n {vdd})
+Vhigh highsrc 0 pwl(0 0 1n {vdd})
+Vlow lowsrc 0 0
+Rref lowsrc ref_in 50
+{tied}
+
+{CORE_INSTANCE}
+Cspine clk_out 0 100f
+
+.control
+tran 1p {POWER_UP:.6g} {POWER_UP - 10e-12:.6g} 5p uic
+set filetype=ascii
+write start.raw
+.endc
+.end
+"""
+
+
 def power_up(corner, folder):
-    """Every node of the core after the loop bench's power-up with the ring held still at band 0, except that
-    the preset and both enables are high, as the logic holds them in reset."""
-    text = loop.deck(corner, 0, 0, "still", PRESET_SHARE * corner.vdd, 1.0, 0, Path(folder).resolve())
-    for net in RESET_LEVELS:
-        tied = f"R{net} lowsrc {net} 1k"
-        if tied not in text:
-            raise FinderError(f"the loop bench's power-up no longer ties {net} low through 1k")
-        text = text.replace(tied, f"R{net} highsrc {net} 1k")
-    text = text.replace("Vlow lowsrc 0 0", f"Vlow lowsrc 0 0\nVhigh highsrc 0 pwl(0 0 1n {corner.vdd})", 1)
-    ngspice.run(text, folder, "start")
-    state = {node: volts for node, volts in measure.last_point(Path(folder) / "start.raw").items()
-             if re.fullmatch(r"(n\.)?xcore\.[\w.#]+", node) and not re.fullmatch(r"xcore\.p\d", node)}
-    if "xcore.vctrl" not in state:
-        raise FinderError(f"the power-up run in {folder} gave no vctrl")
+    """Every node of the finder core at the end of its power-up, the ring's inner nodes included, so that the
+    ring starts from its own state rather than from 0 V. The ring's nodes themselves start from the pattern."""
+    folder = Path(folder)
+    ngspice.run(power_up_deck(corner, core_file(folder, corner)), folder, "start")
+    state = {node: volts for node, volts in measure.last_point(folder / "start.raw").items()
+             if (re.fullmatch(r"(n\.)?xcore\.[\w.#]+", node) and not re.fullmatch(r"xcore\.p\d", node))
+             or re.fullmatch(r"ref_clk|clk_out|phase\d|count\d", node)}
+    if "xcore.vctrl" not in state or not any(node.startswith("xcore.xring.") for node in state):
+        raise FinderError(f"the power-up run in {folder} gave no vctrl or no inner node of the ring")
     return state
 
 
@@ -195,29 +250,22 @@ def build_logic(ratio, folder):
     return image
 
 
-def core_file(folder):
-    """pll_core with its buffered reference brought out, since the logic is clocked from it."""
-    core = (ROOT / "cells/pll_core.spice").read_text()
-    opened = ".subckt pll_core vdd vss ref_in "
-    if opened not in core:
-        raise FinderError("pll_core no longer opens with vdd, vss and ref_in")
-    path = Path(folder) / "finder_core.spice"
-    path.write_text(core.replace(opened, opened + "ref_clk ", 1))
-    return path
-
-
 def release_time(ref_delay):
     """Reset is let go half a reference period after an edge, the first such instant after the lead."""
     periods = np.ceil((LEAD - ref_delay) / TREF - 0.5)
     return ref_delay + (max(periods, 0) + 0.5) * TREF
 
 
+def stop_time(ref_delay):
+    """End of a run whose band is written on the last reference edge allowed, with the read window after it."""
+    return release_time(ref_delay) + (CYCLE_LIMIT - 0.5) * TREF + WRITE_LATENCY + AFTER_WRITE
+
+
 def deck(corner, ratio, ref_delay, image, core, state, stop, steps):
     vdd = corner.vdd
     step = 1 / (max(RATIOS) * FREF) / steps
     release = release_time(ref_delay)
-    # the buffered reference is a port of the finder's core
-    start = "\n".join(f".ic v({'ref_clk' if node == 'xcore.ref_clk' else node})={volts:.6g}" for node, volts in state.items())
+    start = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in state.items())
     levels = " ".join(f"v({net})={vdd} v({net}_logic)=0" if net in RESET_LEVELS else
                       f"v({net})=0 v({net}_logic)=0 v(xdrive_{net}.b)={vdd}" for net in DRIVEN)
     pattern = " ".join(f"v(xcore.p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
@@ -269,13 +317,11 @@ Adrive [{outputs}] [{' '.join(f"{net}_logic" for net in DRIVEN)} {' '.join(FLAGS
 {driven}
 {chr(10).join(f"Rflag_{net} {net} 0 1meg" for net in FLAGS)}
 {received}
-
-{loop.CORE_INSTANCE.replace("ref_in ", "ref_in ref_clk ", 1)}
-Cspine clk_out 0 100f
-
-* the drift step stays off from reset until tracking, so its inputs are held low
 Vlow lowsrc 0 0
-{chr(10).join(f"R{net} lowsrc {net} 1k" for net in ["step_up", "step_dn"] + [f"step_size{k}" for k in range(6)])}
+{chr(10).join(f"R{net} lowsrc {net} 1k" for net in UNDRIVEN)}
+
+{CORE_INSTANCE}
+Cspine clk_out 0 100f
 
 {start}
 .ic {pattern}
@@ -289,28 +335,31 @@ wrdata run.dat {' '.join(SIGNALS.values())}
 
 
 def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE, state=None):
-    """One finder run: its figures and its log. The core starts from the loop bench's power-up with the ring
-    held still at band 0, since it has no operating point of its own and a start from 0 V stops the solver."""
+    """One finder run: its figures and its log. The core starts from its own power-up with the ring held still
+    at band 0, since it has no operating point of its own and a start from 0 V stops the solver."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = build_logic(ratio, folder)
     ref_delay = REFERENCE_DELAY[ratio]
-    stop = release_time(ref_delay) + CYCLE_LIMIT * TREF + AFTER_WRITE
     if state is None:
         state = power_up(corner, folder / "start")
-    text = deck(corner, ratio, ref_delay, image, core_file(folder), state, stop, steps)
+    text = deck(corner, ratio, ref_delay, image, core_file(folder), state, stop_time(ref_delay), steps)
     log = ngspice.run(text, folder, "finder", timeout=4 * 3600)
     data = measure.read_wrdata(folder / "run.dat", list(SIGNALS))
     return figures(data, corner.vdd, ratio, log), log
 
 
 def ratio_of_run():
+    # the sign-off command passes the ratio of an `at` row as a float (16.0)
     try:
-        ratio = int(os.environ["SIGNOFF_RATIO"])
+        value = float(os.environ["SIGNOFF_RATIO"])
     except KeyError:
         raise FinderError("SIGNOFF_RATIO is not set; run through the sign-off command") from None
     except ValueError:
-        raise FinderError(f"SIGNOFF_RATIO is {os.environ['SIGNOFF_RATIO']!r}, not a whole number") from None
+        value = float("nan")
+    if not value.is_integer():
+        raise FinderError(f"SIGNOFF_RATIO is {os.environ['SIGNOFF_RATIO']!r}, not a whole number")
+    ratio = int(value)
     if ratio not in REFERENCE_DELAY:
         raise FinderError(f"ratio {ratio} has no reference delay; the finder bench covers {RATIOS}")
     return ratio

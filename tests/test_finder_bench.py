@@ -183,7 +183,9 @@ def test_each_ratio_has_its_own_reference_delay():
 def test_ratio_from_the_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_RATIO", "17")
     assert finder.ratio_of_run() == 17
-    for wrong in ("13", "seventeen"):
+    monkeypatch.setenv("SIGNOFF_RATIO", "15.0")
+    assert finder.ratio_of_run() == 15
+    for wrong in ("13", "seventeen", "16.5", "nan", "inf", ""):
         monkeypatch.setenv("SIGNOFF_RATIO", wrong)
         with pytest.raises(finder.FinderError):
             finder.ratio_of_run()

@@ -1,0 +1,54 @@
+.subckt finder_core vdd vss ref_in ref_clk band6 band5 band4 band3 band2 band1 band0 gain1 gain0
++ steer_up steer_dn preset tdc_en cnt_en clk_out
++ phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
++ count7 count6 count5 count4 count3 count2 count1 count0
+
+* reference
+Xrefbuf vdd vss ref_in ref_clk refbuf
+
+* preset path
+* the pump acts only after the preset falls with the band write, and the band is read before the next
+* reference edge, so the pulse generator is left out, the pump's pulse input tied low and the sampler held.
+* the sampler stays on the taps as their load, and its dummies keep that load as it is while tracking.
+Xsampler vdd vss tap_p tap_n vss vdd hold_p hold_n sampler
+Xpump vdd vss hold_p hold_n vss gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
+Xfilter vdd vss vctrl zero loop_filter
+Xbias vdd vss vbias bias
+
+* oscillator and its loads
+Xring vdd vss vctrl band6 band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xtaps vdd vss p0 p1 p2 p3 p4 p5 p6 p7 tap_p tap_n tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0 out_clk taps
+Xoutbuf vdd vss out_clk clk_out outbuf
+
+* time-to-digital converter
+Xflops vdd vss tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0 ref_clk tdc_en
++ phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0 tdc_flops
+Xcounter vdd vss tdc0 ref_clk cnt_en count7 count6 count5 count4 count3 count2 count1 count0 tspc_counter
+
+* wire loads
+Cw_ref_clk ref_clk vss {cwire}
+Cw_tap_p tap_p vss {cwire}
+Cw_tap_n tap_n vss {cwire}
+Cw_hold_p hold_p vss {cwire}
+Cw_hold_n hold_n vss {cwire}
+Cw_vbias vbias vss {cwire}
+Cw_vctrl vctrl vss {cwire}
+Cw_zero zero vss {cwire}
+Cw_out_clk out_clk vss {cwire}
+Cw_p0 p0 vss {cwire}
+Cw_p1 p1 vss {cwire}
+Cw_p2 p2 vss {cwire}
+Cw_p3 p3 vss {cwire}
+Cw_p4 p4 vss {cwire}
+Cw_p5 p5 vss {cwire}
+Cw_p6 p6 vss {cwire}
+Cw_p7 p7 vss {cwire}
+Cw_tdc0 tdc0 vss {cwire}
+Cw_tdc1 tdc1 vss {cwire}
+Cw_tdc2 tdc2 vss {cwire}
+Cw_tdc3 tdc3 vss {cwire}
+Cw_tdc4 tdc4 vss {cwire}
+Cw_tdc5 tdc5 vss {cwire}
+Cw_tdc6 tdc6 vss {cwire}
+Cw_tdc7 tdc7 vss {cwire}
+.ends finder_core
