@@ -19,8 +19,10 @@ RATIOS = (14, 15, 16, 17, 18)
 # reference arrive at a different phase of the ring in every run
 REFERENCE_DELAY = {14: 2.500e-9, 15: 2.561e-9, 16: 2.627e-9, 17: 2.693e-9, 18: 2.729e-9}
 
-# the ring must run settled at band 0, with the preset held, before reset is released
-LEAD = 4.5e-9
+# reset is let go half a reference period before an edge, the first such instant after the lead, which may
+# come before the first reference edge; the first count's anchor is the snapshot 1.5 periods later, so the
+# ring has run at band 0 with the preset held for at least 6 ns by then
+LEAD = 0.3e-9
 POWER_UP = 30e-9
 
 # steps a ring cycle at the fastest target, the same step at every ratio; at 50 steps (5 ps) the solver
@@ -251,9 +253,9 @@ def build_logic(ratio, folder):
 
 
 def release_time(ref_delay):
-    """Reset is let go half a reference period after an edge, the first such instant after the lead."""
+    """Reset is let go midway between reference edges, the first such instant after the lead."""
     periods = np.ceil((LEAD - ref_delay) / TREF - 0.5)
-    return ref_delay + (max(periods, 0) + 0.5) * TREF
+    return ref_delay + (max(periods, -1) + 0.5) * TREF
 
 
 def stop_time(ref_delay):
@@ -282,7 +284,9 @@ def deck(corner, ratio, ref_delay, image, core, state, stop, steps):
 .include {corner.header}
 .include {corner.netlist}
 .include {core}
-.options method=trap
+* xmu just under one half damps the trapezoidal ringing of ref_in, whose 50 ohm source and few fF settle
+* within 0.1 ps; at ff the undamped ringing stopped the run with "timestep too small"
+.options method=trap xmu=0.49
 
 .subckt finder_driver vdd vss a y inner=1 outer=4
 Np1 b a vdd vdd pmos_rvt l=20n nfin={{inner}}
@@ -326,8 +330,10 @@ Cspine clk_out 0 100f
 {start}
 .ic {pattern}
 .ic {levels}
+* the run starts from an operating point held at these levels, not from them with uic, since the kit's
+* devices have inner nodes that .ic cannot reach, and at 0 V they kick every node at t = 0
 .control
-tran {step:.4g} {stop:.6g} 0 {step:.4g} uic
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
 wrdata run.dat {' '.join(SIGNALS.values())}
 .endc
 .end

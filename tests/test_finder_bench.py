@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -192,3 +193,64 @@ def test_ratio_from_the_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RATIO")
     with pytest.raises(finder.FinderError):
         finder.ratio_of_run()
+
+
+def test_release_may_come_before_the_first_reference_edge():
+    delay = finder.REFERENCE_DELAY[14]
+    release = finder.release_time(delay)
+    assert release == pytest.approx(delay - finder.TREF / 2)
+    assert finder.release_time(finder.LEAD + finder.TREF) == pytest.approx(finder.LEAD + finder.TREF / 2)
+
+
+def test_run_ends_one_read_window_after_the_last_allowed_write():
+    for delay in finder.REFERENCE_DELAY.values():
+        release = finder.release_time(delay)
+        last_edge = release + (finder.CYCLE_LIMIT - 0.5) * finder.TREF
+        assert np.mod(last_edge - delay, finder.TREF) == pytest.approx(0.0, abs=1e-15) or \
+            np.mod(last_edge - delay, finder.TREF) == pytest.approx(finder.TREF)
+        assert finder.stop_time(delay) - last_edge == pytest.approx(finder.WRITE_LATENCY + finder.AFTER_WRITE)
+        assert finder.stop_time(delay) < last_edge + finder.TREF
+
+
+CORNER = SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), vdd=0.7, name="tt")
+
+
+def test_core_is_held_only_in_its_power_up(tmp_path):
+    plain = finder.core_file(tmp_path / "run").read_text()
+    held = finder.core_file(tmp_path / "start", CORNER).read_text()
+    assert "Vheld" not in plain
+    for k, level in enumerate(finder.RING_PATTERN):
+        assert f"Vheld_p{k} p{k} vss {level * 0.7:.6g}\n" in held
+    assert "Vheld_vctrl vctrl vss 0.35\n" in held and "Vheld_zero zero vss 0.35\n" in held
+    assert held.index("Vheld_p0") < held.index(".ends finder_core")
+
+
+def test_core_leaves_out_the_blocks_idle_before_the_band_write():
+    core = (finder.ROOT / "cells/finder_core.spice").read_text().replace("\n+", " ")
+    instances = {line.split()[-1] for line in core.splitlines() if line.startswith("X")}
+    assert instances == {"refbuf", "sampler", "gm_pump", "loop_filter", "bias", "ring", "taps", "outbuf", "tdc_flops",
+                         "tspc_counter"}
+    assert core.splitlines()[0].split()[2:] == ["vdd", "vss"] + finder.CORE_PORTS.split()
+
+
+def test_power_up_holds_the_reset_levels(tmp_path):
+    text = finder.power_up_deck(CORNER, tmp_path / "core.spice")
+    for net in ("preset", "tdc_en", "cnt_en"):
+        assert f"R{net} highsrc {net} 1k" in text
+    for net in ("band6", "band0", "gain1", "steer_up"):
+        assert f"R{net} lowsrc {net} 1k" in text
+    assert "Cspine clk_out 0 100f" in text
+
+
+def test_run_deck_starts_from_a_held_operating_point(tmp_path):
+    text = finder.deck(CORNER, 16, finder.REFERENCE_DELAY[16], tmp_path / "logic.vvp", tmp_path / "core.spice",
+                       {"xcore.vctrl": 0.35}, 50e-9, finder.STEPS_PER_RING_CYCLE)
+    tran = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and "uic" not in tran[0]
+    assert ".ic v(xcore.vctrl)=0.35" in text
+    assert "Rabove lowsrc above 1k" in text and "Rbelow lowsrc below 1k" in text
+    for net in finder.FLAGS:
+        assert f"Rflag_{net} {net} 0 1meg" in text
+    # the band bits leave the logic through drivers sized by weight, band6 the largest
+    assert "Xdrive_band6 vdd 0 band6_logic band6 finder_driver inner=64 outer=256" in text
+    assert "Xdrive_band0 vdd 0 band0_logic band0 finder_driver inner=1 outer=4" in text
