@@ -42,6 +42,10 @@ AFTER_WRITE = BAND_SETTLE + 2.5e-9
 # the preset falls this long after the reference edge that writes the band, through the bridges and drivers
 WRITE_LATENCY = 0.2e-9
 
+# the step convergence check reads the ring at band 0 from this instant to the end of a short run
+CHECK_FROM = 2e-9
+CHECK_PERIODS = 8
+
 LOGIC_DELAY = 30e-12
 BRIDGE_IN_DELAY = 5e-12
 BRIDGE_OUT_EDGE = 20e-12
@@ -119,6 +123,16 @@ def ring_frequency(t, ring_p, ring_n, start, periods):
         raise FinderError(f"{len(rising) - 1 if len(rising) else 0} ring periods after {start * 1e9:.3f} ns, "
                           f"{periods} are needed")
     return periods / (rising[-1] - rising[0]), float(rising[0]), float(rising[-1])
+
+
+def window_frequency(t, ring_p, ring_n, start):
+    """Mean frequency over every whole ring period from the first rising zero crossing of p - n after start."""
+    rising = measure.crossings(t, np.asarray(ring_p) - np.asarray(ring_n), 0.0, "rise")
+    rising = rising[rising >= start]
+    if len(rising) < CHECK_PERIODS + 1:
+        raise FinderError(f"{max(len(rising) - 1, 0)} ring periods after {start * 1e9:.3f} ns, "
+                          f"at least {CHECK_PERIODS} are needed")
+    return (len(rising) - 1) / (rising[-1] - rising[0]), len(rising) - 1
 
 
 def band_error_pct(hertz, target):
@@ -355,6 +369,18 @@ def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE, state=None):
     return figures(data, corner.vdd, ratio, log), log
 
 
+def early_run(corner, ratio, folder, steps, until):
+    """The ring's frequency at band 0 over the start of a finder run cut short at `until`, and its periods."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = build_logic(ratio, folder)
+    state = power_up(corner, folder / "start")
+    text = deck(corner, ratio, REFERENCE_DELAY[ratio], image, core_file(folder), state, until, steps)
+    ngspice.run(text, folder, "finder", timeout=4 * 3600)
+    data = measure.read_wrdata(folder / "run.dat", list(SIGNALS))
+    return window_frequency(data["time"], data["ring_p"], data["ring_n"], CHECK_FROM)
+
+
 def ratio_of_run():
     # the sign-off command passes the ratio of an `at` row as a float (16.0)
     try:
@@ -393,7 +419,21 @@ def main():
     phases = Phases()
     parser = argparse.ArgumentParser(description="Frequency finder on the transistor core at the ratio in SIGNOFF_RATIO.")
     parser.add_argument("--steps", type=int, default=STEPS_PER_RING_CYCLE, help="time steps a ring cycle at the fastest target")
-    steps = parser.parse_args().steps
+    parser.add_argument("--until", type=float, help="end the run at this many ns and print the ring's frequency at band 0 "
+                                                    "from 2 ns, for the step convergence check")
+    arguments = parser.parse_args()
+    steps = arguments.steps
+    if arguments.until is not None:
+        with phases("early"):
+            try:
+                hertz, periods = early_run(corner, ratio, corner.folder / f"m{ratio}_s{steps}", steps, arguments.until * 1e-9)
+            except (FinderError, ValueError, ngspice.SimulationError) as failure:
+                raise SystemExit(f"finder start at ratio {ratio}: {failure}") from None
+        print(f"step_ps = {1e12 / (max(RATIOS) * FREF) / steps:.3f}")
+        print(f"band0_ghz = {hertz / 1e9:.6f}")
+        print(f"band0_periods = {periods}")
+        print(phases.lines())
+        return
     with phases("finder"):
         try:
             found, _ = run(corner, ratio, corner.folder / f"m{ratio}", steps)

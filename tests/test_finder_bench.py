@@ -254,3 +254,16 @@ def test_run_deck_starts_from_a_held_operating_point(tmp_path):
     # the band bits leave the logic through drivers sized by weight, band6 the largest
     assert "Xdrive_band6 vdd 0 band6_logic band6 finder_driver inner=64 outer=256" in text
     assert "Xdrive_band0 vdd 0 band0_logic band0 finder_driver inner=1 outer=4" in text
+
+
+def test_window_frequency_takes_every_whole_period_after_its_start():
+    t = np.arange(0.0, 6e-9, STEP / 4)
+    p = 0.35 + 0.35 * np.sin(2 * np.pi * 6e9 * t)
+    hertz, periods = finder.window_frequency(t, p, VDD - p, 2e-9)
+    assert hertz == pytest.approx(6e9, rel=1e-5)
+    assert periods == 23
+    # p and n swapped put the crossings half a period later, at the same frequency
+    hertz, _ = finder.window_frequency(t, VDD - p, p, 2e-9)
+    assert hertz == pytest.approx(6e9, rel=1e-5)
+    with pytest.raises(finder.FinderError, match="ring periods"):
+        finder.window_frequency(t, p, VDD - p, 5e-9)
