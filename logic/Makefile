@@ -1,4 +1,4 @@
-ROOT := ..
+ROOT := $(abspath ..)
 PYTHON := $(ROOT)/.venv/bin/python
 BUILD := $(ROOT)/build/logic
 SOURCES := $(sort $(wildcard *.sv))
