@@ -66,7 +66,7 @@ bench-support: setup
 # pump charge at code 2 and comparator thresholds over eight fixed seeds of 15 mV
 bench-mismatch: setup
 	$(PYTHON) benches/sspd.py charge --corner tt --codes 2 --seeds 8 --workers 1 --out $(RUN)/sspd_mismatch
-	$(BLOCK) mismatch_comp tt --cells window_comp,loop_filter --command "$(PYTHON) benches/mismatch_comp.py --seeds 8"
+	$(BLOCK) mismatch_comp tt --cells window_comp,loop_filter --command "$(PYTHON) benches/mismatch_comp.py --seeds 0-7"
 
 TDC := --cells tdc_flops,tspc_counter --command "$(PYTHON) benches/tdc.py --full"
 

@@ -50,10 +50,24 @@ Cw_above_b above_b 0 {cwire}
 Cw_below_b below_b 0 {cwire}
 
 .control
-set failed = 0
 op
 let vdd_value = v(vdd)
 set vdd_value = $&vdd_value
+set wr_singlescale
+set wr_vecnames
+
+* ramp times in s, from the parameters above
+let ramp = 0.2*vdd_value/4e6
+let low_start = 5n
+let low_stop = 5n + ramp
+let high_start = 10n + ramp
+let high_stop = 10n + 2*ramp
+echo low_ramp_start_s = $&low_start
+echo low_ramp_stop_s = $&low_stop
+echo high_ramp_start_s = $&high_start
+echo high_ramp_stop_s = $&high_stop
+let t_stop = high_stop + 2n
+set t_stop = $&t_stop
 
 foreach state 0 1
   if $state = 0
@@ -68,42 +82,12 @@ foreach state 0 1
   reset
 
   * gear and a 2 ps step, as in the comparator bench, because the solver stalls at latch edges otherwise
-  let t_stop = 12n + 0.4*$vdd_value/4e6
-  set t_stop = $&t_stop
   tran 2p $t_stop 0 2p
-  let ramp = 0.2*$vdd_value/4e6
-  let t2 = 5n + ramp
-  let t3 = 10n + ramp
-  let t4 = 10n + 2*ramp
-  let half = $vdd_value/2
-  let vth_lo = -1
-  let vth_hi = -1
-  meas tran t_lo when v(below)=half fall=1 td=4n
-  meas tran vth_lo find v(x1.sense) at=t_lo
-  meas tran t_hi when v(above)=half rise=1 td=$&t3
-  meas tran vth_hi find v(x1.sense) at=t_hi
-  meas tran above_early max v(above) from=4n to=$&t2
-  meas tran below_late max v(below) from=$&t3 to=$&t4
-  let t_end = time[length(time)-1]
-  if t_end < t4 | vth_lo < 0 | vth_hi < 0 | t_lo > t2 | above_early > half | below_late > half
-    echo window comparator did not switch once on each ramp in rearm state $state
-    set failed = 1
-  end
-
-  * the decision was made up to one clock earlier, half a 4 mV step lower on average
-  let vth_lo = vth_lo - 2m
-  let vth_hi = vth_hi - 2m
   if $state = 0
-    echo threshold_25_v = $&vth_lo
-    echo threshold_75_v = $&vth_hi
+    wrdata ramps_0.txt v(clk_cmp) v(x1.sense) v(above) v(below)
   else
-    echo threshold_30_v = $&vth_lo
-    echo threshold_70_v = $&vth_hi
+    wrdata ramps_1.txt v(clk_cmp) v(x1.sense) v(above) v(below)
   end
-end
-
-if $failed > 0
-  quit 1
 end
 .endc
 .end

@@ -30,18 +30,21 @@ Cref_lo ref_lo vss {20f*cscale}
 * clock buffer
 Nclk1_n clk_b clk_cmp vss vss nmos_rvt l=20n nfin=2
 Nclk1_p clk_b clk_cmp vdd vdd pmos_rvt l=20n nfin=2
-Nclk2_n clk clk_b vss vss nmos_rvt l=20n nfin=2
-Nclk2_p clk clk_b vdd vdd pmos_rvt l=20n nfin=2
+Nclk2_n clk clk_b vss vss nmos_rvt l=20n nfin=4
+Nclk2_p clk clk_b vdd vdd pmos_rvt l=20n nfin=4
 
 * comparator hi
-Ntail_hi tail_hi clk vss vss nmos_lvt l=20n nfin=2
-* 1 fin slvt: keeps kickback small
-Ninp_hi drain_p_hi sense tail_hi vss nmos_slvt l=20n nfin=1
-Ninn_hi drain_n_hi ref_hi tail_hi vss nmos_slvt l=20n nfin=1
-Nlatch_n1_hi out_n_hi out_p_hi drain_p_hi vss nmos_lvt l=20n nfin=1
-Nlatch_n2_hi out_p_hi out_n_hi drain_n_hi vss nmos_lvt l=20n nfin=1
-Nlatch_p1_hi out_n_hi out_p_hi vdd vdd pmos_lvt l=20n nfin=1
-Nlatch_p2_hi out_p_hi out_n_hi vdd vdd pmos_lvt l=20n nfin=1
+* sized for offset under mismatch, which falls with the square root of fins. A threshold shift of the
+* input pair or of the latch pair on its drains moves the threshold about one for one, the rail-side
+* latch pair about a quarter, and precharge and buffers hardly at all. A 32-fin pair gave 31 mV more
+* kickback error at a 1 ns clock, so the pair stays at 16 fins
+Ntail_hi tail_hi clk vss vss nmos_lvt l=20n nfin=8
+Ninp_hi drain_p_hi sense tail_hi vss nmos_slvt l=20n nfin=16
+Ninn_hi drain_n_hi ref_hi tail_hi vss nmos_slvt l=20n nfin=16
+Nlatch_n1_hi out_n_hi out_p_hi drain_p_hi vss nmos_lvt l=20n nfin=8
+Nlatch_n2_hi out_p_hi out_n_hi drain_n_hi vss nmos_lvt l=20n nfin=8
+Nlatch_p1_hi out_n_hi out_p_hi vdd vdd pmos_lvt l=20n nfin=4
+Nlatch_p2_hi out_p_hi out_n_hi vdd vdd pmos_lvt l=20n nfin=4
 Npre1_hi out_n_hi clk vdd vdd pmos_lvt l=20n nfin=1
 Npre2_hi out_p_hi clk vdd vdd pmos_lvt l=20n nfin=1
 Npre3_hi drain_p_hi clk vdd vdd pmos_lvt l=20n nfin=1
@@ -66,13 +69,14 @@ Nout_p_hi above q_b_hi vdd vdd pmos_rvt l=20n nfin=1
 
 * comparator lo
 * pmos inputs, because an nmos pair near 0.17 V does not resolve at ss and -40 C
-Ntail_lo tail_lo clk_b vdd vdd pmos_lvt l=20n nfin=2
-Ninp_lo drain_p_lo sense tail_lo vdd pmos_slvt l=20n nfin=1
-Ninn_lo drain_n_lo ref_lo tail_lo vdd pmos_slvt l=20n nfin=1
-Nlatch_p1_lo out_n_lo out_p_lo drain_p_lo vdd pmos_lvt l=20n nfin=1
-Nlatch_p2_lo out_p_lo out_n_lo drain_n_lo vdd pmos_lvt l=20n nfin=1
-Nlatch_n1_lo out_n_lo out_p_lo vss vss nmos_lvt l=20n nfin=1
-Nlatch_n2_lo out_p_lo out_n_lo vss vss nmos_lvt l=20n nfin=1
+* sized as the upper comparator, for the same offset
+Ntail_lo tail_lo clk_b vdd vdd pmos_lvt l=20n nfin=8
+Ninp_lo drain_p_lo sense tail_lo vdd pmos_slvt l=20n nfin=16
+Ninn_lo drain_n_lo ref_lo tail_lo vdd pmos_slvt l=20n nfin=16
+Nlatch_p1_lo out_n_lo out_p_lo drain_p_lo vdd pmos_lvt l=20n nfin=8
+Nlatch_p2_lo out_p_lo out_n_lo drain_n_lo vdd pmos_lvt l=20n nfin=8
+Nlatch_n1_lo out_n_lo out_p_lo vss vss nmos_lvt l=20n nfin=4
+Nlatch_n2_lo out_p_lo out_n_lo vss vss nmos_lvt l=20n nfin=4
 Npre1_lo out_n_lo clk_b vss vss nmos_lvt l=20n nfin=1
 Npre2_lo out_p_lo clk_b vss vss nmos_lvt l=20n nfin=1
 Npre3_lo drain_p_lo clk_b vss vss nmos_lvt l=20n nfin=1

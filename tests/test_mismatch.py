@@ -191,3 +191,136 @@ def test_per_fin_sigma_falls_with_the_square_root_of_fins():
         mismatch.apply("Nodd d g s b nmos_rvt l=20n nfin={n}\n", 1, per_fin=True)
     with pytest.raises(mismatch.NetlistError):
         mismatch.apply("Nhalf d g s b nmos_rvt l=20n nfin=0.5\n", 1, per_fin=True)
+
+
+def ramp_waveforms(thresholds_v, vdd=0.7, step=10e-12, period=1e-9):
+    """Clock, ramped level and both outputs of an ideal clocked window comparator, over the deck's two ramps."""
+    import numpy as np
+
+    low, high = thresholds_v
+    ramp = 0.2 * vdd / 4e6
+    windows = {"low": (5e-9, 5e-9 + ramp, 0.25), "high": (10e-9 + ramp, 10e-9 + 2 * ramp, 0.75)}
+    t = np.arange(0, 12e-9 + 2 * ramp, step)
+    phase = np.mod(t - period / 2, period) / period
+    clock = vdd * np.clip(np.minimum(phase / 0.05, (0.55 - phase) / 0.05), 0, 1)
+    level = np.zeros_like(t)
+    for start, stop, ratio in windows.values():
+        begin, end = (ratio - 0.1) * vdd, (ratio + 0.1) * vdd
+        level = np.where(t >= (0 if ratio < 0.5 else start - 5e-9), np.clip(begin + (t - start) * 4e6, begin, end), level)
+    # each output takes the decision made at the latest rising edge
+    edges = np.arange(period / 2 + 0.025 * period, t[-1], period)
+    decided = np.interp(edges, t, level)
+    latest = np.searchsorted(edges, t, side="right") - 1
+    held = np.where(latest >= 0, decided[np.maximum(latest, 0)], level[0])
+    above = vdd * (held > high)
+    below = vdd * (held < low)
+    return t, clock, level, above, below, windows
+
+
+def write_ramps(folder, state, waveforms):
+    import numpy as np
+
+    t, clock, level, above, below, _ = waveforms
+    rows = np.column_stack([t, clock, level, above, below])
+    text = "time v(clk_cmp) v(x1.sense) v(above) v(below)\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+    (folder / f"ramps_{state}.txt").write_text(text + "\n")
+
+
+def ramp_log(windows):
+    return "\n".join(f"{edge}_ramp_{end}_s = {value:.6e}" for edge, (start, stop, _) in windows.items()
+                     for end, value in (("start", start), ("stop", stop))) + "\n"
+
+
+def test_clocked_threshold_known_answer():
+    bench = comparator()
+    t, clock, level, above, below, windows = ramp_waveforms((0.1811, 0.5163))
+    low = bench.clocked_threshold(t, clock, level, below, 0.7, *windows["low"][:2], False)
+    high = bench.clocked_threshold(t, clock, level, above, 0.7, *windows["high"][:2], True)
+    # 4 mV a decision, so the midpoint lies within 2 mV
+    assert low == pytest.approx(0.1811, abs=2.1e-3)
+    assert high == pytest.approx(0.5163, abs=2.1e-3)
+    t, clock, level, above, moved, windows = ramp_waveforms((0.1911, 0.5163))
+    assert bench.clocked_threshold(t, clock, level, moved, 0.7, *windows["low"][:2], False) - low == pytest.approx(0.010, abs=4.1e-3)
+
+    # the wrong sense, or a decision that never turns, fails
+    with pytest.raises(ValueError, match="wrong way"):
+        bench.clocked_threshold(t, clock, level, below, 0.7, *windows["low"][:2], True)
+    with pytest.raises(ValueError, match="turns 0 times"):
+        bench.clocked_threshold(t, clock, level, above, 0.7, *windows["low"][:2], True)
+    with pytest.raises(ValueError, match="clock edges"):
+        bench.clocked_threshold(t, clock * 0, level, below, 0.7, *windows["low"][:2], False)
+
+
+def test_ramp_thresholds_read_both_states(tmp_path):
+    bench = comparator()
+    for state, pair in ((0, (0.1811, 0.5163)), (1, (0.2140, 0.4851))):
+        waveforms = ramp_waveforms(pair)
+        write_ramps(tmp_path, state, waveforms)
+    found = bench.ramp_thresholds(tmp_path, ramp_log(waveforms[5]), 0.7)
+    expected = {"threshold_25_v": 0.1811, "threshold_75_v": 0.5163, "threshold_30_v": 0.2140, "threshold_70_v": 0.4851}
+    assert set(found) == set(expected)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, abs=2.1e-3)
+
+
+def test_ramp_thresholds_missing_or_garbled_fail(tmp_path):
+    bench = comparator()
+    waveforms = ramp_waveforms((0.1811, 0.5163))
+    log = ramp_log(waveforms[5])
+    write_ramps(tmp_path, 0, waveforms)
+    with pytest.raises(ngspice.SimulationError, match="ramps_1"):
+        bench.ramp_thresholds(tmp_path, log, 0.7)
+    write_ramps(tmp_path, 1, waveforms)
+    with pytest.raises(ngspice.SimulationError, match="printed no"):
+        bench.ramp_thresholds(tmp_path, log.replace("high_ramp_stop_s", "high_ramp_stop"), 0.7)
+    text = (tmp_path / "ramps_1.txt").read_text().splitlines()
+    text[500] = text[500].replace("e", "x", 1)
+    (tmp_path / "ramps_1.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError):
+        bench.ramp_thresholds(tmp_path, log, 0.7)
+    # the upper comparator asserted on the lower ramp
+    t, clock, level, above, below, windows = waveforms
+    write_ramps(tmp_path, 1, (t, clock, level, above + 0.7 * (t < 10e-9), below, windows))
+    with pytest.raises(ValueError, match="other comparator"):
+        bench.ramp_thresholds(tmp_path, log, 0.7)
+
+
+def test_comparator_worst_offset_in_both_orders():
+    bench = comparator()
+    nominal = bench.thresholds(printed(0.176, 0.524, 0.211, 0.490), 0.7)
+    small = bench.thresholds(printed(0.180, 0.520, 0.215, 0.487), 0.7)
+    large = bench.thresholds(printed(0.170, 0.545, 0.205, 0.511), 0.7)
+    assert bench.moves(small, nominal)["75"] == pytest.approx(-4.0)
+    found = bench.worst_offset({3: small, 5: large}, nominal)
+    assert found[0] == pytest.approx(21.0) and found[1:] == (5, "75")
+    assert bench.worst_offset({5: large, 3: small}, nominal) == found
+    # a downward move is as large as an upward one
+    low = bench.thresholds(printed(0.150, 0.524, 0.211, 0.490), 0.7)
+    assert bench.worst_offset({5: large, 3: low}, nominal)[0] == pytest.approx(-26.0)
+    assert bench.worst_offset({3: low, 5: large}, nominal)[1:] == (3, "25")
+    with pytest.raises(ValueError):
+        bench.worst_offset({}, nominal)
+
+
+def test_comparator_seed_list():
+    bench = comparator()
+    assert bench.seed_list("0-7") == list(range(8))
+    assert bench.seed_list("8-15") == list(range(8, 16))
+    assert bench.seed_list("3,1") == [3, 1]
+    for garbled in ("", "a-b", "7-", "1,1", "-1"):
+        with pytest.raises(Exception):
+            bench.seed_list(garbled)
+
+
+def test_comparator_bench_fails_on_a_run_that_wrote_nothing(tmp_path, monkeypatch):
+    bench = comparator()
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELL)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "run", lambda deck, folder, name: "low_ramp_start_s = 5e-09\n")
+    with pytest.raises(ngspice.SimulationError):
+        bench.main(["--seeds", "0-1"])
