@@ -30,14 +30,18 @@ Cref_lo ref_lo vss {20f*cscale}
 * clock buffer
 Nclk1_n clk_b clk_cmp vss vss nmos_rvt l=20n nfin=2
 Nclk1_p clk_b clk_cmp vdd vdd pmos_rvt l=20n nfin=2
+* 4 fins for the 8-fin upper tail
 Nclk2_n clk clk_b vss vss nmos_rvt l=20n nfin=4
 Nclk2_p clk clk_b vdd vdd pmos_rvt l=20n nfin=4
 
 * comparator hi
-* sized for offset under mismatch, which falls with the square root of fins. A threshold shift of the
-* input pair or of the latch pair on its drains moves the threshold about one for one, the rail-side
-* latch pair about a quarter, and precharge and buffers hardly at all. A 32-fin pair gave 31 mV more
-* kickback error at a 1 ns clock, so the pair stays at 16 fins
+* offset under mismatch falls with the square root of fins (15 mV at one fin). A threshold shift of the
+* input pair or of the latch pair on its drains moves the threshold by 0.8 to 1.0 times the shift, the
+* rail-side latch pair by a quarter to a third, and precharge and buffers hardly at all, so the pairs are
+* widened and the precharge devices stay at one fin
+* 32-fin inputs moved the nominal thresholds by 22 to 40 mV with a 1 ns clock, likely through kickback
+* onto the ladder taps, so the inputs have 16 fins
+* 8-fin tail: discharges the wider drain nodes within the half clock
 Ntail_hi tail_hi clk vss vss nmos_lvt l=20n nfin=8
 Ninp_hi drain_p_hi sense tail_hi vss nmos_slvt l=20n nfin=16
 Ninn_hi drain_n_hi ref_hi tail_hi vss nmos_slvt l=20n nfin=16
