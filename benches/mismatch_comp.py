@@ -36,12 +36,12 @@ def clocked_threshold(t, clock, level, output, vdd, start, stop, rising):
     asserted above the threshold. The decision must turn exactly once and the right way.
     """
     t = np.asarray(t, float)
+    if t[-1] < stop:
+        raise ValueError(f"the run ended at {t[-1]:.4g} s, before the ramp's end at {stop:.4g} s")
     edges = crossings(t, clock, vdd / 2, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 3:
         raise ValueError(f"{len(edges)} clock edges inside the ramp, at least 3 needed")
-    if t[-1] < edges[-1]:
-        raise ValueError("the run ended before the ramp")
     period = float(np.median(np.diff(edges)))
     levels = np.interp(edges[:-1], t, level)
     asserted = np.interp(edges[1:] - 0.05 * period, t, output) > vdd / 2

@@ -278,6 +278,12 @@ def test_ramp_thresholds_missing_or_garbled_fail(tmp_path):
     (tmp_path / "ramps_1.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(ValueError):
         bench.ramp_thresholds(tmp_path, log, 0.7)
+    # a run that stopped inside the upper ramp
+    t, clock, level, above, below, windows = waveforms
+    kept = t < 60e-9
+    write_ramps(tmp_path, 1, (t[kept], clock[kept], level[kept], above[kept], below[kept], windows))
+    with pytest.raises(ValueError, match="before the ramp's end"):
+        bench.ramp_thresholds(tmp_path, log, 0.7)
     # the upper comparator asserted on the lower ramp
     t, clock, level, above, below, windows = waveforms
     write_ramps(tmp_path, 1, (t, clock, level, above + 0.7 * (t < 10e-9), below, windows))
