@@ -325,12 +325,13 @@ def filter_run(header, netlist, folder):
 
 def comparator_run(header, netlist, folder, vdd):
     """The four thresholds from upward ramps of vctrl through each, with and without rearm."""
+    # 1 ps, because the kick of the 16-fin input pairs onto the ladder taps stops a 2 ps step at ff
     lines = []
     for name, (level, rearm, _) in COMPARATOR_CASES.items():
         stop = 2 * COMPARATOR_SPAN / COMPARATOR_SLOPE
         lines += [f"alterparam level = {level}", f"alterparam rearm_level = {vdd if rearm else 0}",
                   f"alterparam span = {COMPARATOR_SPAN}", f"alterparam slope = {COMPARATOR_SLOPE}", "reset",
-                  f"tran 2p {stop:.4g} 0 2p",
+                  f"tran 1p {stop:.4g} 0 1p",
                   f"wrdata {name}.txt v(clk_cmp) v(xcomparator.sense) v(above) v(below)"]
     known = {"vdd", "vss", "vctrl", "clk_cmp", "rearm", "above", "below"}
     text = deck("model_comp.sp", header, netlist, comparator=instance(netlist, "window_comp", "comparator", known),

@@ -70,8 +70,9 @@ foreach state 0 1
   end
   reset
 
-  * keep gear and a 2 ps step: trap, or a 10 ps step, stalls the solver at random latch edges
-  tran 2p 220n 0 2p
+  * keep gear and a 1 ps step: trap, or a 10 ps step, stalls the solver at random latch edges, and the
+  * 16-fin input pairs need 1 ps at ff
+  tran 1p 220n 0 1p
   let half = $vdd_value/2
   let vth_lo = -1
   let vth_hi = -1
