@@ -325,22 +325,23 @@ def filter_run(header, netlist, folder):
 
 def comparator_run(header, netlist, folder, vdd):
     """The four thresholds from upward ramps of vctrl through each, with and without rearm."""
-    # 1 ps, because the kick of the 16-fin input pairs onto the ladder taps stops a 2 ps step at ff
+    # 1 ps, because the kick of the 16-fin input pairs onto the ladder taps stops a 2 ps step at ff; the level is
+    # read on vctrl, since the kicks leave the isolated sense node uneven from one clock to the next
     lines = []
     for name, (level, rearm, _) in COMPARATOR_CASES.items():
         stop = 2 * COMPARATOR_SPAN / COMPARATOR_SLOPE
         lines += [f"alterparam level = {level}", f"alterparam rearm_level = {vdd if rearm else 0}",
                   f"alterparam span = {COMPARATOR_SPAN}", f"alterparam slope = {COMPARATOR_SLOPE}", "reset",
                   f"tran 1p {stop:.4g} 0 1p",
-                  f"wrdata {name}.txt v(clk_cmp) v(xcomparator.sense) v(above) v(below)"]
+                  f"wrdata {name}.txt v(clk_cmp) v(vctrl) v(above) v(below)"]
     known = {"vdd", "vss", "vctrl", "clk_cmp", "rearm", "above", "below"}
     text = deck("model_comp.sp", header, netlist, comparator=instance(netlist, "window_comp", "comparator", known),
                 control="set wr_singlescale\n" + "\n".join(lines))
     run(text, folder / "comparator", "comparator", timeout=1800)
     found = {}
     for name, (level, _, output) in COMPARATOR_CASES.items():
-        data = read_wrdata(folder / "comparator" / f"{name}.txt", ["clk_cmp", "sense", "above", "below"])
-        levels, asserted = clocked_decisions(data["time"], data["clk_cmp"], data["sense"], data[output], vdd)
+        data = read_wrdata(folder / "comparator" / f"{name}.txt", ["clk_cmp", "vctrl", "above", "below"])
+        levels, asserted = clocked_decisions(data["time"], data["clk_cmp"], data["vctrl"], data[output], vdd)
         found[name] = threshold(levels, asserted, above=output == "above")
     return found
 

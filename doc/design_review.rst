@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - With a 25% spread on a 2.8 to 6.0 GHz range, the end codes sit exactly on the ends of the output range at the extreme corners, so the finder computes codes outside 0 to 127 for reachable ratios.
      - breaks finder rows at the range ends
      - The typical range is 2.65 to 6.3 GHz. Codes within three of the ends are clamped, and a flag is raised only beyond that.
-     - Oscillator bench (``ring``) at every corner, and the logic bench's ``clamped_high``, ``clamped_low`` and ``unreachable_*`` cases. The ``finder`` bench on transistors is built and met the band row at ss with M = 18 (0.28%); ff with M = 14 has not run to its end, and the finder stays outside CI (``signoff/pending``).
+     - Oscillator bench (``ring``) at every corner, and the logic bench's ``clamped_high``, ``clamped_low`` and ``unreachable_*`` cases. The ``finder`` bench on transistors runs in CI at every corner and ratio; the worst band errors are −0.43% at tt, +0.51% at ss and −0.98% at ff (M = 14, ``signoff sim`` runs of the finder core), none near a clamp.
    * - 4
      - A drift-tracking band step in lock slips tens of cycles and may never settle at low gain.
      - lock lost in service
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - A transistor loop run of 145 reference cycles at 200 steps a ring cycle may take 27 to 68 minutes a corner.
      - breaks the CI time aim
      - The CPU time of two reference cycles is measured first. The loop starts from a preset band and fine control within 8 mV of lock.
-     - ``loop`` bench prints ``cpu_per_cycle_s``.
+     - ``loop`` bench prints ``cpu_per_cycle_s`` (70 to 72 s a reference cycle at tt and ss). Over 30 minutes a corner, the specification's two-run arrangement was built and held back, because its 30 transistor cycles alone cost 56 CPU minutes (``doc/failures/loop-two-run-cpu.md``).
    * - 9
      - A drift-tracking band step in lock moves the fine control 93 mV on 9.6 pF, which takes 14 reference cycles at 16 uA, and the current's drop across R pulls the ring 2.4% low meanwhile. Several output cycles slip while lock is reported.
      - lock lost in service
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - The finder bench measures R0 and R127 before the ratio is used, so all five ratios at a corner repeat the same reference arrivals, and a counter that disagrees with the phase code over a 20 ps part of the period is never seen.
      - finder row
      - The TDC bench sweeps the reference arrival over a whole ring period, counter carries included, at every corner. The finder bench is to give each ratio its own reference delay.
-     - ``tdc`` bench at every corner (project row ``tdc_code_errors``) and ``make bench-tdc`` with the counter's wrap. The ``finder`` bench gives each ratio its own reference delay (2.500 to 2.729 ns); it is built but runs outside CI (``signoff/pending``).
+     - ``tdc`` bench at every corner (project row ``tdc_code_errors``) and ``make bench-tdc`` with the counter's wrap. The ``finder`` bench gives each ratio its own reference delay (2.500 to 2.729 ns) and runs in CI at every corner and ratio (``finder_band``, ``finder_cycles``).
    * - 14
      - A fallback transistor run started in lock passes with a dead pump, because a 0.3 mV error drifts only 1.8 ps in 20 cycles and the run's own mean is subtracted.
      - false pass of the loop rows
@@ -111,17 +111,17 @@ The first closed loop was read as netlists and waveforms, with one held-out run 
      - The counter is a static shift register, not the TSPC register of the specification, and holds 44% of the loop deck's devices.
      - departs from the specification; run time
      - A synchronous TSPC register clocked by the ring every cycle, one flop subcircuit instanced seven times, with static synchronisers and snapshot latches. The counter fell only from 311 to 294 devices and the loop deck from 732 to 715, because the static parts stay.
-     - ``tdc`` bench at every corner (``tdc_code_errors`` = 0), ``make bench-tdc`` at both crossings, and the planted fault ``counter_state_wire``. At ff, 125 °C and 0.665 V the deck with a 9.9 GHz ring still miscounts (``signoff/pending``).
+     - ``tdc`` bench at every corner (``tdc_code_errors`` = 0), ``make bench-tdc`` at both crossings, and the planted fault ``counter_state_wire``. At ff, 125 °C and 0.665 V the ring reaches only 7.22 GHz, and the deck at 7.4 GHz decodes every arrival; a 9.9 GHz deck there miscounts, at a speed the ring does not reach. The ``finder`` bench writes the band on the 12th reference edge after reset on this counter at every corner and ratio.
    * - 18
      - The blocks were never run at the crossings of the specification's ranges.
      - open for every block but the ring
      - Each block's shortest bench is to run once at the crossings.
-     - Block benches at ss and −40 °C, ff at 125 °C and 0.665 V, and both passive crossings (README, Crossings). The model bench misses the bandwidth and peaking rows at ss and −40 °C, where the steering current falls with the bias, and the ring has not run at the crossings again since its band switches changed (``signoff/pending``).
+     - Block benches, the ``ring`` bench and the ``model`` bench at ss and −40 °C and at ff, 125 °C and 0.665 V, and the block benches at both passive crossings (README, Crossings). The ring meets its range rows at both, but its local Kvco spreads 1.83 to 1 at ss and −40 °C. The model misses the bandwidth and peaking rows at both temperature crossings, and the drift residual at ff hot, because the steering current and test charge follow the bias (``signoff/pending``).
    * - 19
      - The loop bench keeps the flops and counter off, so the lock check's wake-up never disturbs the hold window.
      - spur and jitter optimistic
      - The hold window is to include one lock-check wake-up as the logic drives it. A separate hold run started in lock with one wake-up was built and held back: started 1.1 ps off lock it gave 6.51 ps of DJ at ss, and its 20-cycle settling run ended 9.01 ps off at ff.
-     - Not built yet (``signoff/pending``).
+     - A second held-back bench, the specification's two-run arrangement with a behavioural-oscillator settling run and 10 plus 20 transistor cycles started from its state, held one wake-up (enables high from edge 14 to 19) and met spur and DJ with it at tt and ss (−61.5 and −60.6 dBc, 1.22 and 1.02 ps), but cost 127 to 130 CPU minutes a corner. The sign-off bench has no wake-up yet (``signoff/pending``).
    * - 20
      - The settling run ends inside the pole-zero doublet, and the ff run's flat tail is not what a sampled loop model predicts.
      - settle margin; a figure to explain
@@ -136,7 +136,7 @@ The first closed loop was read as netlists and waveforms, with one held-out run 
      - Mismatch of the pump's mirrors and of the comparator's inputs was estimated only.
      - lock-in range and drift tracking
      - Mismatch runs over fixed ``delvtrand`` seeds, and a resize where a block fails.
-     - ``make bench-mismatch`` at tt over eight seeds: the comparator's thresholds move by up to 42 mV and beyond 62 mV against 35 mV of hysteresis, and the pump's slope spreads −31 to +50% with its linear range down to 0.63 fC. Both resizes are proposed, not made (``signoff/pending``). The finder's mismatch run is written and not run.
+     - The comparator is resized (16-fin input pairs, 8- and 4-fin latch pairs): the ``comparator_mismatch`` bench at tt, 15 mV at one fin scaled with area, moves no threshold more than 23.9 mV over seeds 0 to 7 and 24.0 mV over seeds 8 to 15 (project row ``comparator_offset``, 35 mV). ``make bench-mismatch`` with 15 mV on every device spreads the pump's slope −31 to +50% with its linear range down to 0.63 fC; its resize is proposed, not made (``signoff/pending``). The finder's mismatch run is written and not run.
 
 Review of the revised plan
 --------------------------
@@ -164,7 +164,7 @@ Review of the revised plan
      - The CPU time of the finder runs and mismatch seeds brings the CI near its bound.
      - CI time
      - Every bench is timed, the loop bench finds its lock point on the ring with its real loads and takes the locked phase with fewer held runs, and worker pools are sized for the whole sign-off run.
-     - README, CPU table of the clean-clone run. A finder run takes 20 to 23 CPU minutes, so the finder's 15 runs and its mismatch seeds stay outside CI (``signoff/pending``).
+     - README, CPU table. The finder's own core of 623 devices takes 13 to 17.5 CPU minutes a run, and its 15 runs are in CI at the lowest priority; the mismatch seeds stay outside. The whole loop run takes about 76 CPU minutes a corner; a two-run arrangement with a behavioural oscillator cost 127 to 130 and was held back, so CI runs near 100 minutes (``signoff/pending``).
    * - 26
      - Beats below about 122 kHz pass every gap and the count, so a dead pump after a fine FLL within 30 ppm reports lock.
      - wrong lock status

@@ -27,10 +27,11 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Highest frequency in the fine range (GHz) | at least 4.5 | 6.833 | 4.826 | 9.633 | `ring`, schematic |
 | Band overlap (band steps) | at least 0.333 | 2.07 | 1.98 | 1.67 | `ring`, schematic |
 | Local Kvco, greatest over least (project row) | at most 1.4 | 1.19 | 1.16 | 1.28 | `ring`, schematic |
-| Finder band error (%) | within ±1.5 | −0.14 (M=16, 18) | +0.28 (M=18) | no figure | `finder` outside CI, schematic; `signoff/pending` |
-| Reference cycles from reset to the band write | at most 12 | 15 | 15 | no figure | `finder` outside CI, schematic; unmet, `signoff/pending` |
+| Finder band error, worst ratio (%) | within ±1.5 | −0.43 (M=14) | +0.51 (M=15) | −0.98 (M=14) | `finder`, schematic |
+| Reference cycles from reset to the band write | at most 12 | 12 | 12 | 12 | `finder`, schematic |
 | Finder band error over mismatch seeds (%) | within ±1.5 at tt | not run | | | `signoff/pending` |
 | TDC arrivals with a count or phase error (project row) | 0 | 0 | 0 | 0 | `tdc`, schematic |
+| Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 23.9 | | | `comparator_mismatch`, schematic |
 | Drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.022 | 0, 0.031 | 0, 0.041 | `model`, model |
 | Phase error at the end of the settling run (ps) | at most 5 | 2.72 | 3.06 | see Closed loop | `loop`, schematic |
 | Largest phase error over the last 20 cycles (ps) | at most 5 | 2.98 | 3.06 | see Closed loop | `loop`, schematic |
@@ -60,7 +61,7 @@ Two commands do all the set-up on a fresh machine.
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys, Python 3 with `venv`, and the sign-off command `signoff`. Python packages, cocotb and its APB driver among them, come from `requirements.txt`. The sign-off command is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
-Other targets run one bench at one corner (`make ring`, `make model`, `make loop CORNER=ss`), the logic bench (`make logic`), the synthesis check of `pll_ctrl` (`make synth`), the block benches (`make bench-sspd`, `make bench-support`, `make bench-tdc`, `make bench-drift`, `make bench-mismatch`), the runs kept outside CI for their length (`make finder CORNER=X` over ratios 14 to 18, `make finder-mismatch`, `make drift` and `make wire-loads`), and `make plant-cases`, which fits the loop model at tt, ss and ff from block runs and writes the plants that the logic bench uses to `tests/cases/`.
+Other targets run one bench at one corner (`make ring`, `make model`, `make loop CORNER=ss`), the logic bench (`make logic`), the synthesis check of `pll_ctrl` (`make synth`), the block benches (`make bench-sspd`, `make bench-support`, `make bench-tdc`, `make bench-drift`, `make bench-mismatch`), the finder over ratios 14 to 18 at one corner (`make finder CORNER=X`), the runs kept outside CI for their length (`make finder-mismatch`, `make drift` and `make wire-loads`), and `make plant-cases`, which fits the loop model at tt, ss and ff from block runs and writes the plants that the logic bench uses to `tests/cases/`.
 
 ## Start-up and registers
 
@@ -177,17 +178,20 @@ At ff, 125 °C and 0.665 V the ring spans only 2.61 to 7.22 GHz (ring bench at t
 
 ## Frequency finder on transistors
 
-The `finder` bench runs the whole transistor core with `pll_ctrl` in Icarus inside ngspice through d_cosim, one ratio a run. A wrapper gathers the logic's inputs into one vector and its outputs into another. The buffered `ref_clk` clocks the logic through an adc_bridge (5 ps), the d_cosim output delay is 30 ps, and every output reaches the core through kit inverters, the band outputs through stages of 4 fins at bit 0 up to 256 fins at bit 6, since `band6` carries 11880 fins of switch gate. The core starts from the loop bench's power-up with the preset held, each ratio has its own reference delay (2.500 to 2.729 ns), and the band error is the ring's frequency over eight periods from 1 ns after the write, against M·250 MHz. Figures from `benches/block.py` runs of the bench (schematic).
+The `finder` bench runs the finder's own core (`cells/finder_core.spice`, not listed in the sign-off cells, like `pll_core`) with `pll_ctrl` in Icarus inside ngspice through d_cosim, one ratio a run. The core holds the reference buffer, the ring, taps, TDC flops and counter, and the preset path (pump with its pulse input low, loop filter and bias) on transistors, with the sampler held on the taps and the output buffer into 100 fF as loads. The pulse generator, window comparator and drift step play no part before the band is read and are left out, which leaves 623 devices against 809 in `pll_core`. A wrapper gathers the logic's inputs into one vector and its outputs into another. The buffered `ref_clk` clocks the logic through an adc_bridge (5 ps), the d_cosim output delay is 30 ps, and every output reaches the core through kit inverters, the band outputs through stages of 4 fins at bit 0 up to 256 fins at bit 6, since `band6` carries 11880 fins of switch gate. The run starts from an operating point held at the power-up's levels with the ring's devices in place, each ratio has its own reference delay (2.500 to 2.729 ns), and the band error is the ring's frequency over eight periods from 1 ns after the write, against M·250 MHz. `pll_ctrl` writes the band on the 12th reference edge after reset release: two edges of reset synchroniser, three periods at band 0, one settling period and three at band 127, and a divide of two rounds of five quotient bits that starts on the edge ending the last count and loads the band from its last round.
 
-| Figure | tt, M = 16 | tt, M = 18 | ss, M = 18 | Limit |
-|---|---|---|---|---|
-| Band written | 59 | 43 | 5 | |
-| D0, D127 (eighths over three periods) | 643, 262 | 644, 262 | 455, 196 | |
-| Band error (%) | −0.139 | −0.142 | +0.281 | within ±1.5 |
-| Reference edges from reset release to the band write | 15 | 15 | 15 | at most 12 |
-| CPU a run (min) | 21.4 | 23.3 | 19.8 | 10 (plan) |
+Figures from `signoff sim signoff/pll.toml finder --corner C --at ratio=M` runs of this build (schematic), 100 steps a ring cycle.
 
-The band is written on the 15th reference edge after reset release, which is cycle 12 counted from the synchronised release as the Operation table counts, because `pll_ctrl` takes the first R0 snapshot only after its two-edge reset synchroniser. The row counts from reset and is unmet. At ff with M = 14 the run stops with "timestep too small" at its start at 2.9 and 2.22 ps, and 100 against 200 steps a ring cycle differ by 0.064% in the written band's frequency, against the 0.05% convergence rule, so the bench keeps 2.22 ps. At 20 to 23 CPU minutes a run, the 15 runs over ratios and corners and the eight mismatch seeds (`make finder-mismatch`) do not fit the CI's time bound, so the finder stays outside CI, and its three rows stand in `signoff/pending`.
+| Figure | M = 14 | M = 15 | M = 16 | M = 17 | M = 18 | Limit |
+|---|---|---|---|---|---|---|
+| Band error at tt (%) | −0.425 | −0.413 | −0.088 | +0.271 | −0.138 | within ±1.5 |
+| Band error at ss (%) | +0.291 | +0.509 | +0.050 | +0.275 | +0.305 | within ±1.5 |
+| Band error at ff (%) | −0.976 | −0.434 | −0.728 | −0.745 | −0.742 | within ±1.5 |
+| Band written at tt, ss, ff | 80, 34, 125 | 69, 25, 111 | 59, 18, 100 | 50, 11, 90 | 43, 5, 81 | |
+| Reference edges from reset release to the band write | 12 | 12 | 12 | 12 | 12 | at most 12 |
+| CPU a run at tt, ss, ff (min) | 14.8, 13.8, 16.4 | 14.9, 13.6, 16.8 | 15.0, 12.9, 16.9 | 13.9, 12.7, 17.3 | 12.8, 14.2, 17.5 | 10 (plan) |
+
+D0 and D127 read 644 and 262 eighths at tt, 456 and 196 at ss and 907 and 332 at ff, the same at every ratio within one eighth, and `vctrl` moves at most 1.5 mV over the read window. The ff runs used to stop with "timestep too small" at their start: the reference input, driven from 50 ohm into a few fF, rang under the trapezoidal rule after a start from `uic`, and ngspice forces `trtol` to 1 when XSPICE devices are present. A start from a held operating point and `xmu` at 0.49 mend it without a finer step. The step density is not settled by the plan's check: at tt the ring at band 0 runs 6.7102 GHz at 100 steps a ring cycle and 6.7155 GHz at 200, 0.079% apart against 0.05%, and at 50 steps the run stops within 78 ps, so the bench keeps 100 steps (`signoff/pending`). A run takes 13 to 17.5 CPU minutes against the plan's 10. The finder's mismatch run (`make finder-mismatch`, eight seeds on the same core) has not run.
 
 ## Drift step
 
@@ -229,6 +233,8 @@ The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real l
 
 The lock transient at tt, transistors against the model, is in `doc/plots/lock_transient_tt.png` (the tt run above). The fitted tail is one exponential from cycle 10, which follows the fast settling and the undershoot rather than the R·C1 doublet, because the run of 160 ns is shorter than R·C1. Random jitter is not estimated yet.
 
+A second held-back bench followed the specification's two-run arrangement: a settling run of 120 cycles with a behavioural oscillator (eight sources playing one recorded period of the transistor ring nodes at lock, driven by a phase that integrates the fitted frequency against `vctrl`, the taps and every other block on transistors) and a transistor run of 10 plus 20 cycles started from its final state, with one lock-check wake-up (`tdc_en` and `cnt_en` high from edge 14 to 19). At tt and ss it met every loop row (settled 2.66 and 0.73 ps, agreement 4.2 and 7.4%, DJ 1.22 and 1.02 ps, spur −61.5 and −60.6 dBc, no count error, power 1.78 mW at tt), but it cost 127 to 130 CPU minutes a corner against about 76 for the whole run, because the 30 transistor cycles alone took 56 CPU minutes at 106 s a cycle on the loaded machine, and at ss the transistor run moved from 0.3 ps to about 4 ps off the behavioural lock within ten cycles, so its correction read with the wrong sign. The behavioural oscillator draws no current from `vctrl`, while the ring's tune devices do, which the transistor loop supplies with a static phase error (`doc/failures/loop-behavioural-offset.md`, `doc/failures/loop-two-run-cpu.md`). The sign-off bench stays the whole run.
+
 A bench that split the transistor work into a settling run and a hold run of 20 cycles each, side by side, with one lock-check wake-up of the flops and counter in the hold run (`tdc_en` and `cnt_en` raised after reference edge 5 and dropped after edge 10), was built and run in a clean-clone CI run of this build. It was held back, because the settling run of 20 cycles ended 9.01 ps from the locked phase at ff, where the tail had not settled, and the hold run, started 1.1 ps from lock, gave 6.51 ps of deterministic jitter and a held error of 4.90 ps at ss. Its other figures met their rows (tt: settled 1.71 ps, held 1.86 ps, DJ 2.01 ps, spur −60.4 dBc, agreement 3.4%, power 1.78 mW; ss: settled 2.35 ps, spur −59.0 dBc, agreement 14.1%; ff: held 1.30 ps, DJ 2.70 ps, spur −60.7 dBc, agreement 8.5%), at 106 to 112 s of CPU a reference cycle under the CI run's load, and the bench took 113 to 118 CPU minutes and 58 to 61 minutes wall a corner. A hold run started in lock needs the settled state of a settling run, not the pump's zero from held runs, and the lock-check wake-up stands in `signoff/pending`.
 
 ## Crossings
@@ -254,21 +260,35 @@ At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and th
 
 ## Mismatch
 
-Mismatch is a seeded `delvtrand` of 15 mV one sigma on every FinFET (`pll/mismatch.py`), one draw a device, at tt over eight fixed seeds (`make bench-mismatch`, schematic).
+Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench and the finder's mismatch run give every device the whole 15 mV whatever its size, which overstates the offset of wide devices (`make bench-mismatch`, schematic).
 
 | Block | Figure | Worst over the seeds | Rule | Met |
 |---|---|---|---|---|
-| Window comparator | Threshold error at 25 and 30% (mV) | −42 | inside the 35 mV hysteresis | no |
-| | Threshold error at 75 and 70% (mV) | beyond −62 | inside the 35 mV hysteresis | no |
+| Window comparator | Largest threshold move from its own nominal (mV), seeds 0 to 7 | 23.9 (seed 4, 75%) | inside the 35 mV hysteresis (project row `comparator_offset`) | yes |
+| | The same, seeds 8 to 15 (mV) | 24.0 (seed 13, 75%) | inside 35 mV | yes |
 | Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
 | | Pump alone linear to (fC) | 0.63 | 1.4 | no |
 | | Zero offset (ps) | +4.81 | inside the 5.4 ps linear range | yes, at 0.9 of it |
 
-The comparator's one-sigma offset is about 30 mV, and holding three sigma inside 35 mV needs about 12 mV, which input and latch devices of about 8 fins each would give with offsets that scale with area. The pump's three 8-fin lvt mirrors sit in moderate inversion, and degenerating them by about 150 mV is proposed. Neither resize is made yet, and both stand in `signoff/pending`. The finder's mismatch run (`make finder-mismatch`) is written and has not run.
+The comparator's input pairs now have 16 fins, the latch pairs on their drains 8 and the rail-side latch pairs 4, since the input and drain-side pairs move the threshold by 0.8 to 1.0 times their own offset and the rail-side pair by a quarter to a third. Inputs of 32 fins moved the nominal thresholds by 22 to 40 mV through their kick onto the ladder, and were dropped. The resize raises the comparator's kick 15 to 30 times, to under 0.04 fC, and its threshold runs now need a 1 ps step at ff. Nominal threshold errors stay within 2.2 mV at tt, ss and ff (comparator block bench, schematic). The pump's three 8-fin lvt mirrors sit in moderate inversion, and degenerating them by about 150 mV is proposed, not made (`signoff/pending`).
 
 ## Wire loads
 
-`make wire-loads` reruns the ring, model and loop benches and the finder at every ratio at `cwire` = 0.3 fF at every corner. It has not been run on the product's ring, so the table of margins at both wire loads is still missing and stands in `signoff/pending`. The held-back unit-cell array met every ring row at tt at 0.3 fF (least overlap 1.38 steps, carries 0.96 to 1.00 of the mean step).
+`make wire-loads` reruns the ring, model and loop benches and the finder at every ratio with `cwire` at 0.3 fF, twice the estimate, at every corner. The ring and model have run (`signoff sim signoff/pll.toml ring|model --corner C --at cwire=0.3e-15`, schematic, model fitted from schematic block runs, on this build before the comparator resize and the finder's shorter divide). The 0.15 fF figures are those of the Results table. The loop and the finder at 0.3 fF have not run for their CPU time and stand in `signoff/pending`.
+
+| Row | Limit | tt at 0.15, 0.3 fF | ss at 0.15, 0.3 fF | ff at 0.15, 0.3 fF | Least margin at 0.3 fF |
+|---|---|---|---|---|---|
+| Lowest frequency (GHz) | at most 3.5 | 2.677, 2.659 | 2.005, 1.989 | 3.388, 3.369 | 0.131 GHz (ff) |
+| Highest frequency (GHz) | at least 4.5 | 6.833, 6.813 | 4.826, 4.811 | 9.633, 9.607 | 0.311 GHz (ss) |
+| Band overlap (steps) | at least 0.333 | 2.07, 1.77 | 1.98, 1.50 | 1.67, 1.73 | 1.17 steps (ss) |
+| Local Kvco ratio | at most 1.4 | 1.19, 1.19 | 1.16, 1.16 | 1.28, 1.27 | 0.13 (ff) |
+| Least bandwidth (MHz) | at least 4 | 5.97, 5.68 | 6.19, 6.11 | 4.62, 4.80 | 0.80 MHz (ff) |
+| Greatest bandwidth (MHz) | at most 20 | 14.66, 13.90 | 13.92, 13.68 | 13.69, 14.26 | 5.74 MHz (ff) |
+| Peaking (dB) | at most 2 | 1.48, 1.54 | 1.45, 1.46 | 1.81, 1.75 | 0.25 dB (ff) |
+| Lock from reset (us) | at most 4 | 2.14, 2.43 | 2.27, 2.22 | 2.12, 1.80 | 1.57 us (tt) |
+| Drift step left over (%) | at most 0.05 | 0.022, 0.021 | 0.031, 0.037 | 0.041, 0.044 | 0.006% (ff) |
+
+Twice the wire load moves the ring's ends by under 1% and keeps every ring and model row met. The held-back unit-cell band array met every ring row at tt at 0.3 fF as well (least overlap 1.38 steps, carries 0.96 to 1.00 of the mean step).
 
 ## Planted faults
 
@@ -282,17 +302,19 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 
 ## Run time
 
-| Bench | CPU time a corner (min) | Wall time a corner (min) | Time-out (min) | Run |
+| Bench | CPU time a run (min) | Runs | Time-out (min) | Run |
 |---|---|---|---|---|
-| `ring` | 13.8 to 16.9 | 32.8 to 41.3 | 80 | clean-clone CI run of this build, niced beside the loop bench |
-| `model` | 7.9 to 8.7 | 19.0 to 20.9 | 30 | clean-clone CI run of this build |
-| `tdc` | 13.2 (tt) | 9.2 (tt) | 30 | `signoff sim`, tt |
-| `logic` | 1.3 (no corners) | 1.6 | 10 | clean-clone CI run of the previous build |
-| `loop` | 74 to 76 (tt, ss) | 62 to 63 (tt, ss) | 130 | `signoff sim` runs of this bench before the TSPC counter |
-| `finder` (outside CI) | 19.8 to 23.3 a run | 27 to 28 a run | | `benches/block.py` runs on a loaded machine |
+| `ring` | 13.8 to 16.9 | 3 | 80 | clean-clone CI run of the previous build, niced beside the loop bench |
+| `model` | 7.9 to 8.7 | 3 | 50 | clean-clone CI run of the previous build |
+| `tdc` | 13.2 (tt) | 3 | 50 | `signoff sim`, tt |
+| `finder` | 12.7 to 17.5 | 15 | 150 | `signoff sim` runs of this build at every corner and ratio |
+| `comparator_mismatch` | 23.7 | 1 (tt) | 80 | `signoff sim`, tt |
+| `logic` | 1.3 | 1 | 10 | clean-clone CI run of the previous build |
+| `loop` | 74 to 76 (tt, ss) | 3 | 130 | `signoff sim` runs of this bench before the TSPC counter |
 | `drift` (outside CI) | 64 (tt) | | | `benches/block.py` run |
+| `finder_mismatch` (outside CI) | about 15 a seed | 8 | | not run |
 
-The clean-clone CI run of this build with the split loop bench took 61 minutes for its benches, with every corner of every bench started at once on 8 cores, and 17 minutes more for the planted faults, about 80 minutes in all. The loop bench sets that length, and the bench of this build, whose settling run of 40 cycles takes 48 to 51 CPU minutes a corner, was 62 to 63 minutes wall on its own in the last measured runs. The whole CI run is therefore expected near 85 minutes with the faults, over both the 60-minute bound and the 75-minute aim, and no clean-clone run of this exact build finished in this session. The finder's 15 runs and its mismatch seeds, at about 20 CPU minutes a run, would add about 450 CPU minutes, which is why they stay outside CI (`signoff/pending`).
+The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`.
 
 ## Layout of the project
 
