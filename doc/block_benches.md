@@ -73,7 +73,7 @@ The preset drives `zero` alone and `vctrl` follows through R, because pass devic
 
 ## TDC flops and counter
 
-The TDC bench (`benches/tdc.py`) drives the eight phases from kit inverters and checks that the count and the phase code agree at every reference arrival. Each run has one deck at the slowest and one at the fastest ring that the finder can meet at the corner's process. The slow end is 2.0 GHz at every process, because a slow ring holds the counter's dynamic nodes longest. The fast end is the ring bench's fastest code with about 3% added: 7.0 GHz at tt, 5.6 GHz at ss (which also covers 5.40 GHz at −40 °C) and 9.9 GHz at ff.
+The TDC bench (`benches/tdc.py`) drives the eight phases from kit inverters and checks that the count and the phase code agree at every reference arrival. Each run has one deck at the slowest and one at the fastest ring that the finder can meet at the corner's process. The slow end is 2.0 GHz at every process, because a slow ring holds the counter's dynamic nodes longest. The fast end is the ring bench's fastest code with about 3% added: 7.0 GHz at tt, 5.6 GHz at ss (which also covers 5.45 GHz at −40 °C) and 9.9 GHz at ff. At ff, 125 °C and 0.665 V the ring reaches only 7.22 GHz, so `make bench-tdc` runs that crossing at 7.4 GHz.
 
 A deck starts with two arrivals with the enables low, which must read the cleared code, and raises the enables while `tdc0` is low. Later arrivals are at least four ring cycles and 0.4 ns apart. They step evenly over a whole ring cycle and then sweep in 5 ps steps across a falling and a rising edge of `tdc0`, centred 24 ps before the edge, where the phase flops and the counter decide at tt and ss. The skew is where `count0` turns less where `phase0` turns in a sweep.
 
@@ -112,7 +112,7 @@ The enables must rise at least two ring cycles before the reference edge whose s
 
 ## Frequency finder
 
-The finder bench (`benches/finder.py`) runs the whole transistor core, `pll_core`, with `pll_ctrl` simulated by Icarus inside ngspice through d_cosim, at one ratio a run. A small wrapper (`benches/finder_ctrl.sv`) gathers the logic's inputs into one vector and its outputs into another, and straps the ratio. The reference is a 100 ps edge through 50 ohm into `refbuf`, and the buffered `ref_clk` clocks the logic through an adc_bridge. Every output reaches the core through two kit inverters, except `preset`, `tdc_en` and `cnt_en`, which reset high and leave the wrapper inverted through one 8-fin inverter, because the dac_bridge holds every output low until the d_cosim output delay has passed. The band outputs have output stages of 4 fins at bit 0 and twice as many for each bit above, because `band6` carries 11880 fins of switch gate.
+The finder bench (`benches/finder.py`) runs the finder's own core (`cells/finder_core.spice`) with `pll_ctrl` simulated by Icarus inside ngspice through d_cosim, at one ratio a run. The core holds `refbuf`, the ring, taps, TDC flops and counter, and the preset path (`gm_pump` with its pulse input low, `loop_filter` and `bias`) on transistors, with the sampler held on the taps and `outbuf` into 100 fF as loads, 623 devices in all. `clk_cmp` and `rearm` end in 1 Mohm, and `above` and `below` are held low through 1 kohm. A small wrapper (`benches/finder_ctrl.sv`) gathers the logic's inputs into one vector and its outputs into another, and straps the ratio. The reference is a 100 ps edge through 50 ohm into `refbuf`, and the buffered `ref_clk` clocks the logic through an adc_bridge. Every output reaches the core through two kit inverters, except `preset`, `tdc_en` and `cnt_en`, which reset high and leave the wrapper inverted through one 8-fin inverter, because the dac_bridge holds every output low until the d_cosim output delay has passed. The band outputs have output stages of 4 fins at bit 0 and twice as many for each bit above, because `band6` carries 11880 fins of switch gate.
 
 | Bridge | Setting |
 |---|---|
@@ -120,23 +120,17 @@ The finder bench (`benches/finder.py`) runs the whole transistor core, `pll_core
 | d_cosim output delay | 30 ps |
 | dac_bridge into the output drivers | 20 ps edges |
 
-Each run starts from the loop bench's power-up of the core, with the ring held still at band 0 and `vctrl` and `zero` held at half the supply, the level of the preset source. The ring is released at t = 0 from a fixed pattern, and reset is released half a reference period after an edge, at the first such instant after a lead of 4.5 ns. Each ratio has its own reference delay (2.500, 2.561, 2.627, 2.693 and 2.729 ns for ratios 14 to 18), so the reference meets the ring at a different phase in every run. The logic synchronises the reset, counts three periods at band 0 and three at band 127, divides, and writes the band on the same edge that releases the preset.
+Each run starts from the finder core's power-up with the ring's devices in place and its nodes held at band 0, `vctrl` and `zero` at half the supply, the level of the preset source. The run then starts from an operating point held at those levels rather than from them with `uic`, since the kit's inner device nodes take no `.ic` and a `uic` start rang the reference input under the trapezoidal rule at ff; `xmu` is 0.49 for the same reason. Reset is released midway between reference edges, at the first such instant after a lead of 0.3 ns, which can fall before the first edge. Each ratio has its own reference delay (2.500, 2.561, 2.627, 2.693 and 2.729 ns for ratios 14 to 18), so the reference meets the ring at a different phase in every run. The logic synchronises the reset over two edges, counts three periods at band 0 (edges 3 to 6) and, after one settling period, three at band 127 (edges 7 to 10), divides in two rounds of five quotient bits, and writes the band on edge 12 with the preset release.
 
-The band error is the ring's frequency over eight periods from the first rising crossing 1 ns after the preset falls, against M·250 MHz. The ring settles in its new band within 0.5 ns of the write. The coarse loop steers only after its first four-period count, so nothing steers inside the window, but the sampler and pump act from the preset's release. The bench therefore prints `vctrl` before the write and over the window, and corrects nothing. The cycle count is the number of reference rising edges after reset release up to and including the edge that writes the band. The logic's counts D0 and D127 (eighths of a ring cycle over three periods) come from the wrapper's log.
+The band error is the ring's frequency over eight periods from the first rising crossing 1 ns after the preset falls, against M·250 MHz. The ring settles in its new band within 0.5 ns of the write. The pump's pulse input is held low, so nothing but the preset's release and leakage moves `vctrl` inside the window; the bench prints `vctrl` before the write and over the window, and corrects nothing. The cycle count is the number of reference rising edges after reset release up to and including the edge that writes the band. The logic's counts D0 and D127 (eighths of a ring cycle over three periods) come from the wrapper's log. The step is 2.22 ps at every ratio, 100 steps of a 4.5 GHz cycle; 50 steps stop within 78 ps, and 100 and 200 steps differ by 0.079% in the ring's frequency at band 0.
 
-The step is 2.22 ps at every ratio, 100 steps of a 4.5 GHz cycle. At 5 ps the solver stopped on `ref_in` within the first 0.3 ns at tt, and at ff it stopped within 0.5 ns at 2.9 and at 2.22 ps, so ff has no figure yet.
+| Finder bench, schematic | M = 14 | M = 15 | M = 16 | M = 17 | M = 18 |
+|---|---|---|---|---|---|
+| Band error at tt, ss, ff (%) | −0.425, +0.291, −0.976 | −0.413, +0.509, −0.434 | −0.088, +0.050, −0.728 | +0.271, +0.275, −0.745 | −0.138, +0.305, −0.742 |
+| Band code at tt, ss, ff | 80, 34, 125 | 69, 25, 111 | 59, 18, 100 | 50, 11, 90 | 43, 5, 81 |
+| Reference edges from reset release to the write | 12 | 12 | 12 | 12 | 12 |
 
-| Finder bench, schematic | tt, M = 16 | tt, M = 18 | ss, M = 18 |
-|---|---|---|---|
-| Band code | 59 | 43 | 5 |
-| D0, D127 (eighths over three periods) | 643, 262 | 644, 262 | 455, 196 |
-| Band frequency (GHz) | 3.99442 | 4.49362 | 4.51263 |
-| Band error (%) | −0.139 | −0.142 | +0.281 |
-| Reference edges from reset release to the write | 15 | 15 | 15 |
-| `vctrl` before the write, over the window (mV) | 348.6, 347.5 | 348.3, 352.3 | 333.4, 336.0 |
-| CPU a run (s) | 1286 | 1399 | 1189 |
-
-The tt run at M = 16 started from a power-up at 47% of the supply with the preset low and a reference delay of 2.127 ns, at 100 steps of a 4 GHz cycle, and its CPU adds the 88 s power-up to the 1198 s run. The ss run started from a power-up with the preset low. The band is written on the 15th edge, while the specification allows 12 cycles (see the failure notes); counted from the finder's first snapshot it is 12, as in the logic bench.
+D0 and D127 read 644 and 262 eighths at tt, 456 and 196 at ss, and 907 and 332 at ff, within one eighth at every ratio, and `vctrl` moves at most 1.5 mV over the window. Figures from `signoff sim signoff/pll.toml finder --corner C --at ratio=M`, 763 to 1048 s of CPU a run.
 
 The mismatch run (`benches/finder_mismatch.py`) repeats the bench at tt over seeds 0 to 7 of a 15 mV one-sigma `delvtrand` on every FinFET of the cells, seed k at ratio 14 + (k mod 5), two runs at a time, and prints each seed's band error and the worst.
 
