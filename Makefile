@@ -18,8 +18,10 @@ test: setup unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# the runs are handed out in the order of the rows, and the finder's fifteen come before the loop's, so all of them
+# start at once and the benches' priorities share the cores
 signoff: setup
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j 32 $(CONFIG)
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
