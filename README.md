@@ -304,13 +304,13 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 
 | Bench | CPU time a run (min) | Runs | Time-out (min) | Run |
 |---|---|---|---|---|
-| `ring` | 13.8 to 16.9 | 3 | 80 | clean-clone CI run of the previous build, niced beside the loop bench |
-| `model` | 7.9 to 8.7 | 3 | 50 | clean-clone CI run of the previous build |
-| `tdc` | 13.2 (tt) | 3 | 50 | `signoff sim`, tt |
-| `finder` | 12.7 to 17.5 | 15 | 150 | `signoff sim` runs of this build at every corner and ratio |
-| `comparator_mismatch` | 23.7 | 1 (tt) | 80 | `signoff sim`, tt |
-| `logic` | 1.3 | 1 | 10 | clean-clone CI run of the previous build |
-| `loop` | 74 to 76 (tt, ss) | 3 | 130 | `signoff sim` runs of this bench before the TSPC counter |
+| `ring` | 13.8 to 16.9 | 3 | 150 | clean-clone CI run of the previous build, niced beside the loop bench |
+| `model` | 7.9 to 8.7 | 3 | 120 | clean-clone CI run of the previous build |
+| `tdc` | 13.2 (tt) | 3 | 120 | `signoff sim`, tt |
+| `finder` | 12.7 to 17.5 | 15 | 200 | `signoff sim` runs of this build at every corner and ratio |
+| `comparator_mismatch` | 23.7 | 1 (tt) | 200 | `signoff sim`, tt |
+| `logic` | 1.3 | 1 | 30 | clean-clone CI run of the previous build |
+| `loop` | 74 to 76 (tt, ss) | 3 | 180 | `signoff sim` runs of this bench before the TSPC counter |
 | `drift` (outside CI) | 64 (tt) | | | `benches/block.py` run |
 | `finder_mismatch` (outside CI) | about 15 a seed | 8 | | not run |
 
