@@ -314,7 +314,7 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 | `drift` (outside CI) | 64 (tt) | | | `benches/block.py` run |
 | `finder_mismatch` (outside CI) | about 15 a seed | 8 | | not run |
 
-The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`.
+In the clean-clone CI run of this build with every run started at once (load 32 to 41 on 8 cores), the ring bench took 15 to 18 CPU minutes and 43 to 45 minutes wall a corner, the model bench 9.5 to 10.3 CPU minutes and 36 minutes wall, the comparator bench about 60 minutes wall, and the loop's settling runs passed 61 CPU minutes a corner 85 minutes into the run, while the finder's runs, at the lowest priority, had 12 CPU minutes each. The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`.
 
 ## Layout of the project
 
