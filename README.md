@@ -209,7 +209,7 @@ The model figures come from the `model` bench's drift case with the plants in `t
 
 ## Closed loop
 
-The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. The settling run then starts the whole core on transistors at ratio 16 from a 30 ps phase error against the locked phase, at pump gain code 1, and lasts 40 reference cycles at 200 steps a ring cycle. The held figures are taken over its last 20 cycles. Spur and deterministic jitter come from this noiseless run before any trim. The model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is the agreement. The tt and ss figures come from `signoff sim signoff/pll.toml loop --corner X` with the final bench (schematic). At ff that bench started the core about 0.13% fast and the loop slipped a cycle (settled error 89.8 ps, one count error), because the ring in the core starts about 40% slow at ff and settles with a 0.8 ns time constant, which biased the core frequency that the bench measured. The lead is now 4.5 ns, the ring's own run settles for 6 ns, the core's frequency is read over the last four periods of each held run, and the core is corrected by the chord gain. With this bench the tt and ss runs meet every loop row (63.4 and 61.7 minutes wall), and the landing CI run of that build met every loop row at ff as well, whose figures were not kept. The counter is now TSPC and `pll_core` holds the drift-step source with its inputs held low, and the bench has not been run on transistors since then outside CI.
+The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. The settling run then starts the whole core on transistors at ratio 16 from a 30 ps phase error against the locked phase, at pump gain code 1, and lasts 40 reference cycles at 200 steps a ring cycle. The held figures are taken over its last 20 cycles. Spur and deterministic jitter come from this noiseless run before any trim. The model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is the agreement. The tt and ss figures come from `signoff sim signoff/pll.toml loop --corner X` with the final bench (schematic). At ff that bench started the core about 0.13% fast and the loop slipped a cycle (settled error 89.8 ps, one count error), because the ring in the core starts about 40% slow at ff and settles with a 0.8 ns time constant, which biased the core frequency that the bench measured. The lead is now 4.5 ns, the ring's own run settles for 6 ns, the core's frequency is read over the last four periods of each held run, and the core is corrected by the chord gain. With this bench the tt and ss runs meet every loop row (63.4 and 61.7 minutes wall), and the landing CI run of that build met every loop row at ff as well, whose figures were not kept. The counter is now TSPC and `pll_core` holds the drift-step source with its inputs held low. In the clean-clone CI run of this build the bench gave, at tt, ss and ff, settled errors of 2.35, 3.45 and 0.90 ps, held errors of 2.61, 3.45 and 4.22 ps, no count error, DJ of 0.83, 0.68 and 3.64 ps, spurs of −74.7, −82.0 and −68.9 dBc, agreement of 3.6, 18.1 and 19.1%, and 1.77 mW at tt (schematic).
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
@@ -314,7 +314,7 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 | `drift` (outside CI) | 64 (tt) | | | `benches/block.py` run |
 | `finder_mismatch` (outside CI) | about 15 a seed | 8 | | not run |
 
-In the clean-clone CI run of this build with every run started at once (load 32 to 41 on 8 cores), the ring bench took 15 to 18 CPU minutes and 43 to 45 minutes wall a corner, the model bench 9.5 to 10.3 CPU minutes and 36 minutes wall, the comparator bench about 60 minutes wall, and the loop's settling runs passed 61 CPU minutes a corner 85 minutes into the run, while the finder's runs, at the lowest priority, had 12 CPU minutes each. The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`.
+In the clean-clone CI run of this build with every run started at once (load 32 to 41 on 8 cores), the ring bench took 15 to 18 CPU minutes and 43 to 45 minutes wall a corner, the model bench 9.5 to 10.3 CPU minutes and 36 minutes wall, the comparator bench about 60 minutes wall, the finder's runs 80 to 86 minutes wall at the lowest priority, and the loop bench about 100 minutes wall at 103 to 106 CPU seconds a reference cycle, so the benches ended about 100 minutes into the run, before the planted faults. The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`.
 
 ## Layout of the project
 
