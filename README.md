@@ -292,12 +292,12 @@ Twice the wire load moves the ring's ends by under 1% and keeps every ring and m
 
 ## Planted faults
 
-Each fault is a patch that the sign-off command applies to a copy, and each must make its row fail at every corner it names. Figures from the clean-clone CI run of this build with the split loop bench, whose faults do not touch the loop.
+Each fault is a patch that the sign-off command applies to a copy, and each must make its row fail at every corner it names. Figures from the clean-clone CI run of this build (schematic; `peaking` from the model), where the faults took 376 s after the benches.
 
 | Fault | Patch | Row that catches it | Figure under the fault |
 |---|---|---|---|
 | `lock_first_check` | the lock check forgets the first passing check's code | `logic_bench` | 2 failures (beat_120khz, beat_50khz lock) |
-| `filter_c2` | the loop filter's C2 at 2.4 pF | `peaking` | 8.19, 7.89 and 7.96 dB at tt, ss and ff |
+| `filter_c2` | the loop filter's C2 at 2.4 pF | `peaking` | 7.96 to 8.19 dB at tt, ss and ff |
 | `counter_state_wire` | one flop of the counter's register fed with its neighbour's true output | `tdc_code_errors` | 42 arrivals wrong at tt, ss and ff |
 
 ## Run time
@@ -314,7 +314,7 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 | `drift` (outside CI) | 64 (tt) | | | `benches/block.py` run |
 | `finder_mismatch` (outside CI) | about 15 a seed | 8 | | not run |
 
-In the clean-clone CI run of this build with every run started at once (load 32 to 41 on 8 cores), the ring bench took 15 to 18 CPU minutes and 43 to 45 minutes wall a corner, the model bench 9.5 to 10.3 CPU minutes and 36 minutes wall, the comparator bench about 60 minutes wall, the finder's runs 80 to 86 minutes wall at the lowest priority, and the loop bench about 100 minutes wall at 103 to 106 CPU seconds a reference cycle, so the benches ended about 100 minutes into the run, before the planted faults. The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`.
+In the clean-clone CI run of this build with every run started at once (load 32 to 41 on 8 cores), the ring bench took 15 to 18 CPU minutes and 43 to 45 minutes wall a corner, the model bench 9.5 to 10.3 CPU minutes and 36 minutes wall, the comparator bench about 60 minutes wall, the finder's runs 80 to 86 minutes wall at the lowest priority, and the loop bench about 100 minutes wall at 103 to 106 CPU seconds a reference cycle, so the benches ended about 100 minutes into the run, and the whole run with its planted faults took about 108 minutes wall, ending SIGNOFF OPEN. The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`.
 
 ## Layout of the project
 
