@@ -354,30 +354,28 @@ wrdata run.dat {' '.join(SIGNALS.values())}
 """
 
 
-def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE, state=None):
-    """One finder run: its figures and its log. The core starts from its own power-up with the ring held still
-    at band 0, since it has no operating point of its own and a start from 0 V stops the solver."""
+def simulate(corner, ratio, folder, stop, steps, state=None):
+    """The run's vectors and log, the core started from its own power-up with the ring held still at band 0."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = build_logic(ratio, folder)
-    ref_delay = REFERENCE_DELAY[ratio]
     if state is None:
         state = power_up(corner, folder / "start")
-    text = deck(corner, ratio, ref_delay, image, core_file(folder), state, stop_time(ref_delay), steps)
+    text = deck(corner, ratio, REFERENCE_DELAY[ratio], image, core_file(folder), state, stop, steps)
     log = ngspice.run(text, folder, "finder", timeout=4 * 3600)
-    data = measure.read_wrdata(folder / "run.dat", list(SIGNALS))
+    return measure.read_wrdata(folder / "run.dat", list(SIGNALS)), log
+
+
+def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE, state=None):
+    """One finder run: its figures and its log. The core starts from its own power-up with the ring held still
+    at band 0, since it has no operating point of its own and a start from 0 V stops the solver."""
+    data, log = simulate(corner, ratio, folder, stop_time(REFERENCE_DELAY[ratio]), steps, state)
     return figures(data, corner.vdd, ratio, log), log
 
 
 def early_run(corner, ratio, folder, steps, until):
     """The ring's frequency at band 0 over the start of a finder run cut short at `until`, and its periods."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    image = build_logic(ratio, folder)
-    state = power_up(corner, folder / "start")
-    text = deck(corner, ratio, REFERENCE_DELAY[ratio], image, core_file(folder), state, until, steps)
-    ngspice.run(text, folder, "finder", timeout=4 * 3600)
-    data = measure.read_wrdata(folder / "run.dat", list(SIGNALS))
+    data, _ = simulate(corner, ratio, folder, until, steps)
     return window_frequency(data["time"], data["ring_p"], data["ring_n"], CHECK_FROM)
 
 
