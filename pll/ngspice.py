@@ -4,6 +4,8 @@ import subprocess
 import threading
 from pathlib import Path
 
+from pll import slots
+
 START_UP = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -59,7 +61,9 @@ def run_timed(deck_text, folder, name, timeout=3600):
     deck.write_text(deck_text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log_file:
+
+    # runs wait for a machine-wide slot, so runnable ngspice processes never outnumber the cores
+    with slots.slot(), open(log_path, "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=log_file,
                                    stderr=subprocess.STDOUT, text=True)
         expired = threading.Event()
