@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RUN := build/benches
 
-.PHONY: setup test unit signoff loop ring model logic plant-cases synth bench-sspd bench-support bench-tdc bench-mismatch bench-drift finder finder-mismatch drift wire-loads clean
+.PHONY: setup test unit signoff loop loop-whole loop-steps ring model logic plant-cases synth bench-sspd bench-support bench-tdc bench-mismatch bench-drift finder finder-mismatch drift wire-loads clean
 
 setup: .venv/done
 
@@ -28,6 +28,14 @@ signoff: setup
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 	cp build/signoff/pll.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_transient_$(CORNER).png
+
+# the former sign-off arrangement: a 40-cycle settling run with the whole core on transistors
+loop-whole: setup
+	$(BLOCK) loop_whole $(CORNER) --cells $(ALL_CELLS) --command "$(PYTHON) benches/loop.py --whole"
+
+# the transistor run at 150 steps a ring cycle, for the step check against the sign-off run's 200
+loop-steps: setup
+	$(BLOCK) loop_steps $(CORNER) --cells $(ALL_CELLS) --command "$(PYTHON) benches/loop.py --transistor-steps 150"
 
 ring: setup
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)

@@ -22,7 +22,7 @@ FREF = 250e6
 TREF = 1 / FREF
 TARGET = RATIO * FREF
 STEP_PS = 30.0
-SETTLE_CYCLES = 20
+WHOLE_CYCLES = 40
 HOLD_CYCLES = 20
 STEPS_PER_RING_CYCLE = 200
 GAIN = 1
@@ -36,12 +36,31 @@ RING_PATTERN = [0, 0, 1, 1, 1, 1, 0, 0]
 LEAD = 4.5e-9
 
 RING_SETTLE = 6e-9
+RVCTRL = 1e3
+RING_NODES = [f"p{k}" for k in range(8)]
+TABLE_POINTS = 128
 RING_WINDOW = 2e-9
 BAND_PROBES = (32, 96)
 LOCK_TOLERANCE = 5e-5
 LOCK_ACCEPT = 5e-4
 
 PHASE_POINTS = 6
+
+# two-run arrangement: a settling run on the behavioural core, then the whole core on transistors from its final
+# state; both stop three quarters into a reference period, where every block is quiet. At 50 and 60 steps a ring
+# cycle the behavioural runs stop with timestep too small at the comparator's clock and the reference edges
+SETTLE_CYCLES = 40
+SETTLE_STEPS = 75
+TRANSISTOR_CYCLES = 24
+TRANSISTOR_STEPS = 200
+HANDOVER = 0.75
+BEHAVIOURAL_LEAD = 1.5e-9
+CORE_RECORD = 1.2e-9
+
+# one lock-check wake-up of the flops and counter inside the hold window, as pll_ctrl raises the enables for
+# five reference cycles after its clock edge
+WAKE_EDGES = (8, 13)
+WAKE_AFTER = 0.1e-9
 HELD_LENGTH = 0.65 * TREF
 
 # the charge of a cycle runs from just before the track pulse; the first nanosecond of a run is kept out of it,
@@ -60,6 +79,8 @@ TAIL_FROM = 10
 # phase is read on the ring nodes, since the sampler's kickback bends the tap edges it samples
 LOOP_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
                 "clk_out": "v(clk_out)", "supply": "i(vsupply)", "vctrl": "v(xcore.vctrl)", "zero": "v(xcore.zero)"}
+SETTLE_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
+                  "vctrl": "v(xcore.vctrl)", "zero": "v(xcore.zero)"}
 HELD_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
                 "pump": "i(v.xcore.vheld_vctrl)", "pump_en": "v(xcore.pump_en)"}
 
@@ -181,7 +202,7 @@ Vsupply vdd 0 {vdd}
 * band and fine control through their source resistances
 {control_sources(corner, band, 0)}
 Vvctrl vctrlsrc 0 {vctrl}
-Rvctrl vctrlsrc vctrl 1k
+Rvctrl vctrlsrc vctrl {RVCTRL:g}
 Xfilter vdd 0 vctrl zero loop_filter
 
 Xring vdd 0 vctrl band6 band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
@@ -207,10 +228,17 @@ write ring.raw
 """
 
 
-def deck(corner, band, gain, mode, vctrl, ref_delay, stop, folder, state=None, signals=None):
+def deck(corner, band, gain, mode, vctrl, ref_delay, stop, folder, state=None, signals=None, core=None,
+         steps=STEPS_PER_RING_CYCLE, enables=None, clk_cmp_delay=None, record_from=0.0, final=None, keep_vctrl=False):
+    """A run of the core: the power-up with the ring held still ("still"), or a run from `state` with the reference
+    at ref_delay ("held" with vctrl and zero held, "loop" closed). `core` names another core file, such as the
+    behavioural one; `enables` gives the rise and fall of tdc_en and cnt_en, else they stay low; `final` names a
+    binary file of every node that the run writes at its end. vctrl and zero start at `vctrl` unless keep_vctrl
+    leaves them at their levels in `state`."""
     vdd = corner.vdd
-    step = 1 / TARGET / STEPS_PER_RING_CYCLE
+    step = 1 / TARGET / steps
     supply = f"{vdd}"
+    saves = ""
     if mode == "still":
         # the supply ramps over 1 ns, since a step from 0 V stalls the pump's control inputs at ff and -40 C
         supply = f"pwl(0 0 1n {vdd})"
@@ -218,19 +246,32 @@ def deck(corner, band, gain, mode, vctrl, ref_delay, stop, folder, state=None, s
         control = f"tran 1p {POWER_UP:.6g} {POWER_UP - 10e-12:.6g} 5p uic\nset filetype=ascii\nwrite start.raw"
     else:
         given = dict(state)
-        given["xcore.vctrl"] = given["xcore.zero"] = vctrl
-        start = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in given.items())
-        control = f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\nwrdata run.dat {' '.join(signals.values())}"
+        if not keep_vctrl:
+            given["xcore.vctrl"] = given["xcore.zero"] = vctrl
+        start = "\n".join(f".ic v({node})={volts:.9g}" for node, volts in given.items())
+        control = f"tran {step:.4g} {stop:.6g} {record_from:.6g} {step:.4g} uic\nwrdata run.dat {' '.join(signals.values())}"
+        if final:
+            control += f"\nset filetype=binary\nwrite {final}"
+        else:
+            saves = ".save " + " ".join(signals.values())
+    core = core_file(corner, mode, vctrl, folder) if core is None else core
+    clk_cmp_delay = ref_delay + 1e-9 if clk_cmp_delay is None else clk_cmp_delay
+    if enables is None:
+        enable_lines = "Rtdc_en lowsrc tdc_en 1k\nRcnt_en lowsrc cnt_en 1k"
+    else:
+        rise, fall = enables
+        wave = f"pwl(0 0 {rise:.6g} 0 {rise + 30e-12:.6g} {vdd} {fall:.6g} {vdd} {fall + 30e-12:.6g} 0)"
+        enable_lines = f"Venable enable_src 0 {wave}\nRtdc_en enable_src tdc_en 1k\nRcnt_en enable_src cnt_en 1k"
     return f"""pll loop at ratio {RATIO}
 .include {corner.header}
 .include {corner.netlist}
-.include {core_file(corner, mode, vctrl, folder)}
+.include {core}
 .options method=trap
 
 Vsupply vdd 0 {supply}
 
 * reference through 50 ohm
-Vref refsrc 0 PULSE(0 {vdd} {ref_delay} 100p 100p {TREF / 2 - 100e-12} {TREF})
+Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.6g} 100p 100p {TREF / 2 - 100e-12} {TREF})
 Rref refsrc ref_in 50
 
 * preset band and gain, finder off
@@ -239,12 +280,11 @@ Vlow lowsrc 0 0
 Rsteer_up lowsrc steer_up 1k
 Rsteer_dn lowsrc steer_dn 1k
 Rpreset lowsrc preset 1k
-Rtdc_en lowsrc tdc_en 1k
-Rcnt_en lowsrc cnt_en 1k
+{enable_lines}
 Rrearm lowsrc rearm 1k
 
 * window comparator clocked every 16 reference cycles
-Vclk_cmp clk_cmp_src 0 PULSE(0 {vdd} {ref_delay + 1e-9} 50p 50p {TREF - 100e-12} {16 * TREF})
+Vclk_cmp clk_cmp_src 0 PULSE(0 {vdd} {clk_cmp_delay:.6g} 50p 50p {TREF - 100e-12} {16 * TREF})
 Rclk_cmp clk_cmp_src clk_cmp 1k
 
 {CORE_INSTANCE}
@@ -254,6 +294,7 @@ Rstep_dn lowsrc step_dn 1k
 Cspine clk_out 0 100f
 
 {start}
+{saves}
 .control
 {control}
 .endc
@@ -270,6 +311,13 @@ def simulate(text, folder, signals):
 
 def ring_run(corner, band, vctrl, folder):
     """Frequency over the last RING_WINDOW, its drift between the window's halves, and the nodes at the end."""
+    found = ring_record(corner, band, vctrl, folder)
+    return found["hertz"], found["drift"], found["nodes"]
+
+
+def ring_record(corner, band, vctrl, folder):
+    """As ring_run, with one period of the ring's node waveforms against phase and the mean current that the
+    ring draws from vctrl."""
     ngspice.run(ring_deck(corner, band, vctrl, RING_SETTLE + RING_WINDOW), folder, "ring")
     vectors = measure.read_raw(Path(folder) / "ring.raw")
     t = vectors["time"]
@@ -281,7 +329,26 @@ def ring_run(corner, band, vctrl, folder):
     first = half / (rising[half] - rising[0])
     second = (len(rising) - 1 - half) / (rising[-1] - rising[half])
     hertz = (len(rising) - 1) / (rising[-1] - rising[0])
-    return hertz, (second - first) / hertz, measure.last_point(Path(folder) / "ring.raw")
+    nodes = measure.last_point(Path(folder) / "ring.raw")
+    inside = (t >= rising[0]) & (t <= rising[-1])
+    draw = np.trapezoid((vectors["v(vctrlsrc)"] - vectors["v(vctrl)"])[inside] / RVCTRL, t[inside]) / (rising[-1] - rising[0])
+    waves = {name: vectors[f"v({name})"] for name in RING_NODES + [f"xring.{net}" for net in ring_boundary(corner)]}
+    return {"hertz": hertz, "drift": (second - first) / hertz, "nodes": nodes, "draw": draw,
+            "table": phase_table(t, rising, waves), "phase_at_end": (t[-1] - rising[-1]) * hertz}
+
+
+def phase_table(t, rising, waves, points=TABLE_POINTS):
+    """Each waveform against ring phase, 0 at a rising zero crossing of p0 - p4, averaged over the whole periods
+    between the given crossings and sampled at `points` phases from 0."""
+    rising = np.asarray(rising, dtype=float)
+    if len(rising) < 2 or np.any(np.diff(rising) <= 0):
+        raise ValueError("a phase table needs rising crossings that rise in time")
+    grid = np.arange(points) / points
+    table = {}
+    for name, values in waves.items():
+        periods = [np.interp(start + grid * (end - start), t, values) for start, end in zip(rising[:-1], rising[1:])]
+        table[name] = np.mean(periods, axis=0)
+    return grid, table
 
 
 def core_nodes(nodes):
@@ -305,7 +372,8 @@ def lock_point(corner, folder, started=None):
     def frequencies(points):
         names = [folder / f"run{len(runs) + k}_b{band}_v{volts * 1e3:.2f}" for k, (band, volts) in enumerate(points)]
         with ThreadPoolExecutor(WORKERS) as pool:
-            found = list(pool.map(lambda job: ring_run(corner, *job[0], job[1]), zip(points, names)))
+            records = list(pool.map(lambda job: ring_record(corner, *job[0], job[1]), zip(points, names)))
+        found = [(record["hertz"], record["drift"], record["nodes"], record) for record in records]
         runs.extend(zip(points, found))
         return found
 
@@ -362,9 +430,11 @@ def lock_point(corner, folder, started=None):
     around = order[max(k - 1, 0)], order[min(k + 1, len(order) - 1)]
     local = (hertz[around[1]] - hertz[around[0]]) / (volts[around[1]] - volts[around[0]])
     drift = max(abs(run[1]) for _, run in runs)
+    record = next(run[3] for point, run in reversed(runs) if point == (band, volts[-1]))
+    at_band = sorted((point[1], run[0], run[3]["draw"]) for point, run in runs if point[0] == band)
     return {"band": band, "vctrl": volts[-1], "kvco": kvco, "local_kvco": local, "drift": drift,
-            "nodes": core_nodes(last[2]), "probes": [(point, run[0]) for point, run in runs],
-            "period_step": period_step}
+            "nodes": core_nodes(record["nodes"]), "probes": [(point, run[0]) for point, run in runs],
+            "period_step": period_step, "record": record, "at_band": at_band}
 
 
 # whole core
@@ -381,12 +451,12 @@ def operating_point(corner, band, gain, vctrl, folder):
     return state
 
 
-def held_run(corner, band, gain, vctrl, state, shift, folder):
+def held_run(corner, band, gain, vctrl, state, shift, folder, core=None, lead=LEAD, steps=STEPS_PER_RING_CYCLE):
     """Timing error at the first sampling instant, the pump's charge over that cycle, the ring frequency, and the
     pump pulse's delay and length, with vctrl and zero held."""
-    stop = LEAD + shift + HELD_LENGTH
-    data = simulate(deck(corner, band, gain, "held", vctrl, LEAD + shift, stop, folder, state, HELD_SIGNALS),
-                    folder, HELD_SIGNALS)
+    stop = lead + shift + HELD_LENGTH
+    data = simulate(deck(corner, band, gain, "held", vctrl, lead + shift, stop, folder, state, HELD_SIGNALS, core=core,
+                         steps=steps), folder, HELD_SIGNALS)
     t = data["time"]
     instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], corner.vdd, 0.0)
     if len(instants) == 0 or instants[0] + CHARGE_WINDOW > t[-1] or instants[0] - CHARGE_FROM < QUIET_START:
@@ -516,14 +586,14 @@ def charge_curve(points, period_ps):
     return grid, spline(grid - period_ps * np.floor((grid - errors[0]) / period_ps))
 
 
-def fitted_plant(corner, lock, vlock, held, points, period_ps):
+def fitted_plant(corner, lock, vlock, held, points, period_ps, gain=GAIN, kvco=None):
     """The model's plant at this corner, with the quantities a phase step exercises taken from this bench."""
     from model.plant import provisional_plant
     resistance, c1, c2 = filter_of(corner)
     vdd = corner.vdd
 
     # one band law about the found band, the core's own frequency at vlock
-    kvco = lock["local_kvco"]
+    kvco = lock["local_kvco"] if kvco is None else kvco
     middle = TARGET + kvco * (vdd / 2 - vlock)
     codes = sorted({0, 32, 64, 96, 127, lock["band"]})
     band_hertz = [1 / (1 / middle + lock["period_step"] * (code - lock["band"])) for code in codes]
@@ -535,15 +605,15 @@ def fitted_plant(corner, lock, vlock, held, points, period_ps):
         provisional_plant(corner.name), origin=f"loop bench held runs at {corner.name}",
         band_codes=codes, band_frequencies=band_hertz,
         tuning_band=lock["band"], tuning_vctrl=volts, tuning_frequencies=tuning,
-        charge_code=GAIN, charge_period=period_ps * 1e-12, charge_errors=grid * 1e-12, charges=charges,
+        charge_code=gain, charge_period=period_ps * 1e-12, charge_errors=grid * 1e-12, charges=charges,
         pump_pulse=np.mean([run["pump_pulse"] for run in held]), pump_delay=np.mean([run["pump_delay"] for run in held]),
         resistance=resistance, c1=c1, c2=c2)
 
 
-def model_step(plant, band, vlock, initial_ps, cycles):
+def model_step(plant, band, vlock, initial_ps, cycles, gain=GAIN):
     """Phase error in ps at each reference edge of the model from the same preset and step."""
     from model.step_response import phase_step
-    errors = phase_step(plant, band, vctrl=vlock, gain=GAIN, ratio=RATIO, step=initial_ps * 1e-12, cycles=cycles)
+    errors = phase_step(plant, band, vctrl=vlock, gain=gain, ratio=RATIO, step=initial_ps * 1e-12, cycles=cycles)
     return errors * 1e12
 
 
@@ -577,7 +647,258 @@ def plot(path, instants, errors, data, corner, model_ps=None):
     figure.savefig(path)
 
 
-def main():
+# behavioural core for the settling run
+
+def logical_lines(text):
+    """Lines of a netlist with their continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def subckt(text, name):
+    """Ports and element lines of one subcircuit."""
+    lines = logical_lines(text)
+    try:
+        first = next(k for k, line in enumerate(lines) if re.match(rf"(?i)\s*\.subckt\s+{name}\s", line))
+        last = next(k for k in range(first, len(lines)) if re.match(r"(?i)\s*\.ends\b", lines[k]))
+    except StopIteration:
+        raise SystemExit(f"the netlist has no whole subcircuit {name}") from None
+    body = [line for line in lines[first + 1:last] if line.strip() and not line.lstrip().startswith("*")]
+    return lines[first].split()[2:], body
+
+
+def element_nodes(line):
+    fields = line.split()
+    count = {"N": 4, "M": 4, "R": 2, "C": 2}.get(fields[0][0].upper())
+    if count is None or len(fields) < count + 2:
+        raise SystemExit(f"cannot read the nodes of the ring's element {line.strip()!r}")
+    return fields[1:1 + count]
+
+
+def ring_input_load(netlist_text):
+    """The ring's elements that touch no ring node nor band line (its fine tune and footer), renamed for the
+    behavioural core, and the nets they share with the rest of the ring, which the core drives with their
+    recorded waveforms."""
+    ports, body = subckt(netlist_text, "ring")
+    supply, ground, control = ports[:3]
+    outside = set(RING_NODES) | {port for port in ports if port.startswith("band")}
+    elements = [(line, element_nodes(line)) for line in body]
+    devices = [(line, nodes) for line, nodes in elements if line[0] in "NnMm" and not set(nodes) & outside]
+    if not devices:
+        raise SystemExit("the ring has no device apart from those on its nodes and band lines")
+
+    # passives stay only where every net of theirs is a kept device's
+    device_nets = {node for _, nodes in devices for node in nodes}
+    kept = devices + [(line, nodes) for line, nodes in elements if line[0] not in "NnMm"
+                      and set(nodes) - {supply, ground} <= device_nets - {supply, ground}]
+    dropped = [element for element in elements if element not in kept]
+    kept_nets = {node for _, nodes in kept for node in nodes}
+    boundary = sorted(kept_nets & {node for _, nodes in dropped for node in nodes} - set(ports))
+    names = {supply: "vdd", ground: "vss", control: "vctrl"}
+    lines = []
+    for line, nodes in kept:
+        fields = line.split()
+        fields[0] = fields[0][0] + "ring_" + fields[0][1:]
+        fields[1:1 + len(nodes)] = [names.get(node, f"ring_{node}") for node in nodes]
+        lines.append(" ".join(fields))
+    return lines, boundary
+
+
+def ring_boundary(corner):
+    return ring_input_load(Path(corner.netlist).read_text())[1]
+
+
+def pwl_source(name, node, phase, grid, values):
+    pairs = [f"{x:.6g},{y:.6g}" for x, y in zip(list(grid) + [1.0], list(values) + [values[0]])]
+    rows = [", ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return f"B{name} {node} vss V=pwl({phase},\n+ " + ",\n+ ".join(rows) + ")"
+
+
+def frequency_law(at_band, vlock, core_ratio):
+    """Frequency against vctrl at the lock band as a polynomial in vctrl - vlock, of the ring runs at that band
+    scaled by the core's frequency over the ring's, and its coefficients from the constant up."""
+    volts = np.array([point[0] for point in at_band]) - vlock
+    hertz = np.array([point[1] for point in at_band]) * core_ratio
+    if len(volts) < 2:
+        raise SystemExit("the lock point has fewer than two ring runs at its band")
+    degree = min(2, len(volts) - 1)
+    return np.polyfit(volts, hertz, degree)[::-1]
+
+
+def behavioural_core(corner, lock, law, loads, folder, held=None):
+    """pll_core with the ring, TDC flops and counter replaced: the ring's nodes play one recorded period against
+    a phase that integrates the fitted frequency of vctrl, the ring's fine tune and footer stay on transistors
+    with their shared nets driven by recorded waveforms, so they load vctrl and draw its current as in the ring,
+    and the flops and counter leave their measured input loads. The taps and output buffer stay whole. With
+    `held`, vctrl and zero are held at that voltage."""
+    grid, table = lock["record"]["table"]
+    devices, boundary = ring_input_load(Path(corner.netlist).read_text())
+    offset = f"(v(vctrl)-{lock['vctrl']:.9g})"
+    polynomial = "+".join(f"{c:.9g}" + f"*{offset}" * power for power, c in enumerate(law))
+    phase = f"(({TARGET:.9g}*time+v(ring_phase))-floor({TARGET:.9g}*time+v(ring_phase)))"
+    ring = ["* behavioural ring", "Cring_phase ring_phase vss 1n",
+            f"Bring_phase vss ring_phase I=1n*({polynomial}-{TARGET:.9g})"]
+    ring += [pwl_source(f"ring_{node}", node, phase, grid, table[node]) for node in RING_NODES]
+    ring += [pwl_source(f"ring_{net}", f"ring_{net}", phase, grid, table[f"xring.{net}"]) for net in boundary]
+    ring += ["* fine tune and footer"] + devices
+
+    replaced = ["* input loads of the TDC flops and counter"]
+    replaced += [f"Cload_{net} {net} vss {farads:.6g}" for net, farads in loads.items()]
+    replaced += [f"Rtie_{net} {net} vss 1g" for net in [f"phase{k}" for k in range(8)] + [f"count{k}" for k in range(8)]]
+
+    lines = []
+    for line in logical_lines((ROOT / "cells/pll_core.spice").read_text()):
+        if line.startswith("Xring "):
+            lines += ring
+        elif line.startswith(("Xflops ", "Xcounter ")):
+            if line.startswith("Xflops "):
+                lines += replaced
+        elif line.startswith(".ends") and held is not None:
+            lines += [f"Vheld_vctrl vctrl vss {held:.9g}", f"Vheld_zero zero vss {held:.9g}", line]
+        else:
+            lines.append(line)
+    return write_core("\n".join(lines) + "\n", folder)
+
+
+def write_core(core, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"pll_core_{hashlib.sha1(core.encode()).hexdigest()[:12]}.spice"
+    handle, spare = tempfile.mkstemp(dir=folder, prefix=path.stem, suffix=".tmp")
+    with os.fdopen(handle, "w") as file:
+        file.write(core)
+    os.chmod(spare, 0o644)
+    os.replace(spare, path)
+    return path
+
+
+def replaced_instances():
+    """The TDC flops' and counter's instance lines of pll_core."""
+    lines = [line for line in logical_lines((ROOT / "cells/pll_core.spice").read_text())
+             if line.startswith(("Xflops ", "Xcounter "))]
+    if len(lines) != 2:
+        raise SystemExit("pll_core has no single Xflops and Xcounter")
+    return lines
+
+
+# the flops' latches have no unique operating point at ff and -40 C, so the load run ramps the supply from
+# zero and waits before the first edge
+LOADS_START = 2.2e-9
+
+
+def input_loads(corner, folder):
+    """Charge that each input of the TDC flops and counter draws over a swing, as a capacitance, with both gated
+    off as in lock: the mean of its rising and falling edge."""
+    vdd = corner.vdd
+    nets = [f"tdc{k}" for k in range(8)] + ["ref_clk"]
+    sources, measures = [], []
+    for k, net in enumerate(nets):
+        rise = LOADS_START + 0.4e-9 * k
+        sources.append(f"V{net} {net} 0 pwl(0 0 {rise:.4g} 0 {rise + 30e-12:.4g} {vdd} {rise + 0.2e-9:.4g} {vdd} "
+                       f"{rise + 0.23e-9:.4g} 0)")
+        measures.append(f"meas tran q_{net}_rise integ i(v{net}) from={rise - 20e-12:.4g} to={rise + 0.18e-9:.4g}")
+        measures.append(f"meas tran q_{net}_fall integ i(v{net}) from={rise + 0.18e-9:.4g} to={rise + 0.38e-9:.4g}")
+    stop = LOADS_START + 0.4e-9 * len(nets)
+    text = f"""pll tdc input loads
+.include {corner.header}
+.include {corner.netlist}
+.options method=trap
+.subckt replaced vdd vss {' '.join(nets)} tdc_en cnt_en
+{chr(10).join(replaced_instances())}
+.ends replaced
+Vsupply vdd 0 pwl(0 0 1n {vdd})
+Vtdc_en tdc_en 0 0
+Vcnt_en cnt_en 0 0
+{chr(10).join(sources)}
+Xloads vdd 0 {' '.join(nets)} tdc_en cnt_en replaced
+.control
+tran 1p {stop:.4g} 0 2p uic
+{chr(10).join(measures)}
+.endc
+.end
+"""
+    found = ngspice.measures(ngspice.run(text, folder, "loads"))
+    loads = {}
+    for net in nets:
+        try:
+            charges = found[f"q_{net}_rise"], found[f"q_{net}_fall"]
+        except KeyError:
+            raise SystemExit(f"the input-load run gave no charge for {net}") from None
+        loads[net] = (abs(charges[0]) + abs(charges[1])) / 2 / vdd
+    return loads
+
+
+def behavioural_state(state):
+    """The nodes of a whole-core state that the behavioural core also holds."""
+    gone = ("xcore.xring.", "xcore.xflops.", "xcore.xcounter.", "n.xcore.xring.", "n.xcore.xflops.", "n.xcore.xcounter.")
+    return {node: volts for node, volts in state.items() if not node.startswith(gone)}
+
+
+# hand-over from the settling run to the transistor run
+
+RING_SIDE = ("xcore.xring.", "xcore.xtaps.", "xcore.xoutbuf.", "xcore.xflops.", "xcore.xcounter.",
+             "n.xcore.xring.", "n.xcore.xtaps.", "n.xcore.xoutbuf.", "n.xcore.xflops.", "n.xcore.xcounter.")
+RING_SIDE_NETS = ({f"xcore.{net}" for net in SHARED_NETS} | {"clk_out"}
+                  | {f"phase{k}" for k in range(8)} | {f"count{k}" for k in range(8)})
+
+
+def handed_over(settled, ringside):
+    """Start of the transistor run: the shared blocks as the settling run left them, and the ring, taps, output
+    buffer, flops and counter as the whole core's own run left them."""
+    shared = {node: volts for node, volts in settled.items()
+              if node.startswith(("xcore.", "n.xcore.")) and not node.startswith(RING_SIDE)
+              and node not in RING_SIDE_NETS and not node.startswith(("xcore.ring_", "n.xcore.ring_"))}
+    ring = {node: volts for node, volts in ringside.items() if node.startswith(RING_SIDE) or node in RING_SIDE_NETS}
+    return {node: volts for node, volts in (shared | ring).items() if re.fullmatch(r"[\w.#]+", node)}
+
+
+def reference_wait(settled_phase, ringside_phase, hertz):
+    """Extra wait for the transistor run's first reference edge, so that it meets the ring at the phase that the
+    settling run's next edge would have met: within one ring period."""
+    return ((settled_phase - ringside_phase) % 1.0) / hertz
+
+
+def ring_phase_at_end(t, ring_p, ring_n, hertz):
+    rising = measure.crossings(t, np.asarray(ring_p) - np.asarray(ring_n), 0.0, "rise")
+    if len(rising) == 0:
+        raise SystemExit("no rising ring crossing before the end of the run")
+    return ((t[-1] - rising[-1]) * hertz) % 1.0
+
+
+def correction_slope(errors_ps, charges_fc):
+    """Least-squares slope of the filter's charge gained in each cycle against that cycle's phase error, fC/ps.
+    A late ring must gain charge, so the slope must be positive."""
+    errors, charges = np.asarray(errors_ps, float), np.asarray(charges_fc, float)
+    if len(errors) != len(charges) or len(errors) < 3 or np.ptp(errors) == 0:
+        raise ValueError("a correction slope needs three or more cycles with errors that differ")
+    return float(np.polyfit(errors, charges, 1)[0])
+
+
+def filter_charges(data, instants, c1, c2):
+    """Charge on the loop filter's capacitors just before each sampling instant, fC."""
+    before = np.asarray(instants) - 0.2e-9
+    return (c1 * np.interp(before, data["time"], data["zero"]) + c2 * np.interp(before, data["time"], data["vctrl"])) * 1e15
+
+
+def chosen_gain(corner_name):
+    """The pump gain code that pll_ctrl chooses at this corner: its chord measure of the corner's fitted plant
+    against the reset thresholds of its register block."""
+    from model.fit import chord_measure, gain_code
+    from model.plant import Plant
+    text = (ROOT / "logic/apb_regs.sv").read_text()
+    limits = [int(re.search(rf"LIMIT{k}\s*=\s*10'd(\d+)", text)[1]) for k in (1, 2, 3)]
+    path = ROOT / f"tests/cases/plant_{corner_name}.toml"
+    if not path.exists():
+        raise SystemExit(f"no fitted plant for corner {corner_name} in tests/cases")
+    return gain_code(chord_measure(Plant.from_toml(path)), tuple(limits))
+
+
+def whole_main():
     corner = Corner()
     vdd, folder, gain = corner.vdd, corner.folder, GAIN
     period_ps = 1e12 / TARGET
@@ -633,7 +954,7 @@ def main():
             plant, model_failure = None, failure
 
     # settling run from the phase step, on transistors throughout
-    cycles = SETTLE_CYCLES + HOLD_CYCLES
+    cycles = WHOLE_CYCLES
     base = min(final, key=lambda run: abs(run["error_ps"] - offset_ps))
     shift = reference_shift(base["shift"], base["error_ps"], offset_ps + STEP_PS)
     stop = LEAD + shift + (cycles + 0.5) * TREF
@@ -702,5 +1023,242 @@ def settle_figures(data, vdd, offset_ps, cycles):
     return instants, errors, found
 
 
+# two-run arrangement
+
+def core_run(corner, band, gain, vctrl, state, folder):
+    """The whole core with vctrl and zero held and the reference running: its ring's frequency over the last
+    periods, and every node at the end with the ring's phase there."""
+    stop = LEAD + HELD_LENGTH
+    signals = {"ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)"}
+    data = simulate(deck(corner, band, gain, "held", vctrl, LEAD, stop, folder, state, signals,
+                         record_from=stop - CORE_RECORD, final="final.raw"), folder, signals)
+    t = data["time"]
+    rising = measure.crossings(t, data["ring_p"] - data["ring_n"], 0.0, "rise")[-(FREQUENCY_PERIODS + 1):]
+    if len(rising) < FREQUENCY_PERIODS + 1:
+        raise SystemExit(f"the core run {folder} has fewer than {FREQUENCY_PERIODS} ring periods at its end")
+    hertz = FREQUENCY_PERIODS / (rising[-1] - rising[0])
+    final = Path(folder) / "final.raw"
+    nodes = measure.last_binary_point(final)
+    final.unlink()
+    return {"hertz": hertz, "nodes": nodes, "phase_at_end": ring_phase_at_end(t, data["ring_p"], data["ring_n"], hertz)}
+
+
+def law_frequency(law, vctrl, vlock):
+    return float(np.polyval(law[::-1], vctrl - vlock))
+
+
+def law_vctrl(law, vlock, hertz=TARGET):
+    """vctrl at which the frequency law gives `hertz`, by Newton steps from vlock."""
+    volts = vlock
+    slope = np.polyder(law[::-1])
+    for _ in range(20):
+        step = (law_frequency(law, volts, vlock) - hertz) / np.polyval(slope, volts - vlock)
+        volts -= step
+        if abs(step) < 1e-9:
+            return float(volts)
+    raise SystemExit(f"the frequency law does not reach {hertz / 1e9:g} GHz near {vlock:.4f} V")
+
+
+def run_figures(data, vdd, offset_ps, cycles, transistors):
+    """Phase errors of a run and its figures, formatted, by name: settle figures from the settling run, lock,
+    count, spur, jitter and power from the transistor run."""
+    t = data["time"]
+    instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], vdd, offset_ps)
+    if len(errors) < cycles:
+        raise SystemExit(f"{len(errors)} sampling instants in a run of {cycles} cycles")
+    if not transistors:
+        found = {"initial_error_ps": f"{errors[0]:.2f}", "settled_error_ps": f"{measure.settled_error_ps(errors):.3f}"}
+        try:
+            tail_ps, tail_tau = measure.exponential_tail(instants[TAIL_FROM:], errors[TAIL_FROM:])
+            found["tail_ps"], found["tail_tau_ns"] = f"{tail_ps:.3f}", f"{tail_tau * 1e9:.1f}"
+        except ValueError as failure:
+            print(f"no tail fitted to the settling run: {failure}", file=sys.stderr)
+        return instants, errors, found
+    hold_from, hold_to = instants[-HOLD_CYCLES], instants[-1]
+    edges = measure.crossings(t, data["clk_out"], vdd / 2, "rise")
+    tie_ps = measure.tie(edges[(edges >= hold_from) & (edges < hold_to)], 1 / TARGET)
+    found = {
+        "handover_error_ps": f"{errors[0]:.3f}",
+        "lock_error_ps": f"{measure.lock_error_ps(errors):.3f}",
+        "count_errors": f"{measure.count_errors(t, data['track'], data['clk_out'], vdd, RATIO, HOLD_CYCLES)}",
+        "dj_pp_ps": f"{measure.dj_pp(tie_ps):.3f}",
+        "spur_dbc": f"{measure.spur_dbc(tie_ps, 1 / TARGET, FREF):.2f}",
+        "spur_spectrum_dbc": f"{measure.spur_from_spectrum(t, data['clk_out'], TARGET, FREF):.2f}",
+        "power_mw": f"{measure.average_power(t, data['supply'], vdd, hold_from, hold_to):.3f}",
+    }
+    return instants, errors, found
+
+
+def two_run_plot(path, settle, transistor, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), dpi=100)
+    top.plot(settle["instants"] * 1e9, settle["errors"], ".-", label="settling run (behavioural ring)")
+    if settle.get("model") is not None:
+        top.plot(settle["instants"] * 1e9, settle["model"], "x--", label="model")
+    handover = settle["end"]
+    top.plot((transistor["instants"] + handover) * 1e9, transistor["errors"], ".-", label="transistor run")
+    for level in (-5, 5):
+        top.axhline(level, color="grey", lw=0.5)
+    top.set_ylabel("phase error (ps)")
+    top.set_title(f"lock from a {STEP_PS:g} ps phase error, schematic, {corner}")
+    top.legend(fontsize=8)
+    for run, start, name in ((settle, 0.0, "settling"), (transistor, handover, "transistor")):
+        bottom.plot((run["data"]["time"] + start) * 1e9, run["data"]["vctrl"] * 1e3, label=f"vctrl, {name} run")
+    bottom.set_ylabel("mV")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(transistor_steps=TRANSISTOR_STEPS):
+    corner = Corner()
+    vdd, folder = corner.vdd, corner.folder
+    gain = chosen_gain(corner.name)
+    period_ps = 1e12 / TARGET
+    resistance, c1, c2 = filter_of(corner)
+    phases = Phases()
+
+    # lock point on the ring with its loads, the core at rest, and the loads of the flops and counter
+    with phases("lock"), ThreadPoolExecutor(2) as side:
+        measured_loads = side.submit(input_loads, corner, folder / "loads")
+        power_up = []
+        lock = lock_point(corner, folder / "ring", lambda band, volts: power_up.append(
+            side.submit(operating_point, corner, band, gain, volts, folder / "start")))
+        state = power_up[0].result() | lock["nodes"]
+        loads = measured_loads.result()
+    band, vlock = lock["band"], lock["vctrl"]
+
+    # behavioural core, started at the phase where the ring's own run ended; its held runs take the ring's own
+    # frequency law, since a cycle's charge does not follow the 100 ppm or so by which the core runs apart
+    ring_law = frequency_law(lock["at_band"], vlock, 1.0)
+    vheld = law_vctrl(ring_law, vlock)
+    held_core = behavioural_core(corner, lock, ring_law, loads, folder / "behavioural", held=vheld)
+    start = {node: volts for node, volts in behavioural_state(state).items() if node not in {f"xcore.{n}" for n in RING_NODES}}
+    start["xcore.ring_phase"] = lock["record"]["phase_at_end"] % 1.0
+    draws = np.array([point[2] for point in lock["at_band"]])
+
+    # the whole core's own frequency at vlock and its ring side for the transistor run, beside the held runs
+    side = ThreadPoolExecutor(1)
+    core_future = side.submit(core_run, corner, band, gain, vlock, state, folder / "core")
+
+    # locked phase from held runs of the behavioural core
+    held = []
+
+    def charge_at(targets):
+        if held:
+            base = min(held, key=lambda run: abs(near(run["error_ps"], targets[0], period_ps) - targets[0]))
+            shifts = [reference_shift(base["shift"], near(base["error_ps"], target, period_ps), target)
+                      for target in targets]
+        else:
+            shifts = [wrapped(-target * 1e-12) for target in targets]
+        names = [folder / "phase" / f"run{len(held) + k}" for k in range(len(targets))]
+        with ThreadPoolExecutor(len(targets)) as pool:
+            found = list(pool.map(lambda job: held_run(corner, band, gain, vheld, start, *job, core=held_core,
+                                                       lead=BEHAVIOURAL_LEAD, steps=SETTLE_STEPS), zip(shifts, names)))
+        held.extend(found)
+        return [(run["error_ps"], run["charge"]) for run in found]
+
+    with phases("phase"):
+        offset_ps, charge_slope, points = search_locked_phase(charge_at, period_ps)
+    final = held[-2:]
+    behavioural_error = np.mean([run["hertz"] for run in final]) / TARGET - 1
+    if abs(behavioural_error) > CORE_TOLERANCE:
+        raise SystemExit(f"the behavioural core runs {behavioural_error * 1e6:.0f} ppm from the target at {vheld:.4f} V")
+
+    # the behavioural ring of the settling run follows the whole core's frequency
+    with phases("core"):
+        core = core_future.result()
+        side.shutdown()
+    core_ratio = core["hertz"] / lock["record"]["hertz"]
+    law = frequency_law(lock["at_band"], vlock, core_ratio)
+    vcore = law_vctrl(law, vlock)
+    kvco = float(np.polyval(np.polyder(law[::-1]), vcore - vlock))
+    behavioural = behavioural_core(corner, lock, law, loads, folder / "behavioural")
+
+    # the model from the same held runs
+    with phases("model"):
+        try:
+            plant = fitted_plant(corner, lock, vcore, held, points, period_ps, gain, kvco)
+            plant.to_toml(folder / "plant.toml")
+            model_failure = None
+        except (ImportError, ValueError) as failure:
+            plant, model_failure = None, failure
+
+    # settling run on the behavioural core from the phase step
+    base = min(final, key=lambda run: abs(run["error_ps"] - offset_ps))
+    shift = reference_shift(base["shift"], base["error_ps"], offset_ps + STEP_PS)
+    ref_delay = BEHAVIOURAL_LEAD + shift
+    settle_stop = ref_delay + (SETTLE_CYCLES + HANDOVER) * TREF
+    with phases("settle"):
+        data = simulate(deck(corner, band, gain, "loop", vcore, ref_delay, settle_stop, folder / "settle", start,
+                             SETTLE_SIGNALS, core=behavioural, steps=SETTLE_STEPS, final="final.raw"),
+                        folder / "settle", SETTLE_SIGNALS)
+    final_raw = folder / "settle" / "final.raw"
+    settled = measure.last_binary_point(final_raw)
+    final_raw.unlink()
+    instants, errors, found = run_figures(data, vdd, offset_ps, SETTLE_CYCLES, transistors=False)
+    model_ps = None
+    if plant is not None:
+        model_ps = model_step(plant, band, vcore, errors[0], len(errors) - 1, gain)
+        found["step_agreement_pct"] = f"{step_agreement_pct(model_ps, errors):.2f}"
+    settle = {"instants": instants, "errors": errors, "model": model_ps, "data": data, "end": settle_stop}
+
+    # transistor run from the settling run's final state, the ring side from the core's own run
+    settled_phase = (TARGET * settle_stop + settled["xcore.ring_phase"]) % 1.0
+    first_edge = (1 - HANDOVER) * TREF + reference_wait(settled_phase, core["phase_at_end"], core["hertz"])
+    edges_before = SETTLE_CYCLES + 1
+    comparator = first_edge + 1e-9 + ((16 - edges_before % 16) % 16) * TREF
+    wake = tuple(first_edge + edge * TREF + WAKE_AFTER for edge in WAKE_EDGES)
+    transistor_stop = first_edge + (TRANSISTOR_CYCLES - 1 + HANDOVER) * TREF
+    with phases("transistor"):
+        tdata = simulate(deck(corner, band, gain, "loop", vcore, first_edge, transistor_stop, folder / "transistor",
+                              handed_over(settled, core["nodes"]), LOOP_SIGNALS, steps=transistor_steps, enables=wake,
+                              clk_cmp_delay=comparator, keep_vctrl=True), folder / "transistor", LOOP_SIGNALS)
+    tinstants, terrors, tfound = run_figures(tdata, vdd, offset_ps, TRANSISTOR_CYCLES, transistors=True)
+    charges = filter_charges(tdata, tinstants, c1, c2)
+    tfound["correction_fc_per_ps"] = f"{correction_slope(terrors[:-1], np.diff(charges)):.4f}"
+    transistor = {"instants": tinstants, "errors": terrors, "data": tdata}
+
+    print(f"gain_code = {gain}")
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl = {vcore:.5f}")
+    print(f"ring_vctrl = {vlock:.5f}")
+    print(f"core_offset_ppm = {(core_ratio - 1) * 1e6:.0f}")
+    print(f"behavioural_error_ppm = {behavioural_error * 1e6:.0f}")
+    print(f"ring_drift_ppm = {lock['drift'] * 1e6:.0f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"ring_vctrl_current_na = {np.interp(vcore, [p[0] for p in lock['at_band']], draws) * 1e9:.2f}")
+    print("\n".join(f"load_{net}_ff = {farads * 1e15:.3f}" for net, farads in loads.items()))
+    print(f"locked_offset_ps = {offset_ps:.3f}")
+    print(f"pump_charge_fc_per_ps = {charge_slope * 1e15:.4f}")
+    print(f"pump_pulse_ps = {np.mean([run['pump_pulse'] for run in held]) * 1e12:.1f}")
+    print(f"held_runs = {len(held)}")
+    print(f"settle_cpu_per_cycle_s = {phases.cpu['settle'] / (settle_stop / TREF):.2f}")
+    print(f"transistor_cpu_per_cycle_s = {phases.cpu['transistor'] / (transistor_stop / TREF):.2f}")
+    print(f"transistor_steps_per_ring_cycle = {transistor_steps}")
+    print(f"rc1_ns = {resistance * c1 * 1e9:.1f}")
+    print("\n".join(f"{name} = {value}" for name, value in (found | tfound).items()))
+    print(phases.lines())
+    columns = [instants, errors] + ([model_ps] if model_ps is not None else [])
+    np.savetxt(folder / "phase_error.txt", np.column_stack(columns),
+               header="instant_s error_ps" + (" model_ps" if model_ps is not None else ""))
+    np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([tinstants, terrors]), header="instant_s error_ps")
+    two_run_plot(folder / "lock_transient.png", settle, transistor, corner.name)
+    if model_failure is not None:
+        raise SystemExit(f"the loop model could not be fitted from the held runs: {model_failure}")
+    if float(tfound["correction_fc_per_ps"]) <= 0:
+        raise SystemExit("the transistor run's filter charge does not follow its phase error with the pump's sign")
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["--whole"]:
+        whole_main()
+    elif len(sys.argv) == 3 and sys.argv[1] == "--transistor-steps":
+        main(transistor_steps=int(sys.argv[2]))
+    elif len(sys.argv) == 1:
+        main()
+    else:
+        raise SystemExit("usage: loop.py [--whole | --transistor-steps N]")

@@ -258,6 +258,44 @@ def read_raw(path):
     return {name.lower(): table[:, 1 + int(index)] for index, name, _ in columns}
 
 
+def last_binary_point(path):
+    """Node voltages at the last time point of an ngspice binary raw file of real data, as {node: volts}.
+
+    The file is read from its end, since a whole run of every node can hold hundreds of megabytes."""
+    with open(path, "rb") as file:
+        head = b""
+        while b"Binary:\n" not in head:
+            chunk = file.read(4096)
+            if not chunk or len(head) > 1 << 22:
+                raise ValueError(f"{path}: no Binary section")
+            head += chunk
+        text, _, _ = head.partition(b"Binary:\n")
+        start = len(text) + len(b"Binary:\n")
+        text = text.decode("ascii", "replace")
+        try:
+            width = int(re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", text)[1])
+            points = int(re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", text)[1])
+            flags = re.search(r"(?m)^Flags:\s*(.*)$", text)[1]
+        except TypeError:
+            raise ValueError(f"{path}: header without variable count, point count or flags") from None
+        if "complex" in flags or "real" not in flags:
+            raise ValueError(f"{path}: flags {flags.strip()!r}, real data are needed")
+        columns = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)\s*$", text.partition("\nVariables:")[2])
+        if [int(index) for index, _, _ in columns] != list(range(width)) or width < 2 or points < 2:
+            raise ValueError(f"{path}: {len(columns)} variables and {points} points listed, the header counts {width}")
+
+        # two last rows, so that time can be seen to rise
+        size = file.seek(0, 2)
+        if size != start + 8 * width * points:
+            raise ValueError(f"{path}: {size - start} bytes of data are not {points} points of {width} vectors")
+        file.seek(start + 8 * width * (points - 2))
+        rows = np.frombuffer(file.read(16 * width), dtype="<f8").reshape(2, width)
+    if not np.all(np.isfinite(rows)) or rows[1, 0] <= rows[0, 0]:
+        raise ValueError(f"{path}: the last point is not finite or its time does not rise")
+    return {name.lower()[2:-1]: float(rows[1, int(index)]) for index, name, _ in columns
+            if name.lower().startswith("v(") and name.endswith(")")}
+
+
 def last_point(path):
     """Node voltages at the last time point of an ngspice ASCII raw file, as {node: volts}."""
     vectors = read_raw(path)

@@ -228,3 +228,114 @@ def test_ring_nodes_renamed_into_the_core():
              "clk_out": 0.6, "vctrl": 0.33, "band6": 0.7, "hold_p": 0.35, "xsampler.inner": 0.1}
     assert loop.core_nodes(nodes) == {"xcore.p3": 0.1, "xcore.tdc0": 0.2, "xcore.xring.cap6_p0": 0.3,
                                       "n.xcore.xring.nstage0n#di": 0.4, "xcore.xoutbuf.middle": 0.5, "clk_out": 0.6}
+
+
+# two-run arrangement
+
+def test_phase_table_of_a_known_sine_starts_at_its_rising_zero():
+    hertz = 4e9
+    t = np.arange(0, 2e-9, 0.2e-12)
+    wave = np.sin(2 * np.pi * hertz * (t - 37e-12))
+    rising = measure.crossings(t, wave, 0.0, "rise")
+    grid, table = loop.phase_table(t, rising, {"p0": wave}, points=64)
+    assert grid[1] == pytest.approx(1 / 64)
+    assert table["p0"] == pytest.approx(np.sin(2 * np.pi * grid), abs=1e-3)
+
+
+def test_phase_table_refuses_crossings_that_do_not_rise():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        loop.phase_table(t, [5e-10, 2e-10], {"p0": t})
+    with pytest.raises(ValueError):
+        loop.phase_table(t, [5e-10], {"p0": t})
+
+
+RING = """.subckt ring vdd vss vctrl band1 band0 p0 p1 p2 p3 p4 p5 p6 p7
+Nstage0n p0 p3 tail vss nmos_rvt l=20n nfin=4
+Nkeep0p p0 p4 vdd vdd pmos_rvt l=20n nfin=2
+Nfoot tail vdd vss vss nmos_rvt l=20n nfin=20
+Ntune1 tail vctrl stack vss nmos_slvt l=20n nfin=30
++ asej=1e-16
+Ntune2 stack vctrl vss vss nmos_slvt l=20n nfin=30
+Nband1_p0 p0 band1 cap1_p0 vss nmos_rvt l=20n nfin=8
+Cw_tail tail vss {cwire}
+Cw_stack stack vss {cwire}
+Cw_cap cap1_p0 vss {cwire}
+Cfixed p0 vss 6f
+.ends ring
+"""
+
+
+def test_ring_input_load_keeps_the_tune_side_and_drives_the_tail():
+    lines, boundary = loop.ring_input_load(RING)
+    assert boundary == ["tail"]
+    names = [line.split()[0] for line in lines]
+    assert names == ["Nring_foot", "Nring_tune1", "Nring_tune2", "Cring_w_tail", "Cring_w_stack"]
+    assert lines[1].startswith("Nring_tune1 ring_tail vctrl ring_stack vss nmos_slvt")
+    assert "asej=1e-16" in lines[1]
+
+
+def test_ring_input_load_refuses_a_ring_without_a_tune_side():
+    only_nodes = "\n".join(line for line in RING.splitlines() if not line.startswith(("Nfoot", "Ntune", "+")))
+    with pytest.raises(SystemExit):
+        loop.ring_input_load(only_nodes)
+    with pytest.raises(SystemExit):
+        loop.ring_input_load(RING.replace(".ends ring", ""))
+
+
+def test_frequency_law_and_its_inverse():
+    volts = np.array([0.30, 0.35, 0.40])
+    hertz = 4e9 + 300e6 * (volts - 0.35) + 200e6 * (volts - 0.35) ** 2
+    law = loop.frequency_law(list(zip(volts, hertz, [0, 0, 0])), 0.35, 1.0 + 100e-6)
+    assert loop.law_frequency(law, 0.35, 0.35) == pytest.approx(4e9 * (1 + 100e-6), rel=1e-9)
+    found = loop.law_vctrl(law, 0.35)
+    assert loop.law_frequency(law, found, 0.35) == pytest.approx(4e9, rel=1e-9)
+    assert found == pytest.approx(0.35 - 4e9 * 100e-6 / 300e6, abs=2e-5)
+
+
+def test_reference_wait_is_within_one_period_and_follows_the_phase_difference():
+    hertz = 4e9
+    assert loop.reference_wait(0.30, 0.10, hertz) == pytest.approx(0.20 / hertz)
+    assert loop.reference_wait(0.10, 0.30, hertz) == pytest.approx(0.80 / hertz)
+    assert loop.reference_wait(0.5, 0.5, hertz) == pytest.approx(0.0)
+
+
+def test_ring_phase_at_end_of_a_known_ring():
+    hertz = 4e9
+    t = np.arange(0, 1.1e-9, 0.1e-12)
+    ring = np.sin(2 * np.pi * hertz * t + 0.3)
+    phase = loop.ring_phase_at_end(t, ring, -ring, hertz)
+    assert phase == pytest.approx((hertz * t[-1] + 0.3 / (2 * np.pi)) % 1.0, abs=1e-3)
+
+
+def test_correction_slope_reads_sign_and_size_both_ways():
+    errors = np.array([3.0, -1.0, 2.0, 0.5, -2.5])
+    assert loop.correction_slope(errors, 0.1 * errors + 0.02) == pytest.approx(0.1)
+    assert loop.correction_slope(errors, -0.2 * errors) == pytest.approx(-0.2)
+    with pytest.raises(ValueError):
+        loop.correction_slope([1.0, 1.0, 1.0], [0.1, 0.2, 0.3])
+    with pytest.raises(ValueError):
+        loop.correction_slope([1.0, 2.0], [0.1, 0.2])
+
+
+def test_filter_charges_weigh_zero_by_c1_and_vctrl_by_c2():
+    t = np.linspace(0, 10e-9, 1001)
+    data = {"time": t, "zero": np.full_like(t, 0.30), "vctrl": np.full_like(t, 0.40)}
+    charges = loop.filter_charges(data, [5e-9], 9.4e-12, 0.24e-12)
+    assert charges == pytest.approx([(9.4e-12 * 0.30 + 0.24e-12 * 0.40) * 1e15])
+
+
+def test_hand_over_takes_shared_blocks_from_the_settling_run_and_the_ring_side_from_the_core():
+    settled = {"xcore.vctrl": 0.36, "xcore.xpump.n1": 0.2, "xcore.ring_phase": 0.4, "xcore.ring_tail": 0.05,
+               "xcore.p0": 0.7, "xcore.xtaps.spare1": 0.1, "n.xcore.xpump.nin#d": 0.3}
+    core = {"xcore.vctrl": 0.35, "xcore.xring.tail": 0.06, "xcore.p0": 0.1, "xcore.tdc4": 0.6, "xcore.xtaps.spare1": 0.5,
+            "count3": 0.7, "clk_out": 0.0, "xcore.xpump.n1": 0.9, "n.xcore.xcounter.m#s": 0.2}
+    start = loop.handed_over(settled, core)
+    assert start == {"xcore.vctrl": 0.36, "xcore.xpump.n1": 0.2, "n.xcore.xpump.nin#d": 0.3, "xcore.xring.tail": 0.06,
+                     "xcore.p0": 0.1, "xcore.tdc4": 0.6, "xcore.xtaps.spare1": 0.5, "count3": 0.7, "clk_out": 0.0,
+                     "n.xcore.xcounter.m#s": 0.2}
+
+
+def test_chosen_gain_refuses_an_unknown_corner():
+    with pytest.raises(SystemExit):
+        loop.chosen_gain("nokit")

@@ -360,3 +360,35 @@ def test_exponential_tail_of_known_decay(asymptote, tau):
 def test_exponential_tail_of_a_growing_or_short_run_raises(errors):
     with pytest.raises(ValueError):
         exponential_tail(4e-9 * np.arange(len(errors)), errors)
+
+
+def binary_raw(path, rows, names=("time", "v(in)", "v(out)", "i(v1)"), points=None, cut=0):
+    header = ["Title: divider", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    data = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data[:len(data) - cut])
+    return path
+
+
+def test_last_binary_point_reads_the_final_row():
+    from pll.measure import last_binary_point
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        path = binary_raw(Path(folder) / "run.raw", [[0, 0.7, 0.0, -1e-4], [1e-12, 0.7, 0.2, -3e-4],
+                                                     [2e-12, 0.7, 0.35, -3.5e-4]])
+        assert last_binary_point(path) == pytest.approx({"in": 0.7, "out": 0.35})
+
+
+def test_last_binary_point_refuses_short_data_and_missing_sections(tmp_path):
+    from pll.measure import last_binary_point
+    rows = [[0, 0.7, 0.0, 0.0], [1e-12, 0.7, 0.2, 0.0]]
+    with pytest.raises(ValueError):
+        last_binary_point(binary_raw(tmp_path / "cut.raw", rows, cut=8))
+    with pytest.raises(ValueError):
+        last_binary_point(binary_raw(tmp_path / "count.raw", rows, points=3))
+    with pytest.raises(ValueError):
+        last_binary_point(binary_raw(tmp_path / "stalled.raw", [[1e-12, 0.7, 0.2, 0.0], [1e-12, 0.7, 0.3, 0.0]]))
+    (tmp_path / "ascii.raw").write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(ValueError):
+        last_binary_point(tmp_path / "ascii.raw")
