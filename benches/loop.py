@@ -50,7 +50,7 @@ PHASE_POINTS = 6
 # state; both stop three quarters into a reference period, where every block is quiet. At 50 and 60 steps a ring
 # cycle the behavioural runs stop with timestep too small at the comparator's clock and the reference edges
 SETTLE_CYCLES = 40
-SETTLE_STEPS = 75
+SETTLE_STEPS = 100
 TRANSISTOR_CYCLES = 24
 TRANSISTOR_STEPS = 200
 HANDOVER = 0.75
