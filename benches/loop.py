@@ -55,6 +55,13 @@ TRANSISTOR_CYCLES = 24
 TRANSISTOR_STEPS = 200
 HANDOVER = 0.75
 BEHAVIOURAL_LEAD = 1.5e-9
+
+# the behavioural core's quiet current into vctrl settles over about 8 ns from the power-up's state (500 to
+# 118 nA at tt), so a first run with vctrl held settles it for four reference cycles, and the held runs and the
+# settling run start from its end, 0.6 of a period past an edge, where the reference has fallen; the held runs
+# take the charge over a whole reference period, so that the quiet current counts as it does in the loop
+PRESETTLE_CYCLES = 4
+PRESETTLE_END = 0.6
 CORE_RECORD = 1.2e-9
 
 # one lock-check wake-up of the flops and counter inside the hold window, as pll_ctrl raises the enables for
@@ -66,6 +73,8 @@ HELD_LENGTH = 0.65 * TREF
 # the charge of a cycle runs from just before the track pulse; the first nanosecond of a run is kept out of it,
 # since inner nodes settling there carry charge through the held source
 CHARGE_FROM = 0.25e-9
+FULL_WINDOW = TREF - CHARGE_FROM
+FULL_LENGTH = 1.05 * TREF
 CHARGE_WINDOW = 0.5 * TREF
 QUIET_START = 1e-9
 NARROW_PS = 6.0
@@ -451,15 +460,17 @@ def operating_point(corner, band, gain, vctrl, folder):
     return state
 
 
-def held_run(corner, band, gain, vctrl, state, shift, folder, core=None, lead=LEAD, steps=STEPS_PER_RING_CYCLE):
-    """Timing error at the first sampling instant, the pump's charge over that cycle, the ring frequency, and the
-    pump pulse's delay and length, with vctrl and zero held."""
-    stop = lead + shift + HELD_LENGTH
+def held_run(corner, band, gain, vctrl, state, shift, folder, core=None, lead=LEAD, steps=STEPS_PER_RING_CYCLE,
+             window=CHARGE_WINDOW, length=HELD_LENGTH, comparator=None):
+    """Timing error at the first sampling instant, the charge into vctrl over that cycle (from CHARGE_FROM before
+    the instant to `window` after it), the ring frequency, and the pump pulse's delay and length, with vctrl and
+    zero held. `comparator` moves the comparator's clock."""
+    stop = lead + shift + length
     data = simulate(deck(corner, band, gain, "held", vctrl, lead + shift, stop, folder, state, HELD_SIGNALS, core=core,
-                         steps=steps), folder, HELD_SIGNALS)
+                         steps=steps, clk_cmp_delay=comparator), folder, HELD_SIGNALS)
     t = data["time"]
     instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], corner.vdd, 0.0)
-    if len(instants) == 0 or instants[0] + CHARGE_WINDOW > t[-1] or instants[0] - CHARGE_FROM < QUIET_START:
+    if len(instants) == 0 or instants[0] + window > t[-1] or instants[0] - CHARGE_FROM < QUIET_START:
         raise SystemExit(f"no sampling instant in the held run {folder} with a whole pump cycle about it")
     # the ring in the core settles from its start for 1.5 ns at tt and 4 ns at ff, so its frequency is taken
     # over the run's last periods only
@@ -472,7 +483,7 @@ def held_run(corner, band, gain, vctrl, state, shift, folder, core=None, lead=LE
     if len(starts) == 0 or not np.any(ends > starts[0]):
         raise SystemExit(f"no pump pulse after the sampling instant in {folder}")
     return {"shift": shift, "error_ps": float(errors[0]), "vctrl": vctrl,
-            "charge": window_charge(data, instants[0] - CHARGE_FROM, instants[0] + CHARGE_WINDOW),
+            "charge": window_charge(data, instants[0] - CHARGE_FROM, instants[0] + window),
             "hertz": (len(rising) - 1) / (rising[-1] - rising[0]),
             "pump_delay": starts[0] - instants[0], "pump_pulse": ends[ends > starts[0]][0] - starts[0]}
 
@@ -1043,6 +1054,22 @@ def core_run(corner, band, gain, vctrl, state, folder):
     return {"hertz": hertz, "nodes": nodes, "phase_at_end": ring_phase_at_end(t, data["ring_p"], data["ring_n"], hertz)}
 
 
+def presettle(corner, band, gain, vctrl, state, core, folder):
+    """The behavioural core run for PRESETTLE_CYCLES reference cycles with vctrl held, and its state at the end
+    with the ring's phase carried to the next run's start."""
+    stop = BEHAVIOURAL_LEAD + (PRESETTLE_CYCLES - 1 + PRESETTLE_END) * TREF
+    signals = {"track": "v(xcore.track)"}
+    simulate(deck(corner, band, gain, "held", vctrl, BEHAVIOURAL_LEAD, stop, folder, state, signals, core=core,
+                  steps=SETTLE_STEPS, final="final.raw"), folder, signals)
+    final = Path(folder) / "final.raw"
+    nodes = measure.last_binary_point(final)
+    final.unlink()
+    found = {node: volts for node, volts in nodes.items() if node.startswith(("xcore.", "n.xcore."))
+             and node not in {f"xcore.{net}" for net in RING_NODES} and re.fullmatch(r"[\w.#]+", node)}
+    found["xcore.ring_phase"] = (TARGET * stop + nodes["xcore.ring_phase"]) % 1.0
+    return found
+
+
 def law_frequency(law, vctrl, vlock):
     return float(np.polyval(law[::-1], vctrl - vlock))
 
@@ -1144,6 +1171,12 @@ def main(transistor_steps=TRANSISTOR_STEPS):
     side = ThreadPoolExecutor(1)
     core_future = side.submit(core_run, corner, band, gain, vlock, state, folder / "core")
 
+    # the behavioural core's quiet currents settled with vctrl held
+    with phases("presettle"):
+        start = presettle(corner, band, gain, vheld, start, held_core, folder / "presettle")
+    lead = (1 - PRESETTLE_END) * TREF
+    never = FULL_LENGTH + TREF
+
     # locked phase from held runs of the behavioural core
     held = []
 
@@ -1157,7 +1190,8 @@ def main(transistor_steps=TRANSISTOR_STEPS):
         names = [folder / "phase" / f"run{len(held) + k}" for k in range(len(targets))]
         with ThreadPoolExecutor(len(targets)) as pool:
             found = list(pool.map(lambda job: held_run(corner, band, gain, vheld, start, *job, core=held_core,
-                                                       lead=BEHAVIOURAL_LEAD, steps=SETTLE_STEPS), zip(shifts, names)))
+                                                       lead=lead, steps=SETTLE_STEPS, window=FULL_WINDOW,
+                                                       length=FULL_LENGTH, comparator=never), zip(shifts, names)))
         held.extend(found)
         return [(run["error_ps"], run["charge"]) for run in found]
 
@@ -1190,7 +1224,7 @@ def main(transistor_steps=TRANSISTOR_STEPS):
     # settling run on the behavioural core from the phase step
     base = min(final, key=lambda run: abs(run["error_ps"] - offset_ps))
     shift = reference_shift(base["shift"], base["error_ps"], offset_ps + STEP_PS)
-    ref_delay = BEHAVIOURAL_LEAD + shift
+    ref_delay = lead + shift
     settle_stop = ref_delay + (SETTLE_CYCLES + HANDOVER) * TREF
     with phases("settle"):
         data = simulate(deck(corner, band, gain, "loop", vcore, ref_delay, settle_stop, folder / "settle", start,
