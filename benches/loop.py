@@ -54,6 +54,7 @@ SETTLE_STEPS = 100
 TRANSISTOR_CYCLES = 24
 TRANSISTOR_STEPS = 200
 HANDOVER = 0.75
+RESTART_LEAD = 4e-9
 BEHAVIOURAL_LEAD = 1.5e-9
 
 # the behavioural core's quiet current into vctrl settles over about 8 ns from the power-up's state (500 to
@@ -612,8 +613,10 @@ def fitted_plant(corner, lock, vlock, held, points, period_ps, gain=GAIN, kvco=N
     tuning = TARGET + kvco * (volts - vlock)
 
     grid, charges = charge_curve(points, period_ps)
+    provisional = provisional_plant(corner.name)
     return dataclasses.replace(
-        provisional_plant(corner.name), origin=f"loop bench held runs at {corner.name}",
+        provisional, origin=f"loop bench held runs at {corner.name}",
+        gain_ratios=np.asarray(provisional.gain_ratios) / provisional.gain_ratios[gain],
         band_codes=codes, band_frequencies=band_hertz,
         tuning_band=lock["band"], tuning_vctrl=volts, tuning_frequencies=tuning,
         charge_code=gain, charge_period=period_ps * 1e-12, charge_errors=grid * 1e-12, charges=charges,
@@ -1070,6 +1073,14 @@ def presettle(corner, band, gain, vctrl, state, core, folder):
     return found
 
 
+def restart_phase(corner, band, gain, vctrl, state, folder, hertz):
+    """Phase of the whole core's ring RESTART_LEAD after a start from `state`, with no reference edge yet."""
+    signals = {"ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)"}
+    data = simulate(deck(corner, band, gain, "loop", vctrl, RESTART_LEAD + TREF, RESTART_LEAD, folder, state, signals,
+                         keep_vctrl=True, clk_cmp_delay=RESTART_LEAD + TREF), folder, signals)
+    return ring_phase_at_end(data["time"], data["ring_p"], data["ring_n"], hertz)
+
+
 def law_frequency(law, vctrl, vlock):
     return float(np.polyval(law[::-1], vctrl - vlock))
 
@@ -1240,16 +1251,22 @@ def main(transistor_steps=TRANSISTOR_STEPS):
         found["step_agreement_pct"] = f"{step_agreement_pct(model_ps, errors):.2f}"
     settle = {"instants": instants, "errors": errors, "model": model_ps, "data": data, "end": settle_stop}
 
-    # transistor run from the settling run's final state, the ring side from the core's own run
-    settled_phase = (TARGET * settle_stop + settled["xcore.ring_phase"]) % 1.0
-    first_edge = (1 - HANDOVER) * TREF + reference_wait(settled_phase, core["phase_at_end"], core["hertz"])
+    # transistor run from the settling run's final state, the ring side from the core's own run; the ring
+    # restarted from a stored state loses tens of ps over its first periods, so a probe run of the same start
+    # finds its phase after RESTART_LEAD, and the first reference edge meets the ring where the settling run's
+    # next edge would have
+    handed = handed_over(settled, core["nodes"])
+    with phases("probe"):
+        probe = restart_phase(corner, band, gain, vcore, handed, folder / "probe", core["hertz"])
+    settled_phase = (TARGET * settle_stop + settled["xcore.ring_phase"] + (1 - HANDOVER) * TREF * TARGET) % 1.0
+    first_edge = RESTART_LEAD + reference_wait(settled_phase, probe, core["hertz"])
     edges_before = SETTLE_CYCLES + 1
     comparator = first_edge + 1e-9 + ((16 - edges_before % 16) % 16) * TREF
     wake = tuple(first_edge + edge * TREF + WAKE_AFTER for edge in WAKE_EDGES)
     transistor_stop = first_edge + (TRANSISTOR_CYCLES - 1 + HANDOVER) * TREF
     with phases("transistor"):
         tdata = simulate(deck(corner, band, gain, "loop", vcore, first_edge, transistor_stop, folder / "transistor",
-                              handed_over(settled, core["nodes"]), LOOP_SIGNALS, steps=transistor_steps, enables=wake,
+                              handed, LOOP_SIGNALS, steps=transistor_steps, enables=wake,
                               clk_cmp_delay=comparator, keep_vctrl=True), folder / "transistor", LOOP_SIGNALS)
     tinstants, terrors, tfound = run_figures(tdata, vdd, offset_ps, TRANSISTOR_CYCLES, transistors=True)
     charges = filter_charges(tdata, tinstants, c1, c2)
