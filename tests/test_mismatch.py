@@ -31,7 +31,7 @@ def test_same_seed_same_text_and_different_seeds_differ():
 def test_every_device_gets_exactly_one_value():
     text = mismatch.apply(CELL, 1)
     found = mismatch.offsets(text)
-    assert list(found) == ["Ninp", "Ninn", "Mload_p"] == mismatch.devices(CELL)
+    assert list(found) == ["pair.Ninp", "pair.Ninn", "pair.Mload_p"] == mismatch.devices(CELL)
     assert text.count("delvtrand") == 3
     # continuation lines keep their place, the value goes on the last one
     assert "+ nfin=1 delvtrand=" in text
@@ -69,6 +69,112 @@ def test_sigma_zero_changes_nothing():
 def test_garbled_netlist_fails(garbled):
     with pytest.raises(mismatch.NetlistError):
         mismatch.apply(CELL + garbled, 1)
+
+
+HIERARCHY = """.subckt flop vdd vss d q
+Nup q d vdd vdd pmos_rvt l=20n nfin=1
+Ndown q d vss vss nmos_rvt l=20n nfin=1
+.ends flop
+.subckt counter vdd vss a b
+Nenable b a vss vss nmos_rvt l=20n nfin=2
+Xfirst vdd vss a m1 flop
+Xsecond vdd vss m1 m2
++ flop
+Xthird vdd vss m2 b flop
+.ends counter
+.subckt core vdd vss a b
+Xlow vdd vss a mid counter
+Xhigh vdd vss mid b counter
+.ends core
+"""
+
+
+def placements(text):
+    """The subcircuit that each X line names, by the definition that holds it and the line's own name."""
+    found, inside = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = fields[1]
+        elif fields and fields[0][0] in "Xx":
+            found[f"{inside}.{fields[0]}"] = fields[-1]
+    return found
+
+
+def test_every_placement_of_a_subcircuit_gets_its_own_draw():
+    import numpy as np
+
+    text = mismatch.apply(HIERARCHY, 4)
+    placed = placements(text)
+
+    # core places counter twice, so counter has two copies beside its definition, and flop nine
+    counters = [placed["core.Xlow"], placed["core.Xhigh"]]
+    assert len(set(counters)) == 2 and "counter" not in counters
+    flops = [placed[f"{counter}.{name}"] for counter in counters for name in ("Xfirst", "Xsecond", "Xthird")]
+    assert len(set(flops)) == 6 and "flop" not in flops
+
+    found = mismatch.offsets(text)
+    ups = [found[f"{flop}.Nup"] for flop in flops]
+    downs = [found[f"{flop}.Ndown"] for flop in flops]
+    assert len(set(ups)) == 6 and len(set(downs)) == 6
+    assert found[f"{counters[0]}.Nenable"] != found[f"{counters[1]}.Nenable"]
+
+    # one draw a device of every body, in the order the bodies are written
+    assert len(found) == 10 * 2 + 3 * 1 + 0
+    assert list(found.values()) == pytest.approx(list(np.random.default_rng(4).normal(0.0, 0.015, 23)), rel=1e-5)
+    assert text == mismatch.apply(HIERARCHY, 4)
+
+
+def test_a_netlist_with_no_repeated_placement_keeps_its_definitions():
+    once = ".subckt top vdd vss a b\nXonly vdd vss a b flop\n.ends top\n" + HIERARCHY.split(".subckt counter")[0]
+    text = mismatch.apply(once, 2)
+    assert placements(text) == {"top.Xonly": "flop"}
+    assert list(mismatch.offsets(text)) == ["flop.Nup", "flop.Ndown"]
+
+
+@pytest.mark.parametrize("garbled", [".subckt open a b\nN1 a b a a nmos_rvt l=20n\n",
+                                     ".ends stray\n",
+                                     ".subckt outer a\n.subckt inner a\n.ends inner\n.ends outer\n",
+                                     ".subckt loop a\nXself a loop\n.ends loop\n",
+                                     ".subckt flop a\n.ends flop\n"])
+def test_garbled_hierarchy_fails(garbled):
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.apply(HIERARCHY + garbled, 1)
+
+
+def test_copies_run_in_ngspice_with_their_own_offsets(tmp_path):
+    # two placements of one single-device cell carry different currents once drawn, and equal ones without
+    cell = """.subckt leg d g
+N0 d g 0 0 nmos_rvt l=20n nfin=1
+.ends leg
+.subckt pair d1 d2 g
+Xone d1 g leg
+Xtwo d2 g leg
+.ends pair
+"""
+    drawn = mismatch.apply(cell, 3)
+    assert len(set(placements(drawn).values())) == 2
+    results = {}
+    for name, netlist in (("plain", cell), ("drawn", drawn)):
+        deck = f""".title copies
+.include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/7nm_TT.pm
+{netlist}
+Vd1 d1 0 0.7
+Vd2 d2 0 0.7
+Vg g 0 0.3
+X1 d1 d2 g pair
+.control
+op
+let one = -i(vd1)
+let two = -i(vd2)
+echo one = $&one
+echo two = $&two
+.endc
+.end
+"""
+        results[name] = ngspice.measures(ngspice.run(deck, tmp_path / name, "copies"))
+    assert results["plain"]["one"] == results["plain"]["two"]
+    assert abs(results["drawn"]["one"] / results["drawn"]["two"] - 1) > 0.02
 
 
 def test_delvtrand_moves_the_kit_threshold(tmp_path):
