@@ -25,10 +25,20 @@ REFERENCE_DELAY = {14: 2.500e-9, 15: 2.561e-9, 16: 2.627e-9, 17: 2.693e-9, 18: 2
 LEAD = 0.3e-9
 POWER_UP = 30e-9
 
-# steps a ring cycle at the fastest target, the same step at every ratio; at 50 steps (5 ps) the solver
-# stopped on ref_in within the first 0.3 ns at tt, and at 100 steps of a 3.5 GHz cycle (2.9 ps) at ff
+# steps a cycle of the fastest ring that the run meets, band 0 at the corner, found by a short probe run;
+# 100 put the band-0 frequency within 0.05% of its value at 200 (finder-step-convergence)
 STEPS_PER_RING_CYCLE = 100
 CYCLE_LIMIT = 12
+
+# a finder run fails when its own band-0 ring got fewer steps a cycle than this share of the aim
+LEAST_DENSITY = 0.98
+
+# band-0 probe: the core as the logic holds it in reset, the ring let go from its pattern and read from
+# 0.5 ns; at 4.4 ps it stopped with "timestep too small" at tt, so it keeps 100 steps of a 4.5 GHz cycle
+PROBE_STEP = 1 / (4.5e9 * 100)
+PROBE_FROM = 0.5e-9
+PROBE_UNTIL = 2.2e-9
+PROBE_PERIODS = 6
 
 # fine control held by the power-up run at the level of the preset source
 PRESET_SHARE = 0.5
@@ -125,14 +135,40 @@ def ring_frequency(t, ring_p, ring_n, start, periods):
     return periods / (rising[-1] - rising[0]), float(rising[0]), float(rising[-1])
 
 
-def window_frequency(t, ring_p, ring_n, start):
-    """Mean frequency over every whole ring period from the first rising zero crossing of p - n after start."""
+def window_frequency(t, ring_p, ring_n, start, stop=None, least=CHECK_PERIODS):
+    """Mean frequency over every whole ring period between start and stop (the run's end without one),
+    from rising zero crossings of p - n."""
     rising = measure.crossings(t, np.asarray(ring_p) - np.asarray(ring_n), 0.0, "rise")
-    rising = rising[rising >= start]
-    if len(rising) < CHECK_PERIODS + 1:
+    rising = rising[(rising >= start) & (rising <= (t[-1] if stop is None else stop))]
+    if len(rising) < least + 1:
         raise FinderError(f"{max(len(rising) - 1, 0)} ring periods after {start * 1e9:.3f} ns, "
-                          f"at least {CHECK_PERIODS} are needed")
+                          f"at least {least} are needed")
     return (len(rising) - 1) / (rising[-1] - rising[0]), len(rising) - 1
+
+
+def band_leaves_zero(t, band_bits, vdd, release):
+    """The first instant after reset release at which any band bit rises, the end of the run at band 0."""
+    rises = [measure.crossings(t, values, vdd / 2, "rise") for values in band_bits]
+    rises = [instant for found in rises for instant in found if instant > release]
+    if not rises:
+        raise FinderError("the band never leaves 0 after reset release")
+    return float(min(rises))
+
+
+def step_for(hertz, steps):
+    if not hertz > 0 or not steps > 0:
+        raise FinderError(f"no step for {steps} steps a cycle of {hertz} Hz")
+    return 1 / (hertz * steps)
+
+
+def density(data, vdd, step):
+    """The ring's frequency at band 0 from the probe's start of reading to the first band write of the run,
+    its periods, and the steps that each of its cycles got."""
+    t = data["time"]
+    release = reset_release(t, data["rst_n"], vdd)
+    leaves = band_leaves_zero(t, [data[f"band{k}"] for k in range(7)], vdd, release)
+    hertz, periods = window_frequency(t, data["ring_p"], data["ring_n"], PROBE_FROM, leaves)
+    return hertz, periods, 1 / (hertz * step)
 
 
 def band_error_pct(hertz, target):
@@ -242,13 +278,53 @@ def power_up(corner, folder):
     """Every node of the finder core at the end of its power-up, the ring's inner nodes included, so that the
     ring starts from its own state rather than from 0 V. The ring's nodes themselves start from the pattern."""
     folder = Path(folder)
-    ngspice.run(power_up_deck(corner, core_file(folder, corner)), folder, "start")
+    _, cpu = ngspice.run_timed(power_up_deck(corner, core_file(folder, corner)), folder, "start")
     state = {node: volts for node, volts in measure.last_point(folder / "start.raw").items()
              if (re.fullmatch(r"(n\.)?xcore\.[\w.#]+", node) and not re.fullmatch(r"xcore\.p\d", node))
              or re.fullmatch(r"ref_clk|clk_out|phase\d|count\d", node)}
     if "xcore.vctrl" not in state or not any(node.startswith("xcore.xring.") for node in state):
         raise FinderError(f"the power-up run in {folder} gave no vctrl or no inner node of the ring")
-    return state
+    return state, cpu
+
+
+def probe_deck(corner, core, state):
+    """The core at band 0 with the logic's reset levels held, started from its power-up with the ring let go."""
+    vdd = corner.vdd
+    tied = "\n".join(f"R{net} {'highsrc' if net in RESET_LEVELS else 'lowsrc'} {net} 1k" for net in DRIVEN)
+    start = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in state.items())
+    pattern = " ".join(f"v(xcore.p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
+    return f"""pll frequency finder band-0 probe
+.include {corner.header}
+.include {corner.netlist}
+.include {core}
+.options method=trap xmu=0.49
+
+Vsupply vdd 0 {vdd}
+Vhigh highsrc 0 {vdd}
+Vlow lowsrc 0 0
+Rref lowsrc ref_in 50
+{tied}
+
+{CORE_INSTANCE}
+Cspine clk_out 0 100f
+
+{start}
+.ic {pattern}
+.control
+tran {PROBE_STEP:.4g} {PROBE_UNTIL:.6g} 0 {PROBE_STEP:.4g}
+wrdata probe.dat v(xcore.p0) v(xcore.p4)
+.endc
+.end
+"""
+
+
+def probe(corner, folder, state):
+    """The ring's frequency at band 0 on the held core, and the probe's CPU seconds."""
+    folder = Path(folder)
+    _, cpu = ngspice.run_timed(probe_deck(corner, core_file(folder), state), folder, "probe")
+    data = measure.read_wrdata(folder / "probe.dat", ["ring_p", "ring_n"])
+    hertz, _ = window_frequency(data["time"], data["ring_p"], data["ring_n"], PROBE_FROM, least=PROBE_PERIODS)
+    return hertz, cpu
 
 
 def build_logic(ratio, folder):
@@ -277,9 +353,8 @@ def stop_time(ref_delay):
     return release_time(ref_delay) + (CYCLE_LIMIT - 0.5) * TREF + WRITE_LATENCY + AFTER_WRITE
 
 
-def deck(corner, ratio, ref_delay, image, core, state, stop, steps):
+def deck(corner, ratio, ref_delay, image, core, state, stop, step):
     vdd = corner.vdd
-    step = 1 / (max(RATIOS) * FREF) / steps
     release = release_time(ref_delay)
     start = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in state.items())
     levels = " ".join(f"v({net})={vdd} v({net}_logic)=0" if net in RESET_LEVELS else
@@ -347,36 +422,47 @@ Cspine clk_out 0 100f
 * the run starts from an operating point held at these levels, not from them with uic, since the kit's
 * devices have inner nodes that .ic cannot reach, and at 0 V they kick every node at t = 0
 .control
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
 wrdata run.dat {' '.join(SIGNALS.values())}
 .endc
 .end
 """
 
 
-def simulate(corner, ratio, folder, stop, steps, state=None):
-    """The run's vectors and log, the core started from its own power-up with the ring held still at band 0."""
+def simulate(corner, ratio, folder, stop, steps):
+    """The run's vectors and log, the core started from its own power-up with the ring held still at band 0,
+    and the step taken from the ring's frequency at band 0 in a probe from that power-up."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = build_logic(ratio, folder)
-    if state is None:
-        state = power_up(corner, folder / "start")
-    text = deck(corner, ratio, REFERENCE_DELAY[ratio], image, core_file(folder), state, stop, steps)
-    log = ngspice.run(text, folder, "finder", timeout=4 * 3600)
-    return measure.read_wrdata(folder / "run.dat", list(SIGNALS)), log
+    state, cpu_power_up = power_up(corner, folder / "start")
+    probed, cpu_probe = probe(corner, folder / "probe", state)
+    step = step_for(probed, steps)
+    text = deck(corner, ratio, REFERENCE_DELAY[ratio], image, core_file(folder), state, stop, step)
+    log, cpu_run = ngspice.run_timed(text, folder, "finder", timeout=4 * 3600)
+    costs = {"power_up": cpu_power_up, "probe": cpu_probe, "run": cpu_run}
+    return measure.read_wrdata(folder / "run.dat", list(SIGNALS)), log, {"step": step, "probe_hz": probed, "cpu": costs}
 
 
-def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE, state=None):
+def run(corner, ratio, folder, steps=STEPS_PER_RING_CYCLE):
     """One finder run: its figures and its log. The core starts from its own power-up with the ring held still
     at band 0, since it has no operating point of its own and a start from 0 V stops the solver."""
-    data, log = simulate(corner, ratio, folder, stop_time(REFERENCE_DELAY[ratio]), steps, state)
-    return figures(data, corner.vdd, ratio, log), log
+    data, log, taken = simulate(corner, ratio, folder, stop_time(REFERENCE_DELAY[ratio]), steps)
+    found = figures(data, corner.vdd, ratio, log)
+    hertz, _, per_cycle = density(data, corner.vdd, taken["step"])
+    if per_cycle < LEAST_DENSITY * steps:
+        raise FinderError(f"the ring ran {hertz / 1e9:.4f} GHz at band 0 against {taken['probe_hz'] / 1e9:.4f} GHz "
+                          f"in the probe, so it got {per_cycle:.1f} steps a cycle against {steps}")
+    found.update(step_ps=1e12 * taken["step"], probe_ghz=taken["probe_hz"] / 1e9, band0_ghz=hertz / 1e9,
+                 steps_per_cycle=per_cycle, cpu=taken["cpu"])
+    return found, log
 
 
 def early_run(corner, ratio, folder, steps, until):
-    """The ring's frequency at band 0 over the start of a finder run cut short at `until`, and its periods."""
-    data, _ = simulate(corner, ratio, folder, until, steps)
-    return window_frequency(data["time"], data["ring_p"], data["ring_n"], CHECK_FROM)
+    """The ring's frequency at band 0 over the start of a finder run cut short at `until`, its periods and the step."""
+    data, _, taken = simulate(corner, ratio, folder, until, steps)
+    hertz, periods = window_frequency(data["time"], data["ring_p"], data["ring_n"], CHECK_FROM)
+    return hertz, periods, taken
 
 
 def ratio_of_run():
@@ -408,7 +494,12 @@ def report(found):
         f"read_to_ns = {found['read_to_ns']:.3f}",
         f"vctrl_preset_mv = {found['vctrl_preset_mv']:.1f}",
         f"vctrl_read_mv = {found['vctrl_read_mv']:.1f}",
-        f"vctrl_swing_mv = {found['vctrl_swing_mv']:.1f}"])
+        f"vctrl_swing_mv = {found['vctrl_swing_mv']:.1f}",
+        f"step_ps = {found['step_ps']:.4f}",
+        f"probe_ghz = {found['probe_ghz']:.5f}",
+        f"band0_ghz = {found['band0_ghz']:.5f}",
+        f"steps_per_cycle = {found['steps_per_cycle']:.1f}",
+        *(f"cpu_{name}_s = {seconds:.0f}" for name, seconds in found["cpu"].items())])
 
 
 def main():
@@ -416,7 +507,7 @@ def main():
     ratio = ratio_of_run()
     phases = Phases()
     parser = argparse.ArgumentParser(description="Frequency finder on the transistor core at the ratio in SIGNOFF_RATIO.")
-    parser.add_argument("--steps", type=int, default=STEPS_PER_RING_CYCLE, help="time steps a ring cycle at the fastest target")
+    parser.add_argument("--steps", type=int, default=STEPS_PER_RING_CYCLE, help="time steps a cycle of the ring at band 0")
     parser.add_argument("--until", type=float, help="end the run at this many ns and print the ring's frequency at band 0 "
                                                     "from 2 ns, for the step convergence check")
     arguments = parser.parse_args()
@@ -424,12 +515,15 @@ def main():
     if arguments.until is not None:
         with phases("early"):
             try:
-                hertz, periods = early_run(corner, ratio, corner.folder / f"m{ratio}_s{steps}", steps, arguments.until * 1e-9)
+                hertz, periods, taken = early_run(corner, ratio, corner.folder / f"m{ratio}_s{steps}", steps,
+                                                  arguments.until * 1e-9)
             except (FinderError, ValueError, ngspice.SimulationError) as failure:
                 raise SystemExit(f"finder start at ratio {ratio}: {failure}") from None
-        print(f"step_ps = {1e12 / (max(RATIOS) * FREF) / steps:.3f}")
+        print(f"step_ps = {1e12 * taken['step']:.4f}")
+        print(f"probe_ghz = {taken['probe_hz'] / 1e9:.5f}")
         print(f"band0_ghz = {hertz / 1e9:.6f}")
         print(f"band0_periods = {periods}")
+        print("\n".join(f"cpu_{name}_s = {seconds:.0f}" for name, seconds in taken["cpu"].items()))
         print(phases.lines())
         return
     with phases("finder"):
@@ -438,7 +532,6 @@ def main():
         except (FinderError, ValueError, ngspice.SimulationError) as failure:
             raise SystemExit(f"finder at ratio {ratio}: {failure}") from None
     print(f"ratio = {ratio}")
-    print(f"step_ps = {1e12 / (max(RATIOS) * FREF) / steps:.3f}")
     print(report(found))
     print(phases.lines())
 

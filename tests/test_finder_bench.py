@@ -165,7 +165,8 @@ def test_worst_seed_in_both_orders():
 
 
 def test_seeds_take_the_ratios_in_turn():
-    assert [finder_mismatch.ratio_of(seed) for seed in finder_mismatch.SEEDS] == [14, 15, 16, 17, 18, 14, 15, 16]
+    assert [finder_mismatch.ratio_of(seed) for seed in finder_mismatch.SEEDS] == [14, 15, 16, 17, 18]
+    assert finder_mismatch.WORKERS <= 3
 
 
 def test_reset_is_let_go_between_reference_edges_after_the_lead():
@@ -244,9 +245,9 @@ def test_power_up_holds_the_reset_levels(tmp_path):
 
 def test_run_deck_starts_from_a_held_operating_point(tmp_path):
     text = finder.deck(CORNER, 16, finder.REFERENCE_DELAY[16], tmp_path / "logic.vvp", tmp_path / "core.spice",
-                       {"xcore.vctrl": 0.35}, 50e-9, finder.STEPS_PER_RING_CYCLE)
+                       {"xcore.vctrl": 0.35}, 50e-9, 1.49e-12)
     tran = [line for line in text.splitlines() if line.startswith("tran ")]
-    assert len(tran) == 1 and "uic" not in tran[0]
+    assert tran == ["tran 1.49e-12 5e-08 0 1.49e-12"]
     assert ".ic v(xcore.vctrl)=0.35" in text
     assert "Rabove lowsrc above 1k" in text and "Rbelow lowsrc below 1k" in text
     for net in finder.FLAGS:
@@ -267,3 +268,99 @@ def test_window_frequency_takes_every_whole_period_after_its_start():
     assert hertz == pytest.approx(6e9, rel=1e-5)
     with pytest.raises(finder.FinderError, match="ring periods"):
         finder.window_frequency(t, p, VDD - p, 5e-9)
+
+
+def test_step_is_a_hundredth_of_the_ring_period():
+    assert finder.step_for(6.71e9, 100) == pytest.approx(1.4903e-12, rel=1e-4)
+    assert finder.step_for(9.45e9, 200) == pytest.approx(0.5291e-12, rel=1e-3)
+    for hertz, steps in ((0.0, 100), (float("nan"), 100), (6.7e9, 0)):
+        with pytest.raises(finder.FinderError):
+            finder.step_for(hertz, steps)
+
+
+def ring_run(before=6e9, after=3e9, leaves=22.5e-9, step=STEP, stop=30e-9):
+    """A run whose ring runs at `before` until the band leaves 0 at `leaves` and at `after` from then on, with
+    reset let go at 0.6 ns and the band written as 127."""
+    t = np.arange(0.0, stop, step)
+    phase = np.where(t < leaves, before * t, before * leaves + after * (t - leaves))
+    data = {"time": t, "rst_n": step_at(t, 0.6e-9, 0.0, VDD),
+            "ring_p": 0.35 + 0.35 * np.sin(2 * np.pi * phase), "ring_n": 0.35 - 0.35 * np.sin(2 * np.pi * phase)}
+    for k in range(7):
+        data[f"band{k}"] = step_at(t, leaves, 0.0, VDD)
+    return data
+
+
+def test_band_zero_ends_at_the_first_band_bit_to_rise():
+    data = ring_run()
+    bits = [data[f"band{k}"] for k in range(7)]
+    assert finder.band_leaves_zero(data["time"], bits, VDD, 0.6e-9) == pytest.approx(22.5e-9, abs=2 * STEP)
+    bits[3] = step_at(data["time"], 12e-9, 0.0, VDD)
+    assert finder.band_leaves_zero(data["time"], bits, VDD, 0.6e-9) == pytest.approx(12e-9, abs=2 * STEP)
+    with pytest.raises(finder.FinderError, match="never leaves"):
+        finder.band_leaves_zero(data["time"], [np.zeros_like(data["time"])] * 7, VDD, 0.6e-9)
+
+
+def test_density_reads_the_ring_before_the_band_leaves_zero_only():
+    hertz, periods, per_cycle = finder.density(ring_run(), VDD, 1.6e-12)
+    assert hertz == pytest.approx(6e9, rel=1e-4)
+    assert periods == 131
+    assert per_cycle == pytest.approx(1 / (6e9 * 1.6e-12), rel=1e-4)
+    # the slower ring after the write must not pull the figure down
+    hertz, _, _ = finder.density(ring_run(after=1.5e9), VDD, 1.6e-12)
+    assert hertz == pytest.approx(6e9, rel=1e-4)
+
+
+def fake_simulation(monkeypatch, step, probe_hz, data):
+    def simulate(corner, ratio, folder, stop, steps):
+        return data, LOG, {"step": step, "probe_hz": probe_hz, "cpu": {"power_up": 1.0, "probe": 2.0, "run": 3.0}}
+    monkeypatch.setattr(finder, "simulate", simulate)
+
+
+def test_run_fails_when_the_ring_outruns_the_probe(monkeypatch, tmp_path):
+    data = run_vectors(ring_hertz=4.1e9)
+    t = data["time"]
+    fast = step_at(t, 49.5e-9, 6e9, 4.1e9)
+    phase = np.cumsum(fast) * STEP
+    data["ring_p"] = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+    data["ring_n"] = 0.35 - 0.35 * np.sin(2 * np.pi * phase)
+
+    # probe and run agree: the run passes with its own density
+    fake_simulation(monkeypatch, 1 / (6e9 * 100), 6e9, data)
+    found, _ = finder.run(CORNER, 16, tmp_path)
+    assert found["steps_per_cycle"] == pytest.approx(100, rel=1e-3)
+    assert found["band0_ghz"] == pytest.approx(6.0, rel=1e-3)
+    assert found["step_ps"] == pytest.approx(1e12 / 6e11, rel=1e-6)
+
+    # a step taken from a probe 5% slow leaves the ring 95 steps a cycle, which fails
+    fake_simulation(monkeypatch, 1 / (5.7e9 * 100), 5.7e9, data)
+    with pytest.raises(finder.FinderError, match="steps a cycle"):
+        finder.run(CORNER, 16, tmp_path)
+
+
+def test_probe_lets_the_ring_go_at_band_zero(tmp_path):
+    text = finder.probe_deck(CORNER, tmp_path / "core.spice", {"xcore.vctrl": 0.35})
+    assert "d_cosim" not in text and "Vheld" not in text
+    assert ".ic v(xcore.vctrl)=0.35" in text
+    assert ".ic " + " ".join(f"v(xcore.p{k})={level * 0.7}" for k, level in enumerate(finder.RING_PATTERN)) in text
+    for net in ("preset", "tdc_en", "cnt_en"):
+        assert f"R{net} highsrc {net} 1k" in text
+    for k in range(7):
+        assert f"Rband{k} lowsrc band{k} 1k" in text
+    tran = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert tran == [f"tran {finder.PROBE_STEP:.4g} {finder.PROBE_UNTIL:.6g} 0 {finder.PROBE_STEP:.4g}"]
+
+
+def test_probe_reads_its_own_vectors_and_fails_without_them(monkeypatch, tmp_path):
+    def ringing(deck, folder, name):
+        t = np.arange(0.0, finder.PROBE_UNTIL, 0.5e-12)
+        p = 0.35 + 0.35 * np.sin(2 * np.pi * 6.7e9 * t)
+        Path(folder, "probe.dat").write_text("\n".join(f"{a:.6e} {b:.6e} {a:.6e} {0.7 - b:.6e}" for a, b in zip(t, p)))
+        return "", 12.0
+    monkeypatch.setattr(finder.ngspice, "run_timed", ringing)
+    hertz, cpu = finder.probe(CORNER, tmp_path, {})
+    assert hertz == pytest.approx(6.7e9, rel=1e-4) and cpu == 12.0
+
+    monkeypatch.setattr(finder.ngspice, "run_timed", lambda deck, folder, name: ("", 12.0))
+    (tmp_path / "probe.dat").unlink()
+    with pytest.raises(FileNotFoundError):
+        finder.probe(CORNER, tmp_path, {})
