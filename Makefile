@@ -91,7 +91,7 @@ bench-drift: setup
 	$(PYTHON) benches/drift_step.py --corner tt,ss,ff --out $(RUN)/drift_step
 
 finder-mismatch: setup
-	$(BLOCK) finder_mismatch tt --cells $(ALL_CELLS) --command "$(PYTHON) benches/finder_mismatch.py"
+	$(SIGNOFF) sim $(CONFIG) finder_mismatch --corner tt
 
 # the whole core through a drift step at the 63 to 64 carry, typical corner
 drift: setup

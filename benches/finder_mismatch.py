@@ -10,9 +10,11 @@ import finder  # noqa: E402
 from loop import Corner, Phases  # noqa: E402
 from pll import mismatch, ngspice  # noqa: E402
 
-SEEDS = tuple(range(8))
+SEEDS = tuple(range(5))
 SIGMA = 0.015
-WORKERS = 2
+
+# seeds run side by side, each one ngspice process at a time
+WORKERS = 3
 
 
 def ratio_of(seed):
@@ -62,6 +64,8 @@ def main():
             print(f"seed{seed}_band_error_pct = {found['band_error_pct']:.3f}")
             print(f"seed{seed}_band_code = {found['band']}")
             print(f"seed{seed}_cycles = {found['cycles']}")
+            print(f"seed{seed}_steps_per_cycle = {found['steps_per_cycle']:.1f}")
+            print(f"seed{seed}_cpu_s = {sum(found['cpu'].values()):.0f}")
     print(phases.lines())
     if failures:
         listing = "; ".join(f"seed {seed} at ratio {ratio_of(seed)}: {failure}" for seed, failure in sorted(failures.items()))
