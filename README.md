@@ -27,7 +27,7 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Highest frequency in the fine range (GHz) | at least 4.5 | 6.833 | 4.826 | 9.633 | `ring`, schematic |
 | Band overlap (band steps) | at least 0.333 | 2.07 | 1.98 | 1.67 | `ring`, schematic |
 | Local Kvco, greatest over least (project row) | at most 1.4 | 1.19 | 1.16 | 1.28 | `ring`, schematic |
-| Finder band error, worst ratio (%) | within ±1.5 | −0.43 (M=14) | +0.51 (M=15) | −0.98 (M=14) | `finder`, schematic |
+| Finder band error, worst ratio (%) | within ±1.5 | −0.41 (M=15, 2.22 ps step) | +0.51 (M=15, 2.22 ps step) | −0.94 (M=14) | `finder`, schematic |
 | Reference cycles from reset to the band write | at most 12 | 12 | 12 | 12 | `finder`, schematic |
 | Finder band error over mismatch seeds (%) | within ±1.5 at tt | not run | | | `signoff/pending` |
 | TDC arrivals with a count or phase error (project row) | 0 | 0 | 0 | 0 | `tdc`, schematic |
@@ -61,7 +61,7 @@ Two commands do all the set-up on a fresh machine.
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys, Python 3 with `venv`, and the sign-off command `signoff`. Python packages, cocotb and its APB driver among them, come from `requirements.txt`. The sign-off command is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
-Other targets run one bench at one corner (`make ring`, `make model`, `make loop CORNER=ss`), the logic bench (`make logic`), the synthesis check of `pll_ctrl` (`make synth`), the block benches (`make bench-sspd`, `make bench-support`, `make bench-tdc`, `make bench-drift`, `make bench-mismatch`), the finder over ratios 14 to 18 at one corner (`make finder CORNER=X`), the runs kept outside CI for their length (`make finder-mismatch`, `make drift` and `make wire-loads`), and `make plant-cases`, which fits the loop model at tt, ss and ff from block runs and writes the plants that the logic bench uses to `tests/cases/`.
+Other targets run one bench at one corner (`make ring`, `make model`, `make loop CORNER=ss`), the logic bench (`make logic`), the synthesis check of `pll_ctrl` (`make synth`), the block benches (`make bench-sspd`, `make bench-support`, `make bench-tdc`, `make bench-drift`, `make bench-mismatch`), the finder over ratios 14 to 18 at one corner (`make finder CORNER=X`), the finder's mismatch bench alone (`make finder-mismatch`), the runs kept outside CI for their length (`make drift` and `make wire-loads`), and `make plant-cases`, which fits the loop model at tt, ss and ff from block runs and writes the plants that the logic bench uses to `tests/cases/`.
 
 ## Start-up and registers
 
@@ -180,18 +180,32 @@ At ff, 125 °C and 0.665 V the ring spans only 2.61 to 7.22 GHz (ring bench at t
 
 The `finder` bench runs the finder's own core (`cells/finder_core.spice`, not listed in the sign-off cells, like `pll_core`) with `pll_ctrl` in Icarus inside ngspice through d_cosim, one ratio a run. The core holds the reference buffer, the ring, taps, TDC flops and counter, and the preset path (pump with its pulse input low, loop filter and bias) on transistors, with the sampler held on the taps and the output buffer into 100 fF as loads. The pulse generator, window comparator and drift step play no part before the band is read and are left out, which leaves 623 devices against 809 in `pll_core`. A wrapper gathers the logic's inputs into one vector and its outputs into another. The buffered `ref_clk` clocks the logic through an adc_bridge (5 ps), the d_cosim output delay is 30 ps, and every output reaches the core through kit inverters, the band outputs through stages of 4 fins at bit 0 up to 256 fins at bit 6, since `band6` carries 11880 fins of switch gate. The run starts from an operating point held at the power-up's levels with the ring's devices in place, each ratio has its own reference delay (2.500 to 2.729 ns), and the band error is the ring's frequency over eight periods from 1 ns after the write, against M·250 MHz. `pll_ctrl` writes the band on the 12th reference edge after reset release: two edges of reset synchroniser, three periods at band 0, one settling period and three at band 127, and a divide of two rounds of five quotient bits that starts on the edge ending the last count and loads the band from its last round.
 
-Figures from `signoff sim signoff/pll.toml finder --corner C --at ratio=M` runs of this build (schematic), 100 steps a ring cycle.
+Each run takes its time step from the fastest ring it meets, band 0 at its corner. A probe of the held core at band 0 (reset levels held, the ring let go from its power-up, 2.2 ns at 2.22 ps) measures that ring, the finder run takes 100 steps of its cycle, and the run reads its own band-0 frequency before the first band write and fails if its ring got fewer than 98 steps a cycle. At ratio 14, 100 against 200 steps of band 0 put the ring at 6.71419 against 6.71640 GHz at tt and 9.46291 against 9.46612 GHz at ff, 0.033% and 0.034% apart (finder deck cut at 8 ns, and the whole run at ff, schematic), within the 0.05% rule. The band error at 200 steps has not run, since such a run takes about 47 CPU minutes at ff. The former fixed step of 2.22 ps gave the ff band-0 ring only 47.6 steps a cycle.
 
-| Figure | M = 14 | M = 15 | M = 16 | M = 17 | M = 18 | Limit |
-|---|---|---|---|---|---|---|
-| Band error at tt (%) | −0.425 | −0.413 | −0.088 | +0.271 | −0.138 | within ±1.5 |
-| Band error at ss (%) | +0.291 | +0.509 | +0.050 | +0.275 | +0.305 | within ±1.5 |
-| Band error at ff (%) | −0.976 | −0.434 | −0.728 | −0.745 | −0.742 | within ±1.5 |
-| Band written at tt, ss, ff | 80, 34, 125 | 69, 25, 111 | 59, 18, 100 | 50, 11, 90 | 43, 5, 81 | |
-| Reference edges from reset release to the band write | 12 | 12 | 12 | 12 | 12 | at most 12 |
-| CPU a run at tt, ss, ff (min) | 14.8, 13.8, 16.4 | 14.9, 13.6, 16.8 | 15.0, 12.9, 16.9 | 13.9, 12.7, 17.3 | 12.8, 14.2, 17.5 | 10 (plan) |
+Figures from `signoff sim signoff/pll.toml finder --corner C --at ratio=M` runs of this build (schematic).
 
-D0 and D127 read 644 and 262 eighths at tt, 456 and 196 at ss and 907 and 332 at ff, the same at every ratio within one eighth, and `vctrl` moves at most 1.5 mV over the read window. The ff runs used to stop with "timestep too small" at their start: the reference input, driven from 50 ohm into a few fF, rang under the trapezoidal rule after a start from `uic`, and ngspice forces `trtol` to 1 when XSPICE devices are present. A start from a held operating point and `xmu` at 0.49 mend it without a finer step. The step density is not settled by the plan's check: at tt the ring at band 0 runs 6.7102 GHz at 100 steps a ring cycle and 6.7155 GHz at 200, 0.079% apart against 0.05%, and at 50 steps the run stops within 78 ps, so the bench keeps 100 steps (`signoff/pending`). A run takes 13 to 17.5 CPU minutes against the plan's 10. The finder's mismatch run (`make finder-mismatch`, eight seeds on the same core) has not run.
+| Figure | tt, M = 14 | ss, M = 18 | ff, M = 14 | ff, M = 18 | Limit |
+|---|---|---|---|---|---|
+| Band error (%) | −0.407 | +0.310 | −0.943 | −0.694 | within ±1.5 |
+| Band written | 80 | 5 | 125 | 81 | |
+| Reference edges from reset release to the band write | 12 | 12 | 12 | 12 | at most 12 |
+| D0, D127 (eighths) | 644, 262 | 456, 196 | 908, 332 | 909, 333 | |
+| Band 0 in the probe, in the run (GHz) | 6.7104, 6.7138 | 4.7475, 4.7479 | 9.4480, 9.4616 | 9.4480, 9.4616 | |
+| Step (ps), steps a band-0 cycle in the run | 1.4902, 99.9 | 2.1064, 100.0 | 1.0584, 99.9 | 1.0584, 99.9 | at least 98 |
+| CPU of the power-up, probe and run (s) | 94, 31, 1016 | 100, 28, 710 | 90, 29, 1103 | 92, 33, 1236 | |
+| CPU, wall a run (min) | 19.0, 19.9 | 14.0, 14.5 | 20.4, 20.9 | 22.7, 23.5 | 10 CPU (plan) |
+
+The other ratios last ran at the former fixed step of 2.22 ps (100 steps of a 4.5 GHz cycle), in runs of the previous bench that took 12.7 to 17.5 CPU minutes.
+
+| Band error at 2.22 ps (%) | M = 14 | M = 15 | M = 16 | M = 17 | M = 18 |
+|---|---|---|---|---|---|
+| tt | −0.425 | −0.413 | −0.088 | +0.271 | −0.138 |
+| ss | +0.291 | +0.509 | +0.050 | +0.275 | +0.305 |
+| ff | −0.976 | −0.434 | −0.728 | −0.745 | −0.742 |
+
+`vctrl` moves at most 1.5 mV over the read window. The ff runs used to stop with "timestep too small" at their start: the reference input, driven from 50 ohm into a few fF, rang under the trapezoidal rule after a start from `uic`, and ngspice forces `trtol` to 1 when XSPICE devices are present. A start from a held operating point and `xmu` at 0.49 mend it, and the same ringing stops any run whose maximum step is much above 2 ps (failure note "Finder decks with a larger step stopped at their start").
+
+A run is over the plan's 10 CPU minutes at every corner. At tt and ratio 14 and the former 2.22 ps step it took 766 s: power-up 86, lead to reset release 9, reset synchroniser 156, band-0 count 151, settling at band 127 41, band-127 count 146, divide 120 and read window 56. At ff and 1.058 ps the run itself took 1403 s, of which 328 s at band 0, 321 at band 127, 235 in the divide and 105 in the read window. Device evaluation takes about 90% of it at 3.6 to 3.9 Newton iterations a step, every step is the maximum step, and a run keeps one maximum step to its end, so the band-127 count, the divide and the read window pay for band 0's step (failure note "Finder runs over the 10-minute CPU aim", `signoff/pending`).
 
 ## Drift step
 
@@ -260,7 +274,7 @@ At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and th
 
 ## Mismatch
 
-Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench and the finder's mismatch run give every device the whole 15 mV whatever its size, which overstates the offset of wide devices (`make bench-mismatch`, schematic).
+Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. A subcircuit placed more than once is written again for each placement with draws of its own, so the counter's seven flops carry seven independent offsets. The comparator's and the charge bench's cells place no subcircuit twice, so their draws are as before. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench (`make bench-mismatch`, schematic) and the `finder_mismatch` sign-off bench give every device the whole 15 mV whatever its size, which overstates the offset of wide devices. The finder's bench runs seeds 0 to 4 at ratios 14 to 18 in turn, three seeds at once, each a whole finder run at 100 steps a cycle of its own band-0 ring.
 
 | Block | Figure | Worst over the seeds | Rule | Met |
 |---|---|---|---|---|
@@ -307,7 +321,7 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 | `ring` | 13.8 to 16.9 | 3 | 150 | clean-clone CI run of the previous build, niced beside the loop bench |
 | `model` | 7.9 to 8.7 | 3 | 120 | clean-clone CI run of the previous build |
 | `tdc` | 13.2 (tt) | 3 | 120 | `signoff sim`, tt |
-| `finder` | 12.7 to 17.5 | 15 | 200 | `signoff sim` runs of this build at every corner and ratio |
+| `finder` | 14.0 (ss), 19.0 (tt), 20.4 to 22.7 (ff) | 15 | 200 | `signoff sim` runs at tt 14, ss 18, ff 14 and ff 18 |
 | `comparator_mismatch` | 23.7 | 1 (tt) | 200 | `signoff sim`, tt |
 | `logic` | 1.3 | 1 | 30 | clean-clone CI run of the previous build |
 | `loop` | 74 to 76 (tt, ss) | 3 | 180 | `signoff sim` runs of this bench before the TSPC counter |
