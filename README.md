@@ -29,7 +29,7 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Local Kvco, greatest over least (project row) | at most 1.4 | 1.19 | 1.16 | 1.28 | `ring`, schematic |
 | Finder band error, worst ratio (%) | within ±1.5 | −0.41 (M=15, 2.22 ps step) | +0.51 (M=15, 2.22 ps step) | −0.94 (M=14) | `finder`, schematic |
 | Reference cycles from reset to the band write | at most 12 | 12 | 12 | 12 | `finder`, schematic |
-| Finder band error over mismatch seeds (%) | within ±1.5 at tt | not run | | | `signoff/pending` |
+| Finder band error over mismatch seeds (%) | within ±1.5 at tt | −0.72 (seed 0, M=14) | | | `finder_mismatch`, schematic |
 | TDC arrivals with a count or phase error (project row) | 0 | 0 | 0 | 0 | `tdc`, schematic |
 | Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 23.9 | | | `comparator_mismatch`, schematic |
 | Drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.022 | 0, 0.031 | 0, 0.041 | `model`, model |
@@ -274,7 +274,7 @@ At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and th
 
 ## Mismatch
 
-Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. A subcircuit placed more than once is written again for each placement with draws of its own, so the counter's seven flops carry seven independent offsets. The comparator's and the charge bench's cells place no subcircuit twice, so their draws are as before. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench (`make bench-mismatch`, schematic) and the `finder_mismatch` sign-off bench give every device the whole 15 mV whatever its size, which overstates the offset of wide devices. The finder's bench runs seeds 0 to 4 at ratios 14 to 18 in turn, three seeds at once, each a whole finder run at 100 steps a cycle of its own band-0 ring.
+Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. A subcircuit placed more than once is written again for each placement with draws of its own, so the counter's seven flops carry seven independent offsets. The comparator's and the charge bench's cells place no subcircuit twice, so their draws are as before. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench (`make bench-mismatch`, schematic) and the `finder_mismatch` sign-off bench give every device the whole 15 mV whatever its size, which overstates the offset of wide devices. The finder's bench runs seeds 0 to 4 at ratios 14 to 18 in turn, three seeds at once, each a whole finder run at 100 steps a cycle of its own band-0 ring. Its run (`signoff sim signoff/pll.toml finder_mismatch --corner tt`, schematic) read band errors of −0.715, +0.439, +0.159, +0.326 and +0.387% at ratios 14 to 18, bands 83, 66, 59, 49 and 43 against 80, 69, 59, 50 and 43 without mismatch, every band written on the 12th edge, in 14.7 to 15.9 CPU minutes a seed and 33 minutes wall.
 
 | Block | Figure | Worst over the seeds | Rule | Met |
 |---|---|---|---|---|
@@ -283,6 +283,7 @@ Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a
 | Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
 | | Pump alone linear to (fC) | 0.63 | 1.4 | no |
 | | Zero offset (ps) | +4.81 | inside the 5.4 ps linear range | yes, at 0.9 of it |
+| Frequency finder, seeds 0 to 4 at M = 14 to 18 | Band error (%) | −0.715 (seed 0, M = 14) | within ±1.5 (`finder_mismatch`) | yes |
 
 The comparator's input pairs now have 16 fins, the latch pairs on their drains 8 and the rail-side latch pairs 4, since the input and drain-side pairs move the threshold by 0.8 to 1.0 times their own offset and the rail-side pair by a quarter to a third. Inputs of 32 fins moved the nominal thresholds by 22 to 40 mV through their kick onto the ladder, and were dropped. The resize raises the comparator's kick 15 to 30 times, to under 0.04 fC, and its threshold runs now need a 1 ps step at ff. Nominal threshold errors stay within 2.2 mV at tt, ss and ff (comparator block bench, schematic). The pump's three 8-fin lvt mirrors sit in moderate inversion, and degenerating them by about 150 mV is proposed, not made (`signoff/pending`).
 
@@ -326,7 +327,7 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 | `logic` | 1.3 | 1 | 30 | clean-clone CI run of the previous build |
 | `loop` | 74 to 76 (tt, ss) | 3 | 180 | `signoff sim` runs of this bench before the TSPC counter |
 | `drift` (outside CI) | 64 (tt) | | | `benches/block.py` run |
-| `finder_mismatch` (outside CI) | about 15 a seed | 8 | | not run |
+| `finder_mismatch` | 14.7 to 15.9 a seed, 76 in all, 33 wall | 1 (tt), five seeds | 70 | `signoff sim`, tt |
 
 In the clean-clone CI run of this build with every run started at once (load 32 to 41 on 8 cores), the ring bench took 15 to 18 CPU minutes and 43 to 45 minutes wall a corner, the model bench 9.5 to 10.3 CPU minutes and 36 minutes wall, the comparator bench about 60 minutes wall, the finder's runs 80 to 86 minutes wall at the lowest priority, and the loop bench about 100 minutes wall at 103 to 106 CPU seconds a reference cycle, so the benches ended about 100 minutes into the run, and the whole run with its planted faults took about 108 minutes wall, ending SIGNOFF OPEN. The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`.
 
