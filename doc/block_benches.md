@@ -122,7 +122,7 @@ The finder bench (`benches/finder.py`) runs the finder's own core (`cells/finder
 
 Each run starts from the finder core's power-up with the ring's devices in place and its nodes held at band 0, `vctrl` and `zero` at half the supply, the level of the preset source. The run then starts from an operating point held at those levels rather than from them with `uic`, since the kit's inner device nodes take no `.ic` and a `uic` start rang the reference input under the trapezoidal rule at ff; `xmu` is 0.49 for the same reason. Reset is released midway between reference edges, at the first such instant after a lead of 0.3 ns, which can fall before the first edge. Each ratio has its own reference delay (2.500, 2.561, 2.627, 2.693 and 2.729 ns for ratios 14 to 18), so the reference meets the ring at a different phase in every run. The logic synchronises the reset over two edges, counts three periods at band 0 (edges 3 to 6) and, after one settling period, three at band 127 (edges 7 to 10), divides in two rounds of five quotient bits, and writes the band on edge 12 with the preset release.
 
-The band error is the ring's frequency over eight periods from the first rising crossing 1 ns after the preset falls, against M·250 MHz. The ring settles in its new band within 0.5 ns of the write. The pump's pulse input is held low, so nothing but the preset's release and leakage moves `vctrl` inside the window; the bench prints `vctrl` before the write and over the window, and corrects nothing. The cycle count is the number of reference rising edges after reset release up to and including the edge that writes the band. The logic's counts D0 and D127 (eighths of a ring cycle over three periods) come from the wrapper's log. The step is 2.22 ps at every ratio, 100 steps of a 4.5 GHz cycle; 50 steps stop within 78 ps, and 100 and 200 steps differ by 0.079% in the ring's frequency at band 0.
+The band error is the ring's frequency over eight periods from the first rising crossing 1 ns after the preset falls, against M·250 MHz. The ring settles in its new band within 0.5 ns of the write. The pump's pulse input is held low, so nothing but the preset's release and leakage moves `vctrl` inside the window; the bench prints `vctrl` before the write and over the window, and corrects nothing. The cycle count is the number of reference rising edges after reset release up to and including the edge that writes the band. The logic's counts D0 and D127 (eighths of a ring cycle over three periods) come from the wrapper's log. The step is 100 steps a cycle of the ring at band 0 at the corner, which a 2.2 ns probe of the held core measures before the run (1.490, 2.106 and 1.058 ps at tt, ss and ff). At 100 and 200 steps the ring's frequency at band 0 differs by 0.033% at tt and 0.034% at ff, and the run fails when its own band-0 ring got fewer than 98 steps a cycle.
 
 | Finder bench, schematic | M = 14 | M = 15 | M = 16 | M = 17 | M = 18 |
 |---|---|---|---|---|---|
@@ -130,9 +130,9 @@ The band error is the ring's frequency over eight periods from the first rising 
 | Band code at tt, ss, ff | 80, 34, 125 | 69, 25, 111 | 59, 18, 100 | 50, 11, 90 | 43, 5, 81 |
 | Reference edges from reset release to the write | 12 | 12 | 12 | 12 | 12 |
 
-D0 and D127 read 644 and 262 eighths at tt, 456 and 196 at ss, and 907 and 332 at ff, within one eighth at every ratio, and `vctrl` moves at most 1.5 mV over the window. Figures from `signoff sim signoff/pll.toml finder --corner C --at ratio=M`, 763 to 1048 s of CPU a run.
+D0 and D127 read 644 and 262 eighths at tt, 456 and 196 at ss, and 907 and 332 at ff, within one eighth at every ratio, and `vctrl` moves at most 1.5 mV over the window. Figures from `signoff sim signoff/pll.toml finder --corner C --at ratio=M` at the former fixed step of 2.22 ps, 763 to 1048 s of CPU a run. The runs at 100 steps of band 0 are in the README (Frequency finder on transistors).
 
-The mismatch run (`benches/finder_mismatch.py`) repeats the bench at tt over seeds 0 to 7 of a 15 mV one-sigma `delvtrand` on every FinFET of the cells, seed k at ratio 14 + (k mod 5), two runs at a time, and prints each seed's band error and the worst.
+The `finder_mismatch` sign-off bench repeats the run at tt over seeds 0 to 4 of a 15 mV one-sigma `delvtrand` on every FinFET of the cells, with a draw of its own for every placement of a repeated subcircuit, seed k at ratio 14 + k, three seeds at once, and prints each seed's band error and the worst (0.715%, seed 0).
 
 ## Drift-step source
 
