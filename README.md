@@ -184,18 +184,18 @@ Each run takes its time step from the fastest ring it meets, band 0 at its corne
 
 Figures from `signoff sim signoff/pll.toml finder --corner C --at ratio=M` runs of this build (schematic).
 
-| Figure | tt, M = 14 | ss, M = 18 | ff, M = 14 | ff, M = 18 | Limit |
-|---|---|---|---|---|---|
-| Band error (%) | −0.407 | +0.310 | −0.943 | −0.694 | within ±1.5 |
-| Band written | 80 | 5 | 125 | 81 | |
-| Reference edges from reset release to the band write | 12 | 12 | 12 | 12 | at most 12 |
-| D0, D127 (eighths) | 644, 262 | 456, 196 | 908, 332 | 909, 333 | |
-| Band 0 in the probe, in the run (GHz) | 6.7104, 6.7138 | 4.7475, 4.7479 | 9.4480, 9.4616 | 9.4480, 9.4616 | |
-| Step (ps), steps a band-0 cycle in the run | 1.4902, 99.9 | 2.1064, 100.0 | 1.0584, 99.9 | 1.0584, 99.9 | at least 98 |
-| CPU of the power-up, probe and run (s) | 94, 31, 1016 | 100, 28, 710 | 90, 29, 1103 | 92, 33, 1236 | |
-| CPU, wall a run (min) | 19.0, 19.9 | 14.0, 14.5 | 20.4, 20.9 | 22.7, 23.5 | 10 CPU (plan) |
+| Figure | tt, M = 14 | tt, M = 18 | ss, M = 18 | ff, M = 14 | ff, M = 18 | Limit |
+|---|---|---|---|---|---|---|
+| Band error (%) | −0.407 | −0.110 | +0.310 | −0.943 | −0.694 | within ±1.5 |
+| Band written | 80 | 43 | 5 | 125 | 81 | |
+| Reference edges from reset release to the band write | 12 | 12 | 12 | 12 | 12 | at most 12 |
+| D0, D127 (eighths) | 644, 262 | 645, 262 | 456, 196 | 908, 332 | 909, 333 | |
+| Band 0 in the probe, in the run (GHz) | 6.7104, 6.7138 | 6.7104, 6.7138 | 4.7475, 4.7479 | 9.4480, 9.4616 | 9.4480, 9.4616 | |
+| Step (ps), steps a band-0 cycle in the run | 1.4902, 99.9 | 1.4902, 99.9 | 2.1064, 100.0 | 1.0584, 99.9 | 1.0584, 99.9 | at least 98 |
+| CPU of the power-up, probe and run (s) | 94, 31, 1016 | 69, 19, 851 | 100, 28, 710 | 90, 29, 1103 | 92, 33, 1236 | |
+| CPU, wall a run (min) | 19.0, 19.9 | 15.7, 15.8 | 14.0, 14.5 | 20.4, 20.9 | 22.7, 23.5 | 10 CPU (plan) |
 
-The other ratios last ran at the former fixed step of 2.22 ps (100 steps of a 4.5 GHz cycle), in runs of the previous bench that took 12.7 to 17.5 CPU minutes.
+These runs shared the machine with other simulations, which moves CPU times by about 20% (15.7 and 19.0 minutes for the same step at tt). The other ratios last ran at the former fixed step of 2.22 ps (100 steps of a 4.5 GHz cycle), in runs of the previous bench that took 12.7 to 17.5 CPU minutes.
 
 | Band error at 2.22 ps (%) | M = 14 | M = 15 | M = 16 | M = 17 | M = 18 |
 |---|---|---|---|---|---|
@@ -322,7 +322,7 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 | `ring` | 13.8 to 16.9 | 3 | 150 | clean-clone CI run of the previous build, niced beside the loop bench |
 | `model` | 7.9 to 8.7 | 3 | 120 | clean-clone CI run of the previous build |
 | `tdc` | 13.2 (tt) | 3 | 120 | `signoff sim`, tt |
-| `finder` | 14.0 (ss), 19.0 (tt), 20.4 to 22.7 (ff) | 15 | 200 | `signoff sim` runs at tt 14, ss 18, ff 14 and ff 18 |
+| `finder` | 14.0 (ss), 15.7 to 19.0 (tt), 20.4 to 22.7 (ff) | 15 | 200 | `signoff sim` runs at tt 14 and 18, ss 18, ff 14 and 18 |
 | `comparator_mismatch` | 23.7 | 1 (tt) | 200 | `signoff sim`, tt |
 | `logic` | 1.3 | 1 | 30 | clean-clone CI run of the previous build |
 | `loop` | 74 to 76 (tt, ss) | 3 | 180 | `signoff sim` runs of this bench before the TSPC counter |
