@@ -170,3 +170,114 @@ Review of the revised plan
      - wrong lock status
      - Each check's phase code is compared with the first passing check's, and lock needs eight passes in a row, so a 50 kHz beat drifts two eighths before lock could be declared.
      - Logic bench ``beat_120khz`` and ``beat_50khz``, and the planted fault ``lock_first_check``.
+
+Review of the calibrated loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - No device carries junction areas, and the kit's cards set no junction capacitance, so the ring with its loads runs 0.57 to 0.63 of its speed once the areas are given, and the range fails.
+     - breaks range_high, every ring, finder and loop figure optimistic
+     - Junction geometry on every device, and band units whose diffusion sits behind the capacitor.
+     - Open (``signoff/pending``, junction-areas).
+   * - 28
+     - A drift step at the 63 to 64 carry slipped one output cycle on transistors while ``locked`` stayed high, because the bench drove the band through 1 kohm and the write landed next to the sampling instant.
+     - short cycles with lock reported
+     - ``band_drive`` with matched bit delays, the band register on the falling edge, and defined band potentials.
+     - Open (``signoff/pending``, drift-step-bench).
+   * - 29
+     - The fine-gain chords read Kvco times the test charge over C, while the loop gain is Q' R Kvco, so the code is wrong at the crossings.
+     - breaks bandwidth and peaking at the crossings
+     - The code from the counts at the comparator's 30 and 70% trip points, and Q' R held by design.
+     - Open (``signoff/pending``, crossings).
+   * - 30
+     - ``pll_core`` has no ``pump_en``, so the pump fires through the FLLs and the chords.
+     - untested acquisition
+     - ``pump_en`` gates the pulse in ``gm_pump``.
+     - Open (``signoff/pending``, pump-enable).
+   * - 31
+     - The landing's CI took 7173 s. The loop's 40-cycle whole transistor run and 23 minutes of held runs set the path, sharing inflated the CPU a cycle by 45%, the time-outs could not act before the landing's limit, and the finder's fixed step was 47.6 steps a ring cycle at ff.
+     - nothing lands once the flow and jitter are added
+     - The loop in two runs: 40 settling cycles on a behavioural ring fitted to the whole core, with the locked phase from held runs of that core, then 24 cycles of the whole core on transistors from the settling run's final state with one lock-check wake-up. Every ngspice run takes one of the machine's slots by priority, time-outs are about twice the wall time, and the finder's step follows the corner's fastest ring.
+     - ``loop`` bench at tt, ss and ff (``signoff run``), the README's run-time table and the clean-clone CI wall time.
+   * - 32
+     - Over eight seeds with 15 mV on every device, the pump's slope at code 2 spans −31 to +50% and its linear range falls to 0.63 fC.
+     - gain product out of its window on a die
+     - Larger matched mirrors, alike up and down.
+     - Open (``signoff/pending``, pump-mismatch).
+   * - 33
+     - The preset measures 592 to 1084 ohm and droops 10 to 18 mV under 17 uA, against 400 ohm and 7 mV.
+     - lock time and finder margin
+     - Pass devices for 400 ohm or less on ``zero`` and ``vctrl``.
+     - Open (``signoff/pending``, preset-source).
+   * - 34
+     - ``band_override`` acts only at the output mux, so a tracker step in lock fires the compensating charge with no band move.
+     - lock lost under a register setting
+     - The override loads the band register, the finder is skipped, and tracking and window-limit steps are off.
+     - Open, with the calibration over the temperature range.
+   * - 35
+     - ``pll/mismatch.py`` gives every instance of a repeated subcircuit the same draw, so the counter's seven flops share one offset.
+     - mismatch understated
+     - A draw for every instance.
+     - ``tests/test_mismatch.py`` (two instances of one subcircuit get different offsets), and the ``finder_mismatch`` bench at tt in the sign-off run.
+   * - 36
+     - The logic bench judges ``pll_ctrl`` on plants fitted before the comparator resize, the TSPC counter and the drift-step cell, and its cases never assert.
+     - logic judged on a plant the cells no longer give
+     - Plants record a digest of their cells, cases assert, chords checked against the model's.
+     - Open, with the calibration over the temperature range.
+   * - 37
+     - The loop's agreement is 18.1% at ss and 19.1% at ff against 20%, since the model has no static current on ``vctrl`` or ``zero`` and the held runs integrated 56% of the period.
+     - agreement margin
+     - The held runs take the charge into ``vctrl`` over a whole reference period after the behavioural core's quiet currents have settled. Fitting the static current into the model stays with the calibration work.
+     - ``loop`` bench (``step_agreement_pct``).
+   * - 38
+     - ``tdc_settle`` can hardly fail, since settling was read up to 50 ps before the next arrival and 13 of 22 windows at 2.0 GHz were 1950 to 1955 ps long against the 2000 ps limit.
+     - a row that cannot fail
+     - Settle arrivals at least 2.1 ns apart, and a run fails when an output still moves at the read.
+     - ``tdc`` bench at tt, ss and ff (``tdc_settle``), with its tests in ``tests/test_tdc.py``.
+   * - 39
+     - The model's drift step uses the ideal 1/32 of a test charge a code.
+     - drift residual margin
+     - Fit the step per code and direction from the ``drift_step`` block run.
+     - Open, with the calibration over the temperature range.
+
+Review of the plan revised after the calibrated loop
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - A band unit with its source and drain on the band line keeps both overlaps on the node, so it switches only 1.75 to 1.96 to 1 against the 2.45 to 1 that the range needs.
+     - breaks range_low or range_high
+     - The unit's source and drain form a switch node, grounded when on and held at VDD by a weak pull-up when off.
+     - Open (``signoff/pending``, junction-areas).
+   * - 41
+     - The trip-point measure reads two comparators with independent offsets and overshoots each trip by the R C2 lag and up to two cycles of steering.
+     - gain code off by a step
+     - One comparator reads both trips, both approached from the same side with halving steering.
+     - Open, with the calibration over the temperature range.
+   * - 42
+     - Summed from measured figures the CI asks for 643 to 654 CPU minutes. The two-run loop saved little while its locked phase came from held whole-core runs, the 24-cycle transistor run alone is 29 CPU minutes, and finder runs took 12.7 to 17.5.
+     - CI over its bound
+     - Held runs on the behavioural core, the transistor run budgeted on its own, finder runs within 10 CPU minutes, and a bound that follows the measured sum.
+     - The README's run-time table, from the clean-clone CI run.
+   * - 43
+     - A band register on the falling edge would land the finder's band at 12.5 reference periods.
+     - breaks finder_cycles and finder_band
+     - The finder's and the FLL's writes stay on the rising edge, and only writes in lock use the falling edge.
+     - Open, with the band drivers (``signoff/pending``, drift-step-bench).
