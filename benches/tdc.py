@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pll.measure import crossings, read_wrdata  # noqa: E402
-from pll.ngspice import SimulationError, corner_files, header_value, measures, run  # noqa: E402
+from pll.ngspice import SimulationError, corner_files, header_value, measures, run_timed  # noqa: E402
 
 PHASE_EDGE = 25e-12
 REF_EDGE = 20e-12
@@ -20,11 +20,18 @@ GAP_CYCLES = 4
 MIN_GAP = 0.4e-9
 COARSE = 16
 FINE_POINTS = 9
-SHORT_POINTS = 7
 FINE_STEP = 5e-12
+SHORT_COARSE = 8
+SHORT_POINTS = 3
+SHORT_STEP = 15e-12
 FINE_CENTRE = -24e-12
 STEP = 2e-12
 STATES = 127
+
+# the slowest ring's arrivals are this far apart, so that a settling past the 2000 ps of the tdc_settle
+# row is read as a figure; the words are read 50 ps before the next arrival
+SETTLE_GAP = 2.1e-9
+READ_AHEAD = 50e-12
 
 # the ring's ends in GHz that the finder can meet at each process, from the ring bench with about 3% added;
 # the slow end is the slowest ring of any corner, because a slow ring holds the dynamic nodes longest
@@ -203,25 +210,55 @@ wrdata outputs.txt {vectors}
 """
 
 
-def gap_cycles(period):
-    return max(GAP_CYCLES, math.ceil(MIN_GAP / period - 1e-9))
+def least_gap(period, settle):
+    """Shortest time between arrivals: four ring cycles and MIN_GAP, and SETTLE_GAP for a deck that reads settling."""
+    return max(GAP_CYCLES * period, MIN_GAP, SETTLE_GAP if settle else 0.0)
 
 
-def sweep(centre, gap, points, period):
-    half = points // 2
-    return [centre + (i - half) * (gap * period + FINE_STEP) for i in range(points)]
+def visit(start, phases, least, period):
+    """Arrival times from start on, at least least apart, one at each phase (a fraction of a cycle), the nearest one next."""
+    times, now, left = [], start, list(phases)
+    while left:
+        waits = [(phase - now / period) % 1 for phase in left]
+        index = int(np.argmin(waits))
+        now += waits[index] * period
+        times.append(now)
+        left.pop(index)
+        now += least
+    return times
 
 
-def schedule(period, full=True):
+def parts(times, period, count):
+    """The parts of a cycle, of count equal parts, in which the times fall."""
+    return {int(math.floor((time / period % 1) * count + 1e-9)) % count for time in times}
+
+
+def sweeps(start, cycles, points, step, period):
+    """Arrivals across a rising and a falling tdc0 edge in turn, at least cycles apart.
+
+    start is the rising edge of the first pair. Each rising arrival is followed by a falling one a whole
+    number of cycles and a half later, and each pair is step later than the one before.
+    """
+    half = math.ceil(cycles - 0.5 - 1e-9) + 0.5
+    rising, falling = [], []
+    for index in range(points):
+        edge = start + 2 * index * half * period
+        offset = FINE_CENTRE + (index - points // 2) * step
+        rising.append(edge + offset)
+        falling.append(edge + half * period + offset)
+    return rising, falling
+
+
+def schedule(period, full=True, settle=False):
     """Reference rises and high times, enable time, stop time, power windows, and which arrivals are gated or fine sweeps.
 
-    The full schedule has sixteen coarse arrivals and nine-point sweeps, one of them across the rising edge on which
-    the count wraps; the short one has eight coarse arrivals and seven-point sweeps, and ends long before the wrap.
+    The full schedule has sixteen coarse arrivals and nine-point sweeps in 5 ps steps, whose middle rising arrival
+    sits on the edge on which the count wraps; the short one has eight coarse arrivals and three-point sweeps in
+    15 ps steps, and ends before the wrap. A deck that reads settling spaces its arrivals SETTLE_GAP apart.
     """
     t = period
-    gap = gap_cycles(t)
-    coarse_points, points = (COARSE, FINE_POINTS) if full else (COARSE // 2, SHORT_POINTS)
-    span = (points // 2) * gap * t
+    least = least_gap(t, settle)
+    coarse_points, points, step = (COARSE, FINE_POINTS, FINE_STEP) if full else (SHORT_COARSE, SHORT_POINTS, SHORT_STEP)
 
     # two arrivals with both enables low, then the enables while tdc0 is low
     gated = [1.25 * t, 5.25 * t]
@@ -229,29 +266,29 @@ def schedule(period, full=True):
     first_rise = math.ceil(enable / t)
     windows = {"gated_current": (0.5 * t, 8 * t), "active_current": (enable + t, enable + 6 * t)}
 
-    # a whole cycle in equal steps, offset by half a step so that none sits on an edge
-    cursor = (first_rise + 6) * t
-    coarse = [cursor + i * (gap * t + t / coarse_points) + t / (2 * coarse_points) for i in range(coarse_points)]
-    cursor = (math.ceil(coarse[-1] / t) + gap) * t
+    # across rising and falling edges in turn; the full schedule's middle rising arrival is on the wrap,
+    # 127 rises after the enable
+    rising, falling = sweeps(0.0, least / t, points, step, t)
 
-    # across a falling edge, then across a rising edge: the one on which the count wraps, 127 rises after the enable
-    falling = sweep(cursor + span + t / 2 + FINE_CENTRE, gap, points, t)
-    cursor = (math.ceil(falling[-1] / t) + gap) * t
-    rising = sweep(cursor + span + t + FINE_CENTRE, gap, points, t)
+    # the rest of a whole cycle, at the middle of each equal part that no sweep arrival falls in
+    missing = sorted(set(range(coarse_points)) - parts(rising + falling, t, coarse_points))
+    coarse = visit((first_rise + 6) * t, [(part + 0.5) / coarse_points for part in missing], least, t)
+    last = coarse[-1] if coarse else (first_rise + 6) * t - least
     if full:
-        rising = sweep((first_rise + STATES - 1) * t + FINE_CENTRE, gap, points, t)
-        if falling[-1] + gap * t > rising[0]:
-            cursor = (math.ceil(rising[-1] / t) + gap) * t
-            falling = sweep(cursor + span + t / 2 + FINE_CENTRE, gap, points, t)
-        if coarse[-1] + gap * t > rising[0]:
-            raise ValueError(f"the coarse sweep at {1e-9 / t:.2f} GHz runs past the wrap")
+        shift = (first_rise + STATES - 1) * t - (rising[points // 2] - FINE_CENTRE)
+        if last + least > rising[0] + shift:
+            raise ValueError(f"the coarse arrivals at {1e-9 / t:.2f} GHz run past the wrap")
+    else:
+        shift = math.ceil((last + least - rising[0]) / t - 1e-9) * t
+    rising = [r + shift for r in rising]
+    falling = [f + shift for f in falling]
 
     active = sorted(coarse + rising + falling)
     rises = gated + active
-    highs = [2 * t, 2 * t] + [gap * t / 2] * len(active)
+    highs = [2 * t, 2 * t] + [least / 2] * len(active)
     fine = {"falling": [rises.index(r) for r in falling], "rising": [rises.index(r) for r in rising]}
-    return {"rises": rises, "highs": highs, "enable": enable, "stop": rises[-1] + gap * t, "windows": windows,
-            "gated": len(gated), "fine": fine}
+    return {"rises": rises, "highs": highs, "enable": enable, "stop": rises[-1] + math.ceil(least / t) * t,
+            "windows": windows, "gated": len(gated), "fine": fine, "least": least}
 
 
 def ring_frequencies(header):
@@ -264,8 +301,31 @@ def ring_frequencies(header):
 
 # results
 
+def settled(t, v, edge, end, vdd):
+    """Time from edge at which v last comes within 10% of supply of the rail it holds at end, or end - edge if it holds none."""
+    inside = (t > edge) & (t <= end)
+    times, values = t[inside], np.asarray(v, float)[inside]
+    if len(times) < 2:
+        raise SimulationError(f"no samples between {edge * 1e9:.3f} and {end * 1e9:.3f} ns")
+    level = digital(values[-1], vdd)
+    if level is None:
+        return end - edge
+    rail = level * vdd
+    away = np.flatnonzero(np.abs(values - rail) > 0.1 * vdd)
+    if len(away) == 0:
+        return 0.0
+    k = away[-1]
+    bound = rail + (0.1 * vdd if values[k] > rail else -0.1 * vdd)
+    fraction = (bound - values[k]) / (values[k + 1] - values[k])
+    return float(times[k] + fraction * (times[k + 1] - times[k]) - edge)
+
+
 def snapshots(data, rises, vdd):
-    """Edge time, phase and count words (None if any bit is between the rails), and the settling times of all outputs and of the phase outputs, for each reference rise."""
+    """Edge time, phase and count words (None if any bit is between the rails), and the settling times of all outputs and of the phase outputs, for each reference rise.
+
+    An output still moving when the words are read fails the run where the next arrival comes sooner than
+    SETTLE_GAP; with a longer gap the late settling is kept as the arrival's figure, over 2000 ps.
+    """
     t = data["time"]
     edges = crossings(t, data["ref_clk"], vdd / 2, "rise")
     if len(edges) != len(rises):
@@ -273,23 +333,20 @@ def snapshots(data, rises, vdd):
     ends = list(edges[1:]) + [t[-1]]
     results = []
     for edge, end in zip(edges, ends):
-        sample = np.searchsorted(t, end - 0.05e-9)
+        sample = np.searchsorted(t, end - READ_AHEAD)
         words = {}
         for group in (PHASES, COUNTS):
             levels = [digital(data[name][sample], vdd) for name in group]
             words[group[0]] = None if None in levels else "".join(str(b) for b in levels)
 
-        # last output crossing before the sample
-        window = (t > edge) & (t < t[sample])
-        settle = {}
-        for group in (PHASES, COUNTS):
-            settle[group[0]] = 0.0
-            for name in group:
-                moved = [crossings(t[window], data[name][window], vdd / 2, edge_kind) for edge_kind in ("rise", "fall")]
-                moved = np.concatenate(moved)
-                if len(moved):
-                    settle[group[0]] = max(settle[group[0]], moved.max() - edge)
-        results.append((edge, words[PHASES[0]], words[COUNTS[0]], max(settle.values()), settle[PHASES[0]]))
+        # last move of any output up to the next arrival
+        settle = {group[0]: max(settled(t, data[name], edge, end, vdd) for name in group) for group in (PHASES, COUNTS)}
+        latest = max(settle.values())
+        if latest > t[sample] - edge and end - edge < SETTLE_GAP:
+            raise SimulationError(f"an output still moves {latest * 1e12:.0f} ps after the arrival at {edge * 1e9:.3f} ns, "
+                                  f"past the read {(t[sample] - edge) * 1e12:.0f} ps after it, and the next arrival "
+                                  "comes too soon to read its settling")
+        results.append((edge, words[PHASES[0]], words[COUNTS[0]], latest, settle[PHASES[0]]))
     return results
 
 
@@ -332,19 +389,19 @@ def flip(values):
     raise SimulationError("a fine sweep does not cross the tdc0 decision")
 
 
-def skew(results):
-    """Where count0 turns against where phase0 turns in a fine sweep, in ps, positive when the counter decides later."""
+def skew(results, step):
+    """Where count0 turns against where phase0 turns in a fine sweep of this step, in ps, positive when the counter decides later."""
     decided = [r for r in results if r[1] is not None and r[2] is not None]
     phase0 = [r[1][-1] for r in decided]
     count0 = [r[2][-1] for r in decided]
-    return (flip(count0) - flip(phase0)) * FINE_STEP
+    return (flip(count0) - flip(phase0)) * step
 
 
-def simulate(header, netlist, folder, vdd, ghz, full):
+def simulate(header, netlist, folder, vdd, ghz, full, settle):
     period = 1e-9 / ghz
-    plan = schedule(period, full)
+    plan = schedule(period, full, settle)
     name = f"{'full' if full else 'short'}_{ghz:.2f}".replace(".", "g")
-    log = run(deck(header.resolve(), netlist.resolve(), period, plan), folder / name, name)
+    log, cpu = run_timed(deck(header.resolve(), netlist.resolve(), period, plan), folder / name, name)
     data = read_wrdata(folder / name / "outputs.txt", ["ref_clk"] + PHASES + COUNTS)
     found = measures(log)
     missing = [w for w in plan["windows"] if w not in found]
@@ -355,10 +412,12 @@ def simulate(header, netlist, folder, vdd, ghz, full):
     held = sum(r[1] != GATED_PHASE or r[2] != GATED_COUNT for r in results[:gated])
     active = results[gated:]
     arrivals, slips, phase_faults, settle = check(active, period)
-    sweeps = [skew([results[k] for k in indices]) for indices in plan["fine"].values()]
+    step = FINE_STEP if full else SHORT_STEP
+    skews = [skew([results[k] for k in indices], step) for indices in plan["fine"].values()]
     return {"ghz": ghz, "arrivals": arrivals, "count_errors": slips, "phase_errors": phase_faults, "settle": settle,
-            "phase_settle": max(r[4] for r in active), "skew": max(sweeps, key=abs), "held": held,
-            "gated_uw": -found["gated_current"] * vdd * 1e6, "active_uw": -found["active_current"] * vdd * 1e6}
+            "phase_settle": max(r[4] for r in active), "skew": max(skews, key=abs), "held": held,
+            "gated_uw": -found["gated_current"] * vdd * 1e6, "active_uw": -found["active_current"] * vdd * 1e6,
+            "least_gap": plan["least"], "cpu": cpu}
 
 
 def main():
@@ -375,14 +434,18 @@ def main():
     else:
         frequencies = ring_frequencies(header)
 
+    # the slowest ring settles last, so its deck reads settling
+    slowest = min(frequencies)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        outcomes = list(pool.map(lambda ghz: simulate(header, netlist, folder, vdd, ghz, arguments.full), frequencies))
+        outcomes = list(pool.map(lambda ghz: simulate(header, netlist, folder, vdd, ghz, arguments.full, ghz == slowest),
+                                 frequencies))
 
     print(f"figures from the schematic, eight-phase source through kit inverters, {'full' if arguments.full else 'short'} schedule")
     for o in outcomes:
-        print(f"at {o['ghz']:.2f} GHz: {o['arrivals']} arrivals, {o['count_errors']} count and {o['phase_errors']} phase errors, "
+        print(f"at {o['ghz']:.2f} GHz: {o['arrivals']} arrivals at least {o['least_gap'] * 1e12:.0f} ps apart, "
+              f"{o['count_errors']} count and {o['phase_errors']} phase errors, "
               f"settled in {o['settle'] * 1e12:.1f} ps (phase {o['phase_settle'] * 1e12:.1f} ps), skew {o['skew'] * 1e12:.1f} ps, "
-              f"{o['gated_uw']:.3f} uW gated and {o['active_uw']:.1f} uW enabled")
+              f"{o['gated_uw']:.3f} uW gated and {o['active_uw']:.1f} uW enabled, {o['cpu']:.0f} s of CPU")
     print(f"arrivals = {sum(o['arrivals'] for o in outcomes)}")
     print(f"count_errors = {sum(o['count_errors'] for o in outcomes)}")
     print(f"phase_errors = {sum(o['phase_errors'] for o in outcomes)}")
@@ -393,6 +456,7 @@ def main():
     print(f"gated_level_errors = {sum(o['held'] for o in outcomes)}")
     print(f"gated_uw = {max(o['gated_uw'] for o in outcomes):.3f}")
     print(f"active_uw = {max(o['active_uw'] for o in outcomes):.1f}")
+    print(f"cpu_seconds = {sum(o['cpu'] for o in outcomes):.0f}")
 
 
 if __name__ == "__main__":

@@ -119,11 +119,13 @@ def test_levels_between_rails_are_not_bits():
 
 def test_skew_sign_and_missing_crossing():
     rows = [(0.0, "1111000" + p, "0000000" + c, 0.0) for p, c in zip("0001111", "0000011")]
-    assert tdc.skew(rows) == pytest.approx(2 * tdc.FINE_STEP)
+    assert tdc.skew(rows, 5e-12) == pytest.approx(10e-12)
     rows = [(0.0, "1111000" + p, "0000000" + c, 0.0) for p, c in zip("0000011", "0001111")]
-    assert tdc.skew(rows) == pytest.approx(-2 * tdc.FINE_STEP)
+    assert tdc.skew(rows, 5e-12) == pytest.approx(-10e-12)
+    rows = [(0.0, "1111000" + p, "0000000" + c, 0.0) for p, c in zip("011", "001")]
+    assert tdc.skew(rows, tdc.SHORT_STEP) == pytest.approx(15e-12)
     with pytest.raises(tdc.SimulationError):
-        tdc.skew([(0.0, "11110000", "00000000", 0.0)] * 4)
+        tdc.skew([(0.0, "11110000", "00000000", 0.0)] * 4, 5e-12)
 
 
 def test_snapshots_need_every_reference_edge():
@@ -135,60 +137,137 @@ def test_snapshots_need_every_reference_edge():
         tdc.snapshots(data, [0.5e-9, 1.5e-9], 0.7)
 
 
+def ramp(t, at, rise=20e-12, vdd=0.7):
+    """A rail-to-rail rise that starts at `at` and takes `rise`, so it enters the top 10% at at + 0.9 rise."""
+    return vdd * np.clip((t - at) / rise, 0, 1)
+
+
+def outputs(t, phase, count, phase_at, count_at, edges):
+    data = {"time": t, "ref_clk": sum(np.where((t > edge) & (t < edge + 0.3e-9), 0.7, 0.0) for edge in edges)}
+    for names, word, at in ((tdc.PHASES, phase, phase_at), (tdc.COUNTS, count, count_at)):
+        for name, bit in zip(names, word):
+            data[name] = ramp(t, at) if bit == "1" else np.zeros_like(t)
+    return data
+
+
 def test_snapshot_words_and_settling_times():
     t = np.linspace(0, 2e-9, 20001)
-    step = lambda at: np.where(t > at, 0.7, 0.0)
-    data = {"time": t, "ref_clk": np.where((t > 0.5e-9) & (t < 0.8e-9), 0.7, 0.0)}
     phase, count = "11000011", "1111110" + "1"
-    for name, bit in zip(tdc.PHASES, phase):
-        data[name] = step(0.55e-9) if bit == "1" else np.zeros_like(t)
-    for name, bit in zip(tdc.COUNTS, count):
-        data[name] = step(0.8e-9) if bit == "1" else np.zeros_like(t)
-    data["count0"] = np.where(t > 0.9e-9, 0.3, 0.0)
+    data = outputs(t, phase, count, 0.55e-9, 0.8e-9, [0.5e-9])
     (edge, phase_word, count_word, settle, phase_settle), = tdc.snapshots(data, [0.5e-9], 0.7)
     assert edge == pytest.approx(0.5e-9, abs=1e-12)
-    assert phase_word == phase
-    assert count_word is None
-    assert phase_settle == pytest.approx(50e-12, abs=1e-12)
-    assert settle == pytest.approx(300e-12, abs=1e-12)
+    assert phase_word == phase and count_word == count
+    assert phase_settle == pytest.approx(68e-12, abs=0.5e-12)
+    assert settle == pytest.approx(318e-12, abs=0.5e-12)
+
+    # the later of the two groups sets the settling, whichever it is
+    data = outputs(t, phase, count, 0.9e-9, 0.6e-9, [0.5e-9])
+    (_, _, _, settle, phase_settle), = tdc.snapshots(data, [0.5e-9], 0.7)
+    assert settle == pytest.approx(418e-12, abs=0.5e-12) and phase_settle == pytest.approx(418e-12, abs=0.5e-12)
 
 
-def check_plan(plan, t, coarse_points, points):
+def test_settling_of_a_fall_a_glitch_and_a_level_between_rails():
+    t = np.linspace(0, 2e-9, 20001)
+    falling = 0.7 - ramp(t, 1.0e-9)
+    assert tdc.settled(t, falling, 0.5e-9, 2e-9, 0.7) == pytest.approx(518e-12, abs=0.5e-12)
+    glitch = 0.7 - ramp(t, 1.2e-9) + ramp(t, 1.3e-9)
+    assert tdc.settled(t, glitch, 0.5e-9, 2e-9, 0.7) == pytest.approx(818e-12, abs=0.5e-12)
+    assert tdc.settled(t, np.full_like(t, 0.7), 0.5e-9, 2e-9, 0.7) == 0.0
+    assert tdc.settled(t, np.full_like(t, 0.3), 0.5e-9, 2e-9, 0.7) == pytest.approx(1.5e-9)
+    with pytest.raises(tdc.SimulationError):
+        tdc.settled(t, falling, 2e-9, 2.5e-9, 0.7)
+
+
+def test_output_moving_at_the_read_fails_a_short_gap():
+    # the next arrival 1.5 ns later, the count still moving 1.46 ns after the first
+    t = np.linspace(0, 3e-9, 30001)
+    data = outputs(t, "11000011", "11111101", 0.55e-9, 1.95e-9, [0.5e-9, 2.0e-9])
+    with pytest.raises(tdc.SimulationError, match="still moves"):
+        tdc.snapshots(data, [0.5e-9, 2.0e-9], 0.7)
+
+    # the same with the count settled in time passes
+    data = outputs(t, "11000011", "11111101", 0.55e-9, 1.3e-9, [0.5e-9, 2.0e-9])
+    first, second = tdc.snapshots(data, [0.5e-9, 2.0e-9], 0.7)
+    assert first[2] == second[2] == "11111101"
+    assert first[3] == pytest.approx(818e-12, abs=0.5e-12) and second[3] == 0.0
+
+    # a count held between the rails is still moving as well
+    data["count0"] = np.where(t > 0.9e-9, 0.3, 0.0)
+    with pytest.raises(tdc.SimulationError, match="still moves"):
+        tdc.snapshots(data, [0.5e-9, 2.0e-9], 0.7)
+
+
+def test_late_settling_with_a_long_gap_shows_over_the_limit():
+    # arrivals 2.2 ns apart: a count that moves 2.08 ns after its arrival is read as that figure
+    t = np.linspace(0, 5e-9, 50001)
+    data = outputs(t, "11000011", "11111101", 0.55e-9, 2.56e-9, [0.5e-9, 2.7e-9])
+    first, _ = tdc.snapshots(data, [0.5e-9, 2.7e-9], 0.7)
+    assert first[3] == pytest.approx(2078e-12, abs=0.5e-12)
+    assert first[3] > 2000e-12
+
+    # and a count still between the rails at the next arrival shows the whole gap
+    data["count3"] = np.where(t > 1.0e-9, 0.35, 0.0)
+    first, _ = tdc.snapshots(data, [0.5e-9, 2.7e-9], 0.7)
+    assert first[3] == pytest.approx(2.2e-9, abs=1e-12)
+
+
+def check_plan(plan, t, parts, points, step, least):
     rises = np.array(plan["rises"])
-    gap = tdc.gap_cycles(t)
     active = rises[plan["gated"]:]
     assert plan["gated"] == 2 and np.all(rises[:2] < plan["enable"])
-    assert active[0] - plan["enable"] > 2 * t
-    assert np.all(np.diff(rises[1:]) >= gap * t - 1e-15)
-    assert plan["stop"] > rises[-1] + plan["highs"][-1]
+    assert active[0] - plan["enable"] > 6 * t
+    assert plan["least"] == pytest.approx(least)
+    assert np.all(np.diff(active) >= least - 1e-15)
+    assert plan["stop"] >= rises[-1] + least - 1e-15
 
-    # the coarse arrivals fall in different steps of a cycle, the sweeps are centred on their edges
-    fine = set(plan["fine"]["falling"] + plan["fine"]["rising"])
-    coarse = [r for k, r in enumerate(rises) if k >= plan["gated"] and k not in fine]
-    assert sorted(np.floor((np.array(coarse) % t) / (t / coarse_points)).astype(int)) == list(range(coarse_points))
+    # every part of a cycle holds an arrival, and the sweeps step across their edges
+    found = np.floor((active % t) / (t / parts) + 1e-9).astype(int) % parts
+    assert set(found) == set(range(parts))
     falling = rises[plan["fine"]["falling"]]
     rising = rises[plan["fine"]["rising"]]
     assert len(falling) == len(rising) == points
     assert (falling[points // 2] - tdc.FINE_CENTRE) % t == pytest.approx(t / 2, abs=1e-15)
-    assert np.diff(rising % t) == pytest.approx(tdc.FINE_STEP, abs=1e-15)
+    assert (rising[points // 2] - tdc.FINE_CENTRE + t / 2) % t == pytest.approx(t / 2, abs=1e-15)
+    for sweep in (rising, falling):
+        assert (np.diff(sweep) + t / 2) % t - t / 2 == pytest.approx(step, abs=1e-15)
     return rising[points // 2] - tdc.FINE_CENTRE
 
 
 @pytest.mark.parametrize("ghz", [2.0, 4.0, 5.6, 9.9, 12.0])
 def test_full_sweeps_cover_the_cycle_and_the_wrap(ghz):
     t = 1e-9 / ghz
-    plan = tdc.schedule(t)
-    centre = check_plan(plan, t, 16, 9)
+    plan = tdc.schedule(t, settle=ghz == 2.0)
+    least = 2.1e-9 if ghz == 2.0 else max(4 * t, 0.4e-9)
+    centre = check_plan(plan, t, 16, 9, 5e-12, least)
     assert centre == pytest.approx((np.ceil(plan["enable"] / t) + 126) * t, abs=1e-15)
 
 
-@pytest.mark.parametrize("ghz", [2.0, 9.9])
-def test_short_sweeps_cover_the_cycle_before_the_wrap(ghz):
+@pytest.mark.parametrize("ghz, settle", [(2.0, True), (2.0, False), (5.6, False), (7.0, False), (9.9, False), (7.0, True)])
+def test_short_sweeps_cover_the_cycle_before_the_wrap(ghz, settle):
     t = 1e-9 / ghz
-    plan = tdc.schedule(t, full=False)
-    centre = check_plan(plan, t, 8, 7)
+    plan = tdc.schedule(t, full=False, settle=settle)
+    least = 2.1e-9 if settle else max(4 * t, 0.4e-9)
+    centre = check_plan(plan, t, 8, 3, 15e-12, least)
     assert centre % t == pytest.approx(0, abs=1e-15) or centre % t == pytest.approx(t, abs=1e-15)
-    assert plan["stop"] < (np.ceil(plan["enable"] / t) + 100) * t
+    if ghz == 2.0 or not settle:
+        assert plan["stop"] < (np.ceil(plan["enable"] / t) + 100) * t
+
+
+def test_slow_settle_deck_is_short():
+    # 2.0 GHz arrivals at least 2.1 ns apart, against 2.0 ns when four cycles were the gap
+    t = 0.5e-9
+    plan = tdc.schedule(t, full=False, settle=True)
+    assert min(np.diff(plan["rises"][2:])) >= 2.1e-9
+    assert plan["stop"] < 70 * t
+    assert tdc.least_gap(t, False) == pytest.approx(2.0e-9)
+    assert tdc.least_gap(1e-9 / 9.9, False) == pytest.approx(0.40404e-9, rel=1e-4)
+
+
+def test_visit_takes_the_nearest_phase_and_keeps_the_gap():
+    t = 1e-9
+    times = tdc.visit(0.0, [0.75, 0.25, 0.5], 2.1e-9, t)
+    assert times == pytest.approx([0.25e-9, 2.5e-9, 4.75e-9])
+    assert sorted(tdc.parts(times, t, 8)) == [2, 4, 6]
 
 
 def test_ring_frequencies_follow_the_model_file(tmp_path):
