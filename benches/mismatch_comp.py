@@ -22,9 +22,11 @@ RAMPS = ("low_ramp_start_s", "low_ramp_stop_s", "high_ramp_start_s", "high_ramp_
 VECTORS = ["clk_cmp", "x1.sense", "above", "below"]
 HYSTERESIS = 0.05
 SIGMA = 0.015
-# the deck's ramps span 10% of supply either side of each tap, and a threshold within two decisions of
-# a ramp's start was already passed when the ramp began
-SPAN = 0.1
+WORKERS = 2
+
+# each ramp spans 45 mV either side of its centre, and a threshold within two decisions of a ramp's
+# start was already passed when the ramp began
+SPAN = 0.045
 EDGE_MV = 8.0
 
 
@@ -79,8 +81,33 @@ def ramp_thresholds(folder, log, vdd):
     return volts
 
 
-def thresholds(found, vdd):
-    """Threshold errors against the ideal ladder taps and the hysteresis of each side, all in mV."""
+def tap_centres(vdd):
+    return {tag: ratio * vdd for tag, ratio in THRESHOLDS.items()}
+
+
+def nominal_centres(nominal, vdd):
+    """The nominal run's thresholds in V, about which the seeds' ramps are centred."""
+    return {tag: ratio * vdd + nominal[f"error_{tag}_mv"] / 1e3 for tag, ratio in THRESHOLDS.items()}
+
+
+def deck_text(template, centres):
+    """The deck with its ramp span and the centre of each threshold's ramp in V."""
+    if set(centres) != set(THRESHOLDS) or not all(np.isfinite(list(centres.values()))):
+        raise ValueError(f"ramp centres must be finite values for {', '.join(THRESHOLDS)}: {centres}")
+    text = template.replace("@span@", f"{SPAN:.6g}")
+    for tag, volts in centres.items():
+        text = text.replace(f"@centre_{tag}@", f"{volts:.6f}")
+    if "@" in text:
+        raise ValueError("the comparator deck holds a field that was not filled")
+    return text
+
+
+def thresholds(found, vdd, centres=None):
+    """Threshold errors against the ideal ladder taps and the hysteresis of each side, all in mV.
+
+    centres gives the middle of each threshold's ramp in V (the taps by default); a threshold too near a
+    ramp's end was not found by that ramp, so it fails.
+    """
     names = [f"threshold_{tag}_v" for tag in THRESHOLDS]
     missing = [name for name in names if name not in found]
     if missing:
@@ -88,11 +115,13 @@ def thresholds(found, vdd):
     volts = {tag: found[f"threshold_{tag}_v"] for tag in THRESHOLDS}
     if not all(np.isfinite(list(volts.values()))) or not all(0 < value < vdd for value in volts.values()):
         raise ValueError(f"thresholds outside the supply: {volts}")
+    centres = tap_centres(vdd) if centres is None else centres
     result = {f"error_{tag}_mv": (volts[tag] - ratio * vdd) * 1e3 for tag, ratio in THRESHOLDS.items()}
-    beyond = [tag for tag in THRESHOLDS if abs(result[f"error_{tag}_mv"]) > SPAN * vdd * 1e3 - EDGE_MV]
+    reach = SPAN * 1e3 - EDGE_MV
+    beyond = [tag for tag in THRESHOLDS if abs(volts[tag] - centres[tag]) * 1e3 > reach]
     if beyond:
-        raise SimulationError(f"threshold {', '.join(beyond)}% lies beyond the ramp, over "
-                              f"{SPAN * vdd * 1e3 - EDGE_MV:.0f} mV from its tap")
+        raise SimulationError(f"threshold {', '.join(beyond)}% lies beyond the ramp, over {reach:.0f} mV from "
+                              "the ramp's centre")
     result["hysteresis_low_mv"] = (volts["30"] - volts["25"]) * 1e3
     result["hysteresis_high_mv"] = (volts["75"] - volts["70"]) * 1e3
     return result
@@ -164,27 +193,27 @@ def seed_list(text):
     return seeds
 
 
-def simulate(seed, cells, header, folder, deck, vdd):
+def simulate(seed, cells, header, folder, template, vdd, centres):
     place = folder / ("nominal" if seed is None else f"seed_{seed}")
     place.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(header, place / "header.spice")
     drawn = cells if seed is None else mismatch.apply(cells, seed, SIGMA, per_fin=True)
     (place / "cells.spice").write_text(drawn)
-    log = run(deck, place, "thresholds")
-    return thresholds(ramp_thresholds(place, log, vdd), vdd)
+    log = run(deck_text(template, centres), place, "thresholds")
+    return thresholds(ramp_thresholds(place, log, vdd), vdd, centres)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Window comparator thresholds over fixed mismatch seeds.")
     parser.add_argument("--seeds", type=seed_list, default=list(range(8)), help="FIRST-LAST or a list (default 0-7)")
-    parser.add_argument("--workers", type=int, default=1, choices=(1, 2))
     arguments = parser.parse_args(argv)
 
     header, netlist, folder = corner_files()
     vdd = header_value(header, "vdd")
-    deck = DECK.read_text()
+    template = DECK.read_text()
     cells = netlist.read_text()
-    nominal = simulate(None, cells, header, folder, deck, vdd)
+    nominal = simulate(None, cells, header, folder, template, vdd, tap_centres(vdd))
+    centres = nominal_centres(nominal, vdd)
     for key, value in nominal.items():
         print(f"nominal_{key} = {value:.4g}", flush=True)
 
@@ -192,11 +221,11 @@ def main(argv=None):
 
     def attempt(seed):
         try:
-            runs[seed] = simulate(seed, cells, header, folder, deck, vdd)
+            runs[seed] = simulate(seed, cells, header, folder, template, vdd, centres)
         except (SimulationError, ValueError) as failure:
             failed[seed] = failure
 
-    with ThreadPoolExecutor(arguments.workers) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         list(pool.map(attempt, arguments.seeds))
 
     for seed in sorted(runs):

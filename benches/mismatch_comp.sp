@@ -1,14 +1,14 @@
-mismatch_comp: window comparator thresholds over a wide ramp, for mismatch seeds
+mismatch_comp: window comparator thresholds over a ramp about each, for mismatch seeds
 .include header.spice
 .include cells.spice
 .options method=gear
 
-* 4 mV a decision over 10% of supply either side of each tap, so an offset of up to 70 mV still switches
-.param period=1n span=0.1 settle=5n slope=4e6
-.param ratio_lo=0.25 ratio_hi=0.75 rearm_level=0
-.param ramp_time={2*span*vdd/slope}
-.param start_lo={(ratio_lo-span)*vdd} stop_lo={(ratio_lo+span)*vdd}
-.param start_hi={(ratio_hi-span)*vdd} stop_hi={(ratio_hi+span)*vdd}
+* 4 mV a decision, each ramp centred where the threshold is expected
+.param period=1n span=@span@ settle=5n slope=4e6
+.param centre_lo=@centre_25@ centre_hi=@centre_75@ rearm_level=0
+.param ramp_time={2*span/slope}
+.param start_lo={centre_lo-span} stop_lo={centre_lo+span}
+.param start_hi={centre_hi-span} stop_hi={centre_hi+span}
 .param t1={settle} t2={settle+ramp_time} t3={2*settle+ramp_time} t4={2*settle+2*ramp_time}
 
 Vdd vdd 0 {vdd}
@@ -57,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 
 * ramp times in s, from the parameters above
-let ramp = 0.2*vdd_value/4e6
+let ramp = 2*@span@/4e6
 let low_start = 5n
 let low_stop = 5n + ramp
 let high_start = 10n + ramp
@@ -71,12 +71,12 @@ set t_stop = $&t_stop
 
 foreach state 0 1
   if $state = 0
-    alterparam ratio_lo = 0.25
-    alterparam ratio_hi = 0.75
+    alterparam centre_lo = @centre_25@
+    alterparam centre_hi = @centre_75@
     alterparam rearm_level = 0
   else
-    alterparam ratio_lo = 0.30
-    alterparam ratio_hi = 0.70
+    alterparam centre_lo = @centre_30@
+    alterparam centre_hi = @centre_70@
     alterparam rearm_level = $vdd_value
   end
   reset

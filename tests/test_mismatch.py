@@ -148,9 +148,9 @@ def test_comparator_summary_picks_the_worst_in_both_orders():
     assert {key: swapped[key] for key in result} == result
 
     # an offset beyond 35 mV, or thresholds out of order, fails
-    far = bench.thresholds(printed(0.135, 0.525, 0.170, 0.490), 0.7)
+    far = bench.thresholds(printed(0.135, 0.525, 0.170, 0.490), 0.7, {"25": 0.145, "75": 0.525, "30": 0.18, "70": 0.49})
     assert bench.summary({1: good, 2: far}, 0.7)["passed"] == 0
-    crossed = bench.thresholds(printed(0.176, 0.480, 0.170, 0.490), 0.7)
+    crossed = bench.thresholds(printed(0.176, 0.480, 0.170, 0.490), 0.7, {"25": 0.175, "75": 0.49, "30": 0.18, "70": 0.49})
     assert bench.summary({1: crossed}, 0.7)["passed"] == 0
 
 
@@ -170,12 +170,38 @@ def test_comparator_garbled_output_fails():
 
 def test_comparator_threshold_beyond_the_ramp_fails():
     bench = comparator()
-    # 73.8 mV below the 75% tap is where the upper ramp starts, so the threshold was never crossed
-    with pytest.raises(ngspice.SimulationError):
-        bench.thresholds(printed(0.176, 0.4512, 0.211, 0.490), 0.7)
-    with pytest.raises(ngspice.SimulationError):
-        bench.thresholds(printed(0.176, 0.524, 0.211, 0.555), 0.7)
-    assert bench.thresholds(printed(0.176, 0.470, 0.211, 0.490), 0.7)["error_75_mv"] == pytest.approx(-55.0)
+    # the ramps reach 45 mV either side of their centres, and the last 8 mV of each are not trusted
+    with pytest.raises(ngspice.SimulationError, match="75"):
+        bench.thresholds(printed(0.176, 0.4870, 0.211, 0.490), 0.7)
+    with pytest.raises(ngspice.SimulationError, match="70"):
+        bench.thresholds(printed(0.176, 0.524, 0.211, 0.528), 0.7)
+    assert bench.thresholds(printed(0.176, 0.4890, 0.211, 0.490), 0.7)["error_75_mv"] == pytest.approx(-36.0)
+
+    # the same thresholds against ramps centred on a nominal run's thresholds
+    centres = {"25": 0.176, "75": 0.480, "30": 0.211, "70": 0.490}
+    assert bench.thresholds(printed(0.176, 0.470, 0.211, 0.490), 0.7, centres)["error_75_mv"] == pytest.approx(-55.0)
+    with pytest.raises(ngspice.SimulationError, match="25"):
+        bench.thresholds(printed(0.2145, 0.480, 0.211, 0.490), 0.7, centres)
+
+
+def test_comparator_ramps_centred_on_the_nominal():
+    bench = comparator()
+    nominal = bench.thresholds(printed(0.177, 0.523, 0.2115, 0.4905), 0.7)
+    centres = bench.nominal_centres(nominal, 0.7)
+    assert centres == pytest.approx({"25": 0.177, "75": 0.523, "30": 0.2115, "70": 0.4905})
+    assert bench.tap_centres(0.7) == pytest.approx({"25": 0.175, "75": 0.525, "30": 0.21, "70": 0.49})
+
+    text = bench.deck_text(bench.DECK.read_text(), centres)
+    assert ".param period=1n span=0.045 " in text
+    assert ".param centre_lo=0.177000 centre_hi=0.523000 " in text
+    assert "alterparam centre_lo = 0.211500" in text and "alterparam centre_hi = 0.490500" in text
+    assert "let ramp = 2*0.045/4e6" in text
+    with pytest.raises(ValueError):
+        bench.deck_text(bench.DECK.read_text(), {"25": 0.177, "75": 0.523, "30": 0.2115})
+    with pytest.raises(ValueError):
+        bench.deck_text(bench.DECK.read_text(), dict(centres, **{"70": float("nan")}))
+    with pytest.raises(ValueError, match="not filled"):
+        bench.deck_text(bench.DECK.read_text() + "* @centre_50@\n", centres)
 
 
 def test_per_fin_sigma_falls_with_the_square_root_of_fins():
@@ -193,19 +219,19 @@ def test_per_fin_sigma_falls_with_the_square_root_of_fins():
         mismatch.apply("Nhalf d g s b nmos_rvt l=20n nfin=0.5\n", 1, per_fin=True)
 
 
-def ramp_waveforms(thresholds_v, vdd=0.7, step=10e-12, period=1e-9):
+def ramp_waveforms(thresholds_v, vdd=0.7, step=10e-12, period=1e-9, span=0.045, ratios=(0.25, 0.75)):
     """Clock, ramped level and both outputs of an ideal clocked window comparator, over the deck's two ramps."""
     import numpy as np
 
     low, high = thresholds_v
-    ramp = 0.2 * vdd / 4e6
-    windows = {"low": (5e-9, 5e-9 + ramp, 0.25), "high": (10e-9 + ramp, 10e-9 + 2 * ramp, 0.75)}
+    ramp = 2 * span / 4e6
+    windows = {"low": (5e-9, 5e-9 + ramp, ratios[0]), "high": (10e-9 + ramp, 10e-9 + 2 * ramp, ratios[1])}
     t = np.arange(0, 12e-9 + 2 * ramp, step)
     phase = np.mod(t - period / 2, period) / period
     clock = vdd * np.clip(np.minimum(phase / 0.05, (0.55 - phase) / 0.05), 0, 1)
     level = np.zeros_like(t)
     for start, stop, ratio in windows.values():
-        begin, end = (ratio - 0.1) * vdd, (ratio + 0.1) * vdd
+        begin, end = ratio * vdd - span, ratio * vdd + span
         level = np.where(t >= (0 if ratio < 0.5 else start - 5e-9), np.clip(begin + (t - start) * 4e6, begin, end), level)
     # each output takes the decision made at the latest rising edge
     edges = np.arange(period / 2 + 0.025 * period, t[-1], period)
@@ -242,6 +268,14 @@ def test_clocked_threshold_known_answer():
     t, clock, level, above, moved, windows = ramp_waveforms((0.1911, 0.5163))
     assert bench.clocked_threshold(t, clock, level, moved, 0.7, *windows["low"][:2], False) - low == pytest.approx(0.010, abs=4.1e-3)
 
+    # a threshold past the ramp's end never turns the decision, so it fails rather than reading as the end
+    t, clock, level, above, beyond, windows = ramp_waveforms((0.1811 - 0.05, 0.5163))
+    with pytest.raises(ValueError, match="turns 0 times"):
+        bench.clocked_threshold(t, clock, level, beyond, 0.7, *windows["low"][:2], False)
+    t, clock, level, beyond, below, windows = ramp_waveforms((0.1811, 0.525 + 0.046))
+    with pytest.raises(ValueError, match="turns 0 times"):
+        bench.clocked_threshold(t, clock, level, beyond, 0.7, *windows["high"][:2], True)
+
     # the wrong sense, or a decision that never turns, fails
     with pytest.raises(ValueError, match="wrong way"):
         bench.clocked_threshold(t, clock, level, below, 0.7, *windows["low"][:2], True)
@@ -253,8 +287,8 @@ def test_clocked_threshold_known_answer():
 
 def test_ramp_thresholds_read_both_states(tmp_path):
     bench = comparator()
-    for state, pair in ((0, (0.1811, 0.5163)), (1, (0.2140, 0.4851))):
-        waveforms = ramp_waveforms(pair)
+    for state, pair, ratios in ((0, (0.1811, 0.5163), (0.25, 0.75)), (1, (0.2140, 0.4851), (0.30, 0.70))):
+        waveforms = ramp_waveforms(pair, ratios=ratios)
         write_ramps(tmp_path, state, waveforms)
     found = bench.ramp_thresholds(tmp_path, ramp_log(waveforms[5]), 0.7)
     expected = {"threshold_25_v": 0.1811, "threshold_75_v": 0.5163, "threshold_30_v": 0.2140, "threshold_70_v": 0.4851}
@@ -280,7 +314,7 @@ def test_ramp_thresholds_missing_or_garbled_fail(tmp_path):
         bench.ramp_thresholds(tmp_path, log, 0.7)
     # a run that stopped inside the upper ramp
     t, clock, level, above, below, windows = waveforms
-    kept = t < 60e-9
+    kept = t < (windows["high"][0] + windows["high"][1]) / 2
     write_ramps(tmp_path, 1, (t[kept], clock[kept], level[kept], above[kept], below[kept], windows))
     with pytest.raises(ValueError, match="before the ramp's end"):
         bench.ramp_thresholds(tmp_path, log, 0.7)
