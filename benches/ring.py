@@ -32,10 +32,27 @@ VCTRL_OHMS = 1000
 WINDOW_PERIODS = 2.2
 POINT_PERIODS = 4
 
+# the typical ring's period is close to a straight line in the code, and the slow corner's is 1.45 times it
+SLOW_SCALE = 1.45
+MARGIN = 1.1
+PROBE_CODES = (CODES - 1, 0)
 
-def period_allowance(code):
-    """A period at least as long as the slow corner's, so every window holds two periods."""
-    return 1.45 * (155e-12 + 1.75e-12 * code)
+
+def period_allowance(code, scale=SLOW_SCALE):
+    """A period at least as long as the ring's at this code, scale times the typical ring's straight line."""
+    return scale * (155e-12 + 1.75e-12 * code)
+
+
+def corner_scale(codes, frequencies):
+    """The allowance scale of this corner's own ring, MARGIN above its slowest period against the line."""
+    codes = np.asarray(codes, int)
+    frequencies = np.asarray(frequencies, float)
+    if codes.ndim != 1 or len(codes) == 0 or codes.shape != frequencies.shape:
+        raise ValueError("probe codes and frequencies must be equal, non-empty vectors")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("a probe frequency is missing, not finite or not positive")
+    ratio = 1 / (frequencies * np.array([period_allowance(code, 1.0) for code in codes]))
+    return float(MARGIN * ratio.max())
 
 
 # measurements
@@ -55,6 +72,24 @@ def window_frequencies(t, diff, windows):
         # rise to rise and fall to fall, so a duty-cycle error cancels
         found.append(1 / np.mean(edges[2:] - edges[:-2]))
     return np.array(found)
+
+
+def whole_period_average(t, diff, current, start, stop):
+    """Mean of current over the whole periods of diff, rise to rise, between start and stop."""
+    t = np.asarray(t, float)
+    current = np.asarray(current, float)
+    rising = crossings(t, diff, 0.0, "rise")
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < 2:
+        raise ValueError(f"{len(rising)} rising zero crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
+                         "at least 2 are needed")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("a supply current is missing or not finite")
+    first, last = rising[0], rising[-1]
+    inside = (t > first) & (t < last)
+    times = np.concatenate([[first], t[inside], [last]])
+    values = np.interp(times, t, current)
+    return float(np.trapezoid(values, times) / (last - first))
 
 
 def tuning_curves(low, high, least):
@@ -135,12 +170,12 @@ def lock_setting(vctrl, frequency, target=TARGET):
 
 # decks
 
-def schedule(codes, vctrl, periods=WINDOW_PERIODS):
+def schedule(codes, vctrl, periods=WINDOW_PERIODS, scale=SLOW_SCALE):
     """(code, vctrl fraction, change time, measure from, measure to) for each step of a run."""
     steps = []
     now = 0.0
     for code, fraction in zip(codes, vctrl):
-        length = periods * period_allowance(code)
+        length = periods * period_allowance(code, scale)
         settle = START if not steps else SETTLE
         steps.append((code, fraction, now, now + settle, now + settle + length))
         now += settle + length
@@ -184,31 +219,37 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
     stop = steps[-1][4]
     wave = f"{name}.txt"
     lines = []
+    sources = ("ring", "taps", "outbuf") if measure_window is not None else ()
     if measure_window is not None:
         start, end = measure_window
-        for source in ("ring", "taps", "outbuf"):
-            lines.append(f".meas tran {source}_current avg i(v{source}) from={start:.4e} to={end:.4e}")
         for net in ("clk_out", "tap_p", "tap_n"):
             lines.append(f".meas tran {net}_top max v({net}) from={start:.4e} to={end:.4e}")
             lines.append(f".meas tran {net}_bottom min v({net}) from={start:.4e} to={end:.4e}")
     text = Template(DECK.read_text()).substitute(
         header=header, netlist=netlist, sources=sources(steps, vdd), sampler=sampler_load(netlist),
-        stop=f"{stop:.4e}", wave=wave, measures="\n".join(lines))
+        stop=f"{stop:.4e}", wave=wave, measures="\n".join(lines),
+        vectors=" ".join(["v(p0)-v(p4)"] + [f"i(v{source})" for source in sources]))
     log = run(text, folder / name, name, timeout=1800)
-    data = read_wrdata(folder / name / wave, ["diff"])
+    data = read_wrdata(folder / name / wave, ["diff"] + [f"{source}_current" for source in sources])
     windows = [(begin, end) for _, _, _, begin, end in steps]
-    return window_frequencies(data["time"], data["diff"], windows), measures(log)
+    found = measures(log)
+
+    # supply currents over whole ring periods, since a part period would weigh one edge's charge
+    for source in sources:
+        found[f"{source}_current"] = whole_period_average(data["time"], data["diff"], data[f"{source}_current"],
+                                                          *measure_window)
+    return window_frequencies(data["time"], data["diff"], windows), found
 
 
-def balanced_parts(codes, count, periods=WINDOW_PERIODS):
+def balanced_parts(codes, count, periods=WINDOW_PERIODS, scale=SLOW_SCALE):
     """Indices of consecutive runs of codes with about equal simulated time."""
-    length = np.array([periods * period_allowance(code) + SETTLE for code in codes])
+    length = np.array([periods * period_allowance(code, scale) + SETTLE for code in codes])
     edges = np.searchsorted(np.cumsum(length), np.arange(1, count) * length.sum() / count)
     return [list(part) for part in np.split(np.arange(len(codes)), edges)]
 
 
-def balanced_chunks(codes, count, periods=WINDOW_PERIODS):
-    return [[codes[i] for i in part] for part in balanced_parts(codes, count, periods)]
+def balanced_chunks(codes, count, periods=WINDOW_PERIODS, scale=SLOW_SCALE):
+    return [[codes[i] for i in part] for part in balanced_parts(codes, count, periods, scale)]
 
 
 def measure_points(header, netlist, folder, points, workers=WORKERS, periods=POINT_PERIODS, name="points"):
@@ -263,11 +304,15 @@ def main():
     vdd = header_value(header, "vdd")
     began = time.time()
 
+    # this corner's slowest ring, with the slow corner's windows
+    probe = simulate("probe", schedule(PROBE_CODES, [LOW] * len(PROBE_CODES)), vdd, header, netlist, folder)[0]
+    scale = corner_scale(PROBE_CODES, probe)
+
     # full sweeps at both fine-control limits
     jobs = {}
     for fraction, tag in ((LOW, "low"), (HIGH, "high")):
-        for number, part in enumerate(balanced_chunks(list(range(CODES)), CHUNKS)):
-            jobs[f"sweep_{tag}_{number}"] = schedule(part, [fraction] * len(part))
+        for number, part in enumerate(balanced_chunks(list(range(CODES)), CHUNKS, scale=scale)):
+            jobs[f"sweep_{tag}_{number}"] = schedule(part, [fraction] * len(part), scale=scale)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(simulate, name, steps, vdd, header, netlist, folder) for name, steps in jobs.items()}
@@ -283,12 +328,12 @@ def main():
     other = nearest + 1 if centre[nearest] > TARGET else nearest - 1
     candidates = sorted({nearest, int(np.clip(other, 0, CODES - 1))})
     checks = [0, CODES - 1] + candidates
-    middles = simulate("middle", schedule(checks, [MIDDLE] * len(checks)), vdd, header, netlist, folder)[0]
+    middles = simulate("middle", schedule(checks, [MIDDLE] * len(checks), scale=scale), vdd, header, netlist, folder)[0]
     ends = middles[:2]
     band = min(candidates, key=lambda code: abs(middles[checks.index(code)] - TARGET))
 
     # nine points of the fine range at that band
-    steps = schedule([band] * len(KVCO_POINTS), KVCO_POINTS, POINT_PERIODS)
+    steps = schedule([band] * len(KVCO_POINTS), KVCO_POINTS, POINT_PERIODS, scale)
     window = steps[KVCO_POINTS.index(MIDDLE)][3:5]
     sweep, found = simulate(f"fine_{band}", steps, vdd, header, netlist, folder, window)
     vctrl = np.array(KVCO_POINTS) * vdd
@@ -321,6 +366,7 @@ def main():
         print(f"{source}_power_mw = {-found[f'{source}_current'] * vdd * 1e3:.3f}")
     for net in ("clk_out", "tap_p", "tap_n"):
         print(f"{net}_swing_pct = {100 * (found[f'{net}_top'] - found[f'{net}_bottom']) / vdd:.1f}")
+    print(f"window_scale = {scale:.3f}")
     print(f"cpu_seconds = {child_cpu_seconds():.0f}")
     print(f"wall_seconds = {time.time() - began:.0f}")
 

@@ -59,6 +59,6 @@ Cw_vctrl vctrl 0 {cwire}
 $measures
 .control
 run
-wrdata $wave v(p0)-v(p4)
+wrdata $wave $vectors
 .endc
 .end

@@ -218,3 +218,70 @@ def test_point_runs_keep_every_point_once_in_order():
     parts = ring.balanced_parts(codes, 2, ring.POINT_PERIODS)
     assert len(parts) == 2
     assert [index for part in parts for index in part] == list(range(len(codes)))
+
+
+# windows from the corner's own ring
+
+def test_corner_scale_takes_the_slower_end_in_either_order():
+    line = np.array([ring.period_allowance(code, 1.0) for code in (127, 0)])
+    slow_end = 1 / (line * [1.30, 1.20])
+    slow_start = 1 / (line * [1.20, 1.30])
+    assert ring.corner_scale((127, 0), slow_end) == pytest.approx(ring.MARGIN * 1.30)
+    assert ring.corner_scale((127, 0), slow_start) == pytest.approx(ring.MARGIN * 1.30)
+    assert ring.corner_scale((0, 127), slow_end[::-1]) == pytest.approx(ring.MARGIN * 1.30)
+
+
+def test_typical_ring_gets_shorter_windows_than_the_slow_corner():
+    # the ring at tt, 25% of supply: 2.677 GHz at code 127, about 6.6 GHz at code 0
+    scale = ring.corner_scale((127, 0), (2.677e9, 6.6e9))
+    assert scale == pytest.approx(ring.MARGIN / (2.677e9 * ring.period_allowance(127, 1.0)), rel=1e-9)
+    assert 1.05 < scale < 1.15
+    steps = ring.schedule([127], [0.25], scale=scale)
+    code, fraction, change, start, stop = steps[0]
+    assert (stop - start) * 2.677e9 == pytest.approx(ring.WINDOW_PERIODS * ring.MARGIN, rel=1e-9)
+    assert ring.schedule([127], [0.25])[0][4] - ring.schedule([127], [0.25])[0][3] == pytest.approx(
+        ring.WINDOW_PERIODS * ring.SLOW_SCALE * ring.period_allowance(127, 1.0))
+
+
+@pytest.mark.parametrize("codes, frequencies", [
+    ((127, 0), (2.6e9,)),
+    ((), ()),
+    ((127, 0), (2.6e9, np.nan)),
+    ((127, 0), (2.6e9, 0.0)),
+    ((127, 0), (2.6e9, -6e9)),
+])
+def test_corner_scale_of_a_garbled_probe_raises(codes, frequencies):
+    with pytest.raises(ValueError):
+        ring.corner_scale(codes, frequencies)
+
+
+# supply power over whole periods
+
+def test_whole_period_average_of_a_known_current():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    diff = np.sin(2 * np.pi * 4e9 * t)
+    current = -1e-3 * (1 + 0.9 * np.cos(2 * np.pi * 4e9 * t + 0.3))
+    average = ring.whole_period_average(t, diff, current, 0.1e-9, 1.17e-9)
+    assert average == pytest.approx(-1e-3, rel=1e-5)
+
+    # the plain mean over the same part-period window is off by several percent
+    inside = (t >= 0.1e-9) & (t <= 1.17e-9)
+    assert abs(np.mean(current[inside]) / -1e-3 - 1) > 0.02
+
+
+def test_whole_period_average_follows_the_level_and_sign():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    diff = np.sin(2 * np.pi * 5e9 * t)
+    assert ring.whole_period_average(t, diff, np.full_like(t, 2e-3), 0.05e-9, 2.9e-9) == pytest.approx(2e-3)
+    assert ring.whole_period_average(t, diff, np.full_like(t, -0.5e-3), 0.05e-9, 2.9e-9) == pytest.approx(-0.5e-3)
+
+
+def test_whole_period_average_of_a_garbled_window_raises():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    diff = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(ValueError):
+        ring.whole_period_average(t, diff, np.full_like(t, 1e-3), 1.0e-9, 1.2e-9)
+    current = np.full_like(t, 1e-3)
+    current[1000] = np.nan
+    with pytest.raises(ValueError):
+        ring.whole_period_average(t, diff, current, 0.1e-9, 2.9e-9)
