@@ -219,7 +219,7 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
     stop = steps[-1][4]
     wave = f"{name}.txt"
     lines = []
-    sources = ("ring", "taps", "outbuf") if measure_window is not None else ()
+    supplies = ("ring", "taps", "outbuf") if measure_window is not None else ()
     if measure_window is not None:
         start, end = measure_window
         for net in ("clk_out", "tap_p", "tap_n"):
@@ -228,15 +228,15 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
     text = Template(DECK.read_text()).substitute(
         header=header, netlist=netlist, sources=sources(steps, vdd), sampler=sampler_load(netlist),
         stop=f"{stop:.4e}", wave=wave, measures="\n".join(lines),
-        vectors=" ".join(["v(p0)-v(p4)"] + [f"i(v{source})" for source in sources]))
+        vectors=" ".join(["v(p0)-v(p4)"] + [f"i(v{supply})" for supply in supplies]))
     log = run(text, folder / name, name, timeout=1800)
-    data = read_wrdata(folder / name / wave, ["diff"] + [f"{source}_current" for source in sources])
+    data = read_wrdata(folder / name / wave, ["diff"] + [f"{supply}_current" for supply in supplies])
     windows = [(begin, end) for _, _, _, begin, end in steps]
     found = measures(log)
 
     # supply currents over whole ring periods, since a part period would weigh one edge's charge
-    for source in sources:
-        found[f"{source}_current"] = whole_period_average(data["time"], data["diff"], data[f"{source}_current"],
+    for supply in supplies:
+        found[f"{supply}_current"] = whole_period_average(data["time"], data["diff"], data[f"{supply}_current"],
                                                           *measure_window)
     return window_frequencies(data["time"], data["diff"], windows), found
 

@@ -285,3 +285,29 @@ def test_whole_period_average_of_a_garbled_window_raises():
     current[1000] = np.nan
     with pytest.raises(ValueError):
         ring.whole_period_average(t, diff, current, 0.1e-9, 2.9e-9)
+
+
+def test_simulate_reads_frequencies_and_whole_period_power(tmp_path, monkeypatch):
+    steps = ring.schedule([59, 59], [0.25, 0.75], ring.POINT_PERIODS, 1.1)
+    window = steps[1][3:5]
+    written = {}
+
+    def fake_run(text, folder, name, timeout):
+        written["deck"] = text
+        t = np.arange(0, steps[-1][4] + 0.1e-9, 0.5e-12)
+        diff = np.sin(2 * np.pi * np.where(t < steps[1][2], 3.9e9 * t, 3.9e9 * steps[1][2] + 4.1e9 * (t - steps[1][2])))
+        ripple = 1 + 0.9 * np.cos(2 * np.pi * 4.1e9 * t)
+        rows = np.column_stack([t, diff, -2e-3 * ripple, -0.1e-3 * ripple, -0.4e-3 * ripple])
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / f"{name}.txt", rows)
+        return "clk_out_top = 0.7\n"
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    (tmp_path / "n.spice").write_text(".subckt ring vdd vss\n.ends\n")
+    frequencies, found = ring.simulate("fine", steps, 0.7, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, window)
+    assert "wrdata fine.txt v(p0)-v(p4) i(vring) i(vtaps) i(voutbuf)" in written["deck"]
+    assert "Vband6 " in written["deck"] and "avg i(" not in written["deck"]
+    assert frequencies == pytest.approx([3.9e9, 4.1e9], rel=1e-4)
+    assert found["ring_current"] == pytest.approx(-2e-3, rel=1e-4)
+    assert found["outbuf_current"] == pytest.approx(-0.4e-3, rel=1e-4)
+    assert found["clk_out_top"] == pytest.approx(0.7)
