@@ -26,12 +26,12 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Lowest frequency in the fine range (GHz) | at most 3.5 | 2.677 | 2.005 | 3.388 | `ring`, schematic |
 | Highest frequency in the fine range (GHz) | at least 4.5 | 6.833 | 4.826 | 9.633 | `ring`, schematic |
 | Band overlap (band steps) | at least 0.333 | 2.07 | 1.98 | 1.67 | `ring`, schematic |
-| Local Kvco, greatest over least (project row) | at most 1.4 | 1.19 | 1.16 | 1.28 | `ring`, schematic |
+| Local Kvco, greatest over least (project row) | at most 1.4 | 1.19 | 1.17 | 1.27 | `ring`, schematic |
 | Finder band error, worst ratio (%) | within ±1.5 | −0.43 (M=14) | +0.51 (M=15) | −0.98 (M=14) | `finder`, schematic |
 | Reference cycles from reset to the band write | at most 12 | 12 | 12 | 12 | `finder`, schematic |
 | Finder band error over mismatch seeds (%) | within ±1.5 at tt | not run | | | `signoff/pending` |
 | TDC arrivals with a count or phase error (project row) | 0 | 0 | 0 | 0 | `tdc`, schematic |
-| Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 23.9 | | | `comparator_mismatch`, schematic |
+| Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 25.0 | | | `comparator_mismatch`, schematic |
 | Drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.022 | 0, 0.031 | 0, 0.041 | `model`, model |
 | Phase error at the end of the settling run (ps) | at most 5 | 2.72 | 3.06 | see Closed loop | `loop`, schematic |
 | Largest phase error over the last 20 cycles (ps) | at most 5 | 2.98 | 3.06 | see Closed loop | `loop`, schematic |
@@ -90,7 +90,9 @@ The gain-code thresholds come from `model.fit.spanning_limits` over the plants f
 
 ## Oscillator
 
-The `ring` bench loads the ring with the taps, the sampler and the output buffer into 100 fF, and sweeps all 128 band codes at 25% and 75% of supply, then nine points of the fine control at the band nearest 4 GHz. The fine tune is three stacked pairs of slvt, lvt and sram threshold beside the fixed footer, so their gains peak at staggered points of the window and the local gain stays flat. Figures from the clean-clone CI run (`signoff run signoff/pll.toml`), schematic.
+The `ring` bench loads the ring with the taps, the sampler and the output buffer into 100 fF, and sweeps all 128 band codes at 25% and 75% of supply, then nine points of the fine control at the band nearest 4 GHz. The fine tune is three stacked pairs of slvt, lvt and sram threshold beside the fixed footer, so their gains peak at staggered points of the window and the local gain stays flat.
+
+Each step of a sweep settles for 0.2 ns after the band or fine control moves and is then measured over 2.2 periods, and 4 periods at the fine-control points. The period allowed for is 1.1 times the corner's own slowest ring on a straight line in the code, found first by a short probe run at codes 127 and 0 at 25% of supply, so the fast corners simulate less than the slow one. A window that holds fewer than two periods fails the bench. The supply power is averaged over whole ring periods of the middle fine-control point. Figures from `signoff sim signoff/pll.toml ring --corner C` at each corner (schematic), which match the clean-clone CI run's in every digit shown except where the CI run's figure is given in parentheses. The local Kvco moves by up to 0.5% with the length of its windows, since a step of the fine control moves the frequency by only 0.35%.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -99,12 +101,12 @@ The `ring` bench loads the ring with the taps, the sampler and the output buffer
 | Least overlap of adjacent bands (band steps) | 2.07 | 1.98 | 1.67 | at least 0.333 |
 | Least fine span, 25 to 75% of supply (%) | 2.45 | 2.29 | 2.46 | |
 | Largest band step (%) | 1.14 | 1.05 | 1.40 | |
-| Least local Kvco at the 4 GHz band (MHz/V) | 294 | 327 | 247 | |
-| Greatest local Kvco at the 4 GHz band (MHz/V) | 351 | 381 | 316 | |
-| Ratio of greatest to least local Kvco | 1.19 | 1.16 | 1.28 | at most 1.4 (project row `kvco_window`) |
+| Least local Kvco at the 4 GHz band (MHz/V) | 294 | 328 (327) | 247 | |
+| Greatest local Kvco at the 4 GHz band (MHz/V) | 351 | 383 (381) | 315 (316) | |
+| Ratio of greatest to least local Kvco | 1.19 | 1.17 (1.16) | 1.27 (1.28) | at most 1.4 (project row `kvco_window`) |
 | Band and fine control of 4 GHz (V) | 59, 0.365 | 18, 0.332 | 99, 0.391 | |
-| Ring, taps and output buffer power at 4 GHz (mW) | 1.67 | 1.10 | 2.59 | |
-| CPU time (min) | 12.5 | 10.9 | 13.8 | |
+| Ring, taps and output buffer power at 4 GHz (mW) | 1.67 | 1.11 (1.10) | 2.58 (2.59) | |
+| CPU time (min) | 8.5 and 11.5 in two runs (13.9 before the change) | 10.4 (10.9) | 8.7 (13.8) | |
 
 The band switches' sources still float and carry the wire load, each switch 4.2 fins short of its binary weight to cancel 0.15 fF, so the carry steps depend on `cwire`. An array of unit cells with defined sources kept every carry within 4% of the mean step at 0.15 and 0.3 fF, but bowed the period 0.55 to 0.80% and moved the fitted plants so that a logic-bench drift case missed, so it is held back (`doc/failures/ring-unit-cells-held-back.md`). The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`. Below 25% of supply the fine gain falls steeply at ff (140 MHz/V from 22.5 to 25% and 80 MHz/V from 20 to 22.5%, in the `model` bench's fit), so the ends of the window are where the loop gain is least.
 
@@ -166,15 +168,22 @@ The least bandwidth and the greatest peaking sit at ratio 14 with `vctrl` at 25%
 
 The counter is a 7-bit maximal-length register of TSPC flops (`tspc_counter_flop`, written once and instanced seven times) on the gated rising edge of `tdc0`, so every dynamic node is refreshed within one ring cycle while it counts, and it runs 127 states, more than the 115 ring cycles of three reference periods of the fastest ring (code 0 at ff). The synchronisers that time the snapshot and the snapshot latches that drive `count7..count0` stay static. `cnt_en` low stops the clock and clears every flop. The counter holds 294 transistors against 311 for the static register it replaced, so the whole core fell only from 732 to 715 devices. The decode in `pll_ctrl` and in the model did not change.
 
-The `tdc` bench drives the eight phases from kit inverters at the slowest and the fastest ring that the finder meets at the corner's process (2.0 GHz, and 7.0, 5.6 and 9.9 GHz at tt, ss and ff) and checks the count and phase code at 22 reference arrivals a deck, over a whole ring cycle and across a falling and a rising edge of `tdc0`. `make bench-tdc` runs a fuller schedule of 34 arrivals a deck, with the edge on which the count wraps, at every corner and at both crossings. Figures from `make bench-tdc` (schematic) and the `tdc` sign-off bench at tt.
+The `tdc` bench drives the eight phases from kit inverters at the slowest and the fastest ring that the finder meets at the corner's process (2.0 GHz, and 7.0, 5.6 and 9.9 GHz at tt, ss and ff) and checks the count and phase code at each reference arrival, after two arrivals with the enables low. Each deck sweeps three arrivals 15 ps apart across a rising and a falling edge of `tdc0` in turn, and adds one arrival at the middle of each eighth of the ring cycle that the sweeps leave, so that every eighth holds an arrival (8 to 12 arrivals a deck). The slowest ring's arrivals are at least 2.1 ns apart, and the settling of an arrival is the last time any phase or count output comes within 10% of supply of the rail that it holds at the next arrival, so a settling past the 2000 ps of `tdc_settle` is printed over the limit. The faster ring's arrivals are four cycles apart, and an output that still moves when the words are read, 50 ps before the next arrival, fails the run. Figures from `signoff sim signoff/pll.toml tdc --corner C` (schematic).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Arrivals with a count or phase error | 0 of 20 | 0 of 22 | 0 of 20 | 0 (project row `tdc_code_errors`) |
+| Outputs settled after the reference edge, slow and fast ring (ps) | 1127, 410 | 1190, 548 | 1093, 294 | 2000 (project row `tdc_settle`) |
+| CPU and wall time of the bench (min) | 8.2, 4.8 | 5.6, 3.1 | 5.5, 3.2 | |
+
+`make bench-tdc` runs a fuller schedule of sixteen coarse arrivals and nine-point sweeps in 5 ps steps, whose middle rising arrival is on the edge on which the count wraps, at every corner and at both crossings. It has not run with the present schedule. Before it, with 34 arrivals a deck four ring cycles apart and the settling read as the last mid-rail crossing up to 50 ps before the next arrival, it gave the figures below (schematic).
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | Limit |
 |---|---|---|---|---|---|---|
-| Arrivals with a count or phase error | 0 of 68 | 0 of 68 | 0 of 68 | 0 of 44 | 0 of 68 at 2.0 and 7.4 GHz | 0 (project row `tdc_code_errors`) |
-| Count settled after the reference edge, slow and fast ring (ps) | 1119, 404 | 1167, 523 | 1085, 288 | 1144, 501 | 1114, 382 | 2000 (project row `tdc_settle`) |
-| CPU time of the sign-off bench (min) | 13.2 | | | | | |
+| Arrivals with a count or phase error | 0 of 68 | 0 of 68 | 0 of 68 | 0 of 44 | 0 of 68 at 2.0 and 7.4 GHz | 0 |
+| Count settled after the reference edge, slow and fast ring (ps) | 1119, 404 | 1167, 523 | 1085, 288 | 1144, 501 | 1114, 382 | 2000 |
 
-At ff, 125 °C and 0.665 V the ring spans only 2.61 to 7.22 GHz (ring bench at that crossing, schematic), so `make bench-tdc` runs that crossing at 2.0 and 7.4 GHz, where every arrival decodes. A deck with the ff process's 9.9 GHz ring miscounts 6 of 22 arrivals at that crossing, a ring speed the oscillator does not reach there. The planted fault `counter_state_wire` (one flop of the register fed with the wrong phase of its neighbour) gives 34 to 42 code errors at every corner.
+At ff, 125 °C and 0.665 V the ring spans only 2.61 to 7.22 GHz (ring bench at that crossing, schematic), so `make bench-tdc` runs that crossing at 2.0 and 7.4 GHz, where every arrival decodes. A deck with the ff process's 9.9 GHz ring miscounts 6 of 22 arrivals at that crossing, a ring speed the oscillator does not reach there. The planted fault `counter_state_wire` (one flop of the register fed with the wrong phase of its neighbour) makes 20 of 20 arrivals of the sign-off bench decode wrong at tt, 21 of 22 at ss and 20 of 20 at ff (`signoff sim` of the patched cells, schematic), against 34 to 42 of the former schedule's 44.
 
 ## Frequency finder on transistors
 
@@ -262,10 +271,12 @@ At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and th
 
 Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench and the finder's mismatch run give every device the whole 15 mV whatever its size, which overstates the offset of wide devices (`make bench-mismatch`, schematic).
 
+The comparator bench finds each threshold on a ramp of 4 mV a clock decision over 45 mV either side of its centre, the ideal tap for the nominal run and the nominal run's threshold for each seed, so a move is resolved to about 4 mV. A threshold within 8 mV of a ramp's end, or outside it, fails the bench. The seeds run two at a time after the nominal run. Over seeds 0 to 7 the largest move is 25.0 mV (seed 4, 75%) against 23.9 mV on the former ramps of 70 mV either side of each tap, a difference within the ramp's resolution, and every seed's thresholds lie within 25 mV of the ramps' centres (`signoff sim signoff/pll.toml comparator_mismatch --corner tt`, schematic).
+
 | Block | Figure | Worst over the seeds | Rule | Met |
 |---|---|---|---|---|
-| Window comparator | Largest threshold move from its own nominal (mV), seeds 0 to 7 | 23.9 (seed 4, 75%) | inside the 35 mV hysteresis (project row `comparator_offset`) | yes |
-| | The same, seeds 8 to 15 (mV) | 24.0 (seed 13, 75%) | inside 35 mV | yes |
+| Window comparator | Largest threshold move from its own nominal (mV), seeds 0 to 7 | 25.0 (seed 4, 75%) | inside the 35 mV hysteresis (project row `comparator_offset`) | yes |
+| | The same, seeds 8 to 15, on the former ramps of 70 mV either side of each tap (mV) | 24.0 (seed 13, 75%) | inside 35 mV | yes |
 | Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
 | | Pump alone linear to (fC) | 0.63 | 1.4 | no |
 | | Zero offset (ps) | +4.81 | inside the 5.4 ps linear range | yes, at 0.9 of it |
@@ -298,23 +309,23 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 |---|---|---|---|
 | `lock_first_check` | the lock check forgets the first passing check's code | `logic_bench` | 2 failures (beat_120khz, beat_50khz lock) |
 | `filter_c2` | the loop filter's C2 at 2.4 pF | `peaking` | 7.96 to 8.19 dB at tt, ss and ff |
-| `counter_state_wire` | one flop of the counter's register fed with its neighbour's true output | `tdc_code_errors` | 42 arrivals wrong at tt, ss and ff |
+| `counter_state_wire` | one flop of the counter's register fed with its neighbour's true output | `tdc_code_errors` | 20, 21 and 20 arrivals wrong at tt, ss and ff (`signoff sim` of the patched cells with the present tdc bench, 5.8 to 8.0 CPU minutes a corner) |
 
 ## Run time
 
 | Bench | CPU time a run (min) | Runs | Time-out (min) | Run |
 |---|---|---|---|---|
-| `ring` | 13.8 to 16.9 | 3 | 150 | clean-clone CI run of the previous build, niced beside the loop bench |
+| `ring` | 8.7 to 11.5 | 3 | 14 | `signoff sim` at tt, ss and ff, 5.1 to 6.8 minutes wall |
 | `model` | 7.9 to 8.7 | 3 | 120 | clean-clone CI run of the previous build |
-| `tdc` | 13.2 (tt) | 3 | 120 | `signoff sim`, tt |
+| `tdc` | 5.5 to 8.2 | 3 | 10 | `signoff sim` at tt, ss and ff, 3.1 to 4.8 minutes wall |
 | `finder` | 12.7 to 17.5 | 15 | 200 | `signoff sim` runs of this build at every corner and ratio |
-| `comparator_mismatch` | 23.7 | 1 (tt) | 200 | `signoff sim`, tt |
+| `comparator_mismatch` | 16.3 | 1 (tt) | 20 | `signoff sim`, tt, 9.7 minutes wall with two seeds at a time |
 | `logic` | 1.3 | 1 | 30 | clean-clone CI run of the previous build |
 | `loop` | 74 to 76 (tt, ss) | 3 | 180 | `signoff sim` runs of this bench before the TSPC counter |
 | `drift` (outside CI) | 64 (tt) | | | `benches/block.py` run |
 | `finder_mismatch` (outside CI) | about 15 a seed | 8 | | not run |
 
-In the clean-clone CI run of this build with every run started at once (load 32 to 41 on 8 cores), the ring bench took 15 to 18 CPU minutes and 43 to 45 minutes wall a corner, the model bench 9.5 to 10.3 CPU minutes and 36 minutes wall, the comparator bench about 60 minutes wall, the finder's runs 80 to 86 minutes wall at the lowest priority, and the loop bench about 100 minutes wall at 103 to 106 CPU seconds a reference cycle, so the benches ended about 100 minutes into the run, and the whole run with its planted faults took about 108 minutes wall, ending SIGNOFF OPEN. The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`.
+In the clean-clone CI run of this build with every run started at once (load 32 to 41 on 8 cores), the ring bench took 15 to 18 CPU minutes and 43 to 45 minutes wall a corner, the model bench 9.5 to 10.3 CPU minutes and 36 minutes wall, the comparator bench about 60 minutes wall, the finder's runs 80 to 86 minutes wall at the lowest priority, and the loop bench about 100 minutes wall at 103 to 106 CPU seconds a reference cycle, so the benches ended about 100 minutes into the run, and the whole run with its planted faults took about 108 minutes wall, ending SIGNOFF OPEN. The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`. The ring, tdc and comparator benches and the tdc bench's planted fault were cut from about 140 to about 85 CPU minutes (`signoff sim` runs of each, schematic, recorded in short-bench-cpu), and their time-outs are about twice their wall time alone.
 
 ## Layout of the project
 
