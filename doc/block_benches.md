@@ -75,12 +75,14 @@ The preset drives `zero` alone and `vctrl` follows through R, because pass devic
 
 The TDC bench (`benches/tdc.py`) drives the eight phases from kit inverters and checks that the count and the phase code agree at every reference arrival. Each run has one deck at the slowest and one at the fastest ring that the finder can meet at the corner's process. The slow end is 2.0 GHz at every process, because a slow ring holds the counter's dynamic nodes longest. The fast end is the ring bench's fastest code with about 3% added: 7.0 GHz at tt, 5.6 GHz at ss (which also covers 5.45 GHz at −40 °C) and 9.9 GHz at ff. At ff, 125 °C and 0.665 V the ring reaches only 7.22 GHz, so `make bench-tdc` runs that crossing at 7.4 GHz.
 
-A deck starts with two arrivals with the enables low, which must read the cleared code, and raises the enables while `tdc0` is low. Later arrivals are at least four ring cycles and 0.4 ns apart. They step evenly over a whole ring cycle and then sweep in 5 ps steps across a falling and a rising edge of `tdc0`, centred 24 ps before the edge, where the phase flops and the counter decide at tt and ss. The skew is where `count0` turns less where `phase0` turns in a sweep.
+A deck starts with two arrivals with the enables low, which must read the cleared code, and raises the enables while `tdc0` is low. Later arrivals sweep across a rising and a falling edge of `tdc0` in turn, centred 24 ps before the edge, where the phase flops and the counter decide at tt and ss, and one more arrival falls at the middle of each part of the ring cycle that no sweep arrival falls in. At the slowest ring of a run the arrivals are at least 2.1 ns apart, so that a settling past 2000 ps can be read, and at a faster ring at least four ring cycles and 0.4 ns apart. The settling of an arrival is the last time any output comes within 10% of supply of the rail that it holds at the next arrival, and an output that still moves 50 ps before a next arrival closer than 2.1 ns fails the run. The skew is where `count0` turns less where `phase0` turns in a sweep.
 
-| Schedule | Steps over a cycle | Points a sweep | Rising sweep | Arrivals a deck | Run by |
+| Schedule | Parts of a cycle | Points a sweep | Rising sweep | Arrivals a deck | Run by |
 |---|---|---|---|---|---|
-| short (default) | 8 | 7 | an early rising edge | 22 | the `tdc` sign-off bench at every corner |
-| full (`--full`) | 16 | 9 | the edge on which the count wraps, 127 rises after the enable | 34 | `make bench-tdc`, at every corner and both crossings |
+| short (default) | 8 | 3, 15 ps apart | an early rising edge | 8 to 12 | the `tdc` sign-off bench at every corner |
+| full (`--full`) | 16 | 9, 5 ps apart | its middle point on the edge on which the count wraps, 127 rises after the enable | 20 to 30 | `make bench-tdc`, at every corner and both crossings |
+
+The figures below come from the former schedule, with arrivals four ring cycles apart, 8 or 16 steps over a cycle, sweeps of 7 or 9 points and the settling read as the last mid-rail crossing up to 50 ps before the next arrival. The present short schedule's figures are in the README.
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V |
 |---|---|---|---|---|---|
@@ -99,7 +101,7 @@ The tt column joins two runs: the 2.0 GHz deck of the full schedule with its own
 
 At the ff crossing the 9.9 GHz deck failed: `count0` stayed 1 across both sweeps, so the bench found no crossing and exited 1, and the 2.0 GHz deck had no error. The ring's fastest code at that crossing has not been measured.
 
-The planted fault `counter_state_wire` (the fifth flop takes the fourth flop's output instead of its complement) gives 34 code errors in 36 arrivals at tt, and 42 in 44 at ss and ff, with the short schedule.
+The planted fault `counter_state_wire` (the fifth flop takes the fourth flop's output instead of its complement) gave 34 code errors in 36 arrivals at tt, and 42 in 44 at ss and ff, with the former short schedule, and gives 20 in 20 at tt, 21 in 22 at ss and 20 in 20 at ff with the present one.
 
 The flops are four StrongARM sense amplifiers, each comparing `tdc_k` with `tdc_k+4` and holding the result in a NAND latch, so the code resolves eighths of a ring cycle. The counter is a 7-bit maximal-length shift register with period 127, so no carry ripples, and `count0` is the level of `tdc0` at the reference edge. Its flops (`tspc_counter_flop`) are TSPC flops on the rising edge of `tdc0`, gated by `cnt_en`, so every dynamic node is refreshed within one ring cycle while the counter counts. The first counter's TSPC ripple stages held their state for several cycles and leaked away within about 1 ns at ss and 125 °C. With `cnt_en` low the clock stops low and a pull-up holds every flop cleared. The synchronisers that time the snapshot one ring cycle after the reference edge, and the eight snapshot latches that drive `count7..count0`, are static. The counter holds 294 transistors, against 311 for the static register it replaced. The logic decodes the pair as follows.
 
