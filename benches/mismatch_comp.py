@@ -24,9 +24,10 @@ HYSTERESIS = 0.05
 SIGMA = 0.015
 WORKERS = 2
 
-# each ramp spans 45 mV either side of its centre, and a threshold within two decisions of a ramp's
-# start was already passed when the ramp began
-SPAN = 0.045
+# each ramp runs from 45 mV below its centre to 70 mV above, since the comparator's input lags the source
+# by about 25 mV, and a threshold within two decisions of a ramp's start was already passed when it began
+BELOW = 0.045
+ABOVE = 0.070
 EDGE_MV = 8.0
 
 
@@ -94,7 +95,7 @@ def deck_text(template, centres):
     """The deck with its ramp span and the centre of each threshold's ramp in V."""
     if set(centres) != set(THRESHOLDS) or not all(np.isfinite(list(centres.values()))):
         raise ValueError(f"ramp centres must be finite values for {', '.join(THRESHOLDS)}: {centres}")
-    text = template.replace("@span@", f"{SPAN:.6g}")
+    text = template.replace("@below@", f"{BELOW:.6g}").replace("@above@", f"{ABOVE:.6g}")
     for tag, volts in centres.items():
         text = text.replace(f"@centre_{tag}@", f"{volts:.6f}")
     if "@" in text:
@@ -117,11 +118,11 @@ def thresholds(found, vdd, centres=None):
         raise ValueError(f"thresholds outside the supply: {volts}")
     centres = tap_centres(vdd) if centres is None else centres
     result = {f"error_{tag}_mv": (volts[tag] - ratio * vdd) * 1e3 for tag, ratio in THRESHOLDS.items()}
-    reach = SPAN * 1e3 - EDGE_MV
-    beyond = [tag for tag in THRESHOLDS if abs(volts[tag] - centres[tag]) * 1e3 > reach]
+    lowest, highest = -(BELOW * 1e3 - EDGE_MV), ABOVE * 1e3 - EDGE_MV
+    beyond = [tag for tag in THRESHOLDS if not lowest <= (volts[tag] - centres[tag]) * 1e3 <= highest]
     if beyond:
-        raise SimulationError(f"threshold {', '.join(beyond)}% lies beyond the ramp, over {reach:.0f} mV from "
-                              "the ramp's centre")
+        raise SimulationError(f"threshold {', '.join(beyond)}% lies beyond the ramp, outside {lowest:.0f} to "
+                              f"{highest:.0f} mV from the ramp's centre")
     result["hysteresis_low_mv"] = (volts["30"] - volts["25"]) * 1e3
     result["hysteresis_high_mv"] = (volts["75"] - volts["70"]) * 1e3
     return result

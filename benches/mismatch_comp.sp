@@ -3,12 +3,13 @@ mismatch_comp: window comparator thresholds over a ramp about each, for mismatch
 .include cells.spice
 .options method=gear
 
-* 4 mV a decision, each ramp centred where the threshold is expected
-.param period=1n span=@span@ settle=5n slope=4e6
+* 4 mV a decision about where each threshold is expected; the comparator's input lags the source by
+* about 25 mV over a ramp, so each ramp runs that much further up than down
+.param period=1n below=@below@ above=@above@ settle=5n slope=4e6
 .param centre_lo=@centre_25@ centre_hi=@centre_75@ rearm_level=0
-.param ramp_time={2*span/slope}
-.param start_lo={centre_lo-span} stop_lo={centre_lo+span}
-.param start_hi={centre_hi-span} stop_hi={centre_hi+span}
+.param ramp_time={(below+above)/slope}
+.param start_lo={centre_lo-below} stop_lo={centre_lo+above}
+.param start_hi={centre_hi-below} stop_hi={centre_hi+above}
 .param t1={settle} t2={settle+ramp_time} t3={2*settle+ramp_time} t4={2*settle+2*ramp_time}
 
 Vdd vdd 0 {vdd}
@@ -57,7 +58,7 @@ set wr_singlescale
 set wr_vecnames
 
 * ramp times in s, from the parameters above
-let ramp = 2*@span@/4e6
+let ramp = (@below@+@above@)/4e6
 let low_start = 5n
 let low_stop = 5n + ramp
 let high_start = 10n + ramp

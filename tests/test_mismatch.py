@@ -170,18 +170,19 @@ def test_comparator_garbled_output_fails():
 
 def test_comparator_threshold_beyond_the_ramp_fails():
     bench = comparator()
-    # the ramps reach 45 mV either side of their centres, and the last 8 mV of each are not trusted
+    # the ramps reach 45 mV below and 70 mV above their centres, and the last 8 mV of each are not trusted
     with pytest.raises(ngspice.SimulationError, match="75"):
         bench.thresholds(printed(0.176, 0.4870, 0.211, 0.490), 0.7)
     with pytest.raises(ngspice.SimulationError, match="70"):
-        bench.thresholds(printed(0.176, 0.524, 0.211, 0.528), 0.7)
+        bench.thresholds(printed(0.176, 0.524, 0.211, 0.553), 0.7)
     assert bench.thresholds(printed(0.176, 0.4890, 0.211, 0.490), 0.7)["error_75_mv"] == pytest.approx(-36.0)
+    assert bench.thresholds(printed(0.176, 0.524, 0.211, 0.551), 0.7)["error_70_mv"] == pytest.approx(61.0)
 
     # the same thresholds against ramps centred on a nominal run's thresholds
     centres = {"25": 0.176, "75": 0.480, "30": 0.211, "70": 0.490}
     assert bench.thresholds(printed(0.176, 0.470, 0.211, 0.490), 0.7, centres)["error_75_mv"] == pytest.approx(-55.0)
     with pytest.raises(ngspice.SimulationError, match="25"):
-        bench.thresholds(printed(0.2145, 0.480, 0.211, 0.490), 0.7, centres)
+        bench.thresholds(printed(0.1375, 0.480, 0.211, 0.490), 0.7, centres)
 
 
 def test_comparator_ramps_centred_on_the_nominal():
@@ -192,10 +193,10 @@ def test_comparator_ramps_centred_on_the_nominal():
     assert bench.tap_centres(0.7) == pytest.approx({"25": 0.175, "75": 0.525, "30": 0.21, "70": 0.49})
 
     text = bench.deck_text(bench.DECK.read_text(), centres)
-    assert ".param period=1n span=0.045 " in text
+    assert ".param period=1n below=0.045 above=0.07 " in text
     assert ".param centre_lo=0.177000 centre_hi=0.523000 " in text
     assert "alterparam centre_lo = 0.211500" in text and "alterparam centre_hi = 0.490500" in text
-    assert "let ramp = 2*0.045/4e6" in text
+    assert "let ramp = (0.045+0.07)/4e6" in text
     with pytest.raises(ValueError):
         bench.deck_text(bench.DECK.read_text(), {"25": 0.177, "75": 0.523, "30": 0.2115})
     with pytest.raises(ValueError):
