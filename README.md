@@ -31,7 +31,7 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Reference cycles from reset to the band write | at most 12 | 12 | 12 | 12 | `finder`, schematic |
 | Finder band error over mismatch seeds (%) | within ±1.5 at tt | not run | | | `signoff/pending` |
 | TDC arrivals with a count or phase error (project row) | 0 | 0 | 0 | 0 | `tdc`, schematic |
-| Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 25.0 | | | `comparator_mismatch`, schematic |
+| Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 25.8 | | | `comparator_mismatch`, schematic |
 | Drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.022 | 0, 0.031 | 0, 0.041 | `model`, model |
 | Phase error at the end of the settling run (ps) | at most 5 | 2.72 | 3.06 | see Closed loop | `loop`, schematic |
 | Largest phase error over the last 20 cycles (ps) | at most 5 | 2.98 | 3.06 | see Closed loop | `loop`, schematic |
@@ -271,11 +271,11 @@ At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and th
 
 Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench and the finder's mismatch run give every device the whole 15 mV whatever its size, which overstates the offset of wide devices (`make bench-mismatch`, schematic).
 
-The comparator bench finds each threshold on a ramp of 4 mV a clock decision over 45 mV either side of its centre, the ideal tap for the nominal run and the nominal run's threshold for each seed, so a move is resolved to about 4 mV. A threshold within 8 mV of a ramp's end, or outside it, fails the bench. The seeds run two at a time after the nominal run. Over seeds 0 to 7 the largest move is 25.0 mV (seed 4, 75%) against 23.9 mV on the former ramps of 70 mV either side of each tap, a difference within the ramp's resolution, and every seed's thresholds lie within 25 mV of the ramps' centres (`signoff sim signoff/pll.toml comparator_mismatch --corner tt`, schematic).
+The comparator bench finds each threshold on a ramp of 4 mV a clock decision about its centre, the ideal tap for the nominal run and the nominal run's threshold for each seed, so a move is resolved to about 4 mV. The comparator's input lags the ramp's source by about 25 mV, so the source runs from 45 mV below the centre to 70 mV above it, and the input reaches at least 44 mV either side. A threshold within 8 mV of the start of a ramp, or one that the input never reaches, fails the bench. The seeds run two at a time after the nominal run. Over seeds 0 to 7 the largest move is 25.8 mV (seed 4, 75%) against 23.9 mV on the former ramps of 70 mV either side of each tap at the source, a difference within the ramp's resolution (`signoff sim signoff/pll.toml comparator_mismatch --corner tt`, schematic).
 
 | Block | Figure | Worst over the seeds | Rule | Met |
 |---|---|---|---|---|
-| Window comparator | Largest threshold move from its own nominal (mV), seeds 0 to 7 | 25.0 (seed 4, 75%) | inside the 35 mV hysteresis (project row `comparator_offset`) | yes |
+| Window comparator | Largest threshold move from its own nominal (mV), seeds 0 to 7 | 25.8 (seed 4, 75%) | inside the 35 mV hysteresis (project row `comparator_offset`) | yes |
 | | The same, seeds 8 to 15, on the former ramps of 70 mV either side of each tap (mV) | 24.0 (seed 13, 75%) | inside 35 mV | yes |
 | Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
 | | Pump alone linear to (fC) | 0.63 | 1.4 | no |
@@ -319,13 +319,13 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 | `model` | 7.9 to 8.7 | 3 | 120 | clean-clone CI run of the previous build |
 | `tdc` | 5.5 to 8.2 | 3 | 10 | `signoff sim` at tt, ss and ff, 3.1 to 4.8 minutes wall |
 | `finder` | 12.7 to 17.5 | 15 | 200 | `signoff sim` runs of this build at every corner and ratio |
-| `comparator_mismatch` | 16.3 | 1 (tt) | 20 | `signoff sim`, tt, 9.7 minutes wall with two seeds at a time |
+| `comparator_mismatch` | 15.9 | 1 (tt) | 18 | `signoff sim`, tt, 9.0 minutes wall with two seeds at a time |
 | `logic` | 1.3 | 1 | 30 | clean-clone CI run of the previous build |
 | `loop` | 74 to 76 (tt, ss) | 3 | 180 | `signoff sim` runs of this bench before the TSPC counter |
 | `drift` (outside CI) | 64 (tt) | | | `benches/block.py` run |
 | `finder_mismatch` (outside CI) | about 15 a seed | 8 | | not run |
 
-In the clean-clone CI run of this build with every run started at once (load 32 to 41 on 8 cores), the ring bench took 15 to 18 CPU minutes and 43 to 45 minutes wall a corner, the model bench 9.5 to 10.3 CPU minutes and 36 minutes wall, the comparator bench about 60 minutes wall, the finder's runs 80 to 86 minutes wall at the lowest priority, and the loop bench about 100 minutes wall at 103 to 106 CPU seconds a reference cycle, so the benches ended about 100 minutes into the run, and the whole run with its planted faults took about 108 minutes wall, ending SIGNOFF OPEN. The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`. The ring, tdc and comparator benches and the tdc bench's planted fault were cut from about 140 to about 85 CPU minutes (`signoff sim` runs of each, schematic, recorded in short-bench-cpu), and their time-outs are about twice their wall time alone.
+In the clean-clone CI run of this build with every run started at once (load 32 to 41 on 8 cores), the ring bench took 15 to 18 CPU minutes and 43 to 45 minutes wall a corner, the model bench 9.5 to 10.3 CPU minutes and 36 minutes wall, the comparator bench about 60 minutes wall, the finder's runs 80 to 86 minutes wall at the lowest priority, and the loop bench about 100 minutes wall at 103 to 106 CPU seconds a reference cycle, so the benches ended about 100 minutes into the run, and the whole run with its planted faults took about 108 minutes wall, ending SIGNOFF OPEN. The benches ask for about 590 CPU minutes in all and the planted faults about 40 more, so the clean-clone CI run cannot finish on 8 cores in under 75 minutes, and the whole 40-cycle loop run (about 60 minutes wall a corner) and the 17 minutes of planted faults after the benches set it near 100 minutes. The landing CI run of the previous build took 7173 s. The sign-off command hands its runs to as many threads as it is given cores, in the order of the rows, and the finder's fifteen runs come before the loop's, so `make test` gives it 32 and every run starts at once. The loop bench keeps its cores at normal priority, the ring, model, tdc, comparator and logic benches run at `nice 10`, and the finder's runs at `nice 19`, so they take what the others leave. Three attempts to shorten the loop bench are recorded in `doc/failures/` (loop-settle-cpu, loop-hold-run-start, loop-two-run-cpu), and the CI time stands in `signoff/pending`. The ring, tdc and comparator benches and the tdc bench's planted fault were cut from about 140 to about 84 CPU minutes (`signoff sim` runs of each, schematic, recorded in short-bench-cpu), and their time-outs are about twice their wall time alone.
 
 ## Layout of the project
 
