@@ -271,12 +271,12 @@ At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and th
 
 Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench and the finder's mismatch run give every device the whole 15 mV whatever its size, which overstates the offset of wide devices (`make bench-mismatch`, schematic).
 
-The comparator bench finds each threshold on a ramp of 4 mV a clock decision about its centre, the ideal tap for the nominal run and the nominal run's threshold for each seed, so a move is resolved to about 4 mV. The comparator's input lags the ramp's source by about 25 mV, so the source runs from 45 mV below the centre to 70 mV above it, and the input reaches at least 44 mV either side. A threshold within 8 mV of the start of a ramp, or one that the input never reaches, fails the bench. The seeds run two at a time after the nominal run. Over seeds 0 to 7 the largest move is 25.8 mV (seed 4, 75%) against 23.9 mV on the former ramps of 70 mV either side of each tap at the source, a difference within the ramp's resolution (`signoff sim signoff/pll.toml comparator_mismatch --corner tt`, schematic).
+The comparator bench finds each threshold on a ramp of 4 mV a clock decision about its centre, the ideal tap for the nominal run and the nominal run's threshold for each seed, so a move is resolved to about 4 mV. The comparator's input lags the ramp's source by about 25 mV, so the source runs from 45 mV below the centre to 70 mV above it, and the input reaches at least 44 mV either side. A threshold within 8 mV of the start of a ramp, or one that the input never reaches, fails the bench. The seeds run two at a time after the nominal run. Over seeds 0 to 7 the largest move is 25.8 mV (seed 4, 75%) against 23.9 mV on the former ramps of 70 mV either side of each tap at the source, a difference within the ramp's resolution (`signoff sim signoff/pll.toml comparator_mismatch --corner tt`, schematic), and seeds 8 to 15 give 26.0 mV (seed 13, 75%) against 24.0 mV (`benches/block.py` run of the bench, schematic).
 
 | Block | Figure | Worst over the seeds | Rule | Met |
 |---|---|---|---|---|
 | Window comparator | Largest threshold move from its own nominal (mV), seeds 0 to 7 | 25.8 (seed 4, 75%) | inside the 35 mV hysteresis (project row `comparator_offset`) | yes |
-| | The same, seeds 8 to 15, on the former ramps of 70 mV either side of each tap (mV) | 24.0 (seed 13, 75%) | inside 35 mV | yes |
+| | The same, seeds 8 to 15 (mV) | 26.0 (seed 13, 75%), 24.0 on the former ramps | inside 35 mV | yes |
 | Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
 | | Pump alone linear to (fC) | 0.63 | 1.4 | no |
 | | Zero offset (ps) | +4.81 | inside the 5.4 ps linear range | yes, at 0.9 of it |
