@@ -18,8 +18,8 @@ test: setup unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# the runs are handed out in the order of the rows, and the finder's fifteen come before the loop's, so all of them
-# start at once and the benches' priorities share the cores
+# every bench command starts at once, and their ngspice runs wait for the machine's slots by priority
+# (pll/slots.py), since the sign-off command hands out its runs in the order of the rows
 signoff: setup
 	$(SIGNOFF) run -j 32 $(CONFIG)
 	@echo "pending rows (signoff/pending):"

@@ -55,6 +55,7 @@ TRANSISTOR_CYCLES = 24
 TRANSISTOR_STEPS = 200
 HANDOVER = 0.75
 RESTART_LEAD = 4e-9
+RELEASE = 3e-9
 BEHAVIOURAL_LEAD = 1.5e-9
 
 # the behavioural core's quiet current into vctrl settles over about 8 ns from the power-up's state (500 to
@@ -277,6 +278,7 @@ def deck(corner, band, gain, mode, vctrl, ref_delay, stop, folder, state=None, s
 .include {corner.netlist}
 .include {core}
 .options method=trap
+.model release_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13
 
 Vsupply vdd 0 {supply}
 
@@ -1073,11 +1075,24 @@ def presettle(corner, band, gain, vctrl, state, core, folder):
     return found
 
 
-def restart_phase(corner, band, gain, vctrl, state, folder, hertz):
+def released_core(vctrl, zero, folder):
+    """pll_core with vctrl and zero held at the handed-over levels through switches that open at RELEASE. A ring
+    restarted from a stored state kicks about 5 mV onto vctrl at its first step, which the holds take up."""
+    hold = f"""Vhold_vctrl hold_vctrl vss {vctrl:.9g}
+Vhold_zero hold_zero vss {zero:.9g}
+Vhold_gate hold_gate vss pwl(0 1 {RELEASE:.6g} 1 {RELEASE + 20e-12:.6g} 0)
+Shold_vctrl vctrl hold_vctrl hold_gate vss release_switch
+Shold_zero zero hold_zero hold_gate vss release_switch
+"""
+    core = (ROOT / "cells/pll_core.spice").read_text().replace(".ends pll_core", hold + ".ends pll_core")
+    return write_core(core, folder)
+
+
+def restart_phase(corner, band, gain, vctrl, state, folder, hertz, core=None):
     """Phase of the whole core's ring RESTART_LEAD after a start from `state`, with no reference edge yet."""
     signals = {"ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)"}
     data = simulate(deck(corner, band, gain, "loop", vctrl, RESTART_LEAD + TREF, RESTART_LEAD, folder, state, signals,
-                         keep_vctrl=True, clk_cmp_delay=RESTART_LEAD + TREF), folder, signals)
+                         keep_vctrl=True, clk_cmp_delay=RESTART_LEAD + TREF, core=core), folder, signals)
     return ring_phase_at_end(data["time"], data["ring_p"], data["ring_n"], hertz)
 
 
@@ -1256,8 +1271,9 @@ def main(transistor_steps=TRANSISTOR_STEPS):
     # finds its phase after RESTART_LEAD, and the first reference edge meets the ring where the settling run's
     # next edge would have
     handed = handed_over(settled, core["nodes"])
+    restart = released_core(settled["xcore.vctrl"], settled["xcore.zero"], folder / "transistor")
     with phases("probe"):
-        probe = restart_phase(corner, band, gain, vcore, handed, folder / "probe", core["hertz"])
+        probe = restart_phase(corner, band, gain, vcore, handed, folder / "probe", core["hertz"], restart)
     settled_phase = (TARGET * settle_stop + settled["xcore.ring_phase"] + (1 - HANDOVER) * TREF * TARGET) % 1.0
     first_edge = RESTART_LEAD + reference_wait(settled_phase, probe, core["hertz"])
     edges_before = SETTLE_CYCLES + 1
@@ -1267,7 +1283,7 @@ def main(transistor_steps=TRANSISTOR_STEPS):
     with phases("transistor"):
         tdata = simulate(deck(corner, band, gain, "loop", vcore, first_edge, transistor_stop, folder / "transistor",
                               handed, LOOP_SIGNALS, steps=transistor_steps, enables=wake,
-                              clk_cmp_delay=comparator, keep_vctrl=True), folder / "transistor", LOOP_SIGNALS)
+                              clk_cmp_delay=comparator, keep_vctrl=True, core=restart), folder / "transistor", LOOP_SIGNALS)
     tinstants, terrors, tfound = run_figures(tdata, vdd, offset_ps, TRANSISTOR_CYCLES, transistors=True)
     charges = filter_charges(tdata, tinstants, c1, c2)
     tfound["correction_fc_per_ps"] = f"{correction_slope(terrors[:-1], np.diff(charges)):.4f}"
