@@ -171,17 +171,7 @@ def core_file(corner, mode, vctrl, folder):
         core = "\n".join(held + still if line.startswith("Xring ") else line for line in core.split("\n"))
     elif mode == "held":
         core = core.replace(".ends pll_core", held + ".ends pll_core")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"pll_core_{hashlib.sha1(core.encode()).hexdigest()[:12]}.spice"
-
-    # a name of its own for every writer, then an atomic rename
-    handle, spare = tempfile.mkstemp(dir=folder, prefix=path.stem, suffix=".tmp")
-    with os.fdopen(handle, "w") as file:
-        file.write(core)
-    os.chmod(spare, 0o644)
-    os.replace(spare, path)
-    return path
+    return write_core(core, folder)
 
 
 def control_sources(corner, band, gain):
@@ -782,6 +772,8 @@ def behavioural_core(corner, lock, law, loads, folder, held=None):
 
 
 def write_core(core, folder):
+    """The core's text in the run's folder under a name from its digest, written under a name of its own for
+    every writer and then renamed, since many workers write the same core at once."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"pll_core_{hashlib.sha1(core.encode()).hexdigest()[:12]}.spice"
@@ -1011,32 +1003,12 @@ def whole_main():
 
 
 def settle_figures(data, vdd, offset_ps, cycles):
-    """Phase errors of the settling run and the figures taken from it, formatted, by name."""
-    t = data["time"]
-    instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], vdd, offset_ps)
-    if len(errors) < cycles:
-        raise SystemExit(f"{len(errors)} sampling instants in a run of {cycles} cycles")
-    hold_from, hold_to = instants[-HOLD_CYCLES], instants[-1]
-    edges = measure.crossings(t, data["clk_out"], vdd / 2, "rise")
-    tie_ps = measure.tie(edges[(edges >= hold_from) & (edges < hold_to)], 1 / TARGET)
-    found = {
-        "initial_error_ps": f"{errors[0]:.2f}",
-        "settled_error_ps": f"{measure.settled_error_ps(errors):.3f}",
-        "lock_error_ps": f"{measure.lock_error_ps(errors):.3f}",
-        "count_errors": f"{measure.count_errors(t, data['track'], data['clk_out'], vdd, RATIO, HOLD_CYCLES)}",
-        "dj_pp_ps": f"{measure.dj_pp(tie_ps):.3f}",
-        "spur_dbc": f"{measure.spur_dbc(tie_ps, 1 / TARGET, FREF):.2f}",
-        "spur_spectrum_dbc": f"{measure.spur_from_spectrum(t, data['clk_out'], TARGET, FREF):.2f}",
-        "power_mw": f"{measure.average_power(t, data['supply'], vdd, hold_from, hold_to):.3f}",
-    }
-
-    # a tail too flat to fit gives no time constant, which is reported rather than failing the run's figures
-    try:
-        tail_ps, tail_tau = measure.exponential_tail(instants[TAIL_FROM:], errors[TAIL_FROM:])
-        found["tail_ps"], found["tail_tau_ns"] = f"{tail_ps:.3f}", f"{tail_tau * 1e9:.1f}"
-    except ValueError as failure:
-        print(f"no tail fitted to the settling run: {failure}", file=sys.stderr)
-    return instants, errors, found
+    """Phase errors of the whole-core settling run and the figures taken from it, formatted, by name: those of a
+    settling run and those of a transistor run from the same run."""
+    instants, errors, found = run_figures(data, vdd, offset_ps, cycles, transistors=False)
+    _, _, held = run_figures(data, vdd, offset_ps, cycles, transistors=True)
+    held.pop("handover_error_ps")
+    return instants, errors, found | held
 
 
 # two-run arrangement
