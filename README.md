@@ -56,12 +56,12 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the Python environment and runs the transistor loop at the typical corner, locking from a 30 ps phase error, and copies its lock-transient plot to `doc/plots/` |
+| `make loop` | Builds the Python environment and runs the loop bench at the typical corner, a settling run from a 30 ps phase error and a transistor run from its final state, and copies its lock-transient plot to `doc/plots/` |
 | `make test` | Builds the Python environment, runs the project's own tests, then `signoff run signoff/pll.toml` whole, and prints `signoff/pending` |
 
-The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys, Python 3 with `venv`, and the sign-off command `signoff`. Python packages, cocotb and its APB driver among them, come from `requirements.txt`. The sign-off command is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys, Python 3 with `venv`, and the sign-off command `signoff`. Python packages, cocotb and its APB driver among them, come from `requirements.txt`. Every ngspice run waits for one of the machine's slots (`pll/slots.py`, one a core, served by the `PLL_PRIORITY` that each bench's command sets), so the benches of a whole sign-off run never put more runnable simulations on the machine than it has cores. The sign-off command is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
-Other targets run one bench at one corner (`make ring`, `make model`, `make loop CORNER=ss`), the logic bench (`make logic`), the synthesis check of `pll_ctrl` (`make synth`), the block benches (`make bench-sspd`, `make bench-support`, `make bench-tdc`, `make bench-drift`, `make bench-mismatch`), the finder over ratios 14 to 18 at one corner (`make finder CORNER=X`), the finder's mismatch bench alone (`make finder-mismatch`), the runs kept outside CI for their length (`make drift` and `make wire-loads`), and `make plant-cases`, which fits the loop model at tt, ss and ff from block runs and writes the plants that the logic bench uses to `tests/cases/`.
+Other targets run one bench at one corner (`make ring`, `make model`, `make loop CORNER=ss`), the logic bench (`make logic`), the synthesis check of `pll_ctrl` (`make synth`), the block benches (`make bench-sspd`, `make bench-support`, `make bench-tdc`, `make bench-drift`, `make bench-mismatch`), the finder over ratios 14 to 18 at one corner (`make finder CORNER=X`), the finder's mismatch bench alone (`make finder-mismatch`), the runs kept outside CI for their length (`make drift`, `make wire-loads`, and the whole-core settling run `make loop-whole`), the transistor run's step check (`make loop-steps`), and `make plant-cases`, which fits the loop model at tt, ss and ff from block runs and writes the plants that the logic bench uses to `tests/cases/`.
 
 ## Start-up and registers
 
@@ -232,33 +232,25 @@ The model figures come from the `model` bench's drift case with the plants in `t
 
 ## Closed loop
 
-The `loop` bench finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), powers the whole core up with the ring held still, and takes the locked phase (the timing error at which the pump's charge in a cycle is zero) from one-cycle runs of the whole core with `vctrl` and `zero` held. The settling run then starts the whole core on transistors at ratio 16 from a 30 ps phase error against the locked phase, at pump gain code 1, and lasts 40 reference cycles at 200 steps a ring cycle. The held figures are taken over its last 20 cycles. Spur and deterministic jitter come from this noiseless run before any trim. The model, fitted from the bench's own held runs, takes the same step, and the largest difference of the two phase errors is the agreement. The tt and ss figures come from `signoff sim signoff/pll.toml loop --corner X` with the final bench (schematic). At ff that bench started the core about 0.13% fast and the loop slipped a cycle (settled error 89.8 ps, one count error), because the ring in the core starts about 40% slow at ff and settles with a 0.8 ns time constant, which biased the core frequency that the bench measured. The lead is now 4.5 ns, the ring's own run settles for 6 ns, the core's frequency is read over the last four periods of each held run, and the core is corrected by the chord gain. With this bench the tt and ss runs meet every loop row (63.4 and 61.7 minutes wall), and the landing CI run of that build met every loop row at ff as well, whose figures were not kept. The counter is now TSPC and `pll_core` holds the drift-step source with its inputs held low. In the clean-clone CI run of this build the bench gave, at tt, ss and ff, settled errors of 2.35, 3.45 and 0.90 ps, held errors of 2.61, 3.45 and 4.22 ps, no count error, DJ of 0.83, 0.68 and 3.64 ps, spurs of −74.7, −82.0 and −68.9 dBc, agreement of 3.6, 18.1 and 19.1%, and 1.77 mW at tt (schematic).
+The `loop` bench runs the closed loop at ratio 16 in the specification's two-run arrangement, at the pump gain code that `pll_ctrl` chooses at that corner (its chord measure of the corner's fitted plant in `tests/cases/` against the reset thresholds of its register block, code 2 at tt, ss and ff).
 
-| Figure | tt | ss | Limit |
-|---|---|---|---|
-| Band and `vctrl` in the core (V) | 59, 0.3669 | 18, 0.3311 | |
-| Core against the ring alone before and after the `vctrl` correction (ppm) | −119, 0 | −145, −5 | |
-| Kvco at lock (MHz/V) | 294 | 337 | |
-| Locked phase (ps) | −39.0 | −56.1 | |
-| Pump charge a cycle per ps of error, code 1 (fC/ps) | 0.112 | 0.076 | |
-| Phase error at the first reference edge (ps) | 28.0 | 28.3 | |
-| Phase error at the end of the run (ps) | 2.72 | 3.06 | at most 5 |
-| Largest phase error over the last 20 cycles (ps) | 2.98 | 3.06 | at most 5 |
-| Cycles of the last 20 without 16 output edges | 0 | 0 | 0 |
-| Reference spur from TIE (dBc) | −74.3 | −81.8 | at most −33 |
-| Reference spur from the output spectrum (dBc) | −86.3 | −83.1 | |
-| Deterministic jitter, TIE peak to peak (ps) | 0.86 | 0.70 | at most 6 |
-| Supply power (mW) | 1.74 | 1.17 | at most 20 at tt |
-| Largest difference of model and transistors, share of the step (%) | 3.9 | 17.2 | at most 20 |
-| Fitted tail: asymptote (ps), time constant (ns), against R·C1 (ns) | −3.0, 18.6, 188 | 3.1, 6.9, 259 | |
-| CPU time a reference cycle, one core (s) | 72 | 70 | |
-| CPU time: lock point, locked phase, settling run (min) | 3.3, 22.8, 49.7 | 3.6, 22.0, 48.4 | |
+It first finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), recording one period of every ring node and of the ring's tail against phase, and the current that the ring draws from `vctrl` (−0.6 nA at tt). It measures the input load that the TDC flops and counter leave on each `tdc` net and on `ref_clk` with both gated off, and runs the whole core once with `vctrl` held for its own frequency, which is 88 to 145 ppm below the ring alone.
 
-The lock transient at tt, transistors against the model, is in `doc/plots/lock_transient_tt.png` (the tt run above). The fitted tail is one exponential from cycle 10, which follows the fast settling and the undershoot rather than the R·C1 doublet, because the run of 160 ns is shorter than R·C1. Random jitter is not estimated yet.
+The settling run uses a behavioural core. The ring's eight nodes play the recorded period against a phase that integrates the fitted frequency law of `vctrl` at the corner, scaled to the whole core's frequency. The ring's fine tune and footer stay on transistors with their tail driven by its recorded waveform, so they load `vctrl` and draw its current as in the ring, and the flops and counter leave their measured input loads. The taps, output buffer, sampler, pulse generator, pump, filter, comparator, drift-step source and bias are on transistors, at 100 steps a ring cycle (`doc/failures/loop-behavioural-step.md`). The behavioural core first runs four reference cycles with `vctrl` held, which settles its quiet current into `vctrl` (118 nA at tt after 12 ns, 500 nA at the start), and its held runs from that state give the locked phase (the timing error at which the charge into `vctrl` over a whole reference period is zero). The settling run starts from a 30 ps phase error and lasts 40 cycles. Settled error and agreement come from it, the model taking the same step from the same held runs.
 
-A second held-back bench followed the specification's two-run arrangement: a settling run of 120 cycles with a behavioural oscillator (eight sources playing one recorded period of the transistor ring nodes at lock, driven by a phase that integrates the fitted frequency against `vctrl`, the taps and every other block on transistors) and a transistor run of 10 plus 20 cycles started from its final state, with one lock-check wake-up (`tdc_en` and `cnt_en` high from edge 14 to 19). At tt and ss it met every loop row (settled 2.66 and 0.73 ps, agreement 4.2 and 7.4%, DJ 1.22 and 1.02 ps, spur −61.5 and −60.6 dBc, no count error, power 1.78 mW at tt), but it cost 127 to 130 CPU minutes a corner against about 76 for the whole run, because the 30 transistor cycles alone took 56 CPU minutes at 106 s a cycle on the loaded machine, and at ss the transistor run moved from 0.3 ps to about 4 ps off the behavioural lock within ten cycles, so its correction read with the wrong sign. The behavioural oscillator draws no current from `vctrl`, while the ring's tune devices do, which the transistor loop supplies with a static phase error (`doc/failures/loop-behavioural-offset.md`, `doc/failures/loop-two-run-cpu.md`). The sign-off bench stays the whole run.
+The transistor run starts the whole core from the settling run's final state: the sampler, pump, filter, comparator, drift-step source, bias, reference buffer and pulse generator as the settling run left them, and the ring, taps, output buffer, flops and counter as the whole core's own run left them. A ring restarted from a stored state loses tens of ps over its first periods (284, 261 and 254 ps at tt) and kicks `vctrl` about 5 mV at its first step, so `vctrl` and `zero` are held at their handed-over levels through switches that open at 3 ns, and a probe run of 4 ns from the same start finds the ring's phase. The first reference edge then meets the ring where the settling run's next edge would have (`doc/failures/loop-restart-kick.md`). The run lasts 24 cycles at 200 steps a ring cycle, with one lock-check wake-up (`tdc_en` and `cnt_en` high for five cycles from edge 8) and the comparator clocked on its 16-cycle schedule. Lock error, count errors, spur, DJ and power come from its last 20 cycles, and the filter's charge gained in each cycle against that cycle's phase error must have the pump's sign.
 
-A bench that split the transistor work into a settling run and a hold run of 20 cycles each, side by side, with one lock-check wake-up of the flops and counter in the hold run (`tdc_en` and `cnt_en` raised after reference edge 5 and dropped after edge 10), was built and run in a clean-clone CI run of this build. It was held back, because the settling run of 20 cycles ended 9.01 ps from the locked phase at ff, where the tail had not settled, and the hold run, started 1.1 ps from lock, gave 6.51 ps of deterministic jitter and a held error of 4.90 ps at ss. Its other figures met their rows (tt: settled 1.71 ps, held 1.86 ps, DJ 2.01 ps, spur −60.4 dBc, agreement 3.4%, power 1.78 mW; ss: settled 2.35 ps, spur −59.0 dBc, agreement 14.1%; ff: held 1.30 ps, DJ 2.70 ps, spur −60.7 dBc, agreement 8.5%), at 106 to 112 s of CPU a reference cycle under the CI run's load, and the bench took 113 to 118 CPU minutes and 58 to 61 minutes wall a corner. A hold run started in lock needs the settled state of a settling run, not the pump's zero from held runs, and the lock-check wake-up stands in `signoff/pending`.
+Figures from `signoff sim signoff/pll.toml loop --corner X` runs of this bench (schematic; agreement against the model).
+
+TABLE
+
+The lock transient at tt, the settling run and the transistor run against the model, is in `doc/plots/lock_transient_tt.png`.
+
+The transistor run's density was checked at tt by running its deck again at 150 steps a ring cycle: DJ 1.704 against 1.634 ps and spur −62.01 against −61.28 dBc at 200 steps, inside the 0.1 ps and 1 dB that would allow the lower density, but the lock error moved from 1.41 to 2.12 ps, so the run keeps 200 steps (a `signoff sim` run at tt before the hold through the restart, schematic). `make loop-steps` runs the whole bench at 150 steps.
+
+The whole-core settling run on transistors stays as `make loop-whole CORNER=X` (40 cycles from a 30 ps step at 200 steps a ring cycle, locked phase from held runs of the whole core). Its last results, at gain code 1 before the TSPC counter, were settled errors of 2.72 and 3.06 ps, held errors of 2.98 and 3.06 ps, DJ of 0.86 and 0.70 ps, spurs of −74.3 and −81.8 dBc and agreement of 3.9 and 17.2% at tt and ss, at 72 and 70 s of CPU a reference cycle (74 to 76 CPU minutes a corner), and in the clean-clone CI run of the build before this one, at tt, ss and ff, settled errors of 2.35, 3.45 and 0.90 ps, held errors of 2.61, 3.45 and 4.22 ps, DJ of 0.83, 0.68 and 3.64 ps, spurs of −74.7, −82.0 and −68.9 dBc and agreement of 3.6, 18.1 and 19.1% (schematic). It has not been run at gain code 2.
+
+Earlier attempts at the two-run arrangement and their causes are in `doc/failures/loop-two-run-cpu.md`, `loop-behavioural-offset.md` and `loop-hold-run-start.md`.
 
 ## Crossings
 
