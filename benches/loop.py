@@ -159,6 +159,14 @@ def reference_shift(known_shift, known_error_ps, wanted_error_ps):
     return wrapped(known_shift + (known_error_ps - wanted_error_ps) * 1e-12)
 
 
+def reference_shifts(held, targets, period_ps):
+    """Reference delays for runs at the wanted errors, from the held run nearest the first, or from none."""
+    if not held:
+        return [wrapped(-target * 1e-12) for target in targets]
+    base = min(held, key=lambda run: abs(near(run["error_ps"], targets[0], period_ps) - targets[0]))
+    return [reference_shift(base["shift"], near(base["error_ps"], target, period_ps), target) for target in targets]
+
+
 # decks
 
 def core_file(corner, mode, vctrl, folder):
@@ -924,12 +932,7 @@ def whole_main():
     held, fine = [], {"vctrl": vlock}
 
     def charge_at(targets):
-        if held:
-            base = min(held, key=lambda run: abs(near(run["error_ps"], targets[0], period_ps) - targets[0]))
-            shifts = [reference_shift(base["shift"], near(base["error_ps"], target, period_ps), target)
-                      for target in targets]
-        else:
-            shifts = [wrapped(-target * 1e-12) for target in targets]
+        shifts = reference_shifts(held, targets, period_ps)
         names = [folder / "phase" / f"run{len(held) + k}" for k in range(len(targets))]
         with ThreadPoolExecutor(WORKERS) as pool:
             found = list(pool.map(lambda job: held_run(corner, band, gain, fine["vctrl"], state, *job),
@@ -1179,12 +1182,7 @@ def main(transistor_steps=TRANSISTOR_STEPS):
     held = []
 
     def charge_at(targets):
-        if held:
-            base = min(held, key=lambda run: abs(near(run["error_ps"], targets[0], period_ps) - targets[0]))
-            shifts = [reference_shift(base["shift"], near(base["error_ps"], target, period_ps), target)
-                      for target in targets]
-        else:
-            shifts = [wrapped(-target * 1e-12) for target in targets]
+        shifts = reference_shifts(held, targets, period_ps)
         names = [folder / "phase" / f"run{len(held) + k}" for k in range(len(targets))]
         with ThreadPoolExecutor(len(targets)) as pool:
             found = list(pool.map(lambda job: held_run(corner, band, gain, vheld, start, *job, core=held_core,

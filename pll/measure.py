@@ -222,12 +222,8 @@ def _bare_name(label):
     return label
 
 
-def read_raw(path):
-    """Vectors of an ngspice ASCII raw file of real data, as {name: values}, names in lower case."""
-    text = Path(path).read_text()
-    head, marker, values = text.partition("\nValues:")
-    if not marker:
-        raise ValueError(f"{path}: no Values section")
+def _raw_header(path, head):
+    """Variable count, point count and (index, name, kind) of each variable, from a raw file's header of real data."""
     try:
         width = int(re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)[1])
         points = int(re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)[1])
@@ -236,11 +232,19 @@ def read_raw(path):
         raise ValueError(f"{path}: header without variable count, point count or flags") from None
     if "complex" in flags or "real" not in flags:
         raise ValueError(f"{path}: flags {flags.strip()!r}, real data are needed")
-
-    # variable list
     columns = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)\s*$", head.partition("\nVariables:")[2])
     if [int(index) for index, _, _ in columns] != list(range(width)) or width < 2:
         raise ValueError(f"{path}: {len(columns)} variables listed, the header counts {width}")
+    return width, points, columns
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file of real data, as {name: values}, names in lower case."""
+    text = Path(path).read_text()
+    head, marker, values = text.partition("\nValues:")
+    if not marker:
+        raise ValueError(f"{path}: no Values section")
+    width, points, columns = _raw_header(path, head)
 
     # one row a point, led by its index
     numbers = values.split()
@@ -271,18 +275,9 @@ def last_binary_point(path):
             head += chunk
         text, _, _ = head.partition(b"Binary:\n")
         start = len(text) + len(b"Binary:\n")
-        text = text.decode("ascii", "replace")
-        try:
-            width = int(re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", text)[1])
-            points = int(re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", text)[1])
-            flags = re.search(r"(?m)^Flags:\s*(.*)$", text)[1]
-        except TypeError:
-            raise ValueError(f"{path}: header without variable count, point count or flags") from None
-        if "complex" in flags or "real" not in flags:
-            raise ValueError(f"{path}: flags {flags.strip()!r}, real data are needed")
-        columns = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)\s*$", text.partition("\nVariables:")[2])
-        if [int(index) for index, _, _ in columns] != list(range(width)) or width < 2 or points < 2:
-            raise ValueError(f"{path}: {len(columns)} variables and {points} points listed, the header counts {width}")
+        width, points, columns = _raw_header(path, text.decode("ascii", "replace"))
+        if points < 2:
+            raise ValueError(f"{path}: {points} points, two are needed")
 
         # two last rows, so that time can be seen to rise
         size = file.seek(0, 2)
