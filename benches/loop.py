@@ -76,7 +76,12 @@ HELD_LENGTH = 0.65 * TREF
 # since inner nodes settling there carry charge through the held source
 CHARGE_FROM = 0.25e-9
 FULL_WINDOW = TREF - CHARGE_FROM
-FULL_LENGTH = 1.05 * TREF
+
+# the sampler and pump carry part of a cycle's charge over from the cycle before, so the first cycle after the
+# presettle, whose reference phase differs, read 0.41 fC less than the third at ss and 0.23 fC more at tt, which
+# moved the loop 4 ps off the locked phase at ss; the held runs read the third cycle, within 0.01 fC of the fourth
+HELD_INSTANT = 2
+FULL_LENGTH = (HELD_INSTANT + 1.05) * TREF
 CHARGE_WINDOW = 0.5 * TREF
 QUIET_START = 1e-9
 NARROW_PS = 6.0
@@ -462,31 +467,37 @@ def operating_point(corner, band, gain, vctrl, folder):
 
 
 def held_run(corner, band, gain, vctrl, state, shift, folder, core=None, lead=LEAD, steps=STEPS_PER_RING_CYCLE,
-             window=CHARGE_WINDOW, length=HELD_LENGTH, comparator=None):
-    """Timing error at the first sampling instant, the charge into vctrl over that cycle (from CHARGE_FROM before
-    the instant to `window` after it), the ring frequency, and the pump pulse's delay and length, with vctrl and
-    zero held. `comparator` moves the comparator's clock."""
+             window=CHARGE_WINDOW, length=HELD_LENGTH, comparator=None, instant=0):
+    """Timing error at the run's sampling instant numbered `instant` from 0, the charge into vctrl over that cycle
+    (from CHARGE_FROM before the instant to `window` after it), the ring frequency, and the pump pulse's delay and
+    length, with vctrl and zero held. `comparator` moves the comparator's clock."""
     stop = lead + shift + length
     data = simulate(deck(corner, band, gain, "held", vctrl, lead + shift, stop, folder, state, HELD_SIGNALS, core=core,
                          steps=steps, clk_cmp_delay=comparator), folder, HELD_SIGNALS)
+    return held_figures(data, corner.vdd, shift, vctrl, folder, window, instant)
+
+
+def held_figures(data, vdd, shift, vctrl, folder, window=CHARGE_WINDOW, instant=0):
     t = data["time"]
-    instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], corner.vdd, 0.0)
-    if len(instants) == 0 or instants[0] + window > t[-1] or instants[0] - CHARGE_FROM < QUIET_START:
-        raise SystemExit(f"no sampling instant in the held run {folder} with a whole pump cycle about it")
+    instants, errors = measure.phase_errors(t, data["track"], data["ring_p"], data["ring_n"], vdd, 0.0)
+    if len(instants) <= instant or instants[instant] + window > t[-1] or instants[0] - CHARGE_FROM < QUIET_START:
+        raise SystemExit(f"no sampling instant {instant} in the held run {folder} with a whole pump cycle about it")
+    sampled = instants[instant]
+
     # the ring in the core settles from its start for 1.5 ns at tt and 4 ns at ff, so its frequency is taken
     # over the run's last periods only
     rising = measure.crossings(t, data["ring_p"] - data["ring_n"], 0.0, "rise")[-(FREQUENCY_PERIODS + 1):]
-    if len(rising) < FREQUENCY_PERIODS + 1 or rising[0] < instants[0]:
+    if len(rising) < FREQUENCY_PERIODS + 1 or rising[0] < sampled:
         raise SystemExit(f"the held run {folder} has fewer than {FREQUENCY_PERIODS} ring periods after its sampling instant")
-    starts = measure.crossings(t, data["pump_en"], corner.vdd / 2, "rise")
-    ends = measure.crossings(t, data["pump_en"], corner.vdd / 2, "fall")
-    starts = starts[starts > instants[0] - 0.5 * TREF]
+    starts = measure.crossings(t, data["pump_en"], vdd / 2, "rise")
+    ends = measure.crossings(t, data["pump_en"], vdd / 2, "fall")
+    starts = starts[starts > sampled - 0.5 * TREF]
     if len(starts) == 0 or not np.any(ends > starts[0]):
         raise SystemExit(f"no pump pulse after the sampling instant in {folder}")
-    return {"shift": shift, "error_ps": float(errors[0]), "vctrl": vctrl,
-            "charge": window_charge(data, instants[0] - CHARGE_FROM, instants[0] + window),
+    return {"shift": shift, "error_ps": float(errors[instant]), "vctrl": vctrl,
+            "charge": window_charge(data, sampled - CHARGE_FROM, sampled + window),
             "hertz": (len(rising) - 1) / (rising[-1] - rising[0]),
-            "pump_delay": starts[0] - instants[0], "pump_pulse": ends[ends > starts[0]][0] - starts[0]}
+            "pump_delay": starts[0] - sampled, "pump_pulse": ends[ends > starts[0]][0] - starts[0]}
 
 
 def window_charge(data, start, end):
@@ -1187,7 +1198,8 @@ def main(transistor_steps=TRANSISTOR_STEPS):
         with ThreadPoolExecutor(len(targets)) as pool:
             found = list(pool.map(lambda job: held_run(corner, band, gain, vheld, start, *job, core=held_core,
                                                        lead=lead, steps=SETTLE_STEPS, window=FULL_WINDOW,
-                                                       length=FULL_LENGTH, comparator=never), zip(shifts, names)))
+                                                       length=FULL_LENGTH, comparator=never,
+                                                       instant=HELD_INSTANT), zip(shifts, names)))
         held.extend(found)
         return [(run["error_ps"], run["charge"]) for run in found]
 

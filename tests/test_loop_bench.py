@@ -339,3 +339,45 @@ def test_hand_over_takes_shared_blocks_from_the_settling_run_and_the_ring_side_f
 def test_chosen_gain_refuses_an_unknown_corner():
     with pytest.raises(SystemExit):
         loop.chosen_gain("nokit")
+
+
+def held_record(charges_fc, late_ps):
+    """Three reference cycles of a held run: track falls 1.5 ns into each, the ring crosses late_ps after each
+    instant, and the pump pushes a 0.2 ns pulse of the given charge 0.3 ns after it."""
+    step = 0.5e-12
+    t = np.arange(0, 3 * loop.TREF + 2e-9, step)
+    hertz = 4e9
+    instants = 1.5e-9 + loop.TREF * np.arange(3)
+    track = np.where(((t - 1.0e-9) % loop.TREF) < 0.5e-9, 0.7, 0.0)
+    ring = np.sin(2 * np.pi * hertz * (t - instants[0] - late_ps * 1e-12))
+    pump = np.zeros_like(t)
+    pump_en = np.zeros_like(t)
+    for instant, charge in zip(instants, charges_fc):
+        pulse = (t >= instant + 0.3e-9) & (t < instant + 0.5e-9)
+        pump[pulse] = charge * 1e-15 / 0.2e-9
+        pump_en[pulse] = 0.7
+    return {"time": t, "track": track, "ring_p": ring, "ring_n": -ring, "pump": pump, "pump_en": pump_en}
+
+
+@pytest.mark.parametrize("charges", [(0.1, -0.3, 0.8), (0.8, -0.3, 0.1)])
+def test_held_figures_read_the_numbered_cycle(charges):
+    data = held_record(charges, 20.0)
+    for instant in range(3):
+        found = loop.held_figures(data, 0.7, 1e-9, 0.35, "run", loop.FULL_WINDOW, instant)
+        assert found["charge"] == pytest.approx(charges[instant] * 1e-15, rel=0.02)
+        assert found["error_ps"] == pytest.approx(20.0, abs=0.5)
+        assert found["pump_delay"] == pytest.approx(0.3e-9, abs=2e-12)
+        assert found["pump_pulse"] == pytest.approx(0.2e-9, abs=2e-12)
+        assert found["hertz"] == pytest.approx(4e9, rel=1e-3)
+
+
+def test_held_figures_of_a_ring_early_by_the_same_time_read_minus():
+    found = loop.held_figures(held_record((0.1, 0.1, 0.1), -30.0), 0.7, 0.0, 0.35, "run", loop.FULL_WINDOW, 2)
+    assert found["error_ps"] == pytest.approx(-30.0, abs=0.5)
+
+
+def test_held_figures_of_a_run_too_short_for_the_cycle_fail():
+    data = held_record((0.1, 0.2, 0.3), 0.0)
+    short = {name: values[data["time"] < 2 * loop.TREF + 1e-9] for name, values in data.items()}
+    with pytest.raises(SystemExit, match="no sampling instant 2"):
+        loop.held_figures(short, 0.7, 0.0, 0.35, "run", loop.FULL_WINDOW, 2)

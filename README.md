@@ -236,11 +236,11 @@ The `loop` bench runs the closed loop at ratio 16 in the specification's two-run
 
 It first finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), recording one period of every ring node and of the ring's tail against phase, and the current that the ring draws from `vctrl` (−0.6 nA at tt). It measures the input load that the TDC flops and counter leave on each `tdc` net and on `ref_clk` with both gated off, and runs the whole core once with `vctrl` held for its own frequency, which is 57 to 145 ppm below the ring alone.
 
-The settling run uses a behavioural core. The ring's eight nodes play the recorded period against a phase that integrates the fitted frequency law of `vctrl` at the corner, scaled to the whole core's frequency. The ring's fine tune and footer stay on transistors with their tail driven by its recorded waveform, so they load `vctrl` and draw its current as in the ring, and the flops and counter leave their measured input loads. The taps, output buffer, sampler, pulse generator, pump, filter, comparator, drift-step source and bias are on transistors, at 100 steps a ring cycle (`doc/failures/loop-behavioural-step.md`). The behavioural core first runs four reference cycles with `vctrl` held, which settles its quiet current into `vctrl` (118 nA at tt after 12 ns, 500 nA at the start), and its held runs from that state give the locked phase (the timing error at which the charge into `vctrl` over a whole reference period is zero). The settling run starts from a 30 ps phase error and lasts 40 cycles. Settled error and agreement come from it, the model taking the same step from the same held runs.
+The settling run uses a behavioural core. The ring's eight nodes play the recorded period against a phase that integrates the fitted frequency law of `vctrl` at the corner, scaled to the whole core's frequency. The ring's fine tune and footer stay on transistors with their tail driven by its recorded waveform, so they load `vctrl` and draw its current as in the ring, and the flops and counter leave their measured input loads. The taps, output buffer, sampler, pulse generator, pump, filter, comparator, drift-step source and bias are on transistors, at 100 steps a ring cycle (`doc/failures/loop-behavioural-step.md`). The behavioural core first runs four reference cycles with `vctrl` held, which settles its quiet current into `vctrl` (118 nA at tt after 12 ns, 500 nA at the start), and its held runs from that state give the locked phase (the timing error at which the charge into `vctrl` over a whole reference period is zero). Each held run lasts three reference cycles at its own reference phase and reads the third, because the sampler and pump carry about 14% of a cycle's charge over into the next (`doc/failures/loop-ss-lock-error.md`). The settling run starts from a 30 ps phase error and lasts 40 cycles. Settled error and agreement come from it, the model taking the same step from the same held runs.
 
 The transistor run starts the whole core from the settling run's final state: the sampler, pump, filter, comparator, drift-step source, bias, reference buffer and pulse generator as the settling run left them, and the ring, taps, output buffer, flops and counter as the whole core's own run left them. A ring restarted from a stored state loses tens of ps over its first periods (284, 261 and 254 ps at tt) and kicks `vctrl` about 5 mV at its first step, so `vctrl` and `zero` are held at their handed-over levels through switches that open at 3 ns, and a probe run of 4 ns from the same start finds the ring's phase. The first reference edge then meets the ring where the settling run's next edge would have (`doc/failures/loop-restart-kick.md`). The run lasts 24 cycles at 200 steps a ring cycle, with one lock-check wake-up (`tdc_en` and `cnt_en` high for five cycles from edge 8) and the comparator clocked on its 16-cycle schedule. Lock error, count errors, spur, DJ and power come from its last 20 cycles. The filter's charge gained in each cycle against that cycle's phase error is printed, but says little in lock, where the errors span under a picosecond and the comparator's clock and the wake-up move both. The correction shows instead in the return of the error after the wake-up (−0.73 to +0.18 ps at tt, −5.10 to −4.23 ps at ss).
 
-At ss the transistor run holds 4.2 to 5.1 ps from the locked phase, over the 5 ps of lock_error, and the settling run ends 4.88 ps from it. About −4.6 ps of this is an offset between the loop's equilibrium and the held runs' locked phase, since the quiet current into the filter between pump pulses differs between the loop and the held runs, and −0.55 ps is the wake-up (`doc/failures/loop-ss-lock-error.md`, `signoff/pending`). The transistor run takes 33 to 36 CPU minutes against its budget of about 29, because of its restart lead and 82 to 87 s a cycle.
+The held runs used to read the first cycle after the presettle, whose reference phase is not their own, so at ss the loop settled about 4 ps from their locked phase and the transistor run held 4.2 to 5.1 ps from it, over the 5 ps of lock_error. Read from the third cycle, the charge curve agrees with the settling run's own filter charge at the same error within about 0.01 fC a cycle at tt and ss, the locked phase moves by +1.3 ps at tt and −3.7 ps at ss, and the agreement with the model improves (`doc/failures/loop-ss-lock-error.md`). At tt the settling run's slow tail (R·C1 of 188 ns) is still 2 ps from the locked phase after 40 cycles and keeps decaying through the transistor run. The transistor run takes 33 to 36 CPU minutes against its budget of about 29, because of its restart lead and 80 to 87 s a cycle.
 
 Figures from the clean-clone CI run of this bench (`signoff run`, schematic; agreement against the model). The ff bench of that run exited after printing them, on a check of the correction slope that is no longer made (`doc/failures/loop-correction-slope.md`).
 
@@ -270,7 +270,7 @@ Figures from the clean-clone CI run of this bench (`signoff run`, schematic; agr
 
 The lock transient at tt, the settling run and the transistor run against the model, is in `doc/plots/lock_transient_tt.png`.
 
-The transistor run's density was checked at tt by running its deck again at 150 steps a ring cycle: DJ 1.704 against 1.634 ps and spur −62.01 against −61.28 dBc at 200 steps, inside the 0.1 ps and 1 dB that would allow the lower density, but the lock error moved from 1.41 to 2.12 ps, so the run keeps 200 steps (a `signoff sim` run at tt before the hold through the restart, schematic). `make loop-steps` runs the whole bench at 150 steps.
+The transistor run's density was checked at tt by running the whole bench again at 150 steps a ring cycle (`make loop-steps`), from the same lock point, held runs and settling run. Against 200 steps, DJ read 1.043 against 0.782 ps and spur −61.79 against −61.14 dBc, and the lock error 0.941 against 2.116 ps, so DJ is outside the 0.1 ps that would allow the lower density, and the run keeps 200 steps (`signoff sim` at tt and the make target, both with the held runs read on their third cycle, schematic). An earlier check, before the hold through the restart, gave DJ 1.704 against 1.634 ps and spur −62.01 against −61.28 dBc, but moved the lock error from 1.41 to 2.12 ps.
 
 The whole-core settling run on transistors stays as `make loop-whole CORNER=X` (40 cycles from a 30 ps step at 200 steps a ring cycle, locked phase from held runs of the whole core). Its last results, at gain code 1 before the TSPC counter, were settled errors of 2.72 and 3.06 ps, held errors of 2.98 and 3.06 ps, DJ of 0.86 and 0.70 ps, spurs of −74.3 and −81.8 dBc and agreement of 3.9 and 17.2% at tt and ss, at 72 and 70 s of CPU a reference cycle (74 to 76 CPU minutes a corner), and in the clean-clone CI run of the build before this one, at tt, ss and ff, settled errors of 2.35, 3.45 and 0.90 ps, held errors of 2.61, 3.45 and 4.22 ps, DJ of 0.83, 0.68 and 3.64 ps, spurs of −74.7, −82.0 and −68.9 dBc and agreement of 3.6, 18.1 and 19.1% (schematic). It has not been run at gain code 2.
 
