@@ -207,7 +207,7 @@ Review of the calibrated loop
      - The landing's CI took 7173 s. The loop's 40-cycle whole transistor run and 23 minutes of held runs set the path, sharing inflated the CPU a cycle by 45%, the time-outs could not act before the landing's limit, and the finder's fixed step was 47.6 steps a ring cycle at ff.
      - nothing lands once the flow and jitter are added
      - The loop in two runs: 40 settling cycles on a behavioural ring fitted to the whole core, with the locked phase from held runs of that core, then 24 cycles of the whole core on transistors from the settling run's final state with one lock-check wake-up. Every ngspice run takes one of the machine's slots by priority, time-outs are about twice the wall time, and the finder's step follows the corner's fastest ring.
-     - ``loop`` bench at tt, ss and ff in the clean-clone CI run, and the README's run-time table. The CI time is still open: that run took 91.5 minutes against 65, and lock_error read 5.10 ps at ss (``signoff/pending``, ci-time and lock_error).
+     - ``loop`` bench at tt, ss and ff in the clean-clone CI run, and the README's run-time table. Every loop row is met there, lock_error at 2.12, 1.30 and 2.32 ps. The CI time is still open: that run took 88.1 minutes against 65, set by 634 CPU minutes of benches (``signoff/pending``, ci-time).
    * - 32
      - Over eight seeds with 15 mV on every device, the pump's slope at code 2 spans −31 to +50% and its linear range falls to 0.63 fC.
      - gain product out of its window on a die
@@ -236,7 +236,7 @@ Review of the calibrated loop
    * - 37
      - The loop's agreement is 18.1% at ss and 19.1% at ff against 20%, since the model has no static current on ``vctrl`` or ``zero`` and the held runs integrated 56% of the period.
      - agreement margin
-     - The held runs take the charge into ``vctrl`` over a whole reference period after the behavioural core's quiet currents have settled. Fitting the static current into the model stays with the calibration work.
+     - The held runs take the charge into ``vctrl`` over a whole reference period after the behavioural core's quiet currents have settled, on the third cycle at their own reference phase, since the sampler and pump carry about 14% of a cycle's charge into the next. Fitting the static current into the model stays with the calibration work.
      - ``loop`` bench (``step_agreement_pct``).
    * - 38
      - ``tdc_settle`` can hardly fail, since settling was read up to 50 ps before the next arrival and 13 of 22 windows at 2.0 GHz were 1950 to 1955 ps long against the 2000 ps limit.
@@ -275,7 +275,7 @@ Review of the plan revised after the calibrated loop
      - Summed from measured figures the CI asks for 643 to 654 CPU minutes. The two-run loop saved little while its locked phase came from held whole-core runs, the 24-cycle transistor run alone is 29 CPU minutes, and finder runs took 12.7 to 17.5.
      - CI over its bound
      - Held runs on the behavioural core, the transistor run budgeted on its own, finder runs within 10 CPU minutes, and a bound that follows the measured sum.
-     - The README's run-time table, from the clean-clone CI run: the loop bench took 62 to 70 CPU minutes a corner with its transistor run at 33 to 36, and finder runs 10 to 23 (``signoff/pending``, ci-time and finder-cpu).
+     - The README's run-time table, from the clean-clone CI run: the loop bench took 65 to 79 CPU minutes a corner with its transistor run at 36 to 40, and finder runs 10.6 to 22.4 (``signoff/pending``, ci-time and finder-cpu).
    * - 43
      - A band register on the falling edge would land the finder's band at 12.5 reference periods.
      - breaks finder_cycles and finder_band

@@ -33,13 +33,13 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | TDC arrivals with a count or phase error (project row) | 0 | 0 | 0 | 0 | `tdc`, schematic |
 | Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 25.8 | | | `comparator_mismatch`, schematic |
 | Drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.028 | 0, 0.028 | 0, 0.046 | `model`, model |
-| Phase error at the end of the settling run (ps) | at most 5 | 0.583 | 4.880 | 2.268 | `loop` settling run, schematic |
-| Largest phase error over the last 20 cycles (ps) | at most 5 | 0.727 | 5.101 (unmet) | 1.640 | `loop` transistor run, schematic |
+| Phase error at the end of the settling run (ps) | at most 5 | 2.019 | 1.044 | 3.038 | `loop` settling run, schematic |
+| Largest phase error over the last 20 cycles (ps) | at most 5 | 2.116 | 1.298 | 2.317 | `loop` transistor run, schematic |
 | Count errors over the last 20 cycles | 0 | 0 | 0 | 0 | `loop` transistor run, schematic |
-| Reference spur (dBc) | at most −33 | −61.16 | −60.21 | −59.24 | `loop` transistor run, schematic |
-| Deterministic jitter (ps p-p) | at most 6 | 0.813 | 1.032 | 0.553 | `loop` transistor run, schematic |
+| Reference spur (dBc) | at most −33 | −61.14 | −60.23 | −59.15 | `loop` transistor run, schematic |
+| Deterministic jitter (ps p-p) | at most 6 | 0.782 | 1.043 | 0.564 | `loop` transistor run, schematic |
 | Power at 4 GHz (mW) | at most 20 at tt | 1.782 | | | `loop` transistor run, schematic |
-| Model against transistors on a 30 ps step (%) | at most 20 | 7.37 | 15.75 | 7.25 | `loop` settling run, model and schematic |
+| Model against transistors on a 30 ps step (%) | at most 20 | 3.73 | 10.64 | 3.73 | `loop` settling run, model and schematic |
 | Least closed-loop bandwidth (MHz) | at least 4 | 5.97 | 6.19 | 4.62 | `model`, model |
 | Greatest closed-loop bandwidth (MHz) | at most 20 | 14.66 | 13.92 | 13.69 | `model`, model |
 | Greatest peaking (dB) | at most 2 | 1.48 | 1.45 | 1.81 | `model`, model |
@@ -238,11 +238,11 @@ It first finds the band and `vctrl` of 4 GHz on the ring with its real loads (ri
 
 The settling run uses a behavioural core. The ring's eight nodes play the recorded period against a phase that integrates the fitted frequency law of `vctrl` at the corner, scaled to the whole core's frequency. The ring's fine tune and footer stay on transistors with their tail driven by its recorded waveform, so they load `vctrl` and draw its current as in the ring, and the flops and counter leave their measured input loads. The taps, output buffer, sampler, pulse generator, pump, filter, comparator, drift-step source and bias are on transistors, at 100 steps a ring cycle (`doc/failures/loop-behavioural-step.md`). The behavioural core first runs four reference cycles with `vctrl` held, which settles its quiet current into `vctrl` (118 nA at tt after 12 ns, 500 nA at the start), and its held runs from that state give the locked phase (the timing error at which the charge into `vctrl` over a whole reference period is zero). Each held run lasts three reference cycles at its own reference phase and reads the third, because the sampler and pump carry about 14% of a cycle's charge over into the next (`doc/failures/loop-ss-lock-error.md`). The settling run starts from a 30 ps phase error and lasts 40 cycles. Settled error and agreement come from it, the model taking the same step from the same held runs.
 
-The transistor run starts the whole core from the settling run's final state: the sampler, pump, filter, comparator, drift-step source, bias, reference buffer and pulse generator as the settling run left them, and the ring, taps, output buffer, flops and counter as the whole core's own run left them. A ring restarted from a stored state loses tens of ps over its first periods (284, 261 and 254 ps at tt) and kicks `vctrl` about 5 mV at its first step, so `vctrl` and `zero` are held at their handed-over levels through switches that open at 3 ns, and a probe run of 4 ns from the same start finds the ring's phase. The first reference edge then meets the ring where the settling run's next edge would have (`doc/failures/loop-restart-kick.md`). The run lasts 24 cycles at 200 steps a ring cycle, with one lock-check wake-up (`tdc_en` and `cnt_en` high for five cycles from edge 8) and the comparator clocked on its 16-cycle schedule. Lock error, count errors, spur, DJ and power come from its last 20 cycles. The filter's charge gained in each cycle against that cycle's phase error is printed, but says little in lock, where the errors span under a picosecond and the comparator's clock and the wake-up move both. The correction shows instead in the return of the error after the wake-up (−0.73 to +0.18 ps at tt, −5.10 to −4.23 ps at ss).
+The transistor run starts the whole core from the settling run's final state: the sampler, pump, filter, comparator, drift-step source, bias, reference buffer and pulse generator as the settling run left them, and the ring, taps, output buffer, flops and counter as the whole core's own run left them. A ring restarted from a stored state loses tens of ps over its first periods (284, 261 and 254 ps at tt) and kicks `vctrl` about 5 mV at its first step, so `vctrl` and `zero` are held at their handed-over levels through switches that open at 3 ns, and a probe run of 4 ns from the same start finds the ring's phase. The first reference edge then meets the ring where the settling run's next edge would have (`doc/failures/loop-restart-kick.md`). The run lasts 24 cycles at 200 steps a ring cycle, with one lock-check wake-up (`tdc_en` and `cnt_en` high for five cycles from edge 8) and the comparator clocked on its 16-cycle schedule. Lock error, count errors, spur, DJ and power come from its last 20 cycles. The filter's charge gained in each cycle against that cycle's phase error is printed, but says little in lock, where the errors span under a picosecond and the comparator's clock and the wake-up move both. The correction shows instead in the return of the error after the wake-up (−2.12 to −1.21 ps at tt, −1.30 to −0.44 ps at ss, −2.30 to −2.06 ps at ff).
 
-The held runs used to read the first cycle after the presettle, whose reference phase is not their own, so at ss the loop settled about 4 ps from their locked phase and the transistor run held 4.2 to 5.1 ps from it, over the 5 ps of lock_error. Read from the third cycle, the charge curve agrees with the settling run's own filter charge at the same error within about 0.01 fC a cycle at tt and ss, the locked phase moves by +1.3 ps at tt and −3.7 ps at ss, and the agreement with the model improves (`doc/failures/loop-ss-lock-error.md`). At tt the settling run's slow tail (R·C1 of 188 ns) is still 2 ps from the locked phase after 40 cycles and keeps decaying through the transistor run. The transistor run takes 33 to 36 CPU minutes against its budget of about 29, because of its restart lead and 80 to 87 s a cycle.
+The held runs used to read the first cycle after the presettle, whose reference phase is not their own, so at ss the loop settled about 4 ps from their locked phase and the transistor run held 4.2 to 5.1 ps from it, over the 5 ps of lock_error. Read from the third cycle, the charge curve agrees with the settling run's own filter charge at the same error within about 0.01 fC a cycle at tt and ss, the locked phase moves by +1.3 ps at tt and −3.7 ps at ss, and the agreement with the model improves (`doc/failures/loop-ss-lock-error.md`). At tt and ff the settling run's slow tail (R·C1 of 188 and 128 ns) is still 2.0 and 3.0 ps from the locked phase after 40 cycles and keeps decaying through the transistor run. The transistor run takes 36 to 40 CPU minutes against its budget of about 29, because of its restart lead and 88 to 96 s a cycle with every slot of the machine busy.
 
-Figures from the clean-clone CI run of this bench (`signoff run`, schematic; agreement against the model). The ff bench of that run exited after printing them, on a check of the correction slope that is no longer made (`doc/failures/loop-correction-slope.md`).
+Figures from the clean-clone CI run of this build (`signoff run`, schematic; agreement against the model).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -251,24 +251,24 @@ Figures from the clean-clone CI run of this bench (`signoff run`, schematic; agr
 | Whole core against the ring alone (ppm) | −88 | −145 | −57 | | core run |
 | Ring's current from `vctrl` (nA) | −0.63 | −0.33 | −1.40 | | ring runs |
 | Local Kvco of the law at lock (MHz/V) | 298.5 | 336.5 | 286.5 | | ring runs |
-| Locked phase (ps) | −40.10 | −48.49 | −30.28 | | held runs, behavioural core |
-| Charge a cycle per ps of error, code 2 (fC/ps) | 0.105 | 0.110 | 0.120 | | held runs, behavioural core |
-| Phase error at the first reference edge (ps) | 28.55 | 28.84 | 28.19 | | settling run |
-| Phase error at the end of the settling run (ps) | 0.583 | 4.880 | 2.268 | at most 5 | settling run |
-| Largest difference of model and settling run, share of the step (%) | 7.37 | 15.75 | 7.25 | at most 20 | settling run and model |
-| Phase error at the transistor run's first edge (ps) | −0.126 | −4.674 | −1.545 | | transistor run |
-| Largest phase error over the last 20 cycles (ps) | 0.727 | 5.101 | 1.640 | at most 5 | transistor run |
+| Locked phase (ps) | −38.76 | −52.18 | −29.62 | | held runs, behavioural core, third cycle |
+| Charge a cycle per ps of error, code 2 (fC/ps) | 0.163 | 0.125 | 0.148 | | held runs, behavioural core, third cycle |
+| Phase error at the first reference edge (ps) | 28.47 | 28.99 | 28.18 | | settling run |
+| Phase error at the end of the settling run (ps) | 2.019 | 1.044 | 3.038 | at most 5 | settling run |
+| Largest difference of model and settling run, share of the step (%) | 3.73 | 10.64 | 3.73 | at most 20 | settling run and model |
+| Phase error at the transistor run's first edge (ps) | −1.565 | −0.842 | −2.307 | | transistor run |
+| Largest phase error over the last 20 cycles (ps) | 2.116 | 1.298 | 2.317 | at most 5 | transistor run |
 | Cycles of the last 20 without 16 output edges | 0 | 0 | 0 | 0 | transistor run |
-| Reference spur from TIE (dBc) | −61.16 | −60.21 | −59.24 | at most −33 | transistor run |
-| Reference spur from the output spectrum (dBc) | −55.37 | −54.81 | −54.23 | | transistor run |
-| Deterministic jitter, TIE peak to peak (ps) | 0.813 | 1.032 | 0.553 | at most 6 | transistor run |
+| Reference spur from TIE (dBc) | −61.14 | −60.23 | −59.15 | at most −33 | transistor run |
+| Reference spur from the output spectrum (dBc) | −55.37 | −54.79 | −54.15 | | transistor run |
+| Deterministic jitter, TIE peak to peak (ps) | 0.782 | 1.043 | 0.564 | at most 6 | transistor run |
 | Supply power (mW) | 1.782 | 1.208 | 2.718 | at most 20 at tt | transistor run |
-| Filter charge a cycle against phase error (fC/ps, printed) | 0.022 | 0.025 | −0.205 | | transistor run |
-| CPU a reference cycle: settling run, transistor run (s) | 19.3, 82.5 | 19.8, 80.8 | 19.7, 87.1 | | |
-| CPU: ring runs, behavioural held runs with the core run, settling run, probe, transistor run (min) | 5.2, 10.1, 13.2, 1.7, 34.0 | 5.4, 8.5, 13.6, 1.4, 33.3 | 8.5, 10.1, 13.6, 1.4, 36.0 | | |
-| Whole bench, CPU and wall (min) | 64.2, 60.7 | 62.2, 57.4 | 69.5, 65.2 | | |
+| Filter charge a cycle against phase error (fC/ps, printed) | 0.019 | 0.025 | −0.154 | | transistor run |
+| CPU a reference cycle: settling run, transistor run (s) | 15.9, 88.2 | 15.3, 90.0 | 18.4, 96.2 | | |
+| CPU: ring runs, behavioural held runs with the core run, settling run, probe, transistor run (min) | 4.4, 10.7, 10.9, 1.3, 36.4 | 4.9, 10.7, 10.5, 1.6, 37.1 | 7.6, 15.3, 12.7, 1.7, 39.8 | | |
+| Whole bench, CPU and wall (min) | 65.1, 61.2 | 66.1, 60.7 | 78.6, 69.2 | | |
 
-The lock transient at tt, the settling run and the transistor run against the model, is in `doc/plots/lock_transient_tt.png`.
+The lock transient at tt from the clean-clone CI run, the settling run and the transistor run against the model (schematic and model), is in `doc/plots/lock_transient_tt.png`.
 
 The transistor run's density was checked at tt by running the whole bench again at 150 steps a ring cycle (`make loop-steps`), from the same lock point, held runs and settling run. Against 200 steps, DJ read 1.043 against 0.782 ps and spur −61.79 against −61.14 dBc, and the lock error 0.941 against 2.116 ps, so DJ is outside the 0.1 ps that would allow the lower density, and the run keeps 200 steps (`signoff sim` at tt and the make target, both with the held runs read on their third cycle, schematic). An earlier check, before the hold through the restart, gave DJ 1.704 against 1.634 ps and spur −62.01 against −61.28 dBc, but moved the lock error from 1.41 to 2.12 ps.
 
@@ -348,17 +348,17 @@ Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone wi
 
 | Bench | CPU a run (min) | Runs | Wall a run (min) | Time-out (min) |
 |---|---|---|---|---|
-| `loop` | 62.2 to 69.5 | 3 | 57.5 to 65.3 | 110 |
-| `finder` | 10.1 to 23.1 | 15 | 37.6 to 79.9 | 110 |
-| `finder_mismatch` | 72.8 (five seeds) | 1 (tt) | 82.2 | 110 |
-| `ring` | 8.9 to 11.5 | 3 | 22.3 to 23.1 | 110 |
-| `model` | 7.6 to 8.2 | 3 | 25.3 to 25.4 | 110 |
-| `tdc` | 7.8 to 8.6 | 3 | 5.0 to 12.3 | 110 |
-| `comparator_mismatch` | about 16 | 1 (tt) | 23.0 | 110 |
-| `logic` | about 1.3 | 1 | 1.3 | 30 |
+| `loop` | 65.1 to 78.6 | 3 | 60.7 to 69.2 | 110 |
+| `finder` | 10.6 to 22.4 | 15 | 22.8 to 75.9 | 110 |
+| `finder_mismatch` | 82.4 (five seeds) | 1 (tt) | 76.8 | 110 |
+| `ring` | 8.5 to 12.2 | 3 | 78.4 to 79.2 | 110 |
+| `model` | 8.3 to 8.8 | 3 | 79.9 | 110 |
+| `tdc` | 6.7 to 7.9 | 3 | 4.3 to 68.8 | 110 |
+| `comparator_mismatch` | about 16 | 1 (tt) | 79.5 | 110 |
+| `logic` | about 1.3 | 1 | 0.8 | 30 |
 | `drift` (outside CI) | 64 (tt) | | | |
 
-The benches took 82 minutes and the planted faults 4.6 minutes after them, and the whole `.ci/run` took 91.5 minutes, against the 65 minutes that the CI budget asks for. It ended SIGNOFF FAIL, on two causes that this build no longer has in the same form: the ff loop bench exited on its correction-slope check, which is now printed and not judged (`doc/failures/loop-correction-slope.md`), and lock_error at ss read 5.101 ps, which now stands in `signoff/pending` (`doc/failures/loop-ss-lock-error.md`). In that run the short benches waited ahead of the finder's runs, whose last runs started about 55 minutes in, so the slots were underused at the end. The benches now take their slots longest first (loop, finder, then the short benches), with time-outs that allow for the wait, which should bring the run near the 600 CPU minutes of the benches over 8 cores (about 75 minutes) plus the faults, still over the budget. The finder's 15 runs and its mismatch bench take 310 of those CPU minutes (`doc/failures/finder-cpu.md`), and the loop's transistor runs 100, so the CI time stands in `signoff/pending`.
+The benches took 80 minutes (4802 s) and about 634 CPU minutes, so the slots were busy for all but about a minute of the run. The planted faults took 7.2 minutes after them, and the whole `.ci/run` took 88.1 minutes, against the 65 minutes that the CI budget asks for. It ended SIGNOFF OPEN, with every row met except those not built yet. The CI time is set by the CPU that the benches ask for, not by the order in which they take the slots: 65 minutes on 8 cores allows about 470 CPU minutes, against 634. The finder's 15 runs and its mismatch bench take 329 of them, because each run takes 100 steps a cycle of the corner's band-0 ring (6.7 GHz at tt, 9.5 GHz at ff) from start to end (`doc/failures/finder-cpu.md`). The loop's three benches take 210, of which 113 are their transistor runs at 200 steps a ring cycle, which the step check keeps (Closed loop). The held runs now run three cycles each, which added 2 to 7 CPU minutes a corner. The CI time stands in `signoff/pending`.
 
 ## Layout of the project
 
