@@ -78,7 +78,7 @@ CHARGE_FROM = 0.25e-9
 FULL_WINDOW = TREF - CHARGE_FROM
 
 # the sampler and pump carry part of a cycle's charge over from the cycle before, so the first cycle after the
-# presettle, whose reference phase differs, read 0.41 fC less than the third at ss and 0.23 fC more at tt, which
+# presettle, whose reference phase differs, read 0.46 fC less than the third at ss and 0.23 fC more at tt, which
 # moved the loop 4 ps off the locked phase at ss; the held runs read the third cycle, within 0.01 fC of the fourth
 HELD_INSTANT = 2
 FULL_LENGTH = (HELD_INSTANT + 1.05) * TREF

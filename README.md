@@ -358,7 +358,7 @@ Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone wi
 | `logic` | about 1.3 | 1 | 0.8 | 30 |
 | `drift` (outside CI) | 64 (tt) | | | |
 
-The benches took 80 minutes (4802 s) and about 634 CPU minutes, so the slots were busy for all but about a minute of the run. The planted faults took 7.2 minutes after them, and the whole `.ci/run` took 88.1 minutes, against the 65 minutes that the CI budget asks for. It ended SIGNOFF OPEN, with every row met except those not built yet. The CI time is set by the CPU that the benches ask for, not by the order in which they take the slots: 65 minutes on 8 cores allows about 470 CPU minutes, against 634. The finder's 15 runs and its mismatch bench take 329 of them, because each run takes 100 steps a cycle of the corner's band-0 ring (6.7 GHz at tt, 9.5 GHz at ff) from start to end (`doc/failures/finder-cpu.md`). The loop's three benches take 210, of which 113 are their transistor runs at 200 steps a ring cycle, which the step check keeps (Closed loop). The held runs now run three cycles each, which added 2 to 7 CPU minutes a corner. The CI time stands in `signoff/pending`.
+The benches took 80 minutes (4802 s) and about 634 CPU minutes, so the slots were busy for all but about a minute of the run. The planted faults took 7.2 minutes after them, and the whole `.ci/run` took 88.1 minutes, against the 65 minutes that the CI budget asks for and over the plan's 80-minute bound. It ended SIGNOFF OPEN, with every row met except those not built yet. The CI time is set by the CPU that the benches ask for, not by the order in which they take the slots: 65 minutes on 8 cores allows about 470 CPU minutes, against 634. The finder's 15 runs and its mismatch bench take 329 of them, because each run takes 100 steps a cycle of the corner's band-0 ring (6.7 GHz at tt, 9.5 GHz at ff) from start to end (`doc/failures/finder-cpu.md`). The loop's three benches take 210, of which 113 are their transistor runs at 200 steps a ring cycle, which the step check keeps (Closed loop). The held runs now run three cycles each, which added 2 to 7 CPU minutes a corner. The CI time stands in `signoff/pending`.
 
 ## Layout of the project
 
