@@ -71,6 +71,7 @@ bench-support: setup
 	for corner in tt ss ff; do \
 	  $(BLOCK) support_bias $$corner --cells bias --deck benches/support_bias.sp || exit 1; \
 	  $(BLOCK) support_comp $$corner --cells window_comp,loop_filter --deck benches/support_comp.sp || exit 1; \
+	  $(BLOCK) support_outbuf $$corner --cells outbuf --deck benches/support_outbuf.sp || exit 1; \
 	done
 
 # pump charge at code 2 and comparator thresholds over eight fixed seeds of 15 mV

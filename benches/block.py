@@ -78,6 +78,7 @@ def header(corner):
     lines = [f"* {corner['name']}", f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/{MODELS[corner['process']]}",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    lines += [f".include {ROOT / 'cells/junction.spice'}"]
     return "\n".join(lines) + "\n"
 
 

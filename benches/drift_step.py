@@ -46,8 +46,8 @@ def code_bits(code):
 
 def inverter(name, source, output):
     """A kit inverter driving one input from its own pwl source, so the input sees a real edge."""
-    return (f"N{name}_p {output} {source} vdd vdd pmos_rvt l=20n nfin=2\n"
-            f"N{name}_n {output} {source} 0 0 nmos_rvt l=20n nfin=2\n"
+    return (f"N{name}_p {output} {source} vdd vdd pmos_rvt l=20n nfin=2 asej={{jarea(2)}} adej={{jarea(2)}} psej={{jperim(2)}} pdej={{jperim(2)}}\n"
+            f"N{name}_n {output} {source} 0 0 nmos_rvt l=20n nfin=2 asej={{jarea(2)}} adej={{jarea(2)}} psej={{jperim(2)}} pdej={{jperim(2)}}\n"
             f"Cw_{output} {output} 0 {{cwire}}")
 
 

@@ -378,16 +378,16 @@ def deck(corner, ratio, ref_delay, image, core, state, stop, step):
 .options method=trap xmu=0.49
 
 .subckt finder_driver vdd vss a y inner=1 outer=4
-Np1 b a vdd vdd pmos_rvt l=20n nfin={{inner}}
-Nn1 b a vss vss nmos_rvt l=20n nfin={{inner}}
-Np2 y b vdd vdd pmos_rvt l=20n nfin={{outer}}
-Nn2 y b vss vss nmos_rvt l=20n nfin={{outer}}
+Np1 b a vdd vdd pmos_rvt l=20n nfin={{inner}} asej={{jarea(inner)}} adej={{jarea(inner)}} psej={{jperim(inner)}} pdej={{jperim(inner)}}
+Nn1 b a vss vss nmos_rvt l=20n nfin={{inner}} asej={{jarea(inner)}} adej={{jarea(inner)}} psej={{jperim(inner)}} pdej={{jperim(inner)}}
+Np2 y b vdd vdd pmos_rvt l=20n nfin={{outer}} asej={{jarea(outer)}} adej={{jarea(outer)}} psej={{jperim(outer)}} pdej={{jperim(outer)}}
+Nn2 y b vss vss nmos_rvt l=20n nfin={{outer}} asej={{jarea(outer)}} adej={{jarea(outer)}} psej={{jperim(outer)}} pdej={{jperim(outer)}}
 Cw_b b vss {{cwire}}
 .ends finder_driver
 
 .subckt finder_inverter vdd vss a y fins=8
-Np y a vdd vdd pmos_rvt l=20n nfin={{fins}}
-Nn y a vss vss nmos_rvt l=20n nfin={{fins}}
+Np y a vdd vdd pmos_rvt l=20n nfin={{fins}} asej={{jarea(fins)}} adej={{jarea(fins)}} psej={{jperim(fins)}} pdej={{jperim(fins)}}
+Nn y a vss vss nmos_rvt l=20n nfin={{fins}} asej={{jarea(fins)}} adej={{jarea(fins)}} psej={{jperim(fins)}} pdej={{jperim(fins)}}
 .ends finder_inverter
 
 Vsupply vdd 0 {vdd}

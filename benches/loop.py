@@ -64,7 +64,9 @@ BEHAVIOURAL_LEAD = 1.5e-9
 # take the charge over a whole reference period, so that the quiet current counts as it does in the loop
 PRESETTLE_CYCLES = 4
 PRESETTLE_END = 0.6
-CORE_RECORD = 1.2e-9
+
+# the core run's record holds at least five rising crossings of a 4 GHz ring whatever its phase
+CORE_RECORD = 1.6e-9
 
 # one lock-check wake-up of the flops and counter inside the hold window, as pll_ctrl raises the enables for
 # five reference cycles after its clock edge

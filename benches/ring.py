@@ -23,24 +23,27 @@ TARGET = 4e9
 WORKERS = int(os.environ.get("RING_WORKERS", 2))
 CHUNKS = 4
 
-# schedule of a run
-START = 0.6e-9
+# schedule of a run. a band unit that turns off lifts its switch node through its diode and hold resistor,
+# which leaves the period within 0.1% of its final value after about 1.3 ns at tt, so a step that turns a unit
+# off, and a run's first point, wait longer
+START = 2.0e-9
 SETTLE = 0.2e-9
+SETTLE_OFF = 1.0e-9
 EDGE = 20e-12
 BAND_OHMS = 100
 VCTRL_OHMS = 1000
 WINDOW_PERIODS = 2.2
 POINT_PERIODS = 4
 
-# the typical ring's period is close to a straight line in the code, and the slow corner's is 1.45 times it
-SLOW_SCALE = 1.45
+# the typical ring's period is close to a straight line in the code, and the slow corner's is up to 1.7 times it
+SLOW_SCALE = 1.8
 MARGIN = 1.1
 PROBE_CODES = (CODES - 1, 0)
 
 
 def period_allowance(code, scale=SLOW_SCALE):
     """A period at least as long as the ring's at this code, scale times the typical ring's straight line."""
-    return scale * (155e-12 + 1.75e-12 * code)
+    return scale * (150e-12 + 2.76e-12 * code)
 
 
 def corner_scale(codes, frequencies):
@@ -135,6 +138,17 @@ def period_bow(low, high):
     return float(100 * np.max(np.abs(period - line) / period))
 
 
+def carry_steps(low, high):
+    """Least and greatest period step at the binary carries (1 to 2 up to 63 to 64), each over the mean step."""
+    low, high = tuning_curves(low, high, CODES)
+    period = 2 / (low + high)
+    mean = (period[-1] - period[0]) / (CODES - 1)
+    if not mean > 0:
+        raise ValueError("the band-centre period does not grow from code 0 to code 127")
+    ratio = np.array([(period[2 ** bit] - period[2 ** bit - 1]) / mean for bit in range(1, BITS)])
+    return float(ratio.min()), float(ratio.max())
+
+
 def local_kvco(vctrl, frequency):
     """Least and greatest slope in Hz/V between adjacent fine-control points, and their ratio."""
     vctrl = np.asarray(vctrl, float)
@@ -170,15 +184,24 @@ def lock_setting(vctrl, frequency, target=TARGET):
 
 # decks
 
+def settle_time(previous, code):
+    """Wait after a change of code: longer when a unit that was on turns off, and at the start of a run."""
+    if previous is None:
+        return START
+    return SETTLE_OFF if previous & ~code else SETTLE
+
+
 def schedule(codes, vctrl, periods=WINDOW_PERIODS, scale=SLOW_SCALE):
     """(code, vctrl fraction, change time, measure from, measure to) for each step of a run."""
     steps = []
     now = 0.0
+    previous = None
     for code, fraction in zip(codes, vctrl):
         length = periods * period_allowance(code, scale)
-        settle = START if not steps else SETTLE
+        settle = settle_time(previous, code)
         steps.append((code, fraction, now, now + settle, now + settle + length))
         now += settle + length
+        previous = code
     return steps
 
 
@@ -243,7 +266,8 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
 
 def balanced_parts(codes, count, periods=WINDOW_PERIODS, scale=SLOW_SCALE):
     """Indices of consecutive runs of codes with about equal simulated time."""
-    length = np.array([periods * period_allowance(code, scale) + SETTLE for code in codes])
+    length = np.array([periods * period_allowance(code, scale) + settle_time(previous, code)
+                       for previous, code in zip([None] + list(codes[:-1]), codes)])
     edges = np.searchsorted(np.cumsum(length), np.arange(1, count) * length.sum() / count)
     return [list(part) for part in np.split(np.arange(len(codes)), edges)]
 
@@ -352,6 +376,9 @@ def main():
     print(f"fine_span_pct = {figures['fine_span_pct']:.3f}")
     print(f"largest_step_pct = {figures['largest_step_pct']:.3f}")
     print(f"period_bow_pct = {period_bow(low, high):.3f}")
+    carry_least, carry_greatest = carry_steps(low, high)
+    print(f"carry_step_min = {carry_least:.3f}")
+    print(f"carry_step_max = {carry_greatest:.3f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     for number, slope in enumerate(np.diff(sweep) / np.diff(vctrl), 1):
         print(f"kvco_step{number}_mhz_per_v = {slope / 1e6:.1f}")

@@ -57,8 +57,8 @@ Xbias vdd 0 vbias bias
 Vref refsrc 0 pulse(0 {{vdd}} {REF_EDGE:.4g} 100p 100p 2n 4n)
 Rref refsrc ref_in 50
 Xrefbuf vdd 0 ref_in ref_clk refbuf
-Nflop_n flop_b ref_clk 0 0 nmos_rvt l=20n nfin=10
-Nflop_p flop_b ref_clk vdd vdd pmos_rvt l=20n nfin=10
+Nflop_n flop_b ref_clk 0 0 nmos_rvt l=20n nfin=10 asej={{jarea(10)}} adej={{jarea(10)}} psej={{jperim(10)}} pdej={{jperim(10)}}
+Nflop_p flop_b ref_clk vdd vdd pmos_rvt l=20n nfin=10 asej={{jarea(10)}} adej={{jarea(10)}} psej={{jperim(10)}} pdej={{jperim(10)}}
 Xpulse vdd 0 ref_clk track track_b pump_en pulsegen
 
 * taps at 4 GHz from 35 ps source edges through 100 ohm into 8-fin kit inverters
@@ -66,10 +66,10 @@ Vtap_p tap_src_p 0 pulse({{vdd}} 0 {tap_delay:.6g} 35p 35p {half:.6g} {TRING:.6g
 Vtap_n tap_src_n 0 pulse(0 {{vdd}} {tap_delay:.6g} 35p 35p {half:.6g} {TRING:.6g})
 Rtap_p tap_src_p tap_in_p 100
 Rtap_n tap_src_n tap_in_n 100
-Ntap_p_n tap_p tap_in_p 0 0 nmos_rvt l=20n nfin=8
-Ntap_p_p tap_p tap_in_p vdd vdd pmos_rvt l=20n nfin=8
-Ntap_n_n tap_n tap_in_n 0 0 nmos_rvt l=20n nfin=8
-Ntap_n_p tap_n tap_in_n vdd vdd pmos_rvt l=20n nfin=8
+Ntap_p_n tap_p tap_in_p 0 0 nmos_rvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
+Ntap_p_p tap_p tap_in_p vdd vdd pmos_rvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
+Ntap_n_n tap_n tap_in_n 0 0 nmos_rvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
+Ntap_n_p tap_n tap_in_n vdd vdd pmos_rvt l=20n nfin=8 asej={{jarea(8)}} adej={{jarea(8)}} psej={{jperim(8)}} pdej={{jperim(8)}}
 Ctap_p tap_p 0 1f
 Ctap_n tap_n 0 1f
 Xsampler vdd 0 tap_p tap_n track track_b hold_p hold_n sampler

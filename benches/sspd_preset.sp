@@ -9,8 +9,8 @@ Xbias vdd 0 vbias bias
 
 * preset from kit inverters until 120 ns
 Vpreset preset_source 0 pwl(0 0 120n 0 120.1n {vdd})
-Npreset_drive_n preset preset_source 0 0 nmos_rvt l=20n nfin=2
-Npreset_drive_p preset preset_source vdd vdd pmos_rvt l=20n nfin=2
+Npreset_drive_n preset preset_source 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npreset_drive_p preset preset_source vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Vlow low_source 0 0
 Vmid mid_source 0 {vdd/2}
 Rpump_en low_source pump_en 1k

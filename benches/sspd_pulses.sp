@@ -11,16 +11,16 @@ Xbias vdd 0 vbias bias
 Vref ref_source 0 pulse(0 {vdd} 0.5n 100p 100p 1.9n 4n)
 Rref ref_source ref_in 50
 Xrefbuf vdd 0 ref_in ref_clk refbuf
-Nflop_n flop_b ref_clk 0 0 nmos_rvt l=20n nfin=10
-Nflop_p flop_b ref_clk vdd vdd pmos_rvt l=20n nfin=10
+Nflop_n flop_b ref_clk 0 0 nmos_rvt l=20n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)}
+Nflop_p flop_b ref_clk vdd vdd pmos_rvt l=20n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)}
 Xpulse vdd 0 ref_clk track track_b pump_en pulsegen
 
 * loads: the sampler on static taps and the pump with vctrl and zero held
 Vlow low_source 0 0
-Ntap_p_n tap_p low_source 0 0 nmos_rvt l=20n nfin=8
-Ntap_p_p tap_p low_source vdd vdd pmos_rvt l=20n nfin=8
-Ntap_n_n tap_n vdd 0 0 nmos_rvt l=20n nfin=8
-Ntap_n_p tap_n vdd vdd vdd pmos_rvt l=20n nfin=8
+Ntap_p_n tap_p low_source 0 0 nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Ntap_p_p tap_p low_source vdd vdd pmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Ntap_n_n tap_n vdd 0 0 nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Ntap_n_p tap_n vdd vdd vdd pmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Xsampler vdd 0 tap_p tap_n track track_b hold_p hold_n sampler
 Rgain1 low_source gain1 1k
 Rgain0 vdd gain0 1k
@@ -70,8 +70,8 @@ echo track_fall_ps = $&track_fall_ps
 echo pump_pulse_ps = $&pump_pulse_ps
 echo pump_delay_ps = $&pump_delay_ps
 
-* the pump must start after the sampling instant and end within 150 ps
-if pump_delay_ps < 0 | pump_delay_ps > 30 | pump_pulse_ps > 150 | track_window_ps < 50
+* the pump must start after the sampling instant and end within 150 ps, and refbuf's edge stays under 20 ps
+if pump_delay_ps < 0 | pump_delay_ps > 30 | pump_pulse_ps > 150 | track_window_ps < 50 | ref_edge_ps > 20
   echo pulses out of range
   set failed = 1
 end

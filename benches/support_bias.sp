@@ -9,13 +9,13 @@ X1 vdd 0 vbias bias
 
 * pump mirror load
 Vload drain 0 {vdd/2}
-Nprobe drain vbias 0 0 nmos_rvt l=20n nfin=2
-Nload drain vbias 0 0 nmos_rvt l=20n nfin=18
+Nprobe drain vbias 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nload drain vbias 0 0 nmos_rvt l=20n nfin=18 asej={jarea(18)} adej={jarea(18)} psej={jperim(18)} pdej={jperim(18)}
 
 * gm probe
 Vstep gate vbias 0
 Vgm drain_gm 0 {vdd/2}
-Ngm drain_gm gate 0 0 nmos_rvt l=20n nfin=2
+Ngm drain_gm gate 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * resistor scale as a node voltage
 Vrscale rscale_node 0 {rscale}

@@ -15,15 +15,15 @@ X1 vdd 0 vctrl clk_cmp rearm above below window_comp
 
 * clock and rearm from kit inverters, 100 ps source edges
 Vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
-Nclk_drive1_n clk_mid clk_source 0 0 nmos_rvt l=20n nfin=2
-Nclk_drive1_p clk_mid clk_source vdd vdd pmos_rvt l=20n nfin=2
-Nclk_drive2_n clk_cmp clk_mid 0 0 nmos_rvt l=20n nfin=2
-Nclk_drive2_p clk_cmp clk_mid vdd vdd pmos_rvt l=20n nfin=2
+Nclk_drive1_n clk_mid clk_source 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nclk_drive1_p clk_mid clk_source vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nclk_drive2_n clk_cmp clk_mid 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nclk_drive2_p clk_cmp clk_mid vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Vrearm rearm_source 0 {rearm_level}
-Nrearm_drive1_n rearm_mid rearm_source 0 0 nmos_rvt l=20n nfin=1
-Nrearm_drive1_p rearm_mid rearm_source vdd vdd pmos_rvt l=20n nfin=1
-Nrearm_drive2_n rearm rearm_mid 0 0 nmos_rvt l=20n nfin=1
-Nrearm_drive2_p rearm rearm_mid vdd vdd pmos_rvt l=20n nfin=1
+Nrearm_drive1_n rearm_mid rearm_source 0 0 nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nrearm_drive1_p rearm_mid rearm_source vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nrearm_drive2_n rearm rearm_mid 0 0 nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nrearm_drive2_p rearm rearm_mid vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Cw_clk_mid clk_mid 0 {cwire}
 Cw_rearm_mid rearm_mid 0 {cwire}
 
@@ -45,10 +45,10 @@ Cw_above above 0 {cwire}
 Cw_below below 0 {cwire}
 
 * logic input loads
-Nload_above_n above_b above 0 0 nmos_rvt l=20n nfin=1
-Nload_above_p above_b above vdd vdd pmos_rvt l=20n nfin=1
-Nload_below_n below_b below 0 0 nmos_rvt l=20n nfin=1
-Nload_below_p below_b below vdd vdd pmos_rvt l=20n nfin=1
+Nload_above_n above_b above 0 0 nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nload_above_p above_b above vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nload_below_n below_b below 0 0 nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nload_below_p below_b below vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 .control
 set failed = 0

@@ -35,8 +35,8 @@ READ_AHEAD = 50e-12
 
 # the ring's ends in GHz that the finder can meet at each process, from the ring bench with about 3% added;
 # the slow end is the slowest ring of any corner, because a slow ring holds the dynamic nodes longest
-SLOW_GHZ = 2.0
-FAST_GHZ = {"tt": 7.0, "ss": 5.6, "ff": 9.9}
+SLOW_GHZ = 1.15
+FAST_GHZ = {"tt": 7.0, "ss": 5.75, "ff": 9.5}
 GATED_PHASE = "00001111"
 GATED_COUNT = "00000000"
 PHASES = [f"phase{k}" for k in range(7, -1, -1)]
@@ -176,8 +176,8 @@ def deck(header, netlist, period, plan):
 .options method=trap
 
 .subckt tdc_bench_buffer vdd vss a y nf=1
-Np y a vdd vdd pmos_rvt l=20n nfin=nf
-Nn y a vss vss nmos_rvt l=20n nfin=nf
+Np y a vdd vdd pmos_rvt l=20n nfin=nf asej={{jarea(nf)}} adej={{jarea(nf)}} psej={{jperim(nf)}} pdej={{jperim(nf)}}
+Nn y a vss vss nmos_rvt l=20n nfin=nf asej={{jarea(nf)}} adej={{jarea(nf)}} psej={{jperim(nf)}} pdej={{jperim(nf)}}
 .ends tdc_bench_buffer
 
 Vdd vdd 0 {{vdd}}

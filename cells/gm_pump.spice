@@ -1,122 +1,123 @@
 .subckt gm_pump vdd vss hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero
 
 * preset and pump enables
-Npreset_inv_p preset_b preset vdd vdd pmos_rvt l=20n nfin=1
-Npreset_inv_n preset_b preset vss vss nmos_rvt l=20n nfin=1
-Npreset_drive_p preset_on preset_b vdd vdd pmos_rvt l=20n nfin=8
-Npreset_drive_n preset_on preset_b vss vss nmos_rvt l=20n nfin=8
+Npreset_inv_p preset_b preset vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Npreset_inv_n preset_b preset vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Npreset_drive_p preset_on preset_b vdd vdd pmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Npreset_drive_n preset_on preset_b vss vss nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
-Nenable_nand_p1 enable_b pump_en vdd vdd pmos_rvt l=20n nfin=2
-Nenable_nand_p2 enable_b preset_b vdd vdd pmos_rvt l=20n nfin=2
-Nenable_nand_n1 enable_b pump_en enable_stack vss nmos_rvt l=20n nfin=2
-Nenable_nand_n2 enable_stack preset_b vss vss nmos_rvt l=20n nfin=2
-Nenable_inv_p enable enable_b vdd vdd pmos_rvt l=20n nfin=2
-Nenable_inv_n enable enable_b vss vss nmos_rvt l=20n nfin=2
+Nenable_nand_p1 enable_b pump_en vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nenable_nand_p2 enable_b preset_b vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nenable_nand_n1 enable_b pump_en enable_stack vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nenable_nand_n2 enable_stack preset_b vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nenable_inv_p enable enable_b vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nenable_inv_n enable enable_b vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * gain decode
 * thermometer enables, so the four codes can step geometrically. Pass gates select gain0 or a rail
 * by gain1, since a static gate's stack node floats for one input and the operating point at ff
 * and -40 C then fails.
-Ncode2_inv_p code2_b gain1 vdd vdd pmos_rvt l=20n nfin=1
-Ncode2_inv_n code2_b gain1 vss vss nmos_rvt l=20n nfin=1
-Ncode2_buf_p code2 code2_b vdd vdd pmos_rvt l=20n nfin=2
-Ncode2_buf_n code2 code2_b vss vss nmos_rvt l=20n nfin=2
+Ncode2_inv_p code2_b gain1 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode2_inv_n code2_b gain1 vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode2_buf_p code2 code2_b vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ncode2_buf_n code2 code2_b vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
-Ncode1_pass_n gain0 code2_b code1_select vss nmos_rvt l=20n nfin=1
-Ncode1_pass_p gain0 gain1 code1_select vdd pmos_rvt l=20n nfin=1
-Ncode1_high code1_select code2_b vdd vdd pmos_rvt l=20n nfin=1
-Ncode1_inv_p code1_b code1_select vdd vdd pmos_rvt l=20n nfin=1
-Ncode1_inv_n code1_b code1_select vss vss nmos_rvt l=20n nfin=1
-Ncode1_buf_p code1 code1_b vdd vdd pmos_rvt l=20n nfin=2
-Ncode1_buf_n code1 code1_b vss vss nmos_rvt l=20n nfin=2
+Ncode1_pass_n gain0 code2_b code1_select vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode1_pass_p gain0 gain1 code1_select vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode1_high code1_select code2_b vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode1_inv_p code1_b code1_select vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode1_inv_n code1_b code1_select vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode1_buf_p code1 code1_b vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ncode1_buf_n code1 code1_b vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
-Ncode3_pass_n gain0 gain1 code3_select vss nmos_rvt l=20n nfin=1
-Ncode3_pass_p gain0 code2_b code3_select vdd pmos_rvt l=20n nfin=1
-Ncode3_low code3_select code2_b vss vss nmos_rvt l=20n nfin=1
-Ncode3_inv_p code3_b code3_select vdd vdd pmos_rvt l=20n nfin=1
-Ncode3_inv_n code3_b code3_select vss vss nmos_rvt l=20n nfin=1
-Ncode3_buf_p code3 code3_b vdd vdd pmos_rvt l=20n nfin=2
-Ncode3_buf_n code3 code3_b vss vss nmos_rvt l=20n nfin=2
+Ncode3_pass_n gain0 gain1 code3_select vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode3_pass_p gain0 code2_b code3_select vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode3_low code3_select code2_b vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode3_inv_p code3_b code3_select vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode3_inv_n code3_b code3_select vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ncode3_buf_p code3 code3_b vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ncode3_buf_n code3 code3_b vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * input segments
 * slvt pairs degenerated about four times their own 1/gm, so gm follows the resistors.
-* gm goes with 1/R: 16, 7, 9 and 13 fins at 464 kohm-fins give 1, 1.44, 2.0 and 2.8 over the codes.
-Nin_n_base sum_n_base hold_n src_n_base vss nmos_slvt l=20n nfin=16
-Rin_n_base src_n_base vss {29k*rscale}
-Nin_n_code1 sum_n_code1 hold_n src_n_code1 vss nmos_slvt l=20n nfin=7
-Rin_n_code1 src_n_code1 vss {66.3k*rscale}
-Nin_n_code2 sum_n_code2 hold_n src_n_code2 vss nmos_slvt l=20n nfin=9
-Rin_n_code2 src_n_code2 vss {51.6k*rscale}
-Nin_n_code3 sum_n_code3 hold_n src_n_code3 vss nmos_slvt l=20n nfin=13
-Rin_n_code3 src_n_code3 vss {35.7k*rscale}
+* gm goes with 1/R: 16, 7, 9 and 13 fins at 394 kohm-fins give 1, 1.44, 2.0 and 2.8 over the codes.
+* 394 kohm-fins, not 464: junction capacitance slows the taps and the mirrors, and took 12 to 24% of Q'
+Nin_n_base sum_n_base hold_n src_n_base vss nmos_slvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Rin_n_base src_n_base vss {24.65k*rscale}
+Nin_n_code1 sum_n_code1 hold_n src_n_code1 vss nmos_slvt l=20n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)}
+Rin_n_code1 src_n_code1 vss {56.4k*rscale}
+Nin_n_code2 sum_n_code2 hold_n src_n_code2 vss nmos_slvt l=20n nfin=9 asej={jarea(9)} adej={jarea(9)} psej={jperim(9)} pdej={jperim(9)}
+Rin_n_code2 src_n_code2 vss {43.9k*rscale}
+Nin_n_code3 sum_n_code3 hold_n src_n_code3 vss nmos_slvt l=20n nfin=13 asej={jarea(13)} adej={jarea(13)} psej={jperim(13)} pdej={jperim(13)}
+Rin_n_code3 src_n_code3 vss {30.35k*rscale}
 
-Nin_p_base sum_p_base hold_p src_p_base vss nmos_slvt l=20n nfin=16
-Rin_p_base src_p_base vss {29k*rscale}
-Nin_p_code1 sum_p_code1 hold_p src_p_code1 vss nmos_slvt l=20n nfin=7
-Rin_p_code1 src_p_code1 vss {66.3k*rscale}
-Nin_p_code2 sum_p_code2 hold_p src_p_code2 vss nmos_slvt l=20n nfin=9
-Rin_p_code2 src_p_code2 vss {51.6k*rscale}
-Nin_p_code3 sum_p_code3 hold_p src_p_code3 vss nmos_slvt l=20n nfin=13
-Rin_p_code3 src_p_code3 vss {35.7k*rscale}
+Nin_p_base sum_p_base hold_p src_p_base vss nmos_slvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Rin_p_base src_p_base vss {24.65k*rscale}
+Nin_p_code1 sum_p_code1 hold_p src_p_code1 vss nmos_slvt l=20n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)}
+Rin_p_code1 src_p_code1 vss {56.4k*rscale}
+Nin_p_code2 sum_p_code2 hold_p src_p_code2 vss nmos_slvt l=20n nfin=9 asej={jarea(9)} adej={jarea(9)} psej={jperim(9)} pdej={jperim(9)}
+Rin_p_code2 src_p_code2 vss {43.9k*rscale}
+Nin_p_code3 sum_p_code3 hold_p src_p_code3 vss nmos_slvt l=20n nfin=13 asej={jarea(13)} adej={jarea(13)} psej={jperim(13)} pdej={jperim(13)}
+Rin_p_code3 src_p_code3 vss {30.35k*rscale}
 
 * segment switches
 * 8 fins. The base switch is always on, so every segment sees the same drain drop.
-Nseg_n_base sum_n vdd sum_n_base vss nmos_slvt l=20n nfin=8
-Nseg_n_code1 sum_n code1 sum_n_code1 vss nmos_slvt l=20n nfin=8
-Nseg_n_code2 sum_n code2 sum_n_code2 vss nmos_slvt l=20n nfin=8
-Nseg_n_code3 sum_n code3 sum_n_code3 vss nmos_slvt l=20n nfin=8
-Nseg_p_base sum_p vdd sum_p_base vss nmos_slvt l=20n nfin=8
-Nseg_p_code1 sum_p code1 sum_p_code1 vss nmos_slvt l=20n nfin=8
-Nseg_p_code2 sum_p code2 sum_p_code2 vss nmos_slvt l=20n nfin=8
-Nseg_p_code3 sum_p code3 sum_p_code3 vss nmos_slvt l=20n nfin=8
+Nseg_n_base sum_n vdd sum_n_base vss nmos_slvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nseg_n_code1 sum_n code1 sum_n_code1 vss nmos_slvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nseg_n_code2 sum_n code2 sum_n_code2 vss nmos_slvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nseg_n_code3 sum_n code3 sum_n_code3 vss nmos_slvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nseg_p_base sum_p vdd sum_p_base vss nmos_slvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nseg_p_code1 sum_p code1 sum_p_code1 vss nmos_slvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nseg_p_code2 sum_p code2 sum_p_code2 vss nmos_slvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nseg_p_code3 sum_p code3 sum_p_code3 vss nmos_slvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * segment parks
 * a segment that is off draws its current from vdd instead, so its drain is defined and the holds
 * see the same input load at every code
-Npark_n_code1 sum_n_code1 code1 vdd vdd pmos_rvt l=20n nfin=2
-Npark_n_code2 sum_n_code2 code2 vdd vdd pmos_rvt l=20n nfin=2
-Npark_n_code3 sum_n_code3 code3 vdd vdd pmos_rvt l=20n nfin=2
-Npark_p_code1 sum_p_code1 code1 vdd vdd pmos_rvt l=20n nfin=2
-Npark_p_code2 sum_p_code2 code2 vdd vdd pmos_rvt l=20n nfin=2
-Npark_p_code3 sum_p_code3 code3 vdd vdd pmos_rvt l=20n nfin=2
+Npark_n_code1 sum_n_code1 code1 vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npark_n_code2 sum_n_code2 code2 vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npark_n_code3 sum_n_code3 code3 vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npark_p_code1 sum_p_code1 code1 vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npark_p_code2 sum_p_code2 code2 vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npark_p_code3 sum_p_code3 code3 vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * mirrors
 * 8 fins: headroom for about 30 uA a side at code 3
-Nmirror_n_diode sum_n sum_n vdd vdd pmos_lvt l=20n nfin=8
-Nmirror_n_out up_source sum_n vdd vdd pmos_lvt l=20n nfin=8
-Nmirror_p_diode sum_p sum_p vdd vdd pmos_lvt l=20n nfin=8
-Nmirror_p_out sink_diode sum_p vdd vdd pmos_lvt l=20n nfin=8
-Nsink_diode sink_diode sink_diode vss vss nmos_lvt l=20n nfin=8
-Nsink_out down_source sink_diode vss vss nmos_lvt l=20n nfin=8
+Nmirror_n_diode sum_n sum_n vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nmirror_n_out up_source sum_n vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nmirror_p_diode sum_p sum_p vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nmirror_p_out sink_diode sum_p vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nsink_diode sink_diode sink_diode vss vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nsink_out down_source sink_diode vss vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
 * output switches
 * 4 fins. up_source is lowered and down_source lifted while off, so both switches see a reverse gate bias
 * from vctrl and leak little at 125 C
-Nup_switch vctrl enable_b up_source vdd pmos_rvt l=20n nfin=4
-Nup_park up_source enable_b vss vss nmos_rvt l=20n nfin=2
-Ndown_switch vctrl enable down_source vss nmos_rvt l=20n nfin=4
-Ndown_park down_source enable vdd vdd pmos_rvt l=20n nfin=2
+Nup_switch vctrl enable_b up_source vdd pmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nup_park up_source enable_b vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndown_switch vctrl enable down_source vss nmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ndown_park down_source enable vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * steering down
 * 5 fins at vbias: about 16 uA
-Nsteer_dn_switch zero steer_dn steer_dn_drain vss nmos_rvt l=20n nfin=4
-Nsteer_dn_source steer_dn_drain vbias steer_dn_tail vss nmos_rvt l=20n nfin=5
-Nsteer_dn_enable steer_dn_tail steer_dn steer_dn_foot vss nmos_rvt l=20n nfin=8
-Nsteer_dn_preset steer_dn_foot preset_b vss vss nmos_rvt l=20n nfin=8
-Nsteer_dn_park steer_dn_drain steer_dn vdd vdd pmos_rvt l=20n nfin=1
+Nsteer_dn_switch zero steer_dn steer_dn_drain vss nmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nsteer_dn_source steer_dn_drain vbias steer_dn_tail vss nmos_rvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}
+Nsteer_dn_enable steer_dn_tail steer_dn steer_dn_foot vss nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nsteer_dn_preset steer_dn_foot preset_b vss vss nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nsteer_dn_park steer_dn_drain steer_dn vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * steering up
 * a 1-fin reference into a 2-fin diode, copied by 10 fins: about 16 uA
-Nsteer_up_nand_p1 steer_up_b steer_up vdd vdd pmos_rvt l=20n nfin=1
-Nsteer_up_nand_p2 steer_up_b preset_b vdd vdd pmos_rvt l=20n nfin=1
-Nsteer_up_nand_n1 steer_up_b steer_up steer_up_stack vss nmos_rvt l=20n nfin=1
-Nsteer_up_nand_n2 steer_up_stack preset_b vss vss nmos_rvt l=20n nfin=1
-Nsteer_up_ref steer_up_gate vbias vss vss nmos_rvt l=20n nfin=1
-Nsteer_up_diode steer_up_gate steer_up_gate vdd vdd pmos_rvt l=20n nfin=2
-Nsteer_up_head steer_up_head steer_up_b vdd vdd pmos_rvt l=20n nfin=8
-Nsteer_up_source steer_up_drain steer_up_gate steer_up_head vdd pmos_rvt l=20n nfin=10
-Nsteer_up_switch zero steer_up_b steer_up_drain vdd pmos_rvt l=20n nfin=3
-Nsteer_up_park steer_up_drain steer_up_b vss vss nmos_rvt l=20n nfin=1
+Nsteer_up_nand_p1 steer_up_b steer_up vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsteer_up_nand_p2 steer_up_b preset_b vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsteer_up_nand_n1 steer_up_b steer_up steer_up_stack vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsteer_up_nand_n2 steer_up_stack preset_b vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsteer_up_ref steer_up_gate vbias vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsteer_up_diode steer_up_gate steer_up_gate vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nsteer_up_head steer_up_head steer_up_b vdd vdd pmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nsteer_up_source steer_up_drain steer_up_gate steer_up_head vdd pmos_rvt l=20n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)}
+Nsteer_up_switch zero steer_up_b steer_up_drain vdd pmos_rvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
+Nsteer_up_park steer_up_drain steer_up_b vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * preset source
 * preset_mid rises to vdd when the foot is off, so the pass device is reverse biased and the divider
@@ -124,9 +125,9 @@ Nsteer_up_park steer_up_drain steer_up_b vss vss nmos_rvt l=20n nfin=1
 * pass device would double the leakage in lock.
 Rpreset_top vdd preset_mid {250*rscale}
 Rpreset_bottom preset_mid preset_foot {220*rscale}
-Npreset_foot preset_foot preset_on vss vss nmos_rvt l=20n nfin=200
+Npreset_foot preset_foot preset_on vss vss nmos_rvt l=20n nfin=200 asej={jarea(200)} adej={jarea(200)} psej={jperim(200)} pdej={jperim(200)}
 * 32 fins: gate leakage at 75% of vdd stays under 100 pA at tt
-Npreset_pass zero preset_on preset_mid vss nmos_rvt l=20n nfin=32
+Npreset_pass zero preset_on preset_mid vss nmos_rvt l=20n nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
 
 Cw_preset_b preset_b vss {cwire}
 Cw_preset_on preset_on vss {cwire}

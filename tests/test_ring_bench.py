@@ -232,13 +232,13 @@ def test_corner_scale_takes_the_slower_end_in_either_order():
 
 
 def test_typical_ring_gets_shorter_windows_than_the_slow_corner():
-    # the ring at tt, 25% of supply: 2.677 GHz at code 127, about 6.6 GHz at code 0
-    scale = ring.corner_scale((127, 0), (2.677e9, 6.6e9))
-    assert scale == pytest.approx(ring.MARGIN / (2.677e9 * ring.period_allowance(127, 1.0)), rel=1e-9)
-    assert 1.05 < scale < 1.15
+    # the ring at tt, 25% of supply: 1.942 GHz at code 127, about 6.6 GHz at code 0
+    scale = ring.corner_scale((127, 0), (1.942e9, 6.6e9))
+    assert scale == pytest.approx(ring.MARGIN / (1.942e9 * ring.period_allowance(127, 1.0)), rel=1e-9)
+    assert 1.05 < scale < 1.2
     steps = ring.schedule([127], [0.25], scale=scale)
     code, fraction, change, start, stop = steps[0]
-    assert (stop - start) * 2.677e9 == pytest.approx(ring.WINDOW_PERIODS * ring.MARGIN, rel=1e-9)
+    assert (stop - start) * 1.942e9 == pytest.approx(ring.WINDOW_PERIODS * ring.MARGIN, rel=1e-9)
     assert ring.schedule([127], [0.25])[0][4] - ring.schedule([127], [0.25])[0][3] == pytest.approx(
         ring.WINDOW_PERIODS * ring.SLOW_SCALE * ring.period_allowance(127, 1.0))
 
@@ -311,3 +311,53 @@ def test_simulate_reads_frequencies_and_whole_period_power(tmp_path, monkeypatch
     assert found["ring_current"] == pytest.approx(-2e-3, rel=1e-4)
     assert found["outbuf_current"] == pytest.approx(-0.4e-3, rel=1e-4)
     assert found["clk_out_top"] == pytest.approx(0.7)
+
+
+# carry steps
+
+def carry_curves(extra):
+    """Tuning curves whose period grows 2 ps a code, with extra ps added at the carry into each bit."""
+    period = 150e-12 + 2e-12 * np.arange(ring.CODES)
+    for bit, more in extra.items():
+        period[2 ** bit:] += more
+    frequency = 1 / period
+    return frequency * 0.99, frequency * 1.01
+
+
+def test_carry_steps_of_a_straight_band_are_one():
+    least, greatest = ring.carry_steps(*carry_curves({}))
+    assert least == pytest.approx(1.0, rel=1e-3)
+    assert greatest == pytest.approx(1.0, rel=1e-3)
+
+
+def test_carry_steps_find_a_long_and_a_short_carry():
+    # 63 to 64 takes 3 steps' worth and 31 to 32 none; the mean step grows by 2 ps over 127 codes
+    least, greatest = ring.carry_steps(*carry_curves({6: 4e-12, 5: -2e-12}))
+    mean = (2e-12 * 127 + 2e-12) / 127
+    assert greatest == pytest.approx(6e-12 / mean, rel=1e-3)
+    assert least == pytest.approx(0.0, abs=1e-3)
+
+
+def test_carry_steps_refuse_a_short_or_falling_curve():
+    low, high = carry_curves({})
+    with pytest.raises(ValueError):
+        ring.carry_steps(low[:100], high[:100])
+    with pytest.raises(ValueError):
+        ring.carry_steps(low[::-1], high[::-1])
+
+
+# settling after a change of code
+
+def test_settle_waits_longer_when_a_unit_turns_off():
+    assert ring.settle_time(None, 5) == ring.START
+    assert ring.settle_time(62, 63) == ring.SETTLE
+    assert ring.settle_time(63, 64) == ring.SETTLE_OFF
+    assert ring.settle_time(64, 63) == ring.SETTLE_OFF
+    assert ring.settle_time(40, 40) == ring.SETTLE
+    assert ring.SETTLE_OFF > ring.SETTLE
+
+
+def test_schedule_gives_each_step_its_own_wait():
+    steps = ring.schedule([62, 63, 64], [0.5, 0.5, 0.5])
+    waits = [start - change for _, _, change, start, _ in steps]
+    assert waits == pytest.approx([ring.START, ring.SETTLE, ring.SETTLE_OFF])

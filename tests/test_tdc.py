@@ -272,7 +272,7 @@ def test_visit_takes_the_nearest_phase_and_keeps_the_gap():
 
 def test_ring_frequencies_follow_the_model_file(tmp_path):
     header = tmp_path / "header.spice"
-    for process, fast in [("SS", 5.6), ("FF", 9.9), ("TT", 7.0)]:
+    for process, fast in [("SS", 5.75), ("FF", 9.5), ("TT", 7.0)]:
         header.write_text(f"* corner\n.include /kit/models/ngspice/7nm_{process}.pm\n.temp 25\n.param vdd=0.7\n")
         assert tdc.ring_frequencies(header) == [tdc.SLOW_GHZ, fast]
     header.write_text("* corner\n.include /kit/models/ngspice/nokit.pm\n")

@@ -90,25 +90,34 @@ The gain-code thresholds come from `model.fit.spanning_limits` over the plants f
 
 ## Oscillator
 
-The `ring` bench loads the ring with the taps, the sampler and the output buffer into 100 fF, and sweeps all 128 band codes at 25% and 75% of supply, then nine points of the fine control at the band nearest 4 GHz. The fine tune is three stacked pairs of slvt, lvt and sram threshold beside the fixed footer, so their gains peak at staggered points of the window and the local gain stays flat.
+The ring is four pseudo-differential stages with cross-coupled keepers. Each stage inverter is two stacked 58-fin devices a side, for twice the gate length, and the ring is starved lightly by a fixed 130-fin footer beside the fine tune, three stacked pairs of slvt, lvt and sram threshold whose gains peak at staggered points of the window.
 
-Each step of a sweep settles for 0.2 ns after the band or fine control moves and is then measured over 2.2 periods, and 4 periods at the fine-control points. The period allowed for is 1.1 times the corner's own slowest ring on a straight line in the code, found first by a short probe run at codes 127 and 0 at 25% of supply, so the fast corners simulate less than the slow one. A window that holds fewer than two periods fails the bench. The supply power is averaged over whole ring periods of the middle fine-control point. Figures from `signoff sim signoff/pll.toml ring --corner C` at each corner (schematic), which match the clean-clone CI run's in every digit shown except where the CI run's figure is given in parentheses. The local Kvco moves by up to 0.5% with the length of its windows, since a step of the fine control moves the frequency by only 0.35%.
+Every node carries a 7-bit band of switched capacitors. A unit is an ideal capacitor from the ring node to a switch node, which an NMOS of one fin a code grounds when the unit is on. When the unit is off, a diode-connected PMOS lifts the switch node to within a threshold of vdd and a hold resistor (2 MΩ at bit 0, falling as the unit grows) takes it to vdd and leaves it floating at the ring's frequency, so only the capacitor in series with the switch node's own diffusion and wire load stays on the ring. An inverter a bit drives the diodes and resistors from the band line, so an on unit draws no current. Each capacitor is sized so that on less off is 0.46 fF a code, which keeps the carries at the mean step (0.624 fF at bit 0, 32 fF at bit 6), and each scales with `cscale`. The kit's MOS capacitor would have taken the capacitor's place, but with its own diffusion on the switch node it switched only 1.72 to 1.75 to 1 on the ring, and the range needs about 3.4 to 1 (`doc/failures/ring-mos-band-unit.md`). The ideal capacitor behind the switch is the one that the specification allows.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Lowest frequency in the fine range (GHz) | 2.677 | 2.005 | 3.388 | at most 3.5 |
-| Highest frequency in the fine range (GHz) | 6.833 | 4.826 | 9.633 | at least 4.5 |
-| Least overlap of adjacent bands (band steps) | 2.07 | 1.98 | 1.67 | at least 0.333 |
-| Least fine span, 25 to 75% of supply (%) | 2.45 | 2.29 | 2.46 | |
-| Largest band step (%) | 1.14 | 1.05 | 1.40 | |
-| Least local Kvco at the 4 GHz band (MHz/V) | 294 | 328 (327) | 247 | |
-| Greatest local Kvco at the 4 GHz band (MHz/V) | 351 | 383 (381) | 315 (316) | |
-| Ratio of greatest to least local Kvco | 1.19 | 1.17 (1.16) | 1.27 (1.28) | at most 1.4 (project row `kvco_window`) |
-| Band and fine control of 4 GHz (V) | 59, 0.365 | 18, 0.332 | 99, 0.391 | |
-| Ring, taps and output buffer power at 4 GHz (mW) | 1.67 | 1.11 (1.10) | 2.58 (2.59) | |
-| CPU time (min) | 8.5 and 11.5 in two runs (13.9 before the change) | 10.4 (10.9) | 8.7 (13.8) | |
+A unit that turns off settles in about 1.3 ns: at tt a step from code 63 to 64 left the period within 0.1% of its final value after 1.3 ns, with 16.4 ps of phase gained over the transient (transient run, schematic). The ring bench therefore waits 2 ns before a run's first point and 1 ns after a change of code that turns a unit off (0.2 ns otherwise).
 
-The band switches' sources still float and carry the wire load, each switch 4.2 fins short of its binary weight to cancel 0.15 fF, so the carry steps depend on `cwire`. An array of unit cells with defined sources kept every carry within 4% of the mean step at 0.15 and 0.3 fF, but bowed the period 0.55 to 0.80% and moved the fitted plants so that a logic-bench drift case missed, so it is held back (`doc/failures/ring-unit-cells-held-back.md`). The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`. Below 25% of supply the fine gain falls steeply at ff (140 MHz/V from 22.5 to 25% and 80 MHz/V from 20 to 22.5%, in the `model` bench's fit), so the ends of the window are where the loop gain is least.
+The `ring` bench loads the ring with the taps, the sampler and the output buffer into 100 fF, and sweeps all 128 band codes at 25% and 75% of supply, then nine points of the fine control at the band nearest 4 GHz. Each step is measured over 2.2 periods, and 4 periods at the fine-control points. The period allowed for is 1.1 times the corner's own slowest ring on a straight line in the code, found first by a short probe run at codes 127 and 0 at 25% of supply. The supply power is averaged over whole ring periods of the middle fine-control point. Carry steps are the period steps from 2^k − 1 to 2^k (k = 1 to 6) over the mean step of the band-centre period.
+
+Figures from `signoff sim signoff/pll.toml ring --corner C` at ss and ff and at both crossings (`--at temp=-40`, `--at temp=125 --at vdd=0.665`), and from the clean-clone CI run at tt (schematic).
+
+| Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | Limit |
+|---|---|---|---|---|---|---|
+| Lowest frequency in the fine range (GHz) | TT_LOW | 1.183 | 3.130 | 1.337 | 2.317 | at most 3.5 |
+| Highest frequency in the fine range (GHz) | TT_HIGH | 4.687 | 9.086 | 5.526 | 6.627 | at least 4.5 |
+| Least overlap of adjacent bands (band steps) | TT_OVERLAP | 1.12 | 2.46 | 1.45 | 1.94 | at least 0.333 |
+| Least fine span, 25 to 75% of supply (%) | TT_SPAN | 4.33 | 4.93 | 5.20 | 4.18 | |
+| Largest band step (%) | TT_STEP | 2.05 | 1.47 | 2.13 | 1.45 | |
+| Carry steps over the mean step, least and greatest | TT_CARRY | 0.94, 1.26 | 0.96, 1.37 | 0.95, 1.15 | 0.97, 1.38 | |
+| Period bow against the straight line (%) | TT_BOW | 1.21 | 0.83 | 1.01 | 0.70 | |
+| Local Kvco at the 4 GHz band, least and greatest (MHz/V) | TT_KVCO | 485, 673 | 460, 718 | 554, 788 | 462, 611 | |
+| Ratio of greatest to least local Kvco | TT_RATIO | 1.389 | 1.562 | 1.424 | 1.320 | at most 1.4 (project row `kvco_window`) |
+| Band and fine control of 4 GHz (V) | TT_LOCK | 7, 0.303 | 89, 0.384 | 16, 0.377 | 46, 0.327 | |
+| Ring, taps and output buffer power at 4 GHz (mW) | TT_POWER | 0.474, 0.051, 0.242 | 1.198, 0.068, 0.307 | 0.509, 0.048, 0.238 | 0.757, 0.058, 0.253 | |
+| CPU time (min) | TT_CPU | 37.2 | 28.1 | 43.0 | 38.9 | |
+
+The ss, ff and crossing runs waited 1 ns after every change of code. The local Kvco falls in the top eighth of the window at every corner, where the tail is pulled near ground and the ring's stacked pull-down limits its current, and the cold ff corner spreads the flavours' peaks further apart. At ff the ratio is 1.562 against the project row's 1.4, and thirteen changes of the tune did not bring it under (`doc/failures/ring-kvco-window-ff.md`, `signoff/pending`). The period bows by up to 1.2% from the straight line in the code, against the 0.4% that the finder budget gives the shape of W(code). The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`.
+
+Every device carries junction areas and perimeters from the design rules, written once in `cells/junction.spice` and included by the sign-off header and the block benches: per fin, the fin pitch of 27 nm times half the 34 nm between gates, and a perimeter of the fin pitch plus twice 17 nm, since the gate edges bear none (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4). The kit's model cards set no junction capacitance and zero fringe capacitance, so BSIM-CMG's own densities act (bulkmod 1, CJS 5e-4 F/m² and CJSWS 5e-10 F/m). With them the ring and its loads run at 0.70 of their speed without them at code 0 (6.499 against 9.295 GHz at tt and mid-rail, ring runs, schematic), within the 0.45 to 0.8 of schematic speed that extracted rings show. At code 127 the ratio is 0.95 (1.979 against 2.083 GHz), because the band's ideal capacitors set the slow end. Fringe capacitance and wiring beyond `cwire` are not in the figures.
 
 ## Sampler and pump
 
@@ -278,12 +287,12 @@ Earlier attempts at the two-run arrangement and their causes are in `doc/failure
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at −40 °C, ff at 125 °C with 0.665 V, and the passives against the transistors (ss with R at 0.8 and C at 0.85 of nominal, ff with R at 1.2 and C at 1.15). The decks ran through `benches/block.py` with `--temp`, `--vdd` and `--param` overrides, the charge bench through `benches/sspd.py charge` with the same overrides, and the model bench through `benches/block.py` with every cell (schematic; loop figures model).
+Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at −40 °C, ff at 125 °C with 0.665 V, and the passives against the transistors (ss with R at 0.8 and C at 0.85 of nominal, ff with R at 1.2 and C at 1.15). The oscillator's rows below are from the ring with junction areas. The other blocks' rows and the model's are from the build before junction areas were given, and have not run again at the crossings. The decks ran through `benches/block.py` with `--temp`, `--vdd` and `--param` overrides, the charge bench through `benches/sspd.py charge` with the same overrides, and the model bench through `benches/block.py` with every cell (schematic; loop figures model).
 
 | Block | Figure | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R 0.8, C 0.85 | ff, R 1.2, C 1.15 | Expected |
 |---|---|---|---|---|---|---|
-| Oscillator | Range over codes 0 to 127 at 25 and 75% (GHz) | 2.40 to 5.45 | 2.61 to 7.22 | | | 3.5 to 4.5 inside |
-| | Band overlap (steps), local Kvco greatest over least | 2.98, 1.83 | 1.47, 1.16 | | | at least 0.33, at most 1.4 |
+| Oscillator | Range over codes 0 to 127 at 25 and 75% (GHz) | 1.34 to 5.53 | 2.32 to 6.63 | | | 3.5 to 4.5 inside |
+| | Band overlap (steps), local Kvco greatest over least | 1.45, 1.424 | 1.94, 1.320 | | | at least 0.33, at most 1.4 |
 | Sampler and pump | Q' at code 2 (fC/ps) | 0.110 | 0.130 | 0.134 | 0.117 | 0.106 to 0.143 (±15% band of the corners) |
 | | Pump alone linear to (uA, fC) | 12.1, 1.44 | 23.4, 1.48 | 18.7, 1.94 | 18.3, 1.11 | 14 uA, 1.4 fC |
 | | Steering at mid-rail, up and down (uA) | 10.8, 10.9 | 25.9, 26.3 | 20.0, 22.6 | 12.8, 12.3 | about 16 |
@@ -295,7 +304,7 @@ Each block's shortest bench was run once at the crossings that the specification
 | Loop model | Bandwidth least, greatest (MHz), peaking (dB), lock (us) | 3.94, 24.7, 2.05, 2.66 | 3.86, 8.13, 2.08, 2.36 | covered by the filter spread at ss | covered by the filter spread at ff | at least 4, at most 20, at most 2, at most 4 |
 | | Drift step left over (%), slips | | 0.055, 0 | | | at most 0.05, none |
 
-At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and the test charge fall by a third (867 fC against 1344 fC at ss), the logic reads Kvco a third low and picks gain code 3 at every ratio, and the gain product spreads 0.53 to 2.14 of the design centre. The model then misses both bandwidth rows and the peaking row. At ff, 125 °C and 0.665 V the same cause acts the other way: the steering current rises to 26 uA, the logic reads Kvco high and picks gain code 0 at every ratio, and the model gives 3.86 MHz least bandwidth, 2.08 dB of peaking and a drift step that leaves 0.055% (`signoff sim signoff/pll.toml model --corner ff --at temp=125 --at vdd=0.665`, model fitted from schematic block runs). Deriving the steering from a replica of a pump segment, so that the test charge follows Q', is the proposed mend for both. At ss and −40 °C the ring covers the range with overlap to spare, but its local Kvco falls to 247 MHz/V between 25 and 31% of supply against 452 MHz/V higher up, 1.83 to 1 against the project row's 1.4, because the tune devices come near threshold in the cold (`signoff sim signoff/pll.toml ring --corner ss --at temp=-40`, schematic). The row stands in `signoff/pending`. The TDC's miss at that crossing came from a bench ring faster than the ring reaches there (see the TDC section). Both model misses stand in `signoff/pending`. With the passives against the transistors, the model bench's own filter spread (R at 0.8 and 1.2, C at 0.85 and 1.15 at every corner) already holds the two passive crossings, so the model was not run again for them.
+At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and the test charge fall by a third (867 fC against 1344 fC at ss), the logic reads Kvco a third low and picks gain code 3 at every ratio, and the gain product spreads 0.53 to 2.14 of the design centre. The model then misses both bandwidth rows and the peaking row. At ff, 125 °C and 0.665 V the same cause acts the other way: the steering current rises to 26 uA, the logic reads Kvco high and picks gain code 0 at every ratio, and the model gives 3.86 MHz least bandwidth, 2.08 dB of peaking and a drift step that leaves 0.055% (`signoff sim signoff/pll.toml model --corner ff --at temp=125 --at vdd=0.665`, model fitted from schematic block runs). Deriving the steering from a replica of a pump segment, so that the test charge follows Q', is the proposed mend for both. At ss and −40 °C the ring covers the range with overlap to spare, and its local Kvco spans 553.8 to 788.4 MHz/V, 1.424 to 1 against the project row's 1.4, where the ring without junction areas gave 1.83 (`signoff sim signoff/pll.toml ring --corner ss --at temp=-40`, schematic). The row stands in `signoff/pending`. The TDC's miss at that crossing came from a bench ring faster than the ring reaches there (see the TDC section). Both model misses stand in `signoff/pending`. With the passives against the transistors, the model bench's own filter spread (R at 0.8 and 1.2, C at 0.85 and 1.15 at every corner) already holds the two passive crossings, so the model was not run again for them.
 
 ## Mismatch
 
@@ -316,21 +325,18 @@ The comparator's input pairs now have 16 fins, the latch pairs on their drains 8
 
 ## Wire loads
 
-`make wire-loads` reruns the ring, model and loop benches and the finder at every ratio with `cwire` at 0.3 fF, twice the estimate, at every corner. The ring and model have run (`signoff sim signoff/pll.toml ring|model --corner C --at cwire=0.3e-15`, schematic, model fitted from schematic block runs, on this build before the comparator resize and the finder's shorter divide). The 0.15 fF figures are those of the Results table. The loop and the finder at 0.3 fF have not run for their CPU time and stand in `signoff/pending`.
+The ring bench was run again with `cwire` at 0.3 fF, twice the estimate, at every corner (`benches/block.py ring_wire C --param cwire=0.3e-15` with the ring bench, schematic). The 0.15 fF figures at ss and ff are those of the Oscillator section, and at tt those of the clean-clone CI run. The model, loop and finder have not run at 0.3 fF on the ring with junction areas, and stand in `signoff/pending`.
 
-| Row | Limit | tt at 0.15, 0.3 fF | ss at 0.15, 0.3 fF | ff at 0.15, 0.3 fF | Least margin at 0.3 fF |
-|---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.5 | 2.677, 2.659 | 2.005, 1.989 | 3.388, 3.369 | 0.131 GHz (ff) |
-| Highest frequency (GHz) | at least 4.5 | 6.833, 6.813 | 4.826, 4.811 | 9.633, 9.607 | 0.311 GHz (ss) |
-| Band overlap (steps) | at least 0.333 | 2.07, 1.77 | 1.98, 1.50 | 1.67, 1.73 | 1.17 steps (ss) |
-| Local Kvco ratio | at most 1.4 | 1.19, 1.19 | 1.16, 1.16 | 1.28, 1.27 | 0.13 (ff) |
-| Least bandwidth (MHz) | at least 4 | 5.97, 5.68 | 6.19, 6.11 | 4.62, 4.80 | 0.80 MHz (ff) |
-| Greatest bandwidth (MHz) | at most 20 | 14.66, 13.90 | 13.92, 13.68 | 13.69, 14.26 | 5.74 MHz (ff) |
-| Peaking (dB) | at most 2 | 1.48, 1.54 | 1.45, 1.46 | 1.81, 1.75 | 0.25 dB (ff) |
-| Lock from reset (us) | at most 4 | 2.14, 2.43 | 2.27, 2.22 | 2.12, 1.80 | 1.57 us (tt) |
-| Drift step left over (%) | at most 0.05 | 0.022, 0.021 | 0.031, 0.037 | 0.041, 0.044 | 0.006% (ff) |
+| Figure | Limit | tt at 0.15, 0.3 fF | ss at 0.15, 0.3 fF | ff at 0.15, 0.3 fF |
+|---|---|---|---|---|
+| Lowest frequency (GHz) | at most 3.5 | TT_LOW, 1.923 | 1.183, 1.181 | 3.130, 3.124 |
+| Highest frequency (GHz) | at least 4.5 | TT_HIGH, 6.419 | 4.687, 4.511 | 9.086, 8.807 |
+| Band overlap (steps) | at least 0.333 | TT_OVERLAP, 1.10 | 1.12, 0.73 | 2.46, 1.48 |
+| Carry steps over the mean step, least and greatest | | TT_CARRY, 0.91 and 2.40 | 0.94 and 1.26, 0.90 and 2.28 | 0.96 and 1.37, 0.92 and 2.68 |
+| Period bow (%) | | TT_BOW, 1.86 | 1.21, 2.16 | 0.83, 1.63 |
+| Local Kvco ratio | at most 1.4 | TT_RATIO, 1.314 | 1.389, 1.348 | 1.562, 1.560 |
 
-Twice the wire load moves the ring's ends by under 1% and keeps every ring and model row met. The held-back unit-cell band array met every ring row at tt at 0.3 fF as well (least overlap 1.38 steps, carries 0.96 to 1.00 of the mean step).
+Twice the wire load keeps every ring row as it was, but leaves only 11 MHz above 4.5 GHz at ss. The band capacitors are sized for the switch node's 0.15 fF, so at 0.3 fF an off unit leaves more of its capacitor on the node and the small units weigh more than their share: the greatest carry grows to 2.3 to 2.7 times the mean step, which the fine span still covers with 0.73 steps of overlap or more.
 
 ## Planted faults
 
