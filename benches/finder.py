@@ -69,7 +69,7 @@ DRIVEN = [f"band{k}" for k in range(6, -1, -1)] + ["gain1", "gain0", "preset", "
 FLAGS = ["clk_cmp", "rearm", "locked", "cal_fail"]
 UNDRIVEN = ["above", "below"]
 
-# the band inputs carry the gates of the ring's band switches, 11880 fins on band6, so each band output
+# the band inputs carry the gates of the ring's band switches and inverses, 576 fins on band6, so each band output
 # stage has fins in proportion to its bit's weight
 DRIVER_FINS = {f"band{k}": 4 << k for k in range(7)}
 RESET_LEVELS = {"preset": 1, "tdc_en": 1, "cnt_en": 1}

@@ -19,36 +19,39 @@ ref_in ─► refbuf ─► pulsegen ──track──► sampler ◄── tap_
 
 ## Results
 
-Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows, from the clean-clone CI run of this build unless the section below says otherwise. The run that gave each figure is named in its row and in the section below. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
+Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows, from the clean-clone CI run of this build, the ring's with junction areas. That run ended SIGNOFF FAIL: the `finder_mismatch` bench gave no figure, because two of its five seeds wrote no band, and the planted fault `lock_first_check` could not be judged. Both now stand in `signoff/pending`, with the rows below that miss. The run that gave each figure is named in its row and in the section below. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency in the fine range (GHz) | at most 3.5 | 2.677 | 2.005 | 3.388 | `ring`, schematic |
-| Highest frequency in the fine range (GHz) | at least 4.5 | 6.833 | 4.826 | 9.633 | `ring`, schematic |
-| Band overlap (band steps) | at least 0.333 | 2.07 | 1.98 | 1.67 | `ring`, schematic |
-| Local Kvco, greatest over least (project row) | at most 1.4 | 1.19 | 1.17 | 1.27 | `ring`, schematic |
-| Finder band error, worst ratio (%) | within ±1.5 | −0.41 (M=14) | +0.51 (M=15) | −0.94 (M=14) | `finder`, schematic |
+| Lowest frequency in the fine range (GHz) | at most 3.5 | 1.927 | 1.183 | 3.130 | `ring`, schematic |
+| Highest frequency in the fine range (GHz) | at least 4.5 | 6.650 | 4.687 | 9.086 | `ring`, schematic |
+| Band overlap (band steps) | at least 0.333 | 1.76 | 1.12 | 2.47 | `ring`, schematic |
+| Local Kvco, greatest over least (project row) | at most 1.4 | 1.311 | 1.355 | 1.557 | `ring`, schematic |
+| Finder band error, worst ratio (%) | within ±1.5 | +0.47 (M=16) | +1.22 (M=14) | -0.92 (M=14) | `finder`, schematic |
 | Reference cycles from reset to the band write | at most 12 | 12 | 12 | 12 | `finder`, schematic |
-| Finder band error over mismatch seeds (%) | within ±1.5 at tt | −0.72 (seed 0, M=14) | | | `finder_mismatch`, schematic |
+| Finder band error over mismatch seeds (%) | within ±1.5 at tt | no figure: seeds 1 and 3 wrote no band (+0.576 worst of seeds 0, 2, 4) |  |  | `finder_mismatch`, schematic |
 | TDC arrivals with a count or phase error (project row) | 0 | 0 | 0 | 0 | `tdc`, schematic |
-| Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 25.8 | | | `comparator_mismatch`, schematic |
-| Drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.028 | 0, 0.028 | 0, 0.046 | `model`, model |
-| Phase error at the end of the settling run (ps) | at most 5 | 2.019 | 1.044 | 3.038 | `loop` settling run, schematic |
-| Largest phase error over the last 20 cycles (ps) | at most 5 | 2.116 | 1.298 | 2.317 | `loop` transistor run, schematic |
+| TDC outputs settled after the reference edge (ps, project row) | at most 2000 | 1869 | 1933 | 1836 | `tdc`, schematic |
+| Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 21.8 |  |  | `comparator_mismatch`, schematic |
+| Drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.155 | 0, 0.117 | 2, 0.154 | `model`, model |
+| Phase error at the end of the settling run (ps) | at most 5 | 1.956 | 0.600 | 2.252 | `loop` settling run, schematic |
+| Largest phase error over the last 20 cycles (ps) | at most 5 | 2.030 | 1.363 | 1.221 | `loop` transistor run, schematic |
 | Count errors over the last 20 cycles | 0 | 0 | 0 | 0 | `loop` transistor run, schematic |
-| Reference spur (dBc) | at most −33 | −61.14 | −60.23 | −59.15 | `loop` transistor run, schematic |
-| Deterministic jitter (ps p-p) | at most 6 | 0.782 | 1.043 | 0.564 | `loop` transistor run, schematic |
-| Power at 4 GHz (mW) | at most 20 at tt | 1.782 | | | `loop` transistor run, schematic |
-| Model against transistors on a 30 ps step (%) | at most 20 | 3.73 | 10.64 | 3.73 | `loop` settling run, model and schematic |
-| Least closed-loop bandwidth (MHz) | at least 4 | 5.97 | 6.19 | 4.62 | `model`, model |
-| Greatest closed-loop bandwidth (MHz) | at most 20 | 14.66 | 13.92 | 13.69 | `model`, model |
-| Greatest peaking (dB) | at most 2 | 1.48 | 1.45 | 1.81 | `model`, model |
-| Lock from reset within 5 ps, worst ratio (us) | at most 4 | 2.27 | 2.02 | 2.05 | `model`, model with `pll_ctrl` in Icarus |
+| Reference spur (dBc) | at most −33 | -60.72 | -60.68 | -60.20 | `loop` transistor run, schematic |
+| Deterministic jitter (ps p-p) | at most 6 | 0.772 | 1.127 | 0.806 | `loop` transistor run, schematic |
+| Power at 4 GHz (mW) | at most 20 at tt | 1.180 |  |  | `loop` transistor run, schematic |
+| Model against transistors on a 30 ps step (%) | at most 20 | 6.52 | 4.76 | 15.38 | `loop` settling run, model and schematic |
+| Least closed-loop bandwidth (MHz) | at least 4 | 5.48 | 6.68 | 5.21 | `model`, model |
+| Greatest closed-loop bandwidth (MHz) | at most 20 | 13.92 | 18.02 | 15.39 | `model`, model |
+| Greatest peaking (dB) | at most 2 | 1.58 | 1.37 | 1.64 | `model`, model |
+| Lock from reset within 5 ps, worst ratio (us) | at most 4 | 2.37 | 2.32 | 4.12 | `model`, model with `pll_ctrl` in Icarus |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | at most 4 at ss | not built | | | `signoff/pending` |
-| Logic bench failures | 0 | 0 of 34 cases | | | `logic` |
-| Unreachable ratios flagged | at least 1 | 3 | | | `logic` |
-| Unknown outputs after reset | 0 | 0 | | | `logic` |
+| Logic bench failures | 0 | 5 of 34 cases |  |  | `logic` |
+| Unreachable ratios flagged | at least 1 | 3 |  |  | `logic` |
+| Unknown outputs after reset | 0 | 0 |  |  | `logic` |
 | Routing, setup and hold of the logic's flow | 0, 0 ns, 0 ns | not built | | | `signoff/pending` |
+
+Power at 4 GHz by block at tt, against the plan's budget: the ring 0.752 mW (budget 4), the taps 0.058 mW and the output buffer into 100 fF 0.273 mW (budgets 1 with the sampler, and 1), from the `ring` bench at its 4 GHz band, and the whole core 1.180 mW in the `loop` transistor run, which leaves 0.097 mW for the sampler, pump, bias, reference buffer, pulse generator, comparator, drift-step source and the gated TDC (budgets 1 and 0.2). Both runs are the clean-clone CI run's (schematic). The band drivers and the logic are not built.
 
 ## Set-up and use
 
@@ -86,7 +89,7 @@ The register block is an APB3 slave with no wait states. Addresses are byte addr
 
 An access to any other address, or one not aligned to 4 bytes, returns `pslverr`. The sequencer states in STATUS are 0 R0, 1 R127, 2 divide, 3 coarse FLL count, 4 coarse FLL steer, 5 fine gain, 6 fine FLL count, 7 fine FLL steer, 8 preset, 9 lock, 10 failed and 11 restart.
 
-The gain-code thresholds come from `model.fit.spanning_limits` over the plants fitted at tt, ss and ff (`make plant-cases`). Code 2 holds the chord measures of all three (174, 194 and 216 in 1/64 at ss, tt and ff) with 7% to spare on each side, because each chord is a count quantised to an eighth, about 2.5% of it. The former thresholds (166, 225 and 307) sat at the geometric middle, and a ring whose ff chord measure rose by 4% made the logic pick code 1 at three of five ratios at ff, where the bandwidth fell to 3.89 MHz and the peaking rose to 2.07 dB (`model` bench of a stopped clean-clone CI run, with the unit-cell band array that is held back).
+The gain-code thresholds were set by `model.fit.spanning_limits` over the plants fitted at tt, ss and ff on the ring without junction areas, so that code 2 held the chord measures of all three (174, 194 and 216 in 1/64 at ss, tt and ff) with 7% to spare on each side, because each chord is a count quantised to an eighth, about 2.5% of it. The ring with junction areas has about twice the fine gain, and the plants fitted from it (`make plant-cases` of this build) give chord measures of 274, 362 and 469.9 at ss, tt and ff, so `pll_ctrl` picks code 1 at ss and code 0 at tt and ff, which keeps the loop gain near its design centre. Thresholds that held these plants in code 2 (256, 503 and 577) would double the loop gain, so the reset thresholds stand, and code 0 leaves no lower code at tt and ff (`signoff/pending`).
 
 ## Oscillator
 
@@ -102,18 +105,18 @@ Figures from `signoff sim signoff/pll.toml ring --corner C` at ss and ff and at 
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | Limit |
 |---|---|---|---|---|---|---|
-| Lowest frequency in the fine range (GHz) | TT_LOW | 1.183 | 3.130 | 1.337 | 2.317 | at most 3.5 |
-| Highest frequency in the fine range (GHz) | TT_HIGH | 4.687 | 9.086 | 5.526 | 6.627 | at least 4.5 |
-| Least overlap of adjacent bands (band steps) | TT_OVERLAP | 1.12 | 2.46 | 1.45 | 1.94 | at least 0.333 |
-| Least fine span, 25 to 75% of supply (%) | TT_SPAN | 4.33 | 4.93 | 5.20 | 4.18 | |
-| Largest band step (%) | TT_STEP | 2.05 | 1.47 | 2.13 | 1.45 | |
-| Carry steps over the mean step, least and greatest | TT_CARRY | 0.94, 1.26 | 0.96, 1.37 | 0.95, 1.15 | 0.97, 1.38 | |
-| Period bow against the straight line (%) | TT_BOW | 1.21 | 0.83 | 1.01 | 0.70 | |
-| Local Kvco at the 4 GHz band, least and greatest (MHz/V) | TT_KVCO | 485, 673 | 460, 718 | 554, 788 | 462, 611 | |
-| Ratio of greatest to least local Kvco | TT_RATIO | 1.389 | 1.562 | 1.424 | 1.320 | at most 1.4 (project row `kvco_window`) |
-| Band and fine control of 4 GHz (V) | TT_LOCK | 7, 0.303 | 89, 0.384 | 16, 0.377 | 46, 0.327 | |
-| Ring, taps and output buffer power at 4 GHz (mW) | TT_POWER | 0.474, 0.051, 0.242 | 1.198, 0.068, 0.307 | 0.509, 0.048, 0.238 | 0.757, 0.058, 0.253 | |
-| CPU time (min) | TT_CPU | 37.2 | 28.1 | 43.0 | 38.9 | |
+| Lowest frequency in the fine range (GHz) | 1.927 | 1.183 | 3.130 | 1.337 | 2.317 | at most 3.5 |
+| Highest frequency in the fine range (GHz) | 6.650 | 4.687 | 9.086 | 5.526 | 6.627 | at least 4.5 |
+| Least overlap of adjacent bands (band steps) | 1.76 | 1.12 | 2.46 | 1.45 | 1.94 | at least 0.333 |
+| Least fine span, 25 to 75% of supply (%) | 4.76 | 4.33 | 4.93 | 5.20 | 4.18 | |
+| Largest band step (%) | 1.75 | 2.05 | 1.47 | 2.13 | 1.45 | |
+| Carry steps over the mean step, least and greatest | 0.95, 1.24 | 0.94, 1.26 | 0.96, 1.37 | 0.95, 1.15 | 0.97, 1.38 | |
+| Period bow against the straight line (%) | 0.96 | 1.21 | 0.83 | 1.01 | 0.70 | |
+| Local Kvco at the 4 GHz band, least and greatest (MHz/V) | 509, 667 | 485, 673 | 460, 718 | 554, 788 | 462, 611 | |
+| Ratio of greatest to least local Kvco | 1.311 | 1.389 | 1.562 | 1.424 | 1.320 | at most 1.4 (project row `kvco_window`) |
+| Band and fine control of 4 GHz (V) | 35, 0.313 | 7, 0.303 | 89, 0.384 | 16, 0.377 | 46, 0.327 | |
+| Ring, taps and output buffer power at 4 GHz (mW) | 0.752, 0.058, 0.273 | 0.474, 0.051, 0.242 | 1.198, 0.068, 0.307 | 0.509, 0.048, 0.238 | 0.757, 0.058, 0.253 | |
+| CPU time (min) | 22.9 | 37.2 | 28.1 | 43.0 | 38.9 | |
 
 The ss, ff and crossing runs waited 1 ns after every change of code. The local Kvco falls in the top eighth of the window at every corner, where the tail is pulled near ground and the ring's stacked pull-down limits its current, and the cold ff corner spreads the flavours' peaks further apart. At ff the ratio is 1.562 against the project row's 1.4, and thirteen changes of the tune did not bring it under (`doc/failures/ring-kvco-window-ff.md`, `signoff/pending`). The period bows by up to 1.2% from the straight line in the code, against the 0.4% that the finder budget gives the shape of W(code). The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`.
 
@@ -121,16 +124,16 @@ Every device carries junction areas and perimeters from the design rules, writte
 
 ## Sampler and pump
 
-The pump pulse comes from three replica inverters that slew scaled capacitors as the taps slew the holds, so the sampled slope times the pulse width holds over corners. The transconductor is four degenerated segments that the gain code enables in turn. The charge bench (`make bench-sspd`, schematic) gives the charge a cycle per ps of timing error below. `doc/block_benches.md` has the whole bench.
+The pump pulse comes from three replica inverters that slew scaled capacitors as the taps slew the holds, so the sampled slope times the pulse width holds over corners. The transconductor is four degenerated segments that the gain code enables in turn. The sampler's own junctions cut the sampled slope by 9 to 10% at every corner, and the junctions of the taps and mirrors took 12 to 24% of Q', so the degeneration resistors are now 394 kΩ·fin against 464, which brings Q' back to within −9 to +1% of its value without junction areas (charge bench, `make bench-sspd`, schematic). The figures below are the `model` bench's charge fit in the clean-clone CI run, Q' at code 1 and the fitted ratios of the other codes to it (schematic). `doc/block_benches.md` has the whole bench.
 
-| Q' (fC/ps) | tt | ss | ff | Spread over corners |
-|---|---|---|---|---|
-| Code 0 | 0.0683 | 0.0593 | 0.0762 | ±12.5% |
-| Code 1 | 0.0940 | 0.0816 | 0.1049 | ±12.5% |
-| Code 2 | 0.1263 | 0.1084 | 0.1410 | ±13.1% |
-| Code 3 | 0.1714 | 0.1425 | 0.1925 | ±14.9% |
+| Q' (fC/ps) | tt | ss | ff |
+|---|---|---|---|
+| Code 0 | 0.0660 | 0.0591 | 0.0706 |
+| Code 1 | 0.0923 | 0.0819 | 0.1002 |
+| Code 2 | 0.1252 | 0.1091 | 0.1373 |
+| Code 3 | 0.1710 | 0.1428 | 0.1903 |
 
-The codes step by 1.32 to 1.38, and code 3 gives 2.4 to 2.5 times code 0. The sampled charge curve is linear to 0.24 to 0.96 fC a cycle rather than 1.4 fC, because the held differential bends within about 5 ps of the zero. Both shortfalls stand in `signoff/pending`.
+The sampled charge curve stays linear to between 0.18 and 2.15 fC a cycle over the codes and corners, against 1.4 fC, because the held differential bends within about 5 ps of the zero, and the preset still measures 871 to 1084 Ω and droops 10 to 18 mV under 17 µA. Both shortfalls stand in `signoff/pending`.
 
 ## Loop model
 
@@ -138,22 +141,22 @@ The model in `model/` steps the loop one reference period at a time: the filter 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Local Kvco at mid-rail, 4 GHz band (MHz/V) | 296 | 340 | 257 | |
-| Q' at code 1 (fC/ps) | 0.095 | 0.081 | 0.105 | |
-| Pump pulse (ps) | 80 | 135 | 47 | |
-| Steering up, down at mid-rail (uA) | 17.8, 17.6 | 16.6, 17.0 | 19.2, 18.9 | |
-| Test charge, 20 cycles (fC) | 1415 | 1344 | 1525 | |
-| Preset source (V, ohm) | 0.351, 1000 | 0.337, 1357 | 0.366, 658 | |
-| Comparator thresholds, 25/75% and 30/70% (V) | 0.175, 0.526, 0.210, 0.491 | 0.166, 0.498, 0.199, 0.465 | 0.183, 0.551, 0.220, 0.515 | |
-| Gain code chosen at lock, ratios 14 to 18 | 2 | 2 | 2 | |
-| Gain product against the design centre | 0.83 to 1.27 | 0.86 to 1.21 | 0.63 to 1.19 | |
-| Least closed-loop bandwidth (MHz) | 5.97 | 6.19 | 4.62 | at least 4 |
-| Greatest closed-loop bandwidth (MHz) | 14.66 | 13.92 | 13.69 | at most 20 |
-| Greatest peaking (dB) | 1.48 | 1.45 | 1.81 | at most 2 |
-| Lock from reset to within 5 ps, worst ratio (us) | 2.14 (M=18) | 2.27 (M=18) | 2.12 (M=16) | at most 4 |
-| CPU time (min) | 6.7 | 6.6 | 7.1 | |
+| Local Kvco at mid-rail, 4 GHz band (MHz/V) | 549 | 488 | 554 |  |
+| Q' at code 1 (fC/ps) | 0.092 | 0.082 | 0.100 |  |
+| Pump pulse (ps) | 80 | 136 | 47 |  |
+| Steering up, down at mid-rail (uA) | 17.8, 17.6 | 16.6, 17.0 | 19.2, 18.9 |  |
+| Test charge, 20 cycles (fC) | 1415 | 1344 | 1525 |  |
+| Preset source (V, ohm) | 0.351, 1000 | 0.337, 1357 | 0.366, 658 |  |
+| Comparator thresholds, 25/75% and 30/70% (V) | 0.173, 0.528, 0.208, 0.493 | 0.166, 0.503, 0.199, 0.470 | 0.182, 0.553, 0.219, 0.517 |  |
+| Gain code chosen at lock, ratios 14 to 18 | 0 | 1 | 0 |  |
+| Gain product against the design centre | 0.76 to 1.21 | 0.93 to 1.55 | 0.72 to 1.33 |  |
+| Least closed-loop bandwidth (MHz) | 5.48 | 6.68 | 5.21 | at least 4 |
+| Greatest closed-loop bandwidth (MHz) | 13.92 | 18.02 | 15.39 | at most 20 |
+| Greatest peaking (dB) | 1.58 | 1.37 | 1.64 | at most 2 |
+| Lock from reset to within 5 ps, worst ratio (us) | 2.37 | 2.32 | 4.12 | at most 4 |
+| CPU time (min) | 8.8 | 8.7 | 11.9 |  |
 
-The least bandwidth and the greatest peaking sit at ratio 14 with `vctrl` at 25% of supply, where the ring's fine gain is least. At ff that gain is 173 MHz/V, against 257 at mid-rail, because the fine tune's gain falls steeply below the window at −40 °C.
+The fit's ring is the one with junction areas, so the fine gain at mid-rail is about twice the former 257 to 340 MHz/V, and the logic's reset thresholds pick code 0 at tt and ff and code 1 at ss, which keeps the gain product within 0.76 to 1.21 of the design centre at tt.
 
 ## Logic
 
@@ -175,17 +178,17 @@ The least bandwidth and the greatest peaking sit at ratio 14 with `vctrl` at 25%
 
 ## TDC and counter
 
-The counter is a 7-bit maximal-length register of TSPC flops (`tspc_counter_flop`, written once and instanced seven times) on the gated rising edge of `tdc0`, so every dynamic node is refreshed within one ring cycle while it counts, and it runs 127 states, more than the 115 ring cycles of three reference periods of the fastest ring (code 0 at ff). The synchronisers that time the snapshot and the snapshot latches that drive `count7..count0` stay static. `cnt_en` low stops the clock and clears every flop. The counter holds 294 transistors against 311 for the static register it replaced, so the whole core fell only from 732 to 715 devices. The decode in `pll_ctrl` and in the model did not change.
+The counter is a 7-bit maximal-length register of TSPC flops (`tspc_counter_flop`, written once and instanced seven times) on the gated rising edge of `tdc0`, so every dynamic node is refreshed within one ring cycle while it counts, and it runs 127 states, more than the 115 ring cycles of three reference periods of the fastest ring (code 0 at ff). The synchronisers that time the snapshot and the snapshot latches that drive `count7..count0` stay static. `cnt_en` low stops the clock and clears every flop. The counter holds 294 transistors against 311 for the static register it replaced, so the whole core fell only from 732 to 715 devices. The decode in `pll_ctrl` and in the model did not change. With junction areas the one-fin stages of the counter's synchronisers, snapshot latches and pulse driver were too slow: the rising synchroniser decided 18 ps ahead of the phase flops at ss, and the level reached the level latch too late at 5.75 GHz. Those stages now have two to four fins, and every arrival decodes at tt, ss and ff and at both crossings (`tdc` bench, schematic).
 
-The `tdc` bench drives the eight phases from kit inverters at the slowest and the fastest ring that the finder meets at the corner's process (2.0 GHz, and 7.0, 5.6 and 9.9 GHz at tt, ss and ff) and checks the count and phase code at each reference arrival, after two arrivals with the enables low. Each deck sweeps three arrivals 15 ps apart across a rising and a falling edge of `tdc0` in turn, and adds one arrival at the middle of each eighth of the ring cycle that the sweeps leave, so that every eighth holds an arrival (8 to 12 arrivals a deck). The slowest ring's arrivals are at least 2.1 ns apart, and the settling of an arrival is the last time any phase or count output comes within 10% of supply of the rail that it holds at the next arrival, so a settling past the 2000 ps of `tdc_settle` is printed over the limit. The faster ring's arrivals are four cycles apart, and an output that still moves when the words are read, 50 ps before the next arrival, fails the run. Figures from `signoff sim signoff/pll.toml tdc --corner C` (schematic).
+The `tdc` bench drives the eight phases from kit inverters at the slowest and the fastest ring that the finder meets at the corner's process (1.15 GHz, and 7.0, 5.75 and 9.5 GHz at tt, ss and ff, the ring bench's ends with about 3% added) and checks the count and phase code at each reference arrival, after two arrivals with the enables low. Each deck sweeps three arrivals 15 ps apart across a rising and a falling edge of `tdc0` in turn, and adds one arrival at the middle of each eighth of the ring cycle that the sweeps leave, so that every eighth holds an arrival (8 to 12 arrivals a deck). The slowest ring's arrivals are at least 2.1 ns apart, and the settling of an arrival is the last time any phase or count output comes within 10% of supply of the rail that it holds at the next arrival, so a settling past the 2000 ps of `tdc_settle` is printed over the limit. The faster ring's arrivals are four cycles apart, and an output that still moves when the words are read, 50 ps before the next arrival, fails the run. Figures from the clean-clone CI run (schematic). The slowest ring holds the counter's outputs longest, so the settling comes within 67 ps of the row's 2000 ps at ss.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Arrivals with a count or phase error | 0 of 20 | 0 of 22 | 0 of 20 | 0 (project row `tdc_code_errors`) |
-| Outputs settled after the reference edge, slow and fast ring (ps) | 1127, 410 | 1190, 548 | 1093, 294 | 2000 (project row `tdc_settle`) |
-| CPU and wall time of the bench (min) | 8.2, 4.8 | 5.6, 3.1 | 5.5, 3.2 | |
+| Outputs settled after the reference edge, slow and fast ring (ps) | 1869 | 1933 | 1836 | 2000 (project row `tdc_settle`) |
+| CPU time of the bench (min) | 11.2 | 10.4 | 9.3 | |
 
-`make bench-tdc` runs a fuller schedule of sixteen coarse arrivals and nine-point sweeps in 5 ps steps, whose middle rising arrival is on the edge on which the count wraps, at every corner and at both crossings. It has not run with the present schedule. Before it, with 34 arrivals a deck four ring cycles apart and the settling read as the last mid-rail crossing up to 50 ps before the next arrival, it gave the figures below (schematic).
+`make bench-tdc` runs a fuller schedule of sixteen coarse arrivals and nine-point sweeps in 5 ps steps, whose middle rising arrival is on the edge on which the count wraps, at every corner and at both crossings. It has not run with the present schedule or with junction areas. Before both, with 34 arrivals a deck four ring cycles apart and the settling read as the last mid-rail crossing up to 50 ps before the next arrival, it gave the figures below (schematic).
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | Limit |
 |---|---|---|---|---|---|---|
@@ -196,30 +199,25 @@ At ff, 125 °C and 0.665 V the ring spans only 2.61 to 7.22 GHz (ring bench at t
 
 ## Frequency finder on transistors
 
-The `finder` bench runs the finder's own core (`cells/finder_core.spice`, not listed in the sign-off cells, like `pll_core`) with `pll_ctrl` in Icarus inside ngspice through d_cosim, one ratio a run. The core holds the reference buffer, the ring, taps, TDC flops and counter, and the preset path (pump with its pulse input low, loop filter and bias) on transistors, with the sampler held on the taps and the output buffer into 100 fF as loads. The pulse generator, window comparator and drift step play no part before the band is read and are left out, which leaves 623 devices against 809 in `pll_core`. A wrapper gathers the logic's inputs into one vector and its outputs into another. The buffered `ref_clk` clocks the logic through an adc_bridge (5 ps), the d_cosim output delay is 30 ps, and every output reaches the core through kit inverters, the band outputs through stages of 4 fins at bit 0 up to 256 fins at bit 6, since `band6` carries 11880 fins of switch gate. The run starts from an operating point held at the power-up's levels with the ring's devices in place, each ratio has its own reference delay (2.500 to 2.729 ns), and the band error is the ring's frequency over eight periods from 1 ns after the write, against M·250 MHz. `pll_ctrl` writes the band on the 12th reference edge after reset release: two edges of reset synchroniser, three periods at band 0, one settling period and three at band 127, and a divide of two rounds of five quotient bits that starts on the edge ending the last count and loads the band from its last round.
+The `finder` bench runs the finder's own core (`cells/finder_core.spice`, not listed in the sign-off cells, like `pll_core`) with `pll_ctrl` in Icarus inside ngspice through d_cosim, one ratio a run. The core holds the reference buffer, the ring, taps, TDC flops and counter, and the preset path (pump with its pulse input low, loop filter and bias) on transistors, with the sampler held on the taps and the output buffer into 100 fF as loads. The pulse generator, window comparator and drift step play no part before the band is read and are left out, which leaves 623 devices against 809 in `pll_core`. A wrapper gathers the logic's inputs into one vector and its outputs into another. The buffered `ref_clk` clocks the logic through an adc_bridge (5 ps), the d_cosim output delay is 30 ps, and every output reaches the core through kit inverters, the band outputs through stages of 4 fins at bit 0 up to 256 fins at bit 6, since `band6` carried 11880 fins of switch gate on the ring before junction areas (576 fins of switch and inverter gate now). The run starts from an operating point held at the power-up's levels with the ring's devices in place, each ratio has its own reference delay (2.500 to 2.729 ns), and the band error is the ring's frequency over eight periods from 1 ns after the write, against M·250 MHz. `pll_ctrl` writes the band on the 12th reference edge after reset release: two edges of reset synchroniser, three periods at band 0, one settling period and three at band 127, and a divide of two rounds of five quotient bits that starts on the edge ending the last count and loads the band from its last round.
 
-Each run takes its time step from the fastest ring it meets, band 0 at its corner. A probe of the held core at band 0 (reset levels held, the ring let go from its power-up, 2.2 ns at 2.22 ps) measures that ring, the finder run takes 100 steps of its cycle, and the run reads its own band-0 frequency before the first band write and fails if its ring got fewer than 98 steps a cycle. At ratio 14, 100 against 200 steps of band 0 put the ring at 6.71419 against 6.71640 GHz at tt and 9.46291 against 9.46612 GHz at ff, 0.033% and 0.034% apart (finder deck cut at 8 ns, and the whole run at ff, schematic), within the 0.05% rule. The band error at 200 steps has not run, since such a run takes about 47 CPU minutes at ff. The former fixed step of 2.22 ps gave the ff band-0 ring only 47.6 steps a cycle.
+Each run takes its time step from the fastest ring it meets, band 0 at its corner. A probe of the held core at band 0 (reset levels held, the ring let go from its power-up, 2.2 ns at 2.22 ps) measures that ring, the finder run takes 100 steps of its cycle, and the run reads its own band-0 frequency before the first band write and fails if its ring got fewer than 98 steps a cycle. On the ring without junction areas, at ratio 14, 100 against 200 steps of band 0 put the ring at 6.71419 against 6.71640 GHz at tt and 9.46291 against 9.46612 GHz at ff, 0.033% and 0.034% apart (finder deck cut at 8 ns, and the whole run at ff, schematic), within the 0.05% rule. The band error at 200 steps has not run, since such a run takes about 47 CPU minutes at ff. The former fixed step of 2.22 ps gave the ff band-0 ring only 47.6 steps a cycle.
 
-Figures from `signoff sim signoff/pll.toml finder --corner C --at ratio=M` runs of this build (schematic).
+Figures from the clean-clone CI run of this build (schematic).
 
-| Figure | tt, M = 14 | tt, M = 18 | ss, M = 18 | ff, M = 14 | ff, M = 18 | Limit |
+| Figure | M = 14 | M = 15 | M = 16 | M = 17 | M = 18 | Limit |
 |---|---|---|---|---|---|---|
-| Band error (%) | −0.407 | −0.110 | +0.310 | −0.943 | −0.694 | within ±1.5 |
-| Band written | 80 | 43 | 5 | 125 | 81 | |
-| Reference edges from reset release to the band write | 12 | 12 | 12 | 12 | 12 | at most 12 |
-| D0, D127 (eighths) | 644, 262 | 645, 262 | 456, 196 | 908, 332 | 909, 333 | |
-| Band 0 in the probe, in the run (GHz) | 6.7104, 6.7138 | 6.7104, 6.7138 | 4.7475, 4.7479 | 9.4480, 9.4616 | 9.4480, 9.4616 | |
-| Step (ps), steps a band-0 cycle in the run | 1.4902, 99.9 | 1.4902, 99.9 | 2.1064, 100.0 | 1.0584, 99.9 | 1.0584, 99.9 | at least 98 |
-| CPU of the power-up, probe and run (s) | 94, 31, 1016 | 69, 19, 851 | 100, 28, 710 | 90, 29, 1103 | 92, 33, 1236 | |
-| CPU, wall a run (min) | 19.0, 19.9 | 15.7, 15.8 | 14.0, 14.5 | 20.4, 20.9 | 22.7, 23.5 | 10 CPU (plan) |
+| Band error at tt (%) | +0.216 | +0.426 | +0.466 | +0.123 | +0.430 | within ±1.5 |
+| Band written at tt | 48 | 41 | 35 | 30 | 25 | |
+| CPU a run at tt (min) | 15.3 | 15.7 | 15.9 | 18.5 | 15.3 | 10 (plan) |
+| Band error at ss (%) | +1.220 | +1.098 | +0.191 | -0.407 | -0.118 | within ±1.5 |
+| Band written at ss | 14 | 10 | 7 | 4 | 1 | |
+| CPU a run at ss (min) | 13.1 | 12.9 | 11.5 | 12.3 | 12.7 | 10 (plan) |
+| Band error at ff (%) | -0.924 | -0.488 | -0.239 | -0.555 | -0.015 | within ±1.5 |
+| Band written at ff | 113 | 100 | 89 | 80 | 71 | |
+| CPU a run at ff (min) | 23.6 | 22.2 | 20.6 | 20.4 | 20.6 | 10 (plan) |
 
-These runs shared the machine with other simulations, which moves CPU times by about 20% (15.7 and 19.0 minutes for the same step at tt). The other ratios last ran at the former fixed step of 2.22 ps (100 steps of a 4.5 GHz cycle), in runs of the previous bench that took 12.7 to 17.5 CPU minutes.
-
-| Band error at 2.22 ps (%) | M = 14 | M = 15 | M = 16 | M = 17 | M = 18 |
-|---|---|---|---|---|---|
-| tt | −0.425 | −0.413 | −0.088 | +0.271 | −0.138 |
-| ss | +0.291 | +0.509 | +0.050 | +0.275 | +0.305 |
-| ff | −0.976 | −0.434 | −0.728 | −0.745 | −0.742 |
+Every band was written on the 12th reference edge after reset release. Band 0 ran at 6.5034, 4.5929 and 8.8924 GHz at tt, ss and ff, so the step was 1.5378, 2.1779 and 1.1263 ps. The largest band errors, at ss, follow the bow of the ring's period against code (1.2% at ss in the ring bench), against the 0.4% that the finder budget gives the shape of W(code).
 
 `vctrl` moves at most 1.5 mV over the read window. The ff runs used to stop with "timestep too small" at their start: the reference input, driven from 50 ohm into a few fF, rang under the trapezoidal rule after a start from `uic`, and ngspice forces `trtol` to 1 when XSPICE devices are present. A start from a held operating point and `xmu` at 0.49 mend it, and the same ringing stops any run whose maximum step is much above 2 ps (failure note "Finder decks with a larger step stopped at their start").
 
@@ -233,15 +231,17 @@ The `drift_step` cell delivers the compensating charge of a drift step within th
 |---|---|---|---|---|
 | Step over its share of the test charge, codes 8 to 32 | 0.98 to 1.01 | 0.98 to 1.06 | 0.98 to 1.04 | |
 | `vctrl` against `zero` after the pulse, worst code (%) | +0.23 | +0.28 | +0.19 | |
-| Model drift step at the 63 to 64 carry, slips | 0 | 0 | 0 | 0 (project row `drift_slips`) |
-| Model drift step, residual frequency jump (%) | 0.022 | 0.031 | 0.041 | at most 0.05 (project row `drift_residual`) |
-| Model drift step, phase excursion (ps) | 4.38 | 7.06 | 7.00 | |
+| Model drift step at the 63 to 64 carry, slips | 0 | 0 | 2 | 0 (project row `drift_slips`) |
+| Model drift step, residual frequency jump (%) | 0.155 | 0.117 | 0.154 | at most 0.05 (project row `drift_residual`) |
+| Model drift step, phase excursion (ps) | 53.56 | 15.66 | 607.41 | |
 
-The model figures come from the `model` bench's drift case with the plants in `tests/cases/`, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model). The transistor run at tt (`make drift`, whole core locked at band 63, band 64 and the charge written on one edge) slipped one output cycle: all seven band bits changed at once through the bench's drivers, the ring's period fell from 261 to 175 ps in the write cycle, and its floating band-switch sources settled for about 2 ns. The charge itself moved `zero` by 85.8 mV against 86 mV intended. A band array with defined sources should shorten the transient, and the run, about 64 CPU minutes, stands in `signoff/pending`.
+The model figures come from the clean-clone CI run's `model` bench, its drift case fitted on the ring with junction areas, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model). With the ring's fine gain near 550 MHz/V a band step takes only 5 to 19 step codes, and the logic's step size comes out 1 to 2 codes under the exact one, so the residual misses at every corner and ff slips 2 cycles (`signoff/pending`). The step block figures above are from before junction areas. The transistor run at tt (`make drift`, whole core locked at band 63, band 64 and the charge written on one edge) slipped one output cycle on the ring without junction areas: all seven band bits changed at once through the bench's drivers, the ring's period fell from 261 to 175 ps in the write cycle, and its floating band-switch sources settled for about 2 ns. The charge itself moved `zero` by 85.8 mV against 86 mV intended. The ring with junction areas has no floating node, and its units that turn off settle in about 1.3 ns, but the run, about 64 CPU minutes, has not been repeated on it and stands in `signoff/pending`.
 
 ## Closed loop
 
-The `loop` bench runs the closed loop at ratio 16 in the specification's two-run arrangement, at the pump gain code that `pll_ctrl` chooses at that corner (its chord measure of the corner's fitted plant in `tests/cases/` against the reset thresholds of its register block, code 2 at tt, ss and ff).
+The `loop` bench runs the closed loop at ratio 16 in the specification's two-run arrangement, at the pump gain code that `pll_ctrl` chooses at that corner (its chord measure of the corner's fitted plant in `tests/cases/` against the reset thresholds of its register block, code 0 at tt and ff and 1 at ss).
+
+The figures quoted in the paragraphs below come from the CI run of the build before junction areas were given, and the table at the end of this section from this build's.
 
 It first finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), recording one period of every ring node and of the ring's tail against phase, and the current that the ring draws from `vctrl` (−0.6 nA at tt). It measures the input load that the TDC flops and counter leave on each `tdc` net and on `ref_clk` with both gated off, and runs the whole core once with `vctrl` held for its own frequency, which is 57 to 145 ppm below the ring alone.
 
@@ -255,27 +255,27 @@ Figures from the clean-clone CI run of this build (`signoff run`, schematic; agr
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Gain code chosen by `pll_ctrl` | 2 | 2 | 2 | | |
-| Band and `vctrl` of 4 GHz in the core (V) | 59, 0.3669 | 18, 0.3311 | 99, 0.4034 | | ring runs and core run |
-| Whole core against the ring alone (ppm) | −88 | −145 | −57 | | core run |
-| Ring's current from `vctrl` (nA) | −0.63 | −0.33 | −1.40 | | ring runs |
-| Local Kvco of the law at lock (MHz/V) | 298.5 | 336.5 | 286.5 | | ring runs |
-| Locked phase (ps) | −38.76 | −52.18 | −29.62 | | held runs, behavioural core, third cycle |
-| Charge a cycle per ps of error, code 2 (fC/ps) | 0.163 | 0.125 | 0.148 | | held runs, behavioural core, third cycle |
-| Phase error at the first reference edge (ps) | 28.47 | 28.99 | 28.18 | | settling run |
-| Phase error at the end of the settling run (ps) | 2.019 | 1.044 | 3.038 | at most 5 | settling run |
-| Largest difference of model and settling run, share of the step (%) | 3.73 | 10.64 | 3.73 | at most 20 | settling run and model |
-| Phase error at the transistor run's first edge (ps) | −1.565 | −0.842 | −2.307 | | transistor run |
-| Largest phase error over the last 20 cycles (ps) | 2.116 | 1.298 | 2.317 | at most 5 | transistor run |
+| Gain code chosen by `pll_ctrl` | 0 | 1 | 0 |  |  |
+| Band and `vctrl` of 4 GHz in the core (V) | 35, 0.3120 | 7, 0.3037 | 89, 0.3842 |  | ring runs and core run |
+| Whole core against the ring alone (ppm) | -152 | -311 | -69 |  | core run |
+| Ring's current from `vctrl` (nA) | -0.47 | -0.05 | -1.17 |  | ring runs |
+| Local Kvco of the law at lock (MHz/V) | 546.1 | 513.3 | 572.3 |  | ring runs |
+| Locked phase (ps) | -44.74 | -60.06 | -33.00 |  | held runs, behavioural core, third cycle |
+| Charge a cycle per ps of error at the chosen code (fC/ps) | 0.071 | 0.104 | 0.101 |  | held runs, behavioural core, third cycle |
+| Phase error at the first reference edge (ps) | 28.31 | 28.90 | 27.71 |  | settling run |
+| Phase error at the end of the settling run (ps) | 1.956 | 0.600 | 2.252 | at most 5 | settling run |
+| Largest difference of model and settling run, share of the step (%) | 6.52 | 4.76 | 15.38 | at most 20 | settling run and model |
+| Phase error at the transistor run's first edge (ps) | -1.700 | -0.529 | -1.522 |  | transistor run |
+| Largest phase error over the last 20 cycles (ps) | 2.030 | 1.363 | 1.221 | at most 5 | transistor run |
 | Cycles of the last 20 without 16 output edges | 0 | 0 | 0 | 0 | transistor run |
-| Reference spur from TIE (dBc) | −61.14 | −60.23 | −59.15 | at most −33 | transistor run |
-| Reference spur from the output spectrum (dBc) | −55.37 | −54.79 | −54.15 | | transistor run |
-| Deterministic jitter, TIE peak to peak (ps) | 0.782 | 1.043 | 0.564 | at most 6 | transistor run |
-| Supply power (mW) | 1.782 | 1.208 | 2.718 | at most 20 at tt | transistor run |
-| Filter charge a cycle against phase error (fC/ps, printed) | 0.019 | 0.025 | −0.154 | | transistor run |
-| CPU a reference cycle: settling run, transistor run (s) | 15.9, 88.2 | 15.3, 90.0 | 18.4, 96.2 | | |
-| CPU: ring runs, behavioural held runs with the core run, settling run, probe, transistor run (min) | 4.4, 10.7, 10.9, 1.3, 36.4 | 4.9, 10.7, 10.5, 1.6, 37.1 | 7.6, 15.3, 12.7, 1.7, 39.8 | | |
-| Whole bench, CPU and wall (min) | 65.1, 61.2 | 66.1, 60.7 | 78.6, 69.2 | | |
+| Reference spur from TIE (dBc) | -60.72 | -60.68 | -60.20 | at most −33 | transistor run |
+| Reference spur from the output spectrum (dBc) | -55.99 | -55.46 | -55.90 |  | transistor run |
+| Deterministic jitter, TIE peak to peak (ps) | 0.772 | 1.127 | 0.806 | at most 6 | transistor run |
+| Supply power (mW) | 1.180 | 0.862 | 1.712 | at most 20 at tt | transistor run |
+| Filter charge a cycle against phase error (fC/ps, printed) | 0.026 | 0.044 | 0.072 |  | transistor run |
+| CPU a reference cycle: settling run, transistor run (s) | 22.3, 90.1 | 20.9, 88.2 | 23.6, 90.7 |  |  |
+| CPU: ring runs, behavioural held runs with the core run, settling run, probe, transistor run (min) | 6.3, 16.9, 15.3, 1.7, 37.2 | 6.9, 16.9, 14.4, 1.8, 36.5 | 6.6, 17.9, 16.2, 1.7, 37.5 |  |  |
+| Whole bench, CPU and wall (min) | 79.1, 72.1 | 77.9, 72.2 | 81.6, 77.2 |  |  |
 
 The lock transient at tt from the clean-clone CI run, the settling run and the transistor run against the model (schematic and model), is in `doc/plots/lock_transient_tt.png`.
 
@@ -308,7 +308,7 @@ At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and th
 
 ## Mismatch
 
-Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. A subcircuit placed more than once is written again for each placement with draws of its own, so the counter's seven flops carry seven independent offsets. The comparator's and the charge bench's cells place no subcircuit twice, so their draws are as before. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench (`make bench-mismatch`, schematic) and the `finder_mismatch` sign-off bench give every device the whole 15 mV whatever its size, which overstates the offset of wide devices. The finder's bench runs seeds 0 to 4 at ratios 14 to 18 in turn, three seeds at once, each a whole finder run at 100 steps a cycle of its own band-0 ring. Its run (`signoff sim signoff/pll.toml finder_mismatch --corner tt`, schematic) read band errors of −0.715, +0.439, +0.159, +0.326 and +0.387% at ratios 14 to 18, bands 83, 66, 59, 49 and 43 against 80, 69, 59, 50 and 43 without mismatch, every band written on the 12th edge, in 14.7 to 15.9 CPU minutes a seed and 33 minutes wall.
+Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. A subcircuit placed more than once is written again for each placement with draws of its own, so the counter's seven flops carry seven independent offsets. The comparator's and the charge bench's cells place no subcircuit twice, so their draws are as before. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench (`make bench-mismatch`, schematic) and the `finder_mismatch` sign-off bench give every device the whole 15 mV whatever its size, which overstates the offset of wide devices. The finder's bench runs seeds 0 to 4 at ratios 14 to 18 in turn, three seeds at once, each a whole finder run at 100 steps a cycle of its own band-0 ring. On the ring with junction areas, in the clean-clone CI run (schematic), seeds 0, 2 and 4 read band errors of +0.103, +0.576 and +0.200% at ratios 14, 16 and 18, every band written on the 12th edge, in 15.0 to 18.0 CPU minutes a seed. Seeds 1 and 3 (ratios 15 and 17) held band 127 to the end of their runs with the preset never released and no `cal_fail`, so the bench gave no figure and its row fails (`signoff/pending`). Before junction areas, seeds 0 to 4 read −0.715, +0.439, +0.159, +0.326 and +0.387%.
 
 The comparator bench finds each threshold on a ramp of 4 mV a clock decision about its centre, the ideal tap for the nominal run and the nominal run's threshold for each seed, so a move is resolved to about 4 mV. The comparator's input lags the ramp's source by about 25 mV, so the source runs from 45 mV below the centre to 70 mV above it, and the input reaches at least 44 mV either side. A threshold within 8 mV of the start of a ramp, or one that the input never reaches, fails the bench. The seeds run two at a time after the nominal run. Over seeds 0 to 7 the largest move is 25.8 mV (seed 4, 75%) against 23.9 mV on the former ramps of 70 mV either side of each tap at the source, a difference within the ramp's resolution (`signoff sim signoff/pll.toml comparator_mismatch --corner tt`, schematic), and seeds 8 to 15 give 26.0 mV (seed 13, 75%) against 24.0 mV (`benches/block.py` run of the bench, schematic).
 
@@ -319,7 +319,7 @@ The comparator bench finds each threshold on a ramp of 4 mV a clock decision abo
 | Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
 | | Pump alone linear to (fC) | 0.63 | 1.4 | no |
 | | Zero offset (ps) | +4.81 | inside the 5.4 ps linear range | yes, at 0.9 of it |
-| Frequency finder, seeds 0 to 4 at M = 14 to 18 | Band error (%) | −0.715 (seed 0, M = 14) | within ±1.5 (`finder_mismatch`) | yes |
+| Frequency finder, seeds 0 to 4 at M = 14 to 18 | Band error (%) | +0.576 (seed 2, M = 16); seeds 1 and 3 wrote no band | within ±1.5 (`finder_mismatch`) | no |
 
 The comparator's input pairs now have 16 fins, the latch pairs on their drains 8 and the rail-side latch pairs 4, since the input and drain-side pairs move the threshold by 0.8 to 1.0 times their own offset and the rail-side pair by a quarter to a third. Inputs of 32 fins moved the nominal thresholds by 22 to 40 mV through their kick onto the ladder, and were dropped. The resize raises the comparator's kick 15 to 30 times, to under 0.04 fC, and its threshold runs now need a 1 ps step at ff. Nominal threshold errors stay within 2.2 mV at tt, ss and ff (comparator block bench, schematic). The pump's three 8-fin lvt mirrors sit in moderate inversion, and degenerating them by about 150 mV is proposed, not made (`signoff/pending`).
 
@@ -329,18 +329,18 @@ The ring bench was run again with `cwire` at 0.3 fF, twice the estimate, at ever
 
 | Figure | Limit | tt at 0.15, 0.3 fF | ss at 0.15, 0.3 fF | ff at 0.15, 0.3 fF |
 |---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.5 | TT_LOW, 1.923 | 1.183, 1.181 | 3.130, 3.124 |
-| Highest frequency (GHz) | at least 4.5 | TT_HIGH, 6.419 | 4.687, 4.511 | 9.086, 8.807 |
-| Band overlap (steps) | at least 0.333 | TT_OVERLAP, 1.10 | 1.12, 0.73 | 2.46, 1.48 |
-| Carry steps over the mean step, least and greatest | | TT_CARRY, 0.91 and 2.40 | 0.94 and 1.26, 0.90 and 2.28 | 0.96 and 1.37, 0.92 and 2.68 |
-| Period bow (%) | | TT_BOW, 1.86 | 1.21, 2.16 | 0.83, 1.63 |
-| Local Kvco ratio | at most 1.4 | TT_RATIO, 1.314 | 1.389, 1.348 | 1.562, 1.560 |
+| Lowest frequency (GHz) | at most 3.5 | 1.927, 1.923 | 1.183, 1.181 | 3.130, 3.124 |
+| Highest frequency (GHz) | at least 4.5 | 6.650, 6.419 | 4.687, 4.511 | 9.086, 8.807 |
+| Band overlap (steps) | at least 0.333 | 1.76, 1.10 | 1.12, 0.73 | 2.46, 1.48 |
+| Carry steps over the mean step, least and greatest | | 0.95, 1.24, 0.91 and 2.40 | 0.94 and 1.26, 0.90 and 2.28 | 0.96 and 1.37, 0.92 and 2.68 |
+| Period bow (%) | | 0.96, 1.86 | 1.21, 2.16 | 0.83, 1.63 |
+| Local Kvco ratio | at most 1.4 | 1.311, 1.314 | 1.389, 1.348 | 1.562, 1.560 |
 
 Twice the wire load keeps every ring row as it was, but leaves only 11 MHz above 4.5 GHz at ss. The band capacitors are sized for the switch node's 0.15 fF, so at 0.3 fF an off unit leaves more of its capacitor on the node and the small units weigh more than their share: the greatest carry grows to 2.3 to 2.7 times the mean step, which the fine span still covers with 0.73 steps of overlap or more.
 
 ## Planted faults
 
-Each fault is a patch that the sign-off command applies to a copy, and each must make its row fail at every corner it names. Figures from the clean-clone CI run of the build before this one (schematic; `peaking` from the model). In the clean-clone CI run of this build the three faults were caught again, in 275 s after the benches.
+Each fault is a patch that the sign-off command applies to a copy, and each must make its row fail at every corner it names. In the clean-clone CI run of this build the faults took 612 s after the benches. `filter_c2` and `counter_state_wire` were caught. `lock_first_check` could not be judged, because `logic_bench` already fails five cases without it (`signoff/pending`). The figures below are from the clean-clone CI run of the build before junction areas (schematic; `peaking` from the model).
 
 | Fault | Patch | Row that catches it | Figure under the fault |
 |---|---|---|---|
@@ -350,21 +350,21 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 
 ## Run time
 
-Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone with an empty `HOME`, 8 cores, nothing else running), in which every bench command started at once and each ngspice run waited for one of the machine's eight slots. Wall time is from the bench command's start, so it includes the time spent waiting for slots.
+Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone with an empty `HOME`, 8 cores), in which every bench command started at once and each ngspice run waited for one of the machine's eight slots. Wall time is from the bench command's start, so it includes the time spent waiting for slots. A helper's block runs at a lower priority were still waiting on the machine during it and took a few slot-minutes near its end.
 
 | Bench | CPU a run (min) | Runs | Wall a run (min) | Time-out (min) |
 |---|---|---|---|---|
-| `loop` | 65.1 to 78.6 | 3 | 60.7 to 69.2 | 110 |
-| `finder` | 10.6 to 22.4 | 15 | 22.8 to 75.9 | 110 |
-| `finder_mismatch` | 82.4 (five seeds) | 1 (tt) | 76.8 | 110 |
-| `ring` | 8.5 to 12.2 | 3 | 78.4 to 79.2 | 110 |
-| `model` | 8.3 to 8.8 | 3 | 79.9 | 110 |
-| `tdc` | 6.7 to 7.9 | 3 | 4.3 to 68.8 | 110 |
-| `comparator_mismatch` | about 16 | 1 (tt) | 79.5 | 110 |
-| `logic` | about 1.3 | 1 | 0.8 | 30 |
-| `drift` (outside CI) | 64 (tt) | | | |
+| `loop` | 77.9 to 81.6 | 3 | 72.1 to 77.2 | 110 |
+| `finder` | 11.5 to 23.6 | 15 | 28.7 to 76.0 | 110 |
+| `finder_mismatch` | 85.4 (five seeds, two with no band) | 1 (tt) | 79.6 | 110 |
+| `ring` | 21.5 to 29.4 | 3 | 93.0 to 94.3 | 110 |
+| `model` | 8.7 to 11.9 | 3 | 92.3 to 92.4 | 110 |
+| `tdc` | 9.3 to 11.2 | 3 | | 110 |
+| `comparator_mismatch` | about 16 | 1 (tt) | | 110 |
+| `logic` | about 1.3 | 1 | | 30 |
+| `drift` (outside CI) | 64 (tt, before junction areas) | | | |
 
-The benches took 80 minutes (4802 s) and about 634 CPU minutes, so the slots were busy for all but about a minute of the run. The planted faults took 7.2 minutes after them, and the whole `.ci/run` took 88.1 minutes, against the 65 minutes that the CI budget asks for and over the plan's 80-minute bound. It ended SIGNOFF OPEN, with every row met except those not built yet. The CI time is set by the CPU that the benches ask for, not by the order in which they take the slots: 65 minutes on 8 cores allows about 470 CPU minutes, against 634. The finder's 15 runs and its mismatch bench take 329 of them, because each run takes 100 steps a cycle of the corner's band-0 ring (6.7 GHz at tt, 9.5 GHz at ff) from start to end (`doc/failures/finder-cpu.md`). The loop's three benches take 210, of which 113 are their transistor runs at 200 steps a ring cycle, which the step check keeps (Closed loop). The held runs now run three cycles each, which added 2 to 7 CPU minutes a corner. The CI time stands in `signoff/pending`.
+The benches took 94.5 minutes and about 726 CPU minutes, against 80 minutes and 634 before junction areas. The ring bench grew from 8.5 to 12.2 CPU minutes to 21.5 to 29.4, because the slow end of the band is now 1.2 GHz at ss against 2.0 GHz and a step that turns a band unit off waits 1 ns, and the loop's three grew from 210 to 239 with the ring's extra devices. The whole `.ci/run` took 105.7 minutes and ended SIGNOFF FAIL (below), over the plan's 80-minute bound and the 65 minutes that the CI budget asks for, and the ring and model benches ended 16 minutes inside their 110-minute time-outs. The CI time stands in `signoff/pending`.
 
 ## Layout of the project
 

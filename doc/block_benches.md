@@ -114,7 +114,7 @@ The enables must rise at least two ring cycles before the reference edge whose s
 
 ## Frequency finder
 
-The finder bench (`benches/finder.py`) runs the finder's own core (`cells/finder_core.spice`) with `pll_ctrl` simulated by Icarus inside ngspice through d_cosim, at one ratio a run. The core holds `refbuf`, the ring, taps, TDC flops and counter, and the preset path (`gm_pump` with its pulse input low, `loop_filter` and `bias`) on transistors, with the sampler held on the taps and `outbuf` into 100 fF as loads, 623 devices in all. `clk_cmp` and `rearm` end in 1 Mohm, and `above` and `below` are held low through 1 kohm. A small wrapper (`benches/finder_ctrl.sv`) gathers the logic's inputs into one vector and its outputs into another, and straps the ratio. The reference is a 100 ps edge through 50 ohm into `refbuf`, and the buffered `ref_clk` clocks the logic through an adc_bridge. Every output reaches the core through two kit inverters, except `preset`, `tdc_en` and `cnt_en`, which reset high and leave the wrapper inverted through one 8-fin inverter, because the dac_bridge holds every output low until the d_cosim output delay has passed. The band outputs have output stages of 4 fins at bit 0 and twice as many for each bit above, because `band6` carries 11880 fins of switch gate.
+The finder bench (`benches/finder.py`) runs the finder's own core (`cells/finder_core.spice`) with `pll_ctrl` simulated by Icarus inside ngspice through d_cosim, at one ratio a run. The core holds `refbuf`, the ring, taps, TDC flops and counter, and the preset path (`gm_pump` with its pulse input low, `loop_filter` and `bias`) on transistors, with the sampler held on the taps and `outbuf` into 100 fF as loads, 623 devices in all. `clk_cmp` and `rearm` end in 1 Mohm, and `above` and `below` are held low through 1 kohm. A small wrapper (`benches/finder_ctrl.sv`) gathers the logic's inputs into one vector and its outputs into another, and straps the ratio. The reference is a 100 ps edge through 50 ohm into `refbuf`, and the buffered `ref_clk` clocks the logic through an adc_bridge. Every output reaches the core through two kit inverters, except `preset`, `tdc_en` and `cnt_en`, which reset high and leave the wrapper inverted through one 8-fin inverter, because the dac_bridge holds every output low until the d_cosim output delay has passed. The band outputs have output stages of 4 fins at bit 0 and twice as many for each bit above, because `band6` carried 11880 fins of switch gate on the ring before junction areas (576 fins now).
 
 | Bridge | Setting |
 |---|---|
