@@ -133,7 +133,7 @@ The pump pulse comes from three replica inverters that slew scaled capacitors as
 | Code 2 | 0.1252 | 0.1091 | 0.1373 |
 | Code 3 | 0.1710 | 0.1428 | 0.1903 |
 
-The sampled charge curve stays linear to between 0.18 and 2.15 fC a cycle over the codes and corners, against 1.4 fC, because the held differential bends within about 5 ps of the zero, and the preset still measures 871 to 1084 Ω and droops 10 to 18 mV under 17 µA. Both shortfalls stand in `signoff/pending`.
+The sampled charge curve stays linear to between 0.18 and 2.15 fC a cycle over the codes and corners, against 1.4 fC, because the held differential bends within about 5 ps of the zero, and the preset still measures 592 to 1084 Ω and droops 10 to 18 mV under 17 µA. Both shortfalls stand in `signoff/pending`.
 
 ## Loop model
 
@@ -318,7 +318,7 @@ The comparator bench finds each threshold on a ramp of 4 mV a clock decision abo
 | | The same, seeds 8 to 15 (mV) | 26.0 (seed 13, 75%), 24.0 on the former ramps | inside 35 mV | yes |
 | Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
 | | Pump alone linear to (fC) | 0.63 | 1.4 | no |
-| | Zero offset (ps) | +4.81 | inside the 5.4 ps linear range | yes, at 0.9 of it |
+| | Zero offset (ps) | +5.30 with junction areas (+4.81 before) | inside the linear range, 5.15 ps with junction areas | no, 3% past it |
 | Frequency finder, seeds 0 to 4 at M = 14 to 18 | Band error (%) | +0.576 (seed 2, M = 16); seeds 1 and 3 wrote no band | within ±1.5 (`finder_mismatch`) | no |
 
 The comparator's input pairs now have 16 fins, the latch pairs on their drains 8 and the rail-side latch pairs 4, since the input and drain-side pairs move the threshold by 0.8 to 1.0 times their own offset and the rail-side pair by a quarter to a third. Inputs of 32 fins moved the nominal thresholds by 22 to 40 mV through their kick onto the ladder, and were dropped. The resize raises the comparator's kick 15 to 30 times, to under 0.04 fC, and its threshold runs now need a 1 ps step at ff. Nominal threshold errors stay within 2.2 mV at tt, ss and ff (comparator block bench, schematic). The pump's three 8-fin lvt mirrors sit in moderate inversion, and degenerating them by about 150 mV is proposed, not made (`signoff/pending`).
