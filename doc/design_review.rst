@@ -187,7 +187,7 @@ Review of the calibrated loop
      - No device carries junction areas, and the kit's cards set no junction capacitance, so the ring with its loads runs 0.57 to 0.63 of its speed once the areas are given, and the range fails.
      - breaks range_high, every ring, finder and loop figure optimistic
      - Junction geometry on every device, and band units whose diffusion sits behind the capacitor.
-     - Open (``signoff/pending``, junction-areas).
+     - Every device gives junction areas from ``cells/junction.spice``. ``ring`` bench at tt, ss and ff in the clean-clone CI run of the ring with junction areas (schematic): 1.927 to 6.650, 1.183 to 4.687 and 3.130 to 9.086 GHz, overlap 1.12 steps or more; at both crossings by ``signoff sim`` (schematic). ``kvco_window`` at ff (1.557) stays open (``signoff/pending``).
    * - 28
      - A drift step at the 63 to 64 carry slipped one output cycle on transistors while ``locked`` stayed high, because the bench drove the band through 1 kohm and the write landed next to the sampling instant.
      - short cycles with lock reported
@@ -265,7 +265,7 @@ Review of the plan revised after the calibrated loop
      - A band unit with its source and drain on the band line keeps both overlaps on the node, so it switches only 1.75 to 1.96 to 1 against the 2.45 to 1 that the range needs.
      - breaks range_low or range_high
      - The unit's source and drain form a switch node, grounded when on and held at VDD by a weak pull-up when off.
-     - Open (``signoff/pending``, junction-areas).
+     - The kit's MOS unit switched only 1.72 to 1.75 to 1 on the ring with its own diffusion behind it (``doc/failures/ring-mos-band-unit.md``), so the unit is an ideal capacitor behind the switch, with a diode-lifted hold node. ``ring`` bench at every corner in the clean-clone CI run (schematic).
    * - 41
      - The trip-point measure reads two comparators with independent offsets and overshoots each trip by the R C2 lag and up to two cycles of steering.
      - gain code off by a step
@@ -275,7 +275,7 @@ Review of the plan revised after the calibrated loop
      - Summed from measured figures the CI asks for 643 to 654 CPU minutes. The two-run loop saved little while its locked phase came from held whole-core runs, the 24-cycle transistor run alone is 29 CPU minutes, and finder runs took 12.7 to 17.5.
      - CI over its bound
      - Held runs on the behavioural core, the transistor run budgeted on its own, finder runs within 10 CPU minutes, and a bound that follows the measured sum.
-     - The README's run-time table, from the clean-clone CI run: the loop bench took 65 to 79 CPU minutes a corner with its transistor run at 36 to 40, and finder runs 10.6 to 22.4 (``signoff/pending``, ci-time and finder-cpu).
+     - The README's run-time table, from the clean-clone CI run of the ring with junction areas: the loop bench took 77.9 to 81.6 CPU minutes a corner, finder runs 11.5 to 23.6, and the whole run 105.7 minutes (``signoff/pending``, ci-time and finder-cpu).
    * - 43
      - A band register on the falling edge would land the finder's band at 12.5 reference periods.
      - breaks finder_cycles and finder_band
