@@ -266,8 +266,7 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
 
 def balanced_parts(codes, count, periods=WINDOW_PERIODS, scale=SLOW_SCALE):
     """Indices of consecutive runs of codes with about equal simulated time."""
-    length = np.array([periods * period_allowance(code, scale) + settle_time(previous, code)
-                       for previous, code in zip([None] + list(codes[:-1]), codes)])
+    length = np.array([stop - change for _, _, change, _, stop in schedule(codes, [0.0] * len(codes), periods, scale)])
     edges = np.searchsorted(np.cumsum(length), np.arange(1, count) * length.sum() / count)
     return [list(part) for part in np.split(np.arange(len(codes)), edges)]
 
