@@ -33,6 +33,7 @@ module apb_regs #(
     input  logic        cal_fail,
     input  logic        tracking,
     input  logic [3:0]  state,
+    input  logic [3:0]  fail_state,
     input  logic [15:0] chord_low,
     input  logic [15:0] chord_high,
     input  logic [6:0]  band,
@@ -65,7 +66,7 @@ module apb_regs #(
             CONTROL:     read_data = {28'd0, track_enable, gain_override, band_override, 1'b0};
             RATIO:       read_data = {27'd0, ratio};
             OVERRIDE:    read_data = {22'd0, override_gain, 1'b0, override_band};
-            STATUS:      read_data = {24'd0, state, 1'b0, tracking, cal_fail, locked};
+            STATUS:      read_data = {20'd0, fail_state, state, 1'b0, tracking, cal_fail, locked};
             KVCO:        read_data = {chord_high, chord_low};
             BAND:        read_data = {25'd0, band};
             GAIN:        read_data = {30'd0, gain};

@@ -42,7 +42,7 @@ module pll_ctrl (
     logic [1:0]  override_gain;
     logic [7:0]  test_charge;
     logic [9:0]  limit1, limit2, limit3;
-    logic [3:0]  state;
+    logic [3:0]  state, fail_state;
     logic [15:0] chord_low, chord_high, loss_count;
     logic [5:0]  size_low, size_high;
 
@@ -93,6 +93,7 @@ module pll_ctrl (
         .cal_fail(cal_fail),
         .tracking(tracking),
         .state(state),
+        .fail_state(fail_state),
         .chord_low(chord_low),
         .chord_high(chord_high),
         .band(band),
@@ -149,6 +150,7 @@ module pll_ctrl (
         .rearm(rearm),
         .cal_fail(cal_fail),
         .state(state),
+        .fail_state(fail_state),
         .band_code(band_code),
         .ratio_used(ratio_used),
         .chord_low(chord_low),

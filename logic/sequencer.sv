@@ -40,6 +40,7 @@ module sequencer (
     output logic        rearm,
     output logic        cal_fail,
     output logic [3:0]  state,
+    output logic [3:0]  fail_state,
     output logic [6:0]  band_code,
     output logic [4:0]  ratio_used,
     output logic [15:0] chord_low,
@@ -54,6 +55,11 @@ module sequencer (
                            GAIN = 4'd5, FINE = 4'd6, FINE_STEER = 4'd7, PRESET = 4'd8, LOCK = 4'd9,
                            FAIL = 4'd10, RESTART = 4'd11;
 
+    // reference cycles that a phase waiting on counts may take from its entry; R0 and R127 take four with clean
+    // snapshots, a window-limit band step about 60, the fine gain up to 1164 at the largest test charge, and the
+    // slowest fine FLL of the loop model about 700
+    localparam int FINDER_BOUND = 16, COARSE_BOUND = 1024, GAIN_BOUND = 2048, FINE_BOUND = 2048;
+
     localparam logic [3:0] SEARCH_LOW = 4'd0, COUNT_N1 = 4'd1, CHARGE_UP = 4'd2, COUNT_N2 = 4'd3,
                            SEARCH_HIGH = 4'd4, COUNT_N3 = 4'd5, CHARGE_DN = 4'd6, COUNT_N4 = 4'd7;
 
@@ -65,6 +71,9 @@ module sequencer (
     // registers and their next values
     logic [3:0]  state_n;
     logic [7:0]  timer, timer_n;
+    logic [10:0] elapsed, elapsed_n, last;
+    logic        entry, waiting;
+    logic [3:0]  fail_state_n;
     logic [4:0]  m, m_n;
     logic [9:0]  anchor, anchor_n;
     logic [9:0]  d0, d0_n, d127, d127_n;
@@ -246,6 +255,7 @@ module sequencer (
 
     always_comb begin
         state_n = state;
+        entry = 1'b0;
         timer_n = timer == 8'hff ? timer : timer + 8'd1;
         m_n = m;
         anchor_n = anchor;
@@ -377,6 +387,7 @@ module sequencer (
                             d0_n = advance[9:0];
                             band_code_n = 7'd127;
                             state_n = R127;
+                            entry = 1'b1;
                         end else if (d0 <= d127_now || band_dividend < 0) begin
                             d127_n = d127_now;
                             cal_fail_n = 1'b1;
@@ -399,6 +410,7 @@ module sequencer (
                         band_code_n = code < 0 ? 7'd0 : code > 10'sd127 ? 7'd127 : 7'(code);
                         preset_n = 1'b0;
                         state_n = COARSE;
+                        entry = 1'b1;
                         timer_n = 8'd0;
                         length_n = 5'd16;
                         first_n = 1'b1;
@@ -431,6 +443,7 @@ module sequencer (
                             first_n = 1'b1;
                         end else begin
                             state_n = GAIN;
+                            entry = 1'b1;
                             gain_step_n = SEARCH_LOW;
                             rearm_n = 1'b1;
                             compare_n = 1'b0;
@@ -511,6 +524,7 @@ module sequencer (
                                 rearm_n = 1'b0;
                                 chords_done_n = 1'b1;
                                 state_n = FINE;
+                                entry = 1'b1;
                                 length_n = 5'd4;
                                 first_n = 1'b1;
                                 window_above_n = 1'b0;
@@ -548,6 +562,7 @@ module sequencer (
                     compare_n = 1'b0;
                     rearm_n = 1'b0;
                     state_n = FINE;
+                    entry = 1'b1;
                     timer_n = 8'd0;
                     length_n = 5'd4;
                     first_n = 1'b1;
@@ -568,10 +583,36 @@ module sequencer (
             default: begin
                 if (timer == 8'd7) begin
                     state_n = R0;
+                    entry = 1'b1;
                     timer_n = 8'd0;
                 end
             end
         endcase
+
+        // a phase still waiting after its bound fails as an unreachable ratio does; coarse passes after the fine
+        // gain are window-limit steps of the fine FLL and count toward its bound
+        case (state)
+            R0, R127:         last = 11'(FINDER_BOUND - 1);
+            GAIN:             last = 11'(GAIN_BOUND - 1);
+            FINE, FINE_STEER: last = 11'(FINE_BOUND - 1);
+            default:          last = chords_done ? 11'(FINE_BOUND - 1) : 11'(COARSE_BOUND - 1);
+        endcase
+        case (state_n)
+            R0, R127, COARSE, COARSE_STEER, PRESET, GAIN, FINE, FINE_STEER: waiting = !entry;
+            default: waiting = 1'b0;
+        endcase
+        elapsed_n = entry ? 11'd0 : elapsed + 11'd1;
+        if (waiting && elapsed == last) begin
+            state_n = FAIL;
+            band_code_n = band_code;
+            cal_fail_n = 1'b1;
+            preset_n = 1'b1;
+            steer_up_n = 1'b0;
+            steer_dn_n = 1'b0;
+            compare_n = 1'b0;
+            rearm_n = 1'b0;
+        end
+        fail_state_n = cal_fail_n && !cal_fail ? state : fail_state;
 
         if (restart) begin
             state_n = RESTART;
@@ -593,6 +634,7 @@ module sequencer (
             compare_n = 1'b0;
             rearm_n = 1'b0;
             cal_fail_n = 1'b0;
+            fail_state_n = 4'd0;
             count_start = 1'b0;
             divide_start = 1'b0;
             multiply_start = 1'b0;
@@ -605,6 +647,8 @@ module sequencer (
         if (!rst_n) begin
             state <= R0;
             timer <= '0;
+            elapsed <= '0;
+            fail_state <= '0;
             m <= '0;
             anchor <= '0;
             d0 <= '0;
@@ -647,6 +691,8 @@ module sequencer (
         end else begin
             state <= state_n;
             timer <= timer_n;
+            elapsed <= elapsed_n;
+            fail_state <= fail_state_n;
             m <= m_n;
             anchor <= anchor_n;
             d0 <= d0_n;

@@ -110,7 +110,8 @@ module size_bench;
     logic [5:0] step_size;
     int file, cases, quarters, low, high, waited;
 
-    // a bad snapshot holds the sequencer in R0, so the shared divider is free for the step sizes
+    // bad snapshots hold the sequencer in R0 and then in FAIL, neither of which uses the shared divider,
+    // so it is free for the step sizes
     pll_ctrl dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .ratio_strap(5'd16),
         .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'd0), .pwdata(32'd0),

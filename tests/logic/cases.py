@@ -1,3 +1,4 @@
+import dataclasses
 import logging
 import os
 from pathlib import Path
@@ -19,6 +20,10 @@ TRACK_ENABLE = 0x8
 RESTART = 0x1
 BAND_OVERRIDE = 0x2
 GAIN_LIMITS_RESET = 162 | 231 << 10 | 307 << 20
+R0, R127, DIVIDE, FAILED = 0, 1, 2, 10
+SYNC_CYCLES = 2
+FINDER_BOUND = 16
+ERRATIC = (689, 753, 816, 546, 589, 1004)
 
 PLANTS = Path(os.environ.get("LOGIC_PLANTS", measure.ROOT / "tests" / "cases"))
 RESULTS = os.environ.get("LOGIC_RESULTS", "results.jsonl")
@@ -68,6 +73,7 @@ class Bench:
         self.readouts = [None]
         self.release = None
         self.hooks = []
+        self.rewrites = []
         self.changes = {name: [] for name, _ in measure.FIELDS}
         self.accesses = []
         self.master = None
@@ -111,6 +117,8 @@ class Bench:
                             tdc_en=state["tdc_en"], cnt_en=state["cnt_en"], compare=state["compare"],
                             rearm=state["rearm"])
         readout = self.loop.step(controls)
+        for rewrite in self.rewrites:
+            readout = rewrite(self, readout)
         self.readouts.append(readout)
         self.drive(readout)
 
@@ -307,6 +315,62 @@ async def unreachable_case(dut, corner):
         check.note(f"M={ratio}, code {code:.1f}, cal_fail at cycle {flagged - bench.release}")
     check.figures["flagged"] = flagged is not None and locked is None
     return check
+
+
+async def finder_upset_case(dut):
+    check = Check()
+    bench = Bench(dut, plant("tt"), 16)
+    bench.attach_master()
+
+    # band 127 read through a tdc4 flop that agrees with tdc0's, the positions jumping around the ring
+    def upset(b, readout):
+        if b.states[-1]["band"] != 127:
+            return readout
+        phase, count = measure.upset_words(ERRATIC[b.edge % len(ERRATIC)])
+        return dataclasses.replace(readout, phase=phase, count=count)
+    bench.rewrites.append(upset)
+    await bench.start()
+    await bench.run(1500)
+    entry = bench.first("band", 127)
+    check.require(entry is not None, "band 127 never written")
+    if entry is not None:
+        await finder_fault_checks(bench, check, entry + FINDER_BOUND, R127)
+    return check
+
+
+async def counter_stall_case(dut):
+    check = Check()
+    bench = Bench(dut, plant("tt"), 16)
+    bench.attach_master()
+
+    # the counter held at band 0 in the one state outside its sequence, which maps to itself
+    def stall(b, readout):
+        if b.states[-1]["band"] != 0:
+            return readout
+        return dataclasses.replace(readout, count=measure.LOCKUP_STATE << 1)
+    bench.rewrites.append(stall)
+    await bench.start()
+    await bench.run(1500)
+    await finder_fault_checks(bench, check, bench.release + SYNC_CYCLES + FINDER_BOUND, R0)
+    return check
+
+
+async def finder_fault_checks(bench, check, deadline, state):
+    """cal_fail by the deadline edge, raised in the given state, with the preset held and no lock."""
+    flagged = bench.first("cal_fail")
+    check.require(flagged is not None, "cal_fail never raised")
+    check.require(bench.first("preset", 0) is None, "preset released")
+    check.require(not bench.ever("pump_en"), "pump enabled")
+    check.require(not bench.ever("locked"), "locked asserted")
+    if flagged is None:
+        return
+    cycles = flagged - bench.release
+    check.require(flagged <= deadline, f"cal_fail at cycle {cycles}, {flagged - deadline} cycles past the bound")
+    check.require(all(s["cal_fail"] for s in bench.states[flagged:]), "cal_fail fell")
+    status = await bench.read(STATUS)
+    check.require(status & 0xFFF == state << 8 | FAILED << 4 | 2,
+                  f"STATUS 0x{status:x}, state {FAILED} and cal_fail raised in state {state} expected")
+    check.note(f"cal_fail at cycle {cycles} in state {(status >> 8) & 0xF}, band {bench.now('band')} held")
 
 
 async def clamped_case(dut, end):
@@ -631,6 +695,16 @@ async def registers_case(dut):
     check.require(bench.now("band") == 40, f"band {bench.now('band')} under override 40")
     check.require(await bench.read(BAND) == 40, "BAND does not read the override")
     check.require(await bench.read(OVERRIDE) & 0x37F == 40, "OVERRIDE does not read back")
+
+    # a ratio out of reach after a restart, whose write also clears the override
+    ratio = measure.unreachable_ratio(corner_plant, "fast")
+    await bench.access(RATIO, ratio)
+    await bench.access(CONTROL, TRACK_ENABLE | RESTART)
+    bench.ratio = bench.loop.ratio = ratio
+    check.require(await bench.run(64, lambda b: b.now("cal_fail")), f"no cal_fail after a restart at M={ratio}")
+    status = await bench.read(STATUS)
+    check.require(status & 0xFF == FAILED << 4 | 2 and (status >> 8) & 0xF in (R127, DIVIDE) and status >> 12 == 0,
+                  f"STATUS 0x{status:x} after a restart at M={ratio}, the finder's cal_fail expected")
     check.note(f"{len(bench.accesses)} accesses")
     return check
 
@@ -640,6 +714,8 @@ for corner in measure.CORNERS:
     for ratio in measure.RATIOS:
         CASES[f"ratio_{ratio}_{corner}"] = (ratio_case, (corner, ratio))
     CASES[f"unreachable_{corner}"] = (unreachable_case, (corner,))
+CASES["finder_upset"] = (finder_upset_case, ())
+CASES["counter_stall"] = (counter_stall_case, ())
 CASES["clamped_high"] = (clamped_case, ("high",))
 CASES["clamped_low"] = (clamped_case, ("low",))
 CASES["band_step"] = (band_step_case, ())

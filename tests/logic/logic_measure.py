@@ -13,6 +13,7 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from model.drift import band_step_quarters, step_code  # noqa: E402,F401
+from model.tdc import COUNTER, words  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 RATIOS = (14, 15, 16, 17, 18)
@@ -26,6 +27,9 @@ SETTLE_LIMIT_S = 5e-12
 LOCK_TIME_LIMIT_S = 4e-6
 RESIDUAL_LIMIT_PCT = 0.05
 STEP_CODES = 64
+
+# the counter's one state outside its sequence, which its next-state logic maps to itself
+LOCKUP_STATE = (set(range(128)) - set(COUNTER)).pop()
 
 _spec = importlib.util.spec_from_file_location("tdc_decode", ROOT / "benches" / "tdc.py")
 tdc = importlib.util.module_from_spec(_spec)
@@ -67,6 +71,15 @@ def position(phase, count):
         return tdc.eighths(f"{phase:08b}", f"{count:08b}")
     except tdc.CodeError:
         return None
+
+
+def upset_words(eighths):
+    """Words of a snapshot at this many eighths with the tdc4 flop caught at the level of tdc0's, which the decode
+    must flag bad."""
+    if not isinstance(eighths, int) or not 0 <= eighths < POSITIONS:
+        raise ValueError(f"position {eighths!r} is not a whole number of eighths in 0 to {POSITIONS - 1}")
+    phase, count = words(eighths)
+    return (phase & ~0x10) | (phase & 1) << 4, count
 
 
 def eighths_between(first, second):
@@ -252,6 +265,7 @@ def residual_pct(before_hz, after_hz):
 def case_names():
     names = [f"ratio_{m}_{corner}" for corner in CORNERS for m in RATIOS]
     names += [f"unreachable_{corner}" for corner in CORNERS]
+    names += ["finder_upset", "counter_stall"]
     names += ["clamped_high", "clamped_low", "band_step", "finder_exact"]
     names += [name for name, _ in BEATS]
     names += ["forced_slip"]

@@ -53,6 +53,25 @@ def test_positions_round_trip_and_gated_words_fail():
     assert measure.eighths_between(6, 1010) == 1004
 
 
+def test_upset_words_decode_bad_and_refuse_a_garbled_position():
+    # at 689 eighths tdc0 is in its second half at eighth 5, phase word 0x3c, and the upset clears its tdc4 bit
+    assert measure.upset_words(689) == (0x2C, words(689)[1])
+    assert all(measure.position(*measure.upset_words(k)) is None for k in range(measure.POSITIONS))
+    for garbled in (-1, measure.POSITIONS, 12.5, "689"):
+        with pytest.raises(ValueError):
+            measure.upset_words(garbled)
+
+
+def test_lockup_state_maps_to_itself_and_decodes_bad():
+    state = [(measure.LOCKUP_STATE >> k) & 1 for k in range(7)]
+    assert measure.LOCKUP_STATE == 0b1010101
+    assert [state[5] ^ state[6]] + [1 - bit for bit in state[:6]] == state
+    for position in (0, 5, 511, 1015):
+        phase, _ = words(position)
+        assert measure.position(phase, measure.LOCKUP_STATE << 1) is None
+        assert measure.position(phase, measure.LOCKUP_STATE << 1 | 1) is None
+
+
 def test_divide_matches_the_interpolation_in_w():
     d0, d127, ratio = 640, 260, 16
     w0, w127, wt = 24 / d0, 24 / d127, 1 / ratio
@@ -257,5 +276,5 @@ def test_plant_cases_read_and_name_their_target():
 
 def test_case_names_are_unique_and_complete():
     names = measure.case_names()
-    assert len(names) == len(set(names)) == 15 + 3 + 4 + 3 + 1 + 3 + 3 + 2
+    assert len(names) == len(set(names)) == 15 + 3 + 2 + 4 + 3 + 1 + 3 + 3 + 2
     assert json.dumps(names)

@@ -72,6 +72,15 @@ After the synchronised release of reset, `pll_ctrl` measures the ring's period r
 
 A computed band within three codes outside 0 to 127 is clamped. `cal_fail` is raised for a code further out, for a ring that is not slower at band 127 than at band 0, or when a band step at a window limit would leave 0 to 127.
 
+Each phase that waits on counts ends within a bound counted in reference cycles from its entry. A phase still waiting at its bound raises `cal_fail`, holds the preset and stops in the failed state, as an unreachable ratio does, and STATUS keeps the state in which `cal_fail` was raised until a restart or reset. The normal lengths are those of the logic bench's cases on the fitted plants (model).
+
+| Phase | Bound (cycles) | Normal length (cycles) |
+|---|---|---|
+| R0 and R127, each | 16 | 4, anchored again after a bad snapshot |
+| Coarse FLL, its window-limit band steps and presets included | 1024 | 7 to 105, about 60 a band step |
+| Fine gain | 2048 | 202 to 264, and 1164 at the largest TEST_CHARGE |
+| Fine FLL, from the fine gain or a loss of lock, its window-limit band steps included | 2048 | 109 to 687 |
+
 The register block is an APB3 slave with no wait states. Addresses are byte addresses of 32-bit registers.
 
 | Address | Register | Access | Fields (reset value) |
@@ -79,7 +88,7 @@ The register block is an APB3 slave with no wait states. Addresses are byte addr
 | 0x00 | CONTROL | RW | [0] restart, self-clearing; [1] band_override (0); [2] gain_override (0); [3] track_enable (1) |
 | 0x04 | RATIO | RW | [4:0] ratio M (the `ratio_strap` pins until written) |
 | 0x08 | OVERRIDE | RW | [6:0] band used with band_override (0); [9:8] gain code used with gain_override (0) |
-| 0x0C | STATUS | RO | [0] locked; [1] cal_fail; [2] tracking; [7:4] sequencer state |
+| 0x0C | STATUS | RO | [0] locked; [1] cal_fail; [2] tracking; [7:4] sequencer state; [11:8] state in which `cal_fail` was raised (0) |
 | 0x10 | KVCO | RO | [15:0] chord near 30% of supply; [31:16] chord near 70%, each in eighths of a 32-period count per test charge |
 | 0x14 | BAND | RO | [6:0] band in use |
 | 0x18 | GAIN | RO | [1:0] pump gain code in use |
@@ -95,7 +104,7 @@ The gain-code thresholds were set by `model.fit.spanning_limits` over the plants
 
 The ring is four pseudo-differential stages with cross-coupled keepers. Each stage inverter is two stacked 58-fin devices a side, for twice the gate length, and the ring is starved lightly by a fixed 130-fin footer beside the fine tune, three stacked pairs of slvt, lvt and sram threshold whose gains peak at staggered points of the window.
 
-Every node carries a 7-bit band of switched capacitors. A unit is an ideal capacitor from the ring node to a switch node, which an NMOS of one fin a code grounds when the unit is on. When the unit is off, a diode-connected PMOS lifts the switch node to within a threshold of vdd and a hold resistor (2 MΩ at bit 0, falling as the unit grows) takes it to vdd and leaves it floating at the ring's frequency, so only the capacitor in series with the switch node's own diffusion and wire load stays on the ring. An inverter a bit drives the diodes and resistors from the band line, so an on unit draws no current. Each capacitor is sized so that on less off is 0.46 fF a code, which keeps the carries at the mean step (0.624 fF at bit 0, 32 fF at bit 6), and each scales with `cscale`. The kit's MOS capacitor would have taken the capacitor's place, but with its own diffusion on the switch node it switched only 1.72 to 1.75 to 1 on the ring, and the range needs about 3.4 to 1 (`doc/failures/ring-mos-band-unit.md`). The ideal capacitor behind the switch is the one that the specification allows.
+Every node carries a 7-bit band of switched capacitors. A unit is an ideal capacitor from the ring node to a switch node, which an NMOS of one fin a code grounds when the unit is on. When the unit is off, a diode-connected PMOS lifts the switch node to within a threshold of vdd and a hold resistor (2 MΩ at bit 0, falling as the unit grows) takes it to vdd and leaves it floating at the ring's frequency, so only the capacitor in series with the switch node's own diffusion and wire load stays on the ring. An inverter a bit drives the diodes and resistors from the band line, so an on unit draws no current. Each capacitor is sized so that on less off is 0.46 fF a code, which keeps the carries at the mean step (0.624 fF at bit 0, 32 fF at bit 6), and each scales with `cscale`. The specification names a switched MOS-capacitor band, and the kit's MOS capacitor was tried first in the capacitor's place. With its own diffusion on the switch node it switched only 1.72 to 1 (2-fin lvt unit) and 1.75 to 1 (6-fin slvt unit) on the ring at tt (ring runs at codes 0 and 127, schematic), while the range needs about 3.3 to 1 of frequency between codes 0 and 127, which a unit that switches less than that cannot give at any size (failure note "Switched MOS-capacitor band units could not reach the range with junction areas"). The band therefore differs from the named block, and the difference stands in `signoff/pending` as `mos-capacitor-band`.
 
 A unit that turns off settles in about 1.3 ns: at tt a step from code 63 to 64 left the period within 0.1% of its final value after 1.3 ns, with 16.4 ps of phase gained over the transient (transient run, schematic). The ring bench therefore waits 2 ns before a run's first point and 1 ns after a change of code that turns a unit off (0.2 ns otherwise).
 
