@@ -140,10 +140,11 @@ Nsync_again_master_data_p sync_again_master_up sync_fall_slave vdd vdd pmos_rvt 
 Nsync_again_master_clock_p sync_again_master fall sync_again_master_up vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nsync_again_master_clock_n sync_again_master fall_b sync_again_master_down vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nsync_again_master_data_n sync_again_master_down sync_fall_slave vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Nsync_again_slave_data_p sync_again_slave_up sync_again_master vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Nsync_again_slave_clock_p sync_again_slave fall_b sync_again_slave_up vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Nsync_again_slave_clock_n sync_again_slave fall sync_again_slave_down vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Nsync_again_slave_data_n sync_again_slave_down sync_again_master vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+* 2 fins in the slave: a sharp edge into the pulse generator
+Nsync_again_slave_data_p sync_again_slave_up sync_again_master vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nsync_again_slave_clock_p sync_again_slave fall_b sync_again_slave_up vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nsync_again_slave_clock_n sync_again_slave fall sync_again_slave_down vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nsync_again_slave_data_n sync_again_slave_down sync_again_master vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nsync_again_out_p seen_twice sync_again_slave vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nsync_again_out_n seen_twice sync_again_slave vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nsync_again_keep_data_p sync_again_keep_up seen_twice vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
@@ -175,21 +176,27 @@ Nlevel_keep_data_n level_keep_down tdc0_high vss vss nmos_rvt l=20n nfin=1 asej=
 Nlevel_clear level_slave cnt_en vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * snapshot pulse
-* three gate delays: the pulse must end before the next tdc0 rise at 6.3 GHz and ss
+* three gate delays, the middle one stacked: the pulse must close before the state moves after the next tdc0 rise
+* at 9.5 GHz and ff, and stay open long enough at 5.75 GHz and ss for a 2-fin stage to write its latch
 Npulse_delay1_p pulse_delay1 sync_again_slave vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Npulse_delay1_n pulse_delay1 sync_again_slave vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Npulse_delay2_p pulse_delay2 pulse_delay1 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Npulse_delay2_n pulse_delay2 pulse_delay1 vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Npulse_delay2_p pulse_delay2 pulse_delay1 pulse_delay2_up vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Npulse_delay2_upper_p pulse_delay2_up pulse_delay1 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Npulse_delay2_n pulse_delay2 pulse_delay1 pulse_delay2_down vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Npulse_delay2_lower_n pulse_delay2_down pulse_delay1 vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Npulse_delay3_p pulse_delay3 pulse_delay2 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Npulse_delay3_n pulse_delay3 pulse_delay2 vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-* 8 fins: the gate drives eight latches directly and must reach the rail within three gate delays
-Npulse_gate_sync_again_slave_p pulse_gate_stack sync_again_slave vdd vdd pmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
-Npulse_gate_pulse_delay3_p pulse pulse_delay3 pulse_gate_stack vdd pmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
-Npulse_gate_sync_again_slave_n pulse sync_again_slave vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Npulse_gate_pulse_delay3_n pulse pulse_delay3 vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-* 4 fins: 24 fins of clocked gates in the latches
-Npulse_b_driver_p pulse_b pulse vdd vdd pmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Npulse_b_driver_n pulse_b pulse vss vss nmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+* the nor drives only the buffers, so the pulse reaches the rail. driving the eight latches itself, it peaked at
+* 0.53 to 0.63 V under mismatch and left some latches unwritten
+Npulse_gate_sync_again_slave_p pulse_gate_stack sync_again_slave vdd vdd pmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Npulse_gate_pulse_delay3_p pulse_early pulse_delay3 pulse_gate_stack vdd pmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Npulse_gate_sync_again_slave_n pulse_early sync_again_slave vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Npulse_gate_pulse_delay3_n pulse_early pulse_delay3 vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+* 4 fins each: 24 fins of clocked gates in the latches on pulse_b and on pulse
+Npulse_b_driver_p pulse_b pulse_early vdd vdd pmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Npulse_b_driver_n pulse_b pulse_early vss vss nmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Npulse_driver_p pulse pulse_b vdd vdd pmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Npulse_driver_n pulse pulse_b vss vss nmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
 
 * snapshot latches
 * the logic takes h = 2 x table(count7..1) + count0 half cycles and moves h by one toward phase0 where the two disagree beside a tdc0 edge
@@ -360,7 +367,10 @@ Cw_level_keep_down level_keep_down vss {cwire}
 Cw_tdc0_high tdc0_high vss {cwire}
 Cw_pulse_delay1 pulse_delay1 vss {cwire}
 Cw_pulse_delay2 pulse_delay2 vss {cwire}
+Cw_pulse_delay2_up pulse_delay2_up vss {cwire}
+Cw_pulse_delay2_down pulse_delay2_down vss {cwire}
 Cw_pulse_delay3 pulse_delay3 vss {cwire}
+Cw_pulse_early pulse_early vss {cwire}
 Cw_pulse pulse vss {cwire}
 Cw_pulse_gate_stack pulse_gate_stack vss {cwire}
 Cw_pulse_b pulse_b vss {cwire}
