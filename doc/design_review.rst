@@ -281,3 +281,36 @@ Review of the plan revised after the calibrated loop
      - breaks finder_cycles and finder_band
      - The finder's and the FLL's writes stay on the rising edge, and only writes in lock use the falling edge.
      - Open, with the band drivers (``signoff/pending``, drift-step-bench).
+
+Review of the junction-area ring
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - Two of the finder's five mismatch seeds at tt hold band 127 to the end of the run, their positions never agreeing, and raise no ``cal_fail``.
+     - breaks finder_mismatch
+     - The counter's snapshot pulse came from a NOR gate that drove the eight latches itself and peaked at 0.52 to 0.63 V under mismatch, so some latches were never written. The NOR gate now drives a buffer pair, and the pulse reaches the rail (failure note "Counter snapshot pulse too weak to write its latches under mismatch").
+     - ``finder_mismatch`` over seeds 0 to 4 in the clean-clone CI run of this build (schematic), and ``tdc`` at every corner.
+   * - 45
+     - A measuring state of ``pll_ctrl`` that never gets an agreeing reading waits for ever, so a faulty die holds its preset and never reports.
+     - die fails silently
+     - Every phase that waits on counts ends within a stated number of reference cycles (16 for each finder count, 1024 for the coarse FLL, 2048 for the fine gain and the fine FLL) and then raises ``cal_fail``, holds the preset and stops. STATUS records the state that failed.
+     - Logic bench cases ``finder_upset`` (a band-127 record that never agrees, ``cal_fail`` 16 cycles into R127) and ``counter_stall`` (a stuck count at band 0, ``cal_fail`` from R0's bound), in the clean-clone CI run of this build.
+   * - 46
+     - The band is built as ideal capacitors behind NMOS switches, while the specification names a switched MOS-capacitor band, and the difference is not listed.
+     - part differs from the specification
+     - Listed under ``mos-capacitor-band`` in ``signoff/pending`` with the measured on-to-off ratios of the MOS units tried (1.72 and 1.75 to 1) against the about 3.3 to 1 of frequency that the range needs, and said in the README's oscillator section.
+     - ``signoff/pending`` and the README. No MOS-capacitor band was built again, since none of the units tried reaches the range.
+   * - 47
+     - The CI times of 88 and 106 minutes came from runs beside other simulations, so the ``ci-time`` and ``finder-cpu`` figures were those of a busy machine.
+     - CI time misread
+     - The clean-clone CI run is made with no helper or other simulation on the machine, and its times replace the former ones.
+     - The README's run-time table and ``signoff/pending`` (``ci-time``, ``finder-cpu``), from the clean-clone CI run of this build on an otherwise idle machine.
