@@ -187,7 +187,7 @@ The fit's ring is the one with junction areas, so the fine gain at mid-rail is a
 
 ## TDC and counter
 
-The counter is a 7-bit maximal-length register of TSPC flops (`tspc_counter_flop`, written once and instanced seven times) on the gated rising edge of `tdc0`, so every dynamic node is refreshed within one ring cycle while it counts, and it runs 127 states, more than the 115 ring cycles of three reference periods of the fastest ring (code 0 at ff). The synchronisers that time the snapshot and the snapshot latches that drive `count7..count0` stay static. `cnt_en` low stops the clock and clears every flop. The counter holds 294 transistors against 311 for the static register it replaced, so the whole core fell only from 732 to 715 devices. The decode in `pll_ctrl` and in the model did not change. With junction areas the one-fin stages of the counter's synchronisers, snapshot latches and pulse driver were too slow: the rising synchroniser decided 18 ps ahead of the phase flops at ss, and the level reached the level latch too late at 5.75 GHz. Those stages now have two to four fins, and every arrival decodes at tt, ss and ff and at both crossings (`tdc` bench, schematic).
+The counter is a 7-bit maximal-length register of TSPC flops (`tspc_counter_flop`, written once and instanced seven times) on the gated rising edge of `tdc0`, so every dynamic node is refreshed within one ring cycle while it counts, and it runs 127 states, more than the 115 ring cycles of three reference periods of the fastest ring (code 0 at ff). The synchronisers that time the snapshot and the snapshot latches that drive `count7..count0` stay static. `cnt_en` low stops the clock and clears every flop. The counter holds 294 transistors against 311 for the static register it replaced, so the whole core fell only from 732 to 715 devices. The decode in `pll_ctrl` and in the model did not change. With junction areas the one-fin stages of the counter's synchronisers, snapshot latches and pulse driver were too slow: the rising synchroniser decided 18 ps ahead of the phase flops at ss, and the level reached the level latch too late at 5.75 GHz. Those stages now have two to four fins, and every arrival decodes at tt, ss and ff and at both crossings (`tdc` bench, schematic). Under mismatch the snapshot pulse, which an 8-fin NOR gate drove straight into the eight latches, peaked at only 0.52 to 0.63 V and left some latches unwritten, which stalled two seeds of the finder's mismatch bench (failure note "Counter snapshot pulse too weak to write its latches under mismatch"). The NOR gate now drives a pair of 4-fin inverters, the middle inverter of its delay chain is stacked to widen the pulse by about one gate delay, and the second synchroniser's slave has 2 fins. The pulse then reaches the rail, is 22 to 45 ps wide from ff at 9.5 GHz to ss at 5.75 GHz, and closes 7 to 15 ps before the state moves (scratch runs of the tdc deck with and without 15 mV seeds, schematic).
 
 The `tdc` bench drives the eight phases from kit inverters at the slowest and the fastest ring that the finder meets at the corner's process (1.15 GHz, and 7.0, 5.75 and 9.5 GHz at tt, ss and ff, the ring bench's ends with about 3% added) and checks the count and phase code at each reference arrival, after two arrivals with the enables low. Each deck sweeps three arrivals 15 ps apart across a rising and a falling edge of `tdc0` in turn, and adds one arrival at the middle of each eighth of the ring cycle that the sweeps leave, so that every eighth holds an arrival (8 to 12 arrivals a deck). The slowest ring's arrivals are at least 2.1 ns apart, and the settling of an arrival is the last time any phase or count output comes within 10% of supply of the rail that it holds at the next arrival, so a settling past the 2000 ps of `tdc_settle` is printed over the limit. The faster ring's arrivals are four cycles apart, and an output that still moves when the words are read, 50 ps before the next arrival, fails the run. Figures from the clean-clone CI run (schematic). The slowest ring holds the counter's outputs longest, so the settling comes within 67 ps of the row's 2000 ps at ss.
 
