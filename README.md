@@ -19,7 +19,7 @@ ref_in ─► refbuf ─► pulsegen ──track──► sampler ◄── tap_
 
 ## Results
 
-Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows, from the clean-clone CI run of this build, the ring's with junction areas. That run ended SIGNOFF FAIL: the `finder_mismatch` bench gave no figure, because two of its five seeds wrote no band, and the planted fault `lock_first_check` could not be judged. Both now stand in `signoff/pending`, with the rows below that miss. The run that gave each figure is named in its row and in the section below. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
+Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows, from the clean-clone CI run of this build, the ring's with junction areas, which ended SIGNOFF OPEN with 24 of 33 specification items met. The planted fault `lock_first_check` could not be judged, because `logic_bench` already fails without it, and it stands in `signoff/pending` with the rows below that miss. The run that gave each figure is named in its row and in the section below. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -29,9 +29,9 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Local Kvco, greatest over least (project row) | at most 1.4 | 1.311 | 1.355 | 1.557 | `ring`, schematic |
 | Finder band error, worst ratio (%) | within ±1.5 | +0.47 (M=16) | +1.22 (M=14) | -0.92 (M=14) | `finder`, schematic |
 | Reference cycles from reset to the band write | at most 12 | 12 | 12 | 12 | `finder`, schematic |
-| Finder band error over mismatch seeds (%) | within ±1.5 at tt | no figure: seeds 1 and 3 wrote no band (+0.576 worst of seeds 0, 2, 4) |  |  | `finder_mismatch`, schematic |
+| Finder band error over mismatch seeds (%) | within ±1.5 at tt | +0.576 (seed 2, M = 16) |  |  | `finder_mismatch`, schematic |
 | TDC arrivals with a count or phase error (project row) | 0 | 0 | 0 | 0 | `tdc`, schematic |
-| TDC outputs settled after the reference edge (ps, project row) | at most 2000 | 1869 | 1933 | 1836 | `tdc`, schematic |
+| TDC outputs settled after the reference edge (ps, project row) | at most 2000 | 1865 | 1925 | 1833 | `tdc`, schematic |
 | Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 21.8 |  |  | `comparator_mismatch`, schematic |
 | Drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.155 | 0, 0.117 | 2, 0.154 | `model`, model |
 | Phase error at the end of the settling run (ps) | at most 5 | 1.956 | 0.600 | 2.252 | `loop` settling run, schematic |
@@ -46,7 +46,7 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Greatest peaking (dB) | at most 2 | 1.58 | 1.37 | 1.64 | `model`, model |
 | Lock from reset within 5 ps, worst ratio (us) | at most 4 | 2.37 | 2.32 | 4.12 | `model`, model with `pll_ctrl` in Icarus |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | at most 4 at ss | not built | | | `signoff/pending` |
-| Logic bench failures | 0 | 5 of 34 cases |  |  | `logic` |
+| Logic bench failures | 0 | 5 of 36 cases |  |  | `logic` |
 | Unreachable ratios flagged | at least 1 | 3 |  |  | `logic` |
 | Unknown outputs after reset | 0 | 0 |  |  | `logic` |
 | Routing, setup and hold of the logic's flow | 0, 0 ns, 0 ns | not built | | | `signoff/pending` |
@@ -125,7 +125,7 @@ Figures from `signoff sim signoff/pll.toml ring --corner C` at ss and ff and at 
 | Ratio of greatest to least local Kvco | 1.311 | 1.389 | 1.562 | 1.424 | 1.320 | at most 1.4 (project row `kvco_window`) |
 | Band and fine control of 4 GHz (V) | 35, 0.313 | 7, 0.303 | 89, 0.384 | 16, 0.377 | 46, 0.327 | |
 | Ring, taps and output buffer power at 4 GHz (mW) | 0.752, 0.058, 0.273 | 0.474, 0.051, 0.242 | 1.198, 0.068, 0.307 | 0.509, 0.048, 0.238 | 0.757, 0.058, 0.253 | |
-| CPU time (min) | 22.9 | 37.2 | 28.1 | 43.0 | 38.9 | |
+| CPU time (min) | 13.8 | 37.2 | 28.1 | 43.0 | 38.9 | |
 
 The ss, ff and crossing runs waited 1 ns after every change of code. The local Kvco falls in the top eighth of the window at every corner, where the tail is pulled near ground and the ring's stacked pull-down limits its current, and the cold ff corner spreads the flavours' peaks further apart. At ff the ratio is 1.562 against the project row's 1.4, and thirteen changes of the tune did not bring it under (`doc/failures/ring-kvco-window-ff.md`, `signoff/pending`). The period bows by up to 1.2% from the straight line in the code, against the 0.4% that the finder budget gives the shape of W(code). The tuning curve at tt is in `doc/plots/ring_tuning_tt.png`.
 
@@ -163,18 +163,19 @@ The model in `model/` steps the loop one reference period at a time: the filter 
 | Greatest closed-loop bandwidth (MHz) | 13.92 | 18.02 | 15.39 | at most 20 |
 | Greatest peaking (dB) | 1.58 | 1.37 | 1.64 | at most 2 |
 | Lock from reset to within 5 ps, worst ratio (us) | 2.37 | 2.32 | 4.12 | at most 4 |
-| CPU time (min) | 8.8 | 8.7 | 11.9 |  |
+| CPU time (min) | 6.2 | 5.4 | 7.8 |  |
 
 The fit's ring is the one with junction areas, so the fine gain at mid-rail is about twice the former 257 to 340 MHz/V, and the logic's reset thresholds pick code 0 at tt and ff and code 1 at ss, which keeps the gain product within 0.76 to 1.21 of the design centre at tt.
 
 ## Logic
 
-`pll_ctrl` maps to 6668 generic cells with no latch in Yosys (`make synth`). The `logic` bench runs it in Icarus through cocotb with the loop model in the loop, at each corner's plant from `tests/cases/`, and the reset test. Figures from the clean-clone CI run.
+`pll_ctrl` maps to 7248 generic cells with no latch in Yosys (`make synth`). The `logic` bench runs it in Icarus through cocotb with the loop model in the loop, at each corner's plant from `tests/cases/`, and the reset test. Figures from the clean-clone CI run.
 
 | Cases | Result |
 |---|---|
 | Every ratio 14 to 18 at tt, ss and ff from reset (15 cases) | band within 1.5% of target (+0.01 to +0.57%), written at cycle 12; within 5 ps of the locked phase in 1.5 to 2.3 us; `locked` asserted at 10.5 to 11.3 us |
 | A ratio out of reach at each corner (M = 29, 21 and 13) | `cal_fail` raised by cycle 15, never locked (`unreachable_flagged = 3`) |
+| A band-127 record whose snapshots never agree, and a count stuck at band 0 (`finder_upset`, `counter_stall`) | `cal_fail` raised 16 cycles into R127 and at R0's bound, preset held, never locked |
 | A code just past either end | clamped with no flag |
 | A finder 1.4% slow with a 2% fine span | band stepped at the window limit, then locked |
 | A finder landing within 0.05% | both chords measured and the gain code they imply chosen |
@@ -182,20 +183,20 @@ The fit's ring is the one with junction areas, so the fine gain at mid-rail is a
 | A slip of one and then three ring cycles in lock | loss of lock reported, LOSS_COUNT 1, relocked |
 | A temperature ramp through two band steps each way at tt, ss and ff, the 63 to 64 carry among them, with the ring at its local Kvco limit | no slip, lock kept, residual frequency jump within 0.033% |
 | Reset in the middle of the fine FLL; APB reads and writes through cocotbext-apb | pass |
-| All 34 cases | `failures = 0` |
+| All 36 cases | `failures = 5`: the three `drift_ramp_down` cases, `ratio_18_ff` and `clamped_high` (`signoff/pending`) |
 | Reset test: resets of 1, 2, 5 and 17 cycles and asynchronous resets mid-sequence, 1877 samples | `unknown_outputs = 0` |
 
 ## TDC and counter
 
 The counter is a 7-bit maximal-length register of TSPC flops (`tspc_counter_flop`, written once and instanced seven times) on the gated rising edge of `tdc0`, so every dynamic node is refreshed within one ring cycle while it counts, and it runs 127 states, more than the 115 ring cycles of three reference periods of the fastest ring (code 0 at ff). The synchronisers that time the snapshot and the snapshot latches that drive `count7..count0` stay static. `cnt_en` low stops the clock and clears every flop. The counter holds 294 transistors against 311 for the static register it replaced, so the whole core fell only from 732 to 715 devices. The decode in `pll_ctrl` and in the model did not change. With junction areas the one-fin stages of the counter's synchronisers, snapshot latches and pulse driver were too slow: the rising synchroniser decided 18 ps ahead of the phase flops at ss, and the level reached the level latch too late at 5.75 GHz. Those stages now have two to four fins, and every arrival decodes at tt, ss and ff and at both crossings (`tdc` bench, schematic). Under mismatch the snapshot pulse, which an 8-fin NOR gate drove straight into the eight latches, peaked at only 0.52 to 0.63 V and left some latches unwritten, which stalled two seeds of the finder's mismatch bench (failure note "Counter snapshot pulse too weak to write its latches under mismatch"). The NOR gate now drives a pair of 4-fin inverters, the middle inverter of its delay chain is stacked to widen the pulse by about one gate delay, and the second synchroniser's slave has 2 fins. The pulse then reaches the rail, is 22 to 45 ps wide from ff at 9.5 GHz to ss at 5.75 GHz, and closes 7 to 15 ps before the state moves (scratch runs of the tdc deck with and without 15 mV seeds, schematic).
 
-The `tdc` bench drives the eight phases from kit inverters at the slowest and the fastest ring that the finder meets at the corner's process (1.15 GHz, and 7.0, 5.75 and 9.5 GHz at tt, ss and ff, the ring bench's ends with about 3% added) and checks the count and phase code at each reference arrival, after two arrivals with the enables low. Each deck sweeps three arrivals 15 ps apart across a rising and a falling edge of `tdc0` in turn, and adds one arrival at the middle of each eighth of the ring cycle that the sweeps leave, so that every eighth holds an arrival (8 to 12 arrivals a deck). The slowest ring's arrivals are at least 2.1 ns apart, and the settling of an arrival is the last time any phase or count output comes within 10% of supply of the rail that it holds at the next arrival, so a settling past the 2000 ps of `tdc_settle` is printed over the limit. The faster ring's arrivals are four cycles apart, and an output that still moves when the words are read, 50 ps before the next arrival, fails the run. Figures from the clean-clone CI run (schematic). The slowest ring holds the counter's outputs longest, so the settling comes within 67 ps of the row's 2000 ps at ss.
+The `tdc` bench drives the eight phases from kit inverters at the slowest and the fastest ring that the finder meets at the corner's process (1.15 GHz, and 7.0, 5.75 and 9.5 GHz at tt, ss and ff, the ring bench's ends with about 3% added) and checks the count and phase code at each reference arrival, after two arrivals with the enables low. Each deck sweeps three arrivals 15 ps apart across a rising and a falling edge of `tdc0` in turn, and adds one arrival at the middle of each eighth of the ring cycle that the sweeps leave, so that every eighth holds an arrival (8 to 12 arrivals a deck). The slowest ring's arrivals are at least 2.1 ns apart, and the settling of an arrival is the last time any phase or count output comes within 10% of supply of the rail that it holds at the next arrival, so a settling past the 2000 ps of `tdc_settle` is printed over the limit. The faster ring's arrivals are four cycles apart, and an output that still moves when the words are read, 50 ps before the next arrival, fails the run. Figures from the clean-clone CI run (schematic). The slowest ring holds the counter's outputs longest, so the settling comes within 75 ps of the row's 2000 ps at ss.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Arrivals with a count or phase error | 0 of 20 | 0 of 22 | 0 of 20 | 0 (project row `tdc_code_errors`) |
-| Outputs settled after the reference edge, slow and fast ring (ps) | 1869 | 1933 | 1836 | 2000 (project row `tdc_settle`) |
-| CPU time of the bench (min) | 11.2 | 10.4 | 9.3 | |
+| Outputs settled after the reference edge, slow and fast ring (ps) | 1865 | 1925 | 1833 | 2000 (project row `tdc_settle`) |
+| CPU time of the bench (min) | 5.3 | 6.2 | 5.3 | |
 
 `make bench-tdc` runs a fuller schedule of sixteen coarse arrivals and nine-point sweeps in 5 ps steps, whose middle rising arrival is on the edge on which the count wraps, at every corner and at both crossings. It has not run with the present schedule or with junction areas. Before both, with 34 arrivals a deck four ring cycles apart and the settling read as the last mid-rail crossing up to 50 ps before the next arrival, it gave the figures below (schematic).
 
@@ -218,19 +219,19 @@ Figures from the clean-clone CI run of this build (schematic).
 |---|---|---|---|---|---|---|
 | Band error at tt (%) | +0.216 | +0.426 | +0.466 | +0.123 | +0.430 | within ±1.5 |
 | Band written at tt | 48 | 41 | 35 | 30 | 25 | |
-| CPU a run at tt (min) | 15.3 | 15.7 | 15.9 | 18.5 | 15.3 | 10 (plan) |
+| CPU a run at tt (min) | 10.2 | 9.7 | 10.6 | 10.4 | 9.3 | 10 (plan) |
 | Band error at ss (%) | +1.220 | +1.098 | +0.191 | -0.407 | -0.118 | within ±1.5 |
 | Band written at ss | 14 | 10 | 7 | 4 | 1 | |
-| CPU a run at ss (min) | 13.1 | 12.9 | 11.5 | 12.3 | 12.7 | 10 (plan) |
+| CPU a run at ss (min) | 8.2 | 8.3 | 6.6 | 7.2 | 7.0 | 10 (plan) |
 | Band error at ff (%) | -0.924 | -0.488 | -0.239 | -0.555 | -0.015 | within ±1.5 |
 | Band written at ff | 113 | 100 | 89 | 80 | 71 | |
-| CPU a run at ff (min) | 23.6 | 22.2 | 20.6 | 20.4 | 20.6 | 10 (plan) |
+| CPU a run at ff (min) | 14.3 | 12.2 | 11.8 | 14.1 | 13.5 | 10 (plan) |
 
 Every band was written on the 12th reference edge after reset release. Band 0 ran at 6.5034, 4.5929 and 8.8924 GHz at tt, ss and ff, so the step was 1.5378, 2.1779 and 1.1263 ps. The largest band errors, at ss, follow the bow of the ring's period against code (1.2% at ss in the ring bench), against the 0.4% that the finder budget gives the shape of W(code).
 
 `vctrl` moves at most 1.5 mV over the read window. The ff runs used to stop with "timestep too small" at their start: the reference input, driven from 50 ohm into a few fF, rang under the trapezoidal rule after a start from `uic`, and ngspice forces `trtol` to 1 when XSPICE devices are present. A start from a held operating point and `xmu` at 0.49 mend it, and the same ringing stops any run whose maximum step is much above 2 ps (failure note "Finder decks with a larger step stopped at their start").
 
-A run is over the plan's 10 CPU minutes at every corner. At tt and ratio 14 and the former 2.22 ps step it took 766 s: power-up 86, lead to reset release 9, reset synchroniser 156, band-0 count 151, settling at band 127 41, band-127 count 146, divide 120 and read window 56. At ff and 1.058 ps the run itself took 1403 s, of which 328 s at band 0, 321 at band 127, 235 in the divide and 105 in the read window. Device evaluation takes about 90% of it at 3.6 to 3.9 Newton iterations a step, every step is the maximum step, and a run keeps one maximum step to its end, so the band-127 count, the divide and the read window pay for band 0's step (failure note "Finder runs over the 10-minute CPU aim", `signoff/pending`).
+On an otherwise idle machine a run takes 6.6 to 8.3 CPU minutes at ss, 9.3 to 10.6 at tt and 11.8 to 14.3 at ff, so the ff runs and three tt runs are over the plan's 10 CPU minutes. At tt and ratio 14 and the former 2.22 ps step it took 766 s: power-up 86, lead to reset release 9, reset synchroniser 156, band-0 count 151, settling at band 127 41, band-127 count 146, divide 120 and read window 56. At ff and 1.058 ps the run itself took 1403 s, of which 328 s at band 0, 321 at band 127, 235 in the divide and 105 in the read window. Device evaluation takes about 90% of it at 3.6 to 3.9 Newton iterations a step, every step is the maximum step, and a run keeps one maximum step to its end, so the band-127 count, the divide and the read window pay for band 0's step (failure note "Finder runs over the 10-minute CPU aim", `signoff/pending`).
 
 ## Drift step
 
@@ -317,7 +318,7 @@ At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and th
 
 ## Mismatch
 
-Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. A subcircuit placed more than once is written again for each placement with draws of its own, so the counter's seven flops carry seven independent offsets. The comparator's and the charge bench's cells place no subcircuit twice, so their draws are as before. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench (`make bench-mismatch`, schematic) and the `finder_mismatch` sign-off bench give every device the whole 15 mV whatever its size, which overstates the offset of wide devices. The finder's bench runs seeds 0 to 4 at ratios 14 to 18 in turn, three seeds at once, each a whole finder run at 100 steps a cycle of its own band-0 ring. On the ring with junction areas, in the clean-clone CI run (schematic), seeds 0, 2 and 4 read band errors of +0.103, +0.576 and +0.200% at ratios 14, 16 and 18, every band written on the 12th edge, in 15.0 to 18.0 CPU minutes a seed. Seeds 1 and 3 (ratios 15 and 17) held band 127 to the end of their runs with the preset never released and no `cal_fail`, so the bench gave no figure and its row fails (`signoff/pending`). Before junction areas, seeds 0 to 4 read −0.715, +0.439, +0.159, +0.326 and +0.387%.
+Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. A subcircuit placed more than once is written again for each placement with draws of its own, so the counter's seven flops carry seven independent offsets. The comparator's and the charge bench's cells place no subcircuit twice, so their draws are as before. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench (`make bench-mismatch`, schematic) and the `finder_mismatch` sign-off bench give every device the whole 15 mV whatever its size, which overstates the offset of wide devices. The finder's bench runs seeds 0 to 4 at ratios 14 to 18 in turn, three seeds at once, each a whole finder run at 100 steps a cycle of its own band-0 ring. On the ring with junction areas and the buffered snapshot pulse, in the clean-clone CI run (schematic), seeds 0 to 4 read band errors of +0.103, +0.371, +0.576, +0.117 and +0.200%, every band written on the 12th edge, in 8.4 to 11.8 CPU minutes a seed. With the former pulse, seeds 1 and 3 held band 127 to the end of their runs, because the pulse peaked at 0.52 to 0.63 V and left some snapshot latches unwritten (failure note "Counter snapshot pulse too weak to write its latches under mismatch"). Before junction areas, seeds 0 to 4 read −0.715, +0.439, +0.159, +0.326 and +0.387%.
 
 The comparator bench finds each threshold on a ramp of 4 mV a clock decision about its centre, the ideal tap for the nominal run and the nominal run's threshold for each seed, so a move is resolved to about 4 mV. The comparator's input lags the ramp's source by about 25 mV, so the source runs from 45 mV below the centre to 70 mV above it, and the input reaches at least 44 mV either side. A threshold within 8 mV of the start of a ramp, or one that the input never reaches, fails the bench. The seeds run two at a time after the nominal run. Over seeds 0 to 7 the largest move is 25.8 mV (seed 4, 75%) against 23.9 mV on the former ramps of 70 mV either side of each tap at the source, a difference within the ramp's resolution (`signoff sim signoff/pll.toml comparator_mismatch --corner tt`, schematic), and seeds 8 to 15 give 26.0 mV (seed 13, 75%) against 24.0 mV (`benches/block.py` run of the bench, schematic).
 
@@ -328,7 +329,7 @@ The comparator bench finds each threshold on a ramp of 4 mV a clock decision abo
 | Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
 | | Pump alone linear to (fC) | 0.63 | 1.4 | no |
 | | Zero offset (ps) | +5.30 with junction areas (+4.81 before) | inside the linear range, 5.15 ps with junction areas | no, 3% past it |
-| Frequency finder, seeds 0 to 4 at M = 14 to 18 | Band error (%) | +0.576 (seed 2, M = 16); seeds 1 and 3 wrote no band | within ±1.5 (`finder_mismatch`) | no |
+| Frequency finder, seeds 0 to 4 at M = 14 to 18 | Band error (%) | +0.576 (seed 2, M = 16) | within ±1.5 (`finder_mismatch`) | yes |
 
 The comparator's input pairs now have 16 fins, the latch pairs on their drains 8 and the rail-side latch pairs 4, since the input and drain-side pairs move the threshold by 0.8 to 1.0 times their own offset and the rail-side pair by a quarter to a third. Inputs of 32 fins moved the nominal thresholds by 22 to 40 mV through their kick onto the ladder, and were dropped. The resize raises the comparator's kick 15 to 30 times, to under 0.04 fC, and its threshold runs now need a 1 ps step at ff. Nominal threshold errors stay within 2.2 mV at tt, ss and ff (comparator block bench, schematic). The pump's three 8-fin lvt mirrors sit in moderate inversion, and degenerating them by about 150 mV is proposed, not made (`signoff/pending`).
 
@@ -349,7 +350,7 @@ Twice the wire load keeps every ring row as it was, but leaves only 11 MHz above
 
 ## Planted faults
 
-Each fault is a patch that the sign-off command applies to a copy, and each must make its row fail at every corner it names. In the clean-clone CI run of this build the faults took 612 s after the benches. `filter_c2` and `counter_state_wire` were caught. `lock_first_check` could not be judged, because `logic_bench` already fails five cases without it (`signoff/pending`). The figures below are from the clean-clone CI run of the build before junction areas (schematic; `peaking` from the model).
+Each fault is a patch that the sign-off command applies to a copy, and each must make its row fail at every corner it names. In the clean-clone CI run of this build the faults took 294 s after the benches. `filter_c2` was caught with 7.21 to 10.03 dB of peaking and `counter_state_wire` with 19 to 20 arrivals wrong at tt, ss and ff. `lock_first_check` could not be judged, because `logic_bench` already fails five cases without it (`signoff/pending`). The figures below are from the clean-clone CI run of the build before junction areas (schematic; `peaking` from the model).
 
 | Fault | Patch | Row that catches it | Figure under the fault |
 |---|---|---|---|
@@ -359,21 +360,21 @@ Each fault is a patch that the sign-off command applies to a copy, and each must
 
 ## Run time
 
-Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone with an empty `HOME`, 8 cores), in which every bench command started at once and each ngspice run waited for one of the machine's eight slots. Wall time is from the bench command's start, so it includes the time spent waiting for slots. A helper's block runs at a lower priority were still waiting on the machine during it and took a few slot-minutes near its end.
+Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone with an empty `HOME`, 8 cores), made with no helper or other simulation on the machine. Every bench command started at once and each ngspice run waited for one of the machine's eight slots, so a bench's wall time, counted from its command's start, includes its wait for slots.
 
 | Bench | CPU a run (min) | Runs | Wall a run (min) | Time-out (min) |
 |---|---|---|---|---|
-| `loop` | 77.9 to 81.6 | 3 | 72.1 to 77.2 | 110 |
-| `finder` | 11.5 to 23.6 | 15 | 28.7 to 76.0 | 110 |
-| `finder_mismatch` | 85.4 (five seeds, two with no band) | 1 (tt) | 79.6 | 110 |
-| `ring` | 21.5 to 29.4 | 3 | 93.0 to 94.3 | 110 |
-| `model` | 8.7 to 11.9 | 3 | 92.3 to 92.4 | 110 |
-| `tdc` | 9.3 to 11.2 | 3 | | 110 |
-| `comparator_mismatch` | about 16 | 1 (tt) | | 110 |
-| `logic` | about 1.3 | 1 | | 30 |
+| `loop` | 44.8 to 47.9 | 3 | 40.8 to 43.1 | 110 |
+| `finder` | 6.6 to 14.3 | 15 | 17.2 to 45.9 | 110 |
+| `finder_mismatch` | 50.8 (five seeds) | 1 (tt) | 51.4 | 110 |
+| `ring` | 13.3 to 18.4 | 3 | 54.2 to 56.1 | 110 |
+| `model` | 5.4 to 7.8 | 3 | 54.7 to 54.9 | 110 |
+| `tdc` | 5.3 to 6.2 | 3 | | 110 |
+| `comparator_mismatch` | not printed by the bench | 1 (tt) | | 110 |
+| `logic` | under 1 | 1 | | 30 |
 | `drift` (outside CI) | 64 (tt, before junction areas) | | | |
 
-The benches took 94.5 minutes and about 726 CPU minutes, against 80 minutes and 634 before junction areas. The ring bench grew from 8.5 to 12.2 CPU minutes to 21.5 to 29.4, because the slow end of the band is now 1.2 GHz at ss against 2.0 GHz and a step that turns a band unit off waits 1 ns, and the loop's three grew from 210 to 239 with the ring's extra devices. The whole `.ci/run` took 105.7 minutes and ended SIGNOFF FAIL (below), over the plan's 80-minute bound and the 65 minutes that the CI budget asks for, and the ring and model benches ended 16 minutes inside their 110-minute time-outs. The CI time stands in `signoff/pending`.
+The benches took 56.2 minutes and about 425 CPU minutes over the benches that print their CPU, and the planted faults 4.9 minutes. The whole `.ci/run` took 61.6 minutes (3696 s) and ended SIGNOFF OPEN, inside the plan's 80-minute bound and over the specification's 30-minute aim (`signoff/pending`, ci-time). The CPU of every bench is 55 to 65% of its figure in the former run of 105.7 minutes, which shared the machine with other simulations, so sharing inflated those figures. The ring and model benches, at the lowest priority, ran last and ended 54 to 56 minutes after their start, well inside their time-outs.
 
 ## Layout of the project
 
