@@ -298,7 +298,7 @@ Review of the junction-area ring
      - Two of the finder's five mismatch seeds at tt hold band 127 to the end of the run, their positions never agreeing, and raise no ``cal_fail``.
      - breaks finder_mismatch
      - The counter's snapshot pulse came from a NOR gate that drove the eight latches itself and peaked at 0.52 to 0.63 V under mismatch, so some latches were never written. The NOR gate now drives a buffer pair, and the pulse reaches the rail (failure note "Counter snapshot pulse too weak to write its latches under mismatch").
-     - ``finder_mismatch`` over seeds 0 to 4 in the clean-clone CI run of this build (schematic), and ``tdc`` at every corner.
+     - ``finder_mismatch`` over seeds 0 to 4 in the clean-clone CI run of this build, every band written on the 12th edge and +0.576% worst (seed 2), and ``tdc`` at every corner with no arrival in error (schematic).
    * - 45
      - A measuring state of ``pll_ctrl`` that never gets an agreeing reading waits for ever, so a faulty die holds its preset and never reports.
      - die fails silently
@@ -313,4 +313,4 @@ Review of the junction-area ring
      - The CI times of 88 and 106 minutes came from runs beside other simulations, so the ``ci-time`` and ``finder-cpu`` figures were those of a busy machine.
      - CI time misread
      - The clean-clone CI run is made with no helper or other simulation on the machine, and its times replace the former ones.
-     - The README's run-time table and ``signoff/pending`` (``ci-time``, ``finder-cpu``), from the clean-clone CI run of this build on an otherwise idle machine.
+     - The README's run-time table and ``signoff/pending`` (``ci-time``, ``finder-cpu``), from the clean-clone CI run of this build on an otherwise idle machine: 61.6 minutes in all, finder runs 6.6 to 14.3 CPU minutes, the loop 44.8 to 47.9 a corner.
