@@ -317,20 +317,24 @@ async def unreachable_case(dut, corner):
     return check
 
 
-async def finder_upset_case(dut):
-    check = Check()
+async def faulted_run(dut, band, rewrite):
+    """A run from reset at tt and M = 16 whose TDC words are rewritten while the given band is written."""
     bench = Bench(dut, plant("tt"), 16)
     bench.attach_master()
+    bench.rewrites.append(lambda b, readout: rewrite(b, readout) if b.states[-1]["band"] == band else readout)
+    await bench.start()
+    await bench.run(1500)
+    return bench
+
+
+async def finder_upset_case(dut):
+    check = Check()
 
     # band 127 read through a tdc4 flop that agrees with tdc0's, the positions jumping around the ring
     def upset(b, readout):
-        if b.states[-1]["band"] != 127:
-            return readout
         phase, count = measure.upset_words(ERRATIC[b.edge % len(ERRATIC)])
         return dataclasses.replace(readout, phase=phase, count=count)
-    bench.rewrites.append(upset)
-    await bench.start()
-    await bench.run(1500)
+    bench = await faulted_run(dut, 127, upset)
     entry = bench.first("band", 127)
     check.require(entry is not None, "band 127 never written")
     if entry is not None:
@@ -340,17 +344,9 @@ async def finder_upset_case(dut):
 
 async def counter_stall_case(dut):
     check = Check()
-    bench = Bench(dut, plant("tt"), 16)
-    bench.attach_master()
 
     # the counter held at band 0 in the one state outside its sequence, which maps to itself
-    def stall(b, readout):
-        if b.states[-1]["band"] != 0:
-            return readout
-        return dataclasses.replace(readout, count=measure.LOCKUP_STATE << 1)
-    bench.rewrites.append(stall)
-    await bench.start()
-    await bench.run(1500)
+    bench = await faulted_run(dut, 0, lambda b, readout: dataclasses.replace(readout, count=measure.LOCKUP_STATE << 1))
     await finder_fault_checks(bench, check, bench.release + SYNC_CYCLES + FINDER_BOUND, R0)
     return check
 
