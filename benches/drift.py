@@ -80,6 +80,9 @@ Rpreset lowsrc preset 1k
 Rtdc_en lowsrc tdc_en 1k
 Rcnt_en lowsrc cnt_en 1k
 Rrearm lowsrc rearm 1k
+Rtrip_low lowsrc trip_low 1k
+Vhigh highsrc 0 {vdd}
+Rpump_en highsrc pump_en 1k
 Rstep_dn lowsrc step_dn 1k
 
 * window comparator clocked every 16 reference cycles

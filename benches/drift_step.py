@@ -88,6 +88,7 @@ Cw_vbias vbias 0 {{cwire}}
 * the pump idles on the same nodes
 Vlow low_src 0 0
 Vmid mid_src 0 {{vdd/2}}
+Rpump_pulse low_src pump_pulse 1k
 Rpump_en low_src pump_en 1k
 Rgain1 low_src gain1 1k
 Rgain0 low_src gain0 1k
@@ -96,7 +97,7 @@ Rsteer_dn low_src steer_dn 1k
 Rpreset low_src preset 1k
 Rhold_p mid_src hold_p 1k
 Rhold_n mid_src hold_n 1k
-Xpump vdd 0 hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
+Xpump vdd 0 hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
 
 * starting level through a high resistance, and current probes between the cell and the filter
 Vlevel level_src 0 {level * vdd:.6g}

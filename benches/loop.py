@@ -100,11 +100,11 @@ LOOP_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v
 SETTLE_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
                   "vctrl": "v(xcore.vctrl)", "zero": "v(xcore.zero)"}
 HELD_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)",
-                "pump": "i(v.xcore.vheld_vctrl)", "pump_en": "v(xcore.pump_en)"}
+                "pump": "i(v.xcore.vheld_vctrl)", "pump_pulse": "v(xcore.pump_pulse)"}
 
 # pll_core after the supplies, in port order
-CORE_INSTANCE = """Xcore vdd 0 ref_in band6 band5 band4 band3 band2 band1 band0 gain1 gain0 steer_up steer_dn preset
-+ tdc_en cnt_en clk_cmp rearm clk_out above below phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
+CORE_INSTANCE = """Xcore vdd 0 ref_in band6 band5 band4 band3 band2 band1 band0 gain1 gain0 pump_en steer_up steer_dn preset
++ tdc_en cnt_en clk_cmp rearm trip_low clk_out above below phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
 + count7 count6 count5 count4 count3 count2 count1 count0 step_up step_dn step_size5 step_size4 step_size3
 + step_size2 step_size1 step_size0 pll_core"""
 
@@ -299,6 +299,9 @@ Rsteer_dn lowsrc steer_dn 1k
 Rpreset lowsrc preset 1k
 {enable_lines}
 Rrearm lowsrc rearm 1k
+Rtrip_low lowsrc trip_low 1k
+Vhigh highsrc 0 {vdd}
+Rpump_en highsrc pump_en 1k
 
 * window comparator clocked every 16 reference cycles
 Vclk_cmp clk_cmp_src 0 PULSE(0 {vdd} {clk_cmp_delay:.6g} 50p 50p {TREF - 100e-12} {16 * TREF})
@@ -491,8 +494,8 @@ def held_figures(data, vdd, shift, vctrl, folder, window=CHARGE_WINDOW, instant=
     rising = measure.crossings(t, data["ring_p"] - data["ring_n"], 0.0, "rise")[-(FREQUENCY_PERIODS + 1):]
     if len(rising) < FREQUENCY_PERIODS + 1 or rising[0] < sampled:
         raise SystemExit(f"the held run {folder} has fewer than {FREQUENCY_PERIODS} ring periods after its sampling instant")
-    starts = measure.crossings(t, data["pump_en"], vdd / 2, "rise")
-    ends = measure.crossings(t, data["pump_en"], vdd / 2, "fall")
+    starts = measure.crossings(t, data["pump_pulse"], vdd / 2, "rise")
+    ends = measure.crossings(t, data["pump_pulse"], vdd / 2, "fall")
     starts = starts[starts > sampled - 0.5 * TREF]
     if len(starts) == 0 or not np.any(ends > starts[0]):
         raise SystemExit(f"no pump pulse after the sampling instant in {folder}")

@@ -227,7 +227,7 @@ def deck(template, header, netlist, **fields):
 
 
 PUMP_NETS = {"vdd", "vss", "hold_p", "hold_n", "vbias", "vctrl", "zero"}
-PUMP_INPUTS = ("pump_en", "gain1", "gain0", "steer_up", "steer_dn", "preset")
+PUMP_INPUTS = ("pump_pulse", "pump_en", "gain1", "gain0", "steer_up", "steer_dn", "preset")
 
 # each state is held long enough for vctrl to follow zero through R onto C2, since that current reaches the probe
 PRESET_MARGIN = 10e-3
@@ -334,7 +334,7 @@ def comparator_run(header, netlist, folder, vdd):
                   f"alterparam span = {COMPARATOR_SPAN}", f"alterparam slope = {COMPARATOR_SLOPE}", "reset",
                   f"tran 1p {stop:.4g} 0 1p",
                   f"wrdata {name}.txt v(clk_cmp) v(vctrl) v(above) v(below)"]
-    known = {"vdd", "vss", "vctrl", "clk_cmp", "rearm", "above", "below"}
+    known = {"vdd", "vss", "vctrl", "clk_cmp", "rearm", "trip_low", "above", "below"}
     text = deck("model_comp.sp", header, netlist, comparator=instance(netlist, "window_comp", "comparator", known),
                 control="set wr_singlescale\n" + "\n".join(lines))
     run(text, folder / "comparator", "comparator", timeout=1800)

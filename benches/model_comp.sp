@@ -16,6 +16,9 @@ Nclk_drive1_n clk_mid clk_source 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej=
 Nclk_drive1_p clk_mid clk_source vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nclk_drive2_n clk_cmp clk_mid 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nclk_drive2_p clk_cmp clk_mid vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Vtrip_low trip_low_source 0 0
+Rtrip_low trip_low_source trip_low 1k
+Cw_trip_low trip_low 0 {cwire}
 Vrearm rearm_source 0 {rearm_level}
 Nrearm_drive1_n rearm_mid rearm_source 0 0 nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nrearm_drive1_p rearm_mid rearm_source vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}

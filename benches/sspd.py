@@ -28,7 +28,7 @@ CELLS = ("refbuf", "pulsegen", "sampler", "gm_pump", "bias")
 # reference source edge, and the window over which the pump's charge is summed
 REF_EDGE = 0.35e-9
 WINDOW = (0.3e-9, 1.1e-9)
-SIGNALS = {"track": "v(track)", "pump_en": "v(pump_en)", "tap_p": "v(tap_p)", "tap_n": "v(tap_n)",
+SIGNALS = {"track": "v(track)", "pump_pulse": "v(pump_pulse)", "tap_p": "v(tap_p)", "tap_n": "v(tap_n)",
            "hold_p": "v(hold_p)", "hold_n": "v(hold_n)", "pump": "i(Vvctrl)"}
 
 
@@ -59,7 +59,7 @@ Rref refsrc ref_in 50
 Xrefbuf vdd 0 ref_in ref_clk refbuf
 Nflop_n flop_b ref_clk 0 0 nmos_rvt l=20n nfin=10 asej={{jarea(10)}} adej={{jarea(10)}} psej={{jperim(10)}} pdej={{jperim(10)}}
 Nflop_p flop_b ref_clk vdd vdd pmos_rvt l=20n nfin=10 asej={{jarea(10)}} adej={{jarea(10)}} psej={{jperim(10)}} pdej={{jperim(10)}}
-Xpulse vdd 0 ref_clk track track_b pump_en pulsegen
+Xpulse vdd 0 ref_clk track track_b pump_pulse pulsegen
 
 * taps at 4 GHz from 35 ps source edges through 100 ohm into 8-fin kit inverters
 Vtap_p tap_src_p 0 pulse({{vdd}} 0 {tap_delay:.6g} 35p 35p {half:.6g} {TRING:.6g})
@@ -83,15 +83,17 @@ Rgain0 gain0_src gain0 1k
 Rsteer_up low_src steer_up 1k
 Rsteer_dn low_src steer_dn 1k
 Rpreset low_src preset 1k
+Vhigh high_src 0 {{vdd}}
+Rpump_en high_src pump_en 1k
 Vvctrl vctrl 0 {{vdd/2}}
 Vzero zero 0 {{vdd/2}}
-Xpump vdd 0 hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
+Xpump vdd 0 hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
 
 * wire loads
 Cw_ref_clk ref_clk 0 {{cwire}}
 Cw_track track 0 {{cwire}}
 Cw_track_b track_b 0 {{cwire}}
-Cw_pump_en pump_en 0 {{cwire}}
+Cw_pump_pulse pump_pulse 0 {{cwire}}
 Cw_hold_p hold_p 0 {{cwire}}
 Cw_hold_n hold_n 0 {{cwire}}
 Cw_vbias vbias 0 {{cwire}}
@@ -244,8 +246,8 @@ def charge_point(header, netlist, folder, code, tap_delay):
     t = data["time"]
     instant, error = timing_error(t, data["track"], data["tap_p"], data["tap_n"], vdd, TRING, REF_EDGE)
     charge = window_charge(t, data["pump"], WINDOW)[0]
-    widths = pulse_widths(t, data["pump_en"], vdd)
-    start = crossings(t, data["pump_en"], vdd / 2, "rise")
+    widths = pulse_widths(t, data["pump_pulse"], vdd)
+    start = crossings(t, data["pump_pulse"], vdd / 2, "rise")
     if len(widths) != 1 or len(start) != 1 or not 0 < start[0] - instant < 50e-12:
         raise ValueError(f"{name}: no single pump pulse just after the sampling instant")
     held = float(np.interp(start[0] + widths[0] / 2, t, data["hold_p"] - data["hold_n"]))
@@ -366,6 +368,7 @@ Vmid mid_src 0 {{vdd/2}}
 Rsteer_up steer_up_src steer_up 1k
 Rsteer_dn steer_dn_src steer_dn 1k
 Rpreset low_src preset 1k
+Rpump_pulse low_src pump_pulse 1k
 Rpump_en low_src pump_en 1k
 Rgain1 low_src gain1 1k
 Rgain0 low_src gain0 1k
@@ -373,7 +376,7 @@ Rhold_p mid_src hold_p 1k
 Rhold_n mid_src hold_n 1k
 Vvctrl vctrl 0 {{vdd/2}}
 Vzero zero 0 {{vdd/2}}
-Xpump vdd 0 hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
+Xpump vdd 0 hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
 Cw_vbias vbias 0 {{cwire}}
 
 .control

@@ -13,6 +13,7 @@ Npreset_drive_n preset preset_source 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} a
 Npreset_drive_p preset preset_source vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Vlow low_source 0 0
 Vmid mid_source 0 {vdd/2}
+Rpump_pulse low_source pump_pulse 1k
 Rpump_en low_source pump_en 1k
 Rgain1 low_source gain1 1k
 Rgain0 low_source gain0 1k
@@ -20,7 +21,7 @@ Rsteer_up low_source steer_up 1k
 Rsteer_dn low_source steer_dn 1k
 Rhold_p mid_source hold_p 1k
 Rhold_n mid_source hold_n 1k
-Xpump pump_supply 0 hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
+Xpump pump_supply 0 hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
 Xfilter vdd 0 vctrl zero loop_filter
 Iload zero 0 pwl(0 0 80n 0 80.1n 17u 110n 17u 110.1n 0)
 

@@ -13,7 +13,7 @@ Rref ref_source ref_in 50
 Xrefbuf vdd 0 ref_in ref_clk refbuf
 Nflop_n flop_b ref_clk 0 0 nmos_rvt l=20n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)}
 Nflop_p flop_b ref_clk vdd vdd pmos_rvt l=20n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)}
-Xpulse vdd 0 ref_clk track track_b pump_en pulsegen
+Xpulse vdd 0 ref_clk track track_b pump_pulse pulsegen
 
 * loads: the sampler on static taps and the pump with vctrl and zero held
 Vlow low_source 0 0
@@ -27,14 +27,15 @@ Rgain0 vdd gain0 1k
 Rsteer_up low_source steer_up 1k
 Rsteer_dn low_source steer_dn 1k
 Rpreset low_source preset 1k
+Rpump_en vdd pump_en 1k
 Vvctrl vctrl 0 {vdd/2}
 Vzero zero 0 {vdd/2}
-Xpump vdd 0 hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
+Xpump vdd 0 hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
 
 Cw_ref_clk ref_clk 0 {cwire}
 Cw_track track 0 {cwire}
 Cw_track_b track_b 0 {cwire}
-Cw_pump_en pump_en 0 {cwire}
+Cw_pump_pulse pump_pulse 0 {cwire}
 Cw_tap_p tap_p 0 {cwire}
 Cw_tap_n tap_n 0 {cwire}
 Cw_hold_p hold_p 0 {cwire}
@@ -56,13 +57,13 @@ meas tran ref_rise trig v(ref_clk) val=$&low rise=2 targ v(ref_clk) val=$&high r
 meas tran ref_fall trig v(ref_clk) val=$&high fall=2 targ v(ref_clk) val=$&low fall=2
 meas tran track_window trig v(track) val=$&half rise=2 targ v(track) val=$&half fall=2
 meas tran track_fall trig v(track) val=$&high fall=2 targ v(track) val=$&low fall=2
-meas tran pump_pulse trig v(pump_en) val=$&half rise=2 targ v(pump_en) val=$&half fall=2
-meas tran pump_delay trig v(track) val=$&half fall=2 targ v(pump_en) val=$&half rise=2
+meas tran pulse_width trig v(pump_pulse) val=$&half rise=2 targ v(pump_pulse) val=$&half fall=2
+meas tran pump_delay trig v(track) val=$&half fall=2 targ v(pump_pulse) val=$&half rise=2
 
 let ref_edge_ps = 1e12*max(ref_rise, ref_fall)
 let track_window_ps = 1e12*track_window
 let track_fall_ps = 1e12*track_fall
-let pump_pulse_ps = 1e12*pump_pulse
+let pump_pulse_ps = 1e12*pulse_width
 let pump_delay_ps = 1e12*pump_delay
 echo ref_edge_ps = $&ref_edge_ps
 echo track_window_ps = $&track_window_ps

@@ -11,7 +11,7 @@ Xrefbuf vdd vss ref_in ref_clk refbuf
 * reference edge, so the pulse generator is left out, the pump's pulse input tied low and the sampler held.
 * the sampler stays on the taps as their load, and its dummies keep that load as it is while tracking.
 Xsampler vdd vss tap_p tap_n vss vdd hold_p hold_n sampler
-Xpump vdd vss hold_p hold_n vss gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
+Xpump vdd vss hold_p hold_n vss vss gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
 Xfilter vdd vss vctrl zero loop_filter
 Xbias vdd vss vbias bias
 

@@ -1,15 +1,18 @@
-.subckt gm_pump vdd vss hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero
+.subckt gm_pump vdd vss hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero
 
 * preset and pump enables
+* the pulse acts only with pump_en high and the preset off
 Npreset_inv_p preset_b preset vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Npreset_inv_n preset_b preset vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Npreset_drive_p preset_on preset_b vdd vdd pmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Npreset_drive_n preset_on preset_b vss vss nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 
-Nenable_nand_p1 enable_b pump_en vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nenable_nand_p1 enable_b pump_pulse vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nenable_nand_p2 enable_b preset_b vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nenable_nand_n1 enable_b pump_en enable_stack vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nenable_nand_n2 enable_stack preset_b vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nenable_nand_p3 enable_b pump_en vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nenable_nand_n1 enable_b pump_pulse enable_stack vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nenable_nand_n2 enable_stack preset_b enable_stack2 vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nenable_nand_n3 enable_stack2 pump_en vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nenable_inv_p enable enable_b vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nenable_inv_n enable enable_b vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
@@ -134,6 +137,7 @@ Cw_preset_on preset_on vss {cwire}
 Cw_enable_b enable_b vss {cwire}
 Cw_enable enable vss {cwire}
 Cw_enable_stack enable_stack vss {cwire}
+Cw_enable_stack2 enable_stack2 vss {cwire}
 Cw_code1_select code1_select vss {cwire}
 Cw_code1_b code1_b vss {cwire}
 Cw_code1 code1 vss {cwire}

@@ -1,20 +1,20 @@
 .subckt pll_core vdd vss ref_in band6 band5 band4 band3 band2 band1 band0 gain1 gain0
-+ steer_up steer_dn preset tdc_en cnt_en clk_cmp rearm clk_out above below
++ pump_en steer_up steer_dn preset tdc_en cnt_en clk_cmp rearm trip_low clk_out above below
 + phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
 + count7 count6 count5 count4 count3 count2 count1 count0
 + step_up step_dn step_size5 step_size4 step_size3 step_size2 step_size1 step_size0
 
 * reference and sampling pulses
 Xrefbuf vdd vss ref_in ref_clk refbuf
-Xpulsegen vdd vss ref_clk track track_b pump_en pulsegen
+Xpulsegen vdd vss ref_clk track track_b pump_pulse pulsegen
 
 * sampler, pump and filter
 Xsampler vdd vss tap_p tap_n track track_b hold_p hold_n sampler
-Xpump vdd vss hold_p hold_n pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
+Xpump vdd vss hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
 Xfilter vdd vss vctrl zero loop_filter
 Xdrift vdd vss step_up step_dn step_size5 step_size4 step_size3 step_size2 step_size1 step_size0 vbias vctrl zero
 + drift_step
-Xwindow vdd vss vctrl clk_cmp rearm above below window_comp
+Xwindow vdd vss vctrl clk_cmp rearm trip_low above below window_comp
 Xbias vdd vss vbias bias
 
 * oscillator and its loads
@@ -31,7 +31,7 @@ Xcounter vdd vss tdc0 ref_clk cnt_en count7 count6 count5 count4 count3 count2 c
 Cw_ref_clk ref_clk vss {cwire}
 Cw_track track vss {cwire}
 Cw_track_b track_b vss {cwire}
-Cw_pump_en pump_en vss {cwire}
+Cw_pump_pulse pump_pulse vss {cwire}
 Cw_tap_p tap_p vss {cwire}
 Cw_tap_n tap_n vss {cwire}
 Cw_hold_p hold_p vss {cwire}

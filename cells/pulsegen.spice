@@ -1,4 +1,4 @@
-.subckt pulsegen vdd vss ref_clk track track_b pump_en
+.subckt pulsegen vdd vss ref_clk track track_b pump_pulse
 
 * track delay
 * 32 fins of load: an 80 ps track window
@@ -46,9 +46,9 @@ Np11 d2 d1 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={j
 Nn11 d2 d1 vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 Np12 nor d2 vdd vdd pmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Np13 pump_en r3 nor vdd pmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
-Nn12 pump_en d2 vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nn13 pump_en r3 vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Np13 pump_pulse r3 nor vdd pmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nn12 pump_pulse d2 vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nn13 pump_pulse r3 vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}

@@ -1,4 +1,4 @@
-.subckt window_comp vdd vss vctrl clk_cmp rearm above below
+.subckt window_comp vdd vss vctrl clk_cmp rearm trip_low above below
 * ladder
 * 400 kohm total: 1.75 uA at 0.7 V
 Rladder75 vdd tap75 {100k*rscale}

@@ -30,6 +30,7 @@ class Controls:
     cnt_en: bool = True
     compare: bool = False
     rearm: bool = False
+    trip_low: bool = False
 
 
 @dataclass(slots=True)
@@ -206,6 +207,9 @@ class Loop:
                 low, high = plant.rearm_low, plant.rearm_high
             else:
                 low, high = plant.window_low, plant.window_high
+            if controls.trip_low:
+                # the upper comparator reads the 30% tap
+                high = plant.rearm_low
             self.above, self.below = vctrl > high, vctrl < low
 
         # drift step, steering and preset

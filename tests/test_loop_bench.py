@@ -351,12 +351,12 @@ def held_record(charges_fc, late_ps):
     track = np.where(((t - 1.0e-9) % loop.TREF) < 0.5e-9, 0.7, 0.0)
     ring = np.sin(2 * np.pi * hertz * (t - instants[0] - late_ps * 1e-12))
     pump = np.zeros_like(t)
-    pump_en = np.zeros_like(t)
+    pump_pulse = np.zeros_like(t)
     for instant, charge in zip(instants, charges_fc):
         pulse = (t >= instant + 0.3e-9) & (t < instant + 0.5e-9)
         pump[pulse] = charge * 1e-15 / 0.2e-9
-        pump_en[pulse] = 0.7
-    return {"time": t, "track": track, "ring_p": ring, "ring_n": -ring, "pump": pump, "pump_en": pump_en}
+        pump_pulse[pulse] = 0.7
+    return {"time": t, "track": track, "ring_p": ring, "ring_n": -ring, "pump": pump, "pump_pulse": pump_pulse}
 
 
 @pytest.mark.parametrize("charges", [(0.1, -0.3, 0.8), (0.8, -0.3, 0.1)])
