@@ -3,18 +3,20 @@
 This IP clocks the network-on-chip fabric of the switch die at 3.5 to 4.5 GHz, in 250 MHz steps, from a 250 MHz reference at ratios 14 to 18. The phase detector samples the ring oscillator directly with the reference, so the main loop has no divider, and its charge pump is a transconductor driven by the sampled voltage. A frequency finder built on a cyclic TDC (the ring's eight phases latched at a reference edge, and a ring-clocked counter) sets the band, a frequency-locked loop trims the fine control and measures the fine gain, and only then is the sampler released. The control logic `pll_ctrl` runs that sequence, detects lock and loss of lock, and follows temperature drift by stepping the band with a compensating charge. The design is a schematic on the ASAP7 predictive FinFET kit at 0.7 V ±5%, −40 to 125 °C, and every local net carries an estimated wire load.
 
 ```
-ref_in ─► refbuf ─► pulsegen ──track──► sampler ◄── tap_p/n ◄──────────────┐
-                       │ (ref_clk)         │ hold_p/n                        │
-                       │ pump_en ─────────►gm_pump ◄─ steer, gain, preset ─┐ │
-                       │                   │ vctrl, zero                   │ │
-                       │      window_comp ◄┴► loop_filter                  │ │
-                       │          │ above, below                           │ │
-                       ▼          ▼                                        │ │
-                   pll_ctrl (SystemVerilog, APB) ── band[6:0], enables ────┘ │
-                       ▲                                                     │
-          tdc_flops + tspc_counter ◄── taps ◄── ring (8 phases) ─────────────┘
+ref_in ─► refbuf ─► pulsegen ──track──► sampler ◄── tap_p/n ◄─────────────────┐
+                       │ (ref_clk)         │ hold_p/n                           │
+                       │ pump_pulse ──────►gm_pump ◄─ pump_en, steer, gain, ◄─┐ │
+                       │                   │ vctrl, zero      preset          │ │
+                       │  drift_step ─────►├◄─► loop_filter                   │ │
+                       │      window_comp ◄┘                                  │ │
+                       │          │ above, below                              │ │
+                       ▼          ▼                                           │ │
+                   pll_ctrl (SystemVerilog, APB) ── enables, step, trip_low ──┘ │
+                       ▲     └─ band[6:0] ─► band_drive ─► ring (8 phases) ─────┘
+                       │                                    │
+          tdc_flops + tspc_counter ◄── taps ◄───────────────┘
                                          └──► outbuf ─► 100 fF clock spine
-          bias (beta multiplier) ─► gm_pump
+          bias (beta multiplier) ─► gm_pump, drift_step, window_comp
 ```
 
 ## Results
