@@ -51,7 +51,7 @@ synth:
 	$(MAKE) -C logic synth
 
 BLOCK := $(PYTHON) benches/block.py
-ALL_CELLS := refbuf,pulsegen,sampler,gm_pump,loop_filter,window_comp,ring,taps,tdc_flops,tspc_counter,bias,outbuf,drift_step
+ALL_CELLS := refbuf,pulsegen,sampler,gm_pump,loop_filter,window_comp,ring,taps,tdc_flops,tspc_counter,bias,outbuf,drift_step,band_drive
 
 # the logic bench's plants, fitted from block runs at each corner
 plant-cases: setup

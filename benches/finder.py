@@ -43,11 +43,15 @@ PROBE_PERIODS = 6
 # fine control held by the power-up run at the level of the preset source
 PRESET_SHARE = 0.5
 
-# frequency of the written band, read after the band switches have settled and before the coarse loop
-# steers; the sampler and pump act from the preset's release, so vctrl is printed over the same window
+# frequency of the written band, read once the band has landed on the ring's lines and its switches have
+# settled, and before the coarse loop steers; the sampler and pump act from the preset's release, so vctrl is
+# printed over the same window
 BAND_SETTLE = 1.0e-9
 READ_PERIODS = 8
-AFTER_WRITE = BAND_SETTLE + 2.5e-9
+# the band reaches the ring's lines through the logic's output stage and the band drivers (32 to 53 ps over
+# the corners), and must land within this of the preset's fall
+LANDING = 0.2e-9
+AFTER_WRITE = LANDING + BAND_SETTLE + 2.5e-9
 
 # the preset falls this long after the reference edge that writes the band, through the bridges and drivers
 WRITE_LATENCY = 0.2e-9
@@ -69,14 +73,12 @@ DRIVEN = [f"band{k}" for k in range(6, -1, -1)] + ["gain1", "gain0", "preset", "
 FLAGS = ["clk_cmp", "rearm", "locked", "cal_fail"]
 UNDRIVEN = ["above", "below"]
 
-# the band inputs carry the gates of the ring's band switches and inverses, 576 fins on band6, so each band output
-# stage has fins in proportion to its bit's weight
-DRIVER_FINS = {f"band{k}": 4 << k for k in range(7)}
 RESET_LEVELS = {"preset": 1, "tdc_en": 1, "cnt_en": 1}
 
 SIGNALS = {"ref_clk": "v(ref_clk)", "rst_n": "v(rst_n)", "preset": "v(preset)", "cal_fail": "v(cal_fail)",
            "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)", "vctrl": "v(xcore.vctrl)", "zero": "v(xcore.zero)",
-           **{f"band{k}": f"v(band{k})" for k in range(7)}}
+           **{f"band{k}": f"v(band{k})" for k in range(7)},
+           **{f"ring_band{k}": f"v(xcore.ring_band{k})" for k in range(7)}}
 
 
 class FinderError(RuntimeError):
@@ -125,6 +127,14 @@ def band_code(t, band_bits, vdd, at):
     return code
 
 
+def band_landed(t, ring_bits, vdd, written):
+    """The last mid-rail crossing of any of the ring's band lines from half a reference period before the write
+    on, or the write itself when the written band leaves every line as it was."""
+    crossed = [instant for values in ring_bits for edge in ("rise", "fall")
+               for instant in measure.crossings(t, values, vdd / 2, edge) if instant > written - TREF / 2]
+    return float(max(crossed, default=written))
+
+
 def ring_frequency(t, ring_p, ring_n, start, periods):
     """Mean frequency over the first whole ring periods after start, from rising zero crossings of p - n."""
     rising = measure.crossings(t, np.asarray(ring_p) - np.asarray(ring_n), 0.0, "rise")
@@ -166,7 +176,7 @@ def density(data, vdd, step):
     its periods, and the steps that each of its cycles got."""
     t = data["time"]
     release = reset_release(t, data["rst_n"], vdd)
-    leaves = band_leaves_zero(t, [data[f"band{k}"] for k in range(7)], vdd, release)
+    leaves = band_leaves_zero(t, [data[f"ring_band{k}"] for k in range(7)], vdd, release)
     hertz, periods = window_frequency(t, data["ring_p"], data["ring_n"], PROBE_FROM, leaves)
     return hertz, periods, 1 / (hertz * step)
 
@@ -195,8 +205,15 @@ def figures(data, vdd, ratio, log):
     flagged = measure.crossings(t, data["cal_fail"], vdd / 2, "rise")
     if len(flagged):
         raise FinderError(f"the logic raised cal_fail at {flagged[0] * 1e9:.3f} ns for ratio {ratio}")
-    code = band_code(t, [data[f"band{k}"] for k in range(7)], vdd, written + BAND_SETTLE)
-    hertz, start, stop = ring_frequency(t, data["ring_p"], data["ring_n"], written + BAND_SETTLE, READ_PERIODS)
+    landed = band_landed(t, [data[f"ring_band{k}"] for k in range(7)], vdd, written)
+    if landed > written + LANDING:
+        raise FinderError(f"the band lands on the ring {(landed - written) * 1e12:.0f} ps after the write, "
+                          f"later than the {LANDING * 1e12:.0f} ps allowed for")
+    code = band_code(t, [data[f"ring_band{k}"] for k in range(7)], vdd, landed + BAND_SETTLE)
+    sent = band_code(t, [data[f"band{k}"] for k in range(7)], vdd, landed + BAND_SETTLE)
+    if code != sent:
+        raise FinderError(f"the ring's band lines carry {code} against {sent} from the logic")
+    hertz, start, stop = ring_frequency(t, data["ring_p"], data["ring_n"], landed + BAND_SETTLE, READ_PERIODS)
     inside = (t >= start) & (t <= stop)
     before = t <= written
     words = logged_words(log)
@@ -208,6 +225,7 @@ def figures(data, vdd, ratio, log):
         "d0": words["finder_d0"],
         "d127": words["finder_d127"],
         "band_ghz": hertz / 1e9,
+        "landed_ps": (landed - written) * 1e12,
         "read_from_ns": (start - written) * 1e9,
         "read_to_ns": (stop - written) * 1e9,
         "vctrl_preset_mv": 1e3 * float(data["vctrl"][before][-1]),
@@ -362,8 +380,7 @@ def deck(corner, ratio, ref_delay, image, core, state, stop, step):
     pattern = " ".join(f"v(xcore.p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
     driven = "\n".join(
         (f"Xdrive_{net} vdd 0 {net}_logic {net} finder_inverter fins=8" if net in RESET_LEVELS else
-         f"Xdrive_{net} vdd 0 {net}_logic {net} finder_driver inner={max(1, DRIVER_FINS.get(net, 8) // 4)} "
-         f"outer={DRIVER_FINS.get(net, 8)}") + f"\nCw_{net}_logic {net}_logic 0 {{cwire}}\n"
+         f"Xdrive_{net} vdd 0 {net}_logic {net} finder_driver inner=2 outer=8") + f"\nCw_{net}_logic {net}_logic 0 {{cwire}}\n"
         f"Cw_{net} {net} 0 {{cwire}}" for net in DRIVEN)
     received = "\n".join(f"Clogic_{net} {net} 0 {{0.3f*cscale}}\nCw_{net} {net} 0 {{cwire}}"
                          for net in SENSE if net != "rst_n")
@@ -490,6 +507,7 @@ def report(found):
         f"d0_eighths = {found['d0']}",
         f"d127_eighths = {found['d127']}",
         f"band_ghz = {found['band_ghz']:.5f}",
+        f"landed_ps = {found['landed_ps']:.1f}",
         f"read_from_ns = {found['read_from_ns']:.3f}",
         f"read_to_ns = {found['read_to_ns']:.3f}",
         f"vctrl_preset_mv = {found['vctrl_preset_mv']:.1f}",

@@ -31,6 +31,9 @@ SETTLE = 0.2e-9
 SETTLE_OFF = 1.0e-9
 EDGE = 20e-12
 BAND_OHMS = 100
+
+# the band drivers take 32 to 53 ps over the corners, so a band source changes this much before its step starts
+DRIVE_LEAD = 50e-12
 VCTRL_OHMS = 1000
 WINDOW_PERIODS = 2.2
 POINT_PERIODS = 4
@@ -209,21 +212,22 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
 
 
-def stepped(values, steps):
-    """A pwl of levels that change at the start of each step, over an EDGE ramp."""
+def stepped(values, steps, lead=0.0):
+    """A pwl of levels that change `lead` before the start of each step, over an EDGE ramp."""
     points = [(0.0, values[0])]
     for value, previous, (_, _, change, _, _) in zip(values[1:], values, steps[1:]):
         if value != previous:
-            points += [(change, previous), (change + EDGE, value)]
+            points += [(change - lead, previous), (change - lead + EDGE, value)]
     return pwl(points)
 
 
 def sources(steps, vdd):
+    """Band inputs of the drivers and the fine control, each from a source through its resistance."""
     lines = []
     for bit in range(BITS - 1, -1, -1):
         levels = [vdd * ((code >> bit) & 1) for code, *_ in steps]
-        lines.append(f"Vband{bit} band{bit}_source 0 {stepped(levels, steps)}")
-        lines.append(f"Rband{bit} band{bit}_source band{bit} {BAND_OHMS}")
+        lines.append(f"Vband{bit} band_in{bit}_source 0 {stepped(levels, steps, DRIVE_LEAD)}")
+        lines.append(f"Rband{bit} band_in{bit}_source band_in{bit} {BAND_OHMS}")
     lines.append(f"Vvctrl vctrl_source 0 {stepped([vdd * fraction for _, fraction, *_ in steps], steps)}")
     lines.append(f"Rvctrl vctrl_source vctrl {VCTRL_OHMS}")
     return "\n".join(lines)

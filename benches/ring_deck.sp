@@ -12,7 +12,9 @@ Vload vdd 0 {vdd}
 * band code and fine control, each through its source resistance
 $sources
 
-* oscillator and its next stages
+* band drivers, oscillator and its next stages
+Xband vdd 0 band_in6 band_in5 band_in4 band_in3 band_in2 band_in1 band_in0 band6 band5 band4 band3 band2 band1 band0
++ band_drive
 Xring vdd_ring 0 vctrl band6 band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 Xtaps vdd_taps 0 p0 p1 p2 p3 p4 p5 p6 p7 tap_p tap_n tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0 out_clk taps
 Xoutbuf vdd_outbuf 0 out_clk clk_out outbuf
@@ -50,6 +52,20 @@ Cw_tap_p tap_p 0 {cwire}
 Cw_tap_n tap_n 0 {cwire}
 Cw_out_clk out_clk 0 {cwire}
 Cw_vctrl vctrl 0 {cwire}
+Cw_band_in6 band_in6 0 {cwire}
+Cw_band_in5 band_in5 0 {cwire}
+Cw_band_in4 band_in4 0 {cwire}
+Cw_band_in3 band_in3 0 {cwire}
+Cw_band_in2 band_in2 0 {cwire}
+Cw_band_in1 band_in1 0 {cwire}
+Cw_band_in0 band_in0 0 {cwire}
+Cw_band6 band6 0 {cwire}
+Cw_band5 band5 0 {cwire}
+Cw_band4 band4 0 {cwire}
+Cw_band3 band3 0 {cwire}
+Cw_band2 band2 0 {cwire}
+Cw_band1 band1 0 {cwire}
+Cw_band0 band0 0 {cwire}
 
 * start from a running state, since the ring's bias point is metastable
 .ic v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)={vdd} v(p5)={vdd} v(p6)={vdd} v(p7)={vdd}

@@ -15,8 +15,10 @@ Xpump vdd vss hold_p hold_n vss vss gain1 gain0 steer_up steer_dn preset vbias v
 Xfilter vdd vss vctrl zero loop_filter
 Xbias vdd vss vbias bias
 
-* oscillator and its loads
-Xring vdd vss vctrl band6 band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+* band drivers, oscillator and its loads
+Xband vdd vss band6 band5 band4 band3 band2 band1 band0
++ ring_band6 ring_band5 ring_band4 ring_band3 ring_band2 ring_band1 ring_band0 band_drive
+Xring vdd vss vctrl ring_band6 ring_band5 ring_band4 ring_band3 ring_band2 ring_band1 ring_band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 Xtaps vdd vss p0 p1 p2 p3 p4 p5 p6 p7 tap_p tap_n tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0 out_clk taps
 Xoutbuf vdd vss out_clk clk_out outbuf
 
@@ -33,6 +35,13 @@ Cw_hold_p hold_p vss {cwire}
 Cw_hold_n hold_n vss {cwire}
 Cw_vbias vbias vss {cwire}
 Cw_vctrl vctrl vss {cwire}
+Cw_ring_band6 ring_band6 vss {cwire}
+Cw_ring_band5 ring_band5 vss {cwire}
+Cw_ring_band4 ring_band4 vss {cwire}
+Cw_ring_band3 ring_band3 vss {cwire}
+Cw_ring_band2 ring_band2 vss {cwire}
+Cw_ring_band1 ring_band1 vss {cwire}
+Cw_ring_band0 ring_band0 vss {cwire}
 Cw_zero zero vss {cwire}
 Cw_out_clk out_clk vss {cwire}
 Cw_p0 p0 vss {cwire}

@@ -72,10 +72,85 @@ def test_run_that_ends_at_the_write_fails():
         drift_bench.step_figures(t, data, VDD, 0.0, WRITE, PERIOD)
 
 
-def test_stepped_source_holds_or_moves():
-    held = drift_bench.stepped_source("band3", 1, 1, 5e-9, VDD)
-    assert "pwl" not in held and "Vband3 band3src 0 0.7" in held
-    moved = drift_bench.stepped_source("band3", 0, 1, 5e-9, VDD)
-    assert "pwl(0 0.0 5e-09 0.0 5.03e-09 0.7)" in moved
+LOOP_DECK = """Vband6 band6src 0 0.0
+Rband6 band6src band6 1k
+Vband5 band5src 0 0.7
+Vband4 band4src 0 0.7
+Vband3 band3src 0 0.7
+Vband2 band2src 0 0.7
+Vband1 band1src 0 0.7
+Vband0 band0src 0 0.7
+Vgain1 gain1src 0 0.0
+Vhigh highsrc 0 0.7
+Rstep_up lowsrc step_up 1k
+Rstep_dn lowsrc step_dn 1k
+""" + "\n".join(f"Rstep_size{k} lowsrc step_size{k} 1k" for k in range(6))
+
+
+def test_logic_writes_band_on_the_falling_edge_and_steps_for_one_cycle():
+    text = drift_bench.logic_writes(LOOP_DECK, VDD, 63, 64, 0b100101, 10e-9, PERIOD)
+    write = 10e-9 + PERIOD / 2 + drift_bench.CLOCK_TO_Q
+    start = 10e-9 + drift_bench.CLOCK_TO_Q
+    assert f"Vband6 band6src 0 pwl(0 0.0 {write:.6g} 0.0 {write + drift_bench.EDGE:.6g} 0.7)" in text
+    assert f"Vband0 band0src 0 pwl(0 0.7 {write:.6g} 0.7 {write + drift_bench.EDGE:.6g} 0.0)" in text
+    assert f"Vstep_up step_upsrc 0 pwl(0 0 {start:.6g} 0 {start + drift_bench.EDGE:.6g} 0.7 " \
+           f"{start + PERIOD:.6g} 0.7 {start + PERIOD + drift_bench.EDGE:.6g} 0)" in text
+    assert "Rstep_dn lowsrc step_dn 1k" in text and "Vgain1 gain1src 0 0.0" in text
+    for k, level in enumerate([1, 0, 1, 0, 0, 1]):
+        assert (f"Rstep_size{k} highsrc step_size{k} 1k" in text) == bool(level)
+        assert (f"Rstep_size{k} lowsrc step_size{k} 1k" in text) != bool(level)
+
+
+def test_logic_writes_the_down_step_on_step_dn():
+    text = drift_bench.logic_writes(LOOP_DECK.replace("band6src 0 0.0", "band6src 0 0.7").replace("band5src 0 0.7", "band5src 0 0.0"),
+                                    VDD, 64, 63, 3, 10e-9, PERIOD)
+    assert "Vstep_dn step_dnsrc 0 pwl(" in text and "Rstep_up lowsrc step_up 1k" in text
+
+
+def test_logic_writes_refuses_a_deck_without_its_sources():
+    with pytest.raises(ValueError):
+        drift_bench.logic_writes(LOOP_DECK.replace("Rstep_up lowsrc step_up 1k\n", ""), VDD, 63, 64, 5, 10e-9, PERIOD)
+    with pytest.raises(ValueError):
+        drift_bench.logic_writes(LOOP_DECK + "\nVband3 band3src 0 0.7", VDD, 63, 64, 5, 10e-9, PERIOD)
+
+
+def test_shortest_period_finds_one_short_cycle():
+    t = np.arange(0, 5e-9, 0.25e-12)
+    edges = np.cumsum([0.2e-9] + [250e-12] * 8 + [200e-12] + [250e-12] * 8)
+    clk = np.zeros_like(t)
+    for edge in edges:
+        clk[(t >= edge) & (t < edge + 100e-12)] = VDD
+    shortest, longest = drift_bench.shortest_period(t, clk, VDD, 0.1e-9)
+    assert shortest == pytest.approx(200e-12, abs=1e-12)
+    assert longest == pytest.approx(250e-12, abs=1e-12)
+    with pytest.raises(ValueError):
+        drift_bench.shortest_period(t, clk, VDD, 4.9e-9)
+
+
+def test_step_size_from_the_counts_and_the_chord():
+    fref = 230e6
+    found = {"band0": 6.0e9, "band127": 1.9e9, "edge": 3.60e9, "chord": 3.68e9}
+    counts, quarters, chord, code = drift_bench.step_size(found, fref)
+    assert counts == [int(np.floor(24 * 6.0e9 / fref)), int(np.floor(24 * 1.9e9 / fref))]
+    assert quarters == drift_bench.logic_code.band_step_quarters(*counts, 16)
+    assert chord == int(np.floor(256 * 0.08e9 / fref))
+    assert code == drift_bench.logic_code.step_code(quarters, chord)
+    # a down step's chord runs below its edge, and counts the same
+    assert drift_bench.step_size(found | {"chord": 3.52e9}, fref)[2] == chord
+    with pytest.raises(KeyError):
+        drift_bench.step_size({"band0": 6.0e9, "band127": 1.9e9, "edge": 3.6e9}, fref)
+
+
+def test_combined_adds_slips_and_takes_the_worst_of_both():
+    outputs = {"up": "slips = 1\nshortest_period_ps = 240.5\nresidual_pct = 0.0300\n",
+               "down": "slips = 0\nshortest_period_ps = 251.0\nresidual_pct = 0.0700\n"}
+    found = drift_bench.combined(outputs)
+    assert found["slips"] == "1" and found["shortest_period_ps"] == "240.50" and found["residual_pct"] == "0.0700"
+    assert found["up_slips"] == "1" and found["down_residual_pct"] == "0.0700"
+    with pytest.raises(ValueError):
+        drift_bench.combined({"up": outputs["up"], "down": "slips = 0\n"})
+
+
+def test_bits_are_most_significant_first():
     assert drift_bench.bits(64, 7) == [1, 0, 0, 0, 0, 0, 0]
     assert drift_bench.bits(63, 7) == [0, 1, 1, 1, 1, 1, 1]

@@ -25,9 +25,10 @@ def step_at(t, instant, before, after):
     return np.where(t < instant, before, after)
 
 
-def run_vectors(code=37, ring_hertz=4.1e9, release=6.5e-9, written=49.5e-9):
+def run_vectors(code=37, ring_hertz=4.1e9, release=6.5e-9, written=49.5e-9, landing=60e-12, ring_code=None):
     """A finder run with a known answer: reference rising every 4 ns from 1 ns with a 25% high time, reset let go
-    at `release`, preset falling and the band written at `written`, and the ring at `ring_hertz` throughout."""
+    at `release`, preset falling and the band written at `written`, landing on the ring's lines `landing` later
+    as `ring_code`, and the ring at `ring_hertz` throughout."""
     t = np.arange(0.0, 56e-9, STEP)
     data = {"time": t,
             "ref_clk": square(t, 4e-9, 1e-9, 1e-9),
@@ -38,8 +39,10 @@ def run_vectors(code=37, ring_hertz=4.1e9, release=6.5e-9, written=49.5e-9):
             "ring_n": 0.35 - 0.35 * np.sin(2 * np.pi * ring_hertz * t),
             "vctrl": np.full_like(t, 0.33),
             "zero": np.full_like(t, 0.33)}
+    ring_code = code if ring_code is None else ring_code
     for k in range(7):
-        data[f"band{k}"] = step_at(t, written + 50e-12, 0.0, VDD * ((code >> k) & 1))
+        data[f"band{k}"] = step_at(t, written + 20e-12, 0.0, VDD * ((code >> k) & 1))
+        data[f"ring_band{k}"] = step_at(t, written + landing, 0.0, VDD * ((ring_code >> k) & 1))
     return data
 
 
@@ -53,6 +56,33 @@ def test_figures_of_a_known_run():
     assert found["band_offset_pct"] == pytest.approx(2.5, abs=1e-3)
     assert found["band_error_pct"] == pytest.approx(2.5, abs=1e-3)
     assert (found["d0"], found["d127"]) == (580, 310)
+
+
+def test_band_is_read_a_settling_time_after_it_lands_on_the_ring():
+    for landing in (60e-12, 150e-12):
+        found = finder.figures(run_vectors(landing=landing), VDD, 16, LOG)
+        assert found["landed_ps"] == pytest.approx(landing * 1e12, abs=2)
+        assert found["read_from_ns"] >= (landing + finder.BAND_SETTLE) * 1e9 - 1e-3
+        assert found["read_from_ns"] < (landing + finder.BAND_SETTLE) * 1e9 + 0.3
+
+
+def test_landing_is_the_last_ring_line_to_cross():
+    data = run_vectors(code=0b1000000)
+    t = data["time"]
+    data["ring_band6"] = step_at(t, 49.5e-9 + 40e-12, 0.0, VDD)
+    data["ring_band0"] = np.where((t > 49.5e-9 + 30e-12) & (t < 49.5e-9 + 90e-12), VDD, 0.0)
+    assert finder.band_landed(t, [data[f"ring_band{k}"] for k in range(7)], VDD, 49.5e-9) == \
+        pytest.approx(49.5e-9 + 90e-12, abs=2 * STEP)
+    # a band that leaves every line as it was lands with the write
+    still = [np.full_like(t, VDD)] * 7
+    assert finder.band_landed(t, still, VDD, 49.5e-9) == pytest.approx(49.5e-9)
+
+
+def test_late_landing_or_a_wrong_ring_code_fails():
+    with pytest.raises(finder.FinderError, match="lands on the ring"):
+        finder.figures(run_vectors(landing=finder.LANDING + 50e-12), VDD, 16, LOG)
+    with pytest.raises(finder.FinderError, match="carry 36 against 37"):
+        finder.figures(run_vectors(ring_code=36), VDD, 16, LOG)
 
 
 def test_slow_band_gives_a_negative_offset_and_a_positive_error():
@@ -229,8 +259,8 @@ def test_core_is_held_only_in_its_power_up(tmp_path):
 def test_core_leaves_out_the_blocks_idle_before_the_band_write():
     core = (finder.ROOT / "cells/finder_core.spice").read_text().replace("\n+", " ")
     instances = {line.split()[-1] for line in core.splitlines() if line.startswith("X")}
-    assert instances == {"refbuf", "sampler", "gm_pump", "loop_filter", "bias", "ring", "taps", "outbuf", "tdc_flops",
-                         "tspc_counter"}
+    assert instances == {"refbuf", "sampler", "gm_pump", "loop_filter", "bias", "band_drive", "ring", "taps", "outbuf",
+                         "tdc_flops", "tspc_counter"}
     assert core.splitlines()[0].split()[2:] == ["vdd", "vss"] + finder.CORE_PORTS.split()
 
 
@@ -252,9 +282,10 @@ def test_run_deck_starts_from_a_held_operating_point(tmp_path):
     assert "Rabove lowsrc above 1k" in text and "Rbelow lowsrc below 1k" in text
     for net in finder.FLAGS:
         assert f"Rflag_{net} {net} 0 1meg" in text
-    # the band bits leave the logic through drivers sized by weight, band6 the largest
-    assert "Xdrive_band6 vdd 0 band6_logic band6 finder_driver inner=64 outer=256" in text
-    assert "Xdrive_band0 vdd 0 band0_logic band0 finder_driver inner=1 outer=4" in text
+    # the band bits leave the logic through output stages of one size, and the core's band drivers take them on
+    assert "Xdrive_band6 vdd 0 band6_logic band6 finder_driver inner=2 outer=8" in text
+    assert "Xdrive_band0 vdd 0 band0_logic band0 finder_driver inner=2 outer=8" in text
+    assert "v(xcore.ring_band6)" in text
 
 
 def test_window_frequency_takes_every_whole_period_after_its_start():
@@ -286,13 +317,14 @@ def ring_run(before=6e9, after=3e9, leaves=22.5e-9, step=STEP, stop=30e-9):
     data = {"time": t, "rst_n": step_at(t, 0.6e-9, 0.0, VDD),
             "ring_p": 0.35 + 0.35 * np.sin(2 * np.pi * phase), "ring_n": 0.35 - 0.35 * np.sin(2 * np.pi * phase)}
     for k in range(7):
-        data[f"band{k}"] = step_at(t, leaves, 0.0, VDD)
+        data[f"band{k}"] = step_at(t, leaves - 50e-12, 0.0, VDD)
+        data[f"ring_band{k}"] = step_at(t, leaves, 0.0, VDD)
     return data
 
 
 def test_band_zero_ends_at_the_first_band_bit_to_rise():
     data = ring_run()
-    bits = [data[f"band{k}"] for k in range(7)]
+    bits = [data[f"ring_band{k}"] for k in range(7)]
     assert finder.band_leaves_zero(data["time"], bits, VDD, 0.6e-9) == pytest.approx(22.5e-9, abs=2 * STEP)
     bits[3] = step_at(data["time"], 12e-9, 0.0, VDD)
     assert finder.band_leaves_zero(data["time"], bits, VDD, 0.6e-9) == pytest.approx(12e-9, abs=2 * STEP)

@@ -148,8 +148,18 @@ def test_band_sources_hold_each_code_in_its_window():
     change = steps[1][2]
     bit6 = next(line for line in text.splitlines() if line.startswith("Vband6 "))
     bit0 = next(line for line in text.splitlines() if line.startswith("Vband0 "))
-    assert f"{change:.4e} 0 {change + ring.EDGE:.4e} 0.7" in bit6
-    assert f"{change:.4e} 0.7 {change + ring.EDGE:.4e} 0" in bit0
+    lead = change - ring.DRIVE_LEAD
+    assert f"{lead:.4e} 0 {lead + ring.EDGE:.4e} 0.7" in bit6
+    assert f"{lead:.4e} 0.7 {lead + ring.EDGE:.4e} 0" in bit0
+    assert "band_in6_source band_in6" in text and " band6 " not in text
+
+
+def test_fine_control_changes_at_the_step_without_the_band_lead():
+    steps = ring.schedule([40, 40], [0.25, 0.75])
+    text = ring.sources(steps, 0.7)
+    change = steps[1][2]
+    vctrl = next(line for line in text.splitlines() if line.startswith("Vvctrl "))
+    assert f"{change:.4e} 0.175 {change + ring.EDGE:.4e} 0.525" in vctrl
 
 
 # local fine gain
