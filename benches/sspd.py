@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,6 +24,8 @@ SLOPE_POINTS = (-3.0, -1.5, 1.5, 3.0)
 RANGE_POINTS = (-24.0, -20.0, -16.0, -13.0, -10.0, -7.0, -5.0, 5.0, 7.0, 10.0, 13.0, 16.0, 20.0, 24.0)
 LINEAR_TOLERANCE = 0.1
 STEER_LEVELS = (0.3, 0.5, 0.7)
+LEAK_LEVELS = (0.25, 0.5, 0.75)
+FILTER_R = 20e3
 CELLS = ("refbuf", "pulsegen", "sampler", "gm_pump", "bias")
 
 # reference source edge, and the window over which the pump's charge is summed
@@ -224,6 +227,21 @@ def spread_pct(values):
     return float((values.max() - middle) / middle * 100)
 
 
+def charge_r_product(charge_slope_fc_per_ps, rscale):
+    """Q' times the loop filter's R, in V: fC/ps is mA, and R is 20 kohm scaled by the corner."""
+    if not (np.isfinite(charge_slope_fc_per_ps) and charge_slope_fc_per_ps > 0 and np.isfinite(rscale) and rscale > 0):
+        raise ValueError("Q'R needs a positive charge slope and a positive rscale")
+    return charge_slope_fc_per_ps * 1e-3 * FILTER_R * rscale
+
+
+def worst_move_pct(values, nominal):
+    """Largest relative move of values from nominal, in percent, as (index, signed move)."""
+    if not (np.isfinite(nominal) and nominal > 0):
+        raise ValueError("a relative move needs a positive nominal value")
+    index, departure = worst_departure(values, nominal)
+    return index, departure / nominal * 100
+
+
 def _pairs(x, y):
     x = np.asarray(x, float)
     y = np.asarray(y, float)
@@ -359,6 +377,10 @@ def steering_deck(header, netlist, vdd):
 .include {header}
 .include {netlist}
 
+* at ff and -40 C the operating point fails on nodes that only leakage defines. 100 Gohm on every node
+* mends it and adds at most 7 pA to the currents read
+.options rshunt=1e11
+
 Vdd vdd 0 {{vdd}}
 Xbias vdd 0 vbias bias
 Vsteer_up steer_up_src 0 0
@@ -411,6 +433,71 @@ def steering(header, netlist, folder):
                            "leak_vctrl_a": leak_vctrl, "leak_zero_a": leak_zero})
 
 
+def leakage_deck(header, netlist):
+    control = "\n".join(
+        line for level in LEAK_LEVELS for line in (
+            f"alterparam level = {level}", "reset", "op", "let into_zero = i(Vzero)", "let into_vctrl = i(Vvctrl)",
+            f"echo leak_{round(level * 100)}_zero_a = $&into_zero", f"echo leak_{round(level * 100)}_vctrl_a = $&into_vctrl"))
+    return f"""sspd leakage
+.include {header}
+.include {netlist}
+.param level = 0.5
+
+* the same 100 Gohm as the steering deck, for the operating point at ff and -40 C
+.options rshunt=1e11
+
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 vbias bias
+Vlow low_src 0 0
+Vmid mid_src 0 {{vdd/2}}
+Rsteer_up low_src steer_up 1k
+Rsteer_dn low_src steer_dn 1k
+Rpreset low_src preset 1k
+Rpump_pulse low_src pump_pulse 1k
+Rpump_en low_src pump_en 1k
+Rgain1 low_src gain1 1k
+Rgain0 low_src gain0 1k
+Rhold_p mid_src hold_p 1k
+Rhold_n mid_src hold_n 1k
+Vvctrl vctrl 0 {{level*vdd}}
+Vzero zero 0 {{level*vdd}}
+Xpump vdd 0 hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
+Cw_vbias vbias 0 {{cwire}}
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+def leakage(header, netlist, folder):
+    """Currents into vctrl and zero with the pump, steering and preset off, both nodes held at 25, 50 and
+    75% of vdd, as {"levels", "vctrl_a", "zero_a"}."""
+    log = run(leakage_deck(header, netlist), Path(folder) / "leakage", "leakage")
+    found = measures(log)
+    names = [f"leak_{round(level * 100)}_{node}_a" for level in LEAK_LEVELS for node in ("vctrl", "zero")]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"leakage: {', '.join(missing)} not printed")
+    return {"levels": list(LEAK_LEVELS),
+            "vctrl_a": [found[f"leak_{round(level * 100)}_vctrl_a"] for level in LEAK_LEVELS],
+            "zero_a": [found[f"leak_{round(level * 100)}_zero_a"] for level in LEAK_LEVELS]}
+
+
+def worst_leakage(result):
+    """The largest leakage magnitude in A over both nodes and every level, with its node and level."""
+    worst = None
+    for node in ("vctrl", "zero"):
+        values = np.asarray(result[f"{node}_a"], float)
+        if values.shape != (len(result["levels"]),) or not np.all(np.isfinite(values)):
+            raise ValueError(f"leakage of {node} needs one finite value a level")
+        index = int(np.argmax(np.abs(values)))
+        if worst is None or abs(values[index]) > worst[0]:
+            worst = (float(abs(values[index])), node, result["levels"][index])
+    return worst
+
+
 def check_steering(result):
     up, down = np.asarray(result["up_a"], float), np.asarray(result["dn_a"], float)
     if up.shape != down.shape or len(up) != len(STEER_LEVELS) or not np.all(np.isfinite(up) & np.isfinite(down)):
@@ -456,6 +543,8 @@ def bench_corner(corner, folder, codes, workers, overrides=()):
                    header="timing error ps, charge into vctrl fC, held differential mV, pump pulse ps")
         results[code] = figures(points)
     steer = steering(header, netlist, folder)
+    leak = leakage(header, netlist, folder)
+    vdd, rscale = header_value(header, "vdd"), header_value(header, "rscale")
 
     print(f"sspd charge bench, schematic, corner {corner}" + "".join(f", {text}" for text in overrides))
     print("code  fC/ps   S mV/ps  Tp ps  gm uS  zero ps  linear ps  linear fC  linear uA  pump linear uA  "
@@ -468,6 +557,9 @@ def bench_corner(corner, folder, codes, workers, overrides=()):
     for code, f in results.items():
         for key, value in f.items():
             print(f"{corner}_code{code}_{key} = {value:.5g}")
+        product = charge_r_product(f["charge_slope_fc_per_ps"], rscale)
+        print(f"{corner}_code{code}_charge_r_product_v = {product:.5g}")
+        print(f"{corner}_code{code}_charge_r_product_per_vdd = {product / vdd:.5g}")
     if len(codes) > 1:
         ratios = adjacent_ratios([results[code]["charge_slope_fc_per_ps"] for code in codes])
         for code, ratio in zip(codes[1:], ratios):
@@ -475,6 +567,7 @@ def bench_corner(corner, folder, codes, workers, overrides=()):
         overall = results[codes[-1]]["charge_slope_fc_per_ps"] / results[codes[0]]["charge_slope_fc_per_ps"]
         print(f"{corner}_code_range_ratio = {overall:.4g}")
     print_steering(corner, steer)
+    print_leakage(corner, leak)
     return results
 
 
@@ -568,6 +661,21 @@ def print_steering(corner, steer):
         print(f"{corner}_leak_zero_{tag}_pa = {steer['leak_zero_a'][k] * 1e12:.4g}")
 
 
+def cpu_minutes():
+    """CPU of this bench and every simulation it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def print_leakage(corner, leak):
+    for k, level in enumerate(leak["levels"]):
+        tag = round(level * 100)
+        print(f"{corner}_leak_off_vctrl_{tag}_pa = {leak['vctrl_a'][k] * 1e12:.4g}")
+        print(f"{corner}_leak_off_zero_{tag}_pa = {leak['zero_a'][k] * 1e12:.4g}")
+    worst, node, level = worst_leakage(leak)
+    print(f"{corner}_leak_worst_pa = {worst * 1e12:.4g}  ({node} at {round(level * 100)}% of vdd)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Charge bench of the sampler and pump.")
     parser.add_argument("bench", choices=["charge", "steering"])
@@ -596,8 +704,14 @@ def main(argv=None):
             parser.error("--served runs the charge bench's mismatch seeds at the served corner alone")
         header, netlist, folder = corner_files()
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        bench_mismatch(corner, folder.resolve(), codes, arguments.workers, list(range(1, arguments.seeds + 1)),
-                       arguments.sigma, files=(header, netlist), per_fin=arguments.per_fin)
+        summaries = bench_mismatch(corner, folder.resolve(), codes, arguments.workers,
+                                   list(range(1, arguments.seeds + 1)), arguments.sigma, files=(header, netlist),
+                                   per_fin=arguments.per_fin)
+        code = max(summaries, key=lambda c: abs(summaries[c]["slope_change_pct"]))
+        print(f"charge_slope_move_seed = {summaries[code]['slope_seed']}")
+        print(f"charge_slope_move_code = {code}")
+        print(f"charge_slope_move_pct = {abs(summaries[code]['slope_change_pct']):.3f}")
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
         return
     folders = {corner: run_folder(arguments.out, corner, overrides) for corner in corners}
     if arguments.bench == "steering":

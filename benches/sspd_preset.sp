@@ -1,4 +1,4 @@
-sspd_preset: preset source from empty filter capacitors, then a 17 uA load, then release
+sspd_preset: preset source from empty filter capacitors, then a 17 uA load on zero and on vctrl in turn, then release
 .include header.spice
 .include cells.spice
 .options method=trap
@@ -23,7 +23,8 @@ Rhold_p mid_source hold_p 1k
 Rhold_n mid_source hold_n 1k
 Xpump pump_supply 0 hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
 Xfilter vdd 0 vctrl zero loop_filter
-Iload zero 0 pwl(0 0 80n 0 80.1n 17u 110n 17u 110.1n 0)
+Iload_zero zero 0 pwl(0 0 80n 0 80.1n 17u 95n 17u 95.1n 0)
+Iload_vctrl vctrl 0 pwl(0 0 95.1n 0 95.2n 17u 110n 17u 110.1n 0)
 
 Cw_preset preset 0 {cwire}
 Cw_vbias vbias 0 {cwire}
@@ -48,20 +49,28 @@ meas tran zero_floor min v(zero) from=$&zero_after to=79.9n
 meas tran vctrl_floor min v(vctrl) from=$&vctrl_after to=79.9n
 meas tran zero_peak max v(zero) from=1n to=79.9n
 meas tran vctrl_peak max v(vctrl) from=1n to=79.9n
-meas tran zero_loaded min v(zero) from=100n to=110n
+meas tran zero_loaded min v(zero) from=90n to=95n
+meas tran vctrl_source find v(vctrl) at=79.9n
+meas tran vctrl_loaded min v(vctrl) from=105n to=110n
 meas tran supply_preset find i(vpump) at=79.9n
 meas tran supply_released avg i(vpump) from=130n to=140n
 
 let zero_settle_ns = 1e9*zero_settle
 let vctrl_settle_ns = 1e9*vctrl_settle
 let zero_drop_mv = 1e3*(source_v - zero_loaded)
-let thevenin_ohm = (source_v - zero_loaded)/17u
+let vctrl_drop_mv = 1e3*(vctrl_source - vctrl_loaded)
+let zero_thevenin_ohm = (source_v - zero_loaded)/17u
+let vctrl_thevenin_ohm = (vctrl_source - vctrl_loaded)/17u
+let thevenin_ohm = (zero_thevenin_ohm + vctrl_thevenin_ohm + abs(zero_thevenin_ohm - vctrl_thevenin_ohm))/2
 let supply_preset_ua = -1e6*supply_preset
 let supply_released_ua = -1e6*supply_released
 echo source_v = $&source_v
 echo zero_settle_ns = $&zero_settle_ns
 echo vctrl_settle_ns = $&vctrl_settle_ns
 echo zero_drop_mv = $&zero_drop_mv
+echo vctrl_drop_mv = $&vctrl_drop_mv
+echo zero_thevenin_ohm = $&zero_thevenin_ohm
+echo vctrl_thevenin_ohm = $&vctrl_thevenin_ohm
 echo thevenin_ohm = $&thevenin_ohm
 echo supply_preset_ua = $&supply_preset_ua
 echo supply_released_ua = $&supply_released_ua
@@ -69,6 +78,10 @@ echo supply_released_ua = $&supply_released_ua
 * settling is read where each node first enters the band, so leaving it again fails
 if zero_peak > band_high | vctrl_peak > band_high | zero_floor < band_low | vctrl_floor < band_low
   echo preset did not settle within 7 mV before the load
+  set failed = 1
+end
+if zero_drop_mv > 7 | vctrl_drop_mv > 7
+  echo preset drooped more than 7 mV under 17 uA
   set failed = 1
 end
 if $failed > 0

@@ -59,21 +59,32 @@ meas tran track_window trig v(track) val=$&half rise=2 targ v(track) val=$&half 
 meas tran track_fall trig v(track) val=$&high fall=2 targ v(track) val=$&low fall=2
 meas tran pulse_width trig v(pump_pulse) val=$&half rise=2 targ v(pump_pulse) val=$&half fall=2
 meas tran pump_delay trig v(track) val=$&half fall=2 targ v(pump_pulse) val=$&half rise=2
+meas tran enable_width trig v(xpump.enable) val=$&half rise=2 targ v(xpump.enable) val=$&half fall=2
 
 let ref_edge_ps = 1e12*max(ref_rise, ref_fall)
 let track_window_ps = 1e12*track_window
 let track_fall_ps = 1e12*track_fall
 let pump_pulse_ps = 1e12*pulse_width
 let pump_delay_ps = 1e12*pump_delay
+let enable_width_ps = 1e12*enable_width
+let enable_loss_ps = pump_pulse_ps - enable_width_ps
 echo ref_edge_ps = $&ref_edge_ps
 echo track_window_ps = $&track_window_ps
 echo track_fall_ps = $&track_fall_ps
 echo pump_pulse_ps = $&pump_pulse_ps
 echo pump_delay_ps = $&pump_delay_ps
+echo enable_width_ps = $&enable_width_ps
+echo enable_loss_ps = $&enable_loss_ps
 
 * the pump must start after the sampling instant and end within 150 ps, and refbuf's edge stays under 20 ps
 if pump_delay_ps < 0 | pump_delay_ps > 30 | pump_pulse_ps > 150 | track_window_ps < 50 | ref_edge_ps > 20
   echo pulses out of range
+  set failed = 1
+end
+
+* with pump_en high the enable gate passes the pulse, and must keep its width within 5%
+if abs(enable_loss_ps) > 0.05*pump_pulse_ps
+  echo the enable gate cuts the pump pulse
   set failed = 1
 end
 if $failed > 0

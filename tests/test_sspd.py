@@ -247,3 +247,62 @@ def test_seeded_netlist_path_is_absolute_from_a_relative_folder(tmp_path, monkey
     monkeypatch.chdir(tmp_path)
     path = sspd.seeded_netlist(cells, 1, 0.015, "relative")
     assert path.is_absolute() and path.read_text().count("delvtrand=") == 1
+
+
+def test_charge_r_product_scales_with_the_corner_resistor():
+    assert sspd.charge_r_product(0.1187, 1.0) == pytest.approx(2.374, rel=1e-6)
+    assert sspd.charge_r_product(0.1187, 1.2) == pytest.approx(2.8488, rel=1e-6)
+    assert sspd.charge_r_product(0.05, 0.8) == pytest.approx(0.8, rel=1e-6)
+    with pytest.raises(ValueError):
+        sspd.charge_r_product(-0.1, 1.0)
+    with pytest.raises(ValueError):
+        sspd.charge_r_product(0.1, float("nan"))
+
+
+def test_worst_move_in_both_orders():
+    assert sspd.worst_move_pct([0.11, 0.09, 0.13], 0.1) == (2, pytest.approx(30.0))
+    assert sspd.worst_move_pct([0.13, 0.09, 0.11], 0.1) == (0, pytest.approx(30.0))
+    assert sspd.worst_move_pct([0.105, 0.06, 0.12], 0.1) == (1, pytest.approx(-40.0))
+    with pytest.raises(ValueError):
+        sspd.worst_move_pct([0.1, float("nan")], 0.1)
+    with pytest.raises(ValueError):
+        sspd.worst_move_pct([0.1], 0.0)
+
+
+def test_worst_leakage_over_nodes_and_levels():
+    leak = {"levels": [0.25, 0.5, 0.75], "vctrl_a": [-1e-12, -2e-11, -9e-10], "zero_a": [1.2e-9, -2e-11, -8e-10]}
+    assert sspd.worst_leakage(leak) == (pytest.approx(1.2e-9), "zero", 0.25)
+    swapped = {"levels": leak["levels"], "vctrl_a": leak["zero_a"], "zero_a": leak["vctrl_a"]}
+    assert sspd.worst_leakage(swapped) == (pytest.approx(1.2e-9), "vctrl", 0.25)
+    with pytest.raises(ValueError):
+        sspd.worst_leakage(dict(leak, zero_a=[1e-12, float("nan"), 1e-12]))
+    with pytest.raises(ValueError):
+        sspd.worst_leakage(dict(leak, vctrl_a=[1e-12, 1e-12]))
+
+
+def test_leakage_deck_holds_every_control_off():
+    deck = sspd.leakage_deck("header.spice", "cells.spice")
+    for control in ("steer_up", "steer_dn", "preset", "pump_pulse", "pump_en"):
+        assert f"R{control} low_src {control} 1k" in deck
+    assert [f"alterparam level = {level}" in deck for level in sspd.LEAK_LEVELS] == [True] * 3
+    assert "Vvctrl vctrl 0 {level*vdd}" in deck and "Vzero zero 0 {level*vdd}" in deck
+
+
+def test_served_mismatch_prints_the_move_as_a_magnitude(monkeypatch, capsys, tmp_path):
+    summary = {"slope_change_pct": -26.115, "slope_seed": 4}
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sspd, "bench_mismatch", lambda *args, **kwargs: {2: summary, 3: {"slope_change_pct": 12.0,
+                                                                                            "slope_seed": 1}})
+    sspd.main(["charge", "--served", "--seeds", "5", "--codes", "2,3"])
+    found = sspd.measures(capsys.readouterr().out)
+    assert found["charge_slope_move_pct"] == pytest.approx(26.115)
+    assert found["charge_slope_move_seed"] == 4 and found["charge_slope_move_code"] == 2
+
+
+def test_served_mismatch_needs_the_served_files(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(sspd.SimulationError):
+        sspd.main(["charge", "--served", "--seeds", "5", "--codes", "2"])

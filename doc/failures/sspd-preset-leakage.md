@@ -1,3 +1,5 @@
-# Preset switches leaked more than the pump can correct
+# Preset pass devices cut for a leakage compared against the wrong unit
 
-The first preset had a pass device of 200 fins on each of vctrl and zero to reach a Thevenin resistance under 400 ohm at mid-rail. With preset low, the static bench at tt drew 0.52 nA out of each node at 75% of vdd, mostly gate tunnelling in the off pass devices, while the pump at the nominal code moves at most 1.5 fC a reference cycle (0.37 nA on average). Only zero is now driven, through 32 fins, and vctrl follows through the filter resistor. The leakage into the filter is now at most 103 pA at tt and 165 pA at ff over 25 to 75% of vdd, but the preset's Thevenin resistance rose to 0.6 to 1.3 kohm, so the 400 ohm target is not met.
+The first preset had a pass device of 200 fins on each of vctrl and zero to reach a Thevenin resistance under 400 ohm at mid-rail. With preset low, the static bench at tt drew 0.52 nA out of each node at 75% of vdd, mostly gate tunnelling in the off pass devices. This was compared with the pump's average current at the nominal code, taken as 0.37 nA, and judged too large. The pump moves up to 1.5 fC in a reference cycle of 4 ns, which is 0.37 uA, so the leakage was a seven-hundredth of it and within the thousandth that the plan allows. The pass devices were nevertheless cut to 32 fins on zero alone, with vctrl following through the filter resistor, and the preset then measured 592 to 1084 ohm and drooped 10 to 18 mV under 17 uA.
+
+The preset now has a 200-fin rvt pass device on each of zero and vctrl again, from the same divider. The `sspd_preset` bench loads zero and then vctrl with 17 uA and fails on a droop over 7 mV. It measures 259, 349 and 182 ohm on the worse node at tt, ss and ff, and both nodes settle within 7 mV in 4.9 to 11.8 ns from empty capacitors. The off-state leakage into either node, with the pump, steering and preset off and the nodes held at 25, 50 and 75% of vdd, is at most 0.55, 0.52 and 0.86 nA at tt, ss and ff (charge bench). At the crossings the preset measures 494 ohm at ss and −40 °C, and 1.26 nA leaks into zero at 25% of vdd at ff, 125 °C and 0.665 V, so both crossings still miss. Rvt is kept over lvt because an off lvt device of the same on-resistance leaks several nA by subthreshold conduction at 125 °C with a node at 25% of vdd, where its gate is only 0.17 V below its source.
