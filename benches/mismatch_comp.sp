@@ -3,14 +3,15 @@ mismatch_comp: window comparator thresholds over a ramp about each, for mismatch
 .include cells.spice
 .options method=gear
 
-* 4 mV a decision about where each threshold is expected; the comparator's input lags the source by
-* about 25 mV over a ramp, so each ramp runs that much further up than down
-.param period=1n below=@below@ above=@above@ settle=5n slope=4e6
-.param centre_lo=@centre_25@ centre_hi=@centre_75@ rearm_level=0
-.param ramp_time={(below+above)/slope}
-.param start_lo={centre_lo-below} stop_lo={centre_lo+above}
-.param start_hi={centre_hi-below} stop_hi={centre_hi+above}
-.param t1={settle} t2={settle+ramp_time} t3={2*settle+ramp_time} t4={2*settle+2*ramp_time}
+* the comparator's input lags the source by about six clock decisions over a ramp, so each ramp runs that much
+* further up than down
+.param period=1n settle=5n slope=@slope@
+.param low_below=@low_below@ low_above=@low_above@ high_below=@high_below@ high_above=@high_above@
+.param centre_lo=0.175 centre_hi=0.525 rearm_level=0 trip_level=0
+.param ramp_lo={(low_below+low_above)/slope} ramp_hi={(high_below+high_above)/slope}
+.param start_lo={centre_lo-low_below} stop_lo={centre_lo+low_above}
+.param start_hi={centre_hi-high_below} stop_hi={centre_hi+high_above}
+.param t1={settle} t2={settle+ramp_lo} t3={2*settle+ramp_lo} t4={2*settle+ramp_lo+ramp_hi}
 
 Vdd vdd 0 {vdd}
 X1 vdd 0 vctrl clk_cmp rearm trip_low above below window_comp
@@ -21,7 +22,7 @@ Nclk_drive1_n clk_mid clk_source 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej=
 Nclk_drive1_p clk_mid clk_source vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nclk_drive2_n clk_cmp clk_mid 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nclk_drive2_p clk_cmp clk_mid vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Vtrip_low trip_low_source 0 0
+Vtrip_low trip_low_source 0 {trip_level}
 Rtrip_low trip_low_source trip_low 1k
 Cw_trip_low trip_low 0 {cwire}
 Vrearm rearm_source 0 {rearm_level}
@@ -61,11 +62,12 @@ set wr_singlescale
 set wr_vecnames
 
 * ramp times in s, from the parameters above
-let ramp = (@below@+@above@)/4e6
+let ramp_lo = (@low_below@+@low_above@)/@slope@
+let ramp_hi = (@high_below@+@high_above@)/@slope@
 let low_start = 5n
-let low_stop = 5n + ramp
-let high_start = 10n + ramp
-let high_stop = 10n + 2*ramp
+let low_stop = 5n + ramp_lo
+let high_start = 10n + ramp_lo
+let high_stop = 10n + ramp_lo + ramp_hi
 echo low_ramp_start_s = $&low_start
 echo low_ramp_stop_s = $&low_stop
 echo high_ramp_start_s = $&high_start
@@ -73,25 +75,6 @@ echo high_ramp_stop_s = $&high_stop
 let t_stop = high_stop + 2n
 set t_stop = $&t_stop
 
-foreach state 0 1
-  if $state = 0
-    alterparam centre_lo = @centre_25@
-    alterparam centre_hi = @centre_75@
-    alterparam rearm_level = 0
-  else
-    alterparam centre_lo = @centre_30@
-    alterparam centre_hi = @centre_70@
-    alterparam rearm_level = $vdd_value
-  end
-  reset
-
-  * gear and a 2 ps step, as in the comparator bench, because the solver stalls at latch edges otherwise
-  tran 2p $t_stop 0 2p
-  if $state = 0
-    wrdata ramps_0.txt v(clk_cmp) v(x1.sense) v(above) v(below)
-  else
-    wrdata ramps_1.txt v(clk_cmp) v(x1.sense) v(above) v(below)
-  end
-end
+@runs@
 .endc
 .end

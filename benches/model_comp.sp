@@ -1,9 +1,9 @@
-model_comp: window comparator thresholds with and without rearm
+model_comp: window comparator thresholds with and without rearm, and the upper comparator's 30% tap
 .include $header
 .include $netlist
 .options method=gear
 
-.param level=0.25 rearm_level=0 span=15m slope=1e6
+.param level=0.25 rearm_level=0 trip_level=0 span=15m slope=1e6
 .param start={level*vdd-span} stop={level*vdd+span}
 
 Vdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ Nclk_drive1_n clk_mid clk_source 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej=
 Nclk_drive1_p clk_mid clk_source vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nclk_drive2_n clk_cmp clk_mid 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nclk_drive2_p clk_cmp clk_mid vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Vtrip_low trip_low_source 0 0
+Vtrip_low trip_low_source 0 {trip_level}
 Rtrip_low trip_low_source trip_low 1k
 Cw_trip_low trip_low 0 {cwire}
 Vrearm rearm_source 0 {rearm_level}

@@ -3,7 +3,7 @@ support_comp: window comparator thresholds, kickback onto vctrl and power
 .include cells.spice
 .options method=gear
 
-.param ratio_lo=0.25 ratio_hi=0.75 rearm_level=0
+.param ratio_lo=0.25 ratio_hi=0.75 rearm_level=0 trip_level=0 trip_step=0
 .param period=2n span=0.03 settle=20n slope=0.5e6
 .param ramp_time={2*span*vdd/slope}
 .param start_lo={(ratio_lo-span)*vdd} stop_lo={(ratio_lo+span)*vdd}
@@ -19,7 +19,9 @@ Nclk_drive1_n clk_mid clk_source 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej=
 Nclk_drive1_p clk_mid clk_source vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nclk_drive2_n clk_cmp clk_mid 0 0 nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nclk_drive2_p clk_cmp clk_mid vdd vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Vtrip_low trip_low_source 0 0
+Vtrip_low trip_low_base 0 {trip_level}
+* a step of trip_low just after the clock edges at 42 and 82 ns, for the settling run
+Vtrip_step trip_low_source trip_low_base pulse(0 {trip_step} 42.1n 50p 50p 39.95n 1)
 Rtrip_low trip_low_source trip_low 1k
 Cw_trip_low trip_low 0 {cwire}
 Vrearm rearm_source 0 {rearm_level}
@@ -60,16 +62,25 @@ op
 let vdd_value = v(vdd)
 set vdd_value = $&vdd_value
 
-* thresholds
-foreach state 0 1
+* thresholds, the last state with the upper comparator on the 30% tap
+foreach state 0 1 2
   if $state = 0
     alterparam ratio_lo = 0.25
     alterparam ratio_hi = 0.75
     alterparam rearm_level = 0
-  else
+    alterparam trip_level = 0
+  end
+  if $state = 1
     alterparam ratio_lo = 0.30
     alterparam ratio_hi = 0.70
     alterparam rearm_level = $vdd_value
+    alterparam trip_level = 0
+  end
+  if $state = 2
+    alterparam ratio_lo = 0.25
+    alterparam ratio_hi = 0.30
+    alterparam rearm_level = 0
+    alterparam trip_level = $vdd_value
   end
   reset
 
@@ -101,13 +112,19 @@ foreach state 0 1
     echo threshold_75_v = $&vth_hi
     echo threshold_25_error_mv = $&error_lo
     echo threshold_75_error_mv = $&error_hi
-  else
+  end
+  if $state = 1
     let error_lo = 1000*(vth_lo - 0.30*$vdd_value)
     let error_hi = 1000*(vth_hi - 0.70*$vdd_value)
     echo threshold_30_v = $&vth_lo
     echo threshold_70_v = $&vth_hi
     echo threshold_30_error_mv = $&error_lo
     echo threshold_70_error_mv = $&error_hi
+  end
+  if $state = 2
+    let error_hi = 1000*(vth_hi - 0.30*$vdd_value)
+    echo threshold_30_above_v = $&vth_hi
+    echo threshold_30_above_error_mv = $&error_hi
   end
 end
 
@@ -117,6 +134,7 @@ alterparam span = 1e-6
 alterparam ratio_lo = 0.5
 alterparam ratio_hi = 0.5
 alterparam rearm_level = 0
+alterparam trip_level = 0
 alterparam period = 64n
 reset
 tran 2p 160n 0 2p
@@ -140,6 +158,48 @@ echo kickback_fall_fc = $&kick_fall_fc
 echo input_leakage_pa = $&leak_pa
 echo vctrl_ripple_uv = $&ripple_uv
 echo power_uw = $&power_uw
+
+* trip select settling with vctrl held at mid-rail, at the reference period: each reference is read just before
+* the next three clock edges after trip_low rises and falls, against its value nine cycles on
+alterparam period = 4n
+alterparam trip_step = $vdd_value
+reset
+tran 2p 120n 0 2p
+let t_end = time[length(time)-1]
+if t_end < 119n
+  echo trip settling run stopped early
+  set failed = 1
+end
+meas tran hi_rise_0 find v(x1.ref_hi) at=77.98n
+meas tran hi_rise_1 find v(x1.ref_hi) at=45.98n
+meas tran hi_rise_2 find v(x1.ref_hi) at=49.98n
+meas tran hi_rise_3 find v(x1.ref_hi) at=53.98n
+meas tran hi_fall_0 find v(x1.ref_hi) at=117.98n
+meas tran hi_fall_1 find v(x1.ref_hi) at=85.98n
+meas tran hi_fall_2 find v(x1.ref_hi) at=89.98n
+meas tran hi_fall_3 find v(x1.ref_hi) at=93.98n
+meas tran lo_rise_0 find v(x1.ref_lo) at=77.98n
+meas tran lo_rise_1 find v(x1.ref_lo) at=45.98n
+meas tran lo_fall_0 find v(x1.ref_lo) at=117.98n
+meas tran lo_fall_1 find v(x1.ref_lo) at=85.98n
+let trip_rise_1_mv = 1000*(hi_rise_1 - hi_rise_0)
+let trip_rise_2_mv = 1000*(hi_rise_2 - hi_rise_0)
+let trip_rise_3_mv = 1000*(hi_rise_3 - hi_rise_0)
+let trip_fall_1_mv = 1000*(hi_fall_1 - hi_fall_0)
+let trip_fall_2_mv = 1000*(hi_fall_2 - hi_fall_0)
+let trip_fall_3_mv = 1000*(hi_fall_3 - hi_fall_0)
+let lower_rise_1_mv = 1000*(lo_rise_1 - lo_rise_0)
+let lower_fall_1_mv = 1000*(lo_fall_1 - lo_fall_0)
+echo trip_reference_high_v = $&hi_fall_0
+echo trip_reference_low_v = $&hi_rise_0
+echo trip_rise_1_mv = $&trip_rise_1_mv
+echo trip_rise_2_mv = $&trip_rise_2_mv
+echo trip_rise_3_mv = $&trip_rise_3_mv
+echo trip_fall_1_mv = $&trip_fall_1_mv
+echo trip_fall_2_mv = $&trip_fall_2_mv
+echo trip_fall_3_mv = $&trip_fall_3_mv
+echo lower_reference_rise_1_mv = $&lower_rise_1_mv
+echo lower_reference_fall_1_mv = $&lower_fall_1_mv
 
 if $failed > 0
   quit 1

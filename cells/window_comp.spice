@@ -10,10 +10,10 @@ Rladder0 tap25 vss {100k*rscale}
 * rearm select
 Nrearm_n rearm_b rearm vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nrearm_p rearm_b rearm vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Nsel_tap75_n tap75 rearm_b ref_hi vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Nsel_tap75_p tap75 rearm ref_hi vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Nsel_tap70_n tap70 rearm ref_hi vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
-Nsel_tap70_p tap70 rearm_b ref_hi vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsel_tap75_n tap75 rearm_b ref_window vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsel_tap75_p tap75 rearm ref_window vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsel_tap70_n tap70 rearm ref_window vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsel_tap70_p tap70 rearm_b ref_window vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nsel_tap25_n tap25 rearm_b ref_lo vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nsel_tap25_p tap25 rearm ref_lo vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nsel_tap30_n tap30 rearm ref_lo vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
@@ -102,11 +102,24 @@ Nq_b_pb_lo q_b_lo q_lo vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea
 Nout_n_lo below q_b_lo vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nout_p_lo below q_b_lo vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
+* trip select
+* while trip_low is high the upper comparator reads the 30% tap, so that one comparator's offset serves both trips.
+* its 20 fF stays on the gate, since behind the switch the gate took the kick alone and the 75% threshold moved by
+* more than 80 mV. placed last, so that the seeded mismatch draws of the devices above keep their values
+Ntrip_n trip_low_b trip_low vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ntrip_p trip_low_b trip_low vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nsel_window_n ref_window trip_low_b ref_hi vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nsel_window_p ref_window trip_low ref_hi vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nsel_trip_n tap30 trip_low ref_hi vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nsel_trip_p tap30 trip_low_b ref_hi vdd pmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+
 Cw_tap75 tap75 vss {cwire}
 Cw_tap70 tap70 vss {cwire}
 Cw_tap30 tap30 vss {cwire}
 Cw_tap25 tap25 vss {cwire}
 Cw_rearm_b rearm_b vss {cwire}
+Cw_ref_window ref_window vss {cwire}
+Cw_trip_low_b trip_low_b vss {cwire}
 Cw_ref_hi ref_hi vss {cwire}
 Cw_ref_lo ref_lo vss {cwire}
 Cw_sense sense vss {cwire}

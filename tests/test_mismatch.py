@@ -299,16 +299,109 @@ def test_comparator_ramps_centred_on_the_nominal():
     assert bench.tap_centres(0.7) == pytest.approx({"25": 0.175, "75": 0.525, "30": 0.21, "70": 0.49})
 
     text = bench.deck_text(bench.DECK.read_text(), centres)
-    assert ".param period=1n below=0.045 above=0.07 " in text
-    assert ".param centre_lo=0.177000 centre_hi=0.523000 " in text
-    assert "alterparam centre_lo = 0.211500" in text and "alterparam centre_hi = 0.490500" in text
-    assert "let ramp = (0.045+0.07)/4e6" in text
+    assert ".param period=1n settle=5n slope=4e+06\n" in text
+    assert ".param low_below=0.045 low_above=0.07 high_below=0.045 high_above=0.07\n" in text
+    assert "let ramp_lo = (0.045+0.07)/4e+06" in text
+    runs = text[text.index("alterparam centre_lo"):]
+    # the window states in order, each about its own taps, with trip_low low
+    assert runs.index("alterparam centre_lo = 0.177000") < runs.index("alterparam centre_hi = 0.523000") \
+        < runs.index("alterparam centre_lo = 0.211500") < runs.index("alterparam centre_hi = 0.490500")
+    assert runs.count("alterparam trip_level = 0") == 2 and "ramps_2.txt" not in runs
+    assert runs.split("ramps_0.txt")[0].count("alterparam rearm_level = 0") == 1
+    assert "alterparam rearm_level = $vdd_value" in runs.split("ramps_0.txt")[1]
     with pytest.raises(ValueError):
         bench.deck_text(bench.DECK.read_text(), {"25": 0.177, "75": 0.523, "30": 0.2115})
     with pytest.raises(ValueError):
         bench.deck_text(bench.DECK.read_text(), dict(centres, **{"70": float("nan")}))
     with pytest.raises(ValueError, match="not filled"):
         bench.deck_text(bench.DECK.read_text() + "* @centre_50@\n", centres)
+
+
+def test_comparator_ramp_rules():
+    bench = comparator()
+    # two decisions of a 1 ns clock at each slope
+    assert bench.AREA_WINDOW.edge_mv == pytest.approx(8.0)
+    assert bench.UNIFORM_WINDOW.edge_mv == pytest.approx(12.0)
+    assert bench.SPAN.edge_mv == pytest.approx(3.0)
+    assert bench.AREA_WINDOW.ramp_time("high") == pytest.approx(0.115 / 4e6)
+    assert bench.RULES == {"area": bench.AREA_WINDOW, "uniform": bench.UNIFORM_WINDOW}
+    # the uniform rule reaches at least three times as far as the area rule's 25.8 mV worst move
+    assert bench.UNIFORM_WINDOW.low[0] * 1e3 - bench.UNIFORM_WINDOW.edge_mv > 3 * 25.8
+
+
+def test_comparator_trip_span_deck():
+    bench = comparator()
+    nominal = {"error_70_mv": 4.0, "trip_30_above_error_mv": -15.0}
+    seed = {"error_70_mv": -6.0}
+    assert bench.span_centres(nominal, 0.7) == pytest.approx({"70": 0.494, "30_above": 0.214})
+    centres = bench.span_centres(seed, 0.7, nominal)
+    # the 30% ramp follows the nominal 30% trip, moved down by the seed's 10 mV move at 70%
+    assert centres == pytest.approx({"70": 0.484, "30_above": 0.185})
+
+    text = bench.deck_text(bench.DECK.read_text(), centres, bench.SPAN)
+    assert ".param period=1n settle=5n slope=1.5e+06\n" in text
+    assert ".param low_below=0.004 low_above=0 high_below=0.025 high_above=0.04\n" in text
+    runs = text[text.index("alterparam centre_lo"):]
+    state_1, state_2 = runs.split("ramps_1.txt")
+    # each upper ramp is led in by a short low ramp that ends where it starts
+    assert "alterparam centre_lo = 0.459000" in state_1 and "alterparam centre_hi = 0.484000" in state_1
+    assert "alterparam rearm_level = $vdd_value" in state_1 and "alterparam trip_level = 0" in state_1
+    assert "alterparam centre_lo = 0.160000" in state_2 and "alterparam centre_hi = 0.185000" in state_2
+    assert "alterparam rearm_level = 0" in state_2 and "alterparam trip_level = $vdd_value" in state_2
+    assert "ramps_2.txt" in state_2 and "ramps_0.txt" not in runs
+    with pytest.raises(ValueError):
+        bench.deck_text(bench.DECK.read_text(), {"70": 0.484}, bench.SPAN)
+    with pytest.raises(ValueError):
+        bench.deck_text(bench.DECK.read_text(), dict(centres, **{"30_above": float("inf")}), bench.SPAN)
+
+
+def trips(v70, v30):
+    return {"threshold_70_v": v70, "threshold_30_above_v": v30}
+
+
+def test_comparator_trip_span_known_answer():
+    bench = comparator()
+    centres = {"70": 0.494, "30_above": 0.200}
+    result = bench.trip_span(trips(0.495, 0.197), 0.7, centres)
+    assert result["trip_70_error_mv"] == pytest.approx(5.0)
+    assert result["trip_30_above_error_mv"] == pytest.approx(-13.0)
+    assert result["trip_span_mv"] == pytest.approx(298.0)
+    # the 30% trip above the 70% one gives a negative span rather than a swapped one
+    assert bench.trip_span(trips(0.495, 0.520), 0.7, {"70": 0.494, "30_above": 0.51})["trip_span_mv"] == pytest.approx(-25.0)
+
+
+def test_comparator_trip_span_missing_garbled_or_beyond_fails():
+    bench = comparator()
+    centres = {"70": 0.494, "30_above": 0.200}
+    with pytest.raises(ngspice.SimulationError, match="30_above"):
+        bench.trip_span({"threshold_70_v": 0.495}, 0.7, centres)
+    with pytest.raises(ValueError):
+        bench.trip_span(trips(0.495, float("nan")), 0.7, centres)
+    # the span ramps reach 25 mV below and 40 mV above their centres, less 3 mV at each end
+    with pytest.raises(ngspice.SimulationError, match="30_above"):
+        bench.trip_span(trips(0.495, 0.1775), 0.7, centres)
+    with pytest.raises(ngspice.SimulationError, match="70"):
+        bench.trip_span(trips(0.532, 0.197), 0.7, centres)
+    assert bench.trip_span(trips(0.530, 0.1785), 0.7, centres)["trip_span_mv"] == pytest.approx(351.5)
+
+
+def span_run(span_mv):
+    return {"trip_span_mv": span_mv}
+
+
+def test_comparator_worst_span_in_both_orders():
+    bench = comparator()
+    nominal = span_run(300.0)
+    found = bench.worst_span({2: span_run(303.0), 6: span_run(294.0)}, nominal)
+    assert found[0] == pytest.approx(-6.0) and found[1] == pytest.approx(-2.0) and found[2] == 6
+    assert bench.worst_span({6: span_run(294.0), 2: span_run(303.0)}, nominal) == found
+    assert bench.worst_span({6: span_run(297.0), 2: span_run(309.0)}, nominal)[1:] == (pytest.approx(3.0), 2)
+    with pytest.raises(ValueError):
+        bench.worst_span({}, nominal)
+    with pytest.raises(ValueError):
+        bench.worst_span({1: span_run(float("nan"))}, nominal)
+    with pytest.raises(ValueError):
+        bench.worst_span({1: span_run(290.0)}, span_run(-10.0))
 
 
 def test_per_fin_sigma_falls_with_the_square_root_of_fins():
@@ -471,3 +564,84 @@ def test_comparator_bench_fails_on_a_run_that_wrote_nothing(tmp_path, monkeypatc
     monkeypatch.setattr(bench, "run", lambda deck, folder, name: "low_ramp_start_s = 5e-09\n")
     with pytest.raises(ngspice.SimulationError):
         bench.main(["--seeds", "0-1"])
+
+
+def test_ramp_thresholds_read_the_trip_state(tmp_path):
+    bench = comparator()
+    write_ramps(tmp_path, 1, ramp_waveforms((0.2140, 0.4851), ratios=(0.30, 0.70)))
+    waveforms = ramp_waveforms((0.1811, 0.1975), ratios=(0.25, 0.30))
+    write_ramps(tmp_path, 2, waveforms)
+    log = ramp_log(waveforms[5])
+    # the upper comparator trips on the low ramp too in the trip state, which is not read there
+    found = bench.ramp_thresholds(tmp_path, log, 0.7, bench.SPAN)
+    assert set(found) == {"threshold_70_v", "threshold_30_above_v"}
+    assert found["threshold_70_v"] == pytest.approx(0.4851, abs=2.1e-3)
+    assert found["threshold_30_above_v"] == pytest.approx(0.1975, abs=2.1e-3)
+
+    # the trip read from below instead of above fails, and so does a missing state
+    t, clock, level, above, below, windows = waveforms
+    write_ramps(tmp_path, 2, (t, clock, level, 0.7 - above, below, windows))
+    with pytest.raises(ValueError, match="wrong way"):
+        bench.ramp_thresholds(tmp_path, log, 0.7, bench.SPAN)
+    (tmp_path / "ramps_2.txt").unlink()
+    with pytest.raises(ngspice.SimulationError, match="ramps_2"):
+        bench.ramp_thresholds(tmp_path, log, 0.7, bench.SPAN)
+
+
+def fake_result(window_mv, span_mv):
+    result = {f"error_{tag}_mv": window_mv.get(tag, 0.0) for tag in ("25", "75", "30", "70")}
+    result.update(hysteresis_low_mv=35.0, hysteresis_high_mv=35.0, trip_70_error_mv=0.0,
+                  trip_30_above_error_mv=-15.0, trip_span_mv=span_mv)
+    return result
+
+
+def comparator_main(bench, tmp_path, monkeypatch, results):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("Nwide d g s b nmos_rvt l=20n nfin=16\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rules = {}
+
+    def simulate(name, drawn, header, folder, template, vdd, centres, window, nominal=None):
+        if name != "nominal":
+            rules[name] = (window, mismatch.offsets(drawn)["Nwide"])
+        outcome = results[name]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    return rules
+
+
+def test_comparator_bench_prints_both_rules(tmp_path, monkeypatch, capsys):
+    bench = comparator()
+    results = {"nominal": fake_result({}, 300.0),
+               "seed_0": fake_result({"75": 12.0}, 303.0), "seed_1": fake_result({"25": -20.0}, 298.0),
+               "uniform_seed_0": fake_result({"70": 41.0}, 291.0), "uniform_seed_1": fake_result({"30": -38.0}, 306.0)}
+    rules = comparator_main(bench, tmp_path, monkeypatch, results)
+    assert bench.main(["--seeds", "0-1", "--workers", "1"]) == 0
+    printed_lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed_lines["threshold_offset_mv"] == "20.000" and printed_lines["threshold_offset_seed"] == "1"
+    assert printed_lines["threshold_offset_tap_pct"] == "25"
+    assert printed_lines["trip_span_error_mv"] == "3.000" and printed_lines["trip_span_error_seed"] == "0"
+    assert printed_lines["uniform_threshold_offset_mv"] == "41.000" and printed_lines["uniform_threshold_offset_tap_pct"] == "70"
+    assert printed_lines["uniform_trip_span_error_mv"] == "9.000" and printed_lines["uniform_trip_span_error_seed"] == "0"
+    assert printed_lines["uniform_trip_span_error_signed_mv"] == "-9.000"
+    assert printed_lines["uniform_trip_span_error_pct"] == "3.000"
+    assert rules["seed_0"][0] is bench.AREA_WINDOW and rules["uniform_seed_0"][0] is bench.UNIFORM_WINDOW
+    # the area rule gives the 16-fin device a quarter of the uniform rule's draw of the same seed
+    assert rules["seed_1"][1] == pytest.approx(rules["uniform_seed_1"][1] / 4, rel=1e-4)
+    assert rules["uniform_seed_1"][1] != rules["uniform_seed_0"][1]
+
+
+def test_comparator_bench_fails_on_a_failed_uniform_seed(tmp_path, monkeypatch):
+    bench = comparator()
+    results = {"nominal": fake_result({}, 300.0), "seed_0": fake_result({}, 300.0),
+               "uniform_seed_0": ngspice.SimulationError("threshold 75% lies beyond the ramp")}
+    comparator_main(bench, tmp_path, monkeypatch, results)
+    with pytest.raises(ngspice.SimulationError, match="uniform seed 0"):
+        bench.main(["--seeds", "0", "--workers", "1"])
