@@ -45,6 +45,7 @@ module finder_ctrl #(
         .cnt_en(cnt_en),
         .compare(compare),
         .rearm(rearm),
+        .trip_low(),
         .locked(locked),
         .cal_fail(cal_fail)
     );

@@ -15,6 +15,7 @@ sys.path[:0] = [str(ROOT), str(BENCH)]
 
 import logic_measure as measure  # noqa: E402
 from cocotb_tools.runner import get_runner  # noqa: E402
+from model.plant import Plant, PlantError, cells_digest  # noqa: E402
 
 TOP = "logic_tb"
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$", re.MULTILINE)
@@ -26,7 +27,7 @@ class BenchError(RuntimeError):
 
 def groups(names, count):
     """Cases split into `count` runs of about equal length, the long cases spread first."""
-    weights = {"drift_ramp": 12, "beat": 3, "registers": 6, "forced_slip": 4, "unreachable": 2}
+    weights = {"drift_": 12, "beat": 3, "registers": 6, "forced_slip": 4, "override_lock": 4, "unreachable": 2}
     order = sorted(names, key=lambda name: -next((w for k, w in weights.items() if name.startswith(k)), 2))
     runs = [[] for _ in range(count)]
     loads = [0] * count
@@ -66,6 +67,26 @@ def simulate(work, index, names, plants, traces):
     except (RuntimeError, SystemExit):
         pass
     return measure.read_results(results) if results.exists() else {}
+
+
+def plant_cells(plants):
+    """Result of the check that every plant was fitted from the leaf cells in the tree."""
+    try:
+        tree = cells_digest(ROOT)
+    except (PlantError, OSError) as failure:
+        return {"case": "plant_cells", "passed": False, "reason": f"no digest of the tree's cells ({failure})",
+                "figures": {}}
+    stale = []
+    for corner in measure.CORNERS:
+        try:
+            digest = Plant.from_toml(plants / f"plant_{corner}.toml").cells_digest
+        except (PlantError, OSError) as failure:
+            stale.append(f"{corner} unreadable ({failure})")
+            continue
+        if digest != tree:
+            stale.append(f"{corner} fitted from cells {digest[:12]}")
+    reason = f"{', '.join(stale)}, the tree's cells are {tree[:12]}" if stale else f"cells {tree[:12]}"
+    return {"case": "plant_cells", "passed": not stale, "reason": reason, "figures": {"stale": len(stale)}}
 
 
 def reset_test(work):
@@ -125,6 +146,10 @@ def main():
     broken = [name for name in names if name not in results]
     for name in broken:
         results[name] = {"case": name, "passed": False, "reason": "no result, the case crashed", "figures": {}}
+
+    # plants fitted from other cells judge the logic on a plant the cells no longer give
+    results["plant_cells"] = plant_cells(plants)
+    names = ["plant_cells"] + names
     lines, failures, flagged = measure.summary(results, names)
     for line in lines:
         print(line)

@@ -1,11 +1,10 @@
 `timescale 1ns/1ps
 
-// gain-code thresholds from model.fit.spanning_limits over the tt, ss and ff fits: code 2 holds the chord
-// measures of all three (174 to 216) with 7% to spare, since each chord is a count quantised to an eighth
+// gain-code thresholds from model.fit.trip_limits over the tt, ss and ff fits
 module apb_regs #(
-    parameter logic [9:0] LIMIT1 = 10'd162,
-    parameter logic [9:0] LIMIT2 = 10'd231,
-    parameter logic [9:0] LIMIT3 = 10'd307
+    parameter logic [9:0] LIMIT1 = 10'd354,
+    parameter logic [9:0] LIMIT2 = 10'd457,
+    parameter logic [9:0] LIMIT3 = 10'd512
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -36,6 +35,7 @@ module apb_regs #(
     input  logic [3:0]  fail_state,
     input  logic [15:0] chord_low,
     input  logic [15:0] chord_high,
+    input  logic [9:0]  span,
     input  logic [6:0]  band,
     input  logic [1:0]  gain,
     input  logic [15:0] loss_count
@@ -51,6 +51,7 @@ module apb_regs #(
     logic        ratio_written;
     logic [4:0]  ratio_value;
     logic [31:0] read_data;
+    logic [10:0] chord_low_field, chord_high_field;
 
     assign index = paddr[7:2];
     assign mapped = paddr[1:0] == 2'd0 && index <= GAIN_LIMITS;
@@ -60,6 +61,10 @@ module apb_regs #(
     // the strap stands for the RATIO reset value until the first write
     assign ratio = ratio_written ? ratio_value : ratio_strap;
 
+    // chords saturate in their 11-bit fields
+    assign chord_low_field = |chord_low[15:11] ? 11'h7ff : chord_low[10:0];
+    assign chord_high_field = |chord_high[15:11] ? 11'h7ff : chord_high[10:0];
+
     always_comb begin
         read_data = '0;
         case (index)
@@ -67,7 +72,7 @@ module apb_regs #(
             RATIO:       read_data = {27'd0, ratio};
             OVERRIDE:    read_data = {22'd0, override_gain, 1'b0, override_band};
             STATUS:      read_data = {20'd0, fail_state, state, 1'b0, tracking, cal_fail, locked};
-            KVCO:        read_data = {chord_high, chord_low};
+            KVCO:        read_data = {chord_high_field, chord_low_field, span};
             BAND:        read_data = {25'd0, band};
             GAIN:        read_data = {30'd0, gain};
             LOSS_COUNT:  read_data = {16'd0, loss_count};

@@ -36,7 +36,9 @@ module drift_track (
         step_dn_next = 1'b0;
         if (active && compare) begin
             if (rearm) begin
-                if (!above && !below)
+                // a band step smaller than the hysteresis can leave the fine control outside 30 to 70%, so the
+                // rearm also ends with the suspension after the step
+                if ((!above && !below) || hold == 11'd0)
                     rearm_next = 1'b0;
             end else if (above && above_run == 2'd3 && band != 7'd0) begin
                 step_dn_next = 1'b1;

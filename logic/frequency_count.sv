@@ -9,7 +9,8 @@ module frequency_count (
     input  logic        bad,
     output logic        busy,
     output logic        done,
-    output logic [13:0] total
+    output logic [13:0] total,
+    output logic [13:0] partial
 );
 
     localparam int SPAN = 1016;
@@ -35,6 +36,7 @@ module frequency_count (
             left <= '0;
             timer <= '0;
             total <= '0;
+            partial <= '0;
             busy <= 1'b0;
             done <= 1'b0;
         end else begin
@@ -61,6 +63,10 @@ module frequency_count (
                     anchor <= position;
                     total <= total + 14'(advance);
                     left <= left - 4'd1;
+
+                    // the first 32 periods of a longer count
+                    if (left == segments - 4'd7)
+                        partial <= total + 14'(advance);
                     if (left == 4'd1) begin
                         busy <= 1'b0;
                         done <= 1'b1;

@@ -29,6 +29,7 @@ module pll_ctrl (
     output logic        cnt_en,
     output logic        compare,
     output logic        rearm,
+    output logic        trip_low,
     output logic        locked,
     output logic        cal_fail
 );
@@ -44,7 +45,9 @@ module pll_ctrl (
     logic [9:0]  limit1, limit2, limit3;
     logic [3:0]  state, fail_state;
     logic [15:0] chord_low, chord_high, loss_count;
+    logic [9:0]  span;
     logic [5:0]  size_low, size_high;
+    logic        sized;
 
     logic [2:0]  eighth;
     logic        phase_bad, bad;
@@ -64,7 +67,8 @@ module pll_ctrl (
 
     assign reset_n = sync[1];
     assign in_lock = state == 4'd9;
-    assign tracking = in_lock && track_enable;
+    // tracking needs the drift-step sizes and stays off under a band override
+    assign tracking = in_lock && track_enable && !band_override && sized;
 
     apb_regs registers (
         .ref_clk(ref_clk),
@@ -96,6 +100,7 @@ module pll_ctrl (
         .fail_state(fail_state),
         .chord_low(chord_low),
         .chord_high(chord_high),
+        .span(span),
         .band(band),
         .gain(gain),
         .loss_count(loss_count)
@@ -148,6 +153,7 @@ module pll_ctrl (
         .cnt_en(cnt_en),
         .compare(compare),
         .rearm(rearm),
+        .trip_low(trip_low),
         .cal_fail(cal_fail),
         .state(state),
         .fail_state(fail_state),
@@ -155,8 +161,10 @@ module pll_ctrl (
         .ratio_used(ratio_used),
         .chord_low(chord_low),
         .chord_high(chord_high),
+        .span(span),
         .size_low(size_low),
-        .size_high(size_high)
+        .size_high(size_high),
+        .sized(sized)
     );
 
     lock_detect lock_check (

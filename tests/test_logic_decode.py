@@ -16,6 +16,7 @@ tdc = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(tdc)
 
 STATE_OF = {index: state for state, index in tdc.SEQUENCE.items()}
+D0_LIMIT = 960
 CODES = ["11100001", "11000011", "10000111", "00001111", "00011110", "00111100", "01111000", "11110000"]
 
 DECODE_BENCH = """`timescale 1ns/1ps
@@ -47,7 +48,7 @@ module finder_bench;
     logic [7:0] phase, count;
     logic [31:0] prdata;
     logic pready, pslverr, preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
-    logic compare, rearm, locked, cal_fail;
+    logic compare, rearm, trip_low, locked, cal_fail;
     logic [6:0] band;
     logic [1:0] gain;
     logic [5:0] step_size;
@@ -62,7 +63,7 @@ module finder_bench;
         .band(band), .gain(gain), .preset(preset), .steer_up(steer_up), .steer_dn(steer_dn),
         .step_up(step_up), .step_dn(step_dn), .step_size(step_size), .pump_en(pump_en),
         .tdc_en(tdc_en), .cnt_en(cnt_en), .compare(compare), .rearm(rearm),
-        .locked(locked), .cal_fail(cal_fail));
+        .trip_low(trip_low), .locked(locked), .cal_fail(cal_fail));
 
     always #2 ref_clk = !ref_clk;
 
@@ -104,7 +105,7 @@ module size_bench;
     logic ref_clk = 0, rst_n = 0;
     logic [31:0] prdata;
     logic pready, pslverr, preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
-    logic compare, rearm, locked, cal_fail;
+    logic compare, rearm, trip_low, locked, cal_fail;
     logic [6:0] band;
     logic [1:0] gain;
     logic [5:0] step_size;
@@ -120,7 +121,7 @@ module size_bench;
         .band(band), .gain(gain), .preset(preset), .steer_up(steer_up), .steer_dn(steer_dn),
         .step_up(step_up), .step_dn(step_dn), .step_size(step_size), .pump_en(pump_en),
         .tdc_en(tdc_en), .cnt_en(cnt_en), .compare(compare), .rearm(rearm),
-        .locked(locked), .cal_fail(cal_fail));
+        .trip_low(trip_low), .locked(locked), .cal_fail(cal_fail));
 
     always #2 ref_clk = !ref_clk;
 
@@ -158,6 +159,68 @@ endmodule
 """
 
 
+TRIAL_BENCH = """`timescale 1ns/1ps
+module trial_bench;
+    logic ref_clk = 0, rst_n = 0;
+    logic [31:0] prdata;
+    logic pready, pslverr, preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
+    logic compare, rearm, trip_low, locked, cal_fail;
+    logic [6:0] band;
+    logic [1:0] gain;
+    logic [5:0] step_size;
+    int file, cases, quarters, size, trial, long_count, waited;
+
+    // bad snapshots hold the sequencer in R0, which leaves the shared divider to the trial sizes
+    pll_ctrl dut (
+        .ref_clk(ref_clk), .rst_n(rst_n), .ratio_strap(5'd16),
+        .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'd0), .pwdata(32'd0),
+        .prdata(prdata), .pready(pready), .pslverr(pslverr),
+        .phase(8'hff), .count(8'd0), .above(1'b0), .below(1'b0),
+        .band(band), .gain(gain), .preset(preset), .steer_up(steer_up), .steer_dn(steer_dn),
+        .step_up(step_up), .step_dn(step_dn), .step_size(step_size), .pump_en(pump_en),
+        .tdc_en(tdc_en), .cnt_en(cnt_en), .compare(compare), .rearm(rearm),
+        .trip_low(trip_low), .locked(locked), .cal_fail(cal_fail));
+
+    always #2 ref_clk = !ref_clk;
+
+    initial begin
+        file = $fopen("trials.txt", "r");
+        if ($fscanf(file, "%d", cases) != 1) $fatal(1, "no case count");
+        repeat (3) @(negedge ref_clk);
+        rst_n = 1;
+        repeat (4) @(negedge ref_clk);
+        for (int n = 0; n < cases; n++) begin
+            if ($fscanf(file, "%d %d %d %d", quarters, size, trial, long_count) != 4) $fatal(1, "short case file");
+            force dut.control.band_step = quarters;
+            force dut.control.size_high = size;
+            force dut.control.trial = trial;
+            force dut.control.trial_long = long_count;
+            force dut.control.trial_high = 1'b1;
+            force dut.control.work = 4'd11;
+            force dut.control.launch = 1'b1;
+            @(posedge ref_clk);
+            #0.1 release dut.control.work;
+            release dut.control.launch;
+            release dut.control.size_high;
+            waited = 0;
+            while (dut.control.work != 4'd10 && waited < 100) begin
+                @(negedge ref_clk);
+                waited++;
+            end
+            $display("trial %0d %0d %0d %0d %0d %0d", quarters, size, trial, long_count, dut.size_high, waited);
+            release dut.control.band_step;
+            release dut.control.trial;
+            release dut.control.trial_long;
+            release dut.control.trial_high;
+            @(negedge ref_clk);
+        end
+        $display("done");
+        $finish;
+    end
+endmodule
+"""
+
+
 def words(position):
     """Phase and count words, bit k = phase k and count k, of a clean snapshot at this many eighths."""
     h, rest = divmod(position % 1016, 4)
@@ -185,7 +248,7 @@ def simulate(folder, bench, name):
 
 def expected_band(d0, d127, ratio):
     """The band from W = 24/D interpolated to WT = 1/M, rounded half up, or None for cal_fail."""
-    if d0 <= d127 or ratio == 0:
+    if d0 <= d127 or ratio == 0 or d0 > D0_LIMIT:
         return None
     w0, w127 = Fraction(24, d0), Fraction(24, d127)
     code = floor(127 * (Fraction(1, ratio) - w0) / (w127 - w0) + Fraction(1, 2))
@@ -234,7 +297,8 @@ def test_every_position_decodes(decoded):
 def finder_cases():
     """Random ratios and counts, plus counts that land on each clamp and fail boundary."""
     rng = random.Random(7)
-    cases = [(16, 400, 400), (16, 380, 400), (16, 700, 250), (0, 700, 250)]
+    cases = [(16, 400, 400), (16, 380, 400), (16, 700, 250), (0, 700, 250), (24, 960, 300), (24, 961, 300),
+             (16, 1013, 5)]
     wanted = {-5: 2, -4: 2, -3: 2, -1: 2, 0: 2, 64: 2, 127: 2, 128: 2, 130: 2, 131: 2, 135: 2}
     for _ in range(100000):
         ratio = rng.choice([14, 15, 16, 17, 18, rng.randint(1, 31)])
@@ -278,6 +342,11 @@ def test_finder_band_matches_the_interpolation(tmp_path):
         n, before, written, held, band, failed, failed_late = (int(v) for v in fields)
         expected = expected_band(d0, d127, ratio)
         context = f"M={ratio} D0={d0} D127={d127}: {line}"
+        if d0 > D0_LIMIT:
+            # a band-0 count past the fastest ring fails before band 127 is written
+            assert before == 0 and written == 0 and failed == 1 and failed_late == 1, context
+            seen.add("fast")
+            continue
         assert before == 0 and written == 127, context
         if expected is None:
             assert failed == 1 and failed_late == 1, context
@@ -286,7 +355,7 @@ def test_finder_band_matches_the_interpolation(tmp_path):
             assert failed == 0 and failed_late == 0, context
             assert held == 127 and band == expected, context
             seen.add(expected)
-    assert {"fail", 0, 127} <= seen and len(seen) > 20
+    assert {"fail", "fast", 0, 127} <= seen and len(seen) > 20
 
 
 def test_step_sizes_match_the_rounded_ratio(tmp_path):
@@ -326,3 +395,31 @@ def test_reset_test_counts_a_forced_unknown(tmp_path):
     assert forced.returncode == 1
     count = [line for line in forced.stdout.splitlines() if line.startswith("unknown_outputs = ")]
     assert count and int(count[0].split("=")[1]) > 0
+
+
+def trial_code(quarters, size, trial, long_count):
+    """Size from a trial step: size * band step / trial, rounded half up, the band step 15/8 as large in a
+    60-period count, held to 1..63, and the trial's own size when the count did not move."""
+    if trial == 0:
+        return size
+    band = Fraction(2 * quarters + 1, 8) * (Fraction(15, 8) if long_count else 1)
+    return min(max(floor(size * band / trial + Fraction(1, 2)), 1), 63)
+
+
+def test_trial_sizes_match_the_rounded_ratio(tmp_path):
+    # 12 codes moved a 32-period count by 27 eighths against a band step of 33.875: 15.06; the same in 60 periods
+    cases = [(135, 12, 27, 0), (135, 12, 51, 1), (135, 12, 0, 1), (511, 63, 1, 0), (3, 1, 400, 1), (135, 16, 68, 0),
+             (120, 30, 63, 1), (120, 30, 64, 1)]
+    rng = random.Random(3)
+    cases += [(rng.randrange(40, 300), rng.randint(1, 63), rng.randint(1, 200), rng.randint(0, 1)) for _ in range(40)]
+    text = [str(len(cases))] + [" ".join(str(v) for v in case) for case in cases]
+    (tmp_path / "trials.txt").write_text("\n".join(text) + "\n")
+    lines = simulate(tmp_path, TRIAL_BENCH, "trial_bench")
+    assert len(lines) == len(cases)
+    for line, case in zip(lines, cases):
+        label, *fields = line.split()
+        assert label == "trial", line
+        *echo, size, waited = (int(v) for v in fields)
+        assert tuple(echo) == case and waited < 100, line
+        assert size == trial_code(*case), line
+    assert trial_code(135, 12, 27, 0) == 15 and trial_code(135, 12, 51, 1) == 15

@@ -5,12 +5,13 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, Timer
 from cocotbext.apb import ApbBus, ApbMaster
 
 import logic_measure as measure
 from model.loop import Controls, Loop
 from model.plant import Plant
+from model.tdc import words
 
 PERIOD_NS = 4
 RESET_CYCLES = 4
@@ -19,11 +20,14 @@ UNMAPPED = (0x28, 0x40, 0xFC)
 TRACK_ENABLE = 0x8
 RESTART = 0x1
 BAND_OVERRIDE = 0x2
-GAIN_LIMITS_RESET = 162 | 231 << 10 | 307 << 20
-R0, R127, DIVIDE, FAILED = 0, 1, 2, 10
+GAIN_LIMITS_RESET = sum(t << 10 * k for k, t in enumerate(measure.GAIN_LIMITS_RESET))
+R0, R127, DIVIDE, GAIN_STATE, FINE_STATE, FAILED = 0, 1, 2, 5, 6, 10
+COUNT_LOW, CHORD_LOW, COUNT_HIGH, CHORD_HIGH = 1, 3, 5, 7
+COUNT_PERIODS = 32
 SYNC_CYCLES = 2
 FINDER_BOUND = 16
 ERRATIC = (689, 753, 816, 546, 589, 1004)
+STUCK_POSITION = 400
 
 PLANTS = Path(os.environ.get("LOGIC_PLANTS", measure.ROOT / "tests" / "cases"))
 RESULTS = os.environ.get("LOGIC_RESULTS", "results.jsonl")
@@ -70,6 +74,7 @@ class Bench:
         self.loop = Loop(plant, ratio=ratio, seed=seed)
         self.edge = 0
         self.states = [None]
+        self.steps = [None]
         self.readouts = [None]
         self.release = None
         self.hooks = []
@@ -95,7 +100,9 @@ class Bench:
         self.dut.readings.value = measure.pack_readings(readout.phase, readout.count, readout.above, readout.below)
 
     async def cycle(self):
+        # read after the falling edge has written the band register of the lock
         await FallingEdge(self.dut.ref_clk)
+        await Timer(100, unit="ps")
         self.edge += 1
         value = self.dut.controls.value
         if not value.is_resolvable:
@@ -106,6 +113,8 @@ class Bench:
             if last is None or state[name] != last[name]:
                 changes.append((self.edge, state[name]))
         self.states.append(state)
+        control = self.dut.dut.control
+        self.steps.append((int(control.state.value), int(control.gain_step.value)))
         if self.master is not None and self.dut.psel.value == 1 and self.dut.penable.value == 1:
             self.accesses.append((int(self.dut.paddr.value), int(self.dut.pwrite.value),
                                   int(self.dut.pslverr.value), self.dut.prdata.value))
@@ -115,7 +124,7 @@ class Bench:
                             steer_up=state["steer_up"], steer_dn=state["steer_dn"], step_up=state["step_up"],
                             step_dn=state["step_dn"], step_size=state["step_size"], pump_en=state["pump_en"],
                             tdc_en=state["tdc_en"], cnt_en=state["cnt_en"], compare=state["compare"],
-                            rearm=state["rearm"])
+                            rearm=state["rearm"], trip_low=state["trip_low"])
         readout = self.loop.step(controls)
         for rewrite in self.rewrites:
             readout = rewrite(self, readout)
@@ -217,13 +226,25 @@ class Bench:
 
     def trace(self, path):
         names = [name for name, _ in reversed(measure.FIELDS)]
-        lines = ["edge," + ",".join(names) + ",vctrl,frequency_hz,error_ps"]
+        lines = ["edge," + ",".join(names) + ",state,gain_step,vctrl,frequency_hz,error_ps"]
         for edge in range(1, len(self.states)):
             readout = self.readouts[edge + 1]
             values = ",".join(str(self.states[edge][name]) for name in names)
-            lines.append(f"{edge},{values},{readout.vctrl:.5f},{readout.frequency_hz:.6e},{readout.error_s * 1e12:.3f}")
+            state, step = self.steps[edge]
+            lines.append(f"{edge},{values},{state},{step},{readout.vctrl:.5f},{readout.frequency_hz:.6e},"
+                         f"{readout.error_s * 1e12:.3f}")
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text("\n".join(lines) + "\n")
+
+    def count_model(self, gain_step):
+        """The model's own 32-period count in eighths over the last count of a fine-gain step, from the ring's
+        frequency over that count, or None when the step never ran."""
+        edges = [k for k in range(1, len(self.steps)) if self.steps[k] == (GAIN_STATE, gain_step)]
+        if not edges:
+            return None
+        done = edges[-1]
+        hertz = [self.readouts[k].frequency_hz for k in range(done - COUNT_PERIODS, done)]
+        return 8 * sum(hertz) / self.plant.fref
 
     def seconds(self, edges):
         return edges * PERIOD_NS * 1e-9
@@ -351,6 +372,21 @@ async def counter_stall_case(dut):
     return check
 
 
+async def counter_stall_valid_case(dut):
+    check = Check()
+
+    # the counter held at band 0 in a state of its sequence while the phase slips back an eighth a period, so the
+    # three-period count wraps to 1013 eighths, past any ring the counter can follow; the slip follows the
+    # sequencer's own count timer, since only four positions share one counter state
+    def stuck(b, readout):
+        timer = min(int(b.dut.dut.control.timer.value), 3)
+        phase, count = words(STUCK_POSITION + 3 - timer)
+        return dataclasses.replace(readout, phase=phase, count=count)
+    bench = await faulted_run(dut, 0, stuck)
+    await finder_fault_checks(bench, check, bench.release + SYNC_CYCLES + FINDER_BOUND, R0)
+    return check
+
+
 async def finder_fault_checks(bench, check, deadline, state):
     """cal_fail by the deadline edge, raised in the given state, with the preset held and no lock."""
     flagged = bench.first("cal_fail")
@@ -373,7 +409,13 @@ async def clamped_case(dut, end):
     check = Check()
     corner_plant = plant("tt")
     ratio, code = (14, 129.0) if end == "high" else (18, -2.0)
-    scale = measure.scale_for_code(corner_plant, ratio, code)
+
+    # a whole ring fast enough for code 129 would run band 0 past the counter's span, so the band is stretched
+    if end == "high":
+        corner_plant = measure.clamped_plant(corner_plant, ratio, code)
+        scale = 1.0
+    else:
+        scale = measure.scale_for_code(corner_plant, ratio, code)
     bench = Bench(dut, corner_plant, ratio)
     bench.loop.frequency_scale = scale
     await bench.start()
@@ -444,13 +486,50 @@ async def finder_exact_case(dut):
     check.require(abs(miss) <= 0.05, f"band {found['band']} lands {miss:+.3f}%, not within 0.05%")
     kvco = await bench.read(KVCO)
     limits = measure.gain_limits(await bench.read(GAIN_LIMITS))
-    chord_low, chord_high = kvco & 0xFFFF, kvco >> 16
-    check.require(chord_low > 0 and chord_high > 0, f"KVCO reads 0x{kvco:08x}")
-    implied = measure.gain_code(chord_low, chord_high, 16, limits)
+    span, chord_low, chord_high = measure.kvco_fields(kvco)
+    check.figures.update(span=span, chord_low=chord_low, chord_high=chord_high)
+    counts = {step: bench.count_model(step) for step in (COUNT_LOW, CHORD_LOW, COUNT_HIGH, CHORD_HIGH)}
+    if None in counts.values():
+        check.require(False, "a fine-gain count never ran")
+        return check
+    model_low = counts[CHORD_LOW] - counts[COUNT_LOW]
+    model_high = counts[COUNT_HIGH] - counts[CHORD_HIGH]
+    check.require(abs(chord_low - model_low) <= 1, f"chord near 30% {chord_low}, the model's {model_low:.2f}")
+    check.require(abs(chord_high - model_high) <= 1, f"chord near 70% {chord_high}, the model's {model_high:.2f}")
+    true_span = measure.trip_span(corner_plant, found["band"])
+    check.figures["span_error_pct"] = round(100 * (span / true_span - 1), 2)
+    check.require(abs(span / true_span - 1) <= measure.SPAN_LIMIT,
+                  f"trip span {span}, the model's {true_span:.1f} ({100 * (span / true_span - 1):+.1f}%)")
+    implied = measure.gain_code(span, 16, limits)
     gain = bench.now("gain")
-    check.require(gain == implied, f"gain {gain}, chords {chord_low} and {chord_high} imply {implied}")
+    check.require(gain == implied, f"gain {gain}, span {span} implies {implied}")
     check.require(bench.first("locked") is not None, "locked never asserted")
-    check.note(f"band {found['band']} {miss:+.3f}%, chords {chord_low} and {chord_high}, gain {gain}")
+    check.note(f"band {found['band']} {miss:+.3f}%, span {span} against {true_span:.1f}, chords {chord_low} and "
+               f"{chord_high} against {model_low:.2f} and {model_high:.2f}, gain {gain}")
+    return check
+
+
+async def threshold_case(dut, index, side):
+    """A plant whose trip measure sits just below or above one gain threshold picks the code on its side."""
+    check = Check()
+    limit = measure.GAIN_LIMITS_RESET[index - 1]
+    corner_plant, wanted = measure.threshold_plant(plant("tt"), limit, -1 if side == "below" else 1)
+    bench = Bench(dut, corner_plant, 16)
+    bench.attach_master()
+    await bench.start()
+    await lock_from_reset(bench, after=16)
+    found = bench.finder()
+    if found is None or "band" not in found or not bench.now("locked"):
+        check.require(False, "no lock")
+        return check
+    span, _, _ = measure.kvco_fields(await bench.read(KVCO))
+    true_span = measure.trip_span(corner_plant, bench.now("band"))
+    expected = measure.gain_code(true_span, 16, measure.GAIN_LIMITS_RESET)
+    gain = bench.now("gain")
+    check.figures.update(span=span, true_span=round(true_span, 2), gain=gain)
+    check.require(gain == expected, f"gain {gain}, the true span {true_span:.1f} calls for {expected}")
+    check.require(abs(span / true_span - 1) <= measure.SPAN_LIMIT, f"trip span {span} against {true_span:.1f}")
+    check.note(f"x {true_span / 16:.3f} against t{index} {limit / 64:.3f}, span {span}, gain {gain}")
     return check
 
 
@@ -520,15 +599,15 @@ async def forced_slip_case(dut):
     return check
 
 
-async def drift_case(dut, corner, direction):
+async def drift_case(dut, corner, direction, kvco=1.0, steering=1.0):
     check = Check()
     ratio = 16
-    kvco_scale = measure.DRIFT_KVCO_SCALES[corner]
+    kvco_scale = measure.DRIFT_KVCO_SCALES[corner] if kvco == steering == 1.0 else 1.0
     rising = direction == "up"
     band, start_level = (63, 0.32) if rising else (65, 0.68)
     carry = (63, 64) if rising else (64, 63)
-    corner_plant, chosen = measure.drift_plant(plant(corner), ratio, band=band, start=start_level,
-                                               kvco_scale=kvco_scale)
+    base = measure.scaled_plant(plant(corner), kvco, steering)
+    corner_plant, chosen = measure.drift_plant(base, ratio, band=band, start=start_level, kvco_scale=kvco_scale)
     bench = Bench(dut, corner_plant, ratio)
     bench.loop.kvco_scale = kvco_scale
     bench.attach_master()
@@ -540,11 +619,7 @@ async def drift_case(dut, corner, direction):
     found = bench.finder()
     if locked is None or found is None or "band" not in found:
         return check
-
-    # step sizes the logic must pick from its own counts and chords
-    kvco = await bench.read(KVCO)
-    band_step = measure.band_step_quarters(found["d0"], found["d127"], ratio)
-    sizes = {"up": measure.step_code(band_step, kvco & 0xFFFF), "down": measure.step_code(band_step, kvco >> 16)}
+    _, chord_low, chord_high = measure.kvco_fields(await bench.read(KVCO))
 
     # the ring speeds up (or slows down) 1% every 5000 cycles until two steps, the carry among them, are done
     start = bench.edge
@@ -577,10 +652,10 @@ async def drift_case(dut, corner, direction):
                                         f"{'speeding up' if rising else 'slowing down'}")
         charge = states[edge]["step_up"] if upward else states[edge]["step_dn"]
         check.require(charge, f"no drift-step charge with the band write {before} to {after}")
-        wanted = sizes["up" if upward else "down"]
-        check.require(states[edge]["step_size"] == wanted, f"step size {states[edge]['step_size']} with the band "
-                                                           f"write {before} to {after}, {wanted} expected")
         exact.append(measure.exact_step_code(bench.loop, before, after, readouts[edge].vctrl))
+        size = states[edge]["step_size"]
+        check.require(measure.size_within(size, exact[-1]), f"step size {size} with the band write {before} to "
+                                                           f"{after} against {abs(exact[-1]):.2f} exact")
         edge_volts = corner_plant.window_low if upward else corner_plant.window_high
         beyond.append(1e3 * (edge_volts - readouts[edge].vctrl if upward else readouts[edge].vctrl - edge_volts))
         residual = measure.residual_pct(readouts[edge].frequency_hz, readouts[edge + 1].frequency_hz)
@@ -595,9 +670,68 @@ async def drift_case(dut, corner, direction):
     text = ", ".join(f"{states[e - 1]['band']} to {states[e]['band']} {r:+.3f}%" for e, r in zip(steps, residuals))
     needed = ", ".join(f"{abs(k):.1f}" for k in exact)
     check.note(f"steps {text} (step size {[states[e]['step_size'] for e in steps]} against {needed} exact, "
-               f"band step {band_step / 4:.2f} eighths, chords {kvco & 0xFFFF} and {kvco >> 16}, vctrl "
+               f"chords {chord_low} and {chord_high}, vctrl "
                f"{' and '.join(f'{v:.1f}' for v in beyond)} mV past the window edge at the write), "
                f"largest phase error {worst:.3f} of a ring period")
+    return check
+
+
+async def override_lock_case(dut):
+    """In lock with the override set to the band in use, a drift past the window edge steps no band and fires
+    no charge."""
+    check = Check()
+    corner_plant, chosen = measure.drift_plant(plant("tt"), 16, band=63, start=0.32)
+    bench = Bench(dut, corner_plant, 16)
+    bench.attach_master()
+    await bench.start()
+    await lock_from_reset(bench, after=64)
+    if not bench.now("locked") or bench.now("band") != chosen:
+        check.require(False, f"locked {bench.now('locked')} at band {bench.now('band')}, {chosen} wanted")
+        return check
+    await bench.access(OVERRIDE, chosen)
+    await bench.access(CONTROL, TRACK_ENABLE | BAND_OVERRIDE)
+    status = await bench.read(STATUS)
+    check.require(not status & 4, f"STATUS 0x{status:x} shows tracking under the override")
+    start = bench.edge
+    rate = 0.01 / 5000
+
+    def drift(b):
+        b.loop.frequency_scale = 1 + rate * (b.edge - start)
+    bench.hooks.append(drift)
+    await bench.run(8000)
+    states = bench.states[start:]
+    beyond = sum(1 for r in bench.readouts[start:] if r.vctrl < corner_plant.window_low)
+    check.require(beyond > 64, f"vctrl below the window for only {beyond} cycles")
+    check.require(all(s["band"] == chosen for s in states), "band moved under the override")
+    check.require(not any(s["pump_en"] and (s["step_up"] or s["step_dn"]) for s in states),
+                  "drift-step charge in lock under the override")
+    check.note(f"{beyond} cycles below the window at band {chosen}, no step")
+    return check
+
+
+async def override_restart_case(dut):
+    """A restart with the override set starts from the override band at the coarse FLL and locks there."""
+    check = Check()
+    corner_plant = plant("tt")
+    bench = Bench(dut, corner_plant, 16)
+    bench.attach_master()
+    await bench.start()
+    await bench.run(2)
+    chosen = round(measure.expected_code(corner_plant, 16))
+    await bench.access(OVERRIDE, chosen)
+    await bench.access(CONTROL, TRACK_ENABLE | BAND_OVERRIDE | RESTART)
+    restart = bench.edge
+    await bench.run(16, lambda b: b.now("preset"))
+    bench.release = bench.edge
+    await lock_from_reset(bench, after=16)
+    # the restart clears the band on its own edge, and the override loads it on the next
+    states = bench.states[restart + 2:]
+    check.require(not any(s["band"] == 127 for s in states), "the finder ran under the override")
+    check.require(all(s["band"] == chosen for s in states[-len(states) // 2:]), f"band left the override {chosen}")
+    check.require(bench.now("locked"), "no lock from the override band")
+    check.require(not bench.ever("cal_fail"), "cal_fail raised")
+    lock_checks(bench, check)
+    check.note(f"override band {chosen}")
     return check
 
 
@@ -606,7 +740,7 @@ async def reset_midway_case(dut):
     corner_plant = plant("tt")
     bench = Bench(dut, corner_plant, 16)
     await bench.start()
-    gained = await bench.run(1000, lambda b: b.first("rearm") is not None and not b.now("rearm"))
+    gained = await bench.run(1500, lambda b: b.steps[-1][0] == FINE_STATE and (GAIN_STATE, COUNT_LOW) in b.steps)
     check.require(gained, "fine gain never ended")
     await bench.run(20)
     check.require(not bench.now("pump_en") and not bench.now("preset"), "not in the fine FLL at the reset")
@@ -653,7 +787,7 @@ async def registers_case(dut):
     check.require(status & 1 == bench.now("locked") and (status >> 1) & 1 == bench.now("cal_fail")
                   and status & 0xFF00 == 0, f"STATUS 0x{status:x} against locked and cal_fail")
     kvco = await bench.read(KVCO)
-    check.require(kvco & 0xFFFF and kvco >> 16, f"KVCO reads 0x{kvco:08x}")
+    check.require(all(measure.kvco_fields(kvco)), f"KVCO reads 0x{kvco:08x}")
     band = await bench.read(BAND)
     check.require(band == bench.now("band"), f"BAND reads {band}, band is {bench.now('band')}")
     gain = await bench.read(GAIN)
@@ -712,10 +846,14 @@ for corner in measure.CORNERS:
     CASES[f"unreachable_{corner}"] = (unreachable_case, (corner,))
 CASES["finder_upset"] = (finder_upset_case, ())
 CASES["counter_stall"] = (counter_stall_case, ())
+CASES["counter_stall_valid"] = (counter_stall_valid_case, ())
 CASES["clamped_high"] = (clamped_case, ("high",))
 CASES["clamped_low"] = (clamped_case, ("low",))
 CASES["band_step"] = (band_step_case, ())
 CASES["finder_exact"] = (finder_exact_case, ())
+for index in (1, 2, 3):
+    for side in ("below", "above"):
+        CASES[f"gain_t{index}_{side}"] = (threshold_case, (index, side))
 for name, hertz in measure.BEATS:
     CASES[name] = (beat_case, (hertz,))
 CASES["forced_slip"] = (forced_slip_case, ())
@@ -723,6 +861,12 @@ for corner in measure.DRIFT_CORNERS:
     CASES[f"drift_ramp_{corner}"] = (drift_case, (corner, "up"))
 for corner in measure.DRIFT_CORNERS:
     CASES[f"drift_ramp_down_{corner}"] = (drift_case, (corner, "down"))
+for corner in measure.DRIFT_CORNERS:
+    for variant, kvco, steering in measure.DRIFT_VARIANTS:
+        for direction in ("up", "down"):
+            CASES[f"drift_{variant}_{direction}_{corner}"] = (drift_case, (corner, direction, kvco, steering))
+CASES["override_lock"] = (override_lock_case, ())
+CASES["override_restart"] = (override_restart_case, ())
 CASES["reset_midway"] = (reset_midway_case, ())
 CASES["registers"] = (registers_case, ())
 assert sorted(CASES) == sorted(measure.case_names())
@@ -741,3 +885,4 @@ async def case(dut, name):
     measure.write_result(RESULTS, name, passed, reason, check.figures)
     if TRACES and Bench.latest is not None:
         Bench.latest.trace(Path(TRACES) / f"{name}.csv")
+    assert passed, reason

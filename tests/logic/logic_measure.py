@@ -19,14 +19,20 @@ CORNERS = ("tt", "ss", "ff")
 RATIOS = (14, 15, 16, 17, 18)
 DRIFT_CORNERS = ("tt", "ss", "ff")
 DRIFT_KVCO_SCALES = {"tt": 1.0, "ss": 1.4, "ff": 1 / 1.4}
+DRIFT_VARIANTS = (("kvco_high", 1.3, 1.0), ("kvco_low", 0.7, 1.0), ("steer_high", 1.0, 1.3), ("steer_low", 1.0, 0.7))
 BEATS = (("beat_1008khz", 1.008e6), ("beat_120khz", 120e3), ("beat_50khz", 50e3))
 POSITIONS = 8 * 127
 CLAMP_CODES = 3
+D0_LIMIT = 960
 BAND_LIMIT_PCT = 1.5
 SETTLE_LIMIT_S = 5e-12
 LOCK_TIME_LIMIT_S = 4e-6
 RESIDUAL_LIMIT_PCT = 0.05
 STEP_CODES = 64
+STEP_SIZE_LIMIT = 0.03
+THRESHOLD_MARGIN = 0.05
+SPAN_LIMIT = 0.03
+GAIN_LIMITS_RESET = (354, 457, 512)
 
 # the counter's one state outside its sequence, which its next-state logic maps to itself
 LOCKUP_STATE = (set(range(128)) - set(COUNTER)).pop()
@@ -45,7 +51,7 @@ class CaseError(ValueError):
 
 
 # controls word of the wrapper, low bit first
-FIELDS = (("cal_fail", 1), ("locked", 1), ("rearm", 1), ("compare", 1), ("cnt_en", 1), ("tdc_en", 1),
+FIELDS = (("cal_fail", 1), ("locked", 1), ("trip_low", 1), ("rearm", 1), ("compare", 1), ("cnt_en", 1), ("tdc_en", 1),
           ("pump_en", 1), ("step_size", 6), ("step_dn", 1), ("step_up", 1), ("steer_dn", 1),
           ("steer_up", 1), ("preset", 1), ("gain", 2), ("band", 7))
 WIDTH = sum(width for _, width in FIELDS)
@@ -90,7 +96,7 @@ def eighths_between(first, second):
 
 def divide(d0, d127, ratio):
     """Codes the contract's divide accepts for these counts (two on an exact half), or None for cal_fail."""
-    if d0 <= d127:
+    if d0 <= d127 or d0 > D0_LIMIT:
         return None
     exact = Fraction(127 * d127 * (d0 - 24 * ratio), 24 * ratio * (d0 - d127))
     low = math.floor(exact)
@@ -167,6 +173,19 @@ def edited_plant(plant, ratio, miss=0.0, span=None, taper=16, flat=8):
     return dataclasses.replace(plant, **changes), chosen
 
 
+def clamped_plant(plant, ratio, code):
+    """Plant whose finder computes `code` beyond 127 at this ratio, its band periods stretched in proportion to the
+    code so that band 0 and the counter's span stay as they were."""
+    w0 = plant.fref / preset_frequency(plant, 0)
+    w127 = plant.fref / preset_frequency(plant, 127)
+    stretch = (w0 + 127 * (1 / ratio - w0) / code) / w127 - 1
+    if stretch <= -1:
+        raise CaseError(f"code {code} at M={ratio} cannot be reached by stretching the band")
+    codes = np.asarray(plant.band_codes, dtype=float)
+    hertz = np.asarray(plant.band_frequencies) / (1 + stretch * codes / 127)
+    return dataclasses.replace(plant, band_frequencies=tuple(hertz))
+
+
 def finder_codes(plant, ratio, scale=1.0):
     """Every band the finder can write on this plant, each three-period count taken rounded down and up,
     or None when a pair of counts calls for cal_fail."""
@@ -218,6 +237,36 @@ def drift_plant(plant, ratio, band=63, start=0.32, kvco_scale=1.0):
     return edited_plant(scaled, ratio, miss=1 / (1 + offset) - 1)
 
 
+def scaled_plant(plant, kvco=1.0, steering=1.0):
+    """Copy of a plant with its fine gain scaled about mid-rail and its steering current scaled."""
+    if kvco <= 0 or steering <= 0:
+        raise CaseError(f"scales {kvco} and {steering} must be positive")
+    volts = np.asarray(plant.tuning_vctrl)
+    ratios = plant.tuning_ratio(volts)
+    middle = float(plant._tuning(plant.vdd / 2))
+    return dataclasses.replace(plant, tuning_frequencies=tuple(middle * (1 + kvco * (ratios - 1))),
+                               steer_up=tuple(steering * np.asarray(plant.steer_up)),
+                               steer_down=tuple(steering * np.asarray(plant.steer_down)))
+
+
+def trip_span(plant, band, ratio_scale=1.0, scale=1.0):
+    """True span 256 (f(v70) - f(v30)) / fref in eighths at a band, v30 and v70 the comparator's trip levels."""
+    hertz = plant.band_frequency(band) * scale
+    ratios = plant.tuning_ratio([plant.trip_low_level, plant.rearm_high])
+    return 256 * hertz * ratio_scale * float(ratios[1] - ratios[0]) / plant.fref
+
+
+def threshold_plant(plant, limit, side, margin=THRESHOLD_MARGIN):
+    """Copy of a plant whose trip measure x = S/M at mid-rail sits `margin` below (side -1) or above (side +1)
+    the threshold `limit` in 1/64."""
+    if side not in (-1, 1):
+        raise CaseError(f"side {side!r} must be -1 or 1")
+    ratios = plant.tuning_ratio([plant.trip_low_level, plant.rearm_high])
+    measure = 256 * float(ratios[1] - ratios[0]) / float(plant.tuning_ratio(plant.vdd / 2))
+    wanted = limit / 64 * (1 + side * margin)
+    return scaled_plant(plant, kvco=wanted / measure), wanted
+
+
 # loop figures
 
 def settle_cycle(errors, pumping, limit=SETTLE_LIMIT_S):
@@ -230,12 +279,18 @@ def settle_cycle(errors, pumping, limit=SETTLE_LIMIT_S):
     return start
 
 
-def gain_code(chord_low, chord_high, ratio, limits):
-    product = 4096 * chord_low * chord_high
+def gain_code(span, ratio, limits):
+    """Code the logic picks from the trip span S in eighths at ratio M: 64 S < t M against t1, t2, t3."""
+    scaled = 64 * span
     for code, threshold in zip((3, 2, 1), limits):
-        if product < (threshold * ratio) ** 2:
+        if scaled < threshold * ratio:
             return code
     return 0
+
+
+def kvco_fields(register):
+    """Trip span, chord near 30% and chord near 70% from the KVCO register."""
+    return register & 0x3FF, (register >> 10) & 0x7FF, (register >> 21) & 0x7FF
 
 
 def gain_limits(register):
@@ -252,8 +307,13 @@ def exact_step_code(loop, band_before, band_after, vctrl):
     if not min(loop.ratio_at(low), loop.ratio_at(high)) <= wanted <= max(loop.ratio_at(low), loop.ratio_at(high)):
         raise ValueError(f"band {band_after} cannot hold the frequency of band {band_before} inside the fine range")
     landing = brentq(lambda v: float(loop.ratio_at(v)) - wanted, low, high, xtol=1e-9)
-    unit = plant.step_charge(1, loop.test_charge_cycles) / (plant.c1 + plant.c2)
+    unit = plant.step_charge(1, loop.test_charge_cycles, band_after > band_before) / (plant.c1 + plant.c2)
     return (landing - vctrl) / unit
+
+
+def size_within(size, exact, limit=STEP_SIZE_LIMIT):
+    """A drift-step size code right within `limit` of the exact one, with half a code for its rounding."""
+    return abs(size - abs(exact)) <= limit * abs(exact) + 0.5
 
 
 def residual_pct(before_hz, after_hz):
@@ -265,12 +325,16 @@ def residual_pct(before_hz, after_hz):
 def case_names():
     names = [f"ratio_{m}_{corner}" for corner in CORNERS for m in RATIOS]
     names += [f"unreachable_{corner}" for corner in CORNERS]
-    names += ["finder_upset", "counter_stall"]
+    names += ["finder_upset", "counter_stall", "counter_stall_valid"]
     names += ["clamped_high", "clamped_low", "band_step", "finder_exact"]
+    names += [f"gain_t{index}_{side}" for index in (1, 2, 3) for side in ("below", "above")]
     names += [name for name, _ in BEATS]
     names += ["forced_slip"]
     names += [f"drift_ramp_{corner}" for corner in DRIFT_CORNERS]
     names += [f"drift_ramp_down_{corner}" for corner in DRIFT_CORNERS]
+    names += [f"drift_{variant}_{direction}_{corner}" for corner in DRIFT_CORNERS for variant, _, _ in DRIFT_VARIANTS
+              for direction in ("up", "down")]
+    names += ["override_lock", "override_restart"]
     names += ["reset_midway", "registers"]
     return names
 

@@ -14,14 +14,14 @@ module logic_tb (
     output logic        pready,
     output logic        pslverr,
     input  logic [17:0] readings,
-    output logic [26:0] controls
+    output logic [27:0] controls
 );
 
     logic [6:0] band;
     logic [1:0] gain;
     logic [5:0] step_size;
     logic preset, steer_up, steer_dn, step_up, step_dn;
-    logic pump_en, tdc_en, cnt_en, compare, rearm, locked, cal_fail;
+    logic pump_en, tdc_en, cnt_en, compare, rearm, trip_low, locked, cal_fail;
 
     pll_ctrl dut (
         .ref_clk(ref_clk),
@@ -52,11 +52,12 @@ module logic_tb (
         .cnt_en(cnt_en),
         .compare(compare),
         .rearm(rearm),
+        .trip_low(trip_low),
         .locked(locked),
         .cal_fail(cal_fail)
     );
 
     assign controls = {band, gain, preset, steer_up, steer_dn, step_up, step_dn, step_size,
-                       pump_en, tdc_en, cnt_en, compare, rearm, locked, cal_fail};
+                       pump_en, tdc_en, cnt_en, compare, rearm, trip_low, locked, cal_fail};
 
 endmodule

@@ -19,7 +19,7 @@ module reset_tb;
     logic [1:0]  gain;
     logic [5:0]  step_size;
     logic        preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
-    logic        compare, rearm, locked, cal_fail;
+    logic        compare, rearm, trip_low, locked, cal_fail;
 
     int unknown_outputs = 0;
     int samples = 0;
@@ -33,7 +33,7 @@ module reset_tb;
         .band(band), .gain(gain), .preset(preset), .steer_up(steer_up), .steer_dn(steer_dn),
         .step_up(step_up), .step_dn(step_dn), .step_size(step_size), .pump_en(pump_en),
         .tdc_en(tdc_en), .cnt_en(cnt_en), .compare(compare), .rearm(rearm),
-        .locked(locked), .cal_fail(cal_fail));
+        .trip_low(trip_low), .locked(locked), .cal_fail(cal_fail));
 
     always #(PERIOD / 2) ref_clk = !ref_clk;
 
@@ -64,12 +64,12 @@ module reset_tb;
     end
 
     task automatic check(input string where);
-        logic [0:19] known;
+        logic [0:20] known;
         known = {$isunknown(prdata), $isunknown(pready), $isunknown(pslverr), $isunknown(band), $isunknown(gain),
                  $isunknown(preset), $isunknown(steer_up), $isunknown(steer_dn), $isunknown(step_up),
                  $isunknown(step_dn), $isunknown(step_size), $isunknown(pump_en), $isunknown(tdc_en),
-                 $isunknown(cnt_en), $isunknown(compare), $isunknown(rearm), $isunknown(locked),
-                 $isunknown(cal_fail), 2'b00};
+                 $isunknown(cnt_en), $isunknown(compare), $isunknown(rearm), $isunknown(trip_low),
+                 $isunknown(locked), $isunknown(cal_fail), 2'b00};
         samples++;
         if (|known) begin
             unknown_outputs += $countones(known);

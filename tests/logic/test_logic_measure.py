@@ -32,10 +32,11 @@ def test_unpack_places_every_field():
     state = measure.unpack(word(**fields))
     assert {name: state[name] for name in fields} == fields
     assert state["cal_fail"] == 0 and state["step_up"] == 0 and state["step_dn"] == 0
-    assert measure.WIDTH == 27
-    assert measure.unpack(1)["cal_fail"] == 1 and measure.unpack(1 << 26)["band"] == 64
-    assert measure.unpack(63 << 7)["step_size"] == 63 and measure.unpack(1 << 13)["step_dn"] == 1
-    assert measure.unpack(1 << 12)["step_size"] == 32 and measure.unpack(1 << 12)["step_dn"] == 0
+    assert measure.WIDTH == 28
+    assert measure.unpack(1)["cal_fail"] == 1 and measure.unpack(1 << 27)["band"] == 64
+    assert measure.unpack(4)["trip_low"] == 1 and measure.unpack(8)["rearm"] == 1
+    assert measure.unpack(63 << 8)["step_size"] == 63 and measure.unpack(1 << 14)["step_dn"] == 1
+    assert measure.unpack(1 << 13)["step_size"] == 32 and measure.unpack(1 << 13)["step_dn"] == 0
 
 
 def test_readings_bit_order():
@@ -115,16 +116,59 @@ def test_settle_cycle_finds_the_last_excursion():
 
 
 def test_gain_code_thresholds_in_both_directions():
-    limits = (128, 181, 256)
+    limits = (335, 454, 624)
     ratio = 16
-    # x = sqrt(low * high) / M in units of 1/64
-    assert measure.gain_code(16, 16, ratio, limits) == 3          # x = 1.0 < 2
-    assert measure.gain_code(40, 40, ratio, limits) == 2          # x = 2.5
-    assert measure.gain_code(50, 50, ratio, limits) == 1          # x = 3.125
-    assert measure.gain_code(70, 70, ratio, limits) == 0          # x = 4.375
-    assert measure.gain_code(32, 32, ratio, limits) == 2          # x = 2.0 is not below t1
-    assert measure.gain_code(20, 80, ratio, limits) == measure.gain_code(80, 20, ratio, limits) == 2
-    assert measure.gain_limits(128 | 181 << 10 | 256 << 20) == limits
+    # 64 S < t M: S = 83 gives 5312 against 5360, S = 84 gives 5376
+    assert measure.gain_code(83, ratio, limits) == 3
+    assert measure.gain_code(84, ratio, limits) == 2
+    assert measure.gain_code(113, ratio, limits) == 2 and measure.gain_code(114, ratio, limits) == 1
+    assert measure.gain_code(155, ratio, limits) == 1 and measure.gain_code(156, ratio, limits) == 0
+    assert measure.gain_code(175, 18, limits) == 1 and measure.gain_code(176, 18, limits) == 0
+    assert measure.gain_code(0, ratio, limits) == 3
+    assert measure.gain_limits(335 | 454 << 10 | 624 << 20) == limits
+
+
+def test_kvco_fields_in_their_places():
+    assert measure.kvco_fields(177 | 90 << 10 | 92 << 21) == (177, 90, 92)
+    assert measure.kvco_fields(0x3FF | 0x7FF << 10) == (1023, 2047, 0)
+    assert measure.kvco_fields(0x7FF << 21) == (0, 0, 2047)
+
+
+def test_size_within_allows_three_percent_and_the_rounding():
+    assert measure.size_within(12, 12.2) and measure.size_within(13, -12.6)
+    assert not measure.size_within(12, 14.2) and not measure.size_within(16, 14.2)
+    assert measure.size_within(34, 34.9) and not measure.size_within(34, 38.0)
+
+
+def test_scaled_plant_moves_the_fine_gain_and_the_steering(plant):
+    scaled = measure.scaled_plant(plant, kvco=1.3, steering=0.7)
+    low, high = plant.trip_low_level, plant.rearm_high
+    before = float(plant.tuning_ratio(high) - plant.tuning_ratio(low))
+    after = float(scaled.tuning_ratio(high) - scaled.tuning_ratio(low))
+    assert after == pytest.approx(1.3 * before, rel=1e-6)
+    assert float(scaled.tuning_ratio(plant.vdd / 2)) == pytest.approx(1.0, abs=1e-9)
+    assert scaled.test_charge(20) == pytest.approx(0.7 * plant.test_charge(20), rel=1e-9)
+    with pytest.raises(measure.CaseError):
+        measure.scaled_plant(plant, kvco=0.0)
+
+
+def test_threshold_plants_sit_either_side(plant):
+    for side in (-1, 1):
+        edited, wanted = measure.threshold_plant(plant, 454, side)
+        span = measure.trip_span(edited, 64) / (edited.band_frequency(64) / edited.fref) / 16
+        x = 256 * float(edited.tuning_ratio(edited.rearm_high) - edited.tuning_ratio(edited.trip_low_level))
+        assert x == pytest.approx(wanted, rel=1e-6)
+        assert (64 * x < 454) == (side < 0)
+        assert span > 0
+    with pytest.raises(measure.CaseError):
+        measure.threshold_plant(plant, 454, 0)
+
+
+def test_trip_span_against_hand_arithmetic(plant):
+    ratios = plant.tuning_ratio([plant.trip_low_level, plant.rearm_high])
+    hertz = plant.band_frequency(40)
+    assert measure.trip_span(plant, 40) == pytest.approx(256 * hertz * (ratios[1] - ratios[0]) / plant.fref)
+    assert measure.trip_span(plant, 40, scale=2.0) == pytest.approx(2 * measure.trip_span(plant, 40))
 
 
 def test_band_step_matches_the_interpolation_step():
@@ -183,6 +227,14 @@ def test_scale_for_code_round_trips(plant):
         assert measure.expected_code(plant, 16, scale) == pytest.approx(code, abs=1e-9)
     # a faster ring puts the target at a slower code
     assert measure.scale_for_code(plant, 16, 129.0) > measure.scale_for_code(plant, 16, 63.3) > 1
+
+
+def test_clamped_plant_reaches_its_code_with_band_0_kept(plant):
+    stretched = measure.clamped_plant(plant, 14, 129.0)
+    assert measure.expected_code(stretched, 14) == pytest.approx(129.0, abs=1e-6)
+    assert stretched.band_frequency(0) == pytest.approx(plant.band_frequency(0), rel=1e-12)
+    with pytest.raises(measure.CaseError):
+        measure.clamped_plant(plant, 14, -0.5)
 
 
 def test_unreachable_ratios_lie_beyond_the_clamp(plant):
@@ -276,5 +328,22 @@ def test_plant_cases_read_and_name_their_target():
 
 def test_case_names_are_unique_and_complete():
     names = measure.case_names()
-    assert len(names) == len(set(names)) == 15 + 3 + 2 + 4 + 3 + 1 + 3 + 3 + 2
+    assert len(names) == len(set(names)) == 15 + 3 + 3 + 4 + 6 + 3 + 1 + 3 + 3 + 24 + 2 + 2
     assert json.dumps(names)
+
+
+def test_plant_cells_fails_a_stale_or_missing_plant(tmp_path, plant):
+    import importlib.util
+    from model.plant import cells_digest
+    spec = importlib.util.spec_from_file_location("logic_bench", Path(__file__).parents[2] / "benches" / "logic.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    current = dataclasses.replace(plant, cells_digest=cells_digest())
+    for corner in measure.CORNERS:
+        current.to_toml(tmp_path / f"plant_{corner}.toml")
+    assert bench.plant_cells(tmp_path)["passed"]
+    dataclasses.replace(plant, cells_digest="0" * 64).to_toml(tmp_path / "plant_ss.toml")
+    stale = bench.plant_cells(tmp_path)
+    assert not stale["passed"] and stale["figures"]["stale"] == 1 and "ss fitted from cells 000000000000" in stale["reason"]
+    (tmp_path / "plant_ss.toml").unlink()
+    assert not bench.plant_cells(tmp_path)["passed"]
