@@ -22,10 +22,11 @@ LOGIC_BENCH = ROOT / "tests" / "logic"
 sys.path[:] = [str(ROOT), str(BENCHES), str(LOGIC_BENCH)] + [entry for entry in sys.path
                                                           if Path(entry or ".").resolve() not in (ROOT, BENCHES, LOGIC_BENCH)]
 
+import drift_step as drift_step_bench  # noqa: E402
 import ring as ring_bench  # noqa: E402
 import sspd as sspd_bench  # noqa: E402
 from model import analysis, drift, fit  # noqa: E402
-from model.plant import Plant, PlantError  # noqa: E402
+from model.plant import Plant, PlantError, cells_digest  # noqa: E402
 from pll.measure import crossings, read_wrdata  # noqa: E402
 from pll.ngspice import SimulationError, corner_files, header_value, measures, run  # noqa: E402
 
@@ -46,11 +47,32 @@ WORKERS = 2
 # the slope points reach 6 ps either side of the zero, so a flat step in the charge there does not set the gain ratios
 SLOPE_OFFSETS_PS = (-6.0, -3.0, 3.0, 6.0)
 
-# window comparator ramps
-COMPARATOR_CASES = {"window_low": (0.25, False, "below"), "window_high": (0.75, False, "above"),
-                    "rearm_low": (0.30, True, "below"), "rearm_high": (0.70, True, "above")}
+# window comparator ramps: level, rearm, trip_low and the output that trips
+COMPARATOR_CASES = {"window_low": (0.25, False, False, "below"), "window_high": (0.75, False, False, "above"),
+                    "rearm_low": (0.30, True, False, "below"), "rearm_high": (0.70, True, False, "above"),
+                    "trip_low_level": (0.30, False, True, "above")}
 COMPARATOR_SPAN = 12e-3
 COMPARATOR_SLOPE = 1.5e6
+
+# the upper comparator's 30% trip sits more than 11 mV under its tap at ff, 125 C and 0.665 V, so its ramp is
+# centred 15 mV low and reaches 35 mV either side
+TRIP_RAMP = {"trip_low_level": (-15e-3, 35e-3)}
+
+# the trip-point measure with the trip levels as measured, and with the span between them narrowed and widened by
+# the comparator's error under mismatch, half at each trip. The error taken is the worst threshold move over seeds
+# 0 to 7 (comparator_mismatch), which bounds the span's own error, since one comparator reads both trips
+SPAN_ERROR = 25.8e-3
+TRIP_OFFSETS = ((0.0, 0.0), (SPAN_ERROR / 2, -SPAN_ERROR / 2), (-SPAN_ERROR / 2, SPAN_ERROR / 2))
+
+# the ring's draw from vctrl at each quiet level. From the power-up it falls from 48 to 14 nA over the first
+# 4.5 ns at 30% of VDD at tt, with a time constant near 4 ns, so the first level is held 12 ns; a rising step
+# settles within 1 nA in 0.5 ns, and a falling one takes several ns
+DRAW_FIRST = 12e-9
+DRAW_LEVEL = 3e-9
+DRAW_AVERAGE = 1e-9
+
+# drift-step codes whose charge gives the step per code in each direction, about the codes a band step takes
+STEP_FIT_CODES = (8, 22)
 
 # analysis cases: the filter spread is taken about the nominal values, of which the corner's are one
 R_SPREAD = (0.8, 1.0, 1.2)
@@ -229,7 +251,10 @@ def deck(template, header, netlist, **fields):
 PUMP_NETS = {"vdd", "vss", "hold_p", "hold_n", "vbias", "vctrl", "zero"}
 PUMP_INPUTS = ("pump_pulse", "pump_en", "gain1", "gain0", "steer_up", "steer_dn", "preset")
 
-# each state is held long enough for vctrl to follow zero through R onto C2, since that current reaches the probe
+# the other cells on vctrl and zero, idle, as the loop leaves them between comparator clocks and drift steps
+QUIET_CELLS = {"drift_step": {"vdd", "vss", "vbias", "vctrl", "zero"},
+               "window_comp": {"vdd", "vss", "vctrl", "above", "below"}}
+
 PRESET_MARGIN = 10e-3
 SETTLE = 30e-9
 STATE = 5e-9
@@ -259,8 +284,29 @@ def stepped(levels, lengths):
     return "pwl(" + " ".join(f"{time:.5g} {value:.6g}" for time, value in points) + ")"
 
 
+def quiet_loads(netlist):
+    """The idle cells on vctrl and zero, with their own outputs on wire loads."""
+    lines = []
+    for cell, known in QUIET_CELLS.items():
+        lines.append(instance(netlist, cell, cell, known))
+        lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in sorted(known - PUMP_NETS)]
+    return "\n".join(lines)
+
+
+def node_currents(found, name):
+    """Currents that the cells deliver into zero and into vctrl over one state of the pump run.
+
+    The main probe carries what leaves both nodes, and the vctrl probe what enters vctrl from it."""
+    try:
+        total, into_probe = found[f"{name}_a"], found[f"{name}_vctrl_a"]
+    except KeyError as missing:
+        raise SimulationError(f"the pump run printed no {missing.args[0]}") from None
+    return total + into_probe, -into_probe
+
+
 def pump_run(header, netlist, folder, vdd):
-    """Preset source from zero forced either side of mid-rail, and steering at three levels of zero, in one transient."""
+    """Preset source from zero forced either side of mid-rail, steering at three levels of zero, and the quiet
+    currents into vctrl and zero at the same levels, in one transient with both nodes held together."""
     segments = pump_segments(vdd)
     lengths = [length for _, length, _, _ in segments]
     ports = subckt_ports(netlist, "gm_pump")
@@ -275,20 +321,25 @@ def pump_run(header, netlist, folder, vdd):
     for name, length, _, _ in segments:
         end += length
         measures_text.append(f".meas tran {name}_a avg i(vprobe) from={end - AVERAGE:.5g} to={end:.5g}")
+        measures_text.append(f".meas tran {name}_vctrl_a avg i(vprobe_vctrl) from={end - AVERAGE:.5g} to={end:.5g}")
     text = deck("model_pump.sp", header, netlist, pump=instance(netlist, "gm_pump", "pump", PUMP_NETS | set(PUMP_INPUTS)),
-                controls="\n".join(controls), probe=probe, stop=f"{end:.5g}", measures="\n".join(measures_text))
+                loads=quiet_loads(netlist), controls="\n".join(controls), probe=probe, stop=f"{end:.5g}",
+                measures="\n".join(measures_text))
     found = measures(run(text, folder / "pump", "pump", timeout=600))
-    try:
-        # the probe's current flows out of zero, so it is the load drawn from the preset
-        voltage, resistance = preset_source([found["preset_0_a"], found["preset_1_a"]],
-                                            [vdd / 2 - PRESET_MARGIN, vdd / 2 + PRESET_MARGIN])
-        tags = [int(round(100 * fraction)) for fraction in STEER_POINTS]
-        up, down = steering_currents([found[f"off_{tag}_a"] for tag in tags], [found[f"up_{tag}_a"] for tag in tags],
-                                     [found[f"down_{tag}_a"] for tag in tags])
-    except KeyError as missing:
-        raise SimulationError(f"the pump run printed no {missing.args[0]}") from None
+
+    # what the cells deliver into zero is the load drawn from the preset
+    tags = [int(round(100 * fraction)) for fraction in STEER_POINTS]
+    delivered = {name: node_currents(found, name) for name, *_ in segments}
+    voltage, resistance = preset_source([delivered["preset_0"][0], delivered["preset_1"][0]],
+                                        [vdd / 2 - PRESET_MARGIN, vdd / 2 + PRESET_MARGIN])
+    up, down = steering_currents([delivered[f"off_{tag}"][0] for tag in tags],
+                                 [delivered[f"up_{tag}"][0] for tag in tags],
+                                 [delivered[f"down_{tag}"][0] for tag in tags])
     return {"preset_voltage": voltage, "preset_resistance": resistance,
-            "steer_vctrl": [fraction * vdd for fraction in STEER_POINTS], "steer_up": up, "steer_down": down}
+            "steer_vctrl": [fraction * vdd for fraction in STEER_POINTS], "steer_up": up, "steer_down": down,
+            "quiet_levels": [fraction * vdd for fraction in STEER_POINTS],
+            "quiet_zero": [delivered[f"off_{tag}"][0] for tag in tags],
+            "quiet_vctrl": [delivered[f"off_{tag}"][1] for tag in tags]}
 
 
 def filter_values(frequencies, impedance):
@@ -324,14 +375,20 @@ def filter_run(header, netlist, folder):
 
 
 def comparator_run(header, netlist, folder, vdd):
-    """The four thresholds from upward ramps of vctrl through each, with and without rearm."""
+    """The five thresholds from upward ramps of vctrl through each: 25 and 75% of VDD, 30 and 70% with rearm, and the
+    upper comparator's 30% tap with trip_low."""
+    if "trip_level" not in (BENCHES / "model_comp.sp").read_text():
+        raise BenchError("the comparator deck has no trip_level parameter to drive trip_low")
+
     # 1 ps, because the kick of the 16-fin input pairs onto the ladder taps stops a 2 ps step at ff; the level is
     # read on vctrl, since the kicks leave the isolated sense node uneven from one clock to the next
     lines = []
-    for name, (level, rearm, _) in COMPARATOR_CASES.items():
-        stop = 2 * COMPARATOR_SPAN / COMPARATOR_SLOPE
-        lines += [f"alterparam level = {level}", f"alterparam rearm_level = {vdd if rearm else 0}",
-                  f"alterparam span = {COMPARATOR_SPAN}", f"alterparam slope = {COMPARATOR_SLOPE}", "reset",
+    for name, (level, rearm, trip_low, _) in COMPARATOR_CASES.items():
+        offset, span = TRIP_RAMP.get(name, (0.0, COMPARATOR_SPAN))
+        stop = 2 * span / COMPARATOR_SLOPE
+        lines += [f"alterparam level = {level + offset / vdd:.6g}", f"alterparam rearm_level = {vdd if rearm else 0}",
+                  f"alterparam trip_level = {vdd if trip_low else 0}",
+                  f"alterparam span = {span}", f"alterparam slope = {COMPARATOR_SLOPE}", "reset",
                   f"tran 1p {stop:.4g} 0 1p",
                   f"wrdata {name}.txt v(clk_cmp) v(vctrl) v(above) v(below)"]
     known = {"vdd", "vss", "vctrl", "clk_cmp", "rearm", "trip_low", "above", "below"}
@@ -339,11 +396,33 @@ def comparator_run(header, netlist, folder, vdd):
                 control="set wr_singlescale\n" + "\n".join(lines))
     run(text, folder / "comparator", "comparator", timeout=1800)
     found = {}
-    for name, (level, _, output) in COMPARATOR_CASES.items():
+    for name, (level, _, _, output) in COMPARATOR_CASES.items():
         data = read_wrdata(folder / "comparator" / f"{name}.txt", ["clk_cmp", "vctrl", "above", "below"])
         levels, asserted = clocked_decisions(data["time"], data["clk_cmp"], data["vctrl"], data[output], vdd)
-        found[name] = threshold(levels, asserted, above=output == "above")
+
+        # the first clock's decision can follow the latch's starting state rather than the input (the trip ramp's
+        # first decision at ss with R at 0.8 and C at 0.85 was asserted 9 mV under the trip)
+        try:
+            found[name] = threshold(levels[1:], asserted[1:], above=output == "above")
+        except ValueError as failure:
+            raise BenchError(f"comparator threshold {name} ({100 * level:.0f}% of VDD, {output}): {failure}") from None
     return found
+
+
+# drift step
+
+def step_fit(header, netlist, folder, vdd, test_charge):
+    """Drift-step charge a size code in test charges, up and down, from the cell into the real filter at the window
+    end where each direction is written."""
+    jobs = [(direction, code) for direction in drift_step_bench.DIRECTIONS for code in STEP_FIT_CODES]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = {job: pool.submit(drift_step_bench.step_run, header, netlist, folder / "drift_step", vdd, *job,
+                                 drift_step_bench.DIRECTIONS[job[0]]) for job in jobs}
+        charges = {job: drift_step_bench.step_figures(future.result(), *job, test_charge)["charge_fc"] * 1e-15
+                   for job, future in runs.items()}
+    return {direction: fit.step_unit(STEP_FIT_CODES, [charges[(direction, code)] for code in STEP_FIT_CODES],
+                                     test_charge)
+            for direction in drift_step_bench.DIRECTIONS}
 
 
 # ring
@@ -379,6 +458,31 @@ def window_curve(ring, vdd):
     inside = [(volts, hertz) for volts, hertz in zip(ring["tuning_vctrl"], ring["tuning_hertz"])
               if WINDOW[0] * vdd - 1e-9 <= volts <= WINDOW[1] * vdd + 1e-9]
     return [volts for volts, _ in inside], [hertz for _, hertz in inside]
+
+
+def ring_draw(header, netlist, folder, vdd, band, fractions=STEER_POINTS):
+    """Current that the running ring delivers into vctrl at each level, vctrl held by its source and stepped up
+    through the levels, averaged over the whole ring periods of each level's last DRAW_AVERAGE."""
+    if list(fractions) != sorted(fractions):
+        raise ValueError("the ring's draw is read on rising levels, which settle within a nanosecond")
+    windows, points, now = [], [(0.0, fractions[0] * vdd)], 0.0
+    for index, fraction in enumerate(fractions):
+        if index:
+            points += [(now, fractions[index - 1] * vdd), (now + EDGE, fraction * vdd)]
+        now += DRAW_FIRST if index == 0 else DRAW_LEVEL
+        windows.append((now - DRAW_AVERAGE, now))
+    bands = [f"Vband{bit} band_in{bit}_source 0 {vdd * ((band >> bit) & 1):.6g}\n"
+             f"Rband{bit} band_in{bit}_source band_in{bit} {ring_bench.BAND_OHMS}"
+             for bit in range(ring_bench.BITS - 1, -1, -1)]
+    vctrl = "Vvctrl vctrl 0 pwl(" + " ".join(f"{time:.5g} {level:.6g}" for time, level in points) + ")"
+    text = Template(ring_bench.DECK.read_text()).substitute(
+        header=header, netlist=netlist, sources="\n".join(bands + [vctrl]), sampler=ring_bench.sampler_load(netlist),
+        stop=f"{now:.5g}", wave="draw.txt", measures="", vectors="v(p0)-v(p4) i(vvctrl)")
+    run(text, folder / "ring" / "draw", "draw", timeout=1800)
+    data = read_wrdata(folder / "ring" / "draw" / "draw.txt", ["diff", "source"])
+
+    # the source's current flows out of vctrl, so it is what the ring delivers into vctrl
+    return [ring_bench.whole_period_average(data["time"], data["diff"], data["source"], *window) for window in windows]
 
 
 # sampler and pump charge
@@ -443,30 +547,42 @@ def spread(rscale, cscale):
     return [factor / rscale for factor in R_SPREAD], [factor / cscale for factor in C_SPREAD]
 
 
-def loop_cases(plant, gains, rscale, cscale):
-    """Bandwidth and peaking of every case, and the cases whose figures could not be formed, with the reason."""
+def chosen_codes(plant, limits, fractions=VCTRL_FRACTIONS, offsets=TRIP_OFFSETS):
+    """The gain codes the logic picks from the trip span with the loop at each fraction of the window and the trip
+    levels moved by each offset, each code with the first case that gives it."""
+    codes = {}
+    for fraction, (low, high) in itertools.product(fractions, offsets):
+        x = fit.trip_measure(plant, fraction, plant.trip_low_level + low, plant.rearm_high + high)
+        codes.setdefault(fit.gain_code(x, limits), {"chosen_at": fraction, "offset": (low, high), "x64": 64 * x})
+    return codes
+
+
+def loop_cases(plant, codes, rscale, cscale, ratios=RATIOS):
+    """Bandwidth and peaking of every case, each code the logic can pick with the loop anywhere in the window, and
+    the cases whose figures could not be formed, with the reason."""
     rows, failed = [], []
     r_factors, c_factors = spread(rscale, cscale)
-    for ratio, gain in gains.items():
+    for ratio, (gain, choice) in itertools.product(ratios, codes.items()):
         for r_factor, c_factor, fraction in itertools.product(r_factors, c_factors, VCTRL_FRACTIONS):
-            case = {"ratio": ratio, "gain": gain, "r_factor": r_factor, "c_factor": c_factor, "vctrl_fraction": fraction}
+            case = {"ratio": ratio, "gain": gain, "r_factor": r_factor, "c_factor": c_factor,
+                    "vctrl_fraction": fraction, **choice}
             try:
                 found = analysis.cases(plant, gain, ratios=(ratio,), r_factors=(r_factor,), c_factors=(c_factor,),
                                        window=(fraction,))
             except ValueError as failure:
                 failed.append(dict(case, reason=str(failure)))
                 continue
-            rows.append(dict(found[0], gain=gain))
+            rows.append(dict(found[0], **case))
     return rows, failed
 
 
-def gain_products(plant, gains):
+def gain_products(plant, codes, ratios=RATIOS):
     centre = analysis.centre_gain_product(fit.CENTRE_BANDWIDTH, plant.fref, fit.NOMINAL_RESISTANCE, fit.NOMINAL_C1,
                                           fit.NOMINAL_C2)
     rows = []
-    for ratio, gain in gains.items():
+    for ratio, (gain, choice) in itertools.product(ratios, codes.items()):
         for fraction in VCTRL_FRACTIONS:
-            rows.append({"ratio": ratio, "gain": gain, "vctrl_fraction": fraction,
+            rows.append({"ratio": ratio, "gain": gain, "vctrl_fraction": fraction, **choice,
                          "against_centre": analysis.gain_product(plant, ratio, gain, fraction) / centre})
     return rows
 
@@ -483,6 +599,10 @@ def drift_text(case):
 
 def case_text(row):
     parts = [f"ratio {row['ratio']}", f"gain code {row['gain']}"]
+    if "chosen_at" in row:
+        low, high = row["offset"]
+        parts.append(f"chosen at {100 * row['chosen_at']:.0f}% of VDD with the trips moved {1e3 * low:+.1f} and "
+                     f"{1e3 * high:+.1f} mV (64x = {row['x64']:.1f})")
     if "r_factor" in row:
         parts += [f"R x{row['r_factor']:.3g} of the corner's", f"C x{row['c_factor']:.3g} of the corner's"]
     parts.append(f"vctrl {100 * row['vctrl_fraction']:.0f}% of VDD")
@@ -506,7 +626,12 @@ def fit_plant(header, netlist, folder, corner, origin):
         thresholds = pool.submit(comparator_run, header, netlist, folder, vdd)
         pump, thresholds = pump.result(), thresholds.result()
     resistance, c1, c2 = filter_run(header, netlist, folder)
+    middle = STEER_POINTS.index(MIDDLE)
+    test_charge = (pump["steer_up"][middle] + pump["steer_down"][middle]) / 2 * fit.TEST_CHARGE_CYCLES / FREF
+    units = step_fit(header, netlist, folder, vdd, test_charge)
     ring = ring_fit(header, netlist, folder, vdd)
+    draw = ring_draw(header, netlist, folder, vdd, ring["tuning_band"])
+    quiet_vctrl = [cells + ring_current for cells, ring_current in zip(pump["quiet_vctrl"], draw)]
     charge = charge_fit(header, netlist, folder)
 
     plant = fit.plant_from_runs(
@@ -517,7 +642,9 @@ def fit_plant(header, netlist, folder, corner, origin):
         charge_code=CHARGE_CODE, charge_period=charge["period"], charge_errors=charge["errors"],
         charges=charge["charges"], gain_slopes=charge["slopes"], pump_pulse=charge["pulse"], pump_delay=charge["delay"],
         steer_vctrl=pump["steer_vctrl"], steer_up=pump["steer_up"], steer_down=pump["steer_down"],
-        preset_voltage=pump["preset_voltage"], preset_resistance=pump["preset_resistance"], **thresholds)
+        preset_voltage=pump["preset_voltage"], preset_resistance=pump["preset_resistance"],
+        quiet_levels=pump["quiet_levels"], quiet_vctrl=quiet_vctrl, quiet_zero=pump["quiet_zero"],
+        step_unit_up=units["up"], step_unit_down=units["dn"], cells_digest=cells_digest(), **thresholds)
 
     figures = {
         "filter_r_kohm": resistance / 1e3,
@@ -541,6 +668,13 @@ def fit_plant(header, netlist, folder, corner, origin):
         "test_charge_fc": plant.test_charge(fit.TEST_CHARGE_CYCLES) * 1e15,
         "preset_v": pump["preset_voltage"],
         "preset_ohm": pump["preset_resistance"],
+        **{f"ring_draw_na_{round(100 * fraction)}": current * 1e9 for fraction, current in zip(STEER_POINTS, draw)},
+        **{f"quiet_vctrl_na_{round(100 * fraction)}": current * 1e9
+           for fraction, current in zip(STEER_POINTS, quiet_vctrl)},
+        **{f"quiet_zero_na_{round(100 * fraction)}": current * 1e9
+           for fraction, current in zip(STEER_POINTS, pump["quiet_zero"])},
+        "step_unit_up_x32": 32 * units["up"],
+        "step_unit_down_x32": 32 * units["dn"],
         **{f"{name}_v": value for name, value in thresholds.items()},
     }
     return plant, figures
@@ -597,32 +731,43 @@ def main(argv=None):
             status = 1
     gains = {record["ratio"]: record["gain"] for record in records if record.get("gain") in GAIN_CODES}
 
-    # bandwidth and peaking over ratios, filter spread and the window
-    if gains:
-        products = gain_products(plant, gains)
-        lowest, highest = extremes(products, "against_centre")
-        print(f"gain_product_vs_centre_min = {lowest['against_centre']:.4f}")
-        print(f"gain_product_vs_centre_max = {highest['against_centre']:.4f}")
-        print(f"worst gain_product_vs_centre_min: {case_text(lowest)}")
-        print(f"worst gain_product_vs_centre_max: {case_text(highest)}")
-        rows, failed = loop_cases(plant, gains, header_value(header, "rscale"), header_value(header, "cscale"))
-        for case in failed:
-            print(f"no bandwidth or peaking at {case_text(case)}: {case['reason']}")
-        if failed:
-            print(f"model bench: {len(failed)} loop cases gave no bandwidth or peaking", file=sys.stderr)
-            status = 1
-        else:
-            narrowest, widest = extremes(rows, "bandwidth_hz")
-            _, peaked = extremes(rows, "peaking_db")
-            print(f"bandwidth_min_mhz = {narrowest['bandwidth_hz'] / 1e6:.4f}")
-            print(f"bandwidth_max_mhz = {widest['bandwidth_hz'] / 1e6:.4f}")
-            print(f"peaking_db = {peaked['peaking_db']:.4f}")
-            print(f"worst bandwidth_min: {case_text(narrowest)}")
-            print(f"worst bandwidth_max: {case_text(widest)}")
-            print(f"worst peaking: {case_text(peaked)}")
+    # the codes the logic picks from the trip span, with the loop anywhere in the window
+    codes = chosen_codes(plant, fit.TRIP_LIMITS)
+    for fraction in VCTRL_FRACTIONS:
+        print(f"trip_x64_at_{round(100 * fraction)} = {64 * fit.trip_measure(plant, fraction):.2f}")
+    print(f"gain_code_least = {min(codes)}")
+    print(f"gain_code_greatest = {max(codes)}")
+    disagree = sorted(ratio for ratio, gain in gains.items() if gain not in codes)
+    print(f"gain_code_disagreements = {len(disagree)}")
+    for ratio in disagree:
+        print(f"gain code at lock m{ratio}: {gains[ratio]} from pll_ctrl, against {sorted(codes)} from the trip span")
 
-    # drift step at the carry, with the gain code chosen at lock
-    gain = gains.get(DRIFT_RATIO, CHARGE_CODE)
+    # bandwidth and peaking over ratios, filter spread and the window
+    products = gain_products(plant, codes)
+    lowest, highest = extremes(products, "against_centre")
+    print(f"gain_product_vs_centre_min = {lowest['against_centre']:.4f}")
+    print(f"gain_product_vs_centre_max = {highest['against_centre']:.4f}")
+    print(f"worst gain_product_vs_centre_min: {case_text(lowest)}")
+    print(f"worst gain_product_vs_centre_max: {case_text(highest)}")
+    rows, failed = loop_cases(plant, codes, header_value(header, "rscale"), header_value(header, "cscale"))
+    for case in failed:
+        print(f"no bandwidth or peaking at {case_text(case)}: {case['reason']}")
+    if failed:
+        print(f"model bench: {len(failed)} loop cases gave no bandwidth or peaking", file=sys.stderr)
+        status = 1
+    else:
+        narrowest, widest = extremes(rows, "bandwidth_hz")
+        _, peaked = extremes(rows, "peaking_db")
+        print(f"bandwidth_min_mhz = {narrowest['bandwidth_hz'] / 1e6:.4f}")
+        print(f"bandwidth_max_mhz = {widest['bandwidth_hz'] / 1e6:.4f}")
+        print(f"peaking_db = {peaked['peaking_db']:.4f}")
+        print(f"worst bandwidth_min: {case_text(narrowest)}")
+        print(f"worst bandwidth_max: {case_text(widest)}")
+        print(f"worst peaking: {case_text(peaked)}")
+
+    # drift step at the carry, with the gain code chosen at lock, or the trip span's at mid-rail without one
+    nominal = fit.gain_code(fit.trip_measure(plant, MIDDLE), fit.TRIP_LIMITS)
+    gain = gains.get(DRIFT_RATIO, nominal)
     cases = drift_cases(plant, gain)
     for case in cases:
         print(f"drift {drift_text(case)}: code {case.code} ({case.exact_code:.2f} exact), {case.slips} slips, "

@@ -5,10 +5,12 @@ from model.loop import STEP_CODES, Controls, Loop
 
 FINDER_PERIODS = 3
 CHORD_PERIODS = 32
+TRIAL_PERIODS = 60
 SETTLE_CYCLES = 200
 AFTER_CYCLES = 400
 # how far past the window edge vctrl sits when the tracker writes the band
 BEYOND = 2e-3
+TRIALS = 2
 
 
 @dataclass
@@ -36,6 +38,26 @@ def step_code(step_quarters, chord):
     if chord <= 0:
         return STEP_CODES - 1
     return min(max((16 * step_quarters + 8 + chord) // (2 * chord), 1), STEP_CODES - 1)
+
+
+def trial_code(code, step_quarters, trial):
+    """Drift-step size from a trial step of `code` codes that moved the 60-period count by `trial` eighths:
+    code 15 (step_quarters + 1/2) / (32 trial), rounded half up and held to 1..63, or `code` for no move."""
+    if trial <= 0:
+        return code
+    quotient = (15 * code * (2 * step_quarters + 1) + 32 * trial) // (64 * trial)
+    return min(max(quotient, 1), STEP_CODES - 1)
+
+
+def trial_count(loop, band, start, code, upward):
+    """Change in eighths of the 60-period count at this band when a drift step of `code` codes moves vctrl from
+    `start`, each count truncated as the counter leaves it."""
+    plant = loop.plant
+    hertz = plant.band_frequency(band) * loop.frequency_scale
+    unit = plant.step_charge(1, loop.test_charge_cycles, upward) / (plant.c1 + plant.c2)
+    end = start + (code if upward else -code) * unit
+    before, after = (math.floor(8 * TRIAL_PERIODS * hertz * float(loop.ratio_at(v)) / plant.fref) for v in (start, end))
+    return abs(after - before)
 
 
 def finder_counts(loop):
@@ -76,15 +98,20 @@ def drift_step(plant, gain, upward=True, band=None, kvco_scale=1.0, ratio=16, co
         chord = chord_count(loop, band, plant.window_low, plant.window_low + test)
     else:
         chord = chord_count(loop, band, plant.window_high - test, plant.window_high)
+    # the first size from the chord, then two trial steps at the window edge, as the logic's fine gain takes them
     if code is None:
-        code = step_code(band_step_quarters(*finder_counts(loop), ratio), chord)
+        quarters = band_step_quarters(*finder_counts(loop), ratio)
+        edge = plant.window_low if upward else plant.window_high
+        code = step_code(quarters, chord)
+        for _ in range(TRIALS):
+            code = trial_code(code, quarters, trial_count(loop, band, edge, code, upward))
 
     held = Controls(band=band, gain=gain, preset=False, pump_en=True, tdc_en=False, cnt_en=False)
     for _ in range(settle):
         loop.step(held)
 
     # frequency left over by the charge alone
-    unit = plant.step_charge(1, loop.test_charge_cycles) / (plant.c1 + plant.c2)
+    unit = plant.step_charge(1, loop.test_charge_cycles, upward) / (plant.c1 + plant.c2)
     shift = (code if upward else -code) * unit
     before = loop.frequency()
     after_hz = plant.band_frequency(target) * loop.frequency_scale * float(loop.ratio_at(loop.vctrl + shift))

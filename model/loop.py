@@ -49,13 +49,15 @@ class Readout:
 
 
 def filter_matrix(plant, preset):
-    """Augmented system of (vctrl, zero) driven by the current into vctrl and the current into zero."""
+    """Augmented system of (vctrl, zero) driven by the current into zero, the pump's current into vctrl and the
+    current into vctrl over the whole period."""
     r, c1, c2 = plant.resistance, plant.c1, plant.c2
     leak = 1 / plant.preset_resistance if preset else 0.0
-    return np.array([[-1 / (r * c2), 1 / (r * c2), 1 / c2, 0.0],
-                     [1 / (r * c1), -(1 / r + leak) / c1, 0.0, 1 / c1],
-                     [0.0, 0.0, 0.0, 0.0],
-                     [0.0, 0.0, 0.0, 0.0]])
+    return np.array([[-1 / (r * c2), 1 / (r * c2), 0.0, 1 / c2, 1 / c2],
+                     [1 / (r * c1), -(1 / r + leak) / c1, 1 / c1, 0.0, 0.0],
+                     [0.0, 0.0, 0.0, 0.0, 0.0],
+                     [0.0, 0.0, 0.0, 0.0, 0.0],
+                     [0.0, 0.0, 0.0, 0.0, 0.0]])
 
 
 def schedule(plant, substeps=SUBSTEPS):
@@ -71,12 +73,13 @@ def schedule(plant, substeps=SUBSTEPS):
 
 
 def responses(plant, preset, times):
-    """vctrl at every sample time and (vctrl, zero) at the period's end, as linear maps of
-    (vctrl, zero, current into zero over the period, current into vctrl during the pump pulse)."""
+    """vctrl at every sample time and (vctrl, zero) at the period's end, as linear maps of (vctrl, zero, current
+    into zero over the period, current into vctrl during the pump pulse, current into vctrl over the period)."""
     system = filter_matrix(plant, preset)
     start, end = plant.pump_delay, plant.pump_delay + plant.pump_pulse
     guard = 1e-6 * (times[-1] - times[0])
-    state = np.array([[1.0, 0, 0, 0], [0, 1.0, 0, 0]])
+    state = np.zeros((2, 5))
+    state[0, 0] = state[1, 1] = 1.0
     samples = [state[0].copy()]
     transitions = {}
     for before, after in zip(times[:-1], times[1:]):
@@ -86,10 +89,11 @@ def responses(plant, preset, times):
             transitions[key] = expm(system * width)
         step = transitions[key]
         pumping = before >= start - guard and after <= end + guard
-        drive = np.zeros((2, 4))
-        drive[:, 2] = step[:2, 3]
+        drive = np.zeros((2, 5))
+        drive[:, 2] = step[:2, 2]
+        drive[:, 4] = step[:2, 4]
         if pumping:
-            drive[:, 3] = step[:2, 2]
+            drive[:, 3] = step[:2, 3]
         state = step[:2, :2] @ state + drive
         samples.append(state[0].copy())
     return np.array(samples), state
@@ -208,22 +212,24 @@ class Loop:
             else:
                 low, high = plant.window_low, plant.window_high
             if controls.trip_low:
-                # the upper comparator reads the 30% tap
-                high = plant.rearm_low
+                high = plant.trip_low_level
             self.above, self.below = vctrl > high, vctrl < low
 
-        # drift step, steering and preset
-        current = 0.0
+        # drift step, steering, quiet currents and preset
+        current = into_vctrl = 0.0
         if controls.preset:
             current = plant.preset_voltage / plant.preset_resistance
             released, matrix = False, self._presetting
         else:
             released, matrix = True, self._released
+            into_vctrl, current = plant.quiet(vctrl, zero)
+
+            # the cell delivers its charge over the cycle, split as C2 to C1 so that both nodes move together
             if controls.step_up != controls.step_dn:
-                shift = plant.step_charge(controls.step_size, self.test_charge_cycles) / (plant.c1 + plant.c2)
-                shift = shift if controls.step_up else -shift
-                vctrl += shift
-                zero += shift
+                charge = plant.step_charge(controls.step_size, self.test_charge_cycles, controls.step_up)
+                charge = charge if controls.step_up else -charge
+                into_vctrl += charge * plant.c2 / (plant.c1 + plant.c2) / self._tref
+                current += charge * plant.c1 / (plant.c1 + plant.c2) / self._tref
             if controls.steer_up:
                 current += interpolate(zero, plant.steer_vctrl, plant.steer_up)
             if controls.steer_dn:
@@ -240,7 +246,7 @@ class Loop:
             pump = charge * plant.gain_ratios[controls.gain] * self.pump_scale / plant.pump_pulse
 
         # filter and ring phase over the period
-        inputs = np.array([vctrl, zero, current, pump])
+        inputs = np.array([vctrl, zero, current, pump, into_vctrl])
         samples, final = matrix
         if self._held is None:
             ratios = np.interp(samples @ inputs, self._volts, self._ratios)

@@ -1,4 +1,5 @@
 import dataclasses
+import hashlib
 import math
 import tomllib
 from dataclasses import dataclass
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+ROOT = Path(__file__).resolve().parents[1]
 CODES = 128
 GAIN_CODES = 4
 TUNING_TABLE_POINTS = 513
@@ -59,17 +61,29 @@ class Plant:
     rearm_low: float
     rearm_high: float
 
+    # the upper comparator's trip with trip_low set, its 30% tap
+    trip_low_level: float
+
+    # static currents into vctrl and zero with the pump quiet, both nodes at each level
+    quiet_levels: tuple
+    quiet_vctrl: tuple
+    quiet_zero: tuple
+
     resistance: float
     c1: float
     c2: float
 
-    # drift-step charge of size code k is k * step_unit test charges
-    step_unit: float
+    # drift-step charge of size code k is k times the unit of its direction, in test charges
+    step_unit_up: float
+    step_unit_down: float
+
+    # sha256 of the leaf cells the plant was fitted from (cells_digest)
+    cells_digest: str
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
-            if field.name in ("corner", "origin"):
+            if field.name in ("corner", "origin", "cells_digest"):
                 if not isinstance(value, str) or not value:
                     raise PlantError(f"{field.name} must be a non-empty string")
             elif field.name in ("tuning_band", "charge_code"):
@@ -90,7 +104,7 @@ class Plant:
 
     def _check(self):
         positive = ["vdd", "fref", "charge_period", "pump_pulse", "preset_resistance", "resistance", "c1", "c2",
-                    "step_unit"]
+                    "step_unit_up", "step_unit_down"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise PlantError(f"{name} must be positive")
@@ -148,6 +162,13 @@ class Plant:
         if not (0 < levels[0] and levels[-1] < self.vdd):
             raise PlantError("window thresholds must lie inside the supply")
         _rising("window thresholds (25, 30, 70 and 75%)", levels)
+        if not self.window_low < self.trip_low_level < self.rearm_high:
+            raise PlantError("the 30% trip of the upper comparator must lie between the 25% and 70% thresholds")
+
+        # quiet currents
+        _pairs("quiet currents into vctrl", self.quiet_levels, self.quiet_vctrl, 1)
+        _pairs("quiet currents into zero", self.quiet_levels, self.quiet_zero, 1)
+        _rising("quiet levels", self.quiet_levels)
 
     # frequency
 
@@ -247,8 +268,15 @@ class Plant:
         up, down = self.steering(self.vdd / 2)
         return (up + down) / 2 * cycles / self.fref
 
-    def step_charge(self, size, cycles):
-        return size * self.step_unit * self.test_charge(cycles)
+    def step_charge(self, size, cycles, upward=True):
+        """Magnitude of the drift step's charge at size code `size`."""
+        unit = self.step_unit_up if upward else self.step_unit_down
+        return size * unit * self.test_charge(cycles)
+
+    def quiet(self, vctrl, zero):
+        """Static currents into vctrl and zero with the pump quiet."""
+        return (float(np.interp(vctrl, self.quiet_levels, self.quiet_vctrl)),
+                float(np.interp(zero, self.quiet_levels, self.quiet_zero)))
 
     # file
 
@@ -285,7 +313,23 @@ class Plant:
 
 
 SEQUENCES = {"band_codes", "band_frequencies", "tuning_vctrl", "tuning_frequencies", "charge_errors", "charges",
-             "gain_ratios", "steer_vctrl", "steer_up", "steer_down"}
+             "gain_ratios", "steer_vctrl", "steer_up", "steer_down", "quiet_levels", "quiet_vctrl", "quiet_zero"}
+
+
+def cells_digest(root=ROOT):
+    """sha256 over the leaf cells of the sign-off library in sorted order, each as its name, a newline and its text."""
+    root = Path(root)
+    try:
+        library = tomllib.loads((root / "signoff" / "pll.toml").read_text())["library"]["cells"]
+    except (KeyError, tomllib.TOMLDecodeError) as failure:
+        raise PlantError(f"signoff/pll.toml names no library cells ({failure})") from None
+    if not library or not all(isinstance(name, str) and name for name in library):
+        raise PlantError("signoff/pll.toml lists no cells")
+    digest = hashlib.sha256()
+    for name in sorted(library):
+        digest.update(f"{name}\n".encode())
+        digest.update((root / "cells" / f"{name}.spice").read_bytes())
+    return digest.hexdigest()
 
 
 def _pairs(what, x, y, least):
@@ -335,6 +379,7 @@ STEER = 16e-6
 PUMP_DELAY = 20e-12
 LINEAR_PS = 25.0
 STEP_UNIT = 1 / 32
+PROVISIONAL_DIGEST = "none, provisional figures"
 
 
 def provisional_plant(corner):
@@ -378,6 +423,7 @@ def provisional_plant(corner):
         steer_vctrl=np.array([0.3, 0.5, 0.7]) * vdd, steer_up=[STEER] * 3, steer_down=[STEER] * 3,
         preset_voltage=vdd / 2, preset_resistance=preset_ohm,
         window_low=0.25 * vdd + error_low_mv * 1e-3, window_high=0.75 * vdd + error_high_mv * 1e-3,
-        rearm_low=0.30 * vdd, rearm_high=0.70 * vdd,
+        rearm_low=0.30 * vdd, rearm_high=0.70 * vdd, trip_low_level=0.30 * vdd,
+        quiet_levels=[0.5 * vdd], quiet_vctrl=[0.0], quiet_zero=[0.0],
         resistance=20e3 * rscale, c1=9.4e-12 * cscale, c2=0.24e-12 * cscale,
-        step_unit=STEP_UNIT)
+        step_unit_up=STEP_UNIT, step_unit_down=STEP_UNIT, cells_digest=PROVISIONAL_DIGEST)

@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import math
 import sys
@@ -167,13 +168,57 @@ def test_drift_step_moves_both_nodes_by_its_charge():
         assert readout.zero - 0.35 == pytest.approx(sign * shift, rel=1e-6)
 
 
-def test_drift_step_charge_is_linear_in_the_size_code():
-    plant = provisional_plant("ss")
+def test_drift_step_charge_ramps_over_its_cycle():
+    plant = provisional_plant("tt")
+    quiet = Controls(band=57, preset=False, tdc_en=False, cnt_en=False)
+    stepped, still = Loop(plant), Loop(plant)
+    for loop in (stepped, still):
+        loop.place(57, 0.35)
+    advances = []
+    for controls in (Controls(band=57, preset=False, step_up=True, step_size=40, tdc_en=False, cnt_en=False), quiet):
+        before = stepped.theta - still.theta
+        stepped.step(controls)
+        still.step(quiet)
+        advances.append(stepped.theta - still.theta - before)
+
+    # the frequency ramps over the step's own cycle, so that cycle gains about half the phase of the next
+    assert advances[1] > 0
+    assert advances[0] / advances[1] == pytest.approx(0.5, abs=0.05)
+
+
+def test_drift_step_charge_is_linear_in_the_size_code_with_a_unit_each_way():
+    plant = dataclasses.replace(provisional_plant("ss"), step_unit_up=1.02 / 32, step_unit_down=0.97 / 32)
     test = plant.test_charge(20)
-    assert plant.step_charge(32, 20) == pytest.approx(test, rel=1e-12)
-    assert plant.step_charge(1, 20) == pytest.approx(test / 32, rel=1e-12)
-    assert plant.step_charge(63, 20) == pytest.approx(63 / 32 * test, rel=1e-12)
+    assert plant.step_charge(32, 20) == pytest.approx(1.02 * test, rel=1e-12)
+    assert plant.step_charge(32, 20, upward=False) == pytest.approx(0.97 * test, rel=1e-12)
+    assert plant.step_charge(1, 20) == pytest.approx(1.02 * test / 32, rel=1e-12)
+    assert plant.step_charge(63, 20, upward=False) == pytest.approx(63 * 0.97 / 32 * test, rel=1e-12)
     assert plant.step_charge(0, 20) == 0
+
+    loop = Loop(plant)
+    loop.place(57, 0.35)
+    down = loop.step(Controls(band=57, preset=False, step_dn=True, step_size=32, tdc_en=False, cnt_en=False))
+    assert 0.35 - down.zero == pytest.approx(0.97 * test / (plant.c1 + plant.c2), rel=1e-6)
+
+
+def test_quiet_currents_charge_the_filter_with_the_pump_off():
+    base = provisional_plant("tt")
+    plant = dataclasses.replace(base, quiet_levels=[0.2, 0.5], quiet_vctrl=[1e-9, 1e-9], quiet_zero=[-3e-9, -3e-9])
+    loop = Loop(plant)
+    loop.place(57, 0.35)
+    readout = run(loop, Controls(band=57, preset=False, tdc_en=False, cnt_en=False), 100)[-1]
+    moved = -2e-9 * 100 * 4e-9 / (plant.c1 + plant.c2)
+    assert readout.zero - 0.35 == pytest.approx(moved, rel=0.02)
+
+    # vctrl's own current reaches zero through R
+    through = 1e-9 + plant.c2 * 2e-9 / (plant.c1 + plant.c2)
+    assert readout.vctrl - readout.zero == pytest.approx(plant.resistance * through, rel=0.02)
+
+    # the preset's own figures already hold the pump's static current
+    presetting = Loop(plant)
+    presetting.place(57, base.preset_voltage)
+    held = run(presetting, Controls(band=57), 50)[-1]
+    assert held.zero == pytest.approx(base.preset_voltage, abs=1e-9)
 
 
 def test_step_size_beyond_six_bits_fails():
@@ -198,6 +243,17 @@ def test_comparator_holds_its_result_between_pulses_and_rearm_narrows_it():
     assert (wide.above, wide.below) == (False, False)
     narrow = loop.step(Controls(band=57, preset=False, compare=True, rearm=True))
     assert (narrow.above, narrow.below) == (True, False)
+
+
+def test_trip_low_moves_the_upper_comparator_to_its_own_30_percent_tap():
+    plant = dataclasses.replace(provisional_plant("tt"), rearm_low=0.2, trip_low_level=0.22)
+    loop = Loop(plant)
+    for vctrl, expected in ((0.21, False), (0.23, True)):
+        loop.place(57, vctrl)
+        readout = loop.step(Controls(band=57, preset=False, compare=True, trip_low=True, tdc_en=False, cnt_en=False))
+        assert readout.above is expected
+        plain = loop.step(Controls(band=57, preset=False, compare=True, rearm=True, tdc_en=False, cnt_en=False))
+        assert not plain.above
 
 
 def test_disturbances():

@@ -293,3 +293,45 @@ def test_window_curve_keeps_the_window_only():
     volts, hertz = bench.window_curve(ring, vdd)
     assert len(volts) == 9 and volts[0] == pytest.approx(0.25 * vdd) and volts[-1] == pytest.approx(0.75 * vdd)
     assert hertz[0] == pytest.approx(4e9 + 3e8 * 0.25 * vdd)
+
+
+# quiet currents and the gain code
+
+def test_node_currents_split_the_probes():
+    found = {"off_50_a": 3e-9, "off_50_vctrl_a": -1e-9}
+    # 1 nA enters vctrl from the cells, so the vctrl probe carries it back, and 2 nA leave zero through the probe
+    assert bench.node_currents(found, "off_50") == pytest.approx((2e-9, 1e-9))
+    assert bench.node_currents({"off_50_a": -3e-9, "off_50_vctrl_a": 1e-9}, "off_50") == pytest.approx((-2e-9, -1e-9))
+    with pytest.raises(bench.SimulationError):
+        bench.node_currents({"off_50_a": 3e-9}, "off_50")
+
+
+def test_quiet_loads_idle_the_other_cells_on_vctrl_and_zero(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt drift_step vdd vss step_up step_dn step_size0 vbias vctrl zero\n.ends\n"
+                       ".subckt window_comp vdd vss vctrl clk_cmp rearm trip_low above below\n.ends\n")
+    text = bench.quiet_loads(netlist)
+    assert "Xdrift_step vdd 0 step_up step_dn step_size0 vbias vctrl zero drift_step" in text
+    assert "Rstep_up_tie step_up 0 1k" in text and "Rtrip_low_tie trip_low 0 1k" in text
+    assert "Rabove_tie" not in text and "Cw_above above 0 {cwire}" in text
+    netlist.write_text(".subckt drift_step vdd vss step_up vbias vctrl zero\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.quiet_loads(netlist)
+
+
+def test_chosen_codes_follow_the_window_and_the_comparator_offset():
+    from model.plant import provisional_plant
+    plant = provisional_plant("tt")
+    x = {fraction: bench.fit.trip_measure(plant, fraction) for fraction in bench.VCTRL_FRACTIONS}
+
+    # limits just either side of the mid-rail measure split the window between codes 1 and 2
+    middle = 64 * x[0.5]
+    codes = bench.chosen_codes(plant, (1, round(middle), 1000), offsets=((0.0, 0.0),))
+    assert set(codes) == {1, 2}
+    assert codes[2]["chosen_at"] == (0.75 if x[0.75] < x[0.25] else 0.25)
+    assert bench.chosen_codes(plant, (1, 2, 1000), offsets=((0.0, 0.0),)).keys() == {1}
+
+    # trips moved apart read a higher fine gain and pick the lower code
+    wide = 64 * max(x.values()) + 1
+    codes = bench.chosen_codes(plant, (1, round(wide), 1000), offsets=((0.0, 0.0), (-0.03, 0.03)))
+    assert set(codes) == {1, 2} and codes[1]["offset"] == (-0.03, 0.03)

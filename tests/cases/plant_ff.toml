@@ -4,27 +4,33 @@ origin = "block runs at ff (benches/model.py)"
 vdd = 0.735
 fref = 250000000.0
 band_codes = [0.0, 32.0, 64.0, 96.0, 127.0]
-band_frequencies = [8875484686.825588, 6189933215.559114, 4726175790.909056, 3819988674.3566556, 3223927133.8956985]
+band_frequencies = [8875398641.812996, 6189981547.155007, 4726174820.667991, 3819986095.9445, 3223925658.3932796]
 tuning_band = 89
 tuning_vctrl = [0.147, 0.165375, 0.18375, 0.2296875, 0.275625, 0.3215625, 0.3675, 0.4134375, 0.459375, 0.5053124999999999, 0.55125, 0.569625, 0.588]
-tuning_frequencies = [3863911458.6309886, 3867745468.4139075, 3874439739.8812985, 3903725404.4027066, 3936680216.6836414, 3965823909.883697, 3990169163.503502, 4016850152.250764, 4049794192.34869, 4078615078.18888, 4099734769.5105424, 4106333930.8172708, 4112086089.5291395]
+tuning_frequencies = [3863910351.8902693, 3867744449.1233816, 3874438818.643122, 3903724827.396143, 3936678968.1489196, 3965823701.395375, 3990168336.658224, 4016849958.744668, 4049793422.9876156, 4078614538.0440664, 4099733431.7500477, 4106332627.7407045, 4112085668.5263186]
 charge_code = 1
 charge_period = 2.5e-10
-charge_errors = [-1.228861477524617e-10, -1.1518871577586805e-10, -1.0739038161113458e-10, -9.957201019248336e-11, -9.175359599942863e-11, -8.393752251658099e-11, -7.612855518206292e-11, -6.829919492555242e-11, -6.046311625982798e-11, -5.259882589441911e-11, -4.4695256066373256e-11, -3.6632898738065524e-11, -2.8578486937147543e-11, -2.2244939854830227e-11, -2.0719442189369942e-11, -1.9258080573123338e-11, -1.3391690676774816e-11, -1.3048853315442034e-11, -1.048817276465347e-11, -5.515688753608195e-12, 2.114126130118577e-12, 9.810247493967472e-12, 1.760961607327097e-11, 2.5427453989790656e-11, 3.324640142582705e-11, 4.106198426992658e-11, 4.887144217582013e-11, 5.6700089812401494e-11, 6.453688137926817e-11, 7.240065096451723e-11, 8.030475078560881e-11, 8.837336268905058e-11, 9.642151637836689e-11, 1.0428007115979305e-10, 1.1195117848672621e-10, 1.194842354898052e-10]
-charges = [-1.056058436722645e-15, -1.052377740196102e-15, -1.052626323172484e-15, -1.0529613337689617e-15, -1.0531865134737505e-15, -1.0530490156188537e-15, -1.0527737547477042e-15, -1.0501205957814216e-15, -1.0463213725600524e-15, -1.0385142028926684e-15, -1.0250962430518714e-15, -9.943945273536824e-16, -7.927208135924962e-16, -4.722709490520735e-16, -3.6988382718652887e-16, -2.5604514211875203e-16, 3.486539858545218e-16, 3.8914329358305785e-16, 6.973473142220962e-16, 1.0291879846130344e-15, 1.0266341600143404e-15, 1.0202492282886054e-15, 1.0199328447470171e-15, 1.0204669762231341e-15, 1.0206389391825667e-15, 1.0204695120314976e-15, 1.020542887172837e-15, 1.018277010107845e-15, 1.0081242128947668e-15, 9.92802111383649e-16, 9.695160770775279e-16, 9.282791063768066e-16, 7.24973434341788e-16, 3.0694595504598593e-16, -4.554610980534335e-16, -1.0542124023557396e-15]
-gain_ratios = [0.7053197983617803, 1.0, 1.3703176215443487, 1.899763135109112]
-pump_pulse = 4.65987021147007e-11
-pump_delay = 7.67410400461859e-12
+charge_errors = [-1.2288536757154783e-10, -1.1518817119275632e-10, -1.0738983645863377e-10, -9.95714983506083e-11, -9.175305701239429e-11, -8.393698352690549e-11, -7.612801070894404e-11, -6.829883720603475e-11, -6.046265789983685e-11, -5.259875915049867e-11, -4.4695098089723666e-11, -3.663257257374958e-11, -2.8577692707421e-11, -2.562123052951071e-11, -2.26083777052023e-11, -2.0719891918108192e-11, -1.666311491992073e-11, -1.3745447590781668e-11, -1.3063705301099626e-11, -5.515856799890639e-12, 2.1148283420510953e-12, 9.810774418032354e-12, 1.7610074910835244e-11, 2.5427946028583032e-11, 3.324685491504423e-11, 4.1062505359350164e-11, 4.887190047138532e-11, 5.670056308529764e-11, 6.45372614765476e-11, 7.240068027944128e-11, 8.030489281853784e-11, 8.837370358233827e-11, 9.641592995746518e-11, 1.0427970085465072e-10, 1.119380287160664e-10, 1.194841991717529e-10]
+charges = [-1.7666288125923286e-15, -1.7572915296268543e-15, -1.7576543659402036e-15, -1.7586419375326235e-15, -1.758783927471091e-15, -1.7584835474042428e-15, -1.7577899722539432e-15, -1.7496114806844932e-15, -1.7201153829376063e-15, -1.6727585098806346e-15, -1.588294415182663e-15, -1.4049093696594423e-15, -8.257390508276786e-16, -5.360599501778988e-16, -2.3904016121662305e-16, -4.416891223399914e-17, 4.140452171566224e-16, 7.731027440337382e-16, 8.586193491794372e-16, 1.4748140583420696e-15, 1.444483999162565e-15, 1.4343959529005575e-15, 1.4355799159488906e-15, 1.4366947367847142e-15, 1.4368911606425141e-15, 1.4372642530588514e-15, 1.4348039768833646e-15, 1.4132143648566896e-15, 1.3244857137294732e-15, 1.1837715698476378e-15, 9.871248569425127e-16, 7.527059687248527e-16, 3.035963419080182e-16, -3.2505152552033655e-16, -1.1527504010814466e-15, -1.790072743691546e-15]
+gain_ratios = [0.6601621113776054, 1.0, 1.2987652324694838, 1.6951177584539243]
+pump_pulse = 4.780773627424553e-11
+pump_delay = 8.197649049401722e-12
 steer_vctrl = [0.2205, 0.3675, 0.5145]
-steer_up = [1.9534943224e-05, 1.9248889622e-05, 1.8004982734e-05]
-steer_down = [1.7990446776e-05, 1.8869770377999998e-05, 1.9035987266e-05]
-preset_voltage = 0.36621504611823136
-preset_resistance = 658.0328371546402
-window_low = 0.18220375012474954
-window_high = 0.552704847188125
-rearm_low = 0.2189554296698608
-rearm_high = 0.5174444680692364
+steer_up = [1.9536046008471004e-05, 1.92478536102e-05, 1.80039484584e-05]
+steer_down = [1.7989095693149e-05, 1.88710136323e-05, 1.90372397515e-05]
+preset_voltage = 0.3658742789020034
+preset_resistance = 290.963305308233
+window_low = 0.1822037387015903
+window_high = 0.5527048470165475
+rearm_low = 0.21895542183084693
+rearm_high = 0.5174444682011099
+trip_low_level = 0.2048199391003837
+quiet_levels = [0.2205, 0.3675, 0.5145]
+quiet_vctrl = [-4.723067423694301e-09, -1.6880500464846658e-11, -3.293717651778192e-10]
+quiet_zero = [-3.4916861e-11, -2.670809e-10, -9.207290999999999e-10]
 resistance = 15999.999879259225
 c1 = 7.989994844855975e-12
 c2 = 2.0400000001238372e-13
-step_unit = 0.03125
+step_unit_up = 0.03104531451837875
+step_unit_down = 0.03212880650578569
+cells_digest = "ccae3c666e03c675537fdcd41968a5524375c256c805227ad3da57ae04e82906"

@@ -4,27 +4,33 @@ origin = "block runs at tt (benches/model.py)"
 vdd = 0.7
 fref = 250000000.0
 band_codes = [0.0, 32.0, 64.0, 96.0, 127.0]
-band_frequencies = [6498006966.373075, 4155095111.1007376, 3033350294.1214347, 2386988201.6194696, 1978701391.9864209]
+band_frequencies = [6497973196.78002, 4155084455.834985, 3033348291.6054726, 2386987021.4919486, 1978701204.9831386]
 tuning_band = 35
 tuning_vctrl = [0.13999999999999999, 0.1575, 0.175, 0.21875, 0.26249999999999996, 0.30624999999999997, 0.35, 0.39375, 0.4375, 0.48124999999999996, 0.5249999999999999, 0.5425, 0.5599999999999999]
-tuning_frequencies = [3900034083.3212094, 3906541056.123683, 3914661485.7191095, 3941891229.5035233, 3970410275.380995, 3996243743.082101, 4019716960.8023977, 4044369588.7378507, 4074062122.8840995, 4101667504.065601, 4123903618.9629855, 4131339791.1203504, 4137936595.520615]
+tuning_frequencies = [3899928662.2451873, 3906538900.851209, 3914663684.9142613, 3941891762.191699, 3970393038.18575, 3996242915.0867305, 4019709148.221889, 4044370534.106725, 4074065618.6280537, 4101665721.947565, 4123905727.2166553, 4131340911.4201927, 4137944941.453715]
 charge_code = 1
 charge_period = 2.5e-10
-charge_errors = [-1.199598459487639e-10, -1.1225930618998166e-10, -1.0445180066164967e-10, -9.663825677346956e-11, -8.880734744931424e-11, -8.096019222383244e-11, -7.310848751984334e-11, -6.524188989191465e-11, -5.7303789438513777e-11, -4.928883537680185e-11, -4.128322407287533e-11, -3.338120680880891e-11, -2.868581100265977e-11, -2.5706599919517736e-11, -2.559301463297814e-11, -1.9816779117829255e-11, -1.794171935686695e-11, -1.6896518955040796e-11, -1.0338578767348062e-11, -2.6724139026724216e-12, 5.040131737943876e-12, 1.2740177895842392e-11, 2.0548172896279e-11, 2.8361204840246848e-11, 3.6192618124499586e-11, 4.403926787955562e-11, 5.1891455850405144e-11, 5.975763287720609e-11, 6.769609367793816e-11, 7.571052452321632e-11, 8.371671190879493e-11, 9.161876836811823e-11, 9.940703405229057e-11, 1.0705933771507421e-10, 1.1466144100644754e-10, 1.2232811968253732e-10]
-charges = [-1.5105777998229563e-15, -1.5085448421151565e-15, -1.5083988492534649e-15, -1.5082376379058929e-15, -1.5066843320070663e-15, -1.499593799949254e-15, -1.4875355638139387e-15, -1.4705947477636955e-15, -1.4427029959747964e-15, -1.3763531592733278e-15, -1.1583411288455671e-15, -7.826626313985277e-16, -4.822048623271996e-16, -2.509901737834062e-16, -2.4164345143304924e-16, 2.983128732167888e-16, 4.929549640237331e-16, 6.033954396956424e-16, 1.2227725280069996e-15, 1.3810818699589353e-15, 1.3819138761391484e-15, 1.3796518120187719e-15, 1.3795703790975695e-15, 1.379473973632274e-15, 1.3777708174188782e-15, 1.3696888002009195e-15, 1.3561897112310828e-15, 1.3369298419291915e-15, 1.3069422415085861e-15, 1.2395232826897119e-15, 1.0259558826533127e-15, 6.578135200026062e-16, 1.1352403404742665e-16, -6.226770426317264e-16, -1.345665348395641e-15, -1.5072095245474768e-15]
-gain_ratios = [0.7155070325600131, 1.0, 1.356802506431697, 1.852347544746194]
-pump_pulse = 8.041504244154977e-11
-pump_delay = 1.0931873576919416e-11
+charge_errors = [-1.199589817126321e-10, -1.1225852765816258e-10, -1.0445098863904407e-10, -9.663744499232585e-11, -8.880658627073425e-11, -8.095948956583499e-11, -7.310790840899784e-11, -6.524147398707193e-11, -5.7303399813388115e-11, -4.9288580696353726e-11, -4.1283194928600336e-11, -3.3543601615945773e-11, -3.338126378584644e-11, -3.053926682101638e-11, -2.5597498008028742e-11, -2.4584803739878925e-11, -2.1637913710473134e-11, -1.7942386270063283e-11, -1.0338684782332298e-11, -2.671517673547841e-12, 5.040871650607293e-12, 1.2740814575233823e-11, 2.0548845038403264e-11, 2.8361880084307792e-11, 3.6193258390006424e-11, 4.403986817195885e-11, 5.1891960332248746e-11, 5.975802676756026e-11, 6.769651471175698e-11, 7.5710744569302e-11, 8.371682466281933e-11, 9.161888367457327e-11, 9.940336199955625e-11, 1.0705881095057491e-10, 1.1466132176653061e-10, 1.2232909103663987e-10]
+charges = [-2.0952090218258937e-15, -2.0923506246565466e-15, -2.09256524715897e-15, -2.09178924027999e-15, -2.0862898362224735e-15, -2.0659873313670683e-15, -2.031068263852373e-15, -1.9778858748874266e-15, -1.8823947489181713e-15, -1.6673270162689265e-15, -1.1715721989844493e-15, -5.192766872297656e-16, -5.05187634576038e-16, -2.5229437358950685e-16, 2.1714863019894588e-16, 3.188450563693536e-16, 6.251365992200067e-16, 1.0238580620654165e-15, 1.722102664018624e-15, 1.8308906155937184e-15, 1.8256526731192904e-15, 1.8228400274935434e-15, 1.823182076537923e-15, 1.8220192458919336e-15, 1.813011969355212e-15, 1.7735544345683195e-15, 1.69936356151084e-15, 1.5872559001195553e-15, 1.42531384258007e-15, 1.1907616800357417e-15, 7.716397866374801e-16, 2.1376047193985177e-16, -4.415684878352956e-16, -1.2310882153637895e-15, -1.9675848580277486e-15, -2.098677618402347e-15]
+gain_ratios = [0.7176167960072483, 1.0, 1.3407694236365635, 1.72113677633051]
+pump_pulse = 8.196704758148019e-11
+pump_delay = 1.1647656329294912e-11
 steer_vctrl = [0.21, 0.35, 0.48999999999999994]
-steer_up = [1.808033948e-05, 1.779231452e-05, 1.644469039e-05]
-steer_down = [1.671521052e-05, 1.7585705480000002e-05, 1.773358961e-05]
-preset_voltage = 0.35075334079907045
-preset_resistance = 999.7416167791445
-window_low = 0.17346947161487233
-window_high = 0.5279580665257191
-rearm_low = 0.20847037071779412
-rearm_high = 0.4929570811655707
+steer_up = [1.8092102687e-05, 1.77813325768e-05, 1.64337058586e-05]
+steer_down = [1.6699293842779997e-05, 1.76005585112e-05, 1.77484503247e-05]
+preset_voltage = 0.35047266644027586
+preset_resistance = 391.22834746710976
+window_low = 0.17346945910132544
+window_high = 0.52795806631199
+rearm_low = 0.2084703606730663
+rearm_high = 0.4929570809235173
+trip_low_level = 0.201825377174862
+quiet_levels = [0.21, 0.35, 0.48999999999999994]
+quiet_vctrl = [-7.832772907542501e-10, -1.8837203565140875e-10, -8.442949834679982e-10]
+quiet_zero = [-2.3525929999999998e-11, -1.6645150000000002e-10, -5.708265e-10]
 resistance = 19999.999794572184
 c1 = 9.399986883954762e-12
 c2 = 2.4000000000673673e-13
-step_unit = 0.03125
+step_unit_up = 0.030989572596746433
+step_unit_down = 0.03101382775678077
+cells_digest = "ccae3c666e03c675537fdcd41968a5524375c256c805227ad3da57ae04e82906"
