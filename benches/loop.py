@@ -109,8 +109,9 @@ CORE_INSTANCE = """Xcore vdd 0 ref_in band6 band5 band4 band3 band2 band1 band0 
 + step_size2 step_size1 step_size0 pll_core"""
 
 # nets and blocks that the ring runs share with the core
-SHARED_NETS = {f"p{k}" for k in range(8)} | {f"tdc{k}" for k in range(8)} | {"tap_p", "tap_n", "out_clk"}
-SHARED_BLOCKS = ("xring.", "xtaps.", "xoutbuf.")
+SHARED_NETS = ({f"p{k}" for k in range(8)} | {f"tdc{k}" for k in range(8)} | {f"ring_band{k}" for k in range(7)}
+               | {"tap_p", "tap_n", "out_clk"})
+SHARED_BLOCKS = ("xring.", "xtaps.", "xoutbuf.", "xband.")
 
 
 class Corner:
@@ -207,6 +208,7 @@ def ring_deck(corner, band, vctrl, stop):
     vdd = corner.vdd
     step = 1 / TARGET / STEPS_PER_RING_CYCLE
     pattern = " ".join(f"v(p{k})={level * vdd}" for k, level in enumerate(RING_PATTERN))
+    lines = " ".join(f"v(ring_band{6 - k})={level * vdd}" for k, level in enumerate(bits(band, 7)))
     wires = " ".join(sorted(SHARED_NETS | {"vctrl", "zero", "track", "track_b", "hold_p", "hold_n"}))
     return f"""pll ring with its loads
 .include {corner.header}
@@ -221,7 +223,9 @@ Vvctrl vctrlsrc 0 {vctrl}
 Rvctrl vctrlsrc vctrl {RVCTRL:g}
 Xfilter vdd 0 vctrl zero loop_filter
 
-Xring vdd 0 vctrl band6 band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xband vdd 0 band6 band5 band4 band3 band2 band1 band0
++ ring_band6 ring_band5 ring_band4 ring_band3 ring_band2 ring_band1 ring_band0 band_drive
+Xring vdd 0 vctrl ring_band6 ring_band5 ring_band4 ring_band3 ring_band2 ring_band1 ring_band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 Xtaps vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 tap_p tap_n tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0 out_clk taps
 Xoutbuf vdd 0 out_clk clk_out outbuf
 Cspine clk_out 0 100f
@@ -234,7 +238,7 @@ Xsampler vdd 0 tap_p tap_n track track_b hold_p hold_n sampler
 
 {chr(10).join(f"Cw_{net} {net} 0 {{cwire}}" for net in wires.split())}
 
-.ic {pattern} v(vctrl)={vctrl:.6g} v(zero)={vctrl:.6g}
+.ic {pattern} {lines} v(vctrl)={vctrl:.6g} v(zero)={vctrl:.6g}
 .control
 tran {step:.4g} {stop:.6g} {stop - RING_WINDOW:.6g} {step:.4g} uic
 set filetype=ascii
@@ -918,16 +922,16 @@ def filter_charges(data, instants, c1, c2):
 
 
 def chosen_gain(corner_name):
-    """The pump gain code that pll_ctrl chooses at this corner: its chord measure of the corner's fitted plant
-    against the reset thresholds of its register block."""
-    from model.fit import chord_measure, gain_code
+    """The pump gain code that pll_ctrl chooses at this corner: the trip span of the corner's fitted plant at
+    the loop's ratio against the reset thresholds of its register block."""
+    from model.fit import span_code, trip_measure
     from model.plant import Plant
     text = (ROOT / "logic/apb_regs.sv").read_text()
     limits = [int(re.search(rf"LIMIT{k}\s*=\s*10'd(\d+)", text)[1]) for k in (1, 2, 3)]
     path = ROOT / f"tests/cases/plant_{corner_name}.toml"
     if not path.exists():
         raise SystemExit(f"no fitted plant for corner {corner_name} in tests/cases")
-    return gain_code(chord_measure(Plant.from_toml(path)), tuple(limits))
+    return span_code(trip_measure(Plant.from_toml(path)) * RATIO, RATIO, tuple(limits))
 
 
 def whole_main():

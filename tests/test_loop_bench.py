@@ -225,9 +225,11 @@ def test_step_agreement_of_unequal_runs_fails(model, bench):
 
 def test_ring_nodes_renamed_into_the_core():
     nodes = {"p3": 0.1, "tdc0": 0.2, "xring.cap6_p0": 0.3, "n.xring.nstage0n#di": 0.4, "xoutbuf.middle": 0.5,
-             "clk_out": 0.6, "vctrl": 0.33, "band6": 0.7, "hold_p": 0.35, "xsampler.inner": 0.1}
+             "clk_out": 0.6, "vctrl": 0.33, "band6": 0.7, "hold_p": 0.35, "xsampler.inner": 0.1,
+             "ring_band6": 0.0, "xband.third6": 0.7}
     assert loop.core_nodes(nodes) == {"xcore.p3": 0.1, "xcore.tdc0": 0.2, "xcore.xring.cap6_p0": 0.3,
-                                      "n.xcore.xring.nstage0n#di": 0.4, "xcore.xoutbuf.middle": 0.5, "clk_out": 0.6}
+                                      "n.xcore.xring.nstage0n#di": 0.4, "xcore.xoutbuf.middle": 0.5, "clk_out": 0.6,
+                                      "xcore.ring_band6": 0.0, "xcore.xband.third6": 0.7}
 
 
 # two-run arrangement

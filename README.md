@@ -70,9 +70,11 @@ Other targets run one bench at one corner (`make ring`, `make model`, `make loop
 
 ## Start-up and registers
 
-After the synchronised release of reset, `pll_ctrl` measures the ring's period ratio at bands 0 and 127 over three reference periods each, computes the band by one pipelined division and writes it by cycle 12. A coarse FLL of four-period counts then steers the fine control to within about 0.3%. The fine gain is measured with a test charge of 20 reference cycles of steering near 30% and near 70% of supply, and the pump gain code is chosen from the geometric mean of the two chords. A fine FLL of 32-period counts brings the error within 0.05%, the sampler is released, and the TDC and counter are gated off. A lock check wakes them every 256 cycles. Eight passes in a row assert `locked`, and two failures deassert it and restart the fine FLL. In lock, four comparator checks with the fine control outside 25 to 75% of supply step the band one code toward the centre, and the compensating charge of `step_size`/32 test charges is written on the same reference edge.
+After the synchronised release of reset, `pll_ctrl` measures the ring's period ratio at bands 0 and 127 over three reference periods each, computes the band by one pipelined division and writes it by cycle 12. A coarse FLL of four-period counts then steers the fine control to within about 0.3%. The fine gain is measured between the window comparator's 30% and 70% trips, both read by its upper comparator, whose input `trip_low` switches to the 30% tap. Each trip is approached from below with drift steps that halve at every change of the comparator, which is clocked every cycle, down to one step code (about 4.6 mV at tt), and a 32-period count starts six cycles after the last step. The difference of the two counts is the trip span S in eighths, and the pump gain code is chosen from S/M against three thresholds. At each trip a test charge of 20 reference cycles of steering between two 32-period counts gives a chord. The drift step's sizes are then tried where they act. At each window edge, found with the comparator in the same way, a drift step of the size that the chord gives is written after a 60-period count and counted over 32 periods, then a second one of the size that the first gives is counted over 60, and each size is its trial's length times the finder's band step over the trial's count change. A fine FLL of 32-period counts, each followed by one drift step sized from the chords, brings the error within 0.05% or within half a step code, the sampler is released, and the TDC and counter are gated off. A lock check wakes them every 256 cycles. Eight passes in a row assert `locked`, and two failures deassert it and restart the fine FLL. In lock, four comparator checks with the fine control outside 25 to 75% of supply step the band one code toward the centre. The compensating charge of `step_size`/32 test charges starts on a rising edge and lasts that reference cycle, and the band register, which updates on the falling edge of `ref_clk` in lock and only there, moves half a period later. After a step the tracker waits for the fine control to come back inside 30 to 70% of supply, or for the end of the 8 us suspension of the lock check, before it compares against the window again.
 
-A computed band within three codes outside 0 to 127 is clamped. `cal_fail` is raised for a code further out, for a ring that is not slower at band 127 than at band 0, or when a band step at a window limit would leave 0 to 127.
+With `band_override` set, the override loads the band register itself. A restart then skips the finder and starts the coarse FLL from the override band, the window-limit band steps are off, and the fine gain measures the trips and chords but tries no drift step. Drift tracking is off while the override is set, and after a start under the override it stays off, for want of the drift step's sizes, until a restart without it.
+
+A computed band within three codes outside 0 to 127 is clamped. `cal_fail` is raised for a code further out, for a ring that is not slower at band 127 than at band 0, for a band-0 count above 960 eighths (120 ring cycles in three periods, against 115 for the fastest ring), which is how a counter stuck in a state of its sequence reads while the phase slips back, or when a band step at a window limit would leave 0 to 127.
 
 Each phase that waits on counts ends within a bound counted in reference cycles from its entry. A phase still waiting at its bound raises `cal_fail`, holds the preset and stops in the failed state, as an unreachable ratio does, and STATUS keeps the state in which `cal_fail` was raised until a restart or reset. The normal lengths are those of the logic bench's cases on the fitted plants (model).
 
@@ -80,8 +82,8 @@ Each phase that waits on counts ends within a bound counted in reference cycles 
 |---|---|---|
 | R0 and R127, each | 16 | 4, anchored again after a bad snapshot |
 | Coarse FLL, its window-limit band steps and presets included | 1024 | 7 to 105, about 60 a band step |
-| Fine gain | 2048 | 202 to 264, and 1164 at the largest TEST_CHARGE |
-| Fine FLL, from the fine gain or a loss of lock, its window-limit band steps included | 2048 | 109 to 687 |
+| Fine gain | 2048 | 640 to 666, 240 under a band override, and about 1110 at the largest TEST_CHARGE |
+| Fine FLL, from the fine gain or a loss of lock, its window-limit band steps included | 2048 | 8 to 143 |
 
 The register block is an APB3 slave with no wait states. Addresses are byte addresses of 32-bit registers.
 
@@ -91,16 +93,16 @@ The register block is an APB3 slave with no wait states. Addresses are byte addr
 | 0x04 | RATIO | RW | [4:0] ratio M (the `ratio_strap` pins until written) |
 | 0x08 | OVERRIDE | RW | [6:0] band used with band_override (0); [9:8] gain code used with gain_override (0) |
 | 0x0C | STATUS | RO | [0] locked; [1] cal_fail; [2] tracking; [7:4] sequencer state; [11:8] state in which `cal_fail` was raised (0) |
-| 0x10 | KVCO | RO | [15:0] chord near 30% of supply; [31:16] chord near 70%, each in eighths of a 32-period count per test charge |
+| 0x10 | KVCO | RO | [9:0] trip span S, in eighths of a 32-period count between the 30% and 70% trips; [20:10] chord near 30% of supply; [31:21] chord near 70%, each in eighths of a 32-period count per test charge and saturating |
 | 0x14 | BAND | RO | [6:0] band in use |
 | 0x18 | GAIN | RO | [1:0] pump gain code in use |
 | 0x1C | LOSS_COUNT | RO | [15:0] loss-of-lock events since reset, saturating |
 | 0x20 | TEST_CHARGE | RW | [7:0] test charge in reference cycles of steering (20) |
-| 0x24 | GAIN_LIMITS | RW | [9:0] t1 (162), [19:10] t2 (231), [29:20] t3 (307): gain-code thresholds in 1/64 of the chord measure |
+| 0x24 | GAIN_LIMITS | RW | [9:0] t1 (354), [19:10] t2 (457), [29:20] t3 (512): gain-code thresholds on S/M in 1/64 of an eighth |
 
 An access to any other address, or one not aligned to 4 bytes, returns `pslverr`. The sequencer states in STATUS are 0 R0, 1 R127, 2 divide, 3 coarse FLL count, 4 coarse FLL steer, 5 fine gain, 6 fine FLL count, 7 fine FLL steer, 8 preset, 9 lock, 10 failed and 11 restart.
 
-The gain-code thresholds were set by `model.fit.spanning_limits` over the plants fitted at tt, ss and ff on the ring without junction areas, so that code 2 held the chord measures of all three (174, 194 and 216 in 1/64 at ss, tt and ff) with 7% to spare on each side, because each chord is a count quantised to an eighth, about 2.5% of it. The ring with junction areas has about twice the fine gain, and the plants fitted from it (`make plant-cases` of this build) give chord measures of 274, 362 and 469.9 at ss, tt and ff, so `pll_ctrl` picks code 1 at ss and code 0 at tt and ff, which keeps the loop gain near its design centre. Thresholds that held these plants in code 2 (256, 503 and 577) would double the loop gain, so the reset thresholds stand, and code 0 leaves no lower code at tt and ff (`signoff/pending`).
+The gain code is 3 when 64·S < t1·M, 2 when 64·S < t2·M, 1 when 64·S < t3·M, and 0 otherwise. The reset thresholds are those of `model.fit.trip_limits` over the plants fitted at tt, ss and ff (`model.fit.TRIP_LIMITS`). For each plant it takes x = S/M = 256·(f(v70) − f(v30))/(M·fref) at the band of lock, with v30 and v70 the comparator's two trip levels, as the geometric mean of its least and greatest over the fine control at 25, 50 and 75% of supply, and places each boundary between two neighbouring codes where their gain products Q'·R·Kvco/f0 lie equally far in ratio from the design centre's. Each threshold is the geometric mean of the plants' boundaries, in 1/64. The plants fitted from the ring with junction areas give x of 11.0, 9.44 and 12.1 at tt, ss and ff (64·x of 704, 604 and 774), so `pll_ctrl` picks code 0 at tt and ff and code 1 at ss (`signoff/pending`, gain-code-floor). The measure reads within 1% of the model's own span in the logic bench (finder_exact, 177 against 176.1 eighths), and plants whose x lies 5% either side of each threshold pick the code on their own side.
 
 ## Oscillator
 
@@ -133,41 +135,79 @@ The ss, ff and crossing runs waited 1 ns after every change of code. The local K
 
 Every device carries junction areas and perimeters from the design rules, written once in `cells/junction.spice` and included by the sign-off header and the block benches: per fin, the fin pitch of 27 nm times half the 34 nm between gates, and a perimeter of the fin pitch plus twice 17 nm, since the gate edges bear none (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4). The kit's model cards set no junction capacitance and zero fringe capacitance, so BSIM-CMG's own densities act (bulkmod 1, CJS 5e-4 F/m² and CJSWS 5e-10 F/m). With them the ring and its loads run at 0.70 of their speed without them at code 0 (6.499 against 9.295 GHz at tt and mid-rail, ring runs, schematic), within the 0.45 to 0.8 of schematic speed that extracted rings show. At code 127 the ratio is 0.95 (1.979 against 2.083 GHz), because the band's ideal capacitors set the slow end. Fringe capacitance and wiring beyond `cwire` are not in the figures.
 
+## Band drivers
+
+`band_drive` takes the logic's band outputs and drives the ring's band lines, one chain of four inverters a bit, so the polarity is kept. Its ports are `vdd vss band_in6 … band_in0 band6 … band0`, and `pll_core` and `finder_core` place it between their band inputs and the ring's lines (`ring_band6` to `ring_band0`). Every bit has the same 2-fin and 8-fin first stages, so each band input loads the logic alike. The third and last stages scale with the bit's load, the gates of eight switches of 2^k fins and of the release inverter (576 fins on bit 6, 10 on bit 0), at a fanout of about 4 each. A smaller bit pads its second stage with an idle inverter up to the 32 fins of bit 6's third stage, so every stage of every bit works at the same fanout and the delays track over corners. The small bits' stages sit slightly above their share, because wire and junction loads weigh more on them, and each last stage's NMOS is a third wider than its PMOS, because a rising line that turns switches on is the heavier edge.
+
+The block bench `benches/band_drive.py` drives the inputs from 100 Ω sources with 20 ps edges into the running ring at mid-rail and steps the code 63, 64, 63, 0, 127, 0. Each bit's delay runs from its input's mid-rail crossing to its line's, and the skew is the greatest spread among the bits of one change of code. A bit that should change and does not, or one that should hold and crosses mid-rail, fails the bench. It runs in the sign-off at tt, ss and ff (project row `band_skew`, at most 10 ps), and `--all` adds both crossings.
+
+| Corner | Skew (ps) | Longest delay (ps) |
+|---|---|---|
+| tt | 2.41 | 40.6 |
+| ss | 3.45 | 53.4 |
+| ff | 2.08 | 32.0 |
+| ss, −40 °C | 2.69 | 47.5 |
+| ff, 125 °C, 0.665 V | 2.63 | 40.0 |
+
+The figures are from `benches/band_drive.py --all` (schematic). With equal last-stage devices and every bit's stages at their exact share, the lower bits lagged bit 6 by up to 9 ps at ss and the skew reached 11.8 ps (failure note "Band drivers' small bits lagged bit 6").
+
+The ring bench drives the band through `band_drive`, each band source changing 50 ps before its step so that the band lands on the ring at the step's start. At tt it gives 1.927 to 6.650 GHz, 1.77 steps of overlap and a local Kvco ratio of 1.312, the figures of the clean-clone CI run without the drivers to within 0.01 step (`signoff sim signoff/pll.toml ring --corner tt`, schematic, 13.3 CPU minutes). The finder bench reads the band and the ring's frequency from 1 ns after the band has landed on the ring's lines, which it finds from their last mid-rail crossing after the write, and fails when that comes more than 200 ps after the preset's fall or when the lines carry another code than the logic's outputs. At tt and ratio 16 it read −0.689% at band 36, written on the 12th edge and landed 49 ps after the preset's fall (finder run at one ratio, schematic, 9.1 CPU minutes). The CI run without the drivers read +0.47% at that ratio, and the difference is about one band step from the counts.
+
 ## Sampler and pump
 
-The pump pulse comes from three replica inverters that slew scaled capacitors as the taps slew the holds, so the sampled slope times the pulse width holds over corners. The transconductor is four degenerated segments that the gain code enables in turn. The sampler's own junctions cut the sampled slope by 9 to 10% at every corner, and the junctions of the taps and mirrors took 12 to 24% of Q', so the degeneration resistors are now 394 kΩ·fin against 464, which brings Q' back to within −9 to +1% of its value without junction areas (charge bench, `make bench-sspd`, schematic). The figures below are the `model` bench's charge fit in the clean-clone CI run, Q' at code 1 and the fitted ratios of the other codes to it (schematic). `doc/block_benches.md` has the whole bench.
+The pump pulse comes from three replica inverters that slew scaled capacitors as the taps slew the holds, so the sampled slope times the pulse width holds over corners. The transconductor is four degenerated segments that the gain code enables in turn, at 335 kΩ·fin. The up path copies the segments of `hold_n` through one mirror and the down path those of `hold_p` through two, and every mirror is three stacked slvt devices, which move the mirror ratio by about 15% for a 15 mV offset against 46% for the former single 8-fin lvt devices. While the pulse is off, the mirror outputs run into diodes near mid-rail, so the stacks stay in saturation. The output switches act only while `pump_pulse` and `pump_en` are high and the preset is low, through a 3-input NAND whose enable stays within 4% of the pulse width at tt, ss and ff (`sspd_pulses` bench). The figures below come from the charge bench (`benches/sspd.py charge`, code 2 alone at the crossings, schematic). Q'·R is Q' times the loop filter's R at the corner. `doc/block_benches.md` has the whole bench.
 
-| Q' (fC/ps) | tt | ss | ff |
-|---|---|---|---|
-| Code 0 | 0.0660 | 0.0591 | 0.0706 |
-| Code 1 | 0.0923 | 0.0819 | 0.1002 |
-| Code 2 | 0.1252 | 0.1091 | 0.1373 |
-| Code 3 | 0.1710 | 0.1428 | 0.1903 |
+| Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V |
+|---|---|---|---|---|---|
+| Q' at codes 0, 1, 2, 3 (fC/ps) | 0.0691, 0.0952, 0.1314, 0.1764 | 0.0641, 0.0861, 0.1150, 0.1402 | 0.0719, 0.1076, 0.1426, 0.1936 | 0.1164 at code 2 | 0.1229 at code 2 |
+| Q'·R at code 2 (V) | 2.63 | 2.76 | 2.28 | 2.79 | 1.97 |
+| Sampled slope, pump pulse (mV/ps, ps) | 27.4, 82.0 | 17.2, 138.2 | 43.8, 47.8 | 20.3, 121.8 | 29.4, 64.5 |
+| Sampled curve linear to, code 2 (fC) | 1.31 | 2.13 | 0.72 | 0.83 | 1.20 |
+| Leakage into `vctrl` or `zero` with everything off, 25 to 75% of supply (nA) | 0.55 | 0.52 | 0.86 | 0.33 | 1.26 |
 
-The sampled charge curve stays linear to between 0.18 and 2.15 fC a cycle over the codes and corners, against 1.4 fC, because the held differential bends within about 5 ps of the zero, and the preset still measures 592 to 1084 Ω and droops 10 to 18 mV under 17 µA. Both shortfalls stand in `signoff/pending`.
+Q'·R spreads 1.97 to 2.79 V, ±17.3% about its middle against the plan's ±15%, and ±9.5% over tt, ss and ff. The transconductance times R stays within ±5.5% over all five, so the spread is that of the sampled slope times the pulse width, which the pulse replica holds only to −14% at ff, 125 °C and 0.665 V and +12% at ss and −40 °C. The four codes span 2.56, 2.19 and 2.69 to 1 at tt, ss and ff against about 3 to 1, and the sampled curve is linear to less than 1.4 fC at several codes and corners, while the pump alone stays linear past 1.44 fC at code 2 at every corner and over the mismatch seeds (`signoff/pending`).
+
+Over seeds 1 to 5 of 15 mV on every device at tt, Q' at code 2 moves by up to 20.6% against 15% (sign-off bench `charge_mismatch`, 10.3 CPU minutes), from +36% with the former mirrors. About half of the move is the pump's zero shifting along the curved charge curve (failure note "Pump charge slope moved by its mirrors under mismatch").
+
+The preset drives `zero` and `vctrl` from one divider through a 200-fin rvt pass device each. It measures 259, 349 and 182 Ω at tt, ss and ff and 210 Ω at ff, 125 °C and 0.665 V, against 400 Ω, and 494 Ω (8.4 mV under 17 µA) at ss and −40 °C (`sspd_preset` bench). Both crossing misses stand in `signoff/pending`.
 
 ## Loop model
 
-The model in `model/` steps the loop one reference period at a time: the filter is solved exactly between events with the matrix exponential, the ring's phase is integrated over 16 sub-steps a period plus the pump pulse's edges, and the sampler sees the timing error at each reference edge through the fitted charge curve. The `model` bench fits it at its corner from block runs only: the ring with its loads at five band codes and thirteen points of the fine control (two past each end of the window), the sampler and pump's charge over a whole ring period at code 1 with four points at every code, the steering current and preset from one transient of `gm_pump`, the comparator's four thresholds, and the loop filter's R, C1 and C2 from an AC sweep of `loop_filter`. It then runs `pll_ctrl` in Icarus through cocotb with that plant from reset at ratios 14 to 18, and takes bandwidth and peaking over ratios 14 to 18 (each with the gain code chosen at lock), R at 0.8, 1 and 1.2 and C at 0.85, 1 and 1.15 of nominal, and `vctrl` at 25, 50 and 75% of supply. Figures from the clean-clone CI run; the fitted values are schematic, the loop figures model.
+The model in `model/` steps the loop one reference period at a time: the filter is solved exactly between events with the matrix exponential, the ring's phase is integrated over 16 sub-steps a period plus the pump pulse's edges, and the sampler sees the timing error at each reference edge through the fitted charge curve. The drift step's charge enters over its whole reference cycle, split between `vctrl` and `zero` as C2 to C1, as the cell delivers it, and the static currents that the ring, pump, drift-step source and comparator draw from `vctrl` and `zero` with the pump quiet act on every released cycle.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Local Kvco at mid-rail, 4 GHz band (MHz/V) | 549 | 488 | 554 |  |
-| Q' at code 1 (fC/ps) | 0.092 | 0.082 | 0.100 |  |
-| Pump pulse (ps) | 80 | 136 | 47 |  |
-| Steering up, down at mid-rail (uA) | 17.8, 17.6 | 16.6, 17.0 | 19.2, 18.9 |  |
-| Test charge, 20 cycles (fC) | 1415 | 1344 | 1525 |  |
-| Preset source (V, ohm) | 0.351, 1000 | 0.337, 1357 | 0.366, 658 |  |
-| Comparator thresholds, 25/75% and 30/70% (V) | 0.173, 0.528, 0.208, 0.493 | 0.166, 0.503, 0.199, 0.470 | 0.182, 0.553, 0.219, 0.517 |  |
-| Gain code chosen at lock, ratios 14 to 18 | 0 | 1 | 0 |  |
-| Gain product against the design centre | 0.76 to 1.21 | 0.93 to 1.55 | 0.72 to 1.33 |  |
-| Least closed-loop bandwidth (MHz) | 5.48 | 6.68 | 5.21 | at least 4 |
-| Greatest closed-loop bandwidth (MHz) | 13.92 | 18.02 | 15.39 | at most 20 |
-| Greatest peaking (dB) | 1.58 | 1.37 | 1.64 | at most 2 |
-| Lock from reset to within 5 ps, worst ratio (us) | 2.37 | 2.32 | 4.12 | at most 4 |
-| CPU time (min) | 6.2 | 5.4 | 7.8 |  |
+The `model` bench fits the model at its corner from block runs only: the ring with its loads at five band codes and thirteen points of the fine control (two past each end of the window), the sampler and pump's charge over a whole ring period at code 1 with four points at every code, the steering current, preset and quiet currents from one transient of `gm_pump` with the drift-step source and comparator idle on the same nodes and both nodes held, the ring's own draw from `vctrl` at 30, 50 and 70% of supply, the drift-step charge a code each way from steps of 8 and 22 codes into the real filter, the comparator's five thresholds (the upper comparator's 30% trip with `trip_low` among them), and the loop filter's R, C1 and C2 from an AC sweep of `loop_filter`. Each plant records the sha256 of the leaf cells that it was fitted from (`model.plant.cells_digest`). The bench then runs `pll_ctrl` in Icarus through cocotb with that plant from reset at ratios 14 to 18, and takes bandwidth and peaking over ratios 14 to 18, R at 0.8, 1 and 1.2 and C at 0.85, 1 and 1.15 of nominal, and `vctrl` at 25, 50 and 75% of supply. At every one of those points the gain code is chosen again from the trip span, as `pll_ctrl` chooses it, with the loop locked anywhere in the window and with the span between the two trips as measured, 25.8 mV narrower and 25.8 mV wider (the comparator's worst threshold move over its mismatch seeds), and every code so chosen is taken.
 
-The fit's ring is the one with junction areas, so the fine gain at mid-rail is about twice the former 257 to 340 MHz/V, and the logic's reset thresholds pick code 0 at tt and ff and code 1 at ss, which keeps the gain product within 0.76 to 1.21 of the design centre at tt.
+The gain code follows the trip span S, the 32-period count at the upper comparator's 70% trip less the count at its 30% trip, in eighths of a ring cycle (about 256 (f(v70) − f(v30))/fref). With M the ratio, `pll_ctrl` compares 64 S with t·M for each threshold t, so that the code follows Kvco/f0 over a fixed share of VDD.
+
+| Condition | Gain code |
+|---|---|
+| 64 S < t1 M | 3 |
+| t1 M ≤ 64 S < t2 M | 2 |
+| t2 M ≤ 64 S < t3 M | 1 |
+| 64 S ≥ t3 M | 0 |
+
+The thresholds t1, t2 and t3 are 354, 457 and 512 (`model.fit.TRIP_LIMITS`, the reset values of GAIN_LIMITS). They come from `model.fit.trip_limits` over the plants of the runs below: of the thresholds that keep the gain products of every code that a plant can pick within those that hold the bandwidth and peaking rows over the filter spread, those with the greatest least margin at tt, ss and ff are taken, then those with the greatest margins at the four crossings. Every plant of this build then picks code 0.
+
+Figures of `benches/block.py` runs of the bench with every cell (`model_final2`), one at each corner and crossing; the fitted values are schematic, the loop figures model.
+
+| Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | Limit |
+|---|---|---|---|---|---|---|
+| Local Kvco at mid-rail, 4 GHz band (MHz/V) | 549 | 488 | 554 | 634 | 563 |  |
+| Q' at code 1 (fC/ps) | 0.096 | 0.086 | 0.110 | 0.084 | 0.093 |  |
+| Upper comparator's 30% trip, its 70% trip (V) | 0.2018, 0.4930 | 0.1973, 0.4700 | 0.2048, 0.5174 | 0.1958, 0.4700 | 0.1883, 0.4684 |  |
+| 64 S/M over the window | 704 to 742 | 596 to 623 | 793 to 839 | 742 to 784 | 628 to 658 |  |
+| Gain code chosen, model and `pll_ctrl` | 0, 0 | 0, 1 | 0, 0 | 0, 0 | 0, 0 |  |
+| Drift-step charge a code, up and down (of 1/32 test charge) | 0.992, 0.992 | 1.014, 1.011 | 0.993, 1.028 | 0.968, 0.938 | 1.003, 1.027 |  |
+| Quiet currents into `vctrl` and `zero` at mid-rail (nA) | −0.19, −0.17 | −0.29, −0.13 | −0.02, −0.27 | −0.13, −0.09 | −0.20, −0.22 |  |
+| Gain product against the design centre | 0.78 to 1.23 | 0.72 to 1.20 | 0.72 to 1.33 | 0.47 to 1.27 | 0.72 to 1.28 |  |
+| Least closed-loop bandwidth (MHz) | 5.58 | 5.21 | 5.19 | 3.58 | 5.17 | at least 4 |
+| Greatest closed-loop bandwidth (MHz) | 14.20 | 13.84 | 15.32 | 14.72 | 14.72 | at most 20 |
+| Greatest peaking (dB) | 1.56 | 1.65 | 1.65 | 2.22 | 1.66 | at most 2 |
+| Lock from reset to within 5 ps, worst ratio (us) | 3.37 | 3.20 | 3.30 | 3.46 | 3.28 | at most 4 |
+| Drift step at the carry, residual (%), slips | 0.065, 0 | 0.038, 0 | 0.040, 0 | 0.112, 0 | 0.090, 0 | at most 0.05, none |
+| CPU time (min) | 7.2 | 6.3 | 8.6 | 7.1 | 6.6 |  |
+
+At the passive crossings, ss with R at 0.8 and C at 0.85 of nominal and ff with R at 1.2 and C at 1.15, the same bench gives 5.89 to 15.07 MHz and 1.50 dB, and 4.46 to 12.77 MHz and 1.86 dB, at gain code 0, with lock within 3.44 and 3.27 us and drift residuals of 0.029 and 0.034%. `pll_ctrl` still held the former reset thresholds (335, 454 and 624) in these runs, so it picked code 1 at ss and at two ratios of the ss passive crossing, and its lock times are those of its own code. The quiet currents stay under 1.2 nA at every corner, about 0.005 fC a cycle against 0.1 fC a picosecond of the charge slope, so they move the loop by under 0.1 ps. At ss and −40 °C the ring's local Kvco falls to 293 MHz/V at 25% of supply against 634 at mid-rail, so the gain product spreads 2.7 to 1 over ratios and the window, and no code holds both bandwidth rows and the peaking row there (code 1 gives 20.9 MHz, `signoff/pending`). The drift step's code comes from `pll_ctrl`'s two trial steps at each window edge, against the finder's mean band step, and a code is 8 to 12% of a band step at tt, so the residual misses at tt and at both crossings (`signoff/pending`).
 
 ## Logic
 
@@ -247,7 +287,22 @@ The `drift_step` cell delivers the compensating charge of a drift step within th
 | Model drift step, residual frequency jump (%) | 0.155 | 0.117 | 0.154 | at most 0.05 (project row `drift_residual`) |
 | Model drift step, phase excursion (ps) | 53.56 | 15.66 | 607.41 | |
 
-The model figures come from the clean-clone CI run's `model` bench, its drift case fitted on the ring with junction areas, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model). With the ring's fine gain near 550 MHz/V a band step takes only 5 to 19 step codes, and the logic's step size comes out 1 to 2 codes under the exact one, so the residual misses at every corner and ff slips 2 cycles (`signoff/pending`). The step block figures above are from before junction areas. The transistor run at tt (`make drift`, whole core locked at band 63, band 64 and the charge written on one edge) slipped one output cycle on the ring without junction areas: all seven band bits changed at once through the bench's drivers, the ring's period fell from 261 to 175 ps in the write cycle, and its floating band-switch sources settled for about 2 ns. The charge itself moved `zero` by 85.8 mV against 86 mV intended. The ring with junction areas has no floating node, and its units that turn off settle in about 1.3 ns, but the run, about 64 CPU minutes, has not been repeated on it and stands in `signoff/pending`.
+The model figures come from the clean-clone CI run's `model` bench, its drift case fitted on the ring with junction areas, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model). With the ring's fine gain near 550 MHz/V a band step takes only 5 to 19 step codes, and the logic's step size comes out 1 to 2 codes under the exact one, so the residual misses at every corner and ff slips 2 cycles (`signoff/pending`). The step block figures above are from before junction areas.
+
+The `drift` bench runs the whole core through the step at the carry on transistors at tt, from 63 to 64 with `vctrl` 2 mV under 25% of supply and from 64 to 63 with it 2 mV over 75%, the two directions side by side, one ngspice run each at a time. Each direction makes the loop bench's settled state at its own band and `vctrl` with the loop bench's code: the ring with its loads at the lock point and at the window edge, the core at rest, the behavioural core's held runs for the locked phase, and an eight-cycle settling run from that phase. The reference runs at the ring's frequency there over 16, 186.3 MHz up and 194.6 MHz down. The whole core then starts from the settled state as in the loop bench's transistor run, at 150 steps a ring cycle. The step pulse rises on the second reference edge and lasts that cycle, the band is written on the falling edge inside it, through `band_drive`, and the step size is the code `pll_ctrl` would write from its band-0 and band-127 counts and the chord over one test charge inwards from the window edge, from ring runs at that reference. The run lasts ten cycles after the step. Before the band drivers, the run on the ring without junction areas slipped one output cycle, because bit 6 reached the ring 0.6 to 0.8 ns behind bit 0 and the period fell from 261 to 175 ps (failure note "Drift step at the 63 to 64 carry slipped one cycle on transistors").
+
+| Figure | 63 to 64 | 64 to 63 | Limit |
+|---|---|---|---|
+| Step code, from the chord | 9 | 10 | |
+| Output cycles slipped | 0 | 0 | 0 (project row `drift_bench_slips`) |
+| Shortest output period (ps) | 334.5 | 319.7 | at least 222 (project row `drift_bench_period`) |
+| Longest output period (ps) | 351.4 | 333.2 | |
+| Phase excursion over ten cycles (ps) | 29.8 | 56.7 | |
+| Residual frequency jump (%) | −0.025 | +0.334 | |
+| Band landed after the falling edge's write, bit 6 and bit 0 (ps) | 56.0, 56.0 | 57.4, 55.1 | |
+| CPU (min) | 20.0 | 20.2 | |
+
+The figures are from `signoff sim signoff/pll.toml drift --corner tt` (schematic), 40.2 CPU minutes and 20.5 minutes of wall time. A run at 200 steps a ring cycle, with twelve settling cycles and the step on the third edge, gave the same shortest periods to 0.03 ps, excursions of 28.7 and 61.3 ps and residuals of −0.021 and +0.324%, in 52.3 CPU minutes. The shortest period stays within 0.5% of the locked period both ways, so the band lands whole. The step from 64 to 63 leaves 0.33%, because the chord over a test charge of 189 mV averages the fine gain over 48 to 75% of supply while the step runs at the top of the window (failure note "Transistor drift step from band 64 to 63 left 0.33% of frequency"), and its phase error was still growing by 3.1 ps a cycle at −55 ps when the run ended, where half a ring period is 160 ps.
 
 ## Closed loop
 
@@ -322,18 +377,32 @@ At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and th
 
 Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. A subcircuit placed more than once is written again for each placement with draws of its own, so the counter's seven flops carry seven independent offsets. The comparator's and the charge bench's cells place no subcircuit twice, so their draws are as before. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench (`make bench-mismatch`, schematic) and the `finder_mismatch` sign-off bench give every device the whole 15 mV whatever its size, which overstates the offset of wide devices. The finder's bench runs seeds 0 to 4 at ratios 14 to 18 in turn, three seeds at once, each a whole finder run at 100 steps a cycle of its own band-0 ring. On the ring with junction areas and the buffered snapshot pulse, in the clean-clone CI run (schematic), seeds 0 to 4 read band errors of +0.103, +0.371, +0.576, +0.117 and +0.200%, every band written on the 12th edge, in 8.4 to 11.8 CPU minutes a seed. With the former pulse, seeds 1 and 3 held band 127 to the end of their runs, because the pulse peaked at 0.52 to 0.63 V and left some snapshot latches unwritten (failure note "Counter snapshot pulse too weak to write its latches under mismatch"). Before junction areas, seeds 0 to 4 read −0.715, +0.439, +0.159, +0.326 and +0.387%.
 
-The comparator bench finds each threshold on a ramp of 4 mV a clock decision about its centre, the ideal tap for the nominal run and the nominal run's threshold for each seed, so a move is resolved to about 4 mV. The comparator's input lags the ramp's source by about 25 mV, so the source runs from 45 mV below the centre to 70 mV above it, and the input reaches at least 44 mV either side. A threshold within 8 mV of the start of a ramp, or one that the input never reaches, fails the bench. The seeds run two at a time after the nominal run. Over seeds 0 to 7 the largest move is 25.8 mV (seed 4, 75%) against 23.9 mV on the former ramps of 70 mV either side of each tap at the source, a difference within the ramp's resolution (`signoff sim signoff/pll.toml comparator_mismatch --corner tt`, schematic), and seeds 8 to 15 give 26.0 mV (seed 13, 75%) against 24.0 mV (`benches/block.py` run of the bench, schematic).
+The comparator bench finds each threshold on a ramp of 4 mV a clock decision about its centre, the ideal tap for the nominal run and the nominal run's threshold for each seed, so a move is resolved to about 4 mV. The comparator's input lags the ramp's source by about 25 mV, so the source runs from 45 mV below the centre to 70 mV above it, and the input reaches at least 44 mV either side. A threshold within two decisions of the start of a ramp, or one that the input never reaches, fails the bench. Each seed is drawn twice, once by the area rule and once with the whole 15 mV on every device, whose ramps run at 6 mV a decision from 120 mV below each centre to 160 mV above. A second pass of every run reads the trip span of the fine-gain measure, the upper comparator's 70% threshold with `rearm` less its 30% threshold with `trip_low`, on ramps of 1.5 mV a decision, each led in from just below its start so that the input does not lag a jump. The seeds' 30% ramps are centred on the nominal 30% trip moved as far as the seed's own 70% threshold moved. The runs go two at a time after the nominal run. Over seeds 0 to 7 by the area rule the largest move is 21.8 mV (seed 4, 75%), and with 15 mV on every device 78.8 mV (seed 4, 75%), more than twice the 35 mV hysteresis. The trip span is 299.6 mV in the nominal run against 280 mV of ladder (+7.0%), because the 30% trip reads 15.2 mV low. With 15 mV on every device the span moves by at most 10.4 mV, 3.46% of the nominal span (seed 6), and by the area rule by 4.5 mV, 1.50% (seed 6), so the one comparator cancels most of its own offset, which moved single thresholds by up to 78.8 mV. These figures come from a `benches/block.py` run of the bench at tt with one run at a time (schematic). Seeds 8 to 15 gave 26.0 mV (seed 13, 75%) before the trip select, and have not run since.
 
 | Block | Figure | Worst over the seeds | Rule | Met |
 |---|---|---|---|---|
-| Window comparator | Largest threshold move from its own nominal (mV), seeds 0 to 7 | 25.8 (seed 4, 75%) | inside the 35 mV hysteresis (project row `comparator_offset`) | yes |
-| | The same, seeds 8 to 15 (mV) | 26.0 (seed 13, 75%), 24.0 on the former ramps | inside 35 mV | yes |
+| Window comparator | Largest threshold move from its own nominal (mV), seeds 0 to 7 | 21.8 (seed 4, 75%) | inside the 35 mV hysteresis (project row `comparator_offset`) | yes |
+| | The same, seeds 8 to 15, before the trip select (mV) | 26.0 (seed 13, 75%), 24.0 on the former ramps | inside 35 mV | yes |
+| | The same with 15 mV on every device, seeds 0 to 7 (mV) | 78.8 (seed 4, 75%) | printed, not a row | over 35 |
+| | Trip span error from its nominal, 15 mV on every device (mV, % of the span) | −10.4, 3.46% (seed 6) | taken by the model bench into the trip-point measure | |
+| | The same by the area rule (mV, %) | −4.5, 1.50% (seed 6) | | |
 | Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
 | | Pump alone linear to (fC) | 0.63 | 1.4 | no |
 | | Zero offset (ps) | +5.30 with junction areas (+4.81 before) | inside the linear range, 5.15 ps with junction areas | no, 3% past it |
 | Frequency finder, seeds 0 to 4 at M = 14 to 18 | Band error (%) | +0.576 (seed 2, M = 16) | within ±1.5 (`finder_mismatch`) | yes |
 
 The comparator's input pairs now have 16 fins, the latch pairs on their drains 8 and the rail-side latch pairs 4, since the input and drain-side pairs move the threshold by 0.8 to 1.0 times their own offset and the rail-side pair by a quarter to a third. Inputs of 32 fins moved the nominal thresholds by 22 to 40 mV through their kick onto the ladder, and were dropped. The resize raises the comparator's kick 15 to 30 times, to under 0.04 fC, and its threshold runs now need a 1 ps step at ff. Nominal threshold errors stay within 2.2 mV at tt, ss and ff (comparator block bench, schematic). The pump's three 8-fin lvt mirrors sit in moderate inversion, and degenerating them by about 150 mV is proposed, not made (`signoff/pending`).
+
+While `trip_low` is high, the upper comparator reads the 30% tap through a 2-fin switch onto its reference gate, so one comparator and its offset serve both trip points of the fine-gain measure. Its 20 fF reference capacitor stays on the gate, where it takes the same kick as the sense node. With the capacitor behind the switch the reference settled within a cycle, but the 75% threshold moved by more than 80 mV (failure note "Window comparator trip select slow to settle"). The gate therefore moves 280 mV through the ladder's 84 kΩ, and one reference cycle after `trip_low` changes it is still 23 to 93 mV from its final value, which it approaches within a few millivolts only after two cycles at ff, three at tt and five at ss, and at ss and −40 °C. The charge also moves the lower comparator's reference by 32 to 67 mV for a cycle. The logic must not act on either output for five cycles after it changes `trip_low`. The 30% trip through the upper comparator reads 7.3 to 18.6 mV low at the corners and at ss and −40 °C, because the lower comparator's kick on the shared sense node is not matched on the upper comparator's reference there (failure note "Window comparator 30% trip read low through the upper comparator"). Figures from the comparator block bench `benches/support_comp.sp` at each corner follow (schematic). At ff, 125 °C and 0.665 V the bench's trip state failed its own check, because the top of its 25% ramp already reaches the low 30% trip, so that crossing has no trusted trip figure. The window thresholds there were −2.0, −0.7, −2.0 and −0.7 mV, and the reference settled as at ff.
+
+| Figure | tt | ss | ff | ss, −40 °C |
+|---|---|---|---|---|
+| Threshold errors at 25, 75, 30 and 70% (mV) | −1.9, +1.2, −1.9, +1.2 | −1.7, +1.4, −1.7, +2.3 | −1.3, −0.7, −1.2, −0.6 | −0.8, +1.4, −0.8, +1.3 |
+| 30% trip through the upper comparator (mV) | −12.5 | −7.4 | −18.6 | −7.3 |
+| Reference error 1, 2 and 3 cycles after `trip_low` rises (mV) | +52.9, +16.0, +4.8 | +68.2, +28.6, +11.9 | +33.1, +5.8, +1.0 | +71.3, +29.6, +12.3 |
+| The same after `trip_low` falls (mV) | −51.4, −9.1, −1.7 | −80.4, −23.1, −7.0 | −23.4, −2.0, −0.2 | −93.2, −25.9, −7.4 |
+| Lower comparator's reference 1 cycle after the rise (mV) | +50.8 | +65.6 | +31.7 | +66.5 |
+| Kick onto `vctrl`, rise and fall (fC), power (µW) | −0.014, +0.014, 1.35 | −0.031, +0.029, 1.10 | +0.005, −0.005, 1.82 | −0.004, +0.004, 1.02 |
 
 ## Wire loads
 
@@ -374,7 +443,7 @@ Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone wi
 | `tdc` | 5.3 to 6.2 | 3 | | 110 |
 | `comparator_mismatch` | not printed by the bench | 1 (tt) | | 110 |
 | `logic` | under 1 | 1 | | 30 |
-| `drift` (outside CI) | 64 (tt, before junction areas) | | | |
+| `drift` (`signoff sim`, not yet in a CI run) | 40.2, both directions | 1 (tt) | 20.5 | 45 |
 
 The benches took 56.2 minutes and about 425 CPU minutes over the benches that print their CPU, and the planted faults 4.9 minutes. The whole `.ci/run` took 61.6 minutes (3696 s) and ended SIGNOFF OPEN, inside the plan's 80-minute bound and over the specification's 30-minute aim (`signoff/pending`, ci-time). The CPU of every bench is 55 to 65% of its figure in the former run of 105.7 minutes, which shared the machine with other simulations, so sharing inflated those figures. The ring and model benches, at the lowest priority, ran last and ended 54 to 56 minutes after their start, well inside their time-outs.
 
