@@ -192,17 +192,17 @@ Review of the calibrated loop
      - A drift step at the 63 to 64 carry slipped one output cycle on transistors while ``locked`` stayed high, because the bench drove the band through 1 kohm and the write landed next to the sampling instant.
      - short cycles with lock reported
      - ``band_drive`` with matched bit delays, the band register on the falling edge, and defined band potentials.
-     - Open (``signoff/pending``, drift-step-bench).
+     - ``drift`` bench at tt (schematic, whole core on transistors from the settled state of the loop bench's behavioural run, band written on the falling edge through ``band_drive``): no slip either way, shortest output period 334.5 ps (63 to 64) and 319.7 ps (64 to 63) against 222, residual jumps −0.025% and +0.334% (failure note "Transistor drift step from band 64 to 63 left 0.33% of frequency"). ``band_drive`` bench: bit skew 2.41, 3.45 and 2.08 ps at tt, ss and ff, and 2.69 and 2.63 ps at the crossings (``band_skew``).
    * - 29
      - The fine-gain chords read Kvco times the test charge over C, while the loop gain is Q' R Kvco, so the code is wrong at the crossings.
      - breaks bandwidth and peaking at the crossings
-     - The code from the counts at the comparator's 30 and 70% trip points, and Q' R held by design.
-     - Open (``signoff/pending``, crossings).
+     - The code from the counts at one comparator's 30 and 70% trip points (the trip span S, against thresholds on S/M), Q' R held by degeneration resistors of the filter's kind, and the code chosen again at every model point.
+     - ``model`` bench crossing rows (``*_ss_cold``, ``*_ff_hot``, ``*_ss_fast_passives``, ``*_ff_slow_passives``) and ``finder_exact`` in the logic bench (span 177 against 176.1 eighths). Both passive crossings and ff at 125 °C and 0.665 V meet bandwidth and peaking; ss at −40 °C misses (3.58 MHz, 2.22 dB, ``signoff/pending``), since its local Kvco spreads the gain product 2.7 to 1 over ratios and the window. Q' R spreads ±17.3% over corners and crossings against ±15% (``charge-r-product``).
    * - 30
      - ``pll_core`` has no ``pump_en``, so the pump fires through the FLLs and the chords.
      - untested acquisition
      - ``pump_en`` gates the pulse in ``gm_pump``.
-     - Open (``signoff/pending``, pump-enable).
+     - ``gm_pump`` fires only while ``pump_pulse`` and ``pump_en`` are high and the preset is low. ``pll_core`` takes ``pump_en``, the finder's core holds it low and the loop bench high; the ``sspd_pulses`` bench checks that the enable stays within 5% of the pulse width.
    * - 31
      - The landing's CI took 7173 s. The loop's 40-cycle whole transistor run and 23 minutes of held runs set the path, sharing inflated the CPU a cycle by 45%, the time-outs could not act before the landing's limit, and the finder's fixed step was 47.6 steps a ring cycle at ff.
      - nothing lands once the flow and jitter are added
@@ -211,18 +211,18 @@ Review of the calibrated loop
    * - 32
      - Over eight seeds with 15 mV on every device, the pump's slope at code 2 spans −31 to +50% and its linear range falls to 0.63 fC.
      - gain product out of its window on a die
-     - Larger matched mirrors, alike up and down.
-     - Open (``signoff/pending``, pump-mismatch).
+     - Mirrors of three stacked slvt devices with mid-rail parks while the pulse is off.
+     - ``charge_mismatch`` bench at tt over seeds 1 to 5 (schematic): the slope at code 2 moves by up to 20.6% against 15% (+36% before), so the row stands in ``signoff/pending``; the up path keeps one mirror and the down path two, since an NMOS pair reaches ``vctrl`` as a sink only through a second mirror within 0.7 V.
    * - 33
      - The preset measures 592 to 1084 ohm and droops 10 to 18 mV under 17 uA, against 400 ohm and 7 mV.
      - lock time and finder margin
-     - Pass devices for 400 ohm or less on ``zero`` and ``vctrl``.
-     - Open (``signoff/pending``, preset-source).
+     - 200-fin rvt pass devices on ``zero`` and ``vctrl``.
+     - ``sspd_preset`` bench: 259, 349 and 182 Ω at tt, ss and ff, within 7 mV under 17 µA; at ss −40 °C 494 Ω and 8.4 mV, and at ff 125 °C 0.665 V 1.26 nA of leakage (``signoff/pending``, preset-source). The failure note on the preset's leakage is corrected.
    * - 34
      - ``band_override`` acts only at the output mux, so a tracker step in lock fires the compensating charge with no band move.
      - lock lost under a register setting
      - The override loads the band register, the finder is skipped, and tracking and window-limit steps are off.
-     - Open, with the calibration over the temperature range.
+     - Logic bench cases ``override_lock`` (3975 cycles below the window at band 63, no step) and ``override_restart`` (within 5 ps at 1.76 µs from the override band).
    * - 35
      - ``pll/mismatch.py`` gives every instance of a repeated subcircuit the same draw, so the counter's seven flops share one offset.
      - mismatch understated
@@ -232,12 +232,12 @@ Review of the calibrated loop
      - The logic bench judges ``pll_ctrl`` on plants fitted before the comparator resize, the TSPC counter and the drift-step cell, and its cases never assert.
      - logic judged on a plant the cells no longer give
      - Plants record a digest of their cells, cases assert, chords checked against the model's.
-     - Open, with the calibration over the temperature range.
+     - The logic bench fails when a plant's ``cells_digest`` differs from the cells in the tree; its cases assert in cocotb, ``finder_exact`` checks the chords within an eighth and the trip span within 3% of the model's, and cases just either side of each threshold and with Kvco or steering moved ±30% were added (70 checks, none failing on the plants of this build).
    * - 37
      - The loop's agreement is 18.1% at ss and 19.1% at ff against 20%, since the model has no static current on ``vctrl`` or ``zero`` and the held runs integrated 56% of the period.
      - agreement margin
      - The held runs take the charge into ``vctrl`` over a whole reference period after the behavioural core's quiet currents have settled, on the third cycle at their own reference phase, since the sampler and pump carry about 14% of a cycle's charge into the next. Fitting the static current into the model stays with the calibration work.
-     - ``loop`` bench (``step_agreement_pct``).
+     - ``model`` bench: the static currents drawn from ``vctrl`` and ``zero`` with the pump quiet are fitted and stay under 1.2 nA at every corner, under 0.1 ps of effect, so they do not explain the agreement; ``loop`` bench (``step_agreement_pct``).
    * - 38
      - ``tdc_settle`` can hardly fail, since settling was read up to 50 ps before the next arrival and 13 of 22 windows at 2.0 GHz were 1950 to 1955 ps long against the 2000 ps limit.
      - a row that cannot fail
@@ -247,7 +247,7 @@ Review of the calibrated loop
      - The model's drift step uses the ideal 1/32 of a test charge a code.
      - drift residual margin
      - Fit the step per code and direction from the ``drift_step`` block run.
-     - Open, with the calibration over the temperature range.
+     - ``model`` bench: the step charge per code is fitted up and down from the ``drift_step`` block run (0.94 to 1.03 of the ideal 1/32) and delivered as a current over its cycle. ``drift_residual`` is met at ss and ff and missed at tt (0.065%) and at both temperature crossings (``signoff/pending``), from the rounding of the step code.
 
 Review of the plan revised after the calibrated loop
 ----------------------------------------------------
@@ -270,7 +270,7 @@ Review of the plan revised after the calibrated loop
      - The trip-point measure reads two comparators with independent offsets and overshoots each trip by the R C2 lag and up to two cycles of steering.
      - gain code off by a step
      - One comparator reads both trips, both approached from the same side with halving steering.
-     - Open, with the calibration over the temperature range.
+     - Logic bench ``finder_exact`` (span within 3% of the model's) and the threshold cases; ``comparator_mismatch`` prints the trip span's error read by one comparator (3.46% worst with 15 mV on every device, 1.50% with the area rule). The finest search step is one drift-step code (about 4.6 mV at tt), and the switched tap settles over 2 to 5 reference cycles (``signoff/pending``, comparator-trip-settle).
    * - 42
      - Summed from measured figures the CI asks for 643 to 654 CPU minutes. The two-run loop saved little while its locked phase came from held whole-core runs, the 24-cycle transistor run alone is 29 CPU minutes, and finder runs took 12.7 to 17.5.
      - CI over its bound
@@ -280,7 +280,7 @@ Review of the plan revised after the calibrated loop
      - A band register on the falling edge would land the finder's band at 12.5 reference periods.
      - breaks finder_cycles and finder_band
      - The finder's and the FLL's writes stay on the rising edge, and only writes in lock use the falling edge.
-     - Open, with the band drivers (``signoff/pending``, drift-step-bench).
+     - ``finder`` bench: the band is read 1 ns after it lands on the ring's lines and must land within 200 ps of the preset's fall; the logic updates the band register on the falling edge only in lock.
 
 Review of the junction-area ring
 --------------------------------

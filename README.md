@@ -211,22 +211,25 @@ At the passive crossings, ss with R at 0.8 and C at 0.85 of nominal and ff with 
 
 ## Logic
 
-`pll_ctrl` maps to 7248 generic cells with no latch in Yosys (`make synth`). The `logic` bench runs it in Icarus through cocotb with the loop model in the loop, at each corner's plant from `tests/cases/`, and the reset test. Figures from the clean-clone CI run.
+`pll_ctrl` maps to 10372 generic cells with no latch in Yosys (`make synth`). The `logic` bench runs it in Icarus through cocotb with the loop model in the loop, at each corner's plant from `tests/cases/`, and the reset test. The plants carry a digest of the cells that they were fitted from, and the bench fails when the cells in the tree differ. Every case asserts in cocotb. Figures from a run of the bench on this build (`benches/logic.py`, all cases).
 
 | Cases | Result |
 |---|---|
-| Every ratio 14 to 18 at tt, ss and ff from reset (15 cases) | band within 1.5% of target (+0.01 to +0.57%), written at cycle 12; within 5 ps of the locked phase in 1.5 to 2.3 us; `locked` asserted at 10.5 to 11.3 us |
-| A ratio out of reach at each corner (M = 29, 21 and 13) | `cal_fail` raised by cycle 15, never locked (`unreachable_flagged = 3`) |
-| A band-127 record whose snapshots never agree, and a count stuck at band 0 (`finder_upset`, `counter_stall`) | `cal_fail` raised 16 cycles into R127 and at R0's bound, preset held, never locked |
+| The plants against the cells (`plant_cells`) | digests agree |
+| Every ratio 14 to 18 at tt, ss and ff from reset (15 cases) | band within 1.5% of target (−0.58 to +1.19%), written at cycle 12; within 5 ps of the locked phase in 3.03 to 3.37 us; `locked` asserted at 12.06 to 12.40 us |
+| A ratio out of reach at each corner (M = 29, 21 and 12) | `cal_fail` raised by cycle 12, never locked (`unreachable_flagged = 3`) |
+| A band-127 record whose snapshots never agree, a count stuck at band 0, and a count stuck in a valid state (`finder_upset`, `counter_stall`, `counter_stall_valid`) | `cal_fail` raised 16 cycles into R127, at R0's bound, and at cycle 6 from the band-0 count's upper limit, preset held, never locked |
 | A code just past either end | clamped with no flag |
 | A finder 1.4% slow with a 2% fine span | band stepped at the window limit, then locked |
-| A finder landing within 0.05% | both chords measured and the gain code they imply chosen |
+| A finder landing within 0.05% (`finder_exact`) | trip span 179 against the model's 180.6 eighths, chords 90 and 93 against 90.6 and 92.1 |
+| Plants whose trip measure sits 5% either side of each threshold | each picks the code on its own side |
 | A dead pump with the ring 1.008 MHz, 120 kHz and 50 kHz above 4 GHz | never locked over eleven lock checks |
 | A slip of one and then three ring cycles in lock | loss of lock reported, LOSS_COUNT 1, relocked |
-| A temperature ramp through two band steps each way at tt, ss and ff, the 63 to 64 carry among them, with the ring at its local Kvco limit | no slip, lock kept, residual frequency jump within 0.033% |
+| A temperature ramp through two band steps each way at tt, ss and ff, the 63 to 64 carry among them, with the ring at its local Kvco limit, and again on plants with Kvco or the steering current moved by ±30% | no slip, lock kept, residual frequency jump within 0.048%, step size within 3% and half a code of the exact one |
+| `band_override` set in lock, and a restart under it | no band step and no charge, and lock from the override band within 5 ps at 1.76 us |
 | Reset in the middle of the fine FLL; APB reads and writes through cocotbext-apb | pass |
-| All 36 cases | `failures = 5`: the three `drift_ramp_down` cases, `ratio_18_ff` and `clamped_high` (`signoff/pending`) |
-| Reset test: resets of 1, 2, 5 and 17 cycles and asynchronous resets mid-sequence, 1877 samples | `unknown_outputs = 0` |
+| All 69 cases and the plant check | `failures = 0` |
+| Reset test: resets of 1, 2, 5 and 17 cycles and asynchronous resets mid-sequence | `unknown_outputs = 0` |
 
 ## TDC and counter
 
