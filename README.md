@@ -207,7 +207,7 @@ Figures of `benches/block.py` runs of the bench with every cell (`model_final2`)
 | Drift step at the carry, residual (%), slips | 0.065, 0 | 0.038, 0 | 0.040, 0 | 0.112, 0 | 0.090, 0 | at most 0.05, none |
 | CPU time (min) | 7.2 | 6.3 | 8.6 | 7.1 | 6.6 |  |
 
-At the passive crossings, ss with R at 0.8 and C at 0.85 of nominal and ff with R at 1.2 and C at 1.15, the same bench gives 5.89 to 15.07 MHz and 1.50 dB, and 4.46 to 12.77 MHz and 1.86 dB, at gain code 0, with lock within 3.44 and 3.27 us and drift residuals of 0.029 and 0.034%. `pll_ctrl` still held the former reset thresholds (335, 454 and 624) in these runs, so it picked code 1 at ss and at two ratios of the ss passive crossing, and its lock times are those of its own code. The quiet currents stay under 1.2 nA at every corner, about 0.005 fC a cycle against 0.1 fC a picosecond of the charge slope, so they move the loop by under 0.1 ps. At ss and −40 °C the ring's local Kvco falls to 293 MHz/V at 25% of supply against 634 at mid-rail, so the gain product spreads 2.7 to 1 over ratios and the window, and no code holds both bandwidth rows and the peaking row there (code 1 gives 20.9 MHz, `signoff/pending`). The drift step's code comes from `pll_ctrl`'s two trial steps at each window edge, against the finder's mean band step, and a code is 8 to 12% of a band step at tt, so the residual misses at tt and at both crossings (`signoff/pending`).
+At the passive crossings, ss with R at 0.8 and C at 0.85 of nominal and ff with R at 1.2 and C at 1.15, the same bench gives 5.89 to 15.07 MHz and 1.50 dB, and 4.46 to 12.77 MHz and 1.86 dB, at gain code 0, with lock within 3.44 and 3.27 us and drift residuals of 0.029 and 0.034%. These runs were made while `pll_ctrl` still held the former reset thresholds (335, 454 and 624), so its lock times at ss are those of code 1. With the thresholds of this build (354, 457 and 512) it picks code 0 at every corner, as the model does, and the bench at tt gives the same bandwidth, peaking and drift figures and lock within 3.37 us (`signoff sim` of the model bench at tt). The quiet currents stay under 1.2 nA at every corner, about 0.005 fC a cycle against 0.1 fC a picosecond of the charge slope, so they move the loop by under 0.1 ps. At ss and −40 °C the ring's local Kvco falls to 293 MHz/V at 25% of supply against 634 at mid-rail, so the gain product spreads 2.7 to 1 over ratios and the window, and no code holds both bandwidth rows and the peaking row there (code 1 gives 20.9 MHz, `signoff/pending`). The drift step's code comes from `pll_ctrl`'s two trial steps at each window edge, against the finder's mean band step, and a code is 8 to 12% of a band step at tt, so the residual misses at tt and at both crossings (`signoff/pending`).
 
 ## Logic
 
@@ -309,7 +309,7 @@ The figures are from `signoff sim signoff/pll.toml drift --corner tt` (schematic
 
 ## Closed loop
 
-The `loop` bench runs the closed loop at ratio 16 in the specification's two-run arrangement, at the pump gain code that `pll_ctrl` chooses at that corner (its chord measure of the corner's fitted plant in `tests/cases/` against the reset thresholds of its register block, code 0 at tt and ff and 1 at ss).
+The `loop` bench runs the closed loop at ratio 16 in the specification's two-run arrangement, at the pump gain code that `pll_ctrl` chooses at that corner (the trip span of the corner's fitted plant in `tests/cases/` at ratio 16 against the reset thresholds of its register block, code 0 at every corner).
 
 The figures quoted in the paragraphs below come from the CI run of the build before junction areas were given, and the table at the end of this section from this build's.
 
