@@ -93,7 +93,7 @@ module sequencer (
     logic [3:0]  state_n;
     logic [7:0]  timer, timer_n;
     logic [10:0] elapsed, elapsed_n, last;
-    logic        entry, waiting;
+    logic        entry, waiting, window_step;
     logic [3:0]  fail_state_n;
     logic [4:0]  m, m_n;
     logic [9:0]  anchor, anchor_n;
@@ -322,6 +322,7 @@ module sequencer (
     always_comb begin
         state_n = state;
         entry = 1'b0;
+        window_step = 1'b0;
         timer_n = timer == 8'hff ? timer : timer + 8'd1;
         m_n = m;
         anchor_n = anchor;
@@ -533,17 +534,7 @@ module sequencer (
                             compare_n = 1'b0;
                         end
                     end else if (slow_limit || fast_limit) begin
-                        // window limit: one band toward the target, then the coarse loop again
-                        if ((slow_limit && band_code == 7'd0) || (fast_limit && band_code == 7'd127)) begin
-                            cal_fail_n = 1'b1;
-                            preset_n = 1'b1;
-                            state_n = FAIL;
-                        end else begin
-                            band_code_n = slow_limit ? band_code - 7'd1 : band_code + 7'd1;
-                            preset_n = 1'b1;
-                            state_n = PRESET;
-                        end
-                        compare_n = 1'b0;
+                        window_step = 1'b1;
                     end else begin
                         slow_n = error < 0;
                         first_n = 1'b0;
@@ -583,16 +574,7 @@ module sequencer (
                         cnt_en_n = 1'b0;
                         compare_n = 1'b0;
                     end else if (slow_limit || fast_limit) begin
-                        if ((slow_limit && band_code == 7'd0) || (fast_limit && band_code == 7'd127)) begin
-                            cal_fail_n = 1'b1;
-                            preset_n = 1'b1;
-                            state_n = FAIL;
-                        end else begin
-                            band_code_n = slow_limit ? band_code - 7'd1 : band_code + 7'd1;
-                            preset_n = 1'b1;
-                            state_n = PRESET;
-                        end
-                        compare_n = 1'b0;
+                        window_step = 1'b1;
                     end else begin
                         slow_n = error < 0;
                         divide_start = 1'b1;
@@ -826,6 +808,20 @@ module sequencer (
                     compare_n = 1'b1;
                 default: ;
             endcase
+        end
+
+        // window limit: one band toward the target, then the coarse loop again
+        if (window_step) begin
+            if ((slow_limit && band_code == 7'd0) || (fast_limit && band_code == 7'd127)) begin
+                cal_fail_n = 1'b1;
+                preset_n = 1'b1;
+                state_n = FAIL;
+            end else begin
+                band_code_n = slow_limit ? band_code - 7'd1 : band_code + 7'd1;
+                preset_n = 1'b1;
+                state_n = PRESET;
+            end
+            compare_n = 1'b0;
         end
 
         // a phase still waiting after its bound fails as an unreachable ratio does; coarse passes after the fine

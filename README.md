@@ -211,7 +211,7 @@ At the passive crossings, ss with R at 0.8 and C at 0.85 of nominal and ff with 
 
 ## Logic
 
-`pll_ctrl` maps to 10372 generic cells with no latch in Yosys (`make synth`). The `logic` bench runs it in Icarus through cocotb with the loop model in the loop, at each corner's plant from `tests/cases/`, and the reset test. The plants carry a digest of the cells that they were fitted from, and the bench fails when the cells in the tree differ. Every case asserts in cocotb. Figures from a run of the bench on this build (`benches/logic.py`, all cases).
+`pll_ctrl` maps to 10386 generic cells with no latch in Yosys (`make synth`). The `logic` bench runs it in Icarus through cocotb with the loop model in the loop, at each corner's plant from `tests/cases/`, and the reset test. The plants carry a digest of the cells that they were fitted from, and the bench fails when the cells in the tree differ. Every case asserts in cocotb. Figures from a run of the bench on this build (`benches/logic.py`, all cases).
 
 | Cases | Result |
 |---|---|
