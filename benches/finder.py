@@ -329,6 +329,7 @@ Cspine clk_out 0 100f
 {start}
 .ic {pattern}
 .control
+save v(xcore.p0) v(xcore.p4)
 tran {PROBE_STEP:.4g} {PROBE_UNTIL:.6g} 0 {PROBE_STEP:.4g}
 wrdata probe.dat v(xcore.p0) v(xcore.p4)
 .endc
@@ -439,6 +440,7 @@ Cspine clk_out 0 100f
 * the run starts from an operating point held at these levels, not from them with uic, since the kit's
 * devices have inner nodes that .ic cannot reach, and at 0 V they kick every node at t = 0
 .control
+save {' '.join(SIGNALS.values())}
 tran {step:.6g} {stop:.6g} 0 {step:.6g}
 wrdata run.dat {' '.join(SIGNALS.values())}
 .endc

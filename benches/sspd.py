@@ -105,6 +105,7 @@ Cw_vbias vbias 0 {{cwire}}
 .ic v(hold_p)={{vdd/2}} v(hold_n)={{vdd/2}}
 
 .control
+save {' '.join(SIGNALS.values())}
 tran 1p {WINDOW[1]:.4g} 0 1p
 wrdata out.txt {' '.join(SIGNALS.values())}
 .endc

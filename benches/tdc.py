@@ -200,6 +200,7 @@ Xcounter vcell 0 tdc0 ref_clk enable {' '.join(COUNTS)} tspc_counter
 * logic inputs
 {loads}
 
+.save {vectors} i(Vcell)
 .tran {STEP:.3g} {plan["stop"]:.6e} 0 {STEP:.3g} uic
 .control
 run
