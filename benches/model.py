@@ -477,7 +477,8 @@ def ring_draw(header, netlist, folder, vdd, band, fractions=STEER_POINTS):
     vctrl = "Vvctrl vctrl 0 pwl(" + " ".join(f"{time:.5g} {level:.6g}" for time, level in points) + ")"
     text = Template(ring_bench.DECK.read_text()).substitute(
         header=header, netlist=netlist, sources="\n".join(bands + [vctrl]), sampler=ring_bench.sampler_load(netlist),
-        stop=f"{now:.5g}", wave="draw.txt", measures="", vectors="v(p0)-v(p4) i(vvctrl)")
+        stop=f"{now:.5g}", wave="draw.txt", measures="", saves=".save v(p0) v(p4) i(vvctrl)",
+        vectors="v(p0)-v(p4) i(vvctrl)")
     run(text, folder / "ring" / "draw", "draw", timeout=1800)
     data = read_wrdata(folder / "ring" / "draw" / "draw.txt", ["diff", "source"])
 

@@ -255,6 +255,8 @@ def simulate(name, steps, vdd, header, netlist, folder, measure_window=None):
     text = Template(DECK.read_text()).substitute(
         header=header, netlist=netlist, sources=sources(steps, vdd), sampler=sampler_load(netlist),
         stop=f"{stop:.4e}", wave=wave, measures="\n".join(lines),
+        saves=" ".join([".save v(p0) v(p4)"] + [f"i(v{supply})" for supply in supplies]
+                       + ([f"v({net})" for net in ("clk_out", "tap_p", "tap_n")] if measure_window is not None else [])),
         vectors=" ".join(["v(p0)-v(p4)"] + [f"i(v{supply})" for supply in supplies]))
     log = run(text, folder / name, name, timeout=1800)
     data = read_wrdata(folder / name / wave, ["diff"] + [f"{supply}_current" for supply in supplies])

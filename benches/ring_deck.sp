@@ -70,6 +70,7 @@ Cw_band0 band0 0 {cwire}
 * start from a running state, since the ring's bias point is metastable
 .ic v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)={vdd} v(p5)={vdd} v(p6)={vdd} v(p7)={vdd}
 
+$saves
 * steps above 2 ps abort on the kit's models
 .tran 1p $stop 0 2p uic
 $measures
