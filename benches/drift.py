@@ -44,6 +44,10 @@ OUTWARD = 30e-3
 # one ngspice run at a time in each direction, the two directions side by side
 WORKERS = 1
 
+# the held runs only place the start near lock, which the settling run then closes, so the search stops one
+# round sooner than the loop bench's
+NARROW_PS = 15.0
+
 SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcore.p4)", "clk_out": "v(clk_out)",
            "vctrl": "v(xcore.vctrl)", "zero": "v(xcore.zero)", "step_up": "v(step_up)", "step_dn": "v(step_dn)",
            "ring_band6": "v(xcore.ring_band6)", "ring_band0": "v(xcore.ring_band0)"}
@@ -219,7 +223,7 @@ def direction(name):
         return [(run["error_ps"], run["charge"]) for run in runs]
 
     with phases("phase"):
-        offset_ps, _, _ = loop.search_locked_phase(charge_at, period_ps)
+        offset_ps, _, _ = loop.search_locked_phase(charge_at, period_ps, NARROW_PS)
     final = held[-2:]
     core_ratio = core["hertz"] / record["hertz"]
     law = loop.frequency_law(at_band, vstart, core_ratio)

@@ -11,7 +11,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
+from scipy.interpolate import PchipInterpolator
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -503,8 +503,10 @@ def held_figures(data, vdd, shift, vctrl, folder, window=CHARGE_WINDOW, instant=
     starts = starts[starts > sampled - 0.5 * TREF]
     if len(starts) == 0 or not np.any(ends > starts[0]):
         raise SystemExit(f"no pump pulse after the sampling instant in {folder}")
+    first = instants[0]
     return {"shift": shift, "error_ps": float(errors[instant]), "vctrl": vctrl,
             "charge": window_charge(data, sampled - CHARGE_FROM, sampled + window),
+            "first_charge": window_charge(data, first - CHARGE_FROM, first + window),
             "hertz": (len(rising) - 1) / (rising[-1] - rising[0]),
             "pump_delay": starts[0] - sampled, "pump_pulse": ends[ends > starts[0]][0] - starts[0]}
 
@@ -537,18 +539,18 @@ def near(error_ps, centre_ps, period_ps):
     return centre_ps + (error_ps - centre_ps + period_ps / 2) % period_ps - period_ps / 2
 
 
-def search_locked_phase(charge_at, period_ps):
+def search_locked_phase(charge_at, period_ps, narrow_ps=NARROW_PS):
     """The pump's stable zero against timing error. One round spreads PHASE_POINTS runs across the period, and
     each further round puts two runs about the chord's zero, a quarter of the bracket apart, until the bracket
-    is under NARROW_PS. charge_at(errors) runs one held run for each wanted error and returns
-    (error, charge) as measured."""
+    is under narrow_ps. charge_at(errors) runs one held run for each wanted error and returns (error, charge) as
+    measured."""
     points = list(charge_at(np.linspace(period_ps / 2, -period_ps / 2, PHASE_POINTS, endpoint=False)))
     high, low = bracket(*falling(points, period_ps))
     before = np.inf
     for rounds in range(NARROW_ROUNDS + 1):
         q_high, q_low = charge_near(points, high, period_ps), charge_near(points, low, period_ps)
         width = high - low
-        if width <= NARROW_PS:
+        if width <= narrow_ps:
             break
         if rounds == NARROW_ROUNDS:
             raise SystemExit(f"the pump's zero is still bracketed by {low:.2f} to {high:.2f} ps after {rounds} rounds")
@@ -607,15 +609,40 @@ def filter_of(corner):
 
 
 def charge_curve(points, period_ps):
-    """The held runs' charge against error, through a periodic spline, on 64 errors across one ring period."""
+    """The held runs' charge against error on 64 errors across one ring period, through a shape-preserving
+    cubic carried round the period. A periodic spline overshot the saturated pump by 0.5 fC between points
+    40 ps apart at ff, where the charge is linear over only a few picoseconds."""
     errors = np.array([near(e, 0.0, period_ps) for e, _ in points])
     order = np.argsort(errors)
     errors, charges = errors[order], np.array([q for _, q in points])[order]
     keep = np.r_[True, np.diff(errors) > 0.05]
     errors, charges = errors[keep], charges[keep]
-    spline = CubicSpline(np.r_[errors, errors[0] + period_ps], np.r_[charges, charges[0]], bc_type="periodic")
+    curve = PchipInterpolator(np.r_[errors - period_ps, errors, errors + period_ps], np.tile(charges, 3))
     grid = np.linspace(-period_ps / 2, period_ps / 2, 64, endpoint=False)
-    return grid, spline(grid - period_ps * np.floor((grid - errors[0]) / period_ps))
+    return grid, curve(grid)
+
+
+def presettle_error(held, period_ps):
+    """Timing error of the presettle's last edge, the one before the first edge of every held run and of the
+    settling run: a later reference lowers the error by its delay, and the presettle's reference has none."""
+    run = held[0]
+    return near(run["error_ps"] + run["shift"] * 1e12, 0.0, period_ps)
+
+
+def sample_carry(held, grid, charges, previous_ps, period_ps):
+    """Share of the edge before in a cycle's charge, by least squares over the held runs. A run's first cycle
+    follows the presettle's edge at previous_ps and reads (1 - a) of its own charge and a of the presettle's,
+    while its read cycle follows edges at its own error."""
+    before = float(np.interp(previous_ps, grid, charges, period=period_ps))
+    own = np.array([run["charge"] for run in held])
+    first = np.array([run["first_charge"] for run in held])
+    spread = before - own
+    if not np.all(np.isfinite(first)) or float(spread @ spread) <= 0:
+        raise ValueError("the held runs give no charge to read the sampler's carry from")
+    carry = float((first - own) @ spread / (spread @ spread))
+    if not 0 <= carry < 1:
+        raise ValueError(f"the held runs' first cycles give a carry of {carry:.3f}, outside 0 to 1")
+    return carry
 
 
 def fitted_plant(corner, lock, vlock, held, points, period_ps, gain=GAIN, kvco=None):
@@ -644,10 +671,12 @@ def fitted_plant(corner, lock, vlock, held, points, period_ps, gain=GAIN, kvco=N
         resistance=resistance, c1=c1, c2=c2)
 
 
-def model_step(plant, band, vlock, initial_ps, cycles, gain=GAIN):
-    """Phase error in ps at each reference edge of the model from the same preset and step."""
+def model_step(plant, band, vctrl, initial_ps, cycles, gain=GAIN, zero=None, previous_ps=0.0, carry=0.0):
+    """Phase error in ps at each reference edge of the model from the same state and step: vctrl and zero at the
+    first edge, and the error of the edge before it, whose sample carries into the first cycle."""
     from model.step_response import phase_step
-    errors = phase_step(plant, band, vctrl=vlock, gain=gain, ratio=RATIO, step=initial_ps * 1e-12, cycles=cycles)
+    errors = phase_step(plant, band, vctrl=vctrl, gain=gain, ratio=RATIO, step=initial_ps * 1e-12, cycles=cycles,
+                        zero=zero, previous=previous_ps * 1e-12, carry=carry)
     return errors * 1e12
 
 
@@ -1234,6 +1263,8 @@ def main(transistor_steps=TRANSISTOR_STEPS):
         try:
             plant = fitted_plant(corner, lock, vcore, held, points, period_ps, gain, kvco)
             plant.to_toml(folder / "plant.toml")
+            previous_ps = near(presettle_error(held, period_ps) - offset_ps, 0.0, period_ps)
+            carry = sample_carry(held, *charge_curve(points, period_ps), previous_ps + offset_ps, period_ps)
             model_failure = None
         except (ImportError, ValueError) as failure:
             plant, model_failure = None, failure
@@ -1253,7 +1284,15 @@ def main(transistor_steps=TRANSISTOR_STEPS):
     instants, errors, found = run_figures(data, vdd, offset_ps, SETTLE_CYCLES, transistors=False)
     model_ps = None
     if plant is not None:
-        model_ps = model_step(plant, band, vcore, errors[0], len(errors) - 1, gain)
+        # the model starts from the settling run's filter at its first edge, since the run's start from a stored
+        # state takes about 4 fC off the filter before it, and from the presettle's sample before that edge
+        first = {name: float(np.interp(instants[0], data["time"], data[name])) for name in ("vctrl", "zero")}
+        model_ps = model_step(plant, band, first["vctrl"], errors[0], len(errors) - 1, gain, zero=first["zero"],
+                              previous_ps=previous_ps, carry=carry)
+        found["sampler_carry"] = f"{carry:.3f}"
+        found["presettle_error_ps"] = f"{previous_ps:.2f}"
+        found["first_edge_vctrl_mv"] = f"{(first['vctrl'] - vcore) * 1e3:.2f}"
+        found["first_edge_zero_mv"] = f"{(first['zero'] - vcore) * 1e3:.2f}"
         found["step_agreement_pct"] = f"{step_agreement_pct(model_ps, errors):.2f}"
     settle = {"instants": instants, "errors": errors, "model": model_ps, "data": data, "end": settle_stop}
 

@@ -119,6 +119,8 @@ class Loop:
         self.test_charge_cycles = TEST_CHARGE_CYCLES
         self.frequency_scale = 1.0
         self.pump_scale = 1.0
+        self.carry = 0.0
+        self._previous = None
         self._kvco_scale = 1.0
         self._pivot = 1.0
         self._held = None
@@ -186,13 +188,26 @@ class Loop:
         wrapped = (self.theta + 0.5) % 1.0 - 0.5
         return -(wrapped - self._locked) / self.frequency()
 
-    def place(self, band, vctrl, zero=None, error_s=0.0):
-        """Puts the loop at a band and fine control with the ring at a given timing error."""
+    def place(self, band, vctrl, zero=None, error_s=0.0, previous_s=None):
+        """Puts the loop at a band and fine control with the ring at a given timing error, and the sampler holding
+        the sample of `previous_s`, the error at the edge before (the same error by default)."""
         self.band = int(band)
         self.vctrl = float(vctrl)
         self.zero = float(vctrl if zero is None else zero)
         wrapped = self._locked - error_s * self.frequency()
         self.theta = math.floor(self.theta) + wrapped
+        if previous_s is None:
+            self._previous = None
+        else:
+            self._previous = self.sampled_charge((self._locked - previous_s * self.frequency()) % 1.0)
+
+    def sampled_charge(self, phase):
+        """Charge of the held runs' curve at a ring phase (cycles, 0 to 1) at the reference edge."""
+        position = phase * CHARGE_TABLE_POINTS
+        index = min(int(position), CHARGE_TABLE_POINTS - 1)
+        fraction = position - index
+        charges = self._charges
+        return charges[index] + fraction * (charges[index + 1] - charges[index])
 
     # one reference period
 
@@ -235,15 +250,18 @@ class Loop:
             if controls.steer_dn:
                 current -= interpolate(zero, plant.steer_vctrl, plant.steer_down)
 
-        # pump charge from the sample at this edge
+        # pump charge from the sample at this edge; the sampler and pump keep a share `carry` of the edge before,
+        # so a cycle after a change of error still delivers that share of the former charge
         pump = 0.0
-        if released and controls.pump_en and self.pump_scale != 0.0:
-            position = (theta % 1.0) * CHARGE_TABLE_POINTS
-            index = min(int(position), CHARGE_TABLE_POINTS - 1)
-            fraction = position - index
-            charges = self._charges
-            charge = charges[index] + fraction * (charges[index + 1] - charges[index])
-            pump = charge * plant.gain_ratios[controls.gain] * self.pump_scale / plant.pump_pulse
+        pumping = released and controls.pump_en and self.pump_scale != 0.0
+        if pumping or self.carry:
+            charge = self.sampled_charge(theta % 1.0)
+            if pumping:
+                delivered = charge
+                if self.carry and self._previous is not None:
+                    delivered = (1 - self.carry) * charge + self.carry * self._previous
+                pump = delivered * plant.gain_ratios[controls.gain] * self.pump_scale / plant.pump_pulse
+            self._previous = charge
 
         # filter and ring phase over the period
         inputs = np.array([vctrl, zero, current, pump, into_vctrl])

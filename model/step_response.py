@@ -7,13 +7,17 @@ STEP = 30e-12
 CYCLES = 40
 
 
-def phase_step(plant, band, vctrl=None, gain=1, ratio=16, step=STEP, cycles=CYCLES, zero=None):
+def phase_step(plant, band, vctrl=None, gain=1, ratio=16, step=STEP, cycles=CYCLES, zero=None, previous=0.0,
+               carry=0.0):
     """Phase error (s) at each reference instant, the first being the step, from lock at this band and gain.
-    Without a vctrl the loop starts where the band runs at exactly M fref."""
+    Without a vctrl the loop starts where the band runs at exactly M fref. `previous` is the error at the edge
+    before the step, and `carry` the share of each edge's charge that the sampler and pump deliver in the next
+    cycle."""
     loop = Loop(plant, ratio=ratio)
+    loop.carry = carry
     if vctrl is None:
         vctrl = plant.vctrl_for(band, ratio * plant.fref)
-    loop.place(band, vctrl, zero=zero, error_s=step)
+    loop.place(band, vctrl, zero=zero, error_s=step, previous_s=previous)
     controls = Controls(band=band, gain=gain, preset=False, pump_en=True, tdc_en=False, cnt_en=False)
     errors = [loop.error()]
     for _ in range(cycles):

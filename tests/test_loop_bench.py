@@ -178,6 +178,58 @@ def test_charge_curve_keeps_the_zero():
     assert zero == pytest.approx(-37.8, abs=0.3)
 
 
+def test_charge_curve_does_not_overshoot_a_saturated_pump_between_far_points():
+    charge = pump(0.0, slope_fc_per_ps=0.12, limit_fc=1.4)
+    errors = [-2.2, -1.3, 1.9, 10.7, 52.0, -12.8, -31.2, -73.0, 93.8, -114.4]
+    points = [(e, charge(e)) for e in errors]
+    grid, charges = loop.charge_curve(points, PERIOD_PS)
+    between = (grid > 10.7) & (grid < 52.0)
+    assert np.max(charges[between]) <= max(charge(10.7), charge(52.0)) + 1e-20
+    assert np.interp(30.0, grid, charges) == pytest.approx(charge(30.0), rel=0.05)
+
+
+def test_locked_phase_with_a_wider_bracket_takes_fewer_runs():
+    narrow_at, narrow_calls = runner(pump(-37.8), skew_ps=3.3)
+    wide_at, wide_calls = runner(pump(-37.8), skew_ps=3.3)
+    narrow, _, _ = loop.search_locked_phase(narrow_at, PERIOD_PS)
+    wide, _, _ = loop.search_locked_phase(wide_at, PERIOD_PS, narrow_ps=45.0)
+    assert wide_calls == [loop.PHASE_POINTS] and sum(narrow_calls) > loop.PHASE_POINTS
+    assert loop.near(wide, -37.8, PERIOD_PS) == pytest.approx(-37.8, abs=5.0)
+    assert loop.near(narrow, -37.8, PERIOD_PS) == pytest.approx(-37.8, abs=0.1)
+
+
+@pytest.mark.parametrize("shift_ps, error_ps, expected", [(5.0, -10.0, -5.0), (-5.0, -10.0, -15.0),
+                                                          (40.0, 100.0, -110.0)])
+def test_presettle_error_adds_the_runs_delay(shift_ps, error_ps, expected):
+    held = [{"shift": shift_ps * 1e-12, "error_ps": error_ps}]
+    assert loop.presettle_error(held, PERIOD_PS) == pytest.approx(expected)
+
+
+def carried_runs(carry, before_fc, own_fc):
+    return [{"charge": q * 1e-15, "first_charge": ((1 - carry) * q + carry * before_fc) * 1e-15} for q in own_fc]
+
+
+@pytest.mark.parametrize("carry", [0.0, 0.22, 0.45])
+def test_sample_carry_of_known_runs(carry):
+    grid = np.linspace(-PERIOD_PS / 2, PERIOD_PS / 2, 64, endpoint=False)
+    charges = 1.5e-15 * np.sin(2 * np.pi * grid / PERIOD_PS)
+    before = float(np.interp(-31.0, grid, charges))
+    held = carried_runs(carry, before * 1e15, [1.25, 1.38, 1.28, -1.63, -1.69, 0.23, -0.26])
+    assert loop.sample_carry(held, grid, charges, -31.0, PERIOD_PS) == pytest.approx(carry, abs=1e-9)
+
+
+def test_sample_carry_of_first_cycles_that_overshoot_fails():
+    grid = np.linspace(-PERIOD_PS / 2, PERIOD_PS / 2, 64, endpoint=False)
+    charges = 1.5e-15 * np.sin(2 * np.pi * grid / PERIOD_PS)
+    before = float(np.interp(-31.0, grid, charges)) * 1e15
+    with pytest.raises(ValueError, match="outside 0 to 1"):
+        loop.sample_carry(carried_runs(-0.3, before, [1.2, 0.8, -1.0]), grid, charges, -31.0, PERIOD_PS)
+    missing = carried_runs(0.2, before, [1.2, 0.8])
+    missing[0]["first_charge"] = float("nan")
+    with pytest.raises(ValueError, match="no charge"):
+        loop.sample_carry(missing, grid, charges, -31.0, PERIOD_PS)
+
+
 # loop filter as served
 
 FILTER = """.subckt loop_filter vdd vss vctrl zero
@@ -367,6 +419,7 @@ def test_held_figures_read_the_numbered_cycle(charges):
     for instant in range(3):
         found = loop.held_figures(data, 0.7, 1e-9, 0.35, "run", loop.FULL_WINDOW, instant)
         assert found["charge"] == pytest.approx(charges[instant] * 1e-15, rel=0.02)
+        assert found["first_charge"] == pytest.approx(charges[0] * 1e-15, rel=0.02)
         assert found["error_ps"] == pytest.approx(20.0, abs=0.5)
         assert found["pump_delay"] == pytest.approx(0.3e-9, abs=2e-12)
         assert found["pump_pulse"] == pytest.approx(0.2e-9, abs=2e-12)

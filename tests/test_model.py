@@ -122,6 +122,27 @@ def test_a_live_pump_settles_from_thirty_ps():
     assert np.max(np.abs(errors[-20:])) < 0.5e-12
 
 
+@pytest.mark.parametrize("previous, share", [(0.0, 0.75), (30e-12, 1.0), (-30e-12, 0.5)])
+def test_carried_sample_weighs_the_first_correction(previous, share):
+    plant = provisional_plant("tt")
+    band = LOCK_BAND["tt"]
+    plain = phase_step(plant, band, step=30e-12, cycles=1)
+    carried = phase_step(plant, band, step=30e-12, cycles=1, previous=previous, carry=0.25)
+    before = plant.charge(plant.locked_error + previous) / plant.charge(plant.locked_error + 30e-12)
+    expected = 0.75 + 0.25 * before
+    assert expected == pytest.approx(share, abs=0.02)
+    assert (carried[0] - carried[1]) / (plain[0] - plain[1]) == pytest.approx(expected, rel=0.02)
+
+
+def test_carried_sample_leaves_a_held_error_alone():
+    plant = provisional_plant("tt")
+    band = LOCK_BAND["tt"]
+    plain = phase_step(plant, band, step=10e-12, cycles=30)
+    steady = phase_step(plant, band, step=10e-12, cycles=30, previous=10e-12, carry=0.3)
+    assert steady[1] == pytest.approx(plain[1], abs=1e-15)
+    assert np.max(np.abs(steady - plain)) < 0.1 * 10e-12
+
+
 def test_filter_matches_a_current_step_into_c1_through_r_and_c2():
     plant = provisional_plant("tt")
     loop = Loop(plant)
