@@ -8,4 +8,4 @@ The sampler keeps part of the edge before. The held runs' first cycles follow th
 
 The settling run's start from the stored state takes about 4.7 fC off the filter at ff and 3.7 fC at tt and ss within its first step (at ff `vctrl` fell 7 mV and `zero` 0.4 mV below their initial values). At the first edge `vctrl` stood 2.4 mV and `zero` 0.54 mV below the lock point at ff, and the model started at the lock point.
 
-The charge curve now passes through a shape-preserving cubic, and the first narrowing round of the locked-phase search runs three more held runs between the chord's zero and 36 ps above it, where the points are sparsest. The model carries the fitted share of the edge before into each cycle's charge, and it starts from the settling run's `vctrl` and `zero` at the first edge and from the presettle's error. Refitted from the CI run's own held runs, without the three new points, the model agreed within 3.21, 4.95 and 9.09% at ff, tt and ss. The loop bench at ff then ran 13 held runs against 10, with new points 4.5, 19.0 and 27.9 ps above the zero at 0.59, 1.39 and 1.36 fC, fitted a carry of 0.219, and gave an agreement of 4.79%, the largest difference 1.44 ps at cycle 8 (schematic, 54.5 CPU minutes). At tt it ran 13 held runs, fitted a carry of 0.213 and gave 7.28%, the model 2.2 ps ahead at cycle 5, with the other loop figures unchanged (schematic, 48.8 CPU minutes).
+The charge curve now passes through a shape-preserving cubic. The model carries the fitted share of the edge before into each cycle's charge, and it starts from the settling run's `vctrl` and `zero` at the first edge and from the presettle's error. Refitted from the CI run's own held runs, the model agreed within 3.21, 4.95 and 9.09% at ff, tt and ss. Runs of the loop bench that also placed three more held runs between the zero and 36 ps above it gave 4.79% at ff and 7.28% at tt (`signoff sim`, schematic and model), so those runs, about 3 CPU minutes a corner, were not kept.
