@@ -236,7 +236,7 @@ Review of the calibrated loop
    * - 37
      - The loop's agreement is 18.1% at ss and 19.1% at ff against 20%, since the model has no static current on ``vctrl`` or ``zero`` and the held runs integrated 56% of the period.
      - agreement margin
-     - The held runs take the charge into ``vctrl`` over a whole reference period after the behavioural core's quiet currents have settled, on the third cycle at their own reference phase, since the sampler and pump carry about 14% of a cycle's charge into the next. Fitting the static current into the model stays with the calibration work.
+     - The held runs take the charge into ``vctrl`` over a whole reference period after the behavioural core's quiet currents have settled, on the third cycle at their own reference phase, since a cycle's charge keeps 0.20 to 0.23 of the edge before's (row 48). Fitting the static current into the model stays with the calibration work.
      - ``model`` bench: the static currents drawn from ``vctrl`` and ``zero`` with the pump quiet are fitted and stay under 1.2 nA at every corner, under 0.1 ps of effect, so they do not explain the agreement; ``loop`` bench (``step_agreement_pct``).
    * - 38
      - ``tdc_settle`` can hardly fail, since settling was read up to 50 ps before the next arrival and 13 of 22 windows at 2.0 GHz were 1950 to 1955 ps long against the 2000 ps limit.
@@ -313,4 +313,14 @@ Review of the junction-area ring
      - The CI times of 88 and 106 minutes came from runs beside other simulations, so the ``ci-time`` and ``finder-cpu`` figures were those of a busy machine.
      - CI time misread
      - The clean-clone CI run is made with no helper or other simulation on the machine, and its times replace the former ones.
-     - The README's run-time table and ``signoff/pending`` (``ci-time``, ``finder-cpu``), from the clean-clone CI run of this build on an otherwise idle machine: 61.6 minutes in all, finder runs 6.6 to 14.3 CPU minutes, the loop 44.8 to 47.9 a corner.
+     - The README's run-time table and ``signoff/pending`` (``ci-time``, ``finder-cpu``), from clean-clone CI runs on an otherwise idle machine: 61.6 minutes for the build of the junction-area ring, and 79.7 minutes for this build (row 49).
+   * - 48
+     - The loop model ran ahead of the settling run at ff by 36% of the 30 ps step: its charge curve, a periodic spline through held runs 41 ps apart, overshot the saturated pump by 0.5 fC, it took no account of the fifth of each cycle's charge that follows the edge before, and it started at the lock point while the settling run's start from its stored state takes about 4 fC off the filter.
+     - breaks agreement
+     - A shape-preserving cubic through the held runs, the share of the edge before fitted from the held runs' first cycles and carried by the model, and the model started from the settling run's state at its first edge (failure note "Loop model ran ahead of the settling run at ff").
+     - ``loop`` bench at tt, ss and ff in the clean-clone CI run of this build: 4.95, 9.09 and 3.21% against 20% (settling run, schematic, and model).
+   * - 49
+     - The drift run, the model's four crossings and the pump's mismatch bench brought the clean-clone CI run to 87.6 minutes against the 80-minute bound.
+     - CI over its bound
+     - The mismatch and ring benches take slots ahead of the finder's single runs, the larger decks save only the vectors they write, and the drift bench's locked-phase search stops one round sooner (failure note "Clean-clone CI run over its 80-minute bound").
+     - The README's run-time table: 79.7 minutes in the clean-clone CI run of this build on an otherwise idle machine, benches 72.3 and faults 6.9 (``signoff/pending``, ci-time).

@@ -21,39 +21,42 @@ ref_in ─► refbuf ─► pulsegen ──track──► sampler ◄── tap_
 
 ## Results
 
-Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows, from the clean-clone CI run of this build, the ring's with junction areas, which ended SIGNOFF OPEN with 24 of 33 specification items met. The planted fault `lock_first_check` could not be judged, because `logic_bench` already fails without it, and it stands in `signoff/pending` with the rows below that miss. The run that gave each figure is named in its row and in the section below. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
+Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows, from the clean-clone CI run of this build (`.ci/run` on an otherwise idle machine, 79.7 minutes), which ended SIGNOFF OPEN with 42 of 53 items met and all three planted faults caught. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. The model's rows at the crossings are in the Crossings section. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lowest frequency in the fine range (GHz) | at most 3.5 | 1.927 | 1.183 | 3.130 | `ring`, schematic |
 | Highest frequency in the fine range (GHz) | at least 4.5 | 6.650 | 4.687 | 9.086 | `ring`, schematic |
-| Band overlap (band steps) | at least 0.333 | 1.76 | 1.12 | 2.47 | `ring`, schematic |
-| Local Kvco, greatest over least (project row) | at most 1.4 | 1.311 | 1.355 | 1.557 | `ring`, schematic |
-| Finder band error, worst ratio (%) | within ±1.5 | +0.47 (M=16) | +1.22 (M=14) | -0.92 (M=14) | `finder`, schematic |
+| Band overlap (band steps) | at least 0.333 | 1.77 | 1.12 | 2.47 | `ring`, schematic |
+| Local Kvco, greatest over least (project row) | at most 1.4 | 1.312 | 1.357 | 1.557 | `ring`, schematic |
+| Finder band error, worst ratio (%) | within ±1.5 | −0.76 (M = 14) | −0.66 (M = 15) | −1.10 (M = 15) | `finder`, schematic |
 | Reference cycles from reset to the band write | at most 12 | 12 | 12 | 12 | `finder`, schematic |
-| Finder band error over mismatch seeds (%) | within ±1.5 at tt | +0.576 (seed 2, M = 16) |  |  | `finder_mismatch`, schematic |
+| Finder band error over mismatch seeds (%) | within ±1.5 at tt | 0.879 (seed 3, M = 17) |  |  | `finder_mismatch`, schematic |
 | TDC arrivals with a count or phase error (project row) | 0 | 0 | 0 | 0 | `tdc`, schematic |
 | TDC outputs settled after the reference edge (ps, project row) | at most 2000 | 1865 | 1925 | 1833 | `tdc`, schematic |
+| Band drivers' skew (ps, project row) | at most 10 | 2.41 | 3.45 | 2.08 | `band_drive`, schematic |
 | Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 21.8 |  |  | `comparator_mismatch`, schematic |
-| Drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.155 | 0, 0.117 | 2, 0.154 | `model`, model |
-| Phase error at the end of the settling run (ps) | at most 5 | 1.956 | 0.600 | 2.252 | `loop` settling run, schematic |
-| Largest phase error over the last 20 cycles (ps) | at most 5 | 2.030 | 1.363 | 1.221 | `loop` transistor run, schematic |
+| Charge slope move over mismatch seeds (%, project row) | at most 15 at tt | 20.6 |  |  | `charge_mismatch`, schematic |
+| Model drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.0648 | 0, 0.0378 | 0, 0.0396 | `model`, model |
+| Drift step on transistors at tt: slips, shortest output period (ps) (project rows) | 0, at least 222 | 0, 319.7 |  |  | `drift`, schematic |
+| Phase error at the end of the settling run (ps) | at most 5 | 1.052 | 0.655 | 1.487 | `loop` settling run, schematic |
+| Largest phase error over the last 20 cycles (ps) | at most 5 | 1.377 | 1.353 | 1.279 | `loop` transistor run, schematic |
 | Count errors over the last 20 cycles | 0 | 0 | 0 | 0 | `loop` transistor run, schematic |
-| Reference spur (dBc) | at most −33 | -60.72 | -60.68 | -60.20 | `loop` transistor run, schematic |
-| Deterministic jitter (ps p-p) | at most 6 | 0.772 | 1.127 | 0.806 | `loop` transistor run, schematic |
-| Power at 4 GHz (mW) | at most 20 at tt | 1.180 |  |  | `loop` transistor run, schematic |
-| Model against transistors on a 30 ps step (%) | at most 20 | 6.52 | 4.76 | 15.38 | `loop` settling run, model and schematic |
-| Least closed-loop bandwidth (MHz) | at least 4 | 5.48 | 6.68 | 5.21 | `model`, model |
-| Greatest closed-loop bandwidth (MHz) | at most 20 | 13.92 | 18.02 | 15.39 | `model`, model |
-| Greatest peaking (dB) | at most 2 | 1.58 | 1.37 | 1.64 | `model`, model |
-| Lock from reset within 5 ps, worst ratio (us) | at most 4 | 2.37 | 2.32 | 4.12 | `model`, model with `pll_ctrl` in Icarus |
+| Reference spur (dBc) | at most −33 | −60.77 | −60.75 | −60.10 | `loop` transistor run, schematic |
+| Deterministic jitter (ps p-p) | at most 6 | 0.820 | 1.025 | 0.992 | `loop` transistor run, schematic |
+| Power at 4 GHz (mW) | at most 20 at tt | 1.182 |  |  | `loop` transistor run, schematic |
+| Model against transistors on a 30 ps step (%) | at most 20 | 4.95 | 9.09 | 3.21 | `loop` settling run, model and schematic |
+| Least closed-loop bandwidth (MHz) | at least 4 | 5.58 | 5.21 | 5.19 | `model`, model |
+| Greatest closed-loop bandwidth (MHz) | at most 20 | 14.20 | 13.84 | 15.32 | `model`, model |
+| Greatest peaking (dB) | at most 2 | 1.56 | 1.65 | 1.65 | `model`, model |
+| Lock from reset within 5 ps, worst ratio (us) | at most 4 | 3.37 | 3.23 | 3.30 | `model`, model with `pll_ctrl` in Icarus |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | at most 4 at ss | not built | | | `signoff/pending` |
-| Logic bench failures | 0 | 5 of 36 cases |  |  | `logic` |
+| Logic bench failures | 0 | 0 of 69 cases |  |  | `logic` |
 | Unreachable ratios flagged | at least 1 | 3 |  |  | `logic` |
 | Unknown outputs after reset | 0 | 0 |  |  | `logic` |
 | Routing, setup and hold of the logic's flow | 0, 0 ns, 0 ns | not built | | | `signoff/pending` |
 
-Power at 4 GHz by block at tt, against the plan's budget: the ring 0.752 mW (budget 4), the taps 0.058 mW and the output buffer into 100 fF 0.273 mW (budgets 1 with the sampler, and 1), from the `ring` bench at its 4 GHz band, and the whole core 1.180 mW in the `loop` transistor run, which leaves 0.097 mW for the sampler, pump, bias, reference buffer, pulse generator, comparator, drift-step source and the gated TDC (budgets 1 and 0.2). Both runs are the clean-clone CI run's (schematic). The band drivers and the logic are not built.
+Power at 4 GHz by block at tt, against the plan's budget: the ring 0.752 mW (budget 4), the taps 0.058 mW and the output buffer into 100 fF 0.273 mW (budgets 1 with the sampler, and 1), from the `ring` bench at its 4 GHz band, and the whole core 1.182 mW in the `loop` transistor run, which leaves 0.099 mW for the sampler, pump, bias, reference buffer, pulse generator, comparator, drift-step source, band drivers at rest and the gated TDC (budgets 1 and 0.2). Both runs are this build's clean-clone CI run's (schematic). The logic is not in either figure.
 
 ## Set-up and use
 
@@ -286,66 +289,68 @@ The `drift_step` cell delivers the compensating charge of a drift step within th
 |---|---|---|---|---|
 | Step over its share of the test charge, codes 8 to 32 | 0.98 to 1.01 | 0.98 to 1.06 | 0.98 to 1.04 | |
 | `vctrl` against `zero` after the pulse, worst code (%) | +0.23 | +0.28 | +0.19 | |
-| Model drift step at the 63 to 64 carry, slips | 0 | 0 | 2 | 0 (project row `drift_slips`) |
-| Model drift step, residual frequency jump (%) | 0.155 | 0.117 | 0.154 | at most 0.05 (project row `drift_residual`) |
-| Model drift step, phase excursion (ps) | 53.56 | 15.66 | 607.41 | |
+| Model drift step at the 63 to 64 carry, slips | 0 | 0 | 0 | 0 (project row `drift_slips`) |
+| Model drift step, residual frequency jump (%) | 0.0648 | 0.0378 | 0.0396 | at most 0.05 (project row `drift_residual`) |
 
-The model figures come from the clean-clone CI run's `model` bench, its drift case fitted on the ring with junction areas, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model). With the ring's fine gain near 550 MHz/V a band step takes only 5 to 19 step codes, and the logic's step size comes out 1 to 2 codes under the exact one, so the residual misses at every corner and ff slips 2 cycles (`signoff/pending`). The step block figures above are from before junction areas.
+The model figures come from the clean-clone CI run's `model` bench, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model fitted from schematic block runs). The step code comes from `pll_ctrl`'s two trial steps at each window edge against the finder's mean band step, as the logic takes them. At tt the code lands 0.6 to 0.9 under the exact one upwards (8 against 8.61 with the local Kvco at 1.4 times, 11 against 11.85 at 1), because the finder's mean band step reads 0.827% against the carry's 0.844% and one code is 9 to 12% of a band step at these codes, so the residual misses at tt and at both temperature crossings (`signoff/pending`). The step block figures above are from before junction areas.
 
-The `drift` bench runs the whole core through the step at the carry on transistors at tt, from 63 to 64 with `vctrl` 2 mV under 25% of supply and from 64 to 63 with it 2 mV over 75%, the two directions side by side, one ngspice run each at a time. Each direction makes the loop bench's settled state at its own band and `vctrl` with the loop bench's code: the ring with its loads at the lock point and at the window edge, the core at rest, the behavioural core's held runs for the locked phase, and an eight-cycle settling run from that phase. The reference runs at the ring's frequency there over 16, 186.3 MHz up and 194.6 MHz down. The whole core then starts from the settled state as in the loop bench's transistor run, at 150 steps a ring cycle. The step pulse rises on the second reference edge and lasts that cycle, the band is written on the falling edge inside it, through `band_drive`, and the step size is the code `pll_ctrl` would write from its band-0 and band-127 counts and the chord over one test charge inwards from the window edge, from ring runs at that reference. The run lasts ten cycles after the step. Before the band drivers, the run on the ring without junction areas slipped one output cycle, because bit 6 reached the ring 0.6 to 0.8 ns behind bit 0 and the period fell from 261 to 175 ps (failure note "Drift step at the 63 to 64 carry slipped one cycle on transistors").
+The `drift` bench runs the whole core through the step at the carry on transistors at tt, from 63 to 64 with `vctrl` 2 mV under 25% of supply and from 64 to 63 with it 2 mV over 75%, the two directions side by side, one ngspice run each at a time. Each direction makes the loop bench's settled state at its own band and `vctrl` with the loop bench's code: the ring with its loads at the lock point and at the window edge, the core at rest, the behavioural core's held runs for the locked phase, and an eight-cycle settling run from that phase. Its locked-phase search stops once the phase is bracketed within 15 ps, against the loop bench's 6 ps, since the settling run closes the rest. The reference runs at the ring's frequency there over 16, 186.3 MHz up and 194.6 MHz down. The whole core then starts from the settled state as in the loop bench's transistor run, at 150 steps a ring cycle. The step pulse rises on the second reference edge and lasts that cycle, the band is written on the falling edge inside it, through `band_drive`, and the step size is the code `pll_ctrl` would write from its band-0 and band-127 counts and the chord over one test charge inwards from the window edge, from ring runs at that reference. The run lasts ten cycles after the step. Before the band drivers, the run on the ring without junction areas slipped one output cycle, because bit 6 reached the ring 0.6 to 0.8 ns behind bit 0 and the period fell from 261 to 175 ps (failure note "Drift step at the 63 to 64 carry slipped one cycle on transistors").
 
 | Figure | 63 to 64 | 64 to 63 | Limit |
 |---|---|---|---|
 | Step code, from the chord | 9 | 10 | |
 | Output cycles slipped | 0 | 0 | 0 (project row `drift_bench_slips`) |
 | Shortest output period (ps) | 334.5 | 319.7 | at least 222 (project row `drift_bench_period`) |
-| Longest output period (ps) | 351.4 | 333.2 | |
-| Phase excursion over ten cycles (ps) | 29.8 | 56.7 | |
-| Residual frequency jump (%) | −0.025 | +0.334 | |
+| Longest output period (ps) | 348.9 | 332.5 | |
+| Phase error at the write (ps) | 1.79 | 3.32 | |
+| Phase excursion over ten cycles (ps) | 31.2 | 60.4 | |
+| Residual frequency jump (%) | −0.052 | +0.331 | |
 | Band landed after the falling edge's write, bit 6 and bit 0 (ps) | 56.0, 56.0 | 57.4, 55.1 | |
-| CPU (min) | 20.0 | 20.2 | |
+| Held runs, CPU (min) | 10, 26.1 | 8, 24.5 | |
 
-The figures are from `signoff sim signoff/pll.toml drift --corner tt` (schematic), 40.2 CPU minutes and 20.5 minutes of wall time. A run at 200 steps a ring cycle, with twelve settling cycles and the step on the third edge, gave the same shortest periods to 0.03 ps, excursions of 28.7 and 61.3 ps and residuals of −0.021 and +0.324%, in 52.3 CPU minutes. The shortest period stays within 0.5% of the locked period both ways, so the band lands whole. The step from 64 to 63 leaves 0.33%, because the chord over a test charge of 189 mV averages the fine gain over 48 to 75% of supply while the step runs at the top of the window (failure note "Transistor drift step from band 64 to 63 left 0.33% of frequency"), and its phase error was still growing by 3.1 ps a cycle at −55 ps when the run ended, where half a ring period is 160 ps.
+The figures are from the clean-clone CI run of this build (schematic), 50.5 CPU minutes and 31.8 minutes of wall time in all. A run at 200 steps a ring cycle, with twelve settling cycles and the step on the third edge, gave the same shortest periods to 0.03 ps, excursions of 28.7 and 61.3 ps and residuals of −0.021 and +0.324%, in 52.3 CPU minutes. The shortest period stays within 0.5% of the locked period both ways, so the band lands whole. The step from 64 to 63 leaves 0.33%, because the chord over a test charge of 189 mV averages the fine gain over 48 to 75% of supply while the step runs at the top of the window (failure note "Transistor drift step from band 64 to 63 left 0.33% of frequency"), and its phase error was still growing by 3.1 ps a cycle at −57 ps when the run ended, where half a ring period is 160 ps.
 
 ## Closed loop
 
 The `loop` bench runs the closed loop at ratio 16 in the specification's two-run arrangement, at the pump gain code that `pll_ctrl` chooses at that corner (the trip span of the corner's fitted plant in `tests/cases/` at ratio 16 against the reset thresholds of its register block, code 0 at every corner).
 
-The figures quoted in the paragraphs below come from the CI run of the build before junction areas were given, and the table at the end of this section from this build's.
+Figures quoted in the paragraphs below that the table does not give come from the CI run of the build before junction areas were given.
 
 It first finds the band and `vctrl` of 4 GHz on the ring with its real loads (ring, taps, output buffer into 100 fF, sampler held, flop loads and the loop filter), recording one period of every ring node and of the ring's tail against phase, and the current that the ring draws from `vctrl` (−0.6 nA at tt). It measures the input load that the TDC flops and counter leave on each `tdc` net and on `ref_clk` with both gated off, and runs the whole core once with `vctrl` held for its own frequency, which is 57 to 145 ppm below the ring alone.
 
-The settling run uses a behavioural core. The ring's eight nodes play the recorded period against a phase that integrates the fitted frequency law of `vctrl` at the corner, scaled to the whole core's frequency. The ring's fine tune and footer stay on transistors with their tail driven by its recorded waveform, so they load `vctrl` and draw its current as in the ring, and the flops and counter leave their measured input loads. The taps, output buffer, sampler, pulse generator, pump, filter, comparator, drift-step source and bias are on transistors, at 100 steps a ring cycle (`doc/failures/loop-behavioural-step.md`). The behavioural core first runs four reference cycles with `vctrl` held, which settles its quiet current into `vctrl` (118 nA at tt after 12 ns, 500 nA at the start), and its held runs from that state give the locked phase (the timing error at which the charge into `vctrl` over a whole reference period is zero). Each held run lasts three reference cycles at its own reference phase and reads the third, because the sampler and pump carry about 14% of a cycle's charge over into the next (`doc/failures/loop-ss-lock-error.md`). The settling run starts from a 30 ps phase error and lasts 40 cycles. Settled error and agreement come from it, the model taking the same step from the same held runs.
+The settling run uses a behavioural core. The ring's eight nodes play the recorded period against a phase that integrates the fitted frequency law of `vctrl` at the corner, scaled to the whole core's frequency. The ring's fine tune and footer stay on transistors with their tail driven by its recorded waveform, so they load `vctrl` and draw its current as in the ring, and the flops and counter leave their measured input loads. The taps, output buffer, sampler, pulse generator, pump, filter, comparator, drift-step source and bias are on transistors, at 100 steps a ring cycle (`doc/failures/loop-behavioural-step.md`). The behavioural core first runs four reference cycles with `vctrl` held, which settles its quiet current into `vctrl` (118 nA at tt after 12 ns, 500 nA at the start), and its held runs from that state give the locked phase (the timing error at which the charge into `vctrl` over a whole reference period is zero). Each held run lasts three reference cycles at its own reference phase and reads the third, because a cycle's charge keeps 0.21 to 0.23 of the edge before's (`doc/failures/loop-ss-lock-error.md`). The settling run starts from a 30 ps phase error and lasts 40 cycles. Settled error and agreement come from it, the model taking the same step from the same held runs. The model's charge curve is a shape-preserving cubic through the held runs, it carries the share of the edge before that the held runs' first cycles give, and it starts from the settling run's `vctrl` and `zero` at its first edge and from the presettle's error, because the run's start from the stored state takes about 4 fC off the filter (failure note "Loop model ran ahead of the settling run at ff").
 
 The transistor run starts the whole core from the settling run's final state: the sampler, pump, filter, comparator, drift-step source, bias, reference buffer and pulse generator as the settling run left them, and the ring, taps, output buffer, flops and counter as the whole core's own run left them. A ring restarted from a stored state loses tens of ps over its first periods (284, 261 and 254 ps at tt) and kicks `vctrl` about 5 mV at its first step, so `vctrl` and `zero` are held at their handed-over levels through switches that open at 3 ns, and a probe run of 4 ns from the same start finds the ring's phase. The first reference edge then meets the ring where the settling run's next edge would have (`doc/failures/loop-restart-kick.md`). The run lasts 24 cycles at 200 steps a ring cycle, with one lock-check wake-up (`tdc_en` and `cnt_en` high for five cycles from edge 8) and the comparator clocked on its 16-cycle schedule. Lock error, count errors, spur, DJ and power come from its last 20 cycles. The filter's charge gained in each cycle against that cycle's phase error is printed, but says little in lock, where the errors span under a picosecond and the comparator's clock and the wake-up move both. The correction shows instead in the return of the error after the wake-up (−2.12 to −1.21 ps at tt, −1.30 to −0.44 ps at ss, −2.30 to −2.06 ps at ff).
 
-The held runs used to read the first cycle after the presettle, whose reference phase is not their own, so at ss the loop settled about 4 ps from their locked phase and the transistor run held 4.2 to 5.1 ps from it, over the 5 ps of lock_error. Read from the third cycle, the charge curve agrees with the settling run's own filter charge at the same error within about 0.01 fC a cycle at tt and ss, the locked phase moves by +1.3 ps at tt and −3.7 ps at ss, and the agreement with the model improves (`doc/failures/loop-ss-lock-error.md`). At tt and ff the settling run's slow tail (R·C1 of 188 and 128 ns) is still 2.0 and 3.0 ps from the locked phase after 40 cycles and keeps decaying through the transistor run. The transistor run takes 36 to 40 CPU minutes against its budget of about 29, because of its restart lead and 88 to 96 s a cycle with every slot of the machine busy.
+The held runs used to read the first cycle after the presettle, whose reference phase is not their own, so at ss the loop settled about 4 ps from their locked phase and the transistor run held 4.2 to 5.1 ps from it, over the 5 ps of lock_error. Read from the third cycle, the charge curve agrees with the settling run's own filter charge at the same error within about 0.01 fC a cycle at tt and ss, the locked phase moves by +1.3 ps at tt and −3.7 ps at ss, and the agreement with the model improves (`doc/failures/loop-ss-lock-error.md`). At tt and ff the settling run's slow tail (R·C1 of 188 and 128 ns) is still 2.0 and 3.0 ps from the locked phase after 40 cycles and keeps decaying through the transistor run. The transistor run took 21.6 to 22.6 CPU minutes in this build's clean-clone CI run, inside its budget of about 29.
 
 Figures from the clean-clone CI run of this build (`signoff run`, schematic; agreement against the model).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Gain code chosen by `pll_ctrl` | 0 | 1 | 0 |  |  |
+| Gain code chosen by `pll_ctrl` | 0 | 0 | 0 |  |  |
 | Band and `vctrl` of 4 GHz in the core (V) | 35, 0.3120 | 7, 0.3037 | 89, 0.3842 |  | ring runs and core run |
-| Whole core against the ring alone (ppm) | -152 | -311 | -69 |  | core run |
-| Ring's current from `vctrl` (nA) | -0.47 | -0.05 | -1.17 |  | ring runs |
-| Local Kvco of the law at lock (MHz/V) | 546.1 | 513.3 | 572.3 |  | ring runs |
-| Locked phase (ps) | -44.74 | -60.06 | -33.00 |  | held runs, behavioural core, third cycle |
-| Charge a cycle per ps of error at the chosen code (fC/ps) | 0.071 | 0.104 | 0.101 |  | held runs, behavioural core, third cycle |
-| Phase error at the first reference edge (ps) | 28.31 | 28.90 | 27.71 |  | settling run |
-| Phase error at the end of the settling run (ps) | 1.956 | 0.600 | 2.252 | at most 5 | settling run |
-| Largest difference of model and settling run, share of the step (%) | 6.52 | 4.76 | 15.38 | at most 20 | settling run and model |
-| Phase error at the transistor run's first edge (ps) | -1.700 | -0.529 | -1.522 |  | transistor run |
-| Largest phase error over the last 20 cycles (ps) | 2.030 | 1.363 | 1.221 | at most 5 | transistor run |
+| Whole core against the ring alone (ppm) | −152 | −311 | −69 |  | core run |
+| Ring's current from `vctrl` (nA) | −0.47 | −0.05 | −0.89 |  | ring runs |
+| Local Kvco of the law at lock (MHz/V) | 546.5 | 512.3 | 572.3 |  | ring runs |
+| Locked phase (ps) | −48.02 | −64.06 | −35.06 |  | held runs, behavioural core, third cycle |
+| Held runs | 10 | 8 | 10 |  |  |
+| Charge a cycle per ps of error at the chosen code (fC/ps) | 0.091 | 0.097 | 0.126 |  | held runs, behavioural core, third cycle |
+| Share of the edge before in a cycle's charge | 0.232 | 0.201 | 0.221 |  | held runs, first cycle against third |
+| Phase error at the first reference edge (ps) | 30.26 | 30.47 | 30.18 |  | settling run |
+| Phase error at the end of the settling run (ps) | 1.052 | 0.655 | 1.487 | at most 5 | settling run |
+| Largest difference of model and settling run, share of the step (%) | 4.95 | 9.09 | 3.21 | at most 20 | settling run and model |
+| Phase error at the transistor run's first edge (ps) | −0.877 | −0.577 | −0.880 |  | transistor run |
+| Largest phase error over the last 20 cycles (ps) | 1.377 | 1.353 | 1.279 | at most 5 | transistor run |
 | Cycles of the last 20 without 16 output edges | 0 | 0 | 0 | 0 | transistor run |
-| Reference spur from TIE (dBc) | -60.72 | -60.68 | -60.20 | at most −33 | transistor run |
-| Reference spur from the output spectrum (dBc) | -55.99 | -55.46 | -55.90 |  | transistor run |
-| Deterministic jitter, TIE peak to peak (ps) | 0.772 | 1.127 | 0.806 | at most 6 | transistor run |
-| Supply power (mW) | 1.180 | 0.862 | 1.712 | at most 20 at tt | transistor run |
-| Filter charge a cycle against phase error (fC/ps, printed) | 0.026 | 0.044 | 0.072 |  | transistor run |
-| CPU a reference cycle: settling run, transistor run (s) | 22.3, 90.1 | 20.9, 88.2 | 23.6, 90.7 |  |  |
-| CPU: ring runs, behavioural held runs with the core run, settling run, probe, transistor run (min) | 6.3, 16.9, 15.3, 1.7, 37.2 | 6.9, 16.9, 14.4, 1.8, 36.5 | 6.6, 17.9, 16.2, 1.7, 37.5 |  |  |
-| Whole bench, CPU and wall (min) | 79.1, 72.1 | 77.9, 72.2 | 81.6, 77.2 |  |  |
+| Reference spur from TIE (dBc) | −60.77 | −60.75 | −60.10 | at most −33 | transistor run |
+| Reference spur from the output spectrum (dBc) | −56.01 | −55.52 | −55.91 |  | transistor run |
+| Deterministic jitter, TIE peak to peak (ps) | 0.820 | 1.025 | 0.992 | at most 6 | transistor run |
+| Supply power (mW) | 1.182 | 0.859 | 1.713 | at most 20 at tt | transistor run |
+| Filter charge a cycle against phase error (fC/ps, printed) | 0.027 | 0.039 | 0.043 |  | transistor run |
+| CPU a reference cycle: settling run, transistor run (s) | 15.0, 54.5 | 14.0, 52.3 | 15.5, 54.7 |  |  |
+| CPU: ring runs with the core run, held runs, settling run, probe, transistor run (min) | 3.6, 10.7, 10.3, 1.0, 22.5 | 4.3, 8.5, 9.6, 1.0, 21.6 | 4.0, 10.9, 10.6, 1.0, 22.6 |  |  |
+| Whole bench, CPU and wall (min) | 49.0, 43.4 | 46.0, 40.9 | 49.9, 43.1 |  |  |
 
 The lock transient at tt from the clean-clone CI run, the settling run and the transistor run against the model (schematic and model), is in `doc/plots/lock_transient_tt.png`.
 
@@ -357,7 +362,7 @@ Earlier attempts at the two-run arrangement and their causes are in `doc/failure
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at −40 °C, ff at 125 °C with 0.665 V, and the passives against the transistors (ss with R at 0.8 and C at 0.85 of nominal, ff with R at 1.2 and C at 1.15). The oscillator's rows below are from the ring with junction areas. The other blocks' rows and the model's are from the build before junction areas were given, and have not run again at the crossings. The decks ran through `benches/block.py` with `--temp`, `--vdd` and `--param` overrides, the charge bench through `benches/sspd.py charge` with the same overrides, and the model bench through `benches/block.py` with every cell (schematic; loop figures model).
+Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at −40 °C, ff at 125 °C with 0.665 V, and the passives against the transistors (ss with R at 0.8 and C at 0.85 of nominal, ff with R at 1.2 and C at 1.15). The model bench runs at all four crossings in the sign-off, each as project rows at its one corner, and its rows below come from the clean-clone CI run of this build (model fitted from schematic block runs). The oscillator's rows are from the ring with junction areas. The other blocks' rows are from the build before junction areas were given, and have not run again at the crossings, except the pump's and the band drivers' (Sampler and pump, Band drivers). The decks ran through `benches/block.py` with `--temp`, `--vdd` and `--param` overrides, the charge bench through `benches/sspd.py charge` with the same overrides, and the model bench through `benches/block.py` with every cell (schematic; loop figures model).
 
 | Block | Figure | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R 0.8, C 0.85 | ff, R 1.2, C 1.15 | Expected |
 |---|---|---|---|---|---|---|
@@ -371,14 +376,15 @@ Each block's shortest bench was run once at the crossings that the specification
 | Bias | Mirror current (uA), start-up (ns) | 6.5, 19.8 | 17.3, 9.6 | 16.2, 14.3 | 6.8, 7.1 | starts |
 | Window comparator | Threshold errors at 25, 75, 30 and 70% (mV) | +1.2, +1.4, +1.2, +1.3 | +0.9, +0.4, +0.9, +0.4 | +0.9, +0.5, +0.9, +0.4 | not finished | inside 35 |
 | TDC and counter | Arrivals with an error | 0 of 44 | 0 of 68 at 2.0 and 7.4 GHz | | | 0 |
-| Loop model | Bandwidth least, greatest (MHz), peaking (dB), lock (us) | 3.94, 24.7, 2.05, 2.66 | 3.86, 8.13, 2.08, 2.36 | covered by the filter spread at ss | covered by the filter spread at ff | at least 4, at most 20, at most 2, at most 4 |
-| | Drift step left over (%), slips | | 0.055, 0 | | | at most 0.05, none |
+| Loop model | Bandwidth least, greatest (MHz), peaking (dB) | 3.58, 14.72, 2.22 | 5.17, 14.72, 1.66 | 5.89, 15.07, 1.50 | 4.46, 12.77, 1.86 | at least 4, at most 20, at most 2 |
+| | Lock from reset, worst ratio (us) | 3.46 | 3.28 | | | at most 4 |
+| | Drift step left over (%) | 0.112 | 0.090 | | | at most 0.05 |
 
-At ss and −40 °C the bias mirror gives 6.5 uA, so the steering current and the test charge fall by a third (867 fC against 1344 fC at ss), the logic reads Kvco a third low and picks gain code 3 at every ratio, and the gain product spreads 0.53 to 2.14 of the design centre. The model then misses both bandwidth rows and the peaking row. At ff, 125 °C and 0.665 V the same cause acts the other way: the steering current rises to 26 uA, the logic reads Kvco high and picks gain code 0 at every ratio, and the model gives 3.86 MHz least bandwidth, 2.08 dB of peaking and a drift step that leaves 0.055% (`signoff sim signoff/pll.toml model --corner ff --at temp=125 --at vdd=0.665`, model fitted from schematic block runs). Deriving the steering from a replica of a pump segment, so that the test charge follows Q', is the proposed mend for both. At ss and −40 °C the ring covers the range with overlap to spare, and its local Kvco spans 553.8 to 788.4 MHz/V, 1.424 to 1 against the project row's 1.4, where the ring without junction areas gave 1.83 (`signoff sim signoff/pll.toml ring --corner ss --at temp=-40`, schematic). The row stands in `signoff/pending`. The TDC's miss at that crossing came from a bench ring faster than the ring reaches there (see the TDC section). Both model misses stand in `signoff/pending`. With the passives against the transistors, the model bench's own filter spread (R at 0.8 and 1.2, C at 0.85 and 1.15 at every corner) already holds the two passive crossings, so the model was not run again for them.
+The gain code now follows the trip span, which reads Kvco over a fixed share of VDD whatever the bias and C, and picks code 0 at every corner and crossing (Loop model). The ff crossing at 125 °C and 0.665 V and both passive crossings then meet their bandwidth, peaking and lock rows. At ss and −40 °C the ring's local Kvco falls from 634 MHz/V at mid-rail to 293 at 25% of supply, so the gain product spreads 2.7 to 1 over the ratios and the window, and code 0 leaves 3.58 MHz and 2.22 dB, while code 1 would give 20.9 MHz (failure note "Gain code missed the loop rows at the crossings"). The drift step leaves 0.112 and 0.090% at the two temperature crossings, from the step code's resolution and the finder's mean band step (Drift step). These misses stand in `signoff/pending`. At ss and −40 °C the ring covers the range with overlap to spare, and its local Kvco spans 553.8 to 788.4 MHz/V, 1.424 to 1 against the project row's 1.4, where the ring without junction areas gave 1.83 (`signoff sim signoff/pll.toml ring --corner ss --at temp=-40`, schematic). The TDC's miss at that crossing came from a bench ring faster than the ring reaches there (see the TDC section).
 
 ## Mismatch
 
-Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. A subcircuit placed more than once is written again for each placement with draws of its own, so the counter's seven flops carry seven independent offsets. The comparator's and the charge bench's cells place no subcircuit twice, so their draws are as before. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing). The charge bench (`make bench-mismatch`, schematic) and the `finder_mismatch` sign-off bench give every device the whole 15 mV whatever its size, which overstates the offset of wide devices. The finder's bench runs seeds 0 to 4 at ratios 14 to 18 in turn, three seeds at once, each a whole finder run at 100 steps a cycle of its own band-0 ring. On the ring with junction areas and the buffered snapshot pulse, in the clean-clone CI run (schematic), seeds 0 to 4 read band errors of +0.103, +0.371, +0.576, +0.117 and +0.200%, every band written on the 12th edge, in 8.4 to 11.8 CPU minutes a seed. With the former pulse, seeds 1 and 3 held band 127 to the end of their runs, because the pulse peaked at 0.52 to 0.63 V and left some snapshot latches unwritten (failure note "Counter snapshot pulse too weak to write its latches under mismatch"). Before junction areas, seeds 0 to 4 read −0.715, +0.439, +0.159, +0.326 and +0.387%.
+Mismatch is a seeded `delvtrand` on every FinFET (`pll/mismatch.py`), one draw a device, at tt over fixed seeds. A subcircuit placed more than once is written again for each placement with draws of its own, so the counter's seven flops carry seven independent offsets. The comparator's and the charge bench's cells place no subcircuit twice, so their draws are as before. The window comparator's bench draws 15 mV one sigma for a one-fin device, falling with the square root of the fins, as area scaling has it (sign-off bench `comparator_mismatch`, seeds 0 to 7, and seeds 8 to 15 as a check not used for sizing), and also the whole 15 mV on every device. The charge bench (sign-off bench `charge_mismatch`, seeds 1 to 5 at code 2) and the `finder_mismatch` sign-off bench give every device the whole 15 mV whatever its size, which overstates the offset of wide devices. The finder's bench runs seeds 0 to 4 at ratios 14 to 18 in turn, three seeds at once, each a whole finder run at 100 steps a cycle of its own band-0 ring. On the ring with junction areas and the buffered snapshot pulse, in the clean-clone CI run (schematic), seeds 0 to 4 read band errors of +0.103, +0.371, +0.576, +0.117 and +0.200%, every band written on the 12th edge, in 8.4 to 11.8 CPU minutes a seed. With the former pulse, seeds 1 and 3 held band 127 to the end of their runs, because the pulse peaked at 0.52 to 0.63 V and left some snapshot latches unwritten (failure note "Counter snapshot pulse too weak to write its latches under mismatch"). Before junction areas, seeds 0 to 4 read −0.715, +0.439, +0.159, +0.326 and +0.387%.
 
 The comparator bench finds each threshold on a ramp of 4 mV a clock decision about its centre, the ideal tap for the nominal run and the nominal run's threshold for each seed, so a move is resolved to about 4 mV. The comparator's input lags the ramp's source by about 25 mV, so the source runs from 45 mV below the centre to 70 mV above it, and the input reaches at least 44 mV either side. A threshold within two decisions of the start of a ramp, or one that the input never reaches, fails the bench. Each seed is drawn twice, once by the area rule and once with the whole 15 mV on every device, whose ramps run at 6 mV a decision from 120 mV below each centre to 160 mV above. A second pass of every run reads the trip span of the fine-gain measure, the upper comparator's 70% threshold with `rearm` less its 30% threshold with `trip_low`, on ramps of 1.5 mV a decision, each led in from just below its start so that the input does not lag a jump. The seeds' 30% ramps are centred on the nominal 30% trip moved as far as the seed's own 70% threshold moved. The runs go two at a time after the nominal run. Over seeds 0 to 7 by the area rule the largest move is 21.8 mV (seed 4, 75%), and with 15 mV on every device 78.8 mV (seed 4, 75%), more than twice the 35 mV hysteresis. The trip span is 299.6 mV in the nominal run against 280 mV of ladder (+7.0%), because the 30% trip reads 15.2 mV low. With 15 mV on every device the span moves by at most 10.4 mV, 3.46% of the nominal span (seed 6), and by the area rule by 4.5 mV, 1.50% (seed 6), so the one comparator cancels most of its own offset, which moved single thresholds by up to 78.8 mV. These figures come from a `benches/block.py` run of the bench at tt with one run at a time (schematic). Seeds 8 to 15 gave 26.0 mV (seed 13, 75%) before the trip select, and have not run since.
 
@@ -389,12 +395,11 @@ The comparator bench finds each threshold on a ramp of 4 mV a clock decision abo
 | | The same with 15 mV on every device, seeds 0 to 7 (mV) | 78.8 (seed 4, 75%) | printed, not a row | over 35 |
 | | Trip span error from its nominal, 15 mV on every device (mV, % of the span) | −10.4, 3.46% (seed 6) | taken by the model bench into the trip-point measure | |
 | | The same by the area rule (mV, %) | −4.5, 1.50% (seed 6) | | |
-| Sampler and pump, code 2 | Q' (fC/ps), nominal 0.126 | 0.087 to 0.189 | | |
-| | Pump alone linear to (fC) | 0.63 | 1.4 | no |
-| | Zero offset (ps) | +5.30 with junction areas (+4.81 before) | inside the linear range, 5.15 ps with junction areas | no, 3% past it |
+| Sampler and pump, code 2, seeds 1 to 5 | Move of Q' from its nominal (%) | 20.6 (seed 4) | at most 15 (project row `charge_mismatch`) | no |
+| | Pump alone linear to (fC) | 1.44 | 1.4 | yes |
 | Frequency finder, seeds 0 to 4 at M = 14 to 18 | Band error (%) | +0.576 (seed 2, M = 16) | within ±1.5 (`finder_mismatch`) | yes |
 
-The comparator's input pairs now have 16 fins, the latch pairs on their drains 8 and the rail-side latch pairs 4, since the input and drain-side pairs move the threshold by 0.8 to 1.0 times their own offset and the rail-side pair by a quarter to a third. Inputs of 32 fins moved the nominal thresholds by 22 to 40 mV through their kick onto the ladder, and were dropped. The resize raises the comparator's kick 15 to 30 times, to under 0.04 fC, and its threshold runs now need a 1 ps step at ff. Nominal threshold errors stay within 2.2 mV at tt, ss and ff (comparator block bench, schematic). The pump's three 8-fin lvt mirrors sit in moderate inversion, and degenerating them by about 150 mV is proposed, not made (`signoff/pending`).
+The comparator's input pairs now have 16 fins, the latch pairs on their drains 8 and the rail-side latch pairs 4, since the input and drain-side pairs move the threshold by 0.8 to 1.0 times their own offset and the rail-side pair by a quarter to a third. Inputs of 32 fins moved the nominal thresholds by 22 to 40 mV through their kick onto the ladder, and were dropped. The resize raises the comparator's kick 15 to 30 times, to under 0.04 fC, and its threshold runs now need a 1 ps step at ff. Nominal threshold errors stay within 2.2 mV at tt, ss and ff (comparator block bench, schematic). The pump's mirrors are three stacked slvt devices a side (Sampler and pump), and Q' still moves by more than the 15% that the plan allows (`signoff/pending`).
 
 While `trip_low` is high, the upper comparator reads the 30% tap through a 2-fin switch onto its reference gate, so one comparator and its offset serve both trip points of the fine-gain measure. Its 20 fF reference capacitor stays on the gate, where it takes the same kick as the sense node. With the capacitor behind the switch the reference settled within a cycle, but the 75% threshold moved by more than 80 mV (failure note "Window comparator trip select slow to settle"). The gate therefore moves 280 mV through the ladder's 84 kΩ, and one reference cycle after `trip_low` changes it is still 23 to 93 mV from its final value, which it approaches within a few millivolts only after two cycles at ff, three at tt and five at ss, and at ss and −40 °C. The charge also moves the lower comparator's reference by 32 to 67 mV for a cycle. The logic must not act on either output for five cycles after it changes `trip_low`. The 30% trip through the upper comparator reads 7.3 to 18.6 mV low at the corners and at ss and −40 °C, because the lower comparator's kick on the shared sense node is not matched on the upper comparator's reference there (failure note "Window comparator 30% trip read low through the upper comparator"). Figures from the comparator block bench `benches/support_comp.sp` at each corner follow (schematic). At ff, 125 °C and 0.665 V the bench's trip state failed its own check, because the top of its 25% ramp already reaches the low 30% trip, so that crossing has no trusted trip figure. The window thresholds there were −2.0, −0.7, −2.0 and −0.7 mV, and the reference settled as at ff.
 
@@ -424,31 +429,33 @@ Twice the wire load keeps every ring row as it was, but leaves only 11 MHz above
 
 ## Planted faults
 
-Each fault is a patch that the sign-off command applies to a copy, and each must make its row fail at every corner it names. In the clean-clone CI run of this build the faults took 294 s after the benches. `filter_c2` was caught with 7.21 to 10.03 dB of peaking and `counter_state_wire` with 19 to 20 arrivals wrong at tt, ss and ff. `lock_first_check` could not be judged, because `logic_bench` already fails five cases without it (`signoff/pending`). The figures below are from the clean-clone CI run of the build before junction areas (schematic; `peaking` from the model).
+Each fault is a patch that the sign-off command applies to a copy, and each must make its row fail at every corner it names. In the clean-clone CI run of this build the three faults took 412 s after the benches, and each was caught (schematic; `peaking` from the model).
 
 | Fault | Patch | Row that catches it | Figure under the fault |
 |---|---|---|---|
-| `lock_first_check` | the lock check forgets the first passing check's code | `logic_bench` | 2 failures (beat_120khz, beat_50khz lock) |
-| `filter_c2` | the loop filter's C2 at 2.4 pF | `peaking` | 7.96 to 8.19 dB at tt, ss and ff |
-| `counter_state_wire` | one flop of the counter's register fed with its neighbour's true output | `tdc_code_errors` | 20, 21 and 20 arrivals wrong at tt, ss and ff (`signoff sim` of the patched cells with the present tdc bench, 5.8 to 8.0 CPU minutes a corner) |
+| `lock_first_check` | the lock check forgets the first passing check's code | `logic_bench` | 2 failed cases |
+| `filter_c2` | the loop filter's C2 at 2.4 pF | `peaking` | 6.86 to 7.20 dB at tt, ss and ff |
+| `counter_state_wire` | one flop of the counter's register fed with its neighbour's true output | `tdc_code_errors` | 19 to 20 arrivals wrong at tt, ss and ff |
 
 ## Run time
 
-Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone with an empty `HOME`, 8 cores), made with no helper or other simulation on the machine. Every bench command started at once and each ngspice run waited for one of the machine's eight slots, so a bench's wall time, counted from its command's start, includes its wait for slots.
+Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone with an empty `HOME`, 8 cores), made with no helper or other simulation on the machine. `signoff run -j 32` starts the first 32 bench commands at once and the rest as those end, and each ngspice run waits for one of the machine's eight slots in the order of its bench's `PLL_PRIORITY`, so a bench's wall time, counted from its command's start, includes its wait for slots.
 
-| Bench | CPU a run (min) | Runs | Wall a run (min) | Time-out (min) |
-|---|---|---|---|---|
-| `loop` | 44.8 to 47.9 | 3 | 40.8 to 43.1 | 110 |
-| `finder` | 6.6 to 14.3 | 15 | 17.2 to 45.9 | 110 |
-| `finder_mismatch` | 50.8 (five seeds) | 1 (tt) | 51.4 | 110 |
-| `ring` | 13.3 to 18.4 | 3 | 54.2 to 56.1 | 110 |
-| `model` | 5.4 to 7.8 | 3 | 54.7 to 54.9 | 110 |
-| `tdc` | 5.3 to 6.2 | 3 | | 110 |
-| `comparator_mismatch` | not printed by the bench | 1 (tt) | | 110 |
-| `logic` | under 1 | 1 | | 30 |
-| `drift` (`signoff sim`, not yet in a CI run) | 40.2, both directions | 1 (tt) | 20.5 | 45 |
+| Bench | Priority | CPU a run (min) | Runs | Wall a run (min) | Time-out (min) |
+|---|---|---|---|---|---|
+| `loop` | 100 | 46.0 to 49.9 | 3 | 40.9 to 43.4 | 110 |
+| `drift` | 100 | 50.5, both directions | 1 (tt) | 31.8 | 100 |
+| `ring` | 120 | 13.9 to 18.5 | 3 | 33.6 to 35.3 | 110 |
+| `finder_mismatch` | 120 | 47.6 (five seeds) | 1 (tt) | 39.8 | 110 |
+| `comparator_mismatch` | 120 | not printed by the bench | 1 (tt) | | 110 |
+| `charge_mismatch` | 120 | 13.5 | 1 (tt) | | 110 |
+| `finder` | 150 | 7.5 to 14.3 | 15 | 50.2 to 66.8 | 110 |
+| `model` | 200 | 6.6 to 9.0 | 7 | 37.0 to 72.0 | 110 |
+| `tdc` | 200 | 4.5 to 5.5 | 3 | | 110 |
+| `band_drive` | 200 | not printed by the bench | 3 | | 110 |
+| `logic` | 200 | not printed by the bench | 1 | | 30 |
 
-The benches took 56.2 minutes and about 425 CPU minutes over the benches that print their CPU, and the planted faults 4.9 minutes. The whole `.ci/run` took 61.6 minutes (3696 s) and ended SIGNOFF OPEN, inside the plan's 80-minute bound and over the specification's 30-minute aim (`signoff/pending`, ci-time). The CPU of every bench is 55 to 65% of its figure in the former run of 105.7 minutes, which shared the machine with other simulations, so sharing inflated those figures. The ring and model benches, at the lowest priority, ran last and ended 54 to 56 minutes after their start, well inside their time-outs.
+The benches took 72.3 minutes and about 530 CPU minutes over the benches that print their CPU, and the planted faults 6.9 minutes. The whole `.ci/run` took 79.7 minutes (4780 s) and ended SIGNOFF OPEN, inside the plan's 80-minute bound by 0.3 minutes and over the specification's 30-minute aim (`signoff/pending`, ci-time). The run before, with the same benches but for the loop model's fit, took 87.6 minutes, because the two mismatch benches ran last with two runs at a time while five or six slots stood idle, and every deck but the loop's kept every node's vector at every step (failure note "Clean-clone CI run over its 80-minute bound").
 
 ## Layout of the project
 
