@@ -54,6 +54,8 @@ SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v(xcor
 
 
 def bits(value, width):
+    if not 0 <= value < 1 << width:
+        raise ValueError(f"{value} does not fit in {width} bits")
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
@@ -93,10 +95,10 @@ def logic_writes(text, vdd, before, after, code, rising, period):
     moved = "step_up" if upward else "step_dn"
     replace(rf"R{moved} lowsrc {moved} 1k",
             f"V{moved} {moved}src 0 {pulse(start, start + period, vdd)}\nR{moved} {moved}src {moved} 1k")
-    for k, level in enumerate(bits(code, 6)):
-        net = f"step_size{5 - k}"
+    for k, level in enumerate(bits(code, 7)):
+        net = f"step_size{6 - k}"
         if level:
-            replace(rf"R{net} lowsrc {net} 1k", f"Rstep_size{5 - k} highsrc {net} 1k\n.ic v({net})={vdd}")
+            replace(rf"R{net} lowsrc {net} 1k", f"Rstep_size{6 - k} highsrc {net} 1k\n.ic v({net})={vdd}")
     return "\n".join(lines)
 
 
@@ -150,11 +152,11 @@ def shortest_period(t, clk_out, vdd, start):
 
 # one direction
 
-def step_size(found, fref):
-    """The code pll_ctrl would write: its finder counts at bands 0 and 127, and its chord over one test charge
-    from the window edge that triggers the step ("edge") inwards ("chord")."""
+def step_size(found, fref, before):
+    """The code pll_ctrl would write: its finder counts at bands 0 and 127, the band step at the band before the
+    step, and its chord over one test charge from the window edge that triggers the step ("edge") inwards ("chord")."""
     counts = [int(np.floor(8 * logic_code.FINDER_PERIODS * found[name] / fref)) for name in ("band0", "band127")]
-    quarters = logic_code.band_step_quarters(*counts, RATIO)
+    quarters = logic_code.band_step_quarters(*counts, RATIO, before)
     chord = int(np.floor(8 * logic_code.CHORD_PERIODS * abs(found["chord"] - found["edge"]) / fref))
     return counts, quarters, chord, logic_code.step_code(quarters, chord)
 
@@ -189,7 +191,7 @@ def direction(name):
         records = {key: run.result() for key, run in runs.items()}
         loads, state = loads.result(), power_up.result() | loop.core_nodes(record["nodes"])
     found = {key: run["hertz"] for key, run in records.items()}
-    counts, quarters, chord, code = step_size(found, fref)
+    counts, quarters, chord, code = step_size(found, fref, before)
     at_band = sorted([(vstart, record["hertz"], record["draw"])]
                      + [(points[key][1], records[key]["hertz"], records[key]["draw"]) for key in ("edge", "chord", "outward")])
     lock = {"band": before, "vctrl": vstart, "record": record, "at_band": at_band}

@@ -17,13 +17,13 @@ from pll.ngspice import SimulationError, header_value, measures, run  # noqa: E4
 FREF = 250e6
 TREF = 1 / FREF
 TEST_CHARGE_CYCLES = 20
-STEP_UNIT = 1 / 32
-CODES = (1, 8, 22, 32, 63)
+STEP_UNIT = 1 / 64
+CODES = (1, 16, 44, 64, 127)
 CELLS = ("bias", "gm_pump", "loop_filter", "drift_step")
 DIRECTIONS = {"up": 0.25, "dn": 0.75}
 DISTURB_LEVEL = 0.5
 LEAK_LEVELS = (0.25, 0.5, 0.75)
-LEAK_CODES = (0, 63)
+LEAK_CODES = (0, 127)
 
 # the pulse rises at START and lasts one reference cycle; charge is summed from just before it until the
 # summing nodes have returned to their rails
@@ -39,9 +39,9 @@ RSHUNT = 1e9
 
 
 def code_bits(code):
-    if not 0 <= code < 64 or int(code) != code:
-        raise ValueError(f"step size {code} is outside 0 to 63")
-    return [(int(code) >> bit) & 1 for bit in range(5, -1, -1)]
+    if not 0 <= code < 128 or int(code) != code:
+        raise ValueError(f"step size {code} is outside 0 to 127")
+    return [(int(code) >> bit) & 1 for bit in range(6, -1, -1)]
 
 
 def inverter(name, source, output):
@@ -67,8 +67,8 @@ def step_deck(header, netlist, vdd, direction, code, level, code_changes=None):
         points = pulse if name == direction else [(0.0, 0)]
         inputs.append(f"Vstep_{name} step_{name}_src 0 {levels_pwl(points, vdd)}")
         inputs.append(inverter(f"step_{name}_drive", f"step_{name}_src", f"step_{name}"))
-    for bit, value in zip(range(5, -1, -1), code_bits(code)):
-        points = [(0.0, value)] + [(time, code_bits(later)[5 - bit]) for time, later in (code_changes or [])]
+    for bit, value in zip(range(6, -1, -1), code_bits(code)):
+        points = [(0.0, value)] + [(time, code_bits(later)[6 - bit]) for time, later in (code_changes or [])]
         inputs.append(f"Vsize{bit} size{bit}_src 0 {levels_pwl(points, vdd)}")
         inputs.append(inverter(f"size{bit}_drive", f"size{bit}_src", f"step_size{bit}"))
     start, end = CHARGE_WINDOW
@@ -102,8 +102,8 @@ Xpump vdd 0 hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn prese
 * starting level through a high resistance, and current probes between the cell and the filter
 Vlevel level_src 0 {level * vdd:.6g}
 Rlevel level_src zero {HOLD_OHM}
-Xstep vdd 0 step_up step_dn step_size5 step_size4 step_size3 step_size2 step_size1 step_size0 vbias
-+ vctrl_cell zero_cell drift_step
+Xstep vdd 0 step_up step_dn step_size6 step_size5 step_size4 step_size3 step_size2 step_size1 step_size0
++ vbias vctrl_cell zero_cell drift_step
 Vprobe_vctrl vctrl_cell vctrl 0
 Vprobe_zero zero_cell zero 0
 Xfilter vdd 0 vctrl zero loop_filter
@@ -140,14 +140,14 @@ def leakage_deck(header, netlist, vdd):
     """Currents into vctrl and zero from the cell alone with the pulse off, held at each level and code."""
     lines = []
     for code in LEAK_CODES:
-        for bit, value in zip(range(5, -1, -1), code_bits(code)):
+        for bit, value in zip(range(6, -1, -1), code_bits(code)):
             lines.append(f"alter Vsize{bit} dc = {value * vdd:.6g}")
         for level in LEAK_LEVELS:
             tag = f"code{code}_{round(level * 100)}"
             lines += [f"alter Vvctrl dc = {level * vdd:.6g}", f"alter Vzero dc = {level * vdd:.6g}", "op",
                       "let into_vctrl = i(Vvctrl)", "let into_zero = i(Vzero)",
                       f"echo leak_vctrl_{tag}_a = $&into_vctrl", f"echo leak_zero_{tag}_a = $&into_zero"]
-    sizes = "\n".join(f"Vsize{bit} size{bit}_src 0 0\nRsize{bit} size{bit}_src step_size{bit} 1k" for bit in range(6))
+    sizes = "\n".join(f"Vsize{bit} size{bit}_src 0 0\nRsize{bit} size{bit}_src step_size{bit} 1k" for bit in range(7))
     return f"""drift step leakage
 .include {header}
 .include {netlist}
@@ -161,8 +161,8 @@ Rstep_dn low_src step_dn 1k
 {sizes}
 Vvctrl vctrl 0 0
 Vzero zero 0 0
-Xstep vdd 0 step_up step_dn step_size5 step_size4 step_size3 step_size2 step_size1 step_size0 vbias vctrl zero
-+ drift_step
+Xstep vdd 0 step_up step_dn step_size6 step_size5 step_size4 step_size3 step_size2 step_size1 step_size0
++ vbias vctrl zero drift_step
 
 .control
 {chr(10).join(lines)}
@@ -195,13 +195,13 @@ def test_charge(up_a, down_a, fref=FREF, cycles=TEST_CHARGE_CYCLES):
 
 
 def step_figures(result, direction, code, unit_charge):
-    """Charge, its ratio to code/32 test charges, and the split between zero and vctrl after the pulse.
+    """Charge, its ratio to code/64 test charges, and the split between zero and vctrl after the pulse.
 
     The split is the difference of the two nodes' moves, in percent of the move of zero."""
     if direction not in DIRECTIONS:
         raise ValueError(f"unknown step direction {direction!r}")
-    if not 0 < code < 64 or unit_charge <= 0:
-        raise ValueError("a step needs a code of 1 to 63 and a positive unit charge")
+    if not 0 < code < 128 or unit_charge <= 0:
+        raise ValueError("a step needs a code of 1 to 127 and a positive unit charge")
     keys = ("charge_zero", "charge_vctrl", "zero_before", "vctrl_before", "zero_after", "vctrl_after")
     missing = [key for key in keys if key not in result]
     if missing:
@@ -258,7 +258,7 @@ def bench_corner(corner, folder, workers):
         runs = {job: pool.submit(step_run, header, netlist, folder, vdd, job[0], job[1], DIRECTIONS[job[0]])
                 for job in jobs}
         quiet = pool.submit(step_run, header, netlist, folder, vdd, None, 0, DISTURB_LEVEL,
-                            [(START, 63), (START + TREF, 0)])
+                            [(START, 127), (START + TREF, 0)])
         results = {job: step_figures(future.result(), job[0], job[1], unit) for job, future in runs.items()}
         quiet = quiet.result()
 
@@ -279,10 +279,10 @@ def bench_corner(corner, folder, workers):
     # a code change with the pulse off, as a share of the typical step
     disturb = quiet["charge_zero"] + quiet["charge_vctrl"]
     excursion = max(quiet["vctrl_high"] - quiet["vctrl_before"], quiet["vctrl_before"] - quiet["vctrl_low"])
-    typical = results[("dn", 22)]["charge_fc"] * 1e-15
+    typical = results[("dn", 44)]["charge_fc"] * 1e-15
     print(f"{corner}_disturb_fc = {disturb * 1e15:.4g}")
     print(f"{corner}_disturb_peak_mv = {excursion * 1e3:.4g}")
-    print(f"{corner}_disturb_pct_of_code22 = {100 * abs(disturb) / typical:.4g}")
+    print(f"{corner}_disturb_pct_of_code44 = {100 * abs(disturb) / typical:.4g}")
     for name, value in leaks.items():
         print(f"{corner}_{name.removesuffix('_a')}_pa = {value * 1e12:.4g}")
     return results

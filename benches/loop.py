@@ -105,8 +105,8 @@ HELD_SIGNALS = {"track": "v(xcore.track)", "ring_p": "v(xcore.p0)", "ring_n": "v
 # pll_core after the supplies, in port order
 CORE_INSTANCE = """Xcore vdd 0 ref_in band6 band5 band4 band3 band2 band1 band0 gain1 gain0 pump_en steer_up steer_dn preset
 + tdc_en cnt_en clk_cmp rearm trip_low clk_out above below phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
-+ count7 count6 count5 count4 count3 count2 count1 count0 step_up step_dn step_size5 step_size4 step_size3
-+ step_size2 step_size1 step_size0 pll_core"""
++ count7 count6 count5 count4 count3 count2 count1 count0 step_up step_dn step_size6 step_size5 step_size4
++ step_size3 step_size2 step_size1 step_size0 pll_core"""
 
 # nets and blocks that the ring runs share with the core
 SHARED_NETS = ({f"p{k}" for k in range(8)} | {f"tdc{k}" for k in range(8)} | {f"ring_band{k}" for k in range(7)}
@@ -314,7 +314,7 @@ Rclk_cmp clk_cmp_src clk_cmp 1k
 {CORE_INSTANCE}
 Rstep_up lowsrc step_up 1k
 Rstep_dn lowsrc step_dn 1k
-{chr(10).join(f"Rstep_size{k} lowsrc step_size{k} 1k" for k in range(6))}
+{chr(10).join(f"Rstep_size{k} lowsrc step_size{k} 1k" for k in range(7))}
 Cspine clk_out 0 100f
 
 {start}

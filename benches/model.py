@@ -72,7 +72,7 @@ DRAW_LEVEL = 3e-9
 DRAW_AVERAGE = 1e-9
 
 # drift-step codes whose charge gives the step per code in each direction, about the codes a band step takes
-STEP_FIT_CODES = (8, 22)
+STEP_FIT_CODES = (16, 44)
 
 # analysis cases: the filter spread is taken about the nominal values, of which the corner's are one
 R_SPREAD = (0.8, 1.0, 1.2)
@@ -674,8 +674,8 @@ def fit_plant(header, netlist, folder, corner, origin):
            for fraction, current in zip(STEER_POINTS, quiet_vctrl)},
         **{f"quiet_zero_na_{round(100 * fraction)}": current * 1e9
            for fraction, current in zip(STEER_POINTS, pump["quiet_zero"])},
-        "step_unit_up_x32": 32 * units["up"],
-        "step_unit_down_x32": 32 * units["dn"],
+        "step_unit_up_x64": 64 * units["up"],
+        "step_unit_down_x64": 64 * units["dn"],
         **{f"{name}_v": value for name, value in thresholds.items()},
     }
     return plant, figures

@@ -1,4 +1,4 @@
-.subckt drift_step vdd vss step_up step_dn step_size5 step_size4 step_size3 step_size2 step_size1 step_size0 vbias vctrl zero
+.subckt drift_step vdd vss step_up step_dn step_size6 step_size5 step_size4 step_size3 step_size2 step_size1 step_size0 vbias vctrl zero
 
 * pulse buffers
 * up_b and dn carry the pulse to every bit's switch gate and to the split pairs
@@ -19,13 +19,14 @@ Ndn_drive_n dn dn_b vss vss nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)
 Nref_source up_gate vbias ref_tail vss nmos_rvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}
 Nref_enable ref_tail vdd ref_foot vss nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nref_foot ref_foot vdd vss vss nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
-* 8 fins against 5 a unit: 10 uA a code, so 32 codes over one cycle give the 20-cycle test charge
-Nup_diode up_gate up_gate vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+* 17 fins against 5 a unit rather than 16, since at this current density the sources' higher drain voltage
+* adds about 6%. A code is then about 5.5 uA, and 64 codes over one cycle give the 20-cycle test charge
+Nup_diode up_gate up_gate vdd vdd pmos_lvt l=20n nfin=17 asej={jarea(17)} adej={jarea(17)} psej={jperim(17)} pdej={jperim(17)}
 Cup_gate up_gate vdd {50f*cscale}
-* the copy and the sinks both run at a higher drain voltage than the diodes they follow, which adds
-* about 8%; 11 fins into 12 takes it back
-Ndn_copy dn_gate up_gate vdd vdd pmos_lvt l=20n nfin=11 asej={jarea(11)} adej={jarea(11)} psej={jperim(11)} pdej={jperim(11)}
-Ndn_diode dn_gate dn_gate vss vss nmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}
+* the copy and the sinks both run at a higher drain voltage than the diodes they follow, which puts the
+* down unit about 13% above the up unit at this density; 15 fins into 17 takes it back
+Ndn_copy dn_gate up_gate vdd vdd pmos_lvt l=20n nfin=15 asej={jarea(15)} adej={jarea(15)} psej={jperim(15)} pdej={jperim(15)}
+Ndn_diode dn_gate dn_gate vss vss nmos_lvt l=20n nfin=17 asej={jarea(17)} adej={jarea(17)} psej={jperim(17)} pdej={jperim(17)}
 Cdn_gate dn_gate vss {50f*cscale}
 
 * code select
@@ -43,6 +44,8 @@ Nbit4_inv_p bit4_b step_size4 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej
 Nbit4_inv_n bit4_b step_size4 vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nbit5_inv_p bit5_b step_size5 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nbit5_inv_n bit5_b step_size5 vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbit6_inv_p bit6_b step_size6 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbit6_inv_n bit6_b step_size6 vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nup_pass0_n up_b step_size0 up_on0_b vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nup_pass0_p up_b bit0_b up_on0_b vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nup_hold0 up_on0_b step_size0 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
@@ -61,6 +64,9 @@ Nup_hold4 up_on4_b step_size4 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej
 Nup_pass5_n up_b step_size5 up_on5_b vss nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nup_pass5_p up_b bit5_b up_on5_b vdd pmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Nup_hold5 up_on5_b step_size5 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nup_pass6_n up_b step_size6 up_on6_b vss nmos_rvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Nup_pass6_p up_b bit6_b up_on6_b vdd pmos_rvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Nup_hold6 up_on6_b step_size6 vdd vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Ndn_pass0_n dn step_size0 dn_on0 vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Ndn_pass0_p dn bit0_b dn_on0 vdd pmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Ndn_hold0 dn_on0 bit0_b vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
@@ -79,6 +85,9 @@ Ndn_hold4 dn_on4 bit4_b vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jare
 Ndn_pass5_n dn step_size5 dn_on5 vss nmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Ndn_pass5_p dn bit5_b dn_on5 vdd pmos_rvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
 Ndn_hold5 dn_on5 bit5_b vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndn_pass6_n dn step_size6 dn_on6 vss nmos_rvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Ndn_pass6_p dn bit6_b dn_on6 vdd pmos_rvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Ndn_hold6 dn_on6 bit6_b vss vss nmos_rvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * up sources
 * 5 fins a unit at the diode's current density. Each switch sits on the drain side, so the
@@ -95,6 +104,8 @@ Nup_source4 up_mid4 up_gate vdd vdd pmos_lvt l=20n nfin=80 asej={jarea(80)} adej
 Nup_switch4 up_sum up_on4_b up_mid4 vdd pmos_rvt l=20n nfin=80 asej={jarea(80)} adej={jarea(80)} psej={jperim(80)} pdej={jperim(80)}
 Nup_source5 up_mid5 up_gate vdd vdd pmos_lvt l=20n nfin=160 asej={jarea(160)} adej={jarea(160)} psej={jperim(160)} pdej={jperim(160)}
 Nup_switch5 up_sum up_on5_b up_mid5 vdd pmos_rvt l=20n nfin=160 asej={jarea(160)} adej={jarea(160)} psej={jperim(160)} pdej={jperim(160)}
+Nup_source6 up_mid6 up_gate vdd vdd pmos_lvt l=20n nfin=320 asej={jarea(320)} adej={jarea(320)} psej={jperim(320)} pdej={jperim(320)}
+Nup_switch6 up_sum up_on6_b up_mid6 vdd pmos_rvt l=20n nfin=320 asej={jarea(320)} adej={jarea(320)} psej={jperim(320)} pdej={jperim(320)}
 
 * down sinks
 Ndn_sink0 dn_mid0 dn_gate vss vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}
@@ -109,6 +120,8 @@ Ndn_sink4 dn_mid4 dn_gate vss vss nmos_lvt l=20n nfin=80 asej={jarea(80)} adej={
 Ndn_switch4 dn_sum dn_on4 dn_mid4 vss nmos_rvt l=20n nfin=80 asej={jarea(80)} adej={jarea(80)} psej={jperim(80)} pdej={jperim(80)}
 Ndn_sink5 dn_mid5 dn_gate vss vss nmos_lvt l=20n nfin=160 asej={jarea(160)} adej={jarea(160)} psej={jperim(160)} pdej={jperim(160)}
 Ndn_switch5 dn_sum dn_on5 dn_mid5 vss nmos_rvt l=20n nfin=160 asej={jarea(160)} adej={jarea(160)} psej={jperim(160)} pdej={jperim(160)}
+Ndn_sink6 dn_mid6 dn_gate vss vss nmos_lvt l=20n nfin=320 asej={jarea(320)} adej={jarea(320)} psej={jperim(320)} pdej={jperim(320)}
+Ndn_switch6 dn_sum dn_on6 dn_mid6 vss nmos_rvt l=20n nfin=320 asej={jarea(320)} adej={jarea(320)} psej={jperim(320)} pdej={jperim(320)}
 
 * split into zero and vctrl
 * 78 to 2 fins follows C1 to C2, so both nodes move together and R carries no current afterwards.
@@ -139,30 +152,35 @@ Cw_bit2_b bit2_b vss {cwire}
 Cw_bit3_b bit3_b vss {cwire}
 Cw_bit4_b bit4_b vss {cwire}
 Cw_bit5_b bit5_b vss {cwire}
+Cw_bit6_b bit6_b vss {cwire}
 Cw_up_on0_b up_on0_b vss {cwire}
 Cw_up_on1_b up_on1_b vss {cwire}
 Cw_up_on2_b up_on2_b vss {cwire}
 Cw_up_on3_b up_on3_b vss {cwire}
 Cw_up_on4_b up_on4_b vss {cwire}
 Cw_up_on5_b up_on5_b vss {cwire}
+Cw_up_on6_b up_on6_b vss {cwire}
 Cw_dn_on0 dn_on0 vss {cwire}
 Cw_dn_on1 dn_on1 vss {cwire}
 Cw_dn_on2 dn_on2 vss {cwire}
 Cw_dn_on3 dn_on3 vss {cwire}
 Cw_dn_on4 dn_on4 vss {cwire}
 Cw_dn_on5 dn_on5 vss {cwire}
+Cw_dn_on6 dn_on6 vss {cwire}
 Cw_up_mid0 up_mid0 vss {cwire}
 Cw_up_mid1 up_mid1 vss {cwire}
 Cw_up_mid2 up_mid2 vss {cwire}
 Cw_up_mid3 up_mid3 vss {cwire}
 Cw_up_mid4 up_mid4 vss {cwire}
 Cw_up_mid5 up_mid5 vss {cwire}
+Cw_up_mid6 up_mid6 vss {cwire}
 Cw_dn_mid0 dn_mid0 vss {cwire}
 Cw_dn_mid1 dn_mid1 vss {cwire}
 Cw_dn_mid2 dn_mid2 vss {cwire}
 Cw_dn_mid3 dn_mid3 vss {cwire}
 Cw_dn_mid4 dn_mid4 vss {cwire}
 Cw_dn_mid5 dn_mid5 vss {cwire}
+Cw_dn_mid6 dn_mid6 vss {cwire}
 Cw_up_sum up_sum vss {cwire}
 Cw_dn_sum dn_sum vss {cwire}
 .ends drift_step

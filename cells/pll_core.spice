@@ -2,7 +2,7 @@
 + pump_en steer_up steer_dn preset tdc_en cnt_en clk_cmp rearm trip_low clk_out above below
 + phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0
 + count7 count6 count5 count4 count3 count2 count1 count0
-+ step_up step_dn step_size5 step_size4 step_size3 step_size2 step_size1 step_size0
++ step_up step_dn step_size6 step_size5 step_size4 step_size3 step_size2 step_size1 step_size0
 
 * reference and sampling pulses
 Xrefbuf vdd vss ref_in ref_clk refbuf
@@ -12,7 +12,7 @@ Xpulsegen vdd vss ref_clk track track_b pump_pulse pulsegen
 Xsampler vdd vss tap_p tap_n track track_b hold_p hold_n sampler
 Xpump vdd vss hold_p hold_n pump_pulse pump_en gain1 gain0 steer_up steer_dn preset vbias vctrl zero gm_pump
 Xfilter vdd vss vctrl zero loop_filter
-Xdrift vdd vss step_up step_dn step_size5 step_size4 step_size3 step_size2 step_size1 step_size0 vbias vctrl zero
+Xdrift vdd vss step_up step_dn step_size6 step_size5 step_size4 step_size3 step_size2 step_size1 step_size0 vbias vctrl zero
 + drift_step
 Xwindow vdd vss vctrl clk_cmp rearm trip_low above below window_comp
 Xbias vdd vss vbias bias

@@ -324,3 +324,18 @@ Review of the junction-area ring
      - CI over its bound
      - The mismatch and ring benches take slots ahead of the finder's single runs, the larger decks save only the vectors they write, and the drift bench's locked-phase search stops one round sooner (failure note "Clean-clone CI run over its 80-minute bound").
      - The README's run-time table: 79.7 minutes in the clean-clone CI run of this build on an otherwise idle machine, benches 72.3 and faults 6.9 (``signoff/pending``, ci-time).
+   * - 50
+     - The model's compensated drift step at the carry leaves 0.065% at tt, 0.112% at ss and −40 °C and 0.090% at ff, 125 °C and 0.665 V, because a step code of 1/32 of the test charge is 9 to 12% of a band step, the finder's band step carries the fine control's share of the frequency, and two proportional trials leave up to 6% where the count change grows faster than the code.
+     - breaks drift_residual
+     - ``drift_step`` has seven bits of 1/64 of the test charge, the band step is taken at the lock band against the band's own period at the preset, and the second trial stands on the secant through both trials when its slope is within a factor of two of the trial's own ratio, or on both counts pooled when the first trial kept its size (failure note "Drift step left 0.065% at tt with a step code of 1/32 of the test charge").
+     - ``signoff sim`` of the ``model`` bench at tt, ss and ff on this build: 0.035, 0.026 and 0.017%, 0.028% at ff, 125 °C and 0.665 V, and 0.058% at ss and −40 °C (``signoff/pending``). ``logic`` bench on plants fitted from these cells: every case passes, residuals within 0.047%. ``make bench-drift`` at tt, ss and ff for the cell (schematic).
+   * - 51
+     - No change of the ring's tune had been tried at ss and −40 °C, where the local Kvco spreads 1.483 to 1 on this build's cells against 1.4.
+     - breaks kvco_window at the crossing
+     - Three changes of the tune aimed at the cold bottom of the window were tried on copies of the ring, and none met 1.4 there. The built tune is kept (failure note "Tune changes for the cold ring's local Kvco").
+     - ``signoff sim`` of the ``ring`` bench at ss and −40 °C on this build (1.483), and scratch ring runs with the ring bench's own sweep (1.507, 1.604 and 1.401, the last at 1.471, 1.502 and 1.780 at tt, ss and ff), schematic.
+   * - 52
+     - Q'·R at gain code 2 spreads ±17.4% over tt, ss, ff and the two temperature crossings against ±15%, and no change of the pulse generator had been tried.
+     - breaks the gain budget
+     - Three changes of the pulse replica were tried on copies of the cells. Inverters through an always-on one-fin slvt pass gate hold ±10.3% with the track window and pulse limits kept. The built replica stays until the pulse generator's bench, the charge mismatch seeds, the model fit and the loop have run on it (failure note "Pulse replica changes for the pump's Q'·R spread").
+     - Scratch charge bench runs at code 2 at tt, ss, ff and both temperature crossings (schematic): ±18.5%, ±15.8% and ±10.3% against ±17.4% for the built cell (``signoff/pending``, charge-r-product).

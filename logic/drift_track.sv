@@ -9,13 +9,13 @@ module drift_track (
     input  logic        above,
     input  logic        below,
     input  logic [6:0]  band,
-    input  logic [5:0]  size_low,
-    input  logic [5:0]  size_high,
+    input  logic [6:0]  size_low,
+    input  logic [6:0]  size_high,
     output logic        compare_next,
     output logic        rearm_next,
     output logic        step_up_next,
     output logic        step_dn_next,
-    output logic [5:0]  size_next,
+    output logic [6:0]  size_next,
     output logic        suspend
 );
 

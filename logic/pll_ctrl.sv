@@ -23,7 +23,7 @@ module pll_ctrl (
     output logic        steer_dn,
     output logic        step_up,
     output logic        step_dn,
-    output logic [5:0]  step_size,
+    output logic [6:0]  step_size,
     output logic        pump_en,
     output logic        tdc_en,
     output logic        cnt_en,
@@ -46,7 +46,7 @@ module pll_ctrl (
     logic [3:0]  state, fail_state;
     logic [15:0] chord_low, chord_high, loss_count;
     logic [9:0]  span;
-    logic [5:0]  size_low, size_high;
+    logic [6:0]  size_low, size_high;
     logic        sized;
 
     logic [2:0]  eighth;
@@ -56,7 +56,7 @@ module pll_ctrl (
     logic        lock_wake_tdc, lock_wake_cnt, lock_lost, suspend;
     logic        in_lock, tracking;
     logic        track_compare, track_rearm, track_step_up, track_step_dn;
-    logic [5:0]  track_size;
+    logic [6:0]  track_size;
 
     // reset asserted at once, released on the second edge
     always_ff @(posedge ref_clk or negedge rst_n)

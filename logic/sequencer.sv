@@ -24,7 +24,7 @@ module sequencer (
     input  logic        track_rearm,
     input  logic        track_step_up,
     input  logic        track_step_dn,
-    input  logic [5:0]  track_size,
+    input  logic [6:0]  track_size,
     output logic [6:0]  band,
     output logic [1:0]  gain,
     output logic        preset,
@@ -32,7 +32,7 @@ module sequencer (
     output logic        steer_dn,
     output logic        step_up,
     output logic        step_dn,
-    output logic [5:0]  step_size,
+    output logic [6:0]  step_size,
     output logic        pump_en,
     output logic        tdc_en,
     output logic        cnt_en,
@@ -47,8 +47,8 @@ module sequencer (
     output logic [15:0] chord_low,
     output logic [15:0] chord_high,
     output logic [9:0]  span,
-    output logic [5:0]  size_low,
-    output logic [5:0]  size_high,
+    output logic [6:0]  size_low,
+    output logic [6:0]  size_high,
     output logic        sized
 );
 
@@ -82,7 +82,7 @@ module sequencer (
     localparam logic [7:0] SETTLE = 8'd6;
 
     // first move of a trip search in drift-step codes
-    localparam logic [5:0] SEEK_START = 6'd16;
+    localparam logic [6:0] SEEK_START = 7'd32;
 
     // arithmetic that runs beside the loop steps on the shared multiplier and divider
     localparam logic [3:0] WORK_IDLE = 4'd0, WORK_SPAN = 4'd1, WORK_SPREAD = 4'd2, WORK_STEP = 4'd3,
@@ -110,12 +110,13 @@ module sequencer (
     logic [13:0] trial, trial_n, pending_error, pending_error_n;
     logic signed [14:0] long_error;
     logic        trial_high, trial_high_n, trial_long, trial_long_n, trials, pending, pending_n;
-    logic [5:0]  trial_size, trial_size_n, trial_next;
-    logic [5:0]  seek_size, seek_size_n;
+    logic [6:0]  trial_size, trial_size_n, trial_next, first_size, first_size_n;
+    logic [13:0] first_trial, first_trial_n;
+    logic [6:0]  seek_size, seek_size_n;
     logic        seek_past, seek_past_n, seek_fresh, seek_fresh_n, seek_close, seek_close_n;
     logic [31:0] product, product_n;
     logic [8:0]  band_step, band_step_n;
-    logic [5:0]  size_low_n, size_high_n;
+    logic [6:0]  size_low_n, size_high_n;
     logic [3:0]  work, work_n;
     logic        launch, launch_n;
     logic        window_above, window_above_n, window_below, window_below_n;
@@ -123,7 +124,7 @@ module sequencer (
     logic [1:0]  pulse;
     logic        preset_n, steer_up_n, steer_dn_n, step_up_n, step_dn_n, pump_en_n;
     logic        tdc_en_n, cnt_en_n, compare_n, rearm_n, trip_low_n, cal_fail_n;
-    logic [5:0]  step_size_n;
+    logic [6:0]  step_size_n;
 
     // counter, multiplier and divider
     logic        count_start, count_done;
@@ -137,7 +138,7 @@ module sequencer (
     logic [19:0] factor_a;
     logic [15:0] factor_b;
     logic [35:0] factor_product;
-    logic [5:0]  size_code, trial_code, fine_code;
+    logic [6:0]  size_code, trial_code, fine_code;
 
     // band arithmetic
     logic [9:0]  target_eighths, d127_now;
@@ -164,9 +165,16 @@ module sequencer (
 
     // trip search
     logic        past, changed, forward, move_up;
-    logic [5:0]  seek_next;
+    logic [6:0]  seek_next;
     logic [16:0] chord_sum;
-    logic [19:0] trial_product;
+    logic [21:0] trial_product;
+    logic signed [21:0] shortfall, rise;
+    logic signed [7:0]  moved;
+    logic [27:0] secant_product, slope_secant, slope_trial;
+    logic        secant, pooled;
+    logic [14:0] trial_sum;
+    logic [8:0]  secant_move;
+    logic signed [10:0] secant_code;
 
     frequency_count counter (
         .ref_clk(ref_clk),
@@ -221,24 +229,46 @@ module sequencer (
         // the band is loaded on the divide's last edge, from the quotient it is about to store
         code = 10'(quotient_next) - 10'sd4;
 
-        // relative band step at the target in quarters of an eighth of a 32-period count, from the
-        // products span * M (held in product) and D0 * D127 (still on the multiplier)
-        step_divisor = 27'({factor_product[19:0], 7'd0}) - 27'(factor_product[19:0]);
+        // relative band step at the lock band b in quarters of an eighth of a 32-period count,
+        // 1024 M (D0 - D127) / (127 D127 + b (D0 - D127)), from the products M (D0 - D127) (held in product) and
+        // b (D0 - D127) (still on the multiplier)
+        step_divisor = 27'({d127, 7'd0}) - 27'(d127) + 27'(factor_product[17:0]);
 
-        // first step sizes round(32 * band_step / chord) in 1/32 of a test charge, band_step in quarter eighths;
+        // first step sizes round(64 * band_step / chord) in 1/64 of a test charge, band_step in quarter eighths;
         // the step divide truncates, so the band step is taken at the middle of its quarter to avoid a bias
         chord = work == WORK_SIZE_HIGH ? chord_high : chord_low;
-        size_code = quotient == 9'd0 ? 6'd1 : divide_overflow || quotient > 9'd63 ? 6'd63 : 6'(quotient);
+        size_code = quotient == 9'd0 ? 7'd1 : divide_overflow || quotient > 9'd127 ? 7'd127 : 7'(quotient);
 
         // a trial step of k codes moved the count by `trial` eighths: k * band step / trial, rounded, the band step
         // in quarter eighths of a 32-period count and 15/8 of it in a 60-period count
         trial_next = trial_high ? size_high : size_low;
-        trial_product = 20'(trial_next) * 20'({band_step, 1'b1}) * (trial_long ? 20'd15 : 20'd1);
-        trial_code = trial == 14'd0 ? trial_next : size_code;
+        trial_product = 22'(trial_next) * 22'({band_step, 1'b1}) * (pooled ? 22'd23 : trial_long ? 22'd15 : 22'd1);
+        trial_code = trial == 14'd0 && !pooled ? trial_next : size_code;
 
-        // fine FLL step round(64 |error| / (chord_low + chord_high)); zero means the error is under half a code
+        // second trial: the secant through both trials toward the band step, in 1/64 eighths of a 60-period count,
+        // the first trial's 32-period count taken 15/8 as large. The counts' truncation can tilt the secant of two
+        // nearby trials by several times, so it is taken only while its slope is within a factor of two of the
+        // second trial's own ratio, which is used otherwise; both counts are pooled over 92 periods when the
+        // first trial kept its size
+        shortfall = 22'(15 * {band_step, 1'b1}) - 22'({trial, 6'd0});
+        rise = 22'({trial, 6'd0}) - 22'(first_trial) * 22'd120;
+        moved = 8'(trial_next) - 8'(first_size);
+        slope_secant = 28'(trial_next) * 28'(rise < 0 ? -rise : rise);
+        slope_trial = 28'({trial, 6'd0}) * 28'(moved < 0 ? -moved : moved);
+        secant = trial_long && moved != 8'sd0 && rise != 22'sd0 && (rise > 0) == (moved > 0)
+                 && {slope_secant, 1'b0} >= slope_trial && slope_secant <= {slope_trial, 1'b0};
+        trial_sum = 15'(trial) + 15'(first_trial);
+        pooled = trial_long && moved == 8'sd0 && first_trial != 14'd0 && trial != 14'd0;
+        secant_product = 28'(moved < 0 ? -moved : moved) * 28'(shortfall < 0 ? -shortfall : shortfall);
+        secant_move = divide_overflow ? 9'h1ff : quotient;
+        secant_code = shortfall < 0 ? $signed({4'd0, trial_next}) - $signed({2'd0, secant_move})
+                                    : $signed({4'd0, trial_next}) + $signed({2'd0, secant_move});
+        if (secant)
+            trial_code = secant_code < 11'sd1 ? 7'd1 : secant_code > 11'sd127 ? 7'd127 : 7'(secant_code);
+
+        // fine FLL step round(128 |error| / (chord_low + chord_high)); zero means the error is under half a code
         chord_sum = 17'(chord_low) + 17'(chord_high);
-        fine_code = divide_overflow || quotient > 9'd63 ? 6'd63 : 6'(quotient);
+        fine_code = divide_overflow || quotient > 9'd127 ? 7'd127 : 7'(quotient);
 
         if (state == R127 || state == DIVIDE) begin
             dividend = 35'(band_dividend);
@@ -246,18 +276,24 @@ module sequencer (
         end else if (work == WORK_STEP) begin
             dividend = {product[24:0], 10'd0};
             divisor = step_divisor;
+        end else if (work == WORK_TRIAL && secant) begin
+            dividend = 35'({secant_product, 1'b0}) + 35'(rise < 0 ? -rise : rise);
+            divisor = 27'({rise < 0 ? -rise : rise, 1'b0});
+        end else if (work == WORK_TRIAL && pooled) begin
+            dividend = 35'(trial_product) + 35'({trial_sum, 5'd0});
+            divisor = 27'({trial_sum, 6'd0});
         end else if (work == WORK_TRIAL) begin
             dividend = trial_long ? 35'(trial_product) + 35'({trial, 5'd0}) : 35'(trial_product) + 35'({trial, 2'd0});
             divisor = trial_long ? 27'({trial, 6'd0}) : 27'({trial, 3'd0});
         end else if (state == FINE_STEER) begin
             // the first step after the fine gain comes from its last 60-period count, 15/8 of a 32-period one
-            dividend = 35'({pending_error, 10'd0}) + 35'(chord_sum) * 35'd15;
+            dividend = 35'({pending_error, 11'd0}) + 35'(chord_sum) * 35'd15;
             divisor = 27'(chord_sum) * 27'd30;
         end else if (state == FINE) begin
-            dividend = 35'({magnitude, 7'd0}) + 35'(chord_sum);
+            dividend = 35'({magnitude, 8'd0}) + 35'(chord_sum);
             divisor = 27'({chord_sum, 1'b0});
         end else begin
-            dividend = 35'({band_step, 4'd8}) + 35'(chord);
+            dividend = 35'({band_step, 5'd16}) + 35'(chord);
             divisor = 27'({chord, 1'b0});
         end
     end
@@ -300,7 +336,7 @@ module sequencer (
     always_comb begin
         past = gain_step == SEEK_BOTTOM ? below : above;
         changed = !seek_fresh && past != seek_past;
-        seek_next = changed && seek_size != 6'd1 ? seek_size >> 1 : seek_size;
+        seek_next = changed && seek_size != 7'd1 ? seek_size >> 1 : seek_size;
         forward = !past;
         move_up = gain_step == SEEK_BOTTOM ? !forward : forward;
     end
@@ -309,12 +345,12 @@ module sequencer (
     always_comb begin
         case (work)
             WORK_SPAN: begin
-                factor_a = span_product;
+                factor_a = 20'(spread);
                 factor_b = 16'(m);
             end
             default: begin
-                factor_a = 20'(d0);
-                factor_b = 16'(d127);
+                factor_a = 20'(spread);
+                factor_b = 16'(band_code);
             end
         endcase
     end
@@ -345,6 +381,8 @@ module sequencer (
         trial_high_n = trial_high;
         trial_long_n = trial_long;
         trial_size_n = trial_size;
+        first_size_n = first_size;
+        first_trial_n = first_trial;
         reference_short_n = reference_short;
         pending_n = pending;
         pending_error_n = pending_error;
@@ -394,6 +432,12 @@ module sequencer (
             WORK_SPAN: begin
                 if (multiply_done) begin
                     product_n = factor_product[31:0];
+                    work_n = WORK_WAIT;
+                end
+            end
+            // the band step waits for the chords, which are taken at the lock band
+            WORK_WAIT: begin
+                if (chords_done) begin
                     work_n = WORK_SPREAD;
                     launch_n = 1'b1;
                 end
@@ -407,11 +451,6 @@ module sequencer (
             WORK_STEP: begin
                 if (divide_done) begin
                     band_step_n = divide_overflow ? 9'h1ff : quotient;
-                    work_n = WORK_WAIT;
-                end
-            end
-            WORK_WAIT: begin
-                if (chords_done) begin
                     work_n = WORK_SIZE_LOW;
                     launch_n = 1'b1;
                 end
@@ -630,7 +669,7 @@ module sequencer (
                                 seek_size_n = seek_next;
                                 seek_past_n = past;
                                 seek_fresh_n = 1'b0;
-                                seek_close_n = forward && seek_next == 6'd1;
+                                seek_close_n = forward && seek_next == 7'd1;
                             end
                         end
                     end
@@ -696,6 +735,8 @@ module sequencer (
                                         trial_n = reference_short > count_total ? reference_short - count_total : 14'd0;
                                     else
                                         trial_n = reference_count > count_total ? reference_count - count_total : 14'd0;
+                                    first_size_n = trial_size;
+                                    first_trial_n = trial;
                                     trial_long_n = gain_step == RETRIAL_DN;
                                     trial_high_n = 1'b1;
                                     trial_size_n = size_high;
@@ -707,6 +748,8 @@ module sequencer (
                                         trial_n = count_total > reference_short ? count_total - reference_short : 14'd0;
                                     else
                                         trial_n = count_total > reference_count ? count_total - reference_count : 14'd0;
+                                    first_size_n = trial_size;
+                                    first_trial_n = trial;
                                     trial_long_n = gain_step == RETRIAL_UP;
                                     trial_high_n = 1'b0;
                                     trial_size_n = size_low;
@@ -871,7 +914,7 @@ module sequencer (
             steer_dn_n = 1'b0;
             step_up_n = 1'b0;
             step_dn_n = 1'b0;
-            step_size_n = 6'd0;
+            step_size_n = 7'd0;
             pump_en_n = 1'b0;
             tdc_en_n = 1'b1;
             cnt_en_n = 1'b1;
@@ -916,6 +959,8 @@ module sequencer (
             trial_high <= 1'b0;
             trial_long <= 1'b0;
             trial_size <= '0;
+            first_size <= '0;
+            first_trial <= '0;
             reference_short <= '0;
             pending <= 1'b0;
             pending_error <= '0;
@@ -973,6 +1018,8 @@ module sequencer (
             trial_high <= trial_high_n;
             trial_long <= trial_long_n;
             trial_size <= trial_size_n;
+            first_size <= first_size_n;
+            first_trial <= first_trial_n;
             reference_short <= reference_short_n;
             pending <= pending_n;
             pending_error <= pending_error_n;

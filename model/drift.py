@@ -5,12 +5,12 @@ from model.loop import STEP_CODES, Controls, Loop
 
 FINDER_PERIODS = 3
 CHORD_PERIODS = 32
+FIRST_TRIAL_PERIODS = 32
 TRIAL_PERIODS = 60
 SETTLE_CYCLES = 200
 AFTER_CYCLES = 400
 # how far past the window edge vctrl sits when the tracker writes the band
 BEYOND = 2e-3
-TRIALS = 2
 
 
 @dataclass
@@ -25,38 +25,70 @@ class DriftStep:
     residual_pct: float
 
 
-def band_step_quarters(d0, d127, ratio):
-    """Relative band step at the target, 24M(D0 - D127)/(127 D0 D127), in quarter eighths of a 32-period
-    count, truncated and saturated as the logic's divide leaves it."""
+def band_step_quarters(d0, d127, ratio, band):
+    """Relative band step at the lock band b, (D0 - D127)/(127 D127 + b (D0 - D127)), in quarter eighths of a
+    32-period count, truncated and saturated as the logic's divide leaves it.
+
+    The finder's counts are taken with vctrl at the preset, so the step is taken against the band's own
+    period there, where M times the reference would carry the fine control's share of the frequency."""
     if d0 <= d127:
         raise ValueError(f"D0 {d0} must exceed D127 {d127}")
-    return min(1024 * 24 * ratio * ratio * (d0 - d127) // (127 * d0 * d127), 511)
+    if not 0 <= band <= 127:
+        raise ValueError(f"band {band} is outside 0 to 127")
+    return min(1024 * ratio * (d0 - d127) // (127 * d127 + band * (d0 - d127)), 511)
 
 
 def step_code(step_quarters, chord):
-    """Drift-step size in 1/32 of a test charge, as the logic rounds it and holds it to 1..63."""
+    """Drift-step size in 1/64 of a test charge, as the logic rounds it and holds it to 1..127."""
     if chord <= 0:
         return STEP_CODES - 1
-    return min(max((16 * step_quarters + 8 + chord) // (2 * chord), 1), STEP_CODES - 1)
+    return min(max((32 * step_quarters + 16 + chord) // (2 * chord), 1), STEP_CODES - 1)
 
 
-def trial_code(code, step_quarters, trial):
-    """Drift-step size from a trial step of `code` codes that moved the 60-period count by `trial` eighths:
-    code 15 (step_quarters + 1/2) / (32 trial), rounded half up and held to 1..63, or `code` for no move."""
+def trial_code(code, step_quarters, trial, long=True):
+    """Drift-step size from a trial step of `code` codes that moved the 60-period count (or the 32-period count,
+    `long` false) by `trial` eighths: code times the band step over the trial, rounded half up and held to 1..127,
+    or `code` for no move."""
     if trial <= 0:
         return code
-    quotient = (15 * code * (2 * step_quarters + 1) + 32 * trial) // (64 * trial)
+    if long:
+        quotient = (15 * code * (2 * step_quarters + 1) + 32 * trial) // (64 * trial)
+    else:
+        quotient = (code * (2 * step_quarters + 1) + 4 * trial) // (8 * trial)
     return min(max(quotient, 1), STEP_CODES - 1)
 
 
-def trial_count(loop, band, start, code, upward):
-    """Change in eighths of the 60-period count at this band when a drift step of `code` codes moves vctrl from
-    `start`, each count truncated as the counter leaves it."""
+def secant_code(first_code, first_trial, code, trial, step_quarters):
+    """Drift-step size from the second trial, the secant through the first trial (`first_code`, its 32-period
+    count `first_trial`) and the second (`code`, its 60-period count `trial`) toward the band step, in 1/64 eighths
+    of a 60-period count and rounded half up. The secant is taken only while its slope is within a factor of two of
+    the second trial's own ratio, which the counts' truncation can miss by several times for nearby trials, and the
+    second trial's own ratio is taken otherwise; both counts are pooled over 92 periods when the first trial kept
+    its size."""
+    shortfall = 15 * (2 * step_quarters + 1) - 64 * trial
+    rise = 64 * trial - 120 * first_trial
+    moved = code - first_code
+    if moved == 0 and first_trial > 0 and trial > 0:
+        pooled = trial + first_trial
+        quotient = (23 * code * (2 * step_quarters + 1) + 32 * pooled) // (64 * pooled)
+        return min(max(quotient, 1), STEP_CODES - 1)
+    if moved == 0 or rise == 0 or (rise > 0) != (moved > 0):
+        return trial_code(code, step_quarters, trial)
+    slope_secant, slope_trial = code * abs(rise), 64 * trial * abs(moved)
+    if not (slope_trial <= 2 * slope_secant and slope_secant <= 2 * slope_trial):
+        return trial_code(code, step_quarters, trial)
+    move = min((2 * abs(moved) * abs(shortfall) + abs(rise)) // (2 * abs(rise)), 511)
+    return min(max(code + move if shortfall > 0 else code - move, 1), STEP_CODES - 1)
+
+
+def trial_count(loop, band, start, code, upward, periods=TRIAL_PERIODS):
+    """Change in eighths of the count over `periods` at this band when a drift step of `code` codes moves vctrl
+    from `start`, each count truncated as the counter leaves it."""
     plant = loop.plant
     hertz = plant.band_frequency(band) * loop.frequency_scale
     unit = plant.step_charge(1, loop.test_charge_cycles, upward) / (plant.c1 + plant.c2)
     end = start + (code if upward else -code) * unit
-    before, after = (math.floor(8 * TRIAL_PERIODS * hertz * float(loop.ratio_at(v)) / plant.fref) for v in (start, end))
+    before, after = (math.floor(8 * periods * hertz * float(loop.ratio_at(v)) / plant.fref) for v in (start, end))
     return abs(after - before)
 
 
@@ -100,11 +132,13 @@ def drift_step(plant, gain, upward=True, band=None, kvco_scale=1.0, ratio=16, co
         chord = chord_count(loop, band, plant.window_high - test, plant.window_high)
     # the first size from the chord, then two trial steps at the window edge, as the logic's fine gain takes them
     if code is None:
-        quarters = band_step_quarters(*finder_counts(loop), ratio)
+        quarters = band_step_quarters(*finder_counts(loop), ratio, band)
         edge = plant.window_low if upward else plant.window_high
-        code = step_code(quarters, chord)
-        for _ in range(TRIALS):
-            code = trial_code(code, quarters, trial_count(loop, band, edge, code, upward))
+        first = step_code(quarters, chord)
+        first_trial = trial_count(loop, band, edge, first, upward, FIRST_TRIAL_PERIODS)
+        second = trial_code(first, quarters, first_trial, long=False)
+        trial = trial_count(loop, band, edge, second, upward)
+        code = secant_code(first, first_trial, second, trial, quarters)
 
     held = Controls(band=band, gain=gain, preset=False, pump_en=True, tdc_en=False, cnt_en=False)
     for _ in range(settle):

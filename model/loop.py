@@ -10,7 +10,7 @@ from model.tdc import GATED_COUNT, GATED_PHASE, POSITIONS, words
 
 SUBSTEPS = 16
 TEST_CHARGE_CYCLES = 20
-STEP_CODES = 64
+STEP_CODES = 128
 
 
 @dataclass(slots=True)

@@ -378,7 +378,7 @@ TARGET = 4e9
 STEER = 16e-6
 PUMP_DELAY = 20e-12
 LINEAR_PS = 25.0
-STEP_UNIT = 1 / 32
+STEP_UNIT = 1 / 64
 PROVISIONAL_DIGEST = "none, provisional figures"
 
 

@@ -84,11 +84,11 @@ Vgain1 gain1src 0 0.0
 Vhigh highsrc 0 0.7
 Rstep_up lowsrc step_up 1k
 Rstep_dn lowsrc step_dn 1k
-""" + "\n".join(f"Rstep_size{k} lowsrc step_size{k} 1k" for k in range(6))
+""" + "\n".join(f"Rstep_size{k} lowsrc step_size{k} 1k" for k in range(7))
 
 
 def test_logic_writes_band_on_the_falling_edge_and_steps_for_one_cycle():
-    text = drift_bench.logic_writes(LOOP_DECK, VDD, 63, 64, 0b100101, 10e-9, PERIOD)
+    text = drift_bench.logic_writes(LOOP_DECK, VDD, 63, 64, 0b1100101, 10e-9, PERIOD)
     write = 10e-9 + PERIOD / 2 + drift_bench.CLOCK_TO_Q
     start = 10e-9 + drift_bench.CLOCK_TO_Q
     assert f"Vband6 band6src 0 pwl(0 0.0 {write:.6g} 0.0 {write + drift_bench.EDGE:.6g} 0.7)" in text
@@ -96,7 +96,7 @@ def test_logic_writes_band_on_the_falling_edge_and_steps_for_one_cycle():
     assert f"Vstep_up step_upsrc 0 pwl(0 0 {start:.6g} 0 {start + drift_bench.EDGE:.6g} 0.7 " \
            f"{start + PERIOD:.6g} 0.7 {start + PERIOD + drift_bench.EDGE:.6g} 0)" in text
     assert "Rstep_dn lowsrc step_dn 1k" in text and "Vgain1 gain1src 0 0.0" in text
-    for k, level in enumerate([1, 0, 1, 0, 0, 1]):
+    for k, level in enumerate([1, 0, 1, 0, 0, 1, 1]):
         assert (f"Rstep_size{k} highsrc step_size{k} 1k" in text) == bool(level)
         assert (f"Rstep_size{k} lowsrc step_size{k} 1k" in text) != bool(level)
 
@@ -127,18 +127,36 @@ def test_shortest_period_finds_one_short_cycle():
         drift_bench.shortest_period(t, clk, VDD, 4.9e-9)
 
 
-def test_step_size_from_the_counts_and_the_chord():
+def test_step_size_from_the_counts_and_the_chord(monkeypatch):
     fref = 230e6
     found = {"band0": 6.0e9, "band127": 1.9e9, "edge": 3.60e9, "chord": 3.68e9}
-    counts, quarters, chord, code = drift_bench.step_size(found, fref)
+    asked = []
+
+    def band_step(d0, d127, ratio, band):
+        asked.append((d0, d127, ratio, band))
+        return 40 if band == 63 else 44
+
+    monkeypatch.setattr(drift_bench.logic_code, "band_step_quarters", band_step)
+    counts, quarters, chord, code = drift_bench.step_size(found, fref, 63)
     assert counts == [int(np.floor(24 * 6.0e9 / fref)), int(np.floor(24 * 1.9e9 / fref))]
-    assert quarters == drift_bench.logic_code.band_step_quarters(*counts, 16)
+    assert asked == [(*counts, 16, 63)] and quarters == 40
     assert chord == int(np.floor(256 * 0.08e9 / fref))
     assert code == drift_bench.logic_code.step_code(quarters, chord)
-    # a down step's chord runs below its edge, and counts the same
-    assert drift_bench.step_size(found | {"chord": 3.52e9}, fref)[2] == chord
+
+    # the band before the step reaches the band step, and a down step's chord runs below its edge
+    down = drift_bench.step_size(found | {"chord": 3.52e9}, fref, 64)
+    assert asked[-1] == (*counts, 16, 64) and down[1] == 44 and down[2] == chord
     with pytest.raises(KeyError):
-        drift_bench.step_size({"band0": 6.0e9, "band127": 1.9e9, "edge": 3.6e9}, fref)
+        drift_bench.step_size({"band0": 6.0e9, "band127": 1.9e9, "edge": 3.6e9}, fref, 63)
+
+
+def test_step_size_with_the_logic_band_step():
+    fref = 230e6
+    found = {"band0": 6.0e9, "band127": 1.9e9, "edge": 3.60e9, "chord": 3.68e9}
+    for before in (63, 64):
+        counts, quarters, chord, code = drift_bench.step_size(found, fref, before)
+        assert quarters == drift_bench.logic_code.band_step_quarters(*counts, 16, before)
+        assert code == drift_bench.logic_code.step_code(quarters, chord)
 
 
 def test_combined_adds_slips_and_takes_the_worst_of_both():
@@ -154,3 +172,6 @@ def test_combined_adds_slips_and_takes_the_worst_of_both():
 def test_bits_are_most_significant_first():
     assert drift_bench.bits(64, 7) == [1, 0, 0, 0, 0, 0, 0]
     assert drift_bench.bits(63, 7) == [0, 1, 1, 1, 1, 1, 1]
+    for value, width in ((128, 7), (64, 6), (-1, 7)):
+        with pytest.raises(ValueError):
+            drift_bench.bits(value, width)

@@ -18,11 +18,25 @@ def result(charge_zero, charge_vctrl, zero_move, vctrl_move, level=0.5):
 
 
 def test_code_bits_most_significant_first():
-    assert drift_step.code_bits(22) == [0, 1, 0, 1, 1, 0]
-    assert drift_step.code_bits(1) == [0, 0, 0, 0, 0, 1]
-    for bad in (-1, 64, 2.5):
+    assert drift_step.code_bits(44) == [0, 1, 0, 1, 1, 0, 0]
+    assert drift_step.code_bits(1) == [0, 0, 0, 0, 0, 0, 1]
+    assert drift_step.code_bits(64) == [1, 0, 0, 0, 0, 0, 0]
+    assert drift_step.code_bits(127) == [1] * 7
+    for bad in (-1, 128, 2.5):
         with pytest.raises(ValueError):
             drift_step.code_bits(bad)
+
+
+def test_step_deck_drives_all_seven_size_pins():
+    text = drift_step.step_deck("header.spice", "cells.spice", 0.7, "up", 64, 0.25)
+    assert "Xstep vdd 0 step_up step_dn step_size6 step_size5 step_size4 step_size3 step_size2 step_size1 step_size0\n" \
+           "+ vbias vctrl_cell zero_cell drift_step" in text
+    # the driving inverter restores the level, so a set bit starts its source low
+    assert "Vsize6 size6_src 0 pwl(0 0)" in text
+    for bit in range(6):
+        assert f"Vsize{bit} size{bit}_src 0 pwl(0 0.7)" in text
+    leak = drift_step.leakage_deck("header.spice", "cells.spice", 0.7)
+    assert "alter Vsize6 dc = 0.7" in leak and "Rsize6 size6_src step_size6 1k" in leak
 
 
 def test_pulse_levels_are_inverted_for_the_driving_inverter():
@@ -72,6 +86,14 @@ def test_step_figures_garbled_input_fails():
         drift_step.step_figures(result(float("nan"), 2e-15, 8e-3, 8e-3), "up", 2, 40e-15)
     with pytest.raises(ValueError):
         drift_step.step_figures(result(78e-15, 2e-15, 8e-3, 8e-3), "sideways", 2, 40e-15)
+    for code in (0, 128):
+        with pytest.raises(ValueError):
+            drift_step.step_figures(result(78e-15, 2e-15, 8e-3, 8e-3), "up", code, 40e-15)
+
+
+def test_step_figures_takes_the_largest_code():
+    found = drift_step.step_figures(result(-2540e-15, -60e-15, -25e-3, -25e-3), "dn", 127, 20e-15)
+    assert found["ratio"] == pytest.approx(2600 / 2540)
 
 
 def test_worst_magnitude_keeps_sign_in_both_orders():

@@ -41,32 +41,39 @@ module decode_bench;
 endmodule
 """
 
-FINDER_BENCH = """`timescale 1ns/1ps
-module finder_bench;
-    logic ref_clk = 0, rst_n = 0;
-    logic [4:0] ratio_strap;
-    logic [7:0] phase, count;
-    logic [31:0] prdata;
+
+def controller(ratio, phase, count):
+    """pll_ctrl with its bus idle and the comparator quiet, for the small benches below, and their clock."""
+    return f"""    logic [31:0] prdata;
     logic pready, pslverr, preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
     logic compare, rearm, trip_low, locked, cal_fail;
     logic [6:0] band;
     logic [1:0] gain;
-    logic [5:0] step_size;
-    int file, cases, m, code;
-    int phases [16], counts [16], bands [16], fails [16];
+    logic [6:0] step_size;
 
     pll_ctrl dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .ratio_strap(ratio_strap),
+        .ref_clk(ref_clk), .rst_n(rst_n), .ratio_strap({ratio}),
         .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'd0), .pwdata(32'd0),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
-        .phase(phase), .count(count), .above(1'b0), .below(1'b0),
+        .phase({phase}), .count({count}), .above(1'b0), .below(1'b0),
         .band(band), .gain(gain), .preset(preset), .steer_up(steer_up), .steer_dn(steer_dn),
         .step_up(step_up), .step_dn(step_dn), .step_size(step_size), .pump_en(pump_en),
         .tdc_en(tdc_en), .cnt_en(cnt_en), .compare(compare), .rearm(rearm),
         .trip_low(trip_low), .locked(locked), .cal_fail(cal_fail));
 
     always #2 ref_clk = !ref_clk;
+"""
 
+
+FINDER_BENCH = """`timescale 1ns/1ps
+module finder_bench;
+    logic ref_clk = 0, rst_n = 0;
+    logic [4:0] ratio_strap;
+    logic [7:0] phase, count;
+    int file, cases, m, code;
+    int phases [16], counts [16], bands [16], fails [16];
+
+""" + controller("ratio_strap", "phase", "count") + """
     initial begin
         file = $fopen("cases.txt", "r");
         if ($fscanf(file, "%d", cases) != 1) $fatal(1, "no case count");
@@ -103,28 +110,11 @@ endmodule
 SIZE_BENCH = """`timescale 1ns/1ps
 module size_bench;
     logic ref_clk = 0, rst_n = 0;
-    logic [31:0] prdata;
-    logic pready, pslverr, preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
-    logic compare, rearm, trip_low, locked, cal_fail;
-    logic [6:0] band;
-    logic [1:0] gain;
-    logic [5:0] step_size;
     int file, cases, quarters, low, high, waited;
 
     // bad snapshots hold the sequencer in R0 and then in FAIL, neither of which uses the shared divider,
     // so it is free for the step sizes
-    pll_ctrl dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .ratio_strap(5'd16),
-        .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'd0), .pwdata(32'd0),
-        .prdata(prdata), .pready(pready), .pslverr(pslverr),
-        .phase(8'hff), .count(8'd0), .above(1'b0), .below(1'b0),
-        .band(band), .gain(gain), .preset(preset), .steer_up(steer_up), .steer_dn(steer_dn),
-        .step_up(step_up), .step_dn(step_dn), .step_size(step_size), .pump_en(pump_en),
-        .tdc_en(tdc_en), .cnt_en(cnt_en), .compare(compare), .rearm(rearm),
-        .trip_low(trip_low), .locked(locked), .cal_fail(cal_fail));
-
-    always #2 ref_clk = !ref_clk;
-
+""" + controller("5'd16", "8'hff", "8'd0") + """
     initial begin
         file = $fopen("sizes.txt", "r");
         if ($fscanf(file, "%d", cases) != 1) $fatal(1, "no case count");
@@ -159,30 +149,66 @@ endmodule
 """
 
 
+STEP_BENCH = """`timescale 1ns/1ps
+module step_bench;
+    logic ref_clk = 0, rst_n = 0;
+    logic [4:0] ratio = 5'd16;
+    int file, cases, d0, d127, code, m, parked, waited;
+
+    // bad snapshots hold the sequencer in R0, which leaves the shared multiplier and divider to the band step
+""" + controller("ratio", "8'hff", "8'd0") + """
+    initial begin
+        file = $fopen("steps.txt", "r");
+        if ($fscanf(file, "%d", cases) != 1) $fatal(1, "no case count");
+        for (int n = 0; n < cases; n++) begin
+            if ($fscanf(file, "%d %d %d %d", d0, d127, code, m) != 4) $fatal(1, "short case file");
+            rst_n = 0;
+            ratio = m;
+            repeat (3) @(negedge ref_clk);
+            rst_n = 1;
+            repeat (4) @(negedge ref_clk);
+            force dut.control.d0 = d0;
+            force dut.control.d127 = d127;
+            force dut.control.band_code = code;
+            force dut.control.chord_low = 16'd40;
+            force dut.control.chord_high = 16'd40;
+            force dut.control.work = 4'd1;
+            force dut.control.launch = 1'b1;
+            @(posedge ref_clk);
+            #0.1 release dut.control.work;
+            release dut.control.launch;
+            // the band step waits for the chords
+            repeat (40) @(negedge ref_clk);
+            parked = dut.control.work;
+            waited = 0;
+            force dut.control.chords_done = 1'b1;
+            while (dut.control.work != 4'd10 && waited < 200) begin
+                @(negedge ref_clk);
+                waited++;
+            end
+            $display("step %0d %0d %0d %0d %0d %0d %0d", d0, d127, code, m, dut.control.band_step, parked, waited);
+            release dut.control.d0;
+            release dut.control.d127;
+            release dut.control.band_code;
+            release dut.control.chord_low;
+            release dut.control.chord_high;
+            release dut.control.chords_done;
+            @(negedge ref_clk);
+        end
+        $display("done");
+        $finish;
+    end
+endmodule
+"""
+
+
 TRIAL_BENCH = """`timescale 1ns/1ps
 module trial_bench;
     logic ref_clk = 0, rst_n = 0;
-    logic [31:0] prdata;
-    logic pready, pslverr, preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
-    logic compare, rearm, trip_low, locked, cal_fail;
-    logic [6:0] band;
-    logic [1:0] gain;
-    logic [5:0] step_size;
-    int file, cases, quarters, size, trial, long_count, waited;
+    int file, cases, quarters, size, trial, long_count, first_size, first_trial, waited;
 
     // bad snapshots hold the sequencer in R0, which leaves the shared divider to the trial sizes
-    pll_ctrl dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .ratio_strap(5'd16),
-        .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'd0), .pwdata(32'd0),
-        .prdata(prdata), .pready(pready), .pslverr(pslverr),
-        .phase(8'hff), .count(8'd0), .above(1'b0), .below(1'b0),
-        .band(band), .gain(gain), .preset(preset), .steer_up(steer_up), .steer_dn(steer_dn),
-        .step_up(step_up), .step_dn(step_dn), .step_size(step_size), .pump_en(pump_en),
-        .tdc_en(tdc_en), .cnt_en(cnt_en), .compare(compare), .rearm(rearm),
-        .trip_low(trip_low), .locked(locked), .cal_fail(cal_fail));
-
-    always #2 ref_clk = !ref_clk;
-
+""" + controller("5'd16", "8'hff", "8'd0") + """
     initial begin
         file = $fopen("trials.txt", "r");
         if ($fscanf(file, "%d", cases) != 1) $fatal(1, "no case count");
@@ -190,11 +216,14 @@ module trial_bench;
         rst_n = 1;
         repeat (4) @(negedge ref_clk);
         for (int n = 0; n < cases; n++) begin
-            if ($fscanf(file, "%d %d %d %d", quarters, size, trial, long_count) != 4) $fatal(1, "short case file");
+            if ($fscanf(file, "%d %d %d %d %d %d", quarters, size, trial, long_count, first_size, first_trial) != 6)
+                $fatal(1, "short case file");
             force dut.control.band_step = quarters;
             force dut.control.size_high = size;
             force dut.control.trial = trial;
             force dut.control.trial_long = long_count;
+            force dut.control.first_size = first_size;
+            force dut.control.first_trial = first_trial;
             force dut.control.trial_high = 1'b1;
             force dut.control.work = 4'd11;
             force dut.control.launch = 1'b1;
@@ -207,8 +236,11 @@ module trial_bench;
                 @(negedge ref_clk);
                 waited++;
             end
-            $display("trial %0d %0d %0d %0d %0d %0d", quarters, size, trial, long_count, dut.size_high, waited);
+            $display("trial %0d %0d %0d %0d %0d %0d %0d %0d", quarters, size, trial, long_count, first_size, first_trial,
+                     dut.size_high, waited);
             release dut.control.band_step;
+            release dut.control.first_size;
+            release dut.control.first_trial;
             release dut.control.trial;
             release dut.control.trial_long;
             release dut.control.trial_high;
@@ -382,7 +414,7 @@ def test_step_sizes_match_the_rounded_ratio(tmp_path):
         assert waited < 100, line
         assert (size_low, size_high) == (step_code(q, low), step_code(q, high)), line
         seen.update((size_low, size_high))
-    assert {1, 63} <= seen and len(seen) > 20
+    assert {1, 127} <= seen and len(seen) > 20
 
 
 def test_reset_test_counts_a_forced_unknown(tmp_path):
@@ -397,21 +429,66 @@ def test_reset_test_counts_a_forced_unknown(tmp_path):
     assert count and int(count[0].split("=")[1]) > 0
 
 
-def trial_code(quarters, size, trial, long_count):
+def test_band_step_at_the_lock_band(tmp_path):
+    measure = importlib.util.spec_from_file_location("logic_measure", ROOT / "tests" / "logic" / "logic_measure.py")
+    module = importlib.util.module_from_spec(measure)
+    measure.loader.exec_module(module)
+
+    # the tt finder counts at bands 0, 63 and 127, a saturating step, the smallest spread and the ratio's ends
+    cases = [(846, 257, 63, 16), (846, 257, 0, 16), (846, 257, 127, 16), (1000, 100, 0, 31), (400, 390, 64, 16),
+             (640, 260, 40, 14), (640, 260, 40, 18), (960, 1, 5, 31)]
+    rng = random.Random(7)
+    cases += [(d0, rng.randint(60, d0 - 1), rng.randint(0, 127), rng.randint(8, 31))
+              for d0 in (rng.randint(200, 960) for _ in range(20))]
+    text = [str(len(cases))] + [" ".join(str(v) for v in case) for case in cases]
+    (tmp_path / "steps.txt").write_text("\n".join(text) + "\n")
+    lines = simulate(tmp_path, STEP_BENCH, "step_bench")
+    assert len(lines) == len(cases)
+    for line, (d0, d127, code, m) in zip(lines, cases):
+        label, *fields = line.split()
+        assert label == "step", line
+        got_d0, got_d127, got_code, got_m, quarters, parked, waited = (int(v) for v in fields)
+        assert (got_d0, got_d127, got_code, got_m) == (d0, d127, code, m), line
+        assert parked == 4, f"work left the wait before the chords: {line}"
+        assert waited < 100, line
+        assert quarters == module.band_step_quarters(d0, d127, m, code), line
+    assert {module.band_step_quarters(846, 257, 16, band) for band in (0, 63, 127)} == {295, 138, 89}
+
+
+def trial_code(quarters, size, trial, long_count, first_size, first_trial):
     """Size from a trial step: size * band step / trial, rounded half up, the band step 15/8 as large in a
-    60-period count, held to 1..63, and the trial's own size when the count did not move."""
+    60-period count, held to 1..127, and the trial's own size when the count did not move. The second trial
+    takes the secant through the first (first_size, its 32-period count first_trial) when both rise together, and
+    pools both counts when the first kept its size. The secant stands only within a factor of two of the second
+    trial's own ratio."""
+    target = Fraction(2 * quarters + 1, 8) * Fraction(15, 8)
+    moved, rise = size - first_size, trial - Fraction(15, 8) * first_trial
+    if long_count and moved == 0 and first_trial != 0 and trial != 0:
+        return min(max(floor(size * Fraction(2 * quarters + 1, 64) * 23 / (trial + first_trial) + Fraction(1, 2)), 1), 127)
+    slope = Fraction(size) * abs(rise) / (trial * abs(moved)) if moved and trial else 0
+    if long_count and moved != 0 and rise != 0 and (moved > 0) == (rise > 0) and Fraction(1, 2) <= slope <= 2:
+        move = min(floor(abs(moved) * abs(target - trial) / abs(rise) + Fraction(1, 2)), 511)
+        return min(max(size + move if target > trial else size - move, 1), 127)
     if trial == 0:
         return size
     band = Fraction(2 * quarters + 1, 8) * (Fraction(15, 8) if long_count else 1)
-    return min(max(floor(size * band / trial + Fraction(1, 2)), 1), 63)
+    return min(max(floor(size * band / trial + Fraction(1, 2)), 1), 127)
 
 
 def test_trial_sizes_match_the_rounded_ratio(tmp_path):
     # 12 codes moved a 32-period count by 27 eighths against a band step of 33.875: 15.06; the same in 60 periods
-    cases = [(135, 12, 27, 0), (135, 12, 51, 1), (135, 12, 0, 1), (511, 63, 1, 0), (3, 1, 400, 1), (135, 16, 68, 0),
-             (120, 30, 63, 1), (120, 30, 64, 1)]
+    cases = [(135, 12, 27, 0), (135, 12, 51, 1), (135, 12, 0, 1), (511, 63, 1, 0), (511, 127, 1, 1), (3, 1, 400, 1),
+             (135, 16, 68, 0), (120, 30, 63, 1), (120, 30, 64, 1)]
+    cases = [case + (case[1], 0) for case in cases]
+    # secants: the tt and ss -40 C model cases, a falling pair, a pair that does not rise together, both clamps
+    cases += [(136, 28, 63, 1, 25, 30), (153, 45, 79, 1, 34, 29), (136, 26, 58, 1, 30, 36), (136, 28, 40, 1, 25, 40),
+              (511, 120, 10, 1, 100, 1), (3, 120, 300, 1, 110, 150), (136, 28, 63, 0, 25, 30), (138, 18, 63, 1, 18, 34),
+              (511, 127, 1, 1, 127, 1), (151, 50, 73, 1, 51, 39), (136, 26, 58, 1, 30, 60)]
     rng = random.Random(3)
-    cases += [(rng.randrange(40, 300), rng.randint(1, 63), rng.randint(1, 200), rng.randint(0, 1)) for _ in range(40)]
+    for _ in range(40):
+        size, long_count = rng.randint(1, 127), rng.randint(0, 1)
+        first = size if rng.random() < 0.3 else rng.randint(1, 127)
+        cases.append((rng.randrange(40, 300), size, rng.randint(1, 200), long_count, first, rng.randint(1, 110)))
     text = [str(len(cases))] + [" ".join(str(v) for v in case) for case in cases]
     (tmp_path / "trials.txt").write_text("\n".join(text) + "\n")
     lines = simulate(tmp_path, TRIAL_BENCH, "trial_bench")
@@ -422,4 +499,9 @@ def test_trial_sizes_match_the_rounded_ratio(tmp_path):
         *echo, size, waited = (int(v) for v in fields)
         assert tuple(echo) == case and waited < 100, line
         assert size == trial_code(*case), line
-    assert trial_code(135, 12, 27, 0) == 15 and trial_code(135, 12, 51, 1) == 15
+    assert trial_code(135, 12, 27, 0, 12, 0) == 15 and trial_code(135, 12, 51, 1, 12, 0) == 15
+    assert trial_code(136, 28, 63, 1, 25, 30) == 28 and trial_code(153, 45, 79, 1, 34, 29) == 42
+    assert trial_code(136, 26, 58, 1, 30, 36) == 29 and trial_code(3, 120, 300, 1, 110, 150) == 1
+    assert trial_code(138, 18, 63, 1, 18, 34) == 18 and trial_code(138, 18, 63, 1, 18, 0) == 19
+    # one code apart the counts' truncation left a secant 11 times too flat: the trial's own ratio, 48.6
+    assert trial_code(151, 50, 73, 1, 51, 39) == 49

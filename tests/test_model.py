@@ -178,13 +178,13 @@ def test_preset_holds_the_pump_and_steering_off():
 
 def test_drift_step_moves_both_nodes_by_its_charge():
     plant = provisional_plant("tt")
-    for size, sign in ((40, 1), (3, -1), (63, -1), (1, 1)):
+    for size, sign in ((40, 1), (3, -1), (127, -1), (1, 1)):
         loop = Loop(plant)
         loop.place(57, 0.35)
         controls = Controls(band=57, preset=False, step_up=sign > 0, step_dn=sign < 0, step_size=size,
                             tdc_en=False, cnt_en=False)
         readout = loop.step(controls)
-        shift = size / 32 * 16e-6 * 20 * 4e-9 / (plant.c1 + plant.c2)
+        shift = size / 64 * 16e-6 * 20 * 4e-9 / (plant.c1 + plant.c2)
         assert readout.vctrl - 0.35 == pytest.approx(sign * shift, rel=1e-6)
         assert readout.zero - 0.35 == pytest.approx(sign * shift, rel=1e-6)
 
@@ -242,10 +242,10 @@ def test_quiet_currents_charge_the_filter_with_the_pump_off():
     assert held.zero == pytest.approx(base.preset_voltage, abs=1e-9)
 
 
-def test_step_size_beyond_six_bits_fails():
+def test_step_size_beyond_seven_bits_fails():
     loop = Loop(provisional_plant("tt"))
     loop.place(57, 0.35)
-    for size in (64, -1):
+    for size in (128, -1):
         with pytest.raises(ValueError):
             loop.step(Controls(band=57, preset=False, step_up=True, step_size=size))
 

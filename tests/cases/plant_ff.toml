@@ -16,8 +16,8 @@ gain_ratios = [0.6601621113776054, 1.0, 1.2987652324694838, 1.6951177584539243]
 pump_pulse = 4.780773627424553e-11
 pump_delay = 8.197649049401722e-12
 steer_vctrl = [0.2205, 0.3675, 0.5145]
-steer_up = [1.9536046008471004e-05, 1.92478536102e-05, 1.80039484584e-05]
-steer_down = [1.7989095693149e-05, 1.88710136323e-05, 1.90372397515e-05]
+steer_up = [1.9536046054797e-05, 1.92478536105e-05, 1.80039484666e-05]
+steer_down = [1.7989095645283e-05, 1.88710236353e-05, 1.9037239733800002e-05]
 preset_voltage = 0.3658742789020034
 preset_resistance = 290.963305308233
 window_low = 0.1822037387015903
@@ -26,11 +26,11 @@ rearm_low = 0.21895542183084693
 rearm_high = 0.5174444682011099
 trip_low_level = 0.2048199391003837
 quiet_levels = [0.2205, 0.3675, 0.5145]
-quiet_vctrl = [-4.723067423694301e-09, -1.6880500464846658e-11, -3.293717651778192e-10]
-quiet_zero = [-3.4916861e-11, -2.670809e-10, -9.207290999999999e-10]
+quiet_vctrl = [-4.723069093694301e-09, -1.687910046484665e-11, -3.293765651778192e-10]
+quiet_zero = [-3.4963487e-11, -2.6707860000000004e-10, -9.207493e-10]
 resistance = 15999.999879259225
 c1 = 7.989994844855975e-12
 c2 = 2.0400000001238372e-13
-step_unit_up = 0.03104531451837875
-step_unit_down = 0.03212880650578569
-cells_digest = "ccae3c666e03c675537fdcd41968a5524375c256c805227ad3da57ae04e82906"
+step_unit_up = 0.015325642822012112
+step_unit_down = 0.01613054674300849
+cells_digest = "4f84c66a3b3731a583dcf9caf1a720d4b8b2f02bf45e1ad334f04c6860875c65"

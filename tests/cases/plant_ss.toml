@@ -16,8 +16,8 @@ gain_ratios = [0.744340316811994, 1.0, 1.3148753676985199, 1.5658832735454726]
 pump_pulse = 1.382243420159632e-10
 pump_delay = 1.6288719186185735e-11
 steer_vctrl = [0.1995, 0.3325, 0.46549999999999997]
-steer_up = [1.7206288757799997e-05, 1.651851870721e-05, 1.39039807598e-05]
-steer_down = [1.55187890925e-05, 1.710272066577e-05, 1.73387184898e-05]
+steer_up = [1.72062888354e-05, 1.6518518822510002e-05, 1.3903980435999999e-05]
+steer_down = [1.5518789017999997e-05, 1.71027205496e-05, 1.7338718804999997e-05]
 preset_voltage = 0.3373241924123945
 preset_resistance = 490.9832159842536
 window_low = 0.16622392096047053
@@ -26,11 +26,11 @@ rearm_low = 0.19947443083396144
 rearm_high = 0.46996111999550644
 trip_low_level = 0.19733507380863394
 quiet_levels = [0.1995, 0.3325, 0.46549999999999997]
-quiet_vctrl = [2.1549653354922705e-10, -2.905330102588923e-10, -9.085454697196499e-10]
-quiet_zero = [2.5986380000000004e-10, -1.2727741999999998e-10, -6.543350999999999e-10]
+quiet_vctrl = [2.1549183354922706e-10, -2.905351502588923e-10, -9.085475697196499e-10]
+quiet_zero = [2.5978720000000003e-10, -1.2739228e-10, -6.540056e-10]
 resistance = 23999.999685037612
 c1 = 1.0809971275120899e-11
 c2 = 2.7600000000406803e-13
-step_unit_up = 0.031681422832555046
-step_unit_down = 0.03159731166992136
-cells_digest = "ccae3c666e03c675537fdcd41968a5524375c256c805227ad3da57ae04e82906"
+step_unit_up = 0.01606174788684079
+step_unit_down = 0.015747010355639295
+cells_digest = "4f84c66a3b3731a583dcf9caf1a720d4b8b2f02bf45e1ad334f04c6860875c65"

@@ -16,8 +16,8 @@ gain_ratios = [0.7176167960072483, 1.0, 1.3407694236365635, 1.72113677633051]
 pump_pulse = 8.196704758148019e-11
 pump_delay = 1.1647656329294912e-11
 steer_vctrl = [0.21, 0.35, 0.48999999999999994]
-steer_up = [1.8092102687e-05, 1.77813325768e-05, 1.64337058586e-05]
-steer_down = [1.6699293842779997e-05, 1.76005585112e-05, 1.77484503247e-05]
+steer_up = [1.809210263527e-05, 1.7781332580599997e-05, 1.6433715595499997e-05]
+steer_down = [1.6699293892e-05, 1.7600558513900002e-05, 1.77484505858e-05]
 preset_voltage = 0.35047266644027586
 preset_resistance = 391.22834746710976
 window_low = 0.17346945910132544
@@ -26,11 +26,11 @@ rearm_low = 0.2084703606730663
 rearm_high = 0.4929570809235173
 trip_low_level = 0.201825377174862
 quiet_levels = [0.21, 0.35, 0.48999999999999994]
-quiet_vctrl = [-7.832772907542501e-10, -1.8837203565140875e-10, -8.442949834679982e-10]
-quiet_zero = [-2.3525929999999998e-11, -1.6645150000000002e-10, -5.708265e-10]
+quiet_vctrl = [-7.8327774075425e-10, -1.8828413565140875e-10, -8.441847834679982e-10]
+quiet_zero = [-2.3473770000000002e-11, -1.665262e-10, -5.706787e-10]
 resistance = 19999.999794572184
 c1 = 9.399986883954762e-12
 c2 = 2.4000000000673673e-13
-step_unit_up = 0.030989572596746433
-step_unit_down = 0.03101382775678077
-cells_digest = "ccae3c666e03c675537fdcd41968a5524375c256c805227ad3da57ae04e82906"
+step_unit_up = 0.015333039129295428
+step_unit_down = 0.015380085676312204
+cells_digest = "4f84c66a3b3731a583dcf9caf1a720d4b8b2f02bf45e1ad334f04c6860875c65"

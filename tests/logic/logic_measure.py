@@ -28,7 +28,7 @@ BAND_LIMIT_PCT = 1.5
 SETTLE_LIMIT_S = 5e-12
 LOCK_TIME_LIMIT_S = 4e-6
 RESIDUAL_LIMIT_PCT = 0.05
-STEP_CODES = 64
+STEP_CODES = 128
 STEP_SIZE_LIMIT = 0.03
 THRESHOLD_MARGIN = 0.05
 SPAN_LIMIT = 0.03
@@ -52,7 +52,7 @@ class CaseError(ValueError):
 
 # controls word of the wrapper, low bit first
 FIELDS = (("cal_fail", 1), ("locked", 1), ("trip_low", 1), ("rearm", 1), ("compare", 1), ("cnt_en", 1), ("tdc_en", 1),
-          ("pump_en", 1), ("step_size", 6), ("step_dn", 1), ("step_up", 1), ("steer_dn", 1),
+          ("pump_en", 1), ("step_size", 7), ("step_dn", 1), ("step_up", 1), ("steer_dn", 1),
           ("steer_up", 1), ("preset", 1), ("gain", 2), ("band", 7))
 WIDTH = sum(width for _, width in FIELDS)
 

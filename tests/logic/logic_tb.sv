@@ -14,12 +14,12 @@ module logic_tb (
     output logic        pready,
     output logic        pslverr,
     input  logic [17:0] readings,
-    output logic [27:0] controls
+    output logic [28:0] controls
 );
 
     logic [6:0] band;
     logic [1:0] gain;
-    logic [5:0] step_size;
+    logic [6:0] step_size;
     logic preset, steer_up, steer_dn, step_up, step_dn;
     logic pump_en, tdc_en, cnt_en, compare, rearm, trip_low, locked, cal_fail;
 

@@ -17,7 +17,7 @@ module reset_tb;
     logic        pready, pslverr;
     logic [6:0]  band;
     logic [1:0]  gain;
-    logic [5:0]  step_size;
+    logic [6:0]  step_size;
     logic        preset, steer_up, steer_dn, step_up, step_dn, pump_en, tdc_en, cnt_en;
     logic        compare, rearm, trip_low, locked, cal_fail;
 

@@ -32,11 +32,11 @@ def test_unpack_places_every_field():
     state = measure.unpack(word(**fields))
     assert {name: state[name] for name in fields} == fields
     assert state["cal_fail"] == 0 and state["step_up"] == 0 and state["step_dn"] == 0
-    assert measure.WIDTH == 28
-    assert measure.unpack(1)["cal_fail"] == 1 and measure.unpack(1 << 27)["band"] == 64
+    assert measure.WIDTH == 29
+    assert measure.unpack(1)["cal_fail"] == 1 and measure.unpack(1 << 28)["band"] == 64
     assert measure.unpack(4)["trip_low"] == 1 and measure.unpack(8)["rearm"] == 1
-    assert measure.unpack(63 << 8)["step_size"] == 63 and measure.unpack(1 << 14)["step_dn"] == 1
-    assert measure.unpack(1 << 13)["step_size"] == 32 and measure.unpack(1 << 13)["step_dn"] == 0
+    assert measure.unpack(127 << 8)["step_size"] == 127 and measure.unpack(1 << 15)["step_dn"] == 1
+    assert measure.unpack(1 << 14)["step_size"] == 64 and measure.unpack(1 << 14)["step_dn"] == 0
 
 
 def test_readings_bit_order():
@@ -172,43 +172,43 @@ def test_trip_span_against_hand_arithmetic(plant):
 
 
 def test_band_step_matches_the_interpolation_step():
-    # 24 * 16 * (640 - 260) / (127 * 640 * 260) = 6.905e-3 of 4096 eighths, 28.28 eighths, 113.1 quarters
-    assert measure.band_step_quarters(640, 260, 16) == 113
-    assert measure.band_step_quarters(400, 390, 16) == 3
-    assert measure.band_step_quarters(1000, 100, 31) == 511
+    # 380 / (127 * 260 + 40 * 380) = 7.881e-3 at band 40, of 16384 quarter eighths at M = 16, 129.1 quarters
+    assert measure.band_step_quarters(640, 260, 16, 40) == 129
+    assert measure.band_step_quarters(400, 390, 16, 64) == 3
+    assert measure.band_step_quarters(1000, 100, 31, 0) == 511
     with pytest.raises(ValueError):
-        measure.band_step_quarters(300, 300, 16)
+        measure.band_step_quarters(300, 300, 16, 40)
 
 
 def test_step_code_rounds_half_up_and_holds_its_range():
-    # 32 * (109.5 / 4) / 35 = 25.03 and 32 * (121.5 / 4) / 34 = 28.59
-    assert measure.step_code(109, 35) == 25
-    assert measure.step_code(121, 34) == 29
-    assert measure.step_code(34, 34) == 8
-    assert measure.step_code(17, 8) == 18
-    assert measure.step_code(15, 8) == 16
-    assert measure.step_code(60, 30) == 16 and measure.step_code(30, 60) == 4
+    # 64 * (109.5 / 4) / 35 = 50.06 and 64 * (121.5 / 4) / 34 = 57.18
+    assert measure.step_code(109, 35) == 50
+    assert measure.step_code(121, 34) == 57
+    assert measure.step_code(34, 34) == 16
+    assert measure.step_code(17, 8) == 35
+    assert measure.step_code(15, 8) == 31
+    assert measure.step_code(60, 30) == 32 and measure.step_code(30, 60) == 8
+    # exact halves: 64 * (4.5 / 4) / 48 = 1.5 and 64 * (7.5 / 4) / 48 = 2.5
+    assert measure.step_code(4, 48) == 2 and measure.step_code(7, 48) == 3
     assert measure.step_code(1, 500) == 1
-    assert measure.step_code(511, 10) == 63
-    assert measure.step_code(100, 0) == 63
-    assert measure.step_code(123, 16) == 62
-    assert measure.step_code(125, 16) == 63
-    assert measure.step_code(127, 16) == 63
+    assert measure.step_code(125, 16) == 126
+    assert measure.step_code(126, 16) == 127
+    assert measure.step_code(127, 16) == 127
     assert measure.step_code(0, 40) == 1
-    assert measure.step_code(511, 10) == 63
-    assert measure.step_code(50, 0) == 63
+    assert measure.step_code(511, 10) == 127
+    assert measure.step_code(50, 0) == 127
 
 
 def test_exact_step_code_against_a_straight_tuning_line(plant):
     volts = np.asarray(plant.tuning_vctrl)
     straight = dataclasses.replace(plant, tuning_frequencies=1 + 0.02 * (volts - plant.vdd / 2) / plant.vdd)
     loop = Loop(straight, 16)
-    unit = 16e-6 * 20 * 4e-9 / 32 / (plant.c1 + plant.c2)
+    unit = 16e-6 * 20 * 4e-9 / 64 / (plant.c1 + plant.c2)
     ratio = 1 + 0.02 * (0.2 - plant.vdd / 2) / plant.vdd
     step = plant.band_frequency(63) / plant.band_frequency(64) - 1
     upward = measure.exact_step_code(loop, 63, 64, 0.2)
     assert upward == pytest.approx(ratio * step * plant.vdd / 0.02 / unit, rel=1e-5)
-    assert 10 < upward < 63
+    assert 20 < upward < 127
     assert measure.exact_step_code(loop, 64, 63, 0.5) < 0
     loop.kvco_scale = 2.0
     assert measure.exact_step_code(loop, 63, 64, 0.2) == pytest.approx(upward / 2, rel=0.02)

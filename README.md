@@ -37,7 +37,7 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Band drivers' skew (ps, project row) | at most 10 | 2.41 | 3.45 | 2.08 | `band_drive`, schematic |
 | Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 21.8 |  |  | `comparator_mismatch`, schematic |
 | Charge slope move over mismatch seeds (%, project row) | at most 15 at tt | 20.6 |  |  | `charge_mismatch`, schematic |
-| Model drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.0648 | 0, 0.0378 | 0, 0.0396 | `model`, model |
+| Model drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.0351 | 0, 0.0263 | 0, 0.0169 | `model`, model |
 | Drift step on transistors at tt: slips, shortest output period (ps) (project rows) | 0, at least 222 | 0, 319.7 |  |  | `drift`, schematic |
 | Phase error at the end of the settling run (ps) | at most 5 | 1.052 | 0.655 | 1.487 | `loop` settling run, schematic |
 | Largest phase error over the last 20 cycles (ps) | at most 5 | 1.377 | 1.353 | 1.279 | `loop` transistor run, schematic |
@@ -49,7 +49,7 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Least closed-loop bandwidth (MHz) | at least 4 | 5.58 | 5.21 | 5.19 | `model`, model |
 | Greatest closed-loop bandwidth (MHz) | at most 20 | 14.20 | 13.84 | 15.32 | `model`, model |
 | Greatest peaking (dB) | at most 2 | 1.56 | 1.65 | 1.65 | `model`, model |
-| Lock from reset within 5 ps, worst ratio (us) | at most 4 | 3.37 | 3.23 | 3.30 | `model`, model with `pll_ctrl` in Icarus |
+| Lock from reset within 5 ps, worst ratio (us) | at most 4 | 3.39 | 3.39 | 3.51 | `model`, model with `pll_ctrl` in Icarus |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | at most 4 at ss | not built | | | `signoff/pending` |
 | Logic bench failures | 0 | 0 of 69 cases |  |  | `logic` |
 | Unreachable ratios flagged | at least 1 | 3 |  |  | `logic` |
@@ -73,7 +73,7 @@ Other targets run one bench at one corner (`make ring`, `make model`, `make loop
 
 ## Start-up and registers
 
-After the synchronised release of reset, `pll_ctrl` measures the ring's period ratio at bands 0 and 127 over three reference periods each, computes the band by one pipelined division and writes it by cycle 12. A coarse FLL of four-period counts then steers the fine control to within about 0.3%. The fine gain is measured between the window comparator's 30% and 70% trips, both read by its upper comparator, whose input `trip_low` switches to the 30% tap. Each trip is approached from below with drift steps that halve at every change of the comparator, which is clocked every cycle, down to one step code (about 4.6 mV at tt), and a 32-period count starts six cycles after the last step. The difference of the two counts is the trip span S in eighths, and the pump gain code is chosen from S/M against three thresholds. At each trip a test charge of 20 reference cycles of steering between two 32-period counts gives a chord. The drift step's sizes are then tried where they act. At each window edge, found with the comparator in the same way, a drift step of the size that the chord gives is written after a 60-period count and counted over 32 periods, then a second one of the size that the first gives is counted over 60, and each size is its trial's length times the finder's band step over the trial's count change. A fine FLL of 32-period counts, each followed by one drift step sized from the chords, brings the error within 0.05% or within half a step code, the sampler is released, and the TDC and counter are gated off. A lock check wakes them every 256 cycles. Eight passes in a row assert `locked`, and two failures deassert it and restart the fine FLL. In lock, four comparator checks with the fine control outside 25 to 75% of supply step the band one code toward the centre. The compensating charge of `step_size`/32 test charges starts on a rising edge and lasts that reference cycle, and the band register, which updates on the falling edge of `ref_clk` in lock and only there, moves half a period later. After a step the tracker waits for the fine control to come back inside 30 to 70% of supply, or for the end of the 8 us suspension of the lock check, before it compares against the window again.
+After the synchronised release of reset, `pll_ctrl` measures the ring's period ratio at bands 0 and 127 over three reference periods each, computes the band by one pipelined division and writes it by cycle 12. A coarse FLL of four-period counts then steers the fine control to within about 0.3%. The fine gain is measured between the window comparator's 30% and 70% trips, both read by its upper comparator, whose input `trip_low` switches to the 30% tap. Each trip is approached from below with drift steps that halve at every change of the comparator, which is clocked every cycle, down to one step code (about 2.3 mV at tt), and a 32-period count starts six cycles after the last step. The difference of the two counts is the trip span S in eighths, and the pump gain code is chosen from S/M against three thresholds. At each trip a test charge of 20 reference cycles of steering between two 32-period counts gives a chord. The drift step's sizes are then tried where they act. At each window edge, found with the comparator in the same way, a drift step of the size that the chord gives is written after a 60-period count and counted over 32 periods, then the step is made up to the size that the first gives and counted over 60. The first trial's size is its length times the band step over its count change, and the second's is taken on the secant through both trials toward the band step. The band step is the finder's, (D0 − D127)/(127·D127 + b·(D0 − D127)) at the lock band b, so it is taken against the band's own period with the fine control at the preset, where the frequency in lock would carry the fine control's share. A fine FLL of 32-period counts, each followed by one drift step sized from the chords, brings the error within 0.05% or within half a step code, the sampler is released, and the TDC and counter are gated off. A lock check wakes them every 256 cycles. Eight passes in a row assert `locked`, and two failures deassert it and restart the fine FLL. In lock, four comparator checks with the fine control outside 25 to 75% of supply step the band one code toward the centre. The compensating charge of `step_size`/64 test charges starts on a rising edge and lasts that reference cycle, and the band register, which updates on the falling edge of `ref_clk` in lock and only there, moves half a period later. After a step the tracker waits for the fine control to come back inside 30 to 70% of supply, or for the end of the 8 us suspension of the lock check, before it compares against the window again.
 
 With `band_override` set, the override loads the band register itself. A restart then skips the finder and starts the coarse FLL from the override band, the window-limit band steps are off, and the fine gain measures the trips and chords but tries no drift step. Drift tracking is off while the override is set, and after a start under the override it stays off, for want of the drift step's sizes, until a restart without it.
 
@@ -123,13 +123,13 @@ Figures from `signoff sim signoff/pll.toml ring --corner C` at ss and ff and at 
 |---|---|---|---|---|---|---|
 | Lowest frequency in the fine range (GHz) | 1.927 | 1.183 | 3.130 | 1.337 | 2.317 | at most 3.5 |
 | Highest frequency in the fine range (GHz) | 6.650 | 4.687 | 9.086 | 5.526 | 6.627 | at least 4.5 |
-| Least overlap of adjacent bands (band steps) | 1.76 | 1.12 | 2.46 | 1.45 | 1.94 | at least 0.333 |
+| Least overlap of adjacent bands (band steps) | 1.76 | 1.12 | 2.46 | 1.46 | 1.94 | at least 0.333 |
 | Least fine span, 25 to 75% of supply (%) | 4.76 | 4.33 | 4.93 | 5.20 | 4.18 | |
 | Largest band step (%) | 1.75 | 2.05 | 1.47 | 2.13 | 1.45 | |
 | Carry steps over the mean step, least and greatest | 0.95, 1.24 | 0.94, 1.26 | 0.96, 1.37 | 0.95, 1.15 | 0.97, 1.38 | |
 | Period bow against the straight line (%) | 0.96 | 1.21 | 0.83 | 1.01 | 0.70 | |
-| Local Kvco at the 4 GHz band, least and greatest (MHz/V) | 509, 667 | 485, 673 | 460, 718 | 554, 788 | 462, 611 | |
-| Ratio of greatest to least local Kvco | 1.311 | 1.389 | 1.562 | 1.424 | 1.320 | at most 1.4 (project row `kvco_window`) |
+| Local Kvco at the 4 GHz band, least and greatest (MHz/V) | 509, 667 | 485, 673 | 460, 718 | 537, 797 | 462, 611 | |
+| Ratio of greatest to least local Kvco | 1.311 | 1.389 | 1.562 | 1.483 | 1.320 | at most 1.4 (project row `kvco_window`) |
 | Band and fine control of 4 GHz (V) | 35, 0.313 | 7, 0.303 | 89, 0.384 | 16, 0.377 | 46, 0.327 | |
 | Ring, taps and output buffer power at 4 GHz (mW) | 0.752, 0.058, 0.273 | 0.474, 0.051, 0.242 | 1.198, 0.068, 0.307 | 0.509, 0.048, 0.238 | 0.757, 0.058, 0.253 | |
 | CPU time (min) | 13.8 | 37.2 | 28.1 | 43.0 | 38.9 | |
@@ -168,7 +168,7 @@ The pump pulse comes from three replica inverters that slew scaled capacitors as
 | Sampled curve linear to, code 2 (fC) | 1.31 | 2.13 | 0.72 | 0.83 | 1.20 |
 | Leakage into `vctrl` or `zero` with everything off, 25 to 75% of supply (nA) | 0.55 | 0.52 | 0.86 | 0.33 | 1.26 |
 
-Q'·R spreads 1.97 to 2.79 V, ±17.3% about its middle against the plan's ±15%, and ±9.5% over tt, ss and ff. The transconductance times R stays within ±5.5% over all five, so the spread is that of the sampled slope times the pulse width, which the pulse replica holds only to −14% at ff, 125 °C and 0.665 V and +12% at ss and −40 °C. The four codes span 2.56, 2.19 and 2.69 to 1 at tt, ss and ff against about 3 to 1, and the sampled curve is linear to less than 1.4 fC at several codes and corners, while the pump alone stays linear past 1.44 fC at code 2 at every corner and over the mismatch seeds (`signoff/pending`).
+Q'·R spreads 1.97 to 2.79 V, ±17.4% about its middle against the plan's ±15%, and ±9.5% over tt, ss and ff. The transconductance times R stays within ±5.5% over all five, so the spread is that of the sampled slope times the pulse width, which the pulse replica holds only to −14% at ff, 125 °C and 0.665 V and +12% at ss and −40 °C. Of three changes of the replica tried on copies of the cells, inverters through an always-on one-fin slvt pass gate held ±10.3% with the track window and pulse limits kept, and it is not adopted until the benches that depend on the pulse have run on it (failure note "Pulse replica changes for the pump's Q'·R spread", scratch charge bench runs, schematic). The four codes span 2.56, 2.19 and 2.69 to 1 at tt, ss and ff against about 3 to 1, and the sampled curve is linear to less than 1.4 fC at several codes and corners, while the pump alone stays linear past 1.44 fC at code 2 at every corner and over the mismatch seeds (`signoff/pending`).
 
 Over seeds 1 to 5 of 15 mV on every device at tt, Q' at code 2 moves by up to 20.6% against 15% (sign-off bench `charge_mismatch`, 10.3 CPU minutes), from +36% with the former mirrors. About half of the move is the pump's zero shifting along the curved charge curve (failure note "Pump charge slope moved by its mirrors under mismatch").
 
@@ -191,7 +191,7 @@ The gain code follows the trip span S, the 32-period count at the upper comparat
 
 The thresholds t1, t2 and t3 are 354, 457 and 512 (`model.fit.TRIP_LIMITS`, the reset values of GAIN_LIMITS). They come from `model.fit.trip_limits` over the plants of the runs below: of the thresholds that keep the gain products of every code that a plant can pick within those that hold the bandwidth and peaking rows over the filter spread, those with the greatest least margin at tt, ss and ff are taken, then those with the greatest margins at the four crossings. Every plant of this build then picks code 0.
 
-Figures of `benches/block.py` runs of the bench with every cell (`model_final2`), one at each corner and crossing; the fitted values are schematic, the loop figures model.
+Figures of `signoff sim signoff/pll.toml model` at tt, ss and ff on this build, whose runs at ss and ff take the crossings at their own corners. The fitted values are schematic and the loop figures model. The CPU times are those of the clean-clone CI run of the build before the seven-bit drift step, since these runs were taken fifteen at once.
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | Limit |
 |---|---|---|---|---|---|---|
@@ -199,37 +199,37 @@ Figures of `benches/block.py` runs of the bench with every cell (`model_final2`)
 | Q' at code 1 (fC/ps) | 0.096 | 0.086 | 0.110 | 0.084 | 0.093 |  |
 | Upper comparator's 30% trip, its 70% trip (V) | 0.2018, 0.4930 | 0.1973, 0.4700 | 0.2048, 0.5174 | 0.1958, 0.4700 | 0.1883, 0.4684 |  |
 | 64 S/M over the window | 704 to 742 | 596 to 623 | 793 to 839 | 742 to 784 | 628 to 658 |  |
-| Gain code chosen, model and `pll_ctrl` | 0, 0 | 0, 1 | 0, 0 | 0, 0 | 0, 0 |  |
-| Drift-step charge a code, up and down (of 1/32 test charge) | 0.992, 0.992 | 1.014, 1.011 | 0.993, 1.028 | 0.968, 0.938 | 1.003, 1.027 |  |
+| Gain code chosen, model and `pll_ctrl` | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
+| Drift-step charge a code, up and down (of 1/64 test charge) | 0.981, 0.984 | 1.028, 1.008 | 0.981, 1.032 | 0.941, 0.910 | 1.020, 1.041 |  |
 | Quiet currents into `vctrl` and `zero` at mid-rail (nA) | −0.19, −0.17 | −0.29, −0.13 | −0.02, −0.27 | −0.13, −0.09 | −0.20, −0.22 |  |
 | Gain product against the design centre | 0.78 to 1.23 | 0.72 to 1.20 | 0.72 to 1.33 | 0.47 to 1.27 | 0.72 to 1.28 |  |
 | Least closed-loop bandwidth (MHz) | 5.58 | 5.21 | 5.19 | 3.58 | 5.17 | at least 4 |
 | Greatest closed-loop bandwidth (MHz) | 14.20 | 13.84 | 15.32 | 14.72 | 14.72 | at most 20 |
 | Greatest peaking (dB) | 1.56 | 1.65 | 1.65 | 2.22 | 1.66 | at most 2 |
-| Lock from reset to within 5 ps, worst ratio (us) | 3.37 | 3.20 | 3.30 | 3.46 | 3.28 | at most 4 |
-| Drift step at the carry, residual (%), slips | 0.065, 0 | 0.038, 0 | 0.040, 0 | 0.112, 0 | 0.090, 0 | at most 0.05, none |
+| Lock from reset to within 5 ps, worst ratio (us) | 3.39 | 3.39 | 3.51 | 3.57 | 3.50 | at most 4 |
+| Drift step at the carry, residual (%), slips | 0.035, 0 | 0.026, 0 | 0.017, 0 | 0.058, 0 | 0.028, 0 | at most 0.05, none |
 | CPU time (min) | 7.2 | 6.3 | 8.6 | 7.1 | 6.6 |  |
 
-At the passive crossings, ss with R at 0.8 and C at 0.85 of nominal and ff with R at 1.2 and C at 1.15, the same bench gives 5.89 to 15.07 MHz and 1.50 dB, and 4.46 to 12.77 MHz and 1.86 dB, at gain code 0, with lock within 3.44 and 3.27 us and drift residuals of 0.029 and 0.034%. These runs were made while `pll_ctrl` still held the former reset thresholds (335, 454 and 624), so its lock times at ss are those of code 1. With the thresholds of this build (354, 457 and 512) it picks code 0 at every corner, as the model does, and the bench at tt gives the same bandwidth, peaking and drift figures and lock within 3.37 us (`signoff sim` of the model bench at tt). The quiet currents stay under 1.2 nA at every corner, about 0.005 fC a cycle against 0.1 fC a picosecond of the charge slope, so they move the loop by under 0.1 ps. At ss and −40 °C the ring's local Kvco falls to 293 MHz/V at 25% of supply against 634 at mid-rail, so the gain product spreads 2.7 to 1 over ratios and the window, and no code holds both bandwidth rows and the peaking row there (code 1 gives 20.9 MHz, `signoff/pending`). The drift step's code comes from `pll_ctrl`'s two trial steps at each window edge, against the finder's mean band step, and a code is 8 to 12% of a band step at tt, so the residual misses at tt and at both crossings (`signoff/pending`).
+At the passive crossings, ss with R at 0.8 and C at 0.85 of nominal and ff with R at 1.2 and C at 1.15, the same runs give 5.89 to 15.07 MHz and 1.50 dB, and 4.46 to 12.77 MHz and 1.86 dB, at gain code 0, with lock within 3.38 and 3.40 us and drift residuals of 0.033 and 0.040%. The quiet currents stay under 1.2 nA at every corner and crossing at mid-rail and 75% of supply, and reach 4.7 nA out of `vctrl` at 30% at ff, about 0.02 fC a cycle against 0.1 fC a picosecond of the charge slope, so they move the loop by under 0.2 ps. At ss and −40 °C the ring's local Kvco falls to 293 MHz/V at 25% of supply against 634 at mid-rail, so the gain product spreads 2.7 to 1 over ratios and the window, and no code holds both bandwidth rows and the peaking row there (code 1 gives 20.9 MHz, `signoff/pending`). The drift step's code comes from `pll_ctrl`'s two trial steps at each window edge against the finder's band step at the lock band (Drift step). It meets 0.05% at tt, ss and ff and at ff, 125 °C and 0.665 V, and leaves 0.058% at ss and −40 °C (`signoff/pending`).
 
 ## Logic
 
-`pll_ctrl` maps to 10386 generic cells with no latch in Yosys (`make synth`). The `logic` bench runs it in Icarus through cocotb with the loop model in the loop, at each corner's plant from `tests/cases/`, and the reset test. The plants carry a digest of the cells that they were fitted from, and the bench fails when the cells in the tree differ. Every case asserts in cocotb. Figures from a run of the bench on this build (`benches/logic.py`, all cases).
+`pll_ctrl` maps to 14088 generic cells with no latch in Yosys (`make synth`). The `logic` bench runs it in Icarus through cocotb with the loop model in the loop, at each corner's plant from `tests/cases/`, and the reset test. The plants carry a digest of the cells that they were fitted from, and the bench fails when the cells in the tree differ. Every case asserts in cocotb. Figures from a run of the bench on this build (`benches/logic.py`, all cases).
 
 | Cases | Result |
 |---|---|
 | The plants against the cells (`plant_cells`) | digests agree |
-| Every ratio 14 to 18 at tt, ss and ff from reset (15 cases) | band within 1.5% of target (−0.58 to +1.19%), written at cycle 12; within 5 ps of the locked phase in 3.03 to 3.37 us; `locked` asserted at 12.06 to 12.40 us |
+| Every ratio 14 to 18 at tt, ss and ff from reset (15 cases) | band within 1.5% of target (−0.58 to +1.19%), written at cycle 12; within 5 ps of the locked phase in 2.92 to 3.51 us; `locked` asserted at 12.12 to 12.49 us |
 | A ratio out of reach at each corner (M = 29, 21 and 12) | `cal_fail` raised by cycle 12, never locked (`unreachable_flagged = 3`) |
 | A band-127 record whose snapshots never agree, a count stuck at band 0, and a count stuck in a valid state (`finder_upset`, `counter_stall`, `counter_stall_valid`) | `cal_fail` raised 16 cycles into R127, at R0's bound, and at cycle 6 from the band-0 count's upper limit, preset held, never locked |
 | A code just past either end | clamped with no flag |
 | A finder 1.4% slow with a 2% fine span | band stepped at the window limit, then locked |
-| A finder landing within 0.05% (`finder_exact`) | trip span 179 against the model's 180.6 eighths, chords 90 and 93 against 90.6 and 92.1 |
+| A finder landing within 0.05% (`finder_exact`) | trip span 180 against the model's 180.6 eighths, chords 91 and 92 against 90.8 and 92.1 |
 | Plants whose trip measure sits 5% either side of each threshold | each picks the code on its own side |
 | A dead pump with the ring 1.008 MHz, 120 kHz and 50 kHz above 4 GHz | never locked over eleven lock checks |
 | A slip of one and then three ring cycles in lock | loss of lock reported, LOSS_COUNT 1, relocked |
-| A temperature ramp through two band steps each way at tt, ss and ff, the 63 to 64 carry among them, with the ring at its local Kvco limit, and again on plants with Kvco or the steering current moved by ±30% | no slip, lock kept, residual frequency jump within 0.048%, step size within 3% and half a code of the exact one |
-| `band_override` set in lock, and a restart under it | no band step and no charge, and lock from the override band within 5 ps at 1.76 us |
+| A temperature ramp through two band steps each way at tt, ss and ff, the 63 to 64 carry among them, with the ring at its local Kvco limit, and again on plants with Kvco or the steering current moved by ±30% | no slip, lock kept, residual frequency jump within 0.047%, step size within 3% and half a code of the exact one |
+| `band_override` set in lock, and a restart under it | no band step and no charge, and lock from the override band within 5 ps at 1.65 us |
 | Reset in the middle of the fine FLL; APB reads and writes through cocotbext-apb | pass |
 | All 69 cases and the plant check | `failures = 0` |
 | Reset test: resets of 1, 2, 5 and 17 cycles and asynchronous resets mid-sequence | `unknown_outputs = 0` |
@@ -246,7 +246,7 @@ The `tdc` bench drives the eight phases from kit inverters at the slowest and th
 | Outputs settled after the reference edge, slow and fast ring (ps) | 1865 | 1925 | 1833 | 2000 (project row `tdc_settle`) |
 | CPU time of the bench (min) | 5.3 | 6.2 | 5.3 | |
 
-`make bench-tdc` runs a fuller schedule of sixteen coarse arrivals and nine-point sweeps in 5 ps steps, whose middle rising arrival is on the edge on which the count wraps, at every corner and at both crossings. It has not run with the present schedule or with junction areas. Before both, with 34 arrivals a deck four ring cycles apart and the settling read as the last mid-rail crossing up to 50 ps before the next arrival, it gave the figures below (schematic).
+`make bench-tdc` runs a fuller schedule of sixteen coarse arrivals and nine-point sweeps in 5 ps steps, whose middle rising arrival is on the edge on which the count wraps, at every corner and at both crossings. At both crossings it has run on this build (`benches/block.py` runs, schematic): no arrival in error of 56 at ss and −40 °C at 1.15 and 5.75 GHz, settled within 1900 ps, and none of 52 at ff, 125 °C and 0.665 V at 2.0 and 7.4 GHz, settled within 1130 ps. At tt, ss and ff it has not run with the present schedule or with junction areas. Before both, with 34 arrivals a deck four ring cycles apart and the settling read as the last mid-rail crossing up to 50 ps before the next arrival, it gave the figures below (schematic).
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | Limit |
 |---|---|---|---|---|---|---|
@@ -283,32 +283,32 @@ On an otherwise idle machine a run takes 6.6 to 8.3 CPU minutes at ss, 9.3 to 10
 
 ## Drift step
 
-The `drift_step` cell delivers the compensating charge of a drift step within the reference cycle of the band write. It is a six-bit current of 10 uA a code, mirrored at device ratios from the steering source, gated by the one-cycle `step_up` or `step_dn` pulse from `pll_ctrl` and split 78 to 2 between `zero` and `vctrl`, in proportion to C1 and C2, so both nodes move together and R carries no current afterwards. 32 codes over one reference cycle make the test charge of 20 cycles of steering, so the current and capacitance cancel in the step's ratio to the test charge. `doc/block_benches.md` has the block bench (`make bench-drift`).
+The `drift_step` cell delivers the compensating charge of a drift step within the reference cycle of the band write. It is a seven-bit current of about 5.5 uA a code, mirrored at device ratios from the steering source, gated by the one-cycle `step_up` or `step_dn` pulse from `pll_ctrl` and split 78 to 2 between `zero` and `vctrl`, in proportion to C1 and C2, so both nodes move together. 64 codes over one reference cycle make the test charge of 20 cycles of steering, so the current and capacitance cancel in the step's ratio to the test charge. The plan gives `step_size` six bits of 1/32 of the test charge, and the cell has seven of 1/64, since a code of 1/32 was 9 to 12% of a band step at the carry (failure note "Drift step left 0.065% at tt with a step code of 1/32 of the test charge", `signoff/pending`). `doc/block_benches.md` has the block bench (`make bench-drift`).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Step over its share of the test charge, codes 8 to 32 | 0.98 to 1.01 | 0.98 to 1.06 | 0.98 to 1.04 | |
-| `vctrl` against `zero` after the pulse, worst code (%) | +0.23 | +0.28 | +0.19 | |
+| Step over its share of the test charge, codes 16 to 64 | 0.97 to 0.99 | 1.00 to 1.05 | 0.97 to 1.03 | |
+| `vctrl` against `zero` after the pulse, worst code (%) | −2.17 | −1.93 | −2.36 | |
 | Model drift step at the 63 to 64 carry, slips | 0 | 0 | 0 | 0 (project row `drift_slips`) |
-| Model drift step, residual frequency jump (%) | 0.0648 | 0.0378 | 0.0396 | at most 0.05 (project row `drift_residual`) |
+| Model drift step, residual frequency jump (%) | 0.0351 | 0.0263 | 0.0169 | at most 0.05 (project row `drift_residual`) |
 
-The model figures come from the clean-clone CI run's `model` bench, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model fitted from schematic block runs). The step code comes from `pll_ctrl`'s two trial steps at each window edge against the finder's mean band step, as the logic takes them. At tt the code lands 0.6 to 0.9 under the exact one upwards (8 against 8.61 with the local Kvco at 1.4 times, 11 against 11.85 at 1), because the finder's mean band step reads 0.827% against the carry's 0.844% and one code is 9 to 12% of a band step at these codes, so the residual misses at tt and at both temperature crossings (`signoff/pending`). The step block figures above are from before junction areas.
+The model figures come from `signoff sim signoff/pll.toml model` at tt, ss and ff on this build, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model fitted from schematic block runs), and the step block figures from `make bench-drift` on this build (schematic). The step code comes from `pll_ctrl`'s trial steps at each window edge, as the logic takes them. The first trial's size is the chord's scaled by the band step over its count change, and the second stands on the secant through both trials, or on both counts pooled when the first kept its size. The band step is taken at the lock band against the band's own period with the fine control at the preset. Taken as M times the reference, as before, it carried the fine control's share and read 4% low at the bottom of the window at tt. The codes land within 0.1 to 1.0 of the exact ones at tt, ss and ff (23 against 23.95 upward at tt with the local Kvco at 1). At ss and −40 °C, 43 against 44.90 leaves 0.058%, because the trial sits at the window edge while the step starts 2 mV beyond it, and the local Kvco changes by 3.5% over those 2 mV there (`signoff/pending`). With the former code of 1/32, the residual was 0.0648% at tt, 0.112% at ss and −40 °C and 0.090% at ff, 125 °C and 0.665 V in the clean-clone CI run of the build before.
 
 The `drift` bench runs the whole core through the step at the carry on transistors at tt, from 63 to 64 with `vctrl` 2 mV under 25% of supply and from 64 to 63 with it 2 mV over 75%, the two directions side by side, one ngspice run each at a time. Each direction makes the loop bench's settled state at its own band and `vctrl` with the loop bench's code: the ring with its loads at the lock point and at the window edge, the core at rest, the behavioural core's held runs for the locked phase, and an eight-cycle settling run from that phase. Its locked-phase search stops once the phase is bracketed within 15 ps, against the loop bench's 6 ps, since the settling run closes the rest. The reference runs at the ring's frequency there over 16, 186.3 MHz up and 194.6 MHz down. The whole core then starts from the settled state as in the loop bench's transistor run, at 150 steps a ring cycle. The step pulse rises on the second reference edge and lasts that cycle, the band is written on the falling edge inside it, through `band_drive`, and the step size is the code `pll_ctrl` would write from its band-0 and band-127 counts and the chord over one test charge inwards from the window edge, from ring runs at that reference. The run lasts ten cycles after the step. Before the band drivers, the run on the ring without junction areas slipped one output cycle, because bit 6 reached the ring 0.6 to 0.8 ns behind bit 0 and the period fell from 261 to 175 ps (failure note "Drift step at the 63 to 64 carry slipped one cycle on transistors").
 
 | Figure | 63 to 64 | 64 to 63 | Limit |
 |---|---|---|---|
-| Step code, from the chord | 9 | 10 | |
+| Step code, from the chord (1/64 of the test charge) | 18 | 20 | |
 | Output cycles slipped | 0 | 0 | 0 (project row `drift_bench_slips`) |
 | Shortest output period (ps) | 334.5 | 319.7 | at least 222 (project row `drift_bench_period`) |
-| Longest output period (ps) | 348.9 | 332.5 | |
+| Longest output period (ps) | 349.1 | 332.5 | |
 | Phase error at the write (ps) | 1.79 | 3.32 | |
-| Phase excursion over ten cycles (ps) | 31.2 | 60.4 | |
-| Residual frequency jump (%) | −0.052 | +0.331 | |
+| Phase excursion over ten cycles (ps) | 32.0 | 64.0 | |
+| Residual frequency jump (%) | −0.061 | +0.338 | |
 | Band landed after the falling edge's write, bit 6 and bit 0 (ps) | 56.0, 56.0 | 57.4, 55.1 | |
-| Held runs, CPU (min) | 10, 26.1 | 8, 24.5 | |
+| Held runs, CPU (min) | 10, 27.6 | 8, 25.6 | |
 
-The figures are from the clean-clone CI run of this build (schematic), 50.5 CPU minutes and 31.8 minutes of wall time in all. A run at 200 steps a ring cycle, with twelve settling cycles and the step on the third edge, gave the same shortest periods to 0.03 ps, excursions of 28.7 and 61.3 ps and residuals of −0.021 and +0.324%, in 52.3 CPU minutes. The shortest period stays within 0.5% of the locked period both ways, so the band lands whole. The step from 64 to 63 leaves 0.33%, because the chord over a test charge of 189 mV averages the fine gain over 48 to 75% of supply while the step runs at the top of the window (failure note "Transistor drift step from band 64 to 63 left 0.33% of frequency"), and its phase error was still growing by 3.1 ps a cycle at −57 ps when the run ended, where half a ring period is 160 ps.
+The figures are from `signoff sim signoff/pll.toml drift --corner tt` on this build (schematic), 53.2 CPU minutes, beside other runs. With the former step code of 1/32 (9 and 10) the clean-clone CI run of the build before gave the same shortest periods to 0.02 ps, excursions of 31.2 and 60.4 ps and residuals of −0.052 and +0.331%, in 50.5 CPU minutes. A run at 200 steps a ring cycle, with twelve settling cycles and the step on the third edge, gave the same shortest periods to 0.03 ps, excursions of 28.7 and 61.3 ps and residuals of −0.021 and +0.324%, in 52.3 CPU minutes. The shortest period stays within 0.5% of the locked period both ways, so the band lands whole. The step from 64 to 63 leaves 0.33%, because the chord over a test charge of 189 mV averages the fine gain over 48 to 75% of supply while the step runs at the top of the window (failure note "Transistor drift step from band 64 to 63 left 0.33% of frequency"), and its phase error was still growing by 3.1 ps a cycle at −57 ps when the run ended, where half a ring period is 160 ps.
 
 ## Closed loop
 
@@ -362,25 +362,25 @@ Earlier attempts at the two-run arrangement and their causes are in `doc/failure
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at −40 °C, ff at 125 °C with 0.665 V, and the passives against the transistors (ss with R at 0.8 and C at 0.85 of nominal, ff with R at 1.2 and C at 1.15). The model bench runs at all four crossings in the sign-off, each as project rows at its one corner, and its rows below come from the clean-clone CI run of this build (model fitted from schematic block runs). The oscillator's rows are from the ring with junction areas. The other blocks' rows are from the build before junction areas were given, and have not run again at the crossings, except the pump's and the band drivers' (Sampler and pump, Band drivers). The decks ran through `benches/block.py` with `--temp`, `--vdd` and `--param` overrides, the charge bench through `benches/sspd.py charge` with the same overrides, and the model bench through `benches/block.py` with every cell (schematic; loop figures model).
+Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at −40 °C, ff at 125 °C with 0.665 V, and the passives against the transistors (ss with R at 0.8 and C at 0.85 of nominal, ff with R at 1.2 and C at 1.15). The model bench runs at all four crossings in the sign-off, each as project rows at its one corner, and its rows below come from `signoff sim` runs of the model bench at ss and ff on this build (model fitted from schematic block runs). The oscillator's rows are from the ring with junction areas. The pump's and the band drivers' rows are from this build (Sampler and pump, Band drivers), and those of the pulse generator, preset, bias, window comparator and TDC from `benches/block.py` runs of their block benches at each crossing on this build (schematic), the TDC's with its full schedule and at the two temperature crossings only, since it holds no resistor or capacitor. Two of those runs fail a check of their own after printing the table's figures. The preset droops more than 7 mV at ss and −40 °C, and at ff, 125 °C and 0.665 V the comparator bench's trip state fails, as it did there before (Mismatch). The decks ran through `benches/block.py` with `--temp`, `--vdd` and `--param` overrides, the charge bench through `benches/sspd.py charge` with the same overrides, and the model bench through `benches/block.py` with every cell (schematic; loop figures model).
 
 | Block | Figure | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R 0.8, C 0.85 | ff, R 1.2, C 1.15 | Expected |
 |---|---|---|---|---|---|---|
 | Oscillator | Range over codes 0 to 127 at 25 and 75% (GHz) | 1.34 to 5.53 | 2.32 to 6.63 | | | 3.5 to 4.5 inside |
-| | Band overlap (steps), local Kvco greatest over least | 1.45, 1.424 | 1.94, 1.320 | | | at least 0.33, at most 1.4 |
+| | Band overlap (steps), local Kvco greatest over least | 1.46, 1.483 | 1.94, 1.320 | | | at least 0.33, at most 1.4 |
 | Sampler and pump | Q' at code 2 (fC/ps) | 0.110 | 0.130 | 0.134 | 0.117 | 0.106 to 0.143 (±15% band of the corners) |
 | | Pump alone linear to (uA, fC) | 12.1, 1.44 | 23.4, 1.48 | 18.7, 1.94 | 18.3, 1.11 | 14 uA, 1.4 fC |
 | | Steering at mid-rail, up and down (uA) | 10.8, 10.9 | 25.9, 26.3 | 20.0, 22.6 | 12.8, 12.3 | about 16 |
-| Pulse generator | Track window, pump pulse (ps) | 92.7, 119.9 | 78.9, 63.4 | 104.6, 103.6 | 63.1, 61.5 | window at least 50, pulse at most 150 |
-| Preset | Source (V), resistance (ohm) | 0.328, 1296 | 0.337, 746 | 0.349, 1286 | 0.358, 587 | settles within 7 mV |
+| Pulse generator | Track window, pump pulse (ps) | 97.2, 123.4 | 82.2, 64.5 | 110.1, 105.7 | 65.4, 63.4 | window at least 50, pulse at most 150 |
+| Preset | Source (V), resistance (ohm), droop under 17 uA (mV) | 0.332, 494, 8.4 | 0.337, 210, 3.6 | 0.350, 334, 5.7 | 0.358, 221, 3.8 | settles within 7 mV |
 | Bias | Mirror current (uA), start-up (ns) | 6.5, 19.8 | 17.3, 9.6 | 16.2, 14.3 | 6.8, 7.1 | starts |
-| Window comparator | Threshold errors at 25, 75, 30 and 70% (mV) | +1.2, +1.4, +1.2, +1.3 | +0.9, +0.4, +0.9, +0.4 | +0.9, +0.5, +0.9, +0.4 | not finished | inside 35 |
-| TDC and counter | Arrivals with an error | 0 of 44 | 0 of 68 at 2.0 and 7.4 GHz | | | 0 |
+| Window comparator | Threshold errors at 25, 75, 30 and 70% (mV) | −0.8, +1.4, −0.8, +1.3 | −2.0, −0.7, −2.0, −0.7 | −2.0, +0.4, −2.0, +0.4 | −1.0, +1.2, −1.0, +1.3 | inside 35 |
+| TDC and counter | Arrivals with an error | 0 of 56 | 0 of 52 at 2.0 and 7.4 GHz | | | 0 |
 | Loop model | Bandwidth least, greatest (MHz), peaking (dB) | 3.58, 14.72, 2.22 | 5.17, 14.72, 1.66 | 5.89, 15.07, 1.50 | 4.46, 12.77, 1.86 | at least 4, at most 20, at most 2 |
-| | Lock from reset, worst ratio (us) | 3.46 | 3.28 | | | at most 4 |
-| | Drift step left over (%) | 0.112 | 0.090 | | | at most 0.05 |
+| | Lock from reset, worst ratio (us) | 3.57 | 3.50 | 3.38 | 3.40 | at most 4 |
+| | Drift step left over (%) | 0.058 | 0.028 | 0.033 | 0.040 | at most 0.05 |
 
-The gain code now follows the trip span, which reads Kvco over a fixed share of VDD whatever the bias and C, and picks code 0 at every corner and crossing (Loop model). The ff crossing at 125 °C and 0.665 V and both passive crossings then meet their bandwidth, peaking and lock rows. At ss and −40 °C the ring's local Kvco falls from 634 MHz/V at mid-rail to 293 at 25% of supply, so the gain product spreads 2.7 to 1 over the ratios and the window, and code 0 leaves 3.58 MHz and 2.22 dB, while code 1 would give 20.9 MHz (failure note "Gain code missed the loop rows at the crossings"). The drift step leaves 0.112 and 0.090% at the two temperature crossings, from the step code's resolution and the finder's mean band step (Drift step). These misses stand in `signoff/pending`. At ss and −40 °C the ring covers the range with overlap to spare, and its local Kvco spans 553.8 to 788.4 MHz/V, 1.424 to 1 against the project row's 1.4, where the ring without junction areas gave 1.83 (`signoff sim signoff/pll.toml ring --corner ss --at temp=-40`, schematic). The TDC's miss at that crossing came from a bench ring faster than the ring reaches there (see the TDC section).
+The gain code now follows the trip span, which reads Kvco over a fixed share of VDD whatever the bias and C, and picks code 0 at every corner and crossing (Loop model). The ff crossing at 125 °C and 0.665 V and both passive crossings then meet their bandwidth, peaking and lock rows. At ss and −40 °C the ring's local Kvco falls from 634 MHz/V at mid-rail to 293 at 25% of supply, so the gain product spreads 2.7 to 1 over the ratios and the window, and code 0 leaves 3.58 MHz and 2.22 dB, while code 1 would give 20.9 MHz (failure note "Gain code missed the loop rows at the crossings"). The drift step leaves 0.058% at ss and −40 °C, where the local Kvco changes by 3.5% over the 2 mV between the trial steps' start and the step's, and 0.028% at ff, 125 °C and 0.665 V (Drift step). These misses stand in `signoff/pending`. At ss and −40 °C the ring covers the range with overlap to spare, and its local Kvco spans 537.4 to 797.2 MHz/V, 1.483 to 1 against the project row's 1.4, where the ring without junction areas gave 1.83 (`signoff sim signoff/pll.toml ring --corner ss --at temp=-40` on this build's cells, schematic). Three changes of the tune aimed at the cold bottom of the window gave 1.507, 1.604 and 1.401 there, and the last broke tt, ss and ff (failure note "Tune changes for the cold ring's local Kvco"). The TDC decodes every arrival at both temperature crossings.
 
 ## Mismatch
 

@@ -138,27 +138,27 @@ The `finder_mismatch` sign-off bench repeats the run at tt over seeds 0 to 4 of 
 
 ## Drift-step source
 
-The drift-step source (`drift_step`) moves `vctrl` by one band step within the reference cycle of a band write, so that the ring's frequency holds across the write. Its current is binary weighted over six bits of 5 fins a unit. A copy of the steering-down source, with its stack, feeds an 8-fin pmos diode, so one code gives 10 uA and 32 codes over one reference cycle make the test charge of 20 cycles of steering. The current and capacitance therefore cancel in the ratio of the step to the test charge. The down sinks follow through an 11-fin copy into a 12-fin nmos diode, which takes back the few percent that the copy's and the sinks' higher drain voltage adds. Each bit has a switch on its drain side of the same width as its source, and pass gates hand the one-cycle `step_up` or `step_dn` pulse to the switches of the bits set in `step_size`. The summed current is split 78 to 2 fins between `zero` and `vctrl`, in proportion to C1 and C2, so both nodes move together and R carries no current afterwards. A step up is sourced through a pmos pair and a step down sunk through an nmos pair, so each pair has full gate drive where the tracker uses it. While the pulse is low, the up summing node is held at vss and the down one at vdd, and a code change moves no switch gate.
+The drift-step source (`drift_step`) moves `vctrl` by one band step within the reference cycle of a band write, so that the ring's frequency holds across the write. Its current is binary weighted over seven bits of 5 fins a unit. A copy of the steering-down source, with its stack, feeds a 17-fin pmos diode, so one code gives about 5.5 uA and 64 codes over one reference cycle make the test charge of 20 cycles of steering. The current and capacitance therefore cancel in the ratio of the step to the test charge. The diode has 17 fins rather than 16 because, at this current density, the sources' higher drain voltage adds about 6%. The down sinks follow through a 15-fin copy into a 17-fin nmos diode, which takes back what the copy's and the sinks' higher drain voltage adds. Each bit has a switch on its drain side of the same width as its source, and pass gates hand the one-cycle `step_up` or `step_dn` pulse to the switches of the bits set in `step_size`. The summed current is split 78 to 2 fins between `zero` and `vctrl`, in proportion to C1 and C2, so both nodes move together and R carries no current afterwards. A step up is sourced through a pmos pair and a step down sunk through an nmos pair, so each pair has full gate drive where the tracker uses it. While the pulse is low, the up summing node is held at vss and the down one at vdd, and a code change moves no switch gate.
 
 | Port | Function |
 |---|---|
 | `step_up`, `step_dn` | One-cycle pulse from `pll_ctrl` on the edge of the band write, up for a band step up (vctrl below the window), down otherwise |
-| `step_size5` to `step_size0` | Step in thirty-seconds of the test charge, 1 to 63 |
+| `step_size6` to `step_size0` | Step in sixty-fourths of the test charge, 1 to 127 |
 | `vbias` | Bias from `bias`, shared with the steering |
 | `vctrl`, `zero` | Loop filter nodes |
 
-The block bench (`benches/drift_step.py`, `make bench-drift`) drives the pulse and the code from kit inverters with 20 ps source edges, loads `vctrl` and `zero` with `loop_filter` and the idle `gm_pump`, and takes its bias from `bias`. `zero` starts through 1 Mohm at 25% of VDD for a step up and at 75% for a step down, where the tracker takes them, and the charge is summed through probes into each node. The test charge is the mean of the steering currents at mid-rail over 20 reference cycles, from the same operating point as the charge bench's steering. The split is the move of `vctrl` less the move of `zero` 0.3 ns after the pulse, as a share of the move of `zero`. The disturbance is a code change from 0 to 63 and back with the pulse low and `vctrl` at mid-rail. Every node of the step runs has 1 Gohm to ground (`rshunt`), as in the charge bench. The leakage is read from operating points without it, with `vctrl` and `zero` held, at codes 0 and 63 (which agree within 0.2 pA).
+The block bench (`benches/drift_step.py`, `make bench-drift`) drives the pulse and the code from kit inverters with 20 ps source edges, loads `vctrl` and `zero` with `loop_filter` and the idle `gm_pump`, and takes its bias from `bias`. `zero` starts through 1 Mohm at 25% of VDD for a step up and at 75% for a step down, where the tracker takes them, and the charge is summed through probes into each node. The test charge is the mean of the steering currents at mid-rail over 20 reference cycles, from the same operating point as the charge bench's steering. The split is the move of `vctrl` less the move of `zero` 0.3 ns after the pulse, as a share of the move of `zero`. The disturbance is a code change from 0 to 127 and back with the pulse low and `vctrl` at mid-rail. Every node of the step runs has 1 Gohm to ground (`rshunt`), as in the charge bench. The leakage is read from operating points without it, with `vctrl` and `zero` held, at codes 0 and 127 (which agree within 0.4 pA). The ss corner runs at 125 °C and the ff corner at −40 °C.
 
 | Drift-step bench, schematic | tt | ss | ff |
 |---|---|---|---|
 | Test charge (fC) | 1415.8 | 1345.2 | 1525.2 |
-| Step up over its share of the test charge, codes 1, 8, 22, 32, 63 | 0.994, 1.014, 0.994, 0.979, 0.919 | 1.074, 1.056, 1.014, 0.981, 0.854 | 0.987, 1.012, 0.996, 0.983, 0.929 |
-| Step down over its share, codes 1, 8, 22, 32, 63 | 0.980, 1.005, 0.996, 0.987, 0.951 | 1.020, 1.031, 1.014, 1.000, 0.940 | 1.010, 1.039, 1.031, 1.022, 0.978 |
-| Move of `zero` at code 22, up and down (mV) | 100.4, 100.5 | 84.6, 84.6 | 127.4, 131.9 |
-| `vctrl` against `zero` after the pulse, worst code (%) | +0.23 | +0.28 | +0.19 |
-| Charge of a code change with the pulse low (fC) | −0.014 | −0.013 | −0.015 |
-| Largest move of `vctrl` on that change (mV) | 0.004 | 0.003 | 0.005 |
-| Leakage into `zero` at 25, 50 and 75%, pulse low (pA) | −2, −46, −201 | +204, −37, −772 | −4, −74, −322 |
+| Step up over its share of the test charge, codes 1, 16, 44, 64, 127 | 0.717, 0.991, 0.980, 0.966, 0.912 | 0.936, 1.053, 1.024, 1.000, 0.893 | 0.682, 0.990, 0.979, 0.965, 0.907 |
+| Step down over its share, codes 1, 16, 44, 64, 127 | 0.690, 0.983, 0.984, 0.977, 0.939 | 0.788, 1.014, 1.007, 0.995, 0.937 | 0.723, 1.031, 1.032, 1.024, 0.973 |
+| Move of `zero` at code 44, up and down (mV) | 98.8, 99.2 | 85.4, 83.9 | 125.1, 131.8 |
+| `vctrl` against `zero` after the pulse, worst code (%) | −2.17 | −1.93 | −2.36 |
+| Charge of a code change with the pulse low (fC) | −0.013 | −0.012 | −0.014 |
+| Largest move of `vctrl` on that change (mV) | 0.003 | 0.002 | 0.004 |
+| Leakage into `zero` at 25, 50 and 75%, pulse low (pA) | −3, −46, −201 | +204, −37, −771 | −4, −74, −322 |
 | Leakage into `vctrl` at 25, 50 and 75%, pulse low (pA) | −0, −1, −5 | +5, −1, −20 | −0, −2, −8 |
 
-The ratio at one code lies within ±1.0% (up) and ±1.8% (down) of its middle value over the three corners at code 22, and within ±4.3% at any code (code 1 up, where the few femtocoulombs of the summing node's swing count most). The logic writes codes 13 to 29 at the band carry, and from code 8 to 32 the ratio stays within 0.98 to 1.06 at every corner. Code 63 falls to 0.85 to 0.98, because a step of 200 to 360 mV moves the summing node toward the sources and they lose drain voltage. The split agrees within 0.3% of the step, so `vctrl` and `zero` move together and the filter resistor carries no current after the pulse. A code change with the pulse low moves `vctrl` by a few microvolts, under 0.002% of a step at code 22. The leakage, at most 0.8 nA out of `zero` at 75% and ss, is 3 aC a reference cycle, about 0.03 ps of static phase offset at the pump's 0.1 fC/ps.
+The logic writes codes 16 to 70 at the band carry, and over codes 16 to 64 the ratio stays within 0.97 to 1.05 at every corner. At one code it lies within ±3.1% (up) and ±2.4% (down) of its middle value over the three corners. The ratios at codes 16 to 64 are within 2.3% of those of the former cell of 1/32 a code at the same charge, and the down step matches the up step within 1.2% at tt, while it lies 0.5 to 3.7% below it at ss and 4 to 6% above it at ff. Code 1 gives only 0.68 to 0.94 of its share, because the summing nodes' swing, on the drain capacitance of all seven switches, costs a few femtocoulombs at every step. Code 127 falls to 0.89 to 0.97, because a step of 210 to 360 mV moves the summing node toward the sources and they lose drain voltage. `vctrl` ends about 2% short of the move of `zero`, so the filter resistor carries a little current after the pulse. A code change with the pulse low moves `vctrl` by a few microvolts, under 0.002% of a step at code 44. The leakage, at most 0.8 nA out of `zero` at 75% and ss, is 3 aC a reference cycle, about 0.03 ps of static phase offset at the pump's 0.1 fC/ps.
