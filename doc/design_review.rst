@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, and again later against the pl
      - A drift-tracking band step in lock moves the fine control 93 mV on 9.6 pF, which takes 14 reference cycles at 16 uA, and the current's drop across R pulls the ring 2.4% low meanwhile. Several output cycles slip while lock is reported.
      - lock lost in service
      - The steering current now drives ``zero``, so no drop across R pulls the ring. The charge for a step is to come from switched capacitors in proportion to C1 and C2, within the cycle of the band change.
-     - The charge source is the ``drift_step`` cell, a six-bit current mirrored at device ratios from the steering source and split 78 to 2 between ``zero`` and ``vctrl``, gated by the one-cycle step pulse (``make bench-drift``: 0.98 to 1.06 of the ideal share of the test charge over codes 13 to 29 at tt, ss and ff). The ``model`` bench runs the step at every corner (project rows ``drift_slips`` and ``drift_residual``). The transistor run at tt (``make drift``) slipped one cycle through the former band switches' carry transient and has not been rerun (``signoff/pending``).
+     - The charge source is the ``drift_step`` cell, a six-bit current (seven bits since row 50) mirrored at device ratios from the steering source and split 78 to 2 between ``zero`` and ``vctrl``, gated by the one-cycle step pulse (``make bench-drift``: 0.98 to 1.06 of the ideal share of the test charge over codes 13 to 29 at tt, ss and ff). The ``model`` bench runs the step at every corner (project rows ``drift_slips`` and ``drift_residual``). The transistor run at tt (``make drift``) slipped one cycle through the former band switches' carry transient and has not been rerun (``signoff/pending``).
    * - 10
      - A finder result within its limit, a band 1.4% slow with a 2% fine span, leaves 0.4% after the FLL reaches the window edge, and ``cal_fail`` is raised although the next band would lock.
      - false calibration failure
@@ -247,7 +247,7 @@ Review of the calibrated loop
      - The model's drift step uses the ideal 1/32 of a test charge a code.
      - drift residual margin
      - Fit the step per code and direction from the ``drift_step`` block run.
-     - ``model`` bench: the step charge per code is fitted up and down from the ``drift_step`` block run (0.94 to 1.03 of the ideal 1/32) and delivered as a current over its cycle. ``drift_residual`` is met at ss and ff and missed at tt (0.065%) and at both temperature crossings (``signoff/pending``), from the rounding of the step code.
+     - ``model`` bench: the step charge per code is fitted up and down from the ``drift_step`` block run (0.94 to 1.03 of the ideal 1/32) and delivered as a current over its cycle. ``drift_residual`` is met at ss and ff and missed at tt (0.065%) and at both temperature crossings (``signoff/pending``), from the rounding of the step code. The step code is now seven bits of 1/64 (row 50).
 
 Review of the plan revised after the calibrated loop
 ----------------------------------------------------
@@ -339,3 +339,8 @@ Review of the junction-area ring
      - breaks the gain budget
      - Three changes of the pulse replica were tried on copies of the cells. Inverters through an always-on one-fin slvt pass gate hold ±10.3% with the track window and pulse limits kept. The built replica stays until the pulse generator's bench, the charge mismatch seeds, the model fit and the loop have run on it (failure note "Pulse replica changes for the pump's Q'·R spread").
      - Scratch charge bench runs at code 2 at tt, ss, ff and both temperature crossings (schematic): ±18.5%, ±15.8% and ±10.3% against ±17.4% for the built cell (``signoff/pending``, charge-r-product).
+   * - 53
+     - The seven-bit drift-step source in the core made the transistor runs 10 to 18% slower a reference cycle, and the clean-clone CI run took 86.6 minutes against the 80-minute bound.
+     - CI over its bound
+     - Not mended in this build. The benches without the drift-step source took the same CPU as before within 6%, so the cost lies in that cell's nodes in the core, and its cause has not been found (``signoff/pending``, ci-time).
+     - The README's run-time table, from the clean-clone CI run of this build on an otherwise idle machine: benches 78.3 minutes, faults 7.7, and 59.9, 58.6 and 64.6 CPU seconds a transistor cycle at tt, ss and ff against 54.5, 52.3 and 54.7 before.

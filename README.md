@@ -21,7 +21,7 @@ ref_in ─► refbuf ─► pulsegen ──track──► sampler ◄── tap_
 
 ## Results
 
-Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows, from the clean-clone CI run of this build (`.ci/run` on an otherwise idle machine, 79.7 minutes), which ended SIGNOFF OPEN with 42 of 53 items met and all three planted faults caught. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. The model's rows at the crossings are in the Crossings section. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
+Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows, from the clean-clone CI run of this build (`.ci/run` on an otherwise idle machine, 86.6 minutes), which ended SIGNOFF OPEN with 44 of 53 items met and all three planted faults caught. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. The model's rows at the crossings are in the Crossings section. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -40,12 +40,12 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Model drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.0351 | 0, 0.0263 | 0, 0.0169 | `model`, model |
 | Drift step on transistors at tt: slips, shortest output period (ps) (project rows) | 0, at least 222 | 0, 319.7 |  |  | `drift`, schematic |
 | Phase error at the end of the settling run (ps) | at most 5 | 1.052 | 0.655 | 1.487 | `loop` settling run, schematic |
-| Largest phase error over the last 20 cycles (ps) | at most 5 | 1.377 | 1.353 | 1.279 | `loop` transistor run, schematic |
+| Largest phase error over the last 20 cycles (ps) | at most 5 | 1.377 | 1.354 | 1.279 | `loop` transistor run, schematic |
 | Count errors over the last 20 cycles | 0 | 0 | 0 | 0 | `loop` transistor run, schematic |
 | Reference spur (dBc) | at most −33 | −60.77 | −60.75 | −60.10 | `loop` transistor run, schematic |
-| Deterministic jitter (ps p-p) | at most 6 | 0.820 | 1.025 | 0.992 | `loop` transistor run, schematic |
-| Power at 4 GHz (mW) | at most 20 at tt | 1.182 |  |  | `loop` transistor run, schematic |
-| Model against transistors on a 30 ps step (%) | at most 20 | 4.95 | 9.09 | 3.21 | `loop` settling run, model and schematic |
+| Deterministic jitter (ps p-p) | at most 6 | 0.820 | 1.025 | 0.993 | `loop` transistor run, schematic |
+| Power at 4 GHz (mW) | at most 20 at tt | 1.176 |  |  | `loop` transistor run, schematic |
+| Model against transistors on a 30 ps step (%) | at most 20 | 4.95 | 9.10 | 3.23 | `loop` settling run, model and schematic |
 | Least closed-loop bandwidth (MHz) | at least 4 | 5.58 | 5.21 | 5.19 | `model`, model |
 | Greatest closed-loop bandwidth (MHz) | at most 20 | 14.20 | 13.84 | 15.32 | `model`, model |
 | Greatest peaking (dB) | at most 2 | 1.56 | 1.65 | 1.65 | `model`, model |
@@ -56,7 +56,7 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Unknown outputs after reset | 0 | 0 |  |  | `logic` |
 | Routing, setup and hold of the logic's flow | 0, 0 ns, 0 ns | not built | | | `signoff/pending` |
 
-Power at 4 GHz by block at tt, against the plan's budget: the ring 0.752 mW (budget 4), the taps 0.058 mW and the output buffer into 100 fF 0.273 mW (budgets 1 with the sampler, and 1), from the `ring` bench at its 4 GHz band, and the whole core 1.182 mW in the `loop` transistor run, which leaves 0.099 mW for the sampler, pump, bias, reference buffer, pulse generator, comparator, drift-step source, band drivers at rest and the gated TDC (budgets 1 and 0.2). Both runs are this build's clean-clone CI run's (schematic). The logic is not in either figure.
+Power at 4 GHz by block at tt, against the plan's budget: the ring 0.752 mW (budget 4), the taps 0.058 mW and the output buffer into 100 fF 0.273 mW (budgets 1 with the sampler, and 1), from the `ring` bench at its 4 GHz band, and the whole core 1.176 mW in the `loop` transistor run, which leaves 0.099 mW for the sampler, pump, bias, reference buffer, pulse generator, comparator, drift-step source, band drivers at rest and the gated TDC (budgets 1 and 0.2). Both runs are this build's clean-clone CI run's (schematic). The logic is not in either figure.
 
 ## Set-up and use
 
@@ -191,7 +191,7 @@ The gain code follows the trip span S, the 32-period count at the upper comparat
 
 The thresholds t1, t2 and t3 are 354, 457 and 512 (`model.fit.TRIP_LIMITS`, the reset values of GAIN_LIMITS). They come from `model.fit.trip_limits` over the plants of the runs below: of the thresholds that keep the gain products of every code that a plant can pick within those that hold the bandwidth and peaking rows over the filter spread, those with the greatest least margin at tt, ss and ff are taken, then those with the greatest margins at the four crossings. Every plant of this build then picks code 0.
 
-Figures of `signoff sim signoff/pll.toml model` at tt, ss and ff on this build, whose runs at ss and ff take the crossings at their own corners. The fitted values are schematic and the loop figures model. The CPU times are those of the clean-clone CI run of the build before the seven-bit drift step, since these runs were taken fifteen at once.
+Figures of the clean-clone CI run of this build, whose model runs take each crossing at its own corner. The fitted values are schematic and the loop figures model.
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | Limit |
 |---|---|---|---|---|---|---|
@@ -208,7 +208,7 @@ Figures of `signoff sim signoff/pll.toml model` at tt, ss and ff on this build, 
 | Greatest peaking (dB) | 1.56 | 1.65 | 1.65 | 2.22 | 1.66 | at most 2 |
 | Lock from reset to within 5 ps, worst ratio (us) | 3.39 | 3.39 | 3.51 | 3.57 | 3.50 | at most 4 |
 | Drift step at the carry, residual (%), slips | 0.035, 0 | 0.026, 0 | 0.017, 0 | 0.058, 0 | 0.028, 0 | at most 0.05, none |
-| CPU time (min) | 7.2 | 6.3 | 8.6 | 7.1 | 6.6 |  |
+| CPU time (min) | 9.7 | 8.7 | 11.2 | 9.6 | 8.9 |  |
 
 At the passive crossings, ss with R at 0.8 and C at 0.85 of nominal and ff with R at 1.2 and C at 1.15, the same runs give 5.89 to 15.07 MHz and 1.50 dB, and 4.46 to 12.77 MHz and 1.86 dB, at gain code 0, with lock within 3.38 and 3.40 us and drift residuals of 0.033 and 0.040%. The quiet currents stay under 1.2 nA at every corner and crossing at mid-rail and 75% of supply, and reach 4.7 nA out of `vctrl` at 30% at ff, about 0.02 fC a cycle against 0.1 fC a picosecond of the charge slope, so they move the loop by under 0.2 ps. At ss and −40 °C the ring's local Kvco falls to 293 MHz/V at 25% of supply against 634 at mid-rail, so the gain product spreads 2.7 to 1 over ratios and the window, and no code holds both bandwidth rows and the peaking row there (code 1 gives 20.9 MHz, `signoff/pending`). The drift step's code comes from `pll_ctrl`'s two trial steps at each window edge against the finder's band step at the lock band (Drift step). It meets 0.05% at tt, ss and ff and at ff, 125 °C and 0.665 V, and leaves 0.058% at ss and −40 °C (`signoff/pending`).
 
@@ -292,7 +292,7 @@ The `drift_step` cell delivers the compensating charge of a drift step within th
 | Model drift step at the 63 to 64 carry, slips | 0 | 0 | 0 | 0 (project row `drift_slips`) |
 | Model drift step, residual frequency jump (%) | 0.0351 | 0.0263 | 0.0169 | at most 0.05 (project row `drift_residual`) |
 
-The model figures come from `signoff sim signoff/pll.toml model` at tt, ss and ff on this build, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model fitted from schematic block runs), and the step block figures from `make bench-drift` on this build (schematic). The step code comes from `pll_ctrl`'s trial steps at each window edge, as the logic takes them. The first trial's size is the chord's scaled by the band step over its count change, and the second stands on the secant through both trials, or on both counts pooled when the first kept its size. The band step is taken at the lock band against the band's own period with the fine control at the preset. Taken as M times the reference, as before, it carried the fine control's share and read 4% low at the bottom of the window at tt. The codes land within 0.1 to 1.0 of the exact ones at tt, ss and ff (23 against 23.95 upward at tt with the local Kvco at 1). At ss and −40 °C, 43 against 44.90 leaves 0.058%, because the trial sits at the window edge while the step starts 2 mV beyond it, and the local Kvco changes by 3.5% over those 2 mV there (`signoff/pending`). With the former code of 1/32, the residual was 0.0648% at tt, 0.112% at ss and −40 °C and 0.090% at ff, 125 °C and 0.665 V in the clean-clone CI run of the build before.
+The model figures come from the clean-clone CI run of this build, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model fitted from schematic block runs), and the step block figures from `make bench-drift` on this build (schematic). The step code comes from `pll_ctrl`'s trial steps at each window edge, as the logic takes them. The first trial's size is the chord's scaled by the band step over its count change, and the second stands on the secant through both trials, or on both counts pooled when the first kept its size. The band step is taken at the lock band against the band's own period with the fine control at the preset. Taken as M times the reference, as before, it carried the fine control's share and read 4% low at the bottom of the window at tt. The codes land within 0.1 to 1.0 of the exact ones at tt, ss and ff (23 against 23.95 upward at tt with the local Kvco at 1). At ss and −40 °C, 43 against 44.90 leaves 0.058%, because the trial sits at the window edge while the step starts 2 mV beyond it, and the local Kvco changes by 3.5% over those 2 mV there (`signoff/pending`). With the former code of 1/32, the residual was 0.0648% at tt, 0.112% at ss and −40 °C and 0.090% at ff, 125 °C and 0.665 V in the clean-clone CI run of the build before.
 
 The `drift` bench runs the whole core through the step at the carry on transistors at tt, from 63 to 64 with `vctrl` 2 mV under 25% of supply and from 64 to 63 with it 2 mV over 75%, the two directions side by side, one ngspice run each at a time. Each direction makes the loop bench's settled state at its own band and `vctrl` with the loop bench's code: the ring with its loads at the lock point and at the window edge, the core at rest, the behavioural core's held runs for the locked phase, and an eight-cycle settling run from that phase. Its locked-phase search stops once the phase is bracketed within 15 ps, against the loop bench's 6 ps, since the settling run closes the rest. The reference runs at the ring's frequency there over 16, 186.3 MHz up and 194.6 MHz down. The whole core then starts from the settled state as in the loop bench's transistor run, at 150 steps a ring cycle. The step pulse rises on the second reference edge and lasts that cycle, the band is written on the falling edge inside it, through `band_drive`, and the step size is the code `pll_ctrl` would write from its band-0 and band-127 counts and the chord over one test charge inwards from the window edge, from ring runs at that reference. The run lasts ten cycles after the step. Before the band drivers, the run on the ring without junction areas slipped one output cycle, because bit 6 reached the ring 0.6 to 0.8 ns behind bit 0 and the period fell from 261 to 175 ps (failure note "Drift step at the 63 to 64 carry slipped one cycle on transistors").
 
@@ -306,9 +306,9 @@ The `drift` bench runs the whole core through the step at the carry on transisto
 | Phase excursion over ten cycles (ps) | 32.0 | 64.0 | |
 | Residual frequency jump (%) | −0.061 | +0.338 | |
 | Band landed after the falling edge's write, bit 6 and bit 0 (ps) | 56.0, 56.0 | 57.4, 55.1 | |
-| Held runs, CPU (min) | 10, 27.6 | 8, 25.6 | |
+| Held runs, CPU (min) | 10, 29.7 | 8, 27.9 | |
 
-The figures are from `signoff sim signoff/pll.toml drift --corner tt` on this build (schematic), 53.2 CPU minutes, beside other runs. With the former step code of 1/32 (9 and 10) the clean-clone CI run of the build before gave the same shortest periods to 0.02 ps, excursions of 31.2 and 60.4 ps and residuals of −0.052 and +0.331%, in 50.5 CPU minutes. A run at 200 steps a ring cycle, with twelve settling cycles and the step on the third edge, gave the same shortest periods to 0.03 ps, excursions of 28.7 and 61.3 ps and residuals of −0.021 and +0.324%, in 52.3 CPU minutes. The shortest period stays within 0.5% of the locked period both ways, so the band lands whole. The step from 64 to 63 leaves 0.33%, because the chord over a test charge of 189 mV averages the fine gain over 48 to 75% of supply while the step runs at the top of the window (failure note "Transistor drift step from band 64 to 63 left 0.33% of frequency"), and its phase error was still growing by 3.1 ps a cycle at −57 ps when the run ended, where half a ring period is 160 ps.
+The figures are from the clean-clone CI run of this build (schematic), 57.5 CPU minutes and 33.8 minutes of wall time in all. With the former step code of 1/32 (9 and 10) the clean-clone CI run of the build before gave the same shortest periods to 0.02 ps, excursions of 31.2 and 60.4 ps and residuals of −0.052 and +0.331%, in 50.5 CPU minutes. A run at 200 steps a ring cycle, with twelve settling cycles and the step on the third edge, gave the same shortest periods to 0.03 ps, excursions of 28.7 and 61.3 ps and residuals of −0.021 and +0.324%, in 52.3 CPU minutes. The shortest period stays within 0.5% of the locked period both ways, so the band lands whole. The step from 64 to 63 leaves 0.33%, because the chord over a test charge of 189 mV averages the fine gain over 48 to 75% of supply while the step runs at the top of the window (failure note "Transistor drift step from band 64 to 63 left 0.33% of frequency"), and its phase error was still growing by 3.1 ps a cycle at −57 ps when the run ended, where half a ring period is 160 ps.
 
 ## Closed loop
 
@@ -339,20 +339,20 @@ Figures from the clean-clone CI run of this build (`signoff run`, schematic; agr
 | Share of the edge before in a cycle's charge | 0.232 | 0.201 | 0.221 |  | held runs, first cycle against third |
 | Phase error at the first reference edge (ps) | 30.26 | 30.47 | 30.18 |  | settling run |
 | Phase error at the end of the settling run (ps) | 1.052 | 0.655 | 1.487 | at most 5 | settling run |
-| Largest difference of model and settling run, share of the step (%) | 4.95 | 9.09 | 3.21 | at most 20 | settling run and model |
+| Largest difference of model and settling run, share of the step (%) | 4.95 | 9.10 | 3.23 | at most 20 | settling run and model |
 | Phase error at the transistor run's first edge (ps) | −0.877 | −0.577 | −0.880 |  | transistor run |
-| Largest phase error over the last 20 cycles (ps) | 1.377 | 1.353 | 1.279 | at most 5 | transistor run |
+| Largest phase error over the last 20 cycles (ps) | 1.377 | 1.354 | 1.279 | at most 5 | transistor run |
 | Cycles of the last 20 without 16 output edges | 0 | 0 | 0 | 0 | transistor run |
 | Reference spur from TIE (dBc) | −60.77 | −60.75 | −60.10 | at most −33 | transistor run |
 | Reference spur from the output spectrum (dBc) | −56.01 | −55.52 | −55.91 |  | transistor run |
-| Deterministic jitter, TIE peak to peak (ps) | 0.820 | 1.025 | 0.992 | at most 6 | transistor run |
-| Supply power (mW) | 1.182 | 0.859 | 1.713 | at most 20 at tt | transistor run |
+| Deterministic jitter, TIE peak to peak (ps) | 0.820 | 1.025 | 0.993 | at most 6 | transistor run |
+| Supply power (mW) | 1.176 | 0.854 | 1.707 | at most 20 at tt | transistor run |
 | Filter charge a cycle against phase error (fC/ps, printed) | 0.027 | 0.039 | 0.043 |  | transistor run |
-| CPU a reference cycle: settling run, transistor run (s) | 15.0, 54.5 | 14.0, 52.3 | 15.5, 54.7 |  |  |
-| CPU: ring runs with the core run, held runs, settling run, probe, transistor run (min) | 3.6, 10.7, 10.3, 1.0, 22.5 | 4.3, 8.5, 9.6, 1.0, 21.6 | 4.0, 10.9, 10.6, 1.0, 22.6 |  |  |
+| CPU a reference cycle: settling run, transistor run (s) | 15.3, 59.9 | 14.2, 58.6 | 15.1, 64.6 |  |  |
+| CPU: ring runs with the core run, held runs, settling run, probe, transistor run (min) | 4.1, 11.6, 10.5, 0.9, 24.7 | 5.4, 9.1, 9.7, 0.8, 24.2 | 5.0, 12.0, 10.4, 0.9, 26.7 |  |  |
 | Whole bench, CPU and wall (min) | 49.0, 43.4 | 46.0, 40.9 | 49.9, 43.1 |  |  |
 
-The lock transient at tt from the clean-clone CI run, the settling run and the transistor run against the model (schematic and model), is in `doc/plots/lock_transient_tt.png`.
+The lock transient at tt from the clean-clone CI run of this build, the settling run and the transistor run against the model (schematic and model), is in `doc/plots/lock_transient_tt.png`.
 
 The transistor run's density was checked at tt by running the whole bench again at 150 steps a ring cycle (`make loop-steps`), from the same lock point, held runs and settling run. Against 200 steps, DJ read 1.043 against 0.782 ps and spur −61.79 against −61.14 dBc, and the lock error 0.941 against 2.116 ps, so DJ is outside the 0.1 ps that would allow the lower density, and the run keeps 200 steps (`signoff sim` at tt and the make target, both with the held runs read on their third cycle, schematic). An earlier check, before the hold through the restart, gave DJ 1.704 against 1.634 ps and spur −62.01 against −61.28 dBc, but moved the lock error from 1.41 to 2.12 ps.
 
@@ -362,7 +362,7 @@ Earlier attempts at the two-run arrangement and their causes are in `doc/failure
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at −40 °C, ff at 125 °C with 0.665 V, and the passives against the transistors (ss with R at 0.8 and C at 0.85 of nominal, ff with R at 1.2 and C at 1.15). The model bench runs at all four crossings in the sign-off, each as project rows at its one corner, and its rows below come from `signoff sim` runs of the model bench at ss and ff on this build (model fitted from schematic block runs). The oscillator's rows are from the ring with junction areas. The pump's and the band drivers' rows are from this build (Sampler and pump, Band drivers), and those of the pulse generator, preset, bias, window comparator and TDC from `benches/block.py` runs of their block benches at each crossing on this build (schematic), the TDC's with its full schedule and at the two temperature crossings only, since it holds no resistor or capacitor. Two of those runs fail a check of their own after printing the table's figures. The preset droops more than 7 mV at ss and −40 °C, and at ff, 125 °C and 0.665 V the comparator bench's trip state fails, as it did there before (Mismatch). The decks ran through `benches/block.py` with `--temp`, `--vdd` and `--param` overrides, the charge bench through `benches/sspd.py charge` with the same overrides, and the model bench through `benches/block.py` with every cell (schematic; loop figures model).
+Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at −40 °C, ff at 125 °C with 0.665 V, and the passives against the transistors (ss with R at 0.8 and C at 0.85 of nominal, ff with R at 1.2 and C at 1.15). The model bench runs at all four crossings in the sign-off, each as project rows at its one corner, and its rows below come from the clean-clone CI run of this build (model fitted from schematic block runs). The oscillator's rows are from the ring with junction areas. The pump's and the band drivers' rows are from this build (Sampler and pump, Band drivers), and those of the pulse generator, preset, bias, window comparator and TDC from `benches/block.py` runs of their block benches at each crossing on this build (schematic), the TDC's with its full schedule and at the two temperature crossings only, since it holds no resistor or capacitor. Two of those runs fail a check of their own after printing the table's figures. The preset droops more than 7 mV at ss and −40 °C, and at ff, 125 °C and 0.665 V the comparator bench's trip state fails, as it did there before (Mismatch). The decks ran through `benches/block.py` with `--temp`, `--vdd` and `--param` overrides, the charge bench through `benches/sspd.py charge` with the same overrides, and the model bench through `benches/block.py` with every cell (schematic; loop figures model).
 
 | Block | Figure | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R 0.8, C 0.85 | ff, R 1.2, C 1.15 | Expected |
 |---|---|---|---|---|---|---|
@@ -443,19 +443,19 @@ Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone wi
 
 | Bench | Priority | CPU a run (min) | Runs | Wall a run (min) | Time-out (min) |
 |---|---|---|---|---|---|
-| `loop` | 100 | 46.0 to 49.9 | 3 | 40.9 to 43.4 | 110 |
-| `drift` | 100 | 50.5, both directions | 1 (tt) | 31.8 | 100 |
-| `ring` | 120 | 13.9 to 18.5 | 3 | 33.6 to 35.3 | 110 |
-| `finder_mismatch` | 120 | 47.6 (five seeds) | 1 (tt) | 39.8 | 110 |
-| `comparator_mismatch` | 120 | not printed by the bench | 1 (tt) | | 110 |
-| `charge_mismatch` | 120 | 13.5 | 1 (tt) | | 110 |
-| `finder` | 150 | 7.5 to 14.3 | 15 | 50.2 to 66.8 | 110 |
-| `model` | 200 | 6.6 to 9.0 | 7 | 37.0 to 72.0 | 110 |
-| `tdc` | 200 | 4.5 to 5.5 | 3 | | 110 |
-| `band_drive` | 200 | not printed by the bench | 3 | | 110 |
+| `loop` | 100 | 50.2 to 56.2 | 3 | 45.3 to 50.2 | 110 |
+| `drift` | 100 | 57.5, both directions | 1 (tt) | 33.8 | 100 |
+| `ring` | 120 | 14.7 to 18.5 | 3 | 23.8 to 26.5 | 110 |
+| `finder_mismatch` | 120 | 47.6 (five seeds) | 1 (tt) | 31.6 | 110 |
+| `comparator_mismatch` | 120 | not printed by the bench | 1 (tt) | 41.1 | 110 |
+| `charge_mismatch` | 120 | 13.8 | 1 (tt) | 14.3 | 110 |
+| `finder` | 150 | 7.3 to 16.5 | 15 | 50.3 to 72.4 | 110 |
+| `model` | 200 | 8.4 to 11.2 | 7 | 37.1 to 78.1 | 110 |
+| `tdc` | 200 | 4.9 to 5.3 | 3 | 67.3 to 69.9 | 110 |
+| `band_drive` | 200 | not printed by the bench | 3 | 65.0 to 68.9 | 110 |
 | `logic` | 200 | not printed by the bench | 1 | | 30 |
 
-The benches took 72.3 minutes and about 530 CPU minutes over the benches that print their CPU, and the planted faults 6.9 minutes. The whole `.ci/run` took 79.7 minutes (4780 s) and ended SIGNOFF OPEN, inside the plan's 80-minute bound by 0.3 minutes and over the specification's 30-minute aim (`signoff/pending`, ci-time). The run before, with the same benches but for the loop model's fit, took 87.6 minutes, because the two mismatch benches ran last with two runs at a time while five or six slots stood idle, and every deck but the loop's kept every node's vector at every step (failure note "Clean-clone CI run over its 80-minute bound").
+The benches took 78.3 minutes and about 580 CPU minutes over the benches that print their CPU, and the planted faults 7.7 minutes. The whole `.ci/run` took 86.6 minutes (5197 s) and ended SIGNOFF OPEN, over the plan's 80-minute bound by 6.6 minutes and over the specification's 30-minute aim (`signoff/pending`, ci-time). The build before took 79.7 minutes on the same machine. Its transistor runs took 54.5, 52.3 and 54.7 CPU seconds a reference cycle at tt, ss and ff, against 59.9, 58.6 and 64.6 with the seven-bit drift-step source in the core, so the loop bench grew by about 6 CPU minutes a corner and the drift run by 7. The model bench's seven runs grew by about 2 CPU minutes each. The finder's mismatch bench, the ring and the TDC, which do not hold the drift-step source, took the same CPU as before, within 6%. The run before that, with the same benches but for the loop model's fit, took 87.6 minutes, because the two mismatch benches ran last with two runs at a time while five or six slots stood idle, and every deck but the loop's kept every node's vector at every step (failure note "Clean-clone CI run over its 80-minute bound").
 
 ## Layout of the project
 
