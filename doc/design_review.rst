@@ -340,7 +340,7 @@ Review of the junction-area ring
      - Three changes of the pulse replica were tried on copies of the cells. Inverters through an always-on one-fin slvt pass gate hold ±10.3% with the track window and pulse limits kept. The built replica stays until the pulse generator's bench, the charge mismatch seeds, the model fit and the loop have run on it (failure note "Pulse replica changes for the pump's Q'·R spread").
      - Scratch charge bench runs at code 2 at tt, ss, ff and both temperature crossings (schematic): ±18.5%, ±15.8% and ±10.3% against ±17.4% for the built cell (``signoff/pending``, charge-r-product).
    * - 53
-     - The seven-bit drift-step source in the core made the transistor runs 10 to 18% slower a reference cycle, and the clean-clone CI run took 86.6 minutes against the 80-minute bound.
+     - The clean-clone CI run of the build with the seven-bit drift-step source took 86.6 minutes against the 80-minute bound, and its transistor runs took 10 to 18% more CPU a reference cycle than the run before.
      - CI over its bound
-     - Not mended in this build. The benches without the drift-step source took the same CPU as before within 6%, so the cost lies in that cell's nodes in the core, and its cause has not been found (``signoff/pending``, ci-time).
-     - The README's run-time table, from the clean-clone CI run of this build on an otherwise idle machine: benches 78.3 minutes, faults 7.7, and 59.9, 58.6 and 64.6 CPU seconds a transistor cycle at tt, ss and ff against 54.5, 52.3 and 54.7 before.
+     - Not mended in this build. Two cycles of the tt transistor run from the same start took the same 19935 Newton iterations and 115 CPU seconds with the seven-bit and the six-bit cell, and the run before's own quiet-current deck, with the former cell, ran 18% slower alone than it had beside every other bench in that run, so the machine ran slower, and the bound has no margin left for that (``signoff/pending``, ci-time).
+     - The README's run-time table, from the clean-clone CI run of this build on an otherwise idle machine: benches 78.3 minutes, faults 7.7, and 59.9, 58.6 and 64.6 CPU seconds a transistor cycle at tt, ss and ff against 54.5, 52.3 and 54.7 before. Scratch runs of two transistor cycles at tt with either cell.
