@@ -45,16 +45,13 @@ def step_code(step_quarters, chord):
     return min(max((32 * step_quarters + 16 + chord) // (2 * chord), 1), STEP_CODES - 1)
 
 
-def trial_code(code, step_quarters, trial, long=True):
-    """Drift-step size from a trial step of `code` codes that moved the 60-period count (or the 32-period count,
-    `long` false) by `trial` eighths: code times the band step over the trial, rounded half up and held to 1..127,
-    or `code` for no move."""
+def trial_code(code, step_quarters, trial, periods=TRIAL_PERIODS):
+    """Drift-step size from a trial step of `code` codes that moved a count over `periods` by `trial` eighths:
+    code times the band step over the trial, the band step (step_quarters + 1/2) / 4 eighths of a 32-period count
+    and scaled to the count's length, rounded half up and held to 1..127, or `code` for no move."""
     if trial <= 0:
         return code
-    if long:
-        quotient = (15 * code * (2 * step_quarters + 1) + 32 * trial) // (64 * trial)
-    else:
-        quotient = (code * (2 * step_quarters + 1) + 4 * trial) // (8 * trial)
+    quotient = (periods * code * (2 * step_quarters + 1) + 128 * trial) // (256 * trial)
     return min(max(quotient, 1), STEP_CODES - 1)
 
 
@@ -69,9 +66,7 @@ def secant_code(first_code, first_trial, code, trial, step_quarters):
     rise = 64 * trial - 120 * first_trial
     moved = code - first_code
     if moved == 0 and first_trial > 0 and trial > 0:
-        pooled = trial + first_trial
-        quotient = (23 * code * (2 * step_quarters + 1) + 32 * pooled) // (64 * pooled)
-        return min(max(quotient, 1), STEP_CODES - 1)
+        return trial_code(code, step_quarters, trial + first_trial, FIRST_TRIAL_PERIODS + TRIAL_PERIODS)
     if moved == 0 or rise == 0 or (rise > 0) != (moved > 0):
         return trial_code(code, step_quarters, trial)
     slope_secant, slope_trial = code * abs(rise), 64 * trial * abs(moved)
@@ -136,7 +131,7 @@ def drift_step(plant, gain, upward=True, band=None, kvco_scale=1.0, ratio=16, co
         edge = plant.window_low if upward else plant.window_high
         first = step_code(quarters, chord)
         first_trial = trial_count(loop, band, edge, first, upward, FIRST_TRIAL_PERIODS)
-        second = trial_code(first, quarters, first_trial, long=False)
+        second = trial_code(first, quarters, first_trial, FIRST_TRIAL_PERIODS)
         trial = trial_count(loop, band, edge, second, upward)
         code = secant_code(first, first_trial, second, trial, quarters)
 

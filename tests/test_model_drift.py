@@ -72,7 +72,7 @@ def test_secant_code_through_both_trials():
     assert drift.secant_code(18, 0, 18, 63, 138) == drift.trial_code(18, 138, 63)
     assert drift.secant_code(110, 150, 120, 300, 3) == 1
     assert drift.secant_code(100, 1, 120, 10, 511) == 127
-    assert drift.trial_code(12, 135, 27, long=False) == 15
+    assert drift.trial_code(12, 135, 27, 32) == 15 and drift.trial_code(18, 138, 97, 92) == 18
     # one code apart the counts' truncation left a secant 11 times too flat: the trial's own ratio, 48.6
     assert drift.secant_code(51, 39, 50, 73, 151) == drift.trial_code(50, 151, 73) == 49
     # a secant twice as steep as the trial's ratio stands, one 4.9 times as steep does not
