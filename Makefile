@@ -102,7 +102,7 @@ bench-drift: setup
 finder-mismatch: setup
 	$(SIGNOFF) sim $(CONFIG) finder_mismatch --corner tt
 
-# the whole core through a drift step at the 63 to 64 carry, typical corner
+# the whole core through a drift step at the 31 to 32 carry, typical corner
 drift: setup
 	$(BLOCK) drift tt --cells $(ALL_CELLS) --command "$(PYTHON) benches/drift.py"
 

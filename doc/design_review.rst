@@ -344,3 +344,41 @@ Review of the junction-area ring
      - CI over its bound
      - Not mended in this build. Two cycles of the tt transistor run from the same start took the same 19935 Newton iterations and 115 CPU seconds with the seven-bit and the six-bit cell, and the run before's own quiet-current deck, with the former cell, ran 18% slower alone than it had beside every other bench in that run, so the machine ran slower, and the bound has no margin left for that (``signoff/pending``, ci-time).
      - The README's run-time table, from the clean-clone CI run of this build on an otherwise idle machine: benches 78.3 minutes, faults 7.7, and 59.9, 58.6 and 64.6 CPU seconds a transistor cycle at tt, ss and ff against 54.5, 52.3 and 54.7 before. Scratch runs of two transistor cycles at tt with either cell.
+
+Review of the calibrated build
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - The drift step is sized for the band step that the finder's counts at bands 0 and 127 give, linear in period, while the code changes it makes differ: at tt the 31 to 32 carry is 1.37% against 1.15%, and the model's band table interpolates five codes, so it cannot see a carry.
+     - drift residual in lock at every carry
+     - Not mended in this build. The step must follow the code change that it makes, by a band step measured at the lock band and its neighbours or by unit-weighted low bits. At tt 14 of the 46 one-code changes inside the output range differ from the finder's step by more than 0.05%, bit-0 steps among them, so a measurement at the lock band alone serves only the first step each way (``signoff/pending``, drift-step-sizing).
+     - ``drift`` bench at tt and 250 MHz (``drift_bench_residual``): +0.370% down and −0.234% up with the logic's codes 37 and 29 against 43.0 and 36.6 exact (``signoff sim``, schematic). Ring bench at tt for the 128-code analysis (``signoff sim``, schematic).
+   * - 55
+     - A carry kicks the ring's phase late whatever the charge, because units turning off stay loaded while the new units are grounded at once.
+     - a timing event at every large carry in lock
+     - Not mended in this build. The units turning off clamp on their lift diodes at every dip of the ring for about a nanosecond, not 100 ps. A turn-on lag in ``band_drive``, larger diodes and pull-up pulses with the diodes kept failed, and pulse lifts without the diodes left up to 14.4 ps on the first edge at tt (failure note "Band carries loaded the ring twice and kicked its phase"). The ring bench's kick row waits for the change that it guards (``signoff/pending``, band-change-kick).
+     - Scratch kick runs through ``band_drive`` on the ring with its loads at tt and ss (schematic): 18.0 to 20.9 ps at 63 to 64 and 4.2 to 5.0 ps at 31 to 32 at mid-rail as built.
+   * - 56
+     - The drift-step source splits its charge as C1 to C2, but ``vctrl`` also carries the tune gates, preset and comparator input.
+     - excursion and a residual read high
+     - Measured with the ring attached: 61 to 111 fF beyond C2, so ``vctrl`` trails ``zero`` by 10 to 27 mV after a code-44 step. Pairs of 94 to 3 and 84 to 3 land it within 0.4 mV at tt but leave 1.8 to 6.7 mV at ss and ff, since the gate load does not follow ``cscale``. Not adopted until the model carries the load on ``vctrl`` (failure note "Drift-step split left vctrl behind zero under the ring's load", ``signoff/pending``, drift-step-split).
+     - Scratch block runs of ``drift_step`` into the filter with every ``vctrl`` load of the core at tt, ss and ff (schematic).
+   * - 57
+     - The drift bench read the excursion only at sampling instants, stopped ten cycles after the write, and its rows could not fail, and the model switched the band with the charge on the rising edge.
+     - a row that cannot fail, and a model of another sequence
+     - The bench takes the TIE of every ``clk_out`` edge, runs 30 cycles after the write, and judges slips, residual, excursion and settling as project rows. The model writes the band on the falling edge in lock and takes its excursion at every sample time of each period (failure note "Loop model wrote the band on the rising edge and read the drift excursion only at reference edges").
+     - ``drift`` bench rows ``drift_bench_slips``, ``drift_bench_residual``, ``drift_bench_excursion`` and ``drift_bench_settled`` at tt, and the ``model`` bench's drift lines at every corner and crossing (``signoff sim``: 3.72 to 5.58 ps at tt, model).
+   * - 58
+     - No ratio at 250 MHz and 25 °C puts a large carry at a window edge, so the transistor run moved its reference to 186 to 195 MHz, outside the product.
+     - the transistor judgement has no operating point
+     - Temperature is the free variable. The drift bench finds from ring runs the ratio and temperature that put band 31 at the low edge and band 32 at the high edge at M·250 MHz, and prints them.
+     - ``drift`` bench at tt: 52.9 °C and M = 16 up, 28.4 °C and M = 17 down (``signoff sim``, schematic).

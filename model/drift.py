@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from model.loop import STEP_CODES, Controls, Loop
 
 FINDER_PERIODS = 3
@@ -107,9 +109,11 @@ def drift_step(plant, gain, upward=True, band=None, kvco_scale=1.0, ratio=16, co
                settle=SETTLE_CYCLES, after=AFTER_CYCLES):
     """A compensated band write in lock, with vctrl just past the window edge that triggers it.
 
-    The loop locks at the band before the write with the ring scaled so vctrl sits there, the logic's step
-    code comes from its own finder counts and the chord over one test charge at that edge, and the band
-    and charge are applied on one edge. Slips and the excursion come from the unwrapped ring phase."""
+    The loop locks at the band before the write with the ring scaled so vctrl sits there, and the logic's step
+    code comes from its own finder counts and the chord over one test charge at that edge. The charge starts on
+    a rising edge and the band moves on the falling edge after it, as pll_ctrl writes it in lock. Slips come from
+    the unwrapped ring phase at the reference edges, and the excursion is its peak move from the locked phase at
+    every sample time within each period, which bounds the timing error of every output edge."""
     if band is None:
         band = 63 if upward else 64
     target = band + 1 if upward else band - 1
@@ -154,8 +158,11 @@ def drift_step(plant, gain, upward=True, band=None, kvco_scale=1.0, ratio=16, co
                      step_up=upward, step_dn=not upward, step_size=code)
     worst = 0.0
     for cycle in range(1, after + 1):
+        start = loop.theta
         loop.step(moved if cycle == 1 else held_at(target, gain))
-        worst = max(worst, abs(loop.theta - origin - ratio * cycle))
+        times, gained = loop.path()
+        moves = start + gained - origin - ratio * (cycle - 1 + times * plant.fref)
+        worst = max(worst, float(np.max(np.abs(moves))))
     deviation = loop.theta - origin - ratio * after
     return DriftStep(band_before=band, band_after=target, kvco_scale=kvco_scale, code=code,
                      exact_code=abs(exact_code), slips=abs(round(deviation)),

@@ -61,15 +61,29 @@ def filter_matrix(plant, preset):
 
 
 def schedule(plant, substeps=SUBSTEPS):
-    """Sample times over one reference period, with the pump pulse's edges among them, and trapezoid weights."""
+    """Sample times over one reference period, with the pump pulse's edges and the falling edge among them, and
+    trapezoid weights."""
     period = 1 / plant.fref
     start, end = plant.pump_delay, plant.pump_delay + plant.pump_pulse
-    times = np.unique(np.concatenate([np.linspace(0, period, substeps + 1), [start, end]]))
+    times = np.unique(np.concatenate([np.linspace(0, period, substeps + 1), [start, end, period / 2]]))
     weights = np.zeros(len(times))
     widths = np.diff(times)
     weights[:-1] += widths / 2
     weights[1:] += widths / 2
     return times, weights
+
+
+def halves(times):
+    """Trapezoid weights of the two halves of the period, split at the falling edge, and which of the intervals
+    between sample times lie in the first half."""
+    middle = int(np.argmin(np.abs(times - (times[0] + times[-1]) / 2)))
+    widths = np.diff(times)
+    first, second = np.zeros(len(times)), np.zeros(len(times))
+    first[:middle] += widths[:middle] / 2
+    first[1:middle + 1] += widths[:middle] / 2
+    second[middle:-1] += widths[middle:] / 2
+    second[middle + 1:] += widths[middle:] / 2
+    return first, second, np.arange(len(widths)) < middle
 
 
 def responses(plant, preset, times):
@@ -112,7 +126,8 @@ def interpolate(x, points, values):
 
 class Loop:
     """Edge-by-edge model of the loop: one reference period a step, filter solved exactly, ring phase
-    integrated by the trapezoid rule over 16 sub-steps a period plus the pump pulse's edges."""
+    integrated by the trapezoid rule over 16 sub-steps a period plus the pump pulse's edges and the falling edge,
+    where a band written in lock takes effect."""
 
     def __init__(self, plant: Plant, ratio=16, seed=0):
         self.ratio = ratio
@@ -133,6 +148,7 @@ class Loop:
         self.time = 0.0
         self.above = self.below = False
         self._origin = None
+        self._last = None
 
     @property
     def plant(self):
@@ -143,6 +159,7 @@ class Loop:
         self._plant = plant
         self._tref = 1 / plant.fref
         self._times, self._weights = schedule(plant)
+        self._first, self._second, self._early = halves(self._times)
         self._released = responses(plant, False, self._times)
         self._presetting = responses(plant, True, self._times)
         self._volts, self._ratios = (np.ascontiguousarray(a) for a in plant.tuning_table)
@@ -209,6 +226,18 @@ class Loop:
         charges = self._charges
         return charges[index] + fraction * (charges[index + 1] - charges[index])
 
+    def path(self):
+        """Sample times of the last period and the ring phase gained from its rising edge at each (cycles)."""
+        if self._last is None:
+            raise ValueError("the loop has run no period yet")
+        ratios, before, after = self._last
+        widths = np.diff(self._times)
+        if ratios is None:
+            rates = np.full(len(widths), before)
+        else:
+            rates = np.where(self._early, before, after) * (ratios[:-1] + ratios[1:]) / 2
+        return self._times, np.concatenate([[0.0], np.cumsum(widths * rates)])
+
     # one reference period
 
     def step(self, controls: Controls) -> Readout:
@@ -218,6 +247,10 @@ class Loop:
             raise ValueError(f"band {controls.band} is outside 0 to 127")
         if not 0 <= controls.step_size < STEP_CODES:
             raise ValueError(f"step size {controls.step_size} is outside 0 to {STEP_CODES - 1}")
+
+        # in lock pll_ctrl moves the band on the falling edge, so the ring runs half the period at the old band
+        written = self.band
+        falling = controls.pump_en and controls.band != written
         self.band = controls.band
 
         # window comparator, clocked just after the edge
@@ -270,9 +303,17 @@ class Loop:
             ratios = np.interp(samples @ inputs, self._volts, self._ratios)
             if self._kvco_scale != 1.0:
                 ratios = self._pivot + self._kvco_scale * (ratios - self._pivot)
-            advance = self._band_hertz[self.band] * self.frequency_scale * float(self._weights @ ratios)
+            after = self._band_hertz[self.band] * self.frequency_scale
+            if falling:
+                before = self._band_hertz[written] * self.frequency_scale
+                advance = before * float(self._first @ ratios) + after * float(self._second @ ratios)
+            else:
+                before = after
+                advance = after * float(self._weights @ ratios)
+            self._last = (ratios, before, after)
         else:
             advance = self._held * self._tref
+            self._last = (None, self._held, self._held)
         vctrl, zero = (float(x) for x in final @ inputs)
 
         # counter runs from the edge after cnt_en rises and clears when it falls

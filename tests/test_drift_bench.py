@@ -19,14 +19,12 @@ WRITE = 2 * PERIOD + 0.3e-9
 PULSE = WRITE + 0.15e-9
 
 
-def waveforms(jump=0.0, slip_cycles=0.0, kick_ps=0.0, cycles=8):
+def waveforms(jump=0.0, cycles=8):
     """Ring at RATIO times the reference, sampled 0.5 ns after each edge, whose frequency moves by `jump` (a fraction)
-    from one reference cycle after the write on, and which gains `slip_cycles` and a phase kick of `kick_ps` over
-    the cycle after the write."""
+    from one reference cycle after the write on."""
     t = np.arange(0, cycles * PERIOD, 0.5e-12)
     f0 = RATIO / PERIOD
-    after = np.clip((t - PULSE) / PERIOD, 0, 1)
-    phase = f0 * t + jump * f0 * np.clip(t - PULSE - PERIOD, 0, None) + slip_cycles * after + kick_ps * 1e-12 * f0 * after
+    phase = f0 * t + jump * f0 * np.clip(t - PULSE - PERIOD, 0, None)
     ring = np.sin(2 * np.pi * (phase + 0.25))
     offset = (t - 0.4e-9) % PERIOD
     track = VDD * np.clip((0.11e-9 - offset) / 10e-12, 0, 1) * (offset > 0.005e-9)
@@ -34,42 +32,186 @@ def waveforms(jump=0.0, slip_cycles=0.0, kick_ps=0.0, cycles=8):
     return t, {"track": track, "ring_p": ring, "ring_n": -ring, "clk_out": clk_out}
 
 
-def test_steady_ring_has_no_slip_excursion_or_residual():
+def test_steady_ring_has_no_residual():
     t, data = waveforms()
-    found = drift_bench.step_figures(t, data, VDD, 0.0, WRITE, PERIOD)
-    assert found["slips"] == 0 and found["count_errors"] == 0
-    assert found["excursion_ps"] < 0.05
+    found = drift_bench.residual(t, data, VDD, WRITE, PERIOD)
     assert abs(found["residual_pct"]) < 0.002
 
 
 @pytest.mark.parametrize("jump", [0.001, -0.001])
 def test_residual_keeps_size_and_sign(jump):
     t, data = waveforms(jump=jump)
-    found = drift_bench.step_figures(t, data, VDD, 0.0, WRITE, PERIOD)
+    found = drift_bench.residual(t, data, VDD, WRITE, PERIOD)
     assert found["residual_pct"] == pytest.approx(100 * jump, abs=0.002)
 
 
-@pytest.mark.parametrize("kick", [6.0, -6.0])
-def test_excursion_is_the_phase_move_either_way(kick):
-    t, data = waveforms(kick_ps=kick)
-    found = drift_bench.step_figures(t, data, VDD, 0.0, WRITE, PERIOD)
-    assert found["excursion_ps"] == pytest.approx(abs(kick), abs=0.1)
-    assert found["slips"] == 0
-
-
-@pytest.mark.parametrize("cycles", [1.0, -1.0])
-def test_slipped_cycle_is_counted(cycles):
-    t, data = waveforms(slip_cycles=cycles)
-    found = drift_bench.step_figures(t, data, VDD, 0.0, WRITE, PERIOD)
-    assert found["slips"] == 1
-    assert found["count_errors"] == 1
-    assert found["excursion_ps"] == pytest.approx(1e12 * PERIOD / RATIO, rel=0.02)
-
-
-def test_run_that_ends_at_the_write_fails():
+def test_residual_of_a_run_that_ends_at_the_write_fails():
     t, data = waveforms(cycles=3)
     with pytest.raises(ValueError):
-        drift_bench.step_figures(t, data, VDD, 0.0, WRITE, PERIOD)
+        drift_bench.residual(t, data, VDD, WRITE, PERIOD)
+
+
+# output edges at RATIO a reference period, the step at the start of the third period
+STEP_AT = 2 * PERIOD + 0.02e-9 - 1e-12
+EDGE_PERIOD = PERIOD / RATIO
+
+
+def edge_train(delay_ps=lambda t: 0.0 * t, cycles=12):
+    ideal = 0.02e-9 + EDGE_PERIOD * np.arange(cycles * RATIO)
+    return ideal + 1e-12 * delay_ps(ideal)
+
+
+def kick(size_ps, decay_cycles=2.0):
+    """A delay that rises to size_ps over one reference period from the step, then decays."""
+    def delay(t):
+        since = np.clip((t - STEP_AT) / PERIOD, 0, None)
+        return size_ps * np.where(since < 1, since, np.exp(-(since - 1) / decay_cycles))
+    return delay
+
+
+def test_steady_edges_have_no_slip_or_excursion_and_are_settled():
+    found = drift_bench.tie_figures(edge_train(), 0.0, STEP_AT, RATIO, PERIOD)
+    assert found["slips"] == 0 and found["slips_signed"] == 0
+    assert found["excursion_ps"] < 1e-6 and found["settled"] == 1
+
+
+@pytest.mark.parametrize("size", [12.0, -7.0])
+def test_excursion_of_a_returning_kick_keeps_size_and_sign(size):
+    found = drift_bench.tie_figures(edge_train(kick(size, 1.0)), 0.0, STEP_AT, RATIO, PERIOD)
+    assert found["excursion_ps"] == pytest.approx(abs(size), rel=0.01)
+    assert found["excursion_signed_ps"] == pytest.approx(size, rel=0.01)
+    assert found["slips"] == 0 and found["settled"] == 1
+    assert abs(found["end_ps"]) < 0.1
+
+
+@pytest.mark.parametrize("size", [8.0, -8.0])
+def test_phase_step_that_stays_is_unsettled(size):
+    step = lambda t: size * (t > STEP_AT + EDGE_PERIOD / 2)  # noqa: E731
+    found = drift_bench.tie_figures(edge_train(step), 0.0, STEP_AT, RATIO, PERIOD)
+    assert found["excursion_signed_ps"] == pytest.approx(size, abs=1e-3)
+    assert found["end_ps"] == pytest.approx(size, abs=1e-3)
+    assert found["settled"] == 0 and found["slips"] == 0
+
+
+def test_ramp_that_never_returns_is_unsettled():
+    ramp = lambda t: 2.0 * np.clip((t - STEP_AT) / PERIOD, 0, None)  # noqa: E731
+    found = drift_bench.tie_figures(edge_train(ramp), 0.0, STEP_AT, RATIO, PERIOD)
+    assert found["excursion_ps"] == pytest.approx(2.0 * (12 * PERIOD - 0.02e-9 - EDGE_PERIOD - STEP_AT) / PERIOD, rel=0.02)
+    assert found["settled"] == 0
+
+
+def test_small_drift_that_never_leaves_the_band_is_settled():
+    ramp = lambda t: 0.3 * np.clip((t - STEP_AT) / PERIOD, 0, None)  # noqa: E731
+    assert drift_bench.tie_figures(edge_train(ramp), 0.0, STEP_AT, RATIO, PERIOD)["settled"] == 1
+
+
+@pytest.mark.parametrize("gone, extra", [(True, False), (False, True)])
+def test_a_missing_or_extra_edge_is_one_slip(gone, extra):
+    edges = edge_train()
+    k = 5 * RATIO + 3
+    edges = np.delete(edges, k) if gone else np.sort(np.append(edges, edges[k] + EDGE_PERIOD / 2))
+    found = drift_bench.tie_figures(edges, 0.0, STEP_AT, RATIO, PERIOD)
+    assert found["slips"] == 1
+    assert found["slips_signed"] == (-1 if gone else 1)
+    assert found["excursion_ps"] == pytest.approx(1e12 * EDGE_PERIOD, rel=0.01)
+    assert found["settled"] == 0
+
+
+def test_tie_figures_start_skips_the_restart():
+    edges = edge_train()
+    early = np.r_[edges[0] - 0.1e-9, edges]
+    found = drift_bench.tie_figures(early, edges[0] - 1e-12, STEP_AT, RATIO, PERIOD)
+    assert found["excursion_ps"] < 1e-6 and found["slips"] == 0
+
+
+def test_tie_figures_refuse_garbled_or_short_trains():
+    edges = edge_train()
+    with pytest.raises(ValueError):
+        drift_bench.tie_figures(np.r_[edges[:20], np.nan, edges[20:]], 0.0, STEP_AT, RATIO, PERIOD)
+    with pytest.raises(ValueError):
+        drift_bench.tie_figures(edges[::-1], 0.0, STEP_AT, RATIO, PERIOD)
+    with pytest.raises(ValueError):
+        drift_bench.tie_figures(edges[:RATIO + 5], 0.0, STEP_AT, RATIO, PERIOD)
+    with pytest.raises(ValueError):
+        drift_bench.tie_figures(edges, 0.0, edges[RATIO // 2], RATIO, PERIOD)
+    with pytest.raises(ValueError):
+        drift_bench.tie_figures([], 0.0, STEP_AT, RATIO, PERIOD)
+
+
+# temperature and ratio
+
+FREF = 250e6
+
+
+def falling_law(at_25, slope=-1e-3):
+    return lambda temperature: at_25 * (1 + slope * (temperature - 25.0))
+
+
+@pytest.mark.parametrize("slope", [-1e-3, 1e-3])
+@pytest.mark.parametrize("at_25, ratio, other", [(4.10e9, 16, 17), (4.20e9, 17, 16)])
+def test_ratio_candidates_nearest_25_c_first_either_way(at_25, ratio, other, slope):
+    law = falling_law(at_25, slope)
+    samples = [(t, law(t)) for t in (-40.0, 25.0, 125.0)]
+    for order in (samples, samples[::-1]):
+        found = drift_bench.ratio_candidates(order, FREF)
+        assert [entry[0] for entry in found[:2]] == [ratio, other]
+        for chosen, temperature, bracket in found:
+            assert law(temperature) == pytest.approx(chosen * FREF, rel=1e-9)
+            assert bracket[0][0] <= temperature <= bracket[1][0]
+        assert 25.0 in (found[0][2][0][0], found[0][2][1][0])
+
+
+def test_ratio_out_of_range_fails():
+    law = falling_law(3.0e9)
+    with pytest.raises(ValueError):
+        drift_bench.ratio_candidates([(t, law(t)) for t in (-40.0, 25.0, 125.0)], FREF)
+    with pytest.raises(ValueError):
+        drift_bench.ratio_candidates([(25.0, 4.1e9)], FREF)
+    with pytest.raises(ValueError):
+        drift_bench.ratio_candidates([(-40.0, 4.2e9), (25.0, np.nan), (125.0, 4.0e9)], FREF)
+
+
+def test_nearest_ratio_from_the_searched_temperatures_in_either_order():
+    searched = [(17, -8.6, 4.25e9, -4.6), (16, 51.0, 4.0e9, 59.6)]
+    for order in (searched, searched[::-1]):
+        assert drift_bench.nearest_ratio(order)[0] == 16
+    assert drift_bench.nearest_ratio([(17, 12.0), (16, 40.0)])[0] == 17
+    assert drift_bench.nearest_ratio([(17, 12.0), (16, 40.0)][::-1])[0] == 17
+    assert drift_bench.nearest_ratio([(17, 15.0), (16, 35.0)])[0] == 16
+    with pytest.raises(ValueError):
+        drift_bench.nearest_ratio([])
+
+
+@pytest.mark.parametrize("slope", [-1e-3, 1.5e-3])
+def test_temperature_search_meets_the_tolerance(slope):
+    base = falling_law(4.26e9, slope)
+    law = lambda t: base(t) * (1 + 2e-6 * (t - 25.0) ** 2)  # noqa: E731
+    samples = [(t, law(t)) for t in (-40.0, 25.0, 125.0)]
+    ratio, _, bracket = drift_bench.ratio_candidates(samples, FREF)[0]
+    calls = []
+    temperature, hertz, tried = drift_bench.temperature_search(lambda t: calls.append(t) or law(t), ratio * FREF, bracket)
+    assert ratio == 17 and abs(hertz / (ratio * FREF) - 1) <= drift_bench.TEMPERATURE_TOLERANCE
+    assert hertz == law(temperature) and len(tried) == len(calls) <= drift_bench.TEMPERATURE_RUNS
+    assert all(bracket[0][0] < t < bracket[1][0] for t in calls)
+
+
+def test_temperature_search_fails_when_not_met_or_not_bracketed():
+    steps = lambda t: 4.0e9 if t < 30.0 else 4.5e9  # noqa: E731
+    with pytest.raises(ValueError):
+        drift_bench.temperature_search(steps, 4.25e9, ((25.0, 4.0e9), (125.0, 4.5e9)))
+    with pytest.raises(ValueError):
+        drift_bench.temperature_search(falling_law(4.1e9), 4.5e9, ((-40.0, 4.37e9), (25.0, 4.1e9)))
+    with pytest.raises(ValueError):
+        drift_bench.temperature_search(lambda t: np.nan, 4.25e9, ((-40.0, 4.37e9), (25.0, 4.1e9)))
+
+
+def test_header_takes_the_new_temperature():
+    text = "* tt\n.include models.pm\n.temp 25\n.param vdd=0.7\n"
+    found = drift_bench.header_at(text, -12.5)
+    assert ".temp -12.5000\n" in found and ".temp 25" not in found and ".param vdd=0.7" in found
+    for garbled in ("* tt\n.param vdd=0.7\n", text + ".temp 27\n"):
+        with pytest.raises(ValueError):
+            drift_bench.header_at(garbled, 40.0)
 
 
 LOOP_DECK = """Vband6 band6src 0 0.0
@@ -137,36 +279,72 @@ def test_step_size_from_the_counts_and_the_chord(monkeypatch):
         return 40 if band == 63 else 44
 
     monkeypatch.setattr(drift_bench.logic_code, "band_step_quarters", band_step)
-    counts, quarters, chord, code = drift_bench.step_size(found, fref, 63)
+    counts, quarters, chord, code = drift_bench.step_size(found, fref, 63, 16)
     assert counts == [int(np.floor(24 * 6.0e9 / fref)), int(np.floor(24 * 1.9e9 / fref))]
     assert asked == [(*counts, 16, 63)] and quarters == 40
     assert chord == int(np.floor(256 * 0.08e9 / fref))
     assert code == drift_bench.logic_code.step_code(quarters, chord)
 
     # the band before the step reaches the band step, and a down step's chord runs below its edge
-    down = drift_bench.step_size(found | {"chord": 3.52e9}, fref, 64)
+    down = drift_bench.step_size(found | {"chord": 3.52e9}, fref, 64, 16)
     assert asked[-1] == (*counts, 16, 64) and down[1] == 44 and down[2] == chord
     with pytest.raises(KeyError):
-        drift_bench.step_size({"band0": 6.0e9, "band127": 1.9e9, "edge": 3.6e9}, fref, 63)
+        drift_bench.step_size({"band0": 6.0e9, "band127": 1.9e9, "edge": 3.6e9}, fref, 63, 16)
 
 
 def test_step_size_with_the_logic_band_step():
     fref = 230e6
     found = {"band0": 6.0e9, "band127": 1.9e9, "edge": 3.60e9, "chord": 3.68e9}
     for before in (63, 64):
-        counts, quarters, chord, code = drift_bench.step_size(found, fref, before)
-        assert quarters == drift_bench.logic_code.band_step_quarters(*counts, 16, before)
+        counts, quarters, chord, code = drift_bench.step_size(found, fref, before, 17)
+        assert quarters == drift_bench.logic_code.band_step_quarters(*counts, 17, before)
         assert code == drift_bench.logic_code.step_code(quarters, chord)
 
 
-def test_combined_adds_slips_and_takes_the_worst_of_both():
-    outputs = {"up": "slips = 1\nshortest_period_ps = 240.5\nresidual_pct = 0.0300\n",
-               "down": "slips = 0\nshortest_period_ps = 251.0\nresidual_pct = 0.0700\n"}
-    found = drift_bench.combined(outputs)
-    assert found["slips"] == "1" and found["shortest_period_ps"] == "240.50" and found["residual_pct"] == "0.0700"
-    assert found["up_slips"] == "1" and found["down_residual_pct"] == "0.0700"
+def direction_output(slips, residual, excursion, settled):
+    return (f"temperature_c = 31.2\nratio = 17\nslips = {slips}\nresidual_pct = {residual}\n"
+            f"excursion_ps = {excursion}\nsettled = {settled}\n")
+
+
+def test_combined_adds_slips_and_unsettled_and_takes_the_worst_of_both():
+    for up, down in ((("1", "0.0300", "4.500", "1"), ("0", "0.0700", "21.000", "0")),
+                     (("0", "0.0700", "21.000", "0"), ("1", "0.0300", "4.500", "1"))):
+        found = drift_bench.combined({"up": direction_output(*up), "down": direction_output(*down)})
+        assert found["slips"] == "1" and found["residual_pct"] == "0.0700" and found["excursion_ps"] == "21.000"
+        assert found["unsettled"] == "1"
+        assert found["up_slips"] == up[0] and found["down_residual_pct"] == down[1] and found["up_ratio"] == "17"
+    both = drift_bench.combined({"up": direction_output("0", "0.01", "2.0", "0"),
+                                 "down": direction_output("2", "0.02", "3.0", "0")})
+    assert both["unsettled"] == "2" and both["slips"] == "2"
+
+
+def test_combined_refuses_a_missing_or_garbled_figure():
+    whole = direction_output("0", "0.01", "2.0", "1")
     with pytest.raises(ValueError):
-        drift_bench.combined({"up": outputs["up"], "down": "slips = 0\n"})
+        drift_bench.combined({"up": whole, "down": whole.replace("excursion_ps = 2.0\n", "")})
+    with pytest.raises(ValueError):
+        drift_bench.combined({"up": whole, "down": whole.replace("settled = 1", "settled = maybe")})
+    with pytest.raises(ValueError):
+        drift_bench.combined({"up": whole, "down": whole.replace("slips = 0", "slips = x")})
+
+
+def test_logic_trials_follow_the_model_logic():
+    fref, quarters, first, volts_per_code = 250e6, 90, 20, 2e-3
+    edge_hertz, kvco = 4.1e9, 150e6
+    asked = []
+
+    def ring_at_code(code):
+        asked.append(code)
+        return edge_hertz + kvco * code * volts_per_code
+
+    first_trial, second, trial, code = drift_bench.logic_trials(ring_at_code, edge_hertz, quarters, first, fref)
+    logic = drift_bench.logic_code
+    expected_first = abs(int(np.floor(8 * 32 * ring_at_code(first) / fref)) - int(np.floor(8 * 32 * edge_hertz / fref)))
+    assert first_trial == expected_first and asked[0] == first
+    assert second == logic.trial_code(first, quarters, first_trial, logic.FIRST_TRIAL_PERIODS) and asked[1] == second
+    assert trial == drift_bench.count_change(edge_hertz, ring_at_code(second), fref, logic.TRIAL_PERIODS)
+    assert code == logic.secant_code(first, first_trial, second, trial, quarters)
+    assert drift_bench.count_change(4.1e9, 4.0e9, fref, 60) == drift_bench.count_change(4.0e9, 4.1e9, fref, 60) > 0
 
 
 def test_bits_are_most_significant_first():

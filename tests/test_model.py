@@ -207,6 +207,86 @@ def test_drift_step_charge_ramps_over_its_cycle():
     assert advances[0] / advances[1] == pytest.approx(0.5, abs=0.05)
 
 
+def preset_loop(band):
+    plant = provisional_plant("tt")
+    loop = Loop(plant)
+    loop.place(band, plant.preset_voltage)
+    return loop, 1 / plant.fref, float(loop.ratio_at(plant.preset_voltage))
+
+
+@pytest.mark.parametrize("old, new", [(57, 58), (58, 57), (57, 90)])
+def test_band_write_in_lock_takes_effect_on_the_falling_edge(old, new):
+    # the preset holds vctrl still, so each half period runs at one band's own frequency
+    loop, period, ratio = preset_loop(old)
+    hertz = {band: loop.plant.band_frequency(band) * ratio for band in (old, new)}
+    start = loop.theta
+    readout = loop.step(Controls(band=new, pump_en=True))
+    gained = loop.theta - start
+    assert gained == pytest.approx(period / 2 * (hertz[old] + hertz[new]), rel=1e-9)
+    assert abs(gained - period * hertz[new]) > 0.3 * period * abs(hertz[new] - hertz[old])
+    assert abs(gained - period * hertz[old]) > 0.3 * period * abs(hertz[new] - hertz[old])
+    assert readout.frequency_hz == pytest.approx(hertz[new], rel=1e-9)
+
+    # the cycle after it runs the new band throughout
+    start = loop.theta
+    loop.step(Controls(band=new, pump_en=True))
+    assert loop.theta - start == pytest.approx(period * hertz[new], rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new", [(57, 58), (58, 57)])
+def test_band_write_outside_lock_takes_effect_on_the_rising_edge(old, new):
+    loop, period, ratio = preset_loop(old)
+    start = loop.theta
+    loop.step(Controls(band=new, pump_en=False))
+    assert loop.theta - start == pytest.approx(period * loop.plant.band_frequency(new) * ratio, rel=1e-9)
+
+
+def test_band_write_in_lock_lands_in_the_middle_of_the_charge_ramp():
+    # a straight tuning line and no quiet currents, so vctrl and the frequency ramp linearly over the cycle
+    base = provisional_plant("tt")
+    volts = np.asarray(base.tuning_vctrl)
+    slope = 0.5 / base.vdd
+    plant = dataclasses.replace(base, tuning_frequencies=tuple(1 + slope * (volts - base.vdd / 2)))
+    period = 1 / plant.fref
+    rise = 127 / 64 * 16e-6 * 20 * 4e-9 / (plant.c1 + plant.c2)
+    for old, new in ((57, 90), (90, 57)):
+        loop = Loop(plant)
+        loop.pump_scale = 0.0
+        loop.place(old, 0.3)
+        ratio = 1 + slope * (0.3 - plant.vdd / 2)
+        start = loop.theta
+        loop.step(Controls(band=new, preset=False, pump_en=True, step_up=True, step_size=127, tdc_en=False,
+                           cnt_en=False))
+        early, late = (plant.band_frequency(band) * period / 2 for band in (old, new))
+        expected = early * (ratio + slope * rise / 4) + late * (ratio + 3 * slope * rise / 4)
+        swapped = late * (ratio + slope * rise / 4) + early * (ratio + 3 * slope * rise / 4)
+        assert loop.theta - start == pytest.approx(expected, rel=1e-9)
+        assert abs(expected - swapped) > 1e-5 * expected
+        assert loop.path()[1][-1] == pytest.approx(loop.theta - start, rel=1e-12)
+
+
+def test_phase_path_follows_each_half_of_a_band_write():
+    loop, period, ratio = preset_loop(57)
+    with pytest.raises(ValueError):
+        loop.path()
+    start = loop.theta
+    loop.step(Controls(band=60, pump_en=True))
+    times, gained = loop.path()
+    assert times[0] == 0 and times[-1] == pytest.approx(period, rel=1e-12)
+    assert gained[0] == 0 and gained[-1] == pytest.approx(loop.theta - start, rel=1e-12)
+    slow, fast = (loop.plant.band_frequency(band) * ratio for band in (60, 57))
+    middle = int(np.argmin(np.abs(times - period / 2)))
+    assert times[middle] == pytest.approx(period / 2, rel=1e-12)
+    assert gained[middle] == pytest.approx(period / 2 * fast, rel=1e-9)
+    assert gained[-1] - gained[middle] == pytest.approx(period / 2 * slow, rel=1e-9)
+    assert np.all(np.diff(gained) > 0)
+
+    loop.hold_frequency(3.9e9)
+    loop.step(Controls(band=57, pump_en=True))
+    times, gained = loop.path()
+    assert gained == pytest.approx(3.9e9 * times, rel=1e-12)
+
+
 def test_drift_step_charge_is_linear_in_the_size_code_with_a_unit_each_way():
     plant = dataclasses.replace(provisional_plant("ss"), step_unit_up=1.02 / 32, step_unit_down=0.97 / 32)
     test = plant.test_charge(20)

@@ -1,5 +1,7 @@
+import dataclasses
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import drift
@@ -27,6 +29,43 @@ def test_band_step_quarters_known_counts():
         drift.band_step_quarters(2000, 1000, 16, 128)
 
 
+def eighth_of_band_step_ps(plant, before, after):
+    return 1e12 * abs(plant.band_frequency(after) / plant.band_frequency(before) - 1) / plant.fref / 8
+
+
+def exact_step(plant, upward, kvco_scale):
+    """The step at code 32 on a plant whose step unit makes code 32 exact."""
+    trial = drift.drift_step(plant, 1, upward=upward, kvco_scale=kvco_scale, code=32)
+    field = "step_unit_up" if upward else "step_unit_down"
+    exact = dataclasses.replace(plant, **{field: getattr(plant, field) * trial.exact_code / 32})
+    return drift.drift_step(exact, 1, upward=upward, kvco_scale=kvco_scale, code=32)
+
+
+@pytest.mark.parametrize("upward", [True, False])
+@pytest.mark.parametrize("kvco_scale", [1 / 1.4, 1.4])
+def test_exact_step_peaks_at_an_eighth_of_the_band_step(plant, upward, kvco_scale):
+    # on a straight tuning line the frequency error ramps to df at the falling edge and back to zero, so the
+    # phase peaks at (df/f) Tref / 8 mid-cycle; 2% covers taking f before or after the step
+    volts = np.asarray(plant.tuning_vctrl)
+    hertz = np.asarray(plant.tuning_frequencies)
+    line = hertz[0] + (hertz[-1] - hertz[0]) * (volts - volts[0]) / (volts[-1] - volts[0])
+    straight = dataclasses.replace(plant, tuning_frequencies=tuple(line))
+    case = exact_step(straight, upward, kvco_scale)
+    assert case.slips == 0
+    assert abs(case.residual_pct) < 1e-6
+    ideal = eighth_of_band_step_ps(straight, case.band_before, case.band_after)
+    assert case.excursion_ps == pytest.approx(ideal, rel=0.02)
+
+
+@pytest.mark.parametrize("upward", [True, False])
+def test_exact_step_on_the_fitted_tuning_curve(plant, upward):
+    # the fitted curve bends at the window edges, so the first half of the ramp moves the frequency less than
+    # half of df and the peak falls below the straight line's
+    case = exact_step(plant, upward, 1.0)
+    ideal = eighth_of_band_step_ps(plant, case.band_before, case.band_after)
+    assert 0.8 * ideal < case.excursion_ps < 1.02 * ideal
+
+
 @pytest.mark.parametrize("upward", [True, False])
 def test_logic_code_holds_the_frequency(plant, upward):
     case = drift.drift_step(plant, 1, upward=upward)
@@ -34,7 +73,9 @@ def test_logic_code_holds_the_frequency(plant, upward):
     assert abs(case.code - case.exact_code) <= 1
     assert case.slips == 0
     assert abs(case.residual_pct) < 0.05
-    assert case.excursion_ps < 20
+
+    # a code within one of exact peaks near an exact step's (df/f) Tref / 8, 4.2 ps here
+    assert case.excursion_ps < 1.25 * eighth_of_band_step_ps(plant, 63, 64)
 
 
 @pytest.mark.parametrize("upward", [True, False])

@@ -38,7 +38,8 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Window comparator threshold move over mismatch seeds (mV, project row) | at most 35 at tt | 21.8 |  |  | `comparator_mismatch`, schematic |
 | Charge slope move over mismatch seeds (%, project row) | at most 15 at tt | 20.6 |  |  | `charge_mismatch`, schematic |
 | Model drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.0351 | 0, 0.0263 | 0, 0.0169 | `model`, model |
-| Drift step on transistors at tt: slips, shortest output period (ps) (project rows) | 0, at least 222 | 0, 319.7 |  |  | `drift`, schematic |
+| Drift step on transistors at tt and 250 MHz across the 31 to 32 carry: slips, residual (%), TIE excursion (ps), directions unsettled after 30 cycles (project rows) | 0, at most 0.05, at most 6, 0 | 0, 0.370, 102.3, 2 |  |  | `drift`, schematic |
+| Model drift step at the 63 to 64 carry: TIE excursion on every output edge (ps) | | 5.58 | | | `model`, model |
 | Phase error at the end of the settling run (ps) | at most 5 | 1.052 | 0.655 | 1.487 | `loop` settling run, schematic |
 | Largest phase error over the last 20 cycles (ps) | at most 5 | 1.377 | 1.354 | 1.279 | `loop` transistor run, schematic |
 | Count errors over the last 20 cycles | 0 | 0 | 0 | 0 | `loop` transistor run, schematic |
@@ -176,7 +177,7 @@ The preset drives `zero` and `vctrl` from one divider through a 200-fin rvt pass
 
 ## Loop model
 
-The model in `model/` steps the loop one reference period at a time: the filter is solved exactly between events with the matrix exponential, the ring's phase is integrated over 16 sub-steps a period plus the pump pulse's edges, and the sampler sees the timing error at each reference edge through the fitted charge curve. The drift step's charge enters over its whole reference cycle, split between `vctrl` and `zero` as C2 to C1, as the cell delivers it, and the static currents that the ring, pump, drift-step source and comparator draw from `vctrl` and `zero` with the pump quiet act on every released cycle.
+The model in `model/` steps the loop one reference period at a time: the filter is solved exactly between events with the matrix exponential, the ring's phase is integrated over 16 sub-steps a period plus the pump pulse's edges and the falling edge, and the sampler sees the timing error at each reference edge through the fitted charge curve. A band written in lock takes effect on the falling edge, as `pll_ctrl` writes it, so the ring runs the first half of that period at the old band and the second half at the new one, while a write outside lock takes effect on the rising edge. The drift step's charge enters over its whole reference cycle, split between `vctrl` and `zero` as C2 to C1, as the cell delivers it, and the static currents that the ring, pump, drift-step source and comparator draw from `vctrl` and `zero` with the pump quiet act on every released cycle.
 
 The `model` bench fits the model at its corner from block runs only: the ring with its loads at five band codes and thirteen points of the fine control (two past each end of the window), the sampler and pump's charge over a whole ring period at code 1 with four points at every code, the steering current, preset and quiet currents from one transient of `gm_pump` with the drift-step source and comparator idle on the same nodes and both nodes held, the ring's own draw from `vctrl` at 30, 50 and 70% of supply, the drift-step charge a code each way from steps of 8 and 22 codes into the real filter, the comparator's five thresholds (the upper comparator's 30% trip with `trip_low` among them), and the loop filter's R, C1 and C2 from an AC sweep of `loop_filter`. Each plant records the sha256 of the leaf cells that it was fitted from (`model.plant.cells_digest`). The bench then runs `pll_ctrl` in Icarus through cocotb with that plant from reset at ratios 14 to 18, and takes bandwidth and peaking over ratios 14 to 18, R at 0.8, 1 and 1.2 and C at 0.85, 1 and 1.15 of nominal, and `vctrl` at 25, 50 and 75% of supply. At every one of those points the gain code is chosen again from the trip span, as `pll_ctrl` chooses it, with the loop locked anywhere in the window and with the span between the two trips as measured, 25.8 mV narrower and 25.8 mV wider (the comparator's worst threshold move over its mismatch seeds), and every code so chosen is taken.
 
@@ -294,21 +295,29 @@ The `drift_step` cell delivers the compensating charge of a drift step within th
 
 The model figures come from the clean-clone CI run of this build, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model fitted from schematic block runs), and the step block figures from `make bench-drift` on this build (schematic). The step code comes from `pll_ctrl`'s trial steps at each window edge, as the logic takes them. The first trial's size is the chord's scaled by the band step over its count change, and the second stands on the secant through both trials, or on both counts pooled when the first kept its size. The band step is taken at the lock band against the band's own period with the fine control at the preset. Taken as M times the reference, as before, it carried the fine control's share and read 4% low at the bottom of the window at tt. The codes land within 0.1 to 1.0 of the exact ones at tt, ss and ff (23 against 23.95 upward at tt with the local Kvco at 1). At ss and −40 °C, 43 against 44.90 leaves 0.058%, because the trial sits at the window edge while the step starts 2 mV beyond it, and the local Kvco changes by 3.5% over those 2 mV there (`signoff/pending`). With the former code of 1/32, the residual was 0.0648% at tt, 0.112% at ss and −40 °C and 0.090% at ff, 125 °C and 0.665 V in the clean-clone CI run of the build before.
 
-The `drift` bench runs the whole core through the step at the carry on transistors at tt, from 63 to 64 with `vctrl` 2 mV under 25% of supply and from 64 to 63 with it 2 mV over 75%, the two directions side by side, one ngspice run each at a time. Each direction makes the loop bench's settled state at its own band and `vctrl` with the loop bench's code: the ring with its loads at the lock point and at the window edge, the core at rest, the behavioural core's held runs for the locked phase, and an eight-cycle settling run from that phase. Its locked-phase search stops once the phase is bracketed within 15 ps, against the loop bench's 6 ps, since the settling run closes the rest. The reference runs at the ring's frequency there over 16, 186.3 MHz up and 194.6 MHz down. The whole core then starts from the settled state as in the loop bench's transistor run, at 150 steps a ring cycle. The step pulse rises on the second reference edge and lasts that cycle, the band is written on the falling edge inside it, through `band_drive`, and the step size is the code `pll_ctrl` would write from its band-0 and band-127 counts and the chord over one test charge inwards from the window edge, from ring runs at that reference. The run lasts ten cycles after the step. Before the band drivers, the run on the ring without junction areas slipped one output cycle, because bit 6 reached the ring 0.6 to 0.8 ns behind bit 0 and the period fell from 261 to 175 ps (failure note "Drift step at the 63 to 64 carry slipped one cycle on transistors").
+The `drift` bench runs the whole core on transistors at tt through a drift step in lock at the product's 250 MHz reference, across the 31 to 32 carry, where six bits change and the output runs near 4.1 GHz. The step up, from band 31 to 32, is written with `vctrl` 2 mV under 25% of supply, and the step down, from 32 to 31, with `vctrl` 2 mV over 75%. No ratio puts either band at its window edge at 25 °C, so each direction first finds, from ring runs with their loads at its band and `vctrl`, the ratio M and the temperature that put the ring at M·250 MHz, searching the two ratios nearest to reach and keeping the one whose temperature lies nearest 25 °C. Every later run of that direction is made at that temperature. The step code is the one that `pll_ctrl` writes from its own trials: the finder's counts at bands 0 and 127, the chord over one test charge from the window edge, and the two trial steps at the edge, each trial's count taken from a ring run at the `vctrl` that the `drift_step` cell's own charge for that code leaves there. The loop bench's machinery then makes the settled lock at that band (held runs of the behavioural core for the locked phase, an eight-cycle settling run), and the whole core starts from it at 150 steps a ring cycle. The step's charge starts on the third reference edge and lasts that cycle, and the band is written on the falling edge inside it through `band_drive`, each with the logic's timing. The run lasts 30 cycles after the write, about four closed-loop time constants at the least bandwidth that the specification allows.
 
-| Figure | 63 to 64 | 64 to 63 | Limit |
+The TIE of every rising `clk_out` edge is taken against an ideal clock of period Tref/M fitted to the edges before the write. The excursion is the peak move of that TIE from the write on, and a direction counts as settled once the TIE has turned and lies within 5 ps of its value before the write over the run's last reference period. Slips are output cycles gained or lost against M in each reference period, and the residual is the ring's frequency over the cycle after the step's charge against the cycle before it. The model's own figures for the same code come from `model.drift` on the plant fitted from the same held runs, with the band step of the ring runs at both bands and the cell's charge a code.
+
+| Figure | 31 to 32 | 32 to 31 | Limit |
 |---|---|---|---|
-| Step code, from the chord (1/64 of the test charge) | 18 | 20 | |
-| Output cycles slipped | 0 | 0 | 0 (project row `drift_bench_slips`) |
-| Shortest output period (ps) | 334.5 | 319.7 | at least 222 (project row `drift_bench_period`) |
-| Longest output period (ps) | 349.1 | 332.5 | |
-| Phase error at the write (ps) | 1.79 | 3.32 | |
-| Phase excursion over ten cycles (ps) | 32.0 | 64.0 | |
-| Residual frequency jump (%) | −0.061 | +0.338 | |
-| Band landed after the falling edge's write, bit 6 and bit 0 (ps) | 56.0, 56.0 | 57.4, 55.1 | |
-| Held runs, CPU (min) | 10, 29.7 | 8, 27.9 | |
+| Temperature (°C), ratio | 52.9, 16 | 28.4, 17 | |
+| Band step in the ring runs at the lock point (%) | −1.289 | +1.327 | |
+| Band step from the finder's counts (quarters of an eighth, %) | 188, 1.150 | 199, 1.146 | |
+| First size, second size, code written (1/64 of the test charge) | 31, 30, 29 | 34, 38, 37 | |
+| Code that the model finds exact | 36.6 | 43.0 | |
+| Output cycles slipped in 30 cycles | 0 | 0 | 0 (project row `drift_bench_slips`) |
+| Residual frequency jump (%) | −0.234 | +0.370 | at most 0.05 (project row `drift_bench_residual`) |
+| TIE excursion (ps) | +102.3 | −51.3 | at most 6 (project row `drift_bench_excursion`) |
+| TIE at the run's end (ps) | +101.7 | −27.8 | within 5 (project row `drift_bench_settled`) |
+| Shortest and longest output period against the locked one (%) | −0.34, +1.97 | −0.98, +0.34 | |
+| Band bits landed after the falling edge's write (ps) | 56.6 to 59.1 | 55.1 to 57.9 | |
+| Model on the same code: slips, excursion (ps), residual (%) | 1 in 400 cycles, 323, −0.274 | 0, 39.7, +0.182 | |
+| CPU, wall (min) | 45.4, 38.6 | 48.4, 41.1 | |
 
-The figures are from the clean-clone CI run of this build (schematic), 57.5 CPU minutes and 33.8 minutes of wall time in all. With the former step code of 1/32 (9 and 10) the clean-clone CI run of the build before gave the same shortest periods to 0.02 ps, excursions of 31.2 and 60.4 ps and residuals of −0.052 and +0.331%, in 50.5 CPU minutes. A run at 200 steps a ring cycle, with twelve settling cycles and the step on the third edge, gave the same shortest periods to 0.03 ps, excursions of 28.7 and 61.3 ps and residuals of −0.021 and +0.324%, in 52.3 CPU minutes. The shortest period stays within 0.5% of the locked period both ways, so the band lands whole. The step from 64 to 63 leaves 0.33%, because the chord over a test charge of 189 mV averages the fine gain over 48 to 75% of supply while the step runs at the top of the window (failure note "Transistor drift step from band 64 to 63 left 0.33% of frequency"), and its phase error was still growing by 3.1 ps a cycle at −57 ps when the run ended, where half a ring period is 160 ps.
+The figures are from `signoff sim` of the drift bench at tt on this build (schematic, model beside it), and both directions miss residual, excursion and settling (`signoff/pending`). The codes follow the finder's mean band step within a code, but the carry is 1.12 and 1.16 times that step, which accounts for 0.14 and 0.18% of the residuals (failure note "Drift step at the 31 to 32 carry left 0.23 and 0.37% at the product reference"). The rest agrees in sign and roughly in size with the lag of the drift-step source's split, which block runs measured but this run does not separate. The source divides its charge 78 to 2 as C1 to C2, while `vctrl` also carries 61 to 111 fF of tune gates, preset and comparator input, so `vctrl` trails `zero` by 12 to 19 mV at tt for the cycle after a step and relaxes over 5 to 10 ns (failure note "Drift-step split left vctrl behind zero under the ring's load"). The carry itself kicks the ring's phase late by 3 to 7 ps at 31 to 32 and 16 to 23 ps at 63 to 64, because the units turning off clamp on their lift diodes for about a nanosecond while the new units are grounded at once (failure note "Band carries loaded the ring twice and kicked its phase"). Upward, the TIE was still rising by 1.3 ps a cycle at the run's end, and the model on the same code slips one cycle.
+
+The step size must follow the code change that it makes. At tt, 14 of the 46 one-code changes that drift tracking can make inside 3.5 to 4.5 GHz differ from the finder's band step by more than 0.05% of frequency, the carries by up to 0.21% and a bit-0 step by up to −0.08% (the ring bench's 128 codes at 25 and 75% of supply at tt on this build, schematic). A step measured at the lock band and its neighbours therefore serves the first step each way and no later one, and unit-weighted low bits must also hold bit 0 to its share. Neither is built yet (`signoff/pending`, drift-step-sizing).
 
 ## Closed loop
 
