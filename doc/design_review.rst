@@ -376,7 +376,7 @@ Review of the calibrated build
      - The drift bench read the excursion only at sampling instants, stopped ten cycles after the write, and its rows could not fail, and the model switched the band with the charge on the rising edge.
      - a row that cannot fail, and a model of another sequence
      - The bench takes the TIE of every ``clk_out`` edge, runs 30 cycles after the write, and judges slips, residual, excursion and settling as project rows. The model writes the band on the falling edge in lock and takes its excursion at every sample time of each period (failure note "Loop model wrote the band on the rising edge and read the drift excursion only at reference edges").
-     - ``drift`` bench rows ``drift_bench_slips``, ``drift_bench_residual``, ``drift_bench_excursion`` and ``drift_bench_settled`` at tt, and the ``model`` bench's drift lines at every corner and crossing (``signoff sim``: 3.72 to 5.58 ps at tt, model).
+     - ``drift`` bench rows ``drift_bench_slips``, ``drift_bench_residual``, ``drift_bench_excursion`` and ``drift_bench_settled`` at tt, and the ``model`` bench's drift lines at every corner and crossing (clean-clone CI run of this build: at most 5.58, 4.69 and 3.33 ps at tt, ss and ff, and 6.75 and 7.68 ps at the two temperature crossings, over 6 ps, model; ``signoff/pending``, model-drift-excursion).
    * - 58
      - No ratio at 250 MHz and 25 °C puts a large carry at a window edge, so the transistor run moved its reference to 186 to 195 MHz, outside the product.
      - the transistor judgement has no operating point

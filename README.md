@@ -21,7 +21,7 @@ ref_in ─► refbuf ─► pulsegen ──track──► sampler ◄── tap_
 
 ## Results
 
-Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows, from the clean-clone CI run of this build (`.ci/run` on an otherwise idle machine, 86.6 minutes), which ended SIGNOFF OPEN with 44 of 53 items met and all three planted faults caught. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. The model's rows at the crossings are in the Crossings section. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
+Each row of the specification with its limit and its figure at tt, ss and ff, and the project's own rows, from the clean-clone CI run of this build (`.ci/run` on an otherwise idle machine, 88.2 minutes), which ended SIGNOFF OPEN with 43 of 55 items met and all three planted faults caught. Schematic figures come from transistor benches, model figures from the loop model fitted at each corner by the `model` bench. The model's rows at the crossings are in the Crossings section. Rows not met or not built yet, with their reasons, are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Each row of the specification with its limit and its figure at tt, ss and ff, an
 | Charge slope move over mismatch seeds (%, project row) | at most 15 at tt | 20.6 |  |  | `charge_mismatch`, schematic |
 | Model drift step at the 63 to 64 carry: slips, residual jump (%) (project rows) | 0, at most 0.05 | 0, 0.0351 | 0, 0.0263 | 0, 0.0169 | `model`, model |
 | Drift step on transistors at tt and 250 MHz across the 31 to 32 carry: slips, residual (%), TIE excursion (ps), directions unsettled after 30 cycles (project rows) | 0, at most 0.05, at most 6, 0 | 0, 0.370, 102.3, 2 |  |  | `drift`, schematic |
-| Model drift step at the 63 to 64 carry: TIE excursion on every output edge (ps) | | 5.58 | | | `model`, model |
+| Model drift step at the 63 to 64 carry: excursion on every output edge (ps) | | 5.58 | 4.69 | 3.33 | `model`, model |
 | Phase error at the end of the settling run (ps) | at most 5 | 1.052 | 0.655 | 1.487 | `loop` settling run, schematic |
 | Largest phase error over the last 20 cycles (ps) | at most 5 | 1.377 | 1.354 | 1.279 | `loop` transistor run, schematic |
 | Count errors over the last 20 cycles | 0 | 0 | 0 | 0 | `loop` transistor run, schematic |
@@ -292,8 +292,9 @@ The `drift_step` cell delivers the compensating charge of a drift step within th
 | `vctrl` against `zero` after the pulse, worst code (%) | −2.17 | −1.93 | −2.36 | |
 | Model drift step at the 63 to 64 carry, slips | 0 | 0 | 0 | 0 (project row `drift_slips`) |
 | Model drift step, residual frequency jump (%) | 0.0351 | 0.0263 | 0.0169 | at most 0.05 (project row `drift_residual`) |
+| Model drift step, excursion on every output edge (ps) | 5.58 | 4.69 | 3.33 | |
 
-The model figures come from the clean-clone CI run of this build, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model fitted from schematic block runs), and the step block figures from `make bench-drift` on this build (schematic). The step code comes from `pll_ctrl`'s trial steps at each window edge, as the logic takes them. The first trial's size is the chord's scaled by the band step over its count change, and the second stands on the secant through both trials, or on both counts pooled when the first kept its size. The band step is taken at the lock band against the band's own period with the fine control at the preset. Taken as M times the reference, as before, it carried the fine control's share and read 4% low at the bottom of the window at tt. The codes land within 0.1 to 1.0 of the exact ones at tt, ss and ff (23 against 23.95 upward at tt with the local Kvco at 1). At ss and −40 °C, 43 against 44.90 leaves 0.058%, because the trial sits at the window edge while the step starts 2 mV beyond it, and the local Kvco changes by 3.5% over those 2 mV there (`signoff/pending`). With the former code of 1/32, the residual was 0.0648% at tt, 0.112% at ss and −40 °C and 0.090% at ff, 125 °C and 0.665 V in the clean-clone CI run of the build before.
+The model figures come from the clean-clone CI run of this build, both ways across the carry and with the local Kvco scaled by 1/1.4, 1 and 1.4 (model fitted from schematic block runs), and the step block figures from `make bench-drift` on this build (schematic). The step code comes from `pll_ctrl`'s trial steps at each window edge, as the logic takes them. The first trial's size is the chord's scaled by the band step over its count change, and the second stands on the secant through both trials, or on both counts pooled when the first kept its size. The band step is taken at the lock band against the band's own period with the fine control at the preset. Taken as M times the reference, as before, it carried the fine control's share and read 4% low at the bottom of the window at tt. The codes land within 0.1 to 1.0 of the exact ones at tt, ss and ff (23 against 23.95 upward at tt with the local Kvco at 1). At ss and −40 °C, 43 against 44.90 leaves 0.058%, because the trial sits at the window edge while the step starts 2 mV beyond it, and the local Kvco changes by 3.5% over those 2 mV there (`signoff/pending`). The model writes the band on the falling edge in lock and takes the excursion at every sample time of each period, so even an exact step shows the peak of about (Δf/f)·Tref/8 that a ramp over the whole cycle leaves about a mid-cycle write (3.6 to 3.9 ps at tt). It reads 6.75 ps at ss and −40 °C and 7.68 ps at ff, 125 °C and 0.665 V, over the 6 ps of the deterministic-jitter row, which no model row judges (`signoff/pending`, model-drift-excursion). With the former code of 1/32, the residual was 0.0648% at tt, 0.112% at ss and −40 °C and 0.090% at ff, 125 °C and 0.665 V in the clean-clone CI run of the build before.
 
 The `drift` bench runs the whole core on transistors at tt through a drift step in lock at the product's 250 MHz reference, across the 31 to 32 carry, where six bits change and the output runs near 4.1 GHz. The step up, from band 31 to 32, is written with `vctrl` 2 mV under 25% of supply, and the step down, from 32 to 31, with `vctrl` 2 mV over 75%. No ratio puts either band at its window edge at 25 °C, so each direction first finds, from ring runs with their loads at its band and `vctrl`, the ratio M and the temperature that put the ring at M·250 MHz, searching the two ratios nearest to reach and keeping the one whose temperature lies nearest 25 °C. Every later run of that direction is made at that temperature. The step code is the one that `pll_ctrl` writes from its own trials: the finder's counts at bands 0 and 127, the chord over one test charge from the window edge, and the two trial steps at the edge, each trial's count taken from a ring run at the `vctrl` that the `drift_step` cell's own charge for that code leaves there. The loop bench's machinery then makes the settled lock at that band (held runs of the behavioural core for the locked phase, an eight-cycle settling run), and the whole core starts from it at 150 steps a ring cycle. The step's charge starts on the third reference edge and lasts that cycle, and the band is written on the falling edge inside it through `band_drive`, each with the logic's timing. The run lasts 30 cycles after the write, about four closed-loop time constants at the least bandwidth that the specification allows.
 
@@ -313,9 +314,9 @@ The TIE of every rising `clk_out` edge is taken against an ideal clock of period
 | Shortest and longest output period against the locked one (%) | −0.34, +1.97 | −0.98, +0.34 | |
 | Band bits landed after the falling edge's write (ps) | 56.6 to 59.1 | 55.1 to 57.9 | |
 | Model on the same code: slips, excursion (ps), residual (%) | 1 in 400 cycles, 323, −0.274 | 0, 39.7, +0.182 | |
-| CPU, wall (min) | 45.4, 38.6 | 48.4, 41.1 | |
+| CPU, wall (min) | 48.8, 50.6 | 50.9, 52.5 | |
 
-The figures are from `signoff sim` of the drift bench at tt on this build (schematic, model beside it), and both directions miss residual, excursion and settling (`signoff/pending`). The codes follow the finder's mean band step within a code, but the carry is 1.12 and 1.16 times that step, which accounts for 0.14 and 0.18% of the residuals (failure note "Drift step at the 31 to 32 carry left 0.23 and 0.37% at the product reference"). The rest agrees in sign and roughly in size with the lag of the drift-step source's split, which block runs measured but this run does not separate. The source divides its charge 78 to 2 as C1 to C2, while `vctrl` also carries 61 to 111 fF of tune gates, preset and comparator input, so `vctrl` trails `zero` by 12 to 19 mV at tt for the cycle after a step and relaxes over 5 to 10 ns (failure note "Drift-step split left vctrl behind zero under the ring's load"). The carry itself kicks the ring's phase late by 3 to 7 ps at 31 to 32 and 16 to 23 ps at 63 to 64, because the units turning off clamp on their lift diodes for about a nanosecond while the new units are grounded at once (failure note "Band carries loaded the ring twice and kicked its phase"). Upward, the TIE was still rising by 1.3 ps a cycle at the run's end, and the model on the same code slips one cycle.
+The figures are from the clean-clone CI run of this build (schematic, model beside it), the same to the last digit as a `signoff sim` of the bench at tt before it, and both directions miss residual, excursion and settling (`signoff/pending`). The codes follow the finder's mean band step within a code, but the carry is 1.12 and 1.16 times that step, which accounts for 0.14 and 0.18% of the residuals (failure note "Drift step at the 31 to 32 carry left 0.23 and 0.37% at the product reference"). The rest agrees in sign and roughly in size with the lag of the drift-step source's split, which block runs measured but this run does not separate. The source divides its charge 78 to 2 as C1 to C2, while `vctrl` also carries 61 to 111 fF of tune gates, preset and comparator input, so `vctrl` trails `zero` by 12 to 19 mV at tt for the cycle after a step and relaxes over 5 to 10 ns (failure note "Drift-step split left vctrl behind zero under the ring's load"). The carry itself kicks the ring's phase late by 3 to 7 ps at 31 to 32 and 16 to 23 ps at 63 to 64, because the units turning off clamp on their lift diodes for about a nanosecond while the new units are grounded at once (failure note "Band carries loaded the ring twice and kicked its phase"). Upward, the TIE was still rising by 1.3 ps a cycle at the run's end, and the model on the same code slips one cycle.
 
 The step size must follow the code change that it makes. At tt, 14 of the 46 one-code changes that drift tracking can make inside 3.5 to 4.5 GHz differ from the finder's band step by more than 0.05% of frequency, the carries by up to 0.21% and a bit-0 step by up to −0.08% (the ring bench's 128 codes at 25 and 75% of supply at tt on this build, schematic). A step measured at the lock band and its neighbours therefore serves the first step each way and no later one, and unit-weighted low bits must also hold bit 0 to its share. Neither is built yet (`signoff/pending`, drift-step-sizing).
 
@@ -452,19 +453,19 @@ Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone wi
 
 | Bench | Priority | CPU a run (min) | Runs | Wall a run (min) | Time-out (min) |
 |---|---|---|---|---|---|
-| `loop` | 100 | 50.2 to 56.2 | 3 | 45.3 to 50.2 | 110 |
-| `drift` | 100 | 57.5, both directions | 1 (tt) | 33.8 | 100 |
-| `ring` | 120 | 14.7 to 18.5 | 3 | 23.8 to 26.5 | 110 |
-| `finder_mismatch` | 120 | 47.6 (five seeds) | 1 (tt) | 31.6 | 110 |
-| `comparator_mismatch` | 120 | not printed by the bench | 1 (tt) | 41.1 | 110 |
-| `charge_mismatch` | 120 | 13.8 | 1 (tt) | 14.3 | 110 |
-| `finder` | 150 | 7.3 to 16.5 | 15 | 50.3 to 72.4 | 110 |
-| `model` | 200 | 8.4 to 11.2 | 7 | 37.1 to 78.1 | 110 |
-| `tdc` | 200 | 4.9 to 5.3 | 3 | 67.3 to 69.9 | 110 |
-| `band_drive` | 200 | not printed by the bench | 3 | 65.0 to 68.9 | 110 |
-| `logic` | 200 | not printed by the bench | 1 | | 30 |
+| `loop` | 100 | 51.4 to 55.5 | 3 | 47.8 to 50.1 | 110 |
+| `drift` | 100 | 99.7, both directions | 1 (tt) | 52.5 | 85 |
+| `ring` | 120 | 15.7 to 21.5 | 3 | 42.5 to 46.7 | 110 |
+| `finder_mismatch` | 120 | 50.2 (five seeds) | 1 (tt) | 46.8 | 110 |
+| `comparator_mismatch` | 120 | not printed by the bench | 1 (tt) | 58.7 | 110 |
+| `charge_mismatch` | 120 | 11.9 | 1 (tt) | 11.0 | 110 |
+| `finder` | 150 | 6.5 to 12.6 | 15 | 59.2 to 77.6 | 110 |
+| `model` | 200 | 7.1 to 10.0 | 7 | 33.0 to 79.5 | 110 |
+| `tdc` | 200 | 4.6 to 5.3 | 3 | 4.4 to 72.8 | 110 |
+| `band_drive` | 200 | not printed by the bench | 3 | 68.2 to 71.9 | 110 |
+| `logic` | 200 | not printed by the bench | 1 | 1.6 | 30 |
 
-The benches took 78.3 minutes and about 580 CPU minutes over the benches that print their CPU, and the planted faults 7.7 minutes. The whole `.ci/run` took 86.6 minutes (5197 s) and ended SIGNOFF OPEN, over the plan's 80-minute bound by 6.6 minutes and over the specification's 30-minute aim (`signoff/pending`, ci-time). The build before took 79.7 minutes. Its transistor runs took 54.5, 52.3 and 54.7 CPU seconds a reference cycle at tt, ss and ff, against 59.9, 58.6 and 64.6 in this run, and the model bench's seven runs about 2 CPU minutes less each. The drift-step source is not the cause: two cycles of the tt transistor run from the same start, once with the seven-bit cell and once with the former six-bit one, took 19935 Newton iterations and 115 CPU seconds each (scratch runs on an idle machine). The machine itself ran slower than for the run before: that run's own quiet-current deck of the model bench, with the former cell, took 44.5 CPU seconds when run again alone, against 37.6 in that run beside every other bench. The run before that, with the same benches but for the loop model's fit, took 87.6 minutes, because the two mismatch benches ran last with two runs at a time while five or six slots stood idle, and every deck but the loop's kept every node's vector at every step (failure note "Clean-clone CI run over its 80-minute bound").
+Walls are counted from each bench command's start to the end of its log. The benches took 80.1 minutes and about 600 CPU minutes over the benches that print their CPU, and the planted faults 7.4 minutes. The whole `.ci/run` took 88.2 minutes (5292 s) and ended SIGNOFF OPEN, over the plan's 80-minute bound by 8.2 minutes and over the specification's 30-minute aim (`signoff/pending`, ci-time). The build before took 86.6 minutes on the same kind of machine. The drift bench now runs 30 cycles after the write in each direction at the 250 MHz reference, where it ran ten at 186 to 195 MHz, and takes 99.7 CPU minutes against 57.5, which accounts for about 5 minutes of the 80-minute benches on eight cores. The model bench's runs at tt, ss and ff ended last, after 79.5 minutes of wall for 7.4 to 10.0 CPU minutes, because their priority puts them behind every finder run, so the run's length follows the sum of the benches' CPU rather than any one chain. The transistor runs took 56.4, 54.1 and 54.7 CPU seconds a reference cycle at tt, ss and ff against 59.9, 58.6 and 64.6 in the run before.
 
 ## Layout of the project
 
