@@ -169,10 +169,8 @@ def count_change(edge_hertz, moved_hertz, fref, periods):
 def logic_trials(ring_at_code, edge_hertz, quarters, first, fref):
     """The logic's two trial steps from the first size: ring_at_code(code) gives the ring's frequency where that
     code's charge leaves vctrl. Returns the first trial's count, the second size, its count and the code written."""
-    first_trial = count_change(edge_hertz, ring_at_code(first), fref, logic_code.FIRST_TRIAL_PERIODS)
-    second = logic_code.trial_code(first, quarters, first_trial, logic_code.FIRST_TRIAL_PERIODS)
-    trial = count_change(edge_hertz, ring_at_code(second), fref, logic_code.TRIAL_PERIODS)
-    return first_trial, second, trial, logic_code.secant_code(first, first_trial, second, trial, quarters)
+    return logic_code.trials(lambda code, periods: count_change(edge_hertz, ring_at_code(code), fref, periods),
+                             quarters, first)
 
 
 # figures

@@ -78,6 +78,16 @@ def secant_code(first_code, first_trial, code, trial, step_quarters):
     return min(max(code + move if shortfall > 0 else code - move, 1), STEP_CODES - 1)
 
 
+def trials(count_at, step_quarters, first):
+    """The logic's two trial steps from the first size, count_at(code, periods) giving the count change in eighths
+    that a step of that code makes over that many periods: the first trial's count, the second size, its count and
+    the code written."""
+    first_trial = count_at(first, FIRST_TRIAL_PERIODS)
+    second = trial_code(first, step_quarters, first_trial, FIRST_TRIAL_PERIODS)
+    trial = count_at(second, TRIAL_PERIODS)
+    return first_trial, second, trial, secant_code(first, first_trial, second, trial, step_quarters)
+
+
 def trial_count(loop, band, start, code, upward, periods=TRIAL_PERIODS):
     """Change in eighths of the count over `periods` at this band when a drift step of `code` codes moves vctrl
     from `start`, each count truncated as the counter leaves it."""
@@ -134,10 +144,7 @@ def drift_step(plant, gain, upward=True, band=None, kvco_scale=1.0, ratio=16, co
         quarters = band_step_quarters(*finder_counts(loop), ratio, band)
         edge = plant.window_low if upward else plant.window_high
         first = step_code(quarters, chord)
-        first_trial = trial_count(loop, band, edge, first, upward, FIRST_TRIAL_PERIODS)
-        second = trial_code(first, quarters, first_trial, FIRST_TRIAL_PERIODS)
-        trial = trial_count(loop, band, edge, second, upward)
-        code = secant_code(first, first_trial, second, trial, quarters)
+        code = trials(lambda size, periods: trial_count(loop, band, edge, size, upward, periods), quarters, first)[-1]
 
     held = Controls(band=band, gain=gain, preset=False, pump_en=True, tdc_en=False, cnt_en=False)
     for _ in range(settle):
