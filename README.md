@@ -74,7 +74,7 @@ Other targets run one bench at one corner (`make ring`, `make model`, `make loop
 
 ## Start-up and registers
 
-After the synchronised release of reset, `pll_ctrl` measures the ring's period ratio at bands 0 and 127 over three reference periods each, computes the band by one pipelined division and writes it by cycle 12. A coarse FLL of four-period counts then steers the fine control to within about 0.3%. The fine gain is measured between the window comparator's 30% and 70% trips, both read by its upper comparator, whose input `trip_low` switches to the 30% tap. Each trip is approached from below with drift steps that halve at every change of the comparator, which is clocked every cycle, down to one step code (about 2.3 mV at tt), and a 32-period count starts six cycles after the last step. The difference of the two counts is the trip span S in eighths, and the pump gain code is chosen from S/M against three thresholds. At each trip a test charge of 20 reference cycles of steering between two 32-period counts gives a chord. The drift step's sizes are then tried where they act. At each window edge, found with the comparator in the same way, a drift step of the size that the chord gives is written after a 60-period count and counted over 32 periods, then the step is made up to the size that the first gives and counted over 60. The first trial's size is its length times the band step over its count change, and the second's is taken on the secant through both trials toward the band step. The band step is the finder's, (D0 − D127)/(127·D127 + b·(D0 − D127)) at the lock band b, so it is taken against the band's own period with the fine control at the preset, where the frequency in lock would carry the fine control's share. A fine FLL of 32-period counts, each followed by one drift step sized from the chords, brings the error within 0.05% or within half a step code, the sampler is released, and the TDC and counter are gated off. A lock check wakes them every 256 cycles. Eight passes in a row assert `locked`, and two failures deassert it and restart the fine FLL. In lock, four comparator checks with the fine control outside 25 to 75% of supply step the band one code toward the centre. The compensating charge of `step_size`/64 test charges starts on a rising edge and lasts that reference cycle, and the band register, which updates on the falling edge of `ref_clk` in lock and only there, moves half a period later. After a step the tracker waits for the fine control to come back inside 30 to 70% of supply, or for the end of the 8 us suspension of the lock check, before it compares against the window again.
+After the synchronised release of reset, `pll_ctrl` measures the ring's period ratio at bands 0 and 127 over three reference periods each, computes the band by one pipelined division and writes it by cycle 12. A coarse FLL of four-period counts then steers the fine control to within about 0.3%. The fine gain is measured between the window comparator's 30% and 70% trips, both read by its upper comparator, whose input `trip_low` switches to the 30% tap. Each trip is approached from below with drift steps that halve at every change of the comparator, down to one step code (about 2.3 mV at tt), and a 32-period count starts six cycles after the last step. The core's `clk_cmp` is `pll_ctrl`'s `compare` ANDed with `ref_clk`, the reference clock that clocks `pll_ctrl`, so the window comparator decides once in every reference cycle in which `compare` is high. `compare` is an enable that stays high through each trip search, and wired straight to `clk_cmp` it would clock a single decision that the comparator then holds. The difference of the two counts is the trip span S in eighths, and the pump gain code is chosen from S/M against three thresholds. At each trip a test charge of 20 reference cycles of steering between two 32-period counts gives a chord. The drift step's sizes are then tried where they act. At each window edge, found with the comparator in the same way, a drift step of the size that the chord gives is written after a 60-period count and counted over 32 periods, then the step is made up to the size that the first gives and counted over 60. The first trial's size is its length times the band step over its count change, and the second's is taken on the secant through both trials toward the band step. The band step is the finder's, (D0 − D127)/(127·D127 + b·(D0 − D127)) at the lock band b, so it is taken against the band's own period with the fine control at the preset, where the frequency in lock would carry the fine control's share. A fine FLL of 32-period counts, each followed by one drift step sized from the chords, brings the error within 0.05% or within half a step code, the sampler is released, and the TDC and counter are gated off. A lock check wakes them every 256 cycles. Eight passes in a row assert `locked`, and two failures deassert it and restart the fine FLL. In lock, four comparator checks with the fine control outside 25 to 75% of supply step the band one code toward the centre. The compensating charge of `step_size`/64 test charges starts on a rising edge and lasts that reference cycle, and the band register, which updates on the falling edge of `ref_clk` in lock and only there, moves half a period later. After a step the tracker waits for the fine control to come back inside 30 to 70% of supply, or for the end of the 8 us suspension of the lock check, before it compares against the window again.
 
 With `band_override` set, the override loads the band register itself. A restart then skips the finder and starts the coarse FLL from the override band, the window-limit band steps are off, and the fine gain measures the trips and chords but tries no drift step. Drift tracking is off while the override is set, and after a start under the override it stays off, for want of the drift step's sizes, until a restart without it.
 
