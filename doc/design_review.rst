@@ -383,7 +383,7 @@ Review of the calibrated build
      - Temperature is the free variable. The drift bench finds from ring runs the ratio and temperature that put band 31 at the low edge and band 32 at the high edge at M·250 MHz, and prints them.
      - ``drift`` bench at tt: 52.9 °C and M = 16 up, 28.4 °C and M = 17 down (``signoff sim``, schematic).
    * - 59
-     - ``compare`` wired straight to ``clk_cmp`` clocks one decision a trip search, so the fine gain reaches its bound and raises ``cal_fail``.
+     - ``compare`` wired straight to ``clk_cmp`` clocks one decision a trip search, and the fine gain fails.
      - no lock
      - ``clk_cmp`` is ``compare`` ANDed with ``ref_clk``.
-     - Loop model only. No bench joins the pins.
+     - ``logic`` bench, whose loop model clocks the comparator so (model). No bench joins the pins.

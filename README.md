@@ -465,7 +465,7 @@ Figures from the clean-clone CI run of this build (`.ci/run` in a fresh clone wi
 | `band_drive` | 200 | not printed by the bench | 3 | 68.2 to 71.9 | 110 |
 | `logic` | 200 | not printed by the bench | 1 | 1.6 | 30 |
 
-Walls are counted from each bench command's start to the end of its log. The benches took 80.1 minutes and about 600 CPU minutes over the benches that print their CPU, and the planted faults 7.4 minutes. The whole `.ci/run` took 88.2 minutes (5292 s) and ended SIGNOFF OPEN, over the plan's 80-minute bound by 8.2 minutes and over the specification's 30-minute aim (`signoff/pending`, ci-time). The build before took 86.6 minutes on the same kind of machine. The drift bench now runs 30 cycles after the write in each direction at the 250 MHz reference, where it ran ten at 186 to 195 MHz, and takes 99.7 CPU minutes against 57.5, which accounts for about 5 minutes of the 80-minute benches on eight cores. The model bench's runs at tt, ss and ff ended last, after 79.5 minutes of wall for 7.4 to 10.0 CPU minutes, because their priority puts them behind every finder run, so the run's length follows the sum of the benches' CPU rather than any one chain. The transistor runs took 56.4, 54.1 and 54.7 CPU seconds a reference cycle at tt, ss and ff against 59.9, 58.6 and 64.6 in the run before. A later clean-clone run of the same circuits and benches, after a change to the documents only, took 111.2 minutes (benches 100.4, faults 10.2) with 69.9 to 70.7 CPU seconds a transistor cycle and 9.3 to 19.9 CPU minutes a finder run, so the machine ran about 25% slower and the bound was missed by 31.2 minutes.
+Walls are counted from each bench command's start to the end of its log. The benches took 80.1 minutes and about 600 CPU minutes over the benches that print their CPU, and the planted faults 7.4 minutes. The whole `.ci/run` took 88.2 minutes (5292 s) and ended SIGNOFF OPEN, over the plan's 80-minute bound by 8.2 minutes and over the specification's 30-minute aim (`signoff/pending`, ci-time). The build before took 86.6 minutes on the same kind of machine. The drift bench now runs 30 cycles after the write in each direction at the 250 MHz reference, where it ran ten at 186 to 195 MHz, and takes 99.7 CPU minutes against 57.5, which accounts for about 5 minutes of the 80-minute benches on eight cores. The model bench's runs at tt, ss and ff ended last, after 79.5 minutes of wall for 7.4 to 10.0 CPU minutes, because their priority puts them behind every finder run, so the run's length follows the sum of the benches' CPU rather than any one chain. The transistor runs took 56.4, 54.1 and 54.7 CPU seconds a reference cycle at tt, ss and ff against 59.9, 58.6 and 64.6 in the run before. A later clean-clone run of the same circuits and benches, after a change to the documents only, took 111.2 minutes (benches 100.4, faults 10.2) with 69.9 to 70.7 CPU seconds a transistor cycle and 9.3 to 19.9 CPU minutes a finder run, so the machine ran about 25% slower and the bound was missed by 31.2 minutes (failure note "Clean-clone CI run at 111.2 minutes with unchanged circuits and benches").
 
 ## Layout of the project
 
